@@ -1,0 +1,1 @@
+"""Read-path delay calculator for the sky130 SRAM macros."""
