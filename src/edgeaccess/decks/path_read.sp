@@ -1,0 +1,21 @@
+* edgeaccess path deck: ${macro} port ${port} reads ${first} then ${second}, bit ${bit}, ${corner}
+${header}
+${cells}
+.option klu
+.param cload=${cload}
+.param tslew=${slew}
+
+* supplies
+vvdd vccd1 0 {vdd}
+vvss vssd1 0 0
+
+* port ${port} clock and controls
+${stimulus}
+
+xmacro ${ports} ${top}
+${loads}
+
+* stored data
+${initial}
+
+.save ${saves}

@@ -1,0 +1,496 @@
+"""Liberty syntax, library header, PVT corners and operating conditions."""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Iterator, NamedTuple
+
+
+class LibertyError(ValueError):
+    pass
+
+
+class HeaderError(LibertyError):
+    pass
+
+
+class ConditionsError(ValueError):
+    pass
+
+
+# Liberty syntax
+
+@dataclass
+class Attribute:
+    name: str
+    value: str
+    line: int
+
+
+@dataclass
+class Complex:
+    name: str
+    args: tuple[str, ...]
+    line: int
+
+
+@dataclass
+class Group:
+    kind: str
+    args: tuple[str, ...]
+    line: int
+    body: list = field(default_factory=list)
+
+    @property
+    def name(self) -> str:
+        return self.args[0] if self.args else ""
+
+    def attributes(self, name: str) -> list[Attribute]:
+        return [item for item in self.body if isinstance(item, Attribute) and item.name == name]
+
+    def attribute(self, name: str) -> str | None:
+        found = self.attributes(name)
+        if len(found) > 1:
+            raise LibertyError(f"line {found[1].line}: {name} given twice in {self.kind}({self.name})")
+        return found[0].value if found else None
+
+    def complexes(self, name: str) -> list[Complex]:
+        return [item for item in self.body if isinstance(item, Complex) and item.name == name]
+
+    def groups(self, kind: str | None = None) -> list[Group]:
+        return [item for item in self.body
+                if isinstance(item, Group) and (kind is None or item.kind == kind)]
+
+
+_PUNCTUATION = set("(){}:;,")
+
+
+class _Token(NamedTuple):
+    kind: str  # "word", "string" or the punctuation character
+    text: str
+    line: int
+
+
+def _tokens(text: str) -> Iterator[_Token]:
+    position = 0
+    line = 1
+    length = len(text)
+    while position < length:
+        char = text[position]
+
+        # blanks, continuations and comments
+        if char == "\n":
+            line += 1
+            position += 1
+            continue
+        if char.isspace() or char == "\\":
+            position += 1
+            continue
+        if text.startswith("/*", position):
+            end = text.find("*/", position + 2)
+            if end < 0:
+                raise LibertyError(f"line {line}: comment never closed")
+            line += text.count("\n", position, end)
+            position = end + 2
+            continue
+        if text.startswith("//", position):
+            end = text.find("\n", position)
+            position = length if end < 0 else end
+            continue
+
+        if char == '"':
+            end = text.find('"', position + 1)
+            if end < 0:
+                raise LibertyError(f"line {line}: string never closed")
+            body = text[position + 1:end]
+            yield _Token("string", body.replace("\\\n", " "), line)
+            line += body.count("\n")
+            position = end + 1
+            continue
+
+        if char in _PUNCTUATION:
+            yield _Token(char, char, line)
+            position += 1
+            continue
+
+        # A bracketed bit range such as dout0[31:0] is part of the word, colon included.
+        start = position
+        while position < length:
+            char = text[position]
+            if char == "[":
+                end = text.find("]", position)
+                if end < 0:
+                    raise LibertyError(f"line {line}: '[' never closed")
+                position = end + 1
+            elif char.isspace() or char in _PUNCTUATION or char in '"\\':
+                break
+            else:
+                position += 1
+        yield _Token("word", text[start:position], line)
+
+
+class _Parser:
+    def __init__(self, text: str, stop_at_cell: bool):
+        self.tokens = _tokens(text)
+        self.stop_at_cell = stop_at_cell
+        self.current = next(self.tokens, None)
+
+    def advance(self) -> _Token:
+        token = self.current
+        if token is None:
+            raise LibertyError("unexpected end of file")
+        self.current = next(self.tokens, None)
+        return token
+
+    def expect(self, kind: str, context: str) -> _Token:
+        token = self.current
+        if token is None:
+            raise LibertyError(f"{context}: expected '{kind}' but the file ended")
+        if token.kind != kind:
+            raise LibertyError(f"line {token.line}: {context}: expected '{kind}', found '{token.text}'")
+        return self.advance()
+
+    def arguments(self, context: str) -> tuple[str, ...]:
+        self.expect("(", context)
+        args: list[str] = []
+        while True:
+            token = self.advance()
+            if token.kind == ")":
+                return tuple(args)
+            if token.kind == ",":
+                continue
+            if token.kind not in ("word", "string"):
+                raise LibertyError(f"line {token.line}: {context}: unexpected '{token.text}' in arguments")
+            args.append(token.text)
+
+    def library(self) -> Group:
+        head = self.expect("word", "file start")
+        if head.text != "library":
+            raise LibertyError(f"line {head.line}: expected 'library', found '{head.text}'")
+        group = Group("library", self.arguments("library"), head.line)
+        self.expect("{", "library")
+        stopped = self.statements(group, depth=1)
+        if not stopped and self.current is not None:
+            raise LibertyError(f"line {self.current.line}: text after the library group")
+        return group
+
+    def statements(self, group: Group, depth: int) -> bool:
+        """Fill group up to its closing brace; True if parsing stopped at the first cell."""
+        while True:
+            token = self.current
+            if token is None:
+                raise LibertyError(f"{group.kind}({group.name}) from line {group.line} never closed")
+            if token.kind == "}":
+                self.advance()
+                return False
+            name = self.expect("word", f"{group.kind}({group.name})")
+            if self.current is not None and self.current.kind == ":":
+                self.advance()
+                value = self.current
+                if value is None or value.kind not in ("word", "string"):
+                    raise LibertyError(f"line {name.line}: {name.text}: missing value")
+                self.advance()
+                self.expect(";", name.text)
+                group.body.append(Attribute(name.text, value.text, name.line))
+                continue
+            if name.text == "cell" and depth == 1 and self.stop_at_cell:
+                return True
+            args = self.arguments(name.text)
+            if self.current is not None and self.current.kind == "{":
+                self.advance()
+                child = Group(name.text, args, name.line)
+                self.statements(child, depth + 1)
+                group.body.append(child)
+            else:
+                self.expect(";", name.text)
+                group.body.append(Complex(name.text, args, name.line))
+
+
+def parse_liberty(text: str, stop_at_cell: bool = False) -> Group:
+    """Parse Liberty text into its library group, optionally only up to the first cell."""
+    return _Parser(text, stop_at_cell).library()
+
+
+# units
+
+class Unit(NamedTuple):
+    value: float
+    symbol: str
+
+    @property
+    def si(self) -> float:
+        for base in _BASES:
+            if self.symbol.lower().endswith(base.lower()):
+                prefix = self.symbol[:-len(base)]
+                if prefix in _PREFIXES:
+                    return self.value * _PREFIXES[prefix]
+        raise HeaderError(f"'{self.symbol}' is not a unit")
+
+    @property
+    def text(self) -> str:
+        return f"{self.value:g}{self.symbol}"
+
+
+_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "K": 1e3}
+_BASES = ("ohm", "s", "V", "A", "W", "F")
+_UNIT_PATTERN = re.compile(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([A-Za-z]+)\s*")
+
+
+def parse_unit(text: str, base: str, name: str) -> Unit:
+    match = _UNIT_PATTERN.fullmatch(text)
+    if match is None:
+        raise HeaderError(f"{name}: '{text}' is not a unit")
+    value = float(match.group(1))
+    symbol = match.group(2)
+    prefix = symbol[:-len(base)]
+    if not symbol.lower().endswith(base.lower()) or prefix not in _PREFIXES:
+        raise HeaderError(f"{name}: '{text}' is not a unit of {base}")
+    if not (math.isfinite(value) and value > 0):
+        raise HeaderError(f"{name}: '{text}' must be positive")
+    return Unit(value, symbol)
+
+
+# header
+
+_UNITS = {
+    "time_unit": "s",
+    "voltage_unit": "V",
+    "current_unit": "A",
+    "resistance_unit": "ohm",
+    "pulling_resistance_unit": "ohm",
+    "leakage_power_unit": "W",
+}
+
+THRESHOLDS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+)
+
+
+@dataclass(frozen=True)
+class Header:
+    time_unit: Unit
+    voltage_unit: Unit
+    current_unit: Unit
+    resistance_unit: Unit
+    pulling_resistance_unit: Unit
+    leakage_power_unit: Unit
+    capacitive_load_unit: Unit
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    default_max_transition: float
+    slew_derate_from_library: float | None = None
+
+    def __post_init__(self):
+        for name in THRESHOLDS:
+            value = getattr(self, name)
+            if not (math.isfinite(value) and 0.0 <= value <= 100.0):
+                raise HeaderError(f"{name}: {value} is outside 0 to 100")
+        for edge in ("rise", "fall"):
+            lower = getattr(self, f"slew_lower_threshold_pct_{edge}")
+            upper = getattr(self, f"slew_upper_threshold_pct_{edge}")
+            if lower >= upper:
+                raise HeaderError(f"slew_lower_threshold_pct_{edge}: {lower} is not below "
+                                  f"slew_upper_threshold_pct_{edge} {upper}")
+        if not (math.isfinite(self.default_max_transition) and self.default_max_transition > 0):
+            raise HeaderError(f"default_max_transition: {self.default_max_transition} must be positive")
+        derate = self.slew_derate_from_library
+        if derate is not None and not (math.isfinite(derate) and 0.0 < derate <= 1.0):
+            raise HeaderError(f"slew_derate_from_library: {derate} is outside (0, 1]")
+
+    def seconds(self, value: float) -> float:
+        return value * self.time_unit.si
+
+    def from_seconds(self, seconds: float) -> float:
+        return seconds / self.time_unit.si
+
+    def farads(self, value: float) -> float:
+        return value * self.capacitive_load_unit.si
+
+    def from_farads(self, farads: float) -> float:
+        return farads / self.capacitive_load_unit.si
+
+
+def _number(group: Group, name: str) -> float | None:
+    try:
+        text = group.attribute(name)
+    except LibertyError as error:
+        raise HeaderError(str(error)) from None
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise HeaderError(f"{name}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise HeaderError(f"{name}: '{text}' is not a finite number")
+    return value
+
+
+def _required(group: Group, name: str) -> float:
+    value = _number(group, name)
+    if value is None:
+        raise HeaderError(f"{name}: missing from the library header")
+    return value
+
+
+def header_from_group(library: Group) -> Header:
+    """Header of a parsed library, using only library-level statements ahead of the first cell."""
+    head = Group(library.kind, library.args, library.line)
+    for item in library.body:
+        if isinstance(item, Group) and item.kind == "cell":
+            break
+        head.body.append(item)
+
+    values: dict[str, object] = {}
+    for name, base in _UNITS.items():
+        try:
+            text = head.attribute(name)
+        except LibertyError as error:
+            raise HeaderError(str(error)) from None
+        if text is None:
+            raise HeaderError(f"{name}: missing from the library header")
+        values[name] = parse_unit(text, base, name)
+
+    loads = head.complexes("capacitive_load_unit")
+    if not loads:
+        raise HeaderError("capacitive_load_unit: missing from the library header")
+    if len(loads) > 1:
+        raise HeaderError(f"line {loads[1].line}: capacitive_load_unit given twice")
+    if len(loads[0].args) != 2:
+        raise HeaderError(f"capacitive_load_unit: expected (value, unit), found {loads[0].args}")
+    values["capacitive_load_unit"] = parse_unit("".join(loads[0].args), "F", "capacitive_load_unit")
+
+    for name in THRESHOLDS + ("default_max_transition",):
+        values[name] = _required(head, name)
+    values["slew_derate_from_library"] = _number(head, "slew_derate_from_library")
+    return Header(**values)
+
+
+def read_header(path: str | Path) -> Header:
+    text = Path(path).read_text()
+    try:
+        library = parse_liberty(text, stop_at_cell=True)
+        return header_from_group(library)
+    except HeaderError as error:
+        raise HeaderError(f"{path}: {error}") from None
+    except LibertyError as error:
+        raise HeaderError(f"{path}: header does not parse: {error}") from None
+
+
+# corners
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+_CORNER_PATTERN = re.compile(r"(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9]+)v([0-9]{2})")
+
+
+def corner_name(process: str, vdd: float, temp: int) -> str:
+    if process not in PROCESSES:
+        raise ValueError(f"process '{process}' is not one of {', '.join(PROCESSES)}")
+    if temp != int(temp):
+        raise ValueError(f"temperature {temp} is not a whole number of degrees")
+    hundredths = round(vdd * 100)
+    if not (vdd > 0 and math.isclose(hundredths / 100, vdd, rel_tol=0, abs_tol=1e-9)):
+        raise ValueError(f"supply {vdd} V is not a positive multiple of 10 mV")
+    temp_text = f"n{-int(temp):02d}" if temp < 0 else f"{int(temp):03d}"
+    return f"{process}_{temp_text}C_{hundredths // 100}v{hundredths % 100:02d}"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: int
+
+    def __post_init__(self):
+        expected = corner_name(self.process, self.vdd, self.temp)
+        if self.name != expected:
+            raise ValueError(f"corner name '{self.name}' does not match its PVT, which is named '{expected}'")
+
+    @classmethod
+    def parse(cls, name: str) -> Corner:
+        match = _CORNER_PATTERN.fullmatch(name)
+        if match is None:
+            raise ValueError(f"'{name}' is not a corner name such as tt_025C_1v80 or ss_n40C_1v95")
+        process, negative, degrees, volts, hundredths = match.groups()
+        temp = -int(degrees) if negative else int(degrees)
+        vdd = int(volts + hundredths) / 100
+        corner = cls.make(process, vdd, temp)
+        if corner.name != name:
+            raise ValueError(f"'{name}' is not written the kit way, which is '{corner.name}'")
+        return corner
+
+    @classmethod
+    def make(cls, process: str, vdd: float, temp: int) -> Corner:
+        return cls(corner_name(process, vdd, temp), process, vdd, int(temp))
+
+
+# operating conditions
+
+KIT_PROCESS = 1.0
+
+
+@dataclass(frozen=True)
+class OperatingConditions:
+    name: str
+    process: float
+    voltage: float
+    temperature: float
+    voltage_map: tuple[tuple[str, float], ...]
+
+
+def shipped_conditions(path: str | Path) -> tuple[float, float]:
+    """Voltage and temperature of the default operating conditions of a shipped library."""
+    library = parse_liberty(Path(path).read_text(), stop_at_cell=True)
+    groups = library.groups("operating_conditions")
+    if not groups:
+        raise ConditionsError(f"{path}: no operating_conditions in the library header")
+    chosen = library.attribute("default_operating_conditions")
+    if chosen is not None:
+        groups = [group for group in groups if group.name == chosen]
+        if not groups:
+            raise ConditionsError(f"{path}: default_operating_conditions '{chosen}' is not defined")
+    elif len(groups) > 1:
+        raise ConditionsError(f"{path}: several operating_conditions and no default")
+    found = []
+    for name in ("voltage", "temperature"):
+        text = groups[0].attribute(name)
+        try:
+            found.append(float(text))
+        except (TypeError, ValueError):
+            raise ConditionsError(f"{path}: operating_conditions {name} is '{text}'") from None
+    return found[0], found[1]
+
+
+def operating_conditions(corner: Corner, shipped: str | Path | None = None) -> OperatingConditions:
+    if shipped is not None:
+        voltage, temperature = shipped_conditions(shipped)
+        if not math.isclose(voltage, corner.vdd, rel_tol=0, abs_tol=1e-9):
+            raise ConditionsError(f"{shipped}: voltage {voltage:g} V differs from corner "
+                                  f"{corner.name} at {corner.vdd:g} V")
+        if not math.isclose(temperature, corner.temp, rel_tol=0, abs_tol=1e-9):
+            raise ConditionsError(f"{shipped}: temperature {temperature:g} C differs from corner "
+                                  f"{corner.name} at {corner.temp:g} C")
+    return OperatingConditions(
+        name=corner.name,
+        process=KIT_PROCESS,
+        voltage=corner.vdd,
+        temperature=corner.temp,
+        voltage_map=(("VCCD1", corner.vdd), ("VSSD1", 0.0)),
+    )
