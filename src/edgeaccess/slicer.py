@@ -154,7 +154,7 @@ class Clocking:
         return self.slew / 0.8
 
 
-def pwl(levels: list[tuple[float, float]], ramp: float, vdd: str = "{vdd}") -> str:
+def pwl(levels: list[tuple[float, float]], ramp: float, vdd: str = "{supply}") -> str:
     """A PWL source through (time, level) steps, each a straight ramp of `ramp` centred on its time."""
     points = [(0.0, levels[0][1])]
     for time, level in levels[1:]:
@@ -186,7 +186,7 @@ class PathDeck:
     devices: int
 
 
-def path_deck(kit: Netlist, compiler, macro: str, header: str, corner: str, port: int, first: int, second: int,
+def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, port: int, first: int, second: int,
               bit: int, data: int, clocking: Clocking, cload: float, words: int, word_bits: int,
               mux: int) -> PathDeck:
     """Two reads on `port`: `first` holds the opposite of `data`, `second` holds `data`; the second is measured.
@@ -208,7 +208,7 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, corner: str, port
     ports = [net(name) for name in kit[macro].ports]
     edges = clocking.edges(3)
     ramp = clocking.ramp()
-    vdd = "{vdd}"
+    vdd = "{supply}"
     sources = []
     clock_levels = [(0.0, 0)] + edges
     for index in (0, 1):
@@ -236,7 +236,7 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, corner: str, port
     for row, col in kept:
         stored = rows[row] if col == column and row in rows else (1 - data if col == column else (row + col) % 2)
         high, low = ("q", "q_bar") if stored else ("q_bar", "q")
-        initial.append(f".ic v({array}.xbit_r{row}_c{col}.{high})={{vdd}} v({array}.xbit_r{row}_c{col}.{low})=0")
+        initial.append(f".ic v({array}.xbit_r{row}_c{col}.{high})={{supply}} v({array}.xbit_r{row}_c{col}.{low})=0")
 
     sense = f"xmacro.xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit}"
     probes = {
@@ -254,9 +254,103 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, corner: str, port
     }
     deck = Template((DECKS / "path_read.sp").read_text()).substitute(
         macro=macro, port=port, first=first, second=second, bit=bit, corner=corner, header=header.strip(),
+        supply=f"{supply:g}",
         cells=compiled.text + sliced.text + body, cload=f"{cload:.6g}", slew=f"{clocking.slew:.6g}",
         stimulus="\n".join(sources), ports=" ".join(ports), top=sliced.top,
         loads=f"cload dout{port}_{bit} 0 {{cload}}", initial="\n".join(initial),
         saves=" ".join(f"v({node})" for node in probes.values()))
     devices = sum(kit.devices(macro).values())
     return PathDeck(deck, probes, edges, edges[-1][0] + clocking.period - clocking.high, devices)
+
+
+# Sense stage deck
+
+@dataclass
+class StageDeck:
+    text: str
+    probes: dict[str, str]
+    windows: dict[str, float]
+
+
+PORT_CELLS = {
+    # port: (precharge cell, column mux)
+    0: ("precharge_0", "column_mux"),
+    1: ("precharge_1", "column_mux_0"),
+}
+
+
+def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, port: int, column: int, first_row: int,
+               second_row: int, data: int, cload: float, tdelay: float, wl_ramp: float, en_ramp: float) -> StageDeck:
+    """One whole column of the kit's array with its precharge, column mux and sense amplifier.
+
+    Ideal ramps drive the wordlines, precharge and sense enable. Row `first_row` holds the opposite of `data` and
+    is read first, so the latch carries the worst history into the measured read of `second_row`.
+    """
+    from string import Template
+
+    rows = kit["bitcell_array"]
+    width = len([port_name for port_name in rows.ports if port_name.startswith("wl_0_")])
+    cut = _cut(kit, "bitcell_array", lambda instance: int(CELL.match(instance.name)[2]) == column)
+    extra = cut.replace("bitcell_array" + CUT, "stage_column")
+    precharge, mux = PORT_CELLS[port]
+    other = 1 - port
+    other_precharge = PORT_CELLS[other][0]
+
+    nodes = []
+    for name in rows.ports:
+        if name in (f"bl_{port}_{column}",):
+            nodes.append("bl")
+        elif name == f"br_{port}_{column}":
+            nodes.append("br")
+        elif name in (f"bl_{other}_{column}", f"br_{other}_{column}"):
+            nodes.append(name.replace(f"_{column}", ""))
+        elif name == f"wl_{port}_{first_row}":
+            nodes.append("wla")
+        elif name == f"wl_{port}_{second_row}":
+            nodes.append("wlb")
+        elif name.startswith("wl_"):
+            nodes.append("idle_wl")
+        elif name == "vdd":
+            nodes.append("vdd")
+        elif name == "gnd":
+            nodes.append("0")
+        else:
+            nodes.append(f"nc_{name}")
+    if "wla" not in nodes or "wlb" not in nodes:
+        raise NetlistError(f"rows {first_row} and {second_row} are not both in the array")
+
+    instances = [
+        f"xcol {' '.join(nodes)} stage_column",
+        f"xpre bl br pen vdd {precharge}",
+        f"xidle bl_{other} br_{other} idle_wl vdd {other_precharge}",
+        f"xmux bl br bl_out br_out sel 0 {mux}",
+        f"xsibling vdd vdd bl_out br_out idle_wl 0 {mux}",
+        "xsa bl_out br_out dout en vdd 0 sky130_fd_bd_sram__openram_sense_amp",
+    ]
+    names = [precharge, other_precharge, mux, "sky130_fd_bd_sram__openram_sense_amp", "sky130_fd_bd_sram__openram_dp_cell"]
+    subckts = []
+    for name in names:
+        for inner in kit.closure(name):
+            if inner not in subckts:
+                subckts.append(inner)
+    body, compiled = compiler.compile(subckts)
+
+    initial = []
+    for instance in kit["bitcell_array"].instances:
+        match = CELL.match(instance.name)
+        row, col = int(match[1]), int(match[2])
+        if col != column:
+            continue
+        stored = data if row == second_row else 1 - data
+        high, low = ("q", "q_bar") if stored else ("q_bar", "q")
+        initial.append(f".ic v(xcol.xbit_r{row}_c{col}.{high})={{supply}} v(xcol.xbit_r{row}_c{col}.{low})=0")
+
+    probes = {"en": "en", "wl": "wlb", "bl": "bl", "br": "br", "dint": "xsa.dint", "dint_bar": "xsa.dint_bar",
+              "dout": "dout", "pen": "pen"}
+    text = Template((DECKS / "sense_column.sp").read_text()).substitute(
+        macro=macro, port=port, column=column, first=first_row, second=second_row, data=data, corner=corner,
+        header=header.strip(), supply=f"{supply:g}", cells=compiled.text + body + extra, cload=f"{cload:.6g}", tdelay=f"{tdelay:.6g}",
+        wl_ramp=f"{wl_ramp:.6g}", en_ramp=f"{en_ramp:.6g}", instances="\n".join(instances),
+        initial="\n".join(initial), saves=" ".join(f"v({node})" for node in probes.values()))
+    windows = {"read": 3.9e-9, "reset": 6.2e-9, "stop": 7.6e-9, "width": width}
+    return StageDeck(text, probes, windows)

@@ -1,12 +1,13 @@
 * edgeaccess path deck: ${macro} port ${port} reads ${first} then ${second}, bit ${bit}, ${corner}
 ${header}
+.param supply=${supply}
 ${cells}
 .option klu
 .param cload=${cload}
 .param tslew=${slew}
 
 * supplies
-vvdd vccd1 0 {vdd}
+vvdd vccd1 0 {supply}
 vvss vssd1 0 0
 
 * port ${port} clock and controls

@@ -1,0 +1,31 @@
+# edgeaccess: `make build` writes the default macro's Liberty at tt, `make test` runs the tests.
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+MACRO ?= sky130_sram_1kbyte_1rw1r_32x256_8
+CORNER ?= tt_025C_1v80
+
+.PHONY: all build test sample signoff clean
+
+all: build
+
+$(BIN)/edgeaccess: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+build: $(BIN)/edgeaccess
+	$(BIN)/python -m edgeaccess build --macro $(MACRO) --corner $(CORNER)
+
+test: $(BIN)/edgeaccess
+	$(BIN)/python -m pytest -q
+
+sample: build
+	$(BIN)/python -m edgeaccess sample --macro $(MACRO) --corner $(CORNER)
+
+signoff: build
+	signoff run signoff/edgeaccess.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+"""Sign-off benches: the built Liberty and laws against fresh runs of decks built from the signed-off netlist."""
+
+from __future__ import annotations
+
+import json
+import os
+import re
+from pathlib import Path
+
+from . import build, flow, liberty, netlist
+from .header import Corner
+from .sense import SenseLaw
+
+# Check points of the tables: (slew ns, load pF). A grid point, a point off the grid in both axes, and one in the
+# last interval of both axes.
+TABLE_CHECKS = ((0.005, 0.02756), (0.0025, 0.004), (0.025, 0.02))
+FIGURE_TABLES = (("access", "falling_edge", "cell_rise"), ("rise_transition", "falling_edge", "rise_transition"),
+                 ("reset", "rising_edge", "cell_fall"), ("fall_transition", "rising_edge", "fall_transition"))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment() -> dict:
+    values = {}
+    for name in ("NETLIST", "HEADER", "CORNER", "VDD", "TEMP", "DIR"):
+        value = os.environ.get(f"SIGNOFF_{name}")
+        if not value:
+            raise BenchError(f"$SIGNOFF_{name} is not set; benches run under signoff")
+        values[name.lower()] = value
+    return values
+
+
+def signed_off_header(path: str, vdd: float) -> str:
+    """The header's models and temperature. Its `.param vdd` is taken out because the decks carry the supply as
+    `supply` (see kit.model_header); the value must agree with the corner."""
+    lines, found = [], []
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*\.param\s+vdd\s*=\s*(\S+)\s*", line, re.I)
+        if match:
+            found.append(float(match[1]))
+            continue
+        lines.append(line)
+    if not found:
+        raise BenchError(f"{path} sets no vdd")
+    if any(abs(value - vdd) > 1e-9 for value in found):
+        raise BenchError(f"{path} sets vdd {found}, the corner {vdd}")
+    return "\n".join(lines) + "\n"
+
+
+def setup_from_signoff(macro: str, cores: int | None) -> flow.Setup:
+    env = environment()
+    corner = Corner.parse(env["corner"])
+    if abs(corner.vdd - float(env["vdd"])) > 1e-9 or abs(corner.temp - float(env["temp"])) > 1e-9:
+        raise BenchError(f"corner {corner.name} disagrees with SIGNOFF_VDD {env['vdd']} and SIGNOFF_TEMP {env['temp']}")
+    header = signed_off_header(env["header"], corner.vdd)
+    kit = netlist.read(env["netlist"])
+    return flow.Setup(macro, corner, cores=cores, root=Path(env["dir"]).resolve(), header=header, netlist=kit)
+
+
+def readpath(setup: flow.Setup) -> dict:
+    corner = setup.corner.name
+    path = build.out_folder(setup.macro, corner) / build.library_name(setup.macro, corner)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; the build writes it before signoff runs")
+    library = liberty.read_library(path)
+    points = [(port, slew * 1e-9, load * 1e-12) for port in build.PORTS for slew, load in TABLE_CHECKS]
+    reads = flow.path_points(setup, points)
+    rows, misses = [], 0
+    for read in reads:
+        for figure, timing_type, table in FIGURE_TABLES:
+            key = (f"dout{read.port}", f"clk{read.port}", timing_type, table)
+            if key not in library.tables:
+                raise BenchError(f"{path} has no {table} for {key[0]} {timing_type}")
+            value = library.tables[key].lookup(read.slew * 1e9, read.cload * 1e12) * 1e-9
+            measured = getattr(read, figure)
+            miss = not flow.within(value, measured)
+            misses += miss
+            rows.append({"port": read.port, "figure": figure, "slew": read.slew, "load": read.cload,
+                         "liberty": value, "ngspice": measured, "miss": miss})
+    worst = max(abs(row["liberty"] - row["ngspice"]) / row["ngspice"] * 100 for row in rows)
+    return {"table_misses": misses, "table_points": len(rows), "table_worst_pct": worst, "rows": rows}
+
+
+def laws(setup: flow.Setup) -> dict:
+    corner = setup.corner.name
+    source = build.out_folder(setup.macro, corner) / "model.json"
+    if not source.is_file():
+        raise BenchError(f"{source} is missing; the build writes it before signoff runs")
+    result = json.loads(source.read_text())
+    misses, rows = 0, []
+    for port, entry in sorted(result["ports"].items()):
+        law = SenseLaw(**entry["sense_law"])
+        held = [(read["tdelay"], read["cload"]) for read in entry["sense_held"]]
+        delay = entry["law_delay"]
+        loads = [(delay, flow.C_REF)] + [(delay, cload) for cload in flow.HELD_OUT_LOADS]
+        reads = flow.sense_points(setup, int(port), held + loads)
+        for read in reads[:len(held)]:
+            if not read.resolved or read.before_en:
+                raise BenchError(f"port {port}: held-out sense point at {read.tdelay:.3g} s no longer resolves after EN")
+            value = float(law.delay(read.dv)) if law.dv_min <= read.dv <= law.dv_max else float("nan")
+            miss = not (value == value and flow.within(value, read.sense))
+            misses += miss
+            rows.append({"port": port, "law": "sense", "dv": read.dv, "ngspice": read.sense, "model": value, "miss": miss})
+        reference = reads[len(held)]
+        for read in reads[len(held) + 1:]:
+            for figure, stage_figure in build.LAW_FIGURES.items():
+                values = entry["load_laws"][figure]
+                from .load import LoadLaw
+                law_value = getattr(reference, stage_figure) + float(LoadLaw(**values).at_load(read.cload))
+                measured = getattr(read, stage_figure)
+                miss = not flow.within(law_value, measured)
+                misses += miss
+                rows.append({"port": port, "law": f"load {figure}", "cload": read.cload, "ngspice": measured,
+                             "model": law_value, "miss": miss})
+    return {"law_misses": misses, "law_points": len(rows), "rows": rows}
+
+
+def run(name: str, macro: str, cores: int | None) -> int:
+    setup = setup_from_signoff(macro, cores)
+    figures = readpath(setup) if name == "readpath" else laws(setup)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    flow.write_json(folder / f"{name}.json", figures)
+    for row in figures["rows"]:
+        if row["miss"]:
+            print(f"miss: {row}")
+    for key, value in figures.items():
+        if key != "rows":
+            print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    return 0

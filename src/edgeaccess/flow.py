@@ -1,0 +1,224 @@
+"""Characterisation of one macro at one corner: path deck reads, sense-stage sweeps and the laws fitted to them."""
+
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import devices, kit, load, measure, netlist, runs, sense, slicer
+from .header import Corner
+
+# Peak RSS of one path-deck worker, measured with /usr/bin/time -v (doc/budget.md); sizes its memory slot.
+PATH_RSS_GB = 0.15
+
+# Tran settings from the convergence runs in doc/budget.md: crossings moved less than 0.1 ps between h and h/2.
+PATH_TRAN = "tran 10p {stop} 0 20p"
+STAGE_TRAN = "tran 5p 7.6n 0 10p"
+
+PATH_VECTORS = ("clk", "wl_en", "wl", "bl", "br", "rbl_bl", "s_en", "p_en_bar", "dint", "dint_bar", "dout")
+
+# Reference load for h = C / C_ref. The plan takes C_ref from the din pin capacitance, which is not measured yet,
+# so the middle load of the kit's template stands in.
+C_REF = 6.89e-15
+
+# Clock period of the path deck: the read must finish inside the low phase and the precharge inside the high one.
+PERIOD = 5e-9
+HIGH = 2e-9
+
+# Sense sweep: wordline to sense-enable intervals (s) and loads (F)
+SENSE_DELAYS = tuple(round(0.30e-9 + 0.05e-9 * step, 12) for step in range(14))
+LAW_DELAYS = (0.45e-9, 0.6e-9, 1.4e-9)
+LAW_LOADS = (1.72e-15, 3.44e-15, 6.89e-15, 13.78e-15, 27.56e-15)
+HELD_OUT_LOADS = (3.44e-15, 13.78e-15)
+
+
+@dataclass
+class Setup:
+    macro: str
+    corner: Corner
+    cores: int | None = None
+    root: Path = field(default_factory=Path.cwd)
+    header: str | None = None
+    netlist: netlist.Netlist | None = None
+
+    def __post_init__(self):
+        self.views = kit.views(self.macro)
+        self.kit = self.netlist or netlist.read(self.views.spice)
+        if self.header is None:
+            self.header = kit.model_header(self.corner)
+        self.compiler = devices.Compiler(self.header, Path.cwd(), self.kit)
+        self.ledger = runs.Ledger()
+
+    def run(self, jobs):
+        return runs.run_jobs(jobs, self.cores, root=self.root, ledger=self.ledger)
+
+
+# Path deck
+
+@dataclass(frozen=True)
+class PathRead:
+    port: int
+    slew: float
+    cload: float
+    access: float
+    rise_transition: float
+    reset: float
+    fall_transition: float
+    timeline: dict
+    before_en: bool
+    dv: float
+
+
+def path_reads(port: int, words: int, mux: int) -> tuple[int, int]:
+    """History and measured addresses: rows 1 and 5 of column select 0 (bit 0 in physical column 0)."""
+    first, second = 1 * mux, 5 * mux
+    if second >= words:
+        raise ValueError("the macro has too few words for the path reads")
+    return first, second
+
+
+def path_job(setup: Setup, port: int, slew: float, cload: float) -> tuple[runs.Job, slicer.PathDeck]:
+    views = setup.views
+    first, second = path_reads(port, views.words, views.mux)
+    clocking = slicer.Clocking(PERIOD, HIGH, slew)
+    deck = slicer.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name, port, first,
+                            second, 0, 1, clocking, cload, views.words, views.word_bits, views.mux)
+    stop = deck.edges[4][0] + 1.6e-9
+    vectors = tuple(f"v({deck.probes[name]})" for name in PATH_VECTORS)
+    point = runs.Point((PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
+    label = f"path p{port} slew {slew * 1e12:g}ps load {cload * 1e15:g}fF"
+    return runs.Job(deck.text, [point], kind="path", rss_gb=PATH_RSS_GB, item=label), deck
+
+
+def read_path(wave: dict, deck: slicer.PathDeck, vdd: float, port: int, slew: float, cload: float) -> PathRead:
+    """Access after the second falling edge and reset after the third rising edge; both reads must be right."""
+    probe = {name: wave[f"v({deck.probes[name]})"] for name in PATH_VECTORS}
+    time = wave["time"]
+    half = vdd / 2
+    edges = deck.edges
+    history_end, fall, rise = edges[2][0], edges[3][0], edges[4][0]
+
+    history = measure.logic_at(time, probe["dout"], history_end, vdd)
+    if history != 0:
+        raise measure.MeasureError(f"port {port}: the history read returned {history}, not 0")
+    value = measure.logic_at(time, probe["dout"], rise, vdd)
+    if value != 1:
+        raise measure.MeasureError(f"port {port}: the measured read returned {value}, not 1")
+
+    clock_fall = measure.crossing(time, probe["clk"], half, "fall", fall - 0.5e-9)
+    clock_rise = measure.crossing(time, probe["clk"], half, "rise", rise - 0.5e-9)
+    timeline = {"clk_fall": clock_fall}
+    for name, edge in (("wl_en", "rise"), ("wl", "rise"), ("rbl_bl", "fall"), ("s_en", "rise"),
+                       ("dint_bar", "fall"), ("dout", "rise")):
+        timeline[name] = measure.crossing(time, probe[name], half, edge, clock_fall)
+    timeline["br"] = measure.crossing(time, probe["br"], half, "fall", clock_fall)
+    timeline["clk_rise"] = clock_rise
+    for name, edge in (("s_en", "fall"), ("p_en_bar", "fall"), ("wl", "fall"), ("dout", "fall")):
+        timeline[f"{name}_reset"] = measure.crossing(time, probe[name], half, edge, clock_rise)
+    timeline["br_reset"] = measure.crossing(time, probe["br"], half, "rise", clock_rise)
+
+    access = timeline["dout"] - clock_fall
+    reset = timeline["dout_reset"] - clock_rise
+    rise_transition = measure.transition(time, probe["dout"], vdd, "rise", after=clock_fall)
+    fall_transition = measure.transition(time, probe["dout"], vdd, "fall", after=clock_rise)
+    sense_en = timeline["s_en"]
+    dv = measure.value_at(time, probe["dint"], sense_en) - measure.value_at(time, probe["dint_bar"], sense_en)
+    relative = {name: value - clock_fall for name, value in timeline.items()}
+    return PathRead(port, slew, cload, access, rise_transition, reset, fall_transition, relative,
+                    timeline["dout"] < sense_en, dv)
+
+
+def path_points(setup: Setup, points: list[tuple[int, float, float]]) -> list[PathRead]:
+    built = [path_job(setup, port, slew, cload) for port, slew, cload in points]
+    results = setup.run([job for job, _ in built])
+    vdd = setup.corner.vdd
+    return [read_path(result[0], deck, vdd, port, slew, cload)
+            for (port, slew, cload), (_, deck), result in zip(points, built, results)]
+
+
+# Sense stage
+
+def sense_stage(setup: Setup, port: int, tdelay: float) -> slicer.StageDeck:
+    views = setup.views
+    first, second = path_reads(port, views.words, views.mux)
+    return slicer.sense_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
+                             setup.corner.name, port, 0,
+                             first // views.mux, second // views.mux, 1, C_REF, tdelay, WL_RAMP, EN_RAMP)
+
+
+# Wordline and sense-enable ramps (0-100%) of the stage decks, from the path deck's 10-90% times (doc/readpath.md)
+WL_RAMP = 60e-12
+EN_RAMP = 60e-12
+
+STAGE_VECTORS = ("v(en)", "v(wlb)", "v(dout)", "v(xsa.dint)", "v(xsa.dint_bar)", "v(pen)")
+
+
+def sense_points(setup: Setup, port: int, pairs: list[tuple[float, float]], chunk: int = 3) -> list[sense.SenseRead]:
+    """Sense-stage reads at (tdelay, cload) pairs; one loaded deck serves a few points through alterparam."""
+    deck = sense_stage(setup, port, pairs[0][0])
+    jobs = []
+    for start in range(0, len(pairs), chunk):
+        points = []
+        for tdelay, cload in pairs[start:start + chunk]:
+            commands = (f"alterparam tdelay={tdelay:.6g}", f"alterparam cload={cload:.6g}", "reset", STAGE_TRAN)
+            points.append(runs.Point(commands, STAGE_VECTORS))
+        jobs.append(runs.Job(deck.text, points, item=f"sense p{port} points {start}-{start + len(points) - 1}"))
+    results = setup.run(jobs)
+    waves = [wave for result in results for wave in result]
+    return [sense.read_sense(wave, deck.windows, setup.corner.vdd, tdelay, cload)
+            for wave, (tdelay, cload) in zip(waves, pairs)]
+
+
+def within(model: float, reference: float, percent: float = 5.0, absolute: float = 2e-12) -> bool:
+    """The project's accuracy bound: within 5% or 2 ps, whichever is looser."""
+    return abs(model - reference) <= max(abs(reference) * percent / 100, absolute)
+
+
+def fit_sense(reads: list[sense.SenseRead]) -> tuple[sense.SenseLaw, list[sense.SenseRead], list[sense.SenseRead], float | None]:
+    """Fit on every other usable point of the sweep; the rest are held out."""
+    unresolved = [read for read in reads if not read.resolved]
+    floor = None
+    usable = [read for read in reads if read.resolved and not read.before_en]
+    if unresolved:
+        # the largest differential that failed bounds b from below; a failed read has no dV of its own, so take
+        # the dV of the first resolved point as the bound only if no failure lies above it
+        failed = [read.tdelay for read in unresolved]
+        usable = [read for read in usable if read.tdelay > max(failed)]
+    usable.sort(key=lambda read: read.dv)
+    if len(usable) < 6:
+        raise sense.FitError(f"only {len(usable)} sense points resolve after EN; the fit needs six")
+    fitted, held = usable[0::2], usable[1::2]
+    law = sense.fit([read.dv for read in fitted], [read.sense for read in fitted], floor)
+    return law, fitted, held, floor
+
+
+def law_misses(law: sense.SenseLaw, held: list[sense.SenseRead]) -> list[dict]:
+    misses = []
+    for read in held:
+        if not law.dv_min <= read.dv <= law.dv_max:
+            misses.append({"dv": read.dv, "ngspice": read.sense, "law": None, "why": "outside the fitted range"})
+            continue
+        value = float(law.delay(read.dv))
+        if not within(value, read.sense):
+            misses.append({"dv": read.dv, "ngspice": read.sense, "law": value})
+    return misses
+
+
+def to_json(value):
+    if isinstance(value, (np.floating,)):
+        return float(value)
+    if hasattr(value, "__dataclass_fields__"):
+        return {key: to_json(item) for key, item in asdict(value).items()}
+    if isinstance(value, dict):
+        return {str(key): to_json(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [to_json(item) for item in value]
+    return value
+
+
+def write_json(path: Path, value) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(to_json(value), indent=1, sort_keys=True) + "\n")

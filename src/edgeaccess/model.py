@@ -1,0 +1,63 @@
+"""The read arcs of one port: path-deck figures at the reference load, carried over the load axis by the load laws."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .load import LoadLaw
+from .table import Table
+
+# Index values of the kit's CELL_TABLE template, in ns and pF, with points added where 5% between points needs them
+SLEWS_NS = (0.00125, 0.005, 0.04)
+LOADS_PF = (0.0017225, 0.00689, 0.02756)
+
+FIGURES = ("access", "rise_transition", "reset", "fall_transition")
+TABLES = {"access": "cell_rise", "rise_transition": "rise_transition", "reset": "cell_fall",
+          "fall_transition": "fall_transition"}
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class PortModel:
+    port: int
+    slews: tuple[float, ...]            # s, the path deck's clock slews at the reference load
+    figures: dict[str, tuple[float, ...]]   # s, per figure, one value per slew at the reference load
+    laws: dict[str, LoadLaw]            # per figure, the stage's delta over load
+    reference: float                    # F
+
+    def value(self, figure: str, slew: float, load: float) -> float:
+        """The model's figure at any slew (linear between path points) and load (s, F)."""
+        if figure not in self.figures:
+            raise ModelError(f"no figure {figure}")
+        slews = np.asarray(self.slews)
+        values = np.asarray(self.figures[figure])
+        if not slews[0] <= slew <= slews[-1]:
+            raise ModelError(f"slew {slew:.4g} s lies outside the path points {slews[0]:.4g} to {slews[-1]:.4g} s")
+        base = float(np.interp(slew, slews, values))
+        law = self.laws[figure]
+        return base + float(law.at_load(load) - law.at_load(self.reference))
+
+    def table(self, figure: str, slews_ns=SLEWS_NS, loads_pf=LOADS_PF) -> Table:
+        values = [[self.value(figure, slew * 1e-9, load * 1e-12) * 1e9 for load in loads_pf] for slew in slews_ns]
+        return Table(tuple(slews_ns), tuple(loads_pf), tuple(tuple(row) for row in values))
+
+
+def port_model(port: int, reads: list, laws: dict[str, LoadLaw], reference: float) -> PortModel:
+    """From path reads at the reference load over clock slew."""
+    at_reference = sorted((read for read in reads if read.port == port and abs(read.cload - reference) < 1e-18),
+                          key=lambda read: read.slew)
+    if len(at_reference) < 2:
+        raise ModelError(f"port {port}: the model needs path reads at two slews or more at the reference load")
+    slews = tuple(read.slew for read in at_reference)
+    if len(set(slews)) != len(slews):
+        raise ModelError(f"port {port}: two path reads share one slew")
+    missing = set(FIGURES) - set(laws)
+    if missing:
+        raise ModelError(f"port {port}: no load law for {', '.join(sorted(missing))}")
+    figures = {figure: tuple(getattr(read, figure) for read in at_reference) for figure in FIGURES}
+    return PortModel(port, slews, figures, dict(laws), reference)

@@ -1,0 +1,120 @@
+"""The latch-comparator law t = a / sqrt(dV - b) + c and its fit."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import least_squares
+
+
+class FitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class SenseLaw:
+    a: float
+    b: float
+    c: float
+    dv_min: float
+    dv_max: float
+    worst_pct: float
+
+    def delay(self, dv):
+        dv = np.asarray(dv, dtype=float)
+        if np.any(dv <= self.b):
+            raise FitError(f"dV at or below b = {self.b:.4g} does not resolve under this law")
+        return self.a / np.sqrt(dv - self.b) + self.c
+
+    def as_dict(self) -> dict:
+        return {"a": self.a, "b": self.b, "c": self.c, "dv_min": self.dv_min, "dv_max": self.dv_max,
+                "worst_pct": self.worst_pct}
+
+
+def fit(dv, delay, floor: float | None = None) -> SenseLaw:
+    """Least-squares fit of a/sqrt(dV-b)+c, relative error weighted.
+
+    `floor` is the largest differential that did not resolve: b may not lie below it, because the latch is
+    known to fail there.
+    """
+    dv = np.asarray(dv, dtype=float)
+    delay = np.asarray(delay, dtype=float)
+    if dv.shape != delay.shape or dv.size < 4:
+        raise FitError("the sense law needs four points or more")
+    if not (np.all(np.isfinite(dv)) and np.all(np.isfinite(delay))):
+        raise FitError("a sense point is not finite")
+    if np.any(delay <= 0):
+        raise FitError("a sense delay is not positive")
+    if np.unique(dv).size != dv.size:
+        raise FitError("two sense points share one dV")
+    order = np.argsort(dv)
+    dv, delay = dv[order], delay[order]
+
+    upper = dv[0] * (1 - 1e-6)
+    lower = -np.inf if floor is None else floor
+    if lower >= upper:
+        raise FitError(f"the floor {floor:.4g} V is not below the smallest fitted dV {dv[0]:.4g} V")
+    scale = delay.max()
+    b0 = max(lower, 0.0) if lower > -np.inf else 0.0
+    b0 = min(b0, dv[0] * 0.5) if b0 < upper else (lower + upper) / 2
+    start = np.array([(delay[0] - delay[-1]) / scale * np.sqrt(max(dv[0] - b0, 1e-9)) + 1e-3, b0, delay[-1] / scale * 0.5])
+
+    def residual(params):
+        a, b, c = params
+        model = a / np.sqrt(np.maximum(dv - b, 1e-12)) + c
+        return (model * scale - delay) / delay
+
+    bounds = ([0.0, lower if lower > -np.inf else -10.0 * dv[-1], -np.inf], [np.inf, upper, np.inf])
+    start[1] = np.clip(start[1], bounds[0][1] + 1e-12, bounds[1][1] - 1e-12)
+    result = least_squares(residual, start, bounds=bounds, xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=20000)
+    if not result.success:
+        raise FitError(f"the sense fit did not converge: {result.message}")
+    a, b, c = result.x
+    law = SenseLaw(a * scale, b, c * scale, float(dv[0]), float(dv[-1]), 0.0)
+    worst = float(np.max(np.abs(law.delay(dv) - delay) / delay) * 100)
+    return SenseLaw(law.a, law.b, law.c, law.dv_min, law.dv_max, worst)
+
+
+# Stage runs
+
+@dataclass(frozen=True)
+class SenseRead:
+    tdelay: float
+    cload: float
+    resolved: bool
+    en: float | None = None
+    dv: float | None = None
+    before_en: bool | None = None
+    sense: float | None = None
+    wl_to_dout: float | None = None
+    rise_transition: float | None = None
+    reset: float | None = None
+    fall_transition: float | None = None
+
+
+def read_sense(wave: dict, windows: dict, vdd: float, tdelay: float, cload: float) -> SenseRead:
+    """Figures of the measured read (data 1) of one sense-stage run."""
+    from . import measure
+
+    time = wave["time"]
+    start, reset = windows["read"], windows["reset"]
+    dout = wave["v(dout)"]
+    try:
+        value = measure.logic_at(time, dout, reset, vdd)
+    except measure.MeasureError:
+        value = None
+    if value != 1:
+        return SenseRead(tdelay, cload, False)
+
+    en = measure.crossing(time, wave["v(en)"], vdd / 2, "rise", start)
+    wl = measure.crossing(time, wave["v(wlb)"], vdd / 2, "rise", start)
+    dv = measure.value_at(time, wave["v(xsa.dint)"], en) - measure.value_at(time, wave["v(xsa.dint_bar)"], en)
+    out = measure.crossing(time, dout, vdd / 2, "rise", start)
+    # dout already past 50% at EN means dint_bar is below the inverter's switching point: no latch point
+    before = out <= en
+    rise = measure.transition(time, dout, vdd, "rise", after=start)
+    pen = measure.crossing(time, wave["v(pen)"], vdd / 2, "fall", reset - 0.1e-9)
+    fall_out = measure.crossing(time, dout, vdd / 2, "fall", pen)
+    fall = measure.transition(time, dout, vdd, "fall", after=pen)
+    return SenseRead(tdelay, cload, True, en, dv, before, out - en, out - wl, rise, fall_out - pen, fall)

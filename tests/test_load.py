@@ -1,0 +1,41 @@
+import numpy as np
+import pytest
+
+from edgeaccess import load
+from edgeaccess.sense import FitError
+
+
+def test_paper_carry_force_example():
+    # threshold-logic paper, section 4: g 2.1 ps, p 219 ps, h 32 gives 286.2 ps
+    law = load.LoadLaw(2.1, 219.0, 1.0, 1, 32, 0)
+    assert float(law.delay(32)) == pytest.approx(286.2, abs=1e-9)
+
+
+def test_fit_recovers_line_and_reference_scaling():
+    reference = 6.89e-15
+    loads = np.array([1.72e-15, 6.89e-15, 13.78e-15, 27.56e-15])
+    delay = 2.1 * loads / reference + 219.0
+    law = load.fit(loads, delay, reference)
+    assert law.g == pytest.approx(2.1)
+    assert law.p == pytest.approx(219.0)
+    assert float(law.at_load(20e-15)) == pytest.approx(2.1 * 20 / 6.89 + 219.0)
+
+
+def test_a_factor_of_two_in_reference_is_seen():
+    loads = np.array([1.0, 2.0, 4.0])
+    law = load.fit(loads, 3 * loads, 1.0)
+    doubled = load.fit(loads, 3 * loads, 2.0)
+    assert float(doubled.at_load(3.0)) == pytest.approx(float(law.at_load(3.0)))
+    assert doubled.g == pytest.approx(2 * law.g)
+
+
+@pytest.mark.parametrize("loads, delay, reference", [
+    ([1, 2], [1, 2], 1),
+    ([1, 2, 0], [1, 2, 3], 1),
+    ([1, 2, 2], [1, 2, 3], 1),
+    ([1, 2, 3], [1, float("inf"), 3], 1),
+    ([1, 2, 3], [1, 2, 3], 0),
+])
+def test_garbled_points_raise(loads, delay, reference):
+    with pytest.raises(FitError):
+        load.fit(loads, delay, reference)
