@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import build, flow, liberty, netlist
 from .header import Corner
+from .load import PiecewiseLoad
 from .sense import SenseLaw
 
 # Check points of the tables: (slew ns, load pF). A grid point, a point off the grid in both axes, and one in the
@@ -94,10 +95,11 @@ def laws(setup: flow.Setup) -> dict:
         law = SenseLaw(**entry["sense_law"])
         held = [(read["tdelay"], read["cload"]) for read in entry["sense_held"]]
         delay = entry["law_delay"]
-        loads = [(delay, flow.C_REF)] + [(delay, cload) for cload in flow.HELD_OUT_LOADS]
+        checked = sorted({check["cload"] for check in entry["load_checks"]})
+        loads = [(delay, flow.C_REF)] + [(delay, cload) for cload in checked]
         reads = flow.sense_points(setup, int(port), held + loads)
         for read in reads[:len(held)]:
-            if not read.resolved or read.before_en:
+            if not read.resolved or read.moved:
                 raise BenchError(f"port {port}: held-out sense point at {read.tdelay:.3g} s no longer resolves after EN")
             value = float(law.delay(read.dv)) if law.dv_min <= read.dv <= law.dv_max else float("nan")
             miss = not (value == value and flow.within(value, read.sense))
@@ -107,8 +109,8 @@ def laws(setup: flow.Setup) -> dict:
         for read in reads[len(held) + 1:]:
             for figure, stage_figure in build.LAW_FIGURES.items():
                 values = entry["load_laws"][figure]
-                from .load import LoadLaw
-                law_value = getattr(reference, stage_figure) + float(LoadLaw(**values).at_load(read.cload))
+                law_value = getattr(reference, stage_figure) + float(PiecewiseLoad(
+                    tuple(values["loads"]), tuple(values["deltas"]), values["reference"]).at_load(read.cload))
                 measured = getattr(read, stage_figure)
                 miss = not flow.within(law_value, measured)
                 misses += miss

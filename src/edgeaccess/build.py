@@ -22,12 +22,10 @@ def library_name(macro: str, corner: str) -> str:
     return f"{macro}__{corner}.lib"
 
 
-def stage_pairs() -> tuple[list[tuple[float, float]], list[tuple[float, float]]]:
-    """Sense sweep at the reference load, then the load grid at the law delays."""
-    sweep = [(delay, flow.C_REF) for delay in flow.SENSE_DELAYS]
-    grid = [(delay, cload) for delay in flow.LAW_DELAYS for cload in flow.LAW_LOADS
-            if (delay, cload) not in sweep]
-    return sweep, grid
+def path_interval(reads) -> float:
+    """Wordline 50% to s_en 50% on the path deck, rounded to 10 ps."""
+    intervals = [read.timeline["s_en"] - read.timeline["wl"] for read in reads]
+    return round(sum(intervals) / len(intervals), 11)
 
 
 LAW_FIGURES = {
@@ -39,59 +37,98 @@ LAW_FIGURES = {
 }
 
 
-def fit_load_laws(reads, delay: float) -> tuple[dict[str, load.LoadLaw], list[dict]]:
-    """Load laws at one wordline-to-EN interval: the delta of each figure from the reference load."""
-    at_delay = {read.cload: read for read in reads if abs(read.tdelay - delay) < 1e-15 and read.resolved}
-    missing = [cload for cload in flow.LAW_LOADS if cload not in at_delay]
-    if missing:
-        raise FitError(f"no resolved stage read at {delay:.3g} s for loads {missing}")
-    reference = at_delay[flow.C_REF]
-    fitted = [cload for cload in flow.LAW_LOADS if cload not in flow.HELD_OUT_LOADS]
-    laws, checks = {}, []
-    for figure, stage_figure in LAW_FIGURES.items():
-        base = getattr(reference, stage_figure)
-        deltas = [getattr(at_delay[cload], stage_figure) - base for cload in fitted]
-        law = load.fit(fitted, deltas, flow.C_REF)
-        laws[figure] = law
-        for cload in flow.HELD_OUT_LOADS:
-            measured = getattr(at_delay[cload], stage_figure)
-            predicted = base + float(law.at_load(cload))
-            checks.append({"figure": figure, "delay": delay, "cload": cload, "ngspice": measured,
-                           "law": predicted, "miss": not flow.within(predicted, measured)})
-    return laws, checks
+def law_from(reads: dict, loads: list[float], figure: str) -> load.PiecewiseLoad:
+    stage_figure = LAW_FIGURES[figure]
+    base = getattr(reads[flow.C_REF], stage_figure)
+    return load.PiecewiseLoad(tuple(loads), tuple(getattr(reads[cload], stage_figure) - base for cload in loads), flow.C_REF)
+
+
+def midpoints(loads: list[float]) -> list[float]:
+    return [round((low + high) / 2, 21) for low, high in zip(loads, loads[1:])]
+
+
+def stage_load_laws(setup: flow.Setup, intervals: dict[int, float]) -> dict[int, dict]:
+    """The stage's load laws per interval of their own load grid, refined where a check halfway between two
+    loads misses, for flow.REFINE rounds. The last round's checks are points that the final laws never saw."""
+    grids = {port: list(flow.LAW_LOADS) for port in intervals}
+    reads = {port: {} for port in intervals}
+    for round_number in range(flow.REFINE + 1):
+        requests = {}
+        for port, grid in grids.items():
+            wanted = [cload for cload in [*grid, *midpoints(grid)] if cload not in reads[port]]
+            if wanted:
+                requests[port] = [(intervals[port], cload) for cload in wanted]
+        if requests:
+            for port, found in flow.sense_batches(setup, requests).items():
+                for (delay, cload), read in zip(requests[port], found):
+                    if not read.resolved:
+                        raise FitError(f"port {port}: the stage read at {cload * 1e15:.2f} fF failed")
+                    reads[port][cload] = read
+        checks, added = {}, False
+        for port, grid in grids.items():
+            checks[port] = []
+            for figure, stage_figure in LAW_FIGURES.items():
+                law = law_from(reads[port], grid, figure)
+                base = getattr(reads[port][flow.C_REF], stage_figure)
+                for cload in midpoints(grid):
+                    measured = getattr(reads[port][cload], stage_figure)
+                    predicted = base + float(law.at_load(cload))
+                    checks[port].append({"figure": figure, "delay": intervals[port], "cload": cload,
+                                         "ngspice": measured, "law": predicted,
+                                         "miss": not flow.within(predicted, measured)})
+            missed = sorted({check["cload"] for check in checks[port] if check["miss"]})
+            if missed and round_number < flow.REFINE:
+                grids[port] = sorted({*grid, *missed})
+                added = True
+        if not added:
+            break
+    result = {}
+    for port, grid in grids.items():
+        laws = {figure: law_from(reads[port], grid, figure) for figure in LAW_FIGURES}
+        lines = {}
+        for figure, stage_figure in LAW_FIGURES.items():
+            index = [cload for cload in flow.LOAD_INDEX]
+            base = getattr(reads[port][flow.C_REF], stage_figure)
+            line = load.fit(index, [getattr(reads[port][cload], stage_figure) - base for cload in index], flow.C_REF)
+            worst = max(abs(base + float(line.at_load(cload)) - getattr(reads[port][cload], stage_figure))
+                        / getattr(reads[port][cload], stage_figure) * 100 for cload in midpoints(index))
+            lines[figure] = line.as_dict() | {"held_out_worst_pct": worst}
+        result[port] = {"laws": laws, "checks": checks[port], "lines": lines, "reads": list(reads[port].values())}
+    return result
 
 
 def characterise(setup: flow.Setup) -> dict:
     started = time.time()
-    sweep, grid = stage_pairs()
     result = {"macro": setup.macro, "corner": setup.corner.name, "c_ref": flow.C_REF, "ports": {}}
 
-    # path reads at the reference load over clock slew
+    # path reads: over clock slew at the reference load, and over the load index at the middle slew
+    load_slew = model.SLEWS_NS[1] * 1e-9
     points = [(port, slew * 1e-9, flow.C_REF) for port in PORTS for slew in model.SLEWS_NS]
+    points += [(port, load_slew, cload) for port in PORTS for cload in flow.LOAD_INDEX if cload != flow.C_REF]
     path = flow.path_points(setup, points)
+    intervals = {port: path_interval([read for read in path if read.port == port and read.cload == flow.C_REF])
+                 for port in PORTS}
+
+    # coarse sense sweep, then the fine sweep
+    coarse_pairs = [(delay, flow.C_REF) for delay in flow.SENSE_DELAYS]
+    coarse = flow.sense_batches(setup, {port: coarse_pairs for port in PORTS})
+    fine = flow.sense_batches(setup, {port: [(delay, flow.C_REF) for delay in flow.fine_delays(coarse[port])]
+                                      for port in PORTS})
+    stage_laws = stage_load_laws(setup, intervals)
 
     for port in PORTS:
-        stage = flow.sense_points(setup, port, sweep + grid)
-        law, fitted, held, floor = flow.fit_sense(stage[:len(sweep)])
+        sweep = coarse[port] + fine[port]
+        law, fitted, held, floor = flow.fit_sense(sweep)
         sense_misses = flow.law_misses(law, held)
         port_path = [read for read in path if read.port == port]
         before = [read.before_en for read in port_path]
-        if all(before):
-            mechanism, delay = "before s_en", max(flow.LAW_DELAYS)
-        elif not any(before):
-            # the post-EN law at the sweep interval whose latch differential is nearest the path's
-            dv = sum(read.dv for read in port_path) / len(port_path)
-            candidates = [read for read in stage[:len(sweep)] if read.tdelay in flow.LAW_DELAYS[:-1] and read.dv]
-            delay = min(candidates, key=lambda read: abs(read.dv - dv)).tdelay
-            mechanism = "after s_en"
-        else:
-            raise FitError(f"port {port}: dout crosses before s_en at some slews and after it at others")
-        laws, load_checks = fit_load_laws(stage, delay)
+        mechanism = "before s_en" if all(before) else "after s_en" if not any(before) else "before or after s_en by load"
+        entry = stage_laws[port]
         result["ports"][str(port)] = {
-            "path": port_path, "mechanism": mechanism, "law_delay": delay,
+            "path": port_path, "mechanism": mechanism, "law_delay": intervals[port], "load_slew": load_slew,
             "sense_law": law.as_dict(), "sense_fitted": fitted, "sense_held": held, "sense_floor": floor,
-            "sense_misses": sense_misses, "load_laws": {name: value.as_dict() for name, value in laws.items()},
-            "load_checks": load_checks, "stage": stage,
+            "sense_misses": sense_misses, "load_laws": {name: value.as_dict() for name, value in entry["laws"].items()},
+            "load_lines": entry["lines"], "load_checks": entry["checks"], "stage": sweep + entry["reads"],
         }
     result["cpu_table"] = setup.ledger.table()
     result["wall_seconds"] = time.time() - started
@@ -102,8 +139,7 @@ def port_models(result: dict) -> list[model.PortModel]:
     models = []
     for port, entry in sorted(result["ports"].items()):
         reads = [flow.PathRead(**read) if isinstance(read, dict) else read for read in entry["path"]]
-        laws = {name: load.LoadLaw(**value) for name, value in entry["load_laws"].items()}
-        models.append(model.port_model(int(port), reads, laws, result["c_ref"]))
+        models.append(model.port_model(int(port), reads, result["c_ref"], entry["load_slew"]))
     return models
 
 
@@ -143,8 +179,11 @@ def errors_report(result: dict) -> str:
                   f"| {law['dv_min']:.3f} to {law['dv_max']:.3f} V | {law['worst_pct']:.2f}% | {len(entry['sense_misses'])} |"]
         for name, value in entry["load_laws"].items():
             misses = sum(check["miss"] for check in entry["load_checks"] if check["figure"] == name)
-            lines.append(f"| load, {name} | g {value['g'] * 1e12:.3f} ps, p {value['p'] * 1e12:.3f} ps "
-                         f"| h {value['h_min']:.2f} to {value['h_max']:.2f} | {value['worst'] * 1e12:.3f} ps | {misses} |")
+            piecewise = load.PiecewiseLoad(tuple(value["loads"]), tuple(value["deltas"]), value["reference"])
+            segments = ", ".join(f"{g * 1e12:.1f}h{p * 1e12:+.1f}" for g, p in piecewise.segments())
+            line = entry["load_lines"][name]
+            lines.append(f"| load, {name} | per interval (ps): {segments} | {value['loads'][0] * 1e15:.2f} to "
+                         f"{value['loads'][-1] * 1e15:.2f} fF | one line: {line['held_out_worst_pct']:.2f}% held out | {misses} |")
         lines += ["", "| held-out point | ngspice (ps) | law (ps) | error |", "|---|---:|---:|---:|"]
         for read in entry["sense_held"]:
             dv = read["dv"] if isinstance(read, dict) else read.dv

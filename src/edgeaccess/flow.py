@@ -15,8 +15,10 @@ from .header import Corner
 PATH_RSS_GB = 0.15
 
 # Tran settings from the convergence runs in doc/budget.md: crossings moved less than 0.1 ps between h and h/2.
-PATH_TRAN = "tran 10p {stop} 0 20p"
-STAGE_TRAN = "tran 5p 7.6n 0 10p"
+# The path deck starts from its initial conditions (uic): its operating point took over 8 minutes of gmin
+# stepping, and the history read flushes whatever state power-up leaves.
+PATH_TRAN = "tran 10p {stop} 0 20p uic"
+STAGE_TRAN = "tran 2.5p 8.6n 0 5p"
 
 PATH_VECTORS = ("clk", "wl_en", "wl", "bl", "br", "rbl_bl", "s_en", "p_en_bar", "dint", "dint_bar", "dout")
 
@@ -24,15 +26,23 @@ PATH_VECTORS = ("clk", "wl_en", "wl", "bl", "br", "rbl_bl", "s_en", "p_en_bar", 
 # so the middle load of the kit's template stands in.
 C_REF = 6.89e-15
 
-# Clock period of the path deck: the read must finish inside the low phase and the precharge inside the high one.
+# Clock of the path deck: the precharge must finish inside the high phase and the history read inside the first
+# low phase; the measured read gets a longer low phase so that dout settles into 27.56 fF before the reset.
 PERIOD = 5e-9
 HIGH = 2e-9
+MEASURED_LOW = 5e-9
 
-# Sense sweep: wordline to sense-enable intervals (s) and loads (F)
-SENSE_DELAYS = tuple(round(0.30e-9 + 0.05e-9 * step, 12) for step in range(14))
-LAW_DELAYS = (0.45e-9, 0.6e-9, 1.4e-9)
-LAW_LOADS = (1.72e-15, 3.44e-15, 6.89e-15, 13.78e-15, 27.56e-15)
-HELD_OUT_LOADS = (3.44e-15, 13.78e-15)
+# Sense sweep: a coarse pass over wordline to sense-enable intervals (s), then a fine pass over the window where
+# the read resolves and dout has not moved at EN
+SENSE_DELAYS = tuple(round(0.30e-9 + 0.05e-9 * step, 12) for step in range(24))
+FINE_STEP = 0.01e-9
+
+# Load grid (F): the Liberty's load index, which holds the kit template's three loads, and the stage law's loads.
+# The stage law starts on the index, is checked halfway between neighbouring loads, and takes a checked load
+# into its own grid where the check misses, for REFINE rounds.
+LOAD_INDEX = (1.7225e-15, 3.445e-15, 6.89e-15, 13.78e-15, 27.56e-15)
+LAW_LOADS = LOAD_INDEX
+REFINE = 2
 
 
 @dataclass
@@ -83,10 +93,11 @@ def path_reads(port: int, words: int, mux: int) -> tuple[int, int]:
 def path_job(setup: Setup, port: int, slew: float, cload: float) -> tuple[runs.Job, slicer.PathDeck]:
     views = setup.views
     first, second = path_reads(port, views.words, views.mux)
-    clocking = slicer.Clocking(PERIOD, HIGH, slew)
+    clocking = slicer.Clocking(PERIOD, HIGH, slew, measured_low=MEASURED_LOW)
     deck = slicer.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name, port, first,
                             second, 0, 1, clocking, cload, views.words, views.word_bits, views.mux)
-    stop = deck.edges[4][0] + 1.6e-9
+    # a heavy load stretches the reset's fall, so its run goes on for another nanosecond
+    stop = deck.edges[4][0] + 2.5e-9 + (1e-9 if cload > C_REF else 0.0)
     vectors = tuple(f"v({deck.probes[name]})" for name in PATH_VECTORS)
     point = runs.Point((PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
     label = f"path p{port} slew {slew * 1e12:g}ps load {cload * 1e15:g}fF"
@@ -157,40 +168,71 @@ STAGE_VECTORS = ("v(en)", "v(wlb)", "v(dout)", "v(xsa.dint)", "v(xsa.dint_bar)",
 
 
 def sense_points(setup: Setup, port: int, pairs: list[tuple[float, float]], chunk: int = 3) -> list[sense.SenseRead]:
-    """Sense-stage reads at (tdelay, cload) pairs; one loaded deck serves a few points through alterparam."""
-    deck = sense_stage(setup, port, pairs[0][0])
-    jobs = []
-    for start in range(0, len(pairs), chunk):
-        points = []
-        for tdelay, cload in pairs[start:start + chunk]:
-            commands = (f"alterparam tdelay={tdelay:.6g}", f"alterparam cload={cload:.6g}", "reset", STAGE_TRAN)
-            points.append(runs.Point(commands, STAGE_VECTORS))
-        jobs.append(runs.Job(deck.text, points, item=f"sense p{port} points {start}-{start + len(points) - 1}"))
+    return sense_batches(setup, {port: pairs}, chunk)[port]
+
+
+def sense_batches(setup: Setup, requests: dict[int, list[tuple[float, float]]], chunk: int = 3) -> dict[int, list[sense.SenseRead]]:
+    """Sense-stage reads at (tdelay, cload) pairs for several ports in one batch of workers; one loaded deck
+    serves a few points through alterparam."""
+    jobs, owners, decks = [], [], {}
+    for port, pairs in requests.items():
+        deck = decks[port] = sense_stage(setup, port, pairs[0][0])
+        for start in range(0, len(pairs), chunk):
+            points = []
+            for tdelay, cload in pairs[start:start + chunk]:
+                commands = (f"alterparam tdelay={tdelay:.6g}", f"alterparam cload={cload:.6g}", "reset", STAGE_TRAN)
+                points.append(runs.Point(commands, STAGE_VECTORS))
+            jobs.append(runs.Job(deck.text, points, item=f"sense p{port} points {start}-{start + len(points) - 1}"))
+            owners.append(port)
     results = setup.run(jobs)
-    waves = [wave for result in results for wave in result]
-    return [sense.read_sense(wave, deck.windows, setup.corner.vdd, tdelay, cload)
-            for wave, (tdelay, cload) in zip(waves, pairs)]
+    waves = {port: [] for port in requests}
+    for port, result in zip(owners, results):
+        waves[port] += result
+    return {port: [sense.read_sense(wave, decks[port].windows, setup.corner.vdd, tdelay, cload)
+                   for wave, (tdelay, cload) in zip(waves[port], pairs)]
+            for port, pairs in requests.items()}
 
 
 def within(model: float, reference: float, percent: float = 5.0, absolute: float = 2e-12) -> bool:
     """The project's accuracy bound: within 5% or 2 ps, whichever is looser."""
-    return abs(model - reference) <= max(abs(reference) * percent / 100, absolute)
+    # the factor keeps a value exactly on the bound inside despite rounding in the subtraction
+    return abs(model - reference) <= max(abs(reference) * percent / 100, absolute) * (1 + 1e-9)
+
+
+def fine_delays(reads: list[sense.SenseRead]) -> list[float]:
+    """Intervals at FINE_STEP from the last failing to the first moved coarse point, the coarse ones left out."""
+    failed = [read.tdelay for read in reads if not read.resolved]
+    moved = [read.tdelay for read in reads if read.resolved and read.moved and read.tdelay > max(failed, default=0)]
+    if not moved:
+        raise sense.FitError("the coarse sweep never reached a point where dout moves before EN")
+    start = max(failed, default=min(read.tdelay for read in reads))
+    stop = min(moved)
+    coarse = {round(read.tdelay, 12) for read in reads}
+    steps = int(round((stop - start) / FINE_STEP))
+    return [delay for delay in (round(start + FINE_STEP * step, 12) for step in range(1, steps)) if delay not in coarse]
 
 
 def fit_sense(reads: list[sense.SenseRead]) -> tuple[sense.SenseLaw, list[sense.SenseRead], list[sense.SenseRead], float | None]:
-    """Fit on every other usable point of the sweep; the rest are held out."""
+    """Fit on every other usable point of the sweep; the rest are held out.
+
+    The largest differential that failed to resolve is the floor of b. Points past the last failure only are
+    used, so a failure never sits inside the fitted range.
+    """
     unresolved = [read for read in reads if not read.resolved]
     floor = None
-    usable = [read for read in reads if read.resolved and not read.before_en]
+    usable = [read for read in reads if read.resolved and not read.moved]
     if unresolved:
-        # the largest differential that failed bounds b from below; a failed read has no dV of its own, so take
-        # the dV of the first resolved point as the bound only if no failure lies above it
         failed = [read.tdelay for read in unresolved]
         usable = [read for read in usable if read.tdelay > max(failed)]
+        floor = max(read.dv for read in unresolved)
     usable.sort(key=lambda read: read.dv)
+    if floor is not None and usable and floor >= usable[0].dv:
+        raise sense.FitError(f"a read failed at dV {floor:.3f} V, above the resolved {usable[0].dv:.3f} V")
     if len(usable) < 6:
         raise sense.FitError(f"only {len(usable)} sense points resolve after EN; the fit needs six")
-    fitted, held = usable[0::2], usable[1::2]
+    # every other point is fitted and both ends always are, so each held-out point lies inside the fitted range
+    fitted = usable[0::2] + ([usable[-1]] if len(usable) % 2 == 0 else [])
+    held = [read for read in usable if read not in fitted]
     law = sense.fit([read.dv for read in fitted], [read.sense for read in fitted], floor)
     return law, fitted, held, floor
 

@@ -45,3 +45,36 @@ def fit(capacitance, delay, reference: float) -> LoadLaw:
     g, p = np.polyfit(h, delay, 1)
     worst = float(np.max(np.abs(g * h + p - delay)))
     return LoadLaw(float(g), float(p), reference, float(h.min()), float(h.max()), worst)
+
+
+@dataclass(frozen=True)
+class PiecewiseLoad:
+    """The load law fitted per interval of the load index: g_k * h + p_k between neighbouring index loads."""
+    loads: tuple[float, ...]    # F, increasing
+    deltas: tuple[float, ...]   # s, figure minus its value at the reference load
+    reference: float
+
+    def __post_init__(self):
+        if len(self.loads) < 2 or len(self.loads) != len(self.deltas):
+            raise FitError("a piecewise load law needs two loads or more, each with its delta")
+        if any(b <= a for a, b in zip(self.loads, self.loads[1:])):
+            raise FitError("the loads of a piecewise law must increase")
+        if not all(np.isfinite(self.deltas)):
+            raise FitError("a delta of the piecewise law is not finite")
+
+    def at_load(self, capacitance):
+        capacitance = np.asarray(capacitance, dtype=float)
+        if np.any(capacitance < self.loads[0] * (1 - 1e-9)) or np.any(capacitance > self.loads[-1] * (1 + 1e-9)):
+            raise FitError(f"load {capacitance} F lies outside the fitted {self.loads[0]:.4g} to {self.loads[-1]:.4g} F")
+        return np.interp(capacitance, self.loads, self.deltas)
+
+    def segments(self) -> list[tuple[float, float]]:
+        """(g, p) of each interval, in seconds, for h = C / reference."""
+        result = []
+        for (c0, d0), (c1, d1) in zip(zip(self.loads, self.deltas), zip(self.loads[1:], self.deltas[1:])):
+            g = (d1 - d0) / ((c1 - c0) / self.reference)
+            result.append((g, d0 - g * c0 / self.reference))
+        return result
+
+    def as_dict(self) -> dict:
+        return {"loads": list(self.loads), "deltas": list(self.deltas), "reference": self.reference}

@@ -6,12 +6,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .load import LoadLaw
+from .load import PiecewiseLoad
 from .table import Table
 
 # Index values of the kit's CELL_TABLE template, in ns and pF, with points added where 5% between points needs them
 SLEWS_NS = (0.00125, 0.005, 0.04)
-LOADS_PF = (0.0017225, 0.00689, 0.02756)
+LOADS_PF = (0.0017225, 0.003445, 0.00689, 0.01378, 0.02756)
 
 FIGURES = ("access", "rise_transition", "reset", "fall_transition")
 TABLES = {"access": "cell_rise", "rise_transition": "rise_transition", "reset": "cell_fall",
@@ -27,7 +27,7 @@ class PortModel:
     port: int
     slews: tuple[float, ...]            # s, the path deck's clock slews at the reference load
     figures: dict[str, tuple[float, ...]]   # s, per figure, one value per slew at the reference load
-    laws: dict[str, LoadLaw]            # per figure, the stage's delta over load
+    laws: dict[str, PiecewiseLoad]      # per figure, the stage's delta over load
     reference: float                    # F
 
     def value(self, figure: str, slew: float, load: float) -> float:
@@ -47,17 +47,26 @@ class PortModel:
         return Table(tuple(slews_ns), tuple(loads_pf), tuple(tuple(row) for row in values))
 
 
-def port_model(port: int, reads: list, laws: dict[str, LoadLaw], reference: float) -> PortModel:
-    """From path reads at the reference load over clock slew."""
-    at_reference = sorted((read for read in reads if read.port == port and abs(read.cload - reference) < 1e-18),
-                          key=lambda read: read.slew)
+def port_model(port: int, reads: list, reference: float, load_slew: float) -> PortModel:
+    """From path reads: over clock slew at the reference load, and over load at `load_slew`.
+
+    The load dependence is the path deck's own, taken per interval of the load index (g*h + p between
+    neighbouring loads), because the sense stage's rise does not match the path deck's (doc/readpath.md).
+    """
+    mine = [read for read in reads if read.port == port]
+    at_reference = sorted((read for read in mine if abs(read.cload - reference) < 1e-20), key=lambda read: read.slew)
     if len(at_reference) < 2:
         raise ModelError(f"port {port}: the model needs path reads at two slews or more at the reference load")
     slews = tuple(read.slew for read in at_reference)
     if len(set(slews)) != len(slews):
         raise ModelError(f"port {port}: two path reads share one slew")
-    missing = set(FIGURES) - set(laws)
-    if missing:
-        raise ModelError(f"port {port}: no load law for {', '.join(sorted(missing))}")
-    figures = {figure: tuple(getattr(read, figure) for read in at_reference) for figure in FIGURES}
-    return PortModel(port, slews, figures, dict(laws), reference)
+    over_load = sorted((read for read in mine if abs(read.slew - load_slew) < 1e-18), key=lambda read: read.cload)
+    loads = tuple(read.cload for read in over_load)
+    if len(loads) < 2 or len(set(loads)) != len(loads) or not any(abs(load - reference) < 1e-20 for load in loads):
+        raise ModelError(f"port {port}: the model needs path reads at two loads or more, the reference among them")
+    figures, laws = {}, {}
+    for figure in FIGURES:
+        figures[figure] = tuple(getattr(read, figure) for read in at_reference)
+        base = next(getattr(read, figure) for read in over_load if abs(read.cload - reference) < 1e-20)
+        laws[figure] = PiecewiseLoad(loads, tuple(getattr(read, figure) - base for read in over_load), reference)
+    return PortModel(port, slews, figures, laws, reference)

@@ -86,6 +86,7 @@ class SenseRead:
     en: float | None = None
     dv: float | None = None
     before_en: bool | None = None
+    moved: bool | None = None
     sense: float | None = None
     wl_to_dout: float | None = None
     rise_transition: float | None = None
@@ -100,21 +101,23 @@ def read_sense(wave: dict, windows: dict, vdd: float, tdelay: float, cload: floa
     time = wave["time"]
     start, reset = windows["read"], windows["reset"]
     dout = wave["v(dout)"]
+    en = measure.crossing(time, wave["v(en)"], vdd / 2, "rise", start)
+    dv = measure.value_at(time, wave["v(xsa.dint)"], en) - measure.value_at(time, wave["v(xsa.dint_bar)"], en)
     try:
         value = measure.logic_at(time, dout, reset, vdd)
     except measure.MeasureError:
         value = None
     if value != 1:
-        return SenseRead(tdelay, cload, False)
+        return SenseRead(tdelay, cload, False, en, dv)
 
-    en = measure.crossing(time, wave["v(en)"], vdd / 2, "rise", start)
     wl = measure.crossing(time, wave["v(wlb)"], vdd / 2, "rise", start)
-    dv = measure.value_at(time, wave["v(xsa.dint)"], en) - measure.value_at(time, wave["v(xsa.dint_bar)"], en)
     out = measure.crossing(time, dout, vdd / 2, "rise", start)
-    # dout already past 50% at EN means dint_bar is below the inverter's switching point: no latch point
     before = out <= en
+    # the latch law holds only while dout has not started to move at EN, that is while dint_bar is still well
+    # above the output inverter's switching point
+    moved = measure.value_at(time, dout, en) >= 0.1 * vdd
     rise = measure.transition(time, dout, vdd, "rise", after=start)
     pen = measure.crossing(time, wave["v(pen)"], vdd / 2, "fall", reset - 0.1e-9)
     fall_out = measure.crossing(time, dout, vdd / 2, "fall", pen)
     fall = measure.transition(time, dout, vdd, "fall", after=pen)
-    return SenseRead(tdelay, cload, True, en, dv, before, out - en, out - wl, rise, fall_out - pen, fall)
+    return SenseRead(tdelay, cload, True, en, dv, before, moved, out - en, out - wl, rise, fall_out - pen, fall)

@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 from dataclasses import dataclass
 
-from .netlist import Netlist, NetlistError
+from .netlist import Netlist, NetlistError, parse
 
 CUT = "__cut"
 CELL = re.compile(r"(?i)^xbit_r(\d+)_c(\d+)$")
@@ -73,6 +73,7 @@ class Sliced:
     top: str
     subckts: list[str]
     cells: int
+    devices: int
 
 
 def path_cells(kit: Netlist, macro: str, reads: list[Access], mux: int) -> Sliced:
@@ -126,7 +127,10 @@ def path_cells(kit: Netlist, macro: str, reads: list[Access], mux: int) -> Slice
 
     others = [name for name in kit.closure(macro) if name not in cut_names]
     cells = sum(1 for instance in kit["bitcell_array"].instances if array_cell(instance))
-    return Sliced("".join(texts), f"{kit[macro].name}{CUT}", others, cells)
+    text = "".join(texts)
+    whole = parse(text + "".join(kit.text(name) for name in others), "path deck")
+    devices = sum(whole.devices(f"{kit[macro].name}{CUT}").values())
+    return Sliced(text, f"{kit[macro].name}{CUT}", others, cells, devices)
 
 
 # Path deck
@@ -136,17 +140,23 @@ DECKS = Path(__file__).parent / "decks"
 
 @dataclass(frozen=True)
 class Clocking:
-    """Clock of the port under test, in seconds. The first rising edge comes at `start`."""
+    """Clock of the port under test, in seconds. The first rising edge comes at `start`.
+
+    The history read gets `period - high` of low phase and the measured read `measured_low`, long enough for a
+    slow rise into the largest load to settle before the reset edge.
+    """
     period: float
     high: float
     slew: float
     start: float = 0.1e-9
+    measured_low: float | None = None
 
     def edges(self, cycles: int) -> list[tuple[float, int]]:
-        edges = []
+        edges, rise = [], self.start
         for cycle in range(cycles):
-            rise = self.start + cycle * self.period
             edges += [(rise, 1), (rise + self.high, 0)]
+            low = self.measured_low if cycle == 1 and self.measured_low else self.period - self.high
+            rise += self.high + low
         return edges
 
     def ramp(self) -> float:
@@ -259,8 +269,7 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
         stimulus="\n".join(sources), ports=" ".join(ports), top=sliced.top,
         loads=f"cload dout{port}_{bit} 0 {{cload}}", initial="\n".join(initial),
         saves=" ".join(f"v({node})" for node in probes.values()))
-    devices = sum(kit.devices(macro).values())
-    return PathDeck(deck, probes, edges, edges[-1][0] + clocking.period - clocking.high, devices)
+    return PathDeck(deck, probes, edges, edges[-1][0] + clocking.period - clocking.high, sliced.devices)
 
 
 # Sense stage deck
@@ -352,5 +361,5 @@ def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, c
         header=header.strip(), supply=f"{supply:g}", cells=compiled.text + body + extra, cload=f"{cload:.6g}", tdelay=f"{tdelay:.6g}",
         wl_ramp=f"{wl_ramp:.6g}", en_ramp=f"{en_ramp:.6g}", instances="\n".join(instances),
         initial="\n".join(initial), saves=" ".join(f"v({node})" for node in probes.values()))
-    windows = {"read": 3.9e-9, "reset": 6.2e-9, "stop": 7.6e-9, "width": width}
+    windows = {"read": 3.9e-9, "reset": 6.2e-9, "stop": 8.6e-9, "width": width}
     return StageDeck(text, probes, windows)

@@ -1,0 +1,74 @@
+# edgeaccess
+
+edgeaccess characterises the read path of the sky130 SRAM macros. It slices the read path out of the kit's
+macro netlist, runs the slices in ngspice through libngspice, fits a latch-comparator law
+t = a/sqrt(dV - b) + c and a load law g·h + p, and writes a Liberty library for each corner together with
+the fitted parameters and their errors. Every number in its outputs comes from its own ngspice runs. No
+table value of a shipped library enters a model.
+
+The first macro is `sky130_sram_1kbyte_1rw1r_32x256_8` at `tt_025C_1v80`.
+
+## Set-up and use
+
+Two commands do everything on a fresh machine with the tools below:
+
+```
+make build    # writes build/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/*.lib, model.json, errors.md
+make test     # the tests
+```
+
+`make sample` copies the built Liberty, model and error report under `results/`, where the committed
+sample lives. `MACRO=` and `CORNER=` select another macro or corner.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 with libngspice (`/usr/local/lib/libngspice.so`) | every simulation, through a small ctypes binding |
+| OpenSTA (`sta`) | reads every Liberty written, with no warning allowed |
+| Yosys | reads every Liberty written |
+| `signoff` | the project's sign-off (`signoff run signoff/edgeaccess.toml`) |
+| Python 3.11 with numpy, scipy, matplotlib, pytest | installed into `.venv` by the Makefile |
+| sky130A under `$PDK_ROOT` | the macro netlists, the shipped library headers, the LEF and the device models |
+
+The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
+failing item stands on `signoff/pending` with its reason.
+
+InSpice is not used because version 1.6.3.3, which pip gives on Python 3.11, fails to import.
+
+## How it works
+
+The kit wraps each transistor in a subcircuit that carries all its binned model cards, so ngspice builds a
+private model set for every instance. We compile each distinct device geometry once into top-level model
+cards and one small subcircuit, keeping the kit's cards and expressions, and the tests show that the
+compiled form gives the same waveforms as the kit's subcircuits. The macro's subcircuits are copied by name
+from the kit netlist.
+
+- The path deck is the whole macro with its array cut to the rows and the column that the reads address.
+  It gives the control timing (`doc/readpath.md`) and every table: the clock-slew axis at the reference load,
+  and the load axis at 5 ps, taken per interval of the load index.
+- The sense stage is one whole column with its precharge, column mux and sense amplifier, driven by ideal
+  wordline, precharge and sense-enable ramps. Its sweep of the wordline to sense-enable interval gives the
+  sense law, and its load sweep at the path deck's own interval gives the load laws, refined where a check
+  between two loads misses.
+- `errors.md` gives each law's parameters and its error at points the fit never saw. The `laws` bench runs
+  those points again from the signed-off netlist, and the `readpath` bench compares the Liberty with fresh
+  path-deck reads on and off its grid.
+
+At tt `dout` passes 50% before `s_en` fires, so the latch law sets no table there. The stage's rise does not
+follow the path deck's closely enough to carry it over load, which is why the tables take the load axis from
+the path deck itself.
+
+Reads are always preceded by a read of the opposite data in the same column, the worst history for the
+latch.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `src/edgeaccess/` | the package; `decks/` holds the SPICE deck templates |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests; `cases/` holds inputs written here, `fixtures/` files from elsewhere |
+| `doc/` | the measured read path, the budget, the design review table |
+| `results/` | committed Liberty samples with their model and error report |
+| `sta/` | OpenSTA scripts |
