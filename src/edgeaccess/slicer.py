@@ -198,11 +198,12 @@ class PathDeck:
 
 def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, port: int, first: int, second: int,
               bit: int, data: int, clocking: Clocking, cload: float, words: int, word_bits: int,
-              mux: int) -> PathDeck:
+              mux: int, both_ports: bool = False) -> PathDeck:
     """Two reads on `port`: `first` holds the opposite of `data`, `second` holds `data`; the second is measured.
 
     Every other kept cell of the measured column stores the opposite of `data`, the worst leakage against the
-    read. The idle port's clock runs with its chip select high so that its flops hold no stale select.
+    read. The idle port's clock runs with its chip select high so that its flops hold no stale select. With
+    `both_ports` the other port reads the same addresses on the same clock edges.
     """
     from string import Template
 
@@ -211,7 +212,8 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
     if column_of(first, bit, mux) != column_of(second, bit, mux):
         raise ValueError("both reads must use the same column")
     address_bits = (words - 1).bit_length()
-    reads = [Access(port, first, bit), Access(port, second, bit)]
+    readers = (0, 1) if both_ports else (port,)
+    reads = [Access(reader, address, bit) for reader in readers for address in (first, second)]
     sliced = path_cells(kit, macro, reads, mux)
     body, compiled = compiler.compile(sliced.subckts)
 
@@ -223,11 +225,11 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
     clock_levels = [(0.0, 0)] + edges
     for index in (0, 1):
         sources.append(f"vclk{index} clk{index} 0 {pwl(clock_levels, ramp)}")
-        sources.append(f"vcsb{index} csb{index} 0 {0 if index == port else vdd}")
+        sources.append(f"vcsb{index} csb{index} 0 {0 if index in readers else vdd}")
     sources.append(f"vweb0 web0 0 {vdd}")
     switch = edges[1][0] + (clocking.period - clocking.high) / 2
     for index in (0, 1):
-        values = (_bits(first, address_bits), _bits(second, address_bits)) if index == port else ([0] * address_bits,) * 2
+        values = (_bits(first, address_bits), _bits(second, address_bits)) if index in readers else ([0] * address_bits,) * 2
         for position in range(address_bits):
             levels = [(0.0, values[0][position]), (switch, values[1][position])]
             sources.append(f"vaddr{index}_{position} addr{index}_{position} 0 {pwl(levels, ramp)}")

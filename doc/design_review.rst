@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan was reviewed before any code, and a second review of the plan and the specification followed. This
+page keeps the cases that held, with what covers each one. The fifteen findings of the first review are
+entered here as their parts are built.
+
+Second review
+-------------
+
+Each case was read against the design as built at the time of entry. The table gives the case, whether it held,
+and the test, run or pending row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 40
+
+   * - case
+     - failing case, in short
+     - held
+     - fix, test or run
+   * - 1
+     - Both ports may read one row on aligned clock edges. The cell's pull-down then serves two bitlines, so
+       the access may be slower than any single-port read that the decks and benches take.
+     - measured
+     - ``tests/cases/both_ports.csv`` (made by ``tests/cases/make_both_ports.py``) gives each port's access
+       alone and with the other port reading the same row. Pending row
+       ``plan:read-arcs:both-ports-same-row`` until the slower read sets the table.
+   * - 2
+     - A period or pulse-width search that judges only the read value passes a clock at which ``s_en`` never
+       fires, and the tables no longer hold there.
+     - yes, by reading
+     - Rule for the period checks: a period or pulse width passes only where ``s_en`` fires, access and reset
+       stay within the table bound of their Liberty values, and a port-0 write reads back. Not built yet,
+       pending row ``plan:min-period:tables-at-period``.
+   * - 3
+     - No gate reads the delays in the SDF, since the wrapper row runs on the Liberty alone.
+     - yes, by reading
+     - Rule for the SDF part: a second OpenSTA run with the SDF annotated compares access and reset per port
+       and edge with the calculator within 1 ps. Not built yet, pending row ``plan:sdf:annotated-values``.
+   * - 4
+     - The latch law has no point on the path deck, because ``dout`` passes 50% before ``s_en``, so a stage
+       check would pass with no point and miss planted fault 1.
+     - yes, measured
+     - The path deck at tt shows ``dout`` at 50% 761 ps (port 0) and 584 ps (port 1) before ``s_en``
+       (``doc/readpath.md``). Rule for the stage check: a path-deck variant drives ``s_en`` early and compares
+       the latch law there, failing on a port with no latch point. Pending row ``plan:stage-check:latch-point``.
+   * - 5
+     - A committed corner keeps its old Liberty after a model or writer fix because its record key only covers
+       the deck text.
+     - yes, by reading
+     - Rule for the corners: each committed corner is refitted and rewritten in CI from its raw measurements
+       under the full run-cache key and compared with the committed file. Only tt is built, and CI rebuilds
+       it whole. Pending row ``plan:corner:ff_025C_1v80:refit-in-ci``.
