@@ -22,10 +22,13 @@ and the test, run or pending row that covers it.
    * - 1
      - Both ports may read one row on aligned clock edges. The cell's pull-down then serves two bitlines, so
        the access may be slower than any single-port read that the decks and benches take.
-     - measured
-     - ``tests/cases/both_ports.csv`` (made by ``tests/cases/make_both_ports.py``) gives each port's access
-       alone and with the other port reading the same row. Pending row
-       ``plan:read-arcs:both-ports-same-row`` until the slower read sets the table.
+     - yes, measured
+     - On the path deck at tt (5-ps clock slew, 6.89 fF) access went from 1.913 to 2.074 ns on port 0 and from
+       2.217 to 2.344 ns on port 1 when the other port read the same row (``tests/cases/both_ports.csv``, made
+       by ``tests/cases/make_both_ports.py``). Every path deck now reads both ports on the same addresses on
+       aligned edges, so the Liberty and the ``readpath`` bench take the slower read
+       (``tests/test_both_ports.py``). The sweep of the clock offset around alignment stands as pending row
+       ``plan:read-arcs:both-ports-offset``.
    * - 2
      - A period or pulse-width search that judges only the read value passes a clock at which ``s_en`` never
        fires, and the tables no longer hold there.

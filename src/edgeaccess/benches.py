@@ -66,7 +66,7 @@ def readpath(setup: flow.Setup) -> dict:
     if not path.is_file():
         raise BenchError(f"{path} is missing; the build writes it before signoff runs")
     library = liberty.read_library(path)
-    points = [(port, slew * 1e-9, load * 1e-12) for port in build.PORTS for slew, load in TABLE_CHECKS]
+    points = [(slew * 1e-9, load * 1e-12) for slew, load in TABLE_CHECKS]
     reads = flow.path_points(setup, points)
     rows, misses = [], 0
     for read in reads:

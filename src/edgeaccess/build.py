@@ -103,8 +103,8 @@ def characterise(setup: flow.Setup) -> dict:
 
     # path reads: over clock slew at the reference load, and over the load index at the middle slew
     load_slew = model.SLEWS_NS[1] * 1e-9
-    points = [(port, slew * 1e-9, flow.C_REF) for port in PORTS for slew in model.SLEWS_NS]
-    points += [(port, load_slew, cload) for port in PORTS for cload in flow.LOAD_INDEX if cload != flow.C_REF]
+    points = [(slew * 1e-9, flow.C_REF) for slew in model.SLEWS_NS]
+    points += [(load_slew, cload) for cload in flow.LOAD_INDEX if cload != flow.C_REF]
     path = flow.path_points(setup, points)
     intervals = {port: path_interval([read for read in path if read.port == port and read.cload == flow.C_REF])
                  for port in PORTS}

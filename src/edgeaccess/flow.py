@@ -90,17 +90,19 @@ def path_reads(port: int, words: int, mux: int) -> tuple[int, int]:
     return first, second
 
 
-def path_job(setup: Setup, port: int, slew: float, cload: float) -> tuple[runs.Job, slicer.PathDeck]:
+def path_job(setup: Setup, slew: float, cload: float) -> tuple[runs.Job, slicer.PathDeck]:
+    """Both ports read the same addresses on the same clock edges, the slower case of second review case 1,
+    and each port's dout carries `cload`. One run gives the figures of both ports."""
     views = setup.views
-    first, second = path_reads(port, views.words, views.mux)
+    first, second = path_reads(0, views.words, views.mux)
     clocking = slicer.Clocking(PERIOD, HIGH, slew, measured_low=MEASURED_LOW)
-    deck = slicer.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name, port, first,
-                            second, 0, 1, clocking, cload, views.words, views.word_bits, views.mux)
+    deck = slicer.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name, 0, first,
+                            second, 0, 1, clocking, cload, views.words, views.word_bits, views.mux, both_ports=True)
     # a heavy load stretches the reset's fall, so its run goes on for another nanosecond
     stop = deck.edges[4][0] + 2.5e-9 + (1e-9 if cload > C_REF else 0.0)
-    vectors = tuple(f"v({deck.probes[name]})" for name in PATH_VECTORS)
+    vectors = tuple(f"v({node})" for probes in deck.ports.values() for node in probes.values())
     point = runs.Point((PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
-    label = f"path p{port} slew {slew * 1e12:g}ps load {cload * 1e15:g}fF"
+    label = f"path slew {slew * 1e12:g}ps load {cload * 1e15:g}fF"
     return runs.Job(deck.text, [point], kind="path", rss_gb=PATH_RSS_GB, item=label), deck
 
 
@@ -142,12 +144,13 @@ def read_path(wave: dict, deck: slicer.PathDeck, vdd: float, port: int, slew: fl
                     timeline["dout"] < sense_en, dv)
 
 
-def path_points(setup: Setup, points: list[tuple[int, float, float]]) -> list[PathRead]:
-    built = [path_job(setup, port, slew, cload) for port, slew, cload in points]
+def path_points(setup: Setup, points: list[tuple[float, float]]) -> list[PathRead]:
+    """Path reads at (slew, load) points; each point gives one read of each port."""
+    built = [path_job(setup, slew, cload) for slew, cload in points]
     results = setup.run([job for job, _ in built])
     vdd = setup.corner.vdd
-    return [read_path(result[0], deck, vdd, port, slew, cload)
-            for (port, slew, cload), (_, deck), result in zip(points, built, results)]
+    return [read_path(result[0], deck.for_port(port), vdd, port, slew, cload)
+            for (slew, cload), (_, deck), result in zip(points, built, results) for port in sorted(deck.ports)]
 
 
 # Sense stage

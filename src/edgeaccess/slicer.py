@@ -194,6 +194,12 @@ class PathDeck:
     edges: list[tuple[float, int]]
     stop: float
     devices: int
+    ports: dict[int, dict[str, str]] | None = None
+
+    def for_port(self, port: int) -> "PathDeck":
+        if not self.ports or port not in self.ports:
+            raise ValueError(f"the deck does not read port {port}")
+        return PathDeck(self.text, self.ports[port], self.edges, self.stop, self.devices, self.ports)
 
 
 def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, port: int, first: int, second: int,
@@ -250,28 +256,32 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
         high, low = ("q", "q_bar") if stored else ("q_bar", "q")
         initial.append(f".ic v({array}.xbit_r{row}_c{col}.{high})={{supply}} v({array}.xbit_r{row}_c{col}.{low})=0")
 
-    sense = f"xmacro.xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit}"
-    probes = {
-        "clk": f"clk{port}",
-        "wl_en": f"xmacro.wl_en{port}",
-        "wl": f"xmacro.xbank0.wl_{port}_{row_of(second, mux)}",
-        "bl": f"xmacro.xbank0.bl_{port}_{column}",
-        "br": f"xmacro.xbank0.br_{port}_{column}",
-        "rbl_bl": f"xmacro.rbl_bl{port}",
-        "s_en": f"xmacro.s_en{port}",
-        "p_en_bar": f"xmacro.p_en_bar{port}",
-        "dint": f"{sense}.dint",
-        "dint_bar": f"{sense}.dint_bar",
-        "dout": f"dout{port}_{bit}",
-    }
+    def port_probes(reader: int) -> dict[str, str]:
+        sense = f"xmacro.xbank0.xport_data{reader}.xsense_amp_array{reader}.xsa_d{bit}"
+        return {
+            "clk": f"clk{reader}",
+            "wl_en": f"xmacro.wl_en{reader}",
+            "wl": f"xmacro.xbank0.wl_{reader}_{row_of(second, mux)}",
+            "bl": f"xmacro.xbank0.bl_{reader}_{column}",
+            "br": f"xmacro.xbank0.br_{reader}_{column}",
+            "rbl_bl": f"xmacro.rbl_bl{reader}",
+            "s_en": f"xmacro.s_en{reader}",
+            "p_en_bar": f"xmacro.p_en_bar{reader}",
+            "dint": f"{sense}.dint",
+            "dint_bar": f"{sense}.dint_bar",
+            "dout": f"dout{reader}_{bit}",
+        }
+
+    probes = {reader: port_probes(reader) for reader in readers}
     deck = Template((DECKS / "path_read.sp").read_text()).substitute(
-        macro=macro, port=port, first=first, second=second, bit=bit, corner=corner, header=header.strip(),
-        supply=f"{supply:g}",
-        cells=compiled.text + sliced.text + body, cload=f"{cload:.6g}", slew=f"{clocking.slew:.6g}",
+        macro=macro, port=" and ".join(map(str, readers)), first=first, second=second, bit=bit, corner=corner,
+        header=header.strip(), supply=f"{supply:g}", cells=compiled.text + sliced.text + body, cload=f"{cload:.6g}", slew=f"{clocking.slew:.6g}",
         stimulus="\n".join(sources), ports=" ".join(ports), top=sliced.top,
-        loads=f"cload dout{port}_{bit} 0 {{cload}}", initial="\n".join(initial),
-        saves=" ".join(f"v({node})" for node in probes.values()))
-    return PathDeck(deck, probes, edges, edges[-1][0] + clocking.period - clocking.high, sliced.devices)
+        loads="\n".join(f"cload{reader} dout{reader}_{bit} 0 {{cload}}" for reader in readers),
+        initial="\n".join(initial),
+        saves=" ".join(f"v({node})" for reader in readers for node in probes[reader].values()))
+    stop = edges[-1][0] + clocking.period - clocking.high
+    return PathDeck(deck, probes[port], edges, stop, sliced.devices, {reader: probes[reader] for reader in readers})
 
 
 # Sense stage deck

@@ -98,14 +98,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
                     timing_type : falling_edge;
                     timing_sense : negative_unate;
                     cell_rise (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02756) {
-                        values ("1.70929, 1.77879, 1.9124, 2.16546, 2.56909", \
-                                "1.71008, 1.77958, 1.91318, 2.16625, 2.56988", \
-                                "1.71866, 1.78816, 1.92176, 2.17483, 2.57846");
+                        values ("1.85006, 1.92448, 2.07295, 2.32866, 2.74073", \
+                                "1.85079, 1.92521, 2.07368, 2.32939, 2.74147", \
+                                "1.8594, 1.93382, 2.08228, 2.338, 2.75007");
                     }
                     rise_transition (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02756) {
-                        values ("0.787402, 0.856416, 1.20864, 1.2045, 1.22733", \
-                                "0.787342, 0.856357, 1.20858, 1.20444, 1.22727", \
-                                "0.786962, 0.855977, 1.2082, 1.20406, 1.22689");
+                        values ("1.14833, 1.14006, 1.12752, 1.11981, 1.1397", \
+                                "1.14824, 1.13997, 1.12743, 1.11972, 1.13961", \
+                                "1.14793, 1.13966, 1.12713, 1.11941, 1.1393");
                     }
                 }
                 timing () {
@@ -113,14 +113,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
                     timing_type : rising_edge;
                     timing_sense : negative_unate;
                     cell_fall (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02756) {
-                        values ("1.86873, 1.91018, 1.9787, 2.08544, 2.27907", \
-                                "1.86929, 1.91074, 1.97926, 2.086, 2.27963", \
-                                "1.8751, 1.91656, 1.98508, 2.09181, 2.28545");
+                        values ("1.87451, 1.91597, 1.98429, 2.09075, 2.28492", \
+                                "1.87506, 1.91652, 1.98484, 2.0913, 2.28546", \
+                                "1.88096, 1.92242, 1.99074, 2.09719, 2.29136");
                     }
                     fall_transition (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02756) {
-                        values ("0.234292, 0.273988, 0.350405, 0.512306, 0.829895", \
-                                "0.234266, 0.273963, 0.35038, 0.51228, 0.829869", \
-                                "0.235022, 0.274719, 0.351136, 0.513036, 0.830625");
+                        values ("0.233136, 0.273468, 0.35, 0.512528, 0.830764", \
+                                "0.233094, 0.273426, 0.349958, 0.512486, 0.830722", \
+                                "0.23401, 0.274342, 0.350874, 0.513402, 0.831639");
                     }
                 }
             }
@@ -155,14 +155,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
                     timing_type : falling_edge;
                     timing_sense : negative_unate;
                     cell_rise (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02756) {
-                        values ("1.99282, 2.06632, 2.21597, 2.45668, 2.86639", \
-                                "1.99412, 2.06762, 2.21727, 2.45798, 2.86769", \
-                                "1.99968, 2.07318, 2.22283, 2.46354, 2.87325");
+                        values ("2.11528, 2.1893, 2.34224, 2.59306, 2.89016", \
+                                "2.11658, 2.1906, 2.34354, 2.59436, 2.89146", \
+                                "2.12207, 2.19609, 2.34903, 2.59985, 2.89695");
                     }
                     rise_transition (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02756) {
-                        values ("1.14772, 1.13978, 1.12607, 1.11596, 1.13401", \
-                                "1.14772, 1.13978, 1.12607, 1.11597, 1.13401", \
-                                "1.14784, 1.1399, 1.12619, 1.11609, 1.13413");
+                        values ("1.04519, 1.03651, 1.02523, 1.01775, 1.0374", \
+                                "1.04498, 1.03629, 1.02502, 1.01754, 1.03719", \
+                                "1.04632, 1.03764, 1.02636, 1.01889, 1.03853");
                     }
                 }
                 timing () {
@@ -170,14 +170,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
                     timing_type : rising_edge;
                     timing_sense : negative_unate;
                     cell_fall (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02756) {
-                        values ("1.84888, 1.89027, 1.9591, 2.07249, 2.26116", \
-                                "1.84939, 1.89078, 1.95962, 2.07301, 2.26168", \
-                                "1.85521, 1.8966, 1.96544, 2.07883, 2.2675");
+                        values ("1.85044, 1.89183, 1.96067, 2.07406, 2.26276", \
+                                "1.85095, 1.89235, 1.96119, 2.07457, 2.26328", \
+                                "1.85675, 1.89815, 1.96699, 2.08037, 2.26908");
                     }
                     fall_transition (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02756) {
-                        values ("0.235524, 0.281681, 0.358801, 0.511618, 0.821447", \
-                                "0.23556, 0.281717, 0.358837, 0.511654, 0.821483", \
-                                "0.235038, 0.281195, 0.358315, 0.511131, 0.820961");
+                        values ("0.235374, 0.281663, 0.358574, 0.511597, 0.821605", \
+                                "0.235417, 0.281706, 0.358617, 0.51164, 0.821648", \
+                                "0.235118, 0.281407, 0.358318, 0.511341, 0.821349");
                     }
                 }
             }

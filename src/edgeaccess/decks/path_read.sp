@@ -1,4 +1,4 @@
-* edgeaccess path deck: ${macro} port ${port} reads ${first} then ${second}, bit ${bit}, ${corner}
+* edgeaccess path deck: ${macro}, port ${port} reads ${first} then ${second}, bit ${bit}, ${corner}
 ${header}
 .param supply=${supply}
 ${cells}

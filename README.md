@@ -60,7 +60,8 @@ follow the path deck's closely enough to carry it over load, which is why the ta
 the path deck itself.
 
 Reads are always preceded by a read of the opposite data in the same column, the worst history for the
-latch.
+latch. In the path deck both ports read the same cell on the same clock edges, which is slower than a lone
+read, and one run gives both ports' figures.
 
 ## Layout
 

@@ -7,13 +7,15 @@ often with other runs beside them, so they are upper bounds. Each row names the 
 
 | deck | devices | front end | one run | peak RSS | measured by |
 |---|---:|---:|---:|---:|---|
-| path deck, one port, compiled devices | 13,374 | 14.2 s | 152 s for 11.7 ns, 20-ps maximum step | 0.14 GB | `/usr/bin/time -f "%e s %M KB" ngspice -b` on the deck that `slicer.path_deck` writes (port 0, 5-ps clock slew, 6.89 fF) |
+| path deck, one port read, compiled devices | 13,374 | 14.2 s | 152 s for 11.7 ns, 20-ps maximum step | 0.14 GB | `/usr/bin/time -f "%e s %M KB" ngspice -b` on the deck that `slicer.path_deck` wrote before both ports read together (port 0, 5-ps clock slew, 6.89 fF) |
+| path deck, both ports reading, as built now | 15,390 | | 260 to 282 s of CPU with 7 beside it | | the `path` rows of the build's ledger, 01:13 |
 | the same, operating point with `.ic` instead of `uic` | 13,374 | | no result after 8 min of gmin stepping (stopped) | 0.14 GB | the same deck with `tran ... 0 20p` |
 | sense stage, one column | 2,094 | about 6 s | 33 s a point at a 5-ps maximum step | 0.1 GB | the `sense p0 points` rows of the build's ledger |
 
 The front end of the path deck is well inside the plan's 30 s and 2 GB, so path-deck workers are sized by
-their measured 0.15 GB (`flow.PATH_RSS_GB`) and take one core each. One read takes about 150 s of one core,
-against the plan's 90 s. That miss is listed in `signoff/pending` (`plan:read-arcs:path-budget`).
+their measured 0.15 GB (`flow.PATH_RSS_GB`) and take one core each. One read takes about 150 s of one core
+alone, against the plan's 90 s. That miss is listed in `signoff/pending` (`plan:read-arcs:path-budget`).
+Since both ports read in every path deck, one run gives the figures of both ports.
 
 The device compiler is what keeps the front end small. With the kit's device subcircuits, each instance
 carries its own binned model cards. `control_logic_r` and one bitcell (190 devices) took 19.2 s and
@@ -40,12 +42,17 @@ listed (`plan:read-arcs:path-convergence`).
 
 ## Build at tt
 
-| item | runs | CPU |
-|---|---:|---:|
-| path reads (2 ports, 3 slews and 4 more loads) | 14 | about 14 × 170 s |
-| sense stage, coarse and fine sweeps and load grid (2 ports) | about 120 | about 120 × 33 s |
+The ledger that `edgeaccess build` prints gives runs and CPU seconds per item. The figures below are from the
+builds of 2026-12-19 on 8 cores and the sign-off runs that followed them.
 
-On 8 cores the build takes about 12 minutes from an empty cache and the sign-off benches about 8 more. On 2
-cores both would take about four times as long, which does not fit CI's 60 minutes. CI keeps the tt build
-and both benches whole on this machine's 8 cores. A 2-core machine would need the path reads moved to
-`make release`.
+| item | runs | CPU each | CPU in all |
+|---|---:|---:|---:|
+| path reads, both ports, 3 slews at 6.89 fF and 4 more loads at 5 ps | 7 | 260 to 282 s | 1,893 s |
+| sense stage points (coarse and fine sweeps, load grid and its refinement, 2 ports) | about 112 | 33 s | about 3,700 s |
+| `readpath` bench, 3 check points, both ports in each run | 3 | about 270 s | about 800 s |
+| `laws` bench, the held-out sense points and load checks of 2 ports | 31 | 33 s | about 1,000 s |
+
+From an empty cache the build needs about 5,600 CPU seconds, which is about 12 minutes on 8 cores, and a
+sign-off run took 5 minutes of wall time (`signoff run signoff/edgeaccess.toml`). The path reads run 7 or 8
+at a time here, each about 70% slower than alone. On 2 cores the build alone would take about 50 minutes, so a
+2-core CI would have to move the load axis of the path deck to `make release`.

@@ -4,7 +4,7 @@ Made by `edgeaccess build --macro sky130_sram_1kbyte_1rw1r_32x256_8 --corner tt_
 
 ## Port 0
 
-dout crosses 50% before s_en on the path deck.
+dout crosses 50% before or after s_en by load on the path deck.
 
 | law | parameters | fitted range | worst fit error | held-out misses |
 |---|---|---|---|---|
