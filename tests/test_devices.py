@@ -7,8 +7,8 @@ import pytest
 from edgeaccess import devices, measure, netlist, runs
 from edgeaccess.devices import DeviceError
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_sram_macros/spice/sky130_sram_1kbyte_1rw1r_32x256_8.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_sram_macros/spice/sky130_sram_1kbyte_1rw1r_32x256_8.spice"
+MODELS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
 HEADER = f".lib {MODELS} tt\n.temp 25\n"
 CELLS = ["sky130_fd_bd_sram__openram_sense_amp", "pinv_1", "sky130_fd_bd_sram__openram_dp_cell", "pinv_dec_0"]
 

@@ -10,7 +10,7 @@ from edgeaccess.header import (
 )
 
 CASES = Path(__file__).parent / "cases"
-LIB_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_sram_macros/lib"
+LIB_DIR = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_sram_macros/lib"
 SHIPPED = LIB_DIR / "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib"
 LEGACY = {pvt: LIB_DIR / f"sram_1rw1r_32_256_8_sky130_{pvt}.lib"
           for pvt in ("TT_1p8V_25C", "FF_1p8V_25C", "SS_1p8V_25C", "TT_1p7V_25C",

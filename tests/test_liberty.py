@@ -13,7 +13,7 @@ from edgeaccess.liberty import (
 )
 from edgeaccess.table import Table, TableError
 
-MACROS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_sram_macros"
+MACROS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_sram_macros"
 CELL = "sky130_sram_1kbyte_1rw1r_32x256_8"
 SHIPPED = MACROS / "lib" / f"{CELL}_TT_1p8V_25C.lib"
 LEGACY_1V7 = MACROS / "lib" / "sram_1rw1r_32_256_8_sky130_TT_1p7V_25C.lib"

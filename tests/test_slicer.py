@@ -6,7 +6,7 @@ import pytest
 
 from edgeaccess import devices, netlist, slicer
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_sram_macros/spice/sky130_sram_1kbyte_1rw1r_32x256_8.spice"
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_sram_macros/spice/sky130_sram_1kbyte_1rw1r_32x256_8.spice"
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 
 

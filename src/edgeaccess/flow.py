@@ -37,10 +37,12 @@ MEASURED_LOW = 5e-9
 SENSE_DELAYS = tuple(round(0.30e-9 + 0.05e-9 * step, 12) for step in range(24))
 FINE_STEP = 0.01e-9
 
-# Load grid (F): the Liberty's load index, which holds the kit template's three loads, and the stage law's loads.
+# Load grid (F): the Liberty's load index, which holds the kit template's three loads. 20.67 fF was added
+# because port 1's access changes mechanism above 13.78 fF, where a 2026-12-19 check at 20 fF read 4.6%
+# under the path deck without it. The stage law starts on the same loads.
 # The stage law starts on the index, is checked halfway between neighbouring loads, and takes a checked load
 # into its own grid where the check misses, for REFINE rounds.
-LOAD_INDEX = (1.7225e-15, 3.445e-15, 6.89e-15, 13.78e-15, 27.56e-15)
+LOAD_INDEX = (1.7225e-15, 3.445e-15, 6.89e-15, 13.78e-15, 20.67e-15, 27.56e-15)
 LAW_LOADS = LOAD_INDEX
 REFINE = 2
 

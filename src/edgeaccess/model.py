@@ -11,7 +11,7 @@ from .table import Table
 
 # Index values of the kit's CELL_TABLE template, in ns and pF, with points added where 5% between points needs them
 SLEWS_NS = (0.00125, 0.005, 0.04)
-LOADS_PF = (0.0017225, 0.003445, 0.00689, 0.01378, 0.02756)
+LOADS_PF = (0.0017225, 0.003445, 0.00689, 0.01378, 0.02067, 0.02756)
 
 FIGURES = ("access", "rise_transition", "reset", "fall_transition")
 TABLES = {"access": "cell_rise", "rise_transition": "rise_transition", "reset": "cell_fall",

@@ -11,11 +11,12 @@ from edgeaccess import flow
 from edgeaccess.header import Corner
 
 DELAYS = (0.36e-9, 0.40e-9, 0.45e-9, 0.50e-9)
+LOADS = (1.7225e-15, 3.445e-15, 6.89e-15, 13.78e-15, 27.56e-15)
 
 
 def main() -> int:
     setup = flow.Setup("sky130_sram_1kbyte_1rw1r_32x256_8", Corner.parse("tt_025C_1v80"))
-    pairs = [(delay, cload) for delay in DELAYS for cload in flow.LOAD_INDEX]
+    pairs = [(delay, cload) for delay in DELAYS for cload in LOADS]
     reads = flow.sense_points(setup, 0, pairs)
     target = Path(__file__).with_name("o3_grid.csv")
     with target.open("w", newline="") as handle:

@@ -47,12 +47,12 @@ builds of 2026-12-19 on 8 cores and the sign-off runs that followed them.
 
 | item | runs | CPU each | CPU in all |
 |---|---:|---:|---:|
-| path reads, both ports, 3 slews at 6.89 fF and 4 more loads at 5 ps | 7 | 260 to 282 s | 1,893 s |
+| path reads, both ports, 3 slews at 6.89 fF and 5 more loads at 5 ps | 8 | 260 to 282 s | about 2,200 s |
 | sense stage points (coarse and fine sweeps, load grid and its refinement, 2 ports) | about 112 | 33 s | about 3,700 s |
 | `readpath` bench, 3 check points, both ports in each run | 3 | about 270 s | about 800 s |
 | `laws` bench, the held-out sense points and load checks of 2 ports | 31 | 33 s | about 1,000 s |
 
-From an empty cache the build needs about 5,600 CPU seconds, which is about 12 minutes on 8 cores, and a
+From an empty cache the build needs about 5,900 CPU seconds, which is about 12 minutes on 8 cores, and a
 sign-off run took 5 minutes of wall time (`signoff run signoff/edgeaccess.toml`). The path reads run 7 or 8
 at a time here, each about 70% slower than alone. On 2 cores the build alone would take about 50 minutes, so a
 2-core CI would have to move the load axis of the path deck to `make release`.
