@@ -12,9 +12,9 @@ from .header import Corner
 from .load import PiecewiseLoad
 from .sense import SenseLaw
 
-# Check points of the tables: (slew ns, load pF). A grid point, a point off the grid in both axes, and one in the
-# last interval of both axes.
-TABLE_CHECKS = ((0.005, 0.02756), (0.0025, 0.004), (0.025, 0.02))
+# Check points of the tables: (slew ns, load pF). A grid point, a point off the grid in both axes, one in the
+# last interval of both axes, and one where port 1's access changes mechanism.
+TABLE_CHECKS = ((0.005, 0.02756), (0.0025, 0.004), (0.025, 0.024), (0.025, 0.02))
 FIGURE_TABLES = (("access", "falling_edge", "cell_rise"), ("rise_transition", "falling_edge", "rise_transition"),
                  ("reset", "rising_edge", "cell_fall"), ("fall_transition", "rising_edge", "fall_transition"))
 
