@@ -49,7 +49,7 @@ builds of 2026-12-19 on 8 cores and the sign-off runs that followed them.
 |---|---:|---:|---:|
 | path reads, both ports, 3 slews at 6.89 fF and 5 more loads at 5 ps | 8 | 260 to 282 s | about 2,200 s |
 | sense stage points (coarse and fine sweeps, load grid and its refinement, 2 ports) | about 112 | 33 s | about 3,700 s |
-| `readpath` bench, 3 check points, both ports in each run | 3 | about 270 s | about 800 s |
+| `readpath` bench, 4 check points, both ports in each run | 4 | about 270 s | about 1,100 s |
 | `laws` bench, the held-out sense points and load checks of 2 ports | 31 | 33 s | about 1,000 s |
 
 From an empty cache the build needs about 5,900 CPU seconds, which is about 12 minutes on 8 cores, and a
