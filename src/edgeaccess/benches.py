@@ -68,18 +68,25 @@ def readpath(setup: flow.Setup) -> dict:
     library = liberty.read_library(path)
     points = [(slew * 1e-9, load * 1e-12) for slew, load in TABLE_CHECKS]
     reads = flow.path_points(setup, points)
+    return compare_tables(library.tables, reads, str(path))
+
+
+def compare_tables(tables: dict, reads: list, source: str = "the library") -> dict:
+    """Each path read's four figures against the Liberty's tables at the read's slew and load."""
     rows, misses = [], 0
     for read in reads:
         for figure, timing_type, table in FIGURE_TABLES:
             key = (f"dout{read.port}", f"clk{read.port}", timing_type, table)
-            if key not in library.tables:
-                raise BenchError(f"{path} has no {table} for {key[0]} {timing_type}")
-            value = library.tables[key].lookup(read.slew * 1e9, read.cload * 1e12) * 1e-9
+            if key not in tables:
+                raise BenchError(f"{source} has no {table} for {key[0]} {timing_type}")
+            value = tables[key].lookup(read.slew * 1e9, read.cload * 1e12) * 1e-9
             measured = getattr(read, figure)
             miss = not flow.within(value, measured)
             misses += miss
             rows.append({"port": read.port, "figure": figure, "slew": read.slew, "load": read.cload,
                          "liberty": value, "ngspice": measured, "miss": miss})
+    if not rows:
+        raise BenchError("no table point was compared")
     worst = max(abs(row["liberty"] - row["ngspice"]) / row["ngspice"] * 100 for row in rows)
     return {"table_misses": misses, "table_points": len(rows), "table_worst_pct": worst, "rows": rows}
 

@@ -14,9 +14,10 @@ from .header import Corner
 # Peak RSS of one path-deck worker, measured with /usr/bin/time -v (doc/budget.md); sizes its memory slot.
 PATH_RSS_GB = 0.15
 
-# Tran settings from the convergence runs in doc/budget.md: crossings moved less than 0.1 ps between h and h/2.
-# The path deck starts from its initial conditions (uic): its operating point took over 8 minutes of gmin
-# stepping, and the history read flushes whatever state power-up leaves.
+# Tran settings (doc/budget.md). The stage's 5-ps maximum step moves crossings by under 0.1 ps against 2.5 ps.
+# The path deck's 20 ps moves access by 6.6 ps against 10 ps, a listed miss, because a finer step costs 2 to 3
+# times the run. The path deck starts from its initial conditions (uic): its operating point took over
+# 8 minutes of gmin stepping, and the history read flushes whatever state power-up leaves.
 PATH_TRAN = "tran 10p {stop} 0 20p uic"
 STAGE_TRAN = "tran 2.5p 8.6n 0 5p"
 
@@ -39,9 +40,8 @@ FINE_STEP = 0.01e-9
 
 # Load grid (F): the Liberty's load index, which holds the kit template's three loads. 20.67 fF was added
 # because port 1's access changes mechanism above 13.78 fF, where a 2026-12-19 check at 20 fF read 4.6%
-# under the path deck without it. The stage law starts on the same loads.
-# The stage law starts on the index, is checked halfway between neighbouring loads, and takes a checked load
-# into its own grid where the check misses, for REFINE rounds.
+# under the path deck without it. The stage law starts on the same loads, is checked halfway between
+# neighbouring loads, and takes a checked load into its own grid where the check misses, for REFINE rounds.
 LOAD_INDEX = (1.7225e-15, 3.445e-15, 6.89e-15, 13.78e-15, 20.67e-15, 27.56e-15)
 LAW_LOADS = LOAD_INDEX
 REFINE = 2
