@@ -52,7 +52,8 @@ builds of 2026-12-19 on 8 cores and the sign-off runs that followed them.
 | `readpath` bench, 4 check points, both ports in each run | 4 | about 270 s | about 1,100 s |
 | `laws` bench, the held-out sense points and load checks of 2 ports | 31 | 33 s | about 1,000 s |
 
-From an empty cache the build needs about 5,900 CPU seconds, which is about 12 minutes on 8 cores, and a
-sign-off run took 5 minutes of wall time (`signoff run signoff/edgeaccess.toml`). The path reads run 7 or 8
+A clean clone's `.ci/run` on this machine (2026-12-19, 01:42 to 02:06) took 24 minutes in all: the tests
+1.6 minutes, the build from an empty cache about 17 minutes (124 runs, 6,418 CPU seconds in its ledger) and
+`signoff run signoff/edgeaccess.toml` 5 minutes. The path reads run 7 or 8
 at a time here, each about 70% slower than alone. On 2 cores the build alone would take about 50 minutes, so a
 2-core CI would have to move the load axis of the path deck to `make release`.
