@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any code, and a second review of the plan and the specification followed. This
+The plan records one review of its design before any code, and a second review of the plan and the specification followed. This
 page keeps the cases that held, with what covers each one. The fifteen findings of the first review are
 entered here as their parts are built.
 

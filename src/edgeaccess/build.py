@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import flow, liberty, load, model
 from .header import Corner, read_header
-from .sense import FitError
+from .sense import FitError, SenseLaw
 
 PORTS = (0, 1)
 
@@ -50,7 +50,7 @@ def midpoints(loads: list[float]) -> list[float]:
 def stage_load_laws(setup: flow.Setup, intervals: dict[int, float]) -> dict[int, dict]:
     """The stage's load laws per interval of their own load grid, refined where a check halfway between two
     loads misses, for flow.REFINE rounds. The last round's checks are points that the final laws never saw."""
-    grids = {port: list(flow.LAW_LOADS) for port in intervals}
+    grids = {port: list(flow.LOAD_INDEX) for port in intervals}
     reads = {port: {} for port in intervals}
     for round_number in range(flow.REFINE + 1):
         requests = {}
@@ -87,7 +87,7 @@ def stage_load_laws(setup: flow.Setup, intervals: dict[int, float]) -> dict[int,
         laws = {figure: law_from(reads[port], grid, figure) for figure in LAW_FIGURES}
         lines = {}
         for figure, stage_figure in LAW_FIGURES.items():
-            index = [cload for cload in flow.LOAD_INDEX]
+            index = list(flow.LOAD_INDEX)
             base = getattr(reads[port][flow.C_REF], stage_figure)
             line = load.fit(index, [getattr(reads[port][cload], stage_figure) - base for cload in index], flow.C_REF)
             worst = max(abs(base + float(line.at_load(cload)) - getattr(reads[port][cload], stage_figure))
@@ -188,7 +188,6 @@ def errors_report(result: dict) -> str:
         for read in entry["sense_held"]:
             dv = read["dv"] if isinstance(read, dict) else read.dv
             measured = read["sense"] if isinstance(read, dict) else read.sense
-            from .sense import SenseLaw
             predicted = float(SenseLaw(**law).delay(dv))
             lines.append(f"| sense, dV {dv:.3f} V | {measured * 1e12:.2f} | {predicted * 1e12:.2f} | "
                          f"{(predicted - measured) / measured * 100:+.2f}% |")

@@ -253,13 +253,9 @@ class Compiler:
     def is_device(self, reference: str) -> bool:
         return reference not in self.kit and reference.lower() in self.defined
 
-    def compile(self, subckts: list[str], extra_text: str = "") -> tuple[str, Compiled]:
+    def compile(self, subckts: list[str]) -> tuple[str, Compiled]:
         """The named subcircuits of the kit netlist with compiled devices, and the device block they need."""
         instances = [instance for name in subckts for instance in self.kit[name].instances if self.is_device(instance.reference)]
-        extra = netlist_module.parse(extra_text, "<extra>") if extra_text.strip() else None
-        if extra:
-            instances += [instance for subckt in extra.subckts.values() for instance in subckt.instances
-                          if self.is_device(instance.reference)]
         geometries = [geometry(instance.reference, instance.params) for instance in instances]
         devices = library(self.cards, {key[0] for key in geometries})
         compiled = compile_geometries(devices, geometries)
@@ -270,7 +266,4 @@ class Compiler:
             tag = compiled.names[geometry(instance.reference, instance.params)]
             return " ".join([instance.name, *instance.nodes, tag])
 
-        text = "".join(self.kit.text(name, card) for name in subckts)
-        if extra:
-            text += "".join(extra.text(name, card) for name in extra.subckts)
-        return text, compiled
+        return "".join(self.kit.text(name, card) for name in subckts), compiled

@@ -11,7 +11,8 @@ import numpy as np
 from . import devices, kit, load, measure, netlist, runs, sense, slicer
 from .header import Corner
 
-# Peak RSS of one path-deck worker, measured with /usr/bin/time -v (doc/budget.md); sizes its memory slot.
+# Peak RSS of one path-deck worker, measured with /usr/bin/time on the two-port deck (doc/budget.md); it sizes
+# the worker's memory slot.
 PATH_RSS_GB = 0.15
 
 # Tran settings (doc/budget.md). The stage's 5-ps maximum step moves crossings by under 0.1 ps against 2.5 ps.
@@ -43,7 +44,6 @@ FINE_STEP = 0.01e-9
 # under the path deck without it. The stage law starts on the same loads, is checked halfway between
 # neighbouring loads, and takes a checked load into its own grid where the check misses, for REFINE rounds.
 LOAD_INDEX = (1.7225e-15, 3.445e-15, 6.89e-15, 13.78e-15, 20.67e-15, 27.56e-15)
-LAW_LOADS = LOAD_INDEX
 REFINE = 2
 
 

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
+from . import measure
+
 
 class FitError(ValueError):
     pass
@@ -96,8 +98,6 @@ class SenseRead:
 
 def read_sense(wave: dict, windows: dict, vdd: float, tdelay: float, cload: float) -> SenseRead:
     """Figures of the measured read (data 1) of one sense-stage run."""
-    from . import measure
-
     time = wave["time"]
     start, reset = windows["read"], windows["reset"]
     dout = wave["v(dout)"]

@@ -3,8 +3,9 @@
 from __future__ import annotations
 
 import re
-from pathlib import Path
 from dataclasses import dataclass
+from pathlib import Path
+from string import Template
 
 from .netlist import Netlist, NetlistError, parse
 
@@ -211,8 +212,6 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
     read. The idle port's clock runs with its chip select high so that its flops hold no stale select. With
     `both_ports` the other port reads the same addresses on the same clock edges.
     """
-    from string import Template
-
     if row_of(first, mux) == row_of(second, mux):
         raise ValueError("the history read must address another row")
     if column_of(first, bit, mux) != column_of(second, bit, mux):
@@ -307,8 +306,6 @@ def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, c
     Ideal ramps drive the wordlines, precharge and sense enable. Row `first_row` holds the opposite of `data` and
     is read first, so the latch carries the worst history into the measured read of `second_row`.
     """
-    from string import Template
-
     rows = kit["bitcell_array"]
     width = len([port_name for port_name in rows.ports if port_name.startswith("wl_0_")])
     cut = _cut(kit, "bitcell_array", lambda instance: int(CELL.match(instance.name)[2]) == column)

@@ -8,13 +8,13 @@ often with other runs beside them, so they are upper bounds. Each row names the 
 | deck | devices | front end | one run | peak RSS | measured by |
 |---|---:|---:|---:|---:|---|
 | path deck, one port read, compiled devices | 13,374 | 14.2 s | 152 s for 11.7 ns, 20-ps maximum step | 0.14 GB | `/usr/bin/time -f "%e s %M KB" ngspice -b` on the deck that `slicer.path_deck` wrote before both ports read together (port 0, 5-ps clock slew, 6.89 fF) |
-| path deck, both ports reading, as built now | 15,390 | | 260 to 282 s of CPU with 7 beside it | | the `path` rows of the build's ledger, 01:13 |
+| path deck, both ports reading, as built now | 15,390 | | 218 s for 14.6 ns, 20-ps maximum step | 0.15 GB | `/usr/bin/time -f "%e s %M KB" ngspice -b` on the deck of `flow.path_job` (5-ps clock slew, 6.89 fF), 02:37, alone |
 | the same, operating point with `.ic` instead of `uic` | 13,374 | | no result after 8 min of gmin stepping (stopped) | 0.14 GB | the same deck with `tran ... 0 20p` |
 | sense stage, one column | 2,094 | about 6 s | 33 s a point at a 5-ps maximum step | 0.1 GB | the `sense p0 points` rows of the build's ledger |
 
 The front end of the path deck is well inside the plan's 30 s and 2 GB, so path-deck workers are sized by
-their measured 0.15 GB (`flow.PATH_RSS_GB`) and take one core each. One read takes about 150 s of one core
-alone, against the plan's 90 s. That miss is listed in `signoff/pending` (`plan:read-arcs:path-budget`).
+their measured 0.15 GB (`flow.PATH_RSS_GB`) and take one core each. One read takes 152 s (one port) and
+218 s (both ports) of one core alone, against the plan's 90 s. That miss is listed in `signoff/pending` (`plan:read-arcs:path-budget`).
 Since both ports read in every path deck, one run gives the figures of both ports.
 
 The device compiler is what keeps the front end small. With the kit's device subcircuits, each instance
@@ -42,18 +42,19 @@ listed (`plan:read-arcs:path-convergence`).
 
 ## Build at tt
 
-The ledger that `edgeaccess build` prints gives runs and CPU seconds per item. The figures below are from the
-builds of 2026-12-19 on 8 cores and the sign-off runs that followed them.
+The ledger that `edgeaccess build` prints gives runs and CPU seconds per item. The build figures below are
+from the clean-clone CI run of 2026-12-19 (01:42 to 02:06) on 8 cores, which started from an empty cache. The
+benches keep no ledger, so their rows give run counts only.
 
 | item | runs | CPU each | CPU in all |
 |---|---:|---:|---:|
-| path reads, both ports, 3 slews at 6.89 fF and 5 more loads at 5 ps | 8 | 260 to 282 s | about 2,200 s |
-| sense stage points (coarse and fine sweeps, load grid and its refinement, 2 ports) | about 112 | 33 s | about 3,700 s |
-| `readpath` bench, 4 check points, both ports in each run | 4 | about 270 s | about 1,100 s |
-| `laws` bench, the held-out sense points and load checks of 2 ports | 31 | 33 s | about 1,000 s |
+| path reads, both ports, 3 slews at 6.89 fF and 5 more loads at 5 ps | 8 | 249 to 278 s | 2,121 s |
+| sense stage points (coarse and fine sweeps, load grid and its refinement, 2 ports) | 116 | about 37 s | 4,297 s |
+| `readpath` bench, 4 check points, both ports in each run | 4 | | |
+| `laws` bench, 20 held-out sense points and 13 load-law points of 2 ports (counted from the committed model.json) | 33 | | |
 
 A clean clone's `.ci/run` on this machine (2026-12-19, 01:42 to 02:06) took 24 minutes in all: the tests
 1.6 minutes, the build from an empty cache about 17 minutes (124 runs, 6,418 CPU seconds in its ledger) and
-`signoff run signoff/edgeaccess.toml` 5 minutes. The path reads run 7 or 8
-at a time here, each about 70% slower than alone. On 2 cores the build alone would take about 50 minutes, so a
+`signoff run signoff/edgeaccess.toml` 5 minutes. The path reads ran 8 at a time, each about 20% slower
+than one alone (218 s above). From the ledger's 6,418 CPU seconds, 2 cores would need about 50 minutes for the build, so a
 2-core CI would have to move the load axis of the path deck to `make release`.
