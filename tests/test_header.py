@@ -110,6 +110,15 @@ def test_missing_attribute_is_named(tmp_path, name):
     (r'leakage_power_unit : "1mW"', 'leakage_power_unit : "1mJ"', "leakage_power_unit"),
     (r"capacitive_load_unit\(1, pF\)", "capacitive_load_unit(1, parsec)", "capacitive_load_unit"),
     (r"capacitive_load_unit\(1, pF\)", "capacitive_load_unit(1)", "capacitive_load_unit"),
+    (r"capacitive_load_unit\(1, pF\)", "capacitive_load_unit(1, F)", "capacitive_load_unit"),
+    (r"capacitive_load_unit\(1, pF\)", "capacitive_load_unit(1, nf)", "capacitive_load_unit"),
+    (r"capacitive_load_unit\(1, pF\)", "capacitive_load_unit(2, pf)", "capacitive_load_unit"),
+    (r"capacitive_load_unit\(1, pF\)", "capacitive_load_unit(one, pf)", "capacitive_load_unit"),
+    (r'time_unit : "1ns"', 'time_unit : "1nS"', "time_unit"),
+    (r'time_unit : "1ns"', 'time_unit : "10ns"', "time_unit"),
+    (r'time_unit : "1ns"', 'time_unit : "1s"', "time_unit"),
+    (r'voltage_unit : "1V"', 'voltage_unit : "1kV"', "voltage_unit"),
+    (r'leakage_power_unit : "1mW"', 'leakage_power_unit : "1W"', "leakage_power_unit"),
     (r"default_max_transition   : 0.5", "default_max_transition : abc", "default_max_transition"),
     (r"default_max_transition   : 0.5", "default_max_transition : nan", "default_max_transition"),
     (r"input_threshold_pct_rise       :  50.0", "input_threshold_pct_rise : fifty",
@@ -197,6 +206,19 @@ def test_slew_derate_range(tmp_path, value, good):
     else:
         with pytest.raises(HeaderError, match="slew_derate_from_library"):
             read_header(path)
+
+
+@pytest.mark.parametrize("text", ["1ps", "10ps", "100ps", "1ns"])
+def test_every_liberty_time_unit_reads(tmp_path, text):
+    path = edited(tmp_path, r'time_unit : "1ns"', f'time_unit : "{text}"')
+    assert read_header(path).time_unit.text == text
+
+
+@pytest.mark.parametrize("value, symbol, farads", [("1", "ff", 1e-15), ("10", "pf", 1e-11), ("100", "fF", 1e-13),
+                                                   ("1.000000", '"pf"', 1e-12)])
+def test_liberty_capacitive_load_units_read(tmp_path, value, symbol, farads):
+    path = edited(tmp_path, r"capacitive_load_unit\(1, pF\)", f"capacitive_load_unit({value}, {symbol})")
+    assert read_header(path).capacitive_load_unit.si == pytest.approx(farads, rel=1e-12)
 
 
 def test_unit_rejects_unknown_symbol():

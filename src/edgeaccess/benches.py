@@ -2,13 +2,12 @@
 
 from __future__ import annotations
 
-import json
 import os
 import re
 from pathlib import Path
 
 from . import build, flow, liberty, netlist
-from .header import Corner
+from .header import Corner, LibertyError, read_text
 from .load import PiecewiseLoad
 from .sense import SenseLaw
 
@@ -36,8 +35,12 @@ def environment() -> dict:
 def signed_off_header(path: str, vdd: float) -> str:
     """The header's models and temperature. Its `.param vdd` is taken out because the decks carry the supply as
     `supply` (see kit.model_header); the value must agree with the corner."""
+    try:
+        text = read_text(path, "model header")
+    except LibertyError as error:
+        raise BenchError(f"$SIGNOFF_HEADER: {error}") from None
     lines, found = [], []
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         match = re.fullmatch(r"\s*\.param\s+vdd\s*=\s*(\S+)\s*", line, re.I)
         if match:
             found.append(float(match[1]))
@@ -52,11 +55,23 @@ def signed_off_header(path: str, vdd: float) -> str:
 
 def setup_from_signoff(macro: str, cores: int | None) -> flow.Setup:
     env = environment()
-    corner = Corner.parse(env["corner"])
-    if abs(corner.vdd - float(env["vdd"])) > 1e-9 or abs(corner.temp - float(env["temp"])) > 1e-9:
+    try:
+        corner = Corner.parse(env["corner"])
+    except ValueError as error:
+        raise BenchError(f"$SIGNOFF_CORNER: {error}") from None
+    try:
+        vdd, temp = float(env["vdd"]), float(env["temp"])
+    except ValueError:
+        raise BenchError(f"$SIGNOFF_VDD {env['vdd']!r} or $SIGNOFF_TEMP {env['temp']!r} is not a number") from None
+    if not Path(env["dir"]).is_dir():
+        raise BenchError(f"$SIGNOFF_DIR is {env['dir']}, which is not a folder")
+    if abs(corner.vdd - vdd) > 1e-9 or abs(corner.temp - temp) > 1e-9:
         raise BenchError(f"corner {corner.name} disagrees with SIGNOFF_VDD {env['vdd']} and SIGNOFF_TEMP {env['temp']}")
     header = signed_off_header(env["header"], corner.vdd)
-    kit = netlist.read(env["netlist"])
+    try:
+        kit = netlist.read(env["netlist"])
+    except netlist.NetlistError as error:
+        raise BenchError(f"$SIGNOFF_NETLIST: {error}") from None
     return flow.Setup(macro, corner, cores=cores, root=Path(env["dir"]).resolve(), header=header, netlist=kit)
 
 
@@ -94,9 +109,7 @@ def compare_tables(tables: dict, reads: list, source: str = "the library") -> di
 def laws(setup: flow.Setup) -> dict:
     corner = setup.corner.name
     source = build.out_folder(setup.macro, corner) / "model.json"
-    if not source.is_file():
-        raise BenchError(f"{source} is missing; the build writes it before signoff runs")
-    result = json.loads(source.read_text())
+    result = build.load_result(source, setup.macro, corner)
     misses, rows = 0, []
     for port, entry in sorted(result["ports"].items()):
         law = SenseLaw(**entry["sense_law"])
@@ -123,7 +136,16 @@ def laws(setup: flow.Setup) -> dict:
                 misses += miss
                 rows.append({"port": port, "law": f"load {figure}", "cload": read.cload, "ngspice": measured,
                              "model": law_value, "miss": miss})
+    check_counts(rows, result["ports"])
     return {"law_misses": misses, "law_points": len(rows), "rows": rows}
+
+
+def check_counts(rows: list[dict], ports) -> None:
+    """A figure over no points is no figure: every port must have compared a sense point and a load point."""
+    for port in ports:
+        for kind in ("sense", "load"):
+            if not any(row["port"] == port and row["law"].startswith(kind) for row in rows):
+                raise BenchError(f"port {port}: no {kind} law point was compared")
 
 
 def run(name: str, macro: str, cores: int | None) -> int:

@@ -7,11 +7,75 @@ import shutil
 import time
 from pathlib import Path
 
-from . import flow, liberty, load, model
-from .header import Corner, read_header
+from . import flow, kit, liberty, load, model
+from .header import Corner, LibertyError, read_header, read_text
+from .ngspice import DEFAULT_LIBRARY, read_spinit
 from .sense import FitError, SenseLaw
 
 PORTS = (0, 1)
+
+
+class ResultError(ValueError):
+    pass
+
+
+# What characterise() writes for each port; the sample drops "stage"
+PORT_KEYS = ("path", "mechanism", "law_delay", "load_slew", "sense_law", "sense_fitted", "sense_held",
+             "sense_floor", "sense_misses", "load_laws", "load_lines", "load_checks")
+RESULT_KEYS = ("macro", "corner", "c_ref", "ports", "cpu_table", "wall_seconds")
+
+
+def check_inputs(macro: str, corner_name: str) -> Corner:
+    """Everything a build reads from the kit, checked before the first run."""
+    views = kit.views(macro)
+    corner = Corner.parse(corner_name)
+    kit.check_corner(corner, kit.shipped_corners())
+    kit.model_header(corner)
+    read_header(views.liberty)
+    liberty.read_structure(views.liberty)
+    liberty.lef_area(views.lef, macro)
+    read_spinit()
+    if not Path(DEFAULT_LIBRARY).is_file():
+        raise kit.KitError(f"{DEFAULT_LIBRARY} is missing; ngspice must be built with --with-ngshared")
+    return corner
+
+
+def check_result(result, macro: str, corner: str, source: str) -> dict:
+    """A model as build writes it: both ports, each with its path reads, sense points and load checks."""
+    if not isinstance(result, dict):
+        raise ResultError(f"{source}: the model is not a JSON object")
+    missing = [key for key in RESULT_KEYS if key not in result]
+    if missing:
+        raise ResultError(f"{source}: the model lacks {', '.join(missing)}")
+    if (result["macro"], result["corner"]) != (macro, corner):
+        raise ResultError(f"{source}: the model is of {result['macro']} at {result['corner']}, "
+                          f"not {macro} at {corner}")
+    ports = result["ports"]
+    if not isinstance(ports, dict) or sorted(ports) != [str(port) for port in PORTS]:
+        found = ", ".join(sorted(ports)) if isinstance(ports, dict) and ports else "none"
+        raise ResultError(f"{source}: the model holds ports {found}, not {', '.join(map(str, PORTS))}")
+    for port, entry in sorted(ports.items()):
+        missing = [key for key in PORT_KEYS if key not in entry]
+        if missing:
+            raise ResultError(f"{source}: port {port} lacks {', '.join(missing)}")
+        for key in ("path", "sense_fitted", "sense_held", "load_checks"):
+            if not entry[key]:
+                raise ResultError(f"{source}: port {port} has no {key}")
+    return result
+
+
+def load_result(path: Path, macro: str, corner: str) -> dict:
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ResultError(f"{path} is missing; run the build first") from None
+    except UnicodeDecodeError as error:
+        raise ResultError(f"{path}: byte {error.start} is not UTF-8 text") from None
+    try:
+        result = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ResultError(f"{path}: not JSON ({error})") from None
+    return check_result(result, macro, corner, str(path))
 
 
 def out_folder(macro: str, corner: str) -> Path:
@@ -199,7 +263,8 @@ def errors_report(result: dict) -> str:
 
 
 def build(macro: str, corner_name: str, out: Path | None = None, cores: int | None = None) -> Path:
-    setup = flow.Setup(macro, Corner.parse(corner_name), cores=cores)
+    corner = check_inputs(macro, corner_name)
+    setup = flow.Setup(macro, corner, cores=cores)
     out = out or out_folder(macro, corner_name)
     result = characterise(setup)
     path = write_outputs(setup, result, out)
@@ -210,15 +275,33 @@ def build(macro: str, corner_name: str, out: Path | None = None, cores: int | No
     return path
 
 
-def sample(macro: str, corner: str) -> None:
+def sample(macro: str, corner: str) -> Path:
+    """Replace the committed sample of one corner, as a whole, once every file of the build reads back."""
+    kit.views(macro)
+    Corner.parse(corner)
     source = out_folder(macro, corner)
-    target = Path("results") / macro / corner
-    target.mkdir(parents=True, exist_ok=True)
-    for name in (library_name(macro, corner), "errors.md"):
-        if not (source / name).is_file():
-            raise FileNotFoundError(f"{source / name} is missing; run the build first")
-        shutil.copyfile(source / name, target / name)
-    result = json.loads((source / "model.json").read_text())
+    library = source / library_name(macro, corner)
+    read = liberty.read_library(library)
+    if read.cell != macro:
+        raise LibertyError(f"{library}: the cell is {read.cell}, not {macro}")
+    report = source / "errors.md"
+    if not read_text(report, "error report").strip():
+        raise ResultError(f"{report} is empty")
+    result = load_result(source / "model.json", macro, corner)
     for entry in result["ports"].values():
         entry.pop("stage", None)
-    (target / "model.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+
+    target = Path("results") / macro / corner
+    staged = target.with_name(f".{corner}.new")
+    retired = target.with_name(f".{corner}.old")
+    for folder in (staged, retired):
+        shutil.rmtree(folder, ignore_errors=True)
+    staged.mkdir(parents=True)
+    shutil.copyfile(library, staged / library.name)
+    shutil.copyfile(report, staged / report.name)
+    (staged / "model.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+    if target.exists():
+        target.rename(retired)
+    staged.rename(target)
+    shutil.rmtree(retired, ignore_errors=True)
+    return target

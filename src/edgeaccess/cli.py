@@ -3,11 +3,20 @@
 from __future__ import annotations
 
 import argparse
+import signal
 import sys
 from pathlib import Path
 
 
-def main(argv=None) -> int:
+class Stopped(BaseException):
+    """Raised in the main thread on SIGTERM, so that the workers are ended on the way out."""
+
+
+def stop(number, frame):
+    raise Stopped(signal.Signals(number).name)
+
+
+def parse(argv):
     parser = argparse.ArgumentParser(prog="edgeaccess")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -25,17 +34,37 @@ def main(argv=None) -> int:
     bench.add_argument("name", choices=("readpath", "laws"))
     bench.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
     bench.add_argument("--cores", type=int, default=None)
+    return parser.parse_args(argv)
 
-    arguments = parser.parse_args(argv)
-    from . import build as build_module, benches
+
+def dispatch(arguments) -> int:
+    from . import benches, build
 
     if arguments.command == "build":
-        build_module.build(arguments.macro, arguments.corner, arguments.out, arguments.cores)
+        build.build(arguments.macro, arguments.corner, arguments.out, arguments.cores)
     elif arguments.command == "sample":
-        build_module.sample(arguments.macro, arguments.corner)
+        build.sample(arguments.macro, arguments.corner)
     else:
         return benches.run(arguments.name, arguments.macro, arguments.cores)
     return 0
+
+
+def main(argv=None) -> int:
+    arguments = parse(argv)
+    signal.signal(signal.SIGTERM, stop)
+
+    # Every error of ours names its cause, file or variable, so one line is printed and no traceback.
+    try:
+        return dispatch(arguments)
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"edgeaccess {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print(f"edgeaccess {arguments.command}: stopped by SIGINT", file=sys.stderr)
+        return 130
+    except Stopped as error:
+        print(f"edgeaccess {arguments.command}: stopped by {error}", file=sys.stderr)
+        return 143
 
 
 if __name__ == "__main__":

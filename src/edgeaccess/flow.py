@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, kit, load, measure, netlist, runs, sense, slicer
+from . import devices, kit, measure, netlist, runs, sense, slicer
 from .header import Corner
 
 # Peak RSS of one path-deck worker, measured with /usr/bin/time on the two-port deck (doc/budget.md); it sizes

@@ -238,6 +238,18 @@ _PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "
 _BASES = ("ohm", "s", "V", "A", "W", "F")
 _UNIT_PATTERN = re.compile(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([A-Za-z]+)\s*")
 
+# The values that Liberty allows for each unit attribute, spelt as Liberty spells them
+LIBERTY_UNITS = {
+    "time_unit": ("1ps", "10ps", "100ps", "1ns"),
+    "voltage_unit": ("1mV", "10mV", "100mV", "1V"),
+    "current_unit": ("1uA", "10uA", "100uA", "1mA", "10mA", "100mA", "1A"),
+    "resistance_unit": ("1mohm", "1ohm", "10ohm", "100ohm", "1kohm"),
+    "pulling_resistance_unit": ("1mohm", "1ohm", "10ohm", "100ohm", "1kohm"),
+    "leakage_power_unit": ("1mW", "100uW", "10uW", "1uW", "100nW", "10nW", "1nW", "100pW", "10pW", "1pW"),
+}
+CAPACITIVE_LOAD_VALUES = (1.0, 10.0, 100.0)
+CAPACITIVE_LOAD_SYMBOLS = ("ff", "pf")
+
 
 def parse_unit(text: str, base: str, name: str) -> Unit:
     match = _UNIT_PATTERN.fullmatch(text)
@@ -251,6 +263,26 @@ def parse_unit(text: str, base: str, name: str) -> Unit:
     if not (math.isfinite(value) and value > 0):
         raise HeaderError(f"{name}: '{text}' must be positive")
     return Unit(value, symbol)
+
+
+def liberty_unit(text: str, name: str) -> Unit:
+    """A unit attribute of the header, which must be one of the values Liberty lists for it."""
+    allowed = LIBERTY_UNITS[name]
+    if text.strip() not in allowed:
+        raise HeaderError(f"{name}: '{text}' is not a Liberty unit ({', '.join(allowed)})")
+    return parse_unit(text, _UNITS[name], name)
+
+
+def capacitive_load_unit(value: str, symbol: str) -> Unit:
+    """capacitive_load_unit (value, ff|pf). The kit writes pF and 1.000000, which Liberty readers accept."""
+    text = f"({value}, {symbol})"
+    try:
+        number = float(value)
+    except ValueError:
+        raise HeaderError(f"capacitive_load_unit: '{value}' in {text} is not a number") from None
+    if number not in CAPACITIVE_LOAD_VALUES or symbol.lower() not in CAPACITIVE_LOAD_SYMBOLS:
+        raise HeaderError(f"capacitive_load_unit: {text} is not a Liberty unit (1, 10 or 100 of ff or pf)")
+    return Unit(number, symbol)
 
 
 # header
@@ -358,14 +390,14 @@ def header_from_group(library: Group) -> Header:
         head.body.append(item)
 
     values: dict[str, object] = {}
-    for name, base in _UNITS.items():
+    for name in _UNITS:
         try:
             text = head.attribute(name)
         except LibertyError as error:
             raise HeaderError(str(error)) from None
         if text is None:
             raise HeaderError(f"{name}: missing from the library header")
-        values[name] = parse_unit(text, base, name)
+        values[name] = liberty_unit(text, name)
 
     loads = head.complexes("capacitive_load_unit")
     if not loads:
@@ -374,7 +406,7 @@ def header_from_group(library: Group) -> Header:
         raise HeaderError(f"line {loads[1].line}: capacitive_load_unit given twice")
     if len(loads[0].args) != 2:
         raise HeaderError(f"capacitive_load_unit: expected (value, unit), found {loads[0].args}")
-    values["capacitive_load_unit"] = parse_unit("".join(loads[0].args), "F", "capacitive_load_unit")
+    values["capacitive_load_unit"] = capacitive_load_unit(*loads[0].args)
 
     for name in THRESHOLDS + ("default_max_transition",):
         values[name] = _required(head, name)
@@ -382,8 +414,26 @@ def header_from_group(library: Group) -> Header:
     return Header(**values)
 
 
+def read_text(path: str | Path, what: str = "file") -> str:
+    """A text file of the kit or of ours, with its name in every error."""
+    try:
+        data = Path(path).read_bytes()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: the {what} does not exist") from None
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read the {what}: {error.strerror}") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise LibertyError(f"{path}: line {line}: byte 0x{data[error.start]:02x} is not UTF-8 text") from None
+
+
 def read_header(path: str | Path) -> Header:
-    text = Path(path).read_text()
+    try:
+        text = read_text(path, "library")
+    except LibertyError as error:
+        raise HeaderError(str(error)) from None
     try:
         library = parse_liberty(text, stop_at_cell=True)
         return header_from_group(library)
@@ -457,7 +507,10 @@ class OperatingConditions:
 
 def shipped_conditions(path: str | Path) -> tuple[float, float]:
     """Voltage and temperature of the default operating conditions of a shipped library."""
-    library = parse_liberty(Path(path).read_text(), stop_at_cell=True)
+    try:
+        library = parse_liberty(read_text(path, "library"), stop_at_cell=True)
+    except LibertyError as error:
+        raise ConditionsError(str(error)) from None
     groups = library.groups("operating_conditions")
     if not groups:
         raise ConditionsError(f"{path}: no operating_conditions in the library header")

@@ -13,7 +13,7 @@ from typing import Iterable, Mapping
 
 from edgeaccess.header import (
     THRESHOLDS, Attribute, Complex, Corner, Group, Header, LibertyError, OperatingConditions,
-    header_from_group, operating_conditions, parse_liberty,
+    header_from_group, operating_conditions, parse_liberty, read_text,
 )
 from edgeaccess.table import Table, TableError
 
@@ -142,7 +142,11 @@ def _port(group: Group) -> Port:
 
 def read_structure(path: str | Path) -> Structure:
     """Names, directions, bus types, clocks and memory groups of the single cell in a library."""
-    library = parse_liberty(Path(path).read_text())
+    text = read_text(path, "library")
+    try:
+        library = parse_liberty(text)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
     cell = _only_cell(library, path)
 
     bus_types = tuple(
@@ -171,7 +175,7 @@ def read_structure(path: str | Path) -> Structure:
 
 def lef_area(path: str | Path, macro: str) -> float:
     """Area of a LEF macro in um^2 from its SIZE statement."""
-    text = Path(path).read_text()
+    text = read_text(path, "LEF")
     block = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$",
                       text, re.MULTILINE | re.DOTALL)
     if block is None:
@@ -571,8 +575,9 @@ def _conditions(library: Group) -> OperatingConditions:
 
 def read_library(path: str | Path) -> Library:
     """Read back a library written by write_library, tables in ns and pF."""
+    text = read_text(path, "library")
     try:
-        library = parse_liberty(Path(path).read_text())
+        library = parse_liberty(text)
         header = header_from_group(library)
         scale = _Scale(header)
         templates = _templates(library)

@@ -179,4 +179,10 @@ def read(path: str | Path) -> Netlist:
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
-    return parse(path.read_text(), str(path))
+    data = path.read_bytes()
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise NetlistError(f"{path}:{line}: byte 0x{data[error.start]:02x} is not UTF-8 text") from None
+    return parse(text, str(path))

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import ctypes
 import hashlib
 import json
 import math
@@ -10,6 +11,8 @@ import os
 import queue
 import re
 import shlex
+import signal
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -23,6 +26,8 @@ from .ngspice import DEFAULT_LIBRARY, NgspiceError, Session, default_spinit, rea
 CACHE_FORMAT = 1
 
 KINDS = ("stage", "path")
+
+MAIN_GUARD = "call run_jobs under if __name__ == '__main__'"
 
 
 class RunError(NgspiceError):
@@ -324,8 +329,24 @@ def run_point(session: Session, commands: tuple[str, ...], names: tuple[str, ...
     return arrays
 
 
-def worker_main(index: int, folder: str, library: str, spinit: str, inbox, outbox) -> None:
+PR_SET_PDEATHSIG = 1
+
+
+def die_with_parent(parent: int) -> None:
+    """Have the kernel kill this worker when the process that started it dies, however it dies."""
+    libc = ctypes.CDLL("libc.so.6", use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    # the parent may have gone before prctl took effect
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def worker_main(index: int, folder: str, library: str, spinit: str, inbox, outbox, parent: int) -> None:
+    # SIGINT reaches the whole process group; the parent ends its workers itself
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
     try:
+        die_with_parent(parent)
         Path(folder).mkdir(parents=True, exist_ok=True)
         os.chdir(folder)
         session = Session(library, spinit)
@@ -359,6 +380,7 @@ class Worker:
     index: int
     process: multiprocessing.Process
     inbox: object
+    log: Path
     job: int | None = None
     point: int | None = None
 
@@ -370,6 +392,42 @@ class Batch:
     keys: list[list[str]]
     results: list[list[dict] | None]
     cpu: dict[int, float] = field(default_factory=dict)
+
+
+WORKER_LOG = "worker.log"
+
+
+def start_worker(context, index: int, folder: Path, library: str, spinit: Path, outbox) -> Worker:
+    """A worker whose stderr goes to `worker.log` in its run folder, so that a death before it could report
+    anything (an import error, a script without a main guard) can still be told with its cause."""
+    folder.mkdir(parents=True, exist_ok=True)
+    inbox = context.Queue()
+    process = context.Process(target=worker_main, args=(index, str(folder), library, str(spinit), inbox, outbox,
+                                                        os.getpid()), daemon=True)
+    saved = os.dup(2)
+    try:
+        with open(folder / WORKER_LOG, "wb") as log:
+            os.dup2(log.fileno(), 2)
+            process.start()
+    finally:
+        os.dup2(saved, 2)
+        os.close(saved)
+    return Worker(index, process, inbox, folder / WORKER_LOG)
+
+
+def death(worker: Worker) -> str:
+    """Why a worker died, from its exit code and the last lines of its stderr."""
+    reason = f"worker {worker.index} died with exit code {worker.process.exitcode}"
+    try:
+        lines = [line for line in worker.log.read_text(errors="replace").splitlines() if line.strip()]
+    except OSError:
+        lines = []
+    if lines:
+        reason += f"; its stderr ({worker.log}) ends: {lines[-1].strip()}"
+    if any("bootstrapping phase" in line or MAIN_GUARD in line for line in lines):
+        reason += "; the script that runs the jobs must call them under if __name__ == '__main__', because " \
+                  "each worker imports that script again"
+    return reason
 
 
 def failure(job: Job, point_index: int | None, reason: str) -> RunError:
@@ -385,19 +443,12 @@ def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, 
     context = multiprocessing.get_context("spawn")
     outbox = context.Queue()
     workers = []
-    for index in range(min(cores, len(pending))):
-        inbox = context.Queue()
-        process = context.Process(
-            target=worker_main,
-            args=(index, str(runs_folder / str(index)), library, str(spinit), inbox, outbox),
-            daemon=True,
-        )
-        process.start()
-        workers.append(Worker(index, process, inbox))
-
     waiting = list(pending)
     running_paths = 0
     try:
+        for index in range(min(cores, len(pending))):
+            workers.append(start_worker(context, index, runs_folder / str(index), library, spinit, outbox))
+
         while waiting or any(worker.job is not None for worker in workers):
             for worker in workers:
                 if worker.job is not None:
@@ -423,8 +474,7 @@ def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, 
             except queue.Empty:
                 for worker in workers:
                     if worker.job is not None and not worker.process.is_alive():
-                        raise failure(batch.jobs[worker.job], worker.point,
-                                      f"worker {worker.index} died with exit code {worker.process.exitcode}")
+                        raise failure(batch.jobs[worker.job], worker.point, death(worker))
                 continue
 
             worker = workers[index]
@@ -454,7 +504,12 @@ def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, 
             else:
                 worker.inbox.put(None)
         for worker in workers:
-            worker.process.join()
+            worker.process.join(timeout=10)
+            if worker.process.is_alive():
+                worker.process.kill()
+                worker.process.join()
+            # A deck still in the queue's pipe would hold the exit forever, since no worker reads it now.
+            worker.inbox.cancel_join_thread()
 
 
 def run_jobs(jobs: list[Job], cores: int | None = None, *, root: str | os.PathLike | None = None,
@@ -469,6 +524,8 @@ def run_jobs(jobs: list[Job], cores: int | None = None, *, root: str | os.PathLi
     ngspice. A job with any point missing from the cache runs whole, because
     its points depend on the ones before them.
     """
+    if getattr(sys.modules.get("__main__"), "__name__", None) == "__mp_main__":
+        raise RunError(f"run_jobs was called while a worker imported the main script; {MAIN_GUARD}")
     jobs = list(jobs)
     cores = cores if cores is not None else len(os.sched_getaffinity(0))
     if cores < 1:

@@ -1,0 +1,349 @@
+import json
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from edgeaccess import benches, build, cli, flow, kit
+from edgeaccess.header import Corner, HeaderError, LibertyError, read_header
+from edgeaccess.liberty import read_library
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
+CORNER = "tt_025C_1v80"
+SAMPLE = ROOT / "results" / MACRO / CORNER
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"
+
+
+def edgeaccess(*arguments, env=None, cwd=None):
+    return subprocess.run([sys.executable, "-m", "edgeaccess", *arguments], capture_output=True, text=True,
+                          env=env, cwd=cwd, timeout=120)
+
+
+def one_line(result):
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert len(lines) == 1, result.stderr
+    return lines[0]
+
+
+def no_simulation(*arguments, **keywords):
+    raise AssertionError("a simulation was set up")
+
+
+@pytest.fixture
+def fake_kit(tmp_path, monkeypatch):
+    """A PDK_ROOT whose files link to the real kit, for one file at a time to be replaced."""
+    root = tmp_path / "pdk"
+    macros = root / "sky130A" / "libs.ref" / "sky130_sram_macros"
+    real = KIT / "libs.ref" / "sky130_sram_macros"
+    links = {
+        macros / "spice" / f"{MACRO}.spice": real / "spice" / f"{MACRO}.spice",
+        macros / "lib" / f"{MACRO}_TT_1p8V_25C.lib": real / "lib" / f"{MACRO}_TT_1p8V_25C.lib",
+        macros / "lef" / f"{MACRO}.lef": real / "lef" / f"{MACRO}.lef",
+        root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib": KIT / "libs.ref" / "sky130_fd_sc_hd" / "lib",
+        root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice":
+            KIT / "libs.tech" / "combined" / "sky130.lib.spice",
+        root / "sky130A" / "libs.tech" / "ngspice" / "spinit": KIT / "libs.tech" / "ngspice" / "spinit",
+    }
+    for link, target in links.items():
+        link.parent.mkdir(parents=True, exist_ok=True)
+        link.symlink_to(target)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return SimpleNamespace(root=root, liberty=macros / "lib" / f"{MACRO}_TT_1p8V_25C.lib",
+                           lef=macros / "lef" / f"{MACRO}.lef")
+
+
+# benches that compare nothing
+
+def test_laws_bench_on_a_model_without_ports_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    folder = build.out_folder(MACRO, CORNER)
+    folder.mkdir(parents=True)
+    shutil.copyfile(CASES / "model_no_ports.json", folder / "model.json")
+    setup = SimpleNamespace(macro=MACRO, corner=Corner.parse(CORNER))
+    monkeypatch.setattr(flow, "sense_points", no_simulation)
+    with pytest.raises(build.ResultError, match="model.json: the model lacks macro"):
+        benches.laws(setup)
+
+
+def test_model_with_no_ports_fails():
+    result = json.loads((SAMPLE / "model.json").read_text())
+    result["ports"] = {}
+    with pytest.raises(build.ResultError, match="holds ports none"):
+        build.check_result(result, MACRO, CORNER, "model.json")
+    result["ports"] = {"0": {}}
+    with pytest.raises(build.ResultError, match="holds ports 0, not 0, 1"):
+        build.check_result(result, MACRO, CORNER, "model.json")
+
+
+@pytest.mark.parametrize("emptied", ["sense_held", "load_checks", "path"])
+def test_model_with_an_empty_list_fails(emptied):
+    result = json.loads((SAMPLE / "model.json").read_text())
+    result["ports"]["1"][emptied] = []
+    with pytest.raises(build.ResultError, match=f"port 1 has no {emptied}"):
+        build.check_result(result, MACRO, CORNER, "model.json")
+
+
+def test_committed_model_is_complete():
+    build.load_result(SAMPLE / "model.json", MACRO, CORNER)
+
+
+def test_law_counts_need_both_kinds_on_every_port():
+    rows = [{"port": "0", "law": "sense"}, {"port": "0", "law": "load access"}, {"port": "1", "law": "sense"}]
+    with pytest.raises(benches.BenchError, match="port 1: no load"):
+        benches.check_counts(rows, ["0", "1"])
+    benches.check_counts(rows + [{"port": "1", "law": "load reset"}], ["0", "1"])
+
+
+# build inputs, checked before the first run
+
+@pytest.mark.parametrize("corner, cause", [
+    ("tt_025C_9v99", "supply 9.99 V lies outside the kit's corners, 1.28 to 1.95 V"),
+    ("tt_025C_1v96", "supply 1.96 V"),
+    ("tt_025C_1v27", "supply 1.27 V"),
+    ("tt_101C_1v80", "temperature 101 C lies outside the kit's corners, -40 to 100 C"),
+    ("tt_n41C_1v80", "temperature -41 C"),
+    ("tt_25C_1v80", "not written the kit way"),
+    ("xx_025C_1v80", "not a corner name"),
+])
+def test_build_refuses_a_corner_before_any_run(corner, cause, monkeypatch, capsys):
+    monkeypatch.setattr(flow, "Setup", no_simulation)
+    assert cli.main(["build", "--corner", corner]) == 1
+    assert cause in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v95", "ss_n40C_1v28", "ff_100C_1v80"])
+def test_corners_at_the_kit_limits_pass(corner):
+    assert build.check_inputs(MACRO, corner).name == corner
+
+
+def test_garbled_shipped_header_fails_before_any_run(fake_kit, monkeypatch, capsys):
+    fake_kit.liberty.unlink()
+    shutil.copyfile(CASES / "garbled_header.lib", fake_kit.liberty)
+    monkeypatch.setattr(flow, "Setup", no_simulation)
+    assert cli.main(["build"]) == 1
+    message = capsys.readouterr().err
+    assert str(fake_kit.liberty) in message and "header does not parse" in message
+
+
+def test_missing_lef_fails_before_any_run(fake_kit, monkeypatch, capsys):
+    fake_kit.lef.unlink()
+    monkeypatch.setattr(flow, "Setup", no_simulation)
+    assert cli.main(["build"]) == 1
+    assert f"{fake_kit.lef} is missing" in capsys.readouterr().err
+
+
+def test_fake_kit_passes_whole(fake_kit):
+    assert build.check_inputs(MACRO, CORNER).name == CORNER
+
+
+def test_kit_without_corner_libraries_fails(fake_kit):
+    (fake_kit.root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib").unlink()
+    with pytest.raises(kit.KitError, match="holds no sky130_fd_sc_hd"):
+        build.check_inputs(MACRO, CORNER)
+
+
+# the committed sample
+
+@pytest.fixture
+def workspace(tmp_path, monkeypatch):
+    """A project folder with the committed sample under results/ and an empty build folder."""
+    monkeypatch.chdir(tmp_path)
+    target = tmp_path / "results" / MACRO / CORNER
+    shutil.copytree(SAMPLE, target)
+    source = tmp_path / build.out_folder(MACRO, CORNER)
+    source.mkdir(parents=True)
+    return SimpleNamespace(target=target, source=source, before=snapshot(target))
+
+
+def snapshot(folder):
+    return {path.name: path.read_bytes() for path in sorted(folder.iterdir())}
+
+
+def test_sample_of_garbage_without_model_leaves_the_sample(workspace):
+    shutil.copyfile(CASES / "garbage.lib", workspace.source / build.library_name(MACRO, CORNER))
+    shutil.copyfile(CASES / "garbage_errors.md", workspace.source / "errors.md")
+    with pytest.raises(LibertyError, match=build.library_name(MACRO, CORNER)):
+        build.sample(MACRO, CORNER)
+    assert snapshot(workspace.target) == workspace.before
+
+
+def test_sample_of_a_model_without_ports_leaves_the_sample(workspace):
+    name = build.library_name(MACRO, CORNER)
+    shutil.copyfile(SAMPLE / name, workspace.source / name)
+    shutil.copyfile(SAMPLE / "errors.md", workspace.source / "errors.md")
+    shutil.copyfile(CASES / "model_no_ports.json", workspace.source / "model.json")
+    assert cli.main(["sample"]) == 1
+    assert snapshot(workspace.target) == workspace.before
+
+
+def test_sample_without_errors_report_leaves_the_sample(workspace):
+    name = build.library_name(MACRO, CORNER)
+    shutil.copyfile(SAMPLE / name, workspace.source / name)
+    shutil.copyfile(SAMPLE / "model.json", workspace.source / "model.json")
+    with pytest.raises(LibertyError, match="errors.md"):
+        build.sample(MACRO, CORNER)
+    assert snapshot(workspace.target) == workspace.before
+
+
+def test_sample_replaces_the_folder_whole(workspace):
+    for name in (build.library_name(MACRO, CORNER), "errors.md", "model.json"):
+        shutil.copyfile(SAMPLE / name, workspace.source / name)
+    (workspace.target / "stale.txt").write_text("left from an earlier sample\n")
+    build.sample(MACRO, CORNER)
+    assert snapshot(workspace.target) == {name: data for name, data in workspace.before.items()}
+    assert sorted(path.name for path in workspace.target.parent.iterdir()) == [CORNER]
+
+
+def test_sample_of_a_bogus_corner_creates_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["sample", "--corner", "xx_bogus"]) == 1
+    assert "xx_bogus" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+# signals and workers
+
+def descendants(pid):
+    found, queue = [], [pid]
+    while queue:
+        parent = queue.pop()
+        for task in Path(f"/proc/{parent}/task").glob("*"):
+            try:
+                children = [int(child) for child in (task / "children").read_text().split()]
+            except OSError:
+                continue
+            found += children
+            queue += children
+    return found
+
+
+def alive(pid):
+    try:
+        status = Path(f"/proc/{pid}/status").read_text()
+    except OSError:
+        return False
+    return "\nState:\tZ" not in status
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT, signal.SIGKILL])
+def test_signal_to_a_build_ends_every_worker(number, tmp_path):
+    process = subprocess.Popen([sys.executable, "-m", "edgeaccess", "build", "--cores", "1"], cwd=tmp_path,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        for _ in range(600):
+            workers = [pid for pid in descendants(process.pid)
+                       if b"spawn_main" in Path(f"/proc/{pid}/cmdline").read_bytes()]
+            if workers or process.poll() is not None:
+                break
+            time.sleep(0.1)
+        assert workers, "no worker was started"
+        children = descendants(process.pid)
+        process.send_signal(number)
+        process.wait(timeout=30)
+        for _ in range(100):
+            if not any(alive(pid) for pid in children):
+                break
+            time.sleep(0.1)
+        assert not any(alive(pid) for pid in children)
+        if number != signal.SIGKILL:
+            assert f"stopped by {signal.Signals(number).name}" in process.stderr.read()
+    finally:
+        process.kill()
+        process.wait()
+
+
+@pytest.mark.ngspice
+def test_script_without_main_guard_names_the_cause(tmp_path):
+    result = subprocess.run([sys.executable, str(CASES / "unguarded_run.py"), str(tmp_path)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "finished" not in result.stdout
+    last = result.stderr.strip().splitlines()[-1]
+    assert "died with exit code 1" in last and "if __name__ == '__main__'" in last
+
+
+# the command line's one line
+
+def test_unknown_macro_lists_the_known_ones():
+    line = one_line(edgeaccess("build", "--macro", "nokit"))
+    assert "unknown macro nokit" in line
+    assert all(name in line for name in kit.MACROS)
+
+
+def test_malformed_corner():
+    assert "'tt-25-1.8' is not a corner name" in one_line(edgeaccess("build", "--corner", "tt-25-1.8"))
+
+
+@pytest.mark.parametrize("value", [None, "", " "])
+def test_pdk_root_unset_or_empty(value):
+    env = {name: text for name, text in os.environ.items() if name != "PDK_ROOT"}
+    if value is not None:
+        env["PDK_ROOT"] = value
+    assert "PDK_ROOT is not set" in one_line(edgeaccess("build", env=env))
+
+
+def test_pdk_root_without_the_kit(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    assert f"PDK_ROOT is {tmp_path}, which holds no sky130A" in one_line(edgeaccess("build", env=env))
+
+
+def signoff_environment(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vdd=1.8\n")
+    return {"SIGNOFF_NETLIST": str(KIT / "libs.ref" / "sky130_sram_macros" / "spice" / f"{MACRO}.spice"),
+            "SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": CORNER, "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
+            "SIGNOFF_DIR": str(tmp_path)}
+
+
+@pytest.mark.parametrize("name", ["NETLIST", "HEADER", "CORNER", "VDD", "TEMP", "DIR"])
+def test_missing_signoff_variable(name, tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(signoff_environment(tmp_path))
+    del env[f"SIGNOFF_{name}"]
+    assert f"$SIGNOFF_{name} is not set" in one_line(edgeaccess("bench", "laws", env=env))
+
+
+# errors that name their file or variable
+
+def test_non_utf8_liberty_names_the_file():
+    path = CASES / "latin1_comment.lib"
+    with pytest.raises(HeaderError, match=f"{path}: line 1: byte 0xb5 is not UTF-8"):
+        read_header(path)
+    with pytest.raises(LibertyError, match=f"{path}: line 1"):
+        read_library(path)
+
+
+def test_signoff_header_pointing_nowhere_names_the_variable(tmp_path):
+    missing = tmp_path / "nowhere.spice"
+    with pytest.raises(benches.BenchError, match=f"SIGNOFF_HEADER: {missing}: the model header does not exist"):
+        benches.signed_off_header(str(missing), 1.8)
+
+
+def test_signoff_netlist_pointing_nowhere_names_the_variable(tmp_path, monkeypatch):
+    for name, value in signoff_environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "nowhere.spice"))
+    with pytest.raises(benches.BenchError, match="SIGNOFF_NETLIST: .*nowhere.spice: no such netlist"):
+        benches.setup_from_signoff(MACRO, 1)
+
+
+def test_model_that_is_not_json_names_the_file():
+    path = CASES / "model_not_json.json"
+    with pytest.raises(build.ResultError, match=f"{path}: not JSON"):
+        build.load_result(path, MACRO, CORNER)
+
+
+def test_model_of_another_corner_fails():
+    with pytest.raises(build.ResultError, match="not .* at tt_100C_1v80"):
+        build.load_result(SAMPLE / "model.json", MACRO, "tt_100C_1v80")

@@ -20,6 +20,23 @@ make test     # the tests
 `make sample` copies the built Liberty, model and error report under `results/`, where the committed
 sample lives. `MACRO=` and `CORNER=` select another macro or corner.
 
+### Bad input
+
+Every command checks what it reads before it starts any work. A bad input gets one line on standard error
+that names the cause, the file or the variable, and the exit code is 1 (130 after SIGINT, 143 after SIGTERM).
+
+| command | checked first |
+|---|---|
+| `edgeaccess build` | the macro is known (the line lists the known ones), `PDK_ROOT` holds sky130A, the corner is named the kit way and its supply and temperature lie inside the kit's own corners, the shipped Liberty header, the macro structure and the LEF read, and the model library, spinit and libngspice are present |
+| `edgeaccess sample` | the built Liberty reads back, `model.json` holds both ports with their path reads, sense points and load checks, and `errors.md` is there; only then is `results/<macro>/<corner>/` replaced, as a whole |
+| `edgeaccess bench` | every `SIGNOFF_*` variable is set and points at something readable; a bench that compared no point fails |
+
+The corner range comes from the names of the kit's `sky130_fd_sc_hd` Liberty files, which today give 1.28 to
+1.95 V and -40 to 100 C. Header units must be ones that Liberty lists (`time_unit` "1ps", "10ps", "100ps" or
+"1ns", and so on), so "1nS" or `capacitive_load_unit (1, F)` fail. SIGTERM or SIGINT ends every ngspice worker,
+and a worker also ends when its parent dies. A script that calls `runs.run_jobs` must do so under
+`if __name__ == "__main__":`, because the workers import the script again; without it the error says so.
+
 ## Tools
 
 | tool | used for |

@@ -1,0 +1,3 @@
+# Fit errors
+
+Nothing was fitted.
