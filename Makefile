@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 MACRO ?= sky130_sram_1kbyte_1rw1r_32x256_8
 CORNER ?= tt_025C_1v80
 
-.PHONY: all build test sample signoff clean
+.PHONY: all build test sample refit keys fresh signoff clean
 
 all: build
 
@@ -23,6 +23,15 @@ test: $(BIN)/edgeaccess
 
 sample: build
 	$(BIN)/python -m edgeaccess sample --macro $(MACRO) --corner $(CORNER)
+
+refit: $(BIN)/edgeaccess
+	$(BIN)/python -m edgeaccess refit --macro $(MACRO) --corner $(CORNER)
+
+keys: $(BIN)/edgeaccess
+	$(BIN)/python -m edgeaccess keys --macro $(MACRO) --corner $(CORNER)
+
+fresh: $(BIN)/edgeaccess
+	$(BIN)/python -m edgeaccess fresh --macro $(MACRO) --corner $(CORNER)
 
 signoff: build
 	signoff run signoff/edgeaccess.toml

@@ -117,7 +117,7 @@ def laws(setup: flow.Setup) -> dict:
         delay = entry["law_delay"]
         checked = sorted({check["cload"] for check in entry["load_checks"]})
         loads = [(delay, flow.C_REF)] + [(delay, cload) for cload in checked]
-        reads = flow.sense_points(setup, int(port), held + loads)
+        reads = flow.sense_points(setup, int(port), held + loads, "bench")
         for read in reads[:len(held)]:
             if not read.resolved or read.moved:
                 raise BenchError(f"port {port}: held-out sense point at {read.tdelay:.3g} s no longer resolves after EN")

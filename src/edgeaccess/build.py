@@ -4,10 +4,10 @@ from __future__ import annotations
 
 import json
 import shutil
-import time
+import tempfile
 from pathlib import Path
 
-from . import flow, kit, liberty, load, model
+from . import flow, kit, liberty, load, model, records
 from .header import Corner, LibertyError, read_header, read_text
 from .ngspice import DEFAULT_LIBRARY, read_spinit
 from .sense import FitError, SenseLaw
@@ -19,10 +19,10 @@ class ResultError(ValueError):
     pass
 
 
-# What characterise() writes for each port; the sample drops "stage"
+# What characterise() writes for each port
 PORT_KEYS = ("path", "mechanism", "law_delay", "load_slew", "sense_law", "sense_fitted", "sense_held",
              "sense_floor", "sense_misses", "load_laws", "load_lines", "load_checks")
-RESULT_KEYS = ("macro", "corner", "c_ref", "ports", "cpu_table", "wall_seconds")
+RESULT_KEYS = ("macro", "corner", "c_ref", "ports", "runs")
 
 
 def check_inputs(macro: str, corner_name: str) -> Corner:
@@ -61,6 +61,14 @@ def check_result(result, macro: str, corner: str, source: str) -> dict:
         for key in ("path", "sense_fitted", "sense_held", "load_checks"):
             if not entry[key]:
                 raise ResultError(f"{source}: port {port} has no {key}")
+    if not isinstance(result["runs"], list) or not result["runs"]:
+        raise ResultError(f"{source}: the model holds no runs")
+    for run in result["runs"]:
+        missing = [key for key in ("run", "type", "key", "reads", *records.KEY_PARTS)
+                   if not isinstance(run, dict) or key not in run]
+        if missing:
+            name = run.get("run", "unnamed") if isinstance(run, dict) else "unnamed"
+            raise ResultError(f"{source}: run '{name}' lacks {', '.join(missing)}")
     return result
 
 
@@ -123,7 +131,7 @@ def stage_load_laws(setup: flow.Setup, intervals: dict[int, float]) -> dict[int,
             if wanted:
                 requests[port] = [(intervals[port], cload) for cload in wanted]
         if requests:
-            for port, found in flow.sense_batches(setup, requests).items():
+            for port, found in flow.sense_batches(setup, requests, f"loads round {round_number}").items():
                 for (delay, cload), read in zip(requests[port], found):
                     if not read.resolved:
                         raise FitError(f"port {port}: the stage read at {cload * 1e15:.2f} fF failed")
@@ -157,12 +165,11 @@ def stage_load_laws(setup: flow.Setup, intervals: dict[int, float]) -> dict[int,
             worst = max(abs(base + float(line.at_load(cload)) - getattr(reads[port][cload], stage_figure))
                         / getattr(reads[port][cload], stage_figure) * 100 for cload in midpoints(index))
             lines[figure] = line.as_dict() | {"held_out_worst_pct": worst}
-        result[port] = {"laws": laws, "checks": checks[port], "lines": lines, "reads": list(reads[port].values())}
+        result[port] = {"laws": laws, "checks": checks[port], "lines": lines}
     return result
 
 
 def characterise(setup: flow.Setup) -> dict:
-    started = time.time()
     result = {"macro": setup.macro, "corner": setup.corner.name, "c_ref": flow.C_REF, "ports": {}}
 
     # path reads: over clock slew at the reference load, and over the load index at the middle slew
@@ -175,9 +182,9 @@ def characterise(setup: flow.Setup) -> dict:
 
     # coarse sense sweep, then the fine sweep
     coarse_pairs = [(delay, flow.C_REF) for delay in flow.SENSE_DELAYS]
-    coarse = flow.sense_batches(setup, {port: coarse_pairs for port in PORTS})
+    coarse = flow.sense_batches(setup, {port: coarse_pairs for port in PORTS}, "coarse")
     fine = flow.sense_batches(setup, {port: [(delay, flow.C_REF) for delay in flow.fine_delays(coarse[port])]
-                                      for port in PORTS})
+                                      for port in PORTS}, "fine")
     stage_laws = stage_load_laws(setup, intervals)
 
     for port in PORTS:
@@ -192,10 +199,9 @@ def characterise(setup: flow.Setup) -> dict:
             "path": port_path, "mechanism": mechanism, "law_delay": intervals[port], "load_slew": load_slew,
             "sense_law": law.as_dict(), "sense_fitted": fitted, "sense_held": held, "sense_floor": floor,
             "sense_misses": sense_misses, "load_laws": {name: value.as_dict() for name, value in entry["laws"].items()},
-            "load_lines": entry["lines"], "load_checks": entry["checks"], "stage": sweep + entry["reads"],
+            "load_lines": entry["lines"], "load_checks": entry["checks"],
         }
-    result["cpu_table"] = setup.ledger.table()
-    result["wall_seconds"] = time.time() - started
+    result["runs"] = setup.records
     return result
 
 
@@ -233,7 +239,8 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
 
 def errors_report(result: dict) -> str:
     lines = [f"# Fit errors, {result['macro']} at {result['corner']}", "",
-             f"Made by `edgeaccess build --macro {result['macro']} --corner {result['corner']}`.", ""]
+             f"Made by `edgeaccess build --macro {result['macro']} --corner {result['corner']}` from the runs in "
+             "`model.json`, which `edgeaccess refit` reads to write it again.", ""]
     for port, entry in sorted(result["ports"].items()):
         law = entry["sense_law"]
         lines += [f"## Port {port}", "",
@@ -275,6 +282,80 @@ def build(macro: str, corner_name: str, out: Path | None = None, cores: int | No
     return path
 
 
+def committed_folder(macro: str, corner: str) -> Path:
+    return Path("results") / macro / corner
+
+
+# The fixed fresh sample: the path reads at the reference load and the first fine-sweep job of each port
+FRESH_PATH_SUFFIX = f" load {flow.C_REF * 1e15:g}fF"
+FRESH_SENSE_SUFFIX = " fine points 0-2"
+
+
+def in_fresh_sample(label: str) -> bool:
+    return ((label.startswith("path ") and label.endswith(FRESH_PATH_SUFFIX))
+            or (label.startswith("sense ") and label.endswith(FRESH_SENSE_SUFFIX)))
+
+
+def replayed(macro: str, corner_name: str, strict: bool, cores: int | None = None, fresh=None) -> flow.Setup:
+    corner = check_inputs(macro, corner_name)
+    source = committed_folder(macro, corner_name) / "model.json"
+    result = load_result(source, macro, corner_name)
+    replay = records.Replay(result["runs"], str(source), strict=strict, fresh=fresh)
+    return flow.Setup(macro, corner, cores=cores, replay=replay)
+
+
+def refit(macro: str, corner_name: str, out: Path | None = None) -> Path:
+    """The corner's Liberty, model and error report from its committed runs alone, with no simulation."""
+    setup = replayed(macro, corner_name, strict=True)
+    result = characterise(setup)
+    unused = setup.replay.unused()
+    if unused:
+        raise records.RecordError(f"{unused[0]} ({len(unused)} in all); build the corner again")
+    path = write_outputs(setup, result, out or out_folder(macro, corner_name))
+    liberty.check_opensta(path)
+    liberty.check_yosys(path)
+    print(f"refit {len(setup.records)} committed runs; wrote {path}")
+    return path
+
+
+def keys(macro: str, corner_name: str) -> int:
+    """Every committed run's key against the one the current code and kit give; 1 when any differs."""
+    setup = replayed(macro, corner_name, strict=False)
+    characterise(setup)
+    stale = setup.replay.stale + setup.replay.unused()
+    for line in stale:
+        print(line)
+    print(f"keys: {len(setup.replay.used)} runs regenerated, {len(stale)} stale")
+    return 1 if stale else 0
+
+
+def fresh(macro: str, corner_name: str, cores: int | None = None) -> int:
+    """The fixed fresh sample simulated again with no cache; 1 when a figure moved past 0.5 ps."""
+    setup = replayed(macro, corner_name, strict=True, cores=cores, fresh=in_fresh_sample)
+    characterise(setup)
+    chosen = setup.replay.chosen
+    if not chosen:
+        raise records.RecordError(f"{corner_name}: the fresh sample holds no run")
+    with tempfile.TemporaryDirectory(prefix="edgeaccess-fresh-") as cache:
+        waves = setup.run([item.job for item in chosen], cache_dir=cache)
+    differences, compared = [], 0
+    for item, job_waves in zip(chosen, waves):
+        for point, (committed, wave) in enumerate(zip(item.committed, job_waves)):
+            found = flow.to_json(item.read(point, wave))
+            if len(found) != len(committed["reads"]):
+                differences.append(f"run '{committed['run']}': {len(found)} reads, committed {len(committed['reads'])}")
+                continue
+            for old, new in zip(committed["reads"], found):
+                compared += 1
+                differences += [f"run '{committed['run']}': {text}" for text in records.compare_read(item.kind, old, new)]
+    print(setup.ledger.table())
+    for line in differences:
+        print(line)
+    print(f"fresh: {compared} reads of {sum(len(item.committed) for item in chosen)} runs compared, "
+          f"{len(differences)} differences")
+    return 1 if differences else 0
+
+
 def sample(macro: str, corner: str) -> Path:
     """Replace the committed sample of one corner, as a whole, once every file of the build reads back."""
     kit.views(macro)
@@ -287,19 +368,16 @@ def sample(macro: str, corner: str) -> Path:
     report = source / "errors.md"
     if not read_text(report, "error report").strip():
         raise ResultError(f"{report} is empty")
-    result = load_result(source / "model.json", macro, corner)
-    for entry in result["ports"].values():
-        entry.pop("stage", None)
+    load_result(source / "model.json", macro, corner)
 
-    target = Path("results") / macro / corner
+    target = committed_folder(macro, corner)
     staged = target.with_name(f".{corner}.new")
     retired = target.with_name(f".{corner}.old")
     for folder in (staged, retired):
         shutil.rmtree(folder, ignore_errors=True)
     staged.mkdir(parents=True)
-    shutil.copyfile(library, staged / library.name)
-    shutil.copyfile(report, staged / report.name)
-    (staged / "model.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+    for name in (library.name, report.name, "model.json"):
+        shutil.copyfile(source / name, staged / name)
     if target.exists():
         target.rename(retired)
     staged.rename(target)

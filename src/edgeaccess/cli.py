@@ -27,8 +27,18 @@ def parse(argv):
     build.add_argument("--cores", type=int, default=None)
 
     sample = commands.add_parser("sample", help="copy a built corner's Liberty and reports under results/")
-    sample.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
-    sample.add_argument("--corner", default="tt_025C_1v80")
+    refit = commands.add_parser("refit", help="write a corner's Liberty and reports again from its committed runs")
+    keys = commands.add_parser("keys", help="compare each committed run's key with the current code and kit")
+    fresh = commands.add_parser("fresh", help="simulate the fixed fresh sample again and compare it")
+    for command in (sample, refit, keys, fresh):
+        command.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
+        command.add_argument("--corner", default="tt_025C_1v80")
+    refit.add_argument("--out", type=Path, default=None)
+    fresh.add_argument("--cores", type=int, default=None)
+
+    budget = commands.add_parser("budget", help="hold a CI run's CPU seconds against the budget document")
+    budget.add_argument("document", type=Path)
+    budget.add_argument("--cpu-seconds", type=float, required=True)
 
     bench = commands.add_parser("bench", help="a sign-off bench; reads $SIGNOFF_NETLIST and $SIGNOFF_HEADER")
     bench.add_argument("name", choices=("readpath", "laws"))
@@ -38,12 +48,24 @@ def parse(argv):
 
 
 def dispatch(arguments) -> int:
-    from . import benches, build
+    from . import benches, budget, build
 
     if arguments.command == "build":
         build.build(arguments.macro, arguments.corner, arguments.out, arguments.cores)
     elif arguments.command == "sample":
         build.sample(arguments.macro, arguments.corner)
+    elif arguments.command == "refit":
+        build.refit(arguments.macro, arguments.corner, arguments.out)
+    elif arguments.command == "keys":
+        return build.keys(arguments.macro, arguments.corner)
+    elif arguments.command == "fresh":
+        return build.fresh(arguments.macro, arguments.corner, arguments.cores)
+    elif arguments.command == "budget":
+        problems = budget.check(arguments.document, arguments.cpu_seconds)
+        for problem in problems:
+            print(f"budget: {problem}")
+        print(f"budget: this run used {arguments.cpu_seconds:g} CPU s; {len(problems)} problems")
+        return 1 if problems else 0
     else:
         return benches.run(arguments.name, arguments.macro, arguments.cores)
     return 0

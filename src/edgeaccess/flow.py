@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, kit, measure, netlist, runs, sense, slicer
+from . import devices, kit, measure, netlist, records, runs, sense, slicer
 from .header import Corner
+from .ngspice import read_spinit
 
 # Peak RSS of one path-deck worker, measured with /usr/bin/time on the two-port deck (doc/budget.md); it sizes
 # the worker's memory slot.
@@ -55,6 +56,7 @@ class Setup:
     root: Path = field(default_factory=Path.cwd)
     header: str | None = None
     netlist: netlist.Netlist | None = None
+    replay: records.Replay | None = None
 
     def __post_init__(self):
         self.views = kit.views(self.macro)
@@ -63,9 +65,33 @@ class Setup:
             self.header = kit.model_header(self.corner)
         self.compiler = devices.Compiler(self.header, Path.cwd(), self.kit)
         self.ledger = runs.Ledger()
+        self.spinit = read_spinit()
+        self.version = runs.version()
+        self.records: list[dict] = []
 
-    def run(self, jobs):
-        return runs.run_jobs(jobs, self.cores, root=self.root, ledger=self.ledger)
+    def run(self, jobs, cache_dir=None):
+        return runs.run_jobs(jobs, self.cores, root=self.root, ledger=self.ledger, cache_dir=cache_dir)
+
+    def measure(self, jobs: list[runs.Job], kind: str, read_class: type, read) -> list[list[list]]:
+        """Reads of every point of every job, by job and point; `read(job_index, point_index, wave)` gives a
+        point's reads. A replay takes them from the committed runs in place of ngspice."""
+        parts = [runs.point_records(job, self.spinit, self.version) for job in jobs]
+        if self.replay is not None:
+            found = []
+            for index, (job, job_parts) in enumerate(zip(jobs, parts)):
+                found.append(self.replay.take(job, job_parts, kind, read_class,
+                                              lambda point, wave, index=index: read(index, point, wave)))
+            self.records = self.replay.used
+            return found
+        found = []
+        for index, (job, job_parts, waves) in enumerate(zip(jobs, parts, self.run(jobs))):
+            job_reads = []
+            for point, (point_parts, wave) in enumerate(zip(job_parts, waves)):
+                reads = read(index, point, wave)
+                self.records.append(records.record(job, point, point_parts, kind, reads))
+                job_reads.append(reads)
+            found.append(job_reads)
+        return found
 
 
 # Path deck
@@ -149,10 +175,14 @@ def read_path(wave: dict, deck: slicer.PathDeck, vdd: float, port: int, slew: fl
 def path_points(setup: Setup, points: list[tuple[float, float]]) -> list[PathRead]:
     """Path reads at (slew, load) points; each point gives one read of each port."""
     built = [path_job(setup, slew, cload) for slew, cload in points]
-    results = setup.run([job for job, _ in built])
     vdd = setup.corner.vdd
-    return [read_path(result[0], deck.for_port(port), vdd, port, slew, cload)
-            for (slew, cload), (_, deck), result in zip(points, built, results) for port in sorted(deck.ports)]
+
+    def read(index, point, wave):
+        (slew, cload), (_, deck) = points[index], built[index]
+        return [read_path(wave, deck.for_port(port), vdd, port, slew, cload) for port in sorted(deck.ports)]
+
+    found = setup.measure([job for job, _ in built], "path", PathRead, read)
+    return [path_read for job_reads in found for path_read in job_reads[0]]
 
 
 # Sense stage
@@ -172,13 +202,15 @@ EN_RAMP = 60e-12
 STAGE_VECTORS = ("v(en)", "v(wlb)", "v(dout)", "v(xsa.dint)", "v(xsa.dint_bar)", "v(pen)")
 
 
-def sense_points(setup: Setup, port: int, pairs: list[tuple[float, float]], chunk: int = 3) -> list[sense.SenseRead]:
-    return sense_batches(setup, {port: pairs}, chunk)[port]
+def sense_points(setup: Setup, port: int, pairs: list[tuple[float, float]], purpose: str,
+                 chunk: int = 3) -> list[sense.SenseRead]:
+    return sense_batches(setup, {port: pairs}, purpose, chunk)[port]
 
 
-def sense_batches(setup: Setup, requests: dict[int, list[tuple[float, float]]], chunk: int = 3) -> dict[int, list[sense.SenseRead]]:
+def sense_batches(setup: Setup, requests: dict[int, list[tuple[float, float]]], purpose: str,
+                  chunk: int = 3) -> dict[int, list[sense.SenseRead]]:
     """Sense-stage reads at (tdelay, cload) pairs for several ports in one batch of workers; one loaded deck
-    serves a few points through alterparam."""
+    serves a few points through alterparam. `purpose` names the batch in the run names."""
     jobs, owners, decks = [], [], {}
     for port, pairs in requests.items():
         deck = decks[port] = sense_stage(setup, port, pairs[0][0])
@@ -187,15 +219,20 @@ def sense_batches(setup: Setup, requests: dict[int, list[tuple[float, float]]], 
             for tdelay, cload in pairs[start:start + chunk]:
                 commands = (f"alterparam tdelay={tdelay:.6g}", f"alterparam cload={cload:.6g}", "reset", STAGE_TRAN)
                 points.append(runs.Point(commands, STAGE_VECTORS))
-            jobs.append(runs.Job(deck.text, points, item=f"sense p{port} points {start}-{start + len(points) - 1}"))
-            owners.append(port)
-    results = setup.run(jobs)
-    waves = {port: [] for port in requests}
-    for port, result in zip(owners, results):
-        waves[port] += result
-    return {port: [sense.read_sense(wave, decks[port].windows, setup.corner.vdd, tdelay, cload)
-                   for wave, (tdelay, cload) in zip(waves[port], pairs)]
-            for port, pairs in requests.items()}
+            label = f"sense p{port} {purpose} points {start}-{start + len(points) - 1}"
+            jobs.append(runs.Job(deck.text, points, item=label))
+            owners.append((port, start))
+
+    def read(index, point, wave):
+        port, start = owners[index]
+        tdelay, cload = requests[port][start + point]
+        return [sense.read_sense(wave, decks[port].windows, setup.corner.vdd, tdelay, cload)]
+
+    found = setup.measure(jobs, "sense", sense.SenseRead, read)
+    reads = {port: [] for port in requests}
+    for (port, _), job_reads in zip(owners, found):
+        reads[port] += [point_reads[0] for point_reads in job_reads]
+    return reads
 
 
 def within(model: float, reference: float, percent: float = 5.0, absolute: float = 2e-12) -> bool:

@@ -182,30 +182,38 @@ def model_digest(deck_text: str, pdk_root: str | os.PathLike | None = None) -> s
     return digest.hexdigest()
 
 
-def point_keys(job: Job, spinit_lines: list[str], ngspice_version: str,
-               pdk_root: str | os.PathLike | None = None) -> list[str]:
-    """One sha256 cache key per point of `job`.
+def point_records(job: Job, spinit_lines: list[str], ngspice_version: str,
+                  pdk_root: str | os.PathLike | None = None) -> list[dict]:
+    """The cache key of each point of `job` with everything it is made of, the deck given by its sha256.
 
     ngspice keeps alterparam and alter changes from one point to the next, so
     a point's key covers the commands of every earlier point of the job too.
     """
     deck = expand_pdk_root(job.deck, pdk_root)
+    deck_digest = hashlib.sha256(deck.encode()).hexdigest()
     models = model_digest(deck, pdk_root)
-    keys = []
+    records = []
     history: list[list[str]] = []
     for point in job.points:
         history.append(list(point.commands))
         record = {
             "format": CACHE_FORMAT,
             "deck": deck,
-            "commands": history,
+            "commands": [list(commands) for commands in history],
             "vectors": sorted(set(point.vectors)),
             "spinit": list(spinit_lines),
             "version": ngspice_version,
             "models": models,
         }
-        keys.append(hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest())
-    return keys
+        key = hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
+        records.append({"key": key, **record, "deck": deck_digest})
+    return records
+
+
+def point_keys(job: Job, spinit_lines: list[str], ngspice_version: str,
+               pdk_root: str | os.PathLike | None = None) -> list[str]:
+    """One sha256 cache key per point of `job`."""
+    return [record["key"] for record in point_records(job, spinit_lines, ngspice_version, pdk_root)]
 
 
 # cache
@@ -512,6 +520,11 @@ def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, 
             worker.inbox.cancel_join_thread()
 
 
+def default_cores() -> int:
+    """The cores this process may run on, so that `taskset -c 0,1` gives two workers on a larger machine."""
+    return len(os.sched_getaffinity(0))
+
+
 def run_jobs(jobs: list[Job], cores: int | None = None, *, root: str | os.PathLike | None = None,
              cache_dir: str | os.PathLike | None = None, ledger: Ledger | None = None,
              library: str = DEFAULT_LIBRARY, spinit: str | os.PathLike | None = None,
@@ -527,7 +540,7 @@ def run_jobs(jobs: list[Job], cores: int | None = None, *, root: str | os.PathLi
     if getattr(sys.modules.get("__main__"), "__name__", None) == "__mp_main__":
         raise RunError(f"run_jobs was called while a worker imported the main script; {MAIN_GUARD}")
     jobs = list(jobs)
-    cores = cores if cores is not None else len(os.sched_getaffinity(0))
+    cores = cores if cores is not None else default_cores()
     if cores < 1:
         raise ValueError(f"cores must be at least 1, got {cores}")
     root = Path(root if root is not None else Path.cwd()).resolve()

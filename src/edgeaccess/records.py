@@ -1,0 +1,130 @@
+"""Committed measurements: each run's figures beside its cache key, replayed for refits and key checks."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from typing import Callable
+
+from . import runs
+
+# Parts of a key that a stale run is told apart by
+KEY_PARTS = ("deck", "commands", "vectors", "spinit", "version", "models", "format")
+
+# Fresh reads must equal the committed ones within this (s)
+FRESH_TOLERANCE = 0.5e-12
+
+# Figures compared in the fresh sample, by read type: times (s), then flags and inputs that must be equal.
+# The latch differential is in volts and is compared to 0.5 mV.
+TIME_FIELDS = {
+    "path": ("access", "rise_transition", "reset", "fall_transition"),
+    "sense": ("en", "sense", "wl_to_dout", "rise_transition", "reset", "fall_transition"),
+}
+EQUAL_FIELDS = {
+    "path": ("port", "slew", "cload", "before_en"),
+    "sense": ("tdelay", "cload", "resolved", "before_en", "moved"),
+}
+VOLT_TOLERANCE = 0.5e-3
+
+
+class RecordError(ValueError):
+    pass
+
+
+def run_name(job: runs.Job, point: int) -> str:
+    return f"{job.label} #{point}"
+
+
+def record(job: runs.Job, point: int, parts: dict, kind: str, reads: list) -> dict:
+    return {"run": run_name(job, point), "type": kind, **parts, "reads": reads}
+
+
+def differing_parts(committed: dict, fresh: dict) -> list[str]:
+    return [part for part in KEY_PARTS if committed.get(part) != fresh.get(part)]
+
+
+def compare_read(kind: str, committed: dict, fresh: dict) -> list[str]:
+    """What differs between a committed read and a fresh one, in words; empty when they agree."""
+    differences = []
+    for name in EQUAL_FIELDS[kind]:
+        if committed.get(name) != fresh.get(name):
+            differences.append(f"{name} {committed.get(name)} against {fresh.get(name)}")
+    times = list(TIME_FIELDS[kind])
+    if kind == "path":
+        timeline = sorted(set(committed["timeline"]) | set(fresh["timeline"]))
+        pairs = [(name, committed.get(name), fresh.get(name)) for name in times]
+        pairs += [(f"timeline {name}", committed["timeline"].get(name), fresh["timeline"].get(name))
+                  for name in timeline]
+    else:
+        pairs = [(name, committed.get(name), fresh.get(name)) for name in times]
+    for name, old, new in pairs:
+        if old is None and new is None:
+            continue
+        if old is None or new is None:
+            differences.append(f"{name} {old} against {new}")
+        elif abs(new - old) > FRESH_TOLERANCE:
+            differences.append(f"{name} moved {(new - old) * 1e12:+.3f} ps ({old * 1e12:.3f} to {new * 1e12:.3f})")
+    old, new = committed.get("dv"), fresh.get("dv")
+    if (old is None) != (new is None) or (old is not None and abs(new - old) > VOLT_TOLERANCE):
+        differences.append(f"dv {old} against {new} V")
+    return differences
+
+
+@dataclass
+class Chosen:
+    """A job of the fresh sample: run again, and compared read by read with its committed records."""
+    job: runs.Job
+    committed: list[dict]
+    read: Callable[[int, dict], list]
+    kind: str
+
+
+@dataclass
+class Replay:
+    """Committed runs in place of ngspice. Strict, a run whose key is not committed stops the replay;
+    otherwise it is noted as stale and its committed reads, found by the run's name, stand in."""
+    runs: list[dict]
+    source: str
+    strict: bool = True
+    fresh: Callable[[str], bool] | None = None
+    used: list[dict] = field(default_factory=list)
+    stale: list[str] = field(default_factory=list)
+    chosen: list[Chosen] = field(default_factory=list)
+
+    def __post_init__(self):
+        self.by_key = {run["key"]: run for run in self.runs}
+        self.by_name = {run["run"]: run for run in self.runs}
+
+    def take(self, job: runs.Job, parts: list[dict], kind: str, read_class: type,
+             read: Callable[[int, dict], list]) -> list[list]:
+        found = []
+        for point, fresh in enumerate(parts):
+            name = run_name(job, point)
+            committed = self.by_key.get(fresh["key"])
+            if committed is None:
+                earlier = self.by_name.get(name)
+                reason = (f"its {', '.join(differing_parts(earlier, fresh))} changed" if earlier is not None
+                          else "no committed run has this name")
+                message = f"{self.source}: run '{name}' is stale: {reason}"
+                if self.strict or earlier is None:
+                    raise RecordError(message + "; build the corner again")
+                self.stale.append(message)
+                committed = earlier
+            self.used.append(committed)
+            found.append(committed)
+        if self.fresh is not None and self.fresh(job.label):
+            self.chosen.append(Chosen(job, found, read, kind))
+        return [reads_of(run, kind, read_class) for run in found]
+
+    def unused(self) -> list[str]:
+        taken = {id(run) for run in self.used}
+        return [f"{self.source}: run '{run['run']}' is no longer asked for" for run in self.runs
+                if id(run) not in taken]
+
+
+def reads_of(run: dict, kind: str, read_class: type) -> list:
+    if run.get("type") != kind:
+        raise RecordError(f"run '{run.get('run')}' is of type {run.get('type')!r}, not {kind}")
+    try:
+        return [read_class(**read) for read in run["reads"]]
+    except (TypeError, KeyError) as error:
+        raise RecordError(f"run '{run.get('run')}': a read does not fit {kind}: {error}") from None

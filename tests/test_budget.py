@@ -1,0 +1,80 @@
+import pytest
+
+from edgeaccess import budget
+
+ROOT = budget.Path(__file__).resolve().parents[1]
+
+TABLE = """# Run budget
+
+## CI budget
+
+| item | runs | CPU s each | CPU s |
+|---|---:|---:|---:|
+| tests and set-up | | | 150 |
+| fresh sample, path reads | 3 | 250 | 750 |
+| total | | | 900 |
+
+## Decks
+"""
+
+
+def document(tmp_path, text=TABLE):
+    path = tmp_path / "budget.md"
+    path.write_text(text)
+    return path
+
+
+def test_budget_holds(tmp_path):
+    assert budget.check(document(tmp_path), 899) == []
+    assert budget.check(document(tmp_path), 900) == []
+
+
+def test_run_over_the_budget_fails(tmp_path):
+    [problem] = budget.check(document(tmp_path), 901)
+    assert "901 CPU s, over the budget's 900" in problem
+
+
+@pytest.mark.parametrize("measured", [0, -5])
+def test_no_measurement_fails(tmp_path, measured):
+    assert "no measurement" in budget.check(document(tmp_path), measured)[0]
+
+
+def test_total_must_be_the_sum(tmp_path):
+    path = document(tmp_path, TABLE.replace("| total | | | 900 |", "| total | | | 1,000 |"))
+    assert "add up to 900 CPU s, the total says 1000" in budget.check(path, 100)[0]
+
+
+def test_row_must_be_runs_times_each(tmp_path):
+    path = document(tmp_path, TABLE.replace("| 3 | 250 | 750 |", "| 3 | 250 | 760 |"))
+    with pytest.raises(budget.BudgetError, match="3 runs of 250 s are 750"):
+        budget.check(path, 100)
+
+
+def test_total_over_two_core_hours_fails(tmp_path):
+    text = TABLE.replace("| 150 |", "| 6,600 |").replace("| total | | | 900 |", "| total | | | 7,350 |")
+    [problem] = budget.check(document(tmp_path, text), 100)
+    assert "does not fit 60 minutes on 2 cores" in problem
+    text = TABLE.replace("| 150 |", "| 6,450 |").replace("| total | | | 900 |", "| total | | | 7,200 |")
+    assert budget.check(document(tmp_path, text), 100) == []
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("## CI budget", "## Budget"), "no '## CI budget' section"),
+    (("| total | | | 900 |\n", ""), "no total row"),
+    (("| 3 | 250 |", "| 3 | |"), "not both"),
+    (("| 150 |", "| lots |"), "'lots' is not a number"),
+    (("| item | runs |", "| what | runs |"), "must have the columns"),
+])
+def test_garbled_budget_fails(tmp_path, edit, message):
+    with pytest.raises(budget.BudgetError, match=message):
+        budget.check(document(tmp_path, TABLE.replace(*edit)), 100)
+
+
+def test_missing_budget_fails(tmp_path):
+    with pytest.raises(budget.BudgetError, match="No such file"):
+        budget.check(tmp_path / "missing.md", 100)
+
+
+def test_committed_budget_reads():
+    rows, total = budget.read(ROOT / "doc" / "budget.md")
+    assert rows and total <= budget.LIMIT_CPU_SECONDS

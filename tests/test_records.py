@@ -1,0 +1,217 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from edgeaccess import build, flow, records, runs, sense, slicer
+from edgeaccess.header import Corner
+
+ROOT = Path(__file__).resolve().parents[1]
+MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
+CORNER = "tt_025C_1v80"
+SAMPLE = ROOT / "results" / MACRO / CORNER
+LIBRARY = build.library_name(MACRO, CORNER)
+
+PATH_READ = {"port": 0, "slew": 5e-12, "cload": 6.89e-15, "access": 2.074e-9, "rise_transition": 1.127e-9,
+             "reset": 1.985e-9, "fall_transition": 0.35e-9, "before_en": True, "dv": 1.057,
+             "timeline": {"clk_fall": 0.0, "dout": 2.074e-9, "s_en": 2.672e-9}}
+SENSE_READ = {"tdelay": 3.5e-10, "cload": 6.89e-15, "resolved": True, "en": 4.28e-9, "dv": 0.1156,
+              "before_en": False, "moved": False, "sense": 1.473e-10, "wl_to_dout": 4.973e-10,
+              "rise_transition": 1.057e-10, "reset": 1.0014e-9, "fall_transition": 3.775e-10}
+
+
+# fresh reads against committed ones
+
+@pytest.mark.parametrize("kind, read, figure", [("path", PATH_READ, "access"), ("path", PATH_READ, "fall_transition"),
+                                                ("sense", SENSE_READ, "sense"), ("sense", SENSE_READ, "en")])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fresh_tolerance_is_half_a_picosecond(kind, read, figure, sign):
+    inside = dict(read, **{figure: read[figure] + sign * 0.49e-12})
+    outside = dict(read, **{figure: read[figure] + sign * 0.51e-12})
+    assert records.compare_read(kind, read, inside) == []
+    [difference] = records.compare_read(kind, read, outside)
+    assert figure in difference and f"{sign * 0.51:+.3f} ps" in difference
+
+
+def test_fresh_timeline_and_flags_are_compared():
+    moved = dict(PATH_READ, timeline=dict(PATH_READ["timeline"], s_en=PATH_READ["timeline"]["s_en"] + 0.6e-12))
+    assert "timeline s_en" in records.compare_read("path", PATH_READ, moved)[0]
+    flipped = dict(SENSE_READ, moved=True)
+    assert "moved" in records.compare_read("sense", SENSE_READ, flipped)[0]
+    failed = {"tdelay": 3.5e-10, "cload": 6.89e-15, "resolved": False, "en": 4.28e-9, "dv": 0.01}
+    assert records.compare_read("sense", failed, dict(failed)) == []
+    assert records.compare_read("sense", failed, SENSE_READ)
+
+
+# replay of committed runs
+
+def committed_run(job, point, reads, kind="path"):
+    parts = runs.point_records(job, ["set ngbehavior=hsa"], "ngspice-45")[point]
+    return records.record(job, point, parts, kind, reads)
+
+
+def small_job(resistance="1k", label="rc"):
+    deck = f"* rc\nv1 in 0 1\nr1 in out {resistance}\nc1 out 0 1p\n.end\n"
+    return runs.Job(deck, [runs.Point(["tran 1p 1n"], ["v(out)"])], item=label)
+
+
+def test_replay_returns_committed_reads_by_key():
+    job = small_job()
+    run = committed_run(job, 0, [SENSE_READ], "sense")
+    replay = records.Replay([run], "model.json")
+    parts = runs.point_records(job, ["set ngbehavior=hsa"], "ngspice-45")
+    [[read]] = replay.take(job, parts, "sense", sense.SenseRead, None)
+    assert read == sense.SenseRead(**SENSE_READ)
+    assert replay.used == [run] and replay.unused() == []
+
+
+def test_strict_replay_refuses_a_stale_key():
+    run = committed_run(small_job("1k"), 0, [SENSE_READ], "sense")
+    changed = small_job("2k")
+    parts = runs.point_records(changed, ["set ngbehavior=hsa"], "ngspice-45")
+    with pytest.raises(records.RecordError, match="run 'rc #0' is stale: its deck changed"):
+        records.Replay([run], "model.json").take(changed, parts, "sense", sense.SenseRead, None)
+    loose = records.Replay([run], "model.json", strict=False)
+    loose.take(changed, parts, "sense", sense.SenseRead, None)
+    assert len(loose.stale) == 1 and "deck changed" in loose.stale[0]
+
+
+def test_replay_names_other_changed_parts():
+    job = small_job()
+    run = committed_run(job, 0, [SENSE_READ], "sense")
+    parts = runs.point_records(job, ["set ngbehavior=hsa"], "ngspice-46")
+    with pytest.raises(records.RecordError, match="its version changed"):
+        records.Replay([run], "model.json").take(job, parts, "sense", sense.SenseRead, None)
+
+
+def test_replay_of_an_unknown_run_fails_even_when_loose():
+    run = committed_run(small_job(), 0, [SENSE_READ], "sense")
+    other = small_job("2k", label="other")
+    parts = runs.point_records(other, ["set ngbehavior=hsa"], "ngspice-45")
+    with pytest.raises(records.RecordError, match="no committed run has this name"):
+        records.Replay([run], "model.json", strict=False).take(other, parts, "sense", sense.SenseRead, None)
+
+
+def test_unused_committed_run_is_named():
+    replay = records.Replay([committed_run(small_job(), 0, [SENSE_READ], "sense")], "model.json")
+    assert replay.unused() == ["model.json: run 'rc #0' is no longer asked for"]
+
+
+def test_read_of_the_wrong_type_fails():
+    run = committed_run(small_job(), 0, [SENSE_READ], "sense")
+    with pytest.raises(records.RecordError, match="not path"):
+        records.reads_of(run, "path", flow.PathRead)
+    run["reads"] = [{"tdelay": 1.0}]
+    with pytest.raises(records.RecordError, match="does not fit sense"):
+        records.reads_of(run, "sense", sense.SenseRead)
+
+
+# deck keys of the path deck
+
+@pytest.fixture(scope="module")
+def setup():
+    return flow.Setup(MACRO, Corner.parse(CORNER))
+
+
+def test_one_character_in_a_deck_template_makes_the_run_stale(setup, tmp_path, monkeypatch):
+    job, _ = flow.path_job(setup, 5e-12, flow.C_REF)
+    parts = runs.point_records(job, setup.spinit, setup.version)[0]
+    committed = [records.record(job, 0, parts, "path", [PATH_READ, dict(PATH_READ, port=1)])]
+
+    setup.replay = records.Replay(committed, "model.json", strict=False)
+    flow.path_points(setup, [(5e-12, flow.C_REF)])
+    assert setup.replay.stale == []
+
+    templates = tmp_path / "decks"
+    shutil.copytree(slicer.DECKS, templates)
+    text = (templates / "path_read.sp").read_text()
+    (templates / "path_read.sp").write_text(text.replace("* supplies", "* supplied", 1))
+    monkeypatch.setattr(slicer, "DECKS", templates)
+    setup.replay = records.Replay(committed, "model.json", strict=False)
+    flow.path_points(setup, [(5e-12, flow.C_REF)])
+    [stale] = setup.replay.stale
+    assert "run 'path slew 5ps load 6.89fF #0' is stale: its deck changed" in stale
+    setup.replay = None
+
+
+# the committed sample
+
+def test_refit_writes_the_committed_files_again(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    build.refit(MACRO, CORNER, tmp_path)
+    for name in (LIBRARY, "model.json", "errors.md"):
+        assert (tmp_path / name).read_bytes() == (SAMPLE / name).read_bytes(), name
+
+
+def test_fit_change_leaves_keys_alone_and_refit_differs(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    original = sense.fit
+
+    def shifted(dv, delay, floor=None):
+        law = original(dv, delay, floor)
+        return sense.SenseLaw(law.a * 1.1, law.b, law.c, law.dv_min, law.dv_max, law.worst_pct)
+
+    monkeypatch.setattr(sense, "fit", shifted)
+    assert build.keys(MACRO, CORNER) == 0
+    assert "0 stale" in capsys.readouterr().out
+    build.refit(MACRO, CORNER, tmp_path)
+    assert (tmp_path / "errors.md").read_bytes() != (SAMPLE / "errors.md").read_bytes()
+
+
+def test_writer_change_is_caught_by_the_refit_comparison(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    original = build.arcs
+
+    def swapped(models):
+        return [arc.__class__(arc.bus, arc.related_pin, arc.timing_type, "positive_unate", arc.tables)
+                for arc in original(models)]
+
+    monkeypatch.setattr(build, "arcs", swapped)
+    assert build.keys(MACRO, CORNER) == 0
+    build.refit(MACRO, CORNER, tmp_path)
+    assert (tmp_path / LIBRARY).read_bytes() != (SAMPLE / LIBRARY).read_bytes()
+
+
+def test_refit_refuses_a_stale_deck(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    templates = tmp_path / "decks"
+    shutil.copytree(slicer.DECKS, templates)
+    text = (templates / "sense_column.sp").read_text()
+    (templates / "sense_column.sp").write_text(text + "* one more line\n")
+    monkeypatch.setattr(slicer, "DECKS", templates)
+    with pytest.raises(records.RecordError, match="run 'sense p0 coarse points 0-2 #0' is stale: its deck changed"):
+        build.refit(MACRO, CORNER, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("content, message", [(None, "missing"), ("{ not json", "not JSON"),
+                                              ('{"ports": {}}', "lacks macro")])
+def test_fresh_and_refit_need_a_whole_model(tmp_path, monkeypatch, content, message):
+    monkeypatch.chdir(tmp_path)
+    folder = build.committed_folder(MACRO, CORNER)
+    folder.mkdir(parents=True)
+    if content is not None:
+        (folder / "model.json").write_text(content)
+    for command in (build.fresh, build.refit, build.keys):
+        with pytest.raises(build.ResultError, match=message):
+            command(MACRO, CORNER)
+
+
+def test_fresh_sample_is_three_path_reads_and_six_sense_points():
+    result = json.loads((SAMPLE / "model.json").read_text())
+    chosen = [run for run in result["runs"] if build.in_fresh_sample(run["run"].rsplit(" #", 1)[0])]
+    assert sorted(run["run"] for run in chosen) == [
+        "path slew 1.25ps load 6.89fF #0", "path slew 40ps load 6.89fF #0", "path slew 5ps load 6.89fF #0",
+        "sense p0 fine points 0-2 #0", "sense p0 fine points 0-2 #1", "sense p0 fine points 0-2 #2",
+        "sense p1 fine points 0-2 #0", "sense p1 fine points 0-2 #1", "sense p1 fine points 0-2 #2"]
+
+
+def test_workers_follow_the_cpu_affinity():
+    result = subprocess.run(["taskset", "-c", "0", sys.executable, "-c",
+                             "from edgeaccess.runs import default_cores; print(default_cores())"],
+                            capture_output=True, text=True, env=dict(os.environ), check=True)
+    assert result.stdout.strip() == "1"

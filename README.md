@@ -20,6 +20,25 @@ make test     # the tests
 `make sample` copies the built Liberty, model and error report under `results/`, where the committed
 sample lives. `MACRO=` and `CORNER=` select another macro or corner.
 
+### Committed runs and CI
+
+`model.json` holds every ngspice run of the build, each with its measured figures beside its cache key
+(the sha256 of the deck text with `$PDK_ROOT` expanded, the commands, the kit's spinit lines, the ngspice
+version and the digest of the model files, each of which is stored too, the deck by its own sha256). No
+waveform is kept. Three commands work from these committed runs:
+
+| command | what it does |
+|---|---|
+| `make keys` | builds every committed run's deck again from the current code and kit and names each run whose key differs |
+| `make refit` | writes the Liberty, `model.json` and `errors.md` from the committed runs alone, byte for byte what `make build` writes from the same runs; a stale key stops it |
+| `make fresh` | simulates the fixed fresh sample again with no cache (at tt the three path reads at the reference load and the first three fine-sweep points of each port) and fails when any figure moves by more than 0.5 ps |
+
+CI runs the tests, then `keys` and `refit` on every committed corner, compares the refit model and report
+with the committed ones (signoff's `[[rebuilt]]` compares the Liberty), runs `fresh` at tt and then
+`signoff run signoff/edgeaccess.toml` whole, whose benches simulate their own fixed points. It ends by
+holding the CPU seconds it used against the CI budget in `doc/budget.md`. After a change to a deck, the kit
+or ngspice, `make build` and `make sample` bring the committed corner up to date.
+
 ### Bad input
 
 Every command checks what it reads before it starts any work. A bad input gets one line on standard error

@@ -1,6 +1,6 @@
 # Fit errors, sky130_sram_1kbyte_1rw1r_32x256_8 at tt_025C_1v80
 
-Made by `edgeaccess build --macro sky130_sram_1kbyte_1rw1r_32x256_8 --corner tt_025C_1v80`.
+Made by `edgeaccess build --macro sky130_sram_1kbyte_1rw1r_32x256_8 --corner tt_025C_1v80` from the runs in `model.json`, which `edgeaccess refit` reads to write it again.
 
 ## Port 0
 
