@@ -52,6 +52,10 @@ and the test, run or pending row that covers it.
      - A committed corner keeps its old Liberty after a model or writer fix because its record key only covers
        the deck text.
      - yes, by reading
-     - Rule for the corners: each committed corner is refitted and rewritten in CI from its raw measurements
-       under the full run-cache key and compared with the committed file. Only tt is built, and CI rebuilds
-       it whole. Pending row ``plan:corner:ff_025C_1v80:refit-in-ci``.
+     - Each committed ``model.json`` holds every run's figures beside its full cache key. CI runs
+       ``edgeaccess keys`` (a run whose deck, commands, spinit lines, ngspice version or model digest changed
+       is named), then ``edgeaccess refit``, which refuses a stale key, and compares the refit Liberty
+       (``[[rebuilt]]``), model and error report with the committed files. Tests: a one-character change in a
+       deck template makes the run stale, a change to the sense fit leaves the keys alone and changes the
+       refit report, a change to the writer changes the refit Liberty (``tests/test_records.py``). Only tt is
+       built, so pending row ``plan:refit-in-ci:corners`` lists the corners still to join.

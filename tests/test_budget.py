@@ -1,6 +1,8 @@
+import json
+
 import pytest
 
-from edgeaccess import budget
+from edgeaccess import benches, budget, build
 
 ROOT = budget.Path(__file__).resolve().parents[1]
 
@@ -78,3 +80,16 @@ def test_missing_budget_fails(tmp_path):
 def test_committed_budget_reads():
     rows, total = budget.read(ROOT / "doc" / "budget.md")
     assert rows and total <= budget.LIMIT_CPU_SECONDS
+
+
+def test_committed_budget_counts_the_runs_the_code_makes():
+    rows = {row.item: row for row in budget.read(ROOT / "doc" / "budget.md")[0]}
+    model = json.loads((ROOT / "results" / "sky130_sram_1kbyte_1rw1r_32x256_8" / "tt_025C_1v80" /
+                        "model.json").read_text())
+    fresh = [run["type"] for run in model["runs"] if build.in_fresh_sample(run["run"].rsplit(" #", 1)[0])]
+    laws = sum(len(entry["sense_held"]) + 1 + len({check["cload"] for check in entry["load_checks"]})
+               for entry in model["ports"].values())
+    assert rows["fresh sample at tt, path reads"].runs == fresh.count("path")
+    assert rows["fresh sample at tt, sense points"].runs == fresh.count("sense")
+    assert rows["`readpath` bench at tt, path reads"].runs == len(benches.TABLE_CHECKS)
+    assert rows["`laws` bench at tt, sense points"].runs == laws

@@ -12,38 +12,37 @@ from . import devices, kit, measure, netlist, records, runs, sense, slicer
 from .header import Corner
 from .ngspice import read_spinit
 
-# Peak RSS of one path-deck worker, measured with /usr/bin/time on the two-port deck (doc/budget.md); it sizes
-# the worker's memory slot.
+# Peak RSS of one path-deck worker, for its memory slot
 PATH_RSS_GB = 0.15
 
-# Tran settings (doc/budget.md). The stage's 5-ps maximum step moves crossings by under 0.1 ps against 2.5 ps.
-# The path deck's 20 ps moves access by 6.6 ps against 10 ps, a listed miss, because a finer step costs 2 to 3
-# times the run. The path deck starts from its initial conditions (uic): its operating point took over
-# 8 minutes of gmin stepping, and the history read flushes whatever state power-up leaves.
+# Tran settings
+# The path deck starts from its initial conditions (uic) because its operating point took over 8 minutes of
+# gmin stepping, and the history read flushes whatever state power-up leaves. Its 20-ps maximum step leaves
+# access about 8 ps late against a converged run, a listed miss, because a finer step costs 2 to 3 times more.
 PATH_TRAN = "tran 10p {stop} 0 20p uic"
 STAGE_TRAN = "tran 2.5p 8.6n 0 5p"
 
 PATH_VECTORS = ("clk", "wl_en", "wl", "bl", "br", "rbl_bl", "s_en", "p_en_bar", "dint", "dint_bar", "dout")
 
-# Reference load for h = C / C_ref. The plan takes C_ref from the din pin capacitance, which is not measured yet,
-# so the middle load of the kit's template stands in.
+# Reference load for h = C / C_ref
+# The din pin capacitance is not measured yet, so the kit template's middle load stands in.
 C_REF = 6.89e-15
 
-# Clock of the path deck: the precharge must finish inside the high phase and the history read inside the first
-# low phase; the measured read gets a longer low phase so that dout settles into 27.56 fF before the reset.
+# Path deck clock
+# The precharge must finish in the high phase and the history read in the first low phase. The measured read
+# gets a longer low phase so that dout settles into 27.56 fF before the reset.
 PERIOD = 5e-9
 HIGH = 2e-9
 MEASURED_LOW = 5e-9
 
-# Sense sweep: a coarse pass over wordline to sense-enable intervals (s), then a fine pass over the window where
-# the read resolves and dout has not moved at EN
+# Sense sweep, wordline to sense-enable intervals (s)
+# A coarse pass, then a fine one over the window where the read resolves and dout has not moved at EN.
 SENSE_DELAYS = tuple(round(0.30e-9 + 0.05e-9 * step, 12) for step in range(24))
 FINE_STEP = 0.01e-9
 
-# Load grid (F): the Liberty's load index, which holds the kit template's three loads. 20.67 fF was added
-# because port 1's access changes mechanism above 13.78 fF, where a 2026-12-19 check at 20 fF read 4.6%
-# under the path deck without it. The stage law starts on the same loads, is checked halfway between
-# neighbouring loads, and takes a checked load into its own grid where the check misses, for REFINE rounds.
+# Load grid (F), the Liberty's load index
+# 20.67 fF joins the kit template's loads because port 1's access changes mechanism above 13.78 fF. The stage
+# law takes a load halfway between two grid loads into its grid where its check there misses, for REFINE rounds.
 LOAD_INDEX = (1.7225e-15, 3.445e-15, 6.89e-15, 13.78e-15, 20.67e-15, 27.56e-15)
 REFINE = 2
 
@@ -124,8 +123,9 @@ def path_job(setup: Setup, slew: float, cload: float) -> tuple[runs.Job, slicer.
     views = setup.views
     first, second = path_reads(0, views.words, views.mux)
     clocking = slicer.Clocking(PERIOD, HIGH, slew, measured_low=MEASURED_LOW)
-    deck = slicer.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name, 0, first,
-                            second, 0, 1, clocking, cload, views.words, views.word_bits, views.mux, both_ports=True)
+    deck = slicer.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
+                            port=0, first=first, second=second, bit=0, data=1, clocking=clocking, cload=cload,
+                            words=views.words, word_bits=views.word_bits, mux=views.mux, both_ports=True)
     # a heavy load stretches the reset's fall, so its run goes on for another nanosecond
     stop = deck.edges[4][0] + 2.5e-9 + (1e-9 if cload > C_REF else 0.0)
     vectors = tuple(f"v({node})" for probes in deck.ports.values() for node in probes.values())
@@ -191,8 +191,9 @@ def sense_stage(setup: Setup, port: int, tdelay: float) -> slicer.StageDeck:
     views = setup.views
     first, second = path_reads(port, views.words, views.mux)
     return slicer.sense_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
-                             setup.corner.name, port, 0,
-                             first // views.mux, second // views.mux, 1, C_REF, tdelay, WL_RAMP, EN_RAMP)
+                             setup.corner.name, port=port, column=0, first_row=first // views.mux,
+                             second_row=second // views.mux, data=1, cload=C_REF, tdelay=tdelay,
+                             wl_ramp=WL_RAMP, en_ramp=EN_RAMP)
 
 
 # Wordline and sense-enable ramps (0-100%) of the stage decks, from the path deck's 10-90% times (doc/readpath.md)

@@ -203,9 +203,9 @@ class PathDeck:
         return PathDeck(self.text, self.ports[port], self.edges, self.stop, self.devices, self.ports)
 
 
-def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, port: int, first: int, second: int,
-              bit: int, data: int, clocking: Clocking, cload: float, words: int, word_bits: int,
-              mux: int, both_ports: bool = False) -> PathDeck:
+def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, *, port: int,
+              first: int, second: int, bit: int, data: int, clocking: Clocking, cload: float, words: int,
+              word_bits: int, mux: int, both_ports: bool = False) -> PathDeck:
     """Two reads on `port`: `first` holds the opposite of `data`, `second` holds `data`; the second is measured.
 
     Every other kept cell of the measured column stores the opposite of `data`, the worst leakage against the
@@ -299,8 +299,9 @@ PORT_CELLS = {
 }
 
 
-def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, port: int, column: int, first_row: int,
-               second_row: int, data: int, cload: float, tdelay: float, wl_ramp: float, en_ramp: float) -> StageDeck:
+def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, *, port: int,
+               column: int, first_row: int, second_row: int, data: int, cload: float, tdelay: float,
+               wl_ramp: float, en_ramp: float) -> StageDeck:
     """One whole column of the kit's array with its precharge, column mux and sense amplifier.
 
     Ideal ramps drive the wordlines, precharge and sense enable. Row `first_row` holds the opposite of `data` and

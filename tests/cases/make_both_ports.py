@@ -16,8 +16,9 @@ def job(setup, port, both):
     first, second = flow.path_reads(port, views.words, views.mux)
     clocking = slicer.Clocking(flow.PERIOD, flow.HIGH, 5e-12, measured_low=flow.MEASURED_LOW)
     deck = slicer.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
-                            setup.corner.name, port, first, second, 0, 1, clocking, flow.C_REF, views.words,
-                            views.word_bits, views.mux, both_ports=both)
+                            setup.corner.name, port=port, first=first, second=second, bit=0, data=1,
+                            clocking=clocking, cload=flow.C_REF, words=views.words, word_bits=views.word_bits,
+                            mux=views.mux, both_ports=both)
     stop = deck.edges[4][0] + 2.5e-9
     vectors = tuple(f"v({deck.probes[name]})" for name in flow.PATH_VECTORS)
     point = runs.Point((flow.PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)

@@ -1,21 +1,82 @@
 # Run budget
 
-All figures were measured on this machine (8 cores, 24 GB) on 2026-12-19 with ngspice 45 and sky130A tt,
-often with other runs beside them, so they are upper bounds. Each row names the command that made it.
+CI must end within 60 minutes on two cores, which is 7,200 CPU seconds at best. It does not build a corner.
+Each committed corner's `model.json` carries every run of its build with its figures and cache key, so CI
+checks those keys and refits the corner from them with no simulation, and simulates only a fixed fresh sample
+and the benches' check points. A full build of tt is a developer's job (`make build`, then `make sample`).
+
+Run costs differ by machine. The build on this machine (8 cores) on 2026-12-20 took about half the CPU time per
+run of the one on 2026-12-19, with the same decks and the same figures. So the CI budget below is priced at the
+slower machine's costs, and the figures measured here stand beside it.
+
+## CI budget
+
+This table is read by `edgeaccess budget`, which `.ci/run` calls at its end with the CPU seconds that every
+command of the run used (from bash's `times`). It fails when the rows do not add up, when the total does not
+fit 7,200 CPU seconds, or when the run used more than the total. `tests/test_budget.py` also checks that the
+run counts are the ones the code makes. The prices are 280 s a path read and 40 s a sense point, the worst
+of the 2026-12-19 build's ledger.
+
+| item | runs | CPU s each | CPU s |
+|---|---:|---:|---:|
+| set-up and tests | | | 400 |
+| keys and refit of tt | | | 60 |
+| fresh sample at tt, path reads | 3 | 280 | 840 |
+| fresh sample at tt, sense points | 6 | 40 | 240 |
+| `readpath` bench at tt, path reads | 4 | 280 | 1,120 |
+| `laws` bench at tt, sense points | 33 | 40 | 1,320 |
+| signoff's own checks | | | 100 |
+| total | | | 4,080 |
+
+That leaves 3,120 CPU seconds for the six further corners, about 520 each. At the slower machine's prices a
+corner can then have one path read and five or six sense points in the benches, fewer than tt's, so a
+corner's bench points must be shared between the table, sense and stage rows. At this machine's prices
+(below) the same 520 s buy four path reads, or two path reads and about 20 sense points.
+
+## Measured at tt
+
+| item | runs | CPU s | wall | run |
+|---|---:|---:|---:|---|
+| full build from an empty cache, 6 workers | 124 | 2,502 | about 10 min | `edgeaccess build --cores 6`, 2026-12-20 08:12 to 08:22 |
+| of which path reads | 8 | 117.5 to 130.4 each | | the build's ledger |
+| of which sense points (jobs of 2 or 3 points) | 116 | 8.8 to 14.3 each | | the build's ledger |
+| fresh sample, 4 workers | 9 | 365 | 112 s | `edgeaccess fresh --cores 4`, 2026-12-20 |
+| tests | | 128 | 73 s | `/usr/bin/time` on `pytest -q`, 2026-12-20 |
+| keys, refit | 124 replayed | 7 each | 6 s each | `edgeaccess keys`, `edgeaccess refit`, 2026-12-20 |
+| `signoff run`, both benches | 37 | | 154 s | 2026-12-20, 8 cores |
+
+The 2026-12-19 build on the other machine took 6,418 CPU seconds for the same 124 runs (path reads 249 to
+278 s each with seven beside them, sense points about 37 s).
 
 ## Decks
 
 | deck | devices | front end | one run | peak RSS | measured by |
 |---|---:|---:|---:|---:|---|
-| path deck, one port read, compiled devices | 13,374 | 14.2 s | 152 s for 11.7 ns, 20-ps maximum step | 0.14 GB | `/usr/bin/time -f "%e s %M KB" ngspice -b` on the deck that `slicer.path_deck` wrote before both ports read together (port 0, 5-ps clock slew, 6.89 fF) |
-| path deck, both ports reading, as built now | 15,390 | | 218 s for 14.6 ns, 20-ps maximum step | 0.15 GB | `/usr/bin/time -f "%e s %M KB" ngspice -b` on the deck of `flow.path_job` (5-ps clock slew, 6.89 fF), 02:37, alone |
-| the same, operating point with `.ic` instead of `uic` | 13,374 | | no result after 8 min of gmin stepping (stopped) | 0.14 GB | the same deck with `tran ... 0 20p` |
-| sense stage, one column | 2,094 | about 6 s | 33 s a point at a 5-ps maximum step | 0.1 GB | the `sense p0 points` rows of the build's ledger |
+| path deck, both ports reading | 15,390 | about 4 s | 98 s for 14.6 ns at a 20-ps maximum step, alone | 0.15 GB | `ngspice -b` under `/usr/bin/time -v` on the deck of `flow.path_job` (5-ps clock slew, 6.89 fF), 2026-12-20 |
+| the same through libngspice | 15,390 | 6.7 s | 96 s | 0.18 GB | `ngspice.Session` with `runs.run_point`, two runs together, 2026-12-20 |
+| the same, operating point with `.ic` instead of `uic` | 13,374 | | no result after 8 min of gmin stepping (stopped) | 0.14 GB | the one-port deck with `tran ... 0 20p`, 2026-12-19 |
+| sense stage, one column | 2,094 | about 6 s | 33 s a point at a 5-ps maximum step | 0.1 GB | the build's ledger, 2026-12-19 |
 
-The front end of the path deck is well inside the plan's 30 s and 2 GB, so path-deck workers are sized by
-their measured 0.15 GB (`flow.PATH_RSS_GB`) and take one core each. One read takes 152 s (one port) and
-218 s (both ports) of one core alone, against the plan's 90 s. That miss is listed in `signoff/pending` (`plan:read-arcs:path-budget`).
-Since both ports read in every path deck, one run gives the figures of both ports.
+The path deck's reference read made 811 timepoints (one rejected) and 3,520 Newton iterations. Of its time,
+79% went into device evaluation, 9% into the KLU factorisation and under 4 s into the front end, and 713 of
+its 808 steps sat at the 20-ps maximum. Its devices are mostly the cut array (8,240, of which each replica
+column holds 2,076) and the two address blocks (1,924 each).
+
+We tried to make that read cheaper without moving any crossing by more than 1 ps, on the same deck
+(2026-12-20, runs in parallel at loads of 3 to 8).
+
+| change | iterations | largest crossing shift |
+|---|---:|---|
+| none | 3,520 | |
+| `.option method=gear` | 3,489 | 18.5 ps (`p_en_bar` of port 0) |
+| `.option bypass=1` | 3,519 | 3.7 ps (port 1's `br`) |
+| `reltol=2e-3 vntol=1e-3`, run stopped 0.25 ns earlier | 3,168 | 0.44 ps |
+| first high phase 1 ns shorter | 3,286 | 1.3 ps |
+| first high phase 0.5 ns and history low phase 2.5 ns | 3,084 | port 1's history read returned 1 |
+
+The only change that held every crossing saved 2.7% of CPU time beside a baseline run, which is within the
+run-to-run spread, so the deck is unchanged. One read takes 98 to 103 s alone here, against the plan's 90 s
+(pending row `plan:read-arcs:path-budget`).
 
 The device compiler is what keeps the front end small. With the kit's device subcircuits, each instance
 carries its own binned model cards. `control_logic_r` and one bitcell (190 devices) took 19.2 s and
@@ -31,7 +92,7 @@ The maximum step of each deck comes from a convergence run at h and h/2.
 | deck | h | crossing moved between h and h/2 | command |
 |---|---|---:|---|
 | sense stage | 5 ps | under 0.1 ps on EN, EN to `dout`, wordline to `dout` and reset | `tests/test_convergence.py` |
-| path deck, access of port 0 | 20 ps | 6.6 ps (9013.2 to 9006.6 ps) | ngspice batch runs of the port-0 deck at 20, 10 and 5 ps |
+| path deck, access of port 0 | 20 ps | 6.6 ps (9013.2 to 9006.6 ps) | ngspice batch runs of the port-0 deck at 20, 10 and 5 ps, 2026-12-19 |
 | path deck, access of port 0 | 10 ps | 1.8 ps (9006.6 to 9004.8 ps) | the same |
 
 Every crossing of the path deck moves by about the same amount (`wl_en` by 6.7 ps and 1.7 ps), so the error
@@ -39,22 +100,3 @@ sits in the clock input stages and not in the array. A 5-ps step took 514 s for 
 was slower still, so the builds and benches keep 20 ps. Access then sits about 8 ps (0.4%) late against the
 converged value, the same in the build and in the bench. The plan's 0.1 ps is not met on the path deck and is
 listed (`plan:read-arcs:path-convergence`).
-
-## Build at tt
-
-The ledger that `edgeaccess build` prints gives runs and CPU seconds per item. The build figures below are
-from the clean-clone CI run of 2026-12-19 (01:42 to 02:06) on 8 cores, which started from an empty cache. The
-benches keep no ledger, so their rows give run counts only.
-
-| item | runs | CPU each | CPU in all |
-|---|---:|---:|---:|
-| path reads, both ports, 3 slews at 6.89 fF and 5 more loads at 5 ps | 8 | 249 to 278 s | 2,121 s |
-| sense stage points (coarse and fine sweeps, load grid and its refinement, 2 ports) | 116 | about 37 s | 4,297 s |
-| `readpath` bench, 4 check points, both ports in each run | 4 | | |
-| `laws` bench, 20 held-out sense points and 13 load-law points of 2 ports (counted from the committed model.json) | 33 | | |
-
-A clean clone's `.ci/run` on this machine (2026-12-19, 01:42 to 02:06) took 24 minutes in all: the tests
-1.6 minutes, the build from an empty cache about 17 minutes (124 runs, 6,418 CPU seconds in its ledger) and
-`signoff run signoff/edgeaccess.toml` 5 minutes. The path reads ran 8 at a time, each about 20% slower
-than one alone (218 s above). From the ledger's 6,418 CPU seconds, 2 cores would need about 50 minutes for the build, so a
-2-core CI would have to move the load axis of the path deck to `make release`.
