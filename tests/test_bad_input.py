@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from edgeaccess import benches, build, cli, flow, kit
+from edgeaccess import benches, build, cli, flow, kit, sense_stage
 from edgeaccess.header import Corner, HeaderError, LibertyError, read_header
 from edgeaccess.liberty import read_library
 
@@ -70,7 +70,7 @@ def test_laws_bench_on_a_model_without_ports_fails(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     shutil.copyfile(CASES / "model_no_ports.json", folder / "model.json")
     setup = SimpleNamespace(macro=MACRO, corner=Corner.parse(CORNER))
-    monkeypatch.setattr(flow, "sense_points", no_simulation)
+    monkeypatch.setattr(sense_stage, "sense_points", no_simulation)
     with pytest.raises(build.ResultError, match="model.json: the model lacks macro"):
         benches.laws(setup)
 

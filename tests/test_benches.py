@@ -1,6 +1,6 @@
 import pytest
 
-from edgeaccess import benches, flow
+from edgeaccess import benches, read_path
 from edgeaccess.table import Table
 
 FLAT = Table((0.001, 0.04), (0.001, 0.03), ((2.0, 2.0), (2.0, 2.0)))
@@ -11,7 +11,7 @@ def tables(port=0):
 
 
 def read(access, port=0):
-    return flow.PathRead(port, 5e-12, 6.89e-15, access, 2e-9, 2e-9, 2e-9, {}, True, 0.0)
+    return read_path.PathRead(port, 5e-12, 6.89e-15, access, 2e-9, 2e-9, 2e-9, {}, True, 0.0)
 
 
 @pytest.mark.parametrize("order", [(2.05e-9, 2.2e-9), (2.2e-9, 2.05e-9)])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from edgeaccess import flow, load, measure, model, slicer
+from edgeaccess import flow, measure, model, read_path
 
 
 @pytest.mark.parametrize("model_value, reference, inside", [
@@ -17,7 +17,7 @@ def test_accuracy_bound(model_value, reference, inside):
 
 def synthetic_path(access=0.9e-9, reset=1.0e-9):
     """Clock edges of a path deck and a dout that reads 0, then 1, then resets."""
-    clocking = slicer.Clocking(5e-9, 2e-9, 5e-12)
+    clocking = read_path.Clocking(5e-9, 2e-9, 5e-12)
     edges = clocking.edges(3)
     time = np.linspace(0, 13e-9, 13001)
     vdd = 1.8
@@ -33,7 +33,7 @@ def synthetic_path(access=0.9e-9, reset=1.0e-9):
     fall, rise = edges[3][0], edges[4][0]
     dout = vdd * np.minimum(ramp(fall + access, 0.1e-9, True), ramp(rise + reset, 0.2e-9, False))
     wave = {"time": time}
-    probes = {name: name for name in flow.PATH_VECTORS}
+    probes = {name: name for name in read_path.PATH_VECTORS}
     sense_enable = vdd * np.minimum(ramp(fall + 1.5e-9, 0.05e-9, True), ramp(rise + 0.2e-9, 0.05e-9, False))
     signals = {"clk": clock, "dout": dout, "s_en": sense_enable,
                "wl_en": vdd * ramp(fall + 0.3e-9, 0.05e-9, True), "wl": vdd * np.minimum(ramp(fall + 0.4e-9, 0.05e-9, True), ramp(rise + 0.1e-9, 0.05e-9, False)),
@@ -41,15 +41,15 @@ def synthetic_path(access=0.9e-9, reset=1.0e-9):
                "rbl_bl": vdd * ramp(fall + 1.0e-9, 0.1e-9, False),
                "dint_bar": vdd * ramp(fall + 0.8e-9, 0.1e-9, False), "dint": vdd * np.ones_like(time),
                "p_en_bar": vdd * ramp(rise + 0.3e-9, 0.05e-9, False), "bl": vdd * np.ones_like(time)}
-    for name in flow.PATH_VECTORS:
+    for name in read_path.PATH_VECTORS:
         wave[f"v({name})"] = signals[name]
-    deck = slicer.PathDeck("", probes, edges, 13e-9, 0)
+    deck = read_path.PathDeck("", probes, edges, 13e-9, 0)
     return wave, deck
 
 
 def test_path_read_hand_values():
     wave, deck = synthetic_path(access=0.9e-9, reset=1.0e-9)
-    read = flow.read_path(wave, deck, 1.8, 0, 5e-12, 6.89e-15)
+    read = read_path.read_path(wave, deck, 1.8, 0, 5e-12, 6.89e-15)
     # the clock is an ideal step here, so the delays are the ramps' 50% points
     assert read.access == pytest.approx(0.9e-9, abs=1e-12)
     assert read.reset == pytest.approx(1.0e-9, abs=1e-12)
@@ -62,11 +62,11 @@ def test_wrong_read_value_fails():
     wave, deck = synthetic_path()
     wave["v(dout)"] = np.zeros_like(wave["time"])
     with pytest.raises(measure.MeasureError, match="returned 0, not 1"):
-        flow.read_path(wave, deck, 1.8, 0, 5e-12, 6.89e-15)
+        read_path.read_path(wave, deck, 1.8, 0, 5e-12, 6.89e-15)
 
 
 def path_read(slew, cload, access):
-    return flow.PathRead(0, slew, cload, access, 0.1e-9, 1e-9, 0.2e-9, {}, True, 0.0)
+    return read_path.PathRead(0, slew, cload, access, 0.1e-9, 1e-9, 0.2e-9, {}, True, 0.0)
 
 
 def test_port_model_hand_value():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import build, flow, records, runs, sense, slicer
+from edgeaccess import build, flow, read_path, records, runs, sense, sense_stage
 from edgeaccess.header import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,8 +64,8 @@ def test_replay_returns_committed_reads_by_key():
     run = committed_run(job, 0, [SENSE_READ], "sense")
     replay = records.Replay([run], "model.json")
     parts = runs.point_records(job, ["set ngbehavior=hsa"], "ngspice-45")
-    [[read]] = replay.take(job, parts, "sense", sense.SenseRead, None)
-    assert read == sense.SenseRead(**SENSE_READ)
+    [[read]] = replay.take(job, parts, "sense", sense_stage.SenseRead, None)
+    assert read == sense_stage.SenseRead(**SENSE_READ)
     assert replay.used == [run] and replay.unused() == []
 
 
@@ -74,9 +74,9 @@ def test_strict_replay_refuses_a_stale_key():
     changed = small_job("2k")
     parts = runs.point_records(changed, ["set ngbehavior=hsa"], "ngspice-45")
     with pytest.raises(records.RecordError, match="run 'rc #0' is stale: its deck changed"):
-        records.Replay([run], "model.json").take(changed, parts, "sense", sense.SenseRead, None)
+        records.Replay([run], "model.json").take(changed, parts, "sense", sense_stage.SenseRead, None)
     loose = records.Replay([run], "model.json", strict=False)
-    loose.take(changed, parts, "sense", sense.SenseRead, None)
+    loose.take(changed, parts, "sense", sense_stage.SenseRead, None)
     assert len(loose.stale) == 1 and "deck changed" in loose.stale[0]
 
 
@@ -85,7 +85,7 @@ def test_replay_names_other_changed_parts():
     run = committed_run(job, 0, [SENSE_READ], "sense")
     parts = runs.point_records(job, ["set ngbehavior=hsa"], "ngspice-46")
     with pytest.raises(records.RecordError, match="its version changed"):
-        records.Replay([run], "model.json").take(job, parts, "sense", sense.SenseRead, None)
+        records.Replay([run], "model.json").take(job, parts, "sense", sense_stage.SenseRead, None)
 
 
 def test_replay_of_an_unknown_run_fails_even_when_loose():
@@ -93,7 +93,7 @@ def test_replay_of_an_unknown_run_fails_even_when_loose():
     other = small_job("2k", label="other")
     parts = runs.point_records(other, ["set ngbehavior=hsa"], "ngspice-45")
     with pytest.raises(records.RecordError, match="no committed run has this name"):
-        records.Replay([run], "model.json", strict=False).take(other, parts, "sense", sense.SenseRead, None)
+        records.Replay([run], "model.json", strict=False).take(other, parts, "sense", sense_stage.SenseRead, None)
 
 
 def test_unused_committed_run_is_named():
@@ -104,10 +104,10 @@ def test_unused_committed_run_is_named():
 def test_read_of_the_wrong_type_fails():
     run = committed_run(small_job(), 0, [SENSE_READ], "sense")
     with pytest.raises(records.RecordError, match="not path"):
-        records.reads_of(run, "path", flow.PathRead)
+        records.reads_of(run, "path", read_path.PathRead)
     run["reads"] = [{"tdelay": 1.0}]
     with pytest.raises(records.RecordError, match="does not fit sense"):
-        records.reads_of(run, "sense", sense.SenseRead)
+        records.reads_of(run, "sense", sense_stage.SenseRead)
 
 
 # deck keys of the path deck
@@ -118,21 +118,21 @@ def setup():
 
 
 def test_one_character_in_a_deck_template_makes_the_run_stale(setup, tmp_path, monkeypatch):
-    job, _ = flow.path_job(setup, 5e-12, flow.C_REF)
+    job, _ = read_path.path_job(setup, 5e-12, flow.C_REF)
     parts = runs.point_records(job, setup.spinit, setup.version)[0]
     committed = [records.record(job, 0, parts, "path", [PATH_READ, dict(PATH_READ, port=1)])]
 
     setup.replay = records.Replay(committed, "model.json", strict=False)
-    flow.path_points(setup, [(5e-12, flow.C_REF)])
+    read_path.path_points(setup, [(5e-12, flow.C_REF)])
     assert setup.replay.stale == []
 
     templates = tmp_path / "decks"
-    shutil.copytree(slicer.DECKS, templates)
+    shutil.copytree(flow.DECKS, templates)
     text = (templates / "path_read.sp").read_text()
     (templates / "path_read.sp").write_text(text.replace("* supplies", "* supplied", 1))
-    monkeypatch.setattr(slicer, "DECKS", templates)
+    monkeypatch.setattr(flow, "DECKS", templates)
     setup.replay = records.Replay(committed, "model.json", strict=False)
-    flow.path_points(setup, [(5e-12, flow.C_REF)])
+    read_path.path_points(setup, [(5e-12, flow.C_REF)])
     [stale] = setup.replay.stale
     assert "run 'path slew 5ps load 6.89fF #0' is stale: its deck changed" in stale
     setup.replay = None
@@ -179,10 +179,10 @@ def test_writer_change_is_caught_by_the_refit_comparison(tmp_path, monkeypatch):
 def test_refit_refuses_a_stale_deck(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     templates = tmp_path / "decks"
-    shutil.copytree(slicer.DECKS, templates)
+    shutil.copytree(flow.DECKS, templates)
     text = (templates / "sense_column.sp").read_text()
     (templates / "sense_column.sp").write_text(text + "* one more line\n")
-    monkeypatch.setattr(slicer, "DECKS", templates)
+    monkeypatch.setattr(flow, "DECKS", templates)
     with pytest.raises(records.RecordError, match="run 'sense p0 coarse points 0-2 #0' is stale: its deck changed"):
         build.refit(MACRO, CORNER, tmp_path / "out")
     assert not (tmp_path / "out").exists()

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import devices, netlist, slicer
+from edgeaccess import devices, flow, netlist, read_path, slicer
 
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_sram_macros/spice/sky130_sram_1kbyte_1rw1r_32x256_8.spice"
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
@@ -43,21 +43,21 @@ def test_cut_of_other_port_keeps_the_other_replica(kit):
 
 def test_path_deck_refuses_same_row(kit):
     compiler = devices.Compiler(".temp 25\n", Path.cwd(), kit)
-    clocking = slicer.Clocking(5e-9, 2e-9, 5e-12)
+    clocking = read_path.Clocking(5e-9, 2e-9, 5e-12)
     with pytest.raises(ValueError, match="another row"):
-        slicer.path_deck(kit, compiler, MACRO, ".temp 25\n", 1.8, "tt_025C_1v80", port=0, first=10, second=11, bit=0,
+        read_path.path_deck(kit, compiler, MACRO, ".temp 25\n", 1.8, "tt_025C_1v80", port=0, first=10, second=11, bit=0,
                          data=1, clocking=clocking, cload=6.89e-15, words=256, word_bits=32, mux=2)
 
 
 def test_pwl_ramp_is_centred_and_ten_ninety():
-    clocking = slicer.Clocking(5e-9, 2e-9, 8e-12)
+    clocking = read_path.Clocking(5e-9, 2e-9, 8e-12)
     assert clocking.ramp() == pytest.approx(10e-12)
-    text = slicer.pwl([(0.0, 0), (1e-9, 1)], clocking.ramp())
+    text = read_path.pwl([(0.0, 0), (1e-9, 1)], clocking.ramp())
     assert text == "pwl(0 0 9.95e-10 0 1.005e-09 {supply})"
 
 
 def test_no_parameter_named_vdd_in_decks():
     # a parameter named vdd takes the place of the net vdd inside the kit's subcircuits in ngspice 45
-    for deck in Path(slicer.DECKS).glob("*.sp"):
+    for deck in Path(flow.DECKS).glob("*.sp"):
         assert not re.search(r"(?im)^\.param\s+vdd\b", deck.read_text()), deck
         assert "{vdd}" not in deck.read_text(), deck

@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from . import build, flow, liberty, netlist
+from . import build, flow, liberty, netlist, read_path, sense_stage
 from .header import Corner, LibertyError, read_text
 from .load import PiecewiseLoad
 from .sense import SenseLaw
@@ -82,7 +82,7 @@ def readpath(setup: flow.Setup) -> dict:
         raise BenchError(f"{path} is missing; the build writes it before signoff runs")
     library = liberty.read_library(path)
     points = [(slew * 1e-9, load * 1e-12) for slew, load in TABLE_CHECKS]
-    reads = flow.path_points(setup, points)
+    reads = read_path.path_points(setup, points)
     return compare_tables(library.tables, reads, str(path))
 
 
@@ -117,7 +117,7 @@ def laws(setup: flow.Setup) -> dict:
         delay = entry["law_delay"]
         checked = sorted({check["cload"] for check in entry["load_checks"]})
         loads = [(delay, flow.C_REF)] + [(delay, cload) for cload in checked]
-        reads = flow.sense_points(setup, int(port), held + loads, "bench")
+        reads = sense_stage.sense_points(setup, int(port), held + loads, "bench")
         for read in reads[:len(held)]:
             if not read.resolved or read.moved:
                 raise BenchError(f"port {port}: held-out sense point at {read.tdelay:.3g} s no longer resolves after EN")

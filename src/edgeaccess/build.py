@@ -7,7 +7,7 @@ import shutil
 import tempfile
 from pathlib import Path
 
-from . import flow, kit, liberty, load, model, records
+from . import flow, kit, liberty, load, model, read_path, records, sense_stage
 from .header import Corner, LibertyError, read_header, read_text
 from .ngspice import DEFAULT_LIBRARY, read_spinit
 from .sense import FitError, SenseLaw
@@ -131,7 +131,7 @@ def stage_load_laws(setup: flow.Setup, intervals: dict[int, float]) -> dict[int,
             if wanted:
                 requests[port] = [(intervals[port], cload) for cload in wanted]
         if requests:
-            for port, found in flow.sense_batches(setup, requests, f"loads round {round_number}").items():
+            for port, found in sense_stage.sense_batches(setup, requests, f"loads round {round_number}").items():
                 for (delay, cload), read in zip(requests[port], found):
                     if not read.resolved:
                         raise FitError(f"port {port}: the stage read at {cload * 1e15:.2f} fF failed")
@@ -176,21 +176,21 @@ def characterise(setup: flow.Setup) -> dict:
     load_slew = model.SLEWS_NS[1] * 1e-9
     points = [(slew * 1e-9, flow.C_REF) for slew in model.SLEWS_NS]
     points += [(load_slew, cload) for cload in flow.LOAD_INDEX if cload != flow.C_REF]
-    path = flow.path_points(setup, points)
+    path = read_path.path_points(setup, points)
     intervals = {port: path_interval([read for read in path if read.port == port and read.cload == flow.C_REF])
                  for port in PORTS}
 
     # coarse sense sweep, then the fine sweep
-    coarse_pairs = [(delay, flow.C_REF) for delay in flow.SENSE_DELAYS]
-    coarse = flow.sense_batches(setup, {port: coarse_pairs for port in PORTS}, "coarse")
-    fine = flow.sense_batches(setup, {port: [(delay, flow.C_REF) for delay in flow.fine_delays(coarse[port])]
+    coarse_pairs = [(delay, flow.C_REF) for delay in sense_stage.SENSE_DELAYS]
+    coarse = sense_stage.sense_batches(setup, {port: coarse_pairs for port in PORTS}, "coarse")
+    fine = sense_stage.sense_batches(setup, {port: [(delay, flow.C_REF) for delay in sense_stage.fine_delays(coarse[port])]
                                       for port in PORTS}, "fine")
     stage_laws = stage_load_laws(setup, intervals)
 
     for port in PORTS:
         sweep = coarse[port] + fine[port]
-        law, fitted, held, floor = flow.fit_sense(sweep)
-        sense_misses = flow.law_misses(law, held)
+        law, fitted, held, floor = sense_stage.fit_sense(sweep)
+        sense_misses = sense_stage.law_misses(law, held)
         port_path = [read for read in path if read.port == port]
         before = [read.before_en for read in port_path]
         mechanism = "before s_en" if all(before) else "after s_en" if not any(before) else "before or after s_en by load"
@@ -208,7 +208,7 @@ def characterise(setup: flow.Setup) -> dict:
 def port_models(result: dict) -> list[model.PortModel]:
     models = []
     for port, entry in sorted(result["ports"].items()):
-        reads = [flow.PathRead(**read) if isinstance(read, dict) else read for read in entry["path"]]
+        reads = [read_path.PathRead(**read) if isinstance(read, dict) else read for read in entry["path"]]
         models.append(model.port_model(int(port), reads, result["c_ref"], entry["load_slew"]))
     return models
 

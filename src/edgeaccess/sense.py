@@ -7,7 +7,6 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import measure
 
 
 class FitError(ValueError):
@@ -76,48 +75,3 @@ def fit(dv, delay, floor: float | None = None) -> SenseLaw:
     law = SenseLaw(a * scale, b, c * scale, float(dv[0]), float(dv[-1]), 0.0)
     worst = float(np.max(np.abs(law.delay(dv) - delay) / delay) * 100)
     return SenseLaw(law.a, law.b, law.c, law.dv_min, law.dv_max, worst)
-
-
-# Stage runs
-
-@dataclass(frozen=True)
-class SenseRead:
-    tdelay: float
-    cload: float
-    resolved: bool
-    en: float | None = None
-    dv: float | None = None
-    before_en: bool | None = None
-    moved: bool | None = None
-    sense: float | None = None
-    wl_to_dout: float | None = None
-    rise_transition: float | None = None
-    reset: float | None = None
-    fall_transition: float | None = None
-
-
-def read_sense(wave: dict, windows: dict, vdd: float, tdelay: float, cload: float) -> SenseRead:
-    """Figures of the measured read (data 1) of one sense-stage run."""
-    time = wave["time"]
-    start, reset = windows["read"], windows["reset"]
-    dout = wave["v(dout)"]
-    en = measure.crossing(time, wave["v(en)"], vdd / 2, "rise", start)
-    dv = measure.value_at(time, wave["v(xsa.dint)"], en) - measure.value_at(time, wave["v(xsa.dint_bar)"], en)
-    try:
-        value = measure.logic_at(time, dout, reset, vdd)
-    except measure.MeasureError:
-        value = None
-    if value != 1:
-        return SenseRead(tdelay, cload, False, en, dv)
-
-    wl = measure.crossing(time, wave["v(wlb)"], vdd / 2, "rise", start)
-    out = measure.crossing(time, dout, vdd / 2, "rise", start)
-    before = out <= en
-    # the latch law holds only while dout has not started to move at EN, that is while dint_bar is still well
-    # above the output inverter's switching point
-    moved = measure.value_at(time, dout, en) >= 0.1 * vdd
-    rise = measure.transition(time, dout, vdd, "rise", after=start)
-    pen = measure.crossing(time, wave["v(pen)"], vdd / 2, "fall", reset - 0.1e-9)
-    fall_out = measure.crossing(time, dout, vdd / 2, "fall", pen)
-    fall = measure.transition(time, dout, vdd, "fall", after=pen)
-    return SenseRead(tdelay, cload, True, en, dv, before, moved, out - en, out - wl, rise, fall_out - pen, fall)
