@@ -1,9 +1,252 @@
 Design review
 =============
 
-The plan records one review of its design before any code, and a second review of the plan and the specification followed. This
-page keeps the cases that held, with what covers each one. The fifteen findings of the first review are
-entered here as their parts are built.
+The design of edgeaccess has been through the three reviews below. The first review and the round after the
+first landing are recorded in *edgeaccess: design review of the plan*, and every one of their findings changed
+the architecture. The second review read the plan and the specification. Each row gives the case in short,
+the fix, and the test, run or pending row that covers it. Where a part is not built yet, the row names the
+pending row and the issue that will build it.
+
+First review
+------------
+
+The first review took place before any code. It looked for three kinds of failure across the whole design:
+ordinary operation (O), limits, errors and mode changes (L), and budgets (B). Its cases were worked on small
+ngspice decks built from the kit's subcircuits, at tt and 1.8 V unless a row names another corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 32 26 27
+
+   * - id
+     - severity
+     - failing case, in short
+     - fix
+     - test or run that covers it
+   * - O1
+     - high
+     - At tt the data bitline swings almost all the way before ``s_en`` rises. ``dout`` crossed 50% through the
+       isolation PMOS 0.85 ns after the wordline, while ``s_en`` arrived at 1.69 ns. A sum of t_sen, sense and
+       load would put access about two times too late.
+     - The timeline is measured on the path deck first. Access is the earlier of the path before EN and the path
+       after EN, and each of the two has a law of its own.
+     - ``doc/readpath.md`` gives the measured timeline for each port, with ``dout`` past 50% before ``s_en`` at
+       tt. The tables come from path-deck reads, and the ``readpath`` bench compares every ``dout`` table with
+       fresh path reads (spec row ``table_misses``).
+   * - O2
+     - high
+     - A path deck that lumps or drops the other cells of the addressed column reads 15-35% fast. Wordline to
+       ``dout`` took 673 ps without the 127 cells and 847 ps with them, and on port 1 the taps make the load
+       three times larger.
+     - The path deck keeps every cell of the addressed row and columns. Only idle lines are cut.
+     - ``slicer.path_cells`` keeps every cell of the addressed rows and column, and both replica columns whole
+       (``tests/test_slicer.py::test_cut_keeps_rows_and_column``,
+       ``test_cut_of_other_port_keeps_the_other_replica``). The comparison with whole-macro reads is not built
+       yet. It comes with issue 12 (pending row ``plan:fullread``).
+   * - O3
+     - high
+     - With the stages split at ``dint_bar`` 50%, the laws depend on each other. ``dint_bar`` to ``dout`` is
+       77.5 ps at a dV of 0.16 V and 54.5 ps at 0.8 V (6.9 fF), and ``g*h + p`` fitted at 0.3 V misses by 13.9%.
+       A dV sweep up to full swing finds no real crossing above 0.9 V and fits a negative b.
+     - The sense stage ends at ``dout`` 50% at C_ref. The load law is t(dV, C) - t(dV, C_ref), with the cross
+       term checked. The dV sweep stops at the switching point of the inverter, and b has a lower bound.
+     - The sense stage ends at ``dout`` 50% at C_ref, and the load law is taken per interval.
+       ``tests/test_o3_grid.py`` runs on the 20-point grid ``tests/cases/o3_grid.csv``, where the pairs kept out
+       of the fit lie within 5% or 2 ps of the law. The one miss is the corner of the grid at 0.193 V and 1.72
+       fF, by +6.0% (grid made after either history), and it stands as pending row ``plan:load-law:o3-cross-term``.
+   * - O4
+     - high
+     - The reset was timed from ``s_en`` falling, but ``dout`` follows the precharge through the NMOS mux and
+       falls 926 ps after ``p_en_bar`` whatever ``s_en`` does. The formula came out about 750 ps short. With csb
+       high at the rising edge there is no precharge, and ``dout`` stays at 1.
+     - Reset is clk to ``p_en_bar`` plus the precharge stage plus the load law, or it is taken from the path
+       deck directly. The reset arc is stated for a selected next cycle.
+     - The reset is measured on the path deck directly, from the rising clock edge to ``dout`` falling
+       (``read_path.read_path``, ``tests/test_flow.py::test_path_read_hand_values``). The ``readpath`` bench
+       checks ``cell_fall`` and ``fall_transition`` at off-grid points (``table_misses``).
+   * - O5
+     - medium
+     - A flop slice with a single flop on the clock buffer gives clk0 to ``clk_buf`` 238.8 ps, against 284.9 ps
+       with the real 44 flops and gates. Setup and hold move by 46 ps in the optimistic direction.
+     - The flop slice keeps every load of ``clk_buf``, and the bound on the constraints is set from the spread
+       after that.
+     - Not built yet. The flop slice with every load of ``clk_buf`` comes with setup and hold in issue 13
+       (pending row ``plan:setup-hold``).
+   * - L1
+     - high
+     - The latch remembers the previous read. A 0 read after a 1 came out as 1 at 0.54-1.03 V of bitline
+       differential (wordline to EN 0.1-0.3 ns), and it was wrong at ss, at 1.7 V and at 0 C with 16 rows at 0.3
+       ns. The rule dV > b took each of these for a valid read.
+     - Every read follows a real read of the opposite data and one of the same data. A read is judged by
+       ``dout``, dV is taken at the latch, and a read failure is named.
+     - Every read of the sense sweep and of the path deck runs once after a read of the opposite data and once
+       after a read of the same data, and the worse of the two is kept. A wrong value is a read failure named by
+       corner, port, history and wordline-to-EN interval, and it gives no fit or table point.
+       ``tests/test_latch.py::test_first_review_deck_is_a_named_read_failure`` runs the deck of this case (read
+       0 after 1 and read 1 after 0, wordline 0.3 ns ahead of EN, 128 rows, tt) from
+       ``tests/cases/l1_read0_after1.sp`` and ``tests/cases/l1_read1_after0.sp``, which
+       ``tests/cases/make_l1_decks.py`` writes. The choice of the worse read is tested by
+       ``test_a_failure_after_either_history_fails_the_point`` and
+       ``test_worse_read_takes_the_slower_access_and_larger_transitions``. Opposite reads at the further corners
+       come with those corners (pending rows ``plan:corner:*``).
+   * - L2
+     - high
+     - The reset arc left out about 0.8 ns (EN falling to ``dint_bar`` 50% takes 0.76-0.81 ns). The fall is a
+       slow ramp limited by Vt (0.21-0.54 ns, and 0.52 ns at 1.7 V and 5 fF). A load law fitted on a sharp edge
+       therefore gives too small a ``fall_transition`` and too large a ``max_capacitance``, and a limit below
+       the zero-load transition gave a negative load.
+     - Reset is measured as in O4, and ``max_capacitance`` comes from the measured worse transition. A corner
+       that is over the limit already at the smallest load misses and is listed.
+     - The reset is measured as in O4. ``max_capacitance`` from the measured worse transition and the case of a
+       limit below the zero-load transition are not built yet. They come with issue 14 (pending row
+       ``plan:max-capacitance``).
+   * - L3
+     - medium
+     - The TT header copied to the other corners fails the signoff ``liberty`` check ("states voltage 1.8, and
+       the corner has 1.7", and likewise at 100 C). None of the shipped libraries has a slew derate.
+     - Units and thresholds come from the TT header. The operating conditions of each corner come from the kit's
+       library at that PVT and are checked against the lock, and the nom values are written equal to them. A
+       derate that is absent is not written.
+     - Units and thresholds come from the TT header, and the operating conditions of each corner from the kit's
+       library at that PVT (``header.operating_conditions``). ``tests/test_header.py`` covers a present, an
+       absent and a garbled header, and the conditions against the shipped libraries
+       (``test_conditions_agree_with_shipped``, ``test_conditions_disagreeing_with_shipped_raise``,
+       ``test_shipped_without_conditions_raises``). The signoff ``liberty`` check at the further corners comes
+       with those corners (pending rows ``plan:corner:*``).
+   * - L4
+     - high
+     - Fault 1 (tail length doubled) moves EN to ``dout`` by 8-15% but the whole arc by only 2-4%, which is
+       inside the 5% table bound. The stage law was compared only with its own patched runs, and the fault would
+       have passed.
+     - Spec row ``stage_misses`` compares each stage law with the path deck on the same interval at the dV of
+       the path.
+     - Spec row ``stage_misses`` (bench ``stage``) compares the sense law with the path deck with ``s_en``
+       driven early at three differentials per port, each stage load law that the build kept with the path deck
+       at its interval, and the sense amplifier of the stage deck with the kit's subcircuit as written in the
+       signed-off netlist. The planted fault ``tests/faults/sense_tail_length.patch`` is a ``[[fault]]`` with
+       ``fails = "spec:stage_misses"``.
+   * - L5
+     - medium
+     - A corner that misses cannot be dropped. Signoff then fails with "corner has no lib", the project may add
+       only 'tool:' rows to a locked list, and the locked accuracy rows run at that corner.
+     - Corners join the lock as they are built. A built corner that misses is listed as
+       ``edgeaccess:liberty:<corner>/present`` with its measured error, a row that the lock provides.
+     - A built corner that misses is listed as ``edgeaccess:liberty:<corner>/present``. Only tt is built, so the
+       case has not come up yet, and the six further corners stand as pending rows ``plan:corner:*``. The
+       project does not test how signoff handles a removed lib, because signoff is the tested sign-off tool that
+       the project relies on.
+   * - B1
+     - high
+     - Each path-deck worker held 5.4 GB (per-FET model cards, not saved vectors). A pool sized by cores starts
+       8 of them (43 GB), and signoff runs the benches of every corner side by side.
+     - Big decks take memory slots sized by the measured RSS. CI fills the cache before ``signoff run``, and the
+       benches only read it.
+     - Path-deck workers take memory slots sized by the measured 0.15 GB (``runs.path_slots``,
+       ``tests/test_runs.py::test_path_slots_use_the_largest_rss_in_either_order``, ``test_path_slots_limits``,
+       ``test_path_deck_larger_than_memory_fails``). The measurement is in ``doc/budget.md``.
+   * - B2
+     - high
+     - libngspice reads no ``.spiceinit`` from HOME. Without the kit's ``ngbehavior=hsa`` and ``ng_nomodcheck``,
+       768 FETs take 32.8 s to parse instead of 3.3 s, and the results differ from the hsa runs of signoff.
+     - ``ngspice.py`` sends the spinit ``set`` lines and ``num_threads=1`` before each circuit, and they are
+       part of the cache key.
+     - ``ngspice.py`` sends the ``set`` lines of the kit spinit and ``num_threads=1`` before each circuit, and
+       they enter the cache key (``tests/test_ngspice.py::test_spinit_set_lines_are_read_back``,
+       ``test_missing_spinit_fails``,
+       ``tests/test_runs.py::test_key_follows_deck_commands_spinit_and_version``).
+   * - B3
+     - high
+     - Twenty bisection steps in series on a 3-minute path deck make min_period and the pulse widths on two
+       clocks alone cost 360 CPU minutes a corner. tt by itself takes 217 minutes on three memory slots.
+     - Searches are seeded and use pass/fail pairs, both ports share one run, short windows start from ``.ic``,
+       and all pin capacitances come from two runs. A budget table fixes the sample that CI runs.
+     - Searches stop after a set number of steps (``runs.bisect``,
+       ``tests/test_runs.py::test_bisect_one_step_short_raises``). ``doc/budget.md`` holds the CPU budget that
+       CI checks (``edgeaccess budget``, ``tests/test_budget.py``). The period and constraint searches are not
+       built yet (issues 13 and 14).
+   * - B4
+     - medium
+     - Stage decks grow with the product of pin groups, table points and corners. The flop slice needs 5,040
+       runs and the sense sweep 240 runs a corner, and the fault copy runs every sense deck again, which takes
+       it past the 60-minute fault build of signoff.
+     - The maximum step comes from a convergence run. Constraint searches start from the neighbouring point and
+       stop at 0.25 ps, and fault builds remake tt only.
+     - The step of the stage deck comes from a convergence run (``tests/test_convergence.py``). CI does not
+       rebuild a corner. It refits from the committed runs, and the copy for the fault reuses the committed
+       build instead of building it again. The flop slice is not built yet (issue 13).
+   * - B5
+     - medium
+     - Fourteen full-macro reads of more than 40 minutes each at 7.1 GB, two at a time, do not fit in a working
+       day, and any change to the deck text makes every record stale.
+     - One full-macro transient reads both ports. The deck text is built from the corner, the addresses and a
+       fixed stimulus, the reads run as a background batch, and the first read is timed end to end. The compiled
+       netlist is the lever if more speed is needed.
+     - Not built yet. It comes with issue 12 (pending row ``plan:fullread``).
+
+Round after the first landing
+-----------------------------
+
+The first landing measured the read path on the path deck, and the plan moved to tables from path reads, a
+kit-median gate that leaves missing arcs out, refits in CI from committed measurements, a flop slice and the
+whole-macro reads. This round read the requirements, the revised plan and the measured timeline and budget.
+Its cases were worked by reading and arithmetic, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 32 26 27
+
+   * - id
+     - severity
+     - failing case, in short
+     - fix
+     - test or run that covers it
+   * - R1
+     - high
+     - The access arc misses the shipped tables by a median of +463% on port 0 and +524% on port 1, so only the
+       reset arc is written. The swap of fault 2 then turns that arc into ``cell_rise``. The ``readpath`` bench
+       finds no ``cell_fall`` and raises, and a crash does not count as a catch.
+     - ``table_misses`` compares every written table with the path-deck edge given by its timing type and name,
+       and a table whose edge the deck does not show is a miss. The wrapper row covers the written arcs.
+     - Not built yet. ``table_misses`` still raises on a table whose edge the deck does not show. Planted fault
+       2 and the change that counts such a table as a miss come with issue 11 (pending row
+       ``plan:fault:dout_rise_fall_swap``).
+   * - R2
+     - high
+     - The tt rise is 1.0-1.15 ns at every load against 0.5 ns, and it is not monotone in load. Writing nothing
+       leaves STA with no limit, and taking the largest passing load gives 20.67 fF at a 1.13-ns limit even
+       though 1.72 fF fails.
+     - The limit is the first crossing going up from the smallest load, over every measured edge. When the
+       smallest load is already over, 0 is written and the pin is listed.
+     - Not built yet. It comes with issue 14 (pending row ``plan:max-capacitance``).
+   * - R3
+     - high
+     - At the measured costs tt alone needs about 4,459 CPU s in CI (39 minutes on 2 cores), and the benches of
+       each further corner about 2,381 CPU s more. Seven corners would then need about 158 minutes.
+     - CI checks a budget in CPU seconds per item and per corner. A further corner gets about 550 CPU s unless a
+       path read becomes cheaper.
+     - ``doc/budget.md`` gives the CI budget in CPU seconds per item, which ``.ci/run`` holds against the CPU
+       seconds the run used (``edgeaccess budget``, ``tests/test_budget.py``). It also gives the measured runs
+       of the whole CI on all cores and under ``taskset -c 0,1``.
+   * - R4
+     - high
+     - Fault 1 in a copy is caught only because the refit uses measurements from before the patch while the
+       bench builds a patched deck. A real tail-length error rebuilt through every deck would pass every row,
+       because ``dout`` leads ``s_en`` at tt.
+     - ``stage_misses`` also compares the sense amplifier of the stage deck with the kit's subcircuit
+       instantiated as written in ``$SIGNOFF_NETLIST``, and a refit refuses stale keys.
+     - The ``stage`` bench compares the sense amplifier of the stage deck with the kit's subcircuit as written
+       in the signed-off netlist, which the planted fault cannot reach. A refit refuses a stale key
+       (``tests/test_records.py::test_refit_refuses_a_stale_deck``). The ``[[fault]]`` sense_tail_length has
+       ``fails = "spec:stage_misses"``.
+   * - R5
+     - medium
+     - The kit gives ``minimum_period`` 1.791 ns, ``min_pulse_width`` 0.8955 ns, and a flat setup and hold. A
+       gate over every arc that both state would leave out min_period (the measured low phase is about 2.1 ns)
+       and count a hold 26 ps away from the kit's value as a 46% error.
+     - The gate covers delay and transition tables only. Constraint medians are reported beside it, with holds
+       in ps and none left out.
+     - Not built yet. The kit-median gate over delay and transition tables only, with the constraints reported
+       beside it, comes with issue 11 (pending row ``plan:shipped-median``).
 
 Second review
 -------------

@@ -1,6 +1,6 @@
 import pytest
 
-from edgeaccess import benches, read_path
+from edgeaccess import benches, read_path, sense_stage
 from edgeaccess.table import Table
 
 FLAT = Table((0.001, 0.04), (0.001, 0.03), ((2.0, 2.0), (2.0, 2.0)))
@@ -50,3 +50,125 @@ def test_header_loses_only_its_vdd(tmp_path):
     header.write_text(".temp 25\n")
     with pytest.raises(benches.BenchError, match="sets no vdd"):
         benches.signed_off_header(str(header), 1.8)
+
+
+# stage bench
+
+LAW = {"a": 18e-12, "b": 0.08, "c": 55e-12, "dv_min": 0.12, "dv_max": 0.55, "worst_pct": 1.0}
+
+
+def law_at(dv):
+    return LAW["a"] / (dv - LAW["b"]) ** 0.5 + LAW["c"]
+
+
+def stage_ports(kept=("access",)):
+    laws = {"access": {"loads": [1.7225e-15, 6.89e-15, 27.56e-15], "deltas": [-0.1e-9, 0.0, 0.3e-9],
+                       "reference": 6.89e-15},
+            "rise_transition": {"loads": [1.7225e-15, 6.89e-15, 27.56e-15], "deltas": [0.0, 0.0, 0.0],
+                                "reference": 6.89e-15}}
+    check = {figure: {"kept": figure in kept} for figure in laws}
+    return {port: {"sense_law": LAW, "load_laws": laws, "stage_check": check} for port in ("0", "1")}
+
+
+def early(port, dv, sense, moved=False, history="opposite"):
+    return read_path.EarlyRead(port, history, 1.5e-9, dv, moved, sense)
+
+
+def test_latch_law_hand_value():
+    # a / sqrt(0.3 - 0.08) + c = 18 / 0.46904 + 55 = 93.376 ps
+    rows = benches.latch_rows([early(0, 0.3, 93.376e-12), early(1, 0.3, 93.376e-12)], stage_ports())
+    assert rows[0]["model"] == pytest.approx(93.376e-12, abs=0.001e-12)
+    assert not any(row["miss"] for row in rows)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_latch_points_just_inside_and_past_the_bound(order):
+    value = law_at(0.3)
+    reads = [early(0, 0.3, value / 1.05), early(0, 0.3, value / 1.051)]
+    rows = benches.latch_rows([reads[index] for index in order] + [early(1, 0.3, value)], stage_ports())
+    misses = [row["miss"] for row in rows if row["port"] == "0"]
+    assert sorted(misses) == [False, True]
+    assert misses == [[False, True][index] for index in order]
+
+
+def test_moved_or_out_of_range_reads_are_no_latch_points():
+    rows = benches.latch_rows([early(0, 0.3, 50e-12, moved=True), early(0, 0.6, 80e-12), early(0, 0.3, law_at(0.3)),
+                               early(1, 0.3, law_at(0.3))], stage_ports())
+    assert [row["latch_point"] for row in rows] == [False, False, True, True]
+    assert rows[0]["why"] == "dout had moved at EN" and "outside the fitted" in rows[1]["why"]
+
+
+def test_port_without_latch_point_fails():
+    with pytest.raises(benches.BenchError, match="port 1 has no latch point.*dout had moved"):
+        benches.latch_rows([early(0, 0.3, law_at(0.3)), early(1, 0.3, 50e-12, moved=True)], stage_ports())
+    with pytest.raises(benches.BenchError, match="port 1 has no latch point.*no early read"):
+        benches.latch_rows([early(0, 0.3, law_at(0.3))], stage_ports())
+
+
+def path_read(port, cload, access):
+    return read_path.PathRead(port, 5e-12, cload, access, 1e-9, 2e-9, 0.3e-9, {}, True, 1.0, "opposite")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_kept_load_laws_only_in_both_orders(order):
+    # at 24 fF the access law adds 0.3 ns * (24 - 6.89) / (27.56 - 6.89) = 0.24833 ns to 2.0 ns
+    reads = [path_read(0, 6.89e-15, 2.0e-9), path_read(0, 24e-15, 2.24833e-9),
+             path_read(1, 6.89e-15, 2.0e-9), path_read(1, 24e-15, 2.5e-9)]
+    rows = benches.load_rows([reads[index] for index in order] + reads[2:], stage_ports())
+    assert [row["check"] for row in rows] == ["load access", "load access"]
+    assert rows[0]["model"] == pytest.approx(2.24833e-9, abs=1e-14)
+    assert [row["miss"] for row in rows] == [False, True]
+
+
+def test_load_check_without_its_reads_fails():
+    with pytest.raises(benches.BenchError, match="port 0: the load check needs"):
+        benches.load_rows([path_read(1, 6.89e-15, 2e-9), path_read(1, 24e-15, 2e-9)], stage_ports())
+
+
+def test_stage_figures_need_a_kit_point_on_every_port():
+    pair = sense_stage.PairRead(0, 0.33, 0.3, 107e-12, 0.3, 100e-12)
+    rows = benches.latch_rows([early(0, 0.3, law_at(0.3)), early(1, 0.3, law_at(0.3))], stage_ports())
+    rows += benches.pair_rows([pair])
+    with pytest.raises(benches.BenchError, match="port 1: no kit sense amplifier point"):
+        benches.stage_figures(rows, ["0", "1"])
+    rows += benches.pair_rows([sense_stage.PairRead(1, 0.33, 0.3, 100e-12, 0.3, 100e-12)])
+    figures = benches.stage_figures(rows, ["0", "1"])
+    assert (figures["stage_misses"], figures["stage_kit_misses"], figures["stage_latch_points"]) == (1, 1, 2)
+    assert figures["stage_worst_pct"] == pytest.approx(7.0)
+
+
+# laws bench
+
+def stage_read(cload, wl_to_dout, rise=1e-9):
+    return sense_stage.SenseRead(1.7e-9, cload, True, 6.8e-9, 1.0, True, True, -0.2e-9, wl_to_dout, rise, 1e-9,
+                                 0.3e-9, "opposite")
+
+
+def law_entry(kept_rise):
+    flat = {"loads": [1.7225e-15, 6.89e-15, 27.56e-15], "deltas": [0.0, 0.0, 0.0], "reference": 6.89e-15}
+    check = {figure: {"kept": True} for figure in ("access", "rise_transition", "reset", "fall_transition")}
+    check["rise_transition"]["kept"] = kept_rise
+    return {"sense_law": LAW, "load_laws": {figure: flat for figure in check}, "stage_check": check}
+
+
+@pytest.mark.parametrize("kept_rise, counted", [(True, 1), (False, 0)])
+def test_a_left_out_load_law_is_shown_but_not_counted(kept_rise, counted):
+    # the flat laws predict the reference read's 700 ps access and 1 ns rise; the rise at 24 fF is 1.2 ns
+    rows = benches.law_rows("0", law_entry(kept_rise), [], stage_read(6.89e-15, 700e-12),
+                            [stage_read(24e-15, 700e-12, rise=1.2e-9)])
+    misses = [row for row in rows if row["miss"]]
+    assert [row["law"] for row in misses] == ["load rise_transition"]
+    assert sum(row["miss"] for row in rows if not row["left_out"]) == counted
+    assert misses[0]["model"] == pytest.approx(1e-9) and misses[0]["ngspice"] == pytest.approx(1.2e-9)
+
+
+def test_only_left_out_load_laws_is_no_load_point():
+    entry = law_entry(False)
+    for figure in entry["stage_check"]:
+        entry["stage_check"][figure]["kept"] = False
+    rows = benches.law_rows("0", entry, [], stage_read(6.89e-15, 700e-12), [stage_read(24e-15, 700e-12)])
+    with pytest.raises(benches.BenchError, match="port 0: no sense law point"):
+        benches.check_counts(rows, ["0"])
+    rows.append({"port": "0", "law": "sense", "left_out": False})
+    with pytest.raises(benches.BenchError, match="port 0: no load law point"):
+        benches.check_counts(rows, ["0"])

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from edgeaccess import benches, budget, build
+from edgeaccess import benches, budget, build, read_path
 
 ROOT = budget.Path(__file__).resolve().parents[1]
 
@@ -86,10 +86,16 @@ def test_committed_budget_counts_the_runs_the_code_makes():
     rows = {row.item: row for row in budget.read(ROOT / "doc" / "budget.md")[0]}
     model = json.loads((ROOT / "results" / "sky130_sram_1kbyte_1rw1r_32x256_8" / "tt_025C_1v80" /
                         "model.json").read_text())
+    histories = len(read_path.HISTORIES)
     fresh = [run["type"] for run in model["runs"] if build.in_fresh_sample(run["run"].rsplit(" #", 1)[0])]
     laws = sum(len(entry["sense_held"]) + 1 + len({check["cload"] for check in entry["load_checks"]})
                for entry in model["ports"].values())
+    stage_paths = (len(benches.EARLY_OFFSETS) + 2) * histories
     assert rows["fresh sample at tt, path reads"].runs == fresh.count("path")
     assert rows["fresh sample at tt, sense points"].runs == fresh.count("sense")
-    assert rows["`readpath` bench at tt, path reads"].runs == len(benches.TABLE_CHECKS)
-    assert rows["`laws` bench at tt, sense points"].runs == laws
+    assert rows["`readpath` bench at tt, path reads"].runs == len(benches.TABLE_CHECKS) * histories
+    assert rows["`laws` bench at tt, sense points"].runs == laws * histories
+    assert rows["`stage` bench at tt, path reads"].runs == stage_paths
+    assert rows["`stage` bench at tt, sense amplifier pairs"].runs == len(model["ports"])
+    assert rows["fault sense_tail_length, `stage` bench path reads"].runs == stage_paths
+    assert rows["fault sense_tail_length, `stage` bench sense amplifier pairs"].runs == len(model["ports"])

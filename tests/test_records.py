@@ -118,9 +118,12 @@ def setup():
 
 
 def test_one_character_in_a_deck_template_makes_the_run_stale(setup, tmp_path, monkeypatch):
-    job, _ = read_path.path_job(setup, 5e-12, flow.C_REF)
+    job, _ = read_path.path_job(setup, 5e-12, flow.C_REF, "opposite")
     parts = runs.point_records(job, setup.spinit, setup.version)[0]
     committed = [records.record(job, 0, parts, "path", [PATH_READ, dict(PATH_READ, port=1)])]
+    same, _ = read_path.path_job(setup, 5e-12, flow.C_REF, "same")
+    same_parts = runs.point_records(same, setup.spinit, setup.version)[0]
+    committed.append(records.record(same, 0, same_parts, "path", [PATH_READ, dict(PATH_READ, port=1)]))
 
     setup.replay = records.Replay(committed, "model.json", strict=False)
     read_path.path_points(setup, [(5e-12, flow.C_REF)])
@@ -133,8 +136,9 @@ def test_one_character_in_a_deck_template_makes_the_run_stale(setup, tmp_path, m
     monkeypatch.setattr(flow, "DECKS", templates)
     setup.replay = records.Replay(committed, "model.json", strict=False)
     read_path.path_points(setup, [(5e-12, flow.C_REF)])
-    [stale] = setup.replay.stale
-    assert "run 'path slew 5ps load 6.89fF #0' is stale: its deck changed" in stale
+    stale = setup.replay.stale[0]
+    assert len(setup.replay.stale) == 2
+    assert "run 'path slew 5ps load 6.89fF after opposite #0' is stale: its deck changed" in stale
     setup.replay = None
 
 
@@ -183,7 +187,7 @@ def test_refit_refuses_a_stale_deck(tmp_path, monkeypatch):
     text = (templates / "sense_column.sp").read_text()
     (templates / "sense_column.sp").write_text(text + "* one more line\n")
     monkeypatch.setattr(flow, "DECKS", templates)
-    with pytest.raises(records.RecordError, match="run 'sense p0 coarse points 0-2 #0' is stale: its deck changed"):
+    with pytest.raises(records.RecordError, match="run 'sense p0 coarse points 0-2 after opposite #0' is stale: its deck changed"):
         build.refit(MACRO, CORNER, tmp_path / "out")
     assert not (tmp_path / "out").exists()
 
@@ -205,9 +209,11 @@ def test_fresh_sample_is_three_path_reads_and_six_sense_points():
     result = json.loads((SAMPLE / "model.json").read_text())
     chosen = [run for run in result["runs"] if build.in_fresh_sample(run["run"].rsplit(" #", 1)[0])]
     assert sorted(run["run"] for run in chosen) == [
-        "path slew 1.25ps load 6.89fF #0", "path slew 40ps load 6.89fF #0", "path slew 5ps load 6.89fF #0",
-        "sense p0 fine points 0-2 #0", "sense p0 fine points 0-2 #1", "sense p0 fine points 0-2 #2",
-        "sense p1 fine points 0-2 #0", "sense p1 fine points 0-2 #1", "sense p1 fine points 0-2 #2"]
+        "path slew 1.25ps load 6.89fF after opposite #0", "path slew 40ps load 6.89fF after opposite #0",
+        "path slew 5ps load 6.89fF after opposite #0",
+        "sense p0 fine points 0-2 after opposite #0", "sense p0 fine points 0-2 after opposite #1",
+        "sense p0 fine points 0-2 after opposite #2", "sense p1 fine points 0-2 after opposite #0",
+        "sense p1 fine points 0-2 after opposite #1", "sense p1 fine points 0-2 after opposite #2"]
 
 
 def test_workers_follow_the_cpu_affinity():
@@ -215,3 +221,11 @@ def test_workers_follow_the_cpu_affinity():
                              "from edgeaccess.runs import default_cores; print(default_cores())"],
                             capture_output=True, text=True, env=dict(os.environ), check=True)
     assert result.stdout.strip() == "1"
+
+
+def test_left_out_stage_laws_stand_on_the_pending_list():
+    result = json.loads((SAMPLE / "model.json").read_text())
+    expected = build.left_out_laws(result)
+    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
+    listed = [line for line in pending if line.startswith(f"plan:stage-check:{CORNER}/")]
+    assert sorted(listed) == sorted(expected)

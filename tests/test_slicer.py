@@ -46,7 +46,7 @@ def test_path_deck_refuses_same_row(kit):
     clocking = read_path.Clocking(5e-9, 2e-9, 5e-12)
     with pytest.raises(ValueError, match="another row"):
         read_path.path_deck(kit, compiler, MACRO, ".temp 25\n", 1.8, "tt_025C_1v80", port=0, first=10, second=11, bit=0,
-                         data=1, clocking=clocking, cload=6.89e-15, words=256, word_bits=32, mux=2)
+                         data=1, history="opposite", clocking=clocking, cload=6.89e-15, words=256, word_bits=32, mux=2)
 
 
 def test_pwl_ramp_is_centred_and_ten_ninety():

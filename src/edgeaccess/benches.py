@@ -110,47 +110,148 @@ def laws(setup: flow.Setup) -> dict:
     corner = setup.corner.name
     source = build.out_folder(setup.macro, corner) / "model.json"
     result = build.load_result(source, setup.macro, corner)
-    misses, rows = 0, []
+    rows = []
     for port, entry in sorted(result["ports"].items()):
-        law = SenseLaw(**entry["sense_law"])
         held = [(read["tdelay"], read["cload"]) for read in entry["sense_held"]]
         delay = entry["law_delay"]
         checked = sorted({check["cload"] for check in entry["load_checks"]})
         loads = [(delay, flow.C_REF)] + [(delay, cload) for cload in checked]
         reads = sense_stage.sense_points(setup, int(port), held + loads, "bench")
-        for read in reads[:len(held)]:
-            if not read.resolved or read.moved:
-                raise BenchError(f"port {port}: held-out sense point at {read.tdelay:.3g} s no longer resolves after EN")
-            value = float(law.delay(read.dv)) if law.dv_min <= read.dv <= law.dv_max else float("nan")
-            miss = not (value == value and flow.within(value, read.sense))
-            misses += miss
-            rows.append({"port": port, "law": "sense", "dv": read.dv, "ngspice": read.sense, "model": value, "miss": miss})
-        reference = reads[len(held)]
-        for read in reads[len(held) + 1:]:
-            for figure, stage_figure in build.LAW_FIGURES.items():
-                values = entry["load_laws"][figure]
-                law_value = getattr(reference, stage_figure) + float(PiecewiseLoad(
-                    tuple(values["loads"]), tuple(values["deltas"]), values["reference"]).at_load(read.cload))
-                measured = getattr(read, stage_figure)
-                miss = not flow.within(law_value, measured)
-                misses += miss
-                rows.append({"port": port, "law": f"load {figure}", "cload": read.cload, "ngspice": measured,
-                             "model": law_value, "miss": miss})
+        rows += law_rows(port, entry, reads[:len(held)], reads[len(held)], reads[len(held) + 1:])
     check_counts(rows, result["ports"])
-    return {"law_misses": misses, "law_points": len(rows), "rows": rows}
+    counted = [row for row in rows if not row["left_out"]]
+    return {"law_misses": sum(row["miss"] for row in counted), "law_points": len(counted),
+            "law_left_out_points": len(rows) - len(counted), "rows": rows}
+
+
+def law_rows(port: str, entry: dict, held: list, reference, loaded: list) -> list[dict]:
+    """The sense law at fresh held-out points, and each load law from the reference read to the loaded ones. A
+    load law that the build left out is still compared and shown, but its misses are not counted: no table
+    rests on it, and it stands on the pending list."""
+    law = SenseLaw(**entry["sense_law"])
+    rows = []
+    for read in held:
+        if not read.resolved or read.moved:
+            raise BenchError(f"port {port}: held-out sense point at {read.tdelay:.3g} s no longer resolves after EN")
+        value = float(law.delay(read.dv)) if law.dv_min <= read.dv <= law.dv_max else float("nan")
+        rows.append({"port": port, "law": "sense", "dv": read.dv, "ngspice": read.sense, "model": value,
+                     "miss": not (value == value and flow.within(value, read.sense)), "left_out": False})
+    for read in loaded:
+        for figure, stage_figure in build.LAW_FIGURES.items():
+            values = entry["load_laws"][figure]
+            law_value = getattr(reference, stage_figure) + float(PiecewiseLoad(
+                tuple(values["loads"]), tuple(values["deltas"]), values["reference"]).at_load(read.cload))
+            measured = getattr(read, stage_figure)
+            rows.append({"port": port, "law": f"load {figure}", "cload": read.cload, "ngspice": measured,
+                         "model": law_value, "miss": not flow.within(law_value, measured),
+                         "left_out": not entry["stage_check"][figure]["kept"]})
+    return rows
 
 
 def check_counts(rows: list[dict], ports) -> None:
     """A figure over no points is no figure: every port must have compared a sense point and a load point."""
     for port in ports:
         for kind in ("sense", "load"):
-            if not any(row["port"] == port and row["law"].startswith(kind) for row in rows):
+            if not any(row["port"] == port and row["law"].startswith(kind) and not row.get("left_out")
+                       for row in rows):
                 raise BenchError(f"port {port}: no {kind} law point was compared")
+
+
+# Early sense enables of the stage check, from the measured clock fall (s), three a port
+# The NMOS column mux holds dint about a threshold below vdd, and after the opposite data dint_bar starts above
+# it, so dV at EN turns positive only about 0.5 ns after the wordline. The last enable of each port comes before
+# dout starts to move.
+EARLY_OFFSETS = ({0: 1.48e-9, 1: 1.70e-9}, {0: 1.51e-9, 1: 1.74e-9}, {0: 1.54e-9, 1: 1.78e-9})
+
+# Load of the stage load-law check (F), off the grid in its last interval
+STAGE_LOAD = 24e-15
+
+
+def stage(setup: flow.Setup, kit_netlist) -> dict:
+    """The stage laws against the path deck, and the stage deck's sense amplifier against the kit's own."""
+    source = build.out_folder(setup.macro, setup.corner.name) / "model.json"
+    ports = build.load_result(source, setup.macro, setup.corner.name)["ports"]
+    load_slew = ports["0"]["load_slew"]
+    rows = latch_rows(read_path.early_points(setup, list(EARLY_OFFSETS)), ports)
+    rows += load_rows(read_path.path_points(setup, [(load_slew, flow.C_REF), (load_slew, STAGE_LOAD)]), ports)
+    targets = {int(port): round((entry["sense_law"]["dv_min"] + entry["sense_law"]["dv_max"]) / 2, 2)
+               for port, entry in ports.items()}
+    rows += pair_rows(sense_stage.pair_points(setup, kit_netlist, targets))
+    return stage_figures(rows, ports)
+
+
+def latch_rows(reads: list, ports: dict) -> list[dict]:
+    """The sense law at each early-enable read that is a latch point: dout not moved and dV in the fitted range."""
+    rows = []
+    for read in reads:
+        law = SenseLaw(**ports[str(read.port)]["sense_law"])
+        row = {"port": str(read.port), "check": "latch", "history": read.history, "en": read.en, "dv": read.dv,
+               "ngspice": read.sense, "model": None, "miss": False, "latch_point": False}
+        if read.moved:
+            row["why"] = "dout had moved at EN"
+        elif not law.dv_min <= read.dv <= law.dv_max:
+            row["why"] = f"dV outside the fitted {law.dv_min:.3f} to {law.dv_max:.3f} V"
+        else:
+            row["model"] = float(law.delay(read.dv))
+            row["latch_point"] = True
+            row["miss"] = not flow.within(row["model"], read.sense)
+        rows.append(row)
+    for port in ports:
+        mine = [row for row in rows if row["port"] == port]
+        if not any(row["latch_point"] for row in mine):
+            raise BenchError(f"port {port} has no latch point on the path deck: " + ("; ".join(
+                f"EN {row['en'] * 1e9:.3f} ns after {row['history']} data, {row['why']}" for row in mine)
+                or "no early read"))
+    return rows
+
+
+def load_rows(reads: list, ports: dict) -> list[dict]:
+    """Each stage load law that the build kept, from the path read at the reference load to the far one."""
+    rows = []
+    for port, entry in sorted(ports.items()):
+        mine = sorted((read for read in reads if read.port == int(port)), key=lambda read: read.cload)
+        if len(mine) != 2 or abs(mine[0].cload - flow.C_REF) > 1e-20:
+            raise BenchError(f"port {port}: the load check needs one path read at the reference load and one "
+                             f"beyond it, not {len(mine)}")
+        base, far = mine
+        for figure, values in entry["load_laws"].items():
+            if not entry["stage_check"][figure]["kept"]:
+                continue
+            law = PiecewiseLoad(tuple(values["loads"]), tuple(values["deltas"]), values["reference"])
+            value = getattr(base, figure) + float(law.at_load(far.cload))
+            measured = getattr(far, figure)
+            rows.append({"port": port, "check": f"load {figure}", "cload": far.cload, "ngspice": measured,
+                         "model": value, "miss": not flow.within(value, measured)})
+    return rows
+
+
+def pair_rows(pairs: list) -> list[dict]:
+    return [{"port": str(pair.port), "check": "kit sense amplifier", "dv": pair.kit_dv, "ngspice": pair.kit_sense,
+             "model": pair.stage_sense, "miss": not flow.within(pair.stage_sense, pair.kit_sense)}
+            for pair in pairs]
+
+
+def stage_figures(rows: list[dict], ports) -> dict:
+    for port in ports:
+        for check in ("latch", "kit sense amplifier"):
+            if not any(row["port"] == port and row["check"] == check and row["model"] is not None for row in rows):
+                raise BenchError(f"port {port}: no {check} point was compared")
+    compared = [row for row in rows if row["model"] is not None]
+    worst = max(abs(row["model"] - row["ngspice"]) / abs(row["ngspice"]) * 100 for row in compared)
+    return {"stage_misses": sum(row["miss"] for row in rows), "stage_points": len(compared),
+            "stage_latch_points": sum(1 for row in compared if row["check"] == "latch"),
+            "stage_kit_misses": sum(row["miss"] for row in rows if row["check"] == "kit sense amplifier"),
+            "stage_worst_pct": worst, "rows": rows}
 
 
 def run(name: str, macro: str, cores: int | None) -> int:
     setup = setup_from_signoff(macro, cores)
-    figures = readpath(setup) if name == "readpath" else laws(setup)
+    if name == "readpath":
+        figures = readpath(setup)
+    elif name == "laws":
+        figures = laws(setup)
+    else:
+        figures = stage(setup, os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     flow.write_json(folder / f"{name}.json", figures)
     for row in figures["rows"]:

@@ -21,6 +21,7 @@ class ResultError(ValueError):
 
 # What characterise() writes for each port
 PORT_KEYS = ("path", "mechanism", "law_delay", "load_slew", "sense_law", "sense_fitted", "sense_held",
+             "read_failures", "worst_at_smallest", "stage_check",
              "sense_floor", "sense_misses", "load_laws", "load_lines", "load_checks")
 RESULT_KEYS = ("macro", "corner", "c_ref", "ports", "runs")
 
@@ -134,7 +135,8 @@ def stage_load_laws(setup: flow.Setup, intervals: dict[int, float]) -> dict[int,
             for port, found in sense_stage.sense_batches(setup, requests, f"loads round {round_number}").items():
                 for (delay, cload), read in zip(requests[port], found):
                     if not read.resolved:
-                        raise FitError(f"port {port}: the stage read at {cload * 1e15:.2f} fF failed")
+                        raise FitError(f"{sense_stage.failure_name(setup.corner.name, port, read)}, "
+                                       f"{cload * 1e15:.2f} fF: a load-law point may not fail")
                     reads[port][cload] = read
         checks, added = {}, False
         for port, grid in grids.items():
@@ -169,6 +171,38 @@ def stage_load_laws(setup: flow.Setup, intervals: dict[int, float]) -> dict[int,
     return result
 
 
+def stage_check(path: list, laws: dict, reference: float, load_slew: float) -> dict:
+    """Each stage load law against the path deck over the load index at the path's own interval: the path read at
+    the reference load plus the law's delta must be within the bound of the path read at each load. A law that
+    misses anywhere is left out, so that no table can rest on it."""
+    over_load = sorted((read for read in path if abs(read.slew - load_slew) < 1e-18), key=lambda read: read.cload)
+    base = next(read for read in over_load if abs(read.cload - reference) < 1e-20)
+    result = {}
+    for figure, law in laws.items():
+        points = []
+        for read in over_load:
+            value = getattr(base, figure) + float(law.at_load(read.cload))
+            measured = getattr(read, figure)
+            points.append({"cload": read.cload, "ngspice": measured, "law": value,
+                           "error_pct": (value - measured) / measured * 100, "miss": not flow.within(value, measured)})
+        worst = max(points, key=lambda point: abs(point["error_pct"]))
+        result[figure] = {"kept": not any(point["miss"] for point in points), "worst_pct": worst["error_pct"],
+                          "worst_cload": worst["cload"], "points": points}
+    return result
+
+
+def left_out_laws(result: dict) -> list[str]:
+    """Pending-list keys of the stage load laws that the path deck left out, with their measured error."""
+    rows = []
+    for port, entry in sorted(result["ports"].items()):
+        for figure, check in entry["stage_check"].items():
+            if not check["kept"]:
+                rows.append(f"plan:stage-check:{result['corner']}/port{port}/{figure}  left out: the stage load law "
+                            f"misses the path deck by {check['worst_pct']:+.1f}% at {check['worst_cload'] * 1e15:.2f} "
+                            "fF, so no table may rest on it")
+    return rows
+
+
 def characterise(setup: flow.Setup) -> dict:
     result = {"macro": setup.macro, "corner": setup.corner.name, "c_ref": flow.C_REF, "ports": {}}
 
@@ -189,6 +223,8 @@ def characterise(setup: flow.Setup) -> dict:
 
     for port in PORTS:
         sweep = coarse[port] + fine[port]
+        failures = [sense_stage.failure_name(setup.corner.name, port, read) for read in sweep if not read.resolved]
+        invariant = sense_stage.worst_at_smallest(sweep)
         law, fitted, held, floor = sense_stage.fit_sense(sweep)
         sense_misses = sense_stage.law_misses(law, held)
         port_path = [read for read in path if read.port == port]
@@ -199,7 +235,9 @@ def characterise(setup: flow.Setup) -> dict:
             "path": port_path, "mechanism": mechanism, "law_delay": intervals[port], "load_slew": load_slew,
             "sense_law": law.as_dict(), "sense_fitted": fitted, "sense_held": held, "sense_floor": floor,
             "sense_misses": sense_misses, "load_laws": {name: value.as_dict() for name, value in entry["laws"].items()},
-            "load_lines": entry["lines"], "load_checks": entry["checks"],
+            "load_lines": entry["lines"], "load_checks": entry["checks"], "read_failures": failures,
+            "stage_check": stage_check(port_path, entry["laws"], flow.C_REF, load_slew),
+            "worst_at_smallest": invariant,
         }
     result["runs"] = setup.records
     return result
@@ -255,6 +293,16 @@ def errors_report(result: dict) -> str:
             line = entry["load_lines"][name]
             lines.append(f"| load, {name} | per interval (ps): {segments} | {value['loads'][0] * 1e15:.2f} to "
                          f"{value['loads'][-1] * 1e15:.2f} fF | one line: {line['held_out_worst_pct']:.2f}% held out | {misses} |")
+        lines += ["", "Stage load laws against the path deck at the same interval, over the load index at "
+                  f"{entry['load_slew'] * 1e12:g} ps:", "", "| law | worst error | at | kept |", "|---|---:|---:|---|"]
+        for figure, check in entry["stage_check"].items():
+            lines.append(f"| {figure} | {check['worst_pct']:+.2f}% | {check['worst_cload'] * 1e15:.2f} fF | "
+                         f"{'yes' if check['kept'] else 'no, left out'} |")
+        invariant = entry["worst_at_smallest"]
+        lines += ["", "EN to dout over the sweep is greatest at the smallest resolving dV." if invariant is None
+                  else f"Invariant broken: {invariant}."]
+        lines += ["", "Read failures of the sweep, which give no fit point:", ""]
+        lines += [f"- {failure}" for failure in entry["read_failures"]] or ["- none"]
         lines += ["", "| held-out point | ngspice (ps) | law (ps) | error |", "|---|---:|---:|---:|"]
         for read in entry["sense_held"]:
             dv = read["dv"] if isinstance(read, dict) else read.dv
@@ -287,8 +335,8 @@ def committed_folder(macro: str, corner: str) -> Path:
 
 
 # The fixed fresh sample: the path reads at the reference load and the first fine-sweep job of each port
-FRESH_PATH_SUFFIX = f" load {flow.C_REF * 1e15:g}fF"
-FRESH_SENSE_SUFFIX = " fine points 0-2"
+FRESH_PATH_SUFFIX = f" load {flow.C_REF * 1e15:g}fF after opposite"
+FRESH_SENSE_SUFFIX = " fine points 0-2 after opposite"
 
 
 def in_fresh_sample(label: str) -> bool:

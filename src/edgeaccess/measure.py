@@ -43,17 +43,32 @@ def crossing(time, values, level: float, edge: str, after: float = 0.0, before: 
     raise MeasureError(f"no {edge} through {level:.4g} {window}")
 
 
-def transition(time, values, vdd: float, edge: str, lower: float = 0.1, upper: float = 0.9, after: float = 0.0) -> float:
-    """Lower-to-upper threshold time of the first `edge` after `after` (10-90% by default)."""
+def transition(time, values, vdd: float, edge: str, lower: float = 0.1, upper: float = 0.9, after: float = 0.0,
+               settle: bool = False) -> float:
+    """Lower-to-upper threshold time of the first `edge` after `after` (10-90% by default).
+
+    With `settle`, the edge ends at its last crossing of the far threshold before the waveform turns back through
+    50%. An edge that stalls near its far threshold and crosses it again later (as dout does when it reaches 89%
+    before s_en and dips at the latch's kick) is then timed to where it settles, not to whichever side of the
+    threshold the stall happens to land.
+    """
     if not 0 < lower < upper < 1:
         raise MeasureError(f"thresholds {lower}, {upper} are not 0 < lower < upper < 1")
-    if edge == "rise":
-        start = crossing(time, values, lower * vdd, "rise", after)
-        stop = crossing(time, values, upper * vdd, "rise", start)
-    else:
-        start = crossing(time, values, upper * vdd, "fall", after)
-        stop = crossing(time, values, lower * vdd, "fall", start)
-    return stop - start
+    near, far = (lower, upper) if edge == "rise" else (upper, lower)
+    start = crossing(time, values, near * vdd, edge, after)
+    stop = crossing(time, values, far * vdd, edge, start)
+    if not settle:
+        return stop - start
+    try:
+        end = crossing(time, values, vdd / 2, "fall" if edge == "rise" else "rise", stop)
+    except MeasureError:
+        end = None
+    while True:
+        try:
+            later = crossing(time, values, far * vdd, edge, stop + 1e-18, before=end)
+        except MeasureError:
+            return stop - start
+        stop = later
 
 
 def value_at(time, values, moment: float) -> float:
@@ -63,11 +78,13 @@ def value_at(time, values, moment: float) -> float:
     return float(np.interp(moment, time, values))
 
 
-def logic_at(time, values, moment: float, vdd: float) -> int:
-    """The logic value at `moment`; a level between 10% and 90% of vdd is no value and raises."""
+def logic_at(time, values, moment: float, vdd: float, low: float = 0.1, high: float = 0.9) -> int:
+    """The logic value at `moment`; a level between `low` and `high` (shares of vdd) is no value and raises."""
+    if not 0 < low < high < 1:
+        raise MeasureError(f"thresholds {low}, {high} are not 0 < low < high < 1")
     level = value_at(time, values, moment)
-    if level >= 0.9 * vdd:
+    if level >= high * vdd:
         return 1
-    if level <= 0.1 * vdd:
+    if level <= low * vdd:
         return 0
     raise MeasureError(f"level {level:.3f} V at {moment:.4g} s is neither 0 nor 1")

@@ -2,13 +2,13 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from string import Template
 
 from . import flow, measure, runs
 from .flow import C_REF, Setup
 from .netlist import Netlist
-from .slicer import CELL, Access, column_of, path_cells, row_of
+from .slicer import CELL, Access, column_of, path_cells, row_of, split_net
 
 # Peak RSS of one path-deck worker, for its memory slot
 PATH_RSS_GB = 0.15
@@ -18,6 +18,16 @@ PATH_RSS_GB = 0.15
 # gmin stepping, and the history read flushes whatever state power-up leaves. Its 20-ps maximum step leaves
 # access about 8 ps late against a converged run, a listed miss, because a finer step costs 2 to 3 times more.
 PATH_TRAN = "tran 10p {stop} 0 20p uic"
+
+# Data of the history read against the measured read's
+HISTORIES = ("opposite", "same")
+
+# Early sense enable: its ramp (0-100%) as in the sense stage, the clock slew of its reads, the history read's
+# enable after its falling edge and how long each enable stays high after the next rising edge (s)
+EARLY_RAMP = 60e-12
+EARLY_SLEW = 5e-12
+HISTORY_EN = 2.5e-9
+EN_HOLD = 1.0e-9
 
 PATH_VECTORS = ("clk", "wl_en", "wl", "bl", "br", "rbl_bl", "s_en", "p_en_bar", "dint", "dint_bar", "dout")
 
@@ -86,22 +96,31 @@ class PathDeck:
     stop: float
     devices: int
     ports: dict[int, dict[str, str]] | None = None
+    history: str = "opposite"
+    history_data: int = 0
 
     def for_port(self, port: int) -> "PathDeck":
         if not self.ports or port not in self.ports:
             raise ValueError(f"the deck does not read port {port}")
-        return PathDeck(self.text, self.ports[port], self.edges, self.stop, self.devices, self.ports)
+        return replace(self, probes=self.ports[port])
 
 
 def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, *, port: int,
-              first: int, second: int, bit: int, data: int, clocking: Clocking, cload: float, words: int,
-              word_bits: int, mux: int, both_ports: bool = False) -> PathDeck:
-    """Two reads on `port`: `first` holds the opposite of `data`, `second` holds `data`; the second is measured.
+              first: int, second: int, bit: int, data: int, history: str, clocking: Clocking, cload: float,
+              words: int, word_bits: int, mux: int, both_ports: bool = False,
+              early_en: dict[int, float] | None = None) -> PathDeck:
+    """Two reads on `port`: `first` holds the opposite of `data` or the same, as `history` says, and `second`
+    holds `data`; the second is measured.
 
     Every other kept cell of the measured column stores the opposite of `data`, the worst leakage against the
     read. The idle port's clock runs with its chip select high so that its flops hold no stale select. With
     `both_ports` the other port reads the same addresses on the same clock edges.
+
+    `early_en` gives a port's sense enable in the measured read a rising edge of its own at that time (s, 50%),
+    ahead of the control logic's, so that the latch fires while dout has not moved.
     """
+    if history not in HISTORIES:
+        raise ValueError(f"history must be one of {', '.join(HISTORIES)}, not {history!r}")
     if row_of(first, mux) == row_of(second, mux):
         raise ValueError("the history read must address another row")
     if column_of(first, bit, mux) != column_of(second, bit, mux):
@@ -114,6 +133,17 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
 
     ports = [net(name) for name in kit[macro].ports]
     edges = clocking.edges(3)
+    cells = sliced.text
+    early = []
+    for reader, moment in sorted((early_en or {}).items()):
+        # The bank's s_en is split from the control logic's and driven by an ideal enable: the history read gets
+        # it late in its low phase, the measured read at `moment`, and each falls a while after the next rising
+        # edge, as the control's does.
+        cells = split_net(cells, sliced.top, "Xbank0", f"s_en{reader}", f"s_en{reader}_bank")
+        ports += [f"s_en{reader}", f"s_en{reader}_bank"]
+        levels = [(0.0, 0), (edges[1][0] + HISTORY_EN, 1), (edges[2][0] + EN_HOLD, 0), (moment, 1),
+                  (edges[4][0] + EN_HOLD, 0)]
+        early.append(f"vearly{reader} s_en{reader}_bank 0 {pwl(levels, EARLY_RAMP)}")
     ramp = clocking.ramp()
     vdd = "{supply}"
     sources = []
@@ -136,7 +166,8 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
 
     array = "xmacro.xbank0.xbitcell_array.xbitcell_array"
     column = column_of(second, bit, mux)
-    rows = {row_of(first, mux): 1 - data, row_of(second, mux): data}
+    first_data = 1 - data if history == "opposite" else data
+    rows = {row_of(first, mux): first_data, row_of(second, mux): data}
     kept = [(int(m[1]), int(m[2])) for m in (CELL.match(i.name) for i in kit["bitcell_array"].instances)
             if int(m[1]) in rows or int(m[2]) == column]
     initial = []
@@ -154,7 +185,7 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
             "bl": f"xmacro.xbank0.bl_{reader}_{column}",
             "br": f"xmacro.xbank0.br_{reader}_{column}",
             "rbl_bl": f"xmacro.rbl_bl{reader}",
-            "s_en": f"xmacro.s_en{reader}",
+            "s_en": f"s_en{reader}_bank" if reader in (early_en or {}) else f"xmacro.s_en{reader}",
             "p_en_bar": f"xmacro.p_en_bar{reader}",
             "dint": f"{sense}.dint",
             "dint_bar": f"{sense}.dint_bar",
@@ -163,14 +194,17 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
 
     probes = {reader: port_probes(reader) for reader in readers}
     deck = Template((flow.DECKS / "path_read.sp").read_text()).substitute(
-        macro=macro, port=" and ".join(map(str, readers)), first=first, second=second, bit=bit, corner=corner,
-        header=header.strip(), supply=f"{supply:g}", cells=compiled.text + sliced.text + body, cload=f"{cload:.6g}", slew=f"{clocking.slew:.6g}",
+        macro=macro, port=" and ".join(map(str, readers)), first=first, second=second, bit=bit, history=history,
+        corner=corner,
+        header=header.strip(), supply=f"{supply:g}", cells=compiled.text + cells + body, cload=f"{cload:.6g}",
+        slew=f"{clocking.slew:.6g}", early="\n".join(early),
         stimulus="\n".join(sources), ports=" ".join(ports), top=sliced.top,
         loads="\n".join(f"cload{reader} dout{reader}_{bit} 0 {{cload}}" for reader in readers),
         initial="\n".join(initial),
         saves=" ".join(f"v({node})" for reader in readers for node in probes[reader].values()))
     stop = edges[-1][0] + clocking.period - clocking.high
-    return PathDeck(deck, probes[port], edges, stop, sliced.devices, {reader: probes[reader] for reader in readers})
+    return PathDeck(deck, probes[port], edges, stop, sliced.devices, {reader: probes[reader] for reader in readers},
+                    history, first_data)
 
 
 # Jobs and reader
@@ -187,6 +221,7 @@ class PathRead:
     timeline: dict
     before_en: bool
     dv: float
+    history: str | None = None
 
 
 def path_reads(port: int, words: int, mux: int) -> tuple[int, int]:
@@ -197,21 +232,27 @@ def path_reads(port: int, words: int, mux: int) -> tuple[int, int]:
     return first, second
 
 
-def path_job(setup: Setup, slew: float, cload: float) -> tuple[runs.Job, PathDeck]:
+def path_job(setup: Setup, slew: float, cload: float, history: str) -> tuple[runs.Job, PathDeck]:
     """Both ports read the same addresses on the same clock edges, the slower case of second review case 1,
     and each port's dout carries `cload`. One run gives the figures of both ports."""
     views = setup.views
     first, second = path_reads(0, views.words, views.mux)
     clocking = Clocking(PERIOD, HIGH, slew, measured_low=MEASURED_LOW)
     deck = path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
-                            port=0, first=first, second=second, bit=0, data=1, clocking=clocking, cload=cload,
-                            words=views.words, word_bits=views.word_bits, mux=views.mux, both_ports=True)
+                     port=0, first=first, second=second, bit=0, data=1, history=history, clocking=clocking,
+                     cload=cload, words=views.words, word_bits=views.word_bits, mux=views.mux, both_ports=True)
     # a heavy load stretches the reset's fall, so its run goes on for another nanosecond
     stop = deck.edges[4][0] + 2.5e-9 + (1e-9 if cload > C_REF else 0.0)
     vectors = tuple(f"v({node})" for probes in deck.ports.values() for node in probes.values())
     point = runs.Point((PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
-    label = f"path slew {slew * 1e12:g}ps load {cload * 1e15:g}fF"
+    label = f"path slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after {history}"
     return runs.Job(deck.text, [point], kind="path", rss_gb=PATH_RSS_GB, item=label), deck
+
+
+def history_value(time, dout, moment: float, vdd: float) -> int:
+    """The history read's value at its reset edge, judged between 40% and 60% of vdd, because a 1 into the largest
+    load is still rising after the short history cycle."""
+    return measure.logic_at(time, dout, moment, vdd, low=0.4, high=0.6)
 
 
 def read_path(wave: dict, deck: PathDeck, vdd: float, port: int, slew: float, cload: float) -> PathRead:
@@ -222,13 +263,14 @@ def read_path(wave: dict, deck: PathDeck, vdd: float, port: int, slew: float, cl
     edges = deck.edges
     history_end, fall, rise = edges[2][0], edges[3][0], edges[4][0]
 
-    history = measure.logic_at(time, probe["dout"], history_end, vdd)
-    if history != 0:
-        raise measure.MeasureError(f"port {port}: the history read returned {history}, not 0")
+    history = history_value(time, probe["dout"], history_end, vdd)
+    if history != deck.history_data:
+        raise measure.MeasureError(f"port {port}: read failure, the history read returned {history}, "
+                                   f"not {deck.history_data}")
     value = measure.logic_at(time, probe["dout"], rise, vdd)
     if value != 1:
-        raise measure.MeasureError(f"port {port}: the measured read returned {value}, not 1")
-
+        raise measure.MeasureError(f"port {port}: read failure, the measured read after {deck.history} data "
+                                   f"returned {value}, not 1")
     clock_fall = measure.crossing(time, probe["clk"], half, "fall", fall - 0.5e-9)
     clock_rise = measure.crossing(time, probe["clk"], half, "rise", rise - 0.5e-9)
     timeline = {"clk_fall": clock_fall}
@@ -243,23 +285,103 @@ def read_path(wave: dict, deck: PathDeck, vdd: float, port: int, slew: float, cl
 
     access = timeline["dout"] - clock_fall
     reset = timeline["dout_reset"] - clock_rise
-    rise_transition = measure.transition(time, probe["dout"], vdd, "rise", after=clock_fall)
-    fall_transition = measure.transition(time, probe["dout"], vdd, "fall", after=clock_rise)
+    rise_transition = measure.transition(time, probe["dout"], vdd, "rise", after=clock_fall, settle=True)
+    fall_transition = measure.transition(time, probe["dout"], vdd, "fall", after=clock_rise, settle=True)
     sense_en = timeline["s_en"]
     dv = measure.value_at(time, probe["dint"], sense_en) - measure.value_at(time, probe["dint_bar"], sense_en)
     relative = {name: value - clock_fall for name, value in timeline.items()}
     return PathRead(port, slew, cload, access, rise_transition, reset, fall_transition, relative,
-                    timeline["dout"] < sense_en, dv)
+                    timeline["dout"] < sense_en, dv, deck.history)
+
+
+def worse(reads: list[PathRead]) -> PathRead:
+    """One point's reads after each history taken together: the later access sets the timeline, and each
+    transition and the reset are the larger of the two."""
+    slowest = max(reads, key=lambda read: read.access)
+    return replace(slowest, rise_transition=max(read.rise_transition for read in reads),
+                   reset=max(read.reset for read in reads),
+                   fall_transition=max(read.fall_transition for read in reads))
 
 
 def path_points(setup: Setup, points: list[tuple[float, float]]) -> list[PathRead]:
-    """Path reads at (slew, load) points; each point gives one read of each port."""
-    built = [path_job(setup, slew, cload) for slew, cload in points]
+    """Path reads at (slew, load) points, each run after either history and the two taken together by `worse`;
+    each point gives one read of each port."""
+    built = [(point, path_job(setup, *point, history)) for point in points for history in HISTORIES]
     vdd = setup.corner.vdd
 
-    def read(index, point, wave):
-        (slew, cload), (_, deck) = points[index], built[index]
-        return [read_path(wave, deck.for_port(port), vdd, port, slew, cload) for port in sorted(deck.ports)]
+    def read(index, _, wave):
+        (slew, cload), (_, deck) = built[index]
+        try:
+            return [read_path(wave, deck.for_port(port), vdd, port, slew, cload) for port in sorted(deck.ports)]
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{setup.corner.name}, path slew {slew * 1e12:g} ps, load "
+                                       f"{cload * 1e15:g} fF: {error}") from None
 
-    found = setup.measure([job for job, _ in built], "path", PathRead, read)
-    return [path_read for job_reads in found for path_read in job_reads[0]]
+    found = setup.measure([job for _, (job, _) in built], "path", PathRead, read)
+    reads = {}
+    for ((slew, cload), _), job_reads in zip(built, found):
+        for path_read in job_reads[0]:
+            reads.setdefault((slew, cload, path_read.port), []).append(path_read)
+    return [worse(group) for group in reads.values()]
+
+
+# Early sense enable
+
+@dataclass(frozen=True)
+class EarlyRead:
+    """The latch on the path deck, fired by an early sense enable; times from the measured clock fall (s)."""
+    port: int
+    history: str
+    en: float
+    dv: float
+    moved: bool
+    sense: float
+
+
+def early_job(setup: Setup, offsets: dict[int, float], history: str) -> tuple[runs.Job, PathDeck]:
+    """Both ports read at the load slew and the reference load, each port's sense enable rising `offsets[port]`
+    after the measured clock fall."""
+    views = setup.views
+    first, second = path_reads(0, views.words, views.mux)
+    clocking = Clocking(PERIOD, HIGH, EARLY_SLEW, measured_low=MEASURED_LOW)
+    fall = clocking.edges(3)[3][0]
+    deck = path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
+                     port=0, first=first, second=second, bit=0, data=1, history=history, clocking=clocking,
+                     cload=C_REF, words=views.words, word_bits=views.word_bits, mux=views.mux, both_ports=True,
+                     early_en={port: fall + offset for port, offset in offsets.items()})
+    stop = deck.edges[4][0] + 0.5e-9
+    vectors = tuple(f"v({node})" for probes in deck.ports.values() for node in probes.values())
+    point = runs.Point((PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
+    timing = ", ".join(f"p{port} {offset * 1e12:g}ps" for port, offset in sorted(offsets.items()))
+    label = f"early s_en {timing} after {history}"
+    return runs.Job(deck.text, [point], kind="path", rss_gb=PATH_RSS_GB, item=label), deck
+
+
+def read_early(wave: dict, deck: PathDeck, vdd: float, port: int) -> EarlyRead:
+    probe = {name: wave[f"v({deck.probes[name]})"] for name in ("clk", "s_en", "dint", "dint_bar", "dout")}
+    time = wave["time"]
+    history_end, fall, rise = deck.edges[2][0], deck.edges[3][0], deck.edges[4][0]
+    history = history_value(time, probe["dout"], history_end, vdd)
+    value = measure.logic_at(time, probe["dout"], rise, vdd)
+    if history != deck.history_data or value != 1:
+        raise measure.MeasureError(f"port {port}: read failure after {deck.history} data with an early sense "
+                                   f"enable: the reads returned {history} and {value}")
+    clock_fall = measure.crossing(time, probe["clk"], vdd / 2, "fall", fall - 0.5e-9)
+    en = measure.crossing(time, probe["s_en"], vdd / 2, "rise", clock_fall)
+    dv = measure.value_at(time, probe["dint"], en) - measure.value_at(time, probe["dint_bar"], en)
+    moved = measure.value_at(time, probe["dout"], en) >= 0.1 * vdd
+    out = measure.crossing(time, probe["dout"], vdd / 2, "rise", clock_fall)
+    return EarlyRead(port, deck.history, en - clock_fall, dv, moved, out - en)
+
+
+def early_points(setup: Setup, offsets: list[dict[int, float]]) -> list[EarlyRead]:
+    """Early sense-enable reads, each set of offsets run after either history; every read stands alone."""
+    built = [early_job(setup, moments, history) for moments in offsets for history in HISTORIES]
+    vdd = setup.corner.vdd
+
+    def read(index, _, wave):
+        deck = built[index][1]
+        return [read_early(wave, deck.for_port(port), vdd, port) for port in sorted(deck.ports)]
+
+    found = setup.measure([job for job, _ in built], "early", EarlyRead, read)
+    return [early_read for job_reads in found for early_read in job_reads[0]]

@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, replace
+from pathlib import Path
 from string import Template
 
 from . import flow, measure, runs, sense
@@ -11,7 +13,14 @@ from .netlist import Netlist, NetlistError
 from .read_path import path_reads
 from .slicer import CELL, CUT, cut
 
-STAGE_TRAN = "tran 2.5p 8.6n 0 5p"
+# Stage deck timing (s): the history read ends at HISTORY_END, the measured read's wordline rises at READ_START
+# and its precharge starts at RESET_START
+# The 2.4 ns between the reads lets dout return to 0 into 27.56 fF after a read of the same data.
+HISTORY_END = 2.6e-9
+READ_START = 5.1e-9
+RESET_START = 7.4e-9
+STAGE_STOP = 9.8e-9
+STAGE_TRAN = f"tran 2.5p {STAGE_STOP * 1e9:g}n 0 5p"
 
 # Sense sweep, wordline to sense-enable intervals (s)
 # A coarse pass, then a fine one over the window where the read resolves and dout has not moved at EN.
@@ -23,6 +32,9 @@ WL_RAMP = 60e-12
 EN_RAMP = 60e-12
 
 STAGE_VECTORS = ("v(en)", "v(wlb)", "v(dout)", "v(xsa.dint)", "v(xsa.dint_bar)", "v(pen)")
+
+# Data of the history read against the measured read's
+HISTORIES = ("opposite", "same")
 
 
 @dataclass
@@ -40,13 +52,18 @@ PORT_CELLS = {
 
 
 def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, *, port: int,
-               column: int, first_row: int, second_row: int, data: int, cload: float, tdelay: float,
-               wl_ramp: float, en_ramp: float) -> StageDeck:
+               column: int, first_row: int, second_row: int, data: int, history: str, cload: float,
+               tdelay: float, wl_ramp: float, en_ramp: float, read_start: float = READ_START,
+               reset_start: float = RESET_START) -> StageDeck:
     """One whole column of the kit's array with its precharge, column mux and sense amplifier.
 
-    Ideal ramps drive the wordlines, precharge and sense enable. Row `first_row` holds the opposite of `data` and
-    is read first, so the latch carries the worst history into the measured read of `second_row`.
+    Ideal ramps drive the wordlines, precharge and sense enable. Row `first_row` is read first and holds the
+    opposite of `data` or the same, as `history` says, so the latch carries that history into the measured read
+    of `second_row`. Every other cell of the column holds the opposite of `data`.
     """
+    if history not in HISTORIES:
+        raise ValueError(f"history must be one of {', '.join(HISTORIES)}, not {history!r}")
+    first_data = 1 - data if history == "opposite" else data
     rows = kit["bitcell_array"]
     width = len([port_name for port_name in rows.ports if port_name.startswith("wl_0_")])
     column_cells = cut(kit, "bitcell_array", lambda instance: int(CELL.match(instance.name)[2]) == column)
@@ -100,18 +117,21 @@ def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, c
         row, col = int(match[1]), int(match[2])
         if col != column:
             continue
-        stored = data if row == second_row else 1 - data
+        stored = data if row == second_row else first_data if row == first_row else 1 - data
         high, low = ("q", "q_bar") if stored else ("q_bar", "q")
         initial.append(f".ic v(xcol.xbit_r{row}_c{col}.{high})={{supply}} v(xcol.xbit_r{row}_c{col}.{low})=0")
 
     probes = {"en": "en", "wl": "wlb", "bl": "bl", "br": "br", "dint": "xsa.dint", "dint_bar": "xsa.dint_bar",
               "dout": "dout", "pen": "pen"}
     text = Template((flow.DECKS / "sense_column.sp").read_text()).substitute(
-        macro=macro, port=port, column=column, first=first_row, second=second_row, data=data, corner=corner,
+        macro=macro, port=port, column=column, first=first_row, second=second_row, data=data, history=history,
+        corner=corner,
         header=header.strip(), supply=f"{supply:g}", cells=compiled.text + body + extra, cload=f"{cload:.6g}", tdelay=f"{tdelay:.6g}",
-        wl_ramp=f"{wl_ramp:.6g}", en_ramp=f"{en_ramp:.6g}", instances="\n".join(instances),
+        wl_ramp=f"{wl_ramp:.6g}", en_ramp=f"{en_ramp:.6g}", history_end=f"{HISTORY_END:.6g}",
+        read_start=f"{read_start:.6g}", reset_start=f"{reset_start:.6g}", instances="\n".join(instances),
         initial="\n".join(initial), saves=" ".join(f"v({node})" for node in probes.values()))
-    windows = {"read": 3.9e-9, "reset": 6.2e-9, "stop": 8.6e-9, "width": width}
+    windows = {"read": read_start, "reset": reset_start, "stop": reset_start + STAGE_STOP - RESET_START,
+               "width": width, "data": data}
     return StageDeck(text, probes, windows)
 
 
@@ -131,10 +151,12 @@ class SenseRead:
     rise_transition: float | None = None
     reset: float | None = None
     fall_transition: float | None = None
+    history: str | None = None
 
 
-def read_sense(wave: dict, windows: dict, vdd: float, tdelay: float, cload: float) -> SenseRead:
-    """Figures of the measured read (data 1) of one sense-stage run."""
+def read_sense(wave: dict, windows: dict, vdd: float, tdelay: float, cload: float, history: str) -> SenseRead:
+    """Figures of the measured read of one sense-stage run. A wrong value on dout is a read failure, and a read of
+    data 0 is only judged, since dout does not move."""
     time = wave["time"]
     start, reset = windows["read"], windows["reset"]
     dout = wave["v(dout)"]
@@ -144,8 +166,9 @@ def read_sense(wave: dict, windows: dict, vdd: float, tdelay: float, cload: floa
         value = measure.logic_at(time, dout, reset, vdd)
     except measure.MeasureError:
         value = None
-    if value != 1:
-        return SenseRead(tdelay, cload, False, en, dv)
+    data = windows.get("data", 1)
+    if value != data or data == 0:
+        return SenseRead(tdelay, cload, value == data, en, dv, history=history)
 
     wl = measure.crossing(time, wave["v(wlb)"], vdd / 2, "rise", start)
     out = measure.crossing(time, dout, vdd / 2, "rise", start)
@@ -153,22 +176,55 @@ def read_sense(wave: dict, windows: dict, vdd: float, tdelay: float, cload: floa
     # the latch law holds only while dout has not started to move at EN, that is while dint_bar is still well
     # above the output inverter's switching point
     moved = measure.value_at(time, dout, en) >= 0.1 * vdd
-    rise = measure.transition(time, dout, vdd, "rise", after=start)
+    rise = measure.transition(time, dout, vdd, "rise", after=start, settle=True)
     pen = measure.crossing(time, wave["v(pen)"], vdd / 2, "fall", reset - 0.1e-9)
     fall_out = measure.crossing(time, dout, vdd / 2, "fall", pen)
-    fall = measure.transition(time, dout, vdd, "fall", after=pen)
-    return SenseRead(tdelay, cload, True, en, dv, before, moved, out - en, out - wl, rise, fall_out - pen, fall)
+    fall = measure.transition(time, dout, vdd, "fall", after=pen, settle=True)
+    return SenseRead(tdelay, cload, True, en, dv, before, moved, out - en, out - wl, rise, fall_out - pen, fall,
+                     history)
+
+
+def worse(reads: list[SenseRead]) -> SenseRead:
+    """One point's reads after each history taken together. A failure in any history fails the point, and names
+    the histories that failed; otherwise the slower access sets the point and each transition and the reset are
+    the larger of the two."""
+    failed = [read for read in reads if not read.resolved]
+    if failed:
+        return replace(failed[0], resolved=False, dv=max(read.dv for read in failed),
+                       history=" and ".join(read.history for read in failed))
+    slowest = max(reads, key=lambda read: read.wl_to_dout)
+    return replace(slowest, rise_transition=max(read.rise_transition for read in reads),
+                   reset=max(read.reset for read in reads),
+                   fall_transition=max(read.fall_transition for read in reads))
+
+
+def failure_name(corner: str, port: int, read: SenseRead) -> str:
+    return (f"read failure at {corner}, port {port}, after {read.history} data, wordline to EN "
+            f"{read.tdelay * 1e9:.2f} ns: dV {read.dv:.3f} V at EN")
+
+
+def worst_at_smallest(reads: list[SenseRead]) -> str | None:
+    """The latch is slowest at the smallest differential that resolves: over the reads where dout had not moved
+    at EN, EN to dout must be greatest at the smallest dV. Returns what breaks that, or None."""
+    usable = [read for read in reads if read.resolved and not read.moved]
+    if not usable:
+        raise sense.FitError("no read resolves after EN")
+    smallest = min(usable, key=lambda read: read.dv)
+    slowest = max(usable, key=lambda read: read.sense)
+    if slowest.sense > smallest.sense:
+        return (f"EN to dout is greatest ({slowest.sense * 1e12:.2f} ps) at dV {slowest.dv:.3f} V, not at the "
+                f"smallest resolving dV {smallest.dv:.3f} V ({smallest.sense * 1e12:.2f} ps)")
+    return None
 
 
 # Sweeps
 
-def sense_stage(setup: Setup, port: int, tdelay: float) -> StageDeck:
+def sense_stage(setup: Setup, port: int, tdelay: float, history: str, data: int = 1) -> StageDeck:
     views = setup.views
     first, second = path_reads(port, views.words, views.mux)
-    return sense_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
-                             setup.corner.name, port=port, column=0, first_row=first // views.mux,
-                             second_row=second // views.mux, data=1, cload=C_REF, tdelay=tdelay,
-                             wl_ramp=WL_RAMP, en_ramp=EN_RAMP)
+    return sense_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
+                      port=port, column=0, first_row=first // views.mux, second_row=second // views.mux, data=data,
+                      history=history, cload=C_REF, tdelay=tdelay, wl_ramp=WL_RAMP, en_ramp=EN_RAMP)
 
 
 def sense_points(setup: Setup, port: int, pairs: list[tuple[float, float]], purpose: str,
@@ -178,30 +234,35 @@ def sense_points(setup: Setup, port: int, pairs: list[tuple[float, float]], purp
 
 def sense_batches(setup: Setup, requests: dict[int, list[tuple[float, float]]], purpose: str,
                   chunk: int = 3) -> dict[int, list[SenseRead]]:
-    """Sense-stage reads at (tdelay, cload) pairs for several ports in one batch of workers; one loaded deck
-    serves a few points through alterparam. `purpose` names the batch in the run names."""
+    """Sense-stage reads at (tdelay, cload) pairs for several ports in one batch of workers, each point run after
+    either history and the two taken together by `worse`. One loaded deck serves a few points through
+    alterparam. `purpose` names the batch in the run names."""
     jobs, owners, decks = [], [], {}
     for port, pairs in requests.items():
-        deck = decks[port] = sense_stage(setup, port, pairs[0][0])
-        for start in range(0, len(pairs), chunk):
-            points = []
-            for tdelay, cload in pairs[start:start + chunk]:
-                commands = (f"alterparam tdelay={tdelay:.6g}", f"alterparam cload={cload:.6g}", "reset", STAGE_TRAN)
-                points.append(runs.Point(commands, STAGE_VECTORS))
-            label = f"sense p{port} {purpose} points {start}-{start + len(points) - 1}"
-            jobs.append(runs.Job(deck.text, points, item=label))
-            owners.append((port, start))
+        for history in HISTORIES:
+            deck = decks[port, history] = sense_stage(setup, port, pairs[0][0], history)
+            for start in range(0, len(pairs), chunk):
+                points = []
+                for tdelay, cload in pairs[start:start + chunk]:
+                    commands = (f"alterparam tdelay={tdelay:.6g}", f"alterparam cload={cload:.6g}", "reset",
+                                STAGE_TRAN)
+                    points.append(runs.Point(commands, STAGE_VECTORS))
+                label = f"sense p{port} {purpose} points {start}-{start + len(points) - 1} after {history}"
+                jobs.append(runs.Job(deck.text, points, item=label))
+                owners.append((port, history, start))
 
     def read(index, point, wave):
-        port, start = owners[index]
+        port, history, start = owners[index]
         tdelay, cload = requests[port][start + point]
-        return [read_sense(wave, decks[port].windows, setup.corner.vdd, tdelay, cload)]
+        return [read_sense(wave, decks[port, history].windows, setup.corner.vdd, tdelay, cload, history)]
 
     found = setup.measure(jobs, "sense", SenseRead, read)
-    reads = {port: [] for port in requests}
-    for (port, _), job_reads in zip(owners, found):
-        reads[port] += [point_reads[0] for point_reads in job_reads]
-    return reads
+    by_history = {(port, history): [] for port in requests for history in HISTORIES}
+    for (port, history, _), job_reads in zip(owners, found):
+        by_history[port, history] += [point_reads[0] for point_reads in job_reads]
+    return {port: [worse([by_history[port, history][index] for history in HISTORIES])
+                   for index in range(len(pairs))]
+            for port, pairs in requests.items()}
 
 
 def fine_delays(reads: list[SenseRead]) -> list[float]:
@@ -252,3 +313,70 @@ def law_misses(law: sense.SenseLaw, held: list[SenseRead]) -> list[dict]:
         if not within(value, read.sense):
             misses.append({"dv": read.dv, "ngspice": read.sense, "law": value})
     return misses
+
+
+# The stage deck's sense amplifier beside the kit's own
+
+SENSE_AMP = "sky130_fd_bd_sram__openram_sense_amp"
+PAIR_TRAN = "tran 1p 2.5n 0 2p"
+PAIR_FALL = 0.5e-9
+PAIR_SLOPE = 1.0e9
+
+
+@dataclass(frozen=True)
+class PairRead:
+    """EN 50% to dout 50% (s) and dV at EN (V) of both amplifiers under the same ramps."""
+    port: int
+    dv_target: float
+    stage_dv: float
+    stage_sense: float
+    kit_dv: float
+    kit_sense: float
+
+
+def subckt_as_written(path, name: str) -> str:
+    """The subcircuit's text exactly as the netlist file has it."""
+    text = Path(path).read_text()
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*$", text)
+    if match is None:
+        raise NetlistError(f"{path} has no subcircuit {name}")
+    return match[0] + "\n"
+
+
+def pair_job(setup: Setup, kit_netlist, port: int, dv: float) -> runs.Job:
+    """Both amplifiers read data 1 as br falls, with EN at 50% when br is `dv` below vdd."""
+    body, compiled = setup.compiler.compile([SENSE_AMP])
+    stage = re.sub(rf"(?im)^(\.(subckt|ends)\s+){re.escape(SENSE_AMP)}\b", r"\1stage_sense_amp", body)
+    en = PAIR_FALL + dv / PAIR_SLOPE
+    text = Template((flow.DECKS / "sense_amp_pair.sp").read_text()).substitute(
+        macro=setup.macro, port=port, dv=f"{dv:.4g}", corner=setup.corner.name, header=setup.header.strip(),
+        supply=f"{setup.corner.vdd:g}", cells=compiled.text + stage + subckt_as_written(kit_netlist, SENSE_AMP),
+        cload=f"{C_REF:.6g}", fall=f"{PAIR_FALL:.6g}", floor_time=f"{PAIR_FALL + setup.corner.vdd / PAIR_SLOPE:.6g}",
+        en_start=f"{en - EN_RAMP / 2:.6g}", en_stop=f"{en + EN_RAMP / 2:.6g}")
+    vectors = ("v(en)", "v(dout_stage)", "v(dout_kit)", "v(xstage.dint)", "v(xstage.dint_bar)", "v(xkit.dint)",
+               "v(xkit.dint_bar)")
+    return runs.Job(text, [runs.Point((PAIR_TRAN,), vectors)], item=f"sense amplifier pair p{port} dV {dv:.4g}")
+
+
+def read_pair(wave: dict, vdd: float, port: int, dv: float) -> PairRead:
+    time = wave["time"]
+    en = measure.crossing(time, wave["v(en)"], vdd / 2, "rise")
+    figures = []
+    for side in ("stage", "kit"):
+        dout = wave[f"v(dout_{side})"]
+        if measure.logic_at(time, dout, time[-1], vdd) != 1:
+            raise measure.MeasureError(f"port {port}: the {side} amplifier read 0 at dV {dv:.3f} V")
+        at_en = measure.value_at(time, wave[f"v(x{side}.dint)"], en) - measure.value_at(time, wave[f"v(x{side}.dint_bar)"], en)
+        figures += [at_en, measure.crossing(time, dout, vdd / 2, "rise", en) - en]
+    return PairRead(port, dv, *figures)
+
+
+def pair_points(setup: Setup, kit_netlist, targets: dict[int, float]) -> list[PairRead]:
+    jobs = {port: pair_job(setup, kit_netlist, port, dv) for port, dv in sorted(targets.items())}
+    ports = list(jobs)
+
+    def read(index, _, wave):
+        return [read_pair(wave, setup.corner.vdd, ports[index], targets[ports[index]])]
+
+    found = setup.measure(list(jobs.values()), "pair", PairRead, read)
+    return [job_reads[0][0] for job_reads in found]

@@ -130,3 +130,25 @@ def path_cells(kit: Netlist, macro: str, reads: list[Access], mux: int) -> Slice
     whole = parse(text + "".join(kit.text(name) for name in others), "path deck")
     devices = sum(whole.devices(f"{kit[macro].name}{CUT}").values())
     return Sliced(text, f"{kit[macro].name}{CUT}", others, cells, devices)
+
+
+def split_net(text: str, subckt: str, instance: str, net: str, new: str) -> str:
+    """`instance` inside `subckt` takes `new` in place of `net`, and both nets become the last ports of `subckt`,
+    so that the deck can drive `new` itself and still watch `net`."""
+    lines = text.splitlines()
+    header = next((index for index, line in enumerate(lines)
+                   if re.match(rf"(?i)^\.subckt\s+{re.escape(subckt)}\s", line)), None)
+    if header is None:
+        raise NetlistError(f"no subcircuit {subckt} to split {net} in")
+    lines[header] += f" {net} {new}"
+    for index in range(header + 1, len(lines)):
+        words = lines[index].split()
+        if words and words[0].lower() == ".ends":
+            break
+        if words and words[0].lower() == instance.lower():
+            if net not in words[1:]:
+                raise NetlistError(f"{instance} in {subckt} has no net {net}")
+            lines[index] = " ".join(word if position == 0 or word != net else new
+                                    for position, word in enumerate(words))
+            return "\n".join(lines) + "\n"
+    raise NetlistError(f"{subckt} has no instance {instance}")

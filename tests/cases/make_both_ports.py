@@ -16,7 +16,7 @@ def job(setup, port, both):
     first, second = read_path.path_reads(port, views.words, views.mux)
     clocking = read_path.Clocking(read_path.PERIOD, read_path.HIGH, 5e-12, measured_low=read_path.MEASURED_LOW)
     deck = read_path.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
-                            setup.corner.name, port=port, first=first, second=second, bit=0, data=1,
+                            setup.corner.name, port=port, first=first, second=second, bit=0, data=1, history="opposite",
                             clocking=clocking, cload=flow.C_REF, words=views.words, word_bits=views.word_bits,
                             mux=views.mux, both_ports=both)
     stop = deck.edges[4][0] + 2.5e-9

@@ -103,9 +103,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
                                 "1.8594, 1.93382, 2.08228, 2.338, 2.57062, 2.75007");
                     }
                     rise_transition (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02067_0p02756) {
-                        values ("1.14833, 1.14006, 1.12752, 1.11981, 1.12543, 1.1397", \
-                                "1.14824, 1.13997, 1.12743, 1.11972, 1.12535, 1.13961", \
-                                "1.14793, 1.13966, 1.12713, 1.11941, 1.12504, 1.1393");
+                        values ("1.32449, 1.30943, 1.28228, 1.28006, 1.28957, 1.30715", \
+                                "1.32445, 1.3094, 1.28224, 1.28002, 1.28954, 1.30711", \
+                                "1.3243, 1.30924, 1.28209, 1.27987, 1.28939, 1.30696");
                     }
                 }
                 timing () {
@@ -118,9 +118,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
                                 "1.88096, 1.92242, 1.99074, 2.09719, 2.19537, 2.29136");
                     }
                     fall_transition (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02067_0p02756) {
-                        values ("0.233136, 0.273468, 0.35, 0.512528, 0.673665, 0.830764", \
-                                "0.233094, 0.273426, 0.349958, 0.512486, 0.673623, 0.830722", \
-                                "0.23401, 0.274342, 0.350874, 0.513402, 0.674539, 0.831639");
+                        values ("0.233176, 0.273496, 0.350007, 0.512531, 0.673669, 0.830765", \
+                                "0.233133, 0.273454, 0.349964, 0.512488, 0.673626, 0.830722", \
+                                "0.23406, 0.27438, 0.350891, 0.513414, 0.674552, 0.831649");
                     }
                 }
             }
@@ -160,9 +160,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
                                 "2.12207, 2.19609, 2.34903, 2.59985, 2.86645, 2.89695");
                     }
                     rise_transition (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02067_0p02756) {
-                        values ("1.04519, 1.03651, 1.02523, 1.01775, 1.0234, 1.0374", \
-                                "1.04498, 1.03629, 1.02502, 1.01754, 1.02319, 1.03719", \
-                                "1.04632, 1.03764, 1.02636, 1.01889, 1.02454, 1.03853");
+                        values ("1.2188, 1.20574, 1.18403, 1.17895, 1.18554, 1.20184", \
+                                "1.21877, 1.20571, 1.184, 1.17892, 1.18551, 1.2018", \
+                                "1.2191, 1.20604, 1.18433, 1.17925, 1.18584, 1.20214");
                     }
                 }
                 timing () {
@@ -175,9 +175,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
                                 "1.85675, 1.89815, 1.96699, 2.08037, 2.17608, 2.26908");
                     }
                     fall_transition (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02067_0p02756) {
-                        values ("0.235374, 0.281663, 0.358574, 0.511597, 0.667631, 0.821605", \
-                                "0.235417, 0.281706, 0.358617, 0.51164, 0.667674, 0.821648", \
-                                "0.235118, 0.281407, 0.358318, 0.511341, 0.667375, 0.821349");
+                        values ("0.235411, 0.281681, 0.358666, 0.511629, 0.66765, 0.821608", \
+                                "0.235451, 0.281721, 0.358707, 0.511669, 0.667691, 0.821648", \
+                                "0.235063, 0.281332, 0.358318, 0.51128, 0.667302, 0.821259");
                     }
                 }
             }

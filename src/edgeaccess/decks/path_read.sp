@@ -1,4 +1,4 @@
-* edgeaccess path deck: ${macro}, port ${port} reads ${first} then ${second}, bit ${bit}, ${corner}
+* edgeaccess path deck: ${macro}, port ${port} reads ${first} then ${second}, bit ${bit}, after ${history} data, ${corner}
 ${header}
 .param supply=${supply}
 ${cells}
@@ -15,6 +15,7 @@ ${stimulus}
 
 xmacro ${ports} ${top}
 ${loads}
+${early}
 
 * stored data
 ${initial}

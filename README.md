@@ -95,9 +95,27 @@ At tt `dout` passes 50% before `s_en` fires, so the latch law sets no table ther
 follow the path deck's closely enough to carry it over load, which is why the tables take the load axis from
 the path deck itself.
 
-Reads are always preceded by a read of the opposite data in the same column, the worst history for the
-latch. In the path deck both ports read the same cell on the same clock edges, which is slower than a lone
-read, and one run gives both ports' figures.
+Every read runs twice, once after a read of the opposite data in the same column and once after a read of the
+same data, because the latch remembers the previous read. The slower access of the two sets the point, and
+each transition and the reset are the larger of the two. A wrong value on `dout` after either history is a
+read failure, named by corner, port, history and wordline to sense-enable interval, and it gives no fit or
+table point. In the path deck both ports read the same cell on the same clock edges, which is slower than a
+lone read, and one run gives both ports' figures.
+
+The `stage` bench ties the stage deck to the path deck and to the kit:
+
+| check | compared with | points |
+|---|---|---|
+| sense law | the path deck with `s_en` driven early, before `dout` moves, after either history | three enables a port |
+| stage load laws that the build kept | the path deck at the same wordline to sense-enable interval, at 24 fF | every kept law |
+| the stage deck's sense amplifier | the kit's own subcircuit as the signed-off netlist writes it, under the same ideal ramps | one enable a port |
+
+The build compares each stage load law with the path deck over the load index and leaves out any law that
+misses by more than 5% or 2 ps, so that no table can rest on it; `errors.md` gives the errors, and the
+left-out laws stand on `signoff/pending`. The `laws` bench still runs a left-out law's points and prints them,
+but counts `law_misses` only among the laws kept. The bench prints `stage_misses`, and the planted fault
+`tests/faults/sense_tail_length.patch`, which gives every compiled sense amplifier a tail NMOS of twice its
+length, must make it fail through the comparison with the kit's amplifier.
 
 ## Layout
 

@@ -14,39 +14,34 @@ slower machine's costs, and the figures measured here stand beside it.
 This table is read by `edgeaccess budget`, which `.ci/run` calls at its end with the CPU seconds that every
 command of the run used (from bash's `times`). It fails when the rows do not add up, when the total does not
 fit 7,200 CPU seconds, or when the run used more than the total. `tests/test_budget.py` also checks that the
-run counts are the ones the code makes. The prices are 280 s a path read and 40 s a sense point, the worst
-of the 2026-12-19 build's ledger.
+run counts are the ones the code makes. Every path-deck and sense-stage point runs after either history, so
+the benches count two runs a point; the fresh sample repeats only the runs after the opposite data. The
+prices are upper bounds from this machine's runs (below): 140 s a path run, 18 s a sense point and 10 s a run
+of the sense amplifier pair.
 
 | item | runs | CPU s each | CPU s |
 |---|---:|---:|---:|
 | set-up and tests | | | 400 |
 | keys and refit of tt | | | 60 |
-| fresh sample at tt, path reads | 3 | 280 | 840 |
-| fresh sample at tt, sense points | 6 | 40 | 240 |
-| `readpath` bench at tt, path reads | 4 | 280 | 1,120 |
-| `laws` bench at tt, sense points | 33 | 40 | 1,320 |
+| fresh sample at tt, path reads | 3 | 140 | 420 |
+| fresh sample at tt, sense points | 6 | 18 | 108 |
+| `readpath` bench at tt, path reads | 8 | 140 | 1,120 |
+| `laws` bench at tt, sense points | 74 | 18 | 1,332 |
+| `stage` bench at tt, path reads | 10 | 140 | 1,400 |
+| `stage` bench at tt, sense amplifier pairs | 2 | 10 | 20 |
 | signoff's own checks | | | 100 |
-| total | | | 4,080 |
+| fault sense_tail_length, `stage` bench path reads | 10 | 140 | 1,400 |
+| fault sense_tail_length, `stage` bench sense amplifier pairs | 2 | 10 | 20 |
+| total | | | 6,380 |
 
-That leaves 3,120 CPU seconds for the six further corners, about 520 each. At the slower machine's prices a
-corner can then have one path read and five or six sense points in the benches, fewer than tt's, so a
-corner's bench points must be shared between the table, sense and stage rows. At this machine's prices
-(below) the same 520 s buy four path reads, or two path reads and about 20 sense points.
+signoff runs a planted fault by copying the project and its build, applying the patch and running only the row
+the fault names, so fault 1 costs one more `stage` bench and no build.
 
-## Measured at tt
-
-| item | runs | CPU s | wall | run |
-|---|---:|---:|---:|---|
-| full build from an empty cache, 6 workers | 124 | 2,502 | about 10 min | `edgeaccess build --cores 6`, 2026-12-20 08:12 to 08:22 |
-| of which path reads | 8 | 117.5 to 130.4 each | | the build's ledger |
-| of which sense points (jobs of 2 or 3 points) | 116 | 8.8 to 14.3 each | | the build's ledger |
-| fresh sample, 4 workers | 9 | 365 | 112 s | `edgeaccess fresh --cores 4`, 2026-12-20 |
-| tests | | 128 | 73 s | `/usr/bin/time` on `pytest -q`, 2026-12-20 |
-| keys, refit | 124 replayed | 7 each | 6 s each | `edgeaccess keys`, `edgeaccess refit`, 2026-12-20 |
-| `signoff run`, both benches | 37 | | 154 s | 2026-12-20, 8 cores |
-
-The 2026-12-19 build on the other machine took 6,418 CPU seconds for the same 124 runs (path reads 249 to
-278 s each with seven beside them, sense points about 37 s).
+That leaves about 800 CPU seconds for the six further corners, about 140 each, which is one path run. So the
+further corners cannot each have benches like tt's in a 2-core hour at these prices. Their benches will have to
+share points between the table, sense and stage rows, and a path run must get cheaper (pending row
+`plan:read-arcs:path-budget`). On the 2026-12-19 machine, which took about twice the CPU time a run, tt's CI
+alone would not fit.
 
 ## Decks
 

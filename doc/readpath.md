@@ -1,13 +1,16 @@
 # The read path of sky130_sram_1kbyte_1rw1r_32x256_8 at tt
 
 The figures below come from the path deck of `edgeaccess build --macro sky130_sram_1kbyte_1rw1r_32x256_8
---corner tt_025C_1v80` (2026-12-19, tt, 1.8 V, 25 C, clock slew 5 ps, 6.89 fF on each measured `dout` bit).
-They are the `path` entries of `results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/model.json`.
+--corner tt_025C_1v80` (2026-12-20, tt, 1.8 V, 25 C, clock slew 5 ps, 6.89 fF on each measured `dout` bit).
+They are the `path` entries of `results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/model.json`, in which
+each read is the worse of a run after the opposite data and a run after the same data. The timeline and the
+access below are those of the run after the opposite data, which sets the access at every point.
 
 The path deck is the whole macro with its array cut to rows 1 and 5, to physical column 0 (bit 0 of column
 select 0), and to both replica columns whole. Both ports read address 2 (row 1, storing 0) and then address 10
 (row 5, storing 1) on the same clock edges, so each measured read of 1 follows a read of the opposite data in
-the same column, and the other port reads the same cell at the same time. That second condition makes access
+the same column, and the other port reads the same cell at the same time. The second run stores 1 in row 1 as
+well. That second condition makes access
 8.4% slower on port 0 and 5.7% on port 1 than a lone read (`tests/cases/both_ports.csv`). The history cycle
 has a 3 ns low phase and the measured one 5 ns, with 2 ns high phases.
 
@@ -30,7 +33,10 @@ Times are 50% crossings in ps after the clock's falling edge (read) or rising ed
 | `s_en` falls | 1036 | 984 |
 | `dout` falls (reset) | 1985 | 1961 |
 
-The `dout` rise takes 1127 ps (port 0) and 1025 ps (port 1) from 10% to 90%, and its fall 350 ps and 359 ps.
+The `dout` rise takes 1127 ps (port 0) and 1025 ps (port 1) from 10% to 90% after the opposite data, and its
+fall 350 ps and 359 ps. After the same data the access comes about 255 ps earlier (1819 and 2087 ps), but the
+rise is slower on port 1 at this point (1184 ps) and on both ports from 13.78 fF up (1179 to 1307 ps), so those
+runs set the rise figures of the tables. The cause of the slower rise has not been traced.
 At `s_en` the latch's own differential `dint - dint_bar` is already 1.06 V on port 0 and 1.05 V on port 1.
 
 ## What puts dout through 50%

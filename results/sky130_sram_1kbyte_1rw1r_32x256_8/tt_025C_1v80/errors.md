@@ -8,47 +8,77 @@ dout crosses 50% before or after s_en by load on the path deck.
 
 | law | parameters | fitted range | worst fit error | held-out misses |
 |---|---|---|---|---|
-| sense | a 17.96 ps·V^0.5, b 0.0827 V, c 55.06 ps | 0.116 to 0.555 V | 4.54% | 0 |
-| load, access | per interval (ps): 278.0h-274.5, 271.0h-271.0, 273.2h-273.2, 224.8h-200.6, 194.2h-139.4, 175.4h-83.0 | 1.72 to 27.56 fF | one line: 3.83% held out | 0 |
-| load, rise_transition | per interval (ps): 269.0h-291.4, 313.8h-313.8, 420.9h-420.9, 1.9h+207.6, 8.9h+193.5, 16.4h+171.1 | 1.72 to 27.56 fF | one line: 16.45% held out | 0 |
-| load, reset | per interval (ps): 167.8h-153.9, 139.9h-139.9, 122.7h-122.7, 113.6h-109.1, 105.8h-93.5, 99.4h-74.4 | 1.72 to 27.56 fF | one line: 1.34% held out | 0 |
-| load, fall_transition | per interval (ps): 194.2h-187.6, 181.0h-181.0, 170.7h-170.7, 164.9h-161.9, 159.4h-150.9, 154.3h-135.9 | 1.72 to 27.56 fF | one line: 1.95% held out | 0 |
+| sense | a 16.67 ps·V^0.5, b 0.0973 V, c 56.96 ps | 0.132 to 0.568 V | 5.12% | 0 |
+| load, access | per interval (ps): 278.6h-276.9, 267.8h-271.5, 268.3h-271.9, 282.6h-282.6, 294.1h-294.1, 258.9h-250.1, 224.1h-197.9, 193.7h-137.2, 175.2h-81.6 | 1.72 to 27.56 fF | one line: 4.06% held out | 0 |
+| load, rise_transition | per interval (ps): -84.0h+298.7, -3003.4h+1758.4, 311.5h-313.4, 319.1h-319.1, 857.6h-857.6, 1.8h+212.1, 1.9h+212.0, 100.0h+15.8, 20.3h+254.9 | 1.72 to 27.56 fF | one line: 29.83% held out | 2 |
+| load, reset | per interval (ps): 167.8h-153.9, 150.0h-145.0, 142.2h-140.1, 133.7h-133.7, 125.6h-125.6, 119.8h-118.3, 113.6h-109.1, 105.8h-93.5, 99.4h-74.4 | 1.72 to 27.56 fF | one line: 1.35% held out | 0 |
+| load, fall_transition | per interval (ps): 194.1h-187.5, 186.8h-183.9, 182.2h-181.0, 177.5h-177.5, 172.6h-172.6, 168.9h-167.9, 164.9h-161.9, 159.3h-150.9, 154.3h-135.9 | 1.72 to 27.56 fF | one line: 1.95% held out | 0 |
+
+Stage load laws against the path deck at the same interval, over the load index at 5 ps:
+
+| law | worst error | at | kept |
+|---|---:|---:|---|
+| access | -1.77% | 27.56 fF | yes |
+| rise_transition | +23.92% | 20.67 fF | no, left out |
+| reset | +1.00% | 27.56 fF | yes |
+| fall_transition | -9.51% | 1.72 fF | no, left out |
+
+EN to dout over the sweep is greatest at the smallest resolving dV.
+
+Read failures of the sweep, which give no fit point:
+
+- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.30 ns: dV -0.032 V at EN
+- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.31 ns: dV 0.014 V at EN
+- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.32 ns: dV 0.058 V at EN
+- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.33 ns: dV 0.097 V at EN
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|
-| sense, dV 0.146 V | 126.01 | 126.49 | +0.38% |
-| sense, dV 0.201 V | 110.44 | 107.36 | -2.79% |
-| sense, dV 0.250 V | 102.46 | 98.91 | -3.46% |
-| sense, dV 0.297 V | 97.02 | 93.83 | -3.29% |
-| sense, dV 0.342 V | 92.80 | 90.31 | -2.69% |
-| sense, dV 0.386 V | 89.26 | 87.66 | -1.80% |
-| sense, dV 0.429 V | 86.12 | 85.56 | -0.65% |
-| sense, dV 0.472 V | 83.22 | 83.84 | +0.75% |
-| sense, dV 0.514 V | 80.43 | 82.41 | +2.46% |
-| access, 2.58 fF | 721.96 | 721.27 | -0.10% |
-| access, 5.17 fF | 822.44 | 823.78 | +0.16% |
-| access, 8.61 fF | 963.56 | 959.85 | -0.38% |
-| access, 12.06 fF | 1086.42 | 1084.37 | -0.19% |
-| access, 17.23 fF | 1241.06 | 1237.69 | -0.27% |
-| access, 24.11 fF | 1424.10 | 1422.50 | -0.11% |
-| rise_transition, 2.58 fF | 807.05 | 808.87 | +0.22% |
-| rise_transition, 5.17 fF | 919.35 | 920.94 | +0.17% |
-| rise_transition, 8.61 fF | 1079.99 | 1104.60 | +2.28% |
-| rise_transition, 12.06 fF | 1209.89 | 1210.30 | +0.03% |
-| rise_transition, 17.23 fF | 1214.13 | 1215.24 | +0.09% |
-| rise_transition, 24.11 fF | 1227.15 | 1227.91 | +0.06% |
-| reset, 2.58 fF | 913.33 | 912.40 | -0.10% |
-| reset, 5.17 fF | 969.91 | 968.36 | -0.16% |
-| reset, 8.61 fF | 1034.74 | 1034.01 | -0.07% |
-| reset, 12.06 fF | 1093.51 | 1093.08 | -0.04% |
-| reset, 17.23 fF | 1175.41 | 1174.39 | -0.09% |
-| reset, 24.11 fF | 1277.65 | 1277.03 | -0.05% |
-| fall_transition, 2.58 fF | 263.09 | 262.75 | -0.13% |
-| fall_transition, 5.17 fF | 333.13 | 332.27 | -0.26% |
-| fall_transition, 8.61 fF | 420.63 | 420.20 | -0.10% |
-| fall_transition, 12.06 fF | 504.38 | 504.09 | -0.06% |
-| fall_transition, 17.23 fF | 625.76 | 624.99 | -0.12% |
-| fall_transition, 24.11 fF | 782.35 | 781.84 | -0.06% |
+| sense, dV 0.164 V | 122.23 | 121.64 | -0.48% |
+| sense, dV 0.219 V | 108.45 | 104.69 | -3.47% |
+| sense, dV 0.269 V | 101.13 | 97.21 | -3.88% |
+| sense, dV 0.315 V | 96.06 | 92.68 | -3.52% |
+| sense, dV 0.359 V | 92.07 | 89.52 | -2.76% |
+| sense, dV 0.403 V | 88.70 | 87.13 | -1.77% |
+| sense, dV 0.445 V | 85.68 | 85.23 | -0.53% |
+| sense, dV 0.487 V | 82.88 | 83.67 | +0.95% |
+| sense, dV 0.528 V | 80.20 | 82.36 | +2.70% |
+| access, 2.58 fF | 713.93 | 713.26 | -0.09% |
+| access, 3.88 fF | 764.87 | 764.82 | -0.01% |
+| access, 4.74 fF | 798.26 | 798.32 | +0.01% |
+| access, 6.03 fF | 849.55 | 850.42 | +0.10% |
+| access, 7.75 fF | 923.23 | 922.51 | -0.08% |
+| access, 9.47 fF | 992.71 | 991.63 | -0.11% |
+| access, 12.06 fF | 1082.07 | 1080.02 | -0.19% |
+| access, 17.23 fF | 1236.22 | 1232.91 | -0.27% |
+| access, 24.11 fF | 1418.96 | 1417.39 | -0.11% |
+| rise_transition, 2.58 fF | 1269.03 | 1268.67 | -0.03% |
+| rise_transition, 3.88 fF | 1251.57 | 1070.46 | -14.47% |
+| rise_transition, 4.74 fF | 902.09 | 902.21 | +0.01% |
+| rise_transition, 6.03 fF | 961.39 | 961.57 | +0.02% |
+| rise_transition, 7.75 fF | 1041.66 | 1108.66 | +6.43% |
+| rise_transition, 9.47 fF | 1216.54 | 1216.08 | -0.04% |
+| rise_transition, 12.06 fF | 1216.41 | 1216.77 | +0.03% |
+| rise_transition, 17.23 fF | 1308.13 | 1267.25 | -3.13% |
+| rise_transition, 24.11 fF | 1326.80 | 1327.39 | +0.04% |
+| reset, 2.58 fF | 912.28 | 911.36 | -0.10% |
+| reset, 3.88 fF | 941.85 | 941.71 | -0.01% |
+| reset, 4.74 fF | 960.08 | 959.98 | -0.01% |
+| reset, 6.03 fF | 985.89 | 985.58 | -0.03% |
+| reset, 7.75 fF | 1018.21 | 1018.00 | -0.02% |
+| reset, 9.47 fF | 1048.82 | 1048.67 | -0.01% |
+| reset, 12.06 fF | 1092.47 | 1092.04 | -0.04% |
+| reset, 17.23 fF | 1174.37 | 1173.35 | -0.09% |
+| reset, 24.11 fF | 1276.61 | 1275.99 | -0.05% |
+| fall_transition, 2.58 fF | 263.09 | 262.77 | -0.12% |
+| fall_transition, 3.88 fF | 298.77 | 298.70 | -0.02% |
+| fall_transition, 4.74 fF | 321.81 | 321.76 | -0.01% |
+| fall_transition, 6.03 fF | 355.52 | 355.34 | -0.05% |
+| fall_transition, 7.75 fF | 399.24 | 399.10 | -0.03% |
+| fall_transition, 9.47 fF | 441.86 | 441.78 | -0.02% |
+| fall_transition, 12.06 fF | 504.41 | 504.11 | -0.06% |
+| fall_transition, 17.23 fF | 625.75 | 625.00 | -0.12% |
+| fall_transition, 24.11 fF | 782.35 | 781.84 | -0.07% |
 
 ## Port 1
 
@@ -56,43 +86,69 @@ dout crosses 50% before or after s_en by load on the path deck.
 
 | law | parameters | fitted range | worst fit error | held-out misses |
 |---|---|---|---|---|
-| sense | a 16.92 ps·V^0.5, b 0.0870 V, c 57.20 ps | 0.117 to 0.568 V | 5.25% | 0 |
-| load, access | per interval (ps): 304.7h-310.0, 315.2h-315.2, 235.4h-235.4, 189.3h-143.1, 103.3h+114.9 | 1.72 to 27.56 fF | one line: 3.70% held out | 0 |
-| load, rise_transition | per interval (ps): 256.7h-185.7, 114.8h-114.8, -10.2h+10.2, 4.9h-20.1, 13.2h-45.0 | 1.72 to 27.56 fF | one line: 6.13% held out | 0 |
-| load, reset | per interval (ps): 169.0h-154.9, 140.8h-140.8, 118.7h-118.7, 106.1h-93.4, 99.0h-72.3 | 1.72 to 27.56 fF | one line: 1.15% held out | 0 |
-| load, fall_transition | per interval (ps): 194.4h-187.9, 181.3h-181.3, 168.0h-168.0, 159.4h-150.9, 154.3h-135.6 | 1.72 to 27.56 fF | one line: 1.96% held out | 0 |
+| sense | a 20.11 ps·V^0.5, b 0.0851 V, c 52.02 ps | 0.119 to 0.592 V | 4.02% | 0 |
+| load, access | per interval (ps): 308.0h-315.7, 323.3h-323.3, 234.3h-234.3, 188.8h-143.3, 95.2h+137.6 | 1.72 to 27.56 fF | one line: 3.86% held out | 0 |
+| load, rise_transition | per interval (ps): -86.3h+78.1, -69.8h+69.8, -11.2h+11.2, 5.6h-22.3, 15.0h-50.7 | 1.72 to 27.56 fF | one line: 2.31% held out | 0 |
+| load, reset | per interval (ps): 169.0h-154.9, 140.8h-140.8, 118.7h-118.7, 106.1h-93.4, 99.1h-72.4 | 1.72 to 27.56 fF | one line: 1.15% held out | 0 |
+| load, fall_transition | per interval (ps): 194.4h-187.9, 181.3h-181.3, 168.0h-168.0, 159.4h-150.8, 154.3h-135.6 | 1.72 to 27.56 fF | one line: 1.96% held out | 0 |
+
+Stage load laws against the path deck at the same interval, over the load index at 5 ps:
+
+| law | worst error | at | kept |
+|---|---:|---:|---|
+| access | -3.30% | 20.67 fF | yes |
+| rise_transition | +1.78% | 1.72 fF | yes |
+| reset | +0.96% | 27.56 fF | yes |
+| fall_transition | -6.80% | 1.72 fF | no, left out |
+
+EN to dout over the sweep is greatest at the smallest resolving dV.
+
+Read failures of the sweep, which give no fit point:
+
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.30 ns: dV -0.632 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.35 ns: dV -0.631 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.40 ns: dV -0.631 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.45 ns: dV -0.619 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.50 ns: dV -0.564 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.55 ns: dV -0.432 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.60 ns: dV -0.244 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.65 ns: dV -0.033 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.66 ns: dV 0.009 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.67 ns: dV 0.048 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.68 ns: dV 0.085 V at EN
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|
-| sense, dV 0.145 V | 126.88 | 127.40 | +0.41% |
-| sense, dV 0.195 V | 111.91 | 108.75 | -2.82% |
-| sense, dV 0.239 V | 104.27 | 100.59 | -3.52% |
-| sense, dV 0.280 V | 99.13 | 95.72 | -3.44% |
-| sense, dV 0.319 V | 95.21 | 92.35 | -3.00% |
-| sense, dV 0.356 V | 91.99 | 89.81 | -2.37% |
-| sense, dV 0.393 V | 89.22 | 87.80 | -1.59% |
-| sense, dV 0.429 V | 86.71 | 86.14 | -0.65% |
-| sense, dV 0.464 V | 84.41 | 84.74 | +0.39% |
-| sense, dV 0.499 V | 82.24 | 83.54 | +1.59% |
-| sense, dV 0.534 V | 80.13 | 82.50 | +2.95% |
-| access, 2.58 fF | 1190.62 | 1190.34 | -0.02% |
-| access, 5.17 fF | 1306.06 | 1307.22 | +0.09% |
-| access, 10.33 fF | 1514.42 | 1503.73 | -0.71% |
-| access, 17.23 fF | 1718.92 | 1716.07 | -0.17% |
-| access, 24.11 fF | 1899.31 | 1862.34 | -1.95% |
-| rise_transition, 2.58 fF | 938.74 | 940.19 | +0.15% |
-| rise_transition, 5.17 fF | 1036.65 | 1000.96 | -3.44% |
-| rise_transition, 10.33 fF | 1021.89 | 1024.52 | +0.26% |
-| rise_transition, 17.23 fF | 1020.53 | 1021.85 | +0.13% |
-| rise_transition, 24.11 fF | 1030.12 | 1030.91 | +0.08% |
-| reset, 2.58 fF | 1120.58 | 1119.65 | -0.08% |
-| reset, 5.17 fF | 1177.54 | 1175.97 | -0.13% |
-| reset, 10.33 fF | 1272.85 | 1270.55 | -0.18% |
-| reset, 17.23 fF | 1384.03 | 1382.96 | -0.08% |
-| reset, 24.11 fF | 1486.24 | 1485.51 | -0.05% |
-| fall_transition, 2.58 fF | 267.51 | 267.22 | -0.11% |
-| fall_transition, 5.17 fF | 337.71 | 336.84 | -0.26% |
-| fall_transition, 10.33 fF | 467.66 | 466.16 | -0.32% |
-| fall_transition, 17.23 fF | 630.64 | 629.85 | -0.12% |
-| fall_transition, 24.11 fF | 787.24 | 786.73 | -0.07% |
+| sense, dV 0.149 V | 128.56 | 131.33 | +2.15% |
+| sense, dV 0.203 V | 111.87 | 110.69 | -1.05% |
+| sense, dV 0.249 V | 103.99 | 101.76 | -2.14% |
+| sense, dV 0.290 V | 98.83 | 96.43 | -2.43% |
+| sense, dV 0.329 V | 94.94 | 92.73 | -2.33% |
+| sense, dV 0.367 V | 91.77 | 89.93 | -2.00% |
+| sense, dV 0.403 V | 89.04 | 87.69 | -1.51% |
+| sense, dV 0.439 V | 86.59 | 85.85 | -0.86% |
+| sense, dV 0.474 V | 84.36 | 84.28 | -0.09% |
+| sense, dV 0.508 V | 82.23 | 82.94 | +0.85% |
+| sense, dV 0.542 V | 80.19 | 81.77 | +1.96% |
+| sense, dV 0.576 V | 78.18 | 80.74 | +3.28% |
+| access, 2.58 fF | 1197.10 | 1196.95 | -0.01% |
+| access, 5.17 fF | 1315.20 | 1316.27 | +0.08% |
+| access, 10.33 fF | 1524.93 | 1514.25 | -0.70% |
+| access, 17.23 fF | 1728.60 | 1725.82 | -0.16% |
+| access, 24.11 fF | 1901.14 | 1867.82 | -1.75% |
+| rise_transition, 2.58 fF | 1191.48 | 1191.45 | -0.00% |
+| rise_transition, 5.17 fF | 1159.35 | 1163.21 | +0.33% |
+| rise_transition, 10.33 fF | 1136.60 | 1140.13 | +0.31% |
+| rise_transition, 17.23 fF | 1135.85 | 1137.29 | +0.13% |
+| rise_transition, 24.11 fF | 1146.62 | 1147.58 | +0.08% |
+| reset, 2.58 fF | 1114.94 | 1114.01 | -0.08% |
+| reset, 5.17 fF | 1171.90 | 1170.33 | -0.13% |
+| reset, 10.33 fF | 1267.20 | 1264.90 | -0.18% |
+| reset, 17.23 fF | 1378.38 | 1377.31 | -0.08% |
+| reset, 24.11 fF | 1480.59 | 1479.88 | -0.05% |
+| fall_transition, 2.58 fF | 267.48 | 267.18 | -0.11% |
+| fall_transition, 5.17 fF | 337.68 | 336.81 | -0.26% |
+| fall_transition, 10.33 fF | 467.63 | 466.13 | -0.32% |
+| fall_transition, 17.23 fF | 630.61 | 629.83 | -0.12% |
+| fall_transition, 24.11 fF | 787.21 | 786.70 | -0.06% |
 
