@@ -4,11 +4,11 @@ from __future__ import annotations
 
 import re
 from dataclasses import dataclass, replace
-from pathlib import Path
 from string import Template
 
 from . import flow, measure, runs, sense
 from .flow import C_REF, Setup, within
+from .header import read_text
 from .netlist import Netlist, NetlistError
 from .read_path import path_reads
 from .slicer import CELL, CUT, cut
@@ -336,7 +336,7 @@ class PairRead:
 
 def subckt_as_written(path, name: str) -> str:
     """The subcircuit's text exactly as the netlist file has it."""
-    text = Path(path).read_text()
+    text = read_text(path, "netlist")
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*$", text)
     if match is None:
         raise NetlistError(f"{path} has no subcircuit {name}")

@@ -43,6 +43,28 @@ share points between the table, sense and stage rows, and a path run must get ch
 `plan:read-arcs:path-budget`). On the 2026-12-19 machine, which took about twice the CPU time a run, tt's CI
 alone would not fit.
 
+## Measured at tt
+
+The whole CI of commit 226bf64, from a clean clone under `taskset -c 0,1` (`CI=true taskset -c 0,1 bash
+.ci/run`, 2026-12-20 09:55 to 10:26), took 1,836 s and 3,502 CPU s, and ended with SIGNOFF PASS.
+
+| step | wall, from the start | CPU s of the step |
+|---|---:|---:|
+| set-up and tests (487 passed) | 132 s | 165 |
+| keys and refit of tt | 146 s | 14 |
+| fresh sample (3 path runs, 6 sense points) | 367 s | 398 |
+| `signoff run`: benches `readpath`, `laws` and `stage`, then fault 1 (378 s) | 1,836 s | 2,925 |
+
+| item | runs | CPU s | run |
+|---|---:|---:|---|
+| full build from an empty cache, 8 workers | 260 | 5,721 in ledgers, and 16 path runs outside them | three `edgeaccess build` runs on one cache, 2026-12-20 08:48 to 09:51: 236 sense points in 5,538 CPU s and 16 refinement points in 183 s; the first run stopped at a reader error after its 16 path runs, so no ledger holds them (path runs took 117 to 130 s each in the 08:12 build) |
+| `signoff run` on 8 cores, with fault 1 | | 4,678 | 2026-12-20 09:28, 805 s; the fault's copy ran the `stage` bench alone in 331 s |
+| tests on 8 cores | | | 487 passed in 152 s, 2026-12-20 |
+
+The same day's first build, before each read ran after both histories, took 2,502 CPU s for 124 runs. The
+2026-12-19 build on the other machine took 6,418 CPU seconds for those 124 runs (path reads 249 to 278 s each
+with seven beside them, sense points about 37 s).
+
 ## Decks
 
 | deck | devices | front end | one run | peak RSS | measured by |
