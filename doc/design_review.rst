@@ -207,9 +207,12 @@ Its cases were worked by reading and arithmetic, with no simulation.
        finds no ``cell_fall`` and raises, and a crash does not count as a catch.
      - ``table_misses`` compares every written table with the path-deck edge given by its timing type and name,
        and a table whose edge the deck does not show is a miss. The wrapper row covers the written arcs.
-     - Not built yet. ``table_misses`` still raises on a table whose edge the deck does not show. Planted fault
-       2 and the change that counts such a table as a miss come with issue 11 (pending row
-       ``plan:fault:dout_rise_fall_swap``).
+     - ``benches.compare_tables`` counts a written table whose edge the deck does not show as a miss at every
+       point and checks a left-out arc through the calculator
+       (``tests/test_benches.py::test_a_table_of_an_edge_the_deck_does_not_show_is_a_miss``,
+       ``test_a_left_out_arc_is_checked_through_the_calculator``). Planted fault 2,
+       ``tests/faults/dout_rise_fall_swap.patch``, is refitted into the reset-only tt library and must fail
+       ``spec:table_misses``. The wrapper row comes with issue 15.
    * - R2
      - high
      - The tt rise is 1.0-1.15 ns at every load against 0.5 ns, and it is not monotone in load. Writing nothing
@@ -245,8 +248,10 @@ Its cases were worked by reading and arithmetic, with no simulation.
        and count a hold 26 ps away from the kit's value as a 46% error.
      - The gate covers delay and transition tables only. Constraint medians are reported beside it, with holds
        in ps and none left out.
-     - Not built yet. The kit-median gate over delay and transition tables only, with the constraints reported
-       beside it, comes with issue 11 (pending row ``plan:shipped-median``).
+     - The kit-median gate compares delay and transition tables only (``shipped.medians``,
+       ``tests/test_shipped.py``), and the build leaves out an arc past 25%; at tt both access arcs are left out
+       and stand on the pending list. No constraint is written yet, so none is compared; the report of
+       constraint medians comes with issues 13 and 14.
 
 Second review
 -------------

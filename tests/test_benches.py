@@ -6,17 +6,27 @@ from edgeaccess.table import Table
 FLAT = Table((0.001, 0.04), (0.001, 0.03), ((2.0, 2.0), (2.0, 2.0)))
 
 
-def tables(port=0):
-    return {(f"dout{port}", f"clk{port}", timing, name): FLAT for _, timing, name in benches.FIGURE_TABLES}
+def tables(port=0, edges=benches.TABLE_EDGES):
+    return {(f"dout{port}", f"clk{port}", timing, name): FLAT for timing, name in edges}
 
 
 def read(access, port=0):
     return read_path.PathRead(port, 5e-12, 6.89e-15, access, 2e-9, 2e-9, 2e-9, {}, True, 0.0)
 
 
+class Calculator:
+    """A stand-in for model.PortModel that gives one value to every figure."""
+
+    def __init__(self, value):
+        self.constant = value
+
+    def value(self, figure, slew, load):
+        return self.constant
+
+
 @pytest.mark.parametrize("order", [(2.05e-9, 2.2e-9), (2.2e-9, 2.05e-9)])
 def test_worst_and_misses_in_both_orders(order):
-    result = benches.compare_tables(tables(), [read(value) for value in order])
+    result = benches.compare_tables(tables(), [read(value) for value in order], {})
     # 2.2 ns against a table of 2.0 ns is 9.1% off, 2.05 ns is 2.4% off
     assert result["table_misses"] == 1
     assert result["table_worst_pct"] == pytest.approx(0.2 / 2.2 * 100)
@@ -24,20 +34,39 @@ def test_worst_and_misses_in_both_orders(order):
 
 
 def test_just_past_the_bound_misses():
-    inside = benches.compare_tables(tables(), [read(2.0e-9 / 0.95)])
-    outside = benches.compare_tables(tables(), [read(2.0e-9 / 0.95 * 1.001)])
+    inside = benches.compare_tables(tables(), [read(2.0e-9 / 0.95)], {})
+    outside = benches.compare_tables(tables(), [read(2.0e-9 / 0.95 * 1.001)], {})
     assert inside["table_misses"] == 0
     assert outside["table_misses"] == 1
 
 
-def test_missing_table_fails():
-    with pytest.raises(benches.BenchError, match="no cell_rise"):
-        benches.compare_tables(tables(port=1), [read(2e-9, port=0)])
+def test_a_left_out_arc_is_checked_through_the_calculator():
+    reset_only = tables(edges=[("rising_edge", "cell_fall"), ("rising_edge", "fall_transition")])
+    result = benches.compare_tables(reset_only, [read(2.2e-9)], {0: Calculator(2.0e-9)})
+    sources = sorted((row["source"], row["figure"], row["miss"]) for row in result["rows"])
+    assert sources == [("calculator", "access", True), ("calculator", "rise_transition", False),
+                       ("liberty", "fall_transition", False), ("liberty", "reset", False)]
+    assert result["table_liberty_points"] == 2
+
+
+def test_a_table_of_an_edge_the_deck_does_not_show_is_a_miss():
+    # the reset arc with rise and fall swapped, as planted fault 2 writes it
+    swapped = tables(edges=[("rising_edge", "cell_rise"), ("rising_edge", "rise_transition")])
+    result = benches.compare_tables(swapped, [read(2.0e-9)], {0: Calculator(2.0e-9)})
+    liberty_rows = [row for row in result["rows"] if row["source"] == "liberty"]
+    assert [row["miss"] for row in liberty_rows] == [True, True]
+    assert all(row["ngspice"] is None for row in liberty_rows)
+    assert result["table_misses"] == 2
+
+
+def test_missing_table_without_a_calculator_fails():
+    with pytest.raises(benches.BenchError, match="no table for dout0 access"):
+        benches.compare_tables(tables(port=1), [read(2e-9, port=0)], {})
 
 
 def test_no_point_fails():
     with pytest.raises(benches.BenchError):
-        benches.compare_tables(tables(), [])
+        benches.compare_tables(tables(), [], {})
 
 
 def test_header_loses_only_its_vdd(tmp_path):

@@ -1,15 +1,16 @@
-"""Second review, case 1: the Liberty's access covers a read with the other port on the same row."""
+"""Second review, case 1: the calculator's access covers a read with the other port on the same row."""
 
 import csv
+import json
 from pathlib import Path
 
 import pytest
 
-from edgeaccess import liberty
+from edgeaccess import build
 
 CASE = Path(__file__).parent / "cases" / "both_ports.csv"
-SAMPLE = (Path(__file__).parent.parent / "results" / "sky130_sram_1kbyte_1rw1r_32x256_8" / "tt_025C_1v80"
-          / "sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80.lib")
+MODEL = (Path(__file__).parent.parent / "results" / "sky130_sram_1kbyte_1rw1r_32x256_8" / "tt_025C_1v80"
+         / "model.json")
 
 
 def reads():
@@ -24,8 +25,8 @@ def test_both_ports_reading_is_slower_than_a_lone_read():
 
 
 @pytest.mark.parametrize("port", [0, 1])
-def test_liberty_access_covers_the_slower_read(port):
-    library = liberty.read_library(SAMPLE)
-    table = library.tables[(f"dout{port}", f"clk{port}", "falling_edge", "cell_rise")]
+def test_calculator_access_covers_the_slower_read(port):
+    # the access arc is left out of the tt Liberty against the shipped tables, so the calculator holds it
+    models = {port_model.port: port_model for port_model in build.port_models(json.loads(MODEL.read_text()))}
     slower = next(float(row["access_s"]) for row in reads() if int(row["port"]) == port and row["other_port_reads"] == "1")
-    assert table.lookup(0.005, 0.00689) * 1e-9 >= slower * (1 - 1e-4)
+    assert models[port].value("access", 5e-12, 6.89e-15) >= slower * (1 - 1e-4)

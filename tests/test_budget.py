@@ -99,3 +99,6 @@ def test_committed_budget_counts_the_runs_the_code_makes():
     assert rows["`stage` bench at tt, sense amplifier pairs"].runs == len(model["ports"])
     assert rows["fault sense_tail_length, `stage` bench path reads"].runs == stage_paths
     assert rows["fault sense_tail_length, `stage` bench sense amplifier pairs"].runs == len(model["ports"])
+    assert rows["`sense` bench at tt, path reads"].runs == histories
+    assert rows["fault dout_rise_fall_swap, `readpath` bench path reads"].runs == len(benches.TABLE_CHECKS) * histories
+    assert rows["fault dout_positive_unate, `sense` bench path reads"].runs == histories

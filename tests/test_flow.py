@@ -88,3 +88,17 @@ def test_port_model_needs_two_slews_and_the_reference_load():
     reads = [path_read(5e-12, reference, 0.8e-9), path_read(40e-12, reference, 0.9e-9), path_read(40e-12, 1.72e-15, 0.7e-9)]
     with pytest.raises(model.ModelError, match="two loads"):
         model.port_model(0, reads, reference, 5e-12)
+
+
+def test_deck_edges_pair_each_dout_edge_with_the_clock_edge_before_it():
+    wave, deck = synthetic_path(access=0.9e-9, reset=1.0e-9)
+    found = read_path.read_edges(wave, deck, 1.8, 0)
+    # the measured read: the clock falls and dout rises, the clock rises and dout falls
+    assert found.edges == (("fall", "rise"), ("rise", "fall"))
+
+
+def test_deck_edges_without_a_dout_edge_fail():
+    wave, deck = synthetic_path()
+    wave["v(dout)"] = wave["v(dout)"] * 0
+    with pytest.raises(measure.MeasureError, match="dout does not move"):
+        read_path.read_edges(wave, deck, 1.8, 0)

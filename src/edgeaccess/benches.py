@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from . import build, flow, liberty, netlist, read_path, sense_stage
+from . import build, flow, liberty, model, netlist, read_path, sense_stage, shipped
 from .header import Corner, LibertyError, read_text
 from .load import PiecewiseLoad
 from .sense import SenseLaw
@@ -14,8 +14,10 @@ from .sense import SenseLaw
 # Check points of the tables: (slew ns, load pF). A grid point, a point off the grid in both axes, one in the
 # last interval of both axes, and one where port 1's access changes mechanism.
 TABLE_CHECKS = ((0.005, 0.02756), (0.0025, 0.004), (0.025, 0.024), (0.025, 0.02))
-FIGURE_TABLES = (("access", "falling_edge", "cell_rise"), ("rise_transition", "falling_edge", "rise_transition"),
-                 ("reset", "rising_edge", "cell_fall"), ("fall_transition", "rising_edge", "fall_transition"))
+# The figure of the path deck that each dout table states, by timing type and table: the clock's falling edge
+# moves dout up, its rising edge moves dout down
+TABLE_EDGES = {("falling_edge", "cell_rise"): "access", ("falling_edge", "rise_transition"): "rise_transition",
+               ("rising_edge", "cell_fall"): "reset", ("rising_edge", "fall_transition"): "fall_transition"}
 
 
 class BenchError(RuntimeError):
@@ -81,29 +83,51 @@ def readpath(setup: flow.Setup) -> dict:
     if not path.is_file():
         raise BenchError(f"{path} is missing; the build writes it before signoff runs")
     library = liberty.read_library(path)
+    result = build.load_result(path.with_name("model.json"), setup.macro, corner)
+    models = {port_model.port: port_model for port_model in build.port_models(result)}
     points = [(slew * 1e-9, load * 1e-12) for slew, load in TABLE_CHECKS]
     reads = read_path.path_points(setup, points)
-    return compare_tables(library.tables, reads, str(path))
+    return compare_tables(library.tables, reads, models, str(path))
 
 
-def compare_tables(tables: dict, reads: list, source: str = "the library") -> dict:
-    """Each path read's four figures against the Liberty's tables at the read's slew and load."""
-    rows, misses = [], 0
+def compare_tables(tables: dict, reads: list, models: dict, source: str = "the library") -> dict:
+    """Every written dout table against the path read's figure for the edge that its timing type and name state.
+    A table whose edge the path deck does not show is a miss at every point. A figure that no written table
+    holds, because its arc was left out, is compared through the calculator instead."""
+    rows = []
     for read in reads:
-        for figure, timing_type, table in FIGURE_TABLES:
-            key = (f"dout{read.port}", f"clk{read.port}", timing_type, table)
-            if key not in tables:
-                raise BenchError(f"{source} has no {table} for {key[0]} {timing_type}")
-            value = tables[key].lookup(read.slew * 1e9, read.cload * 1e12) * 1e-9
+        pin, clock = f"dout{read.port}", f"clk{read.port}"
+        covered = set()
+        for (_, _, timing_type, name), table in sorted(item for item in tables.items()
+                                                       if item[0][:2] == (pin, clock)):
+            value = table.lookup(read.slew * 1e9, read.cload * 1e12) * 1e-9
+            row = {"port": read.port, "source": "liberty", "table": f"{timing_type} {name}", "slew": read.slew,
+                   "load": read.cload, "liberty": value}
+            figure = TABLE_EDGES.get((timing_type, name))
+            if figure is None:
+                rows.append(row | {"ngspice": None, "miss": True,
+                                   "why": "the path deck shows no dout edge of this direction after this clock edge"})
+                continue
+            covered.add(figure)
             measured = getattr(read, figure)
-            miss = not flow.within(value, measured)
-            misses += miss
-            rows.append({"port": read.port, "figure": figure, "slew": read.slew, "load": read.cload,
-                         "liberty": value, "ngspice": measured, "miss": miss})
+            rows.append(row | {"figure": figure, "ngspice": measured, "miss": not flow.within(value, measured)})
+        for figure in model.FIGURES:
+            if figure in covered:
+                continue
+            if read.port not in models:
+                raise BenchError(f"{source} has no table for {pin} {figure} and the model has no port {read.port}")
+            value = models[read.port].value(figure, read.slew, read.cload)
+            measured = getattr(read, figure)
+            rows.append({"port": read.port, "source": "calculator", "figure": figure, "slew": read.slew,
+                         "load": read.cload, "liberty": value, "ngspice": measured,
+                         "miss": not flow.within(value, measured)})
     if not rows:
         raise BenchError("no table point was compared")
-    worst = max(abs(row["liberty"] - row["ngspice"]) / row["ngspice"] * 100 for row in rows)
-    return {"table_misses": misses, "table_points": len(rows), "table_worst_pct": worst, "rows": rows}
+    measured = [row for row in rows if row["ngspice"] is not None]
+    worst = max(abs(row["liberty"] - row["ngspice"]) / row["ngspice"] * 100 for row in measured)
+    return {"table_misses": sum(row["miss"] for row in rows), "table_points": len(rows),
+            "table_liberty_points": sum(row["source"] == "liberty" for row in rows),
+            "table_worst_pct": worst, "rows": rows}
 
 
 def laws(setup: flow.Setup) -> dict:
@@ -244,12 +268,98 @@ def stage_figures(rows: list[dict], ports) -> dict:
             "stage_worst_pct": worst, "rows": rows}
 
 
+# Reference point of the sense check: the load slew and C_ref
+SENSE_POINT = (5e-12, 6.89e-15)
+
+EDGES = {"rising_edge": "rise", "falling_edge": "fall"}
+TABLE_DIRECTIONS = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
+
+
+def sense(setup: flow.Setup) -> dict:
+    """Each written dout arc's timing type and sense against the edges that the path deck shows."""
+    corner = setup.corner.name
+    path = build.out_folder(setup.macro, corner) / build.library_name(setup.macro, corner)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; the build writes it before signoff runs")
+    arcs = [arc for arc in liberty.read_library(path).arcs if arc.bus.startswith("dout")]
+    return compare_senses(arcs, read_path.edge_points(setup, *SENSE_POINT))
+
+
+def expected_sense(clock: str, outputs: set[str]) -> str | None:
+    if outputs == {clock}:
+        return "positive_unate"
+    if outputs == {"rise", "fall"} - {clock}:
+        return "negative_unate"
+    return "non_unate" if outputs else None
+
+
+def compare_senses(arcs: list, deck_edges: list) -> dict:
+    if not arcs:
+        raise BenchError("the library holds no dout arc to check")
+    rows = []
+    for arc in arcs:
+        port = int(arc.bus.removeprefix("dout"))
+        seen = [edges for edges in deck_edges if edges.port == port]
+        if not seen:
+            raise BenchError(f"the path deck gave no edges of port {port}")
+        row = {"arc": f"{arc.bus} {arc.related_pin} {arc.timing_type}", "timing_sense": arc.timing_sense,
+               "problems": []}
+        clock = EDGES.get(arc.timing_type)
+        if clock is None:
+            row["problems"].append(f"{arc.timing_type} is not a clock edge")
+        else:
+            shown = {dout for edges in seen for clock_edge, dout in edges.edges if clock_edge == clock}
+            for name in arc.tables:
+                if TABLE_DIRECTIONS[name] not in shown:
+                    row["problems"].append(f"{name} states a dout {TABLE_DIRECTIONS[name]} after the clock's {clock}, "
+                                           "which the path deck does not show")
+            expected = expected_sense(clock, shown)
+            row["deck"] = sorted(shown)
+            if expected != arc.timing_sense:
+                row["problems"].append(f"the path deck makes it {expected}")
+        row["miss"] = bool(row["problems"])
+        rows.append(row)
+    return {"sense_mismatches": sum(row["miss"] for row in rows), "sense_arcs": len(rows), "rows": rows}
+
+
+def shipped_figures(setup: flow.Setup) -> dict:
+    """Written arcs whose tables miss the kit's shipped Liberty, and each compared table's median."""
+    corner = setup.corner.name
+    path = build.out_folder(setup.macro, corner) / build.library_name(setup.macro, corner)
+    written = build.arc_tables(liberty.read_library(path).arcs)
+    result = build.load_result(path.with_name("model.json"), setup.macro, corner)
+    every = build.arc_tables(build.arcs(build.port_models(result)))
+    kit = liberty.shipped_tables(setup.views.liberty)
+    return compare_shipped(written, every, kit)
+
+
+def compare_shipped(written: dict, every: dict, kit: dict) -> dict:
+    compared = shipped.medians(every, kit)
+    if not compared:
+        raise BenchError("no table of ours is stated by the shipped library")
+    written_arcs = {key[:3] for key in written}
+    figures = {"shipped_misses": sum(1 for arc in shipped.left_out(shipped.medians(written, kit))
+                                     if arc in written_arcs),
+               "shipped_compared": len(compared), "rows": []}
+    for median in compared:
+        name = "_".join(("median", median.pin, median.timing_type, median.table))
+        figures[f"{name}_pct"] = median.median_pct
+        figures["rows"].append({"arc": " ".join(median.arc), "table": median.table, "median_pct": median.median_pct,
+                                "signed_pct": median.signed_pct, "written": median.arc in written_arcs,
+                                "miss": median.misses and median.arc in written_arcs})
+    return figures
+
+
 def run(name: str, macro: str, cores: int | None) -> int:
     setup = setup_from_signoff(macro, cores)
     if name == "readpath":
         figures = readpath(setup)
     elif name == "laws":
         figures = laws(setup)
+    elif name == "sense":
+        figures = sense(setup)
+    elif name == "shipped":
+        figures = shipped_figures(setup)
     else:
         figures = stage(setup, os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])

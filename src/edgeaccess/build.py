@@ -5,12 +5,14 @@ from __future__ import annotations
 import json
 import shutil
 import tempfile
+from dataclasses import asdict
 from pathlib import Path
 
-from . import flow, kit, liberty, load, model, read_path, records, sense_stage
+from . import flow, kit, liberty, load, model, read_path, records, sense_stage, shipped
 from .header import Corner, LibertyError, read_header, read_text
 from .ngspice import DEFAULT_LIBRARY, read_spinit
 from .sense import FitError, SenseLaw
+from .table import Table
 
 PORTS = (0, 1)
 
@@ -23,7 +25,7 @@ class ResultError(ValueError):
 PORT_KEYS = ("path", "mechanism", "law_delay", "load_slew", "sense_law", "sense_fitted", "sense_held",
              "read_failures", "worst_at_smallest", "stage_check",
              "sense_floor", "sense_misses", "load_laws", "load_lines", "load_checks")
-RESULT_KEYS = ("macro", "corner", "c_ref", "ports", "runs")
+RESULT_KEYS = ("macro", "corner", "c_ref", "ports", "runs", "shipped_medians", "left_out_arcs", "no_kit_reference")
 
 
 def check_inputs(macro: str, corner_name: str) -> Corner:
@@ -262,6 +264,10 @@ def arcs(models: list[model.PortModel]) -> list[liberty.Arc]:
     return written
 
 
+def arc_tables(written: list[liberty.Arc]) -> dict[tuple, Table]:
+    return {arc.key + (name,): table for arc in written for name, table in arc.tables.items()}
+
+
 def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     views = setup.views
     header = read_header(views.liberty)
@@ -269,7 +275,15 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     area = liberty.lef_area(views.lef, setup.macro)
     out.mkdir(parents=True, exist_ok=True)
     path = out / library_name(setup.macro, setup.corner.name)
-    liberty.write_library(path, setup.macro, header, setup.corner, area, structure, arcs(port_models(result)))
+    every = arcs(port_models(result))
+    found = shipped.medians(arc_tables(every), liberty.shipped_tables(views.liberty))
+    dropped = shipped.left_out(found)
+    result["shipped_medians"] = found
+    result["left_out_arcs"] = [list(arc) for arc in dropped]
+    compared = {median.arc for median in found}
+    result["no_kit_reference"] = [list(arc.key) for arc in every if arc.key not in compared]
+    written = [arc for arc in every if arc.key not in dropped]
+    liberty.write_library(path, setup.macro, header, setup.corner, area, structure, written)
     flow.write_json(out / "model.json", result)
     (out / "errors.md").write_text(errors_report(result))
     return path
@@ -279,6 +293,22 @@ def errors_report(result: dict) -> str:
     lines = [f"# Fit errors, {result['macro']} at {result['corner']}", "",
              f"Made by `edgeaccess build --macro {result['macro']} --corner {result['corner']}` from the runs in "
              "`model.json`, which `edgeaccess refit` reads to write it again.", ""]
+    lines += ["## Against the shipped Liberty", "",
+              f"Median relative error over the shipped grid of each table that both libraries state; an arc with a "
+              f"table past {shipped.BOUND_PCT:g}% is left out of the written Liberty.", "",
+              "| pin | related pin | timing type | table | median of the absolute errors | signed median | "
+              "written |", "|---|---|---|---|---:|---:|---|"]
+    left = {tuple(arc) for arc in result["left_out_arcs"]}
+    for median in result["shipped_medians"]:
+        median = median if isinstance(median, dict) else asdict(median)
+        arc = (median["pin"], median["related_pin"], median["timing_type"])
+        lines.append(f"| {arc[0]} | {arc[1]} | {arc[2]} | {median['table']} | {median['median_pct']:.1f}% | "
+                     f"{median['signed_pct']:+.1f}% | {'no, left out' if arc in left else 'yes'} |")
+    lines.append("")
+    for arc in result["no_kit_reference"]:
+        lines.append(f"{arc[0]} from {arc[1]} on the {arc[2].replace('_', ' ')} has no table in the shipped library, "
+                     "so it has no kit reference.")
+    lines.append("")
     for port, entry in sorted(result["ports"].items()):
         law = entry["sense_law"]
         lines += [f"## Port {port}", "",

@@ -606,6 +606,33 @@ def read_library(path: str | Path) -> Library:
         raise type(error)(f"{path}: {error}") from None
 
 
+def shipped_tables(path: str | Path) -> dict[tuple[str, str, str, str], Table]:
+    """Delay and transition tables on the outputs of a library we did not write (the kit's), by pin, related
+    pin, timing type and table, in ns and pF. Constraint groups on the inputs are not read."""
+    text = read_text(path, "library")
+    try:
+        library = parse_liberty(text)
+        scale = _Scale(header_from_group(library))
+        templates = _templates(library)
+        cell = _only_cell(library, path)
+        tables = {}
+        for port in cell.groups():
+            if port.kind not in ("bus", "pin") or port.attribute("direction") != "output":
+                continue
+            holders = [port] + (port.groups("pin") if port.kind == "bus" else [])
+            for holder in holders:
+                for timing in holder.groups("timing"):
+                    arc = (port.name, _need(timing, "related_pin"), _need(timing, "timing_type"))
+                    for group in timing.groups():
+                        if group.kind in TABLE_NAMES:
+                            tables[arc + (group.kind,)] = _read_table(group, templates, scale)
+        if not tables:
+            raise LibertyError("no delay or transition table on an output")
+        return tables
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+
+
 # tool checks
 
 _REPO = Path(__file__).resolve().parents[2]

@@ -43,6 +43,21 @@ def crossing(time, values, level: float, edge: str, after: float = 0.0, before: 
     raise MeasureError(f"no {edge} through {level:.4g} {window}")
 
 
+def crossings(time, values, level: float, after: float = 0.0) -> list[tuple[float, str]]:
+    """Every crossing of `level` after `after`, in order, as (time, 'rise' or 'fall')."""
+    found = []
+    for edge in ("rise", "fall"):
+        moment = after
+        while True:
+            try:
+                moment = crossing(time, values, level, edge, moment)
+            except MeasureError:
+                break
+            found.append((moment, edge))
+            moment += 1e-18
+    return sorted(found)
+
+
 def transition(time, values, vdd: float, edge: str, lower: float = 0.1, upper: float = 0.9, after: float = 0.0,
                settle: bool = False) -> float:
     """Lower-to-upper threshold time of the first `edge` after `after` (10-90% by default).

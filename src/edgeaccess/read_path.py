@@ -385,3 +385,42 @@ def early_points(setup: Setup, offsets: list[dict[int, float]]) -> list[EarlyRea
 
     found = setup.measure([job for job, _ in built], "early", EarlyRead, read)
     return [early_read for job_reads in found for early_read in job_reads[0]]
+
+
+# Edges of the measured cycle
+
+@dataclass(frozen=True)
+class DeckEdges:
+    """Each 50% crossing of dout from the history read's reset on, with the clock edge that came last before it."""
+    port: int
+    history: str
+    edges: tuple[tuple[str, str], ...]      # (clock edge, dout edge), each "rise" or "fall"
+
+
+def read_edges(wave: dict, deck: PathDeck, vdd: float, port: int) -> DeckEdges:
+    time = wave["time"]
+    # from just before the history read's reset, so that every dout edge has a clock edge ahead of it
+    start = deck.edges[2][0] - 0.5e-9
+    clock = measure.crossings(time, wave[f"v({deck.probes['clk']})"], vdd / 2, start)
+    found = []
+    for moment, edge in measure.crossings(time, wave[f"v({deck.probes['dout']})"], vdd / 2, start):
+        before = [clock_edge for clock_moment, clock_edge in clock if clock_moment < moment]
+        if not before:
+            raise measure.MeasureError(f"port {port}: dout {edge} at {moment:.4g} s comes before any clock edge")
+        found.append((before[-1], edge))
+    if not found:
+        raise measure.MeasureError(f"port {port}: dout does not move in the measured cycle")
+    return DeckEdges(port, deck.history, tuple(found))
+
+
+def edge_points(setup: Setup, slew: float, cload: float) -> list[DeckEdges]:
+    """The edges of both ports at one point, after either history."""
+    built = [path_job(setup, slew, cload, history) for history in HISTORIES]
+    vdd = setup.corner.vdd
+
+    def read(index, _, wave):
+        deck = built[index][1]
+        return [read_edges(wave, deck.for_port(port), vdd, port) for port in sorted(deck.ports)]
+
+    found = setup.measure([job for job, _ in built], "edges", DeckEdges, read)
+    return [edges for job_reads in found for edges in job_reads[0]]

@@ -95,21 +95,6 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
             pin (dout0[31:0]) {
                 timing () {
                     related_pin : "clk0";
-                    timing_type : falling_edge;
-                    timing_sense : negative_unate;
-                    cell_rise (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02067_0p02756) {
-                        values ("1.85006, 1.92448, 2.07295, 2.32866, 2.56129, 2.74073", \
-                                "1.85079, 1.92521, 2.07368, 2.32939, 2.56202, 2.74147", \
-                                "1.8594, 1.93382, 2.08228, 2.338, 2.57062, 2.75007");
-                    }
-                    rise_transition (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02067_0p02756) {
-                        values ("1.32449, 1.30943, 1.28228, 1.28006, 1.28957, 1.30715", \
-                                "1.32445, 1.3094, 1.28224, 1.28002, 1.28954, 1.30711", \
-                                "1.3243, 1.30924, 1.28209, 1.27987, 1.28939, 1.30696");
-                    }
-                }
-                timing () {
-                    related_pin : "clk0";
                     timing_type : rising_edge;
                     timing_sense : negative_unate;
                     cell_fall (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02067_0p02756) {
@@ -150,21 +135,6 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
                 address : addr1;
             }
             pin (dout1[31:0]) {
-                timing () {
-                    related_pin : "clk1";
-                    timing_type : falling_edge;
-                    timing_sense : negative_unate;
-                    cell_rise (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02067_0p02756) {
-                        values ("2.11528, 2.1893, 2.34224, 2.59306, 2.85966, 2.89016", \
-                                "2.11658, 2.1906, 2.34354, 2.59436, 2.86097, 2.89146", \
-                                "2.12207, 2.19609, 2.34903, 2.59985, 2.86645, 2.89695");
-                    }
-                    rise_transition (slew_0p00125_0p005_0p04__load_0p0017225_0p003445_0p00689_0p01378_0p02067_0p02756) {
-                        values ("1.2188, 1.20574, 1.18403, 1.17895, 1.18554, 1.20184", \
-                                "1.21877, 1.20571, 1.184, 1.17892, 1.18551, 1.2018", \
-                                "1.2191, 1.20604, 1.18433, 1.17925, 1.18584, 1.20214");
-                    }
-                }
                 timing () {
                     related_pin : "clk1";
                     timing_type : rising_edge;

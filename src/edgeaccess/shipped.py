@@ -1,0 +1,69 @@
+"""The kit-median gate: our delay and transition tables against the kit's shipped macro Liberty."""
+
+from __future__ import annotations
+
+import statistics
+from dataclasses import dataclass
+
+from .table import Table
+
+# Median relative error allowed over the shipped grid, for netlists without wiring parasitics (%)
+BOUND_PCT = 25.0
+
+
+class ShippedError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Median:
+    """One table that both libraries state, over the shipped grid."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    table: str
+    median_pct: float       # median of the absolute relative errors
+    signed_pct: float       # median of the signed relative errors
+    points: int
+
+    @property
+    def arc(self) -> tuple[str, str, str]:
+        return self.pin, self.related_pin, self.timing_type
+
+    @property
+    def misses(self) -> bool:
+        return self.median_pct > BOUND_PCT
+
+
+def medians(ours: dict[tuple, Table], shipped: dict[tuple, Table]) -> list[Median]:
+    """Every table both state, ours looked up at each point of the shipped grid."""
+    found = []
+    for key in sorted(set(ours) & set(shipped)):
+        reference = shipped[key]
+        errors = []
+        for row, slew in enumerate(reference.index_1):
+            for column, load in enumerate(reference.index_2):
+                value = reference.values[row][column]
+                if not value > 0:
+                    raise ShippedError(f"the shipped {key[3]} of {key[0]} {key[2]} holds {value} at slew {slew} "
+                                       f"and load {load}, so no relative error can be taken")
+                errors.append((ours[key].lookup(slew, load) - value) / value * 100)
+        found.append(Median(*key, statistics.median(abs(error) for error in errors), statistics.median(errors),
+                            len(errors)))
+    return found
+
+
+def left_out(found: list[Median]) -> dict[tuple[str, str, str], list[Median]]:
+    """Arcs with a table past the bound, each with every compared table of it."""
+    missed = {median.arc for median in found if median.misses}
+    return {arc: [median for median in found if median.arc == arc] for arc in sorted(missed)}
+
+
+def pending_rows(corner: str, found: list[Median]) -> list[str]:
+    rows = []
+    for (pin, related, timing_type), tables in left_out(found).items():
+        figures = " and ".join(f"{median.table} {median.signed_pct:+.0f}%" for median in tables)
+        rows.append(f"plan:shipped-median:{corner}/{pin}/{related}/{timing_type}  left out of the Liberty: the median "
+                    f"errors against the shipped library over its grid are {figures} (bound {BOUND_PCT:g}%); the "
+                    "calculator's figures stay in model.json and the readpath bench")
+    return rows

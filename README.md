@@ -117,6 +117,29 @@ but counts `law_misses` only among the laws kept. The bench prints `stage_misses
 `tests/faults/sense_tail_length.patch`, which gives every compiled sense amplifier a tail NMOS of twice its
 length, must make it fail through the comparison with the kit's amplifier.
 
+## Against the kit's shipped Liberty
+
+The kit ships a Liberty for each macro at tt. Its tables are analytical estimates, not simulation, as the
+OpenRAM maintainers have stated (OpenRAM issue "SRAM Macros for MPW Designs", efabless sky130_sram_macros issue
+"Very small max_transition"). We never tune toward it. The build compares each delay and transition table that
+both libraries state over the shipped grid, and leaves an arc out of the written Liberty when the median of its
+relative errors exceeds 25%. At tt that leaves out the access arc of both ports:
+
+| arc | table | median error against the shipped Liberty |
+|---|---|---:|
+| `dout0` from `clk0`, falling edge | `cell_rise` | +463.5% |
+| | `rise_transition` | +25545% |
+| `dout1` from `clk1`, falling edge | `cell_rise` | +524.4% |
+| | `rise_transition` | +23581% |
+
+The figures come from `errors.md` of the committed tt sample. The shipped library states an access of 0.339 to
+0.484 ns and transitions of 2 to 16 ps, while our path deck reads 1.85 to 2.89 ns and about 1.0 to 1.3 ns. So the
+written tt Liberty holds only the reset arcs on the clock's rising edge, which the shipped library does not state
+and which therefore have no kit reference. The access figures stay in the calculator: the path reads and tables
+of each port are in `model.json`, `edgeaccess` evaluates them (`model.PortModel.value`), and the `readpath` bench
+checks them against fresh path reads. Every left-out arc stands on `signoff/pending` with its medians, and the
+`shipped` bench prints each compared table's median.
+
 ## Layout
 
 | folder | contents |

@@ -16,30 +16,38 @@ command of the run used (from bash's `times`). It fails when the rows do not add
 fit 7,200 CPU seconds, or when the run used more than the total. `tests/test_budget.py` also checks that the
 run counts are the ones the code makes. Every path-deck and sense-stage point runs after either history, so
 the benches count two runs a point; the fresh sample repeats only the runs after the opposite data. The
-prices are upper bounds from this machine's runs (below): 140 s a path run, 18 s a sense point and 10 s a run
-of the sense amplifier pair.
+prices are upper bounds from this machine's runs under `taskset -c 0,1` (below): 115 s a path run, 16 s a sense
+point and 10 s a run of the sense amplifier pair.
 
 | item | runs | CPU s each | CPU s |
 |---|---:|---:|---:|
-| set-up and tests | | | 400 |
-| keys and refit of tt | | | 60 |
-| fresh sample at tt, path reads | 3 | 140 | 420 |
-| fresh sample at tt, sense points | 6 | 18 | 108 |
-| `readpath` bench at tt, path reads | 8 | 140 | 1,120 |
-| `laws` bench at tt, sense points | 74 | 18 | 1,332 |
-| `stage` bench at tt, path reads | 10 | 140 | 1,400 |
+| set-up and tests | | | 300 |
+| keys and refit of tt | | | 30 |
+| fresh sample at tt, path reads | 3 | 115 | 345 |
+| fresh sample at tt, sense points | 6 | 16 | 96 |
+| `readpath` bench at tt, path reads | 8 | 115 | 920 |
+| `laws` bench at tt, sense points | 74 | 16 | 1,184 |
+| `stage` bench at tt, path reads | 10 | 115 | 1,150 |
 | `stage` bench at tt, sense amplifier pairs | 2 | 10 | 20 |
-| signoff's own checks | | | 100 |
-| fault sense_tail_length, `stage` bench path reads | 10 | 140 | 1,400 |
+| `sense` bench at tt, path reads | 2 | 115 | 230 |
+| `shipped` bench at tt | | | 10 |
+| signoff's own checks | | | 60 |
+| fault sense_tail_length, `stage` bench path reads | 10 | 115 | 1,150 |
 | fault sense_tail_length, `stage` bench sense amplifier pairs | 2 | 10 | 20 |
-| total | | | 6,380 |
+| fault dout_rise_fall_swap, refit | | | 30 |
+| fault dout_rise_fall_swap, `readpath` bench path reads | 8 | 115 | 920 |
+| fault dout_positive_unate, refit | | | 30 |
+| fault dout_positive_unate, `sense` bench path reads | 2 | 115 | 230 |
+| total | | | 6,695 |
 
-signoff runs a planted fault by copying the project and its build, applying the patch and running only the row
-the fault names, so fault 1 costs one more `stage` bench and no build.
+signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
+build command and then only the row the fault names. Fault 1 needs no build, so it costs one more `stage` bench.
+Faults 2 and 4 change the writer, so their build is `edgeaccess refit`, which writes the Liberty again from the
+committed runs without a simulation, and then one more `readpath` or `sense` bench.
 
-That leaves about 800 CPU seconds for the six further corners, about 140 each, which is one path run. So the
-further corners cannot each have benches like tt's in a 2-core hour at these prices. Their benches will have to
-share points between the table, sense and stage rows, and a path run must get cheaper (pending row
+That leaves about 500 CPU seconds for the six further corners, under 100 each, which is less than one path
+run. So the further corners cannot each have benches like tt's in a 2-core hour at these prices. Their benches
+will have to share points between the table, sense and stage rows, and a path run must get cheaper (pending row
 `plan:read-arcs:path-budget`). On the 2026-12-19 machine, which took about twice the CPU time a run, tt's CI
 alone would not fit.
 
@@ -54,6 +62,9 @@ The whole CI of commit 226bf64, from a clean clone under `taskset -c 0,1` (`CI=t
 | keys and refit of tt | 146 s | 14 |
 | fresh sample (3 path runs, 6 sense points) | 367 s | 398 |
 | `signoff run`: benches `readpath`, `laws` and `stage`, then fault 1 (378 s) | 1,836 s | 2,925 |
+
+The same CI of commit 98d5906 on all 8 cores (`CI=true bash .ci/run`, 2026-12-20 10:33 to 10:47) took 813 s
+and 3,952 CPU s (tests done after 147 s, fresh sample after 264 s), and ended with SIGNOFF PASS.
 
 | item | runs | CPU s | run |
 |---|---:|---:|---|

@@ -66,6 +66,13 @@ deck's closely enough to carry the load axis: at 6.89 fF its 10-90% rise was 999
 1209 ps in a one-port build of the same day. The latch law and the stage's load laws are fitted and checked
 at points they never saw (`errors.md`, bench `laws`), but no table at tt rests on them.
 
+## Access against the shipped Liberty
+
+The kit's shipped Liberty states 0.339 to 0.484 ns for access and 2 to 16 ps for its transitions. Over its grid
+the median error of our access is +463.5% on port 0 and +524.4% on port 1, and of the rise transition about
++25,000%. Both access arcs are therefore left out of the written Liberty (`errors.md`, "Against the shipped
+Liberty"). Their figures are the calculator's, from the path reads above.
+
 ## Reset
 
 The reset is not timed by `s_en`. After the rising edge `p_en_bar` falls, the precharge lifts the bitlines

@@ -2,6 +2,20 @@
 
 Made by `edgeaccess build --macro sky130_sram_1kbyte_1rw1r_32x256_8 --corner tt_025C_1v80` from the runs in `model.json`, which `edgeaccess refit` reads to write it again.
 
+## Against the shipped Liberty
+
+Median relative error over the shipped grid of each table that both libraries state; an arc with a table past 25% is left out of the written Liberty.
+
+| pin | related pin | timing type | table | median of the absolute errors | signed median | written |
+|---|---|---|---|---:|---:|---|
+| dout0 | clk0 | falling_edge | cell_rise | 463.5% | +463.5% | no, left out |
+| dout0 | clk0 | falling_edge | rise_transition | 25544.8% | +25544.8% | no, left out |
+| dout1 | clk1 | falling_edge | cell_rise | 524.4% | +524.4% | no, left out |
+| dout1 | clk1 | falling_edge | rise_transition | 23580.6% | +23580.6% | no, left out |
+
+dout0 from clk0 on the rising edge has no table in the shipped library, so it has no kit reference.
+dout1 from clk1 on the rising edge has no table in the shipped library, so it has no kit reference.
+
 ## Port 0
 
 dout crosses 50% before or after s_en by load on the path deck.
