@@ -77,9 +77,10 @@ def test_missing_budget_fails(tmp_path):
         budget.check(tmp_path / "missing.md", 100)
 
 
-def test_committed_budget_reads():
+def test_committed_budget_reads_and_adds_up():
     rows, total = budget.read(ROOT / "doc" / "budget.md")
     assert rows and total <= budget.LIMIT_CPU_SECONDS
+    assert budget.check(ROOT / "doc" / "budget.md", 1) == []
 
 
 def test_committed_budget_counts_the_runs_the_code_makes():

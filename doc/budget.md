@@ -38,14 +38,14 @@ point and 10 s a run of the sense amplifier pair.
 | fault dout_rise_fall_swap, `readpath` bench path reads | 8 | 115 | 920 |
 | fault dout_positive_unate, refit | | | 30 |
 | fault dout_positive_unate, `sense` bench path reads | 2 | 115 | 230 |
-| total | | | 6,695 |
+| total | | | 6,725 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build, so it costs one more `stage` bench.
 Faults 2 and 4 change the writer, so their build is `edgeaccess refit`, which writes the Liberty again from the
 committed runs without a simulation, and then one more `readpath` or `sense` bench.
 
-That leaves about 500 CPU seconds for the six further corners, under 100 each, which is less than one path
+That leaves about 475 CPU seconds for the six further corners, under 80 each, which is less than one path
 run. So the further corners cannot each have benches like tt's in a 2-core hour at these prices. Their benches
 will have to share points between the table, sense and stage rows, and a path run must get cheaper (pending row
 `plan:read-arcs:path-budget`). On the 2026-12-19 machine, which took about twice the CPU time a run, tt's CI
@@ -62,6 +62,10 @@ The whole CI of commit 226bf64, from a clean clone under `taskset -c 0,1` (`CI=t
 | keys and refit of tt | 146 s | 14 |
 | fresh sample (3 path runs, 6 sense points) | 367 s | 398 |
 | `signoff run`: benches `readpath`, `laws` and `stage`, then fault 1 (378 s) | 1,836 s | 2,925 |
+
+With the `sense` and `shipped` benches and faults 2 and 4, the CI of commit 70986c7 under `taskset -c 0,1`
+(2026-12-20 11:10 to 11:58) took 2,847 s and 5,440 CPU s to the end of `signoff run`, which passed; its
+budget step failed because this table's total was mistyped as 6,695, which the step caught.
 
 The same CI of commit 98d5906 on all 8 cores (`CI=true bash .ci/run`, 2026-12-20 10:33 to 10:47) took 813 s
 and 3,952 CPU s (tests done after 147 s, fresh sample after 264 s), and ended with SIGNOFF PASS.
