@@ -377,14 +377,19 @@ def read_early(wave: dict, deck: PathDeck, vdd: float, port: int) -> EarlyRead:
 def early_points(setup: Setup, offsets: list[dict[int, float]]) -> list[EarlyRead]:
     """Early sense-enable reads, each set of offsets run after either history; every read stands alone."""
     built = [early_job(setup, moments, history) for moments in offsets for history in HISTORIES]
+    return port_reads(setup, built, "early", EarlyRead, read_early)
+
+
+def port_reads(setup: Setup, built: list, kind: str, read_class: type, reader) -> list:
+    """Every port of every (job, deck) read by `reader(wave, deck, vdd, port)`, in job and port order."""
     vdd = setup.corner.vdd
 
     def read(index, _, wave):
         deck = built[index][1]
-        return [read_early(wave, deck.for_port(port), vdd, port) for port in sorted(deck.ports)]
+        return [reader(wave, deck.for_port(port), vdd, port) for port in sorted(deck.ports)]
 
-    found = setup.measure([job for job, _ in built], "early", EarlyRead, read)
-    return [early_read for job_reads in found for early_read in job_reads[0]]
+    found = setup.measure([job for job, _ in built], kind, read_class, read)
+    return [item for job_reads in found for item in job_reads[0]]
 
 
 # Edges of the measured cycle
@@ -416,11 +421,4 @@ def read_edges(wave: dict, deck: PathDeck, vdd: float, port: int) -> DeckEdges:
 def edge_points(setup: Setup, slew: float, cload: float) -> list[DeckEdges]:
     """The edges of both ports at one point, after either history."""
     built = [path_job(setup, slew, cload, history) for history in HISTORIES]
-    vdd = setup.corner.vdd
-
-    def read(index, _, wave):
-        deck = built[index][1]
-        return [read_edges(wave, deck.for_port(port), vdd, port) for port in sorted(deck.ports)]
-
-    found = setup.measure([job for job, _ in built], "edges", DeckEdges, read)
-    return [edges for job_reads in found for edges in job_reads[0]]
+    return port_reads(setup, built, "edges", DeckEdges, read_edges)
