@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 MACRO ?= sky130_sram_1kbyte_1rw1r_32x256_8
 CORNER ?= tt_025C_1v80
 
-.PHONY: all build test sample refit keys fresh signoff clean
+.PHONY: all build test sample refit keys fresh fullread signoff clean
 
 all: build
 
@@ -32,6 +32,9 @@ keys: $(BIN)/edgeaccess
 
 fresh: $(BIN)/edgeaccess
 	$(BIN)/python -m edgeaccess fresh --macro $(MACRO) --corner $(CORNER)
+
+fullread: $(BIN)/edgeaccess
+	$(BIN)/python -m edgeaccess fullread --macro $(MACRO) --corner $(CORNER)
 
 signoff: build
 	signoff run signoff/edgeaccess.toml

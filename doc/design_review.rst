@@ -41,8 +41,11 @@ ngspice decks built from the kit's subcircuits, at tt and 1.8 V unless a row nam
      - The path deck keeps every cell of the addressed row and columns. Only idle lines are cut.
      - ``slicer.path_cells`` keeps every cell of the addressed rows and column, and both replica columns whole
        (``tests/test_slicer.py::test_cut_keeps_rows_and_column``,
-       ``test_cut_of_other_port_keeps_the_other_replica``). The comparison with whole-macro reads is not built
-       yet. It comes with issue 12 (pending row ``plan:fullread``).
+       ``test_cut_of_other_port_keeps_the_other_replica``). The ``fullread`` bench compares the calculator with
+       committed whole-macro reads of both ports (spec row ``fullread_worst_pct``, 7.7% at tt against 10%), and
+       ``doc/readpath.md`` ("Against the whole macro") sets the path deck beside them at the same address.
+       Access and both transitions agree within 4.2%. The reset misses by up to 7.6% because the cut drops the
+       other bits' selected columns (pending row ``plan:fullread:cut-reset``).
    * - O3
      - high
      - With the stages split at ``dint_bar`` 50%, the laws depend on each other. ``dint_bar`` to ``dout`` is
@@ -181,7 +184,11 @@ ngspice decks built from the kit's subcircuits, at tt and 1.8 V unless a row nam
      - One full-macro transient reads both ports. The deck text is built from the corner, the addresses and a
        fixed stimulus, the reads run as a background batch, and the first read is timed end to end. The compiled
        netlist is the lever if more speed is needed.
-     - Not built yet. It comes with issue 12 (pending row ``plan:fullread``).
+     - ``full_read.py`` builds the full deck from the corner, the addresses and the path deck's stimulus, and
+       one transient reads both ports. The eight reference runs (four whole-macro, four path-deck) ran as one
+       background batch in 12 minutes on 8 workers, and each whole-macro read took 680 to 718 CPU s and 0.72 GB
+       (``doc/budget.md``). ``fullread.json`` keeps each run's key and CPU seconds, and the ``fullread`` bench
+       fails on a stale key (``tests/test_full_read.py``).
 
 Round after the first landing
 -----------------------------

@@ -204,6 +204,16 @@ def test_sample_replaces_the_folder_whole(workspace):
     assert sorted(path.name for path in workspace.target.parent.iterdir()) == [CORNER]
 
 
+def test_sample_keeps_the_whole_macro_record_unless_the_build_made_one(workspace):
+    for name in (build.library_name(MACRO, CORNER), "errors.md", "model.json"):
+        shutil.copyfile(SAMPLE / name, workspace.source / name)
+    build.sample(MACRO, CORNER)
+    assert (workspace.target / build.FULL_RECORD).read_bytes() == (SAMPLE / build.FULL_RECORD).read_bytes()
+    (workspace.source / build.FULL_RECORD).write_text('{"runs": []}\n')
+    build.sample(MACRO, CORNER)
+    assert (workspace.target / build.FULL_RECORD).read_text() == '{"runs": []}\n'
+
+
 def test_sample_of_a_bogus_corner_creates_nothing(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert cli.main(["sample", "--corner", "xx_bogus"]) == 1

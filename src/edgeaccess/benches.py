@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from . import build, flow, liberty, model, netlist, read_path, sense_stage, shipped
+from . import build, flow, full_read, liberty, model, netlist, read_path, sense_stage, shipped
 from .header import Corner, LibertyError, read_text
 from .load import PiecewiseLoad
 from .sense import SenseLaw
@@ -352,7 +352,11 @@ def compare_shipped(written: dict, every: dict, kit: dict) -> dict:
 
 def run(name: str, macro: str, cores: int | None) -> int:
     setup = setup_from_signoff(macro, cores)
-    if name == "readpath":
+    if name == "fullread":
+        # The record's decks are built again from the kit netlist that [library] names, with the kit's model
+        # header, exactly as the build made them, so that each run's key can be compared.
+        figures = full_read.figures(macro, setup.corner.name)
+    elif name == "readpath":
         figures = readpath(setup)
     elif name == "laws":
         figures = laws(setup)

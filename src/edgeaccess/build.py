@@ -360,6 +360,10 @@ def build(macro: str, corner_name: str, out: Path | None = None, cores: int | No
     return path
 
 
+# Record of the whole-macro reference reads, beside the committed sample
+FULL_RECORD = "fullread.json"
+
+
 def committed_folder(macro: str, corner: str) -> Path:
     return Path("results") / macro / corner
 
@@ -456,6 +460,11 @@ def sample(macro: str, corner: str) -> Path:
     staged.mkdir(parents=True)
     for name in (library.name, report.name, "model.json"):
         shutil.copyfile(source / name, staged / name)
+    # the whole-macro record is made apart from the build, so the committed one stays unless a new one was made
+    for folder in (source, target):
+        if (folder / FULL_RECORD).is_file():
+            shutil.copyfile(folder / FULL_RECORD, staged / FULL_RECORD)
+            break
     if target.exists():
         target.rename(retired)
     staged.rename(target)

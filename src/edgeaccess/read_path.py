@@ -8,10 +8,11 @@ from string import Template
 from . import flow, measure, runs
 from .flow import C_REF, Setup
 from .netlist import Netlist
-from .slicer import CELL, Access, column_of, path_cells, row_of, split_net
+from .slicer import CELL, Access, column_of, path_cells, row_of, split_net, whole_macro
 
-# Peak RSS of one path-deck worker, for its memory slot
+# Peak RSS of one path-deck and one full-deck worker, for their memory slots
 PATH_RSS_GB = 0.15
+FULL_RSS_GB = 0.7
 
 # Tran settings
 # The path deck starts from its initial conditions (uic) because its operating point took over 8 minutes of
@@ -108,7 +109,7 @@ class PathDeck:
 def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, *, port: int,
               first: int, second: int, bit: int, data: int, history: str, clocking: Clocking, cload: float,
               words: int, word_bits: int, mux: int, both_ports: bool = False,
-              early_en: dict[int, float] | None = None) -> PathDeck:
+              early_en: dict[int, float] | None = None, whole: bool = False) -> PathDeck:
     """Two reads on `port`: `first` holds the opposite of `data` or the same, as `history` says, and `second`
     holds `data`; the second is measured.
 
@@ -118,6 +119,8 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
 
     `early_en` gives a port's sense enable in the measured read a rising edge of its own at that time (s, 50%),
     ahead of the control logic's, so that the latch fires while dout has not moved.
+
+    With `whole` the array is not cut: the deck is the full macro, compiled, and every bitcell is given its state.
     """
     if history not in HISTORIES:
         raise ValueError(f"history must be one of {', '.join(HISTORIES)}, not {history!r}")
@@ -128,7 +131,7 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
     address_bits = (words - 1).bit_length()
     readers = (0, 1) if both_ports else (port,)
     reads = [Access(reader, address, bit) for reader in readers for address in (first, second)]
-    sliced = path_cells(kit, macro, reads, mux)
+    sliced = whole_macro(kit, macro) if whole else path_cells(kit, macro, reads, mux)
     body, compiled = compiler.compile(sliced.subckts)
 
     ports = [net(name) for name in kit[macro].ports]
@@ -169,7 +172,7 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
     first_data = 1 - data if history == "opposite" else data
     rows = {row_of(first, mux): first_data, row_of(second, mux): data}
     kept = [(int(m[1]), int(m[2])) for m in (CELL.match(i.name) for i in kit["bitcell_array"].instances)
-            if int(m[1]) in rows or int(m[2]) == column]
+            if whole or int(m[1]) in rows or int(m[2]) == column]
     initial = []
     for row, col in kept:
         stored = rows[row] if col == column and row in rows else (1 - data if col == column else (row + col) % 2)
@@ -193,7 +196,8 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
         }
 
     probes = {reader: port_probes(reader) for reader in readers}
-    deck = Template((flow.DECKS / "path_read.sp").read_text()).substitute(
+    template = "full_read.sp" if whole else "path_read.sp"
+    deck = Template((flow.DECKS / template).read_text()).substitute(
         macro=macro, port=" and ".join(map(str, readers)), first=first, second=second, bit=bit, history=history,
         corner=corner,
         header=header.strip(), supply=f"{supply:g}", cells=compiled.text + cells + body, cload=f"{cload:.6g}",
@@ -232,21 +236,31 @@ def path_reads(port: int, words: int, mux: int) -> tuple[int, int]:
     return first, second
 
 
-def path_job(setup: Setup, slew: float, cload: float, history: str) -> tuple[runs.Job, PathDeck]:
+def path_job(setup: Setup, slew: float, cload: float, history: str, *, addresses: tuple[int, int] | None = None,
+             bit: int = 0, whole: bool = False) -> tuple[runs.Job, PathDeck]:
     """Both ports read the same addresses on the same clock edges, the slower case of second review case 1,
-    and each port's dout carries `cload`. One run gives the figures of both ports."""
+    and each port's dout carries `cload`. One run gives the figures of both ports.
+
+    The tables' reads use `path_reads` and bit 0; `addresses` and `bit` move the read elsewhere, and `whole`
+    reads the uncut macro."""
     views = setup.views
-    first, second = path_reads(0, views.words, views.mux)
+    first, second = addresses or path_reads(0, views.words, views.mux)
     clocking = Clocking(PERIOD, HIGH, slew, measured_low=MEASURED_LOW)
     deck = path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
-                     port=0, first=first, second=second, bit=0, data=1, history=history, clocking=clocking,
-                     cload=cload, words=views.words, word_bits=views.word_bits, mux=views.mux, both_ports=True)
+                     port=0, first=first, second=second, bit=bit, data=1, history=history, clocking=clocking,
+                     cload=cload, words=views.words, word_bits=views.word_bits, mux=views.mux, both_ports=True,
+                     whole=whole)
     # a heavy load stretches the reset's fall, so its run goes on for another nanosecond
     stop = deck.edges[4][0] + 2.5e-9 + (1e-9 if cload > C_REF else 0.0)
     vectors = tuple(f"v({node})" for probes in deck.ports.values() for node in probes.values())
     point = runs.Point((PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
     label = f"path slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after {history}"
-    return runs.Job(deck.text, [point], kind="path", rss_gb=PATH_RSS_GB, item=label), deck
+    if whole:
+        label = f"full at {second} bit {bit} slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after {history}"
+    elif addresses is not None or bit:
+        label = f"path at {second} bit {bit} slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after {history}"
+    rss = FULL_RSS_GB if whole else PATH_RSS_GB
+    return runs.Job(deck.text, [point], kind="path", rss_gb=rss, item=label), deck
 
 
 def history_value(time, dout, moment: float, vdd: float) -> int:

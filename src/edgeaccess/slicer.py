@@ -132,6 +132,13 @@ def path_cells(kit: Netlist, macro: str, reads: list[Access], mux: int) -> Slice
     return Sliced(text, f"{kit[macro].name}{CUT}", others, cells, devices)
 
 
+def whole_macro(kit: Netlist, macro: str) -> Sliced:
+    """The macro as the kit gives it, in the form of a cut that keeps everything."""
+    cells = sum(1 for instance in kit["bitcell_array"].instances if CELL.match(instance.name))
+    devices = sum(kit.devices(macro).values())
+    return Sliced("", kit[macro].name, kit.closure(macro), cells, devices)
+
+
 def split_net(text: str, subckt: str, instance: str, net: str, new: str) -> str:
     """`instance` inside `subckt` takes `new` in place of `net`, and both nets become the last ports of `subckt`,
     so that the deck can drive `new` itself and still watch `net`."""

@@ -1,0 +1,191 @@
+"""Whole-macro reference reads: the kit macro uncut, compiled, with the path deck's stimulus, beside the path deck
+at the same address and points, and the calculator against them."""
+
+from __future__ import annotations
+
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+from . import build, flow, read_path, records
+from .read_path import HISTORIES, PathRead
+
+# History and measured words of the reference reads, and the bit read
+# Rows 60 and 100 of column select 1 and bit 21 (physical column 43), so that row, column select and bit all
+# differ from the tables' reads (rows 1 and 5, column select 0, bit 0).
+ADDRESSES = (121, 201)
+BIT = 21
+
+# (slew, load) of the reference reads: one on the table grid, one off it in both axes
+POINTS = ((5e-12, 6.89e-15), (20e-12, 18e-15))
+
+# Figures of the gate, and those that the path deck is held to against the whole macro
+GATED = ("access", "reset")
+FIGURES = ("access", "reset", "rise_transition", "fall_transition")
+
+# Bounds (%): the calculator against the whole macro (the spec row's), and the path deck against the whole macro
+# at the same address on every figure
+GATE_PCT = 10.0
+CUT_BOUND_PCT = 5.0
+
+RECORD = build.FULL_RECORD
+
+
+class FullReadError(ValueError):
+    pass
+
+
+def jobs(setup: flow.Setup) -> list[tuple[tuple[float, float, str], tuple]]:
+    """((slew, load, deck), (job, deck)) of every reference run: the full deck and the path deck, after either
+    history, at every point."""
+    built = []
+    for slew, cload in POINTS:
+        for history in HISTORIES:
+            for whole in (True, False):
+                job = read_path.path_job(setup, slew, cload, history, addresses=ADDRESSES, bit=BIT, whole=whole)
+                built.append(((slew, cload, "full" if whole else "path"), job))
+    return built
+
+
+def reads(setup: flow.Setup) -> dict[tuple[float, float, str], list[PathRead]]:
+    """Per (slew, load, deck) the reads of both ports, each the worse of the two histories."""
+    built = jobs(setup)
+    vdd = setup.corner.vdd
+
+    def read(index, _, wave):
+        (slew, cload, kind), (job, deck) = built[index]
+        try:
+            return [read_path.read_path(wave, deck.for_port(port), vdd, port, slew, cload)
+                    for port in sorted(deck.ports)]
+        except read_path.measure.MeasureError as error:
+            raise read_path.measure.MeasureError(f"{setup.corner.name}, {job.label}: {error}") from None
+
+    found = setup.measure([job for _, (job, _) in built], "path", PathRead, read)
+    grouped: dict[tuple, dict[int, list[PathRead]]] = {}
+    for (point, _), job_reads in zip(built, found):
+        for path_read in job_reads[0]:
+            grouped.setdefault(point, {}).setdefault(path_read.port, []).append(path_read)
+    return {point: [read_path.worse(group) for _, group in sorted(ports.items())] for point, ports in grouped.items()}
+
+
+# Record
+
+def record_path(macro: str, corner: str, folder: Path | None = None) -> Path:
+    return (folder or build.committed_folder(macro, corner)) / RECORD
+
+
+def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
+    """Run the reference reads and write their record into the build folder, each run with its CPU seconds."""
+    setup = flow.Setup(macro, build.check_inputs(macro, corner), cores=cores)
+    reads(setup)
+    earlier = {}
+    for folder in (build.out_folder(macro, corner), build.committed_folder(macro, corner)):
+        path = record_path(macro, corner, folder)
+        if path.is_file():
+            earlier |= {run["key"]: run for run in json.loads(path.read_text())["runs"]}
+    runs = []
+    for run in setup.records:
+        label = run["run"].rsplit(" #", 1)[0]
+        entry = setup.ledger.entries[label]
+        if entry.runs:
+            cpu = entry.cpu_seconds
+        elif run["key"] in earlier:
+            cpu = earlier[run["key"]]["cpu_seconds"]
+        else:
+            raise FullReadError(f"{run['run']} came from the cache and no record gives its CPU seconds; "
+                                "delete its cache entry and run again")
+        runs.append(run | {"cpu_seconds": cpu})
+    record = {"macro": macro, "corner": corner, "addresses": list(ADDRESSES), "bit": BIT,
+              "points": [list(point) for point in POINTS], "runs": runs}
+    path = record_path(macro, corner, build.out_folder(macro, corner))
+    flow.write_json(path, record)
+    print(setup.ledger.table())
+    print(f"wrote {path}")
+    return path
+
+
+def load_record(path: Path, macro: str, corner: str) -> dict:
+    if not path.is_file():
+        raise FullReadError(f"{path} is missing; edgeaccess fullread writes it and sample commits it")
+    try:
+        record = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise FullReadError(f"{path} is not JSON: {error}") from None
+    for key in ("macro", "corner", "addresses", "bit", "points", "runs"):
+        if key not in record:
+            raise FullReadError(f"{path} has no {key}")
+    if (record["macro"], record["corner"]) != (macro, corner):
+        raise FullReadError(f"{path} holds {record['macro']} {record['corner']}, not {macro} {corner}")
+    if (tuple(record["addresses"]), record["bit"]) != (ADDRESSES, BIT):
+        raise FullReadError(f"{path} reads words {record['addresses']} bit {record['bit']}, the code "
+                            f"{list(ADDRESSES)} bit {BIT}")
+    if [tuple(point) for point in record["points"]] != list(POINTS):
+        raise FullReadError(f"{path} holds the points {record['points']}, the code {[list(p) for p in POINTS]}")
+    for run in record["runs"]:
+        if not isinstance(run.get("cpu_seconds"), (int, float)) or run["cpu_seconds"] <= 0:
+            raise FullReadError(f"{path}: run '{run.get('run')}' gives no CPU seconds")
+    return record
+
+
+def replayed_reads(macro: str, corner: str, record: dict, source: str) -> dict:
+    """The recorded reads, each run's key regenerated from the current code and kit; a stale run fails."""
+    setup = flow.Setup(macro, build.check_inputs(macro, corner),
+                       replay=records.Replay(record["runs"], source, strict=True))
+    found = reads(setup)
+    unused = setup.replay.unused()
+    if unused:
+        raise records.RecordError(f"{unused[0]} ({len(unused)} in all)")
+    return found
+
+
+# Comparison
+
+def compare(found: dict, models: dict) -> dict:
+    """The calculator against the whole macro on the gated figures, and the path deck against the whole macro
+    on every figure, per point and port."""
+    rows = []
+    for slew, cload in POINTS:
+        full = {read.port: read for read in found.get((slew, cload, "full"), [])}
+        path = {read.port: read for read in found.get((slew, cload, "path"), [])}
+        for port in sorted(models):
+            if port not in full or port not in path:
+                raise FullReadError(f"no {'full' if port not in full else 'path'}-deck read of port {port} at "
+                                    f"{slew * 1e12:g} ps, {cload * 1e15:g} fF")
+            for figure in FIGURES:
+                reference = getattr(full[port], figure)
+                row = {"port": port, "slew": slew, "load": cload, "figure": figure, "full": reference,
+                       "path": getattr(path[port], figure),
+                       "path_pct": percent(getattr(path[port], figure), reference)}
+                if figure in GATED:
+                    value = models[port].value(figure, slew, cload)
+                    row |= {"calculator": value, "calculator_pct": percent(value, reference)}
+                row["cut_miss"] = abs(row["path_pct"]) > CUT_BOUND_PCT
+                rows.append(row)
+    gated = [row for row in rows if "calculator" in row]
+    if not gated:
+        raise FullReadError("no calculator figure was compared with a whole-macro read")
+    return {"fullread_worst_pct": max(abs(row["calculator_pct"]) for row in gated),
+            "fullread_points": len(gated),
+            "fullread_path_worst_pct": max(abs(row["path_pct"]) for row in rows),
+            "fullread_path_misses": sum(row["cut_miss"] for row in rows),
+            "rows": [row | {"miss": "calculator" in row and abs(row["calculator_pct"]) > GATE_PCT} for row in rows]}
+
+
+def percent(value: float, reference: float) -> float:
+    return (value - reference) / reference * 100
+
+
+def figures(macro: str, corner: str) -> dict:
+    """The bench: the committed record, its keys checked, against the calculator of the built model."""
+    path = record_path(macro, corner)
+    record = load_record(path, macro, corner)
+    found = replayed_reads(macro, corner, record, str(path))
+    result = build.load_result(build.out_folder(macro, corner) / "model.json", macro, corner)
+    models = {port_model.port: port_model for port_model in build.port_models(result)}
+    return compare(found, models)
+
+
+def summary(found: dict) -> list[dict]:
+    """The recorded crossings of each port, for the docs."""
+    return [{"slew": slew, "load": cload, "deck": kind, **asdict(read)} for (slew, cload, kind), group in
+            sorted(found.items()) for read in group]

@@ -117,6 +117,19 @@ but counts `law_misses` only among the laws kept. The bench prints `stage_misses
 `tests/faults/sense_tail_length.patch`, which gives every compiled sense amplifier a tail NMOS of twice its
 length, must make it fail through the comparison with the kit's amplifier.
 
+## Against the whole macro
+
+The path deck cuts the array, so `edgeaccess fullread` reads the whole kit macro, uncut and compiled, at two
+points (5 ps, 6.89 fF on the table grid and 20 ps, 18 fF off it), with both ports reading another row, column
+select and bit than the tables' reads, after either history. It runs the path deck at the same address and
+points beside it and writes `fullread.json` into the build folder, and `make sample` commits it with the rest.
+One whole-macro read takes about 700 CPU s and 0.72 GB, so CI never simulates it. The `fullread` bench builds
+each recorded deck again, compares its key with the record (a stale record fails) and prints
+`fullread_worst_pct`, the worst difference between the calculator and the whole macro over both ports, access
+and reset (spec row, at most 10%). At tt it is 7.7%, from port 1's reset. The path deck's reset is up to 7.6%
+late against the whole macro because the cut drops the cells on the other bits' selected columns; that miss
+stands on `signoff/pending`, and `doc/readpath.md` gives every figure.
+
 ## Against the kit's shipped Liberty
 
 The kit ships a Liberty for each macro at tt. Its tables are analytical estimates, not simulation, as the

@@ -31,6 +31,7 @@ point and 10 s a run of the sense amplifier pair.
 | `stage` bench at tt, sense amplifier pairs | 2 | 10 | 20 |
 | `sense` bench at tt, path reads | 2 | 115 | 230 |
 | `shipped` bench at tt | | | 10 |
+| `fullread` bench at tt, its eight decks built again for their keys, no simulation | | | 30 |
 | signoff's own checks | | | 60 |
 | fault sense_tail_length, `stage` bench path reads | 10 | 115 | 1,150 |
 | fault sense_tail_length, `stage` bench sense amplifier pairs | 2 | 10 | 20 |
@@ -38,14 +39,14 @@ point and 10 s a run of the sense amplifier pair.
 | fault dout_rise_fall_swap, `readpath` bench path reads | 8 | 115 | 920 |
 | fault dout_positive_unate, refit | | | 30 |
 | fault dout_positive_unate, `sense` bench path reads | 2 | 115 | 230 |
-| total | | | 6,725 |
+| total | | | 6,755 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build, so it costs one more `stage` bench.
 Faults 2 and 4 change the writer, so their build is `edgeaccess refit`, which writes the Liberty again from the
 committed runs without a simulation, and then one more `readpath` or `sense` bench.
 
-That leaves about 475 CPU seconds for the six further corners, under 80 each, which is less than one path
+That leaves about 445 CPU seconds for the six further corners, under 75 each, which is less than one path
 run. So the further corners cannot each have benches like tt's in a 2-core hour at these prices. Their benches
 will have to share points between the table, sense and stage rows, and a path run must get cheaper (pending row
 `plan:read-arcs:path-budget`). On the 2026-12-19 machine, which took about twice the CPU time a run, tt's CI
@@ -88,6 +89,13 @@ with seven beside them, sense points about 37 s).
 | the same through libngspice | 15,390 | 6.7 s | 96 s | 0.18 GB | `ngspice.Session` with `runs.run_point`, two runs together, 2026-12-20 |
 | the same, operating point with `.ic` instead of `uic` | 13,374 | | no result after 8 min of gmin stepping (stopped) | 0.14 GB | the one-port deck with `tran ... 0 20p`, 2026-12-19 |
 | sense stage, one column | 2,094 | about 6 s | 33 s a point at a 5-ps maximum step | 0.1 GB | the build's ledger, 2026-12-19 |
+| full deck, the macro uncut and compiled, both ports reading | 143,910 | 15 s | 680 to 718 s for 14.6 to 15.6 ns, four beside four path runs | 0.72 GB | the ledger of `edgeaccess fullread` (8 workers, 2026-12-20 13:05 to 13:17) and the workers' RSS sampled every 20 s; front end from `ngspice -b` on the same deck stopped at 20 ps under `/usr/bin/time -v` (34 s in all, 18.8 s of it transient, 0.71 GB) |
+
+The full deck's text is built in under a second (143,910 devices of 47 geometries). Its
+front end in ngspice is loading 6.1 s, subcircuit expansion 9.0 s and parsing 5.2 s as ngspice's `rusage`
+counts them, which overlap, and 15 s of elapsed time in all. One read costs about six path reads. The plan states
+1,572 CPU s and 0.67 GB for one whole-macro read in an earlier batch run. These reads took 680 to 718 s, and the
+difference was not traced.
 
 The path deck's reference read made 811 timepoints (one rejected) and 3,520 Newton iterations. Of its time,
 79% went into device evaluation, 9% into the KLU factorisation and under 4 s into the front end, and 713 of

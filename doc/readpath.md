@@ -83,3 +83,71 @@ the path deck's clock-to-`dout` fall.
 
 Port 1 is about 270 ps slower on access. Its data bitline falls 250 ps later than port 0's after a wordline
 that rises 30 ps earlier, and its replica bitline 90 ps later, so its `s_en` also comes later.
+
+## Against the whole macro
+
+The path deck cuts the array, so it is compared with reads of the whole kit macro (143,910 devices, compiled,
+every bitcell given its state). The full deck is the path deck's text with nothing cut. Both ports read word 121
+(row 60) and then word 201 (row 100), bit 21 of column select 1 (physical column 43), which moves the row, the
+column select and the bit away from the tables' reads. The path deck was run at the same address and points,
+and every read ran after either history, the worse of the two being taken as for the tables. The runs are
+recorded in `results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/fullread.json` (`edgeaccess fullread`,
+2026-12-20, 8 workers).
+
+Crossings of the whole macro after the opposite data, in ps after the clock's falling edge (read) or rising edge
+(reset), at 5 ps and 6.89 fF:
+
+| event | port 0 | port 1 |
+|---|---:|---:|
+| `wl_en` rises | 784 | 755 |
+| wordline of row 100 rises | 971 | 943 |
+| `dout` rises (access) | 2070 | 2353 |
+| `s_en` rises | 2688 | 2815 |
+| after the rising edge: wordline falls | 926 | 876 |
+| `s_en` falls | 1035 | 984 |
+| `dout` falls (reset) | 1936 | 1822 |
+
+Each figure, the whole macro against the path deck at the same address and against the calculator (whose
+tables come from the path deck at rows 1 and 5, bit 0):
+
+| point | port | figure | whole macro | path deck | calculator |
+|---|---:|---|---:|---:|---:|
+| 5 ps, 6.89 fF | 0 | access | 2070.2 | 2073.3 (+0.1%) | 2073.7 (+0.2%) |
+| | 0 | reset | 1936.1 | 1984.3 (+2.5%) | 1984.8 (+2.5%) |
+| | 0 | rise transition | 1312.5 | 1283.9 (-2.2%) | |
+| | 0 | fall transition | 365.1 | 349.9 (-4.2%) | |
+| | 1 | access | 2353.0 | 2343.1 (-0.4%) | 2343.5 (-0.4%) |
+| | 1 | reset | 1821.8 | 1960.7 (+7.6%) | 1961.2 (+7.7%) |
+| | 1 | rise transition | 1200.0 | 1185.4 (-1.2%) | |
+| | 1 | fall transition | 362.0 | 358.7 (-0.9%) | |
+| 20 ps, 18 fF | 0 | access | 2457.3 | 2462.7 (+0.2%) | 2475.6 (+0.7%) |
+| | 0 | reset | 2115.8 | 2153.6 (+1.8%) | 2154.0 (+1.8%) |
+| | 0 | rise transition | 1314.2 | 1286.8 (-2.1%) | |
+| | 0 | fall transition | 621.8 | 612.2 (-1.5%) | |
+| | 1 | access | 2861.0 | 2845.9 (-0.5%) | 2760.0 (-3.5%) |
+| | 1 | reset | 2003.4 | 2135.5 (+6.6%) | 2135.7 (+6.6%) |
+| | 1 | rise transition | 1196.5 | 1182.9 (-1.1%) | |
+| | 1 | fall transition | 620.5 | 607.4 (-2.1%) | |
+
+Access and both transitions of the path deck are within 5% of the whole macro. The reset is not. The path
+deck's reset is 2.5% (port 0) and 7.6% (port 1) late at 5 ps, 6.89 fF, while every crossing after the rising
+edge up to the `dout` fall (`p_en_bar`, wordline, `s_en`, `br`) agrees within 5 ps. Only the `dout` fall moves.
+
+We found the part of the cut that moves it with three more path decks at 5 ps and 6.89 fF after the opposite
+data (scratch runs, 2026-12-20, not committed):
+
+| path deck variant | devices | CPU s | port 0 reset | port 1 reset |
+|---|---:|---:|---:|---:|
+| as cut | 15,390 | 120 | 1984.3 | 1960.7 |
+| with every cell of the 31 other bits' columns of column select 1 | 78,630 | 380 | 1936.1 | 1821.2 |
+| with every cell of the 32 columns of column select 0 | 78,630 | 386 | 1984.6 | 1961.1 |
+| with every other row of those select-1 columns | 46,886 | 226 | 1963.3 | 1893.7 |
+| whole macro | 143,910 | 680 | 1936.1 | 1821.8 |
+
+So the reset depends on the cells on the other bits' bitlines that the column mux connects to their sense
+amplifiers during the read, and the shift scales with the number of cells kept there. The columns that the mux
+leaves unselected do not matter. Keeping those cells would make every path read about 3.2 times as expensive,
+which the two-core CI budget cannot take, so the path deck is unchanged. The miss stands on
+`signoff/pending` (`plan:fullread:cut-reset`). The written reset tables are therefore pessimistic by up to
+7.7% on port 1. The `fullread` bench prints the calculator's worst difference against the whole macro
+(`fullread_worst_pct`, 7.7% here, bound 10%).
