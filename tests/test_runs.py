@@ -176,6 +176,22 @@ def test_two_jobs_in_two_workers_return_in_order(tmp_path, monkeypatch):
 
 
 @pytest.mark.ngspice
+def test_every_job_gets_a_fresh_worker(tmp_path, monkeypatch):
+    started = []
+
+    def counted(*args, **kwargs):
+        started.append(args[1])
+        return start_worker(*args, **kwargs)
+
+    start_worker = runs.start_worker
+    monkeypatch.setattr(runs, "start_worker", counted)
+    jobs = [Job(rc_deck(f"rc{index}", f"{index + 1}k"), [Point(["tran 1p 1n"], ["v(out)"])]) for index in range(3)]
+    results = run_jobs(jobs, cores=1, root=tmp_path)
+    assert started == [0, 0, 0]
+    assert [result[0]["v(out)"][-1] for result in results] == sorted(
+        (result[0]["v(out)"][-1] for result in results), reverse=True)
+
+
 def test_hit_returns_stored_arrays_without_ngspice(tmp_path, monkeypatch):
     job = Job(rc_deck("stored", "1k"), [Point(["tran 1p 3n"], ["v(out)"])])
     spinit = read_spinit()

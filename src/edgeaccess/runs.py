@@ -362,25 +362,24 @@ def worker_main(index: int, folder: str, library: str, spinit: str, inbox, outbo
         outbox.put(("fatal", index, None, None, f"{type(error).__name__}: {error}"))
         return
 
-    while True:
-        task = inbox.get()
-        if task is None:
-            return
-        job_index, deck, points = task
-        point_index = None
-        try:
+    # One job a worker: libngspice 45 gets slower at every circuit it loads into one session (a 1,178-device deck
+    # took 5, 19, 31, 60 and 134 s to load in turn), so each deck gets a fresh process.
+    task = inbox.get()
+    if task is None:
+        return
+    job_index, deck, points = task
+    point_index = None
+    try:
+        start = time.process_time()
+        session.load(deck)
+        outbox.put(("loaded", index, job_index, None, time.process_time() - start))
+        for point_index, (commands, names) in enumerate(points):
             start = time.process_time()
-            session.load(deck)
-            outbox.put(("loaded", index, job_index, None, time.process_time() - start))
-            for point_index, (commands, names) in enumerate(points):
-                start = time.process_time()
-                arrays = run_point(session, commands, names)
-                outbox.put(("point", index, job_index, point_index, (arrays, time.process_time() - start)))
-            outbox.put(("done", index, job_index, None, None))
-        except Exception as error:
-            # the session may be left half loaded, so this worker stops here
-            outbox.put(("error", index, job_index, point_index, f"{type(error).__name__}: {error}"))
-            return
+            arrays = run_point(session, commands, names)
+            outbox.put(("point", index, job_index, point_index, (arrays, time.process_time() - start)))
+        outbox.put(("done", index, job_index, None, None))
+    except Exception as error:
+        outbox.put(("error", index, job_index, point_index, f"{type(error).__name__}: {error}"))
 
 
 @dataclass
@@ -450,16 +449,13 @@ def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, 
                 path_limit: int, runs_folder: Path, library: str, spinit: Path) -> None:
     context = multiprocessing.get_context("spawn")
     outbox = context.Queue()
-    workers = []
+    workers: list[Worker | None] = [None] * min(cores, len(pending))
     waiting = list(pending)
     running_paths = 0
     try:
-        for index in range(min(cores, len(pending))):
-            workers.append(start_worker(context, index, runs_folder / str(index), library, spinit, outbox))
-
-        while waiting or any(worker.job is not None for worker in workers):
-            for worker in workers:
-                if worker.job is not None:
+        while waiting or any(worker is not None and worker.job is not None for worker in workers):
+            for slot, worker in enumerate(workers):
+                if worker is not None and worker.job is not None:
                     continue
                 choice = next(
                     (job_index for job_index in waiting
@@ -468,6 +464,9 @@ def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, 
                 )
                 if choice is None:
                     break
+                if worker is None:
+                    worker = workers[slot] = start_worker(context, slot, runs_folder / str(slot), library, spinit,
+                                                          outbox)
                 waiting.remove(choice)
                 job = batch.jobs[choice]
                 running_paths += job.kind == "path"
@@ -481,7 +480,7 @@ def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, 
                 kind, index, job_index, point_index, payload = outbox.get(timeout=1.0)
             except queue.Empty:
                 for worker in workers:
-                    if worker.job is not None and not worker.process.is_alive():
+                    if worker is not None and worker.job is not None and not worker.process.is_alive():
                         raise failure(batch.jobs[worker.job], worker.point, death(worker))
                 continue
 
@@ -504,8 +503,10 @@ def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, 
             elif kind == "done":
                 ledger.record(job.label, runs=len(job.points), cpu_seconds=batch.cpu[job_index])
                 running_paths -= job.kind == "path"
-                worker.job = worker.point = None
+                worker.process.join(timeout=10)
+                workers[index] = None
     finally:
+        workers = [worker for worker in workers if worker is not None]
         for worker in workers:
             if worker.job is not None:
                 worker.process.terminate()
