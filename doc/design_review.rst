@@ -73,8 +73,11 @@ ngspice decks built from the kit's subcircuits, at tt and 1.8 V unless a row nam
        with the real 44 flops and gates. Setup and hold move by 46 ps in the optimistic direction.
      - The flop slice keeps every load of ``clk_buf``, and the bound on the constraints is set from the spread
        after that.
-     - Not built yet. The flop slice with every load of ``clk_buf`` comes with setup and hold in issue 13
-       (pending row ``plan:setup-hold``).
+     - ``sequential.slice_cells`` keeps the port's control logic and every instance on its ``clk_buf``
+       (``tests/test_sequential.py::test_slice_keeps_the_control_and_every_flop_on_the_clock_buffer``). The
+       searches over it differ from the path deck by at most 4.25 ps at the grid's centre, with 2.25 ps of
+       spread over a bus's bits (``doc/constraints.md``), which set the bound of spec row
+       ``constraint_worst_ps`` (4.25 ps).
    * - L1
      - high
      - The latch remembers the previous read. A 0 read after a 1 came out as 1 at 0.54-1.03 V of bitline
@@ -165,8 +168,9 @@ ngspice decks built from the kit's subcircuits, at tt and 1.8 V unless a row nam
        and all pin capacitances come from two runs. A budget table fixes the sample that CI runs.
      - Searches stop after a set number of steps (``runs.bisect``,
        ``tests/test_runs.py::test_bisect_one_step_short_raises``). ``doc/budget.md`` holds the CPU budget that
-       CI checks (``edgeaccess budget``, ``tests/test_budget.py``). The period and constraint searches are not
-       built yet (issues 13 and 14).
+       CI checks (``edgeaccess budget``, ``tests/test_budget.py``). The constraint searches run every bit of a
+       port in one run, each at its own offset, seed the grid from its centre and stop after 16 rounds
+       (``tests/test_sequential.py``); at tt they took 857 runs. The period searches are not built yet (issue 14).
    * - B4
      - medium
      - Stage decks grow with the product of pin groups, table points and corners. The flop slice needs 5,040
@@ -257,8 +261,10 @@ Its cases were worked by reading and arithmetic, with no simulation.
        in ps and none left out.
      - The kit-median gate compares delay and transition tables only (``shipped.medians``,
        ``tests/test_shipped.py``), and the build leaves out an arc past 25%; at tt both access arcs are left out
-       and stand on the pending list. No constraint is written yet, so none is compared; the report of
-       constraint medians comes with issues 13 and 14.
+       and stand on the pending list. ``errors.md`` reports each written setup and hold table against the
+       shipped one as a median difference in ps, with a relative error only where every shipped value is
+       positive, and leaves none out (``shipped.constraint_differences``, ``tests/test_shipped.py``). Minimum
+       period and pulse width come with issue 14.
 
 Second review
 -------------

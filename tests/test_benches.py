@@ -201,3 +201,46 @@ def test_only_left_out_load_laws_is_no_load_point():
     rows.append({"port": "0", "law": "sense", "left_out": False})
     with pytest.raises(benches.BenchError, match="port 0: no load law point"):
         benches.check_counts(rows, ["0"])
+
+
+# setup and hold against the path deck
+
+def centre_row(bus, port, kind, edge, path, spread=0.0):
+    return {"port": port, "bus": bus, "kind": kind, "edge": edge, "slice": path, "path": path, "spread": spread}
+
+
+def constraint_table(centre):
+    return Table((0.00125, 0.005, 0.04), (0.00125, 0.005, 0.04), [[centre + 0.01] * 3, [0.0, centre, 0.0],
+                                                                  [centre - 0.01] * 3])
+
+
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_constraint_worst_is_taken_in_either_order_and_by_hand(worse_first):
+    from edgeaccess.liberty import Constraint
+    written = [Constraint("addr0", "clk0", "setup_rising", {"rise_constraint": constraint_table(-0.2208),
+                                                            "fall_constraint": constraint_table(-0.1842)})]
+    rows = [centre_row("addr0", 0, "setup", "rise", -223.34e-12, 2.25e-12),
+            centre_row("addr0", 0, "setup", "fall", -186.93e-12)]
+    if not worse_first:
+        rows.reverse()
+    figures = benches.compare_constraints(written, rows)
+    # 220.80 against 223.34 is 2.54 ps; 184.20 against 186.93 is 2.73 ps
+    assert figures["constraint_worst_ps"] == pytest.approx(2.73, abs=1e-9)
+    assert figures["constraint_spread_ps"] == pytest.approx(2.25)
+
+
+def test_constraint_with_rise_and_fall_swapped_is_far_off():
+    from edgeaccess.liberty import Constraint
+    written = [Constraint("addr0", "clk0", "setup_rising", {"rise_constraint": constraint_table(-0.1842),
+                                                            "fall_constraint": constraint_table(-0.2208)})]
+    rows = [centre_row("addr0", 0, "setup", "rise", -223.34e-12), centre_row("addr0", 0, "setup", "fall", -186.93e-12)]
+    assert benches.compare_constraints(written, rows)["constraint_worst_ps"] > 30
+
+
+def test_constraint_missing_from_the_library_fails():
+    from edgeaccess.liberty import Constraint
+    written = [Constraint("addr0", "clk0", "setup_rising", {"rise_constraint": constraint_table(-0.2208)})]
+    with pytest.raises(benches.BenchError, match="no fall_constraint of setup_rising on addr0"):
+        benches.compare_constraints(written, [centre_row("addr0", 0, "setup", "fall", -186.93e-12)])
+    with pytest.raises(benches.BenchError, match="no constraint was compared"):
+        benches.compare_constraints(written, [])

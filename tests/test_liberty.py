@@ -9,7 +9,7 @@ import pytest
 
 from edgeaccess.header import ConditionsError, Corner, HeaderError, LibertyError, Unit, read_header
 from edgeaccess.liberty import (
-    Arc, ToolError, check_opensta, check_yosys, lef_area, read_library, read_structure, write_library,
+    Arc, Constraint, ToolError, check_opensta, check_yosys, lef_area, read_library, read_structure, write_library,
 )
 from edgeaccess.table import Table, TableError
 
@@ -460,3 +460,50 @@ def test_area_must_be_positive(tmp_path, structure, header, value, good):
 def test_cell_must_match_structure(tmp_path, structure, header, area):
     with pytest.raises(ValueError, match="nokit_macro"):
         write_library(tmp_path, "nokit_macro", header, TT, area, structure, ARCS)
+
+
+# setup and hold
+
+CONSTRAINT_SLEWS = (0.00125, 0.005, 0.04)
+SETUP = Table(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, [[-0.031, -0.028, -0.012], [-0.030, -0.027, -0.011],
+                                                   [-0.021, -0.018, -0.002]])
+HOLD = Table(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, [[0.052, 0.050, 0.041], [0.053, 0.051, 0.042],
+                                                  [0.061, 0.059, 0.050]])
+
+
+def constraints():
+    found = []
+    for bus in ("addr0", "csb0"):
+        found.append(Constraint(bus, "clk0", "setup_rising", {"rise_constraint": SETUP, "fall_constraint": HOLD}))
+        found.append(Constraint(bus, "clk0", "hold_rising", {"rise_constraint": HOLD, "fall_constraint": SETUP}))
+    return found
+
+
+def test_constraints_round_trip_and_tools_read_them(tmp_path, structure, header, area):
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, constraints=constraints())
+    text = path.read_text()
+    assert "variable_1 : related_pin_transition;" in text and "variable_2 : constrained_pin_transition;" in text
+    assert "pin (addr0[7:0]) {" in text
+    library = read_library(path)
+    (tmp_path / "arcs").mkdir()
+    assert library.arcs == read_library(write_library(tmp_path / "arcs", CELL, header, TT, area, structure,
+                                                      ARCS)).arcs
+    read = {constraint.key: constraint for constraint in library.constraints}
+    assert len(read) == 4
+    assert read[("addr0", "clk0", "setup_rising")].tables["rise_constraint"].values[2][0] == pytest.approx(-0.021)
+    assert read[("csb0", "clk0", "hold_rising")].tables["rise_constraint"].index_2 == CONSTRAINT_SLEWS
+    check_opensta(path)
+    check_yosys(path)
+
+
+def test_constraint_on_an_output_or_a_data_pin_is_refused(tmp_path, structure, header, area):
+    with pytest.raises(ValueError, match="not an input"):
+        write_library(tmp_path, CELL, header, TT, area, structure, ARCS,
+                      constraints=[Constraint("dout0", "clk0", "setup_rising", {"rise_constraint": SETUP})])
+    with pytest.raises(ValueError, match="not a clock"):
+        write_library(tmp_path, CELL, header, TT, area, structure, ARCS,
+                      constraints=[Constraint("addr0", "csb0", "setup_rising", {"rise_constraint": SETUP})])
+    with pytest.raises(ValueError, match="not a constraint"):
+        Constraint("addr0", "clk0", "rising_edge", {"rise_constraint": SETUP})
+    with pytest.raises(ValueError, match="tables must be"):
+        Constraint("addr0", "clk0", "setup_rising", {"cell_rise": SETUP})

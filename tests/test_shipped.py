@@ -139,3 +139,27 @@ def test_left_out_arcs_stand_on_the_pending_list():
     assert sorted(listed) == sorted(expected)
     assert sorted(map(tuple, model["left_out_arcs"])) == sorted(tuple(line.split()[0].split(":")[2].split("/")[1:])
                                                                for line in listed)
+
+
+# setup and hold against the shipped library
+
+def test_shipped_constraints_are_read_from_every_input():
+    from edgeaccess.liberty import shipped_constraints
+    found = shipped_constraints(KIT_LIB)
+    pins = {key[0] for key in found}
+    assert pins == {"addr0", "addr1", "csb0", "csb1", "din0", "web0", "wmask0"}
+    assert found[("din0", "clk0", "setup_rising", "rise_constraint")].values[1][1] == pytest.approx(0.103)
+    assert found[("din0", "clk0", "hold_rising", "fall_constraint")].values[0][2] == pytest.approx(-0.056)
+
+
+def test_constraint_differences_by_hand():
+    grid = (0.00125, 0.005, 0.04)
+    ours = {("din0", "clk0", "setup_rising", "rise_constraint"): Table(grid, grid, [[-0.2] * 3] * 3),
+            ("din0", "clk0", "hold_rising", "rise_constraint"): Table(grid, grid, [[0.25] * 3] * 3)}
+    theirs = {("din0", "clk0", "setup_rising", "rise_constraint"): Table(grid, grid, [[0.1] * 3] * 3),
+              ("din0", "clk0", "hold_rising", "rise_constraint"): Table(grid, grid, [[-0.05] * 3] * 3)}
+    setup, hold = sorted(shipped.constraint_differences(ours, theirs), key=lambda row: row["timing_type"],
+                         reverse=True)
+    # -200 ps against 100 ps is -300 ps and 300%; 250 ps against -50 ps is +300 ps with no relative error
+    assert setup["median_difference_ps"] == pytest.approx(-300) and setup["median_pct"] == pytest.approx(300)
+    assert hold["median_difference_ps"] == pytest.approx(300) and hold["median_pct"] is None

@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from . import build, flow, full_read, liberty, model, netlist, read_path, sense_stage, shipped
+from . import build, flow, full_read, liberty, model, netlist, read_path, sense_stage, sequential, shipped
 from .header import Corner, LibertyError, read_text
 from .load import PiecewiseLoad
 from .sense import SenseLaw
@@ -350,9 +350,43 @@ def compare_shipped(written: dict, every: dict, kit: dict) -> dict:
     return figures
 
 
+def constraint_figures(macro: str, corner: str) -> dict:
+    """The written setup and hold tables at the grid's centre against the path deck's bisection of the same bus,
+    from the committed record, whose relaxed runs are built again and their keys compared."""
+    path = build.out_folder(macro, corner) / build.library_name(macro, corner)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; the build writes it before signoff runs")
+    source = build.committed_folder(macro, corner) / build.CONSTRAINT_RECORD
+    record = sequential.load_record(source, macro, corner)
+    stale = sequential.relaxed_keys(flow.Setup(macro, build.check_inputs(macro, corner)), record)
+    if stale:
+        raise BenchError(f"{source}: {len(stale)} runs are stale or missing, the first '{stale[0]}'; run "
+                         "edgeaccess constraints again")
+    return compare_constraints(liberty.read_library(path).constraints, sequential.centre_figures(record))
+
+
+def compare_constraints(written, centre: list[dict]) -> dict:
+    tables = {(constraint.bus, constraint.related_pin, constraint.timing_type, name): table
+              for constraint in written for name, table in constraint.tables.items()}
+    rows = []
+    for row in centre:
+        key = (row["bus"], f"clk{row['port']}", f"{row['kind']}_rising", f"{row['edge']}_constraint")
+        if key not in tables:
+            raise BenchError(f"the library has no {key[3]} of {key[2]} on {key[0]} from {key[1]}")
+        value = tables[key].lookup(*(slew * 1e9 for slew in sequential.CENTRE)) * 1e-9
+        rows.append({**row, "liberty": value, "difference": value - row["path"], "miss": False})
+    if not rows:
+        raise BenchError("no constraint was compared")
+    return {"constraint_worst_ps": max(abs(row["difference"]) for row in rows) * 1e12,
+            "constraint_spread_ps": max(row["spread"] for row in rows) * 1e12,
+            "constraint_points": len(rows), "rows": rows}
+
+
 def run(name: str, macro: str, cores: int | None) -> int:
     setup = setup_from_signoff(macro, cores)
-    if name == "fullread":
+    if name == "constraints":
+        figures = constraint_figures(macro, setup.corner.name)
+    elif name == "fullread":
         # The record's decks are built again from the kit netlist that [library] names, with the kit's model
         # header, exactly as the build made them, so that each run's key can be compared.
         figures = full_read.figures(macro, setup.corner.name)

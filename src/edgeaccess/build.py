@@ -2,13 +2,14 @@
 
 from __future__ import annotations
 
+import hashlib
 import json
 import shutil
 import tempfile
 from dataclasses import asdict
 from pathlib import Path
 
-from . import flow, kit, liberty, load, model, read_path, records, sense_stage, shipped
+from . import flow, kit, liberty, load, model, read_path, records, sense_stage, sequential, shipped
 from .header import Corner, LibertyError, read_header, read_text
 from .ngspice import DEFAULT_LIBRARY, read_spinit
 from .sense import FitError, SenseLaw
@@ -283,7 +284,17 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     compared = {median.arc for median in found}
     result["no_kit_reference"] = [list(arc.key) for arc in every if arc.key not in compared]
     written = [arc for arc in every if arc.key not in dropped]
-    liberty.write_library(path, setup.macro, header, setup.corner, area, structure, written)
+    record = constraint_record(setup.macro, setup.corner.name)
+    constraints = []
+    if record is not None:
+        constraints = sequential.liberty_constraints(record)
+        shipped_tables = liberty.shipped_constraints(views.liberty)
+        ours = {constraint.key + (name,): table for constraint in constraints
+                for name, table in constraint.tables.items()}
+        result["constraints"] = {"record": record_digest(record), "centre": sequential.centre_figures(record),
+                                 "shipped": shipped.constraint_differences(ours, shipped_tables)}
+    liberty.write_library(path, setup.macro, header, setup.corner, area, structure, written,
+                          constraints=constraints)
     flow.write_json(out / "model.json", result)
     (out / "errors.md").write_text(errors_report(result))
     return path
@@ -344,6 +355,24 @@ def errors_report(result: dict) -> str:
             lines.append(f"| {check['figure']}, {check['cload'] * 1e15:.2f} fF | {check['ngspice'] * 1e12:.2f} | "
                          f"{check['law'] * 1e12:.2f} | {(check['law'] - check['ngspice']) / check['ngspice'] * 100:+.2f}% |")
         lines.append("")
+    if result.get("constraints"):
+        lines += ["## Setup and hold against the path deck", "",
+                  "Each bus's worst bit at the grid's centre (5 ps clock, 5 ps data), from the committed "
+                  "constraint record:", "",
+                  "| port | input | constraint | flop slice (ps) | path deck (ps) | difference (ps) | spread on the path deck (ps) |",
+                  "|---:|---|---|---:|---:|---:|---:|"]
+        for row in result["constraints"]["centre"]:
+            lines.append(f"| {row['port']} | {row['bus']} | {row['kind']} {row['edge']} | {row['slice'] * 1e12:.2f} | "
+                         f"{row['path'] * 1e12:.2f} | {(row['slice'] - row['path']) * 1e12:+.2f} | "
+                         f"{row['spread'] * 1e12:.2f} |")
+        lines += ["", "Against the shipped Liberty, over its grid (reported, not gated; no constraint is left out):", "",
+                  "| input | constraint | median difference (ps) | median error |", "|---|---|---:|---:|"]
+        for row in result["constraints"]["shipped"]:
+            error = "no relative error: a shipped value is not positive" if row["median_pct"] is None \
+                else f"{row['median_pct']:.1f}%"
+            lines.append(f"| {row['pin']} from {row['related_pin']} | {row['timing_type']} {row['table']} | "
+                         f"{row['median_difference_ps']:+.1f} | {error} |")
+        lines.append("")
     return "\n".join(lines) + "\n"
 
 
@@ -360,8 +389,25 @@ def build(macro: str, corner_name: str, out: Path | None = None, cores: int | No
     return path
 
 
-# Record of the whole-macro reference reads, beside the committed sample
+# Records made apart from the build, beside the committed sample: the whole-macro reference reads and the setup
+# and hold searches
 FULL_RECORD = "fullread.json"
+CONSTRAINT_RECORD = "constraints.json"
+SEPARATE_RECORDS = (FULL_RECORD, CONSTRAINT_RECORD)
+
+
+def constraint_record(macro: str, corner: str) -> dict | None:
+    """The setup and hold record of the corner: the build folder's, made by `edgeaccess constraints`, or else the
+    committed one; None where neither exists."""
+    for folder in (out_folder(macro, corner), committed_folder(macro, corner)):
+        path = folder / CONSTRAINT_RECORD
+        if path.is_file():
+            return sequential.load_record(path, macro, corner)
+    return None
+
+
+def record_digest(record: dict) -> str:
+    return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
 
 
 def committed_folder(macro: str, corner: str) -> Path:
@@ -460,11 +506,13 @@ def sample(macro: str, corner: str) -> Path:
     staged.mkdir(parents=True)
     for name in (library.name, report.name, "model.json"):
         shutil.copyfile(source / name, staged / name)
-    # the whole-macro record is made apart from the build, so the committed one stays unless a new one was made
-    for folder in (source, target):
-        if (folder / FULL_RECORD).is_file():
-            shutil.copyfile(folder / FULL_RECORD, staged / FULL_RECORD)
-            break
+    # the whole-macro and constraint records are made apart from the build, so a committed one stays unless a new
+    # one was made
+    for name in SEPARATE_RECORDS:
+        for folder in (source, target):
+            if (folder / name).is_file():
+                shutil.copyfile(folder / name, staged / name)
+                break
     if target.exists():
         target.rename(retired)
     staged.rename(target)

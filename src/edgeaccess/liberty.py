@@ -28,6 +28,10 @@ TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 CELL_FLAGS = ("interface_timing", "dont_use", "map_only", "dont_touch")
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+RELATED_VARIABLE = "related_pin_transition"
+CONSTRAINED_VARIABLE = "constrained_pin_transition"
 
 
 class ToolError(RuntimeError):
@@ -233,6 +237,29 @@ class Arc:
         return self.bus, self.related_pin, self.timing_type
 
 
+@dataclass(frozen=True)
+class Constraint:
+    """Setup or hold of an input against a clock edge: tables over the related (clock) and the constrained pin
+    transition, both in ns, values in ns."""
+    bus: str
+    related_pin: str
+    timing_type: str
+    tables: Mapping[str, Table]
+
+    def __post_init__(self):
+        if self.timing_type not in CONSTRAINT_TYPES:
+            raise ValueError(f"constraint on {self.bus}: timing_type '{self.timing_type}' is not a constraint")
+        tables = dict(self.tables)
+        if not tables or set(tables) - set(CONSTRAINT_TABLES):
+            raise ValueError(f"constraint on {self.bus} from {self.related_pin}: tables must be "
+                             f"{' and/or '.join(CONSTRAINT_TABLES)}, not {', '.join(tables) or 'none'}")
+        object.__setattr__(self, "tables", {name: tables[name] for name in CONSTRAINT_TABLES if name in tables})
+
+    @property
+    def key(self) -> tuple[str, str, str]:
+        return self.bus, self.related_pin, self.timing_type
+
+
 # writer
 
 def _number(value: float) -> str:
@@ -279,6 +306,32 @@ def _written_axes(table: Table, scale: _Scale) -> tuple[tuple[str, ...], tuple[s
 
 def _template_name(slews: tuple[str, ...], loads: tuple[str, ...]) -> str:
     return "slew_" + "_".join(_tag(text) for text in slews) + "__load_" + "_".join(_tag(text) for text in loads)
+
+
+def _constraint_axes(table: Table, scale: _Scale) -> tuple[tuple[str, ...], tuple[str, ...]]:
+    return (_written_axis(table.index_1, scale.time, "index_1"),
+            _written_axis(table.index_2, scale.time, "index_2"))
+
+
+def _constraint_template(related: tuple[str, ...], constrained: tuple[str, ...]) -> str:
+    return ("related_" + "_".join(_tag(text) for text in related) + "__constrained_"
+            + "_".join(_tag(text) for text in constrained))
+
+
+def _check_constraints(structure: Structure, constraints: list[Constraint]) -> None:
+    seen = set()
+    for constraint in constraints:
+        port = structure.port(constraint.bus)
+        if port is None or port.direction != "input":
+            raise ValueError(f"constraint on '{constraint.bus}', which is not an input of cell {structure.cell}")
+        related = structure.port(constraint.related_pin)
+        if related is None or not related.clock:
+            raise ValueError(f"constraint on {constraint.bus} related to '{constraint.related_pin}', which is not "
+                             "a clock")
+        if constraint.key in seen:
+            raise ValueError(f"two {constraint.timing_type} constraints on {constraint.bus} from "
+                             f"{constraint.related_pin}")
+        seen.add(constraint.key)
 
 
 def _check_arcs(structure: Structure, arcs: list[Arc]) -> None:
@@ -342,10 +395,24 @@ def _table_lines(name: str, template: str, texts: list[list[str]], indent: str) 
     return lines
 
 
+def _timing_lines(timing: Arc | Constraint, extra: list[str], axes, template_name, scale: _Scale,
+                  indent: str) -> list[str]:
+    lines = [f"{indent}timing () {{", f'{indent}    related_pin : "{timing.related_pin}";',
+             f"{indent}    timing_type : {timing.timing_type};"]
+    lines += [f"{indent}    {line}" for line in extra]
+    for table_name, table in timing.tables.items():
+        texts = [[_number(value * scale.time) for value in row] for row in table.values]
+        lines += _table_lines(table_name, template_name(*axes(table, scale)), texts, indent + "    ")
+    lines.append(f"{indent}}}")
+    return lines
+
+
 def write_library(path: str | Path, cell: str, header: Header, corner: Corner, area: float,
-                  structure: Structure, arcs: Iterable[Arc], shipped: str | Path | None = None) -> Path:
+                  structure: Structure, arcs: Iterable[Arc], shipped: str | Path | None = None,
+                  constraints: Iterable[Constraint] = ()) -> Path:
     """Write the library <cell>__<corner> with one cell; path is a directory or that file name."""
     arcs = list(arcs)
+    constraints = list(constraints)
     name = f"{cell}__{corner.name}"
     target = Path(path)
     if target.is_dir():
@@ -364,6 +431,7 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
             raise ValueError(f"pg_pin {pg_pin.name} uses voltage {pg_pin.voltage_name}, "
                              f"not one of {', '.join(sorted(supplies))}")
     _check_arcs(structure, arcs)
+    _check_constraints(structure, constraints)
 
     # templates
     scale = _Scale(header)
@@ -382,6 +450,20 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
             f"        variable_2 : {LOAD_VARIABLE};",
             f'        index_1 ("{", ".join(slews)}");',
             f'        index_2 ("{", ".join(loads)}");',
+            "    }",
+        ]
+    constraint_templates: dict[str, tuple[tuple[str, ...], tuple[str, ...]]] = {}
+    for constraint in constraints:
+        for table in constraint.tables.values():
+            axes = _constraint_axes(table, scale)
+            constraint_templates[_constraint_template(*axes)] = axes
+    for template, (related, constrained) in constraint_templates.items():
+        lines += [
+            f"    lu_table_template ({template}) {{",
+            f"        variable_1 : {RELATED_VARIABLE};",
+            f"        variable_2 : {CONSTRAINED_VARIABLE};",
+            f'        index_1 ("{", ".join(related)}");',
+            f'        index_2 ("{", ".join(constrained)}");',
             "    }",
         ]
     lines.append("")
@@ -431,24 +513,18 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
             lines.append("            }")
 
         port_arcs = [arc for arc in arcs if arc.bus == port.name]
+        port_constraints = [constraint for constraint in constraints if constraint.bus == port.name]
         indent = "            "
-        if port_arcs and port.kind == "bus":
+        if (port_arcs or port_constraints) and port.kind == "bus":
             bus_type = structure.bus_type(port.bus_type)
             lines.append(f"{indent}pin ({port.name}[{bus_type.bit_from}:{bus_type.bit_to}]) {{")
             indent += "    "
         for arc in port_arcs:
-            lines += [
-                f"{indent}timing () {{",
-                f'{indent}    related_pin : "{arc.related_pin}";',
-                f"{indent}    timing_type : {arc.timing_type};",
-                f"{indent}    timing_sense : {arc.timing_sense};",
-            ]
-            for table_name, table in arc.tables.items():
-                texts = [[_number(value * scale.time) for value in row] for row in table.values]
-                template = _template_name(*_written_axes(table, scale))
-                lines += _table_lines(table_name, template, texts, indent + "    ")
-            lines.append(f"{indent}}}")
-        if port_arcs and port.kind == "bus":
+            lines += _timing_lines(arc, [f"timing_sense : {arc.timing_sense};"], _written_axes, _template_name,
+                                   scale, indent)
+        for constraint in port_constraints:
+            lines += _timing_lines(constraint, [], _constraint_axes, _constraint_template, scale, indent)
+        if (port_arcs or port_constraints) and port.kind == "bus":
             lines.append("            }")
         lines.append("        }")
 
@@ -467,6 +543,7 @@ class Library:
     conditions: OperatingConditions
     area: float
     arcs: tuple[Arc, ...]
+    constraints: tuple[Constraint, ...] = ()
 
     @property
     def tables(self) -> dict[tuple[str, str, str, str], Table]:
@@ -503,19 +580,20 @@ def _axis_of(group: Group, name: str) -> list[float] | None:
     return rows[0]
 
 
-def _templates(library: Group) -> dict[str, tuple[list[float] | None, list[float] | None]]:
+def _templates(library: Group, variables: tuple[str, str] = (SLEW_VARIABLE, LOAD_VARIABLE),
+               ) -> dict[str, tuple[list[float] | None, list[float] | None]]:
     templates = {}
     for group in library.groups("lu_table_template"):
-        if group.attribute("variable_1") != SLEW_VARIABLE or group.attribute("variable_2") != LOAD_VARIABLE:
+        if (group.attribute("variable_1"), group.attribute("variable_2")) != variables:
             continue
         templates[group.name] = (_axis_of(group, "index_1"), _axis_of(group, "index_2"))
     return templates
 
 
-def _read_table(group: Group, templates: Mapping, scale: _Scale) -> Table:
+def _read_table(group: Group, templates: Mapping, scale: _Scale, second: str = "load") -> Table:
     if group.name not in templates:
         raise LibertyError(f"line {group.line}: {group.kind} uses template '{group.name}', "
-                           "which is not a slew by load template")
+                           f"which is not a {'slew by load' if second == 'load' else 'constraint'} template")
     slews, loads = templates[group.name]
     slews = _axis_of(group, "index_1") or slews
     loads = _axis_of(group, "index_2") or loads
@@ -526,8 +604,9 @@ def _read_table(group: Group, templates: Mapping, scale: _Scale) -> Table:
         raise LibertyError(f"line {group.line}: {group.kind} has {len(found)} values statements")
     values = _number_list(found[0].args, f"line {found[0].line}: values")
     try:
+        factor = scale.load if second == "load" else scale.time
         return Table([scale.from_file(value, scale.time) for value in slews],
-                     [scale.from_file(value, scale.load) for value in loads],
+                     [scale.from_file(value, factor) for value in loads],
                      [[scale.from_file(value, scale.time) for value in row] for row in values])
     except TableError as error:
         raise LibertyError(f"line {group.line}: {group.kind}: {error}") from None
@@ -542,6 +621,18 @@ def _read_arc(bus: str, timing: Group, templates: Mapping, scale: _Scale) -> Arc
     try:
         return Arc(bus, _need(timing, "related_pin"), _need(timing, "timing_type"),
                    _need(timing, "timing_sense"), tables)
+    except ValueError as error:
+        raise LibertyError(f"line {timing.line}: {error}") from None
+
+
+def _read_constraint(bus: str, timing: Group, templates: Mapping, scale: _Scale) -> Constraint:
+    unknown = [group.kind for group in timing.groups() if group.kind not in CONSTRAINT_TABLES]
+    if unknown:
+        raise LibertyError(f"line {timing.line}: constraint on {bus} holds {', '.join(unknown)}")
+    tables = {group.kind: _read_table(group, templates, scale, "constrained")
+              for group in timing.groups()}
+    try:
+        return Constraint(bus, _need(timing, "related_pin"), _need(timing, "timing_type"), tables)
     except ValueError as error:
         raise LibertyError(f"line {timing.line}: {error}") from None
 
@@ -583,14 +674,19 @@ def read_library(path: str | Path) -> Library:
         templates = _templates(library)
         cell = _only_cell(library, path)
 
-        arcs = []
+        constraint_templates = _templates(library, (RELATED_VARIABLE, CONSTRAINED_VARIABLE))
+        arcs, constraints = [], []
         for port in cell.groups():
             if port.kind not in ("bus", "pin"):
                 continue
             holders = [port] + (port.groups("pin") if port.kind == "bus" else [])
             for holder in holders:
-                arcs += [_read_arc(port.name, timing, templates, scale) for timing in holder.groups("timing")]
-        keys = [arc.key for arc in arcs]
+                for timing in holder.groups("timing"):
+                    if timing.attribute("timing_type") in CONSTRAINT_TYPES:
+                        constraints.append(_read_constraint(port.name, timing, constraint_templates, scale))
+                    else:
+                        arcs.append(_read_arc(port.name, timing, templates, scale))
+        keys = [arc.key for arc in arcs] + [constraint.key for constraint in constraints]
         if len(set(keys)) != len(keys):
             raise LibertyError("two timing groups share pin, related_pin and timing_type")
 
@@ -601,6 +697,7 @@ def read_library(path: str | Path) -> Library:
             conditions=_conditions(library),
             area=_float(cell.attribute("area"), "area"),
             arcs=tuple(arcs),
+            constraints=tuple(constraints),
         )
     except LibertyError as error:
         raise type(error)(f"{path}: {error}") from None
@@ -628,6 +725,32 @@ def shipped_tables(path: str | Path) -> dict[tuple[str, str, str, str], Table]:
                             tables[arc + (group.kind,)] = _read_table(group, templates, scale)
         if not tables:
             raise LibertyError("no delay or transition table on an output")
+        return tables
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+
+
+def shipped_constraints(path: str | Path) -> dict[tuple[str, str, str, str], Table]:
+    """Setup and hold tables on the inputs of a library we did not write, by pin, related pin, timing type and
+    table, over the related and the constrained pin transition, all in ns."""
+    text = read_text(path, "library")
+    try:
+        library = parse_liberty(text)
+        scale = _Scale(header_from_group(library))
+        templates = _templates(library, (RELATED_VARIABLE, CONSTRAINED_VARIABLE))
+        cell = _only_cell(library, path)
+        tables = {}
+        for port in cell.groups():
+            if port.kind not in ("bus", "pin") or port.attribute("direction") != "input":
+                continue
+            holders = [port] + (port.groups("pin") if port.kind == "bus" else [])
+            for holder in holders:
+                for timing in holder.groups("timing"):
+                    if timing.attribute("timing_type") not in CONSTRAINT_TYPES:
+                        continue
+                    constraint = _read_constraint(port.name, timing, templates, scale)
+                    for name, table in constraint.tables.items():
+                        tables[constraint.key + (name,)] = table
         return tables
     except LibertyError as error:
         raise LibertyError(f"{path}: {error}") from None

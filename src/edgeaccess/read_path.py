@@ -109,7 +109,9 @@ class PathDeck:
 def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, *, port: int,
               first: int, second: int, bit: int, data: int, history: str, clocking: Clocking, cload: float,
               words: int, word_bits: int, mux: int, both_ports: bool = False,
-              early_en: dict[int, float] | None = None, whole: bool = False) -> PathDeck:
+              early_en: dict[int, float] | None = None, whole: bool = False,
+              moves: dict[str, tuple[list[tuple[float, int]], float]] | None = None,
+              watch: tuple[str, ...] = ()) -> PathDeck:
     """Two reads on `port`: `first` holds the opposite of `data` or the same, as `history` says, and `second`
     holds `data`; the second is measured.
 
@@ -121,6 +123,8 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
     ahead of the control logic's, so that the latch fires while dout has not moved.
 
     With `whole` the array is not cut: the deck is the full macro, compiled, and every bitcell is given its state.
+    `moves` drives inputs (by macro pin name) through their own (time, level) steps and ramp in place of the read's,
+    and `watch` names more nodes to save.
     """
     if history not in HISTORIES:
         raise ValueError(f"history must be one of {', '.join(HISTORIES)}, not {history!r}")
@@ -166,6 +170,13 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
     for name in ports:
         if name.startswith("wmask0_"):
             sources.append(f"v{name} {name} 0 0")
+    if moves:
+        moved = {net(name) for name in moves}
+        unknown = moved - set(ports)
+        if unknown:
+            raise ValueError(f"the macro has no input {', '.join(sorted(unknown))}")
+        sources = [line for line in sources if line.split()[1] not in moved]
+        sources += [f"v{net(name)} {net(name)} 0 {pwl(levels, move_ramp)}" for name, (levels, move_ramp) in moves.items()]
 
     array = "xmacro.xbank0.xbitcell_array.xbitcell_array"
     column = column_of(second, bit, mux)
@@ -205,7 +216,8 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
         stimulus="\n".join(sources), ports=" ".join(ports), top=sliced.top,
         loads="\n".join(f"cload{reader} dout{reader}_{bit} 0 {{cload}}" for reader in readers),
         initial="\n".join(initial),
-        saves=" ".join(f"v({node})" for reader in readers for node in probes[reader].values()))
+        saves=" ".join([f"v({node})" for reader in readers for node in probes[reader].values()]
+                       + [f"v({node})" for node in watch]))
     stop = edges[-1][0] + clocking.period - clocking.high
     return PathDeck(deck, probes[port], edges, stop, sliced.devices, {reader: probes[reader] for reader in readers},
                     history, first_data)

@@ -127,6 +127,9 @@ def section_lines(path: Path, lines: list[str], section: str) -> list[str]:
     raise RunError(f"no section {section} in {path}")
 
 
+_model_digests: dict[tuple, tuple[str, list[tuple[str, int, int]]]] = {}
+
+
 def model_digest(deck_text: str, pdk_root: str | os.PathLike | None = None) -> str:
     """Digest of every file the deck reads through .lib and .include, nested.
 
@@ -134,6 +137,25 @@ def model_digest(deck_text: str, pdk_root: str | os.PathLike | None = None) -> s
     hashed. Relative paths inside a model file are taken from that file's
     folder, as ngspice does.
     """
+    # decks that name the same model files share a digest while none of those files has changed
+    lines = tuple(line for line in deck_text.splitlines() if INCLUDE.match(line))
+    known = _model_digests.get((lines, str(pdk_root)))
+    if known is not None and all(_stat(path) == (mtime, size) for path, mtime, size in known[1]):
+        return known[0]
+    digest, files = _model_digest(lines, pdk_root)
+    _model_digests[(lines, str(pdk_root))] = (digest, files)
+    return digest
+
+
+def _stat(path: str) -> tuple[int, int] | None:
+    try:
+        stat = os.stat(path)
+    except OSError:
+        return None
+    return stat.st_mtime_ns, stat.st_size
+
+
+def _model_digest(deck_lines: tuple[str, ...], pdk_root) -> tuple[str, list[tuple[str, int, int]]]:
     digest = hashlib.sha256()
     visited: set[tuple[str, str | None]] = set()
 
@@ -171,15 +193,17 @@ def model_digest(deck_text: str, pdk_root: str | os.PathLike | None = None) -> s
         if not path.is_file():
             raise FileNotFoundError(f"{path}, read by {source}, does not exist")
         digest.update(f"{path}\0{section}\0{file_digest(path)}\n".encode())
+        files.append((str(path), *_stat(str(path))))
         lines = path.read_text(errors="replace").splitlines()
         if section is not None:
             lines = section_lines(path, lines, section)
         for line in lines:
             follow(line, path.parent, str(path))
 
-    for line in deck_text.splitlines():
+    files: list[tuple[str, int, int]] = []
+    for line in deck_lines:
         follow(line, None, "the deck")
-    return digest.hexdigest()
+    return digest.hexdigest(), files
 
 
 def point_records(job: Job, spinit_lines: list[str], ngspice_version: str,

@@ -67,3 +67,24 @@ def pending_rows(corner: str, found: list[Median]) -> list[str]:
                     f"errors against the shipped library over its grid are {figures} (bound {BOUND_PCT:g}%); the "
                     "calculator's figures stay in model.json and the readpath bench")
     return rows
+
+
+def constraint_differences(ours: dict[tuple, Table], shipped: dict[tuple, Table]) -> list[dict]:
+    """Every setup and hold table both state, ours looked up at each point of the shipped grid: the median of the
+    differences in ps, and the median relative error where every shipped value is positive. These are reported
+    beside the gate and leave nothing out, because a hold near zero makes a relative error meaningless."""
+    found = []
+    for key in sorted(set(ours) & set(shipped)):
+        reference = shipped[key]
+        differences, relative = [], []
+        for row, related in enumerate(reference.index_1):
+            for column, constrained in enumerate(reference.index_2):
+                value = reference.values[row][column]
+                ours_value = ours[key].lookup(related, constrained)
+                differences.append((ours_value - value) * 1e3)
+                relative.append((ours_value - value) / value * 100 if value > 0 else None)
+        found.append({"pin": key[0], "related_pin": key[1], "timing_type": key[2], "table": key[3],
+                      "median_difference_ps": statistics.median(differences),
+                      "median_pct": (statistics.median(abs(error) for error in relative)
+                                     if None not in relative else None), "points": len(differences)})
+    return found

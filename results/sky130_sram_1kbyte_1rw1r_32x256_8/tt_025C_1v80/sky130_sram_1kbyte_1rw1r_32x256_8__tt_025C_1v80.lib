@@ -36,6 +36,12 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         index_1 ("0.00125, 0.005, 0.04");
         index_2 ("0.0017225, 0.003445, 0.00689, 0.01378, 0.02067, 0.02756");
     }
+    lu_table_template (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("0.00125, 0.005, 0.04");
+        index_2 ("0.00125, 0.005, 0.04");
+    }
 
     type (data) {
         base_type : array;
@@ -85,6 +91,36 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
                 address : addr0;
                 clocked_on : clk0;
             }
+            pin (din0[31:0]) {
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : hold_rising;
+                    rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("0.247144, 0.246769, 0.238144", \
+                                "0.247644, 0.247144, 0.238519", \
+                                "0.255519, 0.255144, 0.246394");
+                    }
+                    fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("0.190582, 0.189832, 0.179832", \
+                                "0.191082, 0.190332, 0.180332", \
+                                "0.198832, 0.198082, 0.188082");
+                    }
+                }
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : setup_rising;
+                    rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("-0.220587, -0.220337, -0.212837", \
+                                "-0.221087, -0.220837, -0.213337", \
+                                "-0.229837, -0.229587, -0.222087");
+                    }
+                    fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("-0.18443, -0.18368, -0.17343", \
+                                "-0.18493, -0.18418, -0.17393", \
+                                "-0.19293, -0.19218, -0.18193");
+                    }
+                }
+            }
         }
         bus (dout0) {
             bus_type : data;
@@ -113,16 +149,132 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         bus (addr0) {
             bus_type : addr;
             direction : input;
+            pin (addr0[7:0]) {
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : hold_rising;
+                    rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("0.247144, 0.246769, 0.238144", \
+                                "0.247644, 0.247144, 0.238519", \
+                                "0.255519, 0.255144, 0.246394");
+                    }
+                    fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("0.190582, 0.189832, 0.179832", \
+                                "0.191082, 0.190332, 0.180332", \
+                                "0.198832, 0.198082, 0.188082");
+                    }
+                }
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : setup_rising;
+                    rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("-0.220587, -0.220337, -0.212837", \
+                                "-0.221087, -0.220837, -0.213337", \
+                                "-0.229837, -0.229587, -0.222087");
+                    }
+                    fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("-0.18443, -0.18368, -0.17343", \
+                                "-0.18493, -0.18418, -0.17393", \
+                                "-0.19293, -0.19218, -0.18193");
+                    }
+                }
+            }
         }
         bus (wmask0) {
             bus_type : wmask;
             direction : input;
+            pin (wmask0[3:0]) {
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : hold_rising;
+                    rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("0.247144, 0.246769, 0.238144", \
+                                "0.247644, 0.247144, 0.238519", \
+                                "0.255519, 0.255144, 0.246394");
+                    }
+                    fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("0.190582, 0.189832, 0.179832", \
+                                "0.191082, 0.190332, 0.180332", \
+                                "0.198832, 0.198082, 0.188082");
+                    }
+                }
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : setup_rising;
+                    rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("-0.220587, -0.220337, -0.212837", \
+                                "-0.221087, -0.220837, -0.213337", \
+                                "-0.229837, -0.229587, -0.222087");
+                    }
+                    fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("-0.18443, -0.18368, -0.17343", \
+                                "-0.18493, -0.18418, -0.17393", \
+                                "-0.19293, -0.19218, -0.18193");
+                    }
+                }
+            }
         }
         pin (csb0) {
             direction : input;
+            timing () {
+                related_pin : "clk0";
+                timing_type : hold_rising;
+                rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("0.246701, 0.246326, 0.237576", \
+                            "0.247326, 0.246826, 0.238076", \
+                            "0.255076, 0.254826, 0.245951");
+                }
+                fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("0.190356, 0.189606, 0.179356", \
+                            "0.190606, 0.189856, 0.179856", \
+                            "0.198856, 0.197856, 0.187856");
+                }
+            }
+            timing () {
+                related_pin : "clk0";
+                timing_type : setup_rising;
+                rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("-0.229724, -0.229224, -0.221474", \
+                            "-0.230224, -0.229724, -0.222099", \
+                            "-0.238724, -0.238474, -0.230724");
+                }
+                fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("-0.184588, -0.183838, -0.173588", \
+                            "-0.185088, -0.184338, -0.174088", \
+                            "-0.193088, -0.192338, -0.182088");
+                }
+            }
         }
         pin (web0) {
             direction : input;
+            timing () {
+                related_pin : "clk0";
+                timing_type : hold_rising;
+                rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("0.246701, 0.246326, 0.237576", \
+                            "0.247326, 0.246826, 0.238076", \
+                            "0.255076, 0.254826, 0.245951");
+                }
+                fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("0.190356, 0.189606, 0.179356", \
+                            "0.190606, 0.189856, 0.179856", \
+                            "0.198856, 0.197856, 0.187856");
+                }
+            }
+            timing () {
+                related_pin : "clk0";
+                timing_type : setup_rising;
+                rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("-0.229474, -0.229224, -0.221474", \
+                            "-0.229974, -0.229724, -0.222099", \
+                            "-0.238724, -0.238474, -0.230724");
+                }
+                fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("-0.184588, -0.183838, -0.173588", \
+                            "-0.185088, -0.184338, -0.174088", \
+                            "-0.193088, -0.192338, -0.182088");
+                }
+            }
         }
         pin (clk0) {
             direction : input;
@@ -155,9 +307,67 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         bus (addr1) {
             bus_type : addr;
             direction : input;
+            pin (addr1[7:0]) {
+                timing () {
+                    related_pin : "clk1";
+                    timing_type : hold_rising;
+                    rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("0.202869, 0.202369, 0.195119", \
+                                "0.203369, 0.202869, 0.195619", \
+                                "0.211119, 0.210869, 0.203619");
+                    }
+                    fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("0.172174, 0.171674, 0.161174", \
+                                "0.172674, 0.171924, 0.161674", \
+                                "0.180674, 0.179924, 0.169674");
+                    }
+                }
+                timing () {
+                    related_pin : "clk1";
+                    timing_type : setup_rising;
+                    rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("-0.167108, -0.166983, -0.159608", \
+                                "-0.167733, -0.167358, -0.160108", \
+                                "-0.176358, -0.176108, -0.168608");
+                    }
+                    fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                        values ("-0.165387, -0.164637, -0.154387", \
+                                "-0.165887, -0.165137, -0.154887", \
+                                "-0.173887, -0.173137, -0.162887");
+                    }
+                }
+            }
         }
         pin (csb1) {
             direction : input;
+            timing () {
+                related_pin : "clk1";
+                timing_type : hold_rising;
+                rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("0.202393, 0.201893, 0.194643", \
+                            "0.202643, 0.202393, 0.195143", \
+                            "0.210643, 0.210143, 0.202893");
+                }
+                fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("0.171539, 0.170789, 0.160539", \
+                            "0.172039, 0.171289, 0.161039", \
+                            "0.180039, 0.179289, 0.169039");
+                }
+            }
+            timing () {
+                related_pin : "clk1";
+                timing_type : setup_rising;
+                rise_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("-0.174408, -0.174158, -0.166908", \
+                            "-0.174908, -0.174658, -0.167408", \
+                            "-0.183658, -0.183158, -0.175908");
+                }
+                fall_constraint (related_0p00125_0p005_0p04__constrained_0p00125_0p005_0p04) {
+                    values ("-0.165863, -0.165113, -0.154863", \
+                            "-0.166363, -0.165613, -0.155363", \
+                            "-0.174363, -0.173613, -0.163363");
+                }
+            }
         }
         pin (clk1) {
             direction : input;

@@ -1,0 +1,537 @@
+"""Setup and hold on the flop slice: each port's control logic and input flops whole, with a pushout criterion."""
+
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+from dataclasses import dataclass, field, replace
+from string import Template
+
+from . import flow, measure, read_path, runs
+from .flow import C_REF, Setup
+from .netlist import Netlist, NetlistError
+from .read_path import net, pwl
+from .slicer import CUT, cut
+
+# Clock of the slice (s): a first rising edge sets every flop to the old data, the second is measured
+FIRST_EDGE = 0.3e-9
+MEASURED_EDGE = 2.3e-9
+HIGH = 1.0e-9
+STOP = MEASURED_EDGE + 1.2e-9
+SLICE_TRAN = f"tran 1p {STOP * 1e9:g}n 0 5p"
+
+# The data's early move toward the captured value in a hold run, before the measured edge (s)
+HOLD_PREPARE = 0.7e-9
+
+# Offset of a relaxed run: the data moves this long before (setup) or after (hold) the measured edge (s)
+RELAXED = 0.9e-9
+
+# Pushout criterion: clock to flop output at most this much over its relaxed value
+PUSHOUT = 1.10
+
+# Bisection: the first bracket (s, offset of the data from the clock, positive before the edge for setup and
+# after it for hold), the stop and the largest number of rounds, counted and never timed
+BRACKET = (-0.4e-9, RELAXED)
+STOP_WIDTH = 0.25e-12
+MAX_ROUNDS = 16
+
+# A seeded bracket: this far either side of the neighbour's result, moved out at most WIDEN times (s)
+SEED_WINDOW = 16e-12
+WIDEN = 3
+
+KINDS = ("setup", "hold")
+EDGES = ("rise", "fall")
+
+SLICE_RSS_GB = 0.1
+
+
+class SearchError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Pin:
+    """One input bit: the macro port, its bus and bit, and the flop output that shows what was captured."""
+    name: str
+    bus: str
+    bit: int | None
+    output: str
+
+
+def port_pins(kit: Netlist, macro: str, port: int) -> list[Pin]:
+    """Every input of `port` that a flop captures on its clock, with the node of that flop's output."""
+    top = kit[macro]
+    pins = []
+    for instance in top.instances:
+        if instance.reference.lower() in ("bank",) or f"clk_buf{port}" not in instance.nodes:
+            continue
+        if instance.reference.lower().startswith("control_logic"):
+            # the chip select and write enable flops sit in the control logic (dff_buf_array: csb to cs_bar,
+            # web to we_bar)
+            for name, output in ((f"csb{port}", "cs_bar"), (f"web{port}", "we_bar")):
+                if name in instance.nodes:
+                    pins.append(Pin(name, name, None, f"xmacro.{instance.name.lower()}.{output}"))
+            continue
+        ports = kit[instance.reference].ports
+        by_port = dict(zip((name.lower() for name in ports), instance.nodes))
+        for index in range(len(ports)):
+            given, taken = by_port.get(f"din_{index}"), by_port.get(f"dout_{index}")
+            if given is None or taken is None:
+                continue
+            match = re.fullmatch(r"(\w+)\[(\d+)\]", given)
+            if not match:
+                raise NetlistError(f"{instance.name}: flop input {given} is not a bus bit")
+            pins.append(Pin(given, match[1], int(match[2]), f"xmacro.{taken.lower()}"))
+    if not pins:
+        raise NetlistError(f"{macro}: no input flop is clocked by clk_buf{port}")
+    return sorted(pins, key=lambda pin: (pin.bus, -1 if pin.bit is None else pin.bit))
+
+
+@dataclass
+class SliceDeck:
+    text: str
+    pins: list[Pin]
+    levels: dict[str, tuple[int, int]]      # pin: (level at the first edge, level captured at the measured edge)
+    measured: float = MEASURED_EDGE
+
+
+@dataclass(frozen=True)
+class Case:
+    """One flop-slice run: every input bit of a port moves with its own offset from the measured clock edge."""
+    port: int
+    kind: str
+    edge: str
+    clock_slew: float
+    data_slew: float
+
+    def __post_init__(self):
+        if self.kind not in KINDS or self.edge not in EDGES:
+            raise ValueError(f"a case is setup or hold of a rise or fall, not {self.kind} {self.edge}")
+
+    def label(self) -> str:
+        return (f"port {self.port} {self.kind} {self.edge} clock {self.clock_slew * 1e12:g}ps "
+                f"data {self.data_slew * 1e12:g}ps")
+
+    def levels(self) -> tuple[int, int]:
+        """The data at the first edge and the data captured at the measured edge.
+
+        Setup: the data moves to the captured level `offset` before the edge, so a rise captures 1. Hold: the data
+        is at the captured level from HOLD_PREPARE before the edge and moves away `offset` after it, so a rise
+        leaves 0 captured.
+        """
+        captured = int(self.edge == "rise") if self.kind == "setup" else int(self.edge == "fall")
+        return 1 - captured, captured
+
+
+def data_levels(case: Case, offset: float, edge: float) -> list[tuple[float, int]]:
+    """An input's steps around the measured clock edge at `edge` (50% points)."""
+    old, captured = case.levels()
+    if case.kind == "setup":
+        return [(0.0, old), (edge - offset, captured)]
+    return [(0.0, old), (edge - HOLD_PREPARE, captured), (edge + offset, old)]
+
+
+def slice_cells(kit: Netlist, macro: str, port: int) -> tuple[str, list[str]]:
+    """The macro cut to the port's control logic and every flop array on its clk_buf; the replica bitline that
+    the control logic watches is held at vdd, as it is between reads."""
+    keep = {instance.name.lower() for instance in kit[macro].instances
+            if instance.reference.lower() != "bank" and f"clk_buf{port}" in instance.nodes}
+    text = cut(kit, macro, lambda instance: instance.name.lower() in keep)
+    text = text.replace(f".ENDS {kit[macro].name}{CUT}", f"vrbl{port} rbl_bl{port} vccd1 0\n.ENDS {kit[macro].name}{CUT}")
+    subckts = []
+    for instance in kit[macro].instances:
+        if instance.name.lower() in keep:
+            for name in kit.closure(instance.reference):
+                if name not in subckts:
+                    subckts.append(name)
+    return text, subckts
+
+
+def compiled_slice(kit: Netlist, compiler, macro: str, port: int) -> tuple[str, str, str]:
+    """The slice's cut, its compiled subcircuits and their device block, kept on the compiler, since a search
+    builds hundreds of decks from them."""
+    kept = compiler.__dict__.setdefault("slices", {})
+    if (id(kit), macro, port) not in kept:
+        cells, subckts = slice_cells(kit, macro, port)
+        body, compiled = compiler.compile(subckts)
+        kept[(id(kit), macro, port)] = (cells, body, compiled.text)
+    return kept[(id(kit), macro, port)]
+
+
+def slice_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, case: Case,
+               offsets: dict[str, float]) -> SliceDeck:
+    """The flop slice with every input bit of `case.port` moving `offsets[pin]` from the measured clock edge."""
+    pins = port_pins(kit, macro, case.port)
+    missing = [pin.name for pin in pins if pin.name not in offsets]
+    if missing:
+        raise SearchError(f"no offset for {', '.join(missing)}")
+    cells, body, compiled = compiled_slice(kit, compiler, macro, case.port)
+    ports = [net(name) for name in kit[macro].ports]
+
+    clock = [(0.0, 0), (FIRST_EDGE, 1), (FIRST_EDGE + HIGH, 0), (MEASURED_EDGE, 1), (MEASURED_EDGE + HIGH, 0)]
+    sources = [f"vclk{case.port} clk{case.port} 0 {pwl(clock, case.clock_slew / 0.8)}"]
+    old, captured = case.levels()
+    for pin in pins:
+        levels = data_levels(case, offsets[pin.name], MEASURED_EDGE)
+        sources.append(f"v{net(pin.name)} {net(pin.name)} 0 {pwl(levels, case.data_slew / 0.8)}")
+    driven = {net(pin.name) for pin in pins} | {f"clk{case.port}"}
+    for name in ports:
+        # every other input of the macro sits at 0; the other port's chip select keeps it idle
+        if name in driven or name.startswith(("dout", "vccd1", "vssd1")):
+            continue
+        level = "{supply}" if name == f"csb{1 - case.port}" else "0"
+        sources.append(f"v{name} {name} 0 {level}")
+
+    saves = [f"v(clk{case.port})"] + [f"v({pin.output})" for pin in pins]
+    text = Template((flow.DECKS / "flop_slice.sp").read_text()).substitute(
+        macro=macro, port=case.port, case=case.label(), corner=corner, header=header.strip(),
+        supply=f"{supply:g}", cells=compiled + cells + body, stimulus="\n".join(sources),
+        ports=" ".join(ports), top=f"{kit[macro].name}{CUT}", saves=" ".join(saves))
+    return SliceDeck(text, pins, {pin.name: (old, captured) for pin in pins})
+
+
+# Judge
+
+def clock_to_output(time, clock, output, vdd: float, captured: int, measured: float = MEASURED_EDGE) -> float | None:
+    """Clock 50% to the flop output's 50% toward the captured level after the measured edge; None when the output
+    does not get there or leaves it again before the run ends."""
+    edge = measure.crossing(time, clock, vdd / 2, "rise", measured - 0.5e-9)
+    # the end is read first, so that a garbled output raises instead of counting as no capture; an output still
+    # between 10% and 90% at the end is metastable, which captured nothing
+    level = measure.value_at(time, output, time[-1])
+    if not (level >= 0.9 * vdd if captured else level <= 0.1 * vdd):
+        return None
+    return measure.crossing(time, output, vdd / 2, "rise" if captured else "fall", edge) - edge
+
+
+def passes(delay: float | None, relaxed: float) -> bool:
+    """The pushout criterion: the capture happened, at most 10% later than in the relaxed run."""
+    if relaxed is None or relaxed <= 0:
+        raise SearchError("the relaxed run gave no clock-to-output delay")
+    return delay is not None and delay <= relaxed * PUSHOUT
+
+
+@dataclass(frozen=True)
+class SliceRead:
+    """Clock to flop output of every input bit in one run (s, in `port_pins` order, to 1 fs); None where nothing
+    was captured. The search judges these rounded values, so a refit from the record decides as the build did."""
+    case: str
+    delays: tuple
+
+    def by_pin(self, pins: list[Pin]) -> dict[str, float | None]:
+        if len(self.delays) != len(pins):
+            raise measure.MeasureError(f"{self.case}: {len(self.delays)} delays for {len(pins)} inputs")
+        return dict(zip((pin.name for pin in pins), self.delays))
+
+
+def read_slice(wave: dict, deck: SliceDeck, case: Case, offsets: dict[str, float], vdd: float) -> SliceRead:
+    time = wave["time"]
+    clock = wave[f"v(clk{case.port})"]
+    delays = []
+    for pin in deck.pins:
+        key = f"v({pin.output})"
+        if key not in wave:
+            raise measure.MeasureError(f"{case.label()}: the run gave no {key}")
+        delay = clock_to_output(time, clock, wave[key], vdd, deck.levels[pin.name][1], deck.measured)
+        delays.append(None if delay is None else round(delay, 15))
+    return SliceRead(case.label(), tuple(delays))
+
+
+# Search
+
+@dataclass
+class Bracket:
+    """One bit's search: `passing` is an offset known to pass, `failing` one known to fail."""
+    passing: float
+    failing: float
+    relaxed: float | None = None
+    rounds: int = 0
+
+    def done(self) -> bool:
+        return abs(self.passing - self.failing) <= STOP_WIDTH
+
+    def probe(self) -> float:
+        return (self.passing + self.failing) / 2
+
+
+def step(bracket: Bracket, offset: float, delay: float | None) -> Bracket:
+    """The bracket after a run at `offset`."""
+    if passes(delay, bracket.relaxed):
+        return replace(bracket, passing=offset, rounds=bracket.rounds + 1)
+    return replace(bracket, failing=offset, rounds=bracket.rounds + 1)
+
+
+@dataclass
+class Search:
+    case: Case
+    brackets: dict[str, Bracket] = field(default_factory=dict)
+
+
+def slice_job(setup: Setup, case: Case, offsets: dict[str, float], round_name: str) -> tuple[runs.Job, SliceDeck]:
+    deck = slice_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
+                      case, offsets)
+    vectors = (f"v(clk{case.port})",) + tuple(f"v({pin.output})" for pin in deck.pins)
+    point = runs.Point((SLICE_TRAN,), vectors)
+    return runs.Job(deck.text, [point], kind="stage", rss_gb=SLICE_RSS_GB,
+                    item=f"flop slice {case.label()} {round_name}"), deck
+
+
+def path_job(setup: Setup, case: Case, offsets: dict[str, float], round_name: str) -> tuple[runs.Job, SliceDeck]:
+    """The same search on the path deck: the port's inputs move around the rising edge that captures the measured
+    read's address, with the whole bank on the flop outputs and dout at C_ref."""
+    views = setup.views
+    pins = port_pins(setup.kit, setup.macro, case.port)
+    first, second = read_path.path_reads(0, views.words, views.mux)
+    clocking = read_path.Clocking(read_path.PERIOD, read_path.HIGH, case.clock_slew,
+                                  measured_low=read_path.MEASURED_LOW)
+    measured = clocking.edges(3)[2][0]
+    moves = {pin.name: (data_levels(case, offsets[pin.name], measured), case.data_slew / 0.8) for pin in pins}
+    outputs = tuple(pin.output for pin in pins)
+    deck = read_path.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
+                               setup.corner.name, port=case.port, first=first, second=second, bit=0, data=1,
+                               history="opposite", clocking=clocking, cload=C_REF, words=views.words,
+                               word_bits=views.word_bits, mux=views.mux, moves=moves, watch=outputs)
+    vectors = (f"v(clk{case.port})",) + tuple(f"v({output})" for output in outputs)
+    point = runs.Point((read_path.PATH_TRAN.format(stop=f"{measured + STOP - MEASURED_EDGE:.6g}"),), vectors)
+    levels = {pin.name: case.levels() for pin in pins}
+    return (runs.Job(deck.text, [point], kind="path", rss_gb=read_path.PATH_RSS_GB,
+                     item=f"path deck {case.label()} {round_name}"), SliceDeck(deck.text, pins, levels, measured))
+
+
+JOBS = {"slice": slice_job, "path": path_job}
+
+
+def run_round(setup: Setup, plan: list[tuple[Case, dict[str, float]]], round_name: str,
+              deck: str = "slice") -> list[SliceRead]:
+    built = [(case, offsets, *JOBS[deck](setup, case, offsets, round_name)) for case, offsets in plan]
+    vdd = setup.corner.vdd
+
+    def read(index, _, wave):
+        case, offsets, _, deck = built[index]
+        return [read_slice(wave, deck, case, offsets, vdd)]
+
+    found = setup.measure([job for _, _, job, _ in built], f"constraint {deck}", SliceRead, read)
+    pins = [port_pins(setup.kit, setup.macro, case.port) for case, _ in plan]
+    return [job_reads[0][0].by_pin(port) for job_reads, port in zip(found, pins)]
+
+
+def search(setup: Setup, cases: list[Case], seeds: dict[Case, dict[str, float]] | None = None,
+           deck: str = "slice") -> dict[Case, dict[str, float]]:
+    """Setup or hold of every input bit of every case, by bisection in lock step: each round is one run a case,
+    every bit at its own offset.
+
+    A bit with a seed (the neighbouring table point's result) starts from SEED_WINDOW either side of it, and both
+    ends are run first; an end that does not hold moves out by twice the bracket, at most WIDEN times. Without a
+    seed the bracket is BRACKET, whose passing end is the relaxed run. Returns the smallest passing offset of each
+    bit within STOP_WIDTH. A search that never brackets, or that does not finish within MAX_ROUNDS, is a named
+    failure."""
+    if not cases:
+        raise SearchError("no case to search")
+    if any(case.port != cases[0].port for case in cases):
+        raise SearchError("one search takes the cases of one port")
+    pins = [pin.name for pin in port_pins(setup.kit, setup.macro, cases[0].port)]
+    relaxed = run_round(setup, [(case, {pin: RELAXED for pin in pins}) for case in cases], "relaxed", deck)
+    searches = []
+    for case, read in zip(cases, relaxed):
+        brackets = {}
+        for pin in pins:
+            if read[pin] is None:
+                raise SearchError(f"{setup.corner.name}, {case.label()}: {pin} captured nothing in the relaxed run")
+            seed = (seeds or {}).get(case, {}).get(pin)
+            if seed is None:
+                brackets[pin] = Bracket(BRACKET[1], BRACKET[0], relaxed=read[pin])
+            else:
+                brackets[pin] = Bracket(seed + SEED_WINDOW, seed - SEED_WINDOW, relaxed=read[pin])
+        searches.append(Search(case, brackets))
+    seeded = {(search.case, pin) for search in searches for pin in pins
+              if (seeds or {}).get(search.case, {}).get(pin) is not None}
+
+    # both ends must hold before the bisection starts
+    unchecked = {(search.case, pin): ["failing"] + (["passing"] if (search.case, pin) in seeded else [])
+                 for search in searches for pin in pins}
+    for attempt in range(WIDEN + 1):
+        for end in ("failing", "passing"):
+            due = [search for search in searches if any(end in unchecked[(search.case, pin)] for pin in pins)]
+            if not due:
+                continue
+            plan = [(search.case, {pin: getattr(search.brackets[pin], end) for pin in pins}) for search in due]
+            for search, read in zip(due, run_round(setup, plan, f"{end} end {attempt + 1}", deck)):
+                for pin in pins:
+                    if end not in unchecked[(search.case, pin)]:
+                        continue
+                    bracket = search.brackets[pin]
+                    held = passes(read[pin], bracket.relaxed) == (end == "passing")
+                    if held:
+                        unchecked[(search.case, pin)].remove(end)
+                        continue
+                    span = 2 * abs(bracket.passing - bracket.failing)
+                    if end == "failing":
+                        search.brackets[pin] = replace(bracket, passing=bracket.failing, failing=bracket.failing - span)
+                    else:
+                        search.brackets[pin] = replace(bracket, failing=bracket.passing, passing=bracket.passing + span)
+    never = [f"{case.label()} {pin} ({', '.join(ends)} end)" for (case, pin), ends in unchecked.items() if ends]
+    if never:
+        raise SearchError(f"{setup.corner.name}: {len(never)} searches never bracket after {WIDEN} widenings, "
+                          f"the first {never[0]}")
+
+    for number in range(MAX_ROUNDS):
+        open_searches = [search for search in searches if not all(b.done() for b in search.brackets.values())]
+        if not open_searches:
+            break
+        plan = [(search.case, {pin: (bracket.passing if bracket.done() else bracket.probe())
+                               for pin, bracket in search.brackets.items()}) for search in open_searches]
+        for search, (_, offsets), read in zip(open_searches, plan, run_round(setup, plan, f"round {number + 1}", deck)):
+            for pin, offset in offsets.items():
+                if not search.brackets[pin].done():
+                    search.brackets[pin] = step(search.brackets[pin], offset, read[pin])
+    unfinished = [f"{search.case.label()} {pin}" for search in searches
+                  for pin, bracket in search.brackets.items() if not bracket.done()]
+    if unfinished:
+        raise SearchError(f"{setup.corner.name}: {len(unfinished)} searches did not reach "
+                          f"{STOP_WIDTH * 1e12:g} ps within {MAX_ROUNDS} rounds, the first {unfinished[0]}")
+    return {search.case: {pin: bracket.passing for pin, bracket in search.brackets.items()} for search in searches}
+
+
+# Constraint grid: related (clock) and constrained (data) pin transitions, the kit template's (s)
+SLEWS = (1.25e-12, 5e-12, 40e-12)
+CENTRE = (5e-12, 5e-12)
+
+
+def constraints(setup: Setup, port: int) -> dict[Case, dict[str, float]]:
+    """Setup and hold of every input bit of `port` over the grid: the centre point from the wide bracket, then
+    every other point seeded from the centre's result for the same kind, edge and bit."""
+    centre = [Case(port, kind, edge, *CENTRE) for kind in KINDS for edge in EDGES]
+    found = search(setup, centre)
+    others = [Case(port, kind, edge, clock, data) for kind in KINDS for edge in EDGES
+              for clock in SLEWS for data in SLEWS if (clock, data) != CENTRE]
+    seeds = {case: found[Case(port, case.kind, case.edge, *CENTRE)] for case in others}
+    return found | search(setup, others, seeds)
+
+
+def centre_check(setup: Setup, port: int, found: dict[Case, dict[str, float]]) -> dict[Case, dict[str, float]]:
+    """The centre point of every kind and edge bisected again on the path deck, seeded from the flop slice."""
+    centre = [Case(port, kind, edge, *CENTRE) for kind in KINDS for edge in EDGES]
+    return search(setup, centre, {case: found[case] for case in centre}, deck="path")
+
+
+# Record
+
+def by_bus(values: dict[str, float]) -> dict[str, dict]:
+    """The worst (largest) figure of each bus over its bits, with the bit that sets it and the spread."""
+    buses: dict[str, list[tuple[float, str]]] = {}
+    for pin, value in values.items():
+        buses.setdefault(pin.split("[")[0], []).append((value, pin))
+    return {bus: {"worst": max(items)[0], "bit": max(items)[1], "spread": max(items)[0] - min(items)[0]}
+            for bus, items in sorted(buses.items())}
+
+
+def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
+    from . import build
+
+    setup = flow.Setup(macro, build.check_inputs(macro, corner), cores=cores)
+    figures = []
+    for port in (0, 1):
+        found = constraints(setup, port)
+        path = centre_check(setup, port, found)
+        for case, values in found.items():
+            entry = {"port": port, "kind": case.kind, "edge": case.edge, "clock_slew": case.clock_slew,
+                     "data_slew": case.data_slew, "slice": values, "buses": by_bus(values)}
+            if case in path:
+                entry["path"] = path[case]
+                entry["path_buses"] = by_bus(path[case])
+            figures.append(entry)
+    # each run by name and key only: its reads are the bisection's own steps, which the figures above sum up
+    record = {"macro": macro, "corner": corner, "cases": figures,
+              "runs": [[run["run"], run["key"]] for run in setup.records]}
+    target = build.out_folder(macro, corner) / build.CONSTRAINT_RECORD
+    flow.write_json(target, record)
+    print(setup.ledger.table())
+    print(f"wrote {target}")
+    return target
+
+
+# Tables and the check against the path deck
+
+class RecordError(ValueError):
+    pass
+
+
+def load_record(path: Path, macro: str, corner: str) -> dict:
+    if not path.is_file():
+        raise RecordError(f"{path} is missing; edgeaccess constraints writes it and sample commits it")
+    try:
+        record = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise RecordError(f"{path} is not JSON: {error}") from None
+    for key in ("macro", "corner", "cases", "runs"):
+        if key not in record:
+            raise RecordError(f"{path} has no {key}")
+    if (record["macro"], record["corner"]) != (macro, corner):
+        raise RecordError(f"{path} holds {record['macro']} {record['corner']}, not {macro} {corner}")
+    found = {(entry["port"], entry["kind"], entry["edge"], entry["clock_slew"], entry["data_slew"])
+             for entry in record["cases"]}
+    wanted = {(port, kind, edge, clock, data) for port in (0, 1) for kind in KINDS for edge in EDGES
+              for clock in SLEWS for data in SLEWS}
+    if found != wanted:
+        missing = sorted(wanted - found)
+        raise RecordError(f"{path} does not hold the whole grid of both ports"
+                          + (f"; the first missing case is {missing[0]}" if missing else ""))
+    for entry in record["cases"]:
+        if (entry["clock_slew"], entry["data_slew"]) == CENTRE and "path" not in entry:
+            raise RecordError(f"{path}: port {entry['port']} {entry['kind']} {entry['edge']} has no path-deck figure")
+    return record
+
+
+def liberty_constraints(record: dict) -> list:
+    """setup_rising and hold_rising of every input bus, each table the worst bit over the grid (ns)."""
+    from .liberty import Constraint
+    from .table import Table
+
+    grids: dict[tuple, dict] = {}
+    for entry in record["cases"]:
+        for bus, figures in entry["buses"].items():
+            key = (entry["port"], bus, entry["kind"])
+            grids.setdefault(key, {}).setdefault(entry["edge"], {})[(entry["clock_slew"], entry["data_slew"])] = \
+                figures["worst"]
+    constraints = []
+    axis = [slew * 1e9 for slew in SLEWS]
+    for (port, bus, kind), edges in sorted(grids.items()):
+        tables = {f"{edge}_constraint": Table(axis, axis, [[edges[edge][(clock, data)] * 1e9 for data in SLEWS]
+                                                           for clock in SLEWS]) for edge in EDGES}
+        constraints.append(Constraint(bus, f"clk{port}", f"{kind}_rising", tables))
+    return constraints
+
+
+def centre_figures(record: dict) -> list[dict]:
+    """Each bus at the grid's centre: the flop slice's and the path deck's worst bit and the path deck's spread."""
+    rows = []
+    for entry in record["cases"]:
+        if (entry["clock_slew"], entry["data_slew"]) != CENTRE:
+            continue
+        path = by_bus(entry["path"])
+        for bus, figures in entry["buses"].items():
+            rows.append({"port": entry["port"], "bus": bus, "kind": entry["kind"], "edge": entry["edge"],
+                         "slice": figures["worst"], "path": path[bus]["worst"], "spread": path[bus]["spread"]})
+    return rows
+
+
+def relaxed_keys(setup: Setup, record: dict) -> list[str]:
+    """The relaxed run of every case, the part of the record that no search result moves, built again and its
+    key compared; returns the runs whose key differs or that the record lacks."""
+    committed = dict(record["runs"])
+    stale = []
+    for port in (0, 1):
+        pins = [pin.name for pin in port_pins(setup.kit, setup.macro, port)]
+        for entry in record["cases"]:
+            if entry["port"] != port:
+                continue
+            case = Case(port, entry["kind"], entry["edge"], entry["clock_slew"], entry["data_slew"])
+            decks = ("slice", "path") if (case.clock_slew, case.data_slew) == CENTRE else ("slice",)
+            for deck in decks:
+                job, _ = JOBS[deck](setup, case, dict.fromkeys(pins, RELAXED), "relaxed")
+                [parts] = runs.point_records(job, setup.spinit, setup.version)
+                name = f"{job.label} #0"
+                if committed.get(name) != parts["key"]:
+                    stale.append(name)
+    return stale

@@ -130,6 +130,17 @@ and reset (spec row, at most 10%). At tt it is 7.7%, from port 1's reset. The pa
 late against the whole macro because the cut drops the cells on the other bits' selected columns; that miss
 stands on `signoff/pending`, and `doc/readpath.md` gives every figure.
 
+## Setup and hold
+
+`edgeaccess constraints` searches setup and hold of every input bit of both ports by bisection with a 10%
+pushout criterion, on a flop slice that keeps the port's control logic and every flop on its clock buffer, over
+the kit's 3 by 3 constraint grid, and bisects the grid's centre again on the path deck. It writes
+`constraints.json` into the build folder with every run's key, and `make sample` commits it. At tt setup is
+-238.7 to -154.4 ps and hold 160.5 to 255.5 ps, and the path deck differs from the slice by at most 4.25 ps
+(`doc/constraints.md`). The build writes `setup_rising` and `hold_rising` of every input from the record, and the
+`constraints` bench holds the written tables against the path deck (spec row `constraint_worst_ps`, at most
+4.25 ps).
+
 ## Against the kit's shipped Liberty
 
 The kit ships a Liberty for each macro at tt. Its tables are analytical estimates, not simulation, as the

@@ -32,6 +32,7 @@ point and 10 s a run of the sense amplifier pair.
 | `sense` bench at tt, path reads | 2 | 115 | 230 |
 | `shipped` bench at tt | | | 10 |
 | `fullread` bench at tt, its eight decks built again for their keys, no simulation | | | 30 |
+| `constraints` bench at tt, 80 decks built again for their keys, no simulation | | | 15 |
 | signoff's own checks | | | 60 |
 | fault sense_tail_length, `stage` bench path reads | 10 | 115 | 1,150 |
 | fault sense_tail_length, `stage` bench sense amplifier pairs | 2 | 10 | 20 |
@@ -39,14 +40,14 @@ point and 10 s a run of the sense amplifier pair.
 | fault dout_rise_fall_swap, `readpath` bench path reads | 8 | 115 | 920 |
 | fault dout_positive_unate, refit | | | 30 |
 | fault dout_positive_unate, `sense` bench path reads | 2 | 115 | 230 |
-| total | | | 6,755 |
+| total | | | 6,770 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build, so it costs one more `stage` bench.
 Faults 2 and 4 change the writer, so their build is `edgeaccess refit`, which writes the Liberty again from the
 committed runs without a simulation, and then one more `readpath` or `sense` bench.
 
-That leaves about 445 CPU seconds for the six further corners, under 75 each, which is less than one path
+That leaves about 430 CPU seconds for the six further corners, under 75 each, which is less than one path
 run. So the further corners cannot each have benches like tt's in a 2-core hour at these prices. Their benches
 will have to share points between the table, sense and stage rows, and a path run must get cheaper (pending row
 `plan:read-arcs:path-budget`). On the 2026-12-19 machine, which took about twice the CPU time a run, tt's CI
@@ -89,7 +90,17 @@ with seven beside them, sense points about 37 s).
 | the same through libngspice | 15,390 | 6.7 s | 96 s | 0.18 GB | `ngspice.Session` with `runs.run_point`, two runs together, 2026-12-20 |
 | the same, operating point with `.ic` instead of `uic` | 13,374 | | no result after 8 min of gmin stepping (stopped) | 0.14 GB | the one-port deck with `tran ... 0 20p`, 2026-12-19 |
 | sense stage, one column | 2,094 | about 6 s | 33 s a point at a 5-ps maximum step | 0.1 GB | the build's ledger, 2026-12-19 |
+| flop slice, port 0 (control logic, address, data and mask flops) | 1,178 | 2.9 s | 7.8 to 19.9 s for 3.5 ns at a 5-ps maximum step | 0.08 GB | `ngspice -b` under `/usr/bin/time -v` on a trial of the same slice (5 ns, 9.9 s of transient), and the ledger of `edgeaccess constraints`, 2026-12-20 |
+| flop slice, port 1 (control logic and address flops) | 350 | | 6.6 to 10.1 s for 3.5 ns | | the ledger of `edgeaccess constraints`, 2026-12-20 |
+| path deck with the port's inputs moving, for the constraint check | 15,390 | | 37 to 62 s for 6.3 ns | 0.17 GB | the same ledger, 28 runs, and the workers' RSS |
 | full deck, the macro uncut and compiled, both ports reading | 143,910 | 15 s | 680 to 718 s for 14.6 to 15.6 ns, four beside four path runs | 0.72 GB | the ledger of `edgeaccess fullread` (8 workers, 2026-12-20 13:05 to 13:17) and the workers' RSS sampled every 20 s; front end from `ngspice -b` on the same deck stopped at 20 ps under `/usr/bin/time -v` (34 s in all, 18.8 s of it transient, 0.71 GB) |
+
+libngspice 45 loads each further circuit into one session more slowly than the last. The port-1 flop slice
+(350 devices) took 5.2, 18.5, 31.1, 59.7, 133.5 and 153.1 s to load, one after another, in one session, while each
+transient took 1.4 to 4.8 s (2026-12-20, one core). Dropping `remcirc`, or keeping the old circuits, made no
+difference. So since then every job runs in a fresh worker process, which starts in a few seconds, and six
+slice runs on one worker took 5.9 to 8.8 CPU s each. The path reads and sense points priced in the CI budget
+above were run before that change, with up to four decks a worker.
 
 The full deck's text is built in under a second (143,910 devices of 47 geometries). Its
 front end in ngspice is loading 6.1 s, subcircuit expansion 9.0 s and parsing 5.2 s as ngspice's `rusage`

@@ -166,3 +166,71 @@ Read failures of the sweep, which give no fit point:
 | fall_transition, 17.23 fF | 630.61 | 629.83 | -0.12% |
 | fall_transition, 24.11 fF | 787.21 | 786.70 | -0.06% |
 
+## Setup and hold against the path deck
+
+Each bus's worst bit at the grid's centre (5 ps clock, 5 ps data), from the committed constraint record:
+
+| port | input | constraint | flop slice (ps) | path deck (ps) | difference (ps) | spread on the path deck (ps) |
+|---:|---|---|---:|---:|---:|---:|
+| 0 | addr0 | setup rise | -220.84 | -223.34 | +2.50 | 2.25 |
+| 0 | csb0 | setup rise | -229.72 | -228.72 | -1.00 | 0.00 |
+| 0 | din0 | setup rise | -220.84 | -223.34 | +2.50 | 0.00 |
+| 0 | web0 | setup rise | -229.72 | -232.72 | +3.00 | 0.00 |
+| 0 | wmask0 | setup rise | -220.84 | -223.34 | +2.50 | 0.00 |
+| 0 | addr0 | setup fall | -184.18 | -186.93 | +2.75 | 0.00 |
+| 0 | csb0 | setup fall | -184.34 | -187.09 | +2.75 | 0.00 |
+| 0 | din0 | setup fall | -184.18 | -186.93 | +2.75 | 0.00 |
+| 0 | web0 | setup fall | -184.34 | -187.09 | +2.75 | 0.00 |
+| 0 | wmask0 | setup fall | -184.18 | -186.93 | +2.75 | 0.00 |
+| 0 | addr0 | hold rise | 247.14 | 248.64 | -1.50 | 0.00 |
+| 0 | csb0 | hold rise | 246.83 | 248.20 | -1.38 | 0.00 |
+| 0 | din0 | hold rise | 247.14 | 248.64 | -1.50 | 0.00 |
+| 0 | web0 | hold rise | 246.83 | 248.20 | -1.38 | 0.00 |
+| 0 | wmask0 | hold rise | 247.14 | 248.64 | -1.50 | 0.00 |
+| 0 | addr0 | hold fall | 190.33 | 192.58 | -2.25 | 0.00 |
+| 0 | csb0 | hold fall | 189.86 | 192.36 | -2.50 | 0.00 |
+| 0 | din0 | hold fall | 190.33 | 192.58 | -2.25 | 0.00 |
+| 0 | web0 | hold fall | 189.86 | 192.11 | -2.25 | 0.00 |
+| 0 | wmask0 | hold fall | 190.33 | 192.58 | -2.25 | 0.00 |
+| 1 | addr1 | setup rise | -167.36 | -171.36 | +4.00 | 2.00 |
+| 1 | csb1 | setup rise | -174.66 | -176.66 | +2.00 | 0.00 |
+| 1 | addr1 | setup fall | -165.14 | -169.39 | +4.25 | 0.00 |
+| 1 | csb1 | setup fall | -165.61 | -169.61 | +4.00 | 0.00 |
+| 1 | addr1 | hold rise | 202.87 | 205.37 | -2.50 | 0.00 |
+| 1 | csb1 | hold rise | 202.39 | 204.64 | -2.25 | 0.00 |
+| 1 | addr1 | hold fall | 171.92 | 171.92 | +0.00 | 0.25 |
+| 1 | csb1 | hold fall | 171.29 | 171.29 | +0.00 | 0.00 |
+
+Against the shipped Liberty, over its grid (reported, not gated; no constraint is left out):
+
+| input | constraint | median difference (ps) | median error |
+|---|---|---:|---:|
+| addr0 from clk0 | hold_rising fall_constraint | +246.3 | no relative error: a shipped value is not positive |
+| addr0 from clk0 | hold_rising rise_constraint | +303.1 | no relative error: a shipped value is not positive |
+| addr0 from clk0 | setup_rising fall_constraint | -287.2 | 278.8% |
+| addr0 from clk0 | setup_rising rise_constraint | -323.8 | 314.4% |
+| addr1 from clk1 | hold_rising fall_constraint | +227.9 | no relative error: a shipped value is not positive |
+| addr1 from clk1 | hold_rising rise_constraint | +258.9 | no relative error: a shipped value is not positive |
+| addr1 from clk1 | setup_rising fall_constraint | -268.1 | 260.3% |
+| addr1 from clk1 | setup_rising rise_constraint | -270.4 | 262.5% |
+| csb0 from clk0 | hold_rising fall_constraint | +245.9 | no relative error: a shipped value is not positive |
+| csb0 from clk0 | hold_rising rise_constraint | +302.7 | no relative error: a shipped value is not positive |
+| csb0 from clk0 | setup_rising fall_constraint | -287.3 | 279.0% |
+| csb0 from clk0 | setup_rising rise_constraint | -332.7 | 323.0% |
+| csb1 from clk1 | hold_rising fall_constraint | +227.3 | no relative error: a shipped value is not positive |
+| csb1 from clk1 | hold_rising rise_constraint | +258.4 | no relative error: a shipped value is not positive |
+| csb1 from clk1 | setup_rising fall_constraint | -268.6 | 260.8% |
+| csb1 from clk1 | setup_rising rise_constraint | -277.7 | 269.6% |
+| din0 from clk0 | hold_rising fall_constraint | +246.3 | no relative error: a shipped value is not positive |
+| din0 from clk0 | hold_rising rise_constraint | +303.1 | no relative error: a shipped value is not positive |
+| din0 from clk0 | setup_rising fall_constraint | -287.2 | 278.8% |
+| din0 from clk0 | setup_rising rise_constraint | -323.8 | 314.4% |
+| web0 from clk0 | hold_rising fall_constraint | +245.9 | no relative error: a shipped value is not positive |
+| web0 from clk0 | hold_rising rise_constraint | +302.7 | no relative error: a shipped value is not positive |
+| web0 from clk0 | setup_rising fall_constraint | -287.3 | 279.0% |
+| web0 from clk0 | setup_rising rise_constraint | -332.7 | 323.0% |
+| wmask0 from clk0 | hold_rising fall_constraint | +246.3 | no relative error: a shipped value is not positive |
+| wmask0 from clk0 | hold_rising rise_constraint | +303.1 | no relative error: a shipped value is not positive |
+| wmask0 from clk0 | setup_rising fall_constraint | -287.2 | 278.8% |
+| wmask0 from clk0 | setup_rising rise_constraint | -323.8 | 314.4% |
+
