@@ -1,9 +1,10 @@
 Design review
 =============
 
-The design of edgeaccess has been through the three reviews below. The first review and the round after the
+The design of edgeaccess has been through the four reviews below. The first review and the round after the
 first landing are recorded in *edgeaccess: design review of the plan*, and every one of their findings changed
-the architecture. The second review read the plan and the specification. Each row gives the case in short,
+the architecture. The second review read the plan and the specification, and the third the changes that added
+the whole-macro reads and the setup and hold searches. Each row gives the case in short,
 the fix, and the test, run or pending row that covers it. Where a part is not built yet, the row names the
 pending row and the issue that will build it.
 
@@ -320,3 +321,91 @@ and the test, run or pending row that covers it.
        deck template makes the run stale, a change to the sense fit leaves the keys alone and changes the
        refit report, a change to the writer changes the refit Liberty (``tests/test_records.py``). Only tt is
        built, so pending row ``plan:refit-in-ci:corners`` lists the corners still to join.
+
+Third review
+------------
+
+The third review read the requirements, the plan and the changes that added the whole-macro reads, the setup
+and hold searches and one worker process a job. It worked its cases by arithmetic on the plan's numbers and on
+one small deck of its own (the kit's ``openram_dff`` alone at tt, output unloaded and at 15 fF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 32 26 27
+
+   * - id
+     - severity
+     - failing case, in short
+     - fix
+     - test or run that covers it
+   * - R3-O1
+     - high
+     - The port 1 reset from the path deck is 7.6% later than the whole macro's, which is optimistic for hold
+       checks downstream of ``dout``. ``table_misses`` judges the tables against the path deck, so only the 10%
+       whole-path gate sees it (7.7%).
+     - Take the reset tables from a deck that keeps the cells of all selected columns (about 700 CPU s a point).
+     - Not fixed. The ``fullread`` bench holds the reset within 10% (``fullread_worst_pct``), and pending row
+       ``plan:fullread:cut-reset`` states the error and its direction.
+   * - R3-O2
+     - high
+     - The flop slice leaves the flop outputs unloaded, and the bound of ``constraint_worst_ps`` (4.25 ps) is the
+       slice-versus-path difference itself, so the row cannot fail on its own record. A 15 fF output load moved
+       the flop's own 10% setup by 3 ps in the review's deck.
+     - Load each flop output with the gates it drives, and set the bound from the spread and the bisection step.
+     - Not fixed (pending row ``plan:setup-hold:slice-load``). The row still fails when the written tables move
+       from the record: rise and fall swapped are more than 30 ps off
+       (``tests/test_benches.py::test_constraint_with_rise_and_fall_swapped_is_far_off``).
+   * - R3-O3
+     - medium
+     - Every bit of a port moves in the same run, so a bit's verdict may depend on the others'. Nothing excluded a
+       window of negative width (setup plus hold of one edge).
+     - Confirming runs of all bits at their final offsets, and a window check.
+     - The record is refused when any bit's window at any grid point has no width
+       (``sequential.check_windows``, ``tests/test_sequential.py::test_a_window_of_no_width_fails``). At tt the
+       windows are 5.5 to 35.8 ps. The confirming runs are not built (pending row ``plan:setup-hold:confirm``).
+   * - R3-O4
+     - medium
+     - On the path deck every input moves the same way, so the captured address is word 0 or 255, both cut rows,
+       and ``csb`` or ``web`` may deselect the port or make a write. The centre figure is not taken during a
+       read of a kept word.
+     - Bisect ``csb`` and ``web`` in their own runs, and move the address between kept words.
+     - Not fixed. ``doc/constraints.md`` says how those runs move the inputs, and pending row
+       ``plan:setup-hold:path-read`` stands for the fix.
+   * - R3-L1
+     - high
+     - With a fresh process a job, a dead worker is the normal failure, and a pool would hang or name the wrong
+       runs.
+     - Spawn each job, watch its process, and fail that run by name.
+     - The runner spawns each worker itself and names the job of a worker that died
+       (``runs.run_pending``, ``tests/test_runs.py::test_every_job_gets_a_fresh_worker`` and the tests of
+       failing runs).
+   * - R3-L2
+     - medium
+     - The whole-path gate covers tt, two points and the delays only, while the cut's effect on the reset may
+       grow at other corners.
+     - A whole-macro read at the off-grid point of every built corner, and both transitions in the gate.
+     - Only tt is built. The corners stand on ``signoff/pending`` (``plan:corner:*``), and both transitions of
+       the path deck are within 4.2% of the whole macro (``doc/readpath.md``), reported but not gated.
+   * - R3-L3
+     - medium
+     - The round limit might fail a search that would converge after its bracket moves out, and an offset outside
+       the stimulus window would test no edge.
+     - State the move, prove the limit, and refuse offsets outside the window.
+     - A bracket moves out by twice its width, and the end runs do not count against the 16 rounds
+       (``test_a_seed_200_ps_off_widens_and_converges_within_the_limits``). ``sequential.data_levels`` refuses an
+       offset outside the run's window (``test_an_offset_outside_the_runs_window_is_refused``).
+   * - R3-B1
+     - high
+     - About 430 CPU s are left for six further corners, and the new benches had no row in the budget.
+     - Price the new benches and measure the runs again with the new runner.
+     - ``doc/budget.md`` holds rows for the ``fullread`` and ``constraints`` benches, and the CI of this change
+       was measured under ``taskset -c 0,1`` (``doc/budget.md``). The further corners are not built.
+   * - R3-B2
+     - medium
+     - ``constraints.json`` keeps figures and keys but no reads, so a change to the judge (its 1.10 factor, say)
+       would not be seen.
+     - Record each bit's final reads and judge them again in the refit.
+     - The record carries the judge's and the search's settings, and a record made with others is refused
+       (``test_a_record_searched_with_other_settings_is_stale``). The reads are not kept (pending row
+       ``plan:setup-hold:refit``).
+

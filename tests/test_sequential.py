@@ -312,3 +312,54 @@ def test_a_search_past_its_round_limit_fails(setup, monkeypatch):
         sequential.search(setup, [Case(1, "setup", "rise", *sequential.CENTRE)])
     monkeypatch.setattr(sequential, "MAX_ROUNDS", 13)
     sequential.search(setup, [Case(1, "setup", "rise", *sequential.CENTRE)])
+
+
+# review cases: windows, offsets, widening and the judge's settings
+
+def test_a_window_of_no_width_fails(tmp_path):
+    record = json.loads(RECORD.read_text())
+    setup_case = next(item for item in record["cases"] if item["port"] == 1 and item["kind"] == "setup"
+                      and item["edge"] == "fall" and item["clock_slew"] == 40e-12 and item["data_slew"] == 40e-12)
+    hold_case = next(item for item in record["cases"] if item["port"] == 1 and item["kind"] == "hold"
+                     and item["edge"] == "fall" and item["clock_slew"] == 40e-12 and item["data_slew"] == 40e-12)
+    setup_case["slice"]["addr1[3]"] = -hold_case["slice"]["addr1[3]"]
+    (tmp_path / "constraints.json").write_text(json.dumps(record))
+    with pytest.raises(sequential.RecordError, match="addr1\\[3\\] fall at clock 40 ps, data 40 ps .* no width"):
+        sequential.load_record(tmp_path / "constraints.json", MACRO, CORNER)
+    setup_case["slice"]["addr1[3]"] += 0.01e-12
+    (tmp_path / "constraints.json").write_text(json.dumps(record))
+    sequential.load_record(tmp_path / "constraints.json", MACRO, CORNER)
+
+
+@pytest.mark.parametrize("name, value", [("pushout", 1.2), ("stop", 0.5e-12), ("relaxed", 1e-9)])
+def test_a_record_searched_with_other_settings_is_stale(tmp_path, name, value):
+    record = json.loads(RECORD.read_text())
+    record["method"][name] = value
+    (tmp_path / "constraints.json").write_text(json.dumps(record))
+    with pytest.raises(sequential.RecordError, match=f"searched with another {name}"):
+        sequential.load_record(tmp_path / "constraints.json", MACRO, CORNER)
+
+
+@pytest.mark.parametrize("kind, offset, fits", [
+    ("setup", sequential.RELAXED, True), ("setup", 0.96e-9, False), ("setup", -1.1e-9, True), ("setup", -1.16e-9, False),
+    ("hold", sequential.RELAXED, True), ("hold", -0.6e-9, True), ("hold", -0.66e-9, False), ("hold", 1.16e-9, False)])
+def test_an_offset_outside_the_runs_window_is_refused(kind, offset, fits):
+    case = Case(0, kind, "rise", *sequential.CENTRE)
+    if fits:
+        sequential.data_levels(case, offset, sequential.MEASURED_EDGE)
+    else:
+        with pytest.raises(sequential.SearchError, match="outside the run's window"):
+            sequential.data_levels(case, offset, sequential.MEASURED_EDGE)
+
+
+def test_a_seed_200_ps_off_widens_and_converges_within_the_limits(setup, monkeypatch):
+    seed = -170e-12
+    calls = threshold_rounds(monkeypatch, lambda pin: seed + 200e-12)
+    case = Case(1, "setup", "rise", 40e-12, 40e-12)
+    pins = [pin.name for pin in sequential.port_pins(setup.kit, setup.macro, 1)]
+    found = sequential.search(setup, [case], {case: dict.fromkeys(pins, seed)})[case]
+    assert all(seed + 200e-12 <= value <= seed + 200e-12 + sequential.STOP_WIDTH for value in found.values())
+    widenings = [call for call in calls if call.startswith("passing end")]
+    # the passing end moves out twice, to 80 and then 208 ps past the seed, and holds at the third run
+    assert len(widenings) == 3
+    assert len([call for call in calls if call.startswith("round")]) <= sequential.MAX_ROUNDS

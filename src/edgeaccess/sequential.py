@@ -24,6 +24,10 @@ SLICE_TRAN = f"tran 1p {STOP * 1e9:g}n 0 5p"
 # The data's early move toward the captured value in a hold run, before the measured edge (s)
 HOLD_PREPARE = 0.7e-9
 
+# Least time between an input's move and the other events of the run: the first edge's fall, a hold's earlier
+# move and the end of the run (s)
+OFFSET_MARGIN = 0.05e-9
+
 # Offset of a relaxed run: the data moves this long before (setup) or after (hold) the measured edge (s)
 RELAXED = 0.9e-9
 
@@ -125,11 +129,22 @@ class Case:
 
 
 def data_levels(case: Case, offset: float, edge: float) -> list[tuple[float, int]]:
-    """An input's steps around the measured clock edge at `edge` (50% points)."""
+    """An input's steps around the measured clock edge at `edge` (50% points).
+
+    A move must come after the first edge has captured the old data, and a hold's move back after its move to the
+    captured level and before the run ends; an offset outside that window is refused, so that no run is judged
+    on a stimulus that does not test the measured edge."""
     old, captured = case.levels()
+    moment = edge - offset if case.kind == "setup" else edge + offset
+    earliest = edge - (MEASURED_EDGE - FIRST_EDGE - HIGH) + OFFSET_MARGIN
+    if case.kind == "hold":
+        earliest = edge - HOLD_PREPARE + OFFSET_MARGIN
+    if not earliest <= moment <= edge + (STOP - MEASURED_EDGE) - OFFSET_MARGIN:
+        raise SearchError(f"{case.label()}: an offset of {offset * 1e12:g} ps moves the input outside the run's "
+                          "window around the measured edge")
     if case.kind == "setup":
-        return [(0.0, old), (edge - offset, captured)]
-    return [(0.0, old), (edge - HOLD_PREPARE, captured), (edge + offset, old)]
+        return [(0.0, old), (moment, captured)]
+    return [(0.0, old), (edge - HOLD_PREPARE, captured), (moment, old)]
 
 
 def slice_cells(kit: Netlist, macro: str, port: int) -> tuple[str, list[str]]:
@@ -417,6 +432,13 @@ def centre_check(setup: Setup, port: int, found: dict[Case, dict[str, float]]) -
 
 # Record
 
+def method() -> dict:
+    """The judge and search settings, which no run key covers: a record made with others is stale."""
+    return {"pushout": PUSHOUT, "relaxed": RELAXED, "bracket": list(BRACKET), "stop": STOP_WIDTH,
+            "max_rounds": MAX_ROUNDS, "seed_window": SEED_WINDOW, "widen": WIDEN, "rounding": 1e-15,
+            "hold_prepare": HOLD_PREPARE, "slews": list(SLEWS), "centre": list(CENTRE)}
+
+
 def by_bus(values: dict[str, float]) -> dict[str, dict]:
     """The worst (largest) figure of each bus over its bits, with the bit that sets it and the spread."""
     buses: dict[str, list[tuple[float, str]]] = {}
@@ -442,7 +464,7 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
                 entry["path_buses"] = by_bus(path[case])
             figures.append(entry)
     # each run by name and key only: its reads are the bisection's own steps, which the figures above sum up
-    record = {"macro": macro, "corner": corner, "cases": figures,
+    record = {"macro": macro, "corner": corner, "method": method(), "cases": figures,
               "runs": [[run["run"], run["key"]] for run in setup.records]}
     target = build.out_folder(macro, corner) / build.CONSTRAINT_RECORD
     flow.write_json(target, record)
@@ -464,11 +486,15 @@ def load_record(path: Path, macro: str, corner: str) -> dict:
         record = json.loads(path.read_text())
     except (UnicodeDecodeError, json.JSONDecodeError) as error:
         raise RecordError(f"{path} is not JSON: {error}") from None
-    for key in ("macro", "corner", "cases", "runs"):
+    for key in ("macro", "corner", "method", "cases", "runs"):
         if key not in record:
             raise RecordError(f"{path} has no {key}")
     if (record["macro"], record["corner"]) != (macro, corner):
         raise RecordError(f"{path} holds {record['macro']} {record['corner']}, not {macro} {corner}")
+    changed = sorted(name for name in set(method()) | set(record["method"])
+                     if method().get(name) != record["method"].get(name))
+    if changed:
+        raise RecordError(f"{path} was searched with another {', '.join(changed)}; run edgeaccess constraints again")
     found = {(entry["port"], entry["kind"], entry["edge"], entry["clock_slew"], entry["data_slew"])
              for entry in record["cases"]}
     wanted = {(port, kind, edge, clock, data) for port in (0, 1) for kind in KINDS for edge in EDGES
@@ -480,7 +506,24 @@ def load_record(path: Path, macro: str, corner: str) -> dict:
     for entry in record["cases"]:
         if (entry["clock_slew"], entry["data_slew"]) == CENTRE and "path" not in entry:
             raise RecordError(f"{path}: port {entry['port']} {entry['kind']} {entry['edge']} has no path-deck figure")
+    check_windows(record, str(path))
     return record
+
+
+def check_windows(record: dict, source: str) -> None:
+    """Setup and hold of one edge must leave a window of positive width for every bit at every grid point: one
+    move of the input cannot be both captured and missed."""
+    figures = {(entry["port"], entry["kind"], entry["edge"], entry["clock_slew"], entry["data_slew"]): entry["slice"]
+               for entry in record["cases"]}
+    for (port, kind, edge, clock, data), values in figures.items():
+        if kind != "setup":
+            continue
+        hold = figures[(port, "hold", edge, clock, data)]
+        for pin, value in values.items():
+            if not value + hold[pin] > 0:
+                raise RecordError(f"{source}: {pin} {edge} at clock {clock * 1e12:g} ps, data {data * 1e12:g} ps "
+                                  f"has setup {value * 1e12:.2f} ps and hold {hold[pin] * 1e12:.2f} ps, a window "
+                                  "of no width")
 
 
 def liberty_constraints(record: dict) -> list:

@@ -39,6 +39,11 @@ grid (5 ps clock slew, 5 ps data slew) starts from a bracket of -0.4 to +0.9 ns.
 that does not hold is moved out, at most three times. A search stops at 0.25 ps. A search that never brackets,
 or that takes more than 16 rounds, stops the run with the case and bit named.
 
+The grid's centre is bisected again on the path deck, seeded from the slice, with the bank on the flop outputs.
+There the port's inputs move around the rising edge that captures the measured read's address, all in the same
+direction, so the captured address is word 0 or 255 (rows that the deck cuts away), and `csb` or `web` may
+deselect the port or make the cycle a write. Only the flop outputs are judged in those runs.
+
 The constraint template is the kit's own: 1.25, 5 and 40 ps for both the related (clock) and the constrained
 (data) pin transition.
 
