@@ -95,7 +95,8 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
             raise FullReadError(f"{run['run']} came from the cache and no record gives its CPU seconds; "
                                 "delete its cache entry and run again")
         runs.append(run | {"cpu_seconds": cpu})
-    record = {"macro": macro, "corner": corner, "addresses": list(ADDRESSES), "bit": BIT,
+    record = {"generator": f"edgeaccess fullread --macro {macro} --corner {corner}",
+              "macro": macro, "corner": corner, "addresses": list(ADDRESSES), "bit": BIT,
               "points": [list(point) for point in POINTS], "runs": runs}
     path = record_path(macro, corner, build.out_folder(macro, corner))
     flow.write_json(path, record)

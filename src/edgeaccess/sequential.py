@@ -464,7 +464,8 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
                 entry["path_buses"] = by_bus(path[case])
             figures.append(entry)
     # each run by name and key only: its reads are the bisection's own steps, which the figures above sum up
-    record = {"macro": macro, "corner": corner, "method": method(), "cases": figures,
+    record = {"generator": f"edgeaccess constraints --macro {macro} --corner {corner}",
+              "macro": macro, "corner": corner, "method": method(), "cases": figures,
               "runs": [[run["run"], run["key"]] for run in setup.records]}
     target = build.out_folder(macro, corner) / build.CONSTRAINT_RECORD
     flow.write_json(target, record)

@@ -69,6 +69,13 @@ With the `sense` and `shipped` benches and faults 2 and 4, the CI of commit 7098
 (2026-12-20 11:10 to 11:58) took 2,847 s and 5,440 CPU s to the end of `signoff run`, which passed; its
 budget step failed because this table's total was mistyped as 6,695, which the step caught.
 
+With the whole-macro and constraint benches, the CI of commit 9513c71 under `taskset -c 0,1` (2026-12-20 13:42 to
+14:34) took 3,124 s and 6,016 CPU s and ended with SIGNOFF PASS. After every job got a fresh worker, the CI of
+commit e2164cb (setup and hold written, 2026-12-20 15:05 to 15:38) took 1,970 s and 3,761 CPU s under
+`taskset -c 0,1`: tests after 123 s, keys and refit after 129 s, the fresh sample after 309 s, and `signoff run`
+(spec 7 of 7, faults 3 of 3) after 1,970 s, with SIGNOFF PASS. The prices in the table above were set before
+that change and have not been measured again, so the table is an upper bound.
+
 The same CI of commit 98d5906 on all 8 cores (`CI=true bash .ci/run`, 2026-12-20 10:33 to 10:47) took 813 s
 and 3,952 CPU s (tests done after 147 s, fresh sample after 264 s), and ended with SIGNOFF PASS.
 
