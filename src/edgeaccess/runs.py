@@ -386,8 +386,8 @@ def worker_main(index: int, folder: str, library: str, spinit: str, inbox, outbo
         outbox.put(("fatal", index, None, None, f"{type(error).__name__}: {error}"))
         return
 
-    # One job a worker: libngspice 45 gets slower at every circuit it loads into one session (a 1,178-device deck
-    # took 5, 19, 31, 60 and 134 s to load in turn), so each deck gets a fresh process.
+    # One job a worker: libngspice 45 gets slower at every circuit it loads into one session (the 350-device flop
+    # slice of port 1 took 5, 19, 31, 60 and 134 s to load in turn), so each deck gets a fresh process.
     task = inbox.get()
     if task is None:
         return
