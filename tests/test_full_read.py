@@ -227,3 +227,9 @@ def test_a_cut_miss_stands_on_the_pending_list_with_its_figure():
         assert {item["figure"] for item in figures["rows"] if item["cut_miss"]} == {"reset"}
     else:
         assert not listed, "the pending list holds a cut miss that no longer misses"
+
+
+def test_a_record_that_is_not_an_object_fails(tmp_path):
+    (tmp_path / "fullread.json").write_text("[1, 2]\n")
+    with pytest.raises(full_read.FullReadError, match="is not a JSON object"):
+        full_read.load_record(tmp_path / "fullread.json", MACRO, CORNER)

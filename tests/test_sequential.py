@@ -80,7 +80,7 @@ def test_a_garbled_waveform_fails():
 def test_a_step_moves_the_end_that_the_run_decides():
     bracket = Bracket(passing=100e-12, failing=-100e-12, relaxed=350e-12)
     inside = sequential.step(bracket, 0.0, 360e-12)
-    assert (inside.passing, inside.failing, inside.rounds) == (0.0, -100e-12, 1)
+    assert (inside.passing, inside.failing) == (0.0, -100e-12)
     outside = sequential.step(bracket, 0.0, 390e-12)
     assert (outside.passing, outside.failing) == (100e-12, 0.0)
     nothing = sequential.step(bracket, 0.0, None)

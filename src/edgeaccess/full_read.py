@@ -7,7 +7,7 @@ import json
 from dataclasses import asdict
 from pathlib import Path
 
-from . import build, flow, read_path, records
+from . import build, flow, measure, read_path, records
 from .read_path import HISTORIES, PathRead
 
 # History and measured words of the reference reads, and the bit read
@@ -57,8 +57,8 @@ def reads(setup: flow.Setup) -> dict[tuple[float, float, str], list[PathRead]]:
         try:
             return [read_path.read_path(wave, deck.for_port(port), vdd, port, slew, cload)
                     for port in sorted(deck.ports)]
-        except read_path.measure.MeasureError as error:
-            raise read_path.measure.MeasureError(f"{setup.corner.name}, {job.label}: {error}") from None
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{setup.corner.name}, {job.label}: {error}") from None
 
     found = setup.measure([job for _, (job, _) in built], "path", PathRead, read)
     grouped: dict[tuple, dict[int, list[PathRead]]] = {}
@@ -106,17 +106,8 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
 
 
 def load_record(path: Path, macro: str, corner: str) -> dict:
-    if not path.is_file():
-        raise FullReadError(f"{path} is missing; edgeaccess fullread writes it and sample commits it")
-    try:
-        record = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise FullReadError(f"{path} is not JSON: {error}") from None
-    for key in ("macro", "corner", "addresses", "bit", "points", "runs"):
-        if key not in record:
-            raise FullReadError(f"{path} has no {key}")
-    if (record["macro"], record["corner"]) != (macro, corner):
-        raise FullReadError(f"{path} holds {record['macro']} {record['corner']}, not {macro} {corner}")
+    record = records.read_record(path, macro, corner, ("macro", "corner", "addresses", "bit", "points", "runs"),
+                                 "fullread", FullReadError)
     if (tuple(record["addresses"]), record["bit"]) != (ADDRESSES, BIT):
         raise FullReadError(f"{path} reads words {record['addresses']} bit {record['bit']}, the code "
                             f"{list(ADDRESSES)} bit {BIT}")

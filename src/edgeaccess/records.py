@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass, field
+from pathlib import Path
 from typing import Callable
 
 from . import runs
@@ -128,3 +130,23 @@ def reads_of(run: dict, kind: str, read_class: type) -> list:
         return [read_class(**read) for read in run["reads"]]
     except (TypeError, KeyError) as error:
         raise RecordError(f"run '{run.get('run')}': a read does not fit {kind}: {error}") from None
+
+
+def read_record(path: Path, macro: str, corner: str, keys: tuple[str, ...], command: str,
+                error: type[Exception]) -> dict:
+    """A record made apart from the build (`command` writes it): present, a JSON object with `keys`, and of this
+    macro and corner; anything else raises `error` naming the file."""
+    if not path.is_file():
+        raise error(f"{path} is missing; edgeaccess {command} writes it and sample commits it")
+    try:
+        record = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as problem:
+        raise error(f"{path} is not JSON: {problem}") from None
+    if not isinstance(record, dict):
+        raise error(f"{path} is not a JSON object")
+    for key in keys:
+        if key not in record:
+            raise error(f"{path} has no {key}")
+    if (record["macro"], record["corner"]) != (macro, corner):
+        raise error(f"{path} holds {record['macro']} {record['corner']}, not {macro} {corner}")
+    return record

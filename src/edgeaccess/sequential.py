@@ -2,13 +2,12 @@
 
 from __future__ import annotations
 
-import json
 import re
-from pathlib import Path
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 from string import Template
 
-from . import flow, measure, read_path, runs
+from . import flow, measure, read_path, records, runs
 from .flow import C_REF, Setup
 from .netlist import Netlist, NetlistError
 from .read_path import net, pwl
@@ -240,7 +239,7 @@ class SliceRead:
         return dict(zip((pin.name for pin in pins), self.delays))
 
 
-def read_slice(wave: dict, deck: SliceDeck, case: Case, offsets: dict[str, float], vdd: float) -> SliceRead:
+def read_slice(wave: dict, deck: SliceDeck, case: Case, vdd: float) -> SliceRead:
     time = wave["time"]
     clock = wave[f"v(clk{case.port})"]
     delays = []
@@ -261,7 +260,6 @@ class Bracket:
     passing: float
     failing: float
     relaxed: float | None = None
-    rounds: int = 0
 
     def done(self) -> bool:
         return abs(self.passing - self.failing) <= STOP_WIDTH
@@ -273,8 +271,8 @@ class Bracket:
 def step(bracket: Bracket, offset: float, delay: float | None) -> Bracket:
     """The bracket after a run at `offset`."""
     if passes(delay, bracket.relaxed):
-        return replace(bracket, passing=offset, rounds=bracket.rounds + 1)
-    return replace(bracket, failing=offset, rounds=bracket.rounds + 1)
+        return replace(bracket, passing=offset)
+    return replace(bracket, failing=offset)
 
 
 @dataclass
@@ -323,8 +321,8 @@ def run_round(setup: Setup, plan: list[tuple[Case, dict[str, float]]], round_nam
     vdd = setup.corner.vdd
 
     def read(index, _, wave):
-        case, offsets, _, deck = built[index]
-        return [read_slice(wave, deck, case, offsets, vdd)]
+        case, _, _, deck = built[index]
+        return [read_slice(wave, deck, case, vdd)]
 
     found = setup.measure([job for _, _, job, _ in built], f"constraint {deck}", SliceRead, read)
     pins = [port_pins(setup.kit, setup.macro, case.port) for case, _ in plan]
@@ -481,17 +479,8 @@ class RecordError(ValueError):
 
 
 def load_record(path: Path, macro: str, corner: str) -> dict:
-    if not path.is_file():
-        raise RecordError(f"{path} is missing; edgeaccess constraints writes it and sample commits it")
-    try:
-        record = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise RecordError(f"{path} is not JSON: {error}") from None
-    for key in ("macro", "corner", "method", "cases", "runs"):
-        if key not in record:
-            raise RecordError(f"{path} has no {key}")
-    if (record["macro"], record["corner"]) != (macro, corner):
-        raise RecordError(f"{path} holds {record['macro']} {record['corner']}, not {macro} {corner}")
+    record = records.read_record(path, macro, corner, ("macro", "corner", "method", "cases", "runs"),
+                                 "constraints", RecordError)
     changed = sorted(name for name in set(method()) | set(record["method"])
                      if method().get(name) != record["method"].get(name))
     if changed:
