@@ -104,9 +104,12 @@ ngspice decks built from the kit's subcircuits, at tt and 1.8 V unless a row nam
        the zero-load transition gave a negative load.
      - Reset is measured as in O4, and ``max_capacitance`` comes from the measured worse transition. A corner
        that is over the limit already at the smallest load misses and is listed.
-     - The reset is measured as in O4. ``max_capacitance`` from the measured worse transition and the case of a
-       limit below the zero-load transition are not built yet. They come with issue 14 (pending row
-       ``plan:max-capacitance``).
+     - The reset is measured as in O4. ``max_capacitance`` comes from every measured ``dout`` transition at the
+       largest table slew (``model.max_capacitance``, ``build.dout_limits``). A limit below the smallest load's
+       transition writes 0 and lists the pin, as the second round's R2 fix says, in place of raising
+       (``tests/test_max_capacitance.py::test_tt_rise_is_over_every_limit_tried_at_the_smallest_load``,
+       ``test_limit_just_past_the_smallest_load_transition``). At tt both ``dout`` buses are listed
+       (``plan:max-capacitance:tt_025C_1v80/*``).
    * - L3
      - medium
      - The TT header copied to the other corners fails the signoff ``liberty`` check ("states voltage 1.8, and
@@ -171,7 +174,9 @@ ngspice decks built from the kit's subcircuits, at tt and 1.8 V unless a row nam
        ``tests/test_runs.py::test_bisect_one_step_short_raises``). ``doc/budget.md`` holds the CPU budget that
        CI checks (``edgeaccess budget``, ``tests/test_budget.py``). The constraint searches run every bit of a
        port in one run, each at its own offset, seed the grid from its centre and stop after 16 rounds
-       (``tests/test_sequential.py``); at tt they took 857 runs. The period searches are not built yet (issue 14).
+       (``tests/test_sequential.py``); at tt they took 857 runs. The period searches probe both ports in one run
+       and four points a round, and stop at a pass and a fail 1 ps apart (``period.Search``,
+       ``tests/test_period.py``); input capacitance takes two runs, one a port (``capacitance.port_moves``).
    * - B4
      - medium
      - Stage decks grow with the product of pin groups, table points and corners. The flop slice needs 5,040
@@ -232,7 +237,10 @@ Its cases were worked by reading and arithmetic, with no simulation.
        though 1.72 fF fails.
      - The limit is the first crossing going up from the smallest load, over every measured edge. When the
        smallest load is already over, 0 is written and the pin is listed.
-     - Not built yet. It comes with issue 14 (pending row ``plan:max-capacitance``).
+     - Built as stated (``model.max_capacitance``). ``tests/test_max_capacitance.py`` runs the tt fit at limits of
+       1.15, 1.14 and 0.5 ns (all 0, because the rise at 40 ps is 1.18 to 1.32 ns at every load), checks that a
+       tighter limit never gives more in both orders, and that a crossing after a dip is the first one. Both
+       ``dout`` buses write 0 and stand on the pending list with their transitions.
    * - R3
      - high
      - At the measured costs tt alone needs about 4,459 CPU s in CI (39 minutes on 2 cores), and the benches of
@@ -265,7 +273,8 @@ Its cases were worked by reading and arithmetic, with no simulation.
        and stand on the pending list. ``errors.md`` reports each written setup and hold table against the
        shipped one as a median difference in ps, with a relative error only where every shipped value is
        positive, and leaves none out (``shipped.constraint_differences``, ``tests/test_shipped.py``). Minimum
-       period and pulse width come with issue 14.
+       period, pulse widths and pin capacitances are reported beside the shipped ones in ``errors.md`` and are
+       never gated on them (``build.pin_report``).
 
 Second review
 -------------
@@ -296,8 +305,10 @@ and the test, run or pending row that covers it.
        fires, and the tables no longer hold there.
      - yes, by reading
      - Rule for the period checks: a period or pulse width passes only where ``s_en`` fires, access and reset
-       stay within the table bound of their Liberty values, and a port-0 write reads back. Not built yet,
-       pending row ``plan:min-period:tables-at-period``.
+       stay within the table bound of their Liberty values, and a port-0 write reads back. Built in
+       ``period.judge``, which also holds every bit of both ports to its word at the closing edge
+       (``tests/test_period.py``: a missing ``s_en``, a wrong bit, access just past 5%); the ``period`` bench
+       simulates clk0's passing and failing period runs afresh (spec row ``period_mismatches``).
    * - 3
      - No gate reads the delays in the SDF, since the wrapper row runs on the Liberty alone.
      - yes, by reading

@@ -103,3 +103,7 @@ def test_committed_budget_counts_the_runs_the_code_makes():
     assert rows["`sense` bench at tt, path reads"].runs == histories
     assert rows["fault dout_rise_fall_swap, `readpath` bench path reads"].runs == len(benches.TABLE_CHECKS) * histories
     assert rows["fault dout_positive_unate, `sense` bench path reads"].runs == histories
+    assert rows["`capacitance` bench at tt, port runs"].runs == len([benches.FRESH_CAPACITANCE_PORT])
+    assert rows["fault cap_unit_ff, `capacitance` bench port runs"].runs == len([benches.FRESH_CAPACITANCE_PORT])
+    # the passing run of clk0's period and the run 1 ps shorter
+    assert rows["`period` bench at tt, probe runs"].runs == 2

@@ -53,3 +53,52 @@ def test_tail_length_fault_is_caught_by_the_kit_amplifier(tmp_path):
     assert [row["miss"] for row in faulty] == [True, True]
     for row in faulty:
         assert (row["model"] - row["ngspice"]) / row["ngspice"] > 0.05
+
+
+# Writes a library with made-up pin figures from whatever copy of the package PYTHONPATH names and prints what the
+# capacitance bench finds against those figures.
+CAPACITANCES = """
+import json, os, sys
+from pathlib import Path
+from edgeaccess import benches, liberty
+from edgeaccess.header import Corner, read_header
+shipped = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_sram_macros/lib" / (
+    "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib")
+figures = json.loads(sys.argv[2])
+path = liberty.write_library(sys.argv[1], "sky130_sram_1kbyte_1rw1r_32x256_8", read_header(shipped),
+                             Corner.parse("tt_025C_1v80"), 10.0, liberty.read_structure(shipped), [],
+                             pin_attributes=figures)
+written = liberty.read_library(path).pin_attributes
+committed = {"csb1": {"rise": 4.55e-15, "fall": 4.62e-15}}
+found = benches.compare_capacitances(written, figures, committed, committed)
+print(json.dumps({key: value for key, value in found.items() if key != "rows"}))
+"""
+
+PIN_FIGURES = {"din0": {"capacitance": 0.004677, "rise_capacitance": 0.004677, "fall_capacitance": 0.00459},
+               "csb1": {"capacitance": 0.00462, "rise_capacitance": 0.00455, "fall_capacitance": 0.00462},
+               "dout0": {"max_capacitance": 0.0}}
+
+
+def capacitance_misses(source: Path, folder: Path) -> dict:
+    script = folder / "capacitances.py"
+    script.write_text(CAPACITANCES)
+    (folder / "lib").mkdir()
+    result = subprocess.run([sys.executable, str(script), str(folder / "lib"), json.dumps(PIN_FIGURES)],
+                            capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(source)),
+                            timeout=120, check=True)
+    return json.loads(result.stdout.strip().splitlines()[-1])
+
+
+def test_capacitance_unit_fault_is_caught_on_every_written_capacitance(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "src", copy / "src")
+    subprocess.run(["patch", "-p1", "-i", str(FAULTS / "cap_unit_ff.patch")], cwd=copy, check=True,
+                   capture_output=True)
+    (tmp_path / "clean").mkdir()
+    (tmp_path / "faulty").mkdir()
+    clean = capacitance_misses(ROOT / "src", tmp_path / "clean")
+    faulty = capacitance_misses(copy / "src", tmp_path / "faulty")
+    assert clean["cap_misses"] == 0 and clean["cap_points"] == 7
+    # six capacitances a thousand times over; max_capacitance 0 stays 0
+    assert faulty["cap_misses"] == 6
+    assert faulty["cap_worst_pct"] == pytest.approx(99900, rel=1e-6)

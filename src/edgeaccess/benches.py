@@ -2,11 +2,13 @@
 
 from __future__ import annotations
 
+import math
 import os
 import re
 from pathlib import Path
 
-from . import build, flow, full_read, liberty, model, netlist, read_path, sense_stage, sequential, shipped
+from . import (build, capacitance, flow, full_read, liberty, model, netlist, period, read_path, sense_stage, sequential,
+               shipped)
 from .header import Corner, LibertyError, read_text
 from .load import PiecewiseLoad
 from .sense import SenseLaw
@@ -382,10 +384,136 @@ def compare_constraints(written, centre: list[dict]) -> dict:
             "constraint_points": len(rows), "rows": rows}
 
 
+def built_library(macro: str, corner: str) -> Path:
+    path = build.out_folder(macro, corner) / build.library_name(macro, corner)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; the build writes it before signoff runs")
+    return path
+
+
+# Pins
+
+# The port simulated afresh; the other's figures come from the committed record, whose keys are checked
+FRESH_CAPACITANCE_PORT = 1
+
+
+def capacitance_figures(setup: flow.Setup) -> dict:
+    """Every written capacitance against its measurement: the fresh port's from new runs, the other's from the
+    committed record; max_capacitance against the transitions of the built model."""
+    macro, corner = setup.macro, setup.corner.name
+    path = built_library(macro, corner)
+    library = liberty.read_library(path)
+    kit_setup = flow.Setup(macro, build.check_inputs(macro, corner))
+    inputs = [pin for port in (0, 1) for pin in capacitance.port_inputs(kit_setup, port)]
+    source = build.committed_folder(macro, corner) / build.CAPACITANCE_RECORD
+    record = capacitance.load_record(source, macro, corner, inputs)
+    stale = capacitance.stale_runs(kit_setup, record)
+    if stale:
+        raise BenchError(f"{source}: {len(stale)} runs are stale or missing, the first '{stale[0]}'; run "
+                         "edgeaccess capacitance again")
+    [fresh] = capacitance.measure_ports(setup, [(FRESH_CAPACITANCE_PORT, capacitance.RAMP)])
+    measured = dict(record["pins"])
+    measured.update({pin.pin: {"rise": pin.rise, "fall": pin.fall} for pin in fresh})
+    result = build.load_result(path.with_name("model.json"), macro, corner)
+    structure = liberty.read_structure(setup.views.liberty)
+    expected = capacitance.liberty_attributes(measured)
+    expected.update(build.dout_limits(structure, library.header, build.port_models(result), {}))
+    return compare_capacitances(library.pin_attributes or {}, expected,
+                                {pin.pin: record["pins"][pin.pin] for pin in fresh}, measured)
+
+
+def compare_capacitances(written: dict, expected: dict, committed: dict, measured: dict) -> dict:
+    rows = []
+    for pin in sorted(set(written) | set(expected)):
+        for attribute in sorted(set(written.get(pin, {})) | set(expected.get(pin, {}))):
+            value, reference = written.get(pin, {}).get(attribute), expected.get(pin, {}).get(attribute)
+            row = {"pin": pin, "attribute": attribute, "liberty": value, "measured": reference}
+            if value is None or reference is None:
+                rows.append(row | {"miss": True, "why": "written but not measured" if reference is None
+                                   else "measured but not written"})
+                continue
+            error = 0.0 if value == reference else (abs(value - reference) / reference * 100 if reference else math.inf)
+            rows.append(row | {"error_pct": error, "miss": error > capacitance.BOUND_PCT})
+    if not rows:
+        raise BenchError("no capacitance was compared")
+    moved = [abs(measured[pin][edge] - figures[edge]) / figures[edge] * 100
+             for pin, figures in committed.items() for edge in ("rise", "fall")]
+    if not moved:
+        raise BenchError("no pin was measured afresh")
+    return {"cap_misses": sum(row["miss"] for row in rows), "cap_points": len(rows),
+            "cap_worst_pct": max(row.get("error_pct", math.inf) for row in rows),
+            "cap_fresh_moved_pct": max(moved), "rows": rows}
+
+
+def period_figures(setup: flow.Setup) -> dict:
+    """The written minimum_period and min_pulse_width against the committed record, whose final runs are built
+    again and their keys compared; the passing and failing runs of clk0's period simulated afresh, each port's
+    verdict against the record's."""
+    macro, corner = setup.macro, setup.corner.name
+    path = built_library(macro, corner)
+    result = build.load_result(path.with_name("model.json"), macro, corner)
+    refs = period.references(result)
+    source = build.committed_folder(macro, corner) / build.PERIOD_RECORD
+    record = period.load_record(source, macro, corner, refs)
+    kit_setup = flow.Setup(macro, build.check_inputs(macro, corner))
+    stale = period.final_runs(kit_setup, record)
+    if stale:
+        raise BenchError(f"{source}: {len(stale)} runs are stale or missing, the first '{stale[0]}'; run "
+                         "edgeaccess period again")
+    search = next(entry for entry in record["searches"] if (entry["port"], entry["kind"]) == (0, "period"))
+    values = [search["passing_ps"], search["failing_ps"]]
+    built = [period.probe_job(setup, period.phases_of("period", value, record["share"])) for value in values]
+    vdd = setup.corner.vdd
+
+    def read(index, _, wave):
+        return [period.judge(wave, built[index][1], port, vdd, *refs[port]) for port in (0, 1)]
+
+    found = setup.measure([job for job, _ in built], "period", period.Verdict, read)
+    committed = {(probe["kind"], probe["value_ps"]): probe for probe in record["probes"]}
+    fresh = [(value, job_reads[0]) for value, job_reads in zip(values, found)]
+    return compare_periods(liberty.read_library(path).clock_checks, period.clock_checks(record), fresh, committed)
+
+
+def compare_periods(written, recorded, fresh: list, committed: dict) -> dict:
+    rows = []
+    written_by_key = {check.key: check for check in written}
+    for check in recorded:
+        found = written_by_key.get(check.key)
+        row = {"pin": check.pin, "check": check.timing_type, "record": [check.rise, check.fall]}
+        if found is None:
+            rows.append(row | {"liberty": None, "miss": True, "why": "not written"})
+            continue
+        rows.append(row | {"liberty": [found.rise, found.fall],
+                           "miss": abs(found.rise - check.rise) > 1e-6 or abs(found.fall - check.fall) > 1e-6})
+    for value, verdicts in fresh:
+        probe = committed.get(("period", value))
+        if probe is None:
+            raise BenchError(f"the record has no period probe at {value} ps")
+        for verdict in verdicts:
+            before = probe["verdicts"][verdict.port]
+            rows.append({"probe": f"period {value} ps", "port": verdict.port, "record": not before["misses"],
+                         "fresh": verdict.passes, "misses": list(verdict.misses),
+                         "miss": verdict.passes != (not before["misses"])})
+    if not rows:
+        raise BenchError("no clock check was compared")
+    figures = {"period_mismatches": sum(row["miss"] for row in rows), "period_points": len(rows)}
+    for check in recorded:
+        name = "period" if check.timing_type == "minimum_period" else "pulse_high"
+        figures[f"{check.pin}_{name}_ns"] = check.rise
+        if check.timing_type == "min_pulse_width":
+            figures[f"{check.pin}_pulse_low_ns"] = check.fall
+    figures["rows"] = rows
+    return figures
+
+
 def run(name: str, macro: str, cores: int | None) -> int:
     setup = setup_from_signoff(macro, cores)
     if name == "constraints":
         figures = constraint_figures(macro, setup.corner.name)
+    elif name == "capacitance":
+        figures = capacitance_figures(setup)
+    elif name == "period":
+        figures = period_figures(setup)
     elif name == "fullread":
         # The record's decks are built again from the kit netlist that [library] names, with the kit's model
         # header, exactly as the build made them, so that each run's key can be compared.

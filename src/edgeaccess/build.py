@@ -9,7 +9,8 @@ import tempfile
 from dataclasses import asdict
 from pathlib import Path
 
-from . import flow, kit, liberty, load, model, read_path, records, sense_stage, sequential, shipped
+from . import (capacitance, flow, kit, liberty, load, model, period, read_path, records, sense_stage, sequential,
+               shipped)
 from .header import Corner, LibertyError, read_header, read_text
 from .ngspice import DEFAULT_LIBRARY, read_spinit
 from .sense import FitError, SenseLaw
@@ -293,8 +294,22 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
                 for name, table in constraint.tables.items()}
         result["constraints"] = {"record": record_digest(record), "centre": sequential.centre_figures(record),
                                  "shipped": shipped.constraint_differences(ours, shipped_tables)}
+    checks = []
+    record = period_record(setup, result)
+    if record is not None:
+        checks = period.clock_checks(record)
+        result["period"] = {"record": record_digest(record), "searches": record["searches"]}
+    attributes = dout_limits(structure, header, port_models(result), result)
+    record = capacitance_record(setup)
+    if record is not None:
+        attributes.update(capacitance.liberty_attributes(record["pins"]))
+        result["capacitance"] = {"record": record_digest(record), "pins": record["pins"],
+                                 "slow_ramp_check": record["slow_ramp_check"]}
+    shipped_attributes, shipped_checks = liberty.shipped_pins(views.liberty)
+    result["shipped_pins"] = {"attributes": shipped_attributes,
+                              "checks": [asdict(check) for check in shipped_checks]}
     liberty.write_library(path, setup.macro, header, setup.corner, area, structure, written,
-                          constraints=constraints)
+                          constraints=constraints, clock_checks=checks, pin_attributes=attributes)
     flow.write_json(out / "model.json", result)
     (out / "errors.md").write_text(errors_report(result))
     return path
@@ -373,7 +388,58 @@ def errors_report(result: dict) -> str:
             lines.append(f"| {row['pin']} from {row['related_pin']} | {row['timing_type']} {row['table']} | "
                          f"{row['median_difference_ps']:+.1f} | {error} |")
         lines.append("")
+    lines += pin_report(result)
     return "\n".join(lines) + "\n"
+
+
+def pin_report(result: dict) -> list[str]:
+    shipped_attributes = result["shipped_pins"]["attributes"]
+    shipped_checks = {(check["pin"], check["timing_type"]): check for check in result["shipped_pins"]["checks"]}
+    lines = ["## Pins", ""]
+    if result.get("capacitance"):
+        pins = result["capacitance"]["pins"]
+        lines += ["Input capacitance, charge over swing on the path deck with 40-ps ramps, the largest bit of each bus, "
+                  "against the shipped Liberty (reported, not gated):", "",
+                  "| pin | bits | rise (fF) | fall (fF) | written capacitance (fF) | shipped (fF) |",
+                  "|---|---:|---:|---:|---:|---:|"]
+        for bus, values in capacitance.liberty_attributes(pins).items():
+            bits = sum(1 for pin in pins if capacitance.bus_of(pin) == bus)
+            kit = shipped_attributes.get(bus, {}).get("capacitance")
+            lines.append(f"| {bus} | {bits} | {values['rise_capacitance'] * 1e3:.3f} | "
+                         f"{values['fall_capacitance'] * 1e3:.3f} | {values['capacitance'] * 1e3:.3f} | "
+                         f"{'none' if kit is None else f'{kit * 1e3:.3f}'} |")
+        check = result["capacitance"]["slow_ramp_check"]
+        worst = max(check["pins"], key=lambda row: max(abs(row["rise_pct"]), abs(row["fall_pct"])))
+        lines += ["", f"Port {check['port']} again with 200-ps ramps: the worst pin is {worst['pin']}, "
+                  f"{worst['rise_pct']:+.2f}% on its rise and {worst['fall_pct']:+.2f}% on its fall.", ""]
+    else:
+        lines += ["No capacitance record: `edgeaccess capacitance` writes it.", ""]
+    lines += ["max_capacitance, the first load at which a dout transition at the largest table slew reaches the "
+              "limit:", "", "| pin | limit (ps) | rise transition (ps) | fall transition (ps) | written (fF) | "
+              "shipped (fF) |", "|---|---:|---|---|---:|---:|"]
+    for bus, entry in sorted(result["max_capacitance"].items()):
+        rise = ", ".join(f"{value * 1e12:.0f}" for value in entry["transitions"]["rise_transition"])
+        fall = ", ".join(f"{value * 1e12:.0f}" for value in entry["transitions"]["fall_transition"])
+        kit = shipped_attributes.get(bus, {}).get("max_capacitance")
+        lines.append(f"| {bus} | {entry['limit'] * 1e12:.0f} | {rise} | {fall} | {entry['max_capacitance'] * 1e15:.2f} | "
+                     f"{'none' if kit is None else f'{kit * 1e3:.2f}'} |")
+    lines += ["", "Loads of the transitions (fF): " + ", ".join(
+        f"{load * 1e15:g}" for load in next(iter(result["max_capacitance"].values()))["loads"]) + ".", ""]
+    if result.get("period"):
+        lines += ["Clock checks, each a pass with the run 1 ps shorter failing, against the shipped Liberty "
+                  "(reported, not gated):", "",
+                  "| clock | check | passes (ps) | fails (ps) | shipped (ps) |", "|---|---|---:|---:|---:|"]
+        names = {"high": ("min_pulse_width", "rise", "high pulse"), "low": ("min_pulse_width", "fall", "low pulse"),
+                 "period": ("minimum_period", "rise", "period")}
+        for search in result["period"]["searches"]:
+            timing_type, edge, name = names[search["kind"]]
+            kit = shipped_checks.get((f"clk{search['port']}", timing_type))
+            lines.append(f"| clk{search['port']} | {name} | {search['passing_ps']} | {search['failing_ps']} | "
+                         f"{'none' if kit is None else f'{kit[edge] * 1e3:.1f}'} |")
+        lines.append("")
+    else:
+        lines += ["No period record: `edgeaccess period` writes it.", ""]
+    return lines
 
 
 def build(macro: str, corner_name: str, out: Path | None = None, cores: int | None = None) -> Path:
@@ -393,7 +459,17 @@ def build(macro: str, corner_name: str, out: Path | None = None, cores: int | No
 # and hold searches
 FULL_RECORD = "fullread.json"
 CONSTRAINT_RECORD = "constraints.json"
-SEPARATE_RECORDS = (FULL_RECORD, CONSTRAINT_RECORD)
+PERIOD_RECORD = "period.json"
+CAPACITANCE_RECORD = "capacitance.json"
+SEPARATE_RECORDS = (FULL_RECORD, CONSTRAINT_RECORD, PERIOD_RECORD, CAPACITANCE_RECORD)
+
+
+def model_source(macro: str, corner: str) -> Path:
+    """The corner's model: the build folder's, or else the committed one."""
+    for folder in (out_folder(macro, corner), committed_folder(macro, corner)):
+        if (folder / "model.json").is_file():
+            return folder / "model.json"
+    raise ResultError(f"{macro} {corner} has no model.json in the build folder or under results/; build it first")
 
 
 def constraint_record(macro: str, corner: str) -> dict | None:
@@ -404,6 +480,51 @@ def constraint_record(macro: str, corner: str) -> dict | None:
         if path.is_file():
             return sequential.load_record(path, macro, corner)
     return None
+
+
+def separate_record(macro: str, corner: str, name: str) -> Path | None:
+    """A record made apart from the build: the build folder's, or else the committed one; None where neither
+    exists."""
+    for folder in (out_folder(macro, corner), committed_folder(macro, corner)):
+        if (folder / name).is_file():
+            return folder / name
+    return None
+
+
+def period_record(setup: flow.Setup, result: dict) -> dict | None:
+    path = separate_record(setup.macro, setup.corner.name, PERIOD_RECORD)
+    if path is None:
+        return None
+    return period.load_record(path, setup.macro, setup.corner.name, period.references(result))
+
+
+def capacitance_record(setup: flow.Setup) -> dict | None:
+    path = separate_record(setup.macro, setup.corner.name, CAPACITANCE_RECORD)
+    if path is None:
+        return None
+    inputs = [pin for port in (0, 1) for pin in capacitance.port_inputs(setup, port)]
+    return capacitance.load_record(path, setup.macro, setup.corner.name, inputs)
+
+
+def dout_limits(structure, header, models: list[model.PortModel], result: dict) -> dict[str, dict[str, float]]:
+    """max_capacitance of each dout bus (pF) from every measured transition at the largest table slew against the
+    pin's max_transition, or else the header's default_max_transition."""
+    limits, found = {}, {}
+    loads = [load * 1e-12 for load in model.LOADS_PF]
+    slew = model.SLEWS_NS[-1] * 1e-9
+    for port_model in models:
+        bus = f"dout{port_model.port}"
+        port = structure.port(bus)
+        limit = (port.max_transition if port is not None and port.max_transition is not None
+                 else header.default_max_transition) * header.time_unit.si
+        transitions = {figure: [port_model.value(figure, slew, load) for load in loads]
+                       for figure in ("rise_transition", "fall_transition")}
+        value = model.max_capacitance(loads, transitions, limit)
+        limits[bus] = {"max_capacitance": value * 1e12}
+        found[bus] = {"limit": limit, "slew": slew, "loads": loads, "transitions": transitions,
+                      "max_capacitance": value}
+    result["max_capacitance"] = found
+    return limits
 
 
 def record_digest(record: dict) -> str:

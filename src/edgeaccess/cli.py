@@ -32,27 +32,32 @@ def parse(argv):
     fresh = commands.add_parser("fresh", help="simulate the fixed fresh sample again and compare it")
     fullread = commands.add_parser("fullread", help="read the whole macro at the reference points and record it")
     constraints = commands.add_parser("constraints", help="search setup and hold of every input and record them")
-    for command in (sample, refit, keys, fresh, fullread, constraints):
+    period = commands.add_parser("period", help="search the clocks' minimum period and pulse widths and record them")
+    capacitance = commands.add_parser("capacitance", help="measure every input's capacitance and record it")
+    for command in (sample, refit, keys, fresh, fullread, constraints, period, capacitance):
         command.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
         command.add_argument("--corner", default="tt_025C_1v80")
     refit.add_argument("--out", type=Path, default=None)
     fresh.add_argument("--cores", type=int, default=None)
     fullread.add_argument("--cores", type=int, default=None)
     constraints.add_argument("--cores", type=int, default=None)
+    period.add_argument("--cores", type=int, default=None)
+    capacitance.add_argument("--cores", type=int, default=None)
 
     budget = commands.add_parser("budget", help="hold a CI run's CPU seconds against the budget document")
     budget.add_argument("document", type=Path)
     budget.add_argument("--cpu-seconds", type=float, required=True)
 
     bench = commands.add_parser("bench", help="a sign-off bench; reads $SIGNOFF_NETLIST and $SIGNOFF_HEADER")
-    bench.add_argument("name", choices=("readpath", "laws", "stage", "sense", "shipped", "fullread", "constraints"))
+    bench.add_argument("name", choices=("readpath", "laws", "stage", "sense", "shipped", "fullread", "constraints",
+                                        "capacitance", "period"))
     bench.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
     bench.add_argument("--cores", type=int, default=None)
     return parser.parse_args(argv)
 
 
 def dispatch(arguments) -> int:
-    from . import benches, budget, build, full_read, sequential
+    from . import benches, budget, build, capacitance, full_read, period, sequential
 
     if arguments.command == "build":
         build.build(arguments.macro, arguments.corner, arguments.out, arguments.cores)
@@ -64,6 +69,10 @@ def dispatch(arguments) -> int:
         return build.keys(arguments.macro, arguments.corner)
     elif arguments.command == "constraints":
         sequential.run_record(arguments.macro, arguments.corner, arguments.cores)
+    elif arguments.command == "period":
+        period.run_record(arguments.macro, arguments.corner, arguments.cores)
+    elif arguments.command == "capacitance":
+        capacitance.run_record(arguments.macro, arguments.corner, arguments.cores)
     elif arguments.command == "fullread":
         full_read.run_record(arguments.macro, arguments.corner, arguments.cores)
     elif arguments.command == "fresh":

@@ -93,3 +93,11 @@ def to_json(value):
 def write_json(path: Path, value) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(to_json(value), indent=1, sort_keys=True) + "\n")
+
+
+def write_record(setup: Setup, target: Path, record: dict) -> Path:
+    """A record made apart from the build, with every run of `setup` by name and key only."""
+    write_json(target, {**record, "runs": [[run["run"], run["key"]] for run in setup.records]})
+    print(setup.ledger.table())
+    print(f"wrote {target}")
+    return target

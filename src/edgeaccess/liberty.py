@@ -7,7 +7,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterable, Mapping
 
@@ -29,6 +29,9 @@ CELL_FLAGS = ("interface_timing", "dont_use", "map_only", "dont_touch")
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+CLOCK_CHECK_TYPES = ("minimum_period", "min_pulse_width")
+INPUT_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
+OUTPUT_ATTRIBUTES = ("max_capacitance",)
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 RELATED_VARIABLE = "related_pin_transition"
 CONSTRAINED_VARIABLE = "constrained_pin_transition"
@@ -71,6 +74,8 @@ class Port:
     bus_type: str | None = None
     clock: bool = False
     memory: tuple[MemoryAccess, ...] = ()
+    # the shipped library's limit, in its time unit; not written, so two structures are compared without it
+    max_transition: float | None = field(default=None, compare=False)
 
 
 @dataclass(frozen=True)
@@ -141,6 +146,8 @@ def _port(group: Group) -> Port:
         bus_type=_need(group, "bus_type") if group.kind == "bus" else None,
         clock=group.attribute("clock") == "true",
         memory=memory,
+        max_transition=(None if group.attribute("max_transition") is None
+                        else _float(group.attribute("max_transition"), f"{group.name} max_transition")),
     )
 
 
@@ -258,6 +265,51 @@ class Constraint:
     @property
     def key(self) -> tuple[str, str, str]:
         return self.bus, self.related_pin, self.timing_type
+
+
+@dataclass(frozen=True)
+class ClockCheck:
+    """minimum_period or min_pulse_width of a clock pin (ns), written as scalar rise_constraint and fall_constraint.
+    For min_pulse_width the rise constraint is the high pulse and the fall constraint the low pulse."""
+    pin: str
+    timing_type: str
+    rise: float
+    fall: float
+
+    def __post_init__(self):
+        if self.timing_type not in CLOCK_CHECK_TYPES:
+            raise ValueError(f"clock check on {self.pin}: timing_type '{self.timing_type}' is not "
+                             f"{' or '.join(CLOCK_CHECK_TYPES)}")
+        for name in ("rise", "fall"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"{self.timing_type} of {self.pin}: {name} {value} must be positive")
+
+    @property
+    def key(self) -> tuple[str, str]:
+        return self.pin, self.timing_type
+
+
+def _check_pins(structure: Structure, checks: list[ClockCheck], attributes: Mapping[str, Mapping[str, float]]) -> None:
+    seen = set()
+    for check in checks:
+        port = structure.port(check.pin)
+        if port is None or not port.clock:
+            raise ValueError(f"{check.timing_type} on '{check.pin}', which is not a clock of cell {structure.cell}")
+        if check.key in seen:
+            raise ValueError(f"two {check.timing_type} checks on {check.pin}")
+        seen.add(check.key)
+    for name, values in attributes.items():
+        port = structure.port(name)
+        if port is None:
+            raise ValueError(f"pin attributes on '{name}', which cell {structure.cell} does not have")
+        allowed = INPUT_ATTRIBUTES if port.direction == "input" else OUTPUT_ATTRIBUTES
+        for attribute, value in values.items():
+            if attribute not in allowed:
+                raise ValueError(f"{attribute} on {port.direction} {name}; an {port.direction} takes "
+                                 f"{', '.join(allowed)}")
+            if not (math.isfinite(value) and value >= 0):
+                raise ValueError(f"{attribute} of {name} is {value}, not a capacitance")
 
 
 # writer
@@ -409,10 +461,14 @@ def _timing_lines(timing: Arc | Constraint, extra: list[str], axes, template_nam
 
 def write_library(path: str | Path, cell: str, header: Header, corner: Corner, area: float,
                   structure: Structure, arcs: Iterable[Arc], shipped: str | Path | None = None,
-                  constraints: Iterable[Constraint] = ()) -> Path:
-    """Write the library <cell>__<corner> with one cell; path is a directory or that file name."""
+                  constraints: Iterable[Constraint] = (), clock_checks: Iterable[ClockCheck] = (),
+                  pin_attributes: Mapping[str, Mapping[str, float]] | None = None) -> Path:
+    """Write the library <cell>__<corner> with one cell; path is a directory or that file name. Pin attributes
+    are capacitances in pF by pin or bus name."""
     arcs = list(arcs)
     constraints = list(constraints)
+    clock_checks = list(clock_checks)
+    pin_attributes = dict(pin_attributes or {})
     name = f"{cell}__{corner.name}"
     target = Path(path)
     if target.is_dir():
@@ -432,6 +488,7 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
                              f"not one of {', '.join(sorted(supplies))}")
     _check_arcs(structure, arcs)
     _check_constraints(structure, constraints)
+    _check_pins(structure, clock_checks, pin_attributes)
 
     # templates
     scale = _Scale(header)
@@ -507,6 +564,8 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
         lines.append(f"            direction : {port.direction};")
         if port.clock:
             lines.append("            clock : true;")
+        for attribute, value in pin_attributes.get(port.name, {}).items():
+            lines.append(f"            {attribute} : {_number(value * scale.load)};")
         for access in port.memory:
             lines.append(f"            {access.kind} () {{")
             lines += [f"                {key} : {value};" for key, value in access.attributes]
@@ -524,6 +583,13 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
                                    scale, indent)
         for constraint in port_constraints:
             lines += _timing_lines(constraint, [], _constraint_axes, _constraint_template, scale, indent)
+        for check in (check for check in clock_checks if check.pin == port.name):
+            lines += [f"{indent}timing () {{", f'{indent}    related_pin : "{check.pin}";',
+                      f"{indent}    timing_type : {check.timing_type};"]
+            for name, value in (("rise_constraint", check.rise), ("fall_constraint", check.fall)):
+                lines += [f"{indent}    {name} (scalar) {{", f'{indent}        values ("{_number(value * scale.time)}");',
+                          f"{indent}    }}"]
+            lines.append(f"{indent}}}")
         if (port_arcs or port_constraints) and port.kind == "bus":
             lines.append("            }")
         lines.append("        }")
@@ -544,6 +610,8 @@ class Library:
     area: float
     arcs: tuple[Arc, ...]
     constraints: tuple[Constraint, ...] = ()
+    clock_checks: tuple[ClockCheck, ...] = ()
+    pin_attributes: Mapping[str, Mapping[str, float]] | None = None
 
     @property
     def tables(self) -> dict[tuple[str, str, str, str], Table]:
@@ -637,6 +705,29 @@ def _read_constraint(bus: str, timing: Group, templates: Mapping, scale: _Scale)
         raise LibertyError(f"line {timing.line}: {error}") from None
 
 
+def _read_clock_check(pin: str, timing: Group, scale: _Scale) -> ClockCheck:
+    values = {}
+    for group in timing.groups():
+        if group.kind not in CONSTRAINT_TABLES or group.name != "scalar":
+            raise LibertyError(f"line {group.line}: {timing.attribute('timing_type')} on {pin} holds "
+                               f"{group.kind} ({group.name}), not a scalar constraint")
+        found = group.complexes("values")
+        numbers = _number_list(found[0].args, f"line {group.line}: values") if len(found) == 1 else []
+        if [len(row) for row in numbers] != [1]:
+            raise LibertyError(f"line {group.line}: {group.kind} on {pin} must hold one value")
+        values[group.kind] = scale.from_file(numbers[0][0], scale.time)
+    if set(values) != set(CONSTRAINT_TABLES):
+        raise LibertyError(f"line {timing.line}: {timing.attribute('timing_type')} on {pin} needs both "
+                           f"{' and '.join(CONSTRAINT_TABLES)}")
+    related = _need(timing, "related_pin")
+    if related != pin:
+        raise LibertyError(f"line {timing.line}: {timing.attribute('timing_type')} on {pin} is related to {related}")
+    try:
+        return ClockCheck(pin, _need(timing, "timing_type"), values["rise_constraint"], values["fall_constraint"])
+    except ValueError as error:
+        raise LibertyError(f"line {timing.line}: {error}") from None
+
+
 def _supply(item: Complex) -> tuple[str, float]:
     if len(item.args) != 2:
         raise LibertyError(f"line {item.line}: voltage_map needs a name and a voltage, found {item.args}")
@@ -675,15 +766,21 @@ def read_library(path: str | Path) -> Library:
         cell = _only_cell(library, path)
 
         constraint_templates = _templates(library, (RELATED_VARIABLE, CONSTRAINED_VARIABLE))
-        arcs, constraints = [], []
+        arcs, constraints, checks, attributes = [], [], [], {}
         for port in cell.groups():
             if port.kind not in ("bus", "pin"):
                 continue
+            found = {name: scale.from_file(_float(port.attribute(name), f"{port.name} {name}"), scale.load)
+                     for name in INPUT_ATTRIBUTES + OUTPUT_ATTRIBUTES if port.attribute(name) is not None}
+            if found:
+                attributes[port.name] = found
             holders = [port] + (port.groups("pin") if port.kind == "bus" else [])
             for holder in holders:
                 for timing in holder.groups("timing"):
                     if timing.attribute("timing_type") in CONSTRAINT_TYPES:
                         constraints.append(_read_constraint(port.name, timing, constraint_templates, scale))
+                    elif timing.attribute("timing_type") in CLOCK_CHECK_TYPES:
+                        checks.append(_read_clock_check(port.name, timing, scale))
                     else:
                         arcs.append(_read_arc(port.name, timing, templates, scale))
         keys = [arc.key for arc in arcs] + [constraint.key for constraint in constraints]
@@ -698,6 +795,8 @@ def read_library(path: str | Path) -> Library:
             area=_float(cell.attribute("area"), "area"),
             arcs=tuple(arcs),
             constraints=tuple(constraints),
+            clock_checks=tuple(checks),
+            pin_attributes=attributes,
         )
     except LibertyError as error:
         raise type(error)(f"{path}: {error}") from None
@@ -752,6 +851,29 @@ def shipped_constraints(path: str | Path) -> dict[tuple[str, str, str, str], Tab
                     for name, table in constraint.tables.items():
                         tables[constraint.key + (name,)] = table
         return tables
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+
+
+def shipped_pins(path: str | Path) -> tuple[dict[str, dict[str, float]], list[ClockCheck]]:
+    """Pin capacitances (pF) and clock checks (ns) of a library we did not write."""
+    text = read_text(path, "library")
+    try:
+        library = parse_liberty(text)
+        scale = _Scale(header_from_group(library))
+        cell = _only_cell(library, path)
+        attributes, checks = {}, []
+        for port in cell.groups():
+            if port.kind not in ("bus", "pin"):
+                continue
+            found = {name: scale.from_file(_float(port.attribute(name), f"{port.name} {name}"), scale.load)
+                     for name in INPUT_ATTRIBUTES + OUTPUT_ATTRIBUTES if port.attribute(name) is not None}
+            if found:
+                attributes[port.name] = found
+            for timing in port.groups("timing"):
+                if timing.attribute("timing_type") in CLOCK_CHECK_TYPES:
+                    checks.append(_read_clock_check(port.name, timing, scale))
+        return attributes, checks
     except LibertyError as error:
         raise LibertyError(f"{path}: {error}") from None
 

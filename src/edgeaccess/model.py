@@ -70,3 +70,35 @@ def port_model(port: int, reads: list, reference: float, load_slew: float) -> Po
         base = next(getattr(read, figure) for read in over_load if abs(read.cload - reference) < 1e-20)
         laws[figure] = PiecewiseLoad(loads, tuple(getattr(read, figure) - base for read in over_load), reference)
     return PortModel(port, slews, figures, laws, reference)
+
+
+def max_capacitance(loads: list[float], transitions: dict[str, list[float]], limit: float) -> float:
+    """Going up from the smallest load, the first load at which any edge's transition reaches `limit`, linear
+    between grid loads; 0 when an edge is at the limit already at the smallest load, and the largest load when
+    none reaches it. Loads in F, times in s.
+
+    The first crossing and not the largest passing load, because a transition need not grow with load (the tt
+    rise of port 0 falls from 1148 to 1120 ps and climbs again)."""
+    if not (np.isfinite(limit) and limit > 0):
+        raise ModelError(f"the transition limit {limit} must be positive")
+    if not loads or any(not later > earlier for earlier, later in zip(loads, loads[1:])):
+        raise ModelError("the loads must rise from one to the next")
+    if not transitions:
+        raise ModelError("no transition to hold against the limit")
+    for edge, values in transitions.items():
+        if len(values) != len(loads):
+            raise ModelError(f"{edge}: {len(values)} transitions for {len(loads)} loads")
+        if not all(np.isfinite(value) and value > 0 for value in values):
+            raise ModelError(f"{edge}: a transition that is not a positive number")
+    if any(values[0] >= limit for values in transitions.values()):
+        return 0.0
+    for index in range(1, len(loads)):
+        crossings = []
+        for values in transitions.values():
+            before, after = values[index - 1], values[index]
+            if after >= limit:
+                share = (limit - before) / (after - before)
+                crossings.append(loads[index - 1] + share * (loads[index] - loads[index - 1]))
+        if crossings:
+            return min(crossings)
+    return loads[-1]

@@ -89,6 +89,14 @@ def _bits(value: int, width: int) -> list[int]:
     return [(value >> index) & 1 for index in range(width)]
 
 
+def stored_bit(row: int, col: int, rows: dict[int, int], column: int, data: int) -> int:
+    """A bitcell's state in the path deck: the read rows hold their data in the measured column, every other cell of
+    that column the opposite of `data`, and the rest a checkerboard."""
+    if col == column:
+        return rows[row] if row in rows else 1 - data
+    return (row + col) % 2
+
+
 @dataclass
 class PathDeck:
     text: str
@@ -124,7 +132,7 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
 
     With `whole` the array is not cut: the deck is the full macro, compiled, and every bitcell is given its state.
     `moves` drives inputs (by macro pin name) through their own (time, level) steps and ramp in place of the read's,
-    and `watch` names more nodes to save.
+    and `watch` names more nodes to save, or vectors such as i(vclk0) as they are.
     """
     if history not in HISTORIES:
         raise ValueError(f"history must be one of {', '.join(HISTORIES)}, not {history!r}")
@@ -186,7 +194,7 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
             if whole or int(m[1]) in rows or int(m[2]) == column]
     initial = []
     for row, col in kept:
-        stored = rows[row] if col == column and row in rows else (1 - data if col == column else (row + col) % 2)
+        stored = stored_bit(row, col, rows, column, data)
         high, low = ("q", "q_bar") if stored else ("q_bar", "q")
         initial.append(f".ic v({array}.xbit_r{row}_c{col}.{high})={{supply}} v({array}.xbit_r{row}_c{col}.{low})=0")
 
@@ -217,7 +225,7 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
         loads="\n".join(f"cload{reader} dout{reader}_{bit} 0 {{cload}}" for reader in readers),
         initial="\n".join(initial),
         saves=" ".join([f"v({node})" for reader in readers for node in probes[reader].values()]
-                       + [f"v({node})" for node in watch]))
+                       + [node if "(" in node else f"v({node})" for node in watch]))
     stop = edges[-1][0] + clocking.period - clocking.high
     return PathDeck(deck, probes[port], edges, stop, sliced.devices, {reader: probes[reader] for reader in readers},
                     history, first_data)

@@ -150,3 +150,8 @@ def read_record(path: Path, macro: str, corner: str, keys: tuple[str, ...], comm
     if (record["macro"], record["corner"]) != (macro, corner):
         raise error(f"{path} holds {record['macro']} {record['corner']}, not {macro} {corner}")
     return record
+
+
+def method_changes(current: dict, recorded: dict) -> list[str]:
+    """The settings of a search or measurement that differ between the code and a record."""
+    return sorted(name for name in set(current) | set(recorded) if current.get(name) != recorded.get(name))

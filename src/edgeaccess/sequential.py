@@ -463,13 +463,8 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
             figures.append(entry)
     # each run by name and key only: its reads are the bisection's own steps, which the figures above sum up
     record = {"generator": f"edgeaccess constraints --macro {macro} --corner {corner}",
-              "macro": macro, "corner": corner, "method": method(), "cases": figures,
-              "runs": [[run["run"], run["key"]] for run in setup.records]}
-    target = build.out_folder(macro, corner) / build.CONSTRAINT_RECORD
-    flow.write_json(target, record)
-    print(setup.ledger.table())
-    print(f"wrote {target}")
-    return target
+              "macro": macro, "corner": corner, "method": method(), "cases": figures}
+    return flow.write_record(setup, build.out_folder(macro, corner) / build.CONSTRAINT_RECORD, record)
 
 
 # Tables and the check against the path deck
@@ -481,8 +476,7 @@ class RecordError(ValueError):
 def load_record(path: Path, macro: str, corner: str) -> dict:
     record = records.read_record(path, macro, corner, ("macro", "corner", "method", "cases", "runs"),
                                  "constraints", RecordError)
-    changed = sorted(name for name in set(method()) | set(record["method"])
-                     if method().get(name) != record["method"].get(name))
+    changed = records.method_changes(method(), record["method"])
     if changed:
         raise RecordError(f"{path} was searched with another {', '.join(changed)}; run edgeaccess constraints again")
     found = {(entry["port"], entry["kind"], entry["edge"], entry["clock_slew"], entry["data_slew"])

@@ -87,6 +87,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         bus (din0) {
             bus_type : data;
             direction : input;
+            capacitance : 0.00467731;
+            rise_capacitance : 0.00467731;
+            fall_capacitance : 0.00459016;
             memory_write () {
                 address : addr0;
                 clocked_on : clk0;
@@ -125,6 +128,7 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         bus (dout0) {
             bus_type : data;
             direction : output;
+            max_capacitance : 0;
             memory_read () {
                 address : addr0;
             }
@@ -149,6 +153,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         bus (addr0) {
             bus_type : addr;
             direction : input;
+            capacitance : 0.00467814;
+            rise_capacitance : 0.00467814;
+            fall_capacitance : 0.00459016;
             pin (addr0[7:0]) {
                 timing () {
                     related_pin : "clk0";
@@ -183,6 +190,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         bus (wmask0) {
             bus_type : wmask;
             direction : input;
+            capacitance : 0.00467867;
+            rise_capacitance : 0.00467867;
+            fall_capacitance : 0.00459016;
             pin (wmask0[3:0]) {
                 timing () {
                     related_pin : "clk0";
@@ -216,6 +226,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         }
         pin (csb0) {
             direction : input;
+            capacitance : 0.00463119;
+            rise_capacitance : 0.00454805;
+            fall_capacitance : 0.00463119;
             timing () {
                 related_pin : "clk0";
                 timing_type : hold_rising;
@@ -247,6 +260,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         }
         pin (web0) {
             direction : input;
+            capacitance : 0.00467835;
+            rise_capacitance : 0.00467835;
+            fall_capacitance : 0.00459016;
             timing () {
                 related_pin : "clk0";
                 timing_type : hold_rising;
@@ -279,10 +295,34 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         pin (clk0) {
             direction : input;
             clock : true;
+            capacitance : 0.00184274;
+            rise_capacitance : 0.0018258;
+            fall_capacitance : 0.00184274;
+            timing () {
+                related_pin : "clk0";
+                timing_type : min_pulse_width;
+                rise_constraint (scalar) {
+                    values ("0.944");
+                }
+                fall_constraint (scalar) {
+                    values ("2.746");
+                }
+            }
+            timing () {
+                related_pin : "clk0";
+                timing_type : minimum_period;
+                rise_constraint (scalar) {
+                    values ("3.813");
+                }
+                fall_constraint (scalar) {
+                    values ("3.813");
+                }
+            }
         }
         bus (dout1) {
             bus_type : data;
             direction : output;
+            max_capacitance : 0;
             memory_read () {
                 address : addr1;
             }
@@ -307,6 +347,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         bus (addr1) {
             bus_type : addr;
             direction : input;
+            capacitance : 0.00467281;
+            rise_capacitance : 0.00467281;
+            fall_capacitance : 0.00459016;
             pin (addr1[7:0]) {
                 timing () {
                     related_pin : "clk1";
@@ -340,6 +383,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         }
         pin (csb1) {
             direction : input;
+            capacitance : 0.00462424;
+            rise_capacitance : 0.00454833;
+            fall_capacitance : 0.00462424;
             timing () {
                 related_pin : "clk1";
                 timing_type : hold_rising;
@@ -372,6 +418,29 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__tt_025C_1v80) {
         pin (clk1) {
             direction : input;
             clock : true;
+            capacitance : 0.00184274;
+            rise_capacitance : 0.0018258;
+            fall_capacitance : 0.00184274;
+            timing () {
+                related_pin : "clk1";
+                timing_type : min_pulse_width;
+                rise_constraint (scalar) {
+                    values ("0.944");
+                }
+                fall_constraint (scalar) {
+                    values ("2.875");
+                }
+            }
+            timing () {
+                related_pin : "clk1";
+                timing_type : minimum_period;
+                rise_constraint (scalar) {
+                    values ("3.874");
+                }
+                fall_constraint (scalar) {
+                    values ("3.874");
+                }
+            }
         }
     }
 }

@@ -1,0 +1,443 @@
+"""Minimum period and pulse widths of clk0 and clk1 on the path deck."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import flow, measure, read_path, records, runs
+from .flow import C_REF, Setup
+from .read_path import Clocking, path_reads
+from .slicer import column_of, row_of
+
+# Probe runs: the relaxed phases, the clock slew and the dout load of every port (s, F)
+RELAXED_HIGH = 2e-9
+RELAXED_LOW = 3e-9
+SLEW = 5e-12
+LOAD = C_REF
+START = 0.1e-9
+
+# Operations of each cycle by port. Word A holds 0 on the measured bit and word B holds 1, so cycles 1 and 2
+# read opposite data back to back; port 0 writes the inverse of A in cycle 3 and both ports read it back in
+# cycle 4. The run ends just after the rising edge that closes cycle 4.
+CYCLES = {0: (("read", "A"), ("read", "B"), ("read", "A"), ("write", "A"), ("read", "A")),
+          1: (("read", "A"), ("read", "B"), ("read", "A"), ("read", "B"), ("read", "A"))}
+ACCESS_CYCLE = 1
+RESET_CYCLE = 2
+STOP_AFTER = 0.1e-9
+
+# A read's value at the rising edge that closes its cycle, judged between 40% and 60% of vdd
+VALUE_LOW, VALUE_HIGH = 0.4, 0.6
+
+# Searches, in whole picoseconds: the stop, the first bracket about the seed, how often a bracket that does not
+# hold a pass and a fail is widened, probes a port gets in each round, and the least width tried
+KINDS = ("high", "low", "period")
+STOP_PS = 1
+SEED_WINDOW_PS = 200
+WIDEN = 3
+PROBES = 2
+FLOOR_PS = 50
+
+
+class SearchError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Phases:
+    """The clock's high and low phase of a probe run (s)."""
+    high: float
+    low: float
+
+    @property
+    def period(self) -> float:
+        return self.high + self.low
+
+    def rises(self) -> list[float]:
+        return [START + cycle * self.period for cycle in range(len(CYCLES[0]) + 1)]
+
+    def label(self) -> str:
+        return f"high {self.high * 1e12:.0f}ps low {self.low * 1e12:.0f}ps"
+
+
+def stored_words(setup: Setup) -> dict[str, list[int]]:
+    """Each bit of words A and B as the path deck stores them."""
+    views = setup.views
+    first, second = path_reads(0, views.words, views.mux)
+    column = column_of(second, 0, views.mux)
+    rows = {row_of(first, views.mux): 0, row_of(second, views.mux): 1}
+    words = {}
+    for name, address in (("A", first), ("B", second)):
+        row = row_of(address, views.mux)
+        words[name] = [read_path.stored_bit(row, column_of(address, bit, views.mux), rows, column, 1)
+                       for bit in range(views.word_bits)]
+    return words
+
+
+@dataclass
+class ProbeDeck:
+    text: str
+    phases: Phases
+    expected: dict[int, list[list[int] | None]]     # per port and cycle: the word a read must return
+    bits: int
+
+
+def probe_deck(setup: Setup, phases: Phases) -> ProbeDeck:
+    """Both ports on one clock through the cycles of CYCLES, with dout bit 0 of each port at LOAD."""
+    views = setup.views
+    first, second = path_reads(0, views.words, views.mux)
+    address = {"A": first, "B": second}
+    address_bits = (views.words - 1).bit_length()
+    ramp = SLEW / 0.8
+    rises = phases.rises()
+
+    # inputs move halfway through the low phase before the edge that captures them
+    def moments(cycle: int) -> float:
+        return rises[cycle] - phases.low / 2 if cycle else 0.0
+
+    memory = stored_words(setup)
+    expected: dict[int, list] = {0: [], 1: []}
+    levels: dict[str, list[tuple[float, int]]] = {}
+    clock = [(0.0, 0)]
+    for rise in rises:
+        clock += [(rise, 1), (rise + phases.high, 0)]
+    for port in (0, 1):
+        levels[f"clk{port}"] = clock
+        levels[f"csb{port}"] = [(0.0, 0)]
+        for position in range(address_bits):
+            levels[f"addr{port}[{position}]"] = []
+    levels["web0"] = []
+    for bit in range(views.word_bits):
+        levels[f"din0[{bit}]"] = []
+    for mask in range((views.word_bits + 7) // 8):
+        levels[f"wmask0[{mask}]"] = []
+
+    for cycle in range(len(CYCLES[0])):
+        moment = moments(cycle)
+        for port in (0, 1):
+            operation, word = CYCLES[port][cycle]
+            for position in range(address_bits):
+                levels[f"addr{port}[{position}]"].append((moment, (address[word] >> position) & 1))
+            if port == 0:
+                write = operation == "write"
+                levels["web0"].append((moment, 0 if write else 1))
+                data = [1 - value for value in memory[word]] if write else [0] * views.word_bits
+                for bit, value in enumerate(data):
+                    levels[f"din0[{bit}]"].append((moment, value))
+                for mask in range((views.word_bits + 7) // 8):
+                    levels[f"wmask0[{mask}]"].append((moment, int(write)))
+        # port 0 writes in the cycle it is captured, so port 1's read in the same cycle still sees the old word
+        for port in (0, 1):
+            operation, word = CYCLES[port][cycle]
+            expected[port].append(list(memory[word]) if operation == "read" else None)
+        if CYCLES[0][cycle][0] == "write":
+            word = CYCLES[0][cycle][1]
+            memory[word] = [1 - value for value in memory[word]]
+
+    moves = {name: (steps, ramp) for name, steps in levels.items()}
+    watch = tuple(f"dout{port}_{bit}" for port in (0, 1) for bit in range(1, views.word_bits))
+    clocking = Clocking(phases.period, phases.high, SLEW)
+    deck = read_path.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
+                               setup.corner.name, port=0, first=first, second=second, bit=0, data=1,
+                               history="opposite", clocking=clocking, cload=LOAD, words=views.words,
+                               word_bits=views.word_bits, mux=views.mux, both_ports=True, moves=moves, watch=watch)
+    return ProbeDeck(deck.text, phases, expected, views.word_bits)
+
+
+def probe_job(setup: Setup, phases: Phases) -> tuple[runs.Job, ProbeDeck]:
+    deck = probe_deck(setup, phases)
+    stop = phases.rises()[-1] + STOP_AFTER
+    vectors = tuple(f"v({name})" for port in (0, 1)
+                    for name in [f"clk{port}", f"xmacro.s_en{port}"] + [f"dout{port}_{bit}" for bit in range(deck.bits)])
+    point = runs.Point((read_path.PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
+    job = runs.Job(deck.text, [point], kind="path", rss_gb=read_path.PATH_RSS_GB, item=f"clock {phases.label()}")
+    return job, deck
+
+
+# Judge
+
+@dataclass(frozen=True)
+class Verdict:
+    """One port in one probe run: the access and reset measured (s, None where dout did not move) and every
+    criterion the run missed, in words; the port passes when there is none."""
+    port: int
+    high: float
+    low: float
+    access: float | None
+    reset: float | None
+    misses: tuple[str, ...]
+
+    @property
+    def passes(self) -> bool:
+        return not self.misses
+
+
+def judge(wave: dict, deck: ProbeDeck, port: int, vdd: float, access: float, reset: float) -> Verdict:
+    """The port's reads against `access` and `reset`, the calculator's figures at SLEW and LOAD."""
+    for name in [f"v(clk{port})", f"v(xmacro.s_en{port})"] + [f"v(dout{port}_{bit})" for bit in range(deck.bits)]:
+        if name not in wave:
+            raise measure.MeasureError(f"port {port}: the run gave no {name}")
+    time = wave["time"]
+    clock, sense = wave[f"v(clk{port})"], wave[f"v(xmacro.s_en{port})"]
+    dout = [wave[f"v(dout{port}_{bit})"] for bit in range(deck.bits)]
+    half = vdd / 2
+    nominal = deck.phases.rises()
+    rises = [measure.crossing(time, clock, half, "rise", moment - deck.phases.high / 2) for moment in nominal]
+    falls = [measure.crossing(time, clock, half, "fall", rise) for rise in rises[:-1]]
+    misses = []
+
+    for cycle, word in enumerate(deck.expected[port]):
+        if word is None:
+            continue
+        try:
+            measure.crossing(time, sense, half, "rise", falls[cycle], rises[cycle + 1])
+        except measure.MeasureError:
+            misses.append(f"cycle {cycle}: s_en does not fire in the low phase")
+        wrong = []
+        for bit, value in enumerate(word):
+            try:
+                got = measure.logic_at(time, dout[bit], rises[cycle + 1], vdd, VALUE_LOW, VALUE_HIGH)
+            except measure.MeasureError:
+                got = None
+            if got != value:
+                wrong.append(f"dout{port}[{bit}] {'undecided' if got is None else got}")
+        if wrong:
+            misses.append(f"cycle {cycle}: {len(wrong)} bits wrong at the closing edge, first {wrong[0]}")
+
+    measured_access = measured_reset = None
+    try:
+        measured_access = measure.crossing(time, dout[0], half, "rise", falls[ACCESS_CYCLE]) - falls[ACCESS_CYCLE]
+    except measure.MeasureError:
+        misses.append(f"cycle {ACCESS_CYCLE}: dout{port}[0] does not rise")
+    else:
+        if not flow.within(measured_access, access):
+            misses.append(f"cycle {ACCESS_CYCLE}: access {measured_access * 1e12:.1f} ps against "
+                          f"{access * 1e12:.1f} ps")
+    try:
+        measured_reset = measure.crossing(time, dout[0], half, "fall", rises[RESET_CYCLE]) - rises[RESET_CYCLE]
+    except measure.MeasureError:
+        misses.append(f"cycle {RESET_CYCLE}: dout{port}[0] does not fall")
+    else:
+        if not flow.within(measured_reset, reset):
+            misses.append(f"cycle {RESET_CYCLE}: reset {measured_reset * 1e12:.1f} ps against {reset * 1e12:.1f} ps")
+    return Verdict(port, deck.phases.high, deck.phases.low, measured_access, measured_reset, tuple(misses))
+
+
+# Search
+
+def references(result: dict) -> dict[int, tuple[float, float]]:
+    """The calculator's access and reset of each port at SLEW and LOAD (s), which the written tables give there."""
+    from .build import port_models
+
+    return {model.port: (model.value("access", SLEW, LOAD), model.value("reset", SLEW, LOAD))
+            for model in port_models(result)}
+
+
+def seeds(result: dict) -> dict[str, int]:
+    """First guesses from the path read at SLEW and LOAD after opposite data (ps): the high phase must hold the
+    bitline's return to half supply and the low phase the sense enable, on the slower port."""
+    found = {"high": [], "low": []}
+    for port in (0, 1):
+        reads = [read for read in result["ports"][str(port)]["path"]
+                 if abs(read["slew"] - SLEW) < 1e-18 and abs(read["cload"] - LOAD) < 1e-20
+                 and read["history"] == "opposite"]
+        if len(reads) != 1:
+            raise SearchError(f"port {port}: the model holds {len(reads)} path reads at "
+                              f"{SLEW * 1e12:g} ps, {LOAD * 1e15:g} fF after opposite data, not one")
+        timeline = reads[0]["timeline"]
+        found["high"].append(timeline["br_reset"] - timeline["clk_rise"])
+        found["low"].append(timeline["s_en"] - timeline["clk_fall"])
+    return {kind: round(max(values) * 1e12) for kind, values in found.items()}
+
+
+@dataclass
+class Search:
+    """One port's search of one kind: every probe (ps) with its verdict, and the ends still to be tried."""
+    port: int
+    kind: str
+    low_end: int
+    high_end: int
+    results: dict[int, bool] = field(default_factory=dict)
+    widened: int = 0
+
+    def failing(self) -> int | None:
+        fails = [value for value, passes in self.results.items() if not passes]
+        return max(fails) if fails else None
+
+    def passing(self) -> int | None:
+        failing = self.failing()
+        passes = [value for value, passes in self.results.items() if passes and (failing is None or value > failing)]
+        return min(passes) if passes else None
+
+    def done(self) -> bool:
+        failing, passing = self.failing(), self.passing()
+        return failing is not None and passing is not None and passing - failing <= STOP_PS
+
+    def probes(self) -> list[int]:
+        """The next round's probes: the open ends, then evenly spaced points between the ends."""
+        if self.done():
+            return []
+        failing, passing = self.failing(), self.passing()
+        if self.results and (failing is None or passing is None):
+            if self.widened == WIDEN:
+                side = "fails" if passing is None else "passes"
+                raise SearchError(f"port {self.port} {self.kind}: the search never brackets, it {side} from "
+                                  f"{min(self.results)} to {max(self.results)} ps")
+            self.widened += 1
+            width = self.high_end - self.low_end
+            if failing is None:
+                if self.low_end == FLOOR_PS:
+                    raise SearchError(f"port {self.port} {self.kind}: passes at {FLOOR_PS} ps, the least width tried")
+                self.low_end = max(FLOOR_PS, self.low_end - 2 * width)
+            else:
+                self.high_end += 2 * width
+        lower = failing if failing is not None else self.low_end
+        upper = passing if passing is not None else self.high_end
+        points = {lower, upper} - set(self.results)
+        points |= {lower + round((upper - lower) * step / (PROBES + 1)) for step in range(1, PROBES + 1)}
+        return sorted(value for value in points if lower <= value <= upper and value not in self.results)
+
+
+def phases_of(kind: str, value: int, share: float | None = None) -> Phases:
+    """The clock of one probe (`value` in ps): one phase moves with the other relaxed, or for the period both
+    move, the high phase taking `share` of it."""
+    if kind == "high":
+        return Phases(value * 1e-12, RELAXED_LOW)
+    if kind == "low":
+        return Phases(RELAXED_HIGH, value * 1e-12)
+    if kind == "period":
+        if share is None or not 0 < share < 1:
+            raise SearchError(f"the period search needs the high phase's share of the period, not {share}")
+        high = round(value * share)
+        return Phases(high * 1e-12, (value - high) * 1e-12)
+    raise SearchError(f"no search of kind {kind!r}")
+
+
+def run_searches(setup: Setup, searches: list[Search], refs: dict[int, tuple[float, float]],
+                 share: float | None = None, max_rounds: int = 12) -> list[dict]:
+    """Rounds of probes until every search has a pass and a fail 1 ps apart; each probe run judges both ports.
+    Returns every probe's verdicts."""
+    vdd = setup.corner.vdd
+    probes = []
+    for round_index in range(max_rounds):
+        wanted = {}
+        for search in searches:
+            for value in search.probes():
+                wanted[(search.kind, value)] = phases_of(search.kind, value, share)
+        if not wanted:
+            return probes
+        plan = sorted(wanted.items())
+        built = [probe_job(setup, phases) for _, phases in plan]
+
+        def read(index, _, wave):
+            deck = built[index][1]
+            return [judge(wave, deck, port, vdd, *refs[port]) for port in (0, 1)]
+
+        found = setup.measure([job for job, _ in built], "period", Verdict, read)
+        for ((kind, value), phases), (job, _), job_reads in zip(plan, built, found):
+            verdicts = job_reads[0]
+            probes.append({"kind": kind, "value_ps": value, "run": f"{job.label} #0",
+                           "verdicts": [flow.to_json(verdict) for verdict in verdicts]})
+            for search in searches:
+                if search.kind == kind:
+                    search.results[value] = verdicts[search.port].passes
+        print(f"round {round_index + 1}: " + "; ".join(
+            f"p{search.port} {search.kind} {search.failing()}..{search.passing()}" for search in searches))
+    open_searches = [f"port {search.port} {search.kind}" for search in searches if not search.done()]
+    if open_searches:
+        raise SearchError(f"{', '.join(open_searches)} still open after {max_rounds} rounds")
+    return probes
+
+
+def method() -> dict:
+    return {"relaxed_high": RELAXED_HIGH, "relaxed_low": RELAXED_LOW, "slew": SLEW, "load": LOAD,
+            "stop_ps": STOP_PS, "seed_window_ps": SEED_WINDOW_PS, "widen": WIDEN, "probes": PROBES,
+            "floor_ps": FLOOR_PS, "value_band": [VALUE_LOW, VALUE_HIGH],
+            "cycles": {str(port): [list(cycle) for cycle in cycles] for port, cycles in CYCLES.items()}}
+
+
+def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
+    from . import build
+
+    setup = Setup(macro, build.check_inputs(macro, corner), cores=cores)
+    result = build.load_result(build.model_source(macro, corner), macro, corner)
+    refs = references(result)
+    first = seeds(result)
+    widths = [Search(port, kind, first[kind] - SEED_WINDOW_PS, first[kind] + SEED_WINDOW_PS)
+              for kind in ("high", "low") for port in (0, 1)]
+    probes = run_searches(setup, widths, refs)
+    high = max(search.passing() for search in widths if search.kind == "high")
+    low = max(search.passing() for search in widths if search.kind == "low")
+    share = high / (high + low)
+    window = SEED_WINDOW_PS // 4
+    periods = [Search(port, "period", high + low - window, high + low + window) for port in (0, 1)]
+    probes += run_searches(setup, periods, refs, share)
+
+    record = {"generator": f"edgeaccess period --macro {macro} --corner {corner}",
+              "macro": macro, "corner": corner, "method": method(), "seeds_ps": first, "share": share,
+              "references": {str(port): {"access": access, "reset": reset} for port, (access, reset) in refs.items()},
+              "searches": [{"port": search.port, "kind": search.kind, "passing_ps": search.passing(),
+                            "failing_ps": search.failing()} for search in widths + periods],
+              "probes": probes}
+    return flow.write_record(setup, build.out_folder(macro, corner) / build.PERIOD_RECORD, record)
+
+
+# Record and Liberty
+
+class RecordError(ValueError):
+    pass
+
+
+def load_record(path: Path, macro: str, corner: str, refs: dict[int, tuple[float, float]]) -> dict:
+    """The period record, checked: its method, the calculator's figures it judged against, and for every port and
+    search a pass and a fail STOP_PS apart."""
+    record = records.read_record(path, macro, corner, ("macro", "corner", "method", "references", "share",
+                                                        "searches", "probes", "runs"), "period", RecordError)
+    changed = records.method_changes(method(), record["method"])
+    if changed:
+        raise RecordError(f"{path} was searched with another {', '.join(changed)}; run edgeaccess period again")
+    for port, (access, reset) in refs.items():
+        judged = record["references"].get(str(port), {})
+        if judged.get("access") != access or judged.get("reset") != reset:
+            raise RecordError(f"{path}: port {port} was judged against access {judged.get('access')} s and reset "
+                              f"{judged.get('reset')} s, and the model now gives {access} s and {reset} s; "
+                              "run edgeaccess period again")
+    found = {(entry["port"], entry["kind"]): entry for entry in record["searches"]}
+    for port in (0, 1):
+        for kind in KINDS:
+            entry = found.get((port, kind))
+            if entry is None:
+                raise RecordError(f"{path} has no {kind} search of port {port}")
+            passing, failing = entry.get("passing_ps"), entry.get("failing_ps")
+            if not (isinstance(passing, int) and isinstance(failing, int) and passing - failing == STOP_PS):
+                raise RecordError(f"{path}: port {port} {kind} passes at {passing} ps and fails at {failing} ps, "
+                                  f"not {STOP_PS} ps apart")
+    return record
+
+
+def clock_checks(record: dict) -> list:
+    """minimum_period and min_pulse_width of each clock (ns) from the passing ends of the record's searches."""
+    from .liberty import ClockCheck
+
+    passing = {(entry["port"], entry["kind"]): entry["passing_ps"] * 1e-3 for entry in record["searches"]}
+    checks = []
+    for port in (0, 1):
+        checks.append(ClockCheck(f"clk{port}", "min_pulse_width", passing[(port, "high")], passing[(port, "low")]))
+        checks.append(ClockCheck(f"clk{port}", "minimum_period", passing[(port, "period")],
+                                 passing[(port, "period")]))
+    return checks
+
+
+def final_runs(setup: Setup, record: dict) -> list[str]:
+    """The passing and failing probe of every search built again and its key compared with the record's; returns
+    the runs whose key differs or that the record lacks."""
+    committed = dict(record["runs"])
+    stale = []
+    for entry in record["searches"]:
+        for value in (entry["passing_ps"], entry["failing_ps"]):
+            job, _ = probe_job(setup, phases_of(entry["kind"], value, record["share"]))
+            [parts] = runs.point_records(job, setup.spinit, setup.version)
+            name = f"{job.label} #0"
+            if committed.get(name) != parts["key"]:
+                stale.append(name)
+    return sorted(set(stale))

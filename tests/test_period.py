@@ -1,0 +1,349 @@
+import json
+import re
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from edgeaccess import flow, measure, period
+from edgeaccess.header import Corner
+from edgeaccess.period import Phases, ProbeDeck, RecordError, Search, SearchError, judge
+
+MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
+CORNER = "tt_025C_1v80"
+VDD = 1.8
+NS = 1e-9
+
+
+# search
+
+def converge(searches, truth):
+    """Rounds against a made-up pass rule until the searches stop; returns the rounds and probes taken."""
+    rounds = probes = 0
+    while True:
+        wanted = sorted({value for search in searches for value in search.probes()})
+        if not wanted:
+            return rounds, probes
+        rounds += 1
+        probes += len(wanted)
+        for search in searches:
+            for value in wanted:
+                search.results[value] = truth(search.port, value)
+
+
+@pytest.mark.parametrize("minimum", [850, 700, 1100, 1500, 300])
+def test_search_ends_with_a_pass_and_a_fail_one_picosecond_apart(minimum):
+    searches = [Search(0, "high", 723, 1123), Search(1, "high", 723, 1123)]
+    rounds, _ = converge(searches, lambda port, value: value >= minimum + 7 * port)
+    for search in searches:
+        assert (search.failing(), search.passing()) == (minimum + 7 * search.port - 1, minimum + 7 * search.port)
+    assert rounds <= 9
+
+
+def test_search_takes_the_fail_above_a_pass():
+    search = Search(0, "low", 2600, 3000)
+    search.results = {2600: False, 2700: True, 2750: False, 2800: True, 3000: True}
+    assert (search.failing(), search.passing()) == (2750, 2800)
+    search.results = {2600: False, 2750: False, 2700: True, 2800: True, 3000: True}
+    assert (search.failing(), search.passing()) == (2750, 2800)
+
+
+def test_search_just_past_the_stop():
+    search = Search(0, "low", 2600, 3000)
+    search.results = {2700: False, 2702: True}
+    assert not search.done() and search.probes() == [2701]
+    search.results[2701] = True
+    assert search.done() and search.probes() == []
+
+
+def test_search_that_never_fails_is_named():
+    search = Search(1, "high", 723, 1123)
+    with pytest.raises(SearchError, match="port 1 high: passes at 50 ps"):
+        converge([search], lambda port, value: True)
+
+
+def test_search_that_never_passes_is_named():
+    search = Search(0, "period", 3600, 3700)
+    with pytest.raises(SearchError, match="port 0 period: the search never brackets, it fails"):
+        converge([search], lambda port, value: False)
+
+
+def test_phases_of_each_kind():
+    assert period.phases_of("high", 912) == Phases(912e-12, period.RELAXED_LOW)
+    assert period.phases_of("low", 2804) == Phases(period.RELAXED_HIGH, 2804e-12)
+    # 3731 ps at a quarter high: 933 ps high, 2798 ps low
+    found = period.phases_of("period", 3731, 0.25)
+    assert found.high == pytest.approx(933e-12) and found.low == pytest.approx(2798e-12)
+    with pytest.raises(SearchError, match="share"):
+        period.phases_of("period", 3731, 1.0)
+    with pytest.raises(SearchError, match="no search of kind"):
+        period.phases_of("width", 3731)
+
+
+# stored words and the deck's expectations
+
+def test_stored_words_put_opposite_data_on_the_measured_bit():
+    setup = SimpleNamespace(views=SimpleNamespace(words=256, word_bits=32, mux=2))
+    words = period.stored_words(setup)
+    # words 2 and 10 sit in rows 1 and 5 of column select 0; the rest of each row is the checkerboard's 1
+    assert words["A"] == [0] + [1] * 31
+    assert words["B"] == [1] * 32
+
+
+@pytest.fixture(scope="module")
+def setup():
+    return flow.Setup(MACRO, Corner.parse(CORNER))
+
+
+def test_probe_deck_writes_the_inverse_of_a_and_reads_it_back(setup):
+    deck = period.probe_deck(setup, Phases(0.9 * NS, 2.8 * NS))
+    assert deck.expected[0][3] is None
+    assert deck.expected[0][4] == [1] + [0] * 31 and deck.expected[1][4] == [1] + [0] * 31
+    assert deck.expected[1][3] == [1] * 32 and deck.expected[0][2] == [0] + [1] * 31
+    # web0 falls before the fourth rising edge and rises before the fifth
+    rises = deck.phases.rises()
+    web = re.search(r"^vweb0 web0 0 pwl\((.*)\)$", deck.text, re.MULTILINE).group(1).split()
+    times = [float(value) for value in web[0::2]]
+    assert rises[2] < times[1] < rises[3] < times[3] < rises[4]
+    assert re.search(r"^vclk1 clk1 0 pwl\(", deck.text, re.MULTILINE)
+    assert "vcsb0 csb0 0 pwl(0 0)" in deck.text
+
+
+# judge
+
+ACCESS = 2.07 * NS
+RESET = 1.98 * NS
+RAMP = 0.1 * NS
+
+
+def step_wave(time, steps):
+    """0 to 1.8 V levels through (time, level) steps, each a 100-ps ramp ending at its time."""
+    levels = np.zeros_like(time)
+    for moment, level in steps:
+        share = np.clip((time - (moment - RAMP)) / RAMP, 0, 1)
+        levels = levels + (level - levels) * share * (time >= moment - RAMP)
+    return levels
+
+
+def synthetic(phases, words, access=ACCESS, reset=RESET, sense_missing=(), flipped=None):
+    """A run as the judge sees it: one port, `words` per cycle (None for a write)."""
+    rises = phases.rises()
+    time = np.arange(0, rises[-1] + 0.2 * NS, 1e-12)
+    clock = []
+    for rise in rises:
+        clock += [(rise + RAMP / 2, VDD), (rise + phases.high + RAMP / 2, 0)]
+    wave = {"time": time, "v(clk0)": step_wave(time, clock)}
+    sense = []
+    for cycle, word in enumerate(words):
+        if word is not None and cycle not in sense_missing:
+            fall = rises[cycle] + phases.high
+            sense += [(fall + 1.0 * NS, VDD), (rises[cycle + 1] + 0.5 * NS, 0)]
+    wave["v(xmacro.s_en0)"] = step_wave(time, sense)
+    for bit in range(len(words[1])):
+        steps = []
+        for cycle, word in enumerate(words):
+            value = None if word is None else word[bit]
+            if (cycle, bit) == flipped:
+                value = 1 - value
+            if value:
+                fall = rises[cycle] + phases.high
+                steps += [(fall + access + RAMP / 2, VDD), (rises[cycle + 1] + reset + RAMP / 2, 0)]
+        wave[f"v(dout0_{bit})"] = step_wave(time, steps)
+    return wave
+
+
+WORDS = [[0, 1, 1], [1, 1, 1], [0, 1, 1], None, [1, 0, 0]]
+RELAXED = Phases(2.0 * NS, 3.0 * NS)
+
+
+def deck_of(phases):
+    return ProbeDeck("", phases, {0: WORDS}, 3)
+
+
+def test_judge_passes_a_clean_run():
+    verdict = judge(synthetic(RELAXED, WORDS), deck_of(RELAXED), 0, VDD, ACCESS, RESET)
+    assert verdict.passes, verdict.misses
+    assert verdict.access == pytest.approx(ACCESS, abs=2e-12)
+    assert verdict.reset == pytest.approx(RESET, abs=2e-12)
+
+
+@pytest.mark.parametrize("factor, passes", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_judge_access_just_inside_and_past_five_percent(factor, passes):
+    verdict = judge(synthetic(RELAXED, WORDS, access=ACCESS * factor), deck_of(RELAXED), 0, VDD, ACCESS, RESET)
+    assert verdict.passes == passes, verdict.misses
+    if not passes:
+        assert verdict.misses == (f"cycle 1: access {ACCESS * factor * 1e12:.1f} ps against "
+                                  f"{ACCESS * 1e12:.1f} ps",)
+
+
+def test_judge_reset_past_five_percent():
+    verdict = judge(synthetic(RELAXED, WORDS, reset=RESET * 1.06), deck_of(RELAXED), 0, VDD, ACCESS, RESET)
+    assert verdict.misses == (f"cycle 2: reset {verdict.reset * 1e12:.1f} ps against {RESET * 1e12:.1f} ps",)
+
+
+def test_judge_names_a_sense_enable_that_does_not_fire():
+    verdict = judge(synthetic(RELAXED, WORDS, sense_missing=(2,)), deck_of(RELAXED), 0, VDD, ACCESS, RESET)
+    assert verdict.misses == ("cycle 2: s_en does not fire in the low phase",)
+
+
+@pytest.mark.parametrize("flipped, bit", [((4, 0), "dout0[0] 0"), ((4, 2), "dout0[2] 1"), ((0, 1), "dout0[1] 0")])
+def test_judge_names_a_wrong_bit(flipped, bit):
+    verdict = judge(synthetic(RELAXED, WORDS, flipped=flipped), deck_of(RELAXED), 0, VDD, ACCESS, RESET)
+    assert verdict.misses == (f"cycle {flipped[0]}: 1 bits wrong at the closing edge, first {bit}",)
+
+
+def test_judge_low_phase_shorter_than_access_fails():
+    # the low phase ends 20 ps before dout's half-supply crossing, where dout is at 30%
+    short = Phases(2.0 * NS, ACCESS - 0.02 * NS)
+    verdict = judge(synthetic(short, WORDS), deck_of(short), 0, VDD, ACCESS, RESET)
+    assert not verdict.passes
+    assert any("bits wrong" in miss for miss in verdict.misses)
+
+
+def test_judge_fails_on_a_missing_vector():
+    wave = synthetic(RELAXED, WORDS)
+    del wave["v(dout0_2)"]
+    with pytest.raises(measure.MeasureError, match=r"the run gave no v\(dout0_2\)"):
+        judge(wave, deck_of(RELAXED), 0, VDD, ACCESS, RESET)
+
+
+# record
+
+def record(tmp_path, **changes):
+    refs = {0: (2.07e-9, 1.98e-9), 1: (2.34e-9, 1.96e-9)}
+    found = {"macro": MACRO, "corner": CORNER, "method": period.method(), "share": 0.25,
+             "references": {str(port): {"access": access, "reset": reset} for port, (access, reset) in refs.items()},
+             "searches": [{"port": port, "kind": kind, "passing_ps": 1000 + 100 * port + 10 * index,
+                           "failing_ps": 999 + 100 * port + 10 * index}
+                          for port in (0, 1) for index, kind in enumerate(period.KINDS)],
+             "probes": [], "runs": []}
+    found.update(changes)
+    path = tmp_path / "period.json"
+    path.write_text(json.dumps(found))
+    return path, refs
+
+
+def test_record_reads_and_gives_the_clock_checks(tmp_path):
+    path, refs = record(tmp_path)
+    checks = period.clock_checks(period.load_record(path, MACRO, CORNER, refs))
+    found = {(check.pin, check.timing_type): (check.rise, check.fall) for check in checks}
+    assert found[("clk0", "min_pulse_width")] == pytest.approx((1.000, 1.010))
+    assert found[("clk1", "min_pulse_width")] == pytest.approx((1.100, 1.110))
+    assert found[("clk1", "minimum_period")] == pytest.approx((1.120, 1.120))
+
+
+def test_record_missing_fails(tmp_path):
+    with pytest.raises(RecordError, match="is missing; edgeaccess period writes it"):
+        period.load_record(tmp_path / "period.json", MACRO, CORNER, {})
+
+
+def test_record_garbled_fails(tmp_path):
+    path = tmp_path / "period.json"
+    path.write_text('{"macro": ')
+    with pytest.raises(RecordError, match="is not JSON"):
+        period.load_record(path, MACRO, CORNER, {})
+
+
+def test_record_of_another_method_fails(tmp_path):
+    path, refs = record(tmp_path, method={**period.method(), "stop_ps": 2})
+    with pytest.raises(RecordError, match="another stop_ps"):
+        period.load_record(path, MACRO, CORNER, refs)
+
+
+def test_record_judged_against_another_model_fails(tmp_path):
+    path, refs = record(tmp_path)
+    refs[1] = (2.35e-9, 1.96e-9)
+    with pytest.raises(RecordError, match="port 1 was judged against access"):
+        period.load_record(path, MACRO, CORNER, refs)
+
+
+def test_record_with_ends_two_picoseconds_apart_fails(tmp_path):
+    path, refs = record(tmp_path)
+    found = json.loads(path.read_text())
+    found["searches"][4]["failing_ps"] -= 1
+    path.write_text(json.dumps(found))
+    with pytest.raises(RecordError, match="port 1 low passes at 1110 ps and fails at 1108 ps"):
+        period.load_record(path, MACRO, CORNER, refs)
+
+
+def test_record_without_a_search_fails(tmp_path):
+    path, refs = record(tmp_path)
+    found = json.loads(path.read_text())
+    del found["searches"][2]
+    path.write_text(json.dumps(found))
+    with pytest.raises(RecordError, match="has no period search of port 0"):
+        period.load_record(path, MACRO, CORNER, refs)
+
+
+# seeds and references from the committed model
+
+COMMITTED = "results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/model.json"
+
+
+def test_seeds_take_the_slower_port():
+    result = json.loads(open(COMMITTED).read())
+    # port 0's bitline is back at half supply 868.1 ps after the rising edge and port 1's 922.7 ps; s_en rises
+    # 2672.7 and 2799.6 ps after the falling edge
+    assert period.seeds(result) == {"high": 923, "low": 2800}
+
+
+def test_seeds_need_exactly_one_read_at_the_point():
+    result = json.loads(open(COMMITTED).read())
+    result["ports"]["1"]["path"] = [read for read in result["ports"]["1"]["path"]
+                                    if read["history"] != "opposite" or abs(read["slew"] - 5e-12) > 1e-18]
+    with pytest.raises(SearchError, match="port 1: the model holds 0 path reads"):
+        period.seeds(result)
+
+
+def test_references_are_the_calculator_at_the_probe_point():
+    from edgeaccess import build
+
+    result = json.loads(open(COMMITTED).read())
+    refs = period.references(result)
+    for port_model in build.port_models(result):
+        assert refs[port_model.port] == (port_model.value("access", 5e-12, 6.89e-15),
+                                         port_model.value("reset", 5e-12, 6.89e-15))
+    # on the grid, so the path read at 5 ps and 6.89 fF itself, the worse of the two histories
+    reads = [read for read in result["ports"]["0"]["path"]
+             if abs(read["slew"] - 5e-12) < 1e-18 and abs(read["cload"] - 6.89e-15) < 1e-20]
+    assert refs[0][0] == pytest.approx(max(read["access"] for read in reads), abs=1e-15)
+
+
+# the committed record against a hand calculation
+
+RECORD = "results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/period.json"
+
+
+def committed_widths():
+    record = json.loads(open(RECORD).read())
+    return {(entry["port"], entry["kind"]): entry["passing_ps"] for entry in record["searches"]}
+
+
+@pytest.mark.parametrize("port", [0, 1])
+def test_committed_low_pulse_holds_the_sense_enable_and_no_more_than_the_rise(port):
+    """The low phase must hold s_en's rise (the judge's first rule), and by access plus the 10-90% rise dout has
+    settled, so a width outside that range is a factor or a swap, not a search result."""
+    result = json.loads(open(COMMITTED).read())
+    [read] = [read for read in result["ports"][str(port)]["path"]
+              if abs(read["slew"] - 5e-12) < 1e-18 and abs(read["cload"] - 6.89e-15) < 1e-20
+              and read["history"] == "opposite"]
+    sense = (read["timeline"]["s_en"] - read["timeline"]["clk_fall"]) * 1e12
+    settled = (read["access"] + read["rise_transition"]) * 1e12
+    assert sense <= committed_widths()[(port, "low")] <= settled
+
+
+@pytest.mark.parametrize("port", [0, 1])
+def test_committed_high_pulse_holds_the_bitline_return(port):
+    """The precharge ends with the high phase, so the selected bitline must be back past half supply by then; the
+    search lands within 10% of that."""
+    result = json.loads(open(COMMITTED).read())
+    back = max((read["timeline"]["br_reset"] - read["timeline"]["clk_rise"]) * 1e12
+               for entry in result["ports"].values() for read in entry["path"]
+               if abs(read["slew"] - 5e-12) < 1e-18 and abs(read["cload"] - 6.89e-15) < 1e-20)
+    assert back <= committed_widths()[(port, "high")] <= 1.1 * back
+
+
+@pytest.mark.parametrize("port", [0, 1])
+def test_committed_period_is_at_least_both_pulses(port):
+    widths = committed_widths()
+    assert widths[(port, "period")] >= widths[(port, "high")] + widths[(port, "low")] - 1

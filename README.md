@@ -141,6 +141,19 @@ the kit's 3 by 3 constraint grid, and bisects the grid's centre again on the pat
 `constraints` bench holds the written tables against the path deck (spec row `constraint_worst_ps`, at most
 4.25 ps).
 
+## Clock checks and pin figures
+
+`edgeaccess period` searches the minimum high pulse, low pulse and period of both clocks on the path deck, to a
+pass and a fail 1 ps apart, and writes `period.json`. A clock passes only where `s_en` fires in every read, every
+bit of both ports is right at the closing edge (opposite data back to back, and a port-0 write read back), and
+access and reset stay within 5% or 2 ps of the calculator. `edgeaccess capacitance` moves every input in turn on
+the path deck and writes each one's charge over swing into `capacitance.json`. The build writes
+`min_pulse_width`, `minimum_period`, `capacitance`, `rise_capacitance` and `fall_capacitance` from these
+records, and `max_capacitance` of each `dout` bus from the model's transitions. The `period` bench simulates
+clk0's passing and failing period runs afresh (spec row `period_mismatches`), and the `capacitance` bench port 1's
+inputs (spec row `cap_misses`, written capacitances within 5% of their measurement). `doc/pins.md` describes the
+method and gives the tt figures.
+
 ## Against the kit's shipped Liberty
 
 The kit ships a Liberty for each macro at tt. Its tables are analytical estimates, not simulation, as the

@@ -16,31 +16,39 @@ command of the run used (from bash's `times`). It fails when the rows do not add
 fit 7,200 CPU seconds, or when the run used more than the total. `tests/test_budget.py` also checks that the
 run counts are the ones the code makes. Every path-deck and sense-stage point runs after either history, so
 the benches count two runs a point; the fresh sample repeats only the runs after the opposite data. The
-prices are upper bounds from this machine's runs under `taskset -c 0,1` (below): 115 s a path run, 16 s a sense
-point and 10 s a run of the sense amplifier pair.
+prices are upper bounds from this machine's runs under `taskset -c 0,1`: 105 s a path run, 12 s a sense point,
+10 s a run of the sense amplifier pair, 240 s a run of the period search (five cycles of about 3.7 ns) and 90 s
+port 1's capacitance run.
 
 | item | runs | CPU s each | CPU s |
 |---|---:|---:|---:|
-| set-up and tests | | | 300 |
-| keys and refit of tt | | | 30 |
-| fresh sample at tt, path reads | 3 | 115 | 345 |
-| fresh sample at tt, sense points | 6 | 16 | 96 |
-| `readpath` bench at tt, path reads | 8 | 115 | 920 |
-| `laws` bench at tt, sense points | 74 | 16 | 1,184 |
-| `stage` bench at tt, path reads | 10 | 115 | 1,150 |
+| set-up and tests |  |  | 300 |
+| keys and refit of tt |  |  | 30 |
+| fresh sample at tt, path reads | 3 | 105 | 315 |
+| fresh sample at tt, sense points | 6 | 12 | 72 |
+| `readpath` bench at tt, path reads | 8 | 105 | 840 |
+| `laws` bench at tt, sense points | 74 | 12 | 888 |
+| `stage` bench at tt, path reads | 10 | 105 | 1,050 |
 | `stage` bench at tt, sense amplifier pairs | 2 | 10 | 20 |
-| `sense` bench at tt, path reads | 2 | 115 | 230 |
-| `shipped` bench at tt | | | 10 |
-| `fullread` bench at tt, its eight decks built again for their keys, no simulation | | | 30 |
-| `constraints` bench at tt, 80 decks built again for their keys, no simulation | | | 15 |
-| signoff's own checks | | | 60 |
-| fault sense_tail_length, `stage` bench path reads | 10 | 115 | 1,150 |
+| `sense` bench at tt, path reads | 2 | 105 | 210 |
+| `shipped` bench at tt |  |  | 10 |
+| `fullread` bench at tt, its eight decks built again for their keys, no simulation |  |  | 30 |
+| `constraints` bench at tt, 80 decks built again for their keys, no simulation |  |  | 15 |
+| `capacitance` bench at tt, three decks built again for their keys |  |  | 15 |
+| `capacitance` bench at tt, port runs | 1 | 90 | 90 |
+| `period` bench at tt, 12 decks built again for their keys |  |  | 20 |
+| `period` bench at tt, probe runs | 2 | 240 | 480 |
+| signoff's own checks |  |  | 60 |
+| fault sense_tail_length, `stage` bench path reads | 10 | 105 | 1,050 |
 | fault sense_tail_length, `stage` bench sense amplifier pairs | 2 | 10 | 20 |
-| fault dout_rise_fall_swap, refit | | | 30 |
-| fault dout_rise_fall_swap, `readpath` bench path reads | 8 | 115 | 920 |
-| fault dout_positive_unate, refit | | | 30 |
-| fault dout_positive_unate, `sense` bench path reads | 2 | 115 | 230 |
-| total | | | 6,770 |
+| fault dout_rise_fall_swap, refit |  |  | 30 |
+| fault dout_rise_fall_swap, `readpath` bench path reads | 8 | 105 | 840 |
+| fault dout_positive_unate, refit |  |  | 30 |
+| fault dout_positive_unate, `sense` bench path reads | 2 | 105 | 210 |
+| fault cap_unit_ff, refit |  |  | 30 |
+| fault cap_unit_ff, `capacitance` bench, decks for their keys |  |  | 15 |
+| fault cap_unit_ff, `capacitance` bench port runs | 1 | 90 | 90 |
+| total | | | 6,760 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build, so it costs one more `stage` bench.
@@ -158,3 +166,16 @@ sits in the clock input stages and not in the array. A 5-ps step took 514 s for 
 was slower still, so the builds and benches keep 20 ps. Access then sits about 8 ps (0.4%) late against the
 converged value, the same in the build and in the bench. The plan's 0.1 ps is not met on the path deck and is
 listed (`plan:read-arcs:path-convergence`).
+
+## Records made apart from CI
+
+The period searches and the pin capacitances run apart from the build, like the constraint searches and the
+whole-macro reads, and CI checks their keys and simulates only a sample of them.
+
+| item | runs | CPU s | run |
+|---|---:|---:|---|
+| `edgeaccess period`, tt | 54 | 10,164 | 2026-12-20 18:11 to 18:56, six workers beside two others, 124 to 260 s a run |
+| `edgeaccess capacitance`, tt | 3 | 368 | 2026-12-20, two workers: port 0 199 s, port 1 70 s, port 1 with slow ramps 100 s |
+
+The period searches took six rounds for the pulse widths (33 runs, both ports and both widths sharing each
+round) and six for the periods (21 runs).

@@ -1,0 +1,109 @@
+# Clock checks and pin figures
+
+Besides the read arcs and the setup and hold tables, the Liberty carries a `minimum_period` and a
+`min_pulse_width` for each clock, a `capacitance` (with `rise_capacitance` and `fall_capacitance`) for every
+input and a `max_capacitance` for each `dout` bus. All of them are measured on the path deck, the same netlist
+cut that gives the read tables. Each comes from a record that a command writes into the build folder and `make
+sample` commits, and the build and the refit read that record.
+
+| figure | command | record | bench and spec row |
+|---|---|---|---|
+| `minimum_period`, `min_pulse_width` | `edgeaccess period` | `period.json` | `period`, `period_mismatches` |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` | `edgeaccess capacitance` | `capacitance.json` | `capacitance`, `cap_misses` |
+| `max_capacitance` | the build, from `model.json` | | `capacitance`, `cap_misses` |
+
+## Period and pulse widths
+
+A probe run drives both ports from one clock through five cycles, with `dout` bit 0 of each port at 6.89 fF and a
+5-ps clock slew. Word A holds 0 on the measured bit and word B holds 1, so the reads of cycles 1 and 2 return
+opposite data back to back.
+
+| cycle | port 0 | port 1 |
+|---:|---|---|
+| 0 | read A | read A |
+| 1 | read B, access timed | read B, access timed |
+| 2 | read A, reset of B's 1 timed | read A, reset timed |
+| 3 | write the inverse of A (all 32 bits) | read B |
+| 4 | read A back | read A back |
+
+A port passes a probe only when every one of these holds:
+
+- `s_en` rises through half supply inside the low phase of every read cycle.
+- Every bit of `dout` holds the right word at the rising edge that closes the cycle, judged between 40% and 60%
+  of the supply (a level in that band is no value).
+- Access in cycle 1 and reset in cycle 2 are within 5% or 2 ps of the calculator's figures at 5 ps and 6.89 fF.
+  The reset is written in the Liberty and the table gives the same figure there; the access arc is left out of the
+  Liberty, so the calculator's own figure stands in.
+
+The write in cycle 3 and its read-back cover second-review case 2, where a write at a short clock must still land.
+
+Three searches run per clock. The high pulse moves with the low phase held at 3 ns, and the low pulse moves with
+the high phase held at 2 ns. The minimum period then moves both phases together, the high phase taking the
+share that the two pulse widths give it (the larger of the two ports for each), so that a clock at the written
+period has both phases near their own minimum. The pulse-width searches seed their first bracket (200 ps each side) from the path read
+at 5 ps and 6.89 fF, the bitline's return to half supply after the rising edge for the high pulse and the rise
+of `s_en` after the falling edge for the low pulse, on the slower port. The period search starts 50 ps each side
+of the sum of the two pulse widths. Each round probes the open ends and two points between them for each port, and stops at a pass and a fail 1 ps
+apart. A search widens a bracket that holds no pass or no fail at most three times, and then fails with its name.
+Each probe run judges both ports, so the two clocks' searches share their runs.
+
+## Input capacitance
+
+Every input of one port moves in turn on the path deck, from its rest level and back, with a 50-ps ramp (40 ps
+from 10% to 90%, the largest slew of the tables) and 300 ps to itself. The chip select rests high and the other
+inputs low. The clock pulses once first with the port deselected, so that every flop holds a known level, and
+moves last. The capacitance of a move is the charge that its source delivers from 20 ps before the ramp to 20 ps
+before the next move, over the swing. Port 0 takes one run of 47 pins and port 1 one run of 10.
+
+The Liberty takes the largest bit of each bus. `rise_capacitance` and `fall_capacitance` are the two moves, and
+`capacitance` is the larger of them.
+
+Port 1 is measured again with 200-ps ramps and longer slots. A pin whose figure moves by more than 5% there has a
+charge that does not settle in its window, and the record is refused.
+
+The same charge-over-swing method is proved on a three-state pin with its driver off, `Z` of
+`sky130_fd_sc_hd__ebufn_1` with `TE_B` high, because the macros have none. `tests/test_three_state.py` compares it
+with an AC run of the cell averaged over the swing.
+
+## max_capacitance
+
+Going up from the smallest load, `max_capacitance` is the first load at which any measured `dout` transition
+(written or left out) at the largest table slew reaches the pin's `max_transition`, or else the header's
+`default_max_transition`, linear between two loads of the grid. The first crossing is taken, and not the largest
+passing load, because the rise is not monotone in load. When an edge is over the limit already at the smallest
+load, 0 is written, which makes STA flag every load; writing nothing would mean no limit. When no edge reaches the
+limit, the largest load of the grid is written, because nothing beyond it was measured.
+
+## Results at tt
+
+| clock | high pulse (ps) | low pulse (ps) | period (ps) | kit's shipped Liberty (ps) |
+|---|---:|---:|---:|---|
+| `clk0` | 944 | 2746 | 3813 | 895.5 each pulse, 1791 period |
+| `clk1` | 944 | 2875 | 3874 | 895.5 each pulse, 1791 period |
+
+Each figure passes and the run 1 ps shorter fails. What fails there differs by search. A high pulse of 943 ps
+loses the write of bit 0 on both ports (word A reads back 0 on `dout0[0]` and `dout1[0]`). A low pulse 1 ps short
+moves port 0's reset 5% early, because `dout` has not finished its rise when the next edge comes, and leaves
+port 1's `s_en` outside the low phase. The period 1 ps short fails port 0 on the write again and port 1 on its
+reset. The period searches ran at a high share of 0.2472, so at `clk0`'s 3813 ps the high phase is 943 ps, 1 ps
+under the minimum high pulse, and the write still landed. The margins of the write and of `dout`'s rise depend
+on both phases, so the written period and pulses hold together only as STA checks them, each on its own.
+
+| input | rise (fF) | fall (fF) | written `capacitance` (fF) | kit's shipped Liberty (fF) |
+|---|---:|---:|---:|---:|
+| `addr0`, `din0`, `web0`, `wmask0` | 4.677 to 4.679 | 4.590 | 4.677 to 4.679 | 6.89 |
+| `addr1` | 4.673 | 4.590 | 4.673 | 6.89 |
+| `csb0`, `csb1` | 4.548 | 4.624 to 4.631 | 4.624 to 4.631 | 6.89 |
+| `clk0`, `clk1` | 1.826 | 1.843 | 1.843 | 6.89 |
+
+With 200-ps ramps, port 1's figures move by at most +3.9% (the rise of `csb1`) and the clock's by under 0.8%.
+On `Z` of `sky130_fd_sc_hd__ebufn_1` with `TE_B` high, the method gives 1.272 and 1.274 fF (rise and fall,
+`A` at 0) and 1.600 and 1.498 fF (`A` at 1), within 4.3% of the AC average over the swing (1.312 and 1.566 fF).
+
+At the largest table slew the `dout` rise is 1280 to 1324 ps on port 0 and 1179 to 1219 ps on port 1 at every
+load of the grid, against the header's 500 ps, so `max_capacitance` is 0 on both buses and both stand on
+`signoff/pending`. The falls (234 to 832 ps) alone would allow 13.2 fF on port 0 and 13.3 fF on port 1.
+
+The tables above come from `period.json` (`edgeaccess period`, 2026-12-20 18:11 to 18:56 on six cores, 54 runs,
+10,164 CPU s, 124 to 260 s a run), `capacitance.json` (`edgeaccess capacitance`, the same day, three runs, 368
+CPU s) and `errors.md` of the committed tt sample. The ebufn figures come from `tests/test_three_state.py`.
