@@ -229,7 +229,8 @@ Its cases were worked by reading and arithmetic, with no simulation.
        (``tests/test_benches.py::test_a_table_of_an_edge_the_deck_does_not_show_is_a_miss``,
        ``test_a_left_out_arc_is_checked_through_the_calculator``). Planted fault 2,
        ``tests/faults/dout_rise_fall_swap.patch``, is refitted into the reset-only tt library and must fail
-       ``spec:table_misses``. The wrapper row comes with issue 15.
+       ``spec:table_misses``. The wrapper row compares every written arc through OpenSTA
+       (``wrapper_worst_ps``).
    * - R2
      - high
      - The tt rise is 1.0-1.15 ns at every load against 0.5 ns, and it is not monotone in load. Writing nothing
@@ -313,7 +314,10 @@ and the test, run or pending row that covers it.
      - No gate reads the delays in the SDF, since the wrapper row runs on the Liberty alone.
      - yes, by reading
      - Rule for the SDF part: a second OpenSTA run with the SDF annotated compares access and reset per port
-       and edge with the calculator within 1 ps. Not built yet, pending row ``plan:sdf:annotated-values``.
+       and edge with the calculator within 1 ps. Built in ``sta.write_wrapper`` and the ``wrapper`` bench (spec
+       row ``wrapper_worst_ps``, both runs); an arc left unannotated fails, and SDF files with every delay
+       halved and with rise and fall swapped each fail (``tests/test_wrapper.py``). At tt only the reset arcs are
+       written, so only they are compared.
    * - 4
      - The latch law has no point on the path deck, because ``dout`` passes 50% before ``s_en``, so a stage
        check would pass with no point and miss planted fault 1.

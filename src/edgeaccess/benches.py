@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from . import (build, capacitance, flow, full_read, liberty, model, netlist, period, read_path, sense_stage, sequential,
-               shipped)
+               shipped, sta)
 from .header import Corner, LibertyError, read_text
 from .load import PiecewiseLoad
 from .sense import SenseLaw
@@ -506,6 +506,39 @@ def compare_periods(written, recorded, fresh: list, committed: dict) -> dict:
     return figures
 
 
+# Wrapper
+
+def wrapper_figures(setup: flow.Setup) -> dict:
+    """report_checks on the wrapper, with the Liberty alone and with the SDF annotated, against the calculator at
+    each path's own clock slew and load."""
+    macro, corner = setup.macro, setup.corner.name
+    path = built_library(macro, corner)
+    result = build.load_result(path.with_name("model.json"), macro, corner)
+    models = {port_model.port: port_model for port_model in build.port_models(result)}
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "wrapper"
+    folder.mkdir(parents=True, exist_ok=True)
+    alone, with_sdf = sta.write_wrapper(path, models, folder)
+    return compare_wrapper(alone, with_sdf)
+
+
+def compare_wrapper(alone: list, with_sdf: list) -> dict:
+    rows = []
+    for run, checks in (("liberty", alone), ("sdf", with_sdf)):
+        for check in checks:
+            rows.append({"run": run, "output": check.output, "clock_edge": check.clock_edge,
+                         "output_edge": check.output_edge, "slew": check.slew, "load": check.load,
+                         "opensta": check.timed, "calculator": check.calculator,
+                         "miss": abs(check.difference) > sta.BOUND})
+    runs = {row["run"] for row in rows}
+    if runs != {"liberty", "sdf"}:
+        raise BenchError(f"the wrapper compared no path in the {' and '.join(sorted({'liberty', 'sdf'} - runs))} run")
+    worst = {run: max(abs(row["opensta"] - row["calculator"]) for row in rows if row["run"] == run) * 1e12
+             for run in ("liberty", "sdf")}
+    return {"wrapper_worst_ps": max(worst.values()), "wrapper_liberty_worst_ps": worst["liberty"],
+            "wrapper_sdf_worst_ps": worst["sdf"], "wrapper_misses": sum(row["miss"] for row in rows),
+            "wrapper_paths": len(rows), "rows": rows}
+
+
 def run(name: str, macro: str, cores: int | None) -> int:
     setup = setup_from_signoff(macro, cores)
     if name == "constraints":
@@ -514,6 +547,8 @@ def run(name: str, macro: str, cores: int | None) -> int:
         figures = capacitance_figures(setup)
     elif name == "period":
         figures = period_figures(setup)
+    elif name == "wrapper":
+        figures = wrapper_figures(setup)
     elif name == "fullread":
         # The record's decks are built again from the kit netlist that [library] names, with the kit's model
         # header, exactly as the build made them, so that each run's key can be compared.

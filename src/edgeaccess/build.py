@@ -10,7 +10,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import (capacitance, flow, kit, liberty, load, model, period, read_path, records, sense_stage, sequential,
-               shipped)
+               shipped, sta)
 from .header import Corner, LibertyError, read_header, read_text
 from .ngspice import DEFAULT_LIBRARY, read_spinit
 from .sense import FitError, SenseLaw
@@ -442,14 +442,21 @@ def pin_report(result: dict) -> list[str]:
     return lines
 
 
+def check_tools(path: Path, result: dict) -> None:
+    """OpenSTA and Yosys read the Liberty with no warning; Yosys maps the wrapper with it, and OpenSTA times the
+    wrapper with it and with the SDF written beside it."""
+    liberty.check_opensta(path)
+    liberty.check_yosys(path)
+    sta.write_wrapper(path, {port_model.port: port_model for port_model in port_models(result)}, path.parent)
+
+
 def build(macro: str, corner_name: str, out: Path | None = None, cores: int | None = None) -> Path:
     corner = check_inputs(macro, corner_name)
     setup = flow.Setup(macro, corner, cores=cores)
     out = out or out_folder(macro, corner_name)
     result = characterise(setup)
     path = write_outputs(setup, result, out)
-    liberty.check_opensta(path)
-    liberty.check_yosys(path)
+    check_tools(path, result)
     print(setup.ledger.table())
     print(f"wrote {path}")
     return path
@@ -561,8 +568,7 @@ def refit(macro: str, corner_name: str, out: Path | None = None) -> Path:
     if unused:
         raise records.RecordError(f"{unused[0]} ({len(unused)} in all); build the corner again")
     path = write_outputs(setup, result, out or out_folder(macro, corner_name))
-    liberty.check_opensta(path)
-    liberty.check_yosys(path)
+    check_tools(path, result)
     print(f"refit {len(setup.records)} committed runs; wrote {path}")
     return path
 

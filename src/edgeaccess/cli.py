@@ -50,7 +50,7 @@ def parse(argv):
 
     bench = commands.add_parser("bench", help="a sign-off bench; reads $SIGNOFF_NETLIST and $SIGNOFF_HEADER")
     bench.add_argument("name", choices=("readpath", "laws", "stage", "sense", "shipped", "fullread", "constraints",
-                                        "capacitance", "period"))
+                                        "capacitance", "period", "wrapper"))
     bench.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
     bench.add_argument("--cores", type=int, default=None)
     return parser.parse_args(argv)

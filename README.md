@@ -61,8 +61,8 @@ and a worker also ends when its parent dies. A script that calls `runs.run_jobs`
 | tool | used for |
 |---|---|
 | ngspice 45 with libngspice (`/usr/local/lib/libngspice.so`) | every simulation, through a small ctypes binding |
-| OpenSTA (`sta`) | reads every Liberty written, with no warning allowed |
-| Yosys | reads every Liberty written |
+| OpenSTA (`sta`) | reads every Liberty written, and times the wrapper with it and with its SDF, with no warning allowed |
+| Yosys | reads every Liberty written and maps the wrapper with it |
 | `signoff` | the project's sign-off (`signoff run signoff/edgeaccess.toml`) |
 | Python 3.11 with numpy, scipy, matplotlib, pytest | installed into `.venv` by the Makefile |
 | sky130A under `$PDK_ROOT` | the macro netlists, the shipped library headers, the LEF and the device models |
@@ -154,6 +154,15 @@ clk0's passing and failing period runs afresh (spec row `period_mismatches`), an
 inputs (spec row `cap_misses`, written capacitances within 5% of their measurement). `doc/pins.md` describes the
 method and gives the tt figures.
 
+## The wrapper, SDF and OpenSTA
+
+`wrapper/` holds a small design that places the macro between registers of `sky130_fd_sc_hd`, with its SDC.
+Every build and refit maps it with Yosys (`synth/map.tcl`) onto the kit's tt cells with the Liberty just written,
+times it with OpenSTA (`sta/wrapper.tcl`), writes the macro instance's SDF 3.0 (`sram_wrapper.sdf`) beside the
+Liberty at the slews and loads that OpenSTA found, and times it again with the SDF read. Any warning, or an arc
+of the macro that the SDF leaves unannotated, fails. The `wrapper` bench compares every path through the macro in
+both runs with the calculator (spec row `wrapper_worst_ps`, at most 1 ps). `doc/wrapper.md` describes it.
+
 ## Against the kit's shipped Liberty
 
 The kit ships a Liberty for each macro at tt. Its tables are analytical estimates, not simulation, as the
@@ -182,6 +191,7 @@ checks them against fresh path reads. Every left-out arc stands on `signoff/pend
 | folder | contents |
 |---|---|
 | `src/edgeaccess/` | the package; `decks/` holds the SPICE deck templates |
+| `wrapper/`, `synth/`, `sta/` | the wrapper design and its SDC, the Yosys script, the OpenSTA scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests; `cases/` holds inputs written here, `fixtures/` files from elsewhere |
 | `doc/` | the measured read path, the budget, the design review table |

@@ -22,8 +22,8 @@ port 1's capacitance run.
 
 | item | runs | CPU s each | CPU s |
 |---|---:|---:|---:|
-| set-up and tests |  |  | 300 |
-| keys and refit of tt |  |  | 30 |
+| set-up and tests | | | 300 |
+| keys and refit of tt | | | 30 |
 | fresh sample at tt, path reads | 3 | 105 | 315 |
 | fresh sample at tt, sense points | 6 | 12 | 72 |
 | `readpath` bench at tt, path reads | 8 | 105 | 840 |
@@ -31,24 +31,25 @@ port 1's capacitance run.
 | `stage` bench at tt, path reads | 10 | 105 | 1,050 |
 | `stage` bench at tt, sense amplifier pairs | 2 | 10 | 20 |
 | `sense` bench at tt, path reads | 2 | 105 | 210 |
-| `shipped` bench at tt |  |  | 10 |
-| `fullread` bench at tt, its eight decks built again for their keys, no simulation |  |  | 30 |
-| `constraints` bench at tt, 80 decks built again for their keys, no simulation |  |  | 15 |
-| `capacitance` bench at tt, three decks built again for their keys |  |  | 15 |
+| `shipped` bench at tt | | | 10 |
+| `fullread` bench at tt, its eight decks built again for their keys, no simulation | | | 30 |
+| `constraints` bench at tt, 80 decks built again for their keys, no simulation | | | 15 |
+| `capacitance` bench at tt, three decks built again for their keys | | | 15 |
 | `capacitance` bench at tt, port runs | 1 | 90 | 90 |
-| `period` bench at tt, 12 decks built again for their keys |  |  | 20 |
+| `period` bench at tt, 12 decks built again for their keys | | | 20 |
 | `period` bench at tt, probe runs | 2 | 240 | 480 |
-| signoff's own checks |  |  | 60 |
+| `wrapper` bench at tt, Yosys and two OpenSTA runs | | | 10 |
+| signoff's own checks | | | 60 |
 | fault sense_tail_length, `stage` bench path reads | 10 | 105 | 1,050 |
 | fault sense_tail_length, `stage` bench sense amplifier pairs | 2 | 10 | 20 |
-| fault dout_rise_fall_swap, refit |  |  | 30 |
+| fault dout_rise_fall_swap, refit | | | 30 |
 | fault dout_rise_fall_swap, `readpath` bench path reads | 8 | 105 | 840 |
-| fault dout_positive_unate, refit |  |  | 30 |
+| fault dout_positive_unate, refit | | | 30 |
 | fault dout_positive_unate, `sense` bench path reads | 2 | 105 | 210 |
-| fault cap_unit_ff, refit |  |  | 30 |
-| fault cap_unit_ff, `capacitance` bench, decks for their keys |  |  | 15 |
+| fault cap_unit_ff, refit | | | 30 |
+| fault cap_unit_ff, `capacitance` bench, decks for their keys | | | 15 |
 | fault cap_unit_ff, `capacitance` bench port runs | 1 | 90 | 90 |
-| total | | | 6,760 |
+| total | | | 6,770 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build, so it costs one more `stage` bench.

@@ -1,0 +1,31 @@
+# The wrapper design
+
+A Liberty is only useful when a timing tool takes from it what the calculator says. The wrapper
+(`wrapper/sram_wrapper.v`) places the macro between registers of `sky130_fd_sc_hd`: every input of both ports
+is registered in front of it and every `dout` bit behind it, all on one clock. `wrapper/sram_wrapper.sdc` gives
+that clock a 10-ns period and a 20-ps transition, between two points of the table's slew axis, and puts 4 fF of
+wire on every `dout` net, so that each bit's load (the wire and the capture flop's D pin) lies inside the load
+axis.
+
+Yosys maps the wrapper onto the kit's tt standard cells with the macro as a black box from the written Liberty
+(`synth/map.tcl`). OpenSTA then reads the mapped netlist, the standard cells and the Liberty (`sta/wrapper.tcl`)
+and reports the path through every output of the macro on either edge. `sdf.py` writes the macro instance's SDF
+at the clock slews and loads of that run: an `IOPATH` for every written arc and bit from the calculator, a
+`SETUPHOLD` for every written constraint at the clock's slew and the data's own, and `WIDTH` and `PERIOD` from
+the clock checks, all in the header's time unit. OpenSTA reads the SDF in a second run, and an arc or check of
+the macro that it leaves unannotated fails.
+
+Every build and refit runs both, so every Liberty written is mapped and timed, and its SDF read, with no
+warning. The `wrapper` bench compares each reported delay through the macro, in both runs, with the calculator
+at that path's own clock slew and load (spec row `wrapper_worst_ps`, at most 1 ps).
+
+## At tt
+
+Only the reset arcs are written at tt, so OpenSTA times 64 paths a run, one through each `dout` bit after the
+clock's rise, at 20 ps and 5.681 fF. The reset there is 1963.4 ps on port 0 and 1939.5 ps on port 1. In a run of
+`sta.write_wrapper` on the committed tt sample (2026-12-20), both OpenSTA runs agreed with the calculator within
+0.005 ps, the rounding of the table's and the SDF's six significant digits.
+
+Two SDF files in `tests/cases` are wrong on purpose (`tests/cases/make_wrapper_sdf.py` writes them): one with
+every delay halved, which misses the calculator by 982 ps on every path, and one with the rise and fall of every
+`IOPATH` swapped, which leaves all 64 arcs of the macro unannotated.
