@@ -26,6 +26,10 @@ clock's rise, at 20 ps and 5.681 fF. The reset there is 1963.4 ps on port 0 and 
 `sta.write_wrapper` on the committed tt sample (2026-12-20), both OpenSTA runs agreed with the calculator within
 0.005 ps, the rounding of the table's and the SDF's six significant digits.
 
+The wrapper's `dfxtp_1` registers drive the macro's inputs with 46.9-ps falls and 77.9-ps rises, past the
+40 ps that the constraint tables reach, so the `SETUPHOLD` values (and OpenSTA's own setup and hold checks) are
+extrapolated there. That stands on the pending list, and no gate compares the constraints through OpenSTA.
+
 Two SDF files in `tests/cases` are wrong on purpose (`tests/cases/make_wrapper_sdf.py` writes them): one with
 every delay halved, which misses the calculator by 982 ps on every path, and one with the rise and fall of every
 `IOPATH` swapped, which leaves all 64 arcs of the macro unannotated.
