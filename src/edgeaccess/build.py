@@ -482,11 +482,8 @@ def model_source(macro: str, corner: str) -> Path:
 def constraint_record(macro: str, corner: str) -> dict | None:
     """The setup and hold record of the corner: the build folder's, made by `edgeaccess constraints`, or else the
     committed one; None where neither exists."""
-    for folder in (out_folder(macro, corner), committed_folder(macro, corner)):
-        path = folder / CONSTRAINT_RECORD
-        if path.is_file():
-            return sequential.load_record(path, macro, corner)
-    return None
+    path = separate_record(macro, corner, CONSTRAINT_RECORD)
+    return None if path is None else sequential.load_record(path, macro, corner)
 
 
 def separate_record(macro: str, corner: str, name: str) -> Path | None:
