@@ -248,8 +248,11 @@ def alive(pid):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT, signal.SIGKILL])
 def test_signal_to_a_build_ends_every_worker(number, tmp_path):
+    # A shell without job control starts a background job with SIGINT ignored, and Python then installs no
+    # handler for it, so the build gets SIGINT's default back as it would in a terminal.
     process = subprocess.Popen([sys.executable, "-m", "edgeaccess", "build", "--cores", "1"], cwd=tmp_path,
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         for _ in range(600):
             workers = [pid for pid in descendants(process.pid)
