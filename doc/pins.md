@@ -38,14 +38,15 @@ A port passes a probe only when every one of these holds:
 The write in cycle 3 and its read-back cover second-review case 2, where a write at a short clock must still land.
 
 Three searches run per clock. The high pulse moves with the low phase held at 3 ns, and the low pulse moves with
-the high phase held at 2 ns. The minimum period then moves both phases together, the high phase taking the
-share that the two pulse widths give it (the larger of the two ports for each), so that a clock at the written
-period has both phases near their own minimum. The pulse-width searches seed their first bracket (200 ps each side) from the path read
-at 5 ps and 6.89 fF, the bitline's return to half supply after the rising edge for the high pulse and the rise
-of `s_en` after the falling edge for the low pulse, on the slower port. The period search starts 50 ps each side
-of the sum of the two pulse widths. Each round probes the open ends and two points between them for each port, and stops at a pass and a fail 1 ps
-apart. A search widens a bracket that holds no pass or no fail at most three times, and then fails with its name.
-Each probe run judges both ports, so the two clocks' searches share their runs.
+the high phase held at 2 ns. The minimum period then moves both phases together, the high phase taking the share
+that the two pulse widths give it (the larger of the two ports for each), so that a clock at the written period
+has both phases near their own minimum. The pulse-width searches seed their first bracket (200 ps each side)
+from the path read at 5 ps and 6.89 fF, the bitline's return to half supply after the rising edge for the high
+pulse and the rise of `s_en` after the falling edge for the low pulse, on the slower port. The period search
+starts 50 ps each side of the sum of the two pulse widths. Each round probes the open ends and two points
+between them for each port, and a search stops at a pass and a fail 1 ps apart. A search widens a bracket that holds no
+pass or no fail at most three times, and then fails with its name. Each probe run judges both ports, so the two
+clocks' searches share their runs.
 
 ## Input capacitance
 
