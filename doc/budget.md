@@ -85,6 +85,14 @@ commit e2164cb (setup and hold written, 2026-12-20 15:05 to 15:38) took 1,970 s 
 (spec 7 of 7, faults 3 of 3) after 1,970 s, with SIGNOFF PASS. The prices in the table above were set before
 that change and have not been measured again, so the table is an upper bound.
 
+With the clock checks, pin capacitance and wrapper benches and fault 3, the CI of commit d0b74c8 under
+`taskset -c 0,1` (2026-12-20 19:25 to 20:21) took 3,323 s and 6,289 CPU s to the end of `signoff run`, with
+SIGNOFF PASS (spec 10 of 10, faults 4 of 4) and the budget step passing with 7% to spare. Its steps ran slower
+than those of e2164cb: tests (750 passed) after 313 s, the fresh sample after 628 s (535 CPU s for the same
+three path runs and six sense points), the spec row benches in 1,861 s (the `period` bench 273 s, `capacitance`
+146 s, `wrapper` 5 s) and the four faults in 834 s. That leaves under five minutes of the hour, so a further
+corner cannot join the two-core CI at these costs.
+
 The same CI of commit 98d5906 on all 8 cores (`CI=true bash .ci/run`, 2026-12-20 10:33 to 10:47) took 813 s
 and 3,952 CPU s (tests done after 147 s, fresh sample after 264 s), and ended with SIGNOFF PASS.
 
