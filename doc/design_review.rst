@@ -239,7 +239,8 @@ Its cases were worked by reading and arithmetic, with no simulation.
      - The limit is the first crossing going up from the smallest load, over every measured edge. When the
        smallest load is already over, 0 is written and the pin is listed.
      - Built as stated (``model.max_capacitance``). ``tests/test_max_capacitance.py`` runs the tt fit at limits of
-       1.15, 1.14 and 0.5 ns (all 0, because the rise at 40 ps is 1.18 to 1.32 ns at every load), checks that a
+       1.15, 1.14 and 0.5 ns (all 0, because the rise at 40 ps is 1.18 to 1.32 ns at every load in the committed
+       tt model of 2026-12-20, ``errors.md``), checks that a
        tighter limit never gives more in both orders, and that a crossing after a dip is the first one. Both
        ``dout`` buses write 0 and stand on the pending list with their transitions.
    * - R3

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import flow, kit, measure, netlist, read_path, records, runs
 from .flow import C_REF, Setup
-from .header import Corner
+from .header import Corner, parse_liberty, read_text
 from .read_path import Clocking, net, path_reads
 
 # Ramps of a port run (s, 0-100%): each pin moves away from its rest level at its own time and back half a slot
@@ -75,7 +75,7 @@ class Move:
 def port_inputs(setup: Setup, port: int) -> list[str]:
     """The port's input pins, the clock last."""
     names = [name for name in setup.kit[setup.macro].ports
-             if name.startswith(("addr", "din", "wmask", "csb", "web")) and name.rstrip("]").split("[")[0][-1] == str(port)]
+             if name.startswith(("addr", "din", "wmask", "csb", "web")) and bus_of(name).endswith(str(port))]
     return names + [f"clk{port}"]
 
 
@@ -298,19 +298,12 @@ def cell_liberty(corner: Corner) -> Path:
 
 def liberty_pins(path: Path, cell: str) -> dict[str, dict[str, str]]:
     """The direction and three_state function of each pin of `cell`, as far as the Liberty states them."""
-    text = path.read_text()
-    head = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text)
-    if head is None:
+    found = [group for group in parse_liberty(read_text(path, "library")).groups("cell") if group.name == cell]
+    if not found:
         raise CapacitanceError(f"{path} has no cell {cell}")
-    tail = re.compile(r"\bcell\s*\(").search(text, head.end())
-    body = text[head.end():tail.start() if tail else len(text)]
-    starts = list(re.finditer(r'\bpin\s*\(\s*"?([^")\s]+)"?\s*\)', body))
-    pins = {}
-    for index, start in enumerate(starts):
-        block = body[start.end():starts[index + 1].start() if index + 1 < len(starts) else len(body)]
-        found = {name: re.search(rf'\b{name}\s*:\s*"?([^";\n]*?)"?\s*;', block) for name in ("direction", "three_state")}
-        pins[start[1]] = {name: match[1].strip() for name, match in found.items() if match}
-    return pins
+    return {pin.name: {name: pin.attribute(name) for name in ("direction", "three_state")
+                       if pin.attribute(name) is not None}
+            for pin in found[0].groups("pin")}
 
 
 def liberty_value(function: str, levels: dict[str, int]) -> int:

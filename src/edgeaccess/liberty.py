@@ -705,6 +705,12 @@ def _read_constraint(bus: str, timing: Group, templates: Mapping, scale: _Scale)
         raise LibertyError(f"line {timing.line}: {error}") from None
 
 
+def _pin_attributes(port: Group, scale: _Scale) -> dict[str, float]:
+    """The capacitances a pin or bus states, in pF."""
+    return {name: scale.from_file(_float(port.attribute(name), f"{port.name} {name}"), scale.load)
+            for name in INPUT_ATTRIBUTES + OUTPUT_ATTRIBUTES if port.attribute(name) is not None}
+
+
 def _read_clock_check(pin: str, timing: Group, scale: _Scale) -> ClockCheck:
     values = {}
     for group in timing.groups():
@@ -770,8 +776,7 @@ def read_library(path: str | Path) -> Library:
         for port in cell.groups():
             if port.kind not in ("bus", "pin"):
                 continue
-            found = {name: scale.from_file(_float(port.attribute(name), f"{port.name} {name}"), scale.load)
-                     for name in INPUT_ATTRIBUTES + OUTPUT_ATTRIBUTES if port.attribute(name) is not None}
+            found = _pin_attributes(port, scale)
             if found:
                 attributes[port.name] = found
             holders = [port] + (port.groups("pin") if port.kind == "bus" else [])
@@ -866,8 +871,7 @@ def shipped_pins(path: str | Path) -> tuple[dict[str, dict[str, float]], list[Cl
         for port in cell.groups():
             if port.kind not in ("bus", "pin"):
                 continue
-            found = {name: scale.from_file(_float(port.attribute(name), f"{port.name} {name}"), scale.load)
-                     for name in INPUT_ATTRIBUTES + OUTPUT_ATTRIBUTES if port.attribute(name) is not None}
+            found = _pin_attributes(port, scale)
             if found:
                 attributes[port.name] = found
             for timing in port.groups("timing"):
@@ -885,7 +889,8 @@ OPENSTA_SCRIPT = _REPO / "sta" / "read_liberty.tcl"
 _COMPLAINT = re.compile(r"\b(Warning|WARNING|Error|ERROR)\b")
 
 
-def _run(command: list[str], env: dict[str, str] | None = None) -> list[str]:
+def run_tool(command: list[str], env: dict[str, str] | None = None) -> list[str]:
+    """A tool's output lines; a missing tool, a non-zero exit or any warning or error line raises."""
     if shutil.which(command[0]) is None:
         raise ToolError(f"{command[0]} is not on PATH")
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -903,7 +908,7 @@ def check_opensta(path: str | Path, script: str | Path = OPENSTA_SCRIPT) -> list
     if not Path(script).is_file():
         raise ToolError(f"OpenSTA script {script} is missing")
     env = dict(os.environ, EDGEACCESS_LIBERTY=str(Path(path).resolve()))
-    lines = _run(["sta", "-no_init", "-exit", str(script)], env)
+    lines = run_tool(["sta", "-no_init", "-exit", str(script)], env)
     cells = [line.split(None, 1)[1].split("/", 1)[-1] for line in lines if line.startswith("cell ")]
     if not cells:
         raise ToolError(f"OpenSTA read {path} but listed no cell")
@@ -913,7 +918,7 @@ def check_opensta(path: str | Path, script: str | Path = OPENSTA_SCRIPT) -> list
 def check_yosys(path: str | Path) -> int:
     """Read a library into Yosys as blackboxes; returns the cell count, raises on any warning."""
     quoted = str(Path(path).resolve()).replace('"', '\\"')
-    lines = _run(["yosys", "-p", f'read_liberty -lib "{quoted}"'])
+    lines = run_tool(["yosys", "-p", f'read_liberty -lib "{quoted}"'])
     counts = [re.match(r"Imported (\d+) cell types", line) for line in lines]
     counts = [int(match.group(1)) for match in counts if match]
     if not counts or counts[-1] < 1:

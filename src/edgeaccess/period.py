@@ -204,22 +204,18 @@ def judge(wave: dict, deck: ProbeDeck, port: int, vdd: float, access: float, res
         if wrong:
             misses.append(f"cycle {cycle}: {len(wrong)} bits wrong at the closing edge, first {wrong[0]}")
 
-    measured_access = measured_reset = None
-    try:
-        measured_access = measure.crossing(time, dout[0], half, "rise", falls[ACCESS_CYCLE]) - falls[ACCESS_CYCLE]
-    except measure.MeasureError:
-        misses.append(f"cycle {ACCESS_CYCLE}: dout{port}[0] does not rise")
-    else:
-        if not flow.within(measured_access, access):
-            misses.append(f"cycle {ACCESS_CYCLE}: access {measured_access * 1e12:.1f} ps against "
-                          f"{access * 1e12:.1f} ps")
-    try:
-        measured_reset = measure.crossing(time, dout[0], half, "fall", rises[RESET_CYCLE]) - rises[RESET_CYCLE]
-    except measure.MeasureError:
-        misses.append(f"cycle {RESET_CYCLE}: dout{port}[0] does not fall")
-    else:
-        if not flow.within(measured_reset, reset):
-            misses.append(f"cycle {RESET_CYCLE}: reset {measured_reset * 1e12:.1f} ps against {reset * 1e12:.1f} ps")
+    def timed(name: str, cycle: int, edge: str, clock: float, reference: float) -> float | None:
+        try:
+            value = measure.crossing(time, dout[0], half, edge, clock) - clock
+        except measure.MeasureError:
+            misses.append(f"cycle {cycle}: dout{port}[0] does not {edge}")
+            return None
+        if not flow.within(value, reference):
+            misses.append(f"cycle {cycle}: {name} {value * 1e12:.1f} ps against {reference * 1e12:.1f} ps")
+        return value
+
+    measured_access = timed("access", ACCESS_CYCLE, "rise", falls[ACCESS_CYCLE], access)
+    measured_reset = timed("reset", RESET_CYCLE, "fall", rises[RESET_CYCLE], reset)
     return Verdict(port, deck.phases.high, deck.phases.low, measured_access, measured_reset, tuple(misses))
 
 

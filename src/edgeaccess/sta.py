@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, liberty, sdf
-from .liberty import ToolError, _run
+from .liberty import ToolError, run_tool
 
 ROOT = Path(__file__).resolve().parents[2]
 MAP_SCRIPT = ROOT / "synth" / "map.tcl"
@@ -43,7 +43,7 @@ def map_wrapper(macro_liberty: Path, netlist: Path) -> Path:
         raise ToolError(f"Yosys script {MAP_SCRIPT} is missing")
     env = dict(os.environ, EDGEACCESS_LIBERTY=str(Path(macro_liberty).resolve()),
                EDGEACCESS_CELLS=str(standard_cells()), EDGEACCESS_NETLIST=str(Path(netlist).resolve()))
-    _run(["yosys", "-q", "-c", str(MAP_SCRIPT)], env)
+    run_tool(["yosys", "-q", "-c", str(MAP_SCRIPT)], env)
     if not netlist.is_file() or f" {INSTANCE} (" not in netlist.read_text():
         raise ToolError(f"Yosys wrote no {netlist} with the macro instance {INSTANCE}")
     return netlist
@@ -131,7 +131,7 @@ def time_paths(macro_liberty: Path, netlist: Path, sdf_path: Path | None = None)
                EDGEACCESS_CELLS=str(standard_cells()), EDGEACCESS_NETLIST=str(Path(netlist).resolve()))
     if sdf_path is not None:
         env["EDGEACCESS_SDF"] = str(Path(sdf_path).resolve())
-    return parse_report(_run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], env))
+    return parse_report(run_tool(["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], env))
 
 
 # Agreement with the calculator
