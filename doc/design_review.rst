@@ -1,9 +1,9 @@
 Design review
 =============
 
-The design of edgeaccess has been through the four reviews below. The first review and the round after the
-first landing are recorded in *edgeaccess: design review of the plan*, and every one of their findings changed
-the architecture. The second review read the plan and the specification, and the third the changes that added
+The design of edgeaccess has been through the five reviews below. The first review, the round after the
+first landing and the round at the second review of the plan are recorded in *edgeaccess: design review of the
+plan*, and every one of their findings changed the architecture. The second review read the plan and the specification, and the third the changes that added
 the whole-macro reads and the setup and hold searches. Each row gives the case in short,
 the fix, and the test, run or pending row that covers it. Where a part is not built yet, the row names the
 pending row and the issue that will build it.
@@ -131,10 +131,10 @@ ngspice decks built from the kit's subcircuits, at tt and 1.8 V unless a row nam
      - Spec row ``stage_misses`` compares each stage law with the path deck on the same interval at the dV of
        the path.
      - Spec row ``stage_misses`` (bench ``stage``) compares the sense law with the path deck with ``s_en``
-       driven early at three differentials per port, each stage load law that the build kept with the path deck
-       at its interval, and the sense amplifier of the stage deck with the kit's subcircuit as written in the
-       signed-off netlist. The planted fault ``tests/faults/sense_tail_length.patch`` is a ``[[fault]]`` with
-       ``fails = "spec:stage_misses"``.
+       driven early, after either history, and each stage load law that the build kept with the path deck at
+       its interval. Spec row ``kit_sense_misses`` (bench ``kitsense``) compares the sense amplifier of the
+       stage deck with the kit's subcircuit as written in the signed-off netlist. The planted fault
+       ``tests/faults/sense_tail_length.patch`` is a ``[[fault]]`` with ``fails = "spec:kit_sense_misses"``.
    * - L5
      - medium
      - A corner that misses cannot be dropped. Signoff then fails with "corner has no lib", the project may add
@@ -153,7 +153,11 @@ ngspice decks built from the kit's subcircuits, at tt and 1.8 V unless a row nam
        benches only read it.
      - Path-deck workers take memory slots sized by the measured 0.15 GB (``runs.path_slots``,
        ``tests/test_runs.py::test_path_slots_use_the_largest_rss_in_either_order``, ``test_path_slots_limits``,
-       ``test_path_deck_larger_than_memory_fails``). The measurement is in ``doc/budget.md``.
+       ``test_path_deck_larger_than_memory_fails``). The measurement is in ``doc/budget.md``. Within one CI
+       every bench shares one run cache that starts empty, and a job that another process is running is
+       awaited and then taken from the cache, so no run is made twice
+       (``test_job_claimed_elsewhere_is_awaited_and_taken_from_the_cache``,
+       ``test_shared_cache_serves_another_root``).
    * - B2
      - high
      - libngspice reads no ``.spiceinit`` from HOME. Without the kit's ``ngbehavior=hsa`` and ``ng_nomodcheck``,
@@ -259,10 +263,11 @@ Its cases were worked by reading and arithmetic, with no simulation.
        because ``dout`` leads ``s_en`` at tt.
      - ``stage_misses`` also compares the sense amplifier of the stage deck with the kit's subcircuit
        instantiated as written in ``$SIGNOFF_NETLIST``, and a refit refuses stale keys.
-     - The ``stage`` bench compares the sense amplifier of the stage deck with the kit's subcircuit as written
-       in the signed-off netlist, which the planted fault cannot reach. A refit refuses a stale key
+     - The ``kitsense`` bench compares the sense amplifier of the stage deck with the kit's subcircuit as
+       written in the signed-off netlist, which the planted fault cannot reach, on its own spec row
+       ``kit_sense_misses``. A refit refuses a stale key
        (``tests/test_records.py::test_refit_refuses_a_stale_deck``). The ``[[fault]]`` sense_tail_length has
-       ``fails = "spec:stage_misses"``.
+       ``fails = "spec:kit_sense_misses"``.
    * - R5
      - medium
      - The kit gives ``minimum_period`` 1.791 ns, ``min_pulse_width`` 0.8955 ns, and a flat setup and hold. A
@@ -277,6 +282,50 @@ Its cases were worked by reading and arithmetic, with no simulation.
        positive, and leaves none out (``shipped.constraint_differences``, ``tests/test_shipped.py``). Minimum
        period, pulse widths and pin capacitances are reported beside the shipped ones in ``errors.md`` and are
        never gated on them (``build.pin_report``).
+
+Round at the second review of the plan
+--------------------------------------
+
+The plan changed for the six further corners, the refit comparison and the layout of the arcs, and one
+reviewer who had no part in the change worked these cases by reading and arithmetic. They are recorded in
+*edgeaccess: design review of the plan*, section "Round at the second review".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 32 26 27
+
+   * - id
+     - severity
+     - failing case, in short
+     - fix in the plan
+     - test or run that covers it
+   * - D1
+     - high
+     - Every kit library states ``dout`` as one ``falling_edge`` arc, so the access arc stays out at every
+       corner and STA times read data by the reset alone.
+     - The case is kept in ``tests/cases`` and named in each left-out access row; the README, the Liberty
+       comment and ``doc/wrapper.md`` say what the library times.
+     - Not built yet: the issue "Repair: records that refit and sample refuse when wrong, and the library's
+       limits stated" builds it. Until then the left-out arcs stand on ``signoff/pending``
+       (``plan:shipped-median:*``).
+   * - D2
+     - high
+     - At a corner other than tt the keys prove only the inputs of the committed check runs, so a hand-edited
+       or stale figure there would pass.
+     - A fresh sample of one run of every record kind at every corner, never through a cache, and a test that
+       plants a wrong value in a sampled record.
+     - Not built yet: only tt is built, and the issue "ss and ff at 1.8 V, 25 C" builds the per-corner sample
+       (pending rows ``plan:corner:*``).
+   * - D3
+     - medium
+     - tt's CI at 6,770 CPU s and the further corners do not fit, and a check that adds up prices passes on a
+       machine twice as slow while CI runs past the limit.
+     - Fault 1 on its own row (``kit_sense_misses``), runs shared within one CI, the fewest check points, and
+       a CPU budget per item scaled by the speed measured in the same run.
+     - Spec row ``kit_sense_misses`` with the ``[[fault]]`` sense_tail_length; the shared cache
+       (``tests/test_runs.py``); ``edgeaccess budget`` with ``tests/test_budget.py``
+       (``test_item_just_past_its_scaled_price_fails``, ``test_unequal_speeds_in_both_orders``,
+       ``test_missing_measurement_fails``); the CI run measured in ``doc/budget.md``.
 
 Second review
 -------------

@@ -154,16 +154,32 @@ def test_load_check_without_its_reads_fails():
         benches.load_rows([path_read(1, 6.89e-15, 2e-9), path_read(1, 24e-15, 2e-9)], stage_ports())
 
 
-def test_stage_figures_need_a_kit_point_on_every_port():
-    pair = sense_stage.PairRead(0, 0.33, 0.3, 107e-12, 0.3, 100e-12)
-    rows = benches.latch_rows([early(0, 0.3, law_at(0.3)), early(1, 0.3, law_at(0.3))], stage_ports())
-    rows += benches.pair_rows([pair])
-    with pytest.raises(benches.BenchError, match="port 1: no kit sense amplifier point"):
-        benches.stage_figures(rows, ["0", "1"])
-    rows += benches.pair_rows([sense_stage.PairRead(1, 0.33, 0.3, 100e-12, 0.3, 100e-12)])
+def test_stage_figures_need_a_latch_point_on_every_port():
+    rows = benches.latch_rows([early(0, 0.3, law_at(0.3)), early(1, 0.3, law_at(0.3) * 1.07)], stage_ports())
+    with pytest.raises(benches.BenchError, match="port 2: no latch point"):
+        benches.stage_figures(rows, ["0", "1", "2"])
     figures = benches.stage_figures(rows, ["0", "1"])
-    assert (figures["stage_misses"], figures["stage_kit_misses"], figures["stage_latch_points"]) == (1, 1, 2)
-    assert figures["stage_worst_pct"] == pytest.approx(7.0)
+    assert (figures["stage_misses"], figures["stage_latch_points"]) == (1, 2)
+    assert figures["stage_worst_pct"] == pytest.approx(100 * 0.07 / 1.07)
+
+
+def test_kit_sense_needs_a_point_on_every_port():
+    rows = benches.pair_rows([sense_stage.PairRead(0, 0.33, 0.3, 107e-12, 0.3, 100e-12)])
+    with pytest.raises(benches.BenchError, match="port 1: the kit's sense amplifier was not compared"):
+        benches.kit_sense_figures(rows, ["0", "1"])
+    with pytest.raises(benches.BenchError, match="port 0"):
+        benches.kit_sense_figures([], ["0"])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_kit_sense_just_inside_and_past_the_bound_in_both_orders(order):
+    # the stage deck's EN to dout against the kit amplifier's 100 ps: 105 ps is on the 5% bound, 105.1 ps past it
+    pairs = [sense_stage.PairRead(0, 0.33, 0.3, 105e-12, 0.3, 100e-12),
+             sense_stage.PairRead(1, 0.33, 0.3, 105.1e-12, 0.3, 100e-12)]
+    figures = benches.kit_sense_figures(benches.pair_rows([pairs[index] for index in order]), ["0", "1"])
+    assert figures["kit_sense_misses"] == 1
+    assert [row["miss"] for row in figures["rows"] if row["port"] == "1"] == [True]
+    assert figures["kit_sense_worst_pct"] == pytest.approx(5.1)
 
 
 # laws bench
@@ -201,6 +217,24 @@ def test_only_left_out_load_laws_is_no_load_point():
     rows.append({"port": "0", "law": "sense", "left_out": False})
     with pytest.raises(benches.BenchError, match="port 0: no load law point"):
         benches.check_counts(rows, ["0"])
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_law_checks_take_the_ends_of_the_held_out_sense_points_and_the_last_load(order):
+    held = [{"tdelay": 0.4e-9 + index * 0.1e-9, "cload": 6.89e-15, "dv": 0.2 + index * 0.1} for index in range(3)]
+    entry = {"sense_held": [held[index] for index in order], "law_delay": 1.7e-9,
+             "load_checks": [{"cload": cload} for cload in (24.115e-15, 2.58e-15, 24.115e-15, 9.47e-15)]}
+    sense, loads = benches.law_checks(entry)
+    assert sense == [(0.4e-9, 6.89e-15), (0.6e-9, 6.89e-15)]
+    assert loads == [(1.7e-9, 6.89e-15), (1.7e-9, 24.115e-15)]
+
+
+@pytest.mark.parametrize("emptied", ["sense_held", "load_checks"])
+def test_law_checks_without_held_out_points_fail(emptied):
+    entry = {"sense_held": [{"tdelay": 0.4e-9, "cload": 6.89e-15, "dv": 0.2}], "law_delay": 1.7e-9,
+             "load_checks": [{"cload": 24e-15}], emptied: []}
+    with pytest.raises(benches.BenchError, match="no held-out"):
+        benches.law_checks(entry)
 
 
 # setup and hold against the path deck
@@ -244,3 +278,18 @@ def test_constraint_missing_from_the_library_fails():
         benches.compare_constraints(written, [centre_row("addr0", 0, "setup", "fall", -186.93e-12)])
     with pytest.raises(benches.BenchError, match="no constraint was compared"):
         benches.compare_constraints(written, [])
+
+
+# runs shared between benches
+
+def test_the_benches_reference_point_makes_one_job_for_all_three(tmp_path):
+    from edgeaccess import flow, model
+    from edgeaccess.header import Corner
+
+    setup = flow.Setup("sky130_sram_1kbyte_1rw1r_32x256_8", Corner.parse("tt_025C_1v80"), root=tmp_path)
+    slew, load = benches.TABLE_CHECKS[0]
+    table_job, _ = read_path.path_job(setup, slew * 1e-9, load * 1e-12, "opposite")
+    sense_job, _ = read_path.path_job(setup, *benches.SENSE_POINT, "opposite")
+    stage_job, _ = read_path.path_job(setup, model.SLEWS_NS[1] * 1e-9, flow.C_REF, "opposite")
+    assert table_job.deck == sense_job.deck == stage_job.deck
+    assert table_job.points == sense_job.points == stage_job.points

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 MODEL = ROOT / "results" / "sky130_sram_1kbyte_1rw1r_32x256_8" / "tt_025C_1v80" / "model.json"
 
-# Runs the stage bench's comparison of the stage deck's sense amplifier with the kit's own, from whatever copy of
+# Runs the kitsense bench's comparison of the stage deck's sense amplifier with the kit's own, from whatever copy of
 # the package PYTHONPATH names, and prints its rows as JSON.
 PAIRS = """
 import json, sys

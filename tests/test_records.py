@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import build, flow, read_path, records, runs, sense, sense_stage
+from edgeaccess import build, figures, flow, read_path, records, runs, sense, sense_stage
 from edgeaccess.header import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -148,7 +148,7 @@ def test_refit_writes_the_committed_files_again(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     build.refit(MACRO, CORNER, tmp_path)
     for name in (LIBRARY, "model.json", "errors.md"):
-        assert (tmp_path / name).read_bytes() == (SAMPLE / name).read_bytes(), name
+        assert figures.compare(SAMPLE / name, tmp_path / name) == [], name
 
 
 def test_fit_change_leaves_keys_alone_and_refit_differs(tmp_path, monkeypatch, capsys):
@@ -163,7 +163,7 @@ def test_fit_change_leaves_keys_alone_and_refit_differs(tmp_path, monkeypatch, c
     assert build.keys(MACRO, CORNER) == 0
     assert "0 stale" in capsys.readouterr().out
     build.refit(MACRO, CORNER, tmp_path)
-    assert (tmp_path / "errors.md").read_bytes() != (SAMPLE / "errors.md").read_bytes()
+    assert figures.compare(SAMPLE / "errors.md", tmp_path / "errors.md")
 
 
 def test_writer_change_is_caught_by_the_refit_comparison(tmp_path, monkeypatch):
@@ -177,7 +177,7 @@ def test_writer_change_is_caught_by_the_refit_comparison(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "arcs", swapped)
     assert build.keys(MACRO, CORNER) == 0
     build.refit(MACRO, CORNER, tmp_path)
-    assert (tmp_path / LIBRARY).read_bytes() != (SAMPLE / LIBRARY).read_bytes()
+    assert figures.compare(SAMPLE / LIBRARY, tmp_path / LIBRARY)
 
 
 def test_refit_refuses_a_stale_deck(tmp_path, monkeypatch):

@@ -1,3 +1,5 @@
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -209,6 +211,48 @@ def test_hit_returns_stored_arrays_without_ngspice(tmp_path, monkeypatch):
     assert (ledger.entries["stored"].runs, ledger.entries["stored"].hits) == (0, 1)
 
 
+def test_shared_cache_serves_another_root(tmp_path, monkeypatch):
+    job = Job(rc_deck("shared", "1k"), [Point(["tran 1p 3n"], ["v(out)"])])
+    key = point_keys(job, read_spinit(), runs.version())[0]
+    Cache(tmp_path / "ci-cache").put(key, {"time": np.array([0.0, 1.0]), "v(out)": np.array([3.0, 4.0])})
+    monkeypatch.setenv(runs.SHARED_CACHE, str(tmp_path / "ci-cache"))
+    monkeypatch.setattr(runs, "run_pending", lambda *args, **kwargs: pytest.fail("ngspice was started"))
+    [[arrays]] = run_jobs([job], root=tmp_path / "bench")
+    np.testing.assert_array_equal(arrays["v(out)"], [3.0, 4.0])
+    assert not (tmp_path / "bench" / "build" / "cache").exists()
+
+
+def test_job_claimed_elsewhere_is_awaited_and_taken_from_the_cache(tmp_path, monkeypatch):
+    job = Job(rc_deck("claimed", "1k"), [Point(["tran 1p 3n"], ["v(out)"])])
+    key = point_keys(job, read_spinit(), runs.version())[0]
+    cache = Cache(tmp_path / "build" / "cache")
+    other = runs.Claims(cache.folder)
+    assert other.take(0, key)
+
+    def finish():
+        time.sleep(1.5)
+        cache.put(key, {"time": np.array([0.0, 1.0]), "v(out)": np.array([5.0, 6.0])})
+        other.release(0)
+
+    monkeypatch.setattr(runs, "start_worker", lambda *args, **kwargs: pytest.fail("a worker was started"))
+    helper = threading.Thread(target=finish)
+    helper.start()
+    ledger = Ledger()
+    [[arrays]] = run_jobs([job], root=tmp_path, ledger=ledger)
+    helper.join()
+    np.testing.assert_array_equal(arrays["v(out)"], [5.0, 6.0])
+    assert (ledger.entries["claimed"].runs, ledger.entries["claimed"].hits) == (0, 1)
+
+
+def test_claim_is_exclusive_until_released(tmp_path):
+    first, second = runs.Claims(tmp_path), runs.Claims(tmp_path)
+    assert first.take(0, "k") and not second.take(3, "k")
+    first.release(0)
+    assert second.take(3, "k") and not first.take(0, "k")
+    second.release_all()
+    assert first.take(0, "k")
+
+
 @pytest.mark.ngspice
 def test_failing_run_raises_and_is_not_cached(tmp_path):
     feedback = (CASES / "feedback_loop.sp").read_text()
@@ -220,7 +264,7 @@ def test_failing_run_raises_and_is_not_cached(tmp_path):
         assert feedback.splitlines()[0] in message
         assert "point 0 ['tran 1p 1n']" in message
         assert "Timestep too small" in message
-    assert list((tmp_path / "build" / "cache").glob("*")) == []
+    assert list((tmp_path / "build" / "cache").glob("*.npz")) == []
 
 
 @pytest.mark.ngspice

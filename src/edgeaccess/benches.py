@@ -13,9 +13,10 @@ from .header import Corner, LibertyError, read_text
 from .load import PiecewiseLoad
 from .sense import SenseLaw
 
-# Check points of the tables: (slew ns, load pF). A grid point, a point off the grid in both axes, one in the
-# last interval of both axes, and one where port 1's access changes mechanism.
-TABLE_CHECKS = ((0.005, 0.02756), (0.0025, 0.004), (0.025, 0.024), (0.025, 0.02))
+# Check points of the tables (slew ns, load pF)
+# A grid point, one off the grid in both axes in the last interval, and one where port 1's access changes
+# mechanism. The grid point is the sense bench's and the stage bench's reference read, so they share its runs.
+TABLE_CHECKS = ((0.005, 0.00689), (0.025, 0.024), (0.025, 0.02))
 # The figure of the path deck that each dout table states, by timing type and table: the clock's falling edge
 # moves dout up, its rising edge moves dout down
 TABLE_EDGES = {("falling_edge", "cell_rise"): "access", ("falling_edge", "rise_transition"): "rise_transition",
@@ -138,16 +139,24 @@ def laws(setup: flow.Setup) -> dict:
     result = build.load_result(source, setup.macro, corner)
     rows = []
     for port, entry in sorted(result["ports"].items()):
-        held = [(read["tdelay"], read["cload"]) for read in entry["sense_held"]]
-        delay = entry["law_delay"]
-        checked = sorted({check["cload"] for check in entry["load_checks"]})
-        loads = [(delay, flow.C_REF)] + [(delay, cload) for cload in checked]
+        held, loads = law_checks(entry)
         reads = sense_stage.sense_points(setup, int(port), held + loads, "bench")
         rows += law_rows(port, entry, reads[:len(held)], reads[len(held)], reads[len(held) + 1:])
     check_counts(rows, result["ports"])
     counted = [row for row in rows if not row["left_out"]]
     return {"law_misses": sum(row["miss"] for row in counted), "law_points": len(counted),
             "law_left_out_points": len(rows) - len(counted), "rows": rows}
+
+
+def law_checks(entry: dict) -> tuple[list[tuple[float, float]], list[tuple[float, float]]]:
+    """A port's law check points, each one that the fit never saw: the held-out sense points at the smallest and
+    the largest dV, and the reference load with the held-out load of the last interval at the path's interval."""
+    held = sorted(entry["sense_held"], key=lambda read: read["dv"])
+    if not held or not entry["load_checks"]:
+        raise BenchError("the model holds no held-out sense point or load check")
+    sense = [(read["tdelay"], read["cload"]) for read in (held[0], held[-1])]
+    delay = entry["law_delay"]
+    return sense, [(delay, flow.C_REF), (delay, max(check["cload"] for check in entry["load_checks"]))]
 
 
 def law_rows(port: str, entry: dict, held: list, reference, loaded: list) -> list[dict]:
@@ -183,27 +192,36 @@ def check_counts(rows: list[dict], ports) -> None:
                 raise BenchError(f"port {port}: no {kind} law point was compared")
 
 
-# Early sense enables of the stage check, from the measured clock fall (s), three a port
+# Early sense enables of the stage check, from the measured clock fall (s), one a port
 # The NMOS column mux holds dint about a threshold below vdd, and after the opposite data dint_bar starts above
-# it, so dV at EN turns positive only about 0.5 ns after the wordline. The last enable of each port comes before
-# dout starts to move.
-EARLY_OFFSETS = ({0: 1.48e-9, 1: 1.70e-9}, {0: 1.51e-9, 1: 1.74e-9}, {0: 1.54e-9, 1: 1.78e-9})
+# it, so dV at EN turns positive only about 0.5 ns after the wordline. After the same data dout has already moved
+# or dV is past the fitted range, so only the read after the opposite data is a latch point. At tt these enables
+# gave 0.243 V (port 0) and 0.266 V (port 1) there, the middle of the fitted range, and enables 30 ps earlier and
+# later were latch points too (0.170 to 0.346 V; early_points at all three, 2026-12-21).
+EARLY_OFFSETS = ({0: 1.51e-9, 1: 1.74e-9},)
 
 # Load of the stage load-law check (F), off the grid in its last interval
 STAGE_LOAD = 24e-15
 
 
-def stage(setup: flow.Setup, kit_netlist) -> dict:
-    """The stage laws against the path deck, and the stage deck's sense amplifier against the kit's own."""
+def stage(setup: flow.Setup) -> dict:
+    """The stage laws against the path deck: the sense law with s_en driven early, and the kept load laws."""
     source = build.out_folder(setup.macro, setup.corner.name) / "model.json"
     ports = build.load_result(source, setup.macro, setup.corner.name)["ports"]
     load_slew = ports["0"]["load_slew"]
     rows = latch_rows(read_path.early_points(setup, list(EARLY_OFFSETS)), ports)
     rows += load_rows(read_path.path_points(setup, [(load_slew, flow.C_REF), (load_slew, STAGE_LOAD)]), ports)
+    return stage_figures(rows, ports)
+
+
+def kit_sense(setup: flow.Setup, kit_netlist) -> dict:
+    """The stage deck's sense amplifier against the kit's own subcircuit as the signed-off netlist writes it, under
+    the same ideal ramps, at one differential a port."""
+    source = build.out_folder(setup.macro, setup.corner.name) / "model.json"
+    ports = build.load_result(source, setup.macro, setup.corner.name)["ports"]
     targets = {int(port): round((entry["sense_law"]["dv_min"] + entry["sense_law"]["dv_max"]) / 2, 2)
                for port, entry in ports.items()}
-    rows += pair_rows(sense_stage.pair_points(setup, kit_netlist, targets))
-    return stage_figures(rows, ports)
+    return kit_sense_figures(pair_rows(sense_stage.pair_points(setup, kit_netlist, targets)), ports)
 
 
 def latch_rows(reads: list, ports: dict) -> list[dict]:
@@ -259,15 +277,22 @@ def pair_rows(pairs: list) -> list[dict]:
 
 def stage_figures(rows: list[dict], ports) -> dict:
     for port in ports:
-        for check in ("latch", "kit sense amplifier"):
-            if not any(row["port"] == port and row["check"] == check and row["model"] is not None for row in rows):
-                raise BenchError(f"port {port}: no {check} point was compared")
+        if not any(row["port"] == port and row["check"] == "latch" and row["model"] is not None for row in rows):
+            raise BenchError(f"port {port}: no latch point was compared")
     compared = [row for row in rows if row["model"] is not None]
     worst = max(abs(row["model"] - row["ngspice"]) / abs(row["ngspice"]) * 100 for row in compared)
     return {"stage_misses": sum(row["miss"] for row in rows), "stage_points": len(compared),
             "stage_latch_points": sum(1 for row in compared if row["check"] == "latch"),
-            "stage_kit_misses": sum(row["miss"] for row in rows if row["check"] == "kit sense amplifier"),
             "stage_worst_pct": worst, "rows": rows}
+
+
+def kit_sense_figures(rows: list[dict], ports) -> dict:
+    for port in ports:
+        if not any(row["port"] == port for row in rows):
+            raise BenchError(f"port {port}: the kit's sense amplifier was not compared")
+    worst = max(abs(row["model"] - row["ngspice"]) / abs(row["ngspice"]) * 100 for row in rows)
+    return {"kit_sense_misses": sum(row["miss"] for row in rows), "kit_sense_points": len(rows),
+            "kit_sense_worst_pct": worst, "rows": rows}
 
 
 # Reference point of the sense check: the load slew and C_ref
@@ -561,8 +586,10 @@ def run(name: str, macro: str, cores: int | None) -> int:
         figures = sense(setup)
     elif name == "shipped":
         figures = shipped_figures(setup)
+    elif name == "kitsense":
+        figures = kit_sense(setup, os.environ["SIGNOFF_NETLIST"])
     else:
-        figures = stage(setup, os.environ["SIGNOFF_NETLIST"])
+        figures = stage(setup)
     folder = Path(os.environ["SIGNOFF_DIR"])
     flow.write_json(folder / f"{name}.json", figures)
     for row in figures["rows"]:

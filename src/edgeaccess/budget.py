@@ -1,14 +1,33 @@
-"""CI's CPU budget, read from the budget document and held against what a CI run used."""
+"""CI's CPU budget: prices read from the budget document, held item by item against what a CI run used, scaled by
+the speed of the machine measured in the same run."""
 
 from __future__ import annotations
 
+import os
+import re
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
 HEADING = "## CI budget"
+COLUMNS = ["item", "measured as", "runs", "CPU s each", "CPU s"]
 
-# .ci/run must end within 60 minutes on 2 cores
-LIMIT_CPU_SECONDS = 2 * 60 * 60
+# The whole CI with every corner at the fast kind's prices. The slow kind takes up to 2.9 times as long, so this
+# keeps it within CI's 120 minutes on two cores.
+LIMIT_CPU_SECONDS = 4000
+
+# The speed of the machine: the fresh sample's first path read against the price that the document gives it
+YARDSTICK = re.compile(r"^Speed yardstick: ([\d,.]+) CPU s\b")
+SPEED = "speed"
+
+# What signoff used apart from the edgeaccess commands that it ran
+SIGNOFF_STEP = "step signoff"
+SIGNOFF_OWN = "signoff's own checks"
+
+# Environment of a CI run: the CPU log, and the project's root, so that a command run in a fault's copy of the
+# project logs under a name of its own
+LOG = "EDGEACCESS_CPU_LOG"
+CI_ROOT = "EDGEACCESS_CI_ROOT"
 
 
 class BudgetError(ValueError):
@@ -18,6 +37,7 @@ class BudgetError(ValueError):
 @dataclass(frozen=True)
 class Row:
     item: str
+    measured: str
     runs: int | None
     each: float | None
     cpu: float
@@ -30,38 +50,47 @@ def number(text: str, what: str) -> float:
         raise BudgetError(f"{what}: '{text}' is not a number") from None
 
 
-def read(path: str | Path) -> tuple[list[Row], float]:
-    """The rows and the total of the table under the CI budget heading."""
+def read(path: str | Path) -> tuple[list[Row], float, float]:
+    """The rows, the total and the speed yardstick of the CI budget section."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise BudgetError(f"{path}: {error.strerror}") from None
     if HEADING not in lines:
         raise BudgetError(f"{path}: no '{HEADING}' section")
-    start = lines.index(HEADING) + 1
-    table = []
-    for line in lines[start:]:
+    section = []
+    for line in lines[lines.index(HEADING) + 1:]:
         if line.startswith("## "):
             break
+        section.append(line)
+    table = []
+    for line in section:
         if line.startswith("|"):
             table.append(line)
         elif table:
             break
-    if len(table) < 3 or [cell.strip() for cell in table[0].strip("|").split("|")] != \
-            ["item", "runs", "CPU s each", "CPU s"]:
-        raise BudgetError(f"{path}: the CI budget table must have the columns item, runs, CPU s each, CPU s")
+    if len(table) < 3 or [cell.strip() for cell in table[0].strip("|").split("|")] != COLUMNS:
+        raise BudgetError(f"{path}: the CI budget table must have the columns {', '.join(COLUMNS)}")
+    yardsticks = [match[1] for match in map(YARDSTICK.match, section) if match]
+    if len(yardsticks) != 1:
+        raise BudgetError(f"{path}: the CI budget section must give one line 'Speed yardstick: N CPU s'")
+    yardstick = number(yardsticks[0], f"{path}: speed yardstick")
+    if not yardstick > 0:
+        raise BudgetError(f"{path}: the speed yardstick must be positive")
 
     rows, total = [], None
     for line in table[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 4:
-            raise BudgetError(f"{path}: budget row '{line}' does not have four cells")
-        item, runs, each, cpu = cells
+        if len(cells) != len(COLUMNS):
+            raise BudgetError(f"{path}: budget row '{line}' does not have {len(COLUMNS)} cells")
+        item, measured, runs, each, cpu = cells
         if item == "total":
             total = number(cpu, f"{path}: total")
             continue
-        row = Row(item, int(number(runs, item)) if runs else None, number(each, item) if each else None,
-                  number(cpu, item))
+        if not measured:
+            raise BudgetError(f"{path}: '{item}' does not say what it is measured as")
+        row = Row(item, measured.strip("`"), int(number(runs, item)) if runs else None,
+                  number(each, item) if each else None, number(cpu, item))
         if (row.runs is None) != (row.each is None):
             raise BudgetError(f"{path}: '{item}' gives runs or CPU s each, but not both")
         if row.runs is not None and abs(row.runs * row.each - row.cpu) > 0.5:
@@ -72,20 +101,82 @@ def read(path: str | Path) -> tuple[list[Row], float]:
         raise BudgetError(f"{path}: the CI budget table has no total row")
     if not rows:
         raise BudgetError(f"{path}: the CI budget table has no item")
-    return rows, total
+    return rows, total, yardstick
 
 
-def check(path: str | Path, measured: float) -> list[str]:
-    """Problems with the budget and the measured CPU seconds; none when both hold."""
-    rows, total = read(path)
+def read_log(path: str | Path) -> dict[str, float]:
+    """CPU seconds by item from a CI run's log, one 'item<TAB>seconds' line each, summed over equal items."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BudgetError(f"{path}: {error.strerror}") from None
+    measured: dict[str, float] = {}
+    for number_, line in enumerate(lines, 1):
+        parts = line.split("\t")
+        if len(parts) != 2 or not parts[0].strip():
+            raise BudgetError(f"{path}, line {number_}: '{line}' is not 'item<TAB>CPU seconds'")
+        seconds = number(parts[1], f"{path}, line {number_}")
+        if not seconds >= 0:
+            raise BudgetError(f"{path}, line {number_}: {seconds:g} CPU s is no measurement")
+        measured[parts[0]] = measured.get(parts[0], 0.0) + seconds
+    if not measured:
+        raise BudgetError(f"{path}: the CPU log is empty")
+    return measured
+
+
+def attributed(measured: dict[str, float]) -> dict[str, float]:
+    """The log's items with signoff's step split into the commands it ran and its own checks."""
+    items = {name: value for name, value in measured.items() if name not in (SPEED, SIGNOFF_STEP)}
+    if SIGNOFF_STEP in measured:
+        ran = sum(value for name, value in items.items() if name.startswith(("bench ", "fault ")))
+        items[SIGNOFF_OWN] = measured[SIGNOFF_STEP] - ran
+    return items
+
+
+def check(path: str | Path, measured: dict[str, float]) -> tuple[list[str], float | None]:
+    """Problems with the budget and the measured CPU seconds, and the speed factor; no problems when all hold."""
+    rows, total, yardstick = read(path)
     problems = []
     summed = sum(row.cpu for row in rows)
     if abs(summed - total) > 0.5:
         problems.append(f"the items add up to {summed:g} CPU s, the total says {total:g}")
     if total > LIMIT_CPU_SECONDS:
-        problems.append(f"the total {total:g} CPU s does not fit 60 minutes on 2 cores ({LIMIT_CPU_SECONDS} CPU s)")
-    if not measured > 0:
-        problems.append(f"the measured {measured:g} CPU s is no measurement")
-    elif measured > total:
-        problems.append(f"this run used {measured:g} CPU s, over the budget's {total:g}")
-    return problems
+        problems.append(f"the total {total:g} CPU s is over the {LIMIT_CPU_SECONDS} CPU s that the whole CI may "
+                        "take at the prices of the budget")
+    if not measured.get(SPEED, 0) > 0:
+        problems.append("the log holds no speed measurement (the fresh sample's first path read)")
+        return problems, None
+    speed = measured[SPEED] / yardstick
+    prices: dict[str, float] = {}
+    for row in rows:
+        prices[row.measured] = prices.get(row.measured, 0.0) + row.cpu
+    items = attributed(measured)
+    for name, price in prices.items():
+        if name not in items:
+            problems.append(f"'{name}' has a price of {price:g} CPU s but no measurement")
+        elif items[name] > price * speed:
+            problems.append(f"'{name}' used {items[name]:.0f} CPU s, over its price of {price:g} scaled by the "
+                            f"speed {speed:.3f} to {price * speed:.0f}")
+    for name in sorted(set(items) - set(prices)):
+        problems.append(f"'{name}' used {items[name]:.0f} CPU s and has no price")
+    return problems, speed
+
+
+def used_cpu() -> float:
+    """CPU seconds of this process and every child it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def in_copy() -> bool:
+    """Whether this command runs in a copy of the project, as signoff's planted faults do."""
+    root = os.environ.get(CI_ROOT)
+    return bool(root) and Path(root).resolve() != Path.cwd().resolve()
+
+
+def log(item: str, seconds: float) -> None:
+    """One line of the CI run's CPU log, where one is kept."""
+    path = os.environ.get(LOG)
+    if path:
+        with open(path, "a") as handle:
+            handle.write(f"{item}\t{seconds:.1f}\n")

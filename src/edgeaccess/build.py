@@ -9,8 +9,8 @@ import tempfile
 from dataclasses import asdict
 from pathlib import Path
 
-from . import (capacitance, flow, kit, liberty, load, model, period, read_path, records, sense_stage, sequential,
-               shipped, sta)
+from . import (budget, capacitance, flow, kit, liberty, load, model, period, read_path, records, sense_stage,
+               sequential, shipped, sta)
 from .header import Corner, LibertyError, read_header, read_text
 from .ngspice import DEFAULT_LIBRARY, read_spinit
 from .sense import FitError, SenseLaw
@@ -590,6 +590,9 @@ def fresh(macro: str, corner_name: str, cores: int | None = None) -> int:
         raise records.RecordError(f"{corner_name}: the fresh sample holds no run")
     with tempfile.TemporaryDirectory(prefix="edgeaccess-fresh-") as cache:
         waves = setup.run([item.job for item in chosen], cache_dir=cache)
+    first_path = next((entry for label, entry in setup.ledger.entries.items() if label.startswith("path ")), None)
+    if first_path is not None:
+        budget.log(budget.SPEED, first_path.cpu_seconds)
     differences, compared = [], 0
     for item, job_waves in zip(chosen, waves):
         for point, (committed, wave) in enumerate(zip(item.committed, job_waves)):

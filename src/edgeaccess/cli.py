@@ -3,9 +3,12 @@
 from __future__ import annotations
 
 import argparse
+import os
 import signal
 import sys
 from pathlib import Path
+
+from . import budget
 
 
 class Stopped(BaseException):
@@ -46,18 +49,22 @@ def parse(argv):
 
     budget = commands.add_parser("budget", help="hold a CI run's CPU seconds against the budget document")
     budget.add_argument("document", type=Path)
-    budget.add_argument("--cpu-seconds", type=float, required=True)
+    budget.add_argument("--log", type=Path, required=True, help="the CI run's CPU log")
+
+    compared = commands.add_parser("figures", help="compare a committed file with a built one as figures")
+    compared.add_argument("committed", type=Path)
+    compared.add_argument("built", type=Path)
 
     bench = commands.add_parser("bench", help="a sign-off bench; reads $SIGNOFF_NETLIST and $SIGNOFF_HEADER")
-    bench.add_argument("name", choices=("readpath", "laws", "stage", "sense", "shipped", "fullread", "constraints",
-                                        "capacitance", "period", "wrapper"))
+    bench.add_argument("name", choices=("readpath", "laws", "stage", "kitsense", "sense", "shipped", "fullread",
+                                        "constraints", "capacitance", "period", "wrapper"))
     bench.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
     bench.add_argument("--cores", type=int, default=None)
     return parser.parse_args(argv)
 
 
 def dispatch(arguments) -> int:
-    from . import benches, budget, build, capacitance, full_read, period, sequential
+    from . import benches, build, capacitance, figures, full_read, period, sequential
 
     if arguments.command == "build":
         build.build(arguments.macro, arguments.corner, arguments.out, arguments.cores)
@@ -77,20 +84,45 @@ def dispatch(arguments) -> int:
         full_read.run_record(arguments.macro, arguments.corner, arguments.cores)
     elif arguments.command == "fresh":
         return build.fresh(arguments.macro, arguments.corner, arguments.cores)
+    elif arguments.command == "figures":
+        problems = figures.compare(arguments.committed, arguments.built)
+        for problem in problems[:20]:
+            print(f"{arguments.built}: {problem}")
+        if problems:
+            print(f"{arguments.built} differs from {arguments.committed} at {len(problems)} places, past "
+                  f"{figures.RELATIVE:g} relative")
+        return 1 if problems else 0
     elif arguments.command == "budget":
-        problems = budget.check(arguments.document, arguments.cpu_seconds)
+        measured = budget.read_log(arguments.log)
+        problems, speed = budget.check(arguments.document, measured)
+        for name, seconds in sorted(budget.attributed(measured).items()):
+            print(f"budget: {name}: {seconds:.0f} CPU s")
         for problem in problems:
             print(f"budget: {problem}")
-        print(f"budget: this run used {arguments.cpu_seconds:g} CPU s; {len(problems)} problems")
+        total = sum(budget.attributed(measured).values())
+        print(f"budget: this run used {total:.0f} CPU s at a speed of "
+              f"{'unknown' if speed is None else f'{speed:.3f}'}; {len(problems)} problems")
         return 1 if problems else 0
     else:
         return benches.run(arguments.name, arguments.macro, arguments.cores)
     return 0
 
 
+def logged_item(arguments) -> str | None:
+    """The name under which a CI run's CPU log counts this command: every bench, and every command that a planted
+    fault runs in its copy of the project."""
+    name = arguments.command
+    if name == "bench":
+        name = f"bench {arguments.name} {os.environ.get('SIGNOFF_CORNER', '')}".strip()
+    if budget.in_copy():
+        return f"fault {name}"
+    return name if arguments.command == "bench" else None
+
+
 def main(argv=None) -> int:
     arguments = parse(argv)
     signal.signal(signal.SIGTERM, stop)
+    item = logged_item(arguments)
 
     # Every error of ours names its cause, file or variable, so one line is printed and no traceback.
     try:
@@ -104,6 +136,9 @@ def main(argv=None) -> int:
     except Stopped as error:
         print(f"edgeaccess {arguments.command}: stopped by {error}", file=sys.stderr)
         return 143
+    finally:
+        if item is not None:
+            budget.log(item, budget.used_cpu())
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import ctypes
+import fcntl
 import hashlib
 import json
 import math
@@ -12,7 +13,6 @@ import queue
 import re
 import shlex
 import signal
-import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -28,6 +28,9 @@ CACHE_FORMAT = 1
 KINDS = ("stage", "path")
 
 MAIN_GUARD = "call run_jobs under if __name__ == '__main__'"
+
+# A cache folder that every command of one CI run shares, so that a run made by one bench serves the later ones
+SHARED_CACHE = "EDGEACCESS_CACHE"
 
 
 class RunError(NgspiceError):
@@ -272,6 +275,35 @@ class Cache:
         os.replace(partial, path)
 
 
+class Claims:
+    """Exclusive locks on jobs by the key of their last point, so that two processes sharing a cache never run one
+    job twice: the second waits for the first and then finds the job in the cache."""
+
+    def __init__(self, folder: Path):
+        self.folder = folder
+        self.held: dict[int, int] = {}
+
+    def take(self, job_index: int, key: str) -> bool:
+        self.folder.mkdir(parents=True, exist_ok=True)
+        handle = os.open(self.folder / f"{key}.lock", os.O_RDWR | os.O_CREAT, 0o644)
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            os.close(handle)
+            return False
+        self.held[job_index] = handle
+        return True
+
+    def release(self, job_index: int) -> None:
+        handle = self.held.pop(job_index, None)
+        if handle is not None:
+            os.close(handle)
+
+    def release_all(self) -> None:
+        for job_index in list(self.held):
+            self.release(job_index)
+
+
 # ledger
 
 @dataclass
@@ -476,16 +508,31 @@ def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, 
     workers: list[Worker | None] = [None] * min(cores, len(pending))
     waiting = list(pending)
     running_paths = 0
+    claims = Claims(cache.folder)
+
+    def claim_next() -> int | None:
+        """The first waiting job that no other process is running, once the cache still lacks it."""
+        for job_index in list(waiting):
+            if batch.jobs[job_index].kind == "path" and running_paths >= path_limit:
+                continue
+            if not claims.take(job_index, batch.keys[job_index][-1]):
+                continue
+            stored = [cache.get(key) for key in batch.keys[job_index]]
+            if all(arrays is not None for arrays in stored):
+                batch.results[job_index] = stored
+                ledger.record(batch.jobs[job_index].label, hits=len(stored))
+                claims.release(job_index)
+                waiting.remove(job_index)
+                continue
+            return job_index
+        return None
+
     try:
         while waiting or any(worker is not None and worker.job is not None for worker in workers):
             for slot, worker in enumerate(workers):
                 if worker is not None and worker.job is not None:
                     continue
-                choice = next(
-                    (job_index for job_index in waiting
-                     if batch.jobs[job_index].kind == "stage" or running_paths < path_limit),
-                    None,
-                )
+                choice = claim_next()
                 if choice is None:
                     break
                 if worker is None:
@@ -526,10 +573,12 @@ def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, 
                 worker.point = point_index + 1
             elif kind == "done":
                 ledger.record(job.label, runs=len(job.points), cpu_seconds=batch.cpu[job_index])
+                claims.release(job_index)
                 running_paths -= job.kind == "path"
                 worker.process.join(timeout=10)
                 workers[index] = None
     finally:
+        claims.release_all()
         workers = [worker for worker in workers if worker is not None]
         for worker in workers:
             if worker.job is not None:
@@ -562,14 +611,18 @@ def run_jobs(jobs: list[Job], cores: int | None = None, *, root: str | os.PathLi
     ngspice. A job with any point missing from the cache runs whole, because
     its points depend on the ones before them.
     """
-    if getattr(sys.modules.get("__main__"), "__name__", None) == "__mp_main__":
+    # A spawned worker runs the main script again while it starts; without this the worker would wait on the job
+    # claims that its parent holds.
+    if getattr(multiprocessing.current_process(), "_inheriting", False):
         raise RunError(f"run_jobs was called while a worker imported the main script; {MAIN_GUARD}")
     jobs = list(jobs)
     cores = cores if cores is not None else default_cores()
     if cores < 1:
         raise ValueError(f"cores must be at least 1, got {cores}")
     root = Path(root if root is not None else Path.cwd()).resolve()
-    cache = Cache(Path(cache_dir) if cache_dir is not None else root / "build" / "cache")
+    if cache_dir is None:
+        cache_dir = os.environ.get(SHARED_CACHE) or root / "build" / "cache"
+    cache = Cache(Path(cache_dir))
     ledger = ledger if ledger is not None else Ledger()
     spinit = Path(spinit if spinit is not None else default_spinit()).resolve()
     spinit_lines = read_spinit(spinit)

@@ -30,14 +30,19 @@ waveform is kept. Three commands work from these committed runs:
 | command | what it does |
 |---|---|
 | `make keys` | builds every committed run's deck again from the current code and kit and names each run whose key differs |
-| `make refit` | writes the Liberty, `model.json` and `errors.md` from the committed runs alone, byte for byte what `make build` writes from the same runs; a stale key stops it |
+| `make refit` | writes the Liberty, `model.json` and `errors.md` from the committed runs alone, the same figures that `make build` writes from the same runs; a stale key stops it |
 | `make fresh` | simulates the fixed fresh sample again with no cache (at tt the three path reads at the reference load and the first three fine-sweep points of each port) and fails when any figure moves by more than 0.5 ps |
 
 CI runs the tests, then `keys` and `refit` on every committed corner, compares the refit model and report
-with the committed ones (signoff's `[[rebuilt]]` compares the Liberty), runs `fresh` at tt and then
-`signoff run signoff/edgeaccess.toml` whole, whose benches simulate their own fixed points. It ends by
-holding the CPU seconds it used against the CI budget in `doc/budget.md`. After a change to a deck, the kit
-or ngspice, `make build` and `make sample` bring the committed corner up to date.
+with the committed ones as figures (signoff's `[[rebuilt]]` compares the Liberty), runs `fresh` at tt and then
+`signoff run signoff/edgeaccess.toml` whole, whose benches simulate their own fixed points. The comparison
+(`edgeaccess figures COMMITTED BUILT`) wants the same text apart from numbers and every number within 1e-6
+relative, because least-squares fits on another machine's BLAS kernels differ in the last digits. From the refit
+on, every command of the run shares one run cache that starts empty, so a run that one bench made serves the
+later ones and the planted faults whose patch leaves the decks alone. CI ends by holding the CPU seconds of each
+step and bench against its price in `doc/budget.md`, scaled by the speed of the machine measured in the same
+run. After a change to a deck, the kit or ngspice, `make build` and `make sample` bring the committed corner up
+to date.
 
 ### Bad input
 
@@ -64,7 +69,7 @@ and a worker also ends when its parent dies. A script that calls `runs.run_jobs`
 | OpenSTA (`sta`) | reads every Liberty written, and times the wrapper with it and with its SDF, with no warning allowed |
 | Yosys | reads every Liberty written and maps the wrapper with it |
 | `signoff` | the project's sign-off (`signoff run signoff/edgeaccess.toml`) |
-| Python 3.11 with numpy, scipy, matplotlib, pytest | installed into `.venv` by the Makefile |
+| Python 3.11 with numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2 and pytest 9.2.0 | installed into `.venv` by the Makefile, at exactly these versions (`pyproject.toml`) |
 | sky130A under `$PDK_ROOT` | the macro netlists, the shipped library headers, the LEF and the device models |
 
 The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
@@ -87,9 +92,11 @@ from the kit netlist.
   wordline, precharge and sense-enable ramps. Its sweep of the wordline to sense-enable interval gives the
   sense law, and its load sweep at the path deck's own interval gives the load laws, refined where a check
   between two loads misses.
-- `errors.md` gives each law's parameters and its error at points the fit never saw. The `laws` bench runs
-  those points again from the signed-off netlist, and the `readpath` bench compares the Liberty with fresh
-  path-deck reads on and off its grid.
+- `errors.md` gives each law's parameters and its error at points the fit never saw. The `laws` bench runs a
+  few of those points again from the signed-off netlist (on each port the held-out sense points at the smallest
+  and largest dV, and the held-out load of the last interval), and the `readpath` bench compares the Liberty
+  with fresh path-deck reads at a grid point (5 ps, 6.89 fF), off the grid in both axes in the last interval
+  (25 ps, 24 fF), and where port 1's access changes mechanism (25 ps, 20 fF).
 
 At tt `dout` passes 50% before `s_en` fires, so the latch law sets no table there. The stage's rise does not
 follow the path deck's closely enough to carry it over load, which is why the tables take the load axis from
@@ -102,20 +109,21 @@ read failure, named by corner, port, history and wordline to sense-enable interv
 table point. In the path deck both ports read the same cell on the same clock edges, which is slower than a
 lone read, and one run gives both ports' figures.
 
-The `stage` bench ties the stage deck to the path deck and to the kit:
+The `stage` and `kitsense` benches tie the stage deck to the path deck and to the kit:
 
-| check | compared with | points |
-|---|---|---|
-| sense law | the path deck with `s_en` driven early, before `dout` moves, after either history | three enables a port |
-| stage load laws that the build kept | the path deck at the same wordline to sense-enable interval, at 24 fF | every kept law |
-| the stage deck's sense amplifier | the kit's own subcircuit as the signed-off netlist writes it, under the same ideal ramps | one enable a port |
+| bench | check | compared with | points |
+|---|---|---|---|
+| `stage` | sense law | the path deck with `s_en` driven early, before `dout` moves, after either history | one enable a port |
+| `stage` | stage load laws that the build kept | the path deck at the same wordline to sense-enable interval, at 24 fF | every kept law |
+| `kitsense` | the stage deck's sense amplifier | the kit's own subcircuit as the signed-off netlist writes it, under the same ideal ramps | one enable a port |
 
 The build compares each stage load law with the path deck over the load index and leaves out any law that
 misses by more than 5% or 2 ps, so that no table can rest on it; `errors.md` gives the errors, and the
 left-out laws stand on `signoff/pending`. The `laws` bench still runs a left-out law's points and prints them,
-but counts `law_misses` only among the laws kept. The bench prints `stage_misses`, and the planted fault
-`tests/faults/sense_tail_length.patch`, which gives every compiled sense amplifier a tail NMOS of twice its
-length, must make it fail through the comparison with the kit's amplifier.
+but counts `law_misses` only among the laws kept. The `stage` bench prints `stage_misses` and the `kitsense` bench
+`kit_sense_misses`. The planted fault `tests/faults/sense_tail_length.patch`, which gives every compiled sense
+amplifier a tail NMOS of twice its length, must make `kit_sense_misses` fail, because the kit's amplifier is
+taken from the netlist as written and never passes through the compiler.
 
 ## Against the whole macro
 

@@ -1,110 +1,73 @@
 # Run budget
 
-CI must end within 60 minutes on two cores, which is 7,200 CPU seconds at best. It does not build a corner.
-Each committed corner's `model.json` carries every run of its build with its figures and cache key, so CI
-checks those keys and refits the corner from them with no simulation, and simulates only a fixed fresh sample
-and the benches' check points. A full build of tt is a developer's job (`make build`, then `make sample`).
+CI must end within CI's hard limit of 120 minutes on two cores of either kind of machine that the project runs
+on, and the two kinds differ by 2.5 to 2.9 times in the cost of one run (a path read took 98 to 103 CPU s on one
+and 251 to 276 CPU s on the other). CI does not build a corner. Each committed corner's `model.json` carries every
+run of its build with its figures and cache key, so CI checks those keys and refits the corner from them with no
+simulation, and simulates only a fixed fresh sample and the benches' check points. A full build of tt is a
+developer's job (`make build`, then `make sample`).
 
-Run costs differ by machine. The build on this machine (8 cores) on 2026-12-20 took about half the CPU time per
-run of the one on 2026-12-19, with the same decks and the same figures. So the CI budget below is priced at the
-slower machine's costs, and the figures measured here stand beside it.
+From the refit on, every command of one CI run shares one run cache, empty at the start (`EDGEACCESS_CACHE`).
+Two benches that need the same run take it from whichever ran it first, and a bench that finds another process
+running it waits for that process. The `readpath` bench's grid point (5 ps, 6.89 fF) is the `sense` bench's point
+and the `stage` bench's reference read, and the copies of the planted faults whose patch leaves the decks alone
+(faults 2, 3 and 4) find every run in the cache. The fresh sample never reads a cache.
 
 ## CI budget
 
-This table is read by `edgeaccess budget`, which `.ci/run` calls at its end with the CPU seconds that every
-command of the run used (from bash's `times`). It fails when the rows do not add up, when the total does not
-fit 7,200 CPU seconds, or when the run used more than the total. `tests/test_budget.py` also checks that the
-run counts are the ones the code makes. Every path-deck and sense-stage point runs after either history, so
-the benches count two runs a point; the fresh sample repeats only the runs after the opposite data. The
-prices are upper bounds from this machine's runs under `taskset -c 0,1`: 105 s a path run, 12 s a sense point,
-10 s a run of the sense amplifier pair, 240 s a run of the period search (five cycles of about 3.7 ns) and 90 s
-port 1's capacitance run.
+The prices are CPU seconds at the fast kind's costs on 2026-12-20 under `taskset -c 0,1`: 105 s a path run, 12 s
+a sense point, 10 s a run of the sense amplifier pair, 240 s a period probe (five cycles of about 3.7 ns) and 90 s
+port 1's capacitance run. Every path-deck and sense-stage point runs after either history, so a point is two runs;
+the fresh sample repeats only the runs after the opposite data.
 
-| item | runs | CPU s each | CPU s |
-|---|---:|---:|---:|
-| set-up and tests | | | 300 |
-| keys and refit of tt | | | 30 |
-| fresh sample at tt, path reads | 3 | 105 | 315 |
-| fresh sample at tt, sense points | 6 | 12 | 72 |
-| `readpath` bench at tt, path reads | 8 | 105 | 840 |
-| `laws` bench at tt, sense points | 74 | 12 | 888 |
-| `stage` bench at tt, path reads | 10 | 105 | 1,050 |
-| `stage` bench at tt, sense amplifier pairs | 2 | 10 | 20 |
-| `sense` bench at tt, path reads | 2 | 105 | 210 |
-| `shipped` bench at tt | | | 10 |
-| `fullread` bench at tt, its eight decks built again for their keys, no simulation | | | 30 |
-| `constraints` bench at tt, 80 decks built again for their keys, no simulation | | | 15 |
-| `capacitance` bench at tt, three decks built again for their keys | | | 15 |
-| `capacitance` bench at tt, port runs | 1 | 90 | 90 |
-| `period` bench at tt, 12 decks built again for their keys | | | 20 |
-| `period` bench at tt, probe runs | 2 | 240 | 480 |
-| `wrapper` bench at tt, Yosys and two OpenSTA runs | | | 10 |
-| signoff's own checks | | | 60 |
-| fault sense_tail_length, `stage` bench path reads | 10 | 105 | 1,050 |
-| fault sense_tail_length, `stage` bench sense amplifier pairs | 2 | 10 | 20 |
-| fault dout_rise_fall_swap, refit | | | 30 |
-| fault dout_rise_fall_swap, `readpath` bench path reads | 8 | 105 | 840 |
-| fault dout_positive_unate, refit | | | 30 |
-| fault dout_positive_unate, `sense` bench path reads | 2 | 105 | 210 |
-| fault cap_unit_ff, refit | | | 30 |
-| fault cap_unit_ff, `capacitance` bench, decks for their keys | | | 15 |
-| fault cap_unit_ff, `capacitance` bench port runs | 1 | 90 | 90 |
-| total | | | 6,770 |
+`.ci/run` writes the CPU seconds of each of its steps into a CPU log, and every bench, and every command that a
+planted fault runs in its copy of the project, adds its own line there (`measured as`). signoff's own checks are
+its step less those lines. `edgeaccess budget` then holds each item against its price scaled by this machine's
+speed, which is the CPU time of the fresh sample's first path read against the yardstick below, so that a slow
+machine passes and an item that grew fails. It also fails when an item has no measurement or a measurement has no
+price, and when the total is over 4,000 CPU s, the plan's bound for the whole CI with all seven corners, of which
+tt may take about 2,800.
+
+Speed yardstick: 105 CPU s, the fresh sample's first path read.
+
+| item | measured as | runs | CPU s each | CPU s |
+|---|---|---:|---:|---:|
+| set-up and tests | `step tests` | | | 300 |
+| keys and refit of tt | `step keys and refit` | | | 30 |
+| fresh sample at tt, path reads | `step fresh` | 3 | 105 | 315 |
+| fresh sample at tt, sense points | `step fresh` | 6 | 12 | 72 |
+| `readpath` bench, path reads at three points | `bench readpath tt_025C_1v80` | 6 | 105 | 630 |
+| `readpath` bench, netlist and decks | `bench readpath tt_025C_1v80` | | | 20 |
+| `laws` bench, two sense points and two loads a port | `bench laws tt_025C_1v80` | 16 | 12 | 192 |
+| `laws` bench, netlist and decks | `bench laws tt_025C_1v80` | | | 20 |
+| `stage` bench, early-enable path reads | `bench stage tt_025C_1v80` | 2 | 105 | 210 |
+| `stage` bench, path reads at 24 fF | `bench stage tt_025C_1v80` | 2 | 105 | 210 |
+| `stage` bench, netlist and decks | `bench stage tt_025C_1v80` | | | 20 |
+| `kitsense` bench, sense amplifier pairs | `bench kitsense tt_025C_1v80` | 2 | 10 | 20 |
+| `kitsense` bench, netlist and decks | `bench kitsense tt_025C_1v80` | | | 15 |
+| `sense` bench, its runs from the cache | `bench sense tt_025C_1v80` | | | 20 |
+| `shipped` bench | `bench shipped tt_025C_1v80` | | | 10 |
+| `fullread` bench, its eight decks built again for their keys | `bench fullread tt_025C_1v80` | | | 30 |
+| `constraints` bench, 80 decks built again for their keys | `bench constraints tt_025C_1v80` | | | 20 |
+| `capacitance` bench, port 1's run | `bench capacitance tt_025C_1v80` | 1 | 90 | 90 |
+| `capacitance` bench, netlist and decks | `bench capacitance tt_025C_1v80` | | | 20 |
+| `period` bench, probe runs | `bench period tt_025C_1v80` | 2 | 240 | 480 |
+| `period` bench, netlist and decks | `bench period tt_025C_1v80` | | | 20 |
+| `wrapper` bench, Yosys and two OpenSTA runs | `bench wrapper tt_025C_1v80` | | | 10 |
+| signoff's own checks and the faults' copies | `signoff's own checks` | | | 60 |
+| fault 1, `kitsense` bench, sense amplifier pairs | `fault bench kitsense tt_025C_1v80` | 2 | 10 | 20 |
+| fault 1, `kitsense` bench, netlist and decks | `fault bench kitsense tt_025C_1v80` | | | 15 |
+| faults 2, 3 and 4, refit | `fault refit` | | | 90 |
+| fault 2, `readpath` bench, its runs from the cache | `fault bench readpath tt_025C_1v80` | | | 20 |
+| fault 3, `capacitance` bench, its run from the cache | `fault bench capacitance tt_025C_1v80` | | | 20 |
+| fault 4, `sense` bench, its runs from the cache | `fault bench sense tt_025C_1v80` | | | 20 |
+| total | | | | 2,999 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
-build command and then only the row the fault names. Fault 1 needs no build, so it costs one more `stage` bench.
-Faults 2 and 4 change the writer, so their build is `edgeaccess refit`, which writes the Liberty again from the
-committed runs without a simulation, and then one more `readpath` or `sense` bench.
-
-That leaves about 430 CPU seconds for the six further corners, under 75 each, which is less than one path
-run. So the further corners cannot each have benches like tt's in a 2-core hour at these prices. Their benches
-will have to share points between the table, sense and stage rows, and a path run must get cheaper (pending row
-`plan:read-arcs:path-budget`). On the 2026-12-19 machine, which took about twice the CPU time a run, tt's CI
-alone would not fit.
-
-## Measured at tt
-
-The whole CI of commit 226bf64, from a clean clone under `taskset -c 0,1` (`CI=true taskset -c 0,1 bash
-.ci/run`, 2026-12-20 09:55 to 10:26), took 1,836 s and 3,502 CPU s, and ended with SIGNOFF PASS.
-
-| step | wall, from the start | CPU s of the step |
-|---|---:|---:|
-| set-up and tests (487 passed) | 132 s | 165 |
-| keys and refit of tt | 146 s | 14 |
-| fresh sample (3 path runs, 6 sense points) | 367 s | 398 |
-| `signoff run`: benches `readpath`, `laws` and `stage`, then fault 1 (378 s) | 1,836 s | 2,925 |
-
-With the `sense` and `shipped` benches and faults 2 and 4, the CI of commit 70986c7 under `taskset -c 0,1`
-(2026-12-20 11:10 to 11:58) took 2,847 s and 5,440 CPU s to the end of `signoff run`, which passed; its
-budget step failed because this table's total was mistyped as 6,695, which the step caught.
-
-With the whole-macro and constraint benches, the CI of commit 9513c71 under `taskset -c 0,1` (2026-12-20 13:42 to
-14:34) took 3,124 s and 6,016 CPU s and ended with SIGNOFF PASS. After every job got a fresh worker, the CI of
-commit e2164cb (setup and hold written, 2026-12-20 15:05 to 15:38) took 1,970 s and 3,761 CPU s under
-`taskset -c 0,1`: tests after 123 s, keys and refit after 129 s, the fresh sample after 309 s, and `signoff run`
-(spec 7 of 7, faults 3 of 3) after 1,970 s, with SIGNOFF PASS. The prices in the table above were set before
-that change and have not been measured again, so the table is an upper bound.
-
-With the clock checks, pin capacitance and wrapper benches and fault 3, the CI of commit d0b74c8 under
-`taskset -c 0,1` (2026-12-20 19:25 to 20:21) took 3,323 s and 6,289 CPU s to the end of `signoff run`, with
-SIGNOFF PASS (spec 10 of 10, faults 4 of 4) and the budget step passing with 7% to spare. Its steps ran slower
-than those of e2164cb: tests (750 passed) after 313 s, the fresh sample after 628 s (535 CPU s for the same
-three path runs and six sense points), the spec row benches in 1,861 s (the `period` bench 273 s, `capacitance`
-146 s, `wrapper` 5 s) and the four faults in 834 s. That leaves under five minutes of the hour, so a further
-corner cannot join the two-core CI at these costs.
-
-The same CI of commit 98d5906 on all 8 cores (`CI=true bash .ci/run`, 2026-12-20 10:33 to 10:47) took 813 s
-and 3,952 CPU s (tests done after 147 s, fresh sample after 264 s), and ended with SIGNOFF PASS.
-
-| item | runs | CPU s | run |
-|---|---:|---:|---|
-| full build from an empty cache, 8 workers | 260 | 5,721 in ledgers, and 16 path runs outside them | three `edgeaccess build` runs on one cache, 2026-12-20 08:48 to 09:51: 236 sense points in 5,538 CPU s and 16 refinement points in 183 s; the first run stopped at a reader error after its 16 path runs, so no ledger holds them (path runs took 117 to 130 s each in the 08:12 build) |
-| `signoff run` on 8 cores, with fault 1 | | 4,678 | 2026-12-20 09:28, 805 s; the fault's copy ran the `stage` bench alone in 331 s |
-| tests on 8 cores | | | 487 passed in 152 s, 2026-12-20 |
-
-The same day's first build, before each read ran after both histories, took 2,502 CPU s for 124 runs. The
-2026-12-19 build on the other machine took 6,418 CPU seconds for those 124 runs (path reads 249 to 278 s each
-with seven beside them, sense points about 37 s).
+build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,
+whose two small decks its patch changes. Faults 2, 3 and 4 change the writers, so their build is `edgeaccess
+refit`, which writes the Liberty again from the committed runs without a simulation, and their bench finds its
+runs in the cache.
 
 ## Decks
 
