@@ -15,10 +15,12 @@ and the `stage` bench's reference read, and the copies of the planted faults who
 
 ## CI budget
 
-The prices are CPU seconds at the fast kind's costs on 2026-12-20 under `taskset -c 0,1`: 105 s a path run, 12 s
-a sense point, 10 s a run of the sense amplifier pair, 240 s a period probe (five cycles of about 3.7 ns) and 90 s
-port 1's capacitance run. Every path-deck and sense-stage point runs after either history, so a point is two runs;
-the fresh sample repeats only the runs after the opposite data.
+The prices are CPU seconds at the fast kind's costs under `taskset -c 0,1`. The yardstick is 105 s, a path run
+on the fast kind on 2026-12-20. In the rows a path run costs 110 s, because three path runs of one step spread by
+8% (218 to 235 CPU s in the fresh sample of the CI of 98334d3). A sense point costs 16 s, a run of the sense
+amplifier pair 5 s, a period probe (five cycles of about 3.7 ns) 160 s and port 1's capacitance run 90 s, each
+from that CI's CPU log divided by its speed. Every path-deck and sense-stage point runs after either history, so
+a point is two runs; the fresh sample repeats only the runs after the opposite data.
 
 `.ci/run` writes the CPU seconds of each of its steps into a CPU log, and every bench, and every command that a
 planted fault runs in its copy of the project, adds its own line there (`measured as`). signoff's own checks are
@@ -32,42 +34,67 @@ Speed yardstick: 105 CPU s, the fresh sample's first path read.
 
 | item | measured as | runs | CPU s each | CPU s |
 |---|---|---:|---:|---:|
-| set-up and tests | `step tests` | | | 300 |
-| keys and refit of tt | `step keys and refit` | | | 30 |
-| fresh sample at tt, path reads | `step fresh` | 3 | 105 | 315 |
-| fresh sample at tt, sense points | `step fresh` | 6 | 12 | 72 |
-| `readpath` bench, path reads at three points | `bench readpath tt_025C_1v80` | 6 | 105 | 630 |
-| `readpath` bench, netlist and decks | `bench readpath tt_025C_1v80` | | | 20 |
-| `laws` bench, two sense points and two loads a port | `bench laws tt_025C_1v80` | 16 | 12 | 192 |
-| `laws` bench, netlist and decks | `bench laws tt_025C_1v80` | | | 20 |
-| `stage` bench, early-enable path reads | `bench stage tt_025C_1v80` | 2 | 105 | 210 |
-| `stage` bench, path reads at 24 fF | `bench stage tt_025C_1v80` | 2 | 105 | 210 |
-| `stage` bench, netlist and decks | `bench stage tt_025C_1v80` | | | 20 |
-| `kitsense` bench, sense amplifier pairs | `bench kitsense tt_025C_1v80` | 2 | 10 | 20 |
-| `kitsense` bench, netlist and decks | `bench kitsense tt_025C_1v80` | | | 15 |
-| `sense` bench, its runs from the cache | `bench sense tt_025C_1v80` | | | 20 |
-| `shipped` bench | `bench shipped tt_025C_1v80` | | | 10 |
-| `fullread` bench, its eight decks built again for their keys | `bench fullread tt_025C_1v80` | | | 30 |
-| `constraints` bench, 80 decks built again for their keys | `bench constraints tt_025C_1v80` | | | 20 |
+| set-up and tests | `step tests` |  |  | 330 |
+| keys and refit of tt | `step keys and refit` |  |  | 30 |
+| fresh sample at tt, path reads | `step fresh` | 3 | 110 | 330 |
+| fresh sample at tt, sense points | `step fresh` | 6 | 16 | 96 |
+| fresh sample at tt, netlist and decks | `step fresh` |  |  | 15 |
+| `readpath` bench, path reads at three points | `bench readpath tt_025C_1v80` | 6 | 110 | 660 |
+| `readpath` bench, netlist and decks | `bench readpath tt_025C_1v80` |  |  | 20 |
+| `laws` bench, two sense points and two loads a port | `bench laws tt_025C_1v80` | 16 | 16 | 256 |
+| `laws` bench, netlist and decks | `bench laws tt_025C_1v80` |  |  | 20 |
+| `stage` bench, early-enable path reads | `bench stage tt_025C_1v80` | 2 | 110 | 220 |
+| `stage` bench, path reads at 24 fF | `bench stage tt_025C_1v80` | 2 | 110 | 220 |
+| `stage` bench, netlist and decks | `bench stage tt_025C_1v80` |  |  | 20 |
+| `kitsense` bench, sense amplifier pairs | `bench kitsense tt_025C_1v80` | 2 | 5 | 10 |
+| `kitsense` bench, netlist and decks | `bench kitsense tt_025C_1v80` |  |  | 10 |
+| `sense` bench, its runs from the cache | `bench sense tt_025C_1v80` |  |  | 10 |
+| `shipped` bench | `bench shipped tt_025C_1v80` |  |  | 10 |
+| `fullread` bench, its eight decks built again for their keys | `bench fullread tt_025C_1v80` |  |  | 15 |
+| `constraints` bench, 80 decks built again for their keys | `bench constraints tt_025C_1v80` |  |  | 15 |
 | `capacitance` bench, port 1's run | `bench capacitance tt_025C_1v80` | 1 | 90 | 90 |
-| `capacitance` bench, netlist and decks | `bench capacitance tt_025C_1v80` | | | 20 |
-| `period` bench, probe runs | `bench period tt_025C_1v80` | 2 | 240 | 480 |
-| `period` bench, netlist and decks | `bench period tt_025C_1v80` | | | 20 |
-| `wrapper` bench, Yosys and two OpenSTA runs | `bench wrapper tt_025C_1v80` | | | 10 |
-| signoff's own checks and the faults' copies | `signoff's own checks` | | | 60 |
-| fault 1, `kitsense` bench, sense amplifier pairs | `fault bench kitsense tt_025C_1v80` | 2 | 10 | 20 |
-| fault 1, `kitsense` bench, netlist and decks | `fault bench kitsense tt_025C_1v80` | | | 15 |
-| faults 2, 3 and 4, refit | `fault refit` | | | 90 |
-| fault 2, `readpath` bench, its runs from the cache | `fault bench readpath tt_025C_1v80` | | | 20 |
-| fault 3, `capacitance` bench, its run from the cache | `fault bench capacitance tt_025C_1v80` | | | 20 |
-| fault 4, `sense` bench, its runs from the cache | `fault bench sense tt_025C_1v80` | | | 20 |
-| total | | | | 2,999 |
+| `capacitance` bench, netlist and decks | `bench capacitance tt_025C_1v80` |  |  | 10 |
+| `period` bench, probe runs | `bench period tt_025C_1v80` | 2 | 160 | 320 |
+| `period` bench, netlist and decks | `bench period tt_025C_1v80` |  |  | 20 |
+| `wrapper` bench, Yosys and two OpenSTA runs | `bench wrapper tt_025C_1v80` |  |  | 10 |
+| signoff's own checks and the faults' copies | `signoff's own checks` |  |  | 60 |
+| fault 1, `kitsense` bench, sense amplifier pairs | `fault bench kitsense tt_025C_1v80` | 2 | 5 | 10 |
+| fault 1, `kitsense` bench, netlist and decks | `fault bench kitsense tt_025C_1v80` |  |  | 10 |
+| faults 2, 3 and 4, refit | `fault refit` |  |  | 90 |
+| fault 2, `readpath` bench, its runs from the cache | `fault bench readpath tt_025C_1v80` |  |  | 15 |
+| fault 3, `capacitance` bench, its run from the cache | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
+| fault 4, `sense` bench, its runs from the cache | `fault bench sense tt_025C_1v80` |  |  | 15 |
+| total | | | | 2,952 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,
 whose two small decks its patch changes. Faults 2, 3 and 4 change the writers, so their build is `edgeaccess
 refit`, which writes the Liberty again from the committed runs without a simulation, and their bench finds its
 runs in the cache.
+
+## Measured
+
+The CI of commit 98334d3, from a clean clone under `taskset -c 0,1` (`CI=true taskset -c 0,1 bash .ci/run`,
+2026-12-21 01:41 to 02:35, on an 8-core machine with a search running on its other six cores), ended with SIGNOFF
+PASS (spec 11 of 11, faults 4 of 4 in 74 s) after 2,779 s and 4,977 CPU s. Its first fresh path read took 218.1
+CPU s, a speed of 2.077 against the yardstick, so the run cost 2,396 CPU s at the fast kind's prices. Its budget
+step failed on the fresh sample (873 CPU s against 387 scaled to 804) and the `laws` bench (449 against 212 scaled
+to 440), because a sense point was priced at 12 s and costs 14 to 15 s at the fast kind's prices; the prices above
+come from this run.
+
+| item | CPU s | at the fast kind's prices |
+|---|---:|---:|
+| `step tests` (803 passed) | 589 | 284 |
+| `step keys and refit` | 32 | 15 |
+| `step fresh` (3 path runs, 6 sense points) | 873 | 420 |
+| `bench readpath` (6 path runs) | 1,311 | 631 |
+| `bench stage` (4 path runs, 2 more from the cache) | 812 | 391 |
+| `bench period` (2 probes) | 627 | 302 |
+| `bench laws` (16 sense points) | 449 | 216 |
+| `bench capacitance` (1 run) | 128 | 62 |
+| the six other benches | 28 | 13 |
+| faults 1 to 4, their refits and benches | 93 | 45 |
+| signoff's own checks | 35 | 17 |
 
 ## Decks
 
