@@ -21,7 +21,7 @@ build: $(BIN)/edgeaccess
 test: $(BIN)/edgeaccess
 	$(BIN)/python -m pytest -q
 
-sample: build
+sample: $(BIN)/edgeaccess
 	$(BIN)/python -m edgeaccess sample --macro $(MACRO) --corner $(CORNER)
 
 refit: $(BIN)/edgeaccess

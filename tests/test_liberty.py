@@ -210,6 +210,32 @@ def test_no_arcs_at_all(tmp_path, structure, header, area):
     assert read_library(path).arcs == ()
 
 
+def test_notes_are_a_comment_that_the_tools_read_past(tmp_path, structure, header, area):
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, notes=["first line", "", "second"])
+    assert path.read_text().startswith("/*\n * first line\n *\n * second\n */\nlibrary (")
+    assert read_library(path).cell == CELL
+    assert check_opensta(path) == [CELL]
+    check_yosys(path)
+    with pytest.raises(ValueError, match="may not close the comment"):
+        write_library(tmp_path, CELL, header, TT, area, structure, ARCS, notes=["a */ b"])
+
+
+def test_notes_say_what_the_library_times():
+    from edgeaccess import build, shipped
+
+    table = Table((0.001, 0.04), (0.001, 0.03), ((2.0, 2.0), (2.0, 2.0)))
+    access = Arc("dout0", "clk0", "falling_edge", "negative_unate", {"cell_rise": table, "rise_transition": table})
+    reset = Arc("dout0", "clk0", "rising_edge", "negative_unate", {"cell_fall": table, "fall_transition": table})
+    median = shipped.Median("dout0", "clk0", "falling_edge", "cell_rise", 463.5, 463.5, 9)
+    limits = {"dout0": {"max_capacitance": 0.0}, "dout1": {"max_capacitance": 2e-14}}
+    text = " ".join(build.library_notes("tt_025C_1v80", [reset], {median.arc: [median]}, limits))
+    assert "dout0 from clk0 on the falling edge (cell_rise +464%)" in text
+    assert "dout0 carry only the reset arc" in text and "tests/cases/wrapper_4ns.tcl" in text
+    assert "max_capacitance is 0 on dout0:" in text
+    both = " ".join(build.library_notes("tt_025C_1v80", [access, reset], {}, {"dout0": {"max_capacitance": 2e-14}}))
+    assert "Left out" not in both and "only the reset" not in both and "max_capacitance" not in both
+
+
 def test_slew_derate_written_when_present(tmp_path, structure, header, area):
     derated = dataclasses.replace(header, slew_derate_from_library=0.6)
     path = write_library(tmp_path, CELL, derated, TT, area, structure, ARCS)

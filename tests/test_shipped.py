@@ -52,7 +52,7 @@ def test_hand_value_against_the_kit_access():
     rows = shipped.pending_rows("tt_025C_1v80", [median])
     assert rows == ["plan:shipped-median:tt_025C_1v80/dout0/clk0/falling_edge  left out of the Liberty: the median "
                     "errors against the shipped library over its grid are cell_rise +443% (bound 25%); the "
-                    "calculator's figures stay in model.json and the readpath bench"]
+                    "calculator's figures stay in model.json and the readpath bench; " + shipped.UNTIMED_ACCESS]
 
 
 def test_shipped_zero_fails():

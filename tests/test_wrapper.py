@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -125,3 +126,39 @@ def test_path_on_an_unwritten_arc_or_a_written_arc_without_path_fails(models):
         sta.agreement([path], {("dout0", "fall", "rise")}, models)
     with pytest.raises(ToolError, match="times no path through dout1 fall"):
         sta.agreement([path], {("dout0", "rise", "fall"), ("dout1", "rise", "fall")}, models)
+
+
+def test_read_data_is_timed_by_the_reset_alone(wrapper, models):
+    """The written tt library states no access arc on dout, so at a 4-ns clock OpenSTA times the path from dout to
+    its capture register by the reset after the clock's rise and finds it met by over 1.8 ns, while the
+    calculator's access, from the falling edge at 2 ns, arrives after the capture edge at 4 ns. This is what the
+    library cannot time, and the reason of each left-out access arc names this case."""
+    folder, alone, _ = wrapper
+    env = dict(os.environ, EDGEACCESS_LIBERTY=str(LIBRARY), EDGEACCESS_CELLS=str(sta.standard_cells()),
+               EDGEACCESS_NETLIST=str(folder / "sram_wrapper.v"))
+    lines = liberty.run_tool(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "wrapper_4ns.tcl")], env)
+    slacks, setups, pin = {}, {}, None
+    for line in lines:
+        if line.startswith("slack "):
+            pin = line.split()[1]
+            slacks[pin] = float(line.split()[2]) * 1e-9
+        elif "library setup time" in line:
+            setups[pin] = -float(line.split()[0]) * 1e-9
+    assert sorted(slacks) == sorted(setups) == ["sram/dout0[0]", "sram/dout1[0]"]
+    # the reset arc, dout falling after the clock's rise, is the only arc on the path
+    assert sum(" v sram/dout0[0] " in line for line in lines) == 1
+    assert not any(" ^ sram/dout0[0] " in line for line in lines)
+    for port in (0, 1):
+        path = next(item for item in alone if item.output == f"dout{port}[0]")
+        access_arrival = 2e-9 + models[port].value("access", path.slew, path.load)
+        reset_arrival = models[port].value("reset", path.slew, path.load)
+        # slack = 4 ns less the register's setup time less the reset's arrival
+        pin = f"sram/dout{port}[0]"
+        assert slacks[pin] > 1.8e-9
+        assert slacks[pin] == pytest.approx(4e-9 - setups[pin] - reset_arrival, abs=1e-12)
+        assert access_arrival > 4e-9
+    late = 2e-9 + models[1].value("access", 20e-12, 5.681e-15) - 4e-9
+    assert late == pytest.approx(0.29e-9, abs=0.01e-9)
+    # max_capacitance 0 on both dout buses puts every bit on the violation list
+    violated = [line.split()[0] for line in lines if line.endswith("(VIOLATED)")]
+    assert len(violated) == 64 and all(pin.startswith("sram/dout") for pin in violated)

@@ -6,6 +6,7 @@ import hashlib
 import json
 import shutil
 import tempfile
+import textwrap
 from dataclasses import asdict
 from pathlib import Path
 
@@ -309,10 +310,39 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     result["shipped_pins"] = {"attributes": shipped_attributes,
                               "checks": [asdict(check) for check in shipped_checks]}
     liberty.write_library(path, setup.macro, header, setup.corner, area, structure, written,
-                          constraints=constraints, clock_checks=checks, pin_attributes=attributes)
+                          constraints=constraints, clock_checks=checks, pin_attributes=attributes,
+                          notes=library_notes(setup.corner.name, written, dropped, result["max_capacitance"]))
     flow.write_json(out / "model.json", result)
     (out / "errors.md").write_text(errors_report(result))
     return path
+
+
+def library_notes(corner: str, written: list[liberty.Arc], dropped: dict, limits: dict) -> list[str]:
+    """What the written library times and what it does not, for the comment at its top."""
+    paragraphs = [f"Written by edgeaccess from its own ngspice runs of the kit netlist at {corner}. model.json and "
+                  "errors.md beside the sample give every figure with its run."]
+    if dropped:
+        arcs = "; ".join(f"{pin} from {related} on the {timing_type.replace('_', ' ')} ("
+                         + ", ".join(f"{median.table} {median.signed_pct:+.0f}%" for median in tables) + ")"
+                         for (pin, related, timing_type), tables in dropped.items())
+        paragraphs.append(f"Left out, because a table misses the shipped library's by a median past "
+                          f"{shipped.BOUND_PCT:g}%: {arcs}.")
+    reset_only = [bus for bus in sorted({arc.bus for arc in written})
+                  if {arc.timing_type for arc in written if arc.bus == bus} == {"rising_edge"}]
+    if reset_only:
+        paragraphs.append(f"{' and '.join(reset_only)} carry only the reset arc after the clock's rise, so a timing "
+                          "tool times read data by the reset alone and can report a path from dout as met while the "
+                          "access, which follows the clock's fall, arrives after the capture edge "
+                          "(tests/cases/wrapper_4ns.tcl).")
+    over = [bus for bus, entry in sorted(limits.items()) if entry["max_capacitance"] == 0]
+    if over:
+        paragraphs.append(f"max_capacitance is 0 on {' and '.join(over)}: at the largest table slew the measured "
+                          "transition is over the limit at every load, so every such net is reported as a "
+                          "violation.")
+    notes = []
+    for paragraph in paragraphs:
+        notes += ([""] if notes else []) + textwrap.wrap(paragraph, 100)
+    return notes
 
 
 def errors_report(result: dict) -> str:

@@ -462,9 +462,10 @@ def _timing_lines(timing: Arc | Constraint, extra: list[str], axes, template_nam
 def write_library(path: str | Path, cell: str, header: Header, corner: Corner, area: float,
                   structure: Structure, arcs: Iterable[Arc], shipped: str | Path | None = None,
                   constraints: Iterable[Constraint] = (), clock_checks: Iterable[ClockCheck] = (),
-                  pin_attributes: Mapping[str, Mapping[str, float]] | None = None) -> Path:
+                  pin_attributes: Mapping[str, Mapping[str, float]] | None = None,
+                  notes: Iterable[str] = ()) -> Path:
     """Write the library <cell>__<corner> with one cell; path is a directory or that file name. Pin attributes
-    are capacitances in pF by pin or bus name."""
+    are capacitances in pF by pin or bus name. `notes` go into a comment at the top of the file."""
     arcs = list(arcs)
     constraints = list(constraints)
     clock_checks = list(clock_checks)
@@ -498,7 +499,13 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
             slews, loads = _written_axes(table, scale)
             templates[_template_name(slews, loads)] = (slews, loads)
 
-    lines = [f"library ({name}) {{"]
+    lines = []
+    notes = list(notes)
+    if notes:
+        if any("*/" in note for note in notes):
+            raise ValueError("a note may not close the comment")
+        lines += ["/*"] + [f" * {note}".rstrip() for note in notes] + [" */"]
+    lines += [f"library ({name}) {{"]
     lines += _header_lines(header, conditions)
     for template, (slews, loads) in templates.items():
         lines += [

@@ -8,6 +8,23 @@ table value of a shipped library enters a model.
 
 The first macro is `sky130_sram_1kbyte_1rw1r_32x256_8` at `tt_025C_1v80`.
 
+## What the written library times
+
+At tt the written Liberty times each `dout` bus by its reset alone, the arc from the clock's rise through which
+the precharge pulls `dout` down. The access arc from the clock's fall is left out, because its tables miss the
+kit's shipped ones by far more than the 25% bound (see "Against the kit's shipped Liberty" below). A timing tool
+therefore checks read data from the rising edge and can call a path met that is not. On the wrapper at a 4-ns
+clock, OpenSTA reports the path from `dout0[0]` met by 1.83 ns, while the calculator's access of port 1 arrives
+0.29 ns after the capture edge (`tests/cases/wrapper_4ns.tcl`, run by
+`tests/test_wrapper.py::test_read_data_is_timed_by_the_reset_alone`, 2026-12-21). Until the access arc is
+written, take read timing from the calculator (`model.json`, `errors.md`).
+
+`max_capacitance` is 0 on both `dout` buses. The measured rise at the largest table slew (1.18 to 1.32 ns, committed
+tt sample) is over the header's `default_max_transition` of 0.5 ns at every load, so OpenSTA and OpenROAD list every
+`dout` bit as a violation (64 on the wrapper, in the same test). A limit of 0 is written because leaving the
+attribute out would let any load pass. The same three points stand in a comment at the top of every written
+Liberty.
+
 ## Set-up and use
 
 Two commands do everything on a fresh machine with the tools below:
@@ -18,7 +35,10 @@ make test     # the tests
 ```
 
 `make sample` copies the built Liberty, model and error report under `results/`, where the committed
-sample lives. `MACRO=` and `CORNER=` select another macro or corner.
+sample lives, without building again. `MACRO=` and `CORNER=` select another macro or corner. `make build` makes
+260 ngspice runs at tt, about 7,600 CPU s on the faster kind of machine (16 minutes on 8 cores) and 2.5 to 2.9
+times that on the slower kind, close to an hour on 8 cores; the records made apart from the build take about
+21,000 CPU s more (`doc/budget.md`, "The tt build").
 
 ### Committed runs and CI
 

@@ -95,6 +95,14 @@ come from this run.
 | the six other benches | 28 | 13 |
 | faults 1 to 4, their refits and benches | 93 | 45 |
 | signoff's own checks | 35 | 17 |
+## The tt build
+
+A build is a developer's job, made apart from CI. The tt build from an empty cache on 2026-12-20 (three
+`edgeaccess build` runs on one cache, 8 workers, 08:48 to 09:51) made 260 runs: 236 sense points in 5,538 CPU s,
+16 refinement points in 183 s, and 16 path runs of 117 to 130 s each, which the first run made before it stopped
+at a reader error, so no ledger holds them. That is about 7,600 CPU s, or 16 minutes on 8 cores of the faster
+kind of machine; the slower kind takes 2.5 to 2.9 times as long, close to an hour on 8 cores. The records made
+apart from the build cost about 21,000 CPU s more (below).
 
 ## Decks
 
@@ -175,6 +183,8 @@ whole-macro reads, and CI checks their keys and simulates only a sample of them.
 |---|---:|---:|---|
 | `edgeaccess period`, tt | 54 | 10,164 | 2026-12-20 18:11 to 18:56, six workers beside two others, 124 to 260 s a run |
 | `edgeaccess capacitance`, tt | 3 | 368 | 2026-12-20, two workers: port 0 199 s, port 1 70 s, port 1 with slow ramps 100 s |
+| `edgeaccess constraints`, tt | 366 new, 857 in all | 4,885 | 2026-12-20 14:32 to 14:53 on 6 cores, the rest from the cache of a first attempt |
+| `edgeaccess fullread`, tt | 8 | about 5,600 | 2026-12-20 13:05 to 13:17, 8 workers, whole-macro reads 680 to 718 s each |
 
 The period searches took six rounds for the pulse widths (33 runs, both ports and both widths sharing each
 round) and six for the periods (21 runs).

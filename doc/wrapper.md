@@ -26,6 +26,15 @@ clock's rise, at 20 ps and 5.681 fF. The reset there is 1963.4 ps on port 0 and 
 `sta.write_wrapper` on the committed tt sample (2026-12-20), both OpenSTA runs agreed with the calculator within
 0.005 ps, the rounding of the table's and the SDF's six significant digits.
 
+Because `dout` carries only the reset arc at tt, OpenSTA times read data by the reset alone, from the clock's
+rise. At the wrapper's 10-ns clock that is harmless, but the check is not the right one. `tests/cases/wrapper_4ns.sdc`
+gives the same wrapper a 4-ns clock, and `tests/cases/wrapper_4ns.tcl` reports the path from `dout0[0]` and
+`dout1[0]` into their capture registers. OpenSTA finds the path from `dout0[0]` met by 1.83 ns, while the
+calculator's access of port 1, which starts at the clock's fall at 2 ns, arrives 0.29 ns after the capture edge
+(`tests/test_wrapper.py::test_read_data_is_timed_by_the_reset_alone`, 2026-12-21). The same run lists all 64
+`dout` bits as `max_capacitance` violations, because the written limit is 0: the measured rise at the largest
+table slew is over the header's 0.5 ns at every load. Every written Liberty says both in a comment at its top.
+
 The wrapper's `dfxtp_1` registers drive the macro's inputs with 46.9-ps falls and 77.9-ps rises, past the
 40 ps that the constraint tables reach, so the `SETUPHOLD` values (and OpenSTA's own setup and hold checks) are
 extrapolated there. That stands on the pending list, and no gate compares the constraints through OpenSTA.
