@@ -305,9 +305,11 @@ reviewer who had no part in the change worked these cases by reading and arithme
        corner and STA times read data by the reset alone.
      - The case is kept in ``tests/cases`` and named in each left-out access row; the README, the Liberty
        comment and ``doc/wrapper.md`` say what the library times.
-     - Not built yet: the issue "Repair: records that refit and sample refuse when wrong, and the library's
-       limits stated" builds it. Until then the left-out arcs stand on ``signoff/pending``
-       (``plan:shipped-median:*``).
+     - ``tests/cases/wrapper_4ns.sdc`` and ``wrapper_4ns.tcl``, run by
+       ``tests/test_wrapper.py::test_read_data_is_timed_by_the_reset_alone``; the reason of each
+       ``plan:shipped-median:*`` access row names the case (``shipped.UNTIMED_ACCESS``); the README, the comment
+       that ``build.library_notes`` writes at the top of every Liberty (``test_notes_say_what_the_library_times``)
+       and ``doc/wrapper.md`` say what the library times.
    * - D2
      - high
      - At a corner other than tt the keys prove only the inputs of the committed check runs, so a hand-edited
@@ -427,7 +429,7 @@ one small deck of its own (the kit's ``openram_dff`` alone at tt, output unloade
      - Confirming runs of all bits at their final offsets, and a window check.
      - The record is refused when any bit's window at any grid point has no width
        (``sequential.check_windows``, ``tests/test_sequential.py::test_a_window_of_no_width_fails``). At tt the
-       windows are 5.5 to 35.8 ps. The confirming runs are not built (pending row ``plan:setup-hold:confirm``).
+       windows are 5.4 to 35.8 ps. The confirming runs are not built (pending row ``plan:setup-hold:confirm``).
    * - R3-O4
      - medium
      - On the path deck every input moves the same way, so the captured address is word 0 or 255, both cut rows,

@@ -209,9 +209,139 @@ def test_sample_keeps_the_whole_macro_record_unless_the_build_made_one(workspace
         shutil.copyfile(SAMPLE / name, workspace.source / name)
     build.sample(MACRO, CORNER)
     assert (workspace.target / build.FULL_RECORD).read_bytes() == (SAMPLE / build.FULL_RECORD).read_bytes()
-    (workspace.source / build.FULL_RECORD).write_text('{"runs": []}\n')
+    record = json.loads((SAMPLE / build.FULL_RECORD).read_text())
+    record["generator"] += " again"
+    (workspace.source / build.FULL_RECORD).write_text(json.dumps(record))
     build.sample(MACRO, CORNER)
-    assert (workspace.target / build.FULL_RECORD).read_text() == '{"runs": []}\n'
+    assert json.loads((workspace.target / build.FULL_RECORD).read_text())["generator"].endswith(" again")
+
+
+# harmful cases of a probe of bad inputs (2026-12-20): each must fail with one line naming its cause
+
+def built_copy(workspace):
+    """The build folder as a build or refit leaves it: the committed sample's files."""
+    for path in SAMPLE.iterdir():
+        shutil.copyfile(path, workspace.source / path.name)
+
+
+def edit_json(path, change):
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+
+
+def garble_model(model):
+    for entry in model["ports"].values():
+        for key in ("path", "sense_fitted", "sense_held", "load_checks"):
+            entry[key] = ["garbage"]
+    for run in model["runs"]:
+        run["reads"] = ["garbage"]
+
+
+def refuses(capsys, *arguments, cause):
+    assert cli.main(list(arguments)) == 1
+    error = capsys.readouterr().err.strip()
+    assert len(error.splitlines()) == 1 and "Traceback" not in error
+    assert cause in error, error
+    return error
+
+
+def test_sample_of_a_garbled_model_leaves_the_sample(workspace, capsys):
+    built_copy(workspace)
+    edit_json(workspace.source / "model.json", garble_model)
+    (workspace.source / "errors.md").write_text("lorem ipsum\n")
+    refuses(capsys, "sample", cause="nothing was sampled")
+    assert snapshot(workspace.target) == workspace.before
+
+
+@pytest.mark.parametrize("name, content, cause", [
+    (build.FULL_RECORD, b'{"garbage": tru', "fullread.json is not JSON"),
+    (build.CONSTRAINT_RECORD, b"\xff\xfe{}", "constraints.json is not JSON"),
+])
+def test_sample_of_a_garbled_record_leaves_the_sample(workspace, capsys, name, content, cause):
+    built_copy(workspace)
+    (workspace.source / name).write_bytes(content)
+    refuses(capsys, "sample", cause=cause)
+    assert snapshot(workspace.target) == workspace.before
+
+
+def test_sample_of_a_report_that_a_refit_would_not_write_leaves_the_sample(workspace, capsys):
+    # a refit that failed leaves the report of an earlier one, edited since
+    built_copy(workspace)
+    with open(workspace.source / "errors.md", "a") as report:
+        report.write("a line that no refit writes\n")
+    refuses(capsys, "sample", cause="errors.md is not what a refit from the build folder's runs writes")
+    assert snapshot(workspace.target) == workspace.before
+
+
+def last_hex_changed(name):
+    def change(record):
+        run = record["runs"][-1]
+        if isinstance(run, dict):
+            run["key"] = run["key"][:-1] + ("0" if run["key"][-1] != "0" else "1")
+        else:
+            run[1] = run[1][:-1] + ("0" if run[1][-1] != "0" else "1")
+    return change
+
+
+@pytest.mark.parametrize("name", [build.CONSTRAINT_RECORD, build.CAPACITANCE_RECORD, build.PERIOD_RECORD,
+                                  build.FULL_RECORD])
+def test_refit_refuses_a_stale_key_in_a_separate_record(workspace, capsys, name):
+    record = json.loads((workspace.target / name).read_text())
+    if name == build.CONSTRAINT_RECORD:
+        # the last relaxed run, whose deck a refit builds again
+        index = max(number for number, (run, _) in enumerate(record["runs"]) if " relaxed #" in run)
+        record["runs"].append(record["runs"].pop(index))
+        (workspace.target / name).write_text(json.dumps(record))
+    edit_json(workspace.target / name, last_hex_changed(name))
+    last = json.loads((workspace.target / name).read_text())["runs"][-1]
+    run_name = last["run"] if isinstance(last, dict) else last[0]
+    error = refuses(capsys, "refit", cause=f"run '{run_name}' is stale")
+    assert "changed" in error or "key" in error
+    assert "its  changed" not in error
+
+
+def test_keys_names_a_stale_run_of_a_separate_record(workspace, capsys):
+    edit_json(workspace.target / build.FULL_RECORD, last_hex_changed(build.FULL_RECORD))
+    assert cli.main(["keys"]) == 1
+    out = capsys.readouterr().out
+    assert "fullread.json: run '" in out and "is stale: its key does not match its own parts" in out
+    assert "1 stale" in out
+
+
+@pytest.mark.parametrize("change, cause", [
+    (lambda record: record.update(runs=[]), "constraints.json: runs is empty"),
+    (lambda record: [entry.update(buses={}, **({"path_buses": {}} if "path" in entry else {}))
+                     for entry in record["cases"]], "buses does not give the worst bit of each bus"),
+    (lambda record: record.update(cases="cases"), "constraints.json: cases is \"cases\", not a list"),
+    (lambda record: [entry.update(slice={}, **({"path": {}} if "path" in entry else {}))
+                     for entry in record["cases"]], ".slice holds no bit"),
+])
+def test_refit_refuses_a_constraint_record_without_figures(workspace, capsys, change, cause):
+    edit_json(workspace.target / build.CONSTRAINT_RECORD, change)
+    refuses(capsys, "refit", cause=cause)
+
+
+def test_refit_refuses_period_searches_of_the_wrong_type(workspace, capsys):
+    edit_json(workspace.target / build.PERIOD_RECORD, lambda record: record.update(searches="searches"))
+    refuses(capsys, "refit", cause="period.json: searches is \"searches\", not a list")
+
+
+def test_fullread_bench_refuses_runs_of_the_wrong_type(workspace):
+    edit_json(workspace.target / build.FULL_RECORD, lambda record: record.update(runs="runs"))
+    from edgeaccess import full_read
+    with pytest.raises(full_read.FullReadError, match="fullread.json: runs is \"runs\", not a list"):
+        full_read.figures(MACRO, CORNER)
+
+
+def test_an_empty_libngspice_fails_in_one_line(tmp_path):
+    from edgeaccess import ngspice
+
+    empty = tmp_path / "libngspice.so"
+    empty.write_bytes(b"")
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        ngspice.version(str(empty))
+    assert len(str(caught.value).splitlines()) == 1 and "file too short" in str(caught.value)
 
 
 def test_sample_of_a_bogus_corner_creates_nothing(tmp_path, monkeypatch, capsys):

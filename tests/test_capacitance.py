@@ -144,7 +144,7 @@ def write_record(tmp_path, inputs, **changes):
     found = {"macro": MACRO, "corner": CORNER, "method": capacitance.method(),
              "pins": {pin: {"rise": 4.6 * FF, "fall": 4.5 * FF} for pin in inputs},
              "slow_ramp_check": {"port": 1, "pins": [{"pin": "csb1", "rise_pct": 3.87, "fall_pct": 2.74}]},
-             "runs": []}
+             "runs": [["pin capacitance port 0 ramp 50ps #0", "0" * 64]]}
     found.update(changes)
     path = tmp_path / "capacitance.json"
     path.write_text(json.dumps(found))

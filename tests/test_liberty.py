@@ -236,6 +236,26 @@ def test_notes_say_what_the_library_times():
     assert "Left out" not in both and "only the reset" not in both and "max_capacitance" not in both
 
 
+def test_input_max_transition_on_every_input_only(tmp_path, structure, header, area):
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, input_max_transition=0.16)
+    text = path.read_text()
+    inputs = [port.name for port in structure.ports if port.direction == "input"]
+    assert text.count("max_transition : 0.16;") == len(inputs) > 0
+    assert "max_transition" not in text[text.index("bus (dout0)"):text.index("bus (dout0)") + 200]
+    assert {port.name: port.max_transition for port in read_structure(path).ports if port.direction == "input"} \
+        == dict.fromkeys(inputs, 0.16)
+    assert check_opensta(path) == [CELL]
+    for bad in (0.0, -1.0, math.inf):
+        with pytest.raises(ValueError, match="input max_transition"):
+            write_library(tmp_path, CELL, header, TT, area, structure, ARCS, input_max_transition=bad)
+
+
+def test_input_max_transition_in_picoseconds(tmp_path, structure, header, area):
+    path = write_library(tmp_path, CELL, with_units(header, (1.0, "ps"), (1.0, "ff")), TT, area, structure, ARCS,
+                         input_max_transition=0.16)
+    assert "max_transition : 160;" in path.read_text()
+
+
 def test_slew_derate_written_when_present(tmp_path, structure, header, area):
     derated = dataclasses.replace(header, slew_derate_from_library=0.6)
     path = write_library(tmp_path, CELL, derated, TT, area, structure, ARCS)

@@ -25,7 +25,7 @@ def tt_transitions(port):
 @pytest.mark.parametrize("port", [0, 1])
 def test_tt_rise_is_over_every_limit_tried_at_the_smallest_load(port):
     transitions = tt_transitions(port)
-    # port 0's rise at 40 ps is 1324 ps at 1.72 fF and port 1's 1219 ps, both over 1.15 ns
+    # port 0's rise at the largest slew (160 ps) is 1324 ps at 1.72 fF and port 1's 1219 ps, both over 1.15 ns
     assert transitions["rise_transition"][0] > 1.15e-9
     for limit in (1.15e-9, 1.14e-9, 0.5e-9):
         assert max_capacitance(LOADS, transitions, limit) == 0.0

@@ -216,7 +216,7 @@ def record(tmp_path, **changes):
              "searches": [{"port": port, "kind": kind, "passing_ps": 1000 + 100 * port + 10 * index,
                            "failing_ps": 999 + 100 * port + 10 * index}
                           for port in (0, 1) for index, kind in enumerate(period.KINDS)],
-             "probes": [], "runs": []}
+             "probes": [], "runs": [["clock high 944ps low 3000ps #0", "0" * 64]]}
     found.update(changes)
     path = tmp_path / "period.json"
     path.write_text(json.dumps(found))

@@ -142,6 +142,67 @@ def test_one_character_in_a_deck_template_makes_the_run_stale(setup, tmp_path, m
     setup.replay = None
 
 
+def test_a_reused_run_is_not_simulated_and_keeps_its_record(setup, monkeypatch):
+    built = [read_path.path_job(setup, slew, flow.C_REF, "opposite") for slew in (5e-12, 40e-12)]
+    parts = runs.point_records(built[0][0], setup.spinit, setup.version)[0]
+    committed = records.record(built[0][0], 0, parts, "path", [PATH_READ, dict(PATH_READ, port=1)])
+    simulated = []
+
+    def run(jobs, cache_dir=None):
+        simulated.extend(job.label for job in jobs)
+        return [[{"time": None}] for _ in jobs]
+
+    monkeypatch.setattr(setup, "run", run)
+    monkeypatch.setattr(setup, "reuse", {parts["key"]: committed})
+    monkeypatch.setattr(setup, "records", [])
+    found = setup.measure([job for job, _ in built], "path", read_path.PathRead,
+                          lambda index, point, wave: ["simulated"])
+    assert simulated == ["path slew 40ps load 6.89fF after opposite"]
+    assert found[0] == [[read_path.PathRead(**PATH_READ), read_path.PathRead(**dict(PATH_READ, port=1))]]
+    assert found[1] == [["simulated"]]
+    assert setup.records[0] is committed and setup.records[1]["run"] == "path slew 40ps load 6.89fF after opposite #0"
+
+
+def test_a_stale_key_in_a_pair_record_is_named():
+    expected = [{"run": "a #0", "key": "1" * 64, "deck": "d"}, {"run": "b #0", "key": "2" * 64, "deck": "d"}]
+    lines = records.stale_runs(expected, [["a #0", "1" * 64], ["b #0", "3" * 64]], "period.json")
+    assert lines == ["period.json: run 'b #0' is stale: its key differs from the one the current code and kit give "
+                     "(the record keeps keys only)"]
+    assert records.stale_runs(expected, [["a #0", "1" * 64]], "period.json") == [
+        "period.json: run 'b #0' is not in the record"]
+
+
+def test_an_edited_key_in_a_whole_run_record_is_named():
+    fresh = {"run": "a #0", "key": "1" * 64, **dict.fromkeys(records.KEY_PARTS, "x")}
+    edited = dict(fresh, key="1" * 63 + "0")
+    assert records.stale_runs([fresh], [edited], "fullread.json") == [
+        "fullread.json: run 'a #0' is stale: its key does not match its own parts, so the record was edited"]
+    moved = dict(edited, deck="y")
+    assert "its deck changed" in records.stale_runs([fresh], [moved], "fullread.json")[0]
+
+
+@pytest.mark.parametrize("value, kind, fits", [
+    (3, "whole number", True), (3.0, "whole number", False), (True, "whole number", False), (True, "number", False),
+    (2.5, "number", True), ("2.5", "number", False), ({}, "object", True), ([], "object", False),
+    ([], "list", True), ("runs", "list", False), ("x", "string", True), (None, "string", False),
+])
+def test_check_type_names_the_field(value, kind, fits):
+    if fits:
+        assert records.check_type(value, kind, "f.json: x", records.RecordError) == value
+    else:
+        with pytest.raises(records.RecordError, match=f"^f.json: x is .*, not an? {kind}$"):
+            records.check_type(value, kind, "f.json: x", records.RecordError)
+
+
+@pytest.mark.parametrize("runs_value, message", [
+    ([], "runs is empty"), ([["a #0"]], r"runs\[0\] is .* not a \[name, key\] pair"),
+    ([["a #0", 5]], "not a \\[name, key\\] pair"), ([{"run": "a #0"}], r"runs\[0\].key is null, not a string"),
+])
+def test_garbled_runs_fail(runs_value, message):
+    with pytest.raises(records.RecordError, match=message):
+        records.check_runs({"runs": runs_value}, Path("f.json"), records.RecordError)
+
+
 # the committed sample
 
 def test_refit_writes_the_committed_files_again(tmp_path, monkeypatch):

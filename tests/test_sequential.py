@@ -207,16 +207,17 @@ def test_one_setup_figure_against_a_separate_batch_run(setup, tmp_path):
 def test_committed_relaxed_runs_keep_their_keys(setup):
     record = sequential.load_record(RECORD, MACRO, CORNER)
     assert sequential.relaxed_keys(setup, record) == []
-    changed = dict(record, runs=[[name, "0" * 64 if "port 1 hold fall clock 40ps data 1.25ps relaxed" in name
+    changed = dict(record, runs=[[name, "0" * 64 if "port 1 hold fall clock 160ps data 1.25ps relaxed" in name
                                   else key] for name, key in record["runs"]])
     assert sequential.relaxed_keys(setup, changed) == [
-        "flop slice port 1 hold fall clock 40ps data 1.25ps relaxed #0"]
+        "constraints.json: run 'flop slice port 1 hold fall clock 160ps data 1.25ps relaxed #0' is stale: its key "
+        "differs from the one the current code and kit give (the record keeps keys only)"]
 
 
 def test_relaxed_keys_cover_every_case_and_the_path_deck_at_the_centre(setup):
     record = sequential.load_record(RECORD, MACRO, CORNER)
     emptied = dict(record, runs=[])
-    assert len(sequential.relaxed_keys(setup, emptied)) == 2 * 36 + 2 * 4
+    assert len(sequential.relaxed_keys(setup, emptied)) == 2 * 4 * 16 + 2 * 4
 
 
 def test_tables_are_each_bus_worst_bit_by_edge(setup):
@@ -228,7 +229,7 @@ def test_tables_are_each_bus_worst_bit_by_edge(setup):
     table = written[("din0", "clk0", "hold_rising")].tables["fall_constraint"]
     assert table.values[2][0] == pytest.approx(max(value for pin, value in entry["slice"].items()
                                                     if pin.startswith("din0[")) * 1e9)
-    assert table.index_1 == table.index_2 == (0.00125, 0.005, 0.04)
+    assert table.index_1 == table.index_2 == (0.00125, 0.005, 0.04, 0.16)
     rise = written[("din0", "clk0", "hold_rising")].tables["rise_constraint"]
     assert rise.values[2][0] != table.values[2][0]
 
@@ -323,10 +324,12 @@ def test_a_window_of_no_width_fails(tmp_path):
     hold_case = next(item for item in record["cases"] if item["port"] == 1 and item["kind"] == "hold"
                      and item["edge"] == "fall" and item["clock_slew"] == 40e-12 and item["data_slew"] == 40e-12)
     setup_case["slice"]["addr1[3]"] = -hold_case["slice"]["addr1[3]"]
+    setup_case["buses"] = sequential.by_bus(setup_case["slice"])
     (tmp_path / "constraints.json").write_text(json.dumps(record))
     with pytest.raises(sequential.RecordError, match="addr1\\[3\\] fall at clock 40 ps, data 40 ps .* no width"):
         sequential.load_record(tmp_path / "constraints.json", MACRO, CORNER)
     setup_case["slice"]["addr1[3]"] += 0.01e-12
+    setup_case["buses"] = sequential.by_bus(setup_case["slice"])
     (tmp_path / "constraints.json").write_text(json.dumps(record))
     sequential.load_record(tmp_path / "constraints.json", MACRO, CORNER)
 
@@ -363,3 +366,76 @@ def test_a_seed_200_ps_off_widens_and_converges_within_the_limits(setup, monkeyp
     # the passing end moves out twice, to 80 and then 208 ps past the seed, and holds at the third run
     assert len(widenings) == 3
     assert len([call for call in calls if call.startswith("round")]) <= sequential.MAX_ROUNDS
+
+
+# a grid that grows
+
+@pytest.mark.parametrize("known", [[1.25e-12, 5e-12, 40e-12], [40e-12, 1.25e-12, 5e-12]])
+def test_nearest_slew_in_either_order(known):
+    assert sequential.nearest(160e-12, known) == 40e-12
+    assert sequential.nearest(2e-12, known) == 1.25e-12
+    assert sequential.nearest(3e-12, known) == 5e-12
+
+
+def test_a_grown_grid_keeps_the_earlier_points_and_seeds_each_new_one_from_the_nearest(setup, monkeypatch):
+    searched = []
+
+    def fake(setup, cases, seeds=None, deck="slice"):
+        searched.append((list(cases), dict(seeds or {})))
+        return {case: {"csb1": 1e-12} for case in cases}
+
+    monkeypatch.setattr(sequential, "search", fake)
+    old = (1.25e-12, 5e-12, 40e-12)
+    earlier = {Case(1, kind, edge, clock, data): {"csb1": clock + 1000 * data}
+               for kind in sequential.KINDS for edge in sequential.EDGES for clock in old for data in old}
+    found = sequential.constraints(setup, 1, earlier)
+    assert len(searched) == 1
+    cases, seeds = searched[0]
+    assert len(cases) == 4 * 7 and not any(case in earlier for case in cases)
+    assert len(found) == 4 * 16 and all(found[case] == values for case, values in earlier.items())
+    corner = Case(1, "hold", "rise", 160e-12, 160e-12)
+    assert seeds[corner] == earlier[Case(1, "hold", "rise", 40e-12, 40e-12)]
+    assert seeds[Case(1, "setup", "fall", 1.25e-12, 160e-12)] == earlier[Case(1, "setup", "fall", 1.25e-12, 40e-12)]
+    assert seeds[Case(1, "setup", "fall", 160e-12, 5e-12)] == earlier[Case(1, "setup", "fall", 40e-12, 5e-12)]
+
+
+def test_a_full_grid_searches_nothing_more(setup, monkeypatch):
+    monkeypatch.setattr(sequential, "search", lambda *args, **kwargs: pytest.fail("searched"))
+    earlier = {Case(0, kind, edge, clock, data): {"csb0": 1e-12} for kind in sequential.KINDS
+               for edge in sequential.EDGES for clock in sequential.SLEWS for data in sequential.SLEWS}
+    assert sequential.constraints(setup, 0, earlier) == earlier
+
+
+def earlier_with(tmp_path, monkeypatch, change):
+    record = json.loads(RECORD.read_text())
+    change(record)
+    folder = tmp_path / "build" / MACRO / CORNER
+    folder.mkdir(parents=True)
+    (folder / "constraints.json").write_text(json.dumps(record))
+    monkeypatch.chdir(tmp_path)
+    return sequential.earlier_record(MACRO, CORNER)
+
+
+def test_an_earlier_record_on_a_smaller_grid_is_kept(tmp_path, monkeypatch):
+    kept = earlier_with(tmp_path, monkeypatch, lambda record: record["method"].update(
+        slews=[1.25e-12, 5e-12, 40e-12]))
+    assert kept is not None and len(kept["cases"]) == len(json.loads(RECORD.read_text())["cases"])
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record["method"].update(pushout=1.2),
+    lambda record: record["method"].update(slews=[1.25e-12, 5e-12, 80e-12]),
+    lambda record: record["method"].pop("slews"),
+])
+def test_an_earlier_record_of_another_method_or_grid_is_searched_again(tmp_path, monkeypatch, change, capsys):
+    assert earlier_with(tmp_path, monkeypatch, change) is None
+    assert "every point is searched again" in capsys.readouterr().out
+
+
+def test_a_garbled_earlier_record_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "build" / MACRO / CORNER
+    folder.mkdir(parents=True)
+    (folder / "constraints.json").write_bytes(b"\xff{")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(sequential.RecordError, match="is not JSON"):
+        sequential.earlier_record(MACRO, CORNER)

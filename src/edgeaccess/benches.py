@@ -16,7 +16,7 @@ from .sense import SenseLaw
 # Check points of the tables (slew ns, load pF)
 # A grid point, one off the grid in both axes in the last interval, and one where port 1's access changes
 # mechanism. The grid point is the sense bench's and the stage bench's reference read, so they share its runs.
-TABLE_CHECKS = ((0.005, 0.00689), (0.025, 0.024), (0.025, 0.02))
+TABLE_CHECKS = ((0.005, 0.00689), (0.1, 0.024), (0.025, 0.02))
 # The figure of the path deck that each dout table states, by timing type and table: the clock's falling edge
 # moves dout up, its rising edge moves dout down
 TABLE_EDGES = {("falling_edge", "cell_rise"): "access", ("falling_edge", "rise_transition"): "rise_transition",
@@ -385,10 +385,10 @@ def constraint_figures(macro: str, corner: str) -> dict:
         raise BenchError(f"{path} is missing; the build writes it before signoff runs")
     source = build.committed_folder(macro, corner) / build.CONSTRAINT_RECORD
     record = sequential.load_record(source, macro, corner)
-    stale = sequential.relaxed_keys(flow.Setup(macro, build.check_inputs(macro, corner)), record)
+    stale = sequential.relaxed_keys(flow.Setup(macro, build.check_inputs(macro, corner)), record, str(source))
     if stale:
-        raise BenchError(f"{source}: {len(stale)} runs are stale or missing, the first '{stale[0]}'; run "
-                         "edgeaccess constraints again")
+        raise BenchError(f"{len(stale)} runs are stale or missing, the first: {stale[0]}; run edgeaccess "
+                         "constraints again")
     return compare_constraints(liberty.read_library(path).constraints, sequential.centre_figures(record))
 
 
@@ -432,10 +432,10 @@ def capacitance_figures(setup: flow.Setup) -> dict:
     inputs = [pin for port in (0, 1) for pin in capacitance.port_inputs(kit_setup, port)]
     source = build.committed_folder(macro, corner) / build.CAPACITANCE_RECORD
     record = capacitance.load_record(source, macro, corner, inputs)
-    stale = capacitance.stale_runs(kit_setup, record)
+    stale = capacitance.stale_runs(kit_setup, record, str(source))
     if stale:
-        raise BenchError(f"{source}: {len(stale)} runs are stale or missing, the first '{stale[0]}'; run "
-                         "edgeaccess capacitance again")
+        raise BenchError(f"{len(stale)} runs are stale or missing, the first: {stale[0]}; run edgeaccess "
+                         "capacitance again")
     [fresh] = capacitance.measure_ports(setup, [(FRESH_CAPACITANCE_PORT, capacitance.RAMP)])
     measured = dict(record["pins"])
     measured.update({pin.pin: {"rise": pin.rise, "fall": pin.fall} for pin in fresh})
@@ -481,10 +481,10 @@ def period_figures(setup: flow.Setup) -> dict:
     source = build.committed_folder(macro, corner) / build.PERIOD_RECORD
     record = period.load_record(source, macro, corner, refs)
     kit_setup = flow.Setup(macro, build.check_inputs(macro, corner))
-    stale = period.final_runs(kit_setup, record)
+    stale = period.stale_runs(kit_setup, record, str(source))
     if stale:
-        raise BenchError(f"{source}: {len(stale)} runs are stale or missing, the first '{stale[0]}'; run "
-                         "edgeaccess period again")
+        raise BenchError(f"{len(stale)} runs are stale or missing, the first: {stale[0]}; run edgeaccess "
+                         "period again")
     search = next(entry for entry in record["searches"] if (entry["port"], entry["kind"]) == (0, "period"))
     values = [search["passing_ps"], search["failing_ps"]]
     built = [period.probe_job(setup, period.phases_of("period", value, record["share"])) for value in values]

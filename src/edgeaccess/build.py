@@ -10,8 +10,8 @@ import textwrap
 from dataclasses import asdict
 from pathlib import Path
 
-from . import (budget, capacitance, flow, kit, liberty, load, model, period, read_path, records, sense_stage,
-               sequential, shipped, sta)
+from . import (budget, capacitance, figures, flow, kit, liberty, load, model, period, read_path, records,
+               sense_stage, sequential, shipped, sta)
 from .header import Corner, LibertyError, read_header, read_text
 from .ngspice import DEFAULT_LIBRARY, read_spinit
 from .sense import FitError, SenseLaw
@@ -287,9 +287,12 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     result["no_kit_reference"] = [list(arc.key) for arc in every if arc.key not in compared]
     written = [arc for arc in every if arc.key not in dropped]
     record = constraint_record(setup.macro, setup.corner.name)
-    constraints = []
+    constraints, input_limit = [], None
     if record is not None:
         constraints = sequential.liberty_constraints(record)
+        # Inputs are limited to the slowest edge that their tables measured, so that a slower one is flagged
+        # instead of extrapolated.
+        input_limit = min(max(sequential.SLEWS), max(model.SLEWS_NS) * 1e-9) * 1e9
         shipped_tables = liberty.shipped_constraints(views.liberty)
         ours = {constraint.key + (name,): table for constraint in constraints
                 for name, table in constraint.tables.items()}
@@ -311,7 +314,8 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
                               "checks": [asdict(check) for check in shipped_checks]}
     liberty.write_library(path, setup.macro, header, setup.corner, area, structure, written,
                           constraints=constraints, clock_checks=checks, pin_attributes=attributes,
-                          notes=library_notes(setup.corner.name, written, dropped, result["max_capacitance"]))
+                          notes=library_notes(setup.corner.name, written, dropped, result["max_capacitance"]),
+                          input_max_transition=input_limit)
     flow.write_json(out / "model.json", result)
     (out / "errors.md").write_text(errors_report(result))
     return path
@@ -480,9 +484,16 @@ def check_tools(path: Path, result: dict) -> None:
     sta.write_wrapper(path, {port_model.port: port_model for port_model in port_models(result)}, path.parent)
 
 
-def build(macro: str, corner_name: str, out: Path | None = None, cores: int | None = None) -> Path:
+def build(macro: str, corner_name: str, out: Path | None = None, cores: int | None = None,
+          reuse: bool = False) -> Path:
+    """With `reuse`, every run whose key a committed run of the corner has is taken from the committed sample, so
+    that a point added to a grid costs only its own runs."""
     corner = check_inputs(macro, corner_name)
-    setup = flow.Setup(macro, corner, cores=cores)
+    committed = {}
+    if reuse:
+        source = committed_folder(macro, corner_name) / "model.json"
+        committed = {run["key"]: run for run in load_result(source, macro, corner_name)["runs"]}
+    setup = flow.Setup(macro, corner, cores=cores, reuse=committed)
     out = out or out_folder(macro, corner_name)
     result = characterise(setup)
     path = write_outputs(setup, result, out)
@@ -569,31 +580,61 @@ def committed_folder(macro: str, corner: str) -> Path:
     return Path("results") / macro / corner
 
 
-# The fixed fresh sample: the path reads at the reference load and the first fine-sweep job of each port
-FRESH_PATH_SUFFIX = f" load {flow.C_REF * 1e15:g}fF after opposite"
+# The fixed fresh sample: the path reads at the reference load at three clock slews, and the first fine-sweep job
+# of each port
+FRESH_PATHS = tuple(f"path slew {slew:g}ps load {flow.C_REF * 1e15:g}fF after opposite" for slew in (1.25, 5, 40))
 FRESH_SENSE_SUFFIX = " fine points 0-2 after opposite"
 
 
 def in_fresh_sample(label: str) -> bool:
-    return ((label.startswith("path ") and label.endswith(FRESH_PATH_SUFFIX))
-            or (label.startswith("sense ") and label.endswith(FRESH_SENSE_SUFFIX)))
+    return label in FRESH_PATHS or (label.startswith("sense ") and label.endswith(FRESH_SENSE_SUFFIX))
 
 
-def replayed(macro: str, corner_name: str, strict: bool, cores: int | None = None, fresh=None) -> flow.Setup:
+def replayed(macro: str, corner_name: str, strict: bool, cores: int | None = None, fresh=None,
+             source: Path | None = None) -> flow.Setup:
+    """A set-up that replays the runs of `source`, the committed model unless another is named."""
     corner = check_inputs(macro, corner_name)
-    source = committed_folder(macro, corner_name) / "model.json"
+    source = source or committed_folder(macro, corner_name) / "model.json"
     result = load_result(source, macro, corner_name)
     replay = records.Replay(result["runs"], str(source), strict=strict, fresh=fresh)
     return flow.Setup(macro, corner, cores=cores, replay=replay)
 
 
-def refit(macro: str, corner_name: str, out: Path | None = None) -> Path:
-    """The corner's Liberty, model and error report from its committed runs alone, with no simulation."""
-    setup = replayed(macro, corner_name, strict=True)
+def stale_records(setup: flow.Setup, result: dict) -> list[str]:
+    """Every run of every record made apart from the build that the current code can build again, its key against
+    the record's; a line for each one that is stale or missing."""
+    from . import full_read
+
+    macro, corner = setup.macro, setup.corner.name
+    lines = []
+    path = separate_record(macro, corner, CONSTRAINT_RECORD)
+    if path is not None:
+        lines += sequential.relaxed_keys(setup, sequential.load_record(path, macro, corner), str(path))
+    path = separate_record(macro, corner, CAPACITANCE_RECORD)
+    if path is not None:
+        inputs = [pin for port in PORTS for pin in capacitance.port_inputs(setup, port)]
+        lines += capacitance.stale_runs(setup, capacitance.load_record(path, macro, corner, inputs), str(path))
+    path = separate_record(macro, corner, PERIOD_RECORD)
+    if path is not None:
+        record = period.load_record(path, macro, corner, period.references(result))
+        lines += period.stale_runs(setup, record, str(path))
+    path = separate_record(macro, corner, FULL_RECORD)
+    if path is not None:
+        lines += full_read.stale_runs(macro, corner, full_read.load_record(path, macro, corner), str(path))
+    return lines
+
+
+def refit(macro: str, corner_name: str, out: Path | None = None, source: Path | None = None) -> Path:
+    """The corner's Liberty, model and error report from its committed runs alone, or from the runs of another
+    model.json, with no simulation."""
+    setup = replayed(macro, corner_name, strict=True, source=source)
     result = characterise(setup)
     unused = setup.replay.unused()
     if unused:
         raise records.RecordError(f"{unused[0]} ({len(unused)} in all); build the corner again")
+    stale = stale_records(setup, result)
+    if stale:
+        raise records.RecordError(f"{stale[0]} ({len(stale)} in all); run the command that made the record again")
     path = write_outputs(setup, result, out or out_folder(macro, corner_name))
     check_tools(path, result)
     print(f"refit {len(setup.records)} committed runs; wrote {path}")
@@ -603,8 +644,8 @@ def refit(macro: str, corner_name: str, out: Path | None = None) -> Path:
 def keys(macro: str, corner_name: str) -> int:
     """Every committed run's key against the one the current code and kit give; 1 when any differs."""
     setup = replayed(macro, corner_name, strict=False)
-    characterise(setup)
-    stale = setup.replay.stale + setup.replay.unused()
+    result = characterise(setup)
+    stale = setup.replay.stale + setup.replay.unused() + stale_records(setup, result)
     for line in stale:
         print(line)
     print(f"keys: {len(setup.replay.used)} runs regenerated, {len(stale)} stale")
@@ -642,7 +683,8 @@ def fresh(macro: str, corner_name: str, cores: int | None = None) -> int:
 
 
 def sample(macro: str, corner: str) -> Path:
-    """Replace the committed sample of one corner, as a whole, once every file of the build reads back."""
+    """Replace the committed sample of one corner, as a whole, once every file of the build reads back and a
+    refit from the build folder writes the same figures."""
     kit.views(macro)
     Corner.parse(corner)
     source = out_folder(macro, corner)
@@ -654,6 +696,19 @@ def sample(macro: str, corner: str) -> Path:
     if not read_text(report, "error report").strip():
         raise ResultError(f"{report} is empty")
     load_result(source / "model.json", macro, corner)
+
+    # A refit from the build folder's runs loads every record with its own loader and checks every key, and must
+    # give the model and report that the build folder holds.
+    with tempfile.TemporaryDirectory(prefix="edgeaccess-sample-") as scratch:
+        try:
+            refit(macro, corner, Path(scratch), source / "model.json")
+        except (ValueError, RuntimeError, OSError) as error:
+            raise ResultError(f"the build folder does not refit, so nothing was sampled: {error}") from None
+        for name in ("model.json", "errors.md", library.name):
+            problems = figures.compare(source / name, Path(scratch) / name)
+            if problems:
+                raise ResultError(f"{source / name} is not what a refit from the build folder's runs writes "
+                                  f"({problems[0]}, {len(problems)} in all), so nothing was sampled")
 
     target = committed_folder(macro, corner)
     staged = target.with_name(f".{corner}.new")

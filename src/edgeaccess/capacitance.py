@@ -206,8 +206,8 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
 def load_record(path: Path, macro: str, corner: str, inputs: list[str]) -> dict:
     """The capacitance record, checked: the method it was made with, every input of both ports once, each figure a
     positive capacitance."""
-    record = records.read_record(path, macro, corner, ("macro", "corner", "method", "pins", "slow_ramp_check", "runs"),
-                                 "capacitance", CapacitanceError)
+    record = records.read_record(path, macro, corner, {"method": "object", "pins": "object",
+                                                       "slow_ramp_check": "object"}, "capacitance", CapacitanceError)
     changed = records.method_changes(method(), record["method"])
     if changed:
         raise CapacitanceError(f"{path} was measured with another {', '.join(changed)}; "
@@ -218,6 +218,7 @@ def load_record(path: Path, macro: str, corner: str, inputs: list[str]) -> dict:
         raise CapacitanceError(f"{path} does not hold every input once: missing {', '.join(missing) or 'none'}, "
                                f"not inputs {', '.join(extra) or 'none'}")
     for pin, figures in record["pins"].items():
+        records.check_type(figures, "object", f"{path}: pins.{pin}", CapacitanceError)
         for edge in ("rise", "fall"):
             value = figures.get(edge)
             if not isinstance(value, (int, float)) or not 0 < value < 1e-12:
@@ -225,8 +226,12 @@ def load_record(path: Path, macro: str, corner: str, inputs: list[str]) -> dict:
     check = record["slow_ramp_check"]
     if not check.get("pins"):
         raise CapacitanceError(f"{path}: the slow-ramp check holds no pin")
-    for row in check["pins"]:
+    records.check_type(check["pins"], "list", f"{path}: slow_ramp_check.pins", CapacitanceError)
+    for index, row in enumerate(check["pins"]):
+        records.check_type(row, "object", f"{path}: slow_ramp_check.pins[{index}]", CapacitanceError)
         for edge in ("rise", "fall"):
+            records.check_type(row.get(f"{edge}_pct"), "number", f"{path}: slow_ramp_check.pins[{index}].{edge}_pct",
+                               CapacitanceError)
             if not abs(row[f"{edge}_pct"]) <= BOUND_PCT:
                 raise CapacitanceError(f"{path}: {row['pin']} {edge} moves {row[f'{edge}_pct']:+.2f}% with the slow "
                                        f"ramp, past {BOUND_PCT:g}%, so the charge does not settle in its window")
@@ -237,17 +242,14 @@ def record_plan() -> list[tuple[int, float]]:
     return [(0, RAMP), (1, RAMP), (CHECK_PORT, SLOW_RAMP)]
 
 
-def stale_runs(setup: Setup, record: dict) -> list[str]:
-    """The record's runs built again and their keys compared; returns those that differ or that it lacks."""
-    committed = dict(record["runs"])
-    stale = []
+def stale_runs(setup: Setup, record: dict, source: str = "capacitance.json") -> list[str]:
+    """The record's runs built again and their keys compared; a line for each run that differs or that it lacks."""
+    expected = []
     for port, ramp in record_plan():
         job, _ = capacitance_job(setup, port, ramp)
         [parts] = runs.point_records(job, setup.spinit, setup.version)
-        name = f"{job.label} #0"
-        if committed.get(name) != parts["key"]:
-            stale.append(name)
-    return stale
+        expected.append({"run": records.run_name(job, 0), **parts})
+    return records.stale_runs(expected, record["runs"], source)
 
 
 def bus_of(pin: str) -> str:

@@ -28,6 +28,8 @@ def parse(argv):
     build.add_argument("--corner", default="tt_025C_1v80")
     build.add_argument("--out", type=Path, default=None)
     build.add_argument("--cores", type=int, default=None)
+    build.add_argument("--reuse", action="store_true",
+                       help="take every run whose key the committed sample holds from there instead of ngspice")
 
     sample = commands.add_parser("sample", help="copy a built corner's Liberty and reports under results/")
     refit = commands.add_parser("refit", help="write a corner's Liberty and reports again from its committed runs")
@@ -41,6 +43,8 @@ def parse(argv):
         command.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
         command.add_argument("--corner", default="tt_025C_1v80")
     refit.add_argument("--out", type=Path, default=None)
+    refit.add_argument("--model", type=Path, default=None,
+                       help="replay the runs of this model.json instead of the committed sample's")
     fresh.add_argument("--cores", type=int, default=None)
     fullread.add_argument("--cores", type=int, default=None)
     constraints.add_argument("--cores", type=int, default=None)
@@ -67,11 +71,11 @@ def dispatch(arguments) -> int:
     from . import benches, build, capacitance, figures, full_read, period, sequential
 
     if arguments.command == "build":
-        build.build(arguments.macro, arguments.corner, arguments.out, arguments.cores)
+        build.build(arguments.macro, arguments.corner, arguments.out, arguments.cores, arguments.reuse)
     elif arguments.command == "sample":
         build.sample(arguments.macro, arguments.corner)
     elif arguments.command == "refit":
-        build.refit(arguments.macro, arguments.corner, arguments.out)
+        build.refit(arguments.macro, arguments.corner, arguments.out, arguments.model)
     elif arguments.command == "keys":
         return build.keys(arguments.macro, arguments.corner)
     elif arguments.command == "constraints":

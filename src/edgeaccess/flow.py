@@ -35,6 +35,7 @@ class Setup:
     header: str | None = None
     netlist: netlist.Netlist | None = None
     replay: records.Replay | None = None
+    reuse: dict[str, dict] = field(default_factory=dict)
 
     def __post_init__(self):
         self.views = kit.views(self.macro)
@@ -61,10 +62,20 @@ class Setup:
                                               lambda point, wave, index=index: read(index, point, wave)))
             self.records = self.replay.used
             return found
+        # a job whose every point is a committed run in `reuse` is taken from there and not simulated
+        reused = [all(point["key"] in self.reuse for point in job_parts) for job_parts in parts]
+        simulated = iter(self.run([job for job, taken in zip(jobs, reused) if not taken]))
         found = []
-        for index, (job, job_parts, waves) in enumerate(zip(jobs, parts, self.run(jobs))):
+        for index, (job, job_parts, taken) in enumerate(zip(jobs, parts, reused)):
             job_reads = []
-            for point, (point_parts, wave) in enumerate(zip(job_parts, waves)):
+            if taken:
+                for point in job_parts:
+                    run = self.reuse[point["key"]]
+                    self.records.append(run)
+                    job_reads.append(records.reads_of(run, kind, read_class))
+                found.append(job_reads)
+                continue
+            for point, (point_parts, wave) in enumerate(zip(job_parts, next(simulated))):
                 reads = read(index, point, wave)
                 self.records.append(records.record(job, point, point_parts, kind, reads))
                 job_reads.append(reads)
@@ -95,9 +106,11 @@ def write_json(path: Path, value) -> None:
     path.write_text(json.dumps(to_json(value), indent=1, sort_keys=True) + "\n")
 
 
-def write_record(setup: Setup, target: Path, record: dict) -> Path:
-    """A record made apart from the build, with every run of `setup` by name and key only."""
-    write_json(target, {**record, "runs": [[run["run"], run["key"]] for run in setup.records]})
+def write_record(setup: Setup, target: Path, record: dict, earlier_runs: list | None = None) -> Path:
+    """A record made apart from the build, with every run of `setup`, after the `earlier_runs` that it keeps from
+    an earlier record, by name and key only."""
+    write_json(target, {**record, "runs": list(earlier_runs or [])
+                        + [[run["run"], run["key"]] for run in setup.records]})
     print(setup.ledger.table())
     print(f"wrote {target}")
     return target

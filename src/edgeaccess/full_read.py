@@ -106,14 +106,15 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
 
 
 def load_record(path: Path, macro: str, corner: str) -> dict:
-    record = records.read_record(path, macro, corner, ("macro", "corner", "addresses", "bit", "points", "runs"),
+    record = records.read_record(path, macro, corner, {"addresses": "list", "bit": "whole number", "points": "list"},
                                  "fullread", FullReadError)
     if (tuple(record["addresses"]), record["bit"]) != (ADDRESSES, BIT):
         raise FullReadError(f"{path} reads words {record['addresses']} bit {record['bit']}, the code "
                             f"{list(ADDRESSES)} bit {BIT}")
     if [tuple(point) for point in record["points"]] != list(POINTS):
         raise FullReadError(f"{path} holds the points {record['points']}, the code {[list(p) for p in POINTS]}")
-    for run in record["runs"]:
+    for index, run in enumerate(record["runs"]):
+        records.check_type(run, "object", f"{path}: runs[{index}]", FullReadError)
         if not isinstance(run.get("cpu_seconds"), (int, float)) or run["cpu_seconds"] <= 0:
             raise FullReadError(f"{path}: run '{run.get('run')}' gives no CPU seconds")
     return record
@@ -128,6 +129,18 @@ def replayed_reads(macro: str, corner: str, record: dict, source: str) -> dict:
     if unused:
         raise records.RecordError(f"{unused[0]} ({len(unused)} in all)")
     return found
+
+
+def stale_runs(macro: str, corner: str, record: dict, source: str) -> list[str]:
+    """Every run of the record built again and its key compared; a line for each run that is stale, missing or no
+    longer asked for."""
+    setup = flow.Setup(macro, build.check_inputs(macro, corner),
+                       replay=records.Replay(record["runs"], source, strict=False))
+    try:
+        reads(setup)
+    except records.RecordError as error:
+        return [str(error)]
+    return setup.replay.stale + setup.replay.unused()
 
 
 # Comparison

@@ -463,9 +463,10 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
                   structure: Structure, arcs: Iterable[Arc], shipped: str | Path | None = None,
                   constraints: Iterable[Constraint] = (), clock_checks: Iterable[ClockCheck] = (),
                   pin_attributes: Mapping[str, Mapping[str, float]] | None = None,
-                  notes: Iterable[str] = ()) -> Path:
+                  notes: Iterable[str] = (), input_max_transition: float | None = None) -> Path:
     """Write the library <cell>__<corner> with one cell; path is a directory or that file name. Pin attributes
-    are capacitances in pF by pin or bus name. `notes` go into a comment at the top of the file."""
+    are capacitances in pF by pin or bus name. `notes` go into a comment at the top of the file, and
+    `input_max_transition` (ns) onto every input."""
     arcs = list(arcs)
     constraints = list(constraints)
     clock_checks = list(clock_checks)
@@ -490,6 +491,8 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
     _check_arcs(structure, arcs)
     _check_constraints(structure, constraints)
     _check_pins(structure, clock_checks, pin_attributes)
+    if input_max_transition is not None and not (math.isfinite(input_max_transition) and input_max_transition > 0):
+        raise ValueError(f"input max_transition {input_max_transition} must be positive")
 
     # templates
     scale = _Scale(header)
@@ -571,6 +574,8 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
         lines.append(f"            direction : {port.direction};")
         if port.clock:
             lines.append("            clock : true;")
+        if input_max_transition is not None and port.direction == "input":
+            lines.append(f"            max_transition : {_number(input_max_transition * scale.time)};")
         for attribute, value in pin_attributes.get(port.name, {}).items():
             lines.append(f"            {attribute} : {_number(value * scale.load)};")
         for access in port.memory:

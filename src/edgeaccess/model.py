@@ -10,7 +10,8 @@ from .load import PiecewiseLoad
 from .table import Table
 
 # Index values of the kit's CELL_TABLE template, in ns and pF, with points added where 5% between points needs them
-SLEWS_NS = (0.00125, 0.005, 0.04)
+# The clock slew reaches 160 ps because the registers of a real design drive the macro's inputs with up to 78 ps.
+SLEWS_NS = (0.00125, 0.005, 0.04, 0.16)
 LOADS_PF = (0.0017225, 0.003445, 0.00689, 0.01378, 0.02067, 0.02756)
 
 FIGURES = ("access", "rise_transition", "reset", "fall_transition")

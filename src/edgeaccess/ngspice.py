@@ -414,7 +414,9 @@ def _version_of(library: str, mtime_ns: int, size: int) -> str:
         capture_output=True, text=True,
     )
     if result.returncode != 0:
-        raise NgspiceError(f"version probe of {library} failed: {result.stderr.strip()[-500:]}")
+        # the probe's traceback ends with the one line that says why, such as "cannot load ...: invalid ELF header"
+        lines = result.stderr.strip().splitlines() or ["it printed nothing"]
+        raise NgspiceError(f"version probe of {library} failed: {lines[-1]}")
     return result.stdout.strip().splitlines()[-1]
 
 

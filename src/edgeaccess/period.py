@@ -387,13 +387,17 @@ class RecordError(ValueError):
 def load_record(path: Path, macro: str, corner: str, refs: dict[int, tuple[float, float]]) -> dict:
     """The period record, checked: its method, the calculator's figures it judged against, and for every port and
     search a pass and a fail STOP_PS apart."""
-    record = records.read_record(path, macro, corner, ("macro", "corner", "method", "references", "share",
-                                                        "searches", "probes", "runs"), "period", RecordError)
+    record = records.read_record(path, macro, corner, {"method": "object", "references": "object", "share": "number",
+                                                       "searches": "list", "probes": "list"}, "period", RecordError)
+    for name in ("searches", "probes"):
+        for index, entry in enumerate(record[name]):
+            records.check_type(entry, "object", f"{path}: {name}[{index}]", RecordError)
     changed = records.method_changes(method(), record["method"])
     if changed:
         raise RecordError(f"{path} was searched with another {', '.join(changed)}; run edgeaccess period again")
     for port, (access, reset) in refs.items():
-        judged = record["references"].get(str(port), {})
+        judged = records.check_type(record["references"].get(str(port), {}), "object",
+                                    f"{path}: references.{port}", RecordError)
         if judged.get("access") != access or judged.get("reset") != reset:
             raise RecordError(f"{path}: port {port} was judged against access {judged.get('access')} s and reset "
                               f"{judged.get('reset')} s, and the model now gives {access} s and {reset} s; "
@@ -424,16 +428,16 @@ def clock_checks(record: dict) -> list:
     return checks
 
 
-def final_runs(setup: Setup, record: dict) -> list[str]:
-    """The passing and failing probe of every search built again and its key compared with the record's; returns
-    the runs whose key differs or that the record lacks."""
-    committed = dict(record["runs"])
-    stale = []
-    for entry in record["searches"]:
-        for value in (entry["passing_ps"], entry["failing_ps"]):
-            job, _ = probe_job(setup, phases_of(entry["kind"], value, record["share"]))
-            [parts] = runs.point_records(job, setup.spinit, setup.version)
-            name = f"{job.label} #0"
-            if committed.get(name) != parts["key"]:
-                stale.append(name)
-    return sorted(set(stale))
+def stale_runs(setup: Setup, record: dict, source: str = "period.json") -> list[str]:
+    """Every probe of the record built again from its kind and length and its key compared; a line for each run
+    whose key differs or that the record lacks."""
+    expected = []
+    for index, probe in enumerate(record["probes"]):
+        value = records.check_type(probe.get("value_ps"), "whole number", f"{source}: probes[{index}].value_ps",
+                                   RecordError)
+        job, _ = probe_job(setup, phases_of(probe.get("kind"), value, record["share"]))
+        [parts] = runs.point_records(job, setup.spinit, setup.version)
+        expected.append({"run": records.run_name(job, 0), **parts})
+    if not expected:
+        raise RecordError(f"{source} holds no probe")
+    return records.stale_runs(expected, record["runs"], source)

@@ -143,8 +143,13 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
     address_bits = (words - 1).bit_length()
     readers = (0, 1) if both_ports else (port,)
     reads = [Access(reader, address, bit) for reader in readers for address in (first, second)]
-    sliced = whole_macro(kit, macro) if whole else path_cells(kit, macro, reads, mux)
-    body, compiled = compiler.compile(sliced.subckts)
+    # A search builds dozens of decks of one cut, so the cut and its compiled cells are kept on the compiler.
+    kept = compiler.__dict__.setdefault("paths", {})
+    cut_key = (id(kit), macro, tuple(reads), mux, whole)
+    if cut_key not in kept:
+        sliced = whole_macro(kit, macro) if whole else path_cells(kit, macro, reads, mux)
+        kept[cut_key] = (sliced, *compiler.compile(sliced.subckts))
+    sliced, body, compiled = kept[cut_key]
 
     ports = [net(name) for name in kit[macro].ports]
     edges = clocking.edges(3)

@@ -44,6 +44,33 @@ def differing_parts(committed: dict, fresh: dict) -> list[str]:
     return [part for part in KEY_PARTS if committed.get(part) != fresh.get(part)]
 
 
+def stale_reason(committed, fresh: dict) -> str:
+    """Why a committed run's key is not the one that the current code and kit give, in words."""
+    if not isinstance(committed, dict):
+        return "its key differs from the one the current code and kit give (the record keeps keys only)"
+    parts = differing_parts(committed, fresh)
+    if parts:
+        return f"its {', '.join(parts)} changed"
+    return "its key does not match its own parts, so the record was edited"
+
+
+def stale_runs(expected: list[dict], committed: list, source: str) -> list[str]:
+    """Each expected run (its name under "run", its key and parts) against the committed runs, which are
+    [name, key] pairs or whole run records; a line for every run that is missing or whose key differs."""
+    by_name = {}
+    for run in committed:
+        name, key = (run["run"], run["key"]) if isinstance(run, dict) else run
+        by_name[name] = run if isinstance(run, dict) else key
+    lines = []
+    for fresh in expected:
+        found = by_name.get(fresh["run"])
+        if found is None:
+            lines.append(f"{source}: run '{fresh['run']}' is not in the record")
+        elif (found["key"] if isinstance(found, dict) else found) != fresh["key"]:
+            lines.append(f"{source}: run '{fresh['run']}' is stale: {stale_reason(found, fresh)}")
+    return lines
+
+
 def compare_read(kind: str, committed: dict, fresh: dict) -> list[str]:
     """What differs between a committed read and a fresh one, in words; empty when they agree."""
     differences = []
@@ -104,8 +131,7 @@ class Replay:
             committed = self.by_key.get(fresh["key"])
             if committed is None:
                 earlier = self.by_name.get(name)
-                reason = (f"its {', '.join(differing_parts(earlier, fresh))} changed" if earlier is not None
-                          else "no committed run has this name")
+                reason = stale_reason(earlier, fresh) if earlier is not None else "no committed run has this name"
                 message = f"{self.source}: run '{name}' is stale: {reason}"
                 if self.strict or earlier is None:
                     raise RecordError(message + "; build the corner again")
@@ -132,10 +158,37 @@ def reads_of(run: dict, kind: str, read_class: type) -> list:
         raise RecordError(f"run '{run.get('run')}': a read does not fit {kind}: {error}") from None
 
 
-def read_record(path: Path, macro: str, corner: str, keys: tuple[str, ...], command: str,
+# JSON types by the words an error uses for them
+KINDS = {"object": dict, "list": list, "string": str, "number": (int, float), "whole number": int}
+
+
+def check_type(value, kind: str, where: str, error: type[Exception]):
+    """`value` when it is of `kind` (a key of KINDS), else `error` naming `where`. true and false are no number."""
+    if isinstance(value, bool) and kind in ("number", "whole number") or not isinstance(value, KINDS[kind]):
+        raise error(f"{where} is {json.dumps(value)[:40]}, not a{'n' if kind[0] in 'aeiou' else ''} {kind}")
+    return value
+
+
+def check_runs(record: dict, path: Path, error: type[Exception]) -> list:
+    """A record's runs: a list that is not empty, of [name, key] pairs or of whole run records."""
+    found = check_type(record["runs"], "list", f"{path}: runs", error)
+    if not found:
+        raise error(f"{path}: runs is empty, so no run of the record can be checked")
+    for index, run in enumerate(found):
+        where = f"{path}: runs[{index}]"
+        if isinstance(run, dict):
+            for key in ("run", "key"):
+                check_type(run.get(key), "string", f"{where}.{key}", error)
+        elif not (isinstance(run, list) and len(run) == 2 and all(isinstance(part, str) for part in run)):
+            raise error(f"{where} is {json.dumps(run)[:40]}, not a [name, key] pair")
+    return found
+
+
+def read_record(path: Path, macro: str, corner: str, fields: dict[str, str], command: str,
                 error: type[Exception]) -> dict:
-    """A record made apart from the build (`command` writes it): present, a JSON object with `keys`, and of this
-    macro and corner; anything else raises `error` naming the file."""
+    """A record made apart from the build (`command` writes it): present, a JSON object whose `fields` have their
+    kinds (KINDS), with runs, and of this macro and corner; anything else raises `error` naming the file and
+    field."""
     if not path.is_file():
         raise error(f"{path} is missing; edgeaccess {command} writes it and sample commits it")
     try:
@@ -144,11 +197,13 @@ def read_record(path: Path, macro: str, corner: str, keys: tuple[str, ...], comm
         raise error(f"{path} is not JSON: {problem}") from None
     if not isinstance(record, dict):
         raise error(f"{path} is not a JSON object")
-    for key in keys:
+    for key, kind in {"macro": "string", "corner": "string", "runs": "list", **fields}.items():
         if key not in record:
             raise error(f"{path} has no {key}")
+        check_type(record[key], kind, f"{path}: {key}", error)
     if (record["macro"], record["corner"]) != (macro, corner):
         raise error(f"{path} holds {record['macro']} {record['corner']}, not {macro} {corner}")
+    check_runs(record, path, error)
     return record
 
 

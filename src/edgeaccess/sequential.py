@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -45,6 +46,8 @@ WIDEN = 3
 
 KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
+
+CONSTRAINT_FILE = "constraints.json"
 
 SLICE_RSS_GB = 0.1
 
@@ -406,19 +409,38 @@ def search(setup: Setup, cases: list[Case], seeds: dict[Case, dict[str, float]] 
     return {search.case: {pin: bracket.passing for pin, bracket in search.brackets.items()} for search in searches}
 
 
-# Constraint grid: related (clock) and constrained (data) pin transitions, the kit template's (s)
-SLEWS = (1.25e-12, 5e-12, 40e-12)
+# Constraint grid: related (clock) and constrained (data) pin transitions (s)
+# The kit template's three, and 160 ps because the registers of a real design drive the inputs with up to 78 ps.
+SLEWS = (1.25e-12, 5e-12, 40e-12, 160e-12)
 CENTRE = (5e-12, 5e-12)
 
 
-def constraints(setup: Setup, port: int) -> dict[Case, dict[str, float]]:
+def nearest(slew: float, known: list[float]) -> float:
+    return min(known, key=lambda value: abs(math.log(value / slew)))
+
+
+def constraints(setup: Setup, port: int, earlier: dict[Case, dict[str, float]] | None = None
+                ) -> dict[Case, dict[str, float]]:
     """Setup and hold of every input bit of `port` over the grid: the centre point from the wide bracket, then
-    every other point seeded from the centre's result for the same kind, edge and bit."""
+    every other point seeded from the centre's result for the same kind, edge and bit. Points that `earlier`
+    holds, from a record of the same method on a smaller grid, are kept, and each new point is seeded from the
+    nearest kept one."""
+    found = {case: values for case, values in (earlier or {}).items() if case.port == port}
     centre = [Case(port, kind, edge, *CENTRE) for kind in KINDS for edge in EDGES]
-    found = search(setup, centre)
+    missing = [case for case in centre if case not in found]
+    if missing:
+        found |= search(setup, missing)
     others = [Case(port, kind, edge, clock, data) for kind in KINDS for edge in EDGES
-              for clock in SLEWS for data in SLEWS if (clock, data) != CENTRE]
-    seeds = {case: found[Case(port, case.kind, case.edge, *CENTRE)] for case in others}
+              for clock in SLEWS for data in SLEWS if Case(port, kind, edge, clock, data) not in found]
+    if not others:
+        return found
+    known = {(case.clock_slew, case.data_slew) for case in found}
+    seeds = {}
+    for case in others:
+        clocks = sorted({clock for clock, _ in known})
+        clock = nearest(case.clock_slew, clocks)
+        data = nearest(case.data_slew, sorted(data for known_clock, data in known if known_clock == clock))
+        seeds[case] = found[Case(port, case.kind, case.edge, clock, data)]
     return found | search(setup, others, seeds)
 
 
@@ -446,14 +468,46 @@ def by_bus(values: dict[str, float]) -> dict[str, dict]:
             for bus, items in sorted(buses.items())}
 
 
+def earlier_record(macro: str, corner: str) -> dict | None:
+    """The corner's record made with this method on a grid whose slews are all still in the grid: the build
+    folder's, or else the committed one. Its points are kept and only the new ones searched."""
+    from . import build
+
+    path = build.separate_record(macro, corner, build.CONSTRAINT_RECORD)
+    if path is None:
+        return None
+    record = records.read_record(path, macro, corner, {"method": "object", "cases": "list"}, "constraints",
+                                 RecordError)
+    recorded = dict(record["method"])
+    current = method()
+    slews, _ = recorded.pop("slews", None), current.pop("slews")
+    if records.method_changes(current, recorded) or not isinstance(slews, list) or not set(slews) <= set(SLEWS):
+        print(f"constraints: {path} was searched with another method or grid, so every point is searched again")
+        return None
+    return record
+
+
 def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
     from . import build
 
     setup = flow.Setup(macro, build.check_inputs(macro, corner), cores=cores)
+    earlier = earlier_record(macro, corner)
+    kept, path_figures, earlier_runs = {}, {}, []
+    if earlier is not None:
+        for entry in earlier["cases"]:
+            case = Case(entry["port"], entry["kind"], entry["edge"], entry["clock_slew"], entry["data_slew"])
+            kept[case] = entry["slice"]
+            if "path" in entry:
+                path_figures[case] = entry["path"]
+        earlier_runs = [list(run) for run in earlier["runs"]]
+        print(f"constraints: {len(kept)} cases and {len(earlier_runs)} runs kept from the earlier record")
     figures = []
     for port in (0, 1):
-        found = constraints(setup, port)
-        path = centre_check(setup, port, found)
+        found = constraints(setup, port, kept)
+        centre = [Case(port, kind, edge, *CENTRE) for kind in KINDS for edge in EDGES]
+        path = {case: path_figures[case] for case in centre if case in path_figures}
+        if len(path) != len(centre):
+            path = centre_check(setup, port, found)
         for case, values in found.items():
             entry = {"port": port, "kind": case.kind, "edge": case.edge, "clock_slew": case.clock_slew,
                      "data_slew": case.data_slew, "slice": values, "buses": by_bus(values)}
@@ -464,7 +518,8 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
     # each run by name and key only: its reads are the bisection's own steps, which the figures above sum up
     record = {"generator": f"edgeaccess constraints --macro {macro} --corner {corner}",
               "macro": macro, "corner": corner, "method": method(), "cases": figures}
-    return flow.write_record(setup, build.out_folder(macro, corner) / build.CONSTRAINT_RECORD, record)
+    return flow.write_record(setup, build.out_folder(macro, corner) / build.CONSTRAINT_RECORD, record,
+                             earlier_runs)
 
 
 # Tables and the check against the path deck
@@ -474,11 +529,13 @@ class RecordError(ValueError):
 
 
 def load_record(path: Path, macro: str, corner: str) -> dict:
-    record = records.read_record(path, macro, corner, ("macro", "corner", "method", "cases", "runs"),
-                                 "constraints", RecordError)
+    record = records.read_record(path, macro, corner, {"method": "object", "cases": "list"}, "constraints",
+                                 RecordError)
     changed = records.method_changes(method(), record["method"])
     if changed:
         raise RecordError(f"{path} was searched with another {', '.join(changed)}; run edgeaccess constraints again")
+    for index, entry in enumerate(record["cases"]):
+        check_case(entry, f"{path}: cases[{index}]")
     found = {(entry["port"], entry["kind"], entry["edge"], entry["clock_slew"], entry["data_slew"])
              for entry in record["cases"]}
     wanted = {(port, kind, edge, clock, data) for port in (0, 1) for kind in KINDS for edge in EDGES
@@ -492,6 +549,25 @@ def load_record(path: Path, macro: str, corner: str) -> dict:
             raise RecordError(f"{path}: port {entry['port']} {entry['kind']} {entry['edge']} has no path-deck figure")
     check_windows(record, str(path))
     return record
+
+
+def check_case(entry, where: str) -> None:
+    """One case of the record: its fields of the right kinds, a figure for every bit, and each bus's worst bit
+    as its figures give it, so that no table can lose a bus."""
+    records.check_type(entry, "object", where, RecordError)
+    for name, kind in (("port", "whole number"), ("kind", "string"), ("edge", "string"), ("clock_slew", "number"),
+                       ("data_slew", "number"), ("slice", "object"), ("buses", "object")):
+        records.check_type(entry.get(name), kind, f"{where}.{name}", RecordError)
+    for figures, buses in (("slice", "buses"), ("path", "path_buses")):
+        if figures not in entry:
+            continue
+        values = records.check_type(entry[figures], "object", f"{where}.{figures}", RecordError)
+        if not values:
+            raise RecordError(f"{where}.{figures} holds no bit")
+        for pin, value in values.items():
+            records.check_type(value, "number", f"{where}.{figures}.{pin}", RecordError)
+        if entry.get(buses) != by_bus(values):
+            raise RecordError(f"{where}.{buses} does not give the worst bit of each bus of its {figures} figures")
 
 
 def check_windows(record: dict, source: str) -> None:
@@ -543,11 +619,11 @@ def centre_figures(record: dict) -> list[dict]:
     return rows
 
 
-def relaxed_keys(setup: Setup, record: dict) -> list[str]:
+def relaxed_keys(setup: Setup, record: dict, source: str = CONSTRAINT_FILE) -> list[str]:
     """The relaxed run of every case, the part of the record that no search result moves, built again and its
-    key compared; returns the runs whose key differs or that the record lacks."""
-    committed = dict(record["runs"])
-    stale = []
+    key compared; a line for each run whose key differs or that the record lacks. The bisection's own runs depend
+    on the offsets that the search chose, which the record does not keep, so they cannot be built again."""
+    expected = []
     for port in (0, 1):
         pins = [pin.name for pin in port_pins(setup.kit, setup.macro, port)]
         for entry in record["cases"]:
@@ -558,7 +634,5 @@ def relaxed_keys(setup: Setup, record: dict) -> list[str]:
             for deck in decks:
                 job, _ = JOBS[deck](setup, case, dict.fromkeys(pins, RELAXED), "relaxed")
                 [parts] = runs.point_records(job, setup.spinit, setup.version)
-                name = f"{job.label} #0"
-                if committed.get(name) != parts["key"]:
-                    stale.append(name)
-    return stale
+                expected.append({"run": records.run_name(job, 0), **parts})
+    return records.stale_runs(expected, record["runs"], source)

@@ -35,7 +35,9 @@ make test     # the tests
 ```
 
 `make sample` copies the built Liberty, model and error report under `results/`, where the committed
-sample lives, without building again. `MACRO=` and `CORNER=` select another macro or corner. `make build` makes
+sample lives, without building again. It replaces the committed folder only when a refit from the build folder's
+runs loads every record with its own loader, finds every key current, and writes the same model, report and
+Liberty as figures. `MACRO=` and `CORNER=` select another macro or corner. `make build` makes
 260 ngspice runs at tt, about 7,600 CPU s on the faster kind of machine (16 minutes on 8 cores) and 2.5 to 2.9
 times that on the slower kind, close to an hour on 8 cores; the records made apart from the build take about
 21,000 CPU s more (`doc/budget.md`, "The tt build").
@@ -51,6 +53,8 @@ waveform is kept. Three commands work from these committed runs:
 |---|---|
 | `make keys` | builds every committed run's deck again from the current code and kit and names each run whose key differs |
 | `make refit` | writes the Liberty, `model.json` and `errors.md` from the committed runs alone, the same figures that `make build` writes from the same runs; a stale key stops it |
+| `edgeaccess build --reuse` | builds again, taking every run whose key the committed sample holds from there, so that a point added to a grid costs only its own runs |
+| `edgeaccess refit --model PATH` | refits from the runs of another `model.json`, such as the build folder's after a record made apart from the build changed |
 | `make fresh` | simulates the fixed fresh sample again with no cache (at tt the three path reads at the reference load and the first three fine-sweep points of each port) and fails when any figure moves by more than 0.5 ps |
 
 CI runs the tests, then `keys` and `refit` on every committed corner, compares the refit model and report
@@ -116,7 +120,7 @@ from the kit netlist.
   few of those points again from the signed-off netlist (on each port the held-out sense points at the smallest
   and largest dV, and the held-out load of the last interval), and the `readpath` bench compares the Liberty
   with fresh path-deck reads at a grid point (5 ps, 6.89 fF), off the grid in both axes in the last interval
-  (25 ps, 24 fF), and where port 1's access changes mechanism (25 ps, 20 fF).
+  (100 ps, 24 fF), and where port 1's access changes mechanism (25 ps, 20 fF).
 
 At tt `dout` passes 50% before `s_en` fires, so the latch law sets no table there. The stage's rise does not
 follow the path deck's closely enough to carry it over load, which is why the tables take the load axis from
@@ -162,10 +166,12 @@ stands on `signoff/pending`, and `doc/readpath.md` gives every figure.
 
 `edgeaccess constraints` searches setup and hold of every input bit of both ports by bisection with a 10%
 pushout criterion, on a flop slice that keeps the port's control logic and every flop on its clock buffer, over
-the kit's 3 by 3 constraint grid, and bisects the grid's centre again on the path deck. It writes
-`constraints.json` into the build folder with every run's key, and `make sample` commits it. At tt setup is
--238.7 to -154.4 ps and hold 160.5 to 255.5 ps, and the path deck differs from the slice by at most 4.25 ps
-(`doc/constraints.md`). The build writes `setup_rising` and `hold_rising` of every input from the record, and the
+a 4 by 4 grid of clock and data slews (the kit's 1.25, 5 and 40 ps and 160 ps), and bisects the grid's centre again
+on the path deck. It writes `constraints.json` into the build folder with every run's key, and `make sample` commits
+it. A record of the same method on a smaller grid is kept and only the new points are searched, each seeded from
+the nearest kept one. At tt setup is -262.7 to -124.6 ps and hold 131.3 to 277.3 ps, and the path deck differs from
+the slice by at most 4.25 ps (`doc/constraints.md`). Every input carries `max_transition` 0.16 ns, the largest slew
+that its tables measured, so that a slower input is flagged instead of extrapolated. The build writes `setup_rising` and `hold_rising` of every input from the record, and the
 `constraints` bench holds the written tables against the path deck (spec row `constraint_worst_ps`, at most
 4.25 ps).
 

@@ -95,6 +95,7 @@ come from this run.
 | the six other benches | 28 | 13 |
 | faults 1 to 4, their refits and benches | 93 | 45 |
 | signoff's own checks | 35 | 17 |
+
 ## The tt build
 
 A build is a developer's job, made apart from CI. The tt build from an empty cache on 2026-12-20 (three

@@ -44,13 +44,15 @@ There the port's inputs move around the rising edge that captures the measured r
 direction, so the captured address is word 0 or 255 (rows that the deck cuts away), and `csb` or `web` may
 deselect the port or make the cycle a write. Only the flop outputs are judged in those runs.
 
-The constraint template is the kit's own: 1.25, 5 and 40 ps for both the related (clock) and the constrained
-(data) pin transition.
+The constraint template is the kit's 1.25, 5 and 40 ps with 160 ps added, for both the related (clock) and the
+constrained (data) pin transition, because the registers of the wrapper drive the macro's inputs with 46.9 to
+77.9 ps. `edgeaccess constraints` keeps the points of an earlier record made with the same method on a smaller grid
+and searches only the new ones, each seeded from the nearest kept point.
 
 ## Results
 
 The figures come from `edgeaccess constraints --macro sky130_sram_1kbyte_1rw1r_32x256_8 --corner tt_025C_1v80`
-(2026-12-20, tt, 1.8 V, 25 C), recorded in `results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/constraints.json`
+(tt, 1.8 V, 25 C; 2026-12-20 for the kit's 3 by 3 grid, 2026-12-21 for the points at 160 ps), recorded in `results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/constraints.json`
 with every run's name and cache key. Each figure is the largest over the bus's bits. Times are in ps from the
 clock's 50% point. A negative setup means the input may still move after the clock's edge.
 
@@ -68,8 +70,10 @@ At the centre of the grid (5 ps clock slew, 5 ps data slew), flop slice with the
 
 Setup is negative and hold positive because the clock reaches the flops only through the clock buffer, while
 the inputs reach them directly. The window in which an input must hold still (setup plus hold of the same edge)
-is 5.5 to 35.5 ps wide. Over the whole grid setup lies between -238.7 and -154.4 ps and hold between 160.5 and
-255.5 ps. A 40-ps clock moves both by about 9 ps against a 5-ps one, and a 40-ps input by 7 to 10 ps.
+is 5.4 to 35.8 ps wide. Over the whole grid setup lies between -262.7 and -124.6 ps and hold between 131.3 and
+277.3 ps. A 40-ps clock moves both by about 9 ps against a 5-ps one and a 160-ps clock by about 30 ps, a 40-ps input
+by 7 to 10 ps and a 160-ps input by 33 to 39 ps, the other way (`addr0` of port 0; the 160-ps points come from
+`edgeaccess constraints` of 2026-12-21, which kept the 3 by 3 grid of 2026-12-20).
 
 On the flop slice every bit of a bus gives the same figure, because the schematic netlist has no wire between
 the clock buffer and the flops and the slice leaves the flop outputs unloaded. On the path deck, where the bank
@@ -88,6 +92,10 @@ them (338 slice runs in 3,593 CPU s, 6.6 to 19.9 s each, and 28 path runs in 1,2
 other 491 came from the cache of a first attempt, whose CPU time was not kept because libngspice slowed down
 with every deck that a worker loaded (`doc/budget.md`). From those prices, a search from an empty cache costs
 about 12,000 CPU s, about 25 minutes on 8 cores.
+
+The 160-ps points of 2026-12-21 added 639 slice runs (663 jobs, 24 of them found in the cache) in 12,940 CPU s,
+9.7 to 34.3 s each, on six cores of an 8-core machine that ran a two-core CI beside them (the slower kind, about 2.1
+times the CPU time of the 2026-12-20 machine). The record now holds 1,520 runs.
 
 ## Against the shipped Liberty
 

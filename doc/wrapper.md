@@ -35,9 +35,10 @@ calculator's access of port 1, which starts at the clock's fall at 2 ns, arrives
 `dout` bits as `max_capacitance` violations, because the written limit is 0: the measured rise at the largest
 table slew is over the header's 0.5 ns at every load. Every written Liberty says both in a comment at its top.
 
-The wrapper's `dfxtp_1` registers drive the macro's inputs with 46.9-ps falls and 77.9-ps rises, past the
-40 ps that the constraint tables reach, so the `SETUPHOLD` values (and OpenSTA's own setup and hold checks) are
-extrapolated there. That stands on the pending list, and no gate compares the constraints through OpenSTA.
+The wrapper's `dfxtp_1` registers drive the macro's inputs with 46.9-ps falls and 77.9-ps rises. The constraint
+tables reach 160 ps on both axes, so the `SETUPHOLD` values and OpenSTA's own setup and hold checks interpolate
+there, and every input carries `max_transition` 0.16 ns, so that a slower input is flagged instead of
+extrapolated. No gate compares the constraints through OpenSTA.
 
 Two SDF files in `tests/cases` are wrong on purpose (`tests/cases/make_wrapper_sdf.py` writes them): one with
 every delay halved, which misses the calculator by 982 ps on every path, and one with the rise and fall of every
