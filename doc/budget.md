@@ -19,7 +19,9 @@ The prices are CPU seconds at the fast kind's costs under `taskset -c 0,1`. The 
 on the fast kind on 2026-12-20. In the rows a path run costs 110 s, because three path runs of one step spread by
 8% (218 to 235 CPU s in the fresh sample of the CI of 98334d3). A sense point costs 16 s, a run of the sense
 amplifier pair 5 s, a period probe (five cycles of about 3.7 ns) 160 s and port 1's capacitance run 90 s, each
-from that CI's CPU log divided by its speed. Every path-deck and sense-stage point runs after either history, so
+from that CI's CPU log divided by its speed. The set-up and tests are priced at 400 s, because the 852 tests took
+722 CPU s on two cores on 2026-12-21 (`pytest -q` under `taskset -c 2,3`), 347 s at that machine's speed of 2.08,
+and the set-up adds about 30 s. Every path-deck and sense-stage point runs after either history, so
 a point is two runs; the fresh sample repeats only the runs after the opposite data.
 
 `.ci/run` writes the CPU seconds of each of its steps into a CPU log, and every bench, and every command that a
@@ -34,7 +36,7 @@ Speed yardstick: 105 CPU s, the fresh sample's first path read.
 
 | item | measured as | runs | CPU s each | CPU s |
 |---|---|---:|---:|---:|
-| set-up and tests | `step tests` |  |  | 330 |
+| set-up and tests | `step tests` |  |  | 400 |
 | keys and refit of tt | `step keys and refit` |  |  | 30 |
 | fresh sample at tt, path reads | `step fresh` | 3 | 110 | 330 |
 | fresh sample at tt, sense points | `step fresh` | 6 | 16 | 96 |
@@ -64,7 +66,7 @@ Speed yardstick: 105 CPU s, the fresh sample's first path read.
 | fault 2, `readpath` bench, its runs from the cache | `fault bench readpath tt_025C_1v80` |  |  | 15 |
 | fault 3, `capacitance` bench, its run from the cache | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
 | fault 4, `sense` bench, its runs from the cache | `fault bench sense tt_025C_1v80` |  |  | 15 |
-| total | | | | 2,952 |
+| total | | | | 3,022 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,

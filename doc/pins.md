@@ -101,7 +101,7 @@ With 200-ps ramps, port 1's figures move by at most +3.9% (the rise of `csb1`) a
 On `Z` of `sky130_fd_sc_hd__ebufn_1` with `TE_B` high, the method gives 1.272 and 1.274 fF (rise and fall,
 `A` at 0) and 1.600 and 1.498 fF (`A` at 1), within 4.3% of the AC average over the swing (1.312 and 1.566 fF).
 
-At the largest table slew the `dout` rise is 1280 to 1324 ps on port 0 and 1179 to 1219 ps on port 1 at every
+At the largest table slew (160 ps) the `dout` rise is 1280 to 1324 ps on port 0 and 1179 to 1219 ps on port 1 at every
 load of the grid, against the header's 500 ps, so `max_capacitance` is 0 on both buses and both stand on
 `signoff/pending`. The falls (234 to 832 ps) alone would allow 13.2 fF on port 0 and 13.3 fF on port 1.
 

@@ -60,7 +60,8 @@ but at 27.56 fF it crosses 69 ps and 92 ps after `s_en`, so the latch sets the l
 
 The tables therefore take their load axis from the path deck itself, one read at each index load (the kit
 template's 1.72, 6.89 and 27.56 fF with 3.445, 13.78 and 20.67 fF added), and the clock-slew axis from reads
-at 1.25, 5 and 40 ps at 6.89 fF. The 20.67 fF point is there because port 1's access flattens once the latch
+at 1.25, 5, 40 and 160 ps at 6.89 fF (160 ps added on 2026-12-21 by `edgeaccess build --reuse`, whose two new
+runs moved access by +27.5 ps on port 0 and +30.3 ps on port 1 against 40 ps). The 20.67 fF point is there because port 1's access flattens once the latch
 takes over: without it the table read 4.6% under the path deck at 20 fF in the `readpath` bench (12 ps inside its 5% bound). The sense stage's rise does not follow the path
 deck's closely enough to carry the load axis: at 6.89 fF its 10-90% rise was 999 ps against the path deck's
 1209 ps in a one-port build of the same day. The latch law and the stage's load laws are fitted and checked
