@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from edgeaccess import benches, build, cli, flow, kit, sense_stage
+from edgeaccess import benches, build, cli, flow, folders, kit, records, sense_stage
 from edgeaccess.header import Corner, HeaderError, LibertyError, read_header
 from edgeaccess.liberty import read_library
 
@@ -66,35 +66,35 @@ def fake_kit(tmp_path, monkeypatch):
 
 def test_laws_bench_on_a_model_without_ports_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    folder = build.out_folder(MACRO, CORNER)
+    folder = folders.out_folder(MACRO, CORNER)
     folder.mkdir(parents=True)
     shutil.copyfile(CASES / "model_no_ports.json", folder / "model.json")
     setup = SimpleNamespace(macro=MACRO, corner=Corner.parse(CORNER))
     monkeypatch.setattr(sense_stage, "sense_points", no_simulation)
-    with pytest.raises(build.ResultError, match="model.json: the model lacks macro"):
+    with pytest.raises(records.ResultError, match="model.json: the model lacks macro"):
         benches.laws(setup)
 
 
 def test_model_with_no_ports_fails():
     result = json.loads((SAMPLE / "model.json").read_text())
     result["ports"] = {}
-    with pytest.raises(build.ResultError, match="holds ports none"):
-        build.check_result(result, MACRO, CORNER, "model.json")
+    with pytest.raises(records.ResultError, match="holds ports none"):
+        records.check_result(result, MACRO, CORNER, "model.json")
     result["ports"] = {"0": {}}
-    with pytest.raises(build.ResultError, match="holds ports 0, not 0, 1"):
-        build.check_result(result, MACRO, CORNER, "model.json")
+    with pytest.raises(records.ResultError, match="holds ports 0, not 0, 1"):
+        records.check_result(result, MACRO, CORNER, "model.json")
 
 
 @pytest.mark.parametrize("emptied", ["sense_held", "load_checks", "path"])
 def test_model_with_an_empty_list_fails(emptied):
     result = json.loads((SAMPLE / "model.json").read_text())
     result["ports"]["1"][emptied] = []
-    with pytest.raises(build.ResultError, match=f"port 1 has no {emptied}"):
-        build.check_result(result, MACRO, CORNER, "model.json")
+    with pytest.raises(records.ResultError, match=f"port 1 has no {emptied}"):
+        records.check_result(result, MACRO, CORNER, "model.json")
 
 
 def test_committed_model_is_complete():
-    build.load_result(SAMPLE / "model.json", MACRO, CORNER)
+    records.load_result(SAMPLE / "model.json", MACRO, CORNER)
 
 
 def test_law_counts_need_both_kinds_on_every_port():
@@ -123,7 +123,7 @@ def test_build_refuses_a_corner_before_any_run(corner, cause, monkeypatch, capsy
 
 @pytest.mark.parametrize("corner", ["tt_025C_1v95", "ss_n40C_1v28", "ff_100C_1v80"])
 def test_corners_at_the_kit_limits_pass(corner):
-    assert build.check_inputs(MACRO, corner).name == corner
+    assert folders.check_inputs(MACRO, corner).name == corner
 
 
 def test_garbled_shipped_header_fails_before_any_run(fake_kit, monkeypatch, capsys):
@@ -143,13 +143,13 @@ def test_missing_lef_fails_before_any_run(fake_kit, monkeypatch, capsys):
 
 
 def test_fake_kit_passes_whole(fake_kit):
-    assert build.check_inputs(MACRO, CORNER).name == CORNER
+    assert folders.check_inputs(MACRO, CORNER).name == CORNER
 
 
 def test_kit_without_corner_libraries_fails(fake_kit):
     (fake_kit.root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib").unlink()
     with pytest.raises(kit.KitError, match="holds no sky130_fd_sc_hd"):
-        build.check_inputs(MACRO, CORNER)
+        folders.check_inputs(MACRO, CORNER)
 
 
 # the committed sample
@@ -160,7 +160,7 @@ def workspace(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     target = tmp_path / "results" / MACRO / CORNER
     shutil.copytree(SAMPLE, target)
-    source = tmp_path / build.out_folder(MACRO, CORNER)
+    source = tmp_path / folders.out_folder(MACRO, CORNER)
     source.mkdir(parents=True)
     return SimpleNamespace(target=target, source=source, before=snapshot(target))
 
@@ -170,15 +170,15 @@ def snapshot(folder):
 
 
 def test_sample_of_garbage_without_model_leaves_the_sample(workspace):
-    shutil.copyfile(CASES / "garbage.lib", workspace.source / build.library_name(MACRO, CORNER))
+    shutil.copyfile(CASES / "garbage.lib", workspace.source / folders.library_name(MACRO, CORNER))
     shutil.copyfile(CASES / "garbage_errors.md", workspace.source / "errors.md")
-    with pytest.raises(LibertyError, match=build.library_name(MACRO, CORNER)):
+    with pytest.raises(LibertyError, match=folders.library_name(MACRO, CORNER)):
         build.sample(MACRO, CORNER)
     assert snapshot(workspace.target) == workspace.before
 
 
 def test_sample_of_a_model_without_ports_leaves_the_sample(workspace):
-    name = build.library_name(MACRO, CORNER)
+    name = folders.library_name(MACRO, CORNER)
     shutil.copyfile(SAMPLE / name, workspace.source / name)
     shutil.copyfile(SAMPLE / "errors.md", workspace.source / "errors.md")
     shutil.copyfile(CASES / "model_no_ports.json", workspace.source / "model.json")
@@ -187,7 +187,7 @@ def test_sample_of_a_model_without_ports_leaves_the_sample(workspace):
 
 
 def test_sample_without_errors_report_leaves_the_sample(workspace):
-    name = build.library_name(MACRO, CORNER)
+    name = folders.library_name(MACRO, CORNER)
     shutil.copyfile(SAMPLE / name, workspace.source / name)
     shutil.copyfile(SAMPLE / "model.json", workspace.source / "model.json")
     with pytest.raises(LibertyError, match="errors.md"):
@@ -196,7 +196,7 @@ def test_sample_without_errors_report_leaves_the_sample(workspace):
 
 
 def test_sample_replaces_the_folder_whole(workspace):
-    for name in (build.library_name(MACRO, CORNER), "errors.md", "model.json"):
+    for name in (folders.library_name(MACRO, CORNER), "errors.md", "model.json"):
         shutil.copyfile(SAMPLE / name, workspace.source / name)
     (workspace.target / "stale.txt").write_text("left from an earlier sample\n")
     build.sample(MACRO, CORNER)
@@ -205,15 +205,15 @@ def test_sample_replaces_the_folder_whole(workspace):
 
 
 def test_sample_keeps_the_whole_macro_record_unless_the_build_made_one(workspace):
-    for name in (build.library_name(MACRO, CORNER), "errors.md", "model.json"):
+    for name in (folders.library_name(MACRO, CORNER), "errors.md", "model.json"):
         shutil.copyfile(SAMPLE / name, workspace.source / name)
     build.sample(MACRO, CORNER)
-    assert (workspace.target / build.FULL_RECORD).read_bytes() == (SAMPLE / build.FULL_RECORD).read_bytes()
-    record = json.loads((SAMPLE / build.FULL_RECORD).read_text())
+    assert (workspace.target / folders.FULL_RECORD).read_bytes() == (SAMPLE / folders.FULL_RECORD).read_bytes()
+    record = json.loads((SAMPLE / folders.FULL_RECORD).read_text())
     record["generator"] += " again"
-    (workspace.source / build.FULL_RECORD).write_text(json.dumps(record))
+    (workspace.source / folders.FULL_RECORD).write_text(json.dumps(record))
     build.sample(MACRO, CORNER)
-    assert json.loads((workspace.target / build.FULL_RECORD).read_text())["generator"].endswith(" again")
+    assert json.loads((workspace.target / folders.FULL_RECORD).read_text())["generator"].endswith(" again")
 
 
 # harmful cases of a probe of bad inputs (2026-12-20): each must fail with one line naming its cause
@@ -255,8 +255,8 @@ def test_sample_of_a_garbled_model_leaves_the_sample(workspace, capsys):
 
 
 @pytest.mark.parametrize("name, content, cause", [
-    (build.FULL_RECORD, b'{"garbage": tru', "fullread.json is not JSON"),
-    (build.CONSTRAINT_RECORD, b"\xff\xfe{}", "constraints.json is not JSON"),
+    (folders.FULL_RECORD, b'{"garbage": tru', "fullread.json is not JSON"),
+    (folders.CONSTRAINT_RECORD, b"\xff\xfe{}", "constraints.json is not JSON"),
 ])
 def test_sample_of_a_garbled_record_leaves_the_sample(workspace, capsys, name, content, cause):
     built_copy(workspace)
@@ -284,11 +284,11 @@ def last_hex_changed(name):
     return change
 
 
-@pytest.mark.parametrize("name", [build.CONSTRAINT_RECORD, build.CAPACITANCE_RECORD, build.PERIOD_RECORD,
-                                  build.FULL_RECORD])
+@pytest.mark.parametrize("name", [folders.CONSTRAINT_RECORD, folders.CAPACITANCE_RECORD, folders.PERIOD_RECORD,
+                                  folders.FULL_RECORD])
 def test_refit_refuses_a_stale_key_in_a_separate_record(workspace, capsys, name):
     record = json.loads((workspace.target / name).read_text())
-    if name == build.CONSTRAINT_RECORD:
+    if name == folders.CONSTRAINT_RECORD:
         # the last relaxed run, whose deck a refit builds again
         index = max(number for number, (run, _) in enumerate(record["runs"]) if " relaxed #" in run)
         record["runs"].append(record["runs"].pop(index))
@@ -302,7 +302,7 @@ def test_refit_refuses_a_stale_key_in_a_separate_record(workspace, capsys, name)
 
 
 def test_keys_names_a_stale_run_of_a_separate_record(workspace, capsys):
-    edit_json(workspace.target / build.FULL_RECORD, last_hex_changed(build.FULL_RECORD))
+    edit_json(workspace.target / folders.FULL_RECORD, last_hex_changed(folders.FULL_RECORD))
     assert cli.main(["keys"]) == 1
     out = capsys.readouterr().out
     assert "fullread.json: run '" in out and "is stale: its key does not match its own parts" in out
@@ -318,17 +318,17 @@ def test_keys_names_a_stale_run_of_a_separate_record(workspace, capsys):
                      for entry in record["cases"]], ".slice holds no bit"),
 ])
 def test_refit_refuses_a_constraint_record_without_figures(workspace, capsys, change, cause):
-    edit_json(workspace.target / build.CONSTRAINT_RECORD, change)
+    edit_json(workspace.target / folders.CONSTRAINT_RECORD, change)
     refuses(capsys, "refit", cause=cause)
 
 
 def test_refit_refuses_period_searches_of_the_wrong_type(workspace, capsys):
-    edit_json(workspace.target / build.PERIOD_RECORD, lambda record: record.update(searches="searches"))
+    edit_json(workspace.target / folders.PERIOD_RECORD, lambda record: record.update(searches="searches"))
     refuses(capsys, "refit", cause="period.json: searches is \"searches\", not a list")
 
 
 def test_fullread_bench_refuses_runs_of_the_wrong_type(workspace):
-    edit_json(workspace.target / build.FULL_RECORD, lambda record: record.update(runs="runs"))
+    edit_json(workspace.target / folders.FULL_RECORD, lambda record: record.update(runs="runs"))
     from edgeaccess import full_read
     with pytest.raises(full_read.FullReadError, match="fullread.json: runs is \"runs\", not a list"):
         full_read.figures(MACRO, CORNER)
@@ -483,10 +483,10 @@ def test_signoff_netlist_pointing_nowhere_names_the_variable(tmp_path, monkeypat
 
 def test_model_that_is_not_json_names_the_file():
     path = CASES / "model_not_json.json"
-    with pytest.raises(build.ResultError, match=f"{path}: not JSON"):
-        build.load_result(path, MACRO, CORNER)
+    with pytest.raises(records.ResultError, match=f"{path}: not JSON"):
+        records.load_result(path, MACRO, CORNER)
 
 
 def test_model_of_another_corner_fails():
-    with pytest.raises(build.ResultError, match="not .* at tt_100C_1v80"):
-        build.load_result(SAMPLE / "model.json", MACRO, "tt_100C_1v80")
+    with pytest.raises(records.ResultError, match="not .* at tt_100C_1v80"):
+        records.load_result(SAMPLE / "model.json", MACRO, "tt_100C_1v80")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import build, flow, full_read, read_path, records, slicer
+from edgeaccess import flow, full_read, model, read_path, records, slicer
 from edgeaccess.header import Corner
 from edgeaccess.read_path import PathRead
 
@@ -105,7 +105,7 @@ def setup():
 
 def test_reference_reads_move_row_column_select_and_bit(setup):
     views = setup.views
-    tables = read_path.path_reads(0, views.words, views.mux)
+    tables = read_path.path_reads(views.words, views.mux)
     for ours, theirs in zip(full_read.ADDRESSES, tables):
         assert slicer.row_of(ours, views.mux) != slicer.row_of(theirs, views.mux)
         assert ours % views.mux != theirs % views.mux
@@ -179,8 +179,8 @@ def test_a_record_missing_a_port_fails(tmp_path):
                 run["reads"] = [read for read in run["reads"] if read["port"] == 0]
     record, source = stale_copy(tmp_path, change)
     found_reads = full_read.replayed_reads(MACRO, CORNER, record, source)
-    result = build.load_result(ROOT / "results" / MACRO / CORNER / "model.json", MACRO, CORNER)
-    models = {model.port: model for model in build.port_models(result)}
+    result = records.load_result(ROOT / "results" / MACRO / CORNER / "model.json", MACRO, CORNER)
+    models = {model.port: model for model in model.port_models(result)}
     with pytest.raises(full_read.FullReadError, match="no full-deck read of port 1 at 20 ps, 18 fF"):
         full_read.compare(found_reads, models)
 
@@ -216,8 +216,8 @@ def test_a_missing_or_unreadable_record_fails(tmp_path):
 def test_a_cut_miss_stands_on_the_pending_list_with_its_figure():
     record = full_read.load_record(RECORD, MACRO, CORNER)
     found_reads = full_read.replayed_reads(MACRO, CORNER, record, str(RECORD))
-    result = build.load_result(ROOT / "results" / MACRO / CORNER / "model.json", MACRO, CORNER)
-    figures = full_read.compare(found_reads, {model.port: model for model in build.port_models(result)})
+    result = records.load_result(ROOT / "results" / MACRO / CORNER / "model.json", MACRO, CORNER)
+    figures = full_read.compare(found_reads, {model.port: model for model in model.port_models(result)})
     pending = (ROOT / "signoff" / "pending").read_text().splitlines()
     listed = [line for line in pending if line.startswith("plan:fullread")]
     if figures["fullread_path_misses"]:

@@ -14,7 +14,7 @@ PS = 1e-12
 def tt_transitions(port):
     """The tt fit's dout transitions of one port at the largest table slew, as the build takes them."""
     result = json.loads(COMMITTED.read_text())
-    port_model = {item.port: item for item in build.port_models(result)}[port]
+    port_model = {item.port: item for item in model.port_models(result)}[port]
     slew = model.SLEWS_NS[-1] * 1e-9
     return {figure: [port_model.value(figure, slew, load) for load in LOADS]
             for figure in ("rise_transition", "fall_transition")}

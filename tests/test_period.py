@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from edgeaccess import flow, measure, period
+from edgeaccess import flow, measure, model, period
 from edgeaccess.header import Corner
 from edgeaccess.period import Phases, ProbeDeck, RecordError, Search, SearchError, judge
 
@@ -300,7 +300,7 @@ def test_references_are_the_calculator_at_the_probe_point():
 
     result = json.loads(open(COMMITTED).read())
     refs = period.references(result)
-    for port_model in build.port_models(result):
+    for port_model in model.port_models(result):
         assert refs[port_model.port] == (port_model.value("access", 5e-12, 6.89e-15),
                                          port_model.value("reset", 5e-12, 6.89e-15))
     # on the grid, so the path read at 5 ps and 6.89 fF itself, the worse of the two histories

@@ -7,14 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import build, figures, flow, read_path, records, runs, sense, sense_stage
+from edgeaccess import build, figures, flow, folders, read_path, records, runs, sense, sense_stage
 from edgeaccess.header import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 CORNER = "tt_025C_1v80"
 SAMPLE = ROOT / "results" / MACRO / CORNER
-LIBRARY = build.library_name(MACRO, CORNER)
+LIBRARY = folders.library_name(MACRO, CORNER)
 
 PATH_READ = {"port": 0, "slew": 5e-12, "cload": 6.89e-15, "access": 2.074e-9, "rise_transition": 1.127e-9,
              "reset": 1.985e-9, "fall_transition": 0.35e-9, "before_en": True, "dv": 1.057,
@@ -257,12 +257,12 @@ def test_refit_refuses_a_stale_deck(tmp_path, monkeypatch):
                                               ('{"ports": {}}', "lacks macro")])
 def test_fresh_and_refit_need_a_whole_model(tmp_path, monkeypatch, content, message):
     monkeypatch.chdir(tmp_path)
-    folder = build.committed_folder(MACRO, CORNER)
+    folder = folders.committed_folder(MACRO, CORNER)
     folder.mkdir(parents=True)
     if content is not None:
         (folder / "model.json").write_text(content)
     for command in (build.fresh, build.refit, build.keys):
-        with pytest.raises(build.ResultError, match=message):
+        with pytest.raises(records.ResultError, match=message):
             command(MACRO, CORNER)
 
 

@@ -8,14 +8,12 @@ import pytest
 from edgeaccess import runs
 from edgeaccess.ngspice import read_spinit
 from edgeaccess.runs import (
-    BisectError,
     Cache,
     Job,
     Ledger,
     Point,
     RunError,
     available_memory_gb,
-    bisect,
     model_digest,
     path_slots,
     point_keys,
@@ -366,44 +364,3 @@ def test_ledger_table():
         "| bitline | 0 | 2 | 0.0 |",
         "| Total | 4 | 3 | 1.8 |",
     ]
-
-
-# bisection
-
-def counted(function):
-    calls = []
-
-    def wrapper(x):
-        calls.append(x)
-        return function(x)
-
-    return wrapper, calls
-
-
-def test_bisect_finds_the_crossing_either_way():
-    rising, calls = counted(lambda x: x - 0.3)
-    assert abs(bisect(rising, 0.0, 1.0, 0.125, 3) - 0.3) <= 0.0625
-    assert len(calls) == 5
-    falling, _ = counted(lambda x: 0.3 - x)
-    assert abs(bisect(falling, 0.0, 1.0, 0.125, 3) - 0.3) <= 0.0625
-
-
-def test_bisect_one_step_short_raises():
-    with pytest.raises(BisectError, match="within 2 steps"):
-        bisect(lambda x: x - 0.3, 0.0, 1.0, 0.125, 2)
-
-
-def test_bisect_without_bracket_raises():
-    with pytest.raises(BisectError, match="no sign change"):
-        bisect(lambda x: x + 1.0, 0.0, 1.0, 0.01, 20)
-    with pytest.raises(BisectError, match="no sign change"):
-        bisect(lambda x: -x - 1.0, 0.0, 1.0, 0.01, 20)
-
-
-def test_bisect_rejects_bad_input():
-    with pytest.raises(BisectError, match="NaN"):
-        bisect(lambda x: float("nan"), 0.0, 1.0, 0.01, 20)
-    with pytest.raises(BisectError, match="lo < hi"):
-        bisect(lambda x: x, 1.0, 1.0, 0.01, 20)
-    with pytest.raises(BisectError, match="stop"):
-        bisect(lambda x: x, 0.0, 1.0, 0.0, 20)

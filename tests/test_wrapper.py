@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import build, liberty, sta
+from edgeaccess import liberty, model, sta
 from edgeaccess.benches import BenchError, compare_wrapper
 from edgeaccess.liberty import ToolError
 
@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.fixture(scope="module")
 def models():
-    return {model.port: model for model in build.port_models(json.loads((SAMPLE / "model.json").read_text()))}
+    return {model.port: model for model in model.port_models(json.loads((SAMPLE / "model.json").read_text()))}
 
 
 @pytest.fixture(scope="module")

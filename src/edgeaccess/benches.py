@@ -7,8 +7,8 @@ import os
 import re
 from pathlib import Path
 
-from . import (build, capacitance, flow, full_read, liberty, model, netlist, period, read_path, sense_stage, sequential,
-               shipped, sta)
+from . import (build, capacitance, flow, folders, full_read, liberty, model, netlist, period, read_path, records,
+               sense_stage, sequential, shipped, sta)
 from .header import Corner, LibertyError, read_text
 from .load import PiecewiseLoad
 from .sense import SenseLaw
@@ -82,12 +82,12 @@ def setup_from_signoff(macro: str, cores: int | None) -> flow.Setup:
 
 def readpath(setup: flow.Setup) -> dict:
     corner = setup.corner.name
-    path = build.out_folder(setup.macro, corner) / build.library_name(setup.macro, corner)
+    path = folders.out_folder(setup.macro, corner) / folders.library_name(setup.macro, corner)
     if not path.is_file():
         raise BenchError(f"{path} is missing; the build writes it before signoff runs")
     library = liberty.read_library(path)
-    result = build.load_result(path.with_name("model.json"), setup.macro, corner)
-    models = {port_model.port: port_model for port_model in build.port_models(result)}
+    result = records.load_result(path.with_name("model.json"), setup.macro, corner)
+    models = {port_model.port: port_model for port_model in model.port_models(result)}
     points = [(slew * 1e-9, load * 1e-12) for slew, load in TABLE_CHECKS]
     reads = read_path.path_points(setup, points)
     return compare_tables(library.tables, reads, models, str(path))
@@ -135,8 +135,8 @@ def compare_tables(tables: dict, reads: list, models: dict, source: str = "the l
 
 def laws(setup: flow.Setup) -> dict:
     corner = setup.corner.name
-    source = build.out_folder(setup.macro, corner) / "model.json"
-    result = build.load_result(source, setup.macro, corner)
+    source = folders.out_folder(setup.macro, corner) / "model.json"
+    result = records.load_result(source, setup.macro, corner)
     rows = []
     for port, entry in sorted(result["ports"].items()):
         held, loads = law_checks(entry)
@@ -206,8 +206,8 @@ STAGE_LOAD = 24e-15
 
 def stage(setup: flow.Setup) -> dict:
     """The stage laws against the path deck: the sense law with s_en driven early, and the kept load laws."""
-    source = build.out_folder(setup.macro, setup.corner.name) / "model.json"
-    ports = build.load_result(source, setup.macro, setup.corner.name)["ports"]
+    source = folders.out_folder(setup.macro, setup.corner.name) / "model.json"
+    ports = records.load_result(source, setup.macro, setup.corner.name)["ports"]
     load_slew = ports["0"]["load_slew"]
     rows = latch_rows(read_path.early_points(setup, list(EARLY_OFFSETS)), ports)
     rows += load_rows(read_path.path_points(setup, [(load_slew, flow.C_REF), (load_slew, STAGE_LOAD)]), ports)
@@ -217,8 +217,8 @@ def stage(setup: flow.Setup) -> dict:
 def kit_sense(setup: flow.Setup, kit_netlist) -> dict:
     """The stage deck's sense amplifier against the kit's own subcircuit as the signed-off netlist writes it, under
     the same ideal ramps, at one differential a port."""
-    source = build.out_folder(setup.macro, setup.corner.name) / "model.json"
-    ports = build.load_result(source, setup.macro, setup.corner.name)["ports"]
+    source = folders.out_folder(setup.macro, setup.corner.name) / "model.json"
+    ports = records.load_result(source, setup.macro, setup.corner.name)["ports"]
     targets = {int(port): round((entry["sense_law"]["dv_min"] + entry["sense_law"]["dv_max"]) / 2, 2)
                for port, entry in ports.items()}
     return kit_sense_figures(pair_rows(sense_stage.pair_points(setup, kit_netlist, targets)), ports)
@@ -305,7 +305,7 @@ TABLE_DIRECTIONS = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall":
 def sense(setup: flow.Setup) -> dict:
     """Each written dout arc's timing type and sense against the edges that the path deck shows."""
     corner = setup.corner.name
-    path = build.out_folder(setup.macro, corner) / build.library_name(setup.macro, corner)
+    path = folders.out_folder(setup.macro, corner) / folders.library_name(setup.macro, corner)
     if not path.is_file():
         raise BenchError(f"{path} is missing; the build writes it before signoff runs")
     arcs = [arc for arc in liberty.read_library(path).arcs if arc.bus.startswith("dout")]
@@ -352,10 +352,10 @@ def compare_senses(arcs: list, deck_edges: list) -> dict:
 def shipped_figures(setup: flow.Setup) -> dict:
     """Written arcs whose tables miss the kit's shipped Liberty, and each compared table's median."""
     corner = setup.corner.name
-    path = build.out_folder(setup.macro, corner) / build.library_name(setup.macro, corner)
+    path = folders.out_folder(setup.macro, corner) / folders.library_name(setup.macro, corner)
     written = build.arc_tables(liberty.read_library(path).arcs)
-    result = build.load_result(path.with_name("model.json"), setup.macro, corner)
-    every = build.arc_tables(build.arcs(build.port_models(result)))
+    result = records.load_result(path.with_name("model.json"), setup.macro, corner)
+    every = build.arc_tables(build.arcs(model.port_models(result)))
     kit = liberty.shipped_tables(setup.views.liberty)
     return compare_shipped(written, every, kit)
 
@@ -380,12 +380,12 @@ def compare_shipped(written: dict, every: dict, kit: dict) -> dict:
 def constraint_figures(macro: str, corner: str) -> dict:
     """The written setup and hold tables at the grid's centre against the path deck's bisection of the same bus,
     from the committed record, whose relaxed runs are built again and their keys compared."""
-    path = build.out_folder(macro, corner) / build.library_name(macro, corner)
+    path = folders.out_folder(macro, corner) / folders.library_name(macro, corner)
     if not path.is_file():
         raise BenchError(f"{path} is missing; the build writes it before signoff runs")
-    source = build.committed_folder(macro, corner) / build.CONSTRAINT_RECORD
+    source = folders.committed_folder(macro, corner) / folders.CONSTRAINT_RECORD
     record = sequential.load_record(source, macro, corner)
-    stale = sequential.relaxed_keys(flow.Setup(macro, build.check_inputs(macro, corner)), record, str(source))
+    stale = sequential.relaxed_keys(flow.Setup(macro, folders.check_inputs(macro, corner)), record, str(source))
     if stale:
         raise BenchError(f"{len(stale)} runs are stale or missing, the first: {stale[0]}; run edgeaccess "
                          "constraints again")
@@ -410,7 +410,7 @@ def compare_constraints(written, centre: list[dict]) -> dict:
 
 
 def built_library(macro: str, corner: str) -> Path:
-    path = build.out_folder(macro, corner) / build.library_name(macro, corner)
+    path = folders.out_folder(macro, corner) / folders.library_name(macro, corner)
     if not path.is_file():
         raise BenchError(f"{path} is missing; the build writes it before signoff runs")
     return path
@@ -428,9 +428,9 @@ def capacitance_figures(setup: flow.Setup) -> dict:
     macro, corner = setup.macro, setup.corner.name
     path = built_library(macro, corner)
     library = liberty.read_library(path)
-    kit_setup = flow.Setup(macro, build.check_inputs(macro, corner))
+    kit_setup = flow.Setup(macro, folders.check_inputs(macro, corner))
     inputs = [pin for port in (0, 1) for pin in capacitance.port_inputs(kit_setup, port)]
-    source = build.committed_folder(macro, corner) / build.CAPACITANCE_RECORD
+    source = folders.committed_folder(macro, corner) / folders.CAPACITANCE_RECORD
     record = capacitance.load_record(source, macro, corner, inputs)
     stale = capacitance.stale_runs(kit_setup, record, str(source))
     if stale:
@@ -439,10 +439,10 @@ def capacitance_figures(setup: flow.Setup) -> dict:
     [fresh] = capacitance.measure_ports(setup, [(FRESH_CAPACITANCE_PORT, capacitance.RAMP)])
     measured = dict(record["pins"])
     measured.update({pin.pin: {"rise": pin.rise, "fall": pin.fall} for pin in fresh})
-    result = build.load_result(path.with_name("model.json"), macro, corner)
+    result = records.load_result(path.with_name("model.json"), macro, corner)
     structure = liberty.read_structure(setup.views.liberty)
     expected = capacitance.liberty_attributes(measured)
-    expected.update(build.dout_limits(structure, library.header, build.port_models(result), {}))
+    expected.update(build.dout_limits(structure, library.header, model.port_models(result), {}))
     return compare_capacitances(library.pin_attributes or {}, expected,
                                 {pin.pin: record["pins"][pin.pin] for pin in fresh}, measured)
 
@@ -476,11 +476,11 @@ def period_figures(setup: flow.Setup) -> dict:
     verdict against the record's."""
     macro, corner = setup.macro, setup.corner.name
     path = built_library(macro, corner)
-    result = build.load_result(path.with_name("model.json"), macro, corner)
+    result = records.load_result(path.with_name("model.json"), macro, corner)
     refs = period.references(result)
-    source = build.committed_folder(macro, corner) / build.PERIOD_RECORD
+    source = folders.committed_folder(macro, corner) / folders.PERIOD_RECORD
     record = period.load_record(source, macro, corner, refs)
-    kit_setup = flow.Setup(macro, build.check_inputs(macro, corner))
+    kit_setup = flow.Setup(macro, folders.check_inputs(macro, corner))
     stale = period.stale_runs(kit_setup, record, str(source))
     if stale:
         raise BenchError(f"{len(stale)} runs are stale or missing, the first: {stale[0]}; run edgeaccess "
@@ -538,8 +538,8 @@ def wrapper_figures(setup: flow.Setup) -> dict:
     each path's own clock slew and load."""
     macro, corner = setup.macro, setup.corner.name
     path = built_library(macro, corner)
-    result = build.load_result(path.with_name("model.json"), macro, corner)
-    models = {port_model.port: port_model for port_model in build.port_models(result)}
+    result = records.load_result(path.with_name("model.json"), macro, corner)
+    models = {port_model.port: port_model for port_model in model.port_models(result)}
     folder = Path(os.environ["SIGNOFF_DIR"]) / "wrapper"
     folder.mkdir(parents=True, exist_ok=True)
     alone, with_sdf = sta.write_wrapper(path, models, folder)

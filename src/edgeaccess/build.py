@@ -10,94 +10,11 @@ import textwrap
 from dataclasses import asdict
 from pathlib import Path
 
-from . import (budget, capacitance, figures, flow, kit, liberty, load, model, period, read_path, records,
-               sense_stage, sequential, shipped, sta)
+from . import (budget, capacitance, figures, flow, folders, full_read, kit, liberty, load, model, period, read_path,
+               records, sense_stage, sequential, shipped, sta)
 from .header import Corner, LibertyError, read_header, read_text
-from .ngspice import DEFAULT_LIBRARY, read_spinit
 from .sense import FitError, SenseLaw
 from .table import Table
-
-PORTS = (0, 1)
-
-
-class ResultError(ValueError):
-    pass
-
-
-# What characterise() writes for each port
-PORT_KEYS = ("path", "mechanism", "law_delay", "load_slew", "sense_law", "sense_fitted", "sense_held",
-             "read_failures", "worst_at_smallest", "stage_check",
-             "sense_floor", "sense_misses", "load_laws", "load_lines", "load_checks")
-RESULT_KEYS = ("macro", "corner", "c_ref", "ports", "runs", "shipped_medians", "left_out_arcs", "no_kit_reference")
-
-
-def check_inputs(macro: str, corner_name: str) -> Corner:
-    """Everything a build reads from the kit, checked before the first run."""
-    views = kit.views(macro)
-    corner = Corner.parse(corner_name)
-    kit.check_corner(corner, kit.shipped_corners())
-    kit.model_header(corner)
-    read_header(views.liberty)
-    liberty.read_structure(views.liberty)
-    liberty.lef_area(views.lef, macro)
-    read_spinit()
-    if not Path(DEFAULT_LIBRARY).is_file():
-        raise kit.KitError(f"{DEFAULT_LIBRARY} is missing; ngspice must be built with --with-ngshared")
-    return corner
-
-
-def check_result(result, macro: str, corner: str, source: str) -> dict:
-    """A model as build writes it: both ports, each with its path reads, sense points and load checks."""
-    if not isinstance(result, dict):
-        raise ResultError(f"{source}: the model is not a JSON object")
-    missing = [key for key in RESULT_KEYS if key not in result]
-    if missing:
-        raise ResultError(f"{source}: the model lacks {', '.join(missing)}")
-    if (result["macro"], result["corner"]) != (macro, corner):
-        raise ResultError(f"{source}: the model is of {result['macro']} at {result['corner']}, "
-                          f"not {macro} at {corner}")
-    ports = result["ports"]
-    if not isinstance(ports, dict) or sorted(ports) != [str(port) for port in PORTS]:
-        found = ", ".join(sorted(ports)) if isinstance(ports, dict) and ports else "none"
-        raise ResultError(f"{source}: the model holds ports {found}, not {', '.join(map(str, PORTS))}")
-    for port, entry in sorted(ports.items()):
-        missing = [key for key in PORT_KEYS if key not in entry]
-        if missing:
-            raise ResultError(f"{source}: port {port} lacks {', '.join(missing)}")
-        for key in ("path", "sense_fitted", "sense_held", "load_checks"):
-            if not entry[key]:
-                raise ResultError(f"{source}: port {port} has no {key}")
-    if not isinstance(result["runs"], list) or not result["runs"]:
-        raise ResultError(f"{source}: the model holds no runs")
-    for run in result["runs"]:
-        missing = [key for key in ("run", "type", "key", "reads", *records.KEY_PARTS)
-                   if not isinstance(run, dict) or key not in run]
-        if missing:
-            name = run.get("run", "unnamed") if isinstance(run, dict) else "unnamed"
-            raise ResultError(f"{source}: run '{name}' lacks {', '.join(missing)}")
-    return result
-
-
-def load_result(path: Path, macro: str, corner: str) -> dict:
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ResultError(f"{path} is missing; run the build first") from None
-    except UnicodeDecodeError as error:
-        raise ResultError(f"{path}: byte {error.start} is not UTF-8 text") from None
-    try:
-        result = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise ResultError(f"{path}: not JSON ({error})") from None
-    return check_result(result, macro, corner, str(path))
-
-
-def out_folder(macro: str, corner: str) -> Path:
-    return Path("build") / macro / corner
-
-
-def library_name(macro: str, corner: str) -> str:
-    return f"{macro}__{corner}.lib"
 
 
 def path_interval(reads) -> float:
@@ -217,16 +134,16 @@ def characterise(setup: flow.Setup) -> dict:
     points += [(load_slew, cload) for cload in flow.LOAD_INDEX if cload != flow.C_REF]
     path = read_path.path_points(setup, points)
     intervals = {port: path_interval([read for read in path if read.port == port and read.cload == flow.C_REF])
-                 for port in PORTS}
+                 for port in records.PORTS}
 
     # coarse sense sweep, then the fine sweep
     coarse_pairs = [(delay, flow.C_REF) for delay in sense_stage.SENSE_DELAYS]
-    coarse = sense_stage.sense_batches(setup, {port: coarse_pairs for port in PORTS}, "coarse")
+    coarse = sense_stage.sense_batches(setup, {port: coarse_pairs for port in records.PORTS}, "coarse")
     fine = sense_stage.sense_batches(setup, {port: [(delay, flow.C_REF) for delay in sense_stage.fine_delays(coarse[port])]
-                                      for port in PORTS}, "fine")
+                                      for port in records.PORTS}, "fine")
     stage_laws = stage_load_laws(setup, intervals)
 
-    for port in PORTS:
+    for port in records.PORTS:
         sweep = coarse[port] + fine[port]
         failures = [sense_stage.failure_name(setup.corner.name, port, read) for read in sweep if not read.resolved]
         invariant = sense_stage.worst_at_smallest(sweep)
@@ -246,14 +163,6 @@ def characterise(setup: flow.Setup) -> dict:
         }
     result["runs"] = setup.records
     return result
-
-
-def port_models(result: dict) -> list[model.PortModel]:
-    models = []
-    for port, entry in sorted(result["ports"].items()):
-        reads = [read_path.PathRead(**read) if isinstance(read, dict) else read for read in entry["path"]]
-        models.append(model.port_model(int(port), reads, result["c_ref"], entry["load_slew"]))
-    return models
 
 
 def arcs(models: list[model.PortModel]) -> list[liberty.Arc]:
@@ -277,8 +186,8 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     structure = liberty.read_structure(views.liberty)
     area = liberty.lef_area(views.lef, setup.macro)
     out.mkdir(parents=True, exist_ok=True)
-    path = out / library_name(setup.macro, setup.corner.name)
-    every = arcs(port_models(result))
+    path = out / folders.library_name(setup.macro, setup.corner.name)
+    every = arcs(model.port_models(result))
     found = shipped.medians(arc_tables(every), liberty.shipped_tables(views.liberty))
     dropped = shipped.left_out(found)
     result["shipped_medians"] = found
@@ -303,7 +212,7 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     if record is not None:
         checks = period.clock_checks(record)
         result["period"] = {"record": record_digest(record), "searches": record["searches"]}
-    attributes = dout_limits(structure, header, port_models(result), result)
+    attributes = dout_limits(structure, header, model.port_models(result), result)
     record = capacitance_record(setup)
     if record is not None:
         attributes.update(capacitance.liberty_attributes(record["pins"]))
@@ -481,20 +390,20 @@ def check_tools(path: Path, result: dict) -> None:
     wrapper with it and with the SDF written beside it."""
     liberty.check_opensta(path)
     liberty.check_yosys(path)
-    sta.write_wrapper(path, {port_model.port: port_model for port_model in port_models(result)}, path.parent)
+    sta.write_wrapper(path, {port_model.port: port_model for port_model in model.port_models(result)}, path.parent)
 
 
 def build(macro: str, corner_name: str, out: Path | None = None, cores: int | None = None,
           reuse: bool = False) -> Path:
     """With `reuse`, every run whose key a committed run of the corner has is taken from the committed sample, so
     that a point added to a grid costs only its own runs."""
-    corner = check_inputs(macro, corner_name)
+    corner = folders.check_inputs(macro, corner_name)
     committed = {}
     if reuse:
-        source = committed_folder(macro, corner_name) / "model.json"
-        committed = {run["key"]: run for run in load_result(source, macro, corner_name)["runs"]}
+        source = folders.committed_folder(macro, corner_name) / "model.json"
+        committed = {run["key"]: run for run in records.load_result(source, macro, corner_name)["runs"]}
     setup = flow.Setup(macro, corner, cores=cores, reuse=committed)
-    out = out or out_folder(macro, corner_name)
+    out = out or folders.out_folder(macro, corner_name)
     result = characterise(setup)
     path = write_outputs(setup, result, out)
     check_tools(path, result)
@@ -503,48 +412,22 @@ def build(macro: str, corner_name: str, out: Path | None = None, cores: int | No
     return path
 
 
-# Records made apart from the build, beside the committed sample: the whole-macro reference reads and the setup
-# and hold searches
-FULL_RECORD = "fullread.json"
-CONSTRAINT_RECORD = "constraints.json"
-PERIOD_RECORD = "period.json"
-CAPACITANCE_RECORD = "capacitance.json"
-SEPARATE_RECORDS = (FULL_RECORD, CONSTRAINT_RECORD, PERIOD_RECORD, CAPACITANCE_RECORD)
-
-
-def model_source(macro: str, corner: str) -> Path:
-    """The corner's model: the build folder's, or else the committed one."""
-    for folder in (out_folder(macro, corner), committed_folder(macro, corner)):
-        if (folder / "model.json").is_file():
-            return folder / "model.json"
-    raise ResultError(f"{macro} {corner} has no model.json in the build folder or under results/; build it first")
-
-
 def constraint_record(macro: str, corner: str) -> dict | None:
     """The setup and hold record of the corner: the build folder's, made by `edgeaccess constraints`, or else the
     committed one; None where neither exists."""
-    path = separate_record(macro, corner, CONSTRAINT_RECORD)
+    path = folders.separate_record(macro, corner, folders.CONSTRAINT_RECORD)
     return None if path is None else sequential.load_record(path, macro, corner)
 
 
-def separate_record(macro: str, corner: str, name: str) -> Path | None:
-    """A record made apart from the build: the build folder's, or else the committed one; None where neither
-    exists."""
-    for folder in (out_folder(macro, corner), committed_folder(macro, corner)):
-        if (folder / name).is_file():
-            return folder / name
-    return None
-
-
 def period_record(setup: flow.Setup, result: dict) -> dict | None:
-    path = separate_record(setup.macro, setup.corner.name, PERIOD_RECORD)
+    path = folders.separate_record(setup.macro, setup.corner.name, folders.PERIOD_RECORD)
     if path is None:
         return None
     return period.load_record(path, setup.macro, setup.corner.name, period.references(result))
 
 
 def capacitance_record(setup: flow.Setup) -> dict | None:
-    path = separate_record(setup.macro, setup.corner.name, CAPACITANCE_RECORD)
+    path = folders.separate_record(setup.macro, setup.corner.name, folders.CAPACITANCE_RECORD)
     if path is None:
         return None
     inputs = [pin for port in (0, 1) for pin in capacitance.port_inputs(setup, port)]
@@ -576,10 +459,6 @@ def record_digest(record: dict) -> str:
     return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
 
 
-def committed_folder(macro: str, corner: str) -> Path:
-    return Path("results") / macro / corner
-
-
 # The fixed fresh sample: the path reads at the reference load at three clock slews, and the first fine-sweep job
 # of each port
 FRESH_PATHS = tuple(f"path slew {slew:g}ps load {flow.C_REF * 1e15:g}fF after opposite" for slew in (1.25, 5, 40))
@@ -593,9 +472,9 @@ def in_fresh_sample(label: str) -> bool:
 def replayed(macro: str, corner_name: str, strict: bool, cores: int | None = None, fresh=None,
              source: Path | None = None) -> flow.Setup:
     """A set-up that replays the runs of `source`, the committed model unless another is named."""
-    corner = check_inputs(macro, corner_name)
-    source = source or committed_folder(macro, corner_name) / "model.json"
-    result = load_result(source, macro, corner_name)
+    corner = folders.check_inputs(macro, corner_name)
+    source = source or folders.committed_folder(macro, corner_name) / "model.json"
+    result = records.load_result(source, macro, corner_name)
     replay = records.Replay(result["runs"], str(source), strict=strict, fresh=fresh)
     return flow.Setup(macro, corner, cores=cores, replay=replay)
 
@@ -603,22 +482,20 @@ def replayed(macro: str, corner_name: str, strict: bool, cores: int | None = Non
 def stale_records(setup: flow.Setup, result: dict) -> list[str]:
     """Every run of every record made apart from the build that the current code can build again, its key against
     the record's; a line for each one that is stale or missing."""
-    from . import full_read
-
     macro, corner = setup.macro, setup.corner.name
     lines = []
-    path = separate_record(macro, corner, CONSTRAINT_RECORD)
+    path = folders.separate_record(macro, corner, folders.CONSTRAINT_RECORD)
     if path is not None:
         lines += sequential.relaxed_keys(setup, sequential.load_record(path, macro, corner), str(path))
-    path = separate_record(macro, corner, CAPACITANCE_RECORD)
+    path = folders.separate_record(macro, corner, folders.CAPACITANCE_RECORD)
     if path is not None:
-        inputs = [pin for port in PORTS for pin in capacitance.port_inputs(setup, port)]
+        inputs = [pin for port in records.PORTS for pin in capacitance.port_inputs(setup, port)]
         lines += capacitance.stale_runs(setup, capacitance.load_record(path, macro, corner, inputs), str(path))
-    path = separate_record(macro, corner, PERIOD_RECORD)
+    path = folders.separate_record(macro, corner, folders.PERIOD_RECORD)
     if path is not None:
         record = period.load_record(path, macro, corner, period.references(result))
         lines += period.stale_runs(setup, record, str(path))
-    path = separate_record(macro, corner, FULL_RECORD)
+    path = folders.separate_record(macro, corner, folders.FULL_RECORD)
     if path is not None:
         lines += full_read.stale_runs(macro, corner, full_read.load_record(path, macro, corner), str(path))
     return lines
@@ -635,7 +512,7 @@ def refit(macro: str, corner_name: str, out: Path | None = None, source: Path | 
     stale = stale_records(setup, result)
     if stale:
         raise records.RecordError(f"{stale[0]} ({len(stale)} in all); run the command that made the record again")
-    path = write_outputs(setup, result, out or out_folder(macro, corner_name))
+    path = write_outputs(setup, result, out or folders.out_folder(macro, corner_name))
     check_tools(path, result)
     print(f"refit {len(setup.records)} committed runs; wrote {path}")
     return path
@@ -687,15 +564,15 @@ def sample(macro: str, corner: str) -> Path:
     refit from the build folder writes the same figures."""
     kit.views(macro)
     Corner.parse(corner)
-    source = out_folder(macro, corner)
-    library = source / library_name(macro, corner)
+    source = folders.out_folder(macro, corner)
+    library = source / folders.library_name(macro, corner)
     read = liberty.read_library(library)
     if read.cell != macro:
         raise LibertyError(f"{library}: the cell is {read.cell}, not {macro}")
     report = source / "errors.md"
     if not read_text(report, "error report").strip():
-        raise ResultError(f"{report} is empty")
-    load_result(source / "model.json", macro, corner)
+        raise records.ResultError(f"{report} is empty")
+    records.load_result(source / "model.json", macro, corner)
 
     # A refit from the build folder's runs loads every record with its own loader and checks every key, and must
     # give the model and report that the build folder holds.
@@ -703,14 +580,14 @@ def sample(macro: str, corner: str) -> Path:
         try:
             refit(macro, corner, Path(scratch), source / "model.json")
         except (ValueError, RuntimeError, OSError) as error:
-            raise ResultError(f"the build folder does not refit, so nothing was sampled: {error}") from None
+            raise records.ResultError(f"the build folder does not refit, so nothing was sampled: {error}") from None
         for name in ("model.json", "errors.md", library.name):
             problems = figures.compare(source / name, Path(scratch) / name)
             if problems:
-                raise ResultError(f"{source / name} is not what a refit from the build folder's runs writes "
+                raise records.ResultError(f"{source / name} is not what a refit from the build folder's runs writes "
                                   f"({problems[0]}, {len(problems)} in all), so nothing was sampled")
 
-    target = committed_folder(macro, corner)
+    target = folders.committed_folder(macro, corner)
     staged = target.with_name(f".{corner}.new")
     retired = target.with_name(f".{corner}.old")
     for folder in (staged, retired):
@@ -720,7 +597,7 @@ def sample(macro: str, corner: str) -> Path:
         shutil.copyfile(source / name, staged / name)
     # the whole-macro and constraint records are made apart from the build, so a committed one stays unless a new
     # one was made
-    for name in SEPARATE_RECORDS:
+    for name in folders.SEPARATE_RECORDS:
         for folder in (source, target):
             if (folder / name).is_file():
                 shutil.copyfile(folder / name, staged / name)

@@ -9,7 +9,7 @@ from string import Template
 
 import numpy as np
 
-from . import flow, kit, measure, netlist, read_path, records, runs
+from . import flow, folders, kit, measure, netlist, read_path, records, runs
 from .flow import C_REF, Setup
 from .header import Corner, parse_liberty, read_text
 from .read_path import Clocking, net, path_reads
@@ -104,7 +104,7 @@ def source(pin: str) -> str:
 def capacitance_deck(setup: Setup, port: int, ramp: float = RAMP) -> CapacitanceDeck:
     """The path deck with the other port idle and every input of `port` moved in turn, the clock last."""
     views = setup.views
-    first, second = path_reads(0, views.words, views.mux)
+    first, second = path_reads(views.words, views.mux)
     moves = port_moves(setup, port, ramp)
     steps = {}
     for move in moves:
@@ -190,9 +190,8 @@ def relative(value: float, reference: float) -> float:
 
 
 def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
-    from . import build
 
-    setup = Setup(macro, build.check_inputs(macro, corner), cores=cores)
+    setup = Setup(macro, folders.check_inputs(macro, corner), cores=cores)
     port0, port1, slow = measure_ports(setup, record_plan())
     pins = {pin.pin: {"rise": pin.rise, "fall": pin.fall} for pin in port0 + port1}
     check = [{"pin": pin.pin, "rise_pct": relative(pin.rise, pins[pin.pin]["rise"]),
@@ -200,7 +199,7 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
     record = {"generator": f"edgeaccess capacitance --macro {macro} --corner {corner}",
               "macro": macro, "corner": corner, "method": method(), "pins": pins,
               "slow_ramp_check": {"port": CHECK_PORT, "pins": check}}
-    return flow.write_record(setup, build.out_folder(macro, corner) / build.CAPACITANCE_RECORD, record)
+    return flow.write_record(setup, folders.out_folder(macro, corner) / folders.CAPACITANCE_RECORD, record)
 
 
 def load_record(path: Path, macro: str, corner: str, inputs: list[str]) -> dict:

@@ -4,10 +4,9 @@ at the same address and points, and the calculator against them."""
 from __future__ import annotations
 
 import json
-from dataclasses import asdict
 from pathlib import Path
 
-from . import build, flow, measure, read_path, records
+from . import flow, folders, measure, model, read_path, records
 from .read_path import HISTORIES, PathRead
 
 # History and measured words of the reference reads, and the bit read
@@ -28,7 +27,7 @@ FIGURES = ("access", "reset", "rise_transition", "fall_transition")
 GATE_PCT = 10.0
 CUT_BOUND_PCT = 5.0
 
-RECORD = build.FULL_RECORD
+RECORD = folders.FULL_RECORD
 
 
 class FullReadError(ValueError):
@@ -71,15 +70,15 @@ def reads(setup: flow.Setup) -> dict[tuple[float, float, str], list[PathRead]]:
 # Record
 
 def record_path(macro: str, corner: str, folder: Path | None = None) -> Path:
-    return (folder or build.committed_folder(macro, corner)) / RECORD
+    return (folder or folders.committed_folder(macro, corner)) / RECORD
 
 
 def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
     """Run the reference reads and write their record into the build folder, each run with its CPU seconds."""
-    setup = flow.Setup(macro, build.check_inputs(macro, corner), cores=cores)
+    setup = flow.Setup(macro, folders.check_inputs(macro, corner), cores=cores)
     reads(setup)
     earlier = {}
-    for folder in (build.out_folder(macro, corner), build.committed_folder(macro, corner)):
+    for folder in (folders.out_folder(macro, corner), folders.committed_folder(macro, corner)):
         path = record_path(macro, corner, folder)
         if path.is_file():
             earlier |= {run["key"]: run for run in json.loads(path.read_text())["runs"]}
@@ -98,7 +97,7 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
     record = {"generator": f"edgeaccess fullread --macro {macro} --corner {corner}",
               "macro": macro, "corner": corner, "addresses": list(ADDRESSES), "bit": BIT,
               "points": [list(point) for point in POINTS], "runs": runs}
-    path = record_path(macro, corner, build.out_folder(macro, corner))
+    path = record_path(macro, corner, folders.out_folder(macro, corner))
     flow.write_json(path, record)
     print(setup.ledger.table())
     print(f"wrote {path}")
@@ -122,7 +121,7 @@ def load_record(path: Path, macro: str, corner: str) -> dict:
 
 def replayed_reads(macro: str, corner: str, record: dict, source: str) -> dict:
     """The recorded reads, each run's key regenerated from the current code and kit; a stale run fails."""
-    setup = flow.Setup(macro, build.check_inputs(macro, corner),
+    setup = flow.Setup(macro, folders.check_inputs(macro, corner),
                        replay=records.Replay(record["runs"], source, strict=True))
     found = reads(setup)
     unused = setup.replay.unused()
@@ -134,7 +133,7 @@ def replayed_reads(macro: str, corner: str, record: dict, source: str) -> dict:
 def stale_runs(macro: str, corner: str, record: dict, source: str) -> list[str]:
     """Every run of the record built again and its key compared; a line for each run that is stale, missing or no
     longer asked for."""
-    setup = flow.Setup(macro, build.check_inputs(macro, corner),
+    setup = flow.Setup(macro, folders.check_inputs(macro, corner),
                        replay=records.Replay(record["runs"], source, strict=False))
     try:
         reads(setup)
@@ -185,12 +184,6 @@ def figures(macro: str, corner: str) -> dict:
     path = record_path(macro, corner)
     record = load_record(path, macro, corner)
     found = replayed_reads(macro, corner, record, str(path))
-    result = build.load_result(build.out_folder(macro, corner) / "model.json", macro, corner)
-    models = {port_model.port: port_model for port_model in build.port_models(result)}
+    result = records.load_result(folders.out_folder(macro, corner) / "model.json", macro, corner)
+    models = {port_model.port: port_model for port_model in model.port_models(result)}
     return compare(found, models)
-
-
-def summary(found: dict) -> list[dict]:
-    """The recorded crossings of each port, for the docs."""
-    return [{"slew": slew, "load": cload, "deck": kind, **asdict(read)} for (slew, cload, kind), group in
-            sorted(found.items()) for read in group]

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .load import PiecewiseLoad
+from .read_path import PathRead
 from .table import Table
 
 # Index values of the kit's CELL_TABLE template, in ns and pF, with points added where 5% between points needs them
@@ -103,3 +104,12 @@ def max_capacitance(loads: list[float], transitions: dict[str, list[float]], lim
         if crossings:
             return min(crossings)
     return loads[-1]
+
+
+def port_models(result: dict) -> list[PortModel]:
+    """Each port's model from a build's result, as model.json holds it."""
+    models = []
+    for port, entry in sorted(result["ports"].items()):
+        reads = [PathRead(**read) if isinstance(read, dict) else read for read in entry["path"]]
+        models.append(port_model(int(port), reads, result["c_ref"], entry["load_slew"]))
+    return models

@@ -354,9 +354,6 @@ class Session:
             return np.zeros(0)
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
 
-    def vectors(self, names) -> dict[str, np.ndarray]:
-        return {name: self.vector(name) for name in names}
-
     def variable(self, name: str) -> str | None:
         """Value of a `set` variable, '' for a flag, None when it is not set."""
         for line in self.command("set"):
@@ -364,11 +361,6 @@ class Session:
             if match and match.group(1) == name:
                 return match.group(2).strip()
         return None
-
-    def alter(self, device: str, value, parameter: str | None = None) -> list[str]:
-        if parameter is None:
-            return self.command(f"alter {device} = {value}")
-        return self.command(f"alter {device} {parameter} = {value}")
 
     def alterparam(self, name: str, value, subckt: str | None = None) -> list[str]:
         prefix = f"{subckt} " if subckt else ""

@@ -5,8 +5,9 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import flow, measure, read_path, records, runs
+from . import flow, folders, measure, read_path, records, runs
 from .flow import C_REF, Setup
+from .model import port_models
 from .read_path import Clocking, path_reads
 from .slicer import column_of, row_of
 
@@ -63,7 +64,7 @@ class Phases:
 def stored_words(setup: Setup) -> dict[str, list[int]]:
     """Each bit of words A and B as the path deck stores them."""
     views = setup.views
-    first, second = path_reads(0, views.words, views.mux)
+    first, second = path_reads(views.words, views.mux)
     column = column_of(second, 0, views.mux)
     rows = {row_of(first, views.mux): 0, row_of(second, views.mux): 1}
     words = {}
@@ -85,7 +86,7 @@ class ProbeDeck:
 def probe_deck(setup: Setup, phases: Phases) -> ProbeDeck:
     """Both ports on one clock through the cycles of CYCLES, with dout bit 0 of each port at LOAD."""
     views = setup.views
-    first, second = path_reads(0, views.words, views.mux)
+    first, second = path_reads(views.words, views.mux)
     address = {"A": first, "B": second}
     address_bits = (views.words - 1).bit_length()
     ramp = SLEW / 0.8
@@ -223,8 +224,6 @@ def judge(wave: dict, deck: ProbeDeck, port: int, vdd: float, access: float, res
 
 def references(result: dict) -> dict[int, tuple[float, float]]:
     """The calculator's access and reset of each port at SLEW and LOAD (s), which the written tables give there."""
-    from .build import port_models
-
     return {model.port: (model.value("access", SLEW, LOAD), model.value("reset", SLEW, LOAD))
             for model in port_models(result)}
 
@@ -353,10 +352,9 @@ def method() -> dict:
 
 
 def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
-    from . import build
 
-    setup = Setup(macro, build.check_inputs(macro, corner), cores=cores)
-    result = build.load_result(build.model_source(macro, corner), macro, corner)
+    setup = Setup(macro, folders.check_inputs(macro, corner), cores=cores)
+    result = records.load_result(folders.model_source(macro, corner), macro, corner)
     refs = references(result)
     first = seeds(result)
     widths = [Search(port, kind, first[kind] - SEED_WINDOW_PS, first[kind] + SEED_WINDOW_PS)
@@ -375,7 +373,7 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
               "searches": [{"port": search.port, "kind": search.kind, "passing_ps": search.passing(),
                             "failing_ps": search.failing()} for search in widths + periods],
               "probes": probes}
-    return flow.write_record(setup, build.out_folder(macro, corner) / build.PERIOD_RECORD, record)
+    return flow.write_record(setup, folders.out_folder(macro, corner) / folders.PERIOD_RECORD, record)
 
 
 # Record and Liberty

@@ -253,7 +253,7 @@ class PathRead:
     history: str | None = None
 
 
-def path_reads(port: int, words: int, mux: int) -> tuple[int, int]:
+def path_reads(words: int, mux: int) -> tuple[int, int]:
     """History and measured addresses: rows 1 and 5 of column select 0 (bit 0 in physical column 0)."""
     first, second = 1 * mux, 5 * mux
     if second >= words:
@@ -269,7 +269,7 @@ def path_job(setup: Setup, slew: float, cload: float, history: str, *, addresses
     The tables' reads use `path_reads` and bit 0; `addresses` and `bit` move the read elsewhere, and `whole`
     reads the uncut macro."""
     views = setup.views
-    first, second = addresses or path_reads(0, views.words, views.mux)
+    first, second = addresses or path_reads(views.words, views.mux)
     clocking = Clocking(PERIOD, HIGH, slew, measured_low=MEASURED_LOW)
     deck = path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
                      port=0, first=first, second=second, bit=bit, data=1, history=history, clocking=clocking,
@@ -381,7 +381,7 @@ def early_job(setup: Setup, offsets: dict[int, float], history: str) -> tuple[ru
     """Both ports read at the load slew and the reference load, each port's sense enable rising `offsets[port]`
     after the measured clock fall."""
     views = setup.views
-    first, second = path_reads(0, views.words, views.mux)
+    first, second = path_reads(views.words, views.mux)
     clocking = Clocking(PERIOD, HIGH, EARLY_SLEW, measured_low=MEASURED_LOW)
     fall = clocking.edges(3)[3][0]
     deck = path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,

@@ -32,6 +32,19 @@ class RecordError(ValueError):
     pass
 
 
+class ResultError(ValueError):
+    pass
+
+
+PORTS = (0, 1)
+
+# What the build writes for each port, and for the corner
+PORT_KEYS = ("path", "mechanism", "law_delay", "load_slew", "sense_law", "sense_fitted", "sense_held",
+             "read_failures", "worst_at_smallest", "stage_check",
+             "sense_floor", "sense_misses", "load_laws", "load_lines", "load_checks")
+RESULT_KEYS = ("macro", "corner", "c_ref", "ports", "runs", "shipped_medians", "left_out_arcs", "no_kit_reference")
+
+
 def run_name(job: runs.Job, point: int) -> str:
     return f"{job.label} #{point}"
 
@@ -210,3 +223,51 @@ def read_record(path: Path, macro: str, corner: str, fields: dict[str, str], com
 def method_changes(current: dict, recorded: dict) -> list[str]:
     """The settings of a search or measurement that differ between the code and a record."""
     return sorted(name for name in set(current) | set(recorded) if current.get(name) != recorded.get(name))
+
+
+# The model that a build writes
+
+def check_result(result, macro: str, corner: str, source: str) -> dict:
+    """A model as build writes it: both ports, each with its path reads, sense points and load checks."""
+    if not isinstance(result, dict):
+        raise ResultError(f"{source}: the model is not a JSON object")
+    missing = [key for key in RESULT_KEYS if key not in result]
+    if missing:
+        raise ResultError(f"{source}: the model lacks {', '.join(missing)}")
+    if (result["macro"], result["corner"]) != (macro, corner):
+        raise ResultError(f"{source}: the model is of {result['macro']} at {result['corner']}, "
+                          f"not {macro} at {corner}")
+    ports = result["ports"]
+    if not isinstance(ports, dict) or sorted(ports) != [str(port) for port in PORTS]:
+        found = ", ".join(sorted(ports)) if isinstance(ports, dict) and ports else "none"
+        raise ResultError(f"{source}: the model holds ports {found}, not {', '.join(map(str, PORTS))}")
+    for port, entry in sorted(ports.items()):
+        missing = [key for key in PORT_KEYS if key not in entry]
+        if missing:
+            raise ResultError(f"{source}: port {port} lacks {', '.join(missing)}")
+        for key in ("path", "sense_fitted", "sense_held", "load_checks"):
+            if not entry[key]:
+                raise ResultError(f"{source}: port {port} has no {key}")
+    if not isinstance(result["runs"], list) or not result["runs"]:
+        raise ResultError(f"{source}: the model holds no runs")
+    for run in result["runs"]:
+        missing = [key for key in ("run", "type", "key", "reads", *KEY_PARTS)
+                   if not isinstance(run, dict) or key not in run]
+        if missing:
+            name = run.get("run", "unnamed") if isinstance(run, dict) else "unnamed"
+            raise ResultError(f"{source}: run '{name}' lacks {', '.join(missing)}")
+    return result
+
+
+def load_result(path: Path, macro: str, corner: str) -> dict:
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ResultError(f"{path} is missing; run the build first") from None
+    except UnicodeDecodeError as error:
+        raise ResultError(f"{path}: byte {error.start} is not UTF-8 text") from None
+    try:
+        result = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ResultError(f"{path}: not JSON ({error})") from None
+    return check_result(result, macro, corner, str(path))

@@ -16,7 +16,6 @@ import signal
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable
 
 import numpy as np
 
@@ -34,10 +33,6 @@ SHARED_CACHE = "EDGEACCESS_CACHE"
 
 
 class RunError(NgspiceError):
-    pass
-
-
-class BisectError(RuntimeError):
     pass
 
 
@@ -648,48 +643,3 @@ def run_jobs(jobs: list[Job], cores: int | None = None, *, root: str | os.PathLi
         run_pending(batch, pending, cache, ledger, cores, path_limit, root / "build" / "runs", library, spinit)
 
     return batch.results
-
-
-# count-limited search
-
-def bisect(fn: Callable[[float], float], lo: float, hi: float, stop: float, max_steps: int) -> float:
-    """The point in [lo, hi] where `fn` changes sign, to within `stop`.
-
-    Every step costs a simulation, so the number of steps is capped rather than
-    the time spent.
-    """
-    if not lo < hi:
-        raise BisectError(f"bisection needs lo < hi, got {lo!r} and {hi!r}")
-    if not stop > 0 or max_steps < 0:
-        raise BisectError(f"bisection needs stop > 0 and max_steps >= 0, got {stop!r} and {max_steps!r}")
-
-    def value_at(x: float) -> float:
-        value = float(fn(x))
-        if math.isnan(value):
-            raise BisectError(f"bisection function is NaN at {x!r}")
-        return value
-
-    low_value, high_value = value_at(lo), value_at(hi)
-    if low_value == 0:
-        return lo
-    if high_value == 0:
-        return hi
-    if (low_value < 0) == (high_value < 0):
-        raise BisectError(
-            f"no sign change between {lo!r} ({low_value:g}) and {hi!r} ({high_value:g})"
-        )
-
-    steps = 0
-    while hi - lo > stop:
-        if steps == max_steps:
-            raise BisectError(f"bisection did not reach {stop:g} within {max_steps} steps")
-        middle = (lo + hi) / 2
-        value = value_at(middle)
-        steps += 1
-        if value == 0:
-            return middle
-        if (value < 0) == (low_value < 0):
-            lo, low_value = middle, value
-        else:
-            hi = middle
-    return (lo + hi) / 2

@@ -65,7 +65,6 @@ def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, c
         raise ValueError(f"history must be one of {', '.join(HISTORIES)}, not {history!r}")
     first_data = 1 - data if history == "opposite" else data
     rows = kit["bitcell_array"]
-    width = len([port_name for port_name in rows.ports if port_name.startswith("wl_0_")])
     column_cells = cut(kit, "bitcell_array", lambda instance: int(CELL.match(instance.name)[2]) == column)
     extra = column_cells.replace("bitcell_array" + CUT, "stage_column")
     precharge, mux = PORT_CELLS[port]
@@ -130,8 +129,7 @@ def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, c
         wl_ramp=f"{wl_ramp:.6g}", en_ramp=f"{en_ramp:.6g}", history_end=f"{HISTORY_END:.6g}",
         read_start=f"{read_start:.6g}", reset_start=f"{reset_start:.6g}", instances="\n".join(instances),
         initial="\n".join(initial), saves=" ".join(f"v({node})" for node in probes.values()))
-    windows = {"read": read_start, "reset": reset_start, "stop": reset_start + STAGE_STOP - RESET_START,
-               "width": width, "data": data}
+    windows = {"read": read_start, "reset": reset_start, "data": data}
     return StageDeck(text, probes, windows)
 
 
@@ -221,7 +219,7 @@ def worst_at_smallest(reads: list[SenseRead]) -> str | None:
 
 def sense_stage(setup: Setup, port: int, tdelay: float, history: str, data: int = 1) -> StageDeck:
     views = setup.views
-    first, second = path_reads(port, views.words, views.mux)
+    first, second = path_reads(views.words, views.mux)
     return sense_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
                       port=port, column=0, first_row=first // views.mux, second_row=second // views.mux, data=data,
                       history=history, cload=C_REF, tdelay=tdelay, wl_ramp=WL_RAMP, en_ramp=EN_RAMP)

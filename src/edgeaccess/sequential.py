@@ -8,7 +8,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 from string import Template
 
-from . import flow, measure, read_path, records, runs
+from . import flow, folders, measure, read_path, records, runs
 from .flow import C_REF, Setup
 from .netlist import Netlist, NetlistError
 from .read_path import net, pwl
@@ -298,7 +298,7 @@ def path_job(setup: Setup, case: Case, offsets: dict[str, float], round_name: st
     read's address, with the whole bank on the flop outputs and dout at C_ref."""
     views = setup.views
     pins = port_pins(setup.kit, setup.macro, case.port)
-    first, second = read_path.path_reads(0, views.words, views.mux)
+    first, second = read_path.path_reads(views.words, views.mux)
     clocking = read_path.Clocking(read_path.PERIOD, read_path.HIGH, case.clock_slew,
                                   measured_low=read_path.MEASURED_LOW)
     measured = clocking.edges(3)[2][0]
@@ -471,9 +471,7 @@ def by_bus(values: dict[str, float]) -> dict[str, dict]:
 def earlier_record(macro: str, corner: str) -> dict | None:
     """The corner's record made with this method on a grid whose slews are all still in the grid: the build
     folder's, or else the committed one. Its points are kept and only the new ones searched."""
-    from . import build
-
-    path = build.separate_record(macro, corner, build.CONSTRAINT_RECORD)
+    path = folders.separate_record(macro, corner, folders.CONSTRAINT_RECORD)
     if path is None:
         return None
     record = records.read_record(path, macro, corner, {"method": "object", "cases": "list"}, "constraints",
@@ -488,9 +486,7 @@ def earlier_record(macro: str, corner: str) -> dict | None:
 
 
 def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
-    from . import build
-
-    setup = flow.Setup(macro, build.check_inputs(macro, corner), cores=cores)
+    setup = flow.Setup(macro, folders.check_inputs(macro, corner), cores=cores)
     earlier = earlier_record(macro, corner)
     kept, path_figures, earlier_runs = {}, {}, []
     if earlier is not None:
@@ -518,7 +514,7 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
     # each run by name and key only: its reads are the bisection's own steps, which the figures above sum up
     record = {"generator": f"edgeaccess constraints --macro {macro} --corner {corner}",
               "macro": macro, "corner": corner, "method": method(), "cases": figures}
-    return flow.write_record(setup, build.out_folder(macro, corner) / build.CONSTRAINT_RECORD, record,
+    return flow.write_record(setup, folders.out_folder(macro, corner) / folders.CONSTRAINT_RECORD, record,
                              earlier_runs)
 
 

@@ -13,7 +13,7 @@ from edgeaccess.header import Corner
 
 def job(setup, port, both):
     views = setup.views
-    first, second = read_path.path_reads(port, views.words, views.mux)
+    first, second = read_path.path_reads(views.words, views.mux)
     clocking = read_path.Clocking(read_path.PERIOD, read_path.HIGH, 5e-12, measured_low=read_path.MEASURED_LOW)
     deck = read_path.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
                             setup.corner.name, port=port, first=first, second=second, bit=0, data=1, history="opposite",

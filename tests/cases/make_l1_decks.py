@@ -20,7 +20,7 @@ RESET_START = 6.2e-9
 def main() -> int:
     setup = flow.Setup("sky130_sram_1kbyte_1rw1r_32x256_8", Corner.parse("tt_025C_1v80"))
     for data, name in ((0, "l1_read0_after1.sp"), (1, "l1_read1_after0.sp")):
-        first, second = read_path.path_reads(0, setup.views.words, setup.views.mux)
+        first, second = read_path.path_reads(setup.views.words, setup.views.mux)
         deck = sense_stage.sense_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
                                       setup.corner.name, port=0, column=0, first_row=first // setup.views.mux,
                                       second_row=second // setup.views.mux, data=data, history="opposite",

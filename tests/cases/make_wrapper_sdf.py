@@ -10,7 +10,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from edgeaccess import build, sta
+from edgeaccess import model, sta
 
 ROOT = Path(__file__).resolve().parents[2]
 SAMPLE = ROOT / "results" / "sky130_sram_1kbyte_1rw1r_32x256_8" / "tt_025C_1v80"
@@ -26,7 +26,7 @@ def halve(value: str) -> str:
 
 
 def main():
-    models = {model.port: model for model in build.port_models(json.loads((SAMPLE / "model.json").read_text()))}
+    models = {model.port: model for model in model.port_models(json.loads((SAMPLE / "model.json").read_text()))}
     with tempfile.TemporaryDirectory() as folder:
         sta.write_wrapper(LIBRARY, models, Path(folder))
         text = (Path(folder) / "sram_wrapper.sdf").read_text()

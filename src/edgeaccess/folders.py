@@ -1,0 +1,62 @@
+"""Where a corner's build and committed sample live, the records made apart from the build, and the inputs that
+a build reads from the kit, checked before its first run."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import kit, liberty
+from .header import Corner, read_header
+from .ngspice import DEFAULT_LIBRARY, read_spinit
+from .records import ResultError
+
+# Records made apart from the build, beside the committed sample
+FULL_RECORD = "fullread.json"
+CONSTRAINT_RECORD = "constraints.json"
+PERIOD_RECORD = "period.json"
+CAPACITANCE_RECORD = "capacitance.json"
+SEPARATE_RECORDS = (FULL_RECORD, CONSTRAINT_RECORD, PERIOD_RECORD, CAPACITANCE_RECORD)
+
+
+def out_folder(macro: str, corner: str) -> Path:
+    return Path("build") / macro / corner
+
+
+def committed_folder(macro: str, corner: str) -> Path:
+    return Path("results") / macro / corner
+
+
+def library_name(macro: str, corner: str) -> str:
+    return f"{macro}__{corner}.lib"
+
+
+def model_source(macro: str, corner: str) -> Path:
+    """The corner's model: the build folder's, or else the committed one."""
+    for folder in (out_folder(macro, corner), committed_folder(macro, corner)):
+        if (folder / "model.json").is_file():
+            return folder / "model.json"
+    raise ResultError(f"{macro} {corner} has no model.json in the build folder or under results/; build it first")
+
+
+def separate_record(macro: str, corner: str, name: str) -> Path | None:
+    """A record made apart from the build: the build folder's, or else the committed one; None where neither
+    exists."""
+    for folder in (out_folder(macro, corner), committed_folder(macro, corner)):
+        if (folder / name).is_file():
+            return folder / name
+    return None
+
+
+def check_inputs(macro: str, corner_name: str) -> Corner:
+    """Everything a build reads from the kit, checked before the first run."""
+    views = kit.views(macro)
+    corner = Corner.parse(corner_name)
+    kit.check_corner(corner, kit.shipped_corners())
+    kit.model_header(corner)
+    read_header(views.liberty)
+    liberty.read_structure(views.liberty)
+    liberty.lef_area(views.lef, macro)
+    read_spinit()
+    if not Path(DEFAULT_LIBRARY).is_file():
+        raise kit.KitError(f"{DEFAULT_LIBRARY} is missing; ngspice must be built with --with-ngshared")
+    return corner
