@@ -19,10 +19,11 @@ The prices are CPU seconds at the fast kind's costs under `taskset -c 0,1`. The 
 on the fast kind on 2026-12-20. In the rows a path run costs 110 s, because three path runs of one step spread by
 8% (218 to 235 CPU s in the fresh sample of the CI of 98334d3). A sense point costs 16 s, a run of the sense
 amplifier pair 5 s, a period probe (five cycles of about 3.7 ns) 160 s and port 1's capacitance run 90 s, each
-from that CI's CPU log divided by its speed. The set-up and tests are priced at 400 s, because the 852 tests took
-722 CPU s on two cores on 2026-12-21 (`pytest -q` under `taskset -c 2,3`), 347 s at that machine's speed of 2.08,
-and the set-up adds about 30 s. Every path-deck and sense-stage point runs after either history, so
-a point is two runs; the fresh sample repeats only the runs after the opposite data.
+from that CI's CPU log divided by its speed. The set-up and tests are priced at 450 s. The step took 316 to 392 s at
+the fast kind's prices in the three CIs of 2026-12-21 (634 CPU s at a speed of 2.008 in the CI of 930b170, 835 at
+2.487 in that of 3794450, 806 at 2.056 in that of 0cf51c4), because its CPU time follows the machine's load less
+closely than a path read does, so the price leaves 15% over the largest. Every path-deck and sense-stage point
+runs after either history, so a point is two runs; the fresh sample repeats only the runs after the opposite data.
 
 `.ci/run` writes the CPU seconds of each of its steps into a CPU log, and every bench, and every command that a
 planted fault runs in its copy of the project, adds its own line there (`measured as`). signoff's own checks are
@@ -36,7 +37,7 @@ Speed yardstick: 105 CPU s, the fresh sample's first path read.
 
 | item | measured as | runs | CPU s each | CPU s |
 |---|---|---:|---:|---:|
-| set-up and tests | `step tests` |  |  | 400 |
+| set-up and tests | `step tests` |  |  | 450 |
 | keys and refit of tt | `step keys and refit` |  |  | 30 |
 | fresh sample at tt, path reads | `step fresh` | 3 | 110 | 330 |
 | fresh sample at tt, sense points | `step fresh` | 6 | 16 | 96 |
@@ -66,7 +67,7 @@ Speed yardstick: 105 CPU s, the fresh sample's first path read.
 | fault 2, `readpath` bench, its runs from the cache | `fault bench readpath tt_025C_1v80` |  |  | 15 |
 | fault 3, `capacitance` bench, its run from the cache | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
 | fault 4, `sense` bench, its runs from the cache | `fault bench sense tt_025C_1v80` |  |  | 15 |
-| total | | | | 3,022 |
+| total | | | | 3,072 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,
@@ -83,6 +84,12 @@ CPU s, a speed of 2.077 against the yardstick, so the run cost 2,396 CPU s at th
 step failed on the fresh sample (873 CPU s against 387 scaled to 804) and the `laws` bench (449 against 212 scaled
 to 440), because a sense point was priced at 12 s and costs 14 to 15 s at the fast kind's prices; the prices above
 come from this run.
+
+Three later CIs of 2026-12-21 under `taskset -c 0,1`, `2,3` and `4,5` beside each other's runs ended with SIGNOFF
+PASS, faults 4 of 4 and no budget problem: the CI of 930b170 (these prices) in 2,657 s and 4,754 CPU s at a speed
+of 2.008 (2,368 CPU s at the fast kind's prices), that of 3794450 (the records' checks and the 160-ps slews) in
+3,056 s and 5,305 CPU s at 2.487 (2,133), and that of 0cf51c4 (folders below the arcs) in 2,758 s and 4,724 CPU s
+at 2.056 (2,298), each to the end of `signoff run`.
 
 | item | CPU s | at the fast kind's prices |
 |---|---:|---:|
