@@ -96,6 +96,39 @@ def test_unpriced_item_fails(tmp_path):
     assert "'bench laws tt_025C_1v80' used 3 CPU s and has no price" in problem
 
 
+SHARED = TABLE.replace(
+    "| `readpath` bench | `bench readpath tt_025C_1v80` | 2 | 100 | 200 |",
+    "| `readpath` bench | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` | 2 | 100 | 200 |\n"
+    "| `sense` bench | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` | | | 10 |").replace(
+    "| total | | | | 740 |", "| total | | | | 750 |")
+
+
+@pytest.mark.parametrize("readpath, sense", [(200.0, 10.0), (10.0, 200.0)])
+def test_benches_that_share_runs_are_held_together_whichever_ran_them(tmp_path, readpath, sense):
+    log = scaled(1.0, **{"bench readpath tt_025C_1v80": readpath, "bench sense tt_025C_1v80": sense,
+                         "step signoff": 40.0 + readpath + sense})
+    assert budget.check(document(tmp_path, SHARED), log)[0] == []
+    # 1% more on either bench takes the pair past its price of 210
+    log["bench readpath tt_025C_1v80"] += 2.1
+    [problem] = budget.check(document(tmp_path, SHARED), log)[0]
+    assert problem.startswith("'bench readpath tt_025C_1v80 + bench sense tt_025C_1v80' used 212 CPU s")
+
+
+def test_a_shared_row_with_a_member_unmeasured_fails(tmp_path):
+    log = scaled(1.0)
+    [problem] = budget.check(document(tmp_path, SHARED), log)[0]
+    assert "no measurement of 'bench sense tt_025C_1v80'" in problem
+
+
+def test_a_log_item_in_two_sums_fails(tmp_path):
+    text = SHARED.replace("| `sense` bench | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` |",
+                          "| `sense` bench | `bench sense tt_025C_1v80` |")
+    log = scaled(1.0, **{"bench readpath tt_025C_1v80": 190.0, "bench sense tt_025C_1v80": 5.0, "step signoff": 235.0})
+    [problem] = budget.check(document(tmp_path, text), log)[0]
+    assert problem == ("'bench sense tt_025C_1v80' is measured in both "
+                       "'bench readpath tt_025C_1v80 + bench sense tt_025C_1v80' and 'bench sense tt_025C_1v80'")
+
+
 def test_total_must_be_the_sum(tmp_path):
     path = document(tmp_path, TABLE.replace("| total | | | | 740 |", "| total | | | | 1,000 |"))
     assert "add up to 740 CPU s, the total says 1000" in budget.check(path, scaled(1.0))[0][0]
@@ -126,6 +159,8 @@ def test_total_just_past_the_limit_fails(tmp_path):
     (("| `step tests` |", "| |"), "does not say what it is measured as"),
     (("Speed yardstick: 100 CPU s", "Speed: 100 CPU s"), "one line 'Speed yardstick"),
     (("Speed yardstick: 100 CPU s", "Speed yardstick: 0 CPU s"), "must be positive"),
+    (("| `step tests` |", "| `step tests` + |"), "names an empty or repeated item"),
+    (("| `step tests` |", "| `step tests` + `step tests` |"), "names an empty or repeated item"),
 ])
 def test_garbled_budget_fails(tmp_path, edit, message):
     with pytest.raises(budget.BudgetError, match=message):
@@ -232,8 +267,12 @@ def test_bench_minutes_leave_room_at_the_slow_kinds_prices():
 
     config = tomllib.loads((ROOT / "signoff" / "edgeaccess.toml").read_text())
     rows = budget.read(ROOT / "doc" / "budget.md")[0]
+    rows_by_item = {row.item: row for row in rows}
     for bench in config["bench"]:
-        price = sum(row.cpu for row in rows if row.measured == f"bench {bench['name']} tt_025C_1v80")
+        # the bench's own rows, and the readpath bench's grid point for the benches that may run it first
+        price = sum(row.cpu for row in rows if row.item.startswith(f"`{bench['name']}` bench"))
         assert price > 0, bench["name"]
+        if bench["name"] in ("sense", "stage"):
+            price += rows_by_item["`readpath` bench, path reads at three points"].each * len(read_path.HISTORIES)
         # on two cores the runs take price * SLOW_KIND / 2 seconds, which must be under half of the minutes
         assert price * SLOW_KIND / 2 < bench["minutes"] * 60 / 2, bench["name"]

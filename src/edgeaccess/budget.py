@@ -34,6 +34,10 @@ class BudgetError(ValueError):
     pass
 
 
+# A row measured as the sum of several log items names them joined by this, each in backticks
+JOIN = " + "
+
+
 @dataclass(frozen=True)
 class Row:
     item: str
@@ -41,6 +45,11 @@ class Row:
     runs: int | None
     each: float | None
     cpu: float
+
+    @property
+    def members(self) -> tuple[str, ...]:
+        """The log items whose sum this row is measured as."""
+        return tuple(self.measured.split(JOIN))
 
 
 def number(text: str, what: str) -> float:
@@ -89,7 +98,10 @@ def read(path: str | Path) -> tuple[list[Row], float, float]:
             continue
         if not measured:
             raise BudgetError(f"{path}: '{item}' does not say what it is measured as")
-        row = Row(item, measured.strip("`"), int(number(runs, item)) if runs else None,
+        members = [part.strip().strip("`") for part in measured.split(JOIN.strip())]
+        if not all(members) or len(set(members)) != len(members):
+            raise BudgetError(f"{path}: '{item}' is measured as '{measured}', which names an empty or repeated item")
+        row = Row(item, JOIN.join(members), int(number(runs, item)) if runs else None,
                   number(each, item) if each else None, number(cpu, item))
         if (row.runs is None) != (row.each is None):
             raise BudgetError(f"{path}: '{item}' gives runs or CPU s each, but not both")
@@ -150,14 +162,25 @@ def check(path: str | Path, measured: dict[str, float]) -> tuple[list[str], floa
     prices: dict[str, float] = {}
     for row in rows:
         prices[row.measured] = prices.get(row.measured, 0.0) + row.cpu
+    # Benches that share runs through the cache are measured together: whichever starts first runs them
+    owner: dict[str, str] = {}
+    for name in prices:
+        for member in name.split(JOIN):
+            if member in owner:
+                problems.append(f"'{member}' is measured in both '{owner[member]}' and '{name}'")
+            owner.setdefault(member, name)
     items = attributed(measured)
     for name, price in prices.items():
-        if name not in items:
-            problems.append(f"'{name}' has a price of {price:g} CPU s but no measurement")
-        elif items[name] > price * speed:
-            problems.append(f"'{name}' used {items[name]:.0f} CPU s, over its price of {price:g} scaled by the "
+        missing = [member for member in name.split(JOIN) if member not in items]
+        if missing:
+            problems.append(f"'{name}' has a price of {price:g} CPU s but no measurement of "
+                            f"{', '.join(repr(member) for member in missing)}")
+            continue
+        used = sum(items[member] for member in name.split(JOIN))
+        if used > price * speed:
+            problems.append(f"'{name}' used {used:.0f} CPU s, over its price of {price:g} scaled by the "
                             f"speed {speed:.3f} to {price * speed:.0f}")
-    for name in sorted(set(items) - set(prices)):
+    for name in sorted(set(items) - set(owner)):
         problems.append(f"'{name}' used {items[name]:.0f} CPU s and has no price")
     return problems, speed
 

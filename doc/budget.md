@@ -11,7 +11,10 @@ From the refit on, every command of one CI run shares one run cache, empty at th
 Two benches that need the same run take it from whichever ran it first, and a bench that finds another process
 running it waits for that process. The `readpath` bench's grid point (5 ps, 6.89 fF) is the `sense` bench's point
 and the `stage` bench's reference read, and the copies of the planted faults whose patch leaves the decks alone
-(faults 2, 3 and 4) find every run in the cache. The fresh sample never reads a cache.
+(faults 2, 3 and 4) find every run in the cache. The fresh sample never reads a cache. signoff starts the benches
+beside each other, so which of the three pays for the shared point differs from run to run: in the CI of 6498f93
+on record the `sense` bench ran it (456 CPU s against the 10 priced for a bench whose runs come from the cache)
+and CI failed. The three are therefore held against their prices together, as the sum of their three lines.
 
 ## CI budget
 
@@ -26,7 +29,8 @@ closely than a path read does, so the price leaves 15% over the largest. Every p
 runs after either history, so a point is two runs; the fresh sample repeats only the runs after the opposite data.
 
 `.ci/run` writes the CPU seconds of each of its steps into a CPU log, and every bench, and every command that a
-planted fault runs in its copy of the project, adds its own line there (`measured as`). signoff's own checks are
+planted fault runs in its copy of the project, adds its own line there (`measured as`; a row measured as several
+lines joined by `+` is held against their sum, and a line may stand in one such sum only). signoff's own checks are
 its step less those lines. `edgeaccess budget` then holds each item against its price scaled by this machine's
 speed, which is the CPU time of the fresh sample's first path read against the yardstick below, so that a slow
 machine passes and an item that grew fails. It also fails when an item has no measurement or a measurement has no
@@ -42,16 +46,16 @@ Speed yardstick: 105 CPU s, the fresh sample's first path read.
 | fresh sample at tt, path reads | `step fresh` | 3 | 110 | 330 |
 | fresh sample at tt, sense points | `step fresh` | 6 | 16 | 96 |
 | fresh sample at tt, netlist and decks | `step fresh` |  |  | 15 |
-| `readpath` bench, path reads at three points | `bench readpath tt_025C_1v80` | 6 | 110 | 660 |
-| `readpath` bench, netlist and decks | `bench readpath tt_025C_1v80` |  |  | 20 |
+| `readpath` bench, path reads at three points | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 6 | 110 | 660 |
+| `readpath` bench, netlist and decks | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 20 |
 | `laws` bench, two sense points and two loads a port | `bench laws tt_025C_1v80` | 16 | 16 | 256 |
 | `laws` bench, netlist and decks | `bench laws tt_025C_1v80` |  |  | 20 |
-| `stage` bench, early-enable path reads | `bench stage tt_025C_1v80` | 2 | 110 | 220 |
-| `stage` bench, path reads at 24 fF | `bench stage tt_025C_1v80` | 2 | 110 | 220 |
-| `stage` bench, netlist and decks | `bench stage tt_025C_1v80` |  |  | 20 |
+| `stage` bench, early-enable path reads | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 2 | 110 | 220 |
+| `stage` bench, path reads at 24 fF | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 2 | 110 | 220 |
+| `stage` bench, netlist and decks | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 20 |
 | `kitsense` bench, sense amplifier pairs | `bench kitsense tt_025C_1v80` | 2 | 5 | 10 |
 | `kitsense` bench, netlist and decks | `bench kitsense tt_025C_1v80` |  |  | 10 |
-| `sense` bench, its runs from the cache | `bench sense tt_025C_1v80` |  |  | 10 |
+| `sense` bench, netlist and decks (its point is the `readpath` bench's) | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 10 |
 | `shipped` bench | `bench shipped tt_025C_1v80` |  |  | 10 |
 | `fullread` bench, its eight decks built again for their keys | `bench fullread tt_025C_1v80` |  |  | 15 |
 | `constraints` bench, 80 decks built again for their keys | `bench constraints tt_025C_1v80` |  |  | 15 |
