@@ -10,7 +10,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from edgeaccess import benches, build, cli, flow, folders, kit, records, sense_stage
+from edgeaccess import (benches, build, capacitance, cli, flow, folders, full_read, kit, period, records, sense_stage,
+                        sequential)
 from edgeaccess.header import Corner, HeaderError, LibertyError, read_header
 from edgeaccess.liberty import read_library
 
@@ -208,12 +209,12 @@ def test_sample_keeps_the_whole_macro_record_unless_the_build_made_one(workspace
     for name in (folders.library_name(MACRO, CORNER), "errors.md", "model.json"):
         shutil.copyfile(SAMPLE / name, workspace.source / name)
     build.sample(MACRO, CORNER)
-    assert (workspace.target / folders.FULL_RECORD).read_bytes() == (SAMPLE / folders.FULL_RECORD).read_bytes()
-    record = json.loads((SAMPLE / folders.FULL_RECORD).read_text())
+    assert (workspace.target / full_read.RECORD).read_bytes() == (SAMPLE / full_read.RECORD).read_bytes()
+    record = json.loads((SAMPLE / full_read.RECORD).read_text())
     record["generator"] += " again"
-    (workspace.source / folders.FULL_RECORD).write_text(json.dumps(record))
+    (workspace.source / full_read.RECORD).write_text(json.dumps(record))
     build.sample(MACRO, CORNER)
-    assert json.loads((workspace.target / folders.FULL_RECORD).read_text())["generator"].endswith(" again")
+    assert json.loads((workspace.target / full_read.RECORD).read_text())["generator"].endswith(" again")
 
 
 # harmful cases of a probe of bad inputs (2026-12-20): each must fail with one line naming its cause
@@ -255,8 +256,8 @@ def test_sample_of_a_garbled_model_leaves_the_sample(workspace, capsys):
 
 
 @pytest.mark.parametrize("name, content, cause", [
-    (folders.FULL_RECORD, b'{"garbage": tru', "fullread.json is not JSON"),
-    (folders.CONSTRAINT_RECORD, b"\xff\xfe{}", "constraints.json is not JSON"),
+    (full_read.RECORD, b'{"garbage": tru', "fullread.json is not JSON"),
+    (sequential.RECORD, b"\xff\xfe{}", "constraints.json is not JSON"),
 ])
 def test_sample_of_a_garbled_record_leaves_the_sample(workspace, capsys, name, content, cause):
     built_copy(workspace)
@@ -284,11 +285,11 @@ def last_hex_changed(name):
     return change
 
 
-@pytest.mark.parametrize("name", [folders.CONSTRAINT_RECORD, folders.CAPACITANCE_RECORD, folders.PERIOD_RECORD,
-                                  folders.FULL_RECORD])
+@pytest.mark.parametrize("name", [sequential.RECORD, capacitance.RECORD, period.RECORD,
+                                  full_read.RECORD])
 def test_refit_refuses_a_stale_key_in_a_separate_record(workspace, capsys, name):
     record = json.loads((workspace.target / name).read_text())
-    if name == folders.CONSTRAINT_RECORD:
+    if name == sequential.RECORD:
         # the last relaxed run, whose deck a refit builds again
         index = max(number for number, (run, _) in enumerate(record["runs"]) if " relaxed #" in run)
         record["runs"].append(record["runs"].pop(index))
@@ -302,7 +303,7 @@ def test_refit_refuses_a_stale_key_in_a_separate_record(workspace, capsys, name)
 
 
 def test_keys_names_a_stale_run_of_a_separate_record(workspace, capsys):
-    edit_json(workspace.target / folders.FULL_RECORD, last_hex_changed(folders.FULL_RECORD))
+    edit_json(workspace.target / full_read.RECORD, last_hex_changed(full_read.RECORD))
     assert cli.main(["keys"]) == 1
     out = capsys.readouterr().out
     assert "fullread.json: run '" in out and "is stale: its key does not match its own parts" in out
@@ -318,20 +319,19 @@ def test_keys_names_a_stale_run_of_a_separate_record(workspace, capsys):
                      for entry in record["cases"]], ".slice holds no bit"),
 ])
 def test_refit_refuses_a_constraint_record_without_figures(workspace, capsys, change, cause):
-    edit_json(workspace.target / folders.CONSTRAINT_RECORD, change)
+    edit_json(workspace.target / sequential.RECORD, change)
     refuses(capsys, "refit", cause=cause)
 
 
 def test_refit_refuses_period_searches_of_the_wrong_type(workspace, capsys):
-    edit_json(workspace.target / folders.PERIOD_RECORD, lambda record: record.update(searches="searches"))
+    edit_json(workspace.target / period.RECORD, lambda record: record.update(searches="searches"))
     refuses(capsys, "refit", cause="period.json: searches is \"searches\", not a list")
 
 
 def test_fullread_bench_refuses_runs_of_the_wrong_type(workspace):
-    edit_json(workspace.target / folders.FULL_RECORD, lambda record: record.update(runs="runs"))
-    from edgeaccess import full_read
+    edit_json(workspace.target / full_read.RECORD, lambda record: record.update(runs="runs"))
     with pytest.raises(full_read.FullReadError, match="fullread.json: runs is \"runs\", not a list"):
-        full_read.figures(MACRO, CORNER)
+        full_read.bench(SimpleNamespace(macro=MACRO, corner=SimpleNamespace(name=CORNER)))
 
 
 def test_an_empty_libngspice_fails_in_one_line(tmp_path):

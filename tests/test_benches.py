@@ -1,6 +1,6 @@
 import pytest
 
-from edgeaccess import benches, read_path, sense_stage
+from edgeaccess import benches, read_path, sense_stage, sequential
 from edgeaccess.table import Table
 
 FLAT = Table((0.001, 0.04), (0.001, 0.03), ((2.0, 2.0), (2.0, 2.0)))
@@ -257,7 +257,7 @@ def test_constraint_worst_is_taken_in_either_order_and_by_hand(worse_first):
             centre_row("addr0", 0, "setup", "fall", -186.93e-12)]
     if not worse_first:
         rows.reverse()
-    figures = benches.compare_constraints(written, rows)
+    figures = sequential.compare_constraints(written, rows)
     # 220.80 against 223.34 is 2.54 ps; 184.20 against 186.93 is 2.73 ps
     assert figures["constraint_worst_ps"] == pytest.approx(2.73, abs=1e-9)
     assert figures["constraint_spread_ps"] == pytest.approx(2.25)
@@ -268,16 +268,16 @@ def test_constraint_with_rise_and_fall_swapped_is_far_off():
     written = [Constraint("addr0", "clk0", "setup_rising", {"rise_constraint": constraint_table(-0.1842),
                                                             "fall_constraint": constraint_table(-0.2208)})]
     rows = [centre_row("addr0", 0, "setup", "rise", -223.34e-12), centre_row("addr0", 0, "setup", "fall", -186.93e-12)]
-    assert benches.compare_constraints(written, rows)["constraint_worst_ps"] > 30
+    assert sequential.compare_constraints(written, rows)["constraint_worst_ps"] > 30
 
 
 def test_constraint_missing_from_the_library_fails():
     from edgeaccess.liberty import Constraint
     written = [Constraint("addr0", "clk0", "setup_rising", {"rise_constraint": constraint_table(-0.2208)})]
     with pytest.raises(benches.BenchError, match="no fall_constraint of setup_rising on addr0"):
-        benches.compare_constraints(written, [centre_row("addr0", 0, "setup", "fall", -186.93e-12)])
+        sequential.compare_constraints(written, [centre_row("addr0", 0, "setup", "fall", -186.93e-12)])
     with pytest.raises(benches.BenchError, match="no constraint was compared"):
-        benches.compare_constraints(written, [])
+        sequential.compare_constraints(written, [])
 
 
 # runs shared between benches

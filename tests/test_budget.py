@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from edgeaccess import benches, budget, build, cli, read_path
+from edgeaccess import benches, budget, build, capacitance, cli, read_path
 
 ROOT = budget.Path(__file__).resolve().parents[1]
 
@@ -253,7 +253,7 @@ def test_committed_budget_counts_the_runs_the_code_makes():
     assert rows["`stage` bench, path reads at 24 fF"].runs == histories
     assert rows["`kitsense` bench, sense amplifier pairs"].runs == len(model["ports"])
     assert rows["fault 1, `kitsense` bench, sense amplifier pairs"].runs == len(model["ports"])
-    assert rows["`capacitance` bench, port 1's run"].runs == len([benches.FRESH_CAPACITANCE_PORT])
+    assert rows["`capacitance` bench, port 1's run"].runs == len([capacitance.FRESH_PORT])
     # the passing run of clk0's period and the run 1 ps shorter
     assert rows["`period` bench, probe runs"].runs == 2
 

@@ -155,29 +155,29 @@ INPUTS = ["addr1[0]", "csb1", "clk1"]
 
 
 def test_record_reads(tmp_path):
-    record = capacitance.load_record(write_record(tmp_path, INPUTS), MACRO, CORNER, INPUTS)
+    record = capacitance.check_record(write_record(tmp_path, INPUTS), MACRO, CORNER, INPUTS)
     assert record["pins"]["csb1"]["rise"] == 4.6 * FF
 
 
 def test_record_missing_or_garbled_fails(tmp_path):
     with pytest.raises(CapacitanceError, match="is missing"):
-        capacitance.load_record(tmp_path / "capacitance.json", MACRO, CORNER, INPUTS)
+        capacitance.check_record(tmp_path / "capacitance.json", MACRO, CORNER, INPUTS)
     path = tmp_path / "capacitance.json"
     path.write_text("[1, 2]")
     with pytest.raises(CapacitanceError, match="not a JSON object"):
-        capacitance.load_record(path, MACRO, CORNER, INPUTS)
+        capacitance.check_record(path, MACRO, CORNER, INPUTS)
 
 
 def test_record_of_another_method_fails(tmp_path):
     path = write_record(tmp_path, INPUTS, method={**capacitance.method(), "ramp": 5e-12})
     with pytest.raises(CapacitanceError, match="another ramp"):
-        capacitance.load_record(path, MACRO, CORNER, INPUTS)
+        capacitance.check_record(path, MACRO, CORNER, INPUTS)
 
 
 def test_record_missing_a_pin_fails(tmp_path):
     path = write_record(tmp_path, INPUTS[:2] + ["addr1[9]"])
     with pytest.raises(CapacitanceError, match=r"missing clk1, not inputs addr1\[9\]"):
-        capacitance.load_record(path, MACRO, CORNER, INPUTS)
+        capacitance.check_record(path, MACRO, CORNER, INPUTS)
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-15, 2e-12, "4.6f"])
@@ -186,7 +186,7 @@ def test_record_with_a_figure_that_is_no_capacitance_fails(tmp_path, value):
     pins["csb1"]["fall"] = value
     path = write_record(tmp_path, INPUTS, pins=pins)
     with pytest.raises(CapacitanceError, match="csb1 fall is"):
-        capacitance.load_record(path, MACRO, CORNER, INPUTS)
+        capacitance.check_record(path, MACRO, CORNER, INPUTS)
 
 
 @pytest.mark.parametrize("rise, passes", [(4.99, True), (5.01, False), (-4.99, True), (-5.01, False)])
@@ -194,13 +194,13 @@ def test_record_slow_ramp_check_just_inside_and_past_five_percent(tmp_path, rise
     path = write_record(tmp_path, INPUTS, slow_ramp_check={"port": 1, "pins": [
         {"pin": "csb1", "rise_pct": 1.0, "fall_pct": 1.0}, {"pin": "clk1", "rise_pct": rise, "fall_pct": 0.5}]})
     if passes:
-        capacitance.load_record(path, MACRO, CORNER, INPUTS)
+        capacitance.check_record(path, MACRO, CORNER, INPUTS)
     else:
         with pytest.raises(CapacitanceError, match="clk1 rise moves"):
-            capacitance.load_record(path, MACRO, CORNER, INPUTS)
+            capacitance.check_record(path, MACRO, CORNER, INPUTS)
 
 
 def test_record_without_a_slow_ramp_check_fails(tmp_path):
     path = write_record(tmp_path, INPUTS, slow_ramp_check={"port": 1, "pins": []})
     with pytest.raises(CapacitanceError, match="holds no pin"):
-        capacitance.load_record(path, MACRO, CORNER, INPUTS)
+        capacitance.check_record(path, MACRO, CORNER, INPUTS)

@@ -60,7 +60,7 @@ def test_tail_length_fault_is_caught_by_the_kit_amplifier(tmp_path):
 CAPACITANCES = """
 import json, os, sys
 from pathlib import Path
-from edgeaccess import benches, liberty
+from edgeaccess import capacitance, liberty
 from edgeaccess.header import Corner, read_header
 shipped = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_sram_macros/lib" / (
     "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib")
@@ -70,7 +70,7 @@ path = liberty.write_library(sys.argv[1], "sky130_sram_1kbyte_1rw1r_32x256_8", r
                              pin_attributes=figures)
 written = liberty.read_library(path).pin_attributes
 committed = {"csb1": {"rise": 4.55e-15, "fall": 4.62e-15}}
-found = benches.compare_capacitances(written, figures, committed, committed)
+found = capacitance.compare_capacitances(written, figures, committed, committed)
 print(json.dumps({key: value for key, value in found.items() if key != "rows"}))
 """
 

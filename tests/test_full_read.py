@@ -139,7 +139,7 @@ def test_path_deck_at_the_reference_address_is_cut(setup):
 # the committed record
 
 def test_committed_record_keys_match_and_both_ports_are_read():
-    record = full_read.load_record(RECORD, MACRO, CORNER)
+    record = full_read.check_record(RECORD, MACRO, CORNER)
     found_reads = full_read.replayed_reads(MACRO, CORNER, record, str(RECORD))
     assert sorted(found_reads) == sorted((*point, deck) for point in full_read.POINTS for deck in ("full", "path"))
     assert all([read.port for read in reads] == [0, 1] for reads in found_reads.values())
@@ -150,7 +150,7 @@ def stale_copy(tmp_path, change):
     change(record)
     path = tmp_path / "fullread.json"
     path.write_text(json.dumps(record))
-    return full_read.load_record(path, MACRO, CORNER), str(path)
+    return full_read.check_record(path, MACRO, CORNER), str(path)
 
 
 def test_a_record_whose_deck_changed_fails(tmp_path):
@@ -167,7 +167,7 @@ def test_a_record_whose_deck_template_changed_fails(tmp_path, monkeypatch):
     text = (templates / "full_read.sp").read_text()
     (templates / "full_read.sp").write_text(text.replace("* supplies", "* supplied", 1))
     monkeypatch.setattr(flow, "DECKS", templates)
-    record = full_read.load_record(RECORD, MACRO, CORNER)
+    record = full_read.check_record(RECORD, MACRO, CORNER)
     with pytest.raises(records.RecordError, match="full at 201 bit 21 .* is stale: its deck changed"):
         full_read.replayed_reads(MACRO, CORNER, record, str(RECORD))
 
@@ -207,14 +207,14 @@ def test_a_garbled_record_fails(tmp_path, change, message):
 
 def test_a_missing_or_unreadable_record_fails(tmp_path):
     with pytest.raises(full_read.FullReadError, match="is missing"):
-        full_read.load_record(tmp_path / "fullread.json", MACRO, CORNER)
+        full_read.check_record(tmp_path / "fullread.json", MACRO, CORNER)
     (tmp_path / "fullread.json").write_text("{ not json")
     with pytest.raises(full_read.FullReadError, match="is not JSON"):
-        full_read.load_record(tmp_path / "fullread.json", MACRO, CORNER)
+        full_read.check_record(tmp_path / "fullread.json", MACRO, CORNER)
 
 
 def test_a_cut_miss_stands_on_the_pending_list_with_its_figure():
-    record = full_read.load_record(RECORD, MACRO, CORNER)
+    record = full_read.check_record(RECORD, MACRO, CORNER)
     found_reads = full_read.replayed_reads(MACRO, CORNER, record, str(RECORD))
     result = records.load_result(ROOT / "results" / MACRO / CORNER / "model.json", MACRO, CORNER)
     figures = full_read.compare(found_reads, {model.port: model for model in model.port_models(result)})
@@ -232,4 +232,4 @@ def test_a_cut_miss_stands_on_the_pending_list_with_its_figure():
 def test_a_record_that_is_not_an_object_fails(tmp_path):
     (tmp_path / "fullread.json").write_text("[1, 2]\n")
     with pytest.raises(full_read.FullReadError, match="is not a JSON object"):
-        full_read.load_record(tmp_path / "fullread.json", MACRO, CORNER)
+        full_read.check_record(tmp_path / "fullread.json", MACRO, CORNER)

@@ -221,18 +221,18 @@ def test_notes_are_a_comment_that_the_tools_read_past(tmp_path, structure, heade
 
 
 def test_notes_say_what_the_library_times():
-    from edgeaccess import build, shipped
+    from edgeaccess import report, shipped
 
     table = Table((0.001, 0.04), (0.001, 0.03), ((2.0, 2.0), (2.0, 2.0)))
     access = Arc("dout0", "clk0", "falling_edge", "negative_unate", {"cell_rise": table, "rise_transition": table})
     reset = Arc("dout0", "clk0", "rising_edge", "negative_unate", {"cell_fall": table, "fall_transition": table})
     median = shipped.Median("dout0", "clk0", "falling_edge", "cell_rise", 463.5, 463.5, 9)
     limits = {"dout0": {"max_capacitance": 0.0}, "dout1": {"max_capacitance": 2e-14}}
-    text = " ".join(build.library_notes("tt_025C_1v80", [reset], {median.arc: [median]}, limits))
+    text = " ".join(report.library_notes("tt_025C_1v80", [reset], {median.arc: [median]}, limits))
     assert "dout0 from clk0 on the falling edge (cell_rise +464%)" in text
     assert "dout0 carry only the reset arc" in text and "tests/cases/wrapper_4ns.tcl" in text
     assert "max_capacitance is 0 on dout0:" in text
-    both = " ".join(build.library_notes("tt_025C_1v80", [access, reset], {}, {"dout0": {"max_capacitance": 2e-14}}))
+    both = " ".join(report.library_notes("tt_025C_1v80", [access, reset], {}, {"dout0": {"max_capacitance": 2e-14}}))
     assert "Left out" not in both and "only the reset" not in both and "max_capacitance" not in both
 
 

@@ -225,7 +225,7 @@ def record(tmp_path, **changes):
 
 def test_record_reads_and_gives_the_clock_checks(tmp_path):
     path, refs = record(tmp_path)
-    checks = period.clock_checks(period.load_record(path, MACRO, CORNER, refs))
+    checks = period.clock_checks(period.check_record(path, MACRO, CORNER, refs))
     found = {(check.pin, check.timing_type): (check.rise, check.fall) for check in checks}
     assert found[("clk0", "min_pulse_width")] == pytest.approx((1.000, 1.010))
     assert found[("clk1", "min_pulse_width")] == pytest.approx((1.100, 1.110))
@@ -234,27 +234,27 @@ def test_record_reads_and_gives_the_clock_checks(tmp_path):
 
 def test_record_missing_fails(tmp_path):
     with pytest.raises(RecordError, match="is missing; edgeaccess period writes it"):
-        period.load_record(tmp_path / "period.json", MACRO, CORNER, {})
+        period.check_record(tmp_path / "period.json", MACRO, CORNER, {})
 
 
 def test_record_garbled_fails(tmp_path):
     path = tmp_path / "period.json"
     path.write_text('{"macro": ')
     with pytest.raises(RecordError, match="is not JSON"):
-        period.load_record(path, MACRO, CORNER, {})
+        period.check_record(path, MACRO, CORNER, {})
 
 
 def test_record_of_another_method_fails(tmp_path):
     path, refs = record(tmp_path, method={**period.method(), "stop_ps": 2})
     with pytest.raises(RecordError, match="another stop_ps"):
-        period.load_record(path, MACRO, CORNER, refs)
+        period.check_record(path, MACRO, CORNER, refs)
 
 
 def test_record_judged_against_another_model_fails(tmp_path):
     path, refs = record(tmp_path)
     refs[1] = (2.35e-9, 1.96e-9)
     with pytest.raises(RecordError, match="port 1 was judged against access"):
-        period.load_record(path, MACRO, CORNER, refs)
+        period.check_record(path, MACRO, CORNER, refs)
 
 
 def test_record_with_ends_two_picoseconds_apart_fails(tmp_path):
@@ -263,7 +263,7 @@ def test_record_with_ends_two_picoseconds_apart_fails(tmp_path):
     found["searches"][4]["failing_ps"] -= 1
     path.write_text(json.dumps(found))
     with pytest.raises(RecordError, match="port 1 low passes at 1110 ps and fails at 1108 ps"):
-        period.load_record(path, MACRO, CORNER, refs)
+        period.check_record(path, MACRO, CORNER, refs)
 
 
 def test_record_without_a_search_fails(tmp_path):
@@ -272,7 +272,7 @@ def test_record_without_a_search_fails(tmp_path):
     del found["searches"][2]
     path.write_text(json.dumps(found))
     with pytest.raises(RecordError, match="has no period search of port 0"):
-        period.load_record(path, MACRO, CORNER, refs)
+        period.check_record(path, MACRO, CORNER, refs)
 
 
 # seeds and references from the committed model

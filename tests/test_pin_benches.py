@@ -1,8 +1,9 @@
 import pytest
 
-from edgeaccess.benches import BenchError, compare_capacitances, compare_periods
+from edgeaccess.capacitance import compare_capacitances
 from edgeaccess.liberty import ClockCheck
-from edgeaccess.period import Verdict
+from edgeaccess.period import Verdict, compare_periods
+from edgeaccess.records import BenchError
 
 FF = 1e-15
 COMMITTED = {"csb1": {"rise": 4.548 * FF, "fall": 4.624 * FF}}

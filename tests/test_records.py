@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import build, figures, flow, folders, read_path, records, runs, sense, sense_stage
+from edgeaccess import build, figures, flow, folders, read_path, records, report, runs, sense, sense_stage
 from edgeaccess.header import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -286,7 +286,7 @@ def test_workers_follow_the_cpu_affinity():
 
 def test_left_out_stage_laws_stand_on_the_pending_list():
     result = json.loads((SAMPLE / "model.json").read_text())
-    expected = build.left_out_laws(result)
+    expected = report.left_out_laws(result)
     pending = (ROOT / "signoff" / "pending").read_text().splitlines()
     listed = [line for line in pending if line.startswith(f"plan:stage-check:{CORNER}/")]
     assert sorted(listed) == sorted(expected)

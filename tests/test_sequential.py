@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from edgeaccess import flow, measure, runs, sequential
+from edgeaccess import flow, measure, registry, runs, sequential
 from edgeaccess.header import Corner
 from edgeaccess.sequential import Bracket, Case
 
@@ -205,23 +205,23 @@ def test_one_setup_figure_against_a_separate_batch_run(setup, tmp_path):
 
 
 def test_committed_relaxed_runs_keep_their_keys(setup):
-    record = sequential.load_record(RECORD, MACRO, CORNER)
-    assert sequential.relaxed_keys(setup, record) == []
+    record = sequential.check_record(RECORD, MACRO, CORNER)
+    assert registry.stale(sequential, setup, record, "constraints.json") == []
     changed = dict(record, runs=[[name, "0" * 64 if "port 1 hold fall clock 160ps data 1.25ps relaxed" in name
                                   else key] for name, key in record["runs"]])
-    assert sequential.relaxed_keys(setup, changed) == [
+    assert registry.stale(sequential, setup, changed, "constraints.json") == [
         "constraints.json: run 'flop slice port 1 hold fall clock 160ps data 1.25ps relaxed #0' is stale: its key "
         "differs from the one the current code and kit give (the record keeps keys only)"]
 
 
 def test_relaxed_keys_cover_every_case_and_the_path_deck_at_the_centre(setup):
-    record = sequential.load_record(RECORD, MACRO, CORNER)
+    record = sequential.check_record(RECORD, MACRO, CORNER)
     emptied = dict(record, runs=[])
-    assert len(sequential.relaxed_keys(setup, emptied)) == 2 * 4 * 16 + 2 * 4
+    assert len(registry.stale(sequential, setup, emptied, "constraints.json")) == 2 * 4 * 16 + 2 * 4
 
 
 def test_tables_are_each_bus_worst_bit_by_edge(setup):
-    record = sequential.load_record(RECORD, MACRO, CORNER)
+    record = sequential.check_record(RECORD, MACRO, CORNER)
     written = {constraint.key: constraint for constraint in sequential.liberty_constraints(record)}
     assert len(written) == 2 * 7
     entry = next(item for item in record["cases"] if item["port"] == 0 and item["kind"] == "hold"
@@ -246,15 +246,15 @@ def test_a_garbled_record_fails(tmp_path, change, message):
     change(record)
     (tmp_path / "constraints.json").write_text(json.dumps(record))
     with pytest.raises(sequential.RecordError, match=message):
-        sequential.load_record(tmp_path / "constraints.json", MACRO, CORNER)
+        sequential.check_record(tmp_path / "constraints.json", MACRO, CORNER)
 
 
 def test_a_missing_or_unreadable_record_fails(tmp_path):
     with pytest.raises(sequential.RecordError, match="is missing"):
-        sequential.load_record(tmp_path / "constraints.json", MACRO, CORNER)
+        sequential.check_record(tmp_path / "constraints.json", MACRO, CORNER)
     (tmp_path / "constraints.json").write_text("[1, 2")
     with pytest.raises(sequential.RecordError, match="is not JSON"):
-        sequential.load_record(tmp_path / "constraints.json", MACRO, CORNER)
+        sequential.check_record(tmp_path / "constraints.json", MACRO, CORNER)
 
 
 # the lock-step search on a made-up flop
@@ -327,11 +327,11 @@ def test_a_window_of_no_width_fails(tmp_path):
     setup_case["buses"] = sequential.by_bus(setup_case["slice"])
     (tmp_path / "constraints.json").write_text(json.dumps(record))
     with pytest.raises(sequential.RecordError, match="addr1\\[3\\] fall at clock 40 ps, data 40 ps .* no width"):
-        sequential.load_record(tmp_path / "constraints.json", MACRO, CORNER)
+        sequential.check_record(tmp_path / "constraints.json", MACRO, CORNER)
     setup_case["slice"]["addr1[3]"] += 0.01e-12
     setup_case["buses"] = sequential.by_bus(setup_case["slice"])
     (tmp_path / "constraints.json").write_text(json.dumps(record))
-    sequential.load_record(tmp_path / "constraints.json", MACRO, CORNER)
+    sequential.check_record(tmp_path / "constraints.json", MACRO, CORNER)
 
 
 @pytest.mark.parametrize("name, value", [("pushout", 1.2), ("stop", 0.5e-12), ("relaxed", 1e-9)])
@@ -340,7 +340,7 @@ def test_a_record_searched_with_other_settings_is_stale(tmp_path, name, value):
     record["method"][name] = value
     (tmp_path / "constraints.json").write_text(json.dumps(record))
     with pytest.raises(sequential.RecordError, match=f"searched with another {name}"):
-        sequential.load_record(tmp_path / "constraints.json", MACRO, CORNER)
+        sequential.check_record(tmp_path / "constraints.json", MACRO, CORNER)
 
 
 @pytest.mark.parametrize("kind, offset, fits", [

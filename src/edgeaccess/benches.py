@@ -2,13 +2,11 @@
 
 from __future__ import annotations
 
-import math
 import os
 import re
 from pathlib import Path
 
-from . import (build, capacitance, flow, folders, full_read, liberty, model, netlist, period, read_path, records,
-               sense_stage, sequential, shipped, sta)
+from . import build, flow, folders, liberty, model, netlist, read_path, records, registry, sense_stage, shipped, sta
 from .header import Corner, LibertyError, read_text
 from .load import PiecewiseLoad
 from .sense import SenseLaw
@@ -23,8 +21,7 @@ TABLE_EDGES = {("falling_edge", "cell_rise"): "access", ("falling_edge", "rise_t
                ("rising_edge", "cell_fall"): "reset", ("rising_edge", "fall_transition"): "fall_transition"}
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = records.BenchError
 
 
 def environment() -> dict:
@@ -82,9 +79,7 @@ def setup_from_signoff(macro: str, cores: int | None) -> flow.Setup:
 
 def readpath(setup: flow.Setup) -> dict:
     corner = setup.corner.name
-    path = folders.out_folder(setup.macro, corner) / folders.library_name(setup.macro, corner)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing; the build writes it before signoff runs")
+    path = folders.built_library(setup.macro, corner)
     library = liberty.read_library(path)
     result = records.load_result(path.with_name("model.json"), setup.macro, corner)
     models = {port_model.port: port_model for port_model in model.port_models(result)}
@@ -172,7 +167,7 @@ def law_rows(port: str, entry: dict, held: list, reference, loaded: list) -> lis
         rows.append({"port": port, "law": "sense", "dv": read.dv, "ngspice": read.sense, "model": value,
                      "miss": not (value == value and flow.within(value, read.sense)), "left_out": False})
     for read in loaded:
-        for figure, stage_figure in build.LAW_FIGURES.items():
+        for figure, stage_figure in sense_stage.LAW_FIGURES.items():
             values = entry["load_laws"][figure]
             law_value = getattr(reference, stage_figure) + float(PiecewiseLoad(
                 tuple(values["loads"]), tuple(values["deltas"]), values["reference"]).at_load(read.cload))
@@ -304,10 +299,7 @@ TABLE_DIRECTIONS = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall":
 
 def sense(setup: flow.Setup) -> dict:
     """Each written dout arc's timing type and sense against the edges that the path deck shows."""
-    corner = setup.corner.name
-    path = folders.out_folder(setup.macro, corner) / folders.library_name(setup.macro, corner)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing; the build writes it before signoff runs")
+    path = folders.built_library(setup.macro, setup.corner.name)
     arcs = [arc for arc in liberty.read_library(path).arcs if arc.bus.startswith("dout")]
     return compare_senses(arcs, read_path.edge_points(setup, *SENSE_POINT))
 
@@ -377,167 +369,13 @@ def compare_shipped(written: dict, every: dict, kit: dict) -> dict:
     return figures
 
 
-def constraint_figures(macro: str, corner: str) -> dict:
-    """The written setup and hold tables at the grid's centre against the path deck's bisection of the same bus,
-    from the committed record, whose relaxed runs are built again and their keys compared."""
-    path = folders.out_folder(macro, corner) / folders.library_name(macro, corner)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing; the build writes it before signoff runs")
-    source = folders.committed_folder(macro, corner) / folders.CONSTRAINT_RECORD
-    record = sequential.load_record(source, macro, corner)
-    stale = sequential.relaxed_keys(flow.Setup(macro, folders.check_inputs(macro, corner)), record, str(source))
-    if stale:
-        raise BenchError(f"{len(stale)} runs are stale or missing, the first: {stale[0]}; run edgeaccess "
-                         "constraints again")
-    return compare_constraints(liberty.read_library(path).constraints, sequential.centre_figures(record))
-
-
-def compare_constraints(written, centre: list[dict]) -> dict:
-    tables = {(constraint.bus, constraint.related_pin, constraint.timing_type, name): table
-              for constraint in written for name, table in constraint.tables.items()}
-    rows = []
-    for row in centre:
-        key = (row["bus"], f"clk{row['port']}", f"{row['kind']}_rising", f"{row['edge']}_constraint")
-        if key not in tables:
-            raise BenchError(f"the library has no {key[3]} of {key[2]} on {key[0]} from {key[1]}")
-        value = tables[key].lookup(*(slew * 1e9 for slew in sequential.CENTRE)) * 1e-9
-        rows.append({**row, "liberty": value, "difference": value - row["path"], "miss": False})
-    if not rows:
-        raise BenchError("no constraint was compared")
-    return {"constraint_worst_ps": max(abs(row["difference"]) for row in rows) * 1e12,
-            "constraint_spread_ps": max(row["spread"] for row in rows) * 1e12,
-            "constraint_points": len(rows), "rows": rows}
-
-
-def built_library(macro: str, corner: str) -> Path:
-    path = folders.out_folder(macro, corner) / folders.library_name(macro, corner)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing; the build writes it before signoff runs")
-    return path
-
-
-# Pins
-
-# The port simulated afresh; the other's figures come from the committed record, whose keys are checked
-FRESH_CAPACITANCE_PORT = 1
-
-
-def capacitance_figures(setup: flow.Setup) -> dict:
-    """Every written capacitance against its measurement: the fresh port's from new runs, the other's from the
-    committed record; max_capacitance against the transitions of the built model."""
-    macro, corner = setup.macro, setup.corner.name
-    path = built_library(macro, corner)
-    library = liberty.read_library(path)
-    kit_setup = flow.Setup(macro, folders.check_inputs(macro, corner))
-    inputs = [pin for port in (0, 1) for pin in capacitance.port_inputs(kit_setup, port)]
-    source = folders.committed_folder(macro, corner) / folders.CAPACITANCE_RECORD
-    record = capacitance.load_record(source, macro, corner, inputs)
-    stale = capacitance.stale_runs(kit_setup, record, str(source))
-    if stale:
-        raise BenchError(f"{len(stale)} runs are stale or missing, the first: {stale[0]}; run edgeaccess "
-                         "capacitance again")
-    [fresh] = capacitance.measure_ports(setup, [(FRESH_CAPACITANCE_PORT, capacitance.RAMP)])
-    measured = dict(record["pins"])
-    measured.update({pin.pin: {"rise": pin.rise, "fall": pin.fall} for pin in fresh})
-    result = records.load_result(path.with_name("model.json"), macro, corner)
-    structure = liberty.read_structure(setup.views.liberty)
-    expected = capacitance.liberty_attributes(measured)
-    expected.update(build.dout_limits(structure, library.header, model.port_models(result), {}))
-    return compare_capacitances(library.pin_attributes or {}, expected,
-                                {pin.pin: record["pins"][pin.pin] for pin in fresh}, measured)
-
-
-def compare_capacitances(written: dict, expected: dict, committed: dict, measured: dict) -> dict:
-    rows = []
-    for pin in sorted(set(written) | set(expected)):
-        for attribute in sorted(set(written.get(pin, {})) | set(expected.get(pin, {}))):
-            value, reference = written.get(pin, {}).get(attribute), expected.get(pin, {}).get(attribute)
-            row = {"pin": pin, "attribute": attribute, "liberty": value, "measured": reference}
-            if value is None or reference is None:
-                rows.append(row | {"miss": True, "why": "written but not measured" if reference is None
-                                   else "measured but not written"})
-                continue
-            error = 0.0 if value == reference else (abs(value - reference) / reference * 100 if reference else math.inf)
-            rows.append(row | {"error_pct": error, "miss": error > capacitance.BOUND_PCT})
-    if not rows:
-        raise BenchError("no capacitance was compared")
-    moved = [abs(measured[pin][edge] - figures[edge]) / figures[edge] * 100
-             for pin, figures in committed.items() for edge in ("rise", "fall")]
-    if not moved:
-        raise BenchError("no pin was measured afresh")
-    return {"cap_misses": sum(row["miss"] for row in rows), "cap_points": len(rows),
-            "cap_worst_pct": max(row.get("error_pct", math.inf) for row in rows),
-            "cap_fresh_moved_pct": max(moved), "rows": rows}
-
-
-def period_figures(setup: flow.Setup) -> dict:
-    """The written minimum_period and min_pulse_width against the committed record, whose final runs are built
-    again and their keys compared; the passing and failing runs of clk0's period simulated afresh, each port's
-    verdict against the record's."""
-    macro, corner = setup.macro, setup.corner.name
-    path = built_library(macro, corner)
-    result = records.load_result(path.with_name("model.json"), macro, corner)
-    refs = period.references(result)
-    source = folders.committed_folder(macro, corner) / folders.PERIOD_RECORD
-    record = period.load_record(source, macro, corner, refs)
-    kit_setup = flow.Setup(macro, folders.check_inputs(macro, corner))
-    stale = period.stale_runs(kit_setup, record, str(source))
-    if stale:
-        raise BenchError(f"{len(stale)} runs are stale or missing, the first: {stale[0]}; run edgeaccess "
-                         "period again")
-    search = next(entry for entry in record["searches"] if (entry["port"], entry["kind"]) == (0, "period"))
-    values = [search["passing_ps"], search["failing_ps"]]
-    built = [period.probe_job(setup, period.phases_of("period", value, record["share"])) for value in values]
-    vdd = setup.corner.vdd
-
-    def read(index, _, wave):
-        return [period.judge(wave, built[index][1], port, vdd, *refs[port]) for port in (0, 1)]
-
-    found = setup.measure([job for job, _ in built], "period", period.Verdict, read)
-    committed = {(probe["kind"], probe["value_ps"]): probe for probe in record["probes"]}
-    fresh = [(value, job_reads[0]) for value, job_reads in zip(values, found)]
-    return compare_periods(liberty.read_library(path).clock_checks, period.clock_checks(record), fresh, committed)
-
-
-def compare_periods(written, recorded, fresh: list, committed: dict) -> dict:
-    rows = []
-    written_by_key = {check.key: check for check in written}
-    for check in recorded:
-        found = written_by_key.get(check.key)
-        row = {"pin": check.pin, "check": check.timing_type, "record": [check.rise, check.fall]}
-        if found is None:
-            rows.append(row | {"liberty": None, "miss": True, "why": "not written"})
-            continue
-        rows.append(row | {"liberty": [found.rise, found.fall],
-                           "miss": abs(found.rise - check.rise) > 1e-6 or abs(found.fall - check.fall) > 1e-6})
-    for value, verdicts in fresh:
-        probe = committed.get(("period", value))
-        if probe is None:
-            raise BenchError(f"the record has no period probe at {value} ps")
-        for verdict in verdicts:
-            before = probe["verdicts"][verdict.port]
-            rows.append({"probe": f"period {value} ps", "port": verdict.port, "record": not before["misses"],
-                         "fresh": verdict.passes, "misses": list(verdict.misses),
-                         "miss": verdict.passes != (not before["misses"])})
-    if not rows:
-        raise BenchError("no clock check was compared")
-    figures = {"period_mismatches": sum(row["miss"] for row in rows), "period_points": len(rows)}
-    for check in recorded:
-        name = "period" if check.timing_type == "minimum_period" else "pulse_high"
-        figures[f"{check.pin}_{name}_ns"] = check.rise
-        if check.timing_type == "min_pulse_width":
-            figures[f"{check.pin}_pulse_low_ns"] = check.fall
-    figures["rows"] = rows
-    return figures
-
-
 # Wrapper
 
 def wrapper_figures(setup: flow.Setup) -> dict:
     """report_checks on the wrapper, with the Liberty alone and with the SDF annotated, against the calculator at
     each path's own clock slew and load."""
     macro, corner = setup.macro, setup.corner.name
-    path = built_library(macro, corner)
+    path = folders.built_library(macro, corner)
     result = records.load_result(path.with_name("model.json"), macro, corner)
     models = {port_model.port: port_model for port_model in model.port_models(result)}
     folder = Path(os.environ["SIGNOFF_DIR"]) / "wrapper"
@@ -564,32 +402,16 @@ def compare_wrapper(alone: list, with_sdf: list) -> dict:
             "wrapper_paths": len(rows), "rows": rows}
 
 
+BENCHES = {"readpath": readpath, "laws": laws, "stage": stage, "sense": sense, "shipped": shipped_figures,
+           "wrapper": wrapper_figures,
+           "kitsense": lambda setup: kit_sense(setup, os.environ["SIGNOFF_NETLIST"]),
+           **{arc.NAME: arc.bench for arc in registry.RECORD_ARCS}}
+NAMES = tuple(BENCHES)
+
+
 def run(name: str, macro: str, cores: int | None) -> int:
     setup = setup_from_signoff(macro, cores)
-    if name == "constraints":
-        figures = constraint_figures(macro, setup.corner.name)
-    elif name == "capacitance":
-        figures = capacitance_figures(setup)
-    elif name == "period":
-        figures = period_figures(setup)
-    elif name == "wrapper":
-        figures = wrapper_figures(setup)
-    elif name == "fullread":
-        # The record's decks are built again from the kit netlist that [library] names, with the kit's model
-        # header, exactly as the build made them, so that each run's key can be compared.
-        figures = full_read.figures(macro, setup.corner.name)
-    elif name == "readpath":
-        figures = readpath(setup)
-    elif name == "laws":
-        figures = laws(setup)
-    elif name == "sense":
-        figures = sense(setup)
-    elif name == "shipped":
-        figures = shipped_figures(setup)
-    elif name == "kitsense":
-        figures = kit_sense(setup, os.environ["SIGNOFF_NETLIST"])
-    else:
-        figures = stage(setup)
+    figures = BENCHES[name](setup)
     folder = Path(os.environ["SIGNOFF_DIR"])
     flow.write_json(folder / f"{name}.json", figures)
     for row in figures["rows"]:

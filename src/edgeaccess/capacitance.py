@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +10,7 @@ from string import Template
 
 import numpy as np
 
-from . import flow, folders, kit, measure, netlist, read_path, records, runs
+from . import flow, folders, kit, liberty, measure, model, netlist, read_path, records, runs
 from .flow import C_REF, Setup
 from .header import Corner, parse_liberty, read_text
 from .read_path import Clocking, net, path_reads
@@ -17,6 +18,12 @@ from .read_path import Clocking, net, path_reads
 # Ramps of a port run (s, 0-100%): each pin moves away from its rest level at its own time and back half a slot
 # later. The clock pulses once first with the port deselected, so every flop holds a known level, and moves last.
 # The measured ramp is the table's largest slew (40 ps, 10-90%); the check runs one port again four times slower.
+# Record, command and bench
+NAME = "capacitance"
+RECORD = "capacitance.json"
+HELP = "measure every input's capacitance and record it"
+EVERY_RUN = True
+
 RAMP = 50e-12
 SLOW_RAMP = 200e-12
 INIT_RISE = 0.2e-9
@@ -189,9 +196,8 @@ def relative(value: float, reference: float) -> float:
     return (value - reference) / reference * 100
 
 
-def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
-
-    setup = Setup(macro, folders.check_inputs(macro, corner), cores=cores)
+def run_record(setup: Setup) -> Path:
+    macro, corner = setup.macro, setup.corner.name
     port0, port1, slow = measure_ports(setup, record_plan())
     pins = {pin.pin: {"rise": pin.rise, "fall": pin.fall} for pin in port0 + port1}
     check = [{"pin": pin.pin, "rise_pct": relative(pin.rise, pins[pin.pin]["rise"]),
@@ -199,14 +205,22 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
     record = {"generator": f"edgeaccess capacitance --macro {macro} --corner {corner}",
               "macro": macro, "corner": corner, "method": method(), "pins": pins,
               "slow_ramp_check": {"port": CHECK_PORT, "pins": check}}
-    return flow.write_record(setup, folders.out_folder(macro, corner) / folders.CAPACITANCE_RECORD, record)
+    return flow.write_record(setup, folders.out_folder(macro, corner) / RECORD, record)
 
 
-def load_record(path: Path, macro: str, corner: str, inputs: list[str]) -> dict:
+def input_pins(setup: Setup) -> list[str]:
+    return [pin for port in (0, 1) for pin in port_inputs(setup, port)]
+
+
+def load_record(path: Path, setup: Setup, result: dict) -> dict:
+    return check_record(path, setup.macro, setup.corner.name, input_pins(setup))
+
+
+def check_record(path: Path, macro: str, corner: str, inputs: list[str]) -> dict:
     """The capacitance record, checked: the method it was made with, every input of both ports once, each figure a
     positive capacitance."""
     record = records.read_record(path, macro, corner, {"method": "object", "pins": "object",
-                                                       "slow_ramp_check": "object"}, "capacitance", CapacitanceError)
+                                                       "slow_ramp_check": "object"}, NAME, CapacitanceError)
     changed = records.method_changes(method(), record["method"])
     if changed:
         raise CapacitanceError(f"{path} was measured with another {', '.join(changed)}; "
@@ -241,14 +255,8 @@ def record_plan() -> list[tuple[int, float]]:
     return [(0, RAMP), (1, RAMP), (CHECK_PORT, SLOW_RAMP)]
 
 
-def stale_runs(setup: Setup, record: dict, source: str = "capacitance.json") -> list[str]:
-    """The record's runs built again and their keys compared; a line for each run that differs or that it lacks."""
-    expected = []
-    for port, ramp in record_plan():
-        job, _ = capacitance_job(setup, port, ramp)
-        [parts] = runs.point_records(job, setup.spinit, setup.version)
-        expected.append({"run": records.run_name(job, 0), **parts})
-    return records.stale_runs(expected, record["runs"], source)
+def record_jobs(setup: Setup, record: dict) -> list[runs.Job]:
+    return [capacitance_job(setup, port, ramp)[0] for port, ramp in record_plan()]
 
 
 def bus_of(pin: str) -> str:
@@ -263,6 +271,84 @@ def liberty_attributes(pins: dict[str, dict[str, float]]) -> dict[str, dict[str,
         bus["rise_capacitance"] = max(bus["rise_capacitance"], figures["rise"] * 1e12)
         bus["fall_capacitance"] = max(bus["fall_capacitance"], figures["fall"] * 1e12)
     return {bus: {"capacitance": max(values.values()), **values} for bus, values in sorted(buses.items())}
+
+
+def liberty_part(record: dict, setup: Setup) -> records.LibertyPart:
+    summary = {"record": records.digest(record), "pins": record["pins"], "slow_ramp_check": record["slow_ramp_check"]}
+    return records.LibertyPart(summary, pin_attributes=liberty_attributes(record["pins"]))
+
+
+def report_section(result: dict) -> list[str]:
+    if not result.get(NAME):
+        return ["## Input capacitance", "", "No capacitance record: `edgeaccess capacitance` writes it.", ""]
+    shipped_attributes = result["shipped_pins"]["attributes"]
+    pins = result[NAME]["pins"]
+    lines = ["## Input capacitance", "",
+             f"Charge over swing on the path deck with {RAMP * 1e12:g}-ps ramps, the largest bit of each bus, against "
+             "the shipped Liberty (reported, not gated):", "",
+             "| pin | bits | rise (fF) | fall (fF) | written capacitance (fF) | shipped (fF) |",
+             "|---|---:|---:|---:|---:|---:|"]
+    for bus, values in liberty_attributes(pins).items():
+        bits = sum(1 for pin in pins if bus_of(pin) == bus)
+        kit_value = shipped_attributes.get(bus, {}).get("capacitance")
+        lines.append(f"| {bus} | {bits} | {values['rise_capacitance'] * 1e3:.3f} | "
+                     f"{values['fall_capacitance'] * 1e3:.3f} | {values['capacitance'] * 1e3:.3f} | "
+                     f"{'none' if kit_value is None else f'{kit_value * 1e3:.3f}'} |")
+    check = result[NAME]["slow_ramp_check"]
+    worst = max(check["pins"], key=lambda row: max(abs(row["rise_pct"]), abs(row["fall_pct"])))
+    lines += ["", f"Port {check['port']} again with {SLOW_RAMP * 1e12:g}-ps ramps: the worst pin is {worst['pin']}, "
+              f"{worst['rise_pct']:+.2f}% on its rise and {worst['fall_pct']:+.2f}% on its fall.", ""]
+    return lines
+
+
+# Bench
+
+# The port simulated afresh; the other's figures come from the committed record, whose keys are checked
+FRESH_PORT = 1
+
+
+def bench(setup: Setup) -> dict:
+    """Every written capacitance against its measurement: the fresh port's from new runs, the other's from the
+    committed record; max_capacitance against the transitions of the built model."""
+    macro, corner = setup.macro, setup.corner.name
+    path = folders.built_library(macro, corner)
+    library = liberty.read_library(path)
+    kit_setup = Setup(macro, folders.check_inputs(macro, corner))
+    source = folders.committed_folder(macro, corner) / RECORD
+    record = check_record(source, macro, corner, input_pins(kit_setup))
+    records.require_fresh_keys(kit_setup, record_jobs(kit_setup, record), record, str(source), EVERY_RUN, NAME)
+    [fresh] = measure_ports(setup, [(FRESH_PORT, RAMP)])
+    measured = dict(record["pins"])
+    measured.update({pin.pin: {"rise": pin.rise, "fall": pin.fall} for pin in fresh})
+    result = records.load_result(path.with_name("model.json"), macro, corner)
+    structure = liberty.read_structure(setup.views.liberty)
+    expected = liberty_attributes(measured)
+    expected.update(model.dout_limits(structure, library.header, model.port_models(result), {}))
+    return compare_capacitances(library.pin_attributes or {}, expected,
+                                {pin.pin: record["pins"][pin.pin] for pin in fresh}, measured)
+
+
+def compare_capacitances(written: dict, expected: dict, committed: dict, measured: dict) -> dict:
+    rows = []
+    for pin in sorted(set(written) | set(expected)):
+        for attribute in sorted(set(written.get(pin, {})) | set(expected.get(pin, {}))):
+            value, reference = written.get(pin, {}).get(attribute), expected.get(pin, {}).get(attribute)
+            row = {"pin": pin, "attribute": attribute, "liberty": value, "measured": reference}
+            if value is None or reference is None:
+                rows.append(row | {"miss": True, "why": "written but not measured" if reference is None
+                                   else "measured but not written"})
+                continue
+            error = 0.0 if value == reference else (abs(value - reference) / reference * 100 if reference else math.inf)
+            rows.append(row | {"error_pct": error, "miss": error > BOUND_PCT})
+    if not rows:
+        raise records.BenchError("no capacitance was compared")
+    moved = [abs(measured[pin][edge] - figures[edge]) / figures[edge] * 100
+             for pin, figures in committed.items() for edge in ("rise", "fall")]
+    if not moved:
+        raise records.BenchError("no pin was measured afresh")
+    return {"cap_misses": sum(row["miss"] for row in rows), "cap_points": len(rows),
+            "cap_worst_pct": max(row.get("error_pct", math.inf) for row in rows),
+            "cap_fresh_moved_pct": max(moved), "rows": rows}
 
 
 # Three-state pins

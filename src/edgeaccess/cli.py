@@ -8,7 +8,7 @@ import signal
 import sys
 from pathlib import Path
 
-from . import budget
+from . import benches, budget, registry
 
 
 class Stopped(BaseException):
@@ -35,21 +35,15 @@ def parse(argv):
     refit = commands.add_parser("refit", help="write a corner's Liberty and reports again from its committed runs")
     keys = commands.add_parser("keys", help="compare each committed run's key with the current code and kit")
     fresh = commands.add_parser("fresh", help="simulate the fixed fresh sample again and compare it")
-    fullread = commands.add_parser("fullread", help="read the whole macro at the reference points and record it")
-    constraints = commands.add_parser("constraints", help="search setup and hold of every input and record them")
-    period = commands.add_parser("period", help="search the clocks' minimum period and pulse widths and record them")
-    capacitance = commands.add_parser("capacitance", help="measure every input's capacitance and record it")
-    for command in (sample, refit, keys, fresh, fullread, constraints, period, capacitance):
+    recorded = [commands.add_parser(arc.NAME, help=arc.HELP) for arc in registry.RECORD_ARCS]
+    for command in (sample, refit, keys, fresh, *recorded):
         command.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
         command.add_argument("--corner", default="tt_025C_1v80")
+    for command in (fresh, *recorded):
+        command.add_argument("--cores", type=int, default=None)
     refit.add_argument("--out", type=Path, default=None)
     refit.add_argument("--model", type=Path, default=None,
                        help="replay the runs of this model.json instead of the committed sample's")
-    fresh.add_argument("--cores", type=int, default=None)
-    fullread.add_argument("--cores", type=int, default=None)
-    constraints.add_argument("--cores", type=int, default=None)
-    period.add_argument("--cores", type=int, default=None)
-    capacitance.add_argument("--cores", type=int, default=None)
 
     budget = commands.add_parser("budget", help="hold a CI run's CPU seconds against the budget document")
     budget.add_argument("document", type=Path)
@@ -60,15 +54,14 @@ def parse(argv):
     compared.add_argument("built", type=Path)
 
     bench = commands.add_parser("bench", help="a sign-off bench; reads $SIGNOFF_NETLIST and $SIGNOFF_HEADER")
-    bench.add_argument("name", choices=("readpath", "laws", "stage", "kitsense", "sense", "shipped", "fullread",
-                                        "constraints", "capacitance", "period", "wrapper"))
+    bench.add_argument("name", choices=benches.NAMES)
     bench.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
     bench.add_argument("--cores", type=int, default=None)
     return parser.parse_args(argv)
 
 
 def dispatch(arguments) -> int:
-    from . import benches, build, capacitance, figures, full_read, period, sequential
+    from . import build, figures, flow, folders
 
     if arguments.command == "build":
         build.build(arguments.macro, arguments.corner, arguments.out, arguments.cores, arguments.reuse)
@@ -78,14 +71,10 @@ def dispatch(arguments) -> int:
         build.refit(arguments.macro, arguments.corner, arguments.out, arguments.model)
     elif arguments.command == "keys":
         return build.keys(arguments.macro, arguments.corner)
-    elif arguments.command == "constraints":
-        sequential.run_record(arguments.macro, arguments.corner, arguments.cores)
-    elif arguments.command == "period":
-        period.run_record(arguments.macro, arguments.corner, arguments.cores)
-    elif arguments.command == "capacitance":
-        capacitance.run_record(arguments.macro, arguments.corner, arguments.cores)
-    elif arguments.command == "fullread":
-        full_read.run_record(arguments.macro, arguments.corner, arguments.cores)
+    elif arguments.command in registry.BY_NAME:
+        setup = flow.Setup(arguments.macro, folders.check_inputs(arguments.macro, arguments.corner),
+                           cores=arguments.cores)
+        registry.BY_NAME[arguments.command].run_record(setup)
     elif arguments.command == "fresh":
         return build.fresh(arguments.macro, arguments.corner, arguments.cores)
     elif arguments.command == "figures":

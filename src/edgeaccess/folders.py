@@ -8,14 +8,7 @@ from pathlib import Path
 from . import kit, liberty
 from .header import Corner, read_header
 from .ngspice import DEFAULT_LIBRARY, read_spinit
-from .records import ResultError
-
-# Records made apart from the build, beside the committed sample
-FULL_RECORD = "fullread.json"
-CONSTRAINT_RECORD = "constraints.json"
-PERIOD_RECORD = "period.json"
-CAPACITANCE_RECORD = "capacitance.json"
-SEPARATE_RECORDS = (FULL_RECORD, CONSTRAINT_RECORD, PERIOD_RECORD, CAPACITANCE_RECORD)
+from .records import BenchError, ResultError
 
 
 def out_folder(macro: str, corner: str) -> Path:
@@ -28,6 +21,14 @@ def committed_folder(macro: str, corner: str) -> Path:
 
 def library_name(macro: str, corner: str) -> str:
     return f"{macro}__{corner}.lib"
+
+
+def built_library(macro: str, corner: str) -> Path:
+    """The Liberty that the build wrote, which a bench judges."""
+    path = out_folder(macro, corner) / library_name(macro, corner)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; the build writes it before signoff runs")
+    return path
 
 
 def model_source(macro: str, corner: str) -> Path:

@@ -27,7 +27,11 @@ FIGURES = ("access", "reset", "rise_transition", "fall_transition")
 GATE_PCT = 10.0
 CUT_BOUND_PCT = 5.0
 
-RECORD = folders.FULL_RECORD
+# Record, command and bench
+NAME = "fullread"
+RECORD = "fullread.json"
+HELP = "read the whole macro at the reference points and record it"
+EVERY_RUN = True
 
 
 class FullReadError(ValueError):
@@ -69,17 +73,13 @@ def reads(setup: flow.Setup) -> dict[tuple[float, float, str], list[PathRead]]:
 
 # Record
 
-def record_path(macro: str, corner: str, folder: Path | None = None) -> Path:
-    return (folder or folders.committed_folder(macro, corner)) / RECORD
-
-
-def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
+def run_record(setup: flow.Setup) -> Path:
     """Run the reference reads and write their record into the build folder, each run with its CPU seconds."""
-    setup = flow.Setup(macro, folders.check_inputs(macro, corner), cores=cores)
+    macro, corner = setup.macro, setup.corner.name
     reads(setup)
     earlier = {}
     for folder in (folders.out_folder(macro, corner), folders.committed_folder(macro, corner)):
-        path = record_path(macro, corner, folder)
+        path = folder / RECORD
         if path.is_file():
             earlier |= {run["key"]: run for run in json.loads(path.read_text())["runs"]}
     runs = []
@@ -97,16 +97,20 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
     record = {"generator": f"edgeaccess fullread --macro {macro} --corner {corner}",
               "macro": macro, "corner": corner, "addresses": list(ADDRESSES), "bit": BIT,
               "points": [list(point) for point in POINTS], "runs": runs}
-    path = record_path(macro, corner, folders.out_folder(macro, corner))
+    path = folders.out_folder(macro, corner) / RECORD
     flow.write_json(path, record)
     print(setup.ledger.table())
     print(f"wrote {path}")
     return path
 
 
-def load_record(path: Path, macro: str, corner: str) -> dict:
+def load_record(path: Path, setup: flow.Setup, result: dict) -> dict:
+    return check_record(path, setup.macro, setup.corner.name)
+
+
+def check_record(path: Path, macro: str, corner: str) -> dict:
     record = records.read_record(path, macro, corner, {"addresses": "list", "bit": "whole number", "points": "list"},
-                                 "fullread", FullReadError)
+                                 NAME, FullReadError)
     if (tuple(record["addresses"]), record["bit"]) != (ADDRESSES, BIT):
         raise FullReadError(f"{path} reads words {record['addresses']} bit {record['bit']}, the code "
                             f"{list(ADDRESSES)} bit {BIT}")
@@ -130,16 +134,18 @@ def replayed_reads(macro: str, corner: str, record: dict, source: str) -> dict:
     return found
 
 
-def stale_runs(macro: str, corner: str, record: dict, source: str) -> list[str]:
-    """Every run of the record built again and its key compared; a line for each run that is stale, missing or no
-    longer asked for."""
-    setup = flow.Setup(macro, folders.check_inputs(macro, corner),
-                       replay=records.Replay(record["runs"], source, strict=False))
-    try:
-        reads(setup)
-    except records.RecordError as error:
-        return [str(error)]
-    return setup.replay.stale + setup.replay.unused()
+def record_jobs(setup: flow.Setup, record: dict) -> list:
+    return [job for _, (job, _) in jobs(setup)]
+
+
+def liberty_part(record: dict, setup: flow.Setup) -> None:
+    """The whole-macro reads judge the path deck and the calculator and add nothing to the library."""
+    return None
+
+
+def report_section(result: dict) -> list[str]:
+    """The whole-macro comparison is the fullread bench's and is reported in doc/readpath.md."""
+    return []
 
 
 # Comparison
@@ -179,10 +185,13 @@ def percent(value: float, reference: float) -> float:
     return (value - reference) / reference * 100
 
 
-def figures(macro: str, corner: str) -> dict:
-    """The bench: the committed record, its keys checked, against the calculator of the built model."""
-    path = record_path(macro, corner)
-    record = load_record(path, macro, corner)
+def bench(setup: flow.Setup) -> dict:
+    """The committed record, its keys checked, against the calculator of the built model. The record's decks are
+    built again from the kit netlist with the kit's model header, exactly as the build made them, so that each
+    run's key can be compared."""
+    macro, corner = setup.macro, setup.corner.name
+    path = folders.committed_folder(macro, corner) / RECORD
+    record = check_record(path, macro, corner)
     found = replayed_reads(macro, corner, record, str(path))
     result = records.load_result(folders.out_folder(macro, corner) / "model.json", macro, corner)
     models = {port_model.port: port_model for port_model in model.port_models(result)}

@@ -113,3 +113,24 @@ def port_models(result: dict) -> list[PortModel]:
         reads = [PathRead(**read) if isinstance(read, dict) else read for read in entry["path"]]
         models.append(port_model(int(port), reads, result["c_ref"], entry["load_slew"]))
     return models
+
+
+def dout_limits(structure, header, models: list[PortModel], result: dict) -> dict[str, dict[str, float]]:
+    """max_capacitance of each dout bus (pF) from every measured transition at the largest table slew against the
+    pin's max_transition, or else the header's default_max_transition."""
+    limits, found = {}, {}
+    loads = [load * 1e-12 for load in LOADS_PF]
+    slew = SLEWS_NS[-1] * 1e-9
+    for port_model in models:
+        bus = f"dout{port_model.port}"
+        port = structure.port(bus)
+        limit = (port.max_transition if port is not None and port.max_transition is not None
+                 else header.default_max_transition) * header.time_unit.si
+        transitions = {figure: [port_model.value(figure, slew, load) for load in loads]
+                       for figure in ("rise_transition", "fall_transition")}
+        value = max_capacitance(loads, transitions, limit)
+        limits[bus] = {"max_capacitance": value * 1e12}
+        found[bus] = {"limit": limit, "slew": slew, "loads": loads, "transitions": transitions,
+                      "max_capacitance": value}
+    result["max_capacitance"] = found
+    return limits

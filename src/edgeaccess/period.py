@@ -5,11 +5,18 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import flow, folders, measure, read_path, records, runs
+from . import flow, folders, liberty, measure, read_path, records, runs
 from .flow import C_REF, Setup
+from .liberty import ClockCheck
 from .model import port_models
 from .read_path import Clocking, path_reads
 from .slicer import column_of, row_of
+
+# Record, command and bench
+NAME = "period"
+RECORD = "period.json"
+HELP = "search the clocks' minimum period and pulse widths and record them"
+EVERY_RUN = True
 
 # Probe runs: the relaxed phases, the clock slew and the dout load of every port (s, F)
 RELAXED_HIGH = 2e-9
@@ -351,9 +358,8 @@ def method() -> dict:
             "cycles": {str(port): [list(cycle) for cycle in cycles] for port, cycles in CYCLES.items()}}
 
 
-def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
-
-    setup = Setup(macro, folders.check_inputs(macro, corner), cores=cores)
+def run_record(setup: Setup) -> Path:
+    macro, corner = setup.macro, setup.corner.name
     result = records.load_result(folders.model_source(macro, corner), macro, corner)
     refs = references(result)
     first = seeds(result)
@@ -373,7 +379,7 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
               "searches": [{"port": search.port, "kind": search.kind, "passing_ps": search.passing(),
                             "failing_ps": search.failing()} for search in widths + periods],
               "probes": probes}
-    return flow.write_record(setup, folders.out_folder(macro, corner) / folders.PERIOD_RECORD, record)
+    return flow.write_record(setup, folders.out_folder(macro, corner) / RECORD, record)
 
 
 # Record and Liberty
@@ -382,11 +388,15 @@ class RecordError(ValueError):
     pass
 
 
-def load_record(path: Path, macro: str, corner: str, refs: dict[int, tuple[float, float]]) -> dict:
+def load_record(path: Path, setup: Setup, result: dict) -> dict:
+    return check_record(path, setup.macro, setup.corner.name, references(result))
+
+
+def check_record(path: Path, macro: str, corner: str, refs: dict[int, tuple[float, float]]) -> dict:
     """The period record, checked: its method, the calculator's figures it judged against, and for every port and
     search a pass and a fail STOP_PS apart."""
     record = records.read_record(path, macro, corner, {"method": "object", "references": "object", "share": "number",
-                                                       "searches": "list", "probes": "list"}, "period", RecordError)
+                                                       "searches": "list", "probes": "list"}, NAME, RecordError)
     for name in ("searches", "probes"):
         for index, entry in enumerate(record[name]):
             records.check_type(entry, "object", f"{path}: {name}[{index}]", RecordError)
@@ -415,8 +425,6 @@ def load_record(path: Path, macro: str, corner: str, refs: dict[int, tuple[float
 
 def clock_checks(record: dict) -> list:
     """minimum_period and min_pulse_width of each clock (ns) from the passing ends of the record's searches."""
-    from .liberty import ClockCheck
-
     passing = {(entry["port"], entry["kind"]): entry["passing_ps"] * 1e-3 for entry in record["searches"]}
     checks = []
     for port in (0, 1):
@@ -426,16 +434,96 @@ def clock_checks(record: dict) -> list:
     return checks
 
 
-def stale_runs(setup: Setup, record: dict, source: str = "period.json") -> list[str]:
-    """Every probe of the record built again from its kind and length and its key compared; a line for each run
-    whose key differs or that the record lacks."""
-    expected = []
+def record_jobs(setup: Setup, record: dict) -> list[runs.Job]:
+    """Every probe of the record, built again from its kind and length."""
+    jobs = []
     for index, probe in enumerate(record["probes"]):
-        value = records.check_type(probe.get("value_ps"), "whole number", f"{source}: probes[{index}].value_ps",
+        value = records.check_type(probe.get("value_ps"), "whole number", f"{RECORD}: probes[{index}].value_ps",
                                    RecordError)
-        job, _ = probe_job(setup, phases_of(probe.get("kind"), value, record["share"]))
-        [parts] = runs.point_records(job, setup.spinit, setup.version)
-        expected.append({"run": records.run_name(job, 0), **parts})
-    if not expected:
-        raise RecordError(f"{source} holds no probe")
-    return records.stale_runs(expected, record["runs"], source)
+        jobs.append(probe_job(setup, phases_of(probe.get("kind"), value, record["share"]))[0])
+    if not jobs:
+        raise RecordError(f"{RECORD} holds no probe")
+    return jobs
+
+
+def liberty_part(record: dict, setup: Setup) -> records.LibertyPart:
+    return records.LibertyPart({"record": records.digest(record), "searches": record["searches"]},
+                               clock_checks=clock_checks(record))
+
+
+def report_section(result: dict) -> list[str]:
+    if not result.get(NAME):
+        return ["## Clock checks", "", "No period record: `edgeaccess period` writes it.", ""]
+    shipped_checks = {(check["pin"], check["timing_type"]): check for check in result["shipped_pins"]["checks"]}
+    lines = ["## Clock checks", "",
+             f"Each a pass with the run {STOP_PS} ps shorter failing, against the shipped Liberty "
+             "(reported, not gated):", "", "| clock | check | passes (ps) | fails (ps) | shipped (ps) |", "|---|---|---:|---:|---:|"]
+    names = {"high": ("min_pulse_width", "rise", "high pulse"), "low": ("min_pulse_width", "fall", "low pulse"),
+             "period": ("minimum_period", "rise", "period")}
+    for search in result[NAME]["searches"]:
+        timing_type, edge, name = names[search["kind"]]
+        kit_check = shipped_checks.get((f"clk{search['port']}", timing_type))
+        lines.append(f"| clk{search['port']} | {name} | {search['passing_ps']} | {search['failing_ps']} | "
+                     f"{'none' if kit_check is None else f'{kit_check[edge] * 1e3:.1f}'} |")
+    lines.append("")
+    return lines
+
+
+# Bench
+
+def bench(setup: Setup) -> dict:
+    """The written minimum_period and min_pulse_width against the committed record, whose runs are built again and
+    their keys compared; the passing and failing runs of clk0's period simulated afresh, each port's verdict
+    against the record's."""
+    macro, corner = setup.macro, setup.corner.name
+    path = folders.built_library(macro, corner)
+    result = records.load_result(path.with_name("model.json"), macro, corner)
+    refs = references(result)
+    source = folders.committed_folder(macro, corner) / RECORD
+    record = check_record(source, macro, corner, refs)
+    kit_setup = Setup(macro, folders.check_inputs(macro, corner))
+    records.require_fresh_keys(kit_setup, record_jobs(kit_setup, record), record, str(source), EVERY_RUN, NAME)
+    search = next(entry for entry in record["searches"] if (entry["port"], entry["kind"]) == (0, "period"))
+    values = [search["passing_ps"], search["failing_ps"]]
+    built = [probe_job(setup, phases_of("period", value, record["share"])) for value in values]
+    vdd = setup.corner.vdd
+
+    def read(index, _, wave):
+        return [judge(wave, built[index][1], port, vdd, *refs[port]) for port in (0, 1)]
+
+    found = setup.measure([job for job, _ in built], "period", Verdict, read)
+    committed = {(probe["kind"], probe["value_ps"]): probe for probe in record["probes"]}
+    fresh = [(value, job_reads[0]) for value, job_reads in zip(values, found)]
+    return compare_periods(liberty.read_library(path).clock_checks, clock_checks(record), fresh, committed)
+
+
+def compare_periods(written, recorded, fresh: list, committed: dict) -> dict:
+    rows = []
+    written_by_key = {check.key: check for check in written}
+    for check in recorded:
+        found = written_by_key.get(check.key)
+        row = {"pin": check.pin, "check": check.timing_type, "record": [check.rise, check.fall]}
+        if found is None:
+            rows.append(row | {"liberty": None, "miss": True, "why": "not written"})
+            continue
+        rows.append(row | {"liberty": [found.rise, found.fall],
+                           "miss": abs(found.rise - check.rise) > 1e-6 or abs(found.fall - check.fall) > 1e-6})
+    for value, verdicts in fresh:
+        probe = committed.get(("period", value))
+        if probe is None:
+            raise records.BenchError(f"the record has no period probe at {value} ps")
+        for verdict in verdicts:
+            before = probe["verdicts"][verdict.port]
+            rows.append({"probe": f"period {value} ps", "port": verdict.port, "record": not before["misses"],
+                         "fresh": verdict.passes, "misses": list(verdict.misses),
+                         "miss": verdict.passes != (not before["misses"])})
+    if not rows:
+        raise records.BenchError("no clock check was compared")
+    figures = {"period_mismatches": sum(row["miss"] for row in rows), "period_points": len(rows)}
+    for check in recorded:
+        name = "period" if check.timing_type == "minimum_period" else "pulse_high"
+        figures[f"{check.pin}_{name}_ns"] = check.rise
+        if check.timing_type == "min_pulse_width":
+            figures[f"{check.pin}_pulse_low_ns"] = check.fall
+    figures["rows"] = rows
+    return figures

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import hashlib
 import json
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -33,6 +34,10 @@ class RecordError(ValueError):
 
 
 class ResultError(ValueError):
+    pass
+
+
+class BenchError(RuntimeError):
     pass
 
 
@@ -82,6 +87,45 @@ def stale_runs(expected: list[dict], committed: list, source: str) -> list[str]:
         elif (found["key"] if isinstance(found, dict) else found) != fresh["key"]:
             lines.append(f"{source}: run '{fresh['run']}' is stale: {stale_reason(found, fresh)}")
     return lines
+
+
+def stale_keys(setup, jobs: list[runs.Job], committed: list, source: str, every_run: bool) -> list[str]:
+    """Every point of `jobs` built again by `setup` against a record's runs; a line for each one that is missing or
+    whose key differs, and with `every_run`, for each run of the record that no job makes."""
+    expected = [{"run": run_name(job, point), **parts} for job in jobs
+                for point, parts in enumerate(runs.point_records(job, setup.spinit, setup.version))]
+    if not expected:
+        raise RecordError(f"{source}: the code builds none of its runs again, so no key can be checked")
+    lines = stale_runs(expected, committed, source)
+    if every_run:
+        made = {run["run"] for run in expected}
+        for run in committed:
+            name = run["run"] if isinstance(run, dict) else run[0]
+            if name not in made:
+                lines.append(f"{source}: run '{name}' is no longer asked for")
+    return lines
+
+
+def require_fresh_keys(setup, jobs: list[runs.Job], record: dict, source: str, every_run: bool, command: str) -> None:
+    """A bench's check of the record it judges against: every key that the code can build again must match."""
+    stale = stale_keys(setup, jobs, record["runs"], source, every_run)
+    if stale:
+        raise BenchError(f"{len(stale)} runs are stale or missing, the first: {stale[0]}; run edgeaccess {command} "
+                         "again")
+
+
+def digest(record: dict) -> str:
+    return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
+
+
+@dataclass
+class LibertyPart:
+    """What one record adds to the written library, and the summary that model.json keeps of it."""
+    summary: dict
+    constraints: list = field(default_factory=list)
+    clock_checks: list = field(default_factory=list)
+    pin_attributes: dict = field(default_factory=dict)
+    input_max_transition: float | None = None
 
 
 def compare_read(kind: str, committed: dict, fresh: dict) -> list[str]:

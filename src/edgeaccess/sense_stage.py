@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass, replace
 from string import Template
 
-from . import flow, measure, runs, sense
+from . import flow, load, measure, runs, sense
 from .flow import C_REF, Setup, within
 from .header import read_text
 from .netlist import Netlist, NetlistError
@@ -311,6 +311,105 @@ def law_misses(law: sense.SenseLaw, held: list[SenseRead]) -> list[dict]:
         if not within(value, read.sense):
             misses.append({"dv": read.dv, "ngspice": read.sense, "law": value})
     return misses
+
+
+# Load laws
+
+def path_interval(reads) -> float:
+    """Wordline 50% to s_en 50% on the path deck, rounded to 10 ps."""
+    intervals = [read.timeline["s_en"] - read.timeline["wl"] for read in reads]
+    return round(sum(intervals) / len(intervals), 11)
+
+
+LAW_FIGURES = {
+    # model figure: stage figure
+    "access": "wl_to_dout",
+    "rise_transition": "rise_transition",
+    "reset": "reset",
+    "fall_transition": "fall_transition",
+}
+
+
+def law_from(reads: dict, loads: list[float], figure: str) -> load.PiecewiseLoad:
+    stage_figure = LAW_FIGURES[figure]
+    base = getattr(reads[flow.C_REF], stage_figure)
+    deltas = tuple(getattr(reads[cload], stage_figure) - base for cload in loads)
+    return load.PiecewiseLoad(tuple(loads), deltas, flow.C_REF)
+
+
+def midpoints(loads: list[float]) -> list[float]:
+    return [round((low + high) / 2, 21) for low, high in zip(loads, loads[1:])]
+
+
+def stage_load_laws(setup: flow.Setup, intervals: dict[int, float]) -> dict[int, dict]:
+    """The stage's load laws per interval of their own load grid, refined where a check halfway between two
+    loads misses, for flow.REFINE rounds. The last round's checks are points that the final laws never saw."""
+    grids = {port: list(flow.LOAD_INDEX) for port in intervals}
+    reads = {port: {} for port in intervals}
+    for round_number in range(flow.REFINE + 1):
+        requests = {}
+        for port, grid in grids.items():
+            wanted = [cload for cload in [*grid, *midpoints(grid)] if cload not in reads[port]]
+            if wanted:
+                requests[port] = [(intervals[port], cload) for cload in wanted]
+        if requests:
+            for port, found in sense_batches(setup, requests, f"loads round {round_number}").items():
+                for (delay, cload), read in zip(requests[port], found):
+                    if not read.resolved:
+                        raise sense.FitError(f"{failure_name(setup.corner.name, port, read)}, "
+                                       f"{cload * 1e15:.2f} fF: a load-law point may not fail")
+                    reads[port][cload] = read
+        checks, added = {}, False
+        for port, grid in grids.items():
+            checks[port] = []
+            for figure, stage_figure in LAW_FIGURES.items():
+                law = law_from(reads[port], grid, figure)
+                base = getattr(reads[port][flow.C_REF], stage_figure)
+                for cload in midpoints(grid):
+                    measured = getattr(reads[port][cload], stage_figure)
+                    predicted = base + float(law.at_load(cload))
+                    checks[port].append({"figure": figure, "delay": intervals[port], "cload": cload,
+                                         "ngspice": measured, "law": predicted,
+                                         "miss": not within(predicted, measured)})
+            missed = sorted({check["cload"] for check in checks[port] if check["miss"]})
+            if missed and round_number < flow.REFINE:
+                grids[port] = sorted({*grid, *missed})
+                added = True
+        if not added:
+            break
+    result = {}
+    for port, grid in grids.items():
+        laws = {figure: law_from(reads[port], grid, figure) for figure in LAW_FIGURES}
+        lines = {}
+        for figure, stage_figure in LAW_FIGURES.items():
+            index = list(flow.LOAD_INDEX)
+            base = getattr(reads[port][flow.C_REF], stage_figure)
+            line = load.fit(index, [getattr(reads[port][cload], stage_figure) - base for cload in index], flow.C_REF)
+            worst = max(abs(base + float(line.at_load(cload)) - getattr(reads[port][cload], stage_figure))
+                        / getattr(reads[port][cload], stage_figure) * 100 for cload in midpoints(index))
+            lines[figure] = line.as_dict() | {"held_out_worst_pct": worst}
+        result[port] = {"laws": laws, "checks": checks[port], "lines": lines}
+    return result
+
+
+def stage_check(path: list, laws: dict, reference: float, load_slew: float) -> dict:
+    """Each stage load law against the path deck over the load index at the path's own interval: the path read at
+    the reference load plus the law's delta must be within the bound of the path read at each load. A law that
+    misses anywhere is left out, so that no table can rest on it."""
+    over_load = sorted((read for read in path if abs(read.slew - load_slew) < 1e-18), key=lambda read: read.cload)
+    base = next(read for read in over_load if abs(read.cload - reference) < 1e-20)
+    result = {}
+    for figure, law in laws.items():
+        points = []
+        for read in over_load:
+            value = getattr(base, figure) + float(law.at_load(read.cload))
+            measured = getattr(read, figure)
+            points.append({"cload": read.cload, "ngspice": measured, "law": value,
+                           "error_pct": (value - measured) / measured * 100, "miss": not within(value, measured)})
+        worst = max(points, key=lambda point: abs(point["error_pct"]))
+        result[figure] = {"kept": not any(point["miss"] for point in points), "worst_pct": worst["error_pct"],
+                          "worst_cload": worst["cload"], "points": points}
+    return result
 
 
 # The stage deck's sense amplifier beside the kit's own

@@ -8,11 +8,13 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 from string import Template
 
-from . import flow, folders, measure, read_path, records, runs
+from . import flow, folders, liberty, measure, model, read_path, records, runs, shipped
 from .flow import C_REF, Setup
+from .liberty import Constraint
 from .netlist import Netlist, NetlistError
 from .read_path import net, pwl
 from .slicer import CUT, cut
+from .table import Table
 
 # Clock of the slice (s): a first rising edge sets every flop to the old data, the second is measured
 FIRST_EDGE = 0.3e-9
@@ -47,7 +49,13 @@ WIDEN = 3
 KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
 
-CONSTRAINT_FILE = "constraints.json"
+# Record, command and bench
+NAME = "constraints"
+RECORD = "constraints.json"
+HELP = "search setup and hold of every input and record them"
+# Only the relaxed runs can be built again: the bisection's runs follow the offsets that the search chose, which
+# the record does not keep.
+EVERY_RUN = False
 
 SLICE_RSS_GB = 0.1
 
@@ -471,11 +479,10 @@ def by_bus(values: dict[str, float]) -> dict[str, dict]:
 def earlier_record(macro: str, corner: str) -> dict | None:
     """The corner's record made with this method on a grid whose slews are all still in the grid: the build
     folder's, or else the committed one. Its points are kept and only the new ones searched."""
-    path = folders.separate_record(macro, corner, folders.CONSTRAINT_RECORD)
+    path = folders.separate_record(macro, corner, RECORD)
     if path is None:
         return None
-    record = records.read_record(path, macro, corner, {"method": "object", "cases": "list"}, "constraints",
-                                 RecordError)
+    record = records.read_record(path, macro, corner, {"method": "object", "cases": "list"}, NAME, RecordError)
     recorded = dict(record["method"])
     current = method()
     slews, _ = recorded.pop("slews", None), current.pop("slews")
@@ -485,8 +492,8 @@ def earlier_record(macro: str, corner: str) -> dict | None:
     return record
 
 
-def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
-    setup = flow.Setup(macro, folders.check_inputs(macro, corner), cores=cores)
+def run_record(setup: Setup) -> Path:
+    macro, corner = setup.macro, setup.corner.name
     earlier = earlier_record(macro, corner)
     kept, path_figures, earlier_runs = {}, {}, []
     if earlier is not None:
@@ -514,8 +521,7 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
     # each run by name and key only: its reads are the bisection's own steps, which the figures above sum up
     record = {"generator": f"edgeaccess constraints --macro {macro} --corner {corner}",
               "macro": macro, "corner": corner, "method": method(), "cases": figures}
-    return flow.write_record(setup, folders.out_folder(macro, corner) / folders.CONSTRAINT_RECORD, record,
-                             earlier_runs)
+    return flow.write_record(setup, folders.out_folder(macro, corner) / RECORD, record, earlier_runs)
 
 
 # Tables and the check against the path deck
@@ -524,9 +530,12 @@ class RecordError(ValueError):
     pass
 
 
-def load_record(path: Path, macro: str, corner: str) -> dict:
-    record = records.read_record(path, macro, corner, {"method": "object", "cases": "list"}, "constraints",
-                                 RecordError)
+def load_record(path: Path, setup: Setup, result: dict) -> dict:
+    return check_record(path, setup.macro, setup.corner.name)
+
+
+def check_record(path: Path, macro: str, corner: str) -> dict:
+    record = records.read_record(path, macro, corner, {"method": "object", "cases": "list"}, NAME, RecordError)
     changed = records.method_changes(method(), record["method"])
     if changed:
         raise RecordError(f"{path} was searched with another {', '.join(changed)}; run edgeaccess constraints again")
@@ -584,9 +593,6 @@ def check_windows(record: dict, source: str) -> None:
 
 def liberty_constraints(record: dict) -> list:
     """setup_rising and hold_rising of every input bus, each table the worst bit over the grid (ns)."""
-    from .liberty import Constraint
-    from .table import Table
-
     grids: dict[tuple, dict] = {}
     for entry in record["cases"]:
         for bus, figures in entry["buses"].items():
@@ -615,11 +621,9 @@ def centre_figures(record: dict) -> list[dict]:
     return rows
 
 
-def relaxed_keys(setup: Setup, record: dict, source: str = CONSTRAINT_FILE) -> list[str]:
-    """The relaxed run of every case, the part of the record that no search result moves, built again and its
-    key compared; a line for each run whose key differs or that the record lacks. The bisection's own runs depend
-    on the offsets that the search chose, which the record does not keep, so they cannot be built again."""
-    expected = []
+def record_jobs(setup: Setup, record: dict) -> list[runs.Job]:
+    """The relaxed run of every case, the part of the record that no search result moves."""
+    jobs = []
     for port in (0, 1):
         pins = [pin.name for pin in port_pins(setup.kit, setup.macro, port)]
         for entry in record["cases"]:
@@ -627,8 +631,72 @@ def relaxed_keys(setup: Setup, record: dict, source: str = CONSTRAINT_FILE) -> l
                 continue
             case = Case(port, entry["kind"], entry["edge"], entry["clock_slew"], entry["data_slew"])
             decks = ("slice", "path") if (case.clock_slew, case.data_slew) == CENTRE else ("slice",)
-            for deck in decks:
-                job, _ = JOBS[deck](setup, case, dict.fromkeys(pins, RELAXED), "relaxed")
-                [parts] = runs.point_records(job, setup.spinit, setup.version)
-                expected.append({"run": records.run_name(job, 0), **parts})
-    return records.stale_runs(expected, record["runs"], source)
+            jobs += [JOBS[deck](setup, case, dict.fromkeys(pins, RELAXED), "relaxed")[0] for deck in decks]
+    return jobs
+
+
+def liberty_part(record: dict, setup: Setup) -> records.LibertyPart:
+    """The setup and hold tables, and a max_transition on every input at the slowest slew that they measured, so
+    that a slower edge is flagged instead of extrapolated."""
+    constraints = liberty_constraints(record)
+    ours = {constraint.key + (name,): table for constraint in constraints for name, table in constraint.tables.items()}
+    shipped_tables = liberty.shipped_constraints(setup.views.liberty)
+    summary = {"record": records.digest(record), "centre": centre_figures(record),
+               "shipped": shipped.constraint_differences(ours, shipped_tables)}
+    return records.LibertyPart(summary, constraints=constraints,
+                               input_max_transition=min(max(SLEWS), max(model.SLEWS_NS) * 1e-9) * 1e9)
+
+
+def report_section(result: dict) -> list[str]:
+    if not result.get(NAME):
+        return []
+    lines = ["## Setup and hold against the path deck", "",
+             f"Each bus's worst bit at the grid's centre ({CENTRE[0] * 1e12:g} ps clock, {CENTRE[1] * 1e12:g} ps "
+             "data), from the committed constraint record:", "",
+             "| port | input | constraint | flop slice (ps) | path deck (ps) | difference (ps) | "
+             "spread on the path deck (ps) |",
+             "|---:|---|---|---:|---:|---:|---:|"]
+    for row in result[NAME]["centre"]:
+        lines.append(f"| {row['port']} | {row['bus']} | {row['kind']} {row['edge']} | {row['slice'] * 1e12:.2f} | "
+                     f"{row['path'] * 1e12:.2f} | {(row['slice'] - row['path']) * 1e12:+.2f} | "
+                     f"{row['spread'] * 1e12:.2f} |")
+    lines += ["", "Against the shipped Liberty, over its grid (reported, not gated; no constraint is left out):", "",
+              "| input | constraint | median difference (ps) | median error |", "|---|---|---:|---:|"]
+    for row in result[NAME]["shipped"]:
+        error = "no relative error: a shipped value is not positive" if row["median_pct"] is None \
+            else f"{row['median_pct']:.1f}%"
+        lines.append(f"| {row['pin']} from {row['related_pin']} | {row['timing_type']} {row['table']} | "
+                     f"{row['median_difference_ps']:+.1f} | {error} |")
+    lines.append("")
+    return lines
+
+
+# Bench
+
+def bench(setup: Setup) -> dict:
+    """The written setup and hold tables at the grid's centre against the path deck's bisection of the same bus,
+    from the committed record, whose relaxed runs are built again and their keys compared."""
+    macro, corner = setup.macro, setup.corner.name
+    path = folders.built_library(macro, corner)
+    source = folders.committed_folder(macro, corner) / RECORD
+    record = check_record(source, macro, corner)
+    kit_setup = Setup(macro, folders.check_inputs(macro, corner))
+    records.require_fresh_keys(kit_setup, record_jobs(kit_setup, record), record, str(source), EVERY_RUN, NAME)
+    return compare_constraints(liberty.read_library(path).constraints, centre_figures(record))
+
+
+def compare_constraints(written, centre: list[dict]) -> dict:
+    tables = {(constraint.bus, constraint.related_pin, constraint.timing_type, name): table
+              for constraint in written for name, table in constraint.tables.items()}
+    rows = []
+    for row in centre:
+        key = (row["bus"], f"clk{row['port']}", f"{row['kind']}_rising", f"{row['edge']}_constraint")
+        if key not in tables:
+            raise records.BenchError(f"the library has no {key[3]} of {key[2]} on {key[0]} from {key[1]}")
+        value = tables[key].lookup(*(slew * 1e9 for slew in CENTRE)) * 1e-9
+        rows.append({**row, "liberty": value, "difference": value - row["path"], "miss": False})
+    if not rows:
+        raise records.BenchError("no constraint was compared")
+    return {"constraint_worst_ps": max(abs(row["difference"]) for row in rows) * 1e12,
+            "constraint_spread_ps": max(row["spread"] for row in rows) * 1e12,
+            "constraint_points": len(rows), "rows": rows}

@@ -1,0 +1,141 @@
+"""The error report and the comment at the top of a written library."""
+
+from __future__ import annotations
+
+import textwrap
+from dataclasses import asdict
+
+from . import load, registry, shipped
+from .sense import SenseLaw
+
+
+def left_out_laws(result: dict) -> list[str]:
+    """Pending-list keys of the stage load laws that the path deck left out, with their measured error."""
+    rows = []
+    for port, entry in sorted(result["ports"].items()):
+        for figure, check in entry["stage_check"].items():
+            if not check["kept"]:
+                rows.append(f"plan:stage-check:{result['corner']}/port{port}/{figure}  left out: the stage load law "
+                            f"misses the path deck by {check['worst_pct']:+.1f}% at {check['worst_cload'] * 1e15:.2f} "
+                            "fF, so no table may rest on it")
+    return rows
+
+
+def library_notes(corner: str, written: list[liberty.Arc], dropped: dict, limits: dict) -> list[str]:
+    """What the written library times and what it does not, for the comment at its top."""
+    paragraphs = [f"Written by edgeaccess from its own ngspice runs of the kit netlist at {corner}. model.json and "
+                  "errors.md beside the sample give every figure with its run."]
+    if dropped:
+        arcs = "; ".join(f"{pin} from {related} on the {timing_type.replace('_', ' ')} ("
+                         + ", ".join(f"{median.table} {median.signed_pct:+.0f}%" for median in tables) + ")"
+                         for (pin, related, timing_type), tables in dropped.items())
+        paragraphs.append(f"Left out, because a table misses the shipped library's by a median past "
+                          f"{shipped.BOUND_PCT:g}%: {arcs}.")
+    reset_only = [bus for bus in sorted({arc.bus for arc in written})
+                  if {arc.timing_type for arc in written if arc.bus == bus} == {"rising_edge"}]
+    if reset_only:
+        paragraphs.append(f"{' and '.join(reset_only)} carry only the reset arc after the clock's rise, so a timing "
+                          "tool times read data by the reset alone and can report a path from dout as met while the "
+                          "access, which follows the clock's fall, arrives after the capture edge "
+                          "(tests/cases/wrapper_4ns.tcl).")
+    over = [bus for bus, entry in sorted(limits.items()) if entry["max_capacitance"] == 0]
+    if over:
+        paragraphs.append(f"max_capacitance is 0 on {' and '.join(over)}: at the largest table slew the measured "
+                          "transition is over the limit at every load, so every such net is reported as a "
+                          "violation.")
+    notes = []
+    for paragraph in paragraphs:
+        notes += ([""] if notes else []) + textwrap.wrap(paragraph, 100)
+    return notes
+
+
+def errors_report(result: dict) -> str:
+    lines = [f"# Fit errors, {result['macro']} at {result['corner']}", "",
+             f"Made by `edgeaccess build --macro {result['macro']} --corner {result['corner']}` from the runs in "
+             "`model.json`, which `edgeaccess refit` reads to write it again.", ""]
+    lines += shipped_section(result)
+    for port, entry in sorted(result["ports"].items()):
+        lines += port_section(port, entry)
+    lines += max_capacitance_section(result)
+    for arc in registry.RECORD_ARCS:
+        lines += arc.report_section(result)
+    return "\n".join(lines) + "\n"
+
+
+def shipped_section(result: dict) -> list[str]:
+    lines = ["## Against the shipped Liberty", "",
+             f"Median relative error over the shipped grid of each table that both libraries state; an arc with a "
+             f"table past {shipped.BOUND_PCT:g}% is left out of the written Liberty.", "",
+             "| pin | related pin | timing type | table | median of the absolute errors | signed median | "
+             "written |", "|---|---|---|---|---:|---:|---|"]
+    left = {tuple(arc) for arc in result["left_out_arcs"]}
+    for median in result["shipped_medians"]:
+        median = median if isinstance(median, dict) else asdict(median)
+        arc = (median["pin"], median["related_pin"], median["timing_type"])
+        lines.append(f"| {arc[0]} | {arc[1]} | {arc[2]} | {median['table']} | {median['median_pct']:.1f}% | "
+                     f"{median['signed_pct']:+.1f}% | {'no, left out' if arc in left else 'yes'} |")
+    lines.append("")
+    for arc in result["no_kit_reference"]:
+        lines.append(f"{arc[0]} from {arc[1]} on the {arc[2].replace('_', ' ')} has no table in the shipped library, "
+                     "so it has no kit reference.")
+    lines.append("")
+    return lines
+
+
+def port_section(port: str, entry: dict) -> list[str]:
+    law = entry["sense_law"]
+    lines = [f"## Port {port}", "",
+             f"dout crosses 50% {entry['mechanism']} on the path deck.", "",
+             "| law | parameters | fitted range | worst fit error | held-out misses |", "|---|---|---|---|---|",
+             f"| sense | a {law['a'] * 1e12:.2f} ps·V^0.5, b {law['b']:.4f} V, c {law['c'] * 1e12:.2f} ps "
+             f"| {law['dv_min']:.3f} to {law['dv_max']:.3f} V | {law['worst_pct']:.2f}% | "
+             f"{len(entry['sense_misses'])} |"]
+    for name, value in entry["load_laws"].items():
+        misses = sum(check["miss"] for check in entry["load_checks"] if check["figure"] == name)
+        piecewise = load.PiecewiseLoad(tuple(value["loads"]), tuple(value["deltas"]), value["reference"])
+        segments = ", ".join(f"{g * 1e12:.1f}h{p * 1e12:+.1f}" for g, p in piecewise.segments())
+        line = entry["load_lines"][name]
+        lines.append(f"| load, {name} | per interval (ps): {segments} | {value['loads'][0] * 1e15:.2f} to "
+                     f"{value['loads'][-1] * 1e15:.2f} fF | one line: {line['held_out_worst_pct']:.2f}% held out | "
+                     f"{misses} |")
+    lines += ["", "Stage load laws against the path deck at the same interval, over the load index at "
+              f"{entry['load_slew'] * 1e12:g} ps:", "", "| law | worst error | at | kept |", "|---|---:|---:|---|"]
+    for figure, check in entry["stage_check"].items():
+        lines.append(f"| {figure} | {check['worst_pct']:+.2f}% | {check['worst_cload'] * 1e15:.2f} fF | "
+                     f"{'yes' if check['kept'] else 'no, left out'} |")
+    invariant = entry["worst_at_smallest"]
+    lines += ["", "EN to dout over the sweep is greatest at the smallest resolving dV." if invariant is None
+              else f"Invariant broken: {invariant}."]
+    lines += ["", "Read failures of the sweep, which give no fit point:", ""]
+    lines += [f"- {failure}" for failure in entry["read_failures"]] or ["- none"]
+    lines += ["", "| held-out point | ngspice (ps) | law (ps) | error |", "|---|---:|---:|---:|"]
+    for read in entry["sense_held"]:
+        dv = read["dv"] if isinstance(read, dict) else read.dv
+        measured = read["sense"] if isinstance(read, dict) else read.sense
+        predicted = float(SenseLaw(**law).delay(dv))
+        lines.append(f"| sense, dV {dv:.3f} V | {measured * 1e12:.2f} | {predicted * 1e12:.2f} | "
+                     f"{(predicted - measured) / measured * 100:+.2f}% |")
+    for check in entry["load_checks"]:
+        lines.append(f"| {check['figure']}, {check['cload'] * 1e15:.2f} fF | {check['ngspice'] * 1e12:.2f} | "
+                     f"{check['law'] * 1e12:.2f} | "
+                     f"{(check['law'] - check['ngspice']) / check['ngspice'] * 100:+.2f}% |")
+    lines.append("")
+    return lines
+
+
+def max_capacitance_section(result: dict) -> list[str]:
+    shipped_attributes = result["shipped_pins"]["attributes"]
+    lines = ["## Output load limits", "",
+             "max_capacitance, the first load at which a dout transition at the largest table slew reaches the limit:",
+             "", "| pin | limit (ps) | rise transition (ps) | fall transition (ps) | written (fF) | shipped (fF) |",
+             "|---|---:|---|---|---:|---:|"]
+    for bus, entry in sorted(result["max_capacitance"].items()):
+        rise = ", ".join(f"{value * 1e12:.0f}" for value in entry["transitions"]["rise_transition"])
+        fall = ", ".join(f"{value * 1e12:.0f}" for value in entry["transitions"]["fall_transition"])
+        kit = shipped_attributes.get(bus, {}).get("max_capacitance")
+        lines.append(f"| {bus} | {entry['limit'] * 1e12:.0f} | {rise} | {fall} | "
+                     f"{entry['max_capacitance'] * 1e15:.2f} | "
+                     f"{'none' if kit is None else f'{kit * 1e3:.2f}'} |")
+    lines += ["", "Loads of the transitions (fF): " + ", ".join(
+        f"{cload * 1e15:g}" for cload in next(iter(result["max_capacitance"].values()))["loads"]) + ".", ""]
+    return lines

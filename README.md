@@ -220,6 +220,31 @@ of each port are in `model.json`, `edgeaccess` evaluates them (`model.PortModel.
 checks them against fresh path reads. Every left-out arc stands on `signoff/pending` with its medians, and the
 `shipped` bench prints each compared table's median.
 
+## Adding an arc
+
+An arc whose figures come from a record made apart from the build lives in one module, with its deck template in
+`decks/`. Setup and hold (`sequential.py`), the clock checks (`period.py`), the pin capacitances
+(`capacitance.py`) and the whole-macro reads (`full_read.py`) each give the same names:
+
+| name | what it is |
+|---|---|
+| `NAME`, `HELP` | the command and bench (`edgeaccess NAME`, `edgeaccess bench NAME`) and its help line |
+| `RECORD` | the record's file, beside `model.json` under `results/` |
+| `EVERY_RUN` | whether `record_jobs` builds every run of the record again |
+| `run_record(setup)` | runs the searches or measurements and writes the record into the build folder |
+| `load_record(path, setup, result)` | reads a record and checks it against the current method and model |
+| `record_jobs(setup, record)` | the jobs whose keys `keys`, `refit` and the bench compare with the record's |
+| `liberty_part(record, setup)` | what the record adds to the written library (`records.LibertyPart`), or None |
+| `report_section(result)` | its section of `errors.md` |
+| `bench(setup)` | the sign-off bench, the written library against the record and a few fresh runs |
+
+A new arc adds its module and template and one line to `registry.RECORD_ARCS`, which gives it its command, its
+bench, the key checks of `keys` and `refit`, its part of the Liberty and the report, and its place in `make
+sample`. In `signoff/edgeaccess.toml` it then needs a `[[bench]]` entry, whose command and cell take the macro
+from `[vars]`, and a row that judges the bench's figures. The constraint record keeps the keys of its bisection
+runs, whose offsets the search chose on the way, so `record_jobs` builds only its relaxed runs again and
+`EVERY_RUN` is false there.
+
 ## Layout
 
 | folder | contents |
