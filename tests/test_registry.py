@@ -1,0 +1,64 @@
+import inspect
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from edgeaccess import benches, cli, records, registry
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SHAPE = {"run_record": ["setup"], "load_record": ["path", "setup", "result"], "record_jobs": ["setup", "record"],
+         "liberty_part": ["record", "setup"], "report_section": ["result"], "bench": ["setup"]}
+
+
+@pytest.mark.parametrize("arc", registry.RECORD_ARCS, ids=lambda arc: arc.NAME)
+def test_every_record_arc_has_one_shape(arc):
+    for name, parameters in SHAPE.items():
+        assert list(inspect.signature(getattr(arc, name)).parameters) == parameters, (arc.NAME, name)
+    assert isinstance(arc.EVERY_RUN, bool) and arc.RECORD.endswith(".json") and arc.HELP
+
+
+def test_one_registry_line_gives_the_command_the_bench_and_the_signoff_entry():
+    config = tomllib.loads((ROOT / "signoff" / "edgeaccess.toml").read_text())
+    configured = {bench["name"] for bench in config["bench"]}
+    for arc in registry.RECORD_ARCS:
+        assert cli.parse([arc.NAME]).command == arc.NAME
+        assert benches.BENCHES[arc.NAME] is arc.bench
+        assert arc.NAME in configured
+    assert len({arc.RECORD for arc in registry.RECORD_ARCS}) == len(registry.RECORD_ARCS)
+
+
+def jobs(*names):
+    return [SimpleNamespace(label=name, points=[{"key": f"{name}-key", "deck": name}]) for name in names]
+
+
+@pytest.fixture
+def rebuilt(monkeypatch):
+    monkeypatch.setattr(records.runs, "point_records", lambda job, spinit, version: job.points)
+    return SimpleNamespace(spinit="", version="")
+
+
+def test_stale_keys_name_a_changed_a_missing_and_with_every_run_an_extra_run(rebuilt):
+    committed = [["a #0", "a-key"], ["b #0", "old"], ["x #0", "x-key"]]
+    lines = records.stale_keys(rebuilt, jobs("a", "b", "c"), committed, "period.json", every_run=False)
+    assert lines == ["period.json: run 'b #0' is stale: its key differs from the one the current code and kit give "
+                     "(the record keeps keys only)", "period.json: run 'c #0' is not in the record"]
+    lines = records.stale_keys(rebuilt, jobs("a", "b", "c"), committed, "period.json", every_run=True)
+    assert lines[-1] == "period.json: run 'x #0' is no longer asked for" and len(lines) == 3
+
+
+def test_stale_keys_of_a_current_record_are_none(rebuilt):
+    assert records.stale_keys(rebuilt, jobs("a", "b"), [["b #0", "b-key"], ["a #0", "a-key"]], "r.json", True) == []
+
+
+def test_stale_keys_with_no_job_fail(rebuilt):
+    with pytest.raises(records.RecordError, match="builds none of its runs again"):
+        records.stale_keys(rebuilt, [], [["a #0", "a-key"]], "r.json", every_run=True)
+
+
+def test_a_bench_refuses_a_record_with_a_stale_key(rebuilt):
+    with pytest.raises(records.BenchError, match="1 runs are stale or missing, the first: r.json: run 'a #0' is "
+                                                 "stale.*; run edgeaccess period again"):
+        records.require_fresh_keys(rebuilt, jobs("a"), {"runs": [["a #0", "old"]]}, "r.json", True, "period")
