@@ -186,13 +186,56 @@ def test_written_text(written):
     assert "CELL_TABLE" not in text
 
 
-def test_templates_named_after_their_indices(written):
+def test_templates_named_by_shape(written):
     text = written.read_text()
     templates = re.findall(r"lu_table_template \((\w+)\)", text)
-    assert templates == ["slew_0p01_0p04_0p16_0p64__load_0p001_0p005_0p02_0p08",
-                         "slew_0p02_0p3__load_0p0017225_0p05"]
+    assert templates == ["delay_template_4x4", "delay_template_2x2"]
     assert 'index_1 ("0.01, 0.04, 0.16, 0.64");' in text
     assert 'index_2 ("0.0017225, 0.05");' in text
+    assert text.count("cell_rise (delay_template_4x4)") == 2
+    assert text.count("cell_fall (delay_template_2x2)") == 2
+
+
+def template_axes(text):
+    """Index lines of each lu_table_template by name."""
+    return dict(re.findall(r"lu_table_template \((\w+)\) \{\n.*\n.*\n\s*(index_1 .*\n\s*index_2 .*)\n", text))
+
+
+@pytest.mark.parametrize("first", ["narrow", "wide"])
+def test_same_shape_other_indices_get_a_suffix_in_order_of_use(tmp_path, structure, header, area, first):
+    tables = {"narrow": Table(RESET_SLEWS, RESET_LOADS, RESET.values),
+              "wide": Table((0.05, 0.5), (0.004, 0.1), RESET.values)}
+    order = [first, "wide" if first == "narrow" else "narrow"]
+    arcs = [Arc(f"dout{port}", f"clk{port}", "rising_edge", "negative_unate",
+                {"cell_fall": tables[name], "fall_transition": tables[name]}) for port, name in enumerate(order)]
+    path = write_library(tmp_path, CELL, header, TT, area, structure, arcs)
+    text = path.read_text()
+
+    axes = template_axes(text)
+    assert list(axes) == ["delay_template_2x2", "delay_template_2x2_2"]
+    assert ("0.05, 0.5" in axes["delay_template_2x2"]) is (first == "wide")
+    dout1 = text[text.index("bus (dout1)"):text.index("bus (addr1)")]
+    assert "cell_fall (delay_template_2x2_2)" in dout1
+    assert read_library(path).arcs == tuple(arcs)
+
+
+@pytest.mark.parametrize("first", ["kit", "wide"])
+def test_constraint_templates_of_one_shape_get_a_suffix_in_order_of_use(tmp_path, structure, header, area, first):
+    tables = {"kit": SETUP, "wide": Table((0.01, 0.05, 0.16), (0.01, 0.05, 0.16), SETUP.values)}
+    order = [first, "wide" if first == "kit" else "kit"]
+    found = [Constraint(bus, "clk0", "setup_rising", {"rise_constraint": tables[name]})
+             for bus, name in zip(("addr0", "csb0"), order)]
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, constraints=found)
+    text = path.read_text()
+
+    axes = template_axes(text)
+    assert list(axes) == ["delay_template_4x4", "delay_template_2x2", "constraint_template_3x3",
+                          "constraint_template_3x3_2"]
+    assert ("0.01, 0.05, 0.16" in axes["constraint_template_3x3"]) is (first == "wide")
+    csb0 = text[text.index("pin (csb0)"):text.index("pin (web0)")]
+    assert "rise_constraint (constraint_template_3x3_2)" in csb0
+    assert read_library(path).constraints == tuple(found)
+    check_opensta(path)
 
 
 def test_bus_without_arcs_has_no_timing(tmp_path, structure, header, area):
@@ -428,8 +471,7 @@ def test_nan_in_written_file_raises(written):
 @pytest.mark.parametrize("pattern, replacement, count, message", [
     (r'"0.21, 0.33"', '"0.21, 0.33, 0.4"', 2, "row 0"),
     (r'"0.21, 0.33"', '"0.21, fast"', 2, "fast"),
-    (r"lu_table_template \(slew_0p02_0p3__load_0p0017225_0p05\)",
-     "lu_table_template (other)", 1, "slew_0p02_0p3__load_0p0017225_0p05"),
+    (r"lu_table_template \(delay_template_2x2\)", "lu_table_template (other)", 1, "delay_template_2x2"),
     (r'time_unit : "1ns";', 'time_unit : "1 parsec";', 1, "time_unit"),
     (r"timing_sense : negative_unate;\n(\s*cell_fall)", r"\1", 2, "timing_sense"),
     (r"area : 190712.55;", "area : big;", 1, "area"),

@@ -324,10 +324,6 @@ def _exact(value: float) -> str:
     return text if any(char in text for char in ".en") else text + ".0"
 
 
-def _tag(text: str) -> str:
-    return text.replace(".", "p").replace("-", "m").replace("+", "")
-
-
 class _Scale:
     """Factors between ns/pF and the units a library header declares."""
 
@@ -342,6 +338,9 @@ class _Scale:
         return float(f"{value / factor:.12g}")
 
 
+_Axes = tuple[tuple[str, ...], tuple[str, ...]]
+
+
 def _written_axis(values: Iterable[float], factor: float, name: str) -> tuple[str, ...]:
     texts = tuple(_number(value * factor) for value in values)
     numbers = [float(text) for text in texts]
@@ -351,23 +350,39 @@ def _written_axis(values: Iterable[float], factor: float, name: str) -> tuple[st
     return texts
 
 
-def _written_axes(table: Table, scale: _Scale) -> tuple[tuple[str, ...], tuple[str, ...]]:
+def _written_axes(table: Table, scale: _Scale) -> _Axes:
     return (_written_axis(table.index_1, scale.time, "index_1"),
             _written_axis(table.index_2, scale.load, "index_2"))
 
 
-def _template_name(slews: tuple[str, ...], loads: tuple[str, ...]) -> str:
-    return "slew_" + "_".join(_tag(text) for text in slews) + "__load_" + "_".join(_tag(text) for text in loads)
-
-
-def _constraint_axes(table: Table, scale: _Scale) -> tuple[tuple[str, ...], tuple[str, ...]]:
+def _constraint_axes(table: Table, scale: _Scale) -> _Axes:
     return (_written_axis(table.index_1, scale.time, "index_1"),
             _written_axis(table.index_2, scale.time, "index_2"))
 
 
-def _constraint_template(related: tuple[str, ...], constrained: tuple[str, ...]) -> str:
-    return ("related_" + "_".join(_tag(text) for text in related) + "__constrained_"
-            + "_".join(_tag(text) for text in constrained))
+def _template_names(used: Iterable[_Axes], prefix: str) -> dict[_Axes, str]:
+    """Template names by shape (delay_template_4x6) in order of first use. A later template of a shape already
+    named has other index values and gets _2, _3 and so on."""
+    names: dict[_Axes, str] = {}
+    counts: dict[str, int] = {}
+    for axes in used:
+        if axes in names:
+            continue
+        shape = f"{prefix}_{len(axes[0])}x{len(axes[1])}"
+        counts[shape] = counts.get(shape, 0) + 1
+        names[axes] = shape if counts[shape] == 1 else f"{shape}_{counts[shape]}"
+    return names
+
+
+def _template_lines(name: str, variables: tuple[str, str], axes: _Axes) -> list[str]:
+    return [
+        f"    lu_table_template ({name}) {{",
+        f"        variable_1 : {variables[0]};",
+        f"        variable_2 : {variables[1]};",
+        f'        index_1 ("{", ".join(axes[0])}");',
+        f'        index_2 ("{", ".join(axes[1])}");',
+        "    }",
+    ]
 
 
 def _check_constraints(structure: Structure, constraints: list[Constraint]) -> None:
@@ -447,14 +462,14 @@ def _table_lines(name: str, template: str, texts: list[list[str]], indent: str) 
     return lines
 
 
-def _timing_lines(timing: Arc | Constraint, extra: list[str], axes, template_name, scale: _Scale,
+def _timing_lines(timing: Arc | Constraint, extra: list[str], axes, templates: Mapping[_Axes, str], scale: _Scale,
                   indent: str) -> list[str]:
     lines = [f"{indent}timing () {{", f'{indent}    related_pin : "{timing.related_pin}";',
              f"{indent}    timing_type : {timing.timing_type};"]
     lines += [f"{indent}    {line}" for line in extra]
     for table_name, table in timing.tables.items():
         texts = [[_number(value * scale.time) for value in row] for row in table.values]
-        lines += _table_lines(table_name, template_name(*axes(table, scale)), texts, indent + "    ")
+        lines += _table_lines(table_name, templates[axes(table, scale)], texts, indent + "    ")
     lines.append(f"{indent}}}")
     return lines
 
@@ -496,11 +511,11 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
 
     # templates
     scale = _Scale(header)
-    templates: dict[str, tuple[tuple[str, ...], tuple[str, ...]]] = {}
-    for arc in arcs:
-        for table in arc.tables.values():
-            slews, loads = _written_axes(table, scale)
-            templates[_template_name(slews, loads)] = (slews, loads)
+    delay_templates = _template_names(
+        (_written_axes(table, scale) for arc in arcs for table in arc.tables.values()), "delay_template")
+    constraint_templates = _template_names(
+        (_constraint_axes(table, scale) for constraint in constraints for table in constraint.tables.values()),
+        "constraint_template")
 
     lines = []
     notes = list(notes)
@@ -510,29 +525,10 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
         lines += ["/*"] + [f" * {note}".rstrip() for note in notes] + [" */"]
     lines += [f"library ({name}) {{"]
     lines += _header_lines(header, conditions)
-    for template, (slews, loads) in templates.items():
-        lines += [
-            f"    lu_table_template ({template}) {{",
-            f"        variable_1 : {SLEW_VARIABLE};",
-            f"        variable_2 : {LOAD_VARIABLE};",
-            f'        index_1 ("{", ".join(slews)}");',
-            f'        index_2 ("{", ".join(loads)}");',
-            "    }",
-        ]
-    constraint_templates: dict[str, tuple[tuple[str, ...], tuple[str, ...]]] = {}
-    for constraint in constraints:
-        for table in constraint.tables.values():
-            axes = _constraint_axes(table, scale)
-            constraint_templates[_constraint_template(*axes)] = axes
-    for template, (related, constrained) in constraint_templates.items():
-        lines += [
-            f"    lu_table_template ({template}) {{",
-            f"        variable_1 : {RELATED_VARIABLE};",
-            f"        variable_2 : {CONSTRAINED_VARIABLE};",
-            f'        index_1 ("{", ".join(related)}");',
-            f'        index_2 ("{", ".join(constrained)}");',
-            "    }",
-        ]
+    for axes, template in delay_templates.items():
+        lines += _template_lines(template, (SLEW_VARIABLE, LOAD_VARIABLE), axes)
+    for axes, template in constraint_templates.items():
+        lines += _template_lines(template, (RELATED_VARIABLE, CONSTRAINED_VARIABLE), axes)
     lines.append("")
 
     for bus_type in structure.bus_types:
@@ -591,10 +587,10 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
             lines.append(f"{indent}pin ({port.name}[{bus_type.bit_from}:{bus_type.bit_to}]) {{")
             indent += "    "
         for arc in port_arcs:
-            lines += _timing_lines(arc, [f"timing_sense : {arc.timing_sense};"], _written_axes, _template_name,
+            lines += _timing_lines(arc, [f"timing_sense : {arc.timing_sense};"], _written_axes, delay_templates,
                                    scale, indent)
         for constraint in port_constraints:
-            lines += _timing_lines(constraint, [], _constraint_axes, _constraint_template, scale, indent)
+            lines += _timing_lines(constraint, [], _constraint_axes, constraint_templates, scale, indent)
         for check in (check for check in clock_checks if check.pin == port.name):
             lines += [f"{indent}timing () {{", f'{indent}    related_pin : "{check.pin}";',
                       f"{indent}    timing_type : {check.timing_type};"]
