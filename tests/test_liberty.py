@@ -9,7 +9,8 @@ import pytest
 
 from edgeaccess.header import ConditionsError, Corner, HeaderError, LibertyError, Unit, read_header
 from edgeaccess.liberty import (
-    Arc, Constraint, ToolError, check_opensta, check_yosys, lef_area, read_library, read_structure, write_library,
+    Arc, Constraint, ToolError, check_opensta, check_yosys, lef_area, read_library, read_structure, shipped_constraints,
+    shipped_pins, shipped_tables, write_library,
 )
 from edgeaccess.table import Table, TableError
 
@@ -483,6 +484,29 @@ def test_garbled_file_raises(written, pattern, replacement, count, message):
     edited(written, pattern, replacement, count)
     with pytest.raises(LibertyError, match=message):
         read_library(written)
+
+
+@pytest.mark.parametrize("reader", [read_library, shipped_tables, shipped_constraints, shipped_pins])
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (None, None, "the library does not exist"),
+    (r"\A[\s\S]*", "no library here", "expected 'library'"),
+    (r"^\s*capacitive_load_unit .*$", "", "capacitive_load_unit: missing"),
+    (r'index_2 \("0.0017225, 0.05"\);', 'index_2 ("0.0017225, wide");', "'wide' is not a number"),
+    (r"^    cell \(", "    macro (", "expected exactly one cell, found 0"),
+    (r"capacitance : 0.0047;", "capacitance : lots;", "din0 capacitance 'lots' is not a number"),
+])
+def test_every_reader_names_the_file_of_a_garbled_or_missing_library(tmp_path, structure, header, area, reader,
+                                                                      pattern, replacement, message):
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, constraints=constraints(),
+                         pin_attributes={"din0": {"capacitance": 0.0047}})
+    if pattern is None:
+        path.unlink()
+    else:
+        edited(path, pattern, replacement)
+    with pytest.raises(LibertyError) as caught:
+        reader(path)
+    assert str(caught.value).startswith(f"{path}: ") and message in str(caught.value)
+    assert "\n" not in str(caught.value)
 
 
 def test_garbled_header_names_attribute(written):

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterable, Mapping
@@ -123,10 +124,10 @@ def _integer(group: Group, name: str) -> int:
                            "is not an integer") from None
 
 
-def _only_cell(library: Group, path: str | Path) -> Group:
+def _only_cell(library: Group) -> Group:
     cells = library.groups("cell")
     if len(cells) != 1:
-        raise LibertyError(f"{path}: expected exactly one cell, found {len(cells)}")
+        raise LibertyError(f"expected exactly one cell, found {len(cells)}")
     return cells[0]
 
 
@@ -156,9 +157,9 @@ def read_structure(path: str | Path) -> Structure:
     text = read_text(path, "library")
     try:
         library = parse_liberty(text)
+        cell = _only_cell(library)
     except LibertyError as error:
         raise LibertyError(f"{path}: {error}") from None
-    cell = _only_cell(library, path)
 
     bus_types = tuple(
         BusType(group.name, _need(group, "base_type"), _need(group, "data_type"),
@@ -769,125 +770,138 @@ def _conditions(library: Group) -> OperatingConditions:
     return conditions
 
 
-def read_library(path: str | Path) -> Library:
-    """Read back a library written by write_library, tables in ns and pF."""
-    text = read_text(path, "library")
+@contextmanager
+def _naming(path: str | Path):
     try:
+        yield
+    except LibertyError as error:
+        raise type(error)(f"{path}: {error}") from None
+
+
+@dataclass(frozen=True)
+class _PinContents:
+    name: str
+    kind: str  # bus or pin
+    direction: str | None
+    attributes: dict[str, float]
+    # from the pin itself and, on a bus, from its bit pins
+    timings: tuple[Group, ...]
+
+
+@dataclass(frozen=True)
+class _LibraryContents:
+    library: Group
+    cell: Group
+    header: Header
+    scale: _Scale
+    delay_templates: dict[str, tuple[list[float] | None, list[float] | None]]
+    constraint_templates: dict[str, tuple[list[float] | None, list[float] | None]]
+    pins: tuple[_PinContents, ...]
+
+
+def _walk(path: str | Path) -> _LibraryContents:
+    """One pass over a library for every reader: header, templates of both kinds, and the capacitances and timing
+    groups of each pin and bus of its single cell."""
+    text = read_text(path, "library")
+    with _naming(path):
         library = parse_liberty(text)
         header = header_from_group(library)
         scale = _Scale(header)
-        templates = _templates(library)
-        cell = _only_cell(library, path)
-
+        delay_templates = _templates(library)
         constraint_templates = _templates(library, (RELATED_VARIABLE, CONSTRAINED_VARIABLE))
-        arcs, constraints, checks, attributes = [], [], [], {}
+        cell = _only_cell(library)
+
+        pins = []
         for port in cell.groups():
             if port.kind not in ("bus", "pin"):
                 continue
-            found = _pin_attributes(port, scale)
-            if found:
-                attributes[port.name] = found
             holders = [port] + (port.groups("pin") if port.kind == "bus" else [])
-            for holder in holders:
-                for timing in holder.groups("timing"):
-                    if timing.attribute("timing_type") in CONSTRAINT_TYPES:
-                        constraints.append(_read_constraint(port.name, timing, constraint_templates, scale))
-                    elif timing.attribute("timing_type") in CLOCK_CHECK_TYPES:
-                        checks.append(_read_clock_check(port.name, timing, scale))
-                    else:
-                        arcs.append(_read_arc(port.name, timing, templates, scale))
+            pins.append(_PinContents(
+                name=port.name,
+                kind=port.kind,
+                direction=port.attribute("direction"),
+                attributes=_pin_attributes(port, scale),
+                timings=tuple(timing for holder in holders for timing in holder.groups("timing")),
+            ))
+        return _LibraryContents(library, cell, header, scale, delay_templates, constraint_templates, tuple(pins))
+
+
+def read_library(path: str | Path) -> Library:
+    """Read back a library written by write_library, tables in ns and pF."""
+    contents = _walk(path)
+    scale = contents.scale
+    with _naming(path):
+        arcs, constraints, checks = [], [], []
+        for pin in contents.pins:
+            for timing in pin.timings:
+                if timing.attribute("timing_type") in CONSTRAINT_TYPES:
+                    constraints.append(_read_constraint(pin.name, timing, contents.constraint_templates, scale))
+                elif timing.attribute("timing_type") in CLOCK_CHECK_TYPES:
+                    checks.append(_read_clock_check(pin.name, timing, scale))
+                else:
+                    arcs.append(_read_arc(pin.name, timing, contents.delay_templates, scale))
         keys = [arc.key for arc in arcs] + [constraint.key for constraint in constraints]
         if len(set(keys)) != len(keys):
             raise LibertyError("two timing groups share pin, related_pin and timing_type")
 
         return Library(
-            name=library.name,
-            cell=cell.name,
-            header=header,
-            conditions=_conditions(library),
-            area=_float(cell.attribute("area"), "area"),
+            name=contents.library.name,
+            cell=contents.cell.name,
+            header=contents.header,
+            conditions=_conditions(contents.library),
+            area=_float(contents.cell.attribute("area"), "area"),
             arcs=tuple(arcs),
             constraints=tuple(constraints),
             clock_checks=tuple(checks),
-            pin_attributes=attributes,
+            pin_attributes={pin.name: pin.attributes for pin in contents.pins if pin.attributes},
         )
-    except LibertyError as error:
-        raise type(error)(f"{path}: {error}") from None
 
 
 def shipped_tables(path: str | Path) -> dict[tuple[str, str, str, str], Table]:
     """Delay and transition tables on the outputs of a library we did not write (the kit's), by pin, related
     pin, timing type and table, in ns and pF. Constraint groups on the inputs are not read."""
-    text = read_text(path, "library")
-    try:
-        library = parse_liberty(text)
-        scale = _Scale(header_from_group(library))
-        templates = _templates(library)
-        cell = _only_cell(library, path)
+    contents = _walk(path)
+    with _naming(path):
         tables = {}
-        for port in cell.groups():
-            if port.kind not in ("bus", "pin") or port.attribute("direction") != "output":
+        for pin in contents.pins:
+            if pin.direction != "output":
                 continue
-            holders = [port] + (port.groups("pin") if port.kind == "bus" else [])
-            for holder in holders:
-                for timing in holder.groups("timing"):
-                    arc = (port.name, _need(timing, "related_pin"), _need(timing, "timing_type"))
-                    for group in timing.groups():
-                        if group.kind in TABLE_NAMES:
-                            tables[arc + (group.kind,)] = _read_table(group, templates, scale)
+            for timing in pin.timings:
+                arc = (pin.name, _need(timing, "related_pin"), _need(timing, "timing_type"))
+                for group in timing.groups():
+                    if group.kind in TABLE_NAMES:
+                        tables[arc + (group.kind,)] = _read_table(group, contents.delay_templates, contents.scale)
         if not tables:
             raise LibertyError("no delay or transition table on an output")
         return tables
-    except LibertyError as error:
-        raise LibertyError(f"{path}: {error}") from None
 
 
 def shipped_constraints(path: str | Path) -> dict[tuple[str, str, str, str], Table]:
     """Setup and hold tables on the inputs of a library we did not write, by pin, related pin, timing type and
     table, over the related and the constrained pin transition, all in ns."""
-    text = read_text(path, "library")
-    try:
-        library = parse_liberty(text)
-        scale = _Scale(header_from_group(library))
-        templates = _templates(library, (RELATED_VARIABLE, CONSTRAINED_VARIABLE))
-        cell = _only_cell(library, path)
+    contents = _walk(path)
+    with _naming(path):
         tables = {}
-        for port in cell.groups():
-            if port.kind not in ("bus", "pin") or port.attribute("direction") != "input":
+        for pin in contents.pins:
+            if pin.direction != "input":
                 continue
-            holders = [port] + (port.groups("pin") if port.kind == "bus" else [])
-            for holder in holders:
-                for timing in holder.groups("timing"):
-                    if timing.attribute("timing_type") not in CONSTRAINT_TYPES:
-                        continue
-                    constraint = _read_constraint(port.name, timing, templates, scale)
-                    for name, table in constraint.tables.items():
-                        tables[constraint.key + (name,)] = table
+            for timing in pin.timings:
+                if timing.attribute("timing_type") not in CONSTRAINT_TYPES:
+                    continue
+                constraint = _read_constraint(pin.name, timing, contents.constraint_templates, contents.scale)
+                for name, table in constraint.tables.items():
+                    tables[constraint.key + (name,)] = table
         return tables
-    except LibertyError as error:
-        raise LibertyError(f"{path}: {error}") from None
 
 
 def shipped_pins(path: str | Path) -> tuple[dict[str, dict[str, float]], list[ClockCheck]]:
     """Pin capacitances (pF) and clock checks (ns) of a library we did not write."""
-    text = read_text(path, "library")
-    try:
-        library = parse_liberty(text)
-        scale = _Scale(header_from_group(library))
-        cell = _only_cell(library, path)
-        attributes, checks = {}, []
-        for port in cell.groups():
-            if port.kind not in ("bus", "pin"):
-                continue
-            found = _pin_attributes(port, scale)
-            if found:
-                attributes[port.name] = found
-            for timing in port.groups("timing"):
-                if timing.attribute("timing_type") in CLOCK_CHECK_TYPES:
-                    checks.append(_read_clock_check(port.name, timing, scale))
-        return attributes, checks
-    except LibertyError as error:
-        raise LibertyError(f"{path}: {error}") from None
+    contents = _walk(path)
+    with _naming(path):
+        checks = [_read_clock_check(pin.name, timing, contents.scale)
+                  for pin in contents.pins for timing in pin.timings
+                  if timing.attribute("timing_type") in CLOCK_CHECK_TYPES]
+        return {pin.name: pin.attributes for pin in contents.pins if pin.attributes}, checks
 
 
 # tool checks
