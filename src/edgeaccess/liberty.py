@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterable, Mapping
@@ -123,10 +124,10 @@ def _integer(group: Group, name: str) -> int:
                            "is not an integer") from None
 
 
-def _only_cell(library: Group, path: str | Path) -> Group:
+def _only_cell(library: Group) -> Group:
     cells = library.groups("cell")
     if len(cells) != 1:
-        raise LibertyError(f"{path}: expected exactly one cell, found {len(cells)}")
+        raise LibertyError(f"expected exactly one cell, found {len(cells)}")
     return cells[0]
 
 
@@ -156,9 +157,9 @@ def read_structure(path: str | Path) -> Structure:
     text = read_text(path, "library")
     try:
         library = parse_liberty(text)
+        cell = _only_cell(library)
     except LibertyError as error:
         raise LibertyError(f"{path}: {error}") from None
-    cell = _only_cell(library, path)
 
     bus_types = tuple(
         BusType(group.name, _need(group, "base_type"), _need(group, "data_type"),
@@ -324,10 +325,6 @@ def _exact(value: float) -> str:
     return text if any(char in text for char in ".en") else text + ".0"
 
 
-def _tag(text: str) -> str:
-    return text.replace(".", "p").replace("-", "m").replace("+", "")
-
-
 class _Scale:
     """Factors between ns/pF and the units a library header declares."""
 
@@ -342,6 +339,9 @@ class _Scale:
         return float(f"{value / factor:.12g}")
 
 
+_Axes = tuple[tuple[str, ...], tuple[str, ...]]
+
+
 def _written_axis(values: Iterable[float], factor: float, name: str) -> tuple[str, ...]:
     texts = tuple(_number(value * factor) for value in values)
     numbers = [float(text) for text in texts]
@@ -351,23 +351,39 @@ def _written_axis(values: Iterable[float], factor: float, name: str) -> tuple[st
     return texts
 
 
-def _written_axes(table: Table, scale: _Scale) -> tuple[tuple[str, ...], tuple[str, ...]]:
+def _written_axes(table: Table, scale: _Scale) -> _Axes:
     return (_written_axis(table.index_1, scale.time, "index_1"),
             _written_axis(table.index_2, scale.load, "index_2"))
 
 
-def _template_name(slews: tuple[str, ...], loads: tuple[str, ...]) -> str:
-    return "slew_" + "_".join(_tag(text) for text in slews) + "__load_" + "_".join(_tag(text) for text in loads)
-
-
-def _constraint_axes(table: Table, scale: _Scale) -> tuple[tuple[str, ...], tuple[str, ...]]:
+def _constraint_axes(table: Table, scale: _Scale) -> _Axes:
     return (_written_axis(table.index_1, scale.time, "index_1"),
             _written_axis(table.index_2, scale.time, "index_2"))
 
 
-def _constraint_template(related: tuple[str, ...], constrained: tuple[str, ...]) -> str:
-    return ("related_" + "_".join(_tag(text) for text in related) + "__constrained_"
-            + "_".join(_tag(text) for text in constrained))
+def _template_names(used: Iterable[_Axes], prefix: str) -> dict[_Axes, str]:
+    """Template names by shape (delay_template_4x6) in order of first use. A later template of a shape already
+    named has other index values and gets _2, _3 and so on."""
+    names: dict[_Axes, str] = {}
+    counts: dict[str, int] = {}
+    for axes in used:
+        if axes in names:
+            continue
+        shape = f"{prefix}_{len(axes[0])}x{len(axes[1])}"
+        counts[shape] = counts.get(shape, 0) + 1
+        names[axes] = shape if counts[shape] == 1 else f"{shape}_{counts[shape]}"
+    return names
+
+
+def _template_lines(name: str, variables: tuple[str, str], axes: _Axes) -> list[str]:
+    return [
+        f"    lu_table_template ({name}) {{",
+        f"        variable_1 : {variables[0]};",
+        f"        variable_2 : {variables[1]};",
+        f'        index_1 ("{", ".join(axes[0])}");',
+        f'        index_2 ("{", ".join(axes[1])}");',
+        "    }",
+    ]
 
 
 def _check_constraints(structure: Structure, constraints: list[Constraint]) -> None:
@@ -447,14 +463,14 @@ def _table_lines(name: str, template: str, texts: list[list[str]], indent: str) 
     return lines
 
 
-def _timing_lines(timing: Arc | Constraint, extra: list[str], axes, template_name, scale: _Scale,
+def _timing_lines(timing: Arc | Constraint, extra: list[str], axes, templates: Mapping[_Axes, str], scale: _Scale,
                   indent: str) -> list[str]:
     lines = [f"{indent}timing () {{", f'{indent}    related_pin : "{timing.related_pin}";',
              f"{indent}    timing_type : {timing.timing_type};"]
     lines += [f"{indent}    {line}" for line in extra]
     for table_name, table in timing.tables.items():
         texts = [[_number(value * scale.time) for value in row] for row in table.values]
-        lines += _table_lines(table_name, template_name(*axes(table, scale)), texts, indent + "    ")
+        lines += _table_lines(table_name, templates[axes(table, scale)], texts, indent + "    ")
     lines.append(f"{indent}}}")
     return lines
 
@@ -496,11 +512,11 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
 
     # templates
     scale = _Scale(header)
-    templates: dict[str, tuple[tuple[str, ...], tuple[str, ...]]] = {}
-    for arc in arcs:
-        for table in arc.tables.values():
-            slews, loads = _written_axes(table, scale)
-            templates[_template_name(slews, loads)] = (slews, loads)
+    delay_templates = _template_names(
+        (_written_axes(table, scale) for arc in arcs for table in arc.tables.values()), "delay_template")
+    constraint_templates = _template_names(
+        (_constraint_axes(table, scale) for constraint in constraints for table in constraint.tables.values()),
+        "constraint_template")
 
     lines = []
     notes = list(notes)
@@ -510,29 +526,10 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
         lines += ["/*"] + [f" * {note}".rstrip() for note in notes] + [" */"]
     lines += [f"library ({name}) {{"]
     lines += _header_lines(header, conditions)
-    for template, (slews, loads) in templates.items():
-        lines += [
-            f"    lu_table_template ({template}) {{",
-            f"        variable_1 : {SLEW_VARIABLE};",
-            f"        variable_2 : {LOAD_VARIABLE};",
-            f'        index_1 ("{", ".join(slews)}");',
-            f'        index_2 ("{", ".join(loads)}");',
-            "    }",
-        ]
-    constraint_templates: dict[str, tuple[tuple[str, ...], tuple[str, ...]]] = {}
-    for constraint in constraints:
-        for table in constraint.tables.values():
-            axes = _constraint_axes(table, scale)
-            constraint_templates[_constraint_template(*axes)] = axes
-    for template, (related, constrained) in constraint_templates.items():
-        lines += [
-            f"    lu_table_template ({template}) {{",
-            f"        variable_1 : {RELATED_VARIABLE};",
-            f"        variable_2 : {CONSTRAINED_VARIABLE};",
-            f'        index_1 ("{", ".join(related)}");',
-            f'        index_2 ("{", ".join(constrained)}");',
-            "    }",
-        ]
+    for axes, template in delay_templates.items():
+        lines += _template_lines(template, (SLEW_VARIABLE, LOAD_VARIABLE), axes)
+    for axes, template in constraint_templates.items():
+        lines += _template_lines(template, (RELATED_VARIABLE, CONSTRAINED_VARIABLE), axes)
     lines.append("")
 
     for bus_type in structure.bus_types:
@@ -591,10 +588,10 @@ def write_library(path: str | Path, cell: str, header: Header, corner: Corner, a
             lines.append(f"{indent}pin ({port.name}[{bus_type.bit_from}:{bus_type.bit_to}]) {{")
             indent += "    "
         for arc in port_arcs:
-            lines += _timing_lines(arc, [f"timing_sense : {arc.timing_sense};"], _written_axes, _template_name,
+            lines += _timing_lines(arc, [f"timing_sense : {arc.timing_sense};"], _written_axes, delay_templates,
                                    scale, indent)
         for constraint in port_constraints:
-            lines += _timing_lines(constraint, [], _constraint_axes, _constraint_template, scale, indent)
+            lines += _timing_lines(constraint, [], _constraint_axes, constraint_templates, scale, indent)
         for check in (check for check in clock_checks if check.pin == port.name):
             lines += [f"{indent}timing () {{", f'{indent}    related_pin : "{check.pin}";',
                       f"{indent}    timing_type : {check.timing_type};"]
@@ -773,125 +770,138 @@ def _conditions(library: Group) -> OperatingConditions:
     return conditions
 
 
-def read_library(path: str | Path) -> Library:
-    """Read back a library written by write_library, tables in ns and pF."""
-    text = read_text(path, "library")
+@contextmanager
+def _naming(path: str | Path):
     try:
+        yield
+    except LibertyError as error:
+        raise type(error)(f"{path}: {error}") from None
+
+
+@dataclass(frozen=True)
+class _PinContents:
+    name: str
+    kind: str  # bus or pin
+    direction: str | None
+    attributes: dict[str, float]
+    # from the pin itself and, on a bus, from its bit pins
+    timings: tuple[Group, ...]
+
+
+@dataclass(frozen=True)
+class _LibraryContents:
+    library: Group
+    cell: Group
+    header: Header
+    scale: _Scale
+    delay_templates: dict[str, tuple[list[float] | None, list[float] | None]]
+    constraint_templates: dict[str, tuple[list[float] | None, list[float] | None]]
+    pins: tuple[_PinContents, ...]
+
+
+def _walk(path: str | Path) -> _LibraryContents:
+    """One pass over a library for every reader: header, templates of both kinds, and the capacitances and timing
+    groups of each pin and bus of its single cell."""
+    text = read_text(path, "library")
+    with _naming(path):
         library = parse_liberty(text)
         header = header_from_group(library)
         scale = _Scale(header)
-        templates = _templates(library)
-        cell = _only_cell(library, path)
-
+        delay_templates = _templates(library)
         constraint_templates = _templates(library, (RELATED_VARIABLE, CONSTRAINED_VARIABLE))
-        arcs, constraints, checks, attributes = [], [], [], {}
+        cell = _only_cell(library)
+
+        pins = []
         for port in cell.groups():
             if port.kind not in ("bus", "pin"):
                 continue
-            found = _pin_attributes(port, scale)
-            if found:
-                attributes[port.name] = found
             holders = [port] + (port.groups("pin") if port.kind == "bus" else [])
-            for holder in holders:
-                for timing in holder.groups("timing"):
-                    if timing.attribute("timing_type") in CONSTRAINT_TYPES:
-                        constraints.append(_read_constraint(port.name, timing, constraint_templates, scale))
-                    elif timing.attribute("timing_type") in CLOCK_CHECK_TYPES:
-                        checks.append(_read_clock_check(port.name, timing, scale))
-                    else:
-                        arcs.append(_read_arc(port.name, timing, templates, scale))
+            pins.append(_PinContents(
+                name=port.name,
+                kind=port.kind,
+                direction=port.attribute("direction"),
+                attributes=_pin_attributes(port, scale),
+                timings=tuple(timing for holder in holders for timing in holder.groups("timing")),
+            ))
+        return _LibraryContents(library, cell, header, scale, delay_templates, constraint_templates, tuple(pins))
+
+
+def read_library(path: str | Path) -> Library:
+    """Read back a library written by write_library, tables in ns and pF."""
+    contents = _walk(path)
+    scale = contents.scale
+    with _naming(path):
+        arcs, constraints, checks = [], [], []
+        for pin in contents.pins:
+            for timing in pin.timings:
+                if timing.attribute("timing_type") in CONSTRAINT_TYPES:
+                    constraints.append(_read_constraint(pin.name, timing, contents.constraint_templates, scale))
+                elif timing.attribute("timing_type") in CLOCK_CHECK_TYPES:
+                    checks.append(_read_clock_check(pin.name, timing, scale))
+                else:
+                    arcs.append(_read_arc(pin.name, timing, contents.delay_templates, scale))
         keys = [arc.key for arc in arcs] + [constraint.key for constraint in constraints]
         if len(set(keys)) != len(keys):
             raise LibertyError("two timing groups share pin, related_pin and timing_type")
 
         return Library(
-            name=library.name,
-            cell=cell.name,
-            header=header,
-            conditions=_conditions(library),
-            area=_float(cell.attribute("area"), "area"),
+            name=contents.library.name,
+            cell=contents.cell.name,
+            header=contents.header,
+            conditions=_conditions(contents.library),
+            area=_float(contents.cell.attribute("area"), "area"),
             arcs=tuple(arcs),
             constraints=tuple(constraints),
             clock_checks=tuple(checks),
-            pin_attributes=attributes,
+            pin_attributes={pin.name: pin.attributes for pin in contents.pins if pin.attributes},
         )
-    except LibertyError as error:
-        raise type(error)(f"{path}: {error}") from None
 
 
 def shipped_tables(path: str | Path) -> dict[tuple[str, str, str, str], Table]:
     """Delay and transition tables on the outputs of a library we did not write (the kit's), by pin, related
     pin, timing type and table, in ns and pF. Constraint groups on the inputs are not read."""
-    text = read_text(path, "library")
-    try:
-        library = parse_liberty(text)
-        scale = _Scale(header_from_group(library))
-        templates = _templates(library)
-        cell = _only_cell(library, path)
+    contents = _walk(path)
+    with _naming(path):
         tables = {}
-        for port in cell.groups():
-            if port.kind not in ("bus", "pin") or port.attribute("direction") != "output":
+        for pin in contents.pins:
+            if pin.direction != "output":
                 continue
-            holders = [port] + (port.groups("pin") if port.kind == "bus" else [])
-            for holder in holders:
-                for timing in holder.groups("timing"):
-                    arc = (port.name, _need(timing, "related_pin"), _need(timing, "timing_type"))
-                    for group in timing.groups():
-                        if group.kind in TABLE_NAMES:
-                            tables[arc + (group.kind,)] = _read_table(group, templates, scale)
+            for timing in pin.timings:
+                arc = (pin.name, _need(timing, "related_pin"), _need(timing, "timing_type"))
+                for group in timing.groups():
+                    if group.kind in TABLE_NAMES:
+                        tables[arc + (group.kind,)] = _read_table(group, contents.delay_templates, contents.scale)
         if not tables:
             raise LibertyError("no delay or transition table on an output")
         return tables
-    except LibertyError as error:
-        raise LibertyError(f"{path}: {error}") from None
 
 
 def shipped_constraints(path: str | Path) -> dict[tuple[str, str, str, str], Table]:
     """Setup and hold tables on the inputs of a library we did not write, by pin, related pin, timing type and
     table, over the related and the constrained pin transition, all in ns."""
-    text = read_text(path, "library")
-    try:
-        library = parse_liberty(text)
-        scale = _Scale(header_from_group(library))
-        templates = _templates(library, (RELATED_VARIABLE, CONSTRAINED_VARIABLE))
-        cell = _only_cell(library, path)
+    contents = _walk(path)
+    with _naming(path):
         tables = {}
-        for port in cell.groups():
-            if port.kind not in ("bus", "pin") or port.attribute("direction") != "input":
+        for pin in contents.pins:
+            if pin.direction != "input":
                 continue
-            holders = [port] + (port.groups("pin") if port.kind == "bus" else [])
-            for holder in holders:
-                for timing in holder.groups("timing"):
-                    if timing.attribute("timing_type") not in CONSTRAINT_TYPES:
-                        continue
-                    constraint = _read_constraint(port.name, timing, templates, scale)
-                    for name, table in constraint.tables.items():
-                        tables[constraint.key + (name,)] = table
+            for timing in pin.timings:
+                if timing.attribute("timing_type") not in CONSTRAINT_TYPES:
+                    continue
+                constraint = _read_constraint(pin.name, timing, contents.constraint_templates, contents.scale)
+                for name, table in constraint.tables.items():
+                    tables[constraint.key + (name,)] = table
         return tables
-    except LibertyError as error:
-        raise LibertyError(f"{path}: {error}") from None
 
 
 def shipped_pins(path: str | Path) -> tuple[dict[str, dict[str, float]], list[ClockCheck]]:
     """Pin capacitances (pF) and clock checks (ns) of a library we did not write."""
-    text = read_text(path, "library")
-    try:
-        library = parse_liberty(text)
-        scale = _Scale(header_from_group(library))
-        cell = _only_cell(library, path)
-        attributes, checks = {}, []
-        for port in cell.groups():
-            if port.kind not in ("bus", "pin"):
-                continue
-            found = _pin_attributes(port, scale)
-            if found:
-                attributes[port.name] = found
-            for timing in port.groups("timing"):
-                if timing.attribute("timing_type") in CLOCK_CHECK_TYPES:
-                    checks.append(_read_clock_check(port.name, timing, scale))
-        return attributes, checks
-    except LibertyError as error:
-        raise LibertyError(f"{path}: {error}") from None
+    contents = _walk(path)
+    with _naming(path):
+        checks = [_read_clock_check(pin.name, timing, contents.scale)
+                  for pin in contents.pins for timing in pin.timings
+                  if timing.attribute("timing_type") in CLOCK_CHECK_TYPES]
+        return {pin.name: pin.attributes for pin in contents.pins if pin.attributes}, checks
 
 
 # tool checks
