@@ -105,7 +105,7 @@ ngspice decks built from the kit's subcircuits, at tt and 1.8 V unless a row nam
      - Reset is measured as in O4, and ``max_capacitance`` comes from the measured worse transition. A corner
        that is over the limit already at the smallest load misses and is listed.
      - The reset is measured as in O4. ``max_capacitance`` comes from every measured ``dout`` transition at the
-       largest table slew (``model.max_capacitance``, ``build.dout_limits``). A limit below the smallest load's
+       largest table slew (``model.max_capacitance``, ``model.dout_limits``). A limit below the smallest load's
        transition writes 0 and lists the pin, as the second round's R2 fix says, in place of raising
        (``tests/test_max_capacitance.py::test_tt_rise_is_over_every_limit_tried_at_the_smallest_load``,
        ``test_limit_just_past_the_smallest_load_transition``). At tt both ``dout`` buses are listed
@@ -281,7 +281,7 @@ Its cases were worked by reading and arithmetic, with no simulation.
        shipped one as a median difference in ps, with a relative error only where every shipped value is
        positive, and leaves none out (``shipped.constraint_differences``, ``tests/test_shipped.py``). Minimum
        period, pulse widths and pin capacitances are reported beside the shipped ones in ``errors.md`` and are
-       never gated on them (``build.pin_report``).
+       never gated on them (``capacitance.report_section``, ``period.report_section``).
 
 Round at the second review of the plan
 --------------------------------------
@@ -308,7 +308,7 @@ reviewer who had no part in the change worked these cases by reading and arithme
      - ``tests/cases/wrapper_4ns.sdc`` and ``wrapper_4ns.tcl``, run by
        ``tests/test_wrapper.py::test_read_data_is_timed_by_the_reset_alone``; the reason of each
        ``plan:shipped-median:*`` access row names the case (``shipped.UNTIMED_ACCESS``); the README, the comment
-       that ``build.library_notes`` writes at the top of every Liberty (``test_notes_say_what_the_library_times``)
+       that ``report.library_notes`` writes at the top of every Liberty (``test_notes_say_what_the_library_times``)
        and ``doc/wrapper.md`` say what the library times.
    * - D2
      - high

@@ -216,7 +216,10 @@ def record(tmp_path, **changes):
              "searches": [{"port": port, "kind": kind, "passing_ps": 1000 + 100 * port + 10 * index,
                            "failing_ps": 999 + 100 * port + 10 * index}
                           for port in (0, 1) for index, kind in enumerate(period.KINDS)],
-             "probes": [], "runs": [["clock high 944ps low 3000ps #0", "0" * 64]]}
+             "runs": [["clock high 944ps low 3000ps #0", "0" * 64]]}
+    found["probes"] = [{"kind": search["kind"], "value_ps": search[end], "verdicts": [
+        {"port": search["port"], "misses": [] if end == "passing_ps" else ["cycle 1: access late"]}]}
+        for search in found["searches"] for end in ("passing_ps", "failing_ps")]
     found.update(changes)
     path = tmp_path / "period.json"
     path.write_text(json.dumps(found))
@@ -263,6 +266,29 @@ def test_record_with_ends_two_picoseconds_apart_fails(tmp_path):
     found["searches"][4]["failing_ps"] -= 1
     path.write_text(json.dumps(found))
     with pytest.raises(RecordError, match="port 1 low passes at 1110 ps and fails at 1108 ps"):
+        period.check_record(path, MACRO, CORNER, refs)
+
+
+def test_record_whose_search_no_probe_bears_out_fails(tmp_path):
+    path, refs = record(tmp_path)
+    found = json.loads(path.read_text())
+    found["searches"][3]["passing_ps"] -= 100
+    found["searches"][3]["failing_ps"] -= 100
+    path.write_text(json.dumps(found))
+    with pytest.raises(RecordError, match="port 1 high passes at 1000 ps, but no probe of the record passed there"):
+        period.check_record(path, MACRO, CORNER, refs)
+
+
+@pytest.mark.parametrize("end, verdict, message", [
+    (0, ["cycle 1: access late"], "port 0 high passes at 1000 ps, but no probe of the record passed there"),
+    (1, [], "port 0 high fails at 999 ps, but no probe of the record failed there"),
+])
+def test_record_whose_probe_says_otherwise_fails(tmp_path, end, verdict, message):
+    path, refs = record(tmp_path)
+    found = json.loads(path.read_text())
+    found["probes"][end]["verdicts"][0]["misses"] = verdict
+    path.write_text(json.dumps(found))
+    with pytest.raises(RecordError, match=message):
         period.check_record(path, MACRO, CORNER, refs)
 
 

@@ -62,3 +62,37 @@ def test_a_bench_refuses_a_record_with_a_stale_key(rebuilt):
     with pytest.raises(records.BenchError, match="1 runs are stale or missing, the first: r.json: run 'a #0' is "
                                                  "stale.*; run edgeaccess period again"):
         records.require_fresh_keys(rebuilt, jobs("a"), {"runs": [["a #0", "old"]]}, "r.json", True, "period")
+
+
+@pytest.mark.parametrize("order", [[["a #0", "a-key"], ["a #0", "old"]], [["a #0", "old"], ["a #0", "a-key"]]])
+def test_stale_keys_name_a_run_that_stands_twice_in_either_order(rebuilt, order):
+    lines = records.stale_keys(rebuilt, jobs("a"), order, "r.json", every_run=False)
+    assert lines[0] == "r.json: run 'a #0' stands 2 times in the record"
+
+
+@pytest.mark.parametrize("name", ["fresh", "sense", "runs", "max_capacitance", "period"])
+def test_an_arc_may_not_take_a_name_that_is_taken(name):
+    arcs = [*registry.RECORD_ARCS, SimpleNamespace(NAME=name, RECORD="new.json")]
+    with pytest.raises(ValueError, match=f"record arcs named {name}"):
+        registry.check_names(arcs)
+
+
+def test_two_arcs_may_not_share_a_record_file():
+    arcs = [*registry.RECORD_ARCS, SimpleNamespace(NAME="retention", RECORD="period.json")]
+    with pytest.raises(ValueError, match="the same record file"):
+        registry.check_names(arcs)
+
+
+def test_pin_attributes_of_two_parts_merge_by_pin():
+    attributes = {"dout0": {"max_capacitance": 0.0}}
+    records.merge_pin_attributes(attributes, {"dout0": {"capacitance": 0.002}, "din0": {"capacitance": 0.004}},
+                                 "capacitance")
+    assert attributes == {"dout0": {"max_capacitance": 0.0, "capacitance": 0.002}, "din0": {"capacitance": 0.004}}
+
+
+@pytest.mark.parametrize("first, second", [("capacitance", "retention"), ("retention", "capacitance")])
+def test_an_attribute_that_two_parts_write_fails_in_either_order(first, second):
+    attributes = {}
+    records.merge_pin_attributes(attributes, {"din0": {"capacitance": 0.004}}, first)
+    with pytest.raises(records.ResultError, match=f"{second} writes capacitance of din0"):
+        records.merge_pin_attributes(attributes, {"din0": {"capacitance": 0.005}}, second)

@@ -99,7 +99,7 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
         result[arc.NAME] = part.summary
         constraints += part.constraints
         checks += part.clock_checks
-        attributes.update(part.pin_attributes)
+        records.merge_pin_attributes(attributes, part.pin_attributes, arc.NAME)
         if part.input_max_transition is not None:
             input_limits.append(part.input_max_transition)
 

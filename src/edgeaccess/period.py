@@ -420,7 +420,22 @@ def check_record(path: Path, macro: str, corner: str, refs: dict[int, tuple[floa
             if not (isinstance(passing, int) and isinstance(failing, int) and passing - failing == STOP_PS):
                 raise RecordError(f"{path}: port {port} {kind} passes at {passing} ps and fails at {failing} ps, "
                                   f"not {STOP_PS} ps apart")
+            for value, passes in ((passing, True), (failing, False)):
+                if probe_passes(record["probes"], kind, value, port) is not passes:
+                    raise RecordError(f"{path}: port {port} {kind} {'passes' if passes else 'fails'} at {value} ps, "
+                                      f"but no probe of the record {'passed' if passes else 'failed'} there")
     return record
+
+
+def probe_passes(probes: list, kind: str, value: int, port: int) -> bool | None:
+    """The verdict of one port in the record's probe of `kind` at `value` ps, or None where there is no such probe."""
+    for probe in probes:
+        if probe.get("kind") == kind and probe.get("value_ps") == value:
+            verdicts = probe.get("verdicts")
+            for verdict in verdicts if isinstance(verdicts, list) else []:
+                if isinstance(verdict, dict) and verdict.get("port") == port:
+                    return isinstance(verdict.get("misses"), list) and not verdict["misses"]
+    return None
 
 
 def clock_checks(record: dict) -> list:

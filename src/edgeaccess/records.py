@@ -96,7 +96,10 @@ def stale_keys(setup, jobs: list[runs.Job], committed: list, source: str, every_
                 for point, parts in enumerate(runs.point_records(job, setup.spinit, setup.version))]
     if not expected:
         raise RecordError(f"{source}: the code builds none of its runs again, so no key can be checked")
-    lines = stale_runs(expected, committed, source)
+    names = [run["run"] if isinstance(run, dict) else run[0] for run in committed]
+    lines = [f"{source}: run '{name}' stands {names.count(name)} times in the record"
+             for name in sorted({name for name in names if names.count(name) > 1})]
+    lines += stale_runs(expected, committed, source)
     if every_run:
         made = {run["run"] for run in expected}
         for run in committed:
@@ -126,6 +129,16 @@ class LibertyPart:
     clock_checks: list = field(default_factory=list)
     pin_attributes: dict = field(default_factory=dict)
     input_max_transition: float | None = None
+
+
+def merge_pin_attributes(attributes: dict, added: dict, source: str) -> None:
+    """Add one part's pin attributes to the library's; an attribute that two parts write fails."""
+    for pin, values in added.items():
+        clash = set(values) & set(attributes.get(pin, {}))
+        if clash:
+            raise ResultError(f"{source} writes {', '.join(sorted(clash))} of {pin}, which another part of the "
+                              "library writes")
+        attributes.setdefault(pin, {}).update(values)
 
 
 def compare_read(kind: str, committed: dict, fresh: dict) -> list[str]:

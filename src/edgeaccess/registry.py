@@ -12,6 +12,24 @@ from . import capacitance, folders, full_read, period, records, sequential
 RECORD_ARCS = (sequential, period, capacitance, full_read)
 BY_NAME = {arc.NAME: arc for arc in RECORD_ARCS}
 
+# An arc's NAME is its command, its bench and its key in model.json, so it may not be one that is taken already
+TAKEN = {"build", "sample", "refit", "keys", "fresh", "budget", "figures", "bench",
+         "readpath", "laws", "stage", "kitsense", "sense", "shipped", "wrapper",
+         *records.RESULT_KEYS, "max_capacitance", "shipped_pins"}
+
+
+def check_names(arcs=RECORD_ARCS) -> None:
+    names = [arc.NAME for arc in arcs]
+    clashes = sorted({name for name in names if name in TAKEN or names.count(name) > 1})
+    if clashes:
+        raise ValueError(f"record arcs named {', '.join(clashes)}, a name that a command, bench or model key has")
+    files = [arc.RECORD for arc in arcs]
+    if len(set(files)) != len(files):
+        raise ValueError("two record arcs write the same record file")
+
+
+check_names()
+
 
 def stale(arc, setup, record: dict, source: str | Path) -> list[str]:
     """A line for each run of the record whose key the current code and kit do not give."""

@@ -649,7 +649,8 @@ def liberty_part(record: dict, setup: Setup) -> records.LibertyPart:
 
 def report_section(result: dict) -> list[str]:
     if not result.get(NAME):
-        return []
+        return ["## Setup and hold against the path deck", "",
+                "No constraint record: `edgeaccess constraints` writes it, and the library has no setup and hold.", ""]
     lines = ["## Setup and hold against the path deck", "",
              f"Each bus's worst bit at the grid's centre ({CENTRE[0] * 1e12:g} ps clock, {CENTRE[1] * 1e12:g} ps "
              "data), from the committed constraint record:", "",
