@@ -288,8 +288,9 @@ def test_the_benches_reference_point_makes_one_job_for_all_three(tmp_path):
 
     setup = flow.Setup("sky130_sram_1kbyte_1rw1r_32x256_8", Corner.parse("tt_025C_1v80"), root=tmp_path)
     slew, load = benches.TABLE_CHECKS[0]
-    table_job, _ = read_path.path_job(setup, slew * 1e-9, load * 1e-12, "opposite")
-    sense_job, _ = read_path.path_job(setup, *benches.SENSE_POINT, "opposite")
-    stage_job, _ = read_path.path_job(setup, model.SLEWS_NS[1] * 1e-9, flow.C_REF, "opposite")
+    table_job, _ = read_path.path_job(setup, read_path.table_read(setup, slew * 1e-9, load * 1e-12, "opposite"))
+    sense_job, _ = read_path.path_job(setup, read_path.table_read(setup, *benches.SENSE_POINT, "opposite"))
+    stage_job, _ = read_path.path_job(setup, read_path.table_read(setup, model.SLEWS_NS[1] * 1e-9, flow.C_REF,
+                                                                  "opposite"))
     assert table_job.deck == sense_job.deck == stage_job.deck
     assert table_job.points == sense_job.points == stage_job.points

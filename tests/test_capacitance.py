@@ -111,7 +111,7 @@ def test_port_inputs_clock_last(setup):
 
 
 def test_port_deck_moves_every_pin_in_its_own_slot(setup):
-    deck = capacitance.capacitance_deck(setup, 1)
+    deck = capacitance.capacitance_deck(setup, capacitance.CapacitanceStimulus(1))
     moves = deck.moves
     for earlier, later in zip(moves, moves[1:]):
         assert later.away - earlier.back >= capacitance.SLOT / 2 - 1e-15

@@ -113,8 +113,9 @@ def test_reference_reads_move_row_column_select_and_bit(setup):
 
 
 def test_full_deck_is_the_uncut_macro_with_every_cell_set(setup):
-    job, deck = read_path.path_job(setup, *GRID, "opposite", addresses=full_read.ADDRESSES, bit=full_read.BIT,
-                                   whole=True)
+    stimulus = replace(read_path.table_read(setup, *GRID, "opposite"), addresses=full_read.ADDRESSES,
+                       bit=full_read.BIT, whole=True)
+    job, deck = read_path.path_job(setup, stimulus)
     assert job.deck.startswith("* edgeaccess full deck:")
     assert slicer.CUT not in job.deck
     assert deck.devices == 143910
@@ -124,13 +125,13 @@ def test_full_deck_is_the_uncut_macro_with_every_cell_set(setup):
     assert f".ic v({array}.xbit_r100_c43.q)={{supply}}" in job.deck
     assert f".ic v({array}.xbit_r60_c43.q_bar)={{supply}}" in job.deck
     assert deck.probes["dout"] == "dout0_21" and deck.probes["wl"] == "xmacro.xbank0.wl_0_100"
-    again, _ = read_path.path_job(setup, *GRID, "opposite", addresses=full_read.ADDRESSES, bit=full_read.BIT,
-                                  whole=True)
+    again, _ = read_path.path_job(setup, stimulus)
     assert again.deck == job.deck and again.label == job.label
 
 
 def test_path_deck_at_the_reference_address_is_cut(setup):
-    job, deck = read_path.path_job(setup, *OFF, "same", addresses=full_read.ADDRESSES, bit=full_read.BIT)
+    stimulus = replace(read_path.table_read(setup, *OFF, "same"), addresses=full_read.ADDRESSES, bit=full_read.BIT)
+    job, deck = read_path.path_job(setup, stimulus)
     assert job.deck.startswith("* edgeaccess path deck:")
     assert deck.devices < 20000
     assert job.label == "path at 201 bit 21 slew 20ps load 18fF after same"
@@ -164,8 +165,8 @@ def test_a_record_whose_deck_changed_fails(tmp_path):
 def test_a_record_whose_deck_template_changed_fails(tmp_path, monkeypatch):
     templates = tmp_path / "decks"
     shutil.copytree(flow.DECKS, templates)
-    text = (templates / "full_read.sp").read_text()
-    (templates / "full_read.sp").write_text(text.replace("* supplies", "* supplied", 1))
+    text = (templates / "path_read.sp").read_text()
+    (templates / "path_read.sp").write_text(text.replace("* supplies", "* supplied", 1))
     monkeypatch.setattr(flow, "DECKS", templates)
     record = full_read.load_record(RECORD, MACRO, CORNER)
     with pytest.raises(records.RecordError, match="full at 201 bit 21 .* is stale: its deck changed"):

@@ -118,10 +118,10 @@ def setup():
 
 
 def test_one_character_in_a_deck_template_makes_the_run_stale(setup, tmp_path, monkeypatch):
-    job, _ = read_path.path_job(setup, 5e-12, flow.C_REF, "opposite")
+    job, _ = read_path.path_job(setup, read_path.table_read(setup, 5e-12, flow.C_REF, "opposite"))
     parts = runs.point_records(job, setup.spinit, setup.version)[0]
     committed = [records.record(job, 0, parts, "path", [PATH_READ, dict(PATH_READ, port=1)])]
-    same, _ = read_path.path_job(setup, 5e-12, flow.C_REF, "same")
+    same, _ = read_path.path_job(setup, read_path.table_read(setup, 5e-12, flow.C_REF, "same"))
     same_parts = runs.point_records(same, setup.spinit, setup.version)[0]
     committed.append(records.record(same, 0, same_parts, "path", [PATH_READ, dict(PATH_READ, port=1)]))
 
@@ -143,7 +143,8 @@ def test_one_character_in_a_deck_template_makes_the_run_stale(setup, tmp_path, m
 
 
 def test_a_reused_run_is_not_simulated_and_keeps_its_record(setup, monkeypatch):
-    built = [read_path.path_job(setup, slew, flow.C_REF, "opposite") for slew in (5e-12, 40e-12)]
+    built = [read_path.path_job(setup, read_path.table_read(setup, slew, flow.C_REF, "opposite"))
+             for slew in (5e-12, 40e-12)]
     parts = runs.point_records(built[0][0], setup.spinit, setup.version)[0]
     committed = records.record(built[0][0], 0, parts, "path", [PATH_READ, dict(PATH_READ, port=1)])
     simulated = []

@@ -9,7 +9,7 @@ import pytest
 
 from edgeaccess import flow, measure, runs, sequential
 from edgeaccess.header import Corner
-from edgeaccess.sequential import Bracket, Case
+from edgeaccess.sequential import Bracket, Case, SliceStimulus
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 CORNER = "tt_025C_1v80"
@@ -134,8 +134,7 @@ def test_port_pins_are_every_flopped_input(setup):
 def test_slice_keeps_the_control_and_every_flop_on_the_clock_buffer(setup):
     case = Case(0, "setup", "rise", 5e-12, 5e-12)
     pins = sequential.port_pins(setup.kit, setup.macro, 0)
-    deck = sequential.slice_deck(setup.kit, setup.compiler, setup.macro, setup.header, VDD, CORNER, case,
-                                 {pin.name: 20e-12 for pin in pins})
+    deck = sequential.slice_deck(setup, SliceStimulus(case, {pin.name: 20e-12 for pin in pins}))
     for instance in ("Xcontrol0", "Xrow_address0", "Xcol_address0", "Xwmask_dff0", "Xdata_dff0"):
         assert f"\n{instance} " in deck.text
     assert "\nXbank0 " not in deck.text and "\nXcontrol1 " not in deck.text
@@ -146,8 +145,7 @@ def test_slice_keeps_the_control_and_every_flop_on_the_clock_buffer(setup):
 def test_slice_without_an_offset_for_a_pin_fails(setup):
     case = Case(1, "hold", "fall", 5e-12, 5e-12)
     with pytest.raises(sequential.SearchError, match="no offset for addr1"):
-        sequential.slice_deck(setup.kit, setup.compiler, setup.macro, setup.header, VDD, CORNER, case,
-                              {"csb1": 0.0})
+        sequential.slice_deck(setup, SliceStimulus(case, {"csb1": 0.0}))
 
 
 # the record
@@ -168,7 +166,7 @@ RECORD = Path(__file__).resolve().parents[1] / "results" / MACRO / CORNER / "con
 
 def batch_delay(setup, case, offsets, pin, tmp_path, name):
     """Clock to flop output by ngspice's own .meas in a batch run of the slice deck."""
-    deck = sequential.slice_deck(setup.kit, setup.compiler, setup.macro, setup.header, VDD, CORNER, case, offsets)
+    deck = sequential.slice_deck(setup, SliceStimulus(case, offsets))
     output = next(item.output for item in deck.pins if item.name == pin)
     captured = deck.levels[pin][1]
     spinit = [line.strip() for line in (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit")

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import devices, flow, netlist, read_path, slicer
+from edgeaccess import flow, netlist, read_path, slicer
+from edgeaccess.header import Corner
 
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_sram_macros/spice/sky130_sram_1kbyte_1rw1r_32x256_8.spice"
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
@@ -42,11 +43,10 @@ def test_cut_of_other_port_keeps_the_other_replica(kit):
 
 
 def test_path_deck_refuses_same_row(kit):
-    compiler = devices.Compiler(".temp 25\n", Path.cwd(), kit)
+    setup = flow.Setup(MACRO, Corner.parse("tt_025C_1v80"), netlist=kit, header=".temp 25\n")
     clocking = read_path.Clocking(5e-9, 2e-9, 5e-12)
     with pytest.raises(ValueError, match="another row"):
-        read_path.path_deck(kit, compiler, MACRO, ".temp 25\n", 1.8, "tt_025C_1v80", port=0, first=10, second=11, bit=0,
-                         data=1, history="opposite", clocking=clocking, cload=6.89e-15, words=256, word_bits=32, mux=2)
+        read_path.path_deck(setup, read_path.PathStimulus(0, (10, 11), 0, "opposite", clocking, 6.89e-15))
 
 
 def test_pwl_ramp_is_centred_and_ten_ninety():

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from edgeaccess import capacitance, runs
-from edgeaccess.capacitance import CapacitanceError, PinRamp, ThreeStateDeck
+from edgeaccess.capacitance import CapacitanceError, PinRamp, ThreeStateDeck, ThreeStateStimulus
 from edgeaccess.header import Corner
 from edgeaccess.measure import MeasureError
 from edgeaccess.ngspice import find_errors, read_spinit
@@ -39,9 +39,10 @@ def plain_capacitor() -> ThreeStateDeck:
 @pytest.fixture(scope="module")
 def measured(cells, tmp_path_factory):
     decks = {
-        0: capacitance.three_state_deck(CELL, "Z", {"A": 0, **OFF}, CORNER, cells=cells),
-        1: capacitance.three_state_deck(CELL, "Z", {"A": 1, **OFF}, CORNER, cells=cells),
-        "slow": capacitance.three_state_deck(CELL, "Z", {"A": 0, **OFF}, CORNER, ramp=SLOW_RAMP, cells=cells),
+        0: capacitance.three_state_deck(CELL, ThreeStateStimulus("Z", {"A": 0, **OFF}), CORNER, cells=cells),
+        1: capacitance.three_state_deck(CELL, ThreeStateStimulus("Z", {"A": 1, **OFF}), CORNER, cells=cells),
+        "slow": capacitance.three_state_deck(CELL, ThreeStateStimulus("Z", {"A": 0, **OFF}, SLOW_RAMP), CORNER,
+                                             cells=cells),
         "capacitor": plain_capacitor(),
     }
     folder = tmp_path_factory.mktemp("three_state")
@@ -137,7 +138,7 @@ def test_garbled_current_fails(measured):
 
 
 def test_deck_holds_the_kit_cell(cells):
-    deck = capacitance.three_state_deck(CELL, "Z", {"A": 1, **OFF}, CORNER, cells=cells)
+    deck = capacitance.three_state_deck(CELL, ThreeStateStimulus("Z", {"A": 1, **OFF}), CORNER, cells=cells)
     lines = deck.text.strip().splitlines()
     assert lines[0].startswith("* edgeaccess three-state pin capacitance: sky130_fd_sc_hd__ebufn_1 Z")
     assert lines[-1] == ".end"
@@ -147,22 +148,23 @@ def test_deck_holds_the_kit_cell(cells):
 
 def test_driver_turned_on_is_refused(cells):
     with pytest.raises(CapacitanceError, match="TE_B=0 turns the driver on"):
-        capacitance.three_state_deck(CELL, "Z", {"A": 0, "TE_B": 0}, CORNER, cells=cells)
+        capacitance.three_state_deck(CELL, ThreeStateStimulus("Z", {"A": 0, "TE_B": 0}), CORNER, cells=cells)
 
 
 def test_missing_cell_is_refused(cells):
     with pytest.raises(CapacitanceError, match="has no cell sky130_fd_sc_hd__nocell"):
-        capacitance.three_state_deck("sky130_fd_sc_hd__nocell", "Z", {"A": 0, **OFF}, CORNER, cells=cells)
+        capacitance.three_state_deck("sky130_fd_sc_hd__nocell", ThreeStateStimulus("Z", {"A": 0, **OFF}), CORNER,
+                                     cells=cells)
 
 
 def test_missing_pin_is_refused(cells):
     with pytest.raises(CapacitanceError, match="has no pin Y"):
-        capacitance.three_state_deck(CELL, "Y", {"A": 0, **OFF}, CORNER, cells=cells)
+        capacitance.three_state_deck(CELL, ThreeStateStimulus("Y", {"A": 0, **OFF}), CORNER, cells=cells)
 
 
 def test_undriven_input_is_refused(cells):
     with pytest.raises(CapacitanceError, match="input A is left undriven"):
-        capacitance.three_state_deck(CELL, "Z", OFF, CORNER, cells=cells)
+        capacitance.three_state_deck(CELL, ThreeStateStimulus("Z", OFF), CORNER, cells=cells)
 
 
 @pytest.mark.parametrize("function, levels, value", [

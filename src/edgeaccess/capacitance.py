@@ -12,7 +12,7 @@ import numpy as np
 from . import flow, folders, kit, measure, netlist, read_path, records, runs
 from .flow import C_REF, Setup
 from .header import Corner, parse_liberty, read_text
-from .read_path import Clocking, net, path_reads
+from .read_path import Clocking, PathStimulus, net, path_reads
 
 # Ramps of a port run (s, 0-100%): each pin moves away from its rest level at its own time and back half a slot
 # later. The clock pulses once first with the port deselected, so every flop holds a known level, and moves last.
@@ -101,10 +101,17 @@ def source(pin: str) -> str:
     return f"v{net(pin)}"
 
 
-def capacitance_deck(setup: Setup, port: int, ramp: float = RAMP) -> CapacitanceDeck:
-    """The path deck with the other port idle and every input of `port` moved in turn, the clock last."""
-    views = setup.views
-    first, second = path_reads(views.words, views.mux)
+@dataclass(frozen=True)
+class CapacitanceStimulus:
+    """Every input of `port` moved in turn with a `ramp` (s, 0-100%), the clock last."""
+    port: int
+    ramp: float = RAMP
+
+
+def capacitance_deck(setup: Setup, stimulus: CapacitanceStimulus) -> CapacitanceDeck:
+    """The path deck with the other port idle and every input of the stimulus's port moved in turn."""
+    port, ramp = stimulus.port, stimulus.ramp
+    addresses = path_reads(setup.views.words, setup.views.mux)
     moves = port_moves(setup, port, ramp)
     steps = {}
     for move in moves:
@@ -119,15 +126,13 @@ def capacitance_deck(setup: Setup, port: int, ramp: float = RAMP) -> Capacitance
     steps[f"csb{idle}"] = ([(0.0, 1)], ramp)
     clocking = Clocking(read_path.PERIOD, read_path.HIGH, ramp * 0.8)
     watch = tuple(f"i({source(move.pin)})" for move in moves)
-    deck = read_path.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
-                               setup.corner.name, port=port, first=first, second=second, bit=0, data=1,
-                               history="opposite", clocking=clocking, cload=C_REF, words=views.words,
-                               word_bits=views.word_bits, mux=views.mux, moves=steps, watch=watch)
+    deck = read_path.path_deck(setup, PathStimulus(port, addresses, 0, "opposite", clocking, C_REF, moves=steps,
+                                                   watch=watch))
     return CapacitanceDeck(deck.text, port, moves, moves[-1].away + CLOCK_SLOT)
 
 
 def capacitance_job(setup: Setup, port: int, ramp: float = RAMP) -> tuple[runs.Job, CapacitanceDeck]:
-    deck = capacitance_deck(setup, port, ramp)
+    deck = capacitance_deck(setup, CapacitanceStimulus(port, ramp))
     vectors = tuple(f"i({source(move.pin)})" for move in deck.moves)
     point = runs.Point((read_path.PATH_TRAN.format(stop=f"{deck.stop:.6g}"),), vectors)
     job = runs.Job(deck.text, [point], kind="path", rss_gb=read_path.PATH_RSS_GB,
@@ -410,12 +415,22 @@ class ThreeStateDeck:
     stimulus: PinRamp
 
 
-def three_state_deck(cell: str, pin: str, levels: dict[str, int], corner: Corner, ramp: float = THREE_STATE_RAMP,
-                     cells: netlist.Netlist | None = None, header: str | None = None) -> ThreeStateDeck:
-    """One three-state pin of a standard cell moved 0 to supply and back, with every input held at `levels`.
+@dataclass(frozen=True)
+class ThreeStateStimulus:
+    """The three-state `pin` moved 0 to supply and back with a `ramp` (s, 0-100%), every input held at `levels`."""
+    pin: str
+    levels: dict[str, int]
+    ramp: float = THREE_STATE_RAMP
+
+
+def three_state_deck(cell: str, stimulus: ThreeStateStimulus, corner: Corner, cells: netlist.Netlist | None = None,
+                     header: str | None = None) -> ThreeStateDeck:
+    """One three-state pin of a standard cell under `stimulus`.
 
     The levels must turn the pin's driver off, as the kit Liberty's three_state function of the pin states.
     """
+    pin, levels, ramp = stimulus.pin, stimulus.levels, stimulus.ramp
+
     cells = cells if cells is not None else cell_netlist()
     if cell not in cells:
         raise CapacitanceError(f"{cells.source} has no cell {cell}")

@@ -4,6 +4,7 @@ at the same address and points, and the calculator against them."""
 from __future__ import annotations
 
 import json
+from dataclasses import replace
 from pathlib import Path
 
 from . import flow, folders, measure, model, read_path, records
@@ -41,7 +42,8 @@ def jobs(setup: flow.Setup) -> list[tuple[tuple[float, float, str], tuple]]:
     for slew, cload in POINTS:
         for history in HISTORIES:
             for whole in (True, False):
-                job = read_path.path_job(setup, slew, cload, history, addresses=ADDRESSES, bit=BIT, whole=whole)
+                read = read_path.table_read(setup, slew, cload, history)
+                job = read_path.path_job(setup, replace(read, addresses=ADDRESSES, bit=BIT, whole=whole))
                 built.append(((slew, cload, "full" if whole else "path"), job))
     return built
 

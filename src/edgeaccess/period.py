@@ -8,7 +8,7 @@ from pathlib import Path
 from . import flow, folders, measure, read_path, records, runs
 from .flow import C_REF, Setup
 from .model import port_models
-from .read_path import Clocking, path_reads
+from .read_path import Clocking, PathStimulus, path_reads
 from .slicer import column_of, row_of
 
 # Probe runs: the relaxed phases, the clock slew and the dout load of every port (s, F)
@@ -138,10 +138,9 @@ def probe_deck(setup: Setup, phases: Phases) -> ProbeDeck:
     moves = {name: (steps, ramp) for name, steps in levels.items()}
     watch = tuple(f"dout{port}_{bit}" for port in (0, 1) for bit in range(1, views.word_bits))
     clocking = Clocking(phases.period, phases.high, SLEW)
-    deck = read_path.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
-                               setup.corner.name, port=0, first=first, second=second, bit=0, data=1,
-                               history="opposite", clocking=clocking, cload=LOAD, words=views.words,
-                               word_bits=views.word_bits, mux=views.mux, both_ports=True, moves=moves, watch=watch)
+    stimulus = PathStimulus(0, (first, second), 0, "opposite", clocking, LOAD, both_ports=True, moves=moves,
+                            watch=watch)
+    deck = read_path.path_deck(setup, stimulus)
     return ProbeDeck(deck.text, phases, expected, views.word_bits)
 
 

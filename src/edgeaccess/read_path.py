@@ -7,7 +7,6 @@ from string import Template
 
 from . import flow, measure, runs
 from .flow import C_REF, Setup
-from .netlist import Netlist
 from .slicer import CELL, Access, column_of, path_cells, row_of, split_net, whole_macro
 
 # Peak RSS of one path-deck and one full-deck worker, for their memory slots
@@ -114,48 +113,67 @@ class PathDeck:
         return replace(self, probes=self.ports[port])
 
 
-def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, *, port: int,
-              first: int, second: int, bit: int, data: int, history: str, clocking: Clocking, cload: float,
-              words: int, word_bits: int, mux: int, both_ports: bool = False,
-              early_en: dict[int, float] | None = None, whole: bool = False,
-              moves: dict[str, tuple[list[tuple[float, int]], float]] | None = None,
-              watch: tuple[str, ...] = ()) -> PathDeck:
-    """Two reads on `port`: `first` holds the opposite of `data` or the same, as `history` says, and `second`
-    holds `data`; the second is measured.
+@dataclass(frozen=True)
+class PathStimulus:
+    """Two reads on `port`: the first address holds the opposite of `data` or the same, as `history` says, and
+    the second holds `data`; the second is measured.
 
-    Every other kept cell of the measured column stores the opposite of `data`, the worst leakage against the
-    read. The idle port's clock runs with its chip select high so that its flops hold no stale select. With
-    `both_ports` the other port reads the same addresses on the same clock edges.
-
-    `early_en` gives a port's sense enable in the measured read a rising edge of its own at that time (s, 50%),
-    ahead of the control logic's, so that the latch fires while dout has not moved.
-
-    With `whole` the array is not cut: the deck is the full macro, compiled, and every bitcell is given its state.
-    `moves` drives inputs (by macro pin name) through their own (time, level) steps and ramp in place of the read's,
-    and `watch` names more nodes to save, or vectors such as i(vclk0) as they are.
+    With `both_ports` the other port reads the same addresses on the same clock edges. `early_enable` gives a
+    port's sense enable in the measured read a rising edge of its own at that time (s, 50%), ahead of the control
+    logic's, so that the latch fires while dout has not moved. With `whole` the array is not cut. `moves` drives
+    inputs (by macro pin name) through their own (time, level) steps and ramp in place of the read's, and `watch`
+    names more nodes to save, or vectors such as i(vclk0) as they are.
     """
+    port: int
+    addresses: tuple[int, int]
+    bit: int
+    history: str
+    clocking: Clocking
+    load: float
+    data: int = 1
+    both_ports: bool = False
+    early_enable: dict[int, float] | None = None
+    whole: bool = False
+    moves: dict[str, tuple[list[tuple[float, int]], float]] | None = None
+    watch: tuple[str, ...] = ()
+
+
+def path_deck(setup: Setup, stimulus: PathStimulus) -> PathDeck:
+    """The macro compiled and driven by `stimulus`, its array cut to the read rows and column unless it is read
+    whole.
+
+    Every other kept cell of the measured column stores the opposite of the data, the worst leakage against the
+    read, and with `whole` every bitcell is given its state. The idle port's clock runs with its chip select high
+    so that its flops hold no stale select.
+    """
+    kit, macro, views = setup.kit, setup.macro, setup.views
+    port, bit, data, history = stimulus.port, stimulus.bit, stimulus.data, stimulus.history
+    first, second = stimulus.addresses
+    clocking, whole, mux = stimulus.clocking, stimulus.whole, views.mux
+    early_enable = stimulus.early_enable or {}
+
     if history not in HISTORIES:
         raise ValueError(f"history must be one of {', '.join(HISTORIES)}, not {history!r}")
     if row_of(first, mux) == row_of(second, mux):
         raise ValueError("the history read must address another row")
     if column_of(first, bit, mux) != column_of(second, bit, mux):
         raise ValueError("both reads must use the same column")
-    address_bits = (words - 1).bit_length()
-    readers = (0, 1) if both_ports else (port,)
+    address_bits = (views.words - 1).bit_length()
+    readers = (0, 1) if stimulus.both_ports else (port,)
     reads = [Access(reader, address, bit) for reader in readers for address in (first, second)]
     # A search builds dozens of decks of one cut, so the cut and its compiled cells are kept on the compiler.
-    kept = compiler.__dict__.setdefault("paths", {})
+    kept = setup.compiler.__dict__.setdefault("paths", {})
     cut_key = (id(kit), macro, tuple(reads), mux, whole)
     if cut_key not in kept:
         sliced = whole_macro(kit, macro) if whole else path_cells(kit, macro, reads, mux)
-        kept[cut_key] = (sliced, *compiler.compile(sliced.subckts))
+        kept[cut_key] = (sliced, *setup.compiler.compile(sliced.subckts))
     sliced, body, compiled = kept[cut_key]
 
     ports = [net(name) for name in kit[macro].ports]
     edges = clocking.edges(3)
     cells = sliced.text
     early = []
-    for reader, moment in sorted((early_en or {}).items()):
+    for reader, moment in sorted(early_enable.items()):
         # The bank's s_en is split from the control logic's and driven by an ideal enable: the history read gets
         # it late in its low phase, the measured read at `moment`, and each falls a while after the next rising
         # edge, as the control's does.
@@ -178,11 +196,12 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
         for position in range(address_bits):
             levels = [(0.0, values[0][position]), (switch, values[1][position])]
             sources.append(f"vaddr{index}_{position} addr{index}_{position} 0 {pwl(levels, ramp)}")
-    for position in range(word_bits):
+    for position in range(views.word_bits):
         sources.append(f"vdin0_{position} din0_{position} 0 0")
     for name in ports:
         if name.startswith("wmask0_"):
             sources.append(f"v{name} {name} 0 0")
+    moves = stimulus.moves
     if moves:
         moved = {net(name) for name in moves}
         unknown = moved - set(ports)
@@ -212,7 +231,7 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
             "bl": f"xmacro.xbank0.bl_{reader}_{column}",
             "br": f"xmacro.xbank0.br_{reader}_{column}",
             "rbl_bl": f"xmacro.rbl_bl{reader}",
-            "s_en": f"s_en{reader}_bank" if reader in (early_en or {}) else f"xmacro.s_en{reader}",
+            "s_en": f"s_en{reader}_bank" if reader in early_enable else f"xmacro.s_en{reader}",
             "p_en_bar": f"xmacro.p_en_bar{reader}",
             "dint": f"{sense}.dint",
             "dint_bar": f"{sense}.dint_bar",
@@ -220,17 +239,17 @@ def path_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, co
         }
 
     probes = {reader: port_probes(reader) for reader in readers}
-    template = "full_read.sp" if whole else "path_read.sp"
-    deck = Template((flow.DECKS / template).read_text()).substitute(
-        macro=macro, port=" and ".join(map(str, readers)), first=first, second=second, bit=bit, history=history,
-        corner=corner,
-        header=header.strip(), supply=f"{supply:g}", cells=compiled.text + cells + body, cload=f"{cload:.6g}",
+    kind, extent = ("full", " uncut") if whole else ("path", "")
+    deck = Template((flow.DECKS / "path_read.sp").read_text()).substitute(
+        kind=kind, macro=macro, extent=extent, port=" and ".join(map(str, readers)), first=first, second=second,
+        bit=bit, history=history, corner=setup.corner.name, header=setup.header.strip(),
+        supply=f"{setup.corner.vdd:g}", cells=compiled.text + cells + body, cload=f"{stimulus.load:.6g}",
         slew=f"{clocking.slew:.6g}", early="\n".join(early),
         stimulus="\n".join(sources), ports=" ".join(ports), top=sliced.top,
         loads="\n".join(f"cload{reader} dout{reader}_{bit} 0 {{cload}}" for reader in readers),
         initial="\n".join(initial),
         saves=" ".join([f"v({node})" for reader in readers for node in probes[reader].values()]
-                       + [node if "(" in node else f"v({node})" for node in watch]))
+                       + [node if "(" in node else f"v({node})" for node in stimulus.watch]))
     stop = edges[-1][0] + clocking.period - clocking.high
     return PathDeck(deck, probes[port], edges, stop, sliced.devices, {reader: probes[reader] for reader in readers},
                     history, first_data)
@@ -261,30 +280,30 @@ def path_reads(words: int, mux: int) -> tuple[int, int]:
     return first, second
 
 
-def path_job(setup: Setup, slew: float, cload: float, history: str, *, addresses: tuple[int, int] | None = None,
-             bit: int = 0, whole: bool = False) -> tuple[runs.Job, PathDeck]:
-    """Both ports read the same addresses on the same clock edges, the slower case of second review case 1,
-    and each port's dout carries `cload`. One run gives the figures of both ports.
-
-    The tables' reads use `path_reads` and bit 0; `addresses` and `bit` move the read elsewhere, and `whole`
-    reads the uncut macro."""
+def table_read(setup: Setup, slew: float, load: float, history: str) -> PathStimulus:
+    """The tables' read: both ports read `path_reads` on the same clock edges, bit 0, the slower case of second
+    review case 1, and each port's dout carries `load`."""
     views = setup.views
-    first, second = addresses or path_reads(views.words, views.mux)
     clocking = Clocking(PERIOD, HIGH, slew, measured_low=MEASURED_LOW)
-    deck = path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
-                     port=0, first=first, second=second, bit=bit, data=1, history=history, clocking=clocking,
-                     cload=cload, words=views.words, word_bits=views.word_bits, mux=views.mux, both_ports=True,
-                     whole=whole)
+    return PathStimulus(0, path_reads(views.words, views.mux), 0, history, clocking, load, both_ports=True)
+
+
+def path_job(setup: Setup, stimulus: PathStimulus) -> tuple[runs.Job, PathDeck]:
+    """One run of `stimulus` that gives the figures of every port it reads, usually a `table_read` or one moved
+    to other addresses, another bit or the uncut macro."""
+    deck = path_deck(setup, stimulus)
+    slew, cload, history = stimulus.clocking.slew, stimulus.load, stimulus.history
+    second, bit = stimulus.addresses[1], stimulus.bit
     # a heavy load stretches the reset's fall, so its run goes on for another nanosecond
     stop = deck.edges[4][0] + 2.5e-9 + (1e-9 if cload > C_REF else 0.0)
     vectors = tuple(f"v({node})" for probes in deck.ports.values() for node in probes.values())
     point = runs.Point((PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
     label = f"path slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after {history}"
-    if whole:
+    if stimulus.whole:
         label = f"full at {second} bit {bit} slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after {history}"
-    elif addresses is not None or bit:
+    elif stimulus.addresses != path_reads(setup.views.words, setup.views.mux) or bit:
         label = f"path at {second} bit {bit} slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after {history}"
-    rss = FULL_RSS_GB if whole else PATH_RSS_GB
+    rss = FULL_RSS_GB if stimulus.whole else PATH_RSS_GB
     return runs.Job(deck.text, [point], kind="path", rss_gb=rss, item=label), deck
 
 
@@ -345,7 +364,7 @@ def worse(reads: list[PathRead]) -> PathRead:
 def path_points(setup: Setup, points: list[tuple[float, float]]) -> list[PathRead]:
     """Path reads at (slew, load) points, each run after either history and the two taken together by `worse`;
     each point gives one read of each port."""
-    built = [(point, path_job(setup, *point, history)) for point in points for history in HISTORIES]
+    built = [(point, path_job(setup, table_read(setup, *point, history))) for point in points for history in HISTORIES]
     vdd = setup.corner.vdd
 
     def read(index, _, wave):
@@ -380,14 +399,10 @@ class EarlyRead:
 def early_job(setup: Setup, offsets: dict[int, float], history: str) -> tuple[runs.Job, PathDeck]:
     """Both ports read at the load slew and the reference load, each port's sense enable rising `offsets[port]`
     after the measured clock fall."""
-    views = setup.views
-    first, second = path_reads(views.words, views.mux)
-    clocking = Clocking(PERIOD, HIGH, EARLY_SLEW, measured_low=MEASURED_LOW)
-    fall = clocking.edges(3)[3][0]
-    deck = path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
-                     port=0, first=first, second=second, bit=0, data=1, history=history, clocking=clocking,
-                     cload=C_REF, words=views.words, word_bits=views.word_bits, mux=views.mux, both_ports=True,
-                     early_en={port: fall + offset for port, offset in offsets.items()})
+    read = table_read(setup, EARLY_SLEW, C_REF, history)
+    fall = read.clocking.edges(3)[3][0]
+    early_enable = {port: fall + offset for port, offset in offsets.items()}
+    deck = path_deck(setup, replace(read, early_enable=early_enable))
     stop = deck.edges[4][0] + 0.5e-9
     vectors = tuple(f"v({node})" for probes in deck.ports.values() for node in probes.values())
     point = runs.Point((PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
@@ -459,5 +474,5 @@ def read_edges(wave: dict, deck: PathDeck, vdd: float, port: int) -> DeckEdges:
 
 def edge_points(setup: Setup, slew: float, cload: float) -> list[DeckEdges]:
     """The edges of both ports at one point, after either history."""
-    built = [path_job(setup, slew, cload, history) for history in HISTORIES]
+    built = [path_job(setup, table_read(setup, slew, cload, history)) for history in HISTORIES]
     return port_reads(setup, built, "edges", DeckEdges, read_edges)

@@ -9,7 +9,7 @@ from string import Template
 from . import flow, measure, runs, sense
 from .flow import C_REF, Setup, within
 from .header import read_text
-from .netlist import Netlist, NetlistError
+from .netlist import NetlistError
 from .read_path import path_reads
 from .slicer import CELL, CUT, cut
 
@@ -51,16 +51,32 @@ PORT_CELLS = {
 }
 
 
-def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, *, port: int,
-               column: int, first_row: int, second_row: int, data: int, history: str, cload: float,
-               tdelay: float, wl_ramp: float, en_ramp: float, read_start: float = READ_START,
-               reset_start: float = RESET_START) -> StageDeck:
+@dataclass(frozen=True)
+class SenseStimulus:
+    """Two reads of one column on `port`: row `rows[0]` holds the opposite of `data` or the same, as `history`
+    says, and row `rows[1]` holds `data` and is measured. Sense enable rises `enable_delay` after the measured
+    read's wordline (s)."""
+    port: int
+    column: int
+    rows: tuple[int, int]
+    data: int
+    history: str
+    load: float
+    enable_delay: float
+    read_start: float = READ_START
+    reset_start: float = RESET_START
+
+
+def sense_deck(setup: Setup, stimulus: SenseStimulus) -> StageDeck:
     """One whole column of the kit's array with its precharge, column mux and sense amplifier.
 
-    Ideal ramps drive the wordlines, precharge and sense enable. Row `first_row` is read first and holds the
-    opposite of `data` or the same, as `history` says, so the latch carries that history into the measured read
-    of `second_row`. Every other cell of the column holds the opposite of `data`.
+    Ideal ramps drive the wordlines, precharge and sense enable, and the latch carries the history read into the
+    measured one. Every other cell of the column holds the opposite of the data.
     """
+    kit = setup.kit
+    port, column, data, history = stimulus.port, stimulus.column, stimulus.data, stimulus.history
+    first_row, second_row = stimulus.rows
+
     if history not in HISTORIES:
         raise ValueError(f"history must be one of {', '.join(HISTORIES)}, not {history!r}")
     first_data = 1 - data if history == "opposite" else data
@@ -108,7 +124,7 @@ def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, c
         for inner in kit.closure(name):
             if inner not in subckts:
                 subckts.append(inner)
-    body, compiled = compiler.compile(subckts)
+    body, compiled = setup.compiler.compile(subckts)
 
     initial = []
     for instance in kit["bitcell_array"].instances:
@@ -123,13 +139,14 @@ def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, c
     probes = {"en": "en", "wl": "wlb", "bl": "bl", "br": "br", "dint": "xsa.dint", "dint_bar": "xsa.dint_bar",
               "dout": "dout", "pen": "pen"}
     text = Template((flow.DECKS / "sense_column.sp").read_text()).substitute(
-        macro=macro, port=port, column=column, first=first_row, second=second_row, data=data, history=history,
-        corner=corner,
-        header=header.strip(), supply=f"{supply:g}", cells=compiled.text + body + extra, cload=f"{cload:.6g}", tdelay=f"{tdelay:.6g}",
-        wl_ramp=f"{wl_ramp:.6g}", en_ramp=f"{en_ramp:.6g}", history_end=f"{HISTORY_END:.6g}",
-        read_start=f"{read_start:.6g}", reset_start=f"{reset_start:.6g}", instances="\n".join(instances),
-        initial="\n".join(initial), saves=" ".join(f"v({node})" for node in probes.values()))
-    windows = {"read": read_start, "reset": reset_start, "data": data}
+        macro=setup.macro, port=port, column=column, first=first_row, second=second_row, data=data, history=history,
+        corner=setup.corner.name, header=setup.header.strip(), supply=f"{setup.corner.vdd:g}",
+        cells=compiled.text + body + extra, cload=f"{stimulus.load:.6g}", tdelay=f"{stimulus.enable_delay:.6g}",
+        wl_ramp=f"{WL_RAMP:.6g}", en_ramp=f"{EN_RAMP:.6g}", history_end=f"{HISTORY_END:.6g}",
+        read_start=f"{stimulus.read_start:.6g}", reset_start=f"{stimulus.reset_start:.6g}",
+        instances="\n".join(instances), initial="\n".join(initial),
+        saves=" ".join(f"v({node})" for node in probes.values()))
+    windows = {"read": stimulus.read_start, "reset": stimulus.reset_start, "data": data}
     return StageDeck(text, probes, windows)
 
 
@@ -217,12 +234,12 @@ def worst_at_smallest(reads: list[SenseRead]) -> str | None:
 
 # Sweeps
 
-def sense_stage(setup: Setup, port: int, tdelay: float, history: str, data: int = 1) -> StageDeck:
+def sense_stage(setup: Setup, port: int, tdelay: float, history: str) -> StageDeck:
+    """The stage deck of the path deck's reads: column 0, rows of `path_reads`, data 1 and dout at C_ref."""
     views = setup.views
     first, second = path_reads(views.words, views.mux)
-    return sense_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
-                      port=port, column=0, first_row=first // views.mux, second_row=second // views.mux, data=data,
-                      history=history, cload=C_REF, tdelay=tdelay, wl_ramp=WL_RAMP, en_ramp=EN_RAMP)
+    rows = (first // views.mux, second // views.mux)
+    return sense_deck(setup, SenseStimulus(port, 0, rows, 1, history, C_REF, tdelay))
 
 
 def sense_points(setup: Setup, port: int, pairs: list[tuple[float, float]], purpose: str,
@@ -341,8 +358,16 @@ def subckt_as_written(path, name: str) -> str:
     return match[0] + "\n"
 
 
-def pair_job(setup: Setup, kit_netlist, port: int, dv: float) -> runs.Job:
-    """Both amplifiers read data 1 as br falls, with EN at 50% when br is `dv` below vdd."""
+@dataclass(frozen=True)
+class PairStimulus:
+    """Both amplifiers read data 1 as br falls, with EN at 50% when br is `differential` below vdd (V)."""
+    port: int
+    differential: float
+
+
+def pair_job(setup: Setup, kit_netlist, stimulus: PairStimulus) -> runs.Job:
+    """The stage deck's sense amplifier and the kit's own as `kit_netlist` writes it, side by side."""
+    port, dv = stimulus.port, stimulus.differential
     body, compiled = setup.compiler.compile([SENSE_AMP])
     stage = re.sub(rf"(?im)^(\.(subckt|ends)\s+){re.escape(SENSE_AMP)}\b", r"\1stage_sense_amp", body)
     en = PAIR_FALL + dv / PAIR_SLOPE
@@ -370,7 +395,7 @@ def read_pair(wave: dict, vdd: float, port: int, dv: float) -> PairRead:
 
 
 def pair_points(setup: Setup, kit_netlist, targets: dict[int, float]) -> list[PairRead]:
-    jobs = {port: pair_job(setup, kit_netlist, port, dv) for port, dv in sorted(targets.items())}
+    jobs = {port: pair_job(setup, kit_netlist, PairStimulus(port, dv)) for port, dv in sorted(targets.items())}
     ports = list(jobs)
 
     def read(index, _, wave):

@@ -176,14 +176,23 @@ def compiled_slice(kit: Netlist, compiler, macro: str, port: int) -> tuple[str, 
     return kept[(id(kit), macro, port)]
 
 
-def slice_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, case: Case,
-               offsets: dict[str, float]) -> SliceDeck:
-    """The flop slice with every input bit of `case.port` moving `offsets[pin]` from the measured clock edge."""
+@dataclass(frozen=True)
+class SliceStimulus:
+    """One case with the offset of every input bit of its port from the measured clock edge (s)."""
+    case: Case
+    offsets: dict[str, float]
+
+
+def slice_deck(setup: Setup, stimulus: SliceStimulus) -> SliceDeck:
+    """The flop slice with every input bit of the case's port moving its own offset from the measured clock
+    edge."""
+    kit, macro = setup.kit, setup.macro
+    case, offsets = stimulus.case, stimulus.offsets
     pins = port_pins(kit, macro, case.port)
     missing = [pin.name for pin in pins if pin.name not in offsets]
     if missing:
         raise SearchError(f"no offset for {', '.join(missing)}")
-    cells, body, compiled = compiled_slice(kit, compiler, macro, case.port)
+    cells, body, compiled = compiled_slice(kit, setup.compiler, macro, case.port)
     ports = [net(name) for name in kit[macro].ports]
 
     clock = [(0.0, 0), (FIRST_EDGE, 1), (FIRST_EDGE + HIGH, 0), (MEASURED_EDGE, 1), (MEASURED_EDGE + HIGH, 0)]
@@ -202,8 +211,8 @@ def slice_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, c
 
     saves = [f"v(clk{case.port})"] + [f"v({pin.output})" for pin in pins]
     text = Template((flow.DECKS / "flop_slice.sp").read_text()).substitute(
-        macro=macro, port=case.port, case=case.label(), corner=corner, header=header.strip(),
-        supply=f"{supply:g}", cells=compiled + cells + body, stimulus="\n".join(sources),
+        macro=macro, port=case.port, case=case.label(), corner=setup.corner.name, header=setup.header.strip(),
+        supply=f"{setup.corner.vdd:g}", cells=compiled + cells + body, stimulus="\n".join(sources),
         ports=" ".join(ports), top=f"{kit[macro].name}{CUT}", saves=" ".join(saves))
     return SliceDeck(text, pins, {pin.name: (old, captured) for pin in pins})
 
@@ -285,8 +294,7 @@ class Search:
 
 
 def slice_job(setup: Setup, case: Case, offsets: dict[str, float], round_name: str) -> tuple[runs.Job, SliceDeck]:
-    deck = slice_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
-                      case, offsets)
+    deck = slice_deck(setup, SliceStimulus(case, offsets))
     vectors = (f"v(clk{case.port})",) + tuple(f"v({pin.output})" for pin in deck.pins)
     point = runs.Point((SLICE_TRAN,), vectors)
     return runs.Job(deck.text, [point], kind="stage", rss_gb=SLICE_RSS_GB,
@@ -298,16 +306,15 @@ def path_job(setup: Setup, case: Case, offsets: dict[str, float], round_name: st
     read's address, with the whole bank on the flop outputs and dout at C_ref."""
     views = setup.views
     pins = port_pins(setup.kit, setup.macro, case.port)
-    first, second = read_path.path_reads(views.words, views.mux)
+    addresses = read_path.path_reads(views.words, views.mux)
     clocking = read_path.Clocking(read_path.PERIOD, read_path.HIGH, case.clock_slew,
                                   measured_low=read_path.MEASURED_LOW)
     measured = clocking.edges(3)[2][0]
     moves = {pin.name: (data_levels(case, offsets[pin.name], measured), case.data_slew / 0.8) for pin in pins}
     outputs = tuple(pin.output for pin in pins)
-    deck = read_path.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
-                               setup.corner.name, port=case.port, first=first, second=second, bit=0, data=1,
-                               history="opposite", clocking=clocking, cload=C_REF, words=views.words,
-                               word_bits=views.word_bits, mux=views.mux, moves=moves, watch=outputs)
+    stimulus = read_path.PathStimulus(case.port, addresses, 0, "opposite", clocking, C_REF, moves=moves,
+                                      watch=outputs)
+    deck = read_path.path_deck(setup, stimulus)
     vectors = (f"v(clk{case.port})",) + tuple(f"v({output})" for output in outputs)
     point = runs.Point((read_path.PATH_TRAN.format(stop=f"{measured + STOP - MEASURED_EDGE:.6g}"),), vectors)
     levels = {pin.name: case.levels() for pin in pins}

@@ -13,12 +13,10 @@ from edgeaccess.header import Corner
 
 def job(setup, port, both):
     views = setup.views
-    first, second = read_path.path_reads(views.words, views.mux)
+    addresses = read_path.path_reads(views.words, views.mux)
     clocking = read_path.Clocking(read_path.PERIOD, read_path.HIGH, 5e-12, measured_low=read_path.MEASURED_LOW)
-    deck = read_path.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
-                            setup.corner.name, port=port, first=first, second=second, bit=0, data=1, history="opposite",
-                            clocking=clocking, cload=flow.C_REF, words=views.words, word_bits=views.word_bits,
-                            mux=views.mux, both_ports=both)
+    stimulus = read_path.PathStimulus(port, addresses, 0, "opposite", clocking, flow.C_REF, both_ports=both)
+    deck = read_path.path_deck(setup, stimulus)
     stop = deck.edges[4][0] + 2.5e-9
     vectors = tuple(f"v({deck.probes[name]})" for name in read_path.PATH_VECTORS)
     point = runs.Point((read_path.PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)

@@ -1,4 +1,4 @@
-* edgeaccess path deck: ${macro}, port ${port} reads ${first} then ${second}, bit ${bit}, after ${history} data, ${corner}
+* edgeaccess ${kind} deck: ${macro}${extent}, port ${port} reads ${first} then ${second}, bit ${bit}, after ${history} data, ${corner}
 ${header}
 .param supply=${supply}
 ${cells}
