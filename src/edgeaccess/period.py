@@ -9,7 +9,7 @@ from . import flow, folders, liberty, measure, read_path, records, runs
 from .flow import C_REF, Setup
 from .liberty import ClockCheck
 from .model import port_models
-from .read_path import Clocking, path_reads
+from .read_path import Clocking, PathStimulus, path_reads
 from .slicer import column_of, row_of
 
 # Record, command and bench
@@ -145,10 +145,9 @@ def probe_deck(setup: Setup, phases: Phases) -> ProbeDeck:
     moves = {name: (steps, ramp) for name, steps in levels.items()}
     watch = tuple(f"dout{port}_{bit}" for port in (0, 1) for bit in range(1, views.word_bits))
     clocking = Clocking(phases.period, phases.high, SLEW)
-    deck = read_path.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
-                               setup.corner.name, port=0, first=first, second=second, bit=0, data=1,
-                               history="opposite", clocking=clocking, cload=LOAD, words=views.words,
-                               word_bits=views.word_bits, mux=views.mux, both_ports=True, moves=moves, watch=watch)
+    stimulus = PathStimulus(0, (first, second), 0, "opposite", clocking, LOAD, both_ports=True, moves=moves,
+                            watch=watch)
+    deck = read_path.path_deck(setup, stimulus)
     return ProbeDeck(deck.text, phases, expected, views.word_bits)
 
 
