@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of edgeaccess has been through the five reviews below. The first review, the round after the
+The design of edgeaccess has been through the six reviews below. The first review, the round after the
 first landing and the round at the second review of the plan are recorded in *edgeaccess: design review of the
 plan*, and every one of their findings changed the architecture. The second review read the plan and the specification, and the third the changes that added
 the whole-macro reads and the setup and hold searches. Each row gives the case in short,
@@ -475,4 +475,86 @@ one small deck of its own (the kit's ``openram_dff`` alone at tt, output unloade
      - The record carries the judge's and the search's settings, and a record made with others is refused
        (``test_a_record_searched_with_other_settings_is_stale``). The reads are not kept (pending row
        ``plan:setup-hold:refit``).
+
+Review of the arcs' one shape
+-----------------------------
+
+This review read the requirements, the plan and the change that gave the four record-making arcs (setup and
+hold, clock checks, pin capacitance and the whole-macro reads) one shape and one registry, with one stale-key
+check in ``records``. The reviewer had no part in the change and worked the cases by reading the code and by
+arithmetic, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 32 26 27
+
+   * - id
+     - severity
+     - failing case, in short
+     - fix
+     - test or run that covers it
+   * - R4-L1
+     - high
+     - A build after a change that moves access or reset at 5 ps and C_ref loads the committed ``period.json``,
+       whose references no longer match, and stops before ``model.json`` is written. ``edgeaccess period`` then
+       takes its references from the committed model again, so the next build stops the same way.
+     - Write the new model before the records are judged, or let ``period`` take the model that the build made.
+     - Not fixed, and it was so before the change. The way round is to set ``period.json`` aside before the
+       build, which then writes the new model without clock checks, run ``edgeaccess period``, which takes the
+       build folder's model first, and build again with ``--reuse``.
+   * - R4-O1
+     - high
+     - No record kind is simulated afresh in CI apart from one period pair and port 1's capacitance run, so a
+       planted value at a non-centre constraint point, or in port 0's capacitances, passes keys, refit and the
+       benches.
+     - A fresh sample of every record.
+     - Not fixed. The constraint part stands on ``plan:setup-hold:refit``. Port 0's capacitance run is not
+       repeated because it costs 199 CPU s at the fast kind's prices (``doc/budget.md``).
+   * - R4-O2
+     - medium
+     - A period search could be moved to another 1-ps pair without a probe that bears it out, and the written
+       ``min_pulse_width`` and ``minimum_period`` would follow it.
+     - Tie each search's ends to the record's probe verdicts.
+     - The record is refused when a search's passing end has no passing probe of that port and kind, or its
+       failing end no failing one (``tests/test_period.py::test_record_whose_search_no_probe_bears_out_fails``,
+       ``test_record_whose_probe_says_otherwise_fails``).
+   * - R4-B1
+     - high
+     - The ``period`` and ``capacitance`` benches simulate at every corner, about 600 CPU s a further corner at
+       the fast kind's prices against the 200 that the plan leaves each.
+     - Simulate them at tt only, or price them in the budget of each corner.
+     - Not fixed, because only tt is built. The corners stand on ``signoff/pending`` (``plan:corner:*``), and
+       the issue that builds them prices their benches.
+   * - R4-L2
+     - low
+     - A run name that stands twice in a record passed or failed the key check by the order of its entries.
+     - Name every run that stands more than once.
+     - ``tests/test_registry.py::test_stale_keys_name_a_run_that_stands_twice_in_either_order``.
+   * - R4-L3
+     - low
+     - A new arc named like a command, a bench or a key of ``model.json`` would replace it silently.
+     - Refuse such a name when the registry loads.
+     - ``registry.check_names`` (``tests/test_registry.py::test_an_arc_may_not_take_a_name_that_is_taken``,
+       ``test_two_arcs_may_not_share_a_record_file``).
+   * - R4-O3
+     - medium
+     - Two parts of the library writing attributes of one pin replaced each other's whole set, and a corner
+       without ``constraints.json`` has no input ``max_transition``.
+     - Merge by pin, and fail on an attribute that two parts write.
+     - ``records.merge_pin_attributes`` (``tests/test_registry.py::test_pin_attributes_of_two_parts_merge_by_pin``,
+       ``test_an_attribute_that_two_parts_write_fails_in_either_order``). The input limit still comes from the
+       constraint record alone, and every built corner has one.
+   * - R4-L4
+     - medium
+     - A missing record is passed over without a word in ``errors.md`` for setup and hold and the whole-macro
+       reads.
+     - Say it in the report.
+     - ``sequential.report_section`` says that the library has no setup and hold. The whole-macro reads add
+       nothing to the library, and their bench refuses a missing record.
+   * - R4-O4
+     - medium
+     - The stage bench's early enables are tt's absolute times, so a further corner may see no latch point.
+     - Take the enables from each corner's path timeline.
+     - Not fixed. They now stand in the macro's table (``kit.MACROS``) as figures measured at tt, and the corner
+       issues take them up.
 

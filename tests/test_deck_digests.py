@@ -4,11 +4,12 @@ from dataclasses import replace
 
 import pytest
 
-from edgeaccess import flow, full_read, read_path, sense_stage, sequential
+from edgeaccess import flow, full_read, kit, read_path, sense_stage, sequential
 from edgeaccess.header import Corner
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 CORNER = "tt_025C_1v80"
+FACTS = kit.MACROS[MACRO]
 
 # Digests of each deck as the builders wrote it before they took a Setup and a stimulus. Every committed run's key
 # covers its deck's text, so any change here makes those runs stale.
@@ -37,8 +38,8 @@ def test_path_deck_text_is_unchanged(setup):
 
 
 def test_full_deck_text_is_unchanged(setup):
-    stimulus = replace(read_path.table_read(setup, 20e-12, 18e-15, "same"), addresses=full_read.ADDRESSES,
-                       bit=full_read.BIT, whole=True)
+    stimulus = replace(read_path.table_read(setup, 20e-12, 18e-15, "same"), addresses=FACTS.reference_words,
+                       bit=FACTS.reference_bit, whole=True)
     deck = read_path.path_deck(setup, stimulus)
     assert deck.text.startswith("* edgeaccess full deck:")
     assert digest(deck.text) == BEFORE["full"]

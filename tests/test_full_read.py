@@ -6,13 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import flow, full_read, model, read_path, records, slicer
+from edgeaccess import flow, full_read, kit, model, read_path, records, slicer
 from edgeaccess.header import Corner
 from edgeaccess.read_path import PathRead
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 CORNER = "tt_025C_1v80"
+FACTS = kit.MACROS[MACRO]
 RECORD = ROOT / "results" / MACRO / CORNER / "fullread.json"
 
 
@@ -106,15 +107,15 @@ def setup():
 def test_reference_reads_move_row_column_select_and_bit(setup):
     views = setup.views
     tables = read_path.path_reads(views.words, views.mux)
-    for ours, theirs in zip(full_read.ADDRESSES, tables):
+    for ours, theirs in zip(FACTS.reference_words, tables):
         assert slicer.row_of(ours, views.mux) != slicer.row_of(theirs, views.mux)
         assert ours % views.mux != theirs % views.mux
-    assert full_read.BIT != 0
+    assert FACTS.reference_bit != 0
 
 
 def test_full_deck_is_the_uncut_macro_with_every_cell_set(setup):
-    stimulus = replace(read_path.table_read(setup, *GRID, "opposite"), addresses=full_read.ADDRESSES,
-                       bit=full_read.BIT, whole=True)
+    stimulus = replace(read_path.table_read(setup, *GRID, "opposite"), addresses=FACTS.reference_words,
+                       bit=FACTS.reference_bit, whole=True)
     job, deck = read_path.path_job(setup, stimulus)
     assert job.deck.startswith("* edgeaccess full deck:")
     assert slicer.CUT not in job.deck
@@ -130,7 +131,7 @@ def test_full_deck_is_the_uncut_macro_with_every_cell_set(setup):
 
 
 def test_path_deck_at_the_reference_address_is_cut(setup):
-    stimulus = replace(read_path.table_read(setup, *OFF, "same"), addresses=full_read.ADDRESSES, bit=full_read.BIT)
+    stimulus = replace(read_path.table_read(setup, *OFF, "same"), addresses=FACTS.reference_words, bit=FACTS.reference_bit)
     job, deck = read_path.path_job(setup, stimulus)
     assert job.deck.startswith("* edgeaccess path deck:")
     assert deck.devices < 20000

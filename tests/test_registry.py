@@ -96,3 +96,12 @@ def test_an_attribute_that_two_parts_write_fails_in_either_order(first, second):
     records.merge_pin_attributes(attributes, {"din0": {"capacitance": 0.004}}, first)
     with pytest.raises(records.ResultError, match=f"{second} writes capacitance of din0"):
         records.merge_pin_attributes(attributes, {"din0": {"capacitance": 0.005}}, second)
+
+
+def test_a_figure_not_measured_on_a_macro_fails_by_name():
+    from edgeaccess import kit
+
+    second = kit.MACROS["sky130_sram_2kbyte_1rw1r_32x512_8"]
+    with pytest.raises(kit.KitError, match="reference_bit is not measured on this macro yet"):
+        second.measured("reference_bit")
+    assert kit.MACROS[kit.DEFAULT_MACRO].measured("reference_bit") == 21

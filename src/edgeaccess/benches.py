@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import build, flow, folders, liberty, model, netlist, read_path, records, registry, sense_stage, shipped, sta
 from .header import Corner, LibertyError, read_text
+from .kit import MACROS
 from .load import PiecewiseLoad
 from .sense import SenseLaw
 
@@ -187,14 +188,6 @@ def check_counts(rows: list[dict], ports) -> None:
                 raise BenchError(f"port {port}: no {kind} law point was compared")
 
 
-# Early sense enables of the stage check, from the measured clock fall (s), one a port
-# The NMOS column mux holds dint about a threshold below vdd, and after the opposite data dint_bar starts above
-# it, so dV at EN turns positive only about 0.5 ns after the wordline. After the same data dout has already moved
-# or dV is past the fitted range, so only the read after the opposite data is a latch point. At tt these enables
-# gave 0.243 V (port 0) and 0.266 V (port 1) there, the middle of the fitted range, and enables 30 ps earlier and
-# later were latch points too (0.170 to 0.346 V; early_points at all three, 2026-12-21).
-EARLY_OFFSETS = ({0: 1.51e-9, 1: 1.74e-9},)
-
 # Load of the stage load-law check (F), off the grid in its last interval
 STAGE_LOAD = 24e-15
 
@@ -204,7 +197,8 @@ def stage(setup: flow.Setup) -> dict:
     source = folders.out_folder(setup.macro, setup.corner.name) / "model.json"
     ports = records.load_result(source, setup.macro, setup.corner.name)["ports"]
     load_slew = ports["0"]["load_slew"]
-    rows = latch_rows(read_path.early_points(setup, list(EARLY_OFFSETS)), ports)
+    offsets = MACROS[setup.macro].measured("early_offsets")
+    rows = latch_rows(read_path.early_points(setup, list(offsets)), ports)
     rows += load_rows(read_path.path_points(setup, [(load_slew, flow.C_REF), (load_slew, STAGE_LOAD)]), ports)
     return stage_figures(rows, ports)
 

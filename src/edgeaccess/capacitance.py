@@ -142,7 +142,7 @@ def capacitance_job(setup: Setup, port: int, ramp: float = RAMP) -> tuple[runs.J
     deck = capacitance_deck(setup, CapacitanceStimulus(port, ramp))
     vectors = tuple(f"i({source(move.pin)})" for move in deck.moves)
     point = runs.Point((read_path.PATH_TRAN.format(stop=f"{deck.stop:.6g}"),), vectors)
-    job = runs.Job(deck.text, [point], kind="path", rss_gb=read_path.PATH_RSS_GB,
+    job = runs.Job(deck.text, [point], kind="path", rss_gb=read_path.path_rss_gb(setup),
                    item=f"pin capacitance port {port} ramp {ramp * 1e12:g}ps")
     return job, deck
 

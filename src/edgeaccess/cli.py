@@ -8,7 +8,7 @@ import signal
 import sys
 from pathlib import Path
 
-from . import benches, budget, registry
+from . import benches, budget, kit, registry
 
 
 class Stopped(BaseException):
@@ -24,7 +24,7 @@ def parse(argv):
     commands = parser.add_subparsers(dest="command", required=True)
 
     build = commands.add_parser("build", help="characterise one macro at one corner and write its Liberty")
-    build.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
+    build.add_argument("--macro", default=kit.DEFAULT_MACRO)
     build.add_argument("--corner", default="tt_025C_1v80")
     build.add_argument("--out", type=Path, default=None)
     build.add_argument("--cores", type=int, default=None)
@@ -37,7 +37,7 @@ def parse(argv):
     fresh = commands.add_parser("fresh", help="simulate the fixed fresh sample again and compare it")
     recorded = [commands.add_parser(arc.NAME, help=arc.HELP) for arc in registry.RECORD_ARCS]
     for command in (sample, refit, keys, fresh, *recorded):
-        command.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
+        command.add_argument("--macro", default=kit.DEFAULT_MACRO)
         command.add_argument("--corner", default="tt_025C_1v80")
     for command in (fresh, *recorded):
         command.add_argument("--cores", type=int, default=None)
@@ -55,7 +55,7 @@ def parse(argv):
 
     bench = commands.add_parser("bench", help="a sign-off bench; reads $SIGNOFF_NETLIST and $SIGNOFF_HEADER")
     bench.add_argument("name", choices=benches.NAMES)
-    bench.add_argument("--macro", default="sky130_sram_1kbyte_1rw1r_32x256_8")
+    bench.add_argument("--macro", default=kit.DEFAULT_MACRO)
     bench.add_argument("--cores", type=int, default=None)
     return parser.parse_args(argv)
 

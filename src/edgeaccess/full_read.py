@@ -8,13 +8,8 @@ from dataclasses import replace
 from pathlib import Path
 
 from . import flow, folders, measure, model, read_path, records
+from .kit import MACROS
 from .read_path import HISTORIES, PathRead
-
-# History and measured words of the reference reads, and the bit read
-# Rows 60 and 100 of column select 1 and bit 21 (physical column 43), so that row, column select and bit all
-# differ from the tables' reads (rows 1 and 5, column select 0, bit 0).
-ADDRESSES = (121, 201)
-BIT = 21
 
 # (slew, load) of the reference reads: one on the table grid, one off it in both axes
 POINTS = ((5e-12, 6.89e-15), (20e-12, 18e-15))
@@ -42,12 +37,14 @@ class FullReadError(ValueError):
 def jobs(setup: flow.Setup) -> list[tuple[tuple[float, float, str], tuple]]:
     """((slew, load, deck), (job, deck)) of every reference run: the full deck and the path deck, after either
     history, at every point."""
+    facts = MACROS[setup.macro]
+    addresses, bit = facts.measured("reference_words"), facts.measured("reference_bit")
     built = []
     for slew, cload in POINTS:
         for history in HISTORIES:
             for whole in (True, False):
                 read = read_path.table_read(setup, slew, cload, history)
-                job = read_path.path_job(setup, replace(read, addresses=ADDRESSES, bit=BIT, whole=whole))
+                job = read_path.path_job(setup, replace(read, addresses=addresses, bit=bit, whole=whole))
                 built.append(((slew, cload, "full" if whole else "path"), job))
     return built
 
@@ -78,6 +75,7 @@ def reads(setup: flow.Setup) -> dict[tuple[float, float, str], list[PathRead]]:
 def run_record(setup: flow.Setup) -> Path:
     """Run the reference reads and write their record into the build folder, each run with its CPU seconds."""
     macro, corner = setup.macro, setup.corner.name
+    facts = MACROS[macro]
     reads(setup)
     earlier = {}
     for folder in (folders.out_folder(macro, corner), folders.committed_folder(macro, corner)):
@@ -97,7 +95,8 @@ def run_record(setup: flow.Setup) -> Path:
                                 "delete its cache entry and run again")
         runs.append(run | {"cpu_seconds": cpu})
     record = {"generator": f"edgeaccess fullread --macro {macro} --corner {corner}",
-              "macro": macro, "corner": corner, "addresses": list(ADDRESSES), "bit": BIT,
+              "macro": macro, "corner": corner, "addresses": list(facts.reference_words),
+              "bit": facts.reference_bit,
               "points": [list(point) for point in POINTS], "runs": runs}
     path = folders.out_folder(macro, corner) / RECORD
     flow.write_json(path, record)
@@ -113,9 +112,11 @@ def load_record(path: Path, setup: flow.Setup, result: dict) -> dict:
 def check_record(path: Path, macro: str, corner: str) -> dict:
     record = records.read_record(path, macro, corner, {"addresses": "list", "bit": "whole number", "points": "list"},
                                  NAME, FullReadError)
-    if (tuple(record["addresses"]), record["bit"]) != (ADDRESSES, BIT):
+    facts = MACROS[macro]
+    addresses, bit = facts.measured("reference_words"), facts.measured("reference_bit")
+    if (tuple(record["addresses"]), record["bit"]) != (addresses, bit):
         raise FullReadError(f"{path} reads words {record['addresses']} bit {record['bit']}, the code "
-                            f"{list(ADDRESSES)} bit {BIT}")
+                            f"{list(addresses)} bit {bit}")
     if [tuple(point) for point in record["points"]] != list(POINTS):
         raise FullReadError(f"{path} holds the points {record['points']}, the code {[list(p) for p in POINTS]}")
     for index, run in enumerate(record["runs"]):

@@ -12,11 +12,44 @@ from .header import Corner
 class KitError(ValueError):
     pass
 
+@dataclass(frozen=True)
+class Macro:
+    """A macro's organisation, and what was measured on it; a figure that is None is not measured yet."""
+    words: int
+    word_bits: int
+    mux: int
+    # precharge cell and column mux of each port's column
+    port_cells: dict[int, tuple[str, str]] | None = None
+    # history and measured words of the whole-macro reads, and the bit read
+    reference_words: tuple[int, int] | None = None
+    reference_bit: int | None = None
+    # early sense enables of the stage check at tt, from the measured clock fall (s), one set a port
+    early_offsets: tuple[dict[int, float], ...] | None = None
+    # peak RSS of one path-deck worker (GB), for its memory slot
+    path_rss_gb: float | None = None
+
+    def measured(self, name: str):
+        value = getattr(self, name)
+        if value is None:
+            raise KitError(f"{name} is not measured on this macro yet; its first build sets it in kit.MACROS")
+        return value
+
+
 MACROS = {
-    # macro: (words, word bits, column mux)
-    "sky130_sram_1kbyte_1rw1r_32x256_8": (256, 32, 2),
-    "sky130_sram_2kbyte_1rw1r_32x512_8": (512, 32, 4),
+    # Whole-macro reads take rows 60 and 100 of column select 1 and bit 21 (physical column 43), so that row,
+    # column select and bit all differ from the tables' reads (rows 1 and 5, column select 0, bit 0).
+    # The early enables give dV of 0.243 V (port 0) and 0.266 V (port 1) after the opposite data, the middle of
+    # the fitted range, and enables 30 ps either side were latch points too (early_points, 2026-12-21). The NMOS
+    # column mux holds dint about a threshold below vdd, so dV at EN turns positive only about 0.5 ns after the
+    # wordline, and after the same data dout has already moved, so only the read after the opposite data is a
+    # latch point.
+    "sky130_sram_1kbyte_1rw1r_32x256_8": Macro(
+        256, 32, 2, port_cells={0: ("precharge_0", "column_mux"), 1: ("precharge_1", "column_mux_0")},
+        reference_words=(121, 201), reference_bit=21, early_offsets=({0: 1.51e-9, 1: 1.74e-9},),
+        path_rss_gb=0.15),
+    "sky130_sram_2kbyte_1rw1r_32x512_8": Macro(512, 32, 4),
 }
+DEFAULT_MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 
 
 def pdk_root() -> Path:
@@ -49,9 +82,9 @@ def views(macro: str) -> Views:
     if macro not in MACROS:
         raise KitError(f"unknown macro {macro}; known macros: {', '.join(MACROS)}")
     base = pdk_root() / "sky130A" / "libs.ref" / "sky130_sram_macros"
-    words, bits, mux = MACROS[macro]
+    facts = MACROS[macro]
     return Views(macro, base / "spice" / f"{macro}.spice", base / "lib" / f"{macro}_TT_1p8V_25C.lib",
-                 base / "lef" / f"{macro}.lef", words, bits, mux).check()
+                 base / "lef" / f"{macro}.lef", facts.words, facts.word_bits, facts.mux).check()
 
 
 def model_header(corner: Corner) -> str:

@@ -157,7 +157,7 @@ def probe_job(setup: Setup, phases: Phases) -> tuple[runs.Job, ProbeDeck]:
     vectors = tuple(f"v({name})" for port in (0, 1)
                     for name in [f"clk{port}", f"xmacro.s_en{port}"] + [f"dout{port}_{bit}" for bit in range(deck.bits)])
     point = runs.Point((read_path.PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
-    job = runs.Job(deck.text, [point], kind="path", rss_gb=read_path.PATH_RSS_GB, item=f"clock {phases.label()}")
+    job = runs.Job(deck.text, [point], kind="path", rss_gb=read_path.path_rss_gb(setup), item=f"clock {phases.label()}")
     return job, deck
 
 

@@ -7,10 +7,10 @@ from string import Template
 
 from . import flow, measure, runs
 from .flow import C_REF, Setup
+from .kit import MACROS
 from .slicer import CELL, Access, column_of, path_cells, row_of, split_net, whole_macro
 
-# Peak RSS of one path-deck and one full-deck worker, for their memory slots
-PATH_RSS_GB = 0.15
+# Peak RSS of one full-deck worker, for its memory slot
 FULL_RSS_GB = 0.7
 
 # Tran settings
@@ -272,6 +272,10 @@ class PathRead:
     history: str | None = None
 
 
+def path_rss_gb(setup: Setup) -> float:
+    return MACROS[setup.macro].measured("path_rss_gb")
+
+
 def path_reads(words: int, mux: int) -> tuple[int, int]:
     """History and measured addresses: rows 1 and 5 of column select 0 (bit 0 in physical column 0)."""
     first, second = 1 * mux, 5 * mux
@@ -303,7 +307,7 @@ def path_job(setup: Setup, stimulus: PathStimulus) -> tuple[runs.Job, PathDeck]:
         label = f"full at {second} bit {bit} slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after {history}"
     elif stimulus.addresses != path_reads(setup.views.words, setup.views.mux) or bit:
         label = f"path at {second} bit {bit} slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after {history}"
-    rss = FULL_RSS_GB if stimulus.whole else PATH_RSS_GB
+    rss = FULL_RSS_GB if stimulus.whole else path_rss_gb(setup)
     return runs.Job(deck.text, [point], kind="path", rss_gb=rss, item=label), deck
 
 
@@ -408,7 +412,7 @@ def early_job(setup: Setup, offsets: dict[int, float], history: str) -> tuple[ru
     point = runs.Point((PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
     timing = ", ".join(f"p{port} {offset * 1e12:g}ps" for port, offset in sorted(offsets.items()))
     label = f"early s_en {timing} after {history}"
-    return runs.Job(deck.text, [point], kind="path", rss_gb=PATH_RSS_GB, item=label), deck
+    return runs.Job(deck.text, [point], kind="path", rss_gb=path_rss_gb(setup), item=label), deck
 
 
 def read_early(wave: dict, deck: PathDeck, vdd: float, port: int) -> EarlyRead:

@@ -9,6 +9,7 @@ from string import Template
 from . import flow, load, measure, runs, sense
 from .flow import C_REF, Setup, within
 from .header import read_text
+from .kit import MACROS
 from .netlist import NetlistError
 from .read_path import path_reads
 from .slicer import CELL, CUT, cut
@@ -44,13 +45,6 @@ class StageDeck:
     windows: dict[str, float]
 
 
-PORT_CELLS = {
-    # port: (precharge cell, column mux)
-    0: ("precharge_0", "column_mux"),
-    1: ("precharge_1", "column_mux_0"),
-}
-
-
 @dataclass(frozen=True)
 class SenseStimulus:
     """Two reads of one column on `port`: row `rows[0]` holds the opposite of `data` or the same, as `history`
@@ -83,9 +77,10 @@ def sense_deck(setup: Setup, stimulus: SenseStimulus) -> StageDeck:
     rows = kit["bitcell_array"]
     column_cells = cut(kit, "bitcell_array", lambda instance: int(CELL.match(instance.name)[2]) == column)
     extra = column_cells.replace("bitcell_array" + CUT, "stage_column")
-    precharge, mux = PORT_CELLS[port]
+    port_cells = MACROS[setup.macro].measured("port_cells")
+    precharge, mux = port_cells[port]
     other = 1 - port
-    other_precharge = PORT_CELLS[other][0]
+    other_precharge = port_cells[other][0]
 
     nodes = []
     for name in rows.ports:

@@ -326,7 +326,7 @@ def path_job(setup: Setup, case: Case, offsets: dict[str, float], round_name: st
     vectors = (f"v(clk{case.port})",) + tuple(f"v({output})" for output in outputs)
     point = runs.Point((read_path.PATH_TRAN.format(stop=f"{measured + STOP - MEASURED_EDGE:.6g}"),), vectors)
     levels = {pin.name: case.levels() for pin in pins}
-    return (runs.Job(deck.text, [point], kind="path", rss_gb=read_path.PATH_RSS_GB,
+    return (runs.Job(deck.text, [point], kind="path", rss_gb=read_path.path_rss_gb(setup),
                      item=f"path deck {case.label()} {round_name}"), SliceDeck(deck.text, pins, levels, measured))
 
 

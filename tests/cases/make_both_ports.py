@@ -20,7 +20,7 @@ def job(setup, port, both):
     stop = deck.edges[4][0] + 2.5e-9
     vectors = tuple(f"v({deck.probes[name]})" for name in read_path.PATH_VECTORS)
     point = runs.Point((read_path.PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
-    return runs.Job(deck.text, [point], kind="path", rss_gb=read_path.PATH_RSS_GB), deck
+    return runs.Job(deck.text, [point], kind="path", rss_gb=read_path.path_rss_gb(setup)), deck
 
 
 def main() -> int:

@@ -166,6 +166,17 @@ Read failures of the sweep, which give no fit point:
 | fall_transition, 17.23 fF | 630.61 | 629.83 | -0.12% |
 | fall_transition, 24.11 fF | 787.21 | 786.70 | -0.06% |
 
+## Output load limits
+
+max_capacitance, the first load at which a dout transition at the largest table slew reaches the limit:
+
+| pin | limit (ps) | rise transition (ps) | fall transition (ps) | written (fF) | shipped (fF) |
+|---|---:|---|---|---:|---:|
+| dout0 | 500 | 1324, 1309, 1282, 1280, 1290, 1307 | 234, 274, 351, 513, 674, 831 | 0.00 | 27.56 |
+| dout1 | 500 | 1219, 1206, 1184, 1179, 1186, 1202 | 236, 282, 359, 512, 668, 822 | 0.00 | 27.56 |
+
+Loads of the transitions (fF): 1.7225, 3.445, 6.89, 13.78, 20.67, 27.56.
+
 ## Setup and hold against the path deck
 
 Each bus's worst bit at the grid's centre (5 ps clock, 5 ps data), from the committed constraint record:
@@ -234,9 +245,22 @@ Against the shipped Liberty, over its grid (reported, not gated; no constraint i
 | wmask0 from clk0 | setup_rising fall_constraint | -287.2 | 278.8% |
 | wmask0 from clk0 | setup_rising rise_constraint | -323.8 | 314.4% |
 
-## Pins
+## Clock checks
 
-Input capacitance, charge over swing on the path deck with 40-ps ramps, the largest bit of each bus, against the shipped Liberty (reported, not gated):
+Each a pass with the run 1 ps shorter failing, against the shipped Liberty (reported, not gated):
+
+| clock | check | passes (ps) | fails (ps) | shipped (ps) |
+|---|---|---:|---:|---:|
+| clk0 | high pulse | 944 | 943 | 895.5 |
+| clk1 | high pulse | 944 | 943 | 895.5 |
+| clk0 | low pulse | 2746 | 2745 | 895.5 |
+| clk1 | low pulse | 2875 | 2874 | 895.5 |
+| clk0 | period | 3813 | 3812 | 1791.0 |
+| clk1 | period | 3874 | 3873 | 1791.0 |
+
+## Input capacitance
+
+Charge over swing on the path deck with 50-ps ramps, the largest bit of each bus, against the shipped Liberty (reported, not gated):
 
 | pin | bits | rise (fF) | fall (fF) | written capacitance (fF) | shipped (fF) |
 |---|---:|---:|---:|---:|---:|
@@ -251,24 +275,4 @@ Input capacitance, charge over swing on the path deck with 40-ps ramps, the larg
 | wmask0 | 4 | 4.679 | 4.590 | 4.679 | 6.890 |
 
 Port 1 again with 200-ps ramps: the worst pin is csb1, +3.87% on its rise and +2.74% on its fall.
-
-max_capacitance, the first load at which a dout transition at the largest table slew reaches the limit:
-
-| pin | limit (ps) | rise transition (ps) | fall transition (ps) | written (fF) | shipped (fF) |
-|---|---:|---|---|---:|---:|
-| dout0 | 500 | 1324, 1309, 1282, 1280, 1290, 1307 | 234, 274, 351, 513, 674, 831 | 0.00 | 27.56 |
-| dout1 | 500 | 1219, 1206, 1184, 1179, 1186, 1202 | 236, 282, 359, 512, 668, 822 | 0.00 | 27.56 |
-
-Loads of the transitions (fF): 1.7225, 3.445, 6.89, 13.78, 20.67, 27.56.
-
-Clock checks, each a pass with the run 1 ps shorter failing, against the shipped Liberty (reported, not gated):
-
-| clock | check | passes (ps) | fails (ps) | shipped (ps) |
-|---|---|---:|---:|---:|
-| clk0 | high pulse | 944 | 943 | 895.5 |
-| clk1 | high pulse | 944 | 943 | 895.5 |
-| clk0 | low pulse | 2746 | 2745 | 895.5 |
-| clk1 | low pulse | 2875 | 2874 | 895.5 |
-| clk0 | period | 3813 | 3812 | 1791.0 |
-| clk1 | period | 3874 | 3873 | 1791.0 |
 
