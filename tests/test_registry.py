@@ -30,6 +30,14 @@ def test_one_registry_line_gives_the_command_the_bench_and_the_signoff_entry():
     assert len({arc.RECORD for arc in registry.RECORD_ARCS}) == len(registry.RECORD_ARCS)
 
 
+def test_every_command_bench_and_model_key_is_taken():
+    parser = cli.command_parser()
+    [commands] = [action.choices for action in parser._subparsers._group_actions]
+    built_in = set(benches.BENCHES) - set(registry.BY_NAME)
+    assert set(commands) - set(registry.BY_NAME) <= registry.TAKEN
+    assert built_in <= registry.TAKEN and set(records.RESULT_KEYS) <= registry.TAKEN
+
+
 def jobs(*names):
     return [SimpleNamespace(label=name, points=[{"key": f"{name}-key", "deck": name}]) for name in names]
 

@@ -269,8 +269,7 @@ def sample(macro: str, corner: str) -> Path:
     staged.mkdir(parents=True)
     for name in (library.name, report.name, "model.json"):
         shutil.copyfile(source / name, staged / name)
-    # the whole-macro and constraint records are made apart from the build, so a committed one stays unless a new
-    # one was made
+    # A record is made apart from the build, so a committed one stays unless a new one was made.
     for name in [arc.RECORD for arc in registry.RECORD_ARCS]:
         for folder in (source, target):
             if (folder / name).is_file():

@@ -19,7 +19,7 @@ def stop(number, frame):
     raise Stopped(signal.Signals(number).name)
 
 
-def parse(argv):
+def command_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="edgeaccess")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -57,7 +57,11 @@ def parse(argv):
     bench.add_argument("name", choices=benches.NAMES)
     bench.add_argument("--macro", default=kit.DEFAULT_MACRO)
     bench.add_argument("--cores", type=int, default=None)
-    return parser.parse_args(argv)
+    return parser
+
+
+def parse(argv):
+    return command_parser().parse_args(argv)
 
 
 def dispatch(arguments) -> int:

@@ -6,9 +6,7 @@ from pathlib import Path
 
 from . import capacitance, folders, full_read, period, records, sequential
 
-# Each module gives NAME (its command and bench), RECORD (the file beside the committed sample), HELP,
-# EVERY_RUN (whether record_jobs builds every run of the record again), run_record(setup),
-# load_record(path, setup, result), record_jobs(setup, record), liberty_part(record, setup) and bench(setup).
+# Arcs with records made apart from the build
 RECORD_ARCS = (sequential, period, capacitance, full_read)
 BY_NAME = {arc.NAME: arc for arc in RECORD_ARCS}
 

@@ -245,6 +245,12 @@ from `[vars]`, and a row that judges the bench's figures. The constraint record 
 runs, whose offsets the search chose on the way, so `record_jobs` builds only its relaxed runs again and
 `EVERY_RUN` is false there.
 
+A macro is added by its entry in `kit.MACROS`, which gives its organisation and the figures measured on it (the
+cells of each port's column, the words and bit of the whole-macro reads, the stage check's early enables and the
+path deck's memory). A figure that is not measured yet is None, and a command that needs it stops and names it.
+The sign-off configuration takes the macro from `[vars]`, so `signoff run signoff/edgeaccess.toml -D
+macro=NAME` judges another one.
+
 ## Layout
 
 | folder | contents |

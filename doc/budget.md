@@ -95,6 +95,10 @@ of 2.008 (2,368 CPU s at the fast kind's prices), that of 3794450 (the records' 
 3,056 s and 5,305 CPU s at 2.487 (2,133), and that of 0cf51c4 (folders below the arcs) in 2,758 s and 4,724 CPU s
 at 2.056 (2,298), each to the end of `signoff run`.
 
+The CI of 1cc3b85 (the three benches held together), under `taskset -c 0,1` on 2026-12-21 beside other work on
+the other six cores, ended with SIGNOFF PASS, faults 4 of 4 in 41 s and no budget problem, in 3,065 s and 5,295
+CPU s to the end of `signoff run` at a speed of 2.274 (2,329 CPU s at the fast kind's prices).
+
 | item | CPU s | at the fast kind's prices |
 |---|---:|---:|
 | `step tests` (803 passed) | 589 | 284 |
