@@ -110,6 +110,6 @@ def test_a_figure_not_measured_on_a_macro_fails_by_name():
     from edgeaccess import kit
 
     second = kit.MACROS["sky130_sram_2kbyte_1rw1r_32x512_8"]
-    with pytest.raises(kit.KitError, match="reference_bit is not measured on this macro yet"):
+    with pytest.raises(kit.KitError, match="reference_bit is not measured on this macro yet, so kit.MACROS gives none"):
         second.measured("reference_bit")
     assert kit.MACROS[kit.DEFAULT_MACRO].measured("reference_bit") == 21

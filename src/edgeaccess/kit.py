@@ -12,6 +12,7 @@ from .header import Corner
 class KitError(ValueError):
     pass
 
+
 @dataclass(frozen=True)
 class Macro:
     """A macro's organisation, and what was measured on it; a figure that is None is not measured yet."""
@@ -31,7 +32,7 @@ class Macro:
     def measured(self, name: str):
         value = getattr(self, name)
         if value is None:
-            raise KitError(f"{name} is not measured on this macro yet; its first build sets it in kit.MACROS")
+            raise KitError(f"{name} is not measured on this macro yet, so kit.MACROS gives none")
         return value
 
 
