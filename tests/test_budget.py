@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from edgeaccess import benches, budget, build, cli, read_path
+from edgeaccess import benches, budget, build, capacitance, cli, kit, read_path
 
 ROOT = budget.Path(__file__).resolve().parents[1]
 
@@ -244,7 +244,7 @@ def test_committed_budget_counts_the_runs_the_code_makes():
     assert rows["fresh sample at tt, sense points"].runs == fresh.count("sense")
     assert rows["`readpath` bench, path reads at three points"].runs == len(benches.TABLE_CHECKS) * histories
     assert rows["`laws` bench, two sense points and two loads a port"].runs == laws * histories
-    assert rows["`stage` bench, early-enable path reads"].runs == len(benches.EARLY_OFFSETS) * histories
+    assert rows["`stage` bench, early-enable path reads"].runs == len(kit.MACROS["sky130_sram_1kbyte_1rw1r_32x256_8"].early_offsets) * histories
     # the stage bench's reference read and the sense bench's point are the readpath bench's grid point
     reference = (model["ports"]["0"]["load_slew"], benches.flow.C_REF)
     assert any(slew * 1e-9 == pytest.approx(reference[0]) and load * 1e-12 == pytest.approx(reference[1])
@@ -253,7 +253,7 @@ def test_committed_budget_counts_the_runs_the_code_makes():
     assert rows["`stage` bench, path reads at 24 fF"].runs == histories
     assert rows["`kitsense` bench, sense amplifier pairs"].runs == len(model["ports"])
     assert rows["fault 1, `kitsense` bench, sense amplifier pairs"].runs == len(model["ports"])
-    assert rows["`capacitance` bench, port 1's run"].runs == len([benches.FRESH_CAPACITANCE_PORT])
+    assert rows["`capacitance` bench, port 1's run"].runs == len([capacitance.FRESH_PORT])
     # the passing run of clk0's period and the run 1 ps shorter
     assert rows["`period` bench, probe runs"].runs == 2
 

@@ -6,13 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import flow, full_read, model, read_path, records, slicer
+from edgeaccess import flow, full_read, kit, model, read_path, records, slicer
 from edgeaccess.header import Corner
 from edgeaccess.read_path import PathRead
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 CORNER = "tt_025C_1v80"
+FACTS = kit.MACROS[MACRO]
 RECORD = ROOT / "results" / MACRO / CORNER / "fullread.json"
 
 
@@ -106,15 +107,16 @@ def setup():
 def test_reference_reads_move_row_column_select_and_bit(setup):
     views = setup.views
     tables = read_path.path_reads(views.words, views.mux)
-    for ours, theirs in zip(full_read.ADDRESSES, tables):
+    for ours, theirs in zip(FACTS.reference_words, tables):
         assert slicer.row_of(ours, views.mux) != slicer.row_of(theirs, views.mux)
         assert ours % views.mux != theirs % views.mux
-    assert full_read.BIT != 0
+    assert FACTS.reference_bit != 0
 
 
 def test_full_deck_is_the_uncut_macro_with_every_cell_set(setup):
-    job, deck = read_path.path_job(setup, *GRID, "opposite", addresses=full_read.ADDRESSES, bit=full_read.BIT,
-                                   whole=True)
+    stimulus = replace(read_path.table_read(setup, *GRID, "opposite"), addresses=FACTS.reference_words,
+                       bit=FACTS.reference_bit, whole=True)
+    job, deck = read_path.path_job(setup, stimulus)
     assert job.deck.startswith("* edgeaccess full deck:")
     assert slicer.CUT not in job.deck
     assert deck.devices == 143910
@@ -124,13 +126,13 @@ def test_full_deck_is_the_uncut_macro_with_every_cell_set(setup):
     assert f".ic v({array}.xbit_r100_c43.q)={{supply}}" in job.deck
     assert f".ic v({array}.xbit_r60_c43.q_bar)={{supply}}" in job.deck
     assert deck.probes["dout"] == "dout0_21" and deck.probes["wl"] == "xmacro.xbank0.wl_0_100"
-    again, _ = read_path.path_job(setup, *GRID, "opposite", addresses=full_read.ADDRESSES, bit=full_read.BIT,
-                                  whole=True)
+    again, _ = read_path.path_job(setup, stimulus)
     assert again.deck == job.deck and again.label == job.label
 
 
 def test_path_deck_at_the_reference_address_is_cut(setup):
-    job, deck = read_path.path_job(setup, *OFF, "same", addresses=full_read.ADDRESSES, bit=full_read.BIT)
+    stimulus = replace(read_path.table_read(setup, *OFF, "same"), addresses=FACTS.reference_words, bit=FACTS.reference_bit)
+    job, deck = read_path.path_job(setup, stimulus)
     assert job.deck.startswith("* edgeaccess path deck:")
     assert deck.devices < 20000
     assert job.label == "path at 201 bit 21 slew 20ps load 18fF after same"
@@ -139,7 +141,7 @@ def test_path_deck_at_the_reference_address_is_cut(setup):
 # the committed record
 
 def test_committed_record_keys_match_and_both_ports_are_read():
-    record = full_read.load_record(RECORD, MACRO, CORNER)
+    record = full_read.check_record(RECORD, MACRO, CORNER)
     found_reads = full_read.replayed_reads(MACRO, CORNER, record, str(RECORD))
     assert sorted(found_reads) == sorted((*point, deck) for point in full_read.POINTS for deck in ("full", "path"))
     assert all([read.port for read in reads] == [0, 1] for reads in found_reads.values())
@@ -150,7 +152,7 @@ def stale_copy(tmp_path, change):
     change(record)
     path = tmp_path / "fullread.json"
     path.write_text(json.dumps(record))
-    return full_read.load_record(path, MACRO, CORNER), str(path)
+    return full_read.check_record(path, MACRO, CORNER), str(path)
 
 
 def test_a_record_whose_deck_changed_fails(tmp_path):
@@ -164,10 +166,10 @@ def test_a_record_whose_deck_changed_fails(tmp_path):
 def test_a_record_whose_deck_template_changed_fails(tmp_path, monkeypatch):
     templates = tmp_path / "decks"
     shutil.copytree(flow.DECKS, templates)
-    text = (templates / "full_read.sp").read_text()
-    (templates / "full_read.sp").write_text(text.replace("* supplies", "* supplied", 1))
+    text = (templates / "path_read.sp").read_text()
+    (templates / "path_read.sp").write_text(text.replace("* supplies", "* supplied", 1))
     monkeypatch.setattr(flow, "DECKS", templates)
-    record = full_read.load_record(RECORD, MACRO, CORNER)
+    record = full_read.check_record(RECORD, MACRO, CORNER)
     with pytest.raises(records.RecordError, match="full at 201 bit 21 .* is stale: its deck changed"):
         full_read.replayed_reads(MACRO, CORNER, record, str(RECORD))
 
@@ -207,14 +209,14 @@ def test_a_garbled_record_fails(tmp_path, change, message):
 
 def test_a_missing_or_unreadable_record_fails(tmp_path):
     with pytest.raises(full_read.FullReadError, match="is missing"):
-        full_read.load_record(tmp_path / "fullread.json", MACRO, CORNER)
+        full_read.check_record(tmp_path / "fullread.json", MACRO, CORNER)
     (tmp_path / "fullread.json").write_text("{ not json")
     with pytest.raises(full_read.FullReadError, match="is not JSON"):
-        full_read.load_record(tmp_path / "fullread.json", MACRO, CORNER)
+        full_read.check_record(tmp_path / "fullread.json", MACRO, CORNER)
 
 
 def test_a_cut_miss_stands_on_the_pending_list_with_its_figure():
-    record = full_read.load_record(RECORD, MACRO, CORNER)
+    record = full_read.check_record(RECORD, MACRO, CORNER)
     found_reads = full_read.replayed_reads(MACRO, CORNER, record, str(RECORD))
     result = records.load_result(ROOT / "results" / MACRO / CORNER / "model.json", MACRO, CORNER)
     figures = full_read.compare(found_reads, {model.port: model for model in model.port_models(result)})
@@ -232,4 +234,4 @@ def test_a_cut_miss_stands_on_the_pending_list_with_its_figure():
 def test_a_record_that_is_not_an_object_fails(tmp_path):
     (tmp_path / "fullread.json").write_text("[1, 2]\n")
     with pytest.raises(full_read.FullReadError, match="is not a JSON object"):
-        full_read.load_record(tmp_path / "fullread.json", MACRO, CORNER)
+        full_read.check_record(tmp_path / "fullread.json", MACRO, CORNER)

@@ -9,7 +9,8 @@ import pytest
 
 from edgeaccess.header import ConditionsError, Corner, HeaderError, LibertyError, Unit, read_header
 from edgeaccess.liberty import (
-    Arc, Constraint, ToolError, check_opensta, check_yosys, lef_area, read_library, read_structure, write_library,
+    Arc, Constraint, ToolError, check_opensta, check_yosys, lef_area, read_library, read_structure, shipped_constraints,
+    shipped_pins, shipped_tables, write_library,
 )
 from edgeaccess.table import Table, TableError
 
@@ -186,13 +187,56 @@ def test_written_text(written):
     assert "CELL_TABLE" not in text
 
 
-def test_templates_named_after_their_indices(written):
+def test_templates_named_by_shape(written):
     text = written.read_text()
     templates = re.findall(r"lu_table_template \((\w+)\)", text)
-    assert templates == ["slew_0p01_0p04_0p16_0p64__load_0p001_0p005_0p02_0p08",
-                         "slew_0p02_0p3__load_0p0017225_0p05"]
+    assert templates == ["delay_template_4x4", "delay_template_2x2"]
     assert 'index_1 ("0.01, 0.04, 0.16, 0.64");' in text
     assert 'index_2 ("0.0017225, 0.05");' in text
+    assert text.count("cell_rise (delay_template_4x4)") == 2
+    assert text.count("cell_fall (delay_template_2x2)") == 2
+
+
+def template_axes(text):
+    """Index lines of each lu_table_template by name."""
+    return dict(re.findall(r"lu_table_template \((\w+)\) \{\n.*\n.*\n\s*(index_1 .*\n\s*index_2 .*)\n", text))
+
+
+@pytest.mark.parametrize("first", ["narrow", "wide"])
+def test_same_shape_other_indices_get_a_suffix_in_order_of_use(tmp_path, structure, header, area, first):
+    tables = {"narrow": Table(RESET_SLEWS, RESET_LOADS, RESET.values),
+              "wide": Table((0.05, 0.5), (0.004, 0.1), RESET.values)}
+    order = [first, "wide" if first == "narrow" else "narrow"]
+    arcs = [Arc(f"dout{port}", f"clk{port}", "rising_edge", "negative_unate",
+                {"cell_fall": tables[name], "fall_transition": tables[name]}) for port, name in enumerate(order)]
+    path = write_library(tmp_path, CELL, header, TT, area, structure, arcs)
+    text = path.read_text()
+
+    axes = template_axes(text)
+    assert list(axes) == ["delay_template_2x2", "delay_template_2x2_2"]
+    assert ("0.05, 0.5" in axes["delay_template_2x2"]) is (first == "wide")
+    dout1 = text[text.index("bus (dout1)"):text.index("bus (addr1)")]
+    assert "cell_fall (delay_template_2x2_2)" in dout1
+    assert read_library(path).arcs == tuple(arcs)
+
+
+@pytest.mark.parametrize("first", ["kit", "wide"])
+def test_constraint_templates_of_one_shape_get_a_suffix_in_order_of_use(tmp_path, structure, header, area, first):
+    tables = {"kit": SETUP, "wide": Table((0.01, 0.05, 0.16), (0.01, 0.05, 0.16), SETUP.values)}
+    order = [first, "wide" if first == "kit" else "kit"]
+    found = [Constraint(bus, "clk0", "setup_rising", {"rise_constraint": tables[name]})
+             for bus, name in zip(("addr0", "csb0"), order)]
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, constraints=found)
+    text = path.read_text()
+
+    axes = template_axes(text)
+    assert list(axes) == ["delay_template_4x4", "delay_template_2x2", "constraint_template_3x3",
+                          "constraint_template_3x3_2"]
+    assert ("0.01, 0.05, 0.16" in axes["constraint_template_3x3"]) is (first == "wide")
+    csb0 = text[text.index("pin (csb0)"):text.index("pin (web0)")]
+    assert "rise_constraint (constraint_template_3x3_2)" in csb0
+    assert read_library(path).constraints == tuple(found)
+    check_opensta(path)
 
 
 def test_bus_without_arcs_has_no_timing(tmp_path, structure, header, area):
@@ -221,18 +265,18 @@ def test_notes_are_a_comment_that_the_tools_read_past(tmp_path, structure, heade
 
 
 def test_notes_say_what_the_library_times():
-    from edgeaccess import build, shipped
+    from edgeaccess import report, shipped
 
     table = Table((0.001, 0.04), (0.001, 0.03), ((2.0, 2.0), (2.0, 2.0)))
     access = Arc("dout0", "clk0", "falling_edge", "negative_unate", {"cell_rise": table, "rise_transition": table})
     reset = Arc("dout0", "clk0", "rising_edge", "negative_unate", {"cell_fall": table, "fall_transition": table})
     median = shipped.Median("dout0", "clk0", "falling_edge", "cell_rise", 463.5, 463.5, 9)
     limits = {"dout0": {"max_capacitance": 0.0}, "dout1": {"max_capacitance": 2e-14}}
-    text = " ".join(build.library_notes("tt_025C_1v80", [reset], {median.arc: [median]}, limits))
+    text = " ".join(report.library_notes("tt_025C_1v80", [reset], {median.arc: [median]}, limits))
     assert "dout0 from clk0 on the falling edge (cell_rise +464%)" in text
     assert "dout0 carry only the reset arc" in text and "tests/cases/wrapper_4ns.tcl" in text
     assert "max_capacitance is 0 on dout0:" in text
-    both = " ".join(build.library_notes("tt_025C_1v80", [access, reset], {}, {"dout0": {"max_capacitance": 2e-14}}))
+    both = " ".join(report.library_notes("tt_025C_1v80", [access, reset], {}, {"dout0": {"max_capacitance": 2e-14}}))
     assert "Left out" not in both and "only the reset" not in both and "max_capacitance" not in both
 
 
@@ -428,8 +472,7 @@ def test_nan_in_written_file_raises(written):
 @pytest.mark.parametrize("pattern, replacement, count, message", [
     (r'"0.21, 0.33"', '"0.21, 0.33, 0.4"', 2, "row 0"),
     (r'"0.21, 0.33"', '"0.21, fast"', 2, "fast"),
-    (r"lu_table_template \(slew_0p02_0p3__load_0p0017225_0p05\)",
-     "lu_table_template (other)", 1, "slew_0p02_0p3__load_0p0017225_0p05"),
+    (r"lu_table_template \(delay_template_2x2\)", "lu_table_template (other)", 1, "delay_template_2x2"),
     (r'time_unit : "1ns";', 'time_unit : "1 parsec";', 1, "time_unit"),
     (r"timing_sense : negative_unate;\n(\s*cell_fall)", r"\1", 2, "timing_sense"),
     (r"area : 190712.55;", "area : big;", 1, "area"),
@@ -441,6 +484,29 @@ def test_garbled_file_raises(written, pattern, replacement, count, message):
     edited(written, pattern, replacement, count)
     with pytest.raises(LibertyError, match=message):
         read_library(written)
+
+
+@pytest.mark.parametrize("reader", [read_library, shipped_tables, shipped_constraints, shipped_pins])
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (None, None, "the library does not exist"),
+    (r"\A[\s\S]*", "no library here", "expected 'library'"),
+    (r"^\s*capacitive_load_unit .*$", "", "capacitive_load_unit: missing"),
+    (r'index_2 \("0.0017225, 0.05"\);', 'index_2 ("0.0017225, wide");', "'wide' is not a number"),
+    (r"^    cell \(", "    macro (", "expected exactly one cell, found 0"),
+    (r"capacitance : 0.0047;", "capacitance : lots;", "din0 capacitance 'lots' is not a number"),
+])
+def test_every_reader_names_the_file_of_a_garbled_or_missing_library(tmp_path, structure, header, area, reader,
+                                                                      pattern, replacement, message):
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, constraints=constraints(),
+                         pin_attributes={"din0": {"capacitance": 0.0047}})
+    if pattern is None:
+        path.unlink()
+    else:
+        edited(path, pattern, replacement)
+    with pytest.raises(LibertyError) as caught:
+        reader(path)
+    assert str(caught.value).startswith(f"{path}: ") and message in str(caught.value)
+    assert "\n" not in str(caught.value)
 
 
 def test_garbled_header_names_attribute(written):

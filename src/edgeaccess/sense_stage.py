@@ -6,10 +6,11 @@ import re
 from dataclasses import dataclass, replace
 from string import Template
 
-from . import flow, measure, runs, sense
+from . import flow, load, measure, runs, sense
 from .flow import C_REF, Setup, within
 from .header import read_text
-from .netlist import Netlist, NetlistError
+from .kit import MACROS
+from .netlist import NetlistError
 from .read_path import path_reads
 from .slicer import CELL, CUT, cut
 
@@ -44,32 +45,42 @@ class StageDeck:
     windows: dict[str, float]
 
 
-PORT_CELLS = {
-    # port: (precharge cell, column mux)
-    0: ("precharge_0", "column_mux"),
-    1: ("precharge_1", "column_mux_0"),
-}
+@dataclass(frozen=True)
+class SenseStimulus:
+    """Two reads of one column on `port`: row `rows[0]` holds the opposite of `data` or the same, as `history`
+    says, and row `rows[1]` holds `data` and is measured. Sense enable rises `enable_delay` after the measured
+    read's wordline (s)."""
+    port: int
+    column: int
+    rows: tuple[int, int]
+    data: int
+    history: str
+    load: float
+    enable_delay: float
+    read_start: float = READ_START
+    reset_start: float = RESET_START
 
 
-def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, *, port: int,
-               column: int, first_row: int, second_row: int, data: int, history: str, cload: float,
-               tdelay: float, wl_ramp: float, en_ramp: float, read_start: float = READ_START,
-               reset_start: float = RESET_START) -> StageDeck:
+def sense_deck(setup: Setup, stimulus: SenseStimulus) -> StageDeck:
     """One whole column of the kit's array with its precharge, column mux and sense amplifier.
 
-    Ideal ramps drive the wordlines, precharge and sense enable. Row `first_row` is read first and holds the
-    opposite of `data` or the same, as `history` says, so the latch carries that history into the measured read
-    of `second_row`. Every other cell of the column holds the opposite of `data`.
+    Ideal ramps drive the wordlines, precharge and sense enable, and the latch carries the history read into the
+    measured one. Every other cell of the column holds the opposite of the data.
     """
+    kit = setup.kit
+    port, column, data, history = stimulus.port, stimulus.column, stimulus.data, stimulus.history
+    first_row, second_row = stimulus.rows
+
     if history not in HISTORIES:
         raise ValueError(f"history must be one of {', '.join(HISTORIES)}, not {history!r}")
     first_data = 1 - data if history == "opposite" else data
     rows = kit["bitcell_array"]
     column_cells = cut(kit, "bitcell_array", lambda instance: int(CELL.match(instance.name)[2]) == column)
     extra = column_cells.replace("bitcell_array" + CUT, "stage_column")
-    precharge, mux = PORT_CELLS[port]
+    port_cells = MACROS[setup.macro].measured("port_cells")
+    precharge, mux = port_cells[port]
     other = 1 - port
-    other_precharge = PORT_CELLS[other][0]
+    other_precharge = port_cells[other][0]
 
     nodes = []
     for name in rows.ports:
@@ -108,7 +119,7 @@ def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, c
         for inner in kit.closure(name):
             if inner not in subckts:
                 subckts.append(inner)
-    body, compiled = compiler.compile(subckts)
+    body, compiled = setup.compiler.compile(subckts)
 
     initial = []
     for instance in kit["bitcell_array"].instances:
@@ -123,13 +134,14 @@ def sense_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, c
     probes = {"en": "en", "wl": "wlb", "bl": "bl", "br": "br", "dint": "xsa.dint", "dint_bar": "xsa.dint_bar",
               "dout": "dout", "pen": "pen"}
     text = Template((flow.DECKS / "sense_column.sp").read_text()).substitute(
-        macro=macro, port=port, column=column, first=first_row, second=second_row, data=data, history=history,
-        corner=corner,
-        header=header.strip(), supply=f"{supply:g}", cells=compiled.text + body + extra, cload=f"{cload:.6g}", tdelay=f"{tdelay:.6g}",
-        wl_ramp=f"{wl_ramp:.6g}", en_ramp=f"{en_ramp:.6g}", history_end=f"{HISTORY_END:.6g}",
-        read_start=f"{read_start:.6g}", reset_start=f"{reset_start:.6g}", instances="\n".join(instances),
-        initial="\n".join(initial), saves=" ".join(f"v({node})" for node in probes.values()))
-    windows = {"read": read_start, "reset": reset_start, "data": data}
+        macro=setup.macro, port=port, column=column, first=first_row, second=second_row, data=data, history=history,
+        corner=setup.corner.name, header=setup.header.strip(), supply=f"{setup.corner.vdd:g}",
+        cells=compiled.text + body + extra, cload=f"{stimulus.load:.6g}", tdelay=f"{stimulus.enable_delay:.6g}",
+        wl_ramp=f"{WL_RAMP:.6g}", en_ramp=f"{EN_RAMP:.6g}", history_end=f"{HISTORY_END:.6g}",
+        read_start=f"{stimulus.read_start:.6g}", reset_start=f"{stimulus.reset_start:.6g}",
+        instances="\n".join(instances), initial="\n".join(initial),
+        saves=" ".join(f"v({node})" for node in probes.values()))
+    windows = {"read": stimulus.read_start, "reset": stimulus.reset_start, "data": data}
     return StageDeck(text, probes, windows)
 
 
@@ -217,12 +229,12 @@ def worst_at_smallest(reads: list[SenseRead]) -> str | None:
 
 # Sweeps
 
-def sense_stage(setup: Setup, port: int, tdelay: float, history: str, data: int = 1) -> StageDeck:
+def sense_stage(setup: Setup, port: int, tdelay: float, history: str) -> StageDeck:
+    """The stage deck of the path deck's reads: column 0, rows of `path_reads`, data 1 and dout at C_ref."""
     views = setup.views
     first, second = path_reads(views.words, views.mux)
-    return sense_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
-                      port=port, column=0, first_row=first // views.mux, second_row=second // views.mux, data=data,
-                      history=history, cload=C_REF, tdelay=tdelay, wl_ramp=WL_RAMP, en_ramp=EN_RAMP)
+    rows = (first // views.mux, second // views.mux)
+    return sense_deck(setup, SenseStimulus(port, 0, rows, 1, history, C_REF, tdelay))
 
 
 def sense_points(setup: Setup, port: int, pairs: list[tuple[float, float]], purpose: str,
@@ -313,6 +325,105 @@ def law_misses(law: sense.SenseLaw, held: list[SenseRead]) -> list[dict]:
     return misses
 
 
+# Load laws
+
+def path_interval(reads) -> float:
+    """Wordline 50% to s_en 50% on the path deck, rounded to 10 ps."""
+    intervals = [read.timeline["s_en"] - read.timeline["wl"] for read in reads]
+    return round(sum(intervals) / len(intervals), 11)
+
+
+LAW_FIGURES = {
+    # model figure: stage figure
+    "access": "wl_to_dout",
+    "rise_transition": "rise_transition",
+    "reset": "reset",
+    "fall_transition": "fall_transition",
+}
+
+
+def law_from(reads: dict, loads: list[float], figure: str) -> load.PiecewiseLoad:
+    stage_figure = LAW_FIGURES[figure]
+    base = getattr(reads[flow.C_REF], stage_figure)
+    deltas = tuple(getattr(reads[cload], stage_figure) - base for cload in loads)
+    return load.PiecewiseLoad(tuple(loads), deltas, flow.C_REF)
+
+
+def midpoints(loads: list[float]) -> list[float]:
+    return [round((low + high) / 2, 21) for low, high in zip(loads, loads[1:])]
+
+
+def stage_load_laws(setup: flow.Setup, intervals: dict[int, float]) -> dict[int, dict]:
+    """The stage's load laws per interval of their own load grid, refined where a check halfway between two
+    loads misses, for flow.REFINE rounds. The last round's checks are points that the final laws never saw."""
+    grids = {port: list(flow.LOAD_INDEX) for port in intervals}
+    reads = {port: {} for port in intervals}
+    for round_number in range(flow.REFINE + 1):
+        requests = {}
+        for port, grid in grids.items():
+            wanted = [cload for cload in [*grid, *midpoints(grid)] if cload not in reads[port]]
+            if wanted:
+                requests[port] = [(intervals[port], cload) for cload in wanted]
+        if requests:
+            for port, found in sense_batches(setup, requests, f"loads round {round_number}").items():
+                for (delay, cload), read in zip(requests[port], found):
+                    if not read.resolved:
+                        raise sense.FitError(f"{failure_name(setup.corner.name, port, read)}, "
+                                       f"{cload * 1e15:.2f} fF: a load-law point may not fail")
+                    reads[port][cload] = read
+        checks, added = {}, False
+        for port, grid in grids.items():
+            checks[port] = []
+            for figure, stage_figure in LAW_FIGURES.items():
+                law = law_from(reads[port], grid, figure)
+                base = getattr(reads[port][flow.C_REF], stage_figure)
+                for cload in midpoints(grid):
+                    measured = getattr(reads[port][cload], stage_figure)
+                    predicted = base + float(law.at_load(cload))
+                    checks[port].append({"figure": figure, "delay": intervals[port], "cload": cload,
+                                         "ngspice": measured, "law": predicted,
+                                         "miss": not within(predicted, measured)})
+            missed = sorted({check["cload"] for check in checks[port] if check["miss"]})
+            if missed and round_number < flow.REFINE:
+                grids[port] = sorted({*grid, *missed})
+                added = True
+        if not added:
+            break
+    result = {}
+    for port, grid in grids.items():
+        laws = {figure: law_from(reads[port], grid, figure) for figure in LAW_FIGURES}
+        lines = {}
+        for figure, stage_figure in LAW_FIGURES.items():
+            index = list(flow.LOAD_INDEX)
+            base = getattr(reads[port][flow.C_REF], stage_figure)
+            line = load.fit(index, [getattr(reads[port][cload], stage_figure) - base for cload in index], flow.C_REF)
+            worst = max(abs(base + float(line.at_load(cload)) - getattr(reads[port][cload], stage_figure))
+                        / getattr(reads[port][cload], stage_figure) * 100 for cload in midpoints(index))
+            lines[figure] = line.as_dict() | {"held_out_worst_pct": worst}
+        result[port] = {"laws": laws, "checks": checks[port], "lines": lines}
+    return result
+
+
+def stage_check(path: list, laws: dict, reference: float, load_slew: float) -> dict:
+    """Each stage load law against the path deck over the load index at the path's own interval: the path read at
+    the reference load plus the law's delta must be within the bound of the path read at each load. A law that
+    misses anywhere is left out, so that no table can rest on it."""
+    over_load = sorted((read for read in path if abs(read.slew - load_slew) < 1e-18), key=lambda read: read.cload)
+    base = next(read for read in over_load if abs(read.cload - reference) < 1e-20)
+    result = {}
+    for figure, law in laws.items():
+        points = []
+        for read in over_load:
+            value = getattr(base, figure) + float(law.at_load(read.cload))
+            measured = getattr(read, figure)
+            points.append({"cload": read.cload, "ngspice": measured, "law": value,
+                           "error_pct": (value - measured) / measured * 100, "miss": not within(value, measured)})
+        worst = max(points, key=lambda point: abs(point["error_pct"]))
+        result[figure] = {"kept": not any(point["miss"] for point in points), "worst_pct": worst["error_pct"],
+                          "worst_cload": worst["cload"], "points": points}
+    return result
+
+
 # The stage deck's sense amplifier beside the kit's own
 
 SENSE_AMP = "sky130_fd_bd_sram__openram_sense_amp"
@@ -341,8 +452,16 @@ def subckt_as_written(path, name: str) -> str:
     return match[0] + "\n"
 
 
-def pair_job(setup: Setup, kit_netlist, port: int, dv: float) -> runs.Job:
-    """Both amplifiers read data 1 as br falls, with EN at 50% when br is `dv` below vdd."""
+@dataclass(frozen=True)
+class PairStimulus:
+    """Both amplifiers read data 1 as br falls, with EN at 50% when br is `differential` below vdd (V)."""
+    port: int
+    differential: float
+
+
+def pair_job(setup: Setup, kit_netlist, stimulus: PairStimulus) -> runs.Job:
+    """The stage deck's sense amplifier and the kit's own as `kit_netlist` writes it, side by side."""
+    port, dv = stimulus.port, stimulus.differential
     body, compiled = setup.compiler.compile([SENSE_AMP])
     stage = re.sub(rf"(?im)^(\.(subckt|ends)\s+){re.escape(SENSE_AMP)}\b", r"\1stage_sense_amp", body)
     en = PAIR_FALL + dv / PAIR_SLOPE
@@ -370,7 +489,7 @@ def read_pair(wave: dict, vdd: float, port: int, dv: float) -> PairRead:
 
 
 def pair_points(setup: Setup, kit_netlist, targets: dict[int, float]) -> list[PairRead]:
-    jobs = {port: pair_job(setup, kit_netlist, port, dv) for port, dv in sorted(targets.items())}
+    jobs = {port: pair_job(setup, kit_netlist, PairStimulus(port, dv)) for port, dv in sorted(targets.items())}
     ports = list(jobs)
 
     def read(index, _, wave):

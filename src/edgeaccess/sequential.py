@@ -8,11 +8,13 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 from string import Template
 
-from . import flow, folders, measure, read_path, records, runs
+from . import flow, folders, liberty, measure, model, read_path, records, runs, shipped
 from .flow import C_REF, Setup
+from .liberty import Constraint
 from .netlist import Netlist, NetlistError
 from .read_path import net, pwl
 from .slicer import CUT, cut
+from .table import Table
 
 # Clock of the slice (s): a first rising edge sets every flop to the old data, the second is measured
 FIRST_EDGE = 0.3e-9
@@ -47,7 +49,13 @@ WIDEN = 3
 KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
 
-CONSTRAINT_FILE = "constraints.json"
+# Record, command and bench
+NAME = "constraints"
+RECORD = "constraints.json"
+HELP = "search setup and hold of every input and record them"
+# Only the relaxed runs can be built again: the bisection's runs follow the offsets that the search chose, which
+# the record does not keep.
+EVERY_RUN = False
 
 SLICE_RSS_GB = 0.1
 
@@ -176,14 +184,23 @@ def compiled_slice(kit: Netlist, compiler, macro: str, port: int) -> tuple[str, 
     return kept[(id(kit), macro, port)]
 
 
-def slice_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, corner: str, case: Case,
-               offsets: dict[str, float]) -> SliceDeck:
-    """The flop slice with every input bit of `case.port` moving `offsets[pin]` from the measured clock edge."""
+@dataclass(frozen=True)
+class SliceStimulus:
+    """One case with the offset of every input bit of its port from the measured clock edge (s)."""
+    case: Case
+    offsets: dict[str, float]
+
+
+def slice_deck(setup: Setup, stimulus: SliceStimulus) -> SliceDeck:
+    """The flop slice with every input bit of the case's port moving its own offset from the measured clock
+    edge."""
+    kit, macro = setup.kit, setup.macro
+    case, offsets = stimulus.case, stimulus.offsets
     pins = port_pins(kit, macro, case.port)
     missing = [pin.name for pin in pins if pin.name not in offsets]
     if missing:
         raise SearchError(f"no offset for {', '.join(missing)}")
-    cells, body, compiled = compiled_slice(kit, compiler, macro, case.port)
+    cells, body, compiled = compiled_slice(kit, setup.compiler, macro, case.port)
     ports = [net(name) for name in kit[macro].ports]
 
     clock = [(0.0, 0), (FIRST_EDGE, 1), (FIRST_EDGE + HIGH, 0), (MEASURED_EDGE, 1), (MEASURED_EDGE + HIGH, 0)]
@@ -202,8 +219,8 @@ def slice_deck(kit: Netlist, compiler, macro: str, header: str, supply: float, c
 
     saves = [f"v(clk{case.port})"] + [f"v({pin.output})" for pin in pins]
     text = Template((flow.DECKS / "flop_slice.sp").read_text()).substitute(
-        macro=macro, port=case.port, case=case.label(), corner=corner, header=header.strip(),
-        supply=f"{supply:g}", cells=compiled + cells + body, stimulus="\n".join(sources),
+        macro=macro, port=case.port, case=case.label(), corner=setup.corner.name, header=setup.header.strip(),
+        supply=f"{setup.corner.vdd:g}", cells=compiled + cells + body, stimulus="\n".join(sources),
         ports=" ".join(ports), top=f"{kit[macro].name}{CUT}", saves=" ".join(saves))
     return SliceDeck(text, pins, {pin.name: (old, captured) for pin in pins})
 
@@ -285,8 +302,7 @@ class Search:
 
 
 def slice_job(setup: Setup, case: Case, offsets: dict[str, float], round_name: str) -> tuple[runs.Job, SliceDeck]:
-    deck = slice_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd, setup.corner.name,
-                      case, offsets)
+    deck = slice_deck(setup, SliceStimulus(case, offsets))
     vectors = (f"v(clk{case.port})",) + tuple(f"v({pin.output})" for pin in deck.pins)
     point = runs.Point((SLICE_TRAN,), vectors)
     return runs.Job(deck.text, [point], kind="stage", rss_gb=SLICE_RSS_GB,
@@ -298,20 +314,19 @@ def path_job(setup: Setup, case: Case, offsets: dict[str, float], round_name: st
     read's address, with the whole bank on the flop outputs and dout at C_ref."""
     views = setup.views
     pins = port_pins(setup.kit, setup.macro, case.port)
-    first, second = read_path.path_reads(views.words, views.mux)
+    addresses = read_path.path_reads(views.words, views.mux)
     clocking = read_path.Clocking(read_path.PERIOD, read_path.HIGH, case.clock_slew,
                                   measured_low=read_path.MEASURED_LOW)
     measured = clocking.edges(3)[2][0]
     moves = {pin.name: (data_levels(case, offsets[pin.name], measured), case.data_slew / 0.8) for pin in pins}
     outputs = tuple(pin.output for pin in pins)
-    deck = read_path.path_deck(setup.kit, setup.compiler, setup.macro, setup.header, setup.corner.vdd,
-                               setup.corner.name, port=case.port, first=first, second=second, bit=0, data=1,
-                               history="opposite", clocking=clocking, cload=C_REF, words=views.words,
-                               word_bits=views.word_bits, mux=views.mux, moves=moves, watch=outputs)
+    stimulus = read_path.PathStimulus(case.port, addresses, 0, "opposite", clocking, C_REF, moves=moves,
+                                      watch=outputs)
+    deck = read_path.path_deck(setup, stimulus)
     vectors = (f"v(clk{case.port})",) + tuple(f"v({output})" for output in outputs)
     point = runs.Point((read_path.PATH_TRAN.format(stop=f"{measured + STOP - MEASURED_EDGE:.6g}"),), vectors)
     levels = {pin.name: case.levels() for pin in pins}
-    return (runs.Job(deck.text, [point], kind="path", rss_gb=read_path.PATH_RSS_GB,
+    return (runs.Job(deck.text, [point], kind="path", rss_gb=read_path.path_rss_gb(setup),
                      item=f"path deck {case.label()} {round_name}"), SliceDeck(deck.text, pins, levels, measured))
 
 
@@ -471,11 +486,10 @@ def by_bus(values: dict[str, float]) -> dict[str, dict]:
 def earlier_record(macro: str, corner: str) -> dict | None:
     """The corner's record made with this method on a grid whose slews are all still in the grid: the build
     folder's, or else the committed one. Its points are kept and only the new ones searched."""
-    path = folders.separate_record(macro, corner, folders.CONSTRAINT_RECORD)
+    path = folders.separate_record(macro, corner, RECORD)
     if path is None:
         return None
-    record = records.read_record(path, macro, corner, {"method": "object", "cases": "list"}, "constraints",
-                                 RecordError)
+    record = records.read_record(path, macro, corner, {"method": "object", "cases": "list"}, NAME, RecordError)
     recorded = dict(record["method"])
     current = method()
     slews, _ = recorded.pop("slews", None), current.pop("slews")
@@ -485,8 +499,8 @@ def earlier_record(macro: str, corner: str) -> dict | None:
     return record
 
 
-def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
-    setup = flow.Setup(macro, folders.check_inputs(macro, corner), cores=cores)
+def run_record(setup: Setup) -> Path:
+    macro, corner = setup.macro, setup.corner.name
     earlier = earlier_record(macro, corner)
     kept, path_figures, earlier_runs = {}, {}, []
     if earlier is not None:
@@ -514,8 +528,7 @@ def run_record(macro: str, corner: str, cores: int | None = None) -> Path:
     # each run by name and key only: its reads are the bisection's own steps, which the figures above sum up
     record = {"generator": f"edgeaccess constraints --macro {macro} --corner {corner}",
               "macro": macro, "corner": corner, "method": method(), "cases": figures}
-    return flow.write_record(setup, folders.out_folder(macro, corner) / folders.CONSTRAINT_RECORD, record,
-                             earlier_runs)
+    return flow.write_record(setup, folders.out_folder(macro, corner) / RECORD, record, earlier_runs)
 
 
 # Tables and the check against the path deck
@@ -524,9 +537,12 @@ class RecordError(ValueError):
     pass
 
 
-def load_record(path: Path, macro: str, corner: str) -> dict:
-    record = records.read_record(path, macro, corner, {"method": "object", "cases": "list"}, "constraints",
-                                 RecordError)
+def load_record(path: Path, setup: Setup, result: dict) -> dict:
+    return check_record(path, setup.macro, setup.corner.name)
+
+
+def check_record(path: Path, macro: str, corner: str) -> dict:
+    record = records.read_record(path, macro, corner, {"method": "object", "cases": "list"}, NAME, RecordError)
     changed = records.method_changes(method(), record["method"])
     if changed:
         raise RecordError(f"{path} was searched with another {', '.join(changed)}; run edgeaccess constraints again")
@@ -584,9 +600,6 @@ def check_windows(record: dict, source: str) -> None:
 
 def liberty_constraints(record: dict) -> list:
     """setup_rising and hold_rising of every input bus, each table the worst bit over the grid (ns)."""
-    from .liberty import Constraint
-    from .table import Table
-
     grids: dict[tuple, dict] = {}
     for entry in record["cases"]:
         for bus, figures in entry["buses"].items():
@@ -615,11 +628,9 @@ def centre_figures(record: dict) -> list[dict]:
     return rows
 
 
-def relaxed_keys(setup: Setup, record: dict, source: str = CONSTRAINT_FILE) -> list[str]:
-    """The relaxed run of every case, the part of the record that no search result moves, built again and its
-    key compared; a line for each run whose key differs or that the record lacks. The bisection's own runs depend
-    on the offsets that the search chose, which the record does not keep, so they cannot be built again."""
-    expected = []
+def record_jobs(setup: Setup, record: dict) -> list[runs.Job]:
+    """The relaxed run of every case, the part of the record that no search result moves."""
+    jobs = []
     for port in (0, 1):
         pins = [pin.name for pin in port_pins(setup.kit, setup.macro, port)]
         for entry in record["cases"]:
@@ -627,8 +638,73 @@ def relaxed_keys(setup: Setup, record: dict, source: str = CONSTRAINT_FILE) -> l
                 continue
             case = Case(port, entry["kind"], entry["edge"], entry["clock_slew"], entry["data_slew"])
             decks = ("slice", "path") if (case.clock_slew, case.data_slew) == CENTRE else ("slice",)
-            for deck in decks:
-                job, _ = JOBS[deck](setup, case, dict.fromkeys(pins, RELAXED), "relaxed")
-                [parts] = runs.point_records(job, setup.spinit, setup.version)
-                expected.append({"run": records.run_name(job, 0), **parts})
-    return records.stale_runs(expected, record["runs"], source)
+            jobs += [JOBS[deck](setup, case, dict.fromkeys(pins, RELAXED), "relaxed")[0] for deck in decks]
+    return jobs
+
+
+def liberty_part(record: dict, setup: Setup) -> records.LibertyPart:
+    """The setup and hold tables, and a max_transition on every input at the slowest slew that they measured, so
+    that a slower edge is flagged instead of extrapolated."""
+    constraints = liberty_constraints(record)
+    ours = {constraint.key + (name,): table for constraint in constraints for name, table in constraint.tables.items()}
+    shipped_tables = liberty.shipped_constraints(setup.views.liberty)
+    summary = {"record": records.digest(record), "centre": centre_figures(record),
+               "shipped": shipped.constraint_differences(ours, shipped_tables)}
+    return records.LibertyPart(summary, constraints=constraints,
+                               input_max_transition=min(max(SLEWS), max(model.SLEWS_NS) * 1e-9) * 1e9)
+
+
+def report_section(result: dict) -> list[str]:
+    if not result.get(NAME):
+        return ["## Setup and hold against the path deck", "",
+                "No constraint record: `edgeaccess constraints` writes it, and the library has no setup and hold.", ""]
+    lines = ["## Setup and hold against the path deck", "",
+             f"Each bus's worst bit at the grid's centre ({CENTRE[0] * 1e12:g} ps clock, {CENTRE[1] * 1e12:g} ps "
+             "data), from the committed constraint record:", "",
+             "| port | input | constraint | flop slice (ps) | path deck (ps) | difference (ps) | "
+             "spread on the path deck (ps) |",
+             "|---:|---|---|---:|---:|---:|---:|"]
+    for row in result[NAME]["centre"]:
+        lines.append(f"| {row['port']} | {row['bus']} | {row['kind']} {row['edge']} | {row['slice'] * 1e12:.2f} | "
+                     f"{row['path'] * 1e12:.2f} | {(row['slice'] - row['path']) * 1e12:+.2f} | "
+                     f"{row['spread'] * 1e12:.2f} |")
+    lines += ["", "Against the shipped Liberty, over its grid (reported, not gated; no constraint is left out):", "",
+              "| input | constraint | median difference (ps) | median error |", "|---|---|---:|---:|"]
+    for row in result[NAME]["shipped"]:
+        error = "no relative error: a shipped value is not positive" if row["median_pct"] is None \
+            else f"{row['median_pct']:.1f}%"
+        lines.append(f"| {row['pin']} from {row['related_pin']} | {row['timing_type']} {row['table']} | "
+                     f"{row['median_difference_ps']:+.1f} | {error} |")
+    lines.append("")
+    return lines
+
+
+# Bench
+
+def bench(setup: Setup) -> dict:
+    """The written setup and hold tables at the grid's centre against the path deck's bisection of the same bus,
+    from the committed record, whose relaxed runs are built again and their keys compared."""
+    macro, corner = setup.macro, setup.corner.name
+    path = folders.built_library(macro, corner)
+    source = folders.committed_folder(macro, corner) / RECORD
+    record = check_record(source, macro, corner)
+    kit_setup = Setup(macro, folders.check_inputs(macro, corner))
+    records.require_fresh_keys(kit_setup, record_jobs(kit_setup, record), record, str(source), EVERY_RUN, NAME)
+    return compare_constraints(liberty.read_library(path).constraints, centre_figures(record))
+
+
+def compare_constraints(written, centre: list[dict]) -> dict:
+    tables = {(constraint.bus, constraint.related_pin, constraint.timing_type, name): table
+              for constraint in written for name, table in constraint.tables.items()}
+    rows = []
+    for row in centre:
+        key = (row["bus"], f"clk{row['port']}", f"{row['kind']}_rising", f"{row['edge']}_constraint")
+        if key not in tables:
+            raise records.BenchError(f"the library has no {key[3]} of {key[2]} on {key[0]} from {key[1]}")
+        value = tables[key].lookup(*(slew * 1e9 for slew in CENTRE)) * 1e-9
+        rows.append({**row, "liberty": value, "difference": value - row["path"], "miss": False})
+    if not rows:
+        raise records.BenchError("no constraint was compared")
+    return {"constraint_worst_ps": max(abs(row["difference"]) for row in rows) * 1e12,
+            "constraint_spread_ps": max(row["spread"] for row in rows) * 1e12,
+            "constraint_points": len(rows), "rows": rows}
