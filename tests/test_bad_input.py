@@ -10,8 +10,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from edgeaccess import (benches, build, capacitance, cli, flow, folders, full_read, kit, period, records, sense_stage,
-                        sequential)
+from edgeaccess import (benches, build, capacitance, cli, flow, folders, full_read, kit, period, records, report,
+                        sense_stage, sequential)
 from edgeaccess.header import Corner, HeaderError, LibertyError, read_header
 from edgeaccess.liberty import read_library
 
@@ -196,8 +196,19 @@ def test_sample_without_errors_report_leaves_the_sample(workspace):
     assert snapshot(workspace.target) == workspace.before
 
 
+BUILT = (folders.library_name(MACRO, CORNER), "errors.md", "model.json", report.HISTOGRAM_CSV, report.HISTOGRAM_PNG)
+
+
+def test_sample_without_histograms_leaves_the_sample(workspace):
+    for name in BUILT[:3]:
+        shutil.copyfile(SAMPLE / name, workspace.source / name)
+    with pytest.raises(ValueError, match="histograms.csv: No such file"):
+        build.sample(MACRO, CORNER)
+    assert snapshot(workspace.target) == workspace.before
+
+
 def test_sample_replaces_the_folder_whole(workspace):
-    for name in (folders.library_name(MACRO, CORNER), "errors.md", "model.json"):
+    for name in BUILT:
         shutil.copyfile(SAMPLE / name, workspace.source / name)
     (workspace.target / "stale.txt").write_text("left from an earlier sample\n")
     build.sample(MACRO, CORNER)
@@ -206,7 +217,7 @@ def test_sample_replaces_the_folder_whole(workspace):
 
 
 def test_sample_keeps_the_whole_macro_record_unless_the_build_made_one(workspace):
-    for name in (folders.library_name(MACRO, CORNER), "errors.md", "model.json"):
+    for name in BUILT:
         shutil.copyfile(SAMPLE / name, workspace.source / name)
     build.sample(MACRO, CORNER)
     assert (workspace.target / full_read.RECORD).read_bytes() == (SAMPLE / full_read.RECORD).read_bytes()

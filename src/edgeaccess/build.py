@@ -115,6 +115,7 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
                           input_max_transition=min(input_limits, default=None))
     flow.write_json(out / "model.json", result)
     (out / "errors.md").write_text(report.errors_report(result))
+    report.write_histograms(result, out)
     return path
 
 
@@ -243,10 +244,11 @@ def sample(macro: str, corner: str) -> Path:
     read = liberty.read_library(library)
     if read.cell != macro:
         raise LibertyError(f"{library}: the cell is {read.cell}, not {macro}")
-    report = source / "errors.md"
-    if not read_text(report, "error report").strip():
-        raise records.ResultError(f"{report} is empty")
+    errors = source / "errors.md"
+    if not read_text(errors, "error report").strip():
+        raise records.ResultError(f"{errors} is empty")
     records.load_result(source / "model.json", macro, corner)
+    report.read_histograms(source / report.HISTOGRAM_CSV)
 
     # A refit from the build folder's runs loads every record with its own loader and checks every key, and must
     # give the model and report that the build folder holds.
@@ -255,7 +257,7 @@ def sample(macro: str, corner: str) -> Path:
             refit(macro, corner, Path(scratch), source / "model.json")
         except (ValueError, RuntimeError, OSError) as error:
             raise records.ResultError(f"the build folder does not refit, so nothing was sampled: {error}") from None
-        for name in ("model.json", "errors.md", library.name):
+        for name in ("model.json", "errors.md", report.HISTOGRAM_CSV, library.name):
             problems = figures.compare(source / name, Path(scratch) / name)
             if problems:
                 raise records.ResultError(f"{source / name} is not what a refit from the build folder's runs writes "
@@ -267,7 +269,7 @@ def sample(macro: str, corner: str) -> Path:
     for folder in (staged, retired):
         shutil.rmtree(folder, ignore_errors=True)
     staged.mkdir(parents=True)
-    for name in (library.name, report.name, "model.json"):
+    for name in (library.name, errors.name, "model.json", report.HISTOGRAM_CSV, report.HISTOGRAM_PNG):
         shutil.copyfile(source / name, staged / name)
     # A record is made apart from the build, so a committed one stays unless a new one was made.
     for name in [arc.RECORD for arc in registry.RECORD_ARCS]:

@@ -2,11 +2,21 @@
 
 from __future__ import annotations
 
+import csv
 import textwrap
 from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
 
 from . import load, registry, shipped
 from .sense import SenseLaw
+
+# Error histograms
+HISTOGRAM_CSV = "histograms.csv"
+HISTOGRAM_PNG = "histograms.png"
+CSV_COLUMNS = ("figure", "port", "point", "error", "unit")
+BINS = 12
 
 
 def left_out_laws(result: dict) -> list[str]:
@@ -139,3 +149,106 @@ def max_capacitance_section(result: dict) -> list[str]:
     lines += ["", "Loads of the transitions (fF): " + ", ".join(
         f"{cload * 1e15:g}" for cload in next(iter(result["max_capacitance"].values()))["loads"]) + ".", ""]
     return lines
+
+
+# Error histograms
+
+def field(read, name: str) -> float:
+    return read[name] if isinstance(read, dict) else getattr(read, name)
+
+
+def unseen_errors(result: dict) -> list[dict]:
+    """Every error that the result holds at a point that no fit saw, as rows of CSV_COLUMNS."""
+    rows = []
+
+    def add(figure, port, point, error, unit):
+        rows.append({"figure": figure, "port": str(port), "point": point, "error": float(error), "unit": unit})
+
+    # laws, per port
+    for port, entry in sorted(result["ports"].items()):
+        law = SenseLaw(**entry["sense_law"])
+        for read in entry["sense_held"]:
+            dv, measured = field(read, "dv"), field(read, "sense")
+            add("sense law", port, f"dV {dv:.4f} V", (float(law.delay(dv)) - measured) / measured * 100, "%")
+        for check in entry["load_checks"]:
+            add(f"load law, {check['figure']}", port, f"{check['cload'] * 1e15:.2f} fF",
+                (check["law"] - check["ngspice"]) / check["ngspice"] * 100, "%")
+        # sorted, because model.json keeps its keys sorted
+        for figure, check in sorted(entry["stage_check"].items()):
+            for point in check["points"]:
+                if abs(point["cload"] - result["c_ref"]) > 1e-20:
+                    add(f"stage law against the path deck, {figure}", port, f"{point['cload'] * 1e15:.2f} fF",
+                        point["error_pct"], "%")
+
+    # records
+    for row in result.get("constraints", {}).get("centre", []):
+        add("setup and hold, flop slice against the path deck", row["port"],
+            f"{row['bus']} {row['kind']} {row['edge']}", (row["slice"] - row["path"]) * 1e12, "ps")
+    check = result.get("capacitance", {}).get("slow_ramp_check")
+    for row in check["pins"] if check else []:
+        for edge in ("rise", "fall"):
+            add("input capacitance, slow ramp against the table's", check["port"], f"{row['pin']} {edge}",
+                row[f"{edge}_pct"], "%")
+    return rows
+
+
+def histogram_groups(rows: list[dict]) -> dict[str, list[float]]:
+    """Errors by the part of their figure before the comma, one histogram each."""
+    groups: dict[str, list[float]] = {}
+    for row in rows:
+        groups.setdefault(f"{row['figure'].split(',')[0]} ({row['unit']})", []).append(row["error"])
+    return groups
+
+
+def histogram_figure(rows: list[dict], title: str):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib.figure import Figure
+
+    groups = histogram_groups(rows)
+    figure = Figure(figsize=(8, 1.8 * len(groups) + 0.6), dpi=72)
+    figure.suptitle(title, fontsize=10)
+    for index, (name, values) in enumerate(groups.items()):
+        axes = figure.add_subplot(len(groups), 1, index + 1)
+        counts, edges = np.histogram(values, bins=BINS)
+        axes.bar(edges[:-1], counts, width=np.diff(edges), align="edge", edgecolor="black", linewidth=0.5)
+        axes.set_title(f"{name}, {len(values)} points", fontsize=9)
+        axes.tick_params(labelsize=8)
+    figure.tight_layout()
+    return figure
+
+
+def write_histograms(result: dict, out: Path) -> tuple[Path, Path]:
+    rows = unseen_errors(result)
+    if not rows:
+        raise ValueError(f"{result['corner']}: the result holds no error at an unseen point")
+    table = out / HISTOGRAM_CSV
+    with open(table, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, CSV_COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows({**row, "error": repr(row["error"])} for row in rows)
+    picture = out / HISTOGRAM_PNG
+    histogram_figure(rows, f"Errors at unseen points, {result['macro']} at {result['corner']}").savefig(
+        picture, metadata={"Software": None})
+    return table, picture
+
+
+def read_histograms(path: Path) -> list[dict]:
+    """The rows of a histogram CSV; a missing or garbled file fails."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if tuple(reader.fieldnames or ()) != CSV_COLUMNS:
+                raise ValueError(f"{path}: the columns are {reader.fieldnames}, not {', '.join(CSV_COLUMNS)}")
+            rows = []
+            for number, row in enumerate(reader, 2):
+                try:
+                    rows.append({**row, "error": float(row["error"])})
+                except (TypeError, ValueError):
+                    raise ValueError(f"{path}, line {number}: error {row['error']!r} is not a number") from None
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    if not rows:
+        raise ValueError(f"{path} holds no row")
+    return rows

@@ -122,6 +122,11 @@ from the kit netlist.
   with fresh path-deck reads at a grid point (5 ps, 6.89 fF), off the grid in both axes in the last interval
   (100 ps, 24 fF), and where port 1's access changes mechanism (25 ps, 20 fF).
 
+The build and the refit write each error at an unseen point into `histograms.csv` beside the model, one row a
+point, and draw them by kind into `histograms.png`. tt's, from the refit of its committed runs:
+
+![Errors at unseen points at tt](results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/histograms.png)
+
 At tt `dout` passes 50% before `s_en` fires, so the latch law sets no table there. The stage's rise does not
 follow the path deck's closely enough to carry it over load, which is why the tables take the load axis from
 the path deck itself.
