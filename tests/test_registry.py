@@ -113,3 +113,23 @@ def test_a_figure_not_measured_on_a_macro_fails_by_name():
     with pytest.raises(kit.KitError, match="reference_bit is not measured on this macro yet, so kit.MACROS gives none"):
         second.measured("reference_bit")
     assert kit.MACROS[kit.DEFAULT_MACRO].measured("reference_bit") == 21
+
+
+def test_every_variable_of_the_signoff_configuration_is_one_of_its_vars():
+    import re
+
+    from edgeaccess import folders
+
+    text = (ROOT / "signoff" / "edgeaccess.toml").read_text()
+    config = tomllib.loads(text)
+    names = set(config["vars"]) | {"PDK_ROOT", "FLOW_HOME"}
+    used = {braced or bare for braced, bare in re.findall(r"\$\{(\w+)\}|\$(\w+)", text)}
+    assert used and used <= names, used - names
+
+    def expand(value):
+        return re.sub(r"\$\{(\w+)\}|\$(\w+)", lambda match: config["vars"][match[1] or match[2]], value)
+
+    for corner in config["corner"]:
+        [lib] = corner["lib"]
+        macro = config["vars"]["macro"]
+        assert expand(lib) == str(folders.out_folder(macro, corner["name"]) / folders.library_name(macro, corner["name"]))
