@@ -37,6 +37,23 @@ PATH_VECTORS = ("clk", "wl_en", "wl", "bl", "br", "rbl_bl", "s_en", "p_en_bar", 
 PERIOD = 5e-9
 HIGH = 2e-9
 MEASURED_LOW = 5e-9
+RESET_WINDOW = 2.5e-9
+
+
+@dataclass(frozen=True)
+class PathClock:
+    """The tables' read clock at one process: period, high phase and the measured read's low phase, and how long
+    the run goes on after the last rising edge for dout's reset (s)."""
+    period: float
+    high: float
+    measured_low: float
+    reset_window: float
+
+
+# At ss dout's reset took 3.1 to 3.2 ns after the rising edge (a probe of both ports with this clock,
+# 2026-12-21), past the high phase and the window that serve tt and ff.
+PATH_CLOCKS = {"ss": PathClock(9e-9, 4e-9, 8e-9, 5e-9)}
+DEFAULT_CLOCK = PathClock(PERIOD, HIGH, MEASURED_LOW, RESET_WINDOW)
 
 
 @dataclass(frozen=True)
@@ -272,6 +289,10 @@ class PathRead:
     history: str | None = None
 
 
+def path_clock(setup: Setup) -> PathClock:
+    return PATH_CLOCKS.get(setup.corner.process, DEFAULT_CLOCK)
+
+
 def path_rss_gb(setup: Setup) -> float:
     return MACROS[setup.macro].measured("path_rss_gb")
 
@@ -288,7 +309,8 @@ def table_read(setup: Setup, slew: float, load: float, history: str) -> PathStim
     """The tables' read: both ports read `path_reads` on the same clock edges, bit 0, the slower case of second
     review case 1, and each port's dout carries `load`."""
     views = setup.views
-    clocking = Clocking(PERIOD, HIGH, slew, measured_low=MEASURED_LOW)
+    clock = path_clock(setup)
+    clocking = Clocking(clock.period, clock.high, slew, measured_low=clock.measured_low)
     return PathStimulus(0, path_reads(views.words, views.mux), 0, history, clocking, load, both_ports=True)
 
 
@@ -299,7 +321,7 @@ def path_job(setup: Setup, stimulus: PathStimulus) -> tuple[runs.Job, PathDeck]:
     slew, cload, history = stimulus.clocking.slew, stimulus.load, stimulus.history
     second, bit = stimulus.addresses[1], stimulus.bit
     # a heavy load stretches the reset's fall, so its run goes on for another nanosecond
-    stop = deck.edges[4][0] + 2.5e-9 + (1e-9 if cload > C_REF else 0.0)
+    stop = deck.edges[4][0] + path_clock(setup).reset_window + (1e-9 if cload > C_REF else 0.0)
     vectors = tuple(f"v({node})" for probes in deck.ports.values() for node in probes.values())
     point = runs.Point((PATH_TRAN.format(stop=f"{stop:.6g}"),), vectors)
     label = f"path slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after {history}"
