@@ -19,6 +19,11 @@ CSV_COLUMNS = ("figure", "port", "point", "error", "unit")
 BINS = 12
 
 
+def field(read, name: str) -> float:
+    """A figure of a read, as the build holds it or as model.json does."""
+    return read[name] if isinstance(read, dict) else getattr(read, name)
+
+
 def left_out_laws(result: dict) -> list[str]:
     """Pending-list keys of the stage load laws that the path deck left out, with their measured error."""
     rows = []
@@ -120,8 +125,7 @@ def port_section(port: str, entry: dict) -> list[str]:
     lines += [f"- {failure}" for failure in entry["read_failures"]] or ["- none"]
     lines += ["", "| held-out point | ngspice (ps) | law (ps) | error |", "|---|---:|---:|---:|"]
     for read in entry["sense_held"]:
-        dv = read["dv"] if isinstance(read, dict) else read.dv
-        measured = read["sense"] if isinstance(read, dict) else read.sense
+        dv, measured = field(read, "dv"), field(read, "sense")
         predicted = float(SenseLaw(**law).delay(dv))
         lines.append(f"| sense, dV {dv:.3f} V | {measured * 1e12:.2f} | {predicted * 1e12:.2f} | "
                      f"{(predicted - measured) / measured * 100:+.2f}% |")
@@ -152,10 +156,6 @@ def max_capacitance_section(result: dict) -> list[str]:
 
 
 # Error histograms
-
-def field(read, name: str) -> float:
-    return read[name] if isinstance(read, dict) else getattr(read, name)
-
 
 def unseen_errors(result: dict) -> list[dict]:
     """Every error that the result holds at a point that no fit saw, as rows of CSV_COLUMNS."""
