@@ -40,6 +40,7 @@ def document(tmp_path, text=TABLE):
 
 def scaled(factor, **changes):
     measured = {name: value * factor for name, value in LOG.items()}
+    measured["cores"] = 2.0
     measured.update(changes)
     return measured
 
@@ -89,6 +90,19 @@ def test_missing_speed_fails(tmp_path):
     log = scaled(1.0)
     del log["speed"]
     assert "no speed measurement" in budget.check(document(tmp_path), log)[0][0]
+
+
+@pytest.mark.parametrize("cores", [1.0, 3.0])
+def test_a_run_on_other_than_two_cores_fails(tmp_path, cores):
+    [problem] = budget.check(document(tmp_path), scaled(1.0, cores=cores))[0]
+    assert problem == f"the run had {cores:g} cores; the prices are for 2"
+
+
+def test_a_log_that_does_not_say_the_cores_fails(tmp_path):
+    log = scaled(1.0)
+    del log["cores"]
+    [problem] = budget.check(document(tmp_path), log)[0]
+    assert problem.startswith("the log does not say how many cores")
 
 
 def test_unpriced_item_fails(tmp_path):

@@ -20,6 +20,10 @@ LIMIT_CPU_SECONDS = 4000
 YARDSTICK = re.compile(r"^Speed yardstick: ([\d,.]+) CPU s\b")
 SPEED = "speed"
 
+# The cores that the CI run had, which the prices assume to be two
+CORES = "cores"
+PRICED_CORES = 2
+
 # What signoff used apart from the edgeaccess commands that it ran
 SIGNOFF_STEP = "step signoff"
 SIGNOFF_OWN = "signoff's own checks"
@@ -138,7 +142,7 @@ def read_log(path: str | Path) -> dict[str, float]:
 
 def attributed(measured: dict[str, float]) -> dict[str, float]:
     """The log's items with signoff's step split into the commands it ran and its own checks."""
-    items = {name: value for name, value in measured.items() if name not in (SPEED, SIGNOFF_STEP)}
+    items = {name: value for name, value in measured.items() if name not in (SPEED, CORES, SIGNOFF_STEP)}
     if SIGNOFF_STEP in measured:
         ran = sum(value for name, value in items.items() if name.startswith(("bench ", "fault ")))
         items[SIGNOFF_OWN] = measured[SIGNOFF_STEP] - ran
@@ -155,6 +159,10 @@ def check(path: str | Path, measured: dict[str, float]) -> tuple[list[str], floa
     if total > LIMIT_CPU_SECONDS:
         problems.append(f"the total {total:g} CPU s is over the {LIMIT_CPU_SECONDS} CPU s that the whole CI may "
                         "take at the prices of the budget")
+    if CORES not in measured:
+        problems.append(f"the log does not say how many cores the run had; the prices are for {PRICED_CORES}")
+    elif measured[CORES] != PRICED_CORES:
+        problems.append(f"the run had {measured[CORES]:g} cores; the prices are for {PRICED_CORES}")
     if not measured.get(SPEED, 0) > 0:
         problems.append("the log holds no speed measurement (the fresh sample's first path read)")
         return problems, None

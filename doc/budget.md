@@ -28,14 +28,15 @@ the fast kind's prices in the three CIs of 2026-12-21 (634 CPU s at a speed of 2
 closely than a path read does, so the price leaves 15% over the largest. Every path-deck and sense-stage point
 runs after either history, so a point is two runs; the fresh sample repeats only the runs after the opposite data.
 
-`.ci/run` writes the CPU seconds of each of its steps into a CPU log, and every bench, and every command that a
-planted fault runs in its copy of the project, adds its own line there (`measured as`; a row measured as several
-lines joined by `+` is held against their sum, and a line may stand in one such sum only). signoff's own checks are
-its step less those lines. `edgeaccess budget` then holds each item against its price scaled by this machine's
-speed, which is the CPU time of the fresh sample's first path read against the yardstick below, so that a slow
-machine passes and an item that grew fails. It also fails when an item has no measurement or a measurement has no
-price, and when the total is over 4,000 CPU s, the plan's bound for the whole CI with all seven corners, of which
-tt may take about 2,800.
+CI runs on two cores: on a machine with more, `.ci/run` pins itself to the first two that it may use. `.ci/run`
+writes the number of its cores and the CPU seconds of each of its steps into a CPU log, and every bench, and every
+command that a planted fault runs in its copy of the project, adds its own line there (`measured as`; a row
+measured as several lines joined by `+` is held against their sum, and a line may stand in one such sum only).
+signoff's own checks are its step less those lines. `edgeaccess budget` then holds each item against its price
+scaled by this machine's speed, which is the CPU time of the fresh sample's first path read against the yardstick
+below, so that a slow machine passes and an item that grew fails. It also fails when an item has no measurement or
+a measurement has no price, when the log does not say that the run had two cores, and when the total is over 4,000
+CPU s, the plan's bound for the whole CI with all seven corners, of which tt may take about 2,800.
 
 Speed yardstick: 105 CPU s, the fresh sample's first path read.
 
@@ -94,6 +95,14 @@ PASS, faults 4 of 4 and no budget problem: the CI of 930b170 (these prices) in 2
 of 2.008 (2,368 CPU s at the fast kind's prices), that of 3794450 (the records' checks and the 160-ps slews) in
 3,056 s and 5,305 CPU s at 2.487 (2,133), and that of 0cf51c4 (folders below the arcs) in 2,758 s and 4,724 CPU s
 at 2.056 (2,298), each to the end of `signoff run`.
+
+The CI of 123fac3 on record, on a machine that gave it more than two cores, failed its budget step: signoff ran
+its benches on all of them at once, the `sense` bench ran the shared grid point beside the `readpath` bench, and
+a path read in the benches cost about 251 CPU s against 215 for the fresh sample's first read. The three benches
+held together used 2,510 CPU s against 1,150 scaled by the speed 2.049 to 2,356, and the `period` bench 712
+against 697, while the whole CI took 1,613 s and 5,708 CPU s. Since then `.ci/run` pins itself to the first two
+cores that it may use, writes how many it had into the CPU log (`cores`), and `edgeaccess budget` fails a log that
+does not say 2.
 
 The CI of 1cc3b85 (the three benches held together), under `taskset -c 0,1` on 2026-12-21 beside other work on
 the other six cores, ended with SIGNOFF PASS, faults 4 of 4 in 41 s and no budget problem, in 3,065 s and 5,295
