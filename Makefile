@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 MACRO ?= sky130_sram_1kbyte_1rw1r_32x256_8
 CORNER ?= tt_025C_1v80
 
-.PHONY: all build test sample refit keys fresh fullread signoff clean
+.PHONY: all build test sample refit keys fresh fullread checkpoints signoff clean
 
 all: build
 
@@ -35,6 +35,15 @@ fresh: $(BIN)/edgeaccess
 
 fullread: $(BIN)/edgeaccess
 	$(BIN)/python -m edgeaccess fullread --macro $(MACRO) --corner $(CORNER)
+
+# the benches' check points at a corner whose benches CI does not simulate, recorded through signoff's own
+# header, with one run cache for every bench so that their shared grid point is simulated once
+CHECKPOINT_BENCHES ?= readpath laws sense stage capacitance period
+CHECKPOINT_CONFIG ?= signoff/corners.toml
+checkpoints: $(BIN)/edgeaccess
+	status=0; for bench in $(CHECKPOINT_BENCHES); do \
+		EDGEACCESS_CHECKPOINTS=record EDGEACCESS_CACHE=$(CURDIR)/build/cache signoff sim $(CHECKPOINT_CONFIG) $$bench --corner $(CORNER) || status=1; \
+	done; exit $$status
 
 signoff: build
 	signoff run signoff/edgeaccess.toml

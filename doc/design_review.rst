@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of edgeaccess has been through the six reviews below. The first review, the round after the
+The design of edgeaccess has been through the seven reviews below. The first review, the round after the
 first landing and the round at the second review of the plan are recorded in *edgeaccess: design review of the
 plan*, and every one of their findings changed the architecture. The second review read the plan and the specification, and the third the changes that added
 the whole-macro reads and the setup and hold searches. Each row gives the case in short,
@@ -558,3 +558,128 @@ arithmetic, with no simulation.
      - Not fixed. They now stand in the macro's table (``kit.MACROS``) as figures measured at tt, and the corner
        issues take them up.
 
+
+Review of the corners past tt
+-----------------------------
+
+This review read the requirements, the plan and a description of the design for ss_025C_1v80 and ff_025C_1v80:
+deck timing by process, the kit's reference library at each corner, the benches' check points replayed by key, the
+fresh sample at the other corners and CI pinned to two cores. The reviewer saw no code and worked the cases by
+reading and arithmetic. Rows D1 to D3 of the plan's review concern the same work and are answered in the last
+rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 32 26 27
+
+   * - id
+     - severity
+     - failing case, in short
+     - fix
+     - test or run that covers it
+   * - C1
+     - high
+     - The constraint record keeps keys but neither reads nor chosen offsets, so a flop-slice run of the fresh
+       sample has nothing to run at or compare with, and a hand-edited setup or hold at ss or ff goes unseen.
+     - Keep each run's offset, verdict and pushout with its key.
+     - Not fixed. It stands on ``plan:setup-hold:refit``, and no constraint record is made at ss or ff yet.
+   * - C2
+     - high
+     - A fresh step that finds nothing to sample at a corner would end and read as a pass.
+     - Fail when a committed corner lacks any run of its sample, and plant a wrong value in a sampled run.
+     - ``.ci/run`` runs ``fresh`` at every committed corner, and at a corner other than tt it fails without the
+       readpath check-point file, without the check point in it, or without the sense job
+       (``tests/test_fresh_corners.py::test_a_corner_with_no_check_points_fails_the_fresh_step``). A value moved
+       by 0.6 ps in either sense fails the step and one moved by 0.4 ps passes, at every committed corner
+       (``test_a_planted_value_in_a_sampled_run_fails_the_fresh_step``).
+   * - C3
+     - high
+     - A period probe or a whole-macro read alone costs more than the 200 CPU s that a further corner may add, so
+       one sampled run of every record kind and that price cannot both hold.
+     - Take the conflict to the plan's owners and name the unsampled records.
+     - Open. No record is made at ss or ff yet, and the corners' pending rows say so.
+   * - C4
+     - high
+     - Moving the sense stage's measured read later at ss gives a latch that still holds the history read more
+       time to recover, which can hide a read failure of the kind seen at ss in the first review (case L1).
+     - Keep tt's spacing between the two reads and move only what follows the measured read.
+     - The ss sense stage keeps the history read's end (2.6 ns) and the measured wordline (5.1 ns) and moves only
+       its precharge and stop (``sense_stage.STAGE_TIMINGS``). The path deck's 4-ns high phase at ss still
+       precharges longer than a part at its minimum period does, and "Corners past tt" in the documents says so.
+   * - C5
+     - medium
+     - A deck tail sized for the 50% crossing may cut the far slew threshold, and timing by process gives the
+       voltage and temperature corners tt's timing.
+     - Raise when an edge's last threshold is not crossed before the stop.
+     - A cut edge raises by name (the ss build that stopped with "no fall through 0.18 after 9.335e-09 s"). The
+       voltage and temperature corners take their timing when they are built.
+   * - C6
+     - medium
+     - The fresh check point is rebuilt from the header kept in the file that it is compared with, which proves
+       only that the file agrees with itself.
+     - Build it from signoff's header.
+     - Under ``signoff run`` the bench rebuilds every check point from signoff's own header and netlist and
+       refuses a key that is not committed, so the kept header must be signoff's. The fresh step then shows
+       that ngspice still reads what the file holds.
+   * - C7
+     - medium
+     - Check points are recorded by hand and ``sample`` does not check them.
+     - ``sample`` refuses a file that does not load.
+     - ``sample`` loads every check-point file with its own loader before it copies anything; keys are compared
+       by the benches under signoff (``tests/test_checkpoints.py``).
+   * - C8
+     - medium
+     - Whether signoff fails a row whose bench stops is not said.
+     - State it.
+     - A bench that raises exits with 1 and prints no figure, and signoff fails a row whose bench gave no
+       value, as it did in the CI of 5ab8d64 when the ``laws`` bench had not finished.
+   * - C9
+     - medium
+     - At ss one fresh path read alone comes close to 200 CPU s at the fast kind's prices.
+     - Price every item of each corner.
+     - ``doc/budget.md`` prices the keys, refit and fresh sample of each committed corner, and the budget step
+       holds each against the CPU seconds measured in CI.
+   * - C10
+     - medium
+     - The earlier layout's grid might reach outside our tables, and the source of the header is not said.
+     - Compare inside the measured range, and name the header's source.
+     - Both shipped grids are 1.25 to 40 ps and 1.72 to 27.56 fF, inside ours. Units, thresholds and
+       ``default_max_transition`` come from the macro's own TT library, and the operating conditions from the
+       corner, checked against the reference (``tests/test_reference.py``).
+   * - C11
+     - low
+     - A job's first two points may lie far from the fitted floor.
+     - Sample near the smallest resolving dV.
+     - The fine sweep starts just past the largest failing differential, so its first points are the smallest
+       that resolve.
+   * - C12
+     - low
+     - The records are seeded from the corner's own path reads, where the plan scales tt's figure.
+     - Follow the plan or say why not.
+     - The period search already takes its seeds from the corner's own path timeline, which is what tt's figure
+       scaled by the access would estimate. No record is made at ss or ff yet.
+   * - C13
+     - medium
+     - Histograms, signoff's corners, the refit in CI, the dropped-corner row and the build costs are not in the
+       description.
+     - Cover each.
+     - Each committed corner has its histograms and its refit and fresh sample in CI, and ``[[rebuilt]]``
+       compares its Liberty. A corner joins signoff's corners when every row holds there, and until then stands
+       on ``signoff/pending`` with its misses.
+   * - D1
+     - high
+     - The access arc is left out at every corner and the reset arc has no reference anywhere.
+     - Name the wrapper case in each left-out row, and say what the library times.
+     - Each left-out access row names the 4-ns wrapper case at tt, and the Liberty's header comment names the
+       reference library of its corner.
+   * - D2
+     - high
+     - At a corner other than tt the keys prove only the runs' inputs.
+     - A fresh sample of every record kind, and a planted value.
+     - In part: the path and sense samples and the planted-value test (C2). The record kinds are open (C1, C3).
+   * - D3
+     - medium
+     - Seven corners priced as tt is do not fit.
+     - Replay the benches' check points at the other corners, and hold CI to 4,000 CPU s at the fast kind's
+       prices.
+     - The check points (``checkpoints.py``) and the speed-scaled budget on two cores.

@@ -123,7 +123,20 @@ def test_build_refuses_a_corner_before_any_run(corner, cause, monkeypatch, capsy
 
 
 @pytest.mark.parametrize("corner", ["tt_025C_1v95", "ss_n40C_1v28", "ff_100C_1v80"])
-def test_corners_at_the_kit_limits_pass(corner):
+def test_corners_at_the_kit_limits_are_in_range(corner):
+    kit.check_corner(Corner.parse(corner), kit.shipped_corners())
+
+
+# Inside the range, a corner also needs the kit's macro Liberty at its PVT, whose tables are its reference
+@pytest.mark.parametrize("corner", ["tt_025C_1v95", "ss_n40C_1v28", "ff_100C_1v80"])
+def test_build_refuses_a_corner_with_no_kit_reference_before_any_run(corner, monkeypatch, capsys):
+    monkeypatch.setattr(flow, "Setup", no_simulation)
+    assert cli.main(["build", "--corner", corner]) == 1
+    assert "the kit ships no Liberty of sram_1rw1r_32_256_8_sky130 at" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_025C_1v80", "ff_025C_1v80", "tt_100C_1v80"])
+def test_corners_with_a_kit_reference_pass(corner):
     assert folders.check_inputs(MACRO, corner).name == corner
 
 

@@ -258,7 +258,7 @@ def test_committed_budget_counts_the_runs_the_code_makes():
     assert rows["fresh sample at tt, sense points"].runs == fresh.count("sense")
     assert rows["`readpath` bench, path reads at three points"].runs == len(benches.TABLE_CHECKS) * histories
     assert rows["`laws` bench, two sense points and two loads a port"].runs == laws * histories
-    assert rows["`stage` bench, early-enable path reads"].runs == len(kit.MACROS["sky130_sram_1kbyte_1rw1r_32x256_8"].early_offsets) * histories
+    assert rows["`stage` bench, early-enable path reads"].runs == len(kit.MACROS["sky130_sram_1kbyte_1rw1r_32x256_8"].early_offsets["tt"]) * histories
     # the stage bench's reference read and the sense bench's point are the readpath bench's grid point
     reference = (model["ports"]["0"]["load_slew"], benches.flow.C_REF)
     assert any(slew * 1e-9 == pytest.approx(reference[0]) and load * 1e-12 == pytest.approx(reference[1])

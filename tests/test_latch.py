@@ -138,7 +138,7 @@ def test_regenerated_latch_ignores_the_bitlines(setup, tmp_path):
     deck = sense_stage.sense_stage(setup, 0, 0.45e-9, "opposite")
     en = sense_stage.READ_START + sense_stage.WL_RAMP / 2 + 0.45e-9
     release = sense_stage.RESET_START - 0.2e-9
-    jobs = [runs.Job(forced(deck.text, moment), [runs.Point((sense_stage.STAGE_TRAN,), sense_stage.STAGE_VECTORS)])
+    jobs = [runs.Job(forced(deck.text, moment), [runs.Point((sense_stage.DEFAULT_TIMING.tran,), sense_stage.STAGE_VECTORS)])
             for moment in (en + 0.3e-9, en - 0.2e-9)]
     after, before = [result[0] for result in runs.run_jobs(jobs, cores=2, root=tmp_path)]
 

@@ -272,11 +272,13 @@ def test_notes_say_what_the_library_times():
     reset = Arc("dout0", "clk0", "rising_edge", "negative_unate", {"cell_fall": table, "fall_transition": table})
     median = shipped.Median("dout0", "clk0", "falling_edge", "cell_rise", 463.5, 463.5, 9)
     limits = {"dout0": {"max_capacitance": 0.0}, "dout1": {"max_capacitance": 2e-14}}
-    text = " ".join(report.library_notes("tt_025C_1v80", [reset], {median.arc: [median]}, limits))
+    text = " ".join(report.library_notes("tt_025C_1v80", [reset], {median.arc: [median]}, limits, "the kit's X.lib"))
     assert "dout0 from clk0 on the falling edge (cell_rise +464%)" in text
+    assert "(the reference is the kit's X.lib)" in text
     assert "dout0 carry only the reset arc" in text and "tests/cases/wrapper_4ns.tcl" in text
     assert "max_capacitance is 0 on dout0:" in text
-    both = " ".join(report.library_notes("tt_025C_1v80", [access, reset], {}, {"dout0": {"max_capacitance": 2e-14}}))
+    both = " ".join(report.library_notes("tt_025C_1v80", [access, reset], {}, {"dout0": {"max_capacitance": 2e-14}},
+                                         "the kit's X.lib"))
     assert "Left out" not in both and "only the reset" not in both and "max_capacitance" not in both
 
 

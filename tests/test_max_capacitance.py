@@ -102,11 +102,12 @@ def test_garbled_input_raises(loads, transitions, limit, message):
 
 # the pending list
 
-def test_a_zero_max_capacitance_stands_on_the_pending_list_with_its_transitions():
-    result = json.loads(COMMITTED.read_text())
+@pytest.mark.parametrize("source", sorted(Path("results").glob("*/*/model.json")), ids=lambda path: path.parent.name)
+def test_a_zero_max_capacitance_stands_on_the_pending_list_with_its_transitions(source):
+    result = json.loads(source.read_text())
     pending = Path("signoff/pending").read_text().splitlines()
     for bus, entry in result["max_capacitance"].items():
-        listed = [line for line in pending if line.startswith(f"plan:max-capacitance:tt_025C_1v80/{bus} ")]
+        listed = [line for line in pending if line.startswith(f"plan:max-capacitance:{result['corner']}/{bus} ")]
         if entry["max_capacitance"] > 0:
             assert not listed, f"{bus} meets its limit and must not be listed"
             continue

@@ -285,9 +285,10 @@ def test_workers_follow_the_cpu_affinity():
     assert result.stdout.strip() == "1"
 
 
-def test_left_out_stage_laws_stand_on_the_pending_list():
-    result = json.loads((SAMPLE / "model.json").read_text())
+@pytest.mark.parametrize("source", sorted((ROOT / "results").glob("*/*/model.json")), ids=lambda path: path.parent.name)
+def test_left_out_stage_laws_stand_on_the_pending_list(source):
+    result = json.loads(source.read_text())
     expected = report.left_out_laws(result)
     pending = (ROOT / "signoff" / "pending").read_text().splitlines()
-    listed = [line for line in pending if line.startswith(f"plan:stage-check:{CORNER}/")]
+    listed = [line for line in pending if line.startswith(f"plan:stage-check:{result['corner']}/")]
     assert sorted(listed) == sorted(expected)

@@ -115,6 +115,15 @@ def test_a_figure_not_measured_on_a_macro_fails_by_name():
     assert kit.MACROS[kit.DEFAULT_MACRO].measured("reference_bit") == 21
 
 
+def test_a_figure_not_measured_at_a_process_fails_by_name():
+    from edgeaccess import kit
+
+    first = kit.MACROS[kit.DEFAULT_MACRO]
+    assert first.measured("early_offsets", "tt") == ({0: 1.51e-9, 1: 1.74e-9},)
+    with pytest.raises(kit.KitError, match="early_offsets is not measured at process sf on this macro yet"):
+        first.measured("early_offsets", "sf")
+
+
 def test_every_variable_of_the_signoff_configuration_is_one_of_its_vars():
     import re
 

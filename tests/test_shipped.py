@@ -49,9 +49,9 @@ def test_hand_value_against_the_kit_access():
     kit = liberty.shipped_tables(KIT_LIB)
     [median] = shipped.medians({KEY: flat(2.0)}, {KEY: kit[KEY]})
     assert median.signed_pct == pytest.approx((2.0 - 0.368) / 0.368 * 100)
-    rows = shipped.pending_rows("tt_025C_1v80", [median])
+    rows = shipped.pending_rows("tt_025C_1v80", [median], "the kit's X.lib")
     assert rows == ["plan:shipped-median:tt_025C_1v80/dout0/clk0/falling_edge  left out of the Liberty: the median "
-                    "errors against the shipped library over its grid are cell_rise +443% (bound 25%); the "
+                    "errors against the kit's X.lib over its grid are cell_rise +443% (bound 25%); the "
                     "calculator's figures stay in model.json and the readpath bench; " + shipped.UNTIMED_ACCESS]
 
 
@@ -130,12 +130,17 @@ def test_sense_check_on_nothing_fails():
         benches.compare_senses([arc("rising_edge", "negative_unate", RESET)], [])
 
 
-def test_left_out_arcs_stand_on_the_pending_list():
+COMMITTED_MODELS = sorted((Path(__file__).resolve().parents[1] / "results").glob("*/*/model.json"))
+
+
+@pytest.mark.parametrize("source", COMMITTED_MODELS, ids=lambda path: path.parent.name)
+def test_left_out_arcs_stand_on_the_pending_list(source):
     root = Path(__file__).resolve().parents[1]
-    model = json.loads((root / "results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/model.json").read_text())
-    expected = shipped.pending_rows(model["corner"], [shipped.Median(**median) for median in model["shipped_medians"]])
+    model = json.loads(source.read_text())
+    expected = shipped.pending_rows(model["corner"], [shipped.Median(**median) for median in model["shipped_medians"]],
+                                    model["reference"])
     listed = [line for line in (root / "signoff" / "pending").read_text().splitlines()
-              if line.startswith("plan:shipped-median:")]
+              if line.startswith(f"plan:shipped-median:{model['corner']}/")]
     assert sorted(listed) == sorted(expected)
     assert sorted(map(tuple, model["left_out_arcs"])) == sorted(tuple(line.split()[0].split(":")[2].split("/")[1:])
                                                                for line in listed)

@@ -6,7 +6,8 @@ import os
 import re
 from pathlib import Path
 
-from . import build, flow, folders, liberty, model, netlist, read_path, records, registry, sense_stage, shipped, sta
+from . import (build, checkpoints, flow, folders, liberty, model, netlist, read_path, records, registry, sense_stage,
+               shipped, sta)
 from .header import Corner, LibertyError, read_text
 from .kit import MACROS
 from .load import PiecewiseLoad
@@ -197,7 +198,7 @@ def stage(setup: flow.Setup) -> dict:
     source = folders.out_folder(setup.macro, setup.corner.name) / "model.json"
     ports = records.load_result(source, setup.macro, setup.corner.name)["ports"]
     load_slew = ports["0"]["load_slew"]
-    offsets = MACROS[setup.macro].measured("early_offsets")
+    offsets = MACROS[setup.macro].measured("early_offsets", setup.corner.process)
     rows = latch_rows(read_path.early_points(setup, list(offsets)), ports)
     rows += load_rows(read_path.path_points(setup, [(load_slew, flow.C_REF), (load_slew, STAGE_LOAD)]), ports)
     return stage_figures(rows, ports)
@@ -342,7 +343,7 @@ def shipped_figures(setup: flow.Setup) -> dict:
     written = build.arc_tables(liberty.read_library(path).arcs)
     result = records.load_result(path.with_name("model.json"), setup.macro, corner)
     every = build.arc_tables(build.arcs(model.port_models(result)))
-    kit = liberty.shipped_tables(setup.views.liberty)
+    kit = liberty.shipped_tables(setup.reference.path)
     return compare_shipped(written, every, kit)
 
 
@@ -405,7 +406,15 @@ NAMES = tuple(BENCHES)
 
 def run(name: str, macro: str, cores: int | None) -> int:
     setup = setup_from_signoff(macro, cores)
+    mode = checkpoints.mode(setup.corner.name, name)
+    if mode == checkpoints.REPLAY:
+        setup.replay = checkpoints.replay(setup, name)
     figures = BENCHES[name](setup)
+    if mode == checkpoints.REPLAY:
+        checkpoints.check_used(setup.replay)
+        figures["checkpoints_replayed"] = len(setup.replay.used)
+    elif mode == checkpoints.RECORD:
+        print(f"wrote {checkpoints.write(setup, name)}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     flow.write_json(folder / f"{name}.json", figures)
     for row in figures["rows"]:

@@ -4,11 +4,11 @@ from __future__ import annotations
 
 import shutil
 import tempfile
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
-from . import (budget, figures, flow, folders, kit, liberty, model, read_path, records, registry, report, sense_stage,
-               shipped, sta)
+from . import (budget, checkpoints, figures, flow, folders, kit, liberty, model, read_path, records, registry, report,
+               sense_stage, shipped, sta)
 from .header import Corner, LibertyError, read_header, read_text
 from .table import Table
 
@@ -81,7 +81,9 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
 
     # dout arcs, less those that miss the shipped library
     every = arcs(model.port_models(result))
-    found = shipped.medians(arc_tables(every), liberty.shipped_tables(views.liberty))
+    reference = setup.reference
+    found = shipped.medians(arc_tables(every), liberty.shipped_tables(reference.path))
+    result["reference"] = reference.says
     dropped = shipped.left_out(found)
     result["shipped_medians"] = found
     result["left_out_arcs"] = [list(arc) for arc in dropped]
@@ -104,15 +106,16 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
             input_limits.append(part.input_max_transition)
 
     # shipped pins, for the report
-    shipped_attributes, shipped_checks = liberty.shipped_pins(views.liberty)
+    shipped_attributes, shipped_checks = liberty.shipped_pins(reference.path)
     result["shipped_pins"] = {"attributes": shipped_attributes,
                               "checks": [asdict(check) for check in shipped_checks]}
 
     # library, model and report
     liberty.write_library(path, setup.macro, header, setup.corner, area, structure, written,
                           constraints=constraints, clock_checks=checks, pin_attributes=attributes,
-                          notes=report.library_notes(setup.corner.name, written, dropped, result["max_capacitance"]),
-                          input_max_transition=min(input_limits, default=None))
+                          notes=report.library_notes(setup.corner.name, written, dropped, result["max_capacitance"],
+                                                     reference.says),
+                          input_max_transition=min(input_limits, default=None), shipped=reference.path)
     flow.write_json(out / "model.json", result)
     (out / "errors.md").write_text(report.errors_report(result))
     report.write_histograms(result, out)
@@ -146,10 +149,16 @@ def build(macro: str, corner_name: str, out: Path | None = None, cores: int | No
     return path
 
 
-# The fixed fresh sample: the path reads at the reference load at three clock slews, and the first fine-sweep job
-# of each port
+# The fixed fresh sample at tt: the path reads at the reference load at three clock slews, and the first fine-sweep
+# job of each port
 FRESH_PATHS = tuple(f"path slew {slew:g}ps load {flow.C_REF * 1e15:g}fF after opposite" for slew in (1.25, 5, 40))
 FRESH_SENSE_SUFFIX = " fine points 0-2 after opposite"
+
+# At the other corners: the first two points of port 0's first fine-sweep job, which lie next to the largest dV
+# that failed, and the readpath bench's check point off the grid in the last interval, after the opposite data
+FRESH_SENSE_JOB = "sense p0" + FRESH_SENSE_SUFFIX
+FRESH_SENSE_POINTS = 2
+FRESH_CHECK_POINT = (0.1 * 1e-9, 0.024 * 1e-12)
 
 
 def in_fresh_sample(label: str) -> bool:
@@ -203,34 +212,60 @@ def keys(macro: str, corner_name: str) -> int:
     return 1 if stale else 0
 
 
+def fresh_jobs(macro: str, corner_name: str, cores: int | None = None) -> list[tuple[flow.Setup, list]]:
+    """The fixed fresh sample of a committed corner: each set-up with the committed jobs it chose, every key
+    regenerated on the way."""
+    if corner_name in checkpoints.SIMULATED_CORNERS:
+        setup = replayed(macro, corner_name, strict=True, cores=cores, fresh=in_fresh_sample)
+        characterise(setup)
+        return [(setup, setup.replay.chosen)]
+
+    setup = replayed(macro, corner_name, strict=True, cores=cores, fresh=lambda label: label == FRESH_SENSE_JOB)
+    characterise(setup)
+    sense = [replace(item, job=replace(item.job, points=item.job.points[:FRESH_SENSE_POINTS]),
+                     committed=item.committed[:FRESH_SENSE_POINTS]) for item in setup.replay.chosen]
+    if not sense:
+        raise records.RecordError(f"{corner_name}: the model holds no job '{FRESH_SENSE_JOB}'")
+
+    # the check point, built with the header that signoff gave the bench when it was recorded
+    source = folders.committed_folder(macro, corner_name) / checkpoints.name("readpath")
+    committed = checkpoints.load(source, macro, corner_name, "readpath")
+    slew, cload = FRESH_CHECK_POINT
+    label = f"path slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after opposite"
+    replay = records.Replay(committed.runs, str(source), strict=True, fresh=lambda name: name == label)
+    check_setup = flow.Setup(macro, setup.corner, cores=cores, header=committed.header, replay=replay,
+                             netlist=checkpoints.as_signed_off(setup.kit))
+    read_path.path_points(check_setup, [FRESH_CHECK_POINT])
+    if not replay.chosen:
+        raise records.RecordError(f"{source}: the check point '{label}' is not among the bench's runs")
+    return [(check_setup, replay.chosen), (setup, sense)]
+
+
 def fresh(macro: str, corner_name: str, cores: int | None = None) -> int:
     """The fixed fresh sample simulated again with no cache; 1 when a figure moved past 0.5 ps."""
-    setup = replayed(macro, corner_name, strict=True, cores=cores, fresh=in_fresh_sample)
-    characterise(setup)
-    chosen = setup.replay.chosen
-    if not chosen:
-        raise records.RecordError(f"{corner_name}: the fresh sample holds no run")
-    with tempfile.TemporaryDirectory(prefix="edgeaccess-fresh-") as cache:
-        waves = setup.run([item.job for item in chosen], cache_dir=cache)
-    first_path = next((entry for label, entry in setup.ledger.entries.items() if label.startswith("path ")), None)
-    if first_path is not None:
-        budget.log(budget.SPEED, first_path.cpu_seconds)
-    differences, compared = [], 0
-    for item, job_waves in zip(chosen, waves):
-        for point, (committed, wave) in enumerate(zip(item.committed, job_waves)):
-            found = flow.to_json(item.read(point, wave))
-            if len(found) != len(committed["reads"]):
-                differences.append(f"run '{committed['run']}': {len(found)} reads, committed {len(committed['reads'])}")
-                continue
-            for old, new in zip(committed["reads"], found):
-                compared += 1
-                differences += [f"run '{committed['run']}': {text}"
-                                for text in records.compare_read(item.kind, old, new)]
-    print(setup.ledger.table())
+    differences, compared, runs_compared = [], 0, 0
+    for setup, chosen in fresh_jobs(macro, corner_name, cores):
+        with tempfile.TemporaryDirectory(prefix="edgeaccess-fresh-") as cache:
+            waves = setup.run([item.job for item in chosen], cache_dir=cache)
+        first_path = next((entry for label, entry in setup.ledger.entries.items() if label.startswith("path ")), None)
+        if first_path is not None and corner_name in checkpoints.SIMULATED_CORNERS:
+            budget.log(budget.SPEED, first_path.cpu_seconds)
+        for item, job_waves in zip(chosen, waves):
+            for point, (committed, wave) in enumerate(zip(item.committed, job_waves)):
+                runs_compared += 1
+                found = flow.to_json(item.read(point, wave))
+                if len(found) != len(committed["reads"]):
+                    differences.append(f"run '{committed['run']}': {len(found)} reads, "
+                                       f"committed {len(committed['reads'])}")
+                    continue
+                for old, new in zip(committed["reads"], found):
+                    compared += 1
+                    differences += [f"run '{committed['run']}': {text}"
+                                    for text in records.compare_read(item.kind, old, new)]
+        print(setup.ledger.table())
     for line in differences:
         print(line)
-    print(f"fresh: {compared} reads of {sum(len(item.committed) for item in chosen)} runs compared, "
-          f"{len(differences)} differences")
+    print(f"fresh: {compared} reads of {runs_compared} runs compared, {len(differences)} differences")
     return 1 if differences else 0
 
 
@@ -249,6 +284,8 @@ def sample(macro: str, corner: str) -> Path:
         raise records.ResultError(f"{errors} is empty")
     records.load_result(source / "model.json", macro, corner)
     report.read_histograms(source / report.HISTOGRAM_CSV)
+    for path in sorted((source / checkpoints.FOLDER).glob("*.json")):
+        checkpoints.load(path, macro, corner, path.stem)
 
     # A refit from the build folder's runs loads every record with its own loader and checks every key, and must
     # give the model and report that the build folder holds.
@@ -277,6 +314,11 @@ def sample(macro: str, corner: str) -> Path:
             if (folder / name).is_file():
                 shutil.copyfile(folder / name, staged / name)
                 break
+    # So is each bench's check-point file, made apart at a corner whose benches CI does not simulate
+    for folder in (target, source):
+        for path in sorted((folder / checkpoints.FOLDER).glob("*.json")):
+            (staged / checkpoints.FOLDER).mkdir(exist_ok=True)
+            shutil.copyfile(path, staged / checkpoints.FOLDER / path.name)
     if target.exists():
         target.rename(retired)
     staged.rename(target)

@@ -48,6 +48,11 @@ class Setup:
         self.version = runs.version()
         self.records: list[dict] = []
 
+    @property
+    def reference(self) -> kit.Reference:
+        """The kit's Liberty at this corner, which the median errors and the operating conditions are held to."""
+        return kit.reference(self.macro, self.corner)
+
     def run(self, jobs, cache_dir=None):
         return runs.run_jobs(jobs, self.cores, root=self.root, ledger=self.ledger, cache_dir=cache_dir)
 

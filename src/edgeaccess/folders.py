@@ -54,6 +54,7 @@ def check_inputs(macro: str, corner_name: str) -> Corner:
     corner = Corner.parse(corner_name)
     kit.check_corner(corner, kit.shipped_corners())
     kit.model_header(corner)
+    read_header(kit.reference(macro, corner).path)
     read_header(views.liberty)
     liberty.read_structure(views.liberty)
     liberty.lef_area(views.lef, macro)

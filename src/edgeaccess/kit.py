@@ -24,15 +24,23 @@ class Macro:
     # history and measured words of the whole-macro reads, and the bit read
     reference_words: tuple[int, int] | None = None
     reference_bit: int | None = None
-    # early sense enables of the stage check at tt, from the measured clock fall (s), one set a port
-    early_offsets: tuple[dict[int, float], ...] | None = None
+    # early sense enables of the stage check by process, from the measured clock fall (s), one set a port
+    early_offsets: dict[str, tuple[dict[int, float], ...]] | None = None
     # peak RSS of one path-deck worker (GB), for its memory slot
     path_rss_gb: float | None = None
+    # the kit's earlier layout of the same organisation, whose Liberty files give the PVTs that this macro's don't
+    earlier_layout: str | None = None
 
-    def measured(self, name: str):
+    def measured(self, name: str, process: str | None = None):
+        """A figure measured on this macro, or its value at one process where it is given by process."""
         value = getattr(self, name)
         if value is None:
             raise KitError(f"{name} is not measured on this macro yet, so kit.MACROS gives none")
+        if process is not None:
+            if process not in value:
+                raise KitError(f"{name} is not measured at process {process} on this macro yet, so kit.MACROS "
+                               "gives none")
+            value = value[process]
         return value
 
 
@@ -43,11 +51,13 @@ MACROS = {
     # the fitted range, and enables 30 ps either side were latch points too (early_points, 2026-12-21). The NMOS
     # column mux holds dint about a threshold below vdd, so dV at EN turns positive only about 0.5 ns after the
     # wordline, and after the same data dout has already moved, so only the read after the opposite data is a
-    # latch point.
+    # latch point. At ff the enables are the path deck's wordline after the clock fall plus the stage deck's
+    # wordline-to-EN interval at the middle of the fitted dV range, moved by what that sum missed at tt (+113 ps on
+    # port 0, +3 ps on port 1).
     "sky130_sram_1kbyte_1rw1r_32x256_8": Macro(
         256, 32, 2, port_cells={0: ("precharge_0", "column_mux"), 1: ("precharge_1", "column_mux_0")},
-        reference_words=(121, 201), reference_bit=21, early_offsets=({0: 1.51e-9, 1: 1.74e-9},),
-        path_rss_gb=0.15),
+        reference_words=(121, 201), reference_bit=21, early_offsets={"tt": ({0: 1.51e-9, 1: 1.74e-9},), "ff": ({0: 1.30e-9, 1: 1.47e-9},)},
+        path_rss_gb=0.15, earlier_layout="sram_1rw1r_32_256_8_sky130"),
     "sky130_sram_2kbyte_1rw1r_32x512_8": Macro(512, 32, 4),
 }
 DEFAULT_MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
@@ -86,6 +96,49 @@ def views(macro: str) -> Views:
     facts = MACROS[macro]
     return Views(macro, base / "spice" / f"{macro}.spice", base / "lib" / f"{macro}_TT_1p8V_25C.lib",
                  base / "lef" / f"{macro}.lef", facts.words, facts.word_bits, facts.mux).check()
+
+
+# The PVT of each of the kit's macro Liberty files, as their names give it
+OWN_PVT = "TT_1p8V_25C"
+
+
+def pvt_name(corner: Corner) -> str:
+    """A corner as the kit's macro Liberty files name it, such as SS_1p8V_25C."""
+    hundredths = round(corner.vdd * 100)
+    volts = f"{hundredths // 100}p{hundredths % 100:02d}".rstrip("0").removesuffix("p")
+    if "p" not in volts:
+        volts += "p0"
+    return f"{corner.process.upper()}_{volts}V_{corner.temp:g}C"
+
+
+@dataclass(frozen=True)
+class Reference:
+    """The kit's Liberty that a corner is measured against: the macro's own where the kit ships one at the
+    corner, else the earlier layout's of the same organisation."""
+    path: Path
+    layout: str
+    own: bool
+
+    @property
+    def says(self) -> str:
+        return (f"the kit's {self.path.name}" if self.own else
+                f"the kit's {self.path.name}, of the earlier layout {self.layout} of the same organisation")
+
+
+def reference(macro: str, corner: Corner) -> Reference:
+    if macro not in MACROS:
+        raise KitError(f"unknown macro {macro}; known macros: {', '.join(MACROS)}")
+    folder = pdk_root() / "sky130A" / "libs.ref" / "sky130_sram_macros" / "lib"
+    pvt = pvt_name(corner)
+    if pvt == OWN_PVT:
+        found = Reference(folder / f"{macro}_{pvt}.lib", macro, True)
+    else:
+        earlier = MACROS[macro].measured("earlier_layout")
+        found = Reference(folder / f"{earlier}_{pvt}.lib", earlier, False)
+    if not found.path.is_file():
+        raise KitError(f"corner {corner.name}: the kit ships no Liberty of {found.layout} at {pvt} "
+                       f"({found.path} is missing)")
+    return found
 
 
 def model_header(corner: Corner) -> str:

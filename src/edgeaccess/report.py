@@ -36,7 +36,7 @@ def left_out_laws(result: dict) -> list[str]:
     return rows
 
 
-def library_notes(corner: str, written: list[liberty.Arc], dropped: dict, limits: dict) -> list[str]:
+def library_notes(corner: str, written: list[liberty.Arc], dropped: dict, limits: dict, reference: str) -> list[str]:
     """What the written library times and what it does not, for the comment at its top."""
     paragraphs = [f"Written by edgeaccess from its own ngspice runs of the kit netlist at {corner}. model.json and "
                   "errors.md beside the sample give every figure with its run."]
@@ -44,8 +44,8 @@ def library_notes(corner: str, written: list[liberty.Arc], dropped: dict, limits
         arcs = "; ".join(f"{pin} from {related} on the {timing_type.replace('_', ' ')} ("
                          + ", ".join(f"{median.table} {median.signed_pct:+.0f}%" for median in tables) + ")"
                          for (pin, related, timing_type), tables in dropped.items())
-        paragraphs.append(f"Left out, because a table misses the shipped library's by a median past "
-                          f"{shipped.BOUND_PCT:g}%: {arcs}.")
+        paragraphs.append(f"Left out, because a table misses the kit's by a median past {shipped.BOUND_PCT:g}% "
+                          f"(the reference is {reference}): {arcs}.")
     reset_only = [bus for bus in sorted({arc.bus for arc in written})
                   if {arc.timing_type for arc in written if arc.bus == bus} == {"rising_edge"}]
     if reset_only:
@@ -80,7 +80,8 @@ def errors_report(result: dict) -> str:
 def shipped_section(result: dict) -> list[str]:
     lines = ["## Against the shipped Liberty", "",
              f"Median relative error over the shipped grid of each table that both libraries state; an arc with a "
-             f"table past {shipped.BOUND_PCT:g}% is left out of the written Liberty.", "",
+             f"table past {shipped.BOUND_PCT:g}% is left out of the written Liberty. The reference is "
+             f"{result['reference']}, whose tables the kit computed analytically.", "",
              "| pin | related pin | timing type | table | median of the absolute errors | signed median | "
              "written |", "|---|---|---|---|---:|---:|---|"]
     left = {tuple(arc) for arc in result["left_out_arcs"]}

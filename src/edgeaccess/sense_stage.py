@@ -21,7 +21,32 @@ HISTORY_END = 2.6e-9
 READ_START = 5.1e-9
 RESET_START = 7.4e-9
 STAGE_STOP = 9.8e-9
-STAGE_TRAN = f"tran 2.5p {STAGE_STOP * 1e9:g}n 0 5p"
+
+
+@dataclass(frozen=True)
+class StageTiming:
+    """The stage deck's timing at one process (s): the history read's end, the measured read's wordline and
+    precharge, and the end of the run."""
+    history_end: float
+    read_start: float
+    reset_start: float
+    stop: float
+
+    @property
+    def tran(self) -> str:
+        return f"tran 2.5p {self.stop * 1e9:g}n 0 5p"
+
+
+# At ss the load-law points enable the latch 2.1 ns after the wordline, 0.17 ns before tt's precharge, and dout had
+# fallen only to 90% 1.9 ns after the precharge (the ss builds of 2026-12-21). So at ss the measured read's
+# precharge waits 4.5 ns after its wordline and the run 5.1 ns after that. The history read keeps tt's spacing, so
+# a history that has not recovered by the measured read shows as a read failure.
+STAGE_TIMINGS = {"ss": StageTiming(HISTORY_END, READ_START, 9.6e-9, 14.7e-9)}
+DEFAULT_TIMING = StageTiming(HISTORY_END, READ_START, RESET_START, STAGE_STOP)
+
+
+def stage_timing(setup: Setup) -> StageTiming:
+    return STAGE_TIMINGS.get(setup.corner.process, DEFAULT_TIMING)
 
 # Sense sweep, wordline to sense-enable intervals (s)
 # A coarse pass, then a fine one over the window where the read resolves and dout has not moved at EN.
@@ -57,8 +82,7 @@ class SenseStimulus:
     history: str
     load: float
     enable_delay: float
-    read_start: float = READ_START
-    reset_start: float = RESET_START
+    timing: StageTiming = DEFAULT_TIMING
 
 
 def sense_deck(setup: Setup, stimulus: SenseStimulus) -> StageDeck:
@@ -137,11 +161,11 @@ def sense_deck(setup: Setup, stimulus: SenseStimulus) -> StageDeck:
         macro=setup.macro, port=port, column=column, first=first_row, second=second_row, data=data, history=history,
         corner=setup.corner.name, header=setup.header.strip(), supply=f"{setup.corner.vdd:g}",
         cells=compiled.text + body + extra, cload=f"{stimulus.load:.6g}", tdelay=f"{stimulus.enable_delay:.6g}",
-        wl_ramp=f"{WL_RAMP:.6g}", en_ramp=f"{EN_RAMP:.6g}", history_end=f"{HISTORY_END:.6g}",
-        read_start=f"{stimulus.read_start:.6g}", reset_start=f"{stimulus.reset_start:.6g}",
+        wl_ramp=f"{WL_RAMP:.6g}", en_ramp=f"{EN_RAMP:.6g}", history_end=f"{stimulus.timing.history_end:.6g}",
+        read_start=f"{stimulus.timing.read_start:.6g}", reset_start=f"{stimulus.timing.reset_start:.6g}",
         instances="\n".join(instances), initial="\n".join(initial),
         saves=" ".join(f"v({node})" for node in probes.values()))
-    windows = {"read": stimulus.read_start, "reset": stimulus.reset_start, "data": data}
+    windows = {"read": stimulus.timing.read_start, "reset": stimulus.timing.reset_start, "data": data}
     return StageDeck(text, probes, windows)
 
 
@@ -234,7 +258,7 @@ def sense_stage(setup: Setup, port: int, tdelay: float, history: str) -> StageDe
     views = setup.views
     first, second = path_reads(views.words, views.mux)
     rows = (first // views.mux, second // views.mux)
-    return sense_deck(setup, SenseStimulus(port, 0, rows, 1, history, C_REF, tdelay))
+    return sense_deck(setup, SenseStimulus(port, 0, rows, 1, history, C_REF, tdelay, stage_timing(setup)))
 
 
 def sense_points(setup: Setup, port: int, pairs: list[tuple[float, float]], purpose: str,
@@ -255,7 +279,7 @@ def sense_batches(setup: Setup, requests: dict[int, list[tuple[float, float]]], 
                 points = []
                 for tdelay, cload in pairs[start:start + chunk]:
                     commands = (f"alterparam tdelay={tdelay:.6g}", f"alterparam cload={cload:.6g}", "reset",
-                                STAGE_TRAN)
+                                stage_timing(setup).tran)
                     points.append(runs.Point(commands, STAGE_VECTORS))
                 label = f"sense p{port} {purpose} points {start}-{start + len(points) - 1} after {history}"
                 jobs.append(runs.Job(deck.text, points, item=label))

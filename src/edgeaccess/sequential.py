@@ -647,7 +647,7 @@ def liberty_part(record: dict, setup: Setup) -> records.LibertyPart:
     that a slower edge is flagged instead of extrapolated."""
     constraints = liberty_constraints(record)
     ours = {constraint.key + (name,): table for constraint in constraints for name, table in constraint.tables.items()}
-    shipped_tables = liberty.shipped_constraints(setup.views.liberty)
+    shipped_tables = liberty.shipped_constraints(setup.reference.path)
     summary = {"record": records.digest(record), "centre": centre_figures(record),
                "shipped": shipped.constraint_differences(ours, shipped_tables)}
     return records.LibertyPart(summary, constraints=constraints,

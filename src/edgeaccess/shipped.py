@@ -61,17 +61,17 @@ def left_out(found: list[Median]) -> dict[tuple[str, str, str], list[Median]]:
 
 # What a left-out access arc costs a timing tool, shown by a case that runs in the tests
 UNTIMED_ACCESS = ("with no access arc written, OpenSTA times read data by the reset after the clock's rise alone "
-                  "(tests/cases/wrapper_4ns.tcl: at a 4-ns clock the path from dout0[0] is met by 1.83 ns while "
+                  "(tests/cases/wrapper_4ns.tcl at tt: at a 4-ns clock the path from dout0[0] is met by 1.83 ns while "
                   "the calculator's access of port 1 arrives 0.29 ns after the capture edge)")
 
 
-def pending_rows(corner: str, found: list[Median]) -> list[str]:
+def pending_rows(corner: str, found: list[Median], reference: str) -> list[str]:
     rows = []
     for (pin, related, timing_type), tables in left_out(found).items():
         figures = " and ".join(f"{median.table} {median.signed_pct:+.0f}%" for median in tables)
         consequence = f"; {UNTIMED_ACCESS}" if timing_type == "falling_edge" else ""
         rows.append(f"plan:shipped-median:{corner}/{pin}/{related}/{timing_type}  left out of the Liberty: the median "
-                    f"errors against the shipped library over its grid are {figures} (bound {BOUND_PCT:g}%); the "
+                    f"errors against {reference} over its grid are {figures} (bound {BOUND_PCT:g}%); the "
                     f"calculator's figures stay in model.json and the readpath bench{consequence}")
     return rows
 

@@ -2,9 +2,10 @@
  * Written by edgeaccess from its own ngspice runs of the kit netlist at tt_025C_1v80. model.json and
  * errors.md beside the sample give every figure with its run.
  *
- * Left out, because a table misses the shipped library's by a median past 25%: dout0 from clk0 on the
- * falling edge (cell_rise +463%, rise_transition +25545%); dout1 from clk1 on the falling edge
- * (cell_rise +524%, rise_transition +23581%).
+ * Left out, because a table misses the kit's by a median past 25% (the reference is the kit's
+ * sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib): dout0 from clk0 on the falling edge (cell_rise
+ * +463%, rise_transition +25545%); dout1 from clk1 on the falling edge (cell_rise +524%,
+ * rise_transition +23581%).
  *
  * dout0 and dout1 carry only the reset arc after the clock's rise, so a timing tool times read data by
  * the reset alone and can report a path from dout as met while the access, which follows the clock's

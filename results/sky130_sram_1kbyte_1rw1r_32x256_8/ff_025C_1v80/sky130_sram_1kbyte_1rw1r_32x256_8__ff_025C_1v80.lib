@@ -1,0 +1,189 @@
+/*
+ * Written by edgeaccess from its own ngspice runs of the kit netlist at ff_025C_1v80. model.json and
+ * errors.md beside the sample give every figure with its run.
+ *
+ * Left out, because a table misses the kit's by a median past 25% (the reference is the kit's
+ * sram_1rw1r_32_256_8_sky130_FF_1p8V_25C.lib, of the earlier layout sram_1rw1r_32_256_8_sky130 of the
+ * same organisation): dout0 from clk0 on the falling edge (cell_rise +270%, rise_transition +15474%);
+ * dout1 from clk1 on the falling edge (cell_rise +318%, rise_transition +22285%).
+ *
+ * dout0 and dout1 carry only the reset arc after the clock's rise, so a timing tool times read data by
+ * the reset alone and can report a path from dout as met while the access, which follows the clock's
+ * fall, arrives after the capture edge (tests/cases/wrapper_4ns.tcl).
+ *
+ * max_capacitance is 0 on dout0 and dout1: at the largest table slew the measured transition is over
+ * the limit at every load, so every such net is reported as a violation.
+ */
+library (sky130_sram_1kbyte_1rw1r_32x256_8__ff_025C_1v80) {
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    resistance_unit : "1kohm";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1mW";
+    capacitive_load_unit (1, pF);
+
+    input_threshold_pct_rise : 50.0;
+    input_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    slew_lower_threshold_pct_rise : 10.0;
+    slew_lower_threshold_pct_fall : 10.0;
+    slew_upper_threshold_pct_rise : 90.0;
+    slew_upper_threshold_pct_fall : 90.0;
+    default_max_transition : 0.5;
+
+    nom_process : 1.0;
+    nom_voltage : 1.8;
+    nom_temperature : 25.0;
+    operating_conditions (ff_025C_1v80) {
+        process : 1.0;
+        voltage : 1.8;
+        temperature : 25.0;
+    }
+    default_operating_conditions : ff_025C_1v80;
+    voltage_map (VCCD1, 1.8);
+    voltage_map (VSSD1, 0.0);
+
+    lu_table_template (delay_template_4x6) {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.00125, 0.005, 0.04, 0.16");
+        index_2 ("0.0017225, 0.003445, 0.00689, 0.01378, 0.02067, 0.02756");
+    }
+
+    type (data) {
+        base_type : array;
+        data_type : bit;
+        bit_width : 32;
+        bit_from : 31;
+        bit_to : 0;
+    }
+    type (addr) {
+        base_type : array;
+        data_type : bit;
+        bit_width : 8;
+        bit_from : 7;
+        bit_to : 0;
+    }
+    type (wmask) {
+        base_type : array;
+        data_type : bit;
+        bit_width : 4;
+        bit_from : 3;
+        bit_to : 0;
+    }
+
+    cell (sky130_sram_1kbyte_1rw1r_32x256_8) {
+        memory () {
+            type : ram;
+            address_width : 8;
+            word_width : 32;
+        }
+        interface_timing : true;
+        dont_use : true;
+        map_only : true;
+        dont_touch : true;
+        area : 190712.55;
+        pg_pin (vccd1) {
+            voltage_name : VCCD1;
+            pg_type : primary_power;
+        }
+        pg_pin (vssd1) {
+            voltage_name : VSSD1;
+            pg_type : primary_ground;
+        }
+        bus (din0) {
+            bus_type : data;
+            direction : input;
+            memory_write () {
+                address : addr0;
+                clocked_on : clk0;
+            }
+        }
+        bus (dout0) {
+            bus_type : data;
+            direction : output;
+            max_capacitance : 0;
+            memory_read () {
+                address : addr0;
+            }
+            pin (dout0[31:0]) {
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : rising_edge;
+                    timing_sense : negative_unate;
+                    cell_fall (delay_template_4x6) {
+                        values ("1.41539, 1.44153, 1.48523, 1.55941, 1.62632, 1.68961", \
+                                "1.4155, 1.44165, 1.48535, 1.55952, 1.62644, 1.68973", \
+                                "1.41875, 1.4449, 1.48859, 1.56277, 1.62969, 1.69298", \
+                                "1.43258, 1.45872, 1.50242, 1.5766, 1.64351, 1.7068");
+                    }
+                    fall_transition (delay_template_4x6) {
+                        values ("0.149605, 0.179758, 0.239783, 0.348632, 0.446462, 0.54737", \
+                                "0.149721, 0.179875, 0.239899, 0.348749, 0.446578, 0.547487", \
+                                "0.149269, 0.179423, 0.239447, 0.348297, 0.446126, 0.547034", \
+                                "0.149499, 0.179652, 0.239677, 0.348526, 0.446356, 0.547264");
+                    }
+                }
+            }
+        }
+        bus (addr0) {
+            bus_type : addr;
+            direction : input;
+        }
+        bus (wmask0) {
+            bus_type : wmask;
+            direction : input;
+        }
+        pin (csb0) {
+            direction : input;
+        }
+        pin (web0) {
+            direction : input;
+        }
+        pin (clk0) {
+            direction : input;
+            clock : true;
+        }
+        bus (dout1) {
+            bus_type : data;
+            direction : output;
+            max_capacitance : 0;
+            memory_read () {
+                address : addr1;
+            }
+            pin (dout1[31:0]) {
+                timing () {
+                    related_pin : "clk1";
+                    timing_type : rising_edge;
+                    timing_sense : negative_unate;
+                    cell_fall (delay_template_4x6) {
+                        values ("1.39102, 1.41727, 1.46113, 1.53554, 1.60273, 1.66635", \
+                                "1.39143, 1.41768, 1.46154, 1.53595, 1.60314, 1.66676", \
+                                "1.39355, 1.4198, 1.46366, 1.53807, 1.60526, 1.66888", \
+                                "1.40794, 1.43418, 1.47804, 1.55246, 1.61964, 1.68326");
+                    }
+                    fall_transition (delay_template_4x6) {
+                        values ("0.151456, 0.182778, 0.242121, 0.353923, 0.454562, 0.554207", \
+                                "0.151463, 0.182786, 0.242128, 0.35393, 0.45457, 0.554215", \
+                                "0.15142, 0.182742, 0.242085, 0.353887, 0.454526, 0.554171", \
+                                "0.151446, 0.182769, 0.242111, 0.353913, 0.454553, 0.554198");
+                    }
+                }
+            }
+        }
+        bus (addr1) {
+            bus_type : addr;
+            direction : input;
+        }
+        pin (csb1) {
+            direction : input;
+        }
+        pin (clk1) {
+            direction : input;
+            clock : true;
+        }
+    }
+}

@@ -55,11 +55,12 @@ waveform is kept. Three commands work from these committed runs:
 | `make refit` | writes the Liberty, `model.json` and `errors.md` from the committed runs alone, the same figures that `make build` writes from the same runs; a stale key stops it |
 | `edgeaccess build --reuse` | builds again, taking every run whose key the committed sample holds from there, so that a point added to a grid costs only its own runs |
 | `edgeaccess refit --model PATH` | refits from the runs of another `model.json`, such as the build folder's after a record made apart from the build changed |
-| `make fresh` | simulates the fixed fresh sample again with no cache (at tt the three path reads at the reference load and the first three fine-sweep points of each port) and fails when any figure moves by more than 0.5 ps |
+| `make fresh` | simulates the fixed fresh sample again with no cache (at tt the three path reads at the reference load and the first three fine-sweep points of each port, at another corner the readpath bench's check point at 100 ps and 24 fF and the first two fine-sweep points of port 0) and fails when any figure moves by more than 0.5 ps |
 
 CI runs the tests, then `keys` and `refit` on every committed corner, compares the refit model and report
-with the committed ones as figures (signoff's `[[rebuilt]]` compares the Liberty), runs `fresh` at tt and then
-`signoff run signoff/edgeaccess.toml` whole, whose benches simulate their own fixed points. The comparison
+with the committed ones as figures (signoff's `[[rebuilt]]` compares the Liberty), runs `fresh` at every
+committed corner and then `signoff run signoff/edgeaccess.toml` whole, whose benches simulate their own fixed
+points. The comparison
 (`edgeaccess figures COMMITTED BUILT`) wants the same text apart from numbers and every number within 1e-6
 relative, because least-squares fits on another machine's BLAS kernels differ in the last digits. From the refit
 on, every command of the run shares one run cache that starts empty, so a run that one bench made serves the
@@ -67,6 +68,15 @@ later ones and the planted faults whose patch leaves the decks alone. CI ends by
 step and bench against its price in `doc/budget.md`, scaled by the speed of the machine measured in the same
 run. After a change to a deck, the kit or ngspice, `make build` and `make sample` bring the committed corner up
 to date.
+
+### Corners past tt
+
+ff_025C_1v80 is built and committed beside tt, and CI checks its keys, refits it and simulates a fresh sample
+there. It is not signed off yet: signoff judges tt alone, and each further corner stands on `signoff/pending`
+with what it misses. A corner's build, its records and its benches' check points are
+made apart from CI, and the benches replay those check points there by their keys. The deck timing chosen by
+process, the kit's reference library at each corner and the figures of each built corner are in "Corners past
+tt" in the documents.
 
 ### Bad input
 

@@ -4,7 +4,7 @@ Made by `edgeaccess build --macro sky130_sram_1kbyte_1rw1r_32x256_8 --corner tt_
 
 ## Against the shipped Liberty
 
-Median relative error over the shipped grid of each table that both libraries state; an arc with a table past 25% is left out of the written Liberty.
+Median relative error over the shipped grid of each table that both libraries state; an arc with a table past 25% is left out of the written Liberty. The reference is the kit's sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib, whose tables the kit computed analytically.
 
 | pin | related pin | timing type | table | median of the absolute errors | signed median | written |
 |---|---|---|---|---:|---:|---|

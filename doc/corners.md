@@ -1,0 +1,84 @@
+# Corners past tt
+
+A corner is built apart from CI, as tt is: `make build CORNER=...`, the records made apart from the build, the
+benches' check points (`make checkpoints CORNER=...`) and `make sample`. CI then checks every committed corner
+without building it. It regenerates the keys of `model.json` and of every record, refits the corner from its
+committed runs and compares the model, the error report and the Liberty with the committed ones, and simulates a
+small fresh sample with no cache. A corner joins `signoff/edgeaccess.toml`, where signoff runs every bench at it,
+once every row holds there. Until then it stands in `signoff/corners.toml`, which serves only to record its
+check points, and on `signoff/pending`.
+
+## Deck timing by process
+
+The decks of tt serve ff. At ss two of them stop before the read is over, so their timing is chosen by process.
+
+| deck | tt and ff | ss | why ss differs |
+|---|---|---|---|
+| path deck clock (`read_path.PATH_CLOCKS`) | 5-ns period, 2-ns high phase, 5-ns measured low phase, 2.5 ns after the last edge | 9-ns period, 4-ns high phase, 8-ns measured low phase, 5 ns after the last edge | dout's reset took 3.1 to 3.2 ns after the rising edge |
+| sense stage (`sense_stage.STAGE_TIMINGS`) | history read ends at 2.6 ns, measured wordline at 5.1 ns, precharge at 7.4 ns, stop at 9.8 ns | the same up to the wordline, precharge at 9.6 ns, stop at 14.7 ns | the load-law points enable the latch 2.1 ns after the wordline, and dout falls for about 2.5 ns after the precharge |
+
+At ss the sense stage keeps tt's spacing between the history read and the measured read, so a latch that still
+holds the history shows as a read failure rather than being given more time to recover. The path deck's longer
+high phase at ss means that access there is measured after a precharge of 4 ns, longer than a part clocked at its
+minimum period gets.
+
+## The kit's reference at each corner
+
+The kit ships the macro's own Liberty only at TT, 1.8 V, 25 C. At the other PVTs it ships the Liberty of the
+earlier layout of the same organisation, `sram_1rw1r_32_256_8_sky130`, whose pins are the same apart from
+`wmask1` and the supply names. The kit-median comparison at a corner other than tt uses that library, and the
+report, the Liberty's header comment and the pending rows name it. Both libraries state the same grid (1.25 to
+40 ps, 1.72 to 27.56 fF), which lies inside ours. The written library's operating conditions are the corner's own
+and are checked against the reference's voltage and temperature. Units, thresholds and `default_max_transition`
+come from the macro's own TT library.
+
+## Check points and the fresh sample
+
+At tt every bench simulates its check points in each CI. At another corner that would cost far more than the
+200 CPU s a corner may add, so each bench records its check points once, through signoff, and CI replays them:
+
+```
+make checkpoints CORNER=ff_025C_1v80    # readpath laws sense stage capacitance period
+make sample CORNER=ff_025C_1v80
+```
+
+A recording bench simulates as at tt, under signoff's own model header and netlist, and writes every run with its
+key and reads, and the header itself, to `checkpoints/BENCH.json` beside the model. Under `signoff run` the bench
+builds every deck again from signoff's header and takes each run from that file by its key. A run whose key is
+not there stops the bench and names the run and the part of its key that changed, and a committed run that is no
+longer asked for stops it too. `kitsense` simulates afresh at every corner. Check points are made with signoff's
+header, which differs in text from the one the build uses, so they never share a key with the build's runs.
+
+Replayed check points catch a changed deck, not a changed reading of the waveform. The fresh sample covers that
+at each corner: the readpath check point off the grid in the last interval (100 ps, 24 fF) after the opposite
+data, rebuilt from the header kept in its file and simulated with no cache, and the first two points of port 0's
+first fine-sweep job, which lie next to the largest differential that failed. Both must equal the committed reads
+within 0.5 ps. The constraint record keeps no reads, so no flop-slice run is sampled yet (`plan:setup-hold:refit`).
+
+## Built corners
+
+Figures at 5 ps and 6.89 fF from the committed model of each corner. Access and reset follow the clock's falling
+and rising edge.
+
+| corner | port | access (ps) | rise transition (ps) | reset (ps) | fall transition (ps) | kit median, access `cell_rise` | made by |
+|---|---|---:|---:|---:|---:|---:|---|
+| tt_025C_1v80 | 0 | 2074 | 1282 | 1985 | 350 | +463.5% | the tt build of 2026-12-20 |
+| | 1 | 2344 | 1184 | 1961 | 359 | +524.4% | |
+| ff_025C_1v80 | 0 | 1604 | 623 | 1485 | 240 | +269.9% | `edgeaccess build` of 2026-12-21, 07:19 to 07:53, 218 runs |
+| | 1 | 1829 | 895 | 1462 | 242 | +318.3% | |
+
+At both corners the access arcs are left out of the written Liberty, because their tables miss the kit's by far
+more than 25%, and the reset arcs have no kit reference. The records made apart from the build (setup and hold,
+clock checks, pin capacitances, whole-macro reads) are made at tt only.
+
+At ff the recorded check points show two misses, so ff stays out of signoff's corners:
+
+| bench | point | ngspice | calculator | error |
+|---|---|---:|---:|---:|
+| `readpath` | port 0 rise transition at 25 ps, 20 fF | 977 ps | 1033 ps | +5.7% |
+| `laws` | port 1 sense law at dV 0.170 V | 102.4 ps | 108.4 ps | +5.9% |
+
+Port 0's rise transition at ff is not monotonic in load. After the opposite data it is 981 ps at 1.72 fF, 623 ps
+at 6.89 fF and 979 ps at 20.67 fF, because dout first rises slowly before the sense enable and the latch then
+finishes the edge, so the 90% point falls before or after the enable depending on the load. Linear
+interpolation between 13.78 and 20.67 fF cannot follow that.
