@@ -603,9 +603,14 @@ rows.
      - Moving the sense stage's measured read later at ss gives a latch that still holds the history read more
        time to recover, which can hide a read failure of the kind seen at ss in the first review (case L1).
      - Keep tt's spacing between the two reads and move only what follows the measured read.
-     - The ss sense stage keeps the history read's end (2.6 ns) and the measured wordline (5.1 ns) and moves only
-       its precharge and stop (``sense_stage.STAGE_TIMINGS``). The path deck's 4-ns high phase at ss still
-       precharges longer than a part at its minimum period does, and "Corners past tt" in the documents says so.
+     - Tried and not kept. With tt's spacing at ss, dout had not fallen below 10% after a history read of the
+       same data when the measured read began (the ss build of 2026-12-21, 12:12 to 12:54, stopped with "no rise
+       through 0.18 after 5.1e-09 s"), so the measured read has no defined rising edge. At ss the gap between the
+       reads and the measured read's precharge now scale with the path deck's clock, 9 ns against 5 ns
+       (``sense_stage.STAGE_TIMINGS``, ``tests/test_stage_timing.py``). A latch that still holds the history at
+       that gap is still a read failure, but a shorter gap, as at the corner's minimum period, is not checked,
+       and the path deck's 4-ns high phase at ss also precharges longer than a part at its minimum period does.
+       "Corners past tt" in the documents says both.
    * - C5
      - medium
      - A deck tail sized for the 50% crossing may cut the far slew threshold, and timing by process gives the

@@ -148,3 +148,4 @@ def test_the_kit_netlist_as_signoff_hands_it_to_a_bench(tmp_path):
     assert signed["inv"].header == ".subckt inv A Y VDD GND" and signed["buf"].header == ".subckt buf A Y VDD GND"
     assert kit["inv"].header == ".SUBCKT inv A Y VDD GND"
     assert signed["buf"].instances == kit["buf"].instances
+

@@ -37,11 +37,11 @@ class StageTiming:
         return f"tran 2.5p {self.stop * 1e9:g}n 0 5p"
 
 
-# At ss the load-law points enable the latch 2.1 ns after the wordline, 0.17 ns before tt's precharge, and dout had
-# fallen only to 90% 1.9 ns after the precharge (the ss builds of 2026-12-21). So at ss the measured read's
-# precharge waits 4.5 ns after its wordline and the run 5.1 ns after that. The history read keeps tt's spacing, so
-# a history that has not recovered by the measured read shows as a read failure.
-STAGE_TIMINGS = {"ss": StageTiming(HISTORY_END, READ_START, 9.6e-9, 14.7e-9)}
+# At ss dout takes longer than tt's 2.5 ns to return to 0 after the history read, the load-law points enable the
+# latch 2.1 ns after the wordline, and dout falls for about 2.5 ns after the precharge (the ss builds of
+# 2026-12-21). So at ss the gap between the reads and the measured read's precharge scale with the path deck's
+# clock, 9 ns against 5 ns, and the run stops 5.1 ns after the precharge.
+STAGE_TIMINGS = {"ss": StageTiming(HISTORY_END, 7.1e-9, 11.6e-9, 16.7e-9)}
 DEFAULT_TIMING = StageTiming(HISTORY_END, READ_START, RESET_START, STAGE_STOP)
 
 
@@ -288,7 +288,11 @@ def sense_batches(setup: Setup, requests: dict[int, list[tuple[float, float]]], 
     def read(index, point, wave):
         port, history, start = owners[index]
         tdelay, cload = requests[port][start + point]
-        return [read_sense(wave, decks[port, history].windows, setup.corner.vdd, tdelay, cload, history)]
+        try:
+            return [read_sense(wave, decks[port, history].windows, setup.corner.vdd, tdelay, cload, history)]
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{setup.corner.name}, sense stage port {port} after {history} data, "
+                                       f"wordline to EN {tdelay * 1e9:.2f} ns, {cload * 1e15:g} fF: {error}") from None
 
     found = setup.measure(jobs, "sense", SenseRead, read)
     by_history = {(port, history): [] for port in requests for history in HISTORIES}

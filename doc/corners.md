@@ -15,12 +15,14 @@ The decks of tt serve ff. At ss two of them stop before the read is over, so the
 | deck | tt and ff | ss | why ss differs |
 |---|---|---|---|
 | path deck clock (`read_path.PATH_CLOCKS`) | 5-ns period, 2-ns high phase, 5-ns measured low phase, 2.5 ns after the last edge | 9-ns period, 4-ns high phase, 8-ns measured low phase, 5 ns after the last edge | dout's reset took 3.1 to 3.2 ns after the rising edge |
-| sense stage (`sense_stage.STAGE_TIMINGS`) | history read ends at 2.6 ns, measured wordline at 5.1 ns, precharge at 7.4 ns, stop at 9.8 ns | the same up to the wordline, precharge at 9.6 ns, stop at 14.7 ns | the load-law points enable the latch 2.1 ns after the wordline, and dout falls for about 2.5 ns after the precharge |
+| sense stage (`sense_stage.STAGE_TIMINGS`) | history read ends at 2.6 ns, measured wordline at 5.1 ns, precharge at 7.4 ns, stop at 9.8 ns | history read as at tt, measured wordline at 7.1 ns, precharge at 11.6 ns, stop at 16.7 ns | dout takes more than 2.5 ns to return to 0 after the history read, the load-law points enable the latch 2.1 ns after the wordline, and dout falls for about 2.5 ns after the precharge |
 
-At ss the sense stage keeps tt's spacing between the history read and the measured read, so a latch that still
-holds the history shows as a read failure rather than being given more time to recover. The path deck's longer
-high phase at ss means that access there is measured after a precharge of 4 ns, longer than a part clocked at its
-minimum period gets.
+At ss the gap between the two reads of the sense stage and the measured read's precharge scale with the path
+deck's clock (9 ns against 5 ns). With tt's gap, dout had not fallen below 10% after a history read of the same
+data when the measured read began, so that read had no defined rising edge. A latch that still holds the history
+read at the longer gap is still a read failure, but a shorter gap, as at the corner's minimum period, is not
+checked. Likewise the path deck's longer high phase at ss means that access there is measured after a precharge
+of 4 ns, longer than a part clocked at its minimum period gets.
 
 ## The kit's reference at each corner
 
