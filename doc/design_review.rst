@@ -643,7 +643,8 @@ rows.
      - At ss one fresh path read alone comes close to 200 CPU s at the fast kind's prices.
      - Price every item of each corner.
      - ``doc/budget.md`` prices the keys, refit and fresh sample of each committed corner, and the budget step
-       holds each against the CPU seconds measured in CI.
+       holds each against the CPU seconds measured in CI. The case holds: ss costs about 255 CPU s at the fast
+       kind's prices and ff about 170, and ss stands on ``plan:corner:ss_025C_1v80`` with that figure.
    * - C10
      - medium
      - The earlier layout's grid might reach outside our tables, and the source of the header is not said.

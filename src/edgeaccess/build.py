@@ -7,8 +7,8 @@ import tempfile
 from dataclasses import asdict, replace
 from pathlib import Path
 
-from . import (budget, checkpoints, figures, flow, folders, kit, liberty, model, read_path, records, registry, report,
-               sense_stage, shipped, sta)
+from . import (budget, checkpoints, figures, flow, folders, kit, liberty, model, netlist, read_path, records, registry,
+               report, sense_stage, shipped, sta)
 from .header import Corner, LibertyError, read_header, read_text
 from .table import Table
 
@@ -220,24 +220,25 @@ def fresh_jobs(macro: str, corner_name: str, cores: int | None = None) -> list[t
         characterise(setup)
         return [(setup, setup.replay.chosen)]
 
+    # the check point, built with the header that signoff gave the bench when it was recorded
+    corner = folders.check_inputs(macro, corner_name)
+    source = folders.committed_folder(macro, corner_name) / checkpoints.name("readpath")
+    committed = checkpoints.load(source, macro, corner_name, "readpath")
+    slew, cload = FRESH_CHECK_POINT
+    label = f"path slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after opposite"
+    replay = records.Replay(committed.runs, str(source), strict=True, fresh=lambda name: name == label)
+    signed_off = checkpoints.as_signed_off(netlist.read(kit.views(macro).spice))
+    check_setup = flow.Setup(macro, corner, cores=cores, header=committed.header, replay=replay, netlist=signed_off)
+    read_path.path_points(check_setup, [FRESH_CHECK_POINT])
+    if not replay.chosen:
+        raise records.RecordError(f"{source}: the check point '{label}' is not among the bench's runs")
+
     setup = replayed(macro, corner_name, strict=True, cores=cores, fresh=lambda label: label == FRESH_SENSE_JOB)
     characterise(setup)
     sense = [replace(item, job=replace(item.job, points=item.job.points[:FRESH_SENSE_POINTS]),
                      committed=item.committed[:FRESH_SENSE_POINTS]) for item in setup.replay.chosen]
     if not sense:
         raise records.RecordError(f"{corner_name}: the model holds no job '{FRESH_SENSE_JOB}'")
-
-    # the check point, built with the header that signoff gave the bench when it was recorded
-    source = folders.committed_folder(macro, corner_name) / checkpoints.name("readpath")
-    committed = checkpoints.load(source, macro, corner_name, "readpath")
-    slew, cload = FRESH_CHECK_POINT
-    label = f"path slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after opposite"
-    replay = records.Replay(committed.runs, str(source), strict=True, fresh=lambda name: name == label)
-    check_setup = flow.Setup(macro, setup.corner, cores=cores, header=committed.header, replay=replay,
-                             netlist=checkpoints.as_signed_off(setup.kit))
-    read_path.path_points(check_setup, [FRESH_CHECK_POINT])
-    if not replay.chosen:
-        raise records.RecordError(f"{source}: the check point '{label}' is not among the bench's runs")
     return [(check_setup, replay.chosen), (setup, sense)]
 
 

@@ -51,12 +51,14 @@ MACROS = {
     # the fitted range, and enables 30 ps either side were latch points too (early_points, 2026-12-21). The NMOS
     # column mux holds dint about a threshold below vdd, so dV at EN turns positive only about 0.5 ns after the
     # wordline, and after the same data dout has already moved, so only the read after the opposite data is a
-    # latch point. At ff the enables are the path deck's wordline after the clock fall plus the stage deck's
+    # latch point. At ff and ss the enables are the path deck's wordline after the clock fall plus the stage deck's
     # wordline-to-EN interval at the middle of the fitted dV range, moved by what that sum missed at tt (+113 ps on
     # port 0, +3 ps on port 1).
     "sky130_sram_1kbyte_1rw1r_32x256_8": Macro(
         256, 32, 2, port_cells={0: ("precharge_0", "column_mux"), 1: ("precharge_1", "column_mux_0")},
-        reference_words=(121, 201), reference_bit=21, early_offsets={"tt": ({0: 1.51e-9, 1: 1.74e-9},), "ff": ({0: 1.30e-9, 1: 1.47e-9},)},
+        reference_words=(121, 201), reference_bit=21,
+        early_offsets={"tt": ({0: 1.51e-9, 1: 1.74e-9},), "ff": ({0: 1.30e-9, 1: 1.47e-9},),
+                       "ss": ({0: 1.91e-9, 1: 2.25e-9},)},
         path_rss_gb=0.15, earlier_layout="sram_1rw1r_32_256_8_sky130"),
     "sky130_sram_2kbyte_1rw1r_32x512_8": Macro(512, 32, 4),
 }

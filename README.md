@@ -71,9 +71,9 @@ to date.
 
 ### Corners past tt
 
-ff_025C_1v80 is built and committed beside tt, and CI checks its keys, refits it and simulates a fresh sample
-there. It is not signed off yet: signoff judges tt alone, and each further corner stands on `signoff/pending`
-with what it misses. A corner's build, its records and its benches' check points are
+ss_025C_1v80 and ff_025C_1v80 are built and committed beside tt, and CI checks their keys, refits them and
+simulates a fresh sample at each. They are not signed off yet: signoff judges tt alone, and each further corner
+stands on `signoff/pending` with what it misses. A corner's build, its records and its benches' check points are
 made apart from CI, and the benches replay those check points there by their keys. The deck timing chosen by
 process, the kit's reference library at each corner and the figures of each built corner are in "Corners past
 tt" in the documents.

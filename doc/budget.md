@@ -40,7 +40,10 @@ CPU s, the plan's bound for the whole CI with all seven corners, of which tt may
 
 Every committed corner other than tt adds its keys and refit and its own fresh sample, one path read and two sense
 points. At ff, `edgeaccess fresh` took 275 CPU s on 2026-12-21 under `taskset -c 6,7` beside a build on other
-cores, 216 of them for the path read and 53 for the sense points.
+cores, 216 of them for the path read and 53 for the sense points, and 319 CPU s in the CI of 4cfe63c at a speed
+of 2.355. At ss it took 478 CPU s under `taskset -c 2,3` beside the tests on two other cores, 354 for the path read,
+whose deck runs 9-ns cycles, and 116 for the sense points. So ss costs about 255 CPU s at the fast kind's prices
+with its keys and refit, over the 200 that the plan leaves each further corner, and ff about 170.
 
 Speed yardstick: 105 CPU s, the fresh sample's first path read.
 
@@ -49,12 +52,16 @@ Speed yardstick: 105 CPU s, the fresh sample's first path read.
 | set-up and tests | `step tests` |  |  | 450 |
 | keys and refit of tt | `step keys and refit` |  |  | 30 |
 | keys and refit of ff | `step keys and refit` |  |  | 15 |
+| keys and refit of ss | `step keys and refit` |  |  | 15 |
 | fresh sample at tt, path reads | `step fresh tt_025C_1v80` | 3 | 110 | 330 |
 | fresh sample at tt, sense points | `step fresh tt_025C_1v80` | 6 | 16 | 96 |
 | fresh sample at tt, netlist and decks | `step fresh tt_025C_1v80` |  |  | 15 |
 | fresh sample at ff, the readpath check point | `step fresh ff_025C_1v80` | 1 | 110 | 110 |
 | fresh sample at ff, sense points | `step fresh ff_025C_1v80` | 2 | 16 | 32 |
 | fresh sample at ff, netlist and decks | `step fresh ff_025C_1v80` |  |  | 15 |
+| fresh sample at ss, the readpath check point | `step fresh ss_025C_1v80` | 1 | 170 | 170 |
+| fresh sample at ss, sense points | `step fresh ss_025C_1v80` | 2 | 28 | 56 |
+| fresh sample at ss, netlist and decks | `step fresh ss_025C_1v80` |  |  | 15 |
 | `readpath` bench, path reads at three points | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 6 | 110 | 660 |
 | `readpath` bench, netlist and decks | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 20 |
 | `laws` bench, two sense points and two loads a port | `bench laws tt_025C_1v80` | 16 | 16 | 256 |
@@ -80,7 +87,7 @@ Speed yardstick: 105 CPU s, the fresh sample's first path read.
 | fault 2, `readpath` bench, its runs from the cache | `fault bench readpath tt_025C_1v80` |  |  | 15 |
 | fault 3, `capacitance` bench, its run from the cache | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
 | fault 4, `sense` bench, its runs from the cache | `fault bench sense tt_025C_1v80` |  |  | 15 |
-| total | | | | 3,244 |
+| total | | | | 3,500 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,

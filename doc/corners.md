@@ -64,21 +64,29 @@ and rising edge.
 
 | corner | port | access (ps) | rise transition (ps) | reset (ps) | fall transition (ps) | kit median, access `cell_rise` | made by |
 |---|---|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 0 | 2074 | 1282 | 1985 | 350 | +463.5% | the tt build of 2026-12-20 |
+| tt_025C_1v80 | 0 | 2074 | 1282 | 1985 | 350 | +463.5% | the committed tt sample |
 | | 1 | 2344 | 1184 | 1961 | 359 | +524.4% | |
 | ff_025C_1v80 | 0 | 1604 | 623 | 1485 | 240 | +269.9% | `edgeaccess build` of 2026-12-21, 07:19 to 07:53, 218 runs |
 | | 1 | 1829 | 895 | 1462 | 242 | +318.3% | |
+| ss_025C_1v80 | 0 | 3337 | 1533 | 3171 | 707 | +453.3% | `edgeaccess build` of 2026-12-21, 12:55 to 13:47, 308 runs and 18 from the cache |
+| | 1 | 3505 | 1368 | 3104 | 667 | +519.1% | |
 
-At both corners the access arcs are left out of the written Liberty, because their tables miss the kit's by far
+At every built corner the access arcs are left out of the written Liberty, because their tables miss the kit's by far
 more than 25%, and the reset arcs have no kit reference. The records made apart from the build (setup and hold,
 clock checks, pin capacitances, whole-macro reads) are made at tt only.
 
-At ff the recorded check points show two misses, so ff stays out of signoff's corners:
+The check points recorded on 2026-12-21 show misses at both corners, so neither joins signoff's corners yet:
 
-| bench | point | ngspice | calculator | error |
-|---|---|---:|---:|---:|
-| `readpath` | port 0 rise transition at 25 ps, 20 fF | 977 ps | 1033 ps | +5.7% |
-| `laws` | port 1 sense law at dV 0.170 V | 102.4 ps | 108.4 ps | +5.9% |
+| corner | bench | point | ngspice | calculator | error |
+|---|---|---|---:|---:|---:|
+| ff_025C_1v80 | `readpath` | port 0 rise transition at 25 ps, 20 fF | 977 ps | 1033 ps | +5.7% |
+| ff_025C_1v80 | `laws` | port 1 sense law at dV 0.170 V | 102.4 ps | 108.4 ps | +5.9% |
+| ss_025C_1v80 | `laws` | port 0 sense law at dV 0.562 V | 94.2 ps | 99.4 ps | +5.5% |
+| ss_025C_1v80 | `laws` | port 1 sense law at dV 0.612 V | 92.0 ps | 97.4 ps | +5.8% |
+
+At ss the sense law a/sqrt(dV - b) + c does not follow the latch over the whole fitted range. Its held-out errors
+run from +3.0% at 0.125 V through -4.9% at 0.230 V to +5.5% at 0.562 V on port 0, so the law's shape, not its
+fit, misses there. The readpath, sense and stage benches hold at ss.
 
 Port 0's rise transition at ff is not monotonic in load. After the opposite data it is 981 ps at 1.72 fF, 623 ps
 at 6.89 fF and 979 ps at 20.67 fF, because dout first rises slowly before the sense enable and the latch then

@@ -1,0 +1,204 @@
+# Fit errors, sky130_sram_1kbyte_1rw1r_32x256_8 at ss_025C_1v80
+
+Made by `edgeaccess build --macro sky130_sram_1kbyte_1rw1r_32x256_8 --corner ss_025C_1v80` from the runs in `model.json`, which `edgeaccess refit` reads to write it again.
+
+## Against the shipped Liberty
+
+Median relative error over the shipped grid of each table that both libraries state; an arc with a table past 25% is left out of the written Liberty. The reference is the kit's sram_1rw1r_32_256_8_sky130_SS_1p8V_25C.lib, of the earlier layout sram_1rw1r_32_256_8_sky130 of the same organisation, whose tables the kit computed analytically.
+
+| pin | related pin | timing type | table | median of the absolute errors | signed median | written |
+|---|---|---|---|---:|---:|---|
+| dout0 | clk0 | falling_edge | cell_rise | 453.3% | +453.3% | no, left out |
+| dout0 | clk0 | falling_edge | rise_transition | 30568.5% | +30568.5% | no, left out |
+| dout1 | clk1 | falling_edge | cell_rise | 519.1% | +519.1% | no, left out |
+| dout1 | clk1 | falling_edge | rise_transition | 27265.0% | +27265.0% | no, left out |
+
+dout0 from clk0 on the rising edge has no table in the shipped library, so it has no kit reference.
+dout1 from clk1 on the rising edge has no table in the shipped library, so it has no kit reference.
+
+## Port 0
+
+dout crosses 50% before or after s_en by load on the path deck.
+
+| law | parameters | fitted range | worst fit error | held-out misses |
+|---|---|---|---|---|
+| sense | a 20.14 ps·V^0.5, b 0.0907 V, c 70.04 ps | 0.109 to 0.583 V | 10.93% | 1 |
+| load, access | per interval (ps): 619.8h-680.0, 740.3h-740.3, 337.0h-337.0, 28.0h+281.1, 28.3h+280.2 | 1.72 to 27.56 fF | one line: 13.06% held out | 0 |
+| load, rise_transition | per interval (ps): -111.7h+92.5, -73.3h+73.3, -38.6h+38.6, -16.4h-5.8, -4.2h-42.2 | 1.72 to 27.56 fF | one line: 1.59% held out | 0 |
+| load, reset | per interval (ps): 267.8h-243.7, 219.5h-219.5, 181.4h-181.4, 160.1h-138.8, 149.4h-106.6 | 1.72 to 27.56 fF | one line: 1.17% held out | 0 |
+| load, fall_transition | per interval (ps): 279.8h-270.1, 260.4h-260.4, 240.3h-240.3, 227.9h-215.6, 220.9h-194.3 | 1.72 to 27.56 fF | one line: 1.83% held out | 0 |
+
+Stage load laws against the path deck at the same interval, over the load index at 5 ps:
+
+| law | worst error | at | kept |
+|---|---:|---:|---|
+| access | +9.22% | 13.78 fF | no, left out |
+| rise_transition | +0.57% | 1.72 fF | yes |
+| reset | -1.20% | 27.56 fF | yes |
+| fall_transition | +2.55% | 1.72 fF | yes |
+
+EN to dout over the sweep is greatest at the smallest resolving dV.
+
+Read failures of the sweep, which give no fit point:
+
+- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.30 ns: dV -0.414 V at EN
+- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.35 ns: dV -0.228 V at EN
+- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.40 ns: dV -0.042 V at EN
+- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.45 ns: dV 0.091 V at EN
+
+| held-out point | ngspice (ps) | law (ps) | error |
+|---|---:|---:|---:|
+| sense, dV 0.125 V | 172.99 | 178.12 | +2.96% |
+| sense, dV 0.155 V | 153.03 | 149.45 | -2.34% |
+| sense, dV 0.182 V | 142.63 | 136.83 | -4.07% |
+| sense, dV 0.206 V | 135.65 | 129.26 | -4.71% |
+| sense, dV 0.230 V | 130.37 | 124.02 | -4.87% |
+| sense, dV 0.253 V | 126.08 | 120.07 | -4.77% |
+| sense, dV 0.275 V | 122.44 | 116.92 | -4.51% |
+| sense, dV 0.298 V | 119.26 | 114.33 | -4.13% |
+| sense, dV 0.320 V | 116.40 | 112.14 | -3.66% |
+| sense, dV 0.342 V | 113.81 | 110.25 | -3.13% |
+| sense, dV 0.364 V | 111.41 | 108.58 | -2.53% |
+| sense, dV 0.386 V | 109.17 | 107.11 | -1.88% |
+| sense, dV 0.408 V | 107.05 | 105.79 | -1.17% |
+| sense, dV 0.430 V | 105.04 | 104.60 | -0.41% |
+| sense, dV 0.453 V | 103.11 | 103.53 | +0.40% |
+| sense, dV 0.475 V | 101.25 | 102.55 | +1.28% |
+| sense, dV 0.497 V | 99.45 | 101.65 | +2.21% |
+| sense, dV 0.519 V | 97.68 | 100.83 | +3.22% |
+| sense, dV 0.541 V | 95.94 | 100.08 | +4.31% |
+| sense, dV 0.562 V | 94.23 | 99.38 | +5.47% |
+| access, 2.58 fF | 1365.22 | 1366.91 | +0.12% |
+| access, 5.17 fF | 1642.56 | 1629.44 | -0.80% |
+| access, 10.33 fF | 2044.36 | 1983.01 | -3.00% |
+| access, 17.23 fF | 2165.62 | 2165.50 | -0.01% |
+| access, 24.11 fF | 2193.49 | 2193.62 | +0.01% |
+| rise_transition, 2.58 fF | 1575.01 | 1575.93 | +0.06% |
+| rise_transition, 5.17 fF | 1541.20 | 1543.64 | +0.16% |
+| rise_transition, 10.33 fF | 1502.19 | 1506.04 | +0.26% |
+| rise_transition, 17.23 fF | 1476.65 | 1478.57 | +0.13% |
+| rise_transition, 24.11 fF | 1467.11 | 1468.26 | +0.08% |
+| reset, 2.58 fF | 1884.93 | 1883.35 | -0.08% |
+| reset, 5.17 fF | 1974.42 | 1971.71 | -0.14% |
+| reset, 10.33 fF | 2121.27 | 2117.32 | -0.19% |
+| reset, 17.23 fF | 2289.82 | 2288.08 | -0.08% |
+| reset, 24.11 fF | 2443.85 | 2442.82 | -0.04% |
+| fall_transition, 2.58 fF | 446.53 | 446.11 | -0.09% |
+| fall_transition, 5.17 fF | 547.53 | 546.19 | -0.24% |
+| fall_transition, 10.33 fF | 733.64 | 731.44 | -0.30% |
+| fall_transition, 17.23 fF | 966.65 | 965.57 | -0.11% |
+| fall_transition, 24.11 fF | 1190.70 | 1189.98 | -0.06% |
+
+## Port 1
+
+dout crosses 50% before or after s_en by load on the path deck.
+
+| law | parameters | fitted range | worst fit error | held-out misses |
+|---|---|---|---|---|
+| sense | a 21.21 ps·V^0.5, b 0.0899 V, c 68.02 ps | 0.107 to 0.630 V | 12.09% | 1 |
+| load, access | per interval (ps): 750.6h-584.1, 417.5h-417.5, 26.5h-26.5, 28.3h-30.1, 29.6h-33.9 | 1.72 to 27.56 fF | one line: 7.49% held out | 0 |
+| load, rise_transition | per interval (ps): -100.9h+85.4, -69.9h+69.9, -38.5h+38.5, -17.2h-4.1, -5.5h-39.1 | 1.72 to 27.56 fF | one line: 1.84% held out | 0 |
+| load, reset | per interval (ps): 267.9h-243.8, 219.6h-219.6, 181.5h-181.5, 160.2h-138.8, 149.4h-106.6 | 1.72 to 27.56 fF | one line: 1.07% held out | 0 |
+| load, fall_transition | per interval (ps): 279.8h-270.2, 260.5h-260.5, 240.4h-240.4, 228.0h-215.6, 220.9h-194.3 | 1.72 to 27.56 fF | one line: 1.84% held out | 0 |
+
+Stage load laws against the path deck at the same interval, over the load index at 5 ps:
+
+| law | worst error | at | kept |
+|---|---:|---:|---|
+| access | -5.58% | 3.45 fF | no, left out |
+| rise_transition | +0.54% | 1.72 fF | yes |
+| reset | -0.85% | 27.56 fF | yes |
+| fall_transition | +2.66% | 1.72 fF | yes |
+
+EN to dout over the sweep is greatest at the smallest resolving dV.
+
+Read failures of the sweep, which give no fit point:
+
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.30 ns: dV -0.672 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.35 ns: dV -0.671 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.40 ns: dV -0.671 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.45 ns: dV -0.671 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.50 ns: dV -0.671 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.55 ns: dV -0.666 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.60 ns: dV -0.639 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.65 ns: dV -0.569 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.70 ns: dV -0.452 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.75 ns: dV -0.301 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.80 ns: dV -0.133 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.85 ns: dV 0.023 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.86 ns: dV 0.048 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.87 ns: dV 0.070 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.88 ns: dV 0.090 V at EN
+
+| held-out point | ngspice (ps) | law (ps) | error |
+|---|---:|---:|---:|
+| sense, dV 0.123 V | 176.00 | 184.09 | +4.60% |
+| sense, dV 0.151 V | 155.27 | 153.67 | -1.03% |
+| sense, dV 0.176 V | 144.91 | 140.43 | -3.10% |
+| sense, dV 0.198 V | 138.06 | 132.53 | -4.01% |
+| sense, dV 0.219 V | 132.97 | 127.08 | -4.43% |
+| sense, dV 0.239 V | 128.89 | 122.99 | -4.58% |
+| sense, dV 0.258 V | 125.47 | 119.75 | -4.56% |
+| sense, dV 0.277 V | 122.49 | 117.07 | -4.43% |
+| sense, dV 0.295 V | 119.85 | 114.79 | -4.22% |
+| sense, dV 0.314 V | 117.46 | 112.82 | -3.95% |
+| sense, dV 0.332 V | 115.27 | 111.08 | -3.63% |
+| sense, dV 0.351 V | 113.23 | 109.52 | -3.27% |
+| sense, dV 0.369 V | 111.31 | 108.12 | -2.87% |
+| sense, dV 0.388 V | 109.51 | 106.85 | -2.43% |
+| sense, dV 0.407 V | 107.79 | 105.69 | -1.95% |
+| sense, dV 0.426 V | 106.15 | 104.62 | -1.44% |
+| sense, dV 0.444 V | 104.58 | 103.63 | -0.90% |
+| sense, dV 0.463 V | 103.06 | 102.72 | -0.33% |
+| sense, dV 0.482 V | 101.58 | 101.88 | +0.29% |
+| sense, dV 0.501 V | 100.15 | 101.09 | +0.94% |
+| sense, dV 0.520 V | 98.75 | 100.36 | +1.63% |
+| sense, dV 0.539 V | 97.38 | 99.68 | +2.36% |
+| sense, dV 0.557 V | 96.02 | 99.04 | +3.14% |
+| sense, dV 0.576 V | 94.69 | 98.44 | +3.97% |
+| sense, dV 0.594 V | 93.36 | 97.89 | +4.85% |
+| sense, dV 0.612 V | 92.04 | 97.36 | +5.79% |
+| access, 2.58 fF | 2028.51 | 2037.23 | +0.43% |
+| access, 5.17 fF | 2334.07 | 2235.45 | -4.23% |
+| access, 10.33 fF | 2352.74 | 2353.07 | +0.01% |
+| access, 17.23 fF | 2380.28 | 2380.44 | +0.01% |
+| access, 24.11 fF | 2409.23 | 2409.37 | +0.01% |
+| rise_transition, 2.58 fF | 1270.47 | 1271.34 | +0.07% |
+| rise_transition, 5.17 fF | 1239.24 | 1241.26 | +0.16% |
+| rise_transition, 10.33 fF | 1200.91 | 1204.56 | +0.30% |
+| rise_transition, 17.23 fF | 1174.90 | 1176.74 | +0.16% |
+| rise_transition, 24.11 fF | 1164.24 | 1165.38 | +0.10% |
+| reset, 2.58 fF | 2096.80 | 2095.23 | -0.08% |
+| reset, 5.17 fF | 2186.33 | 2183.62 | -0.12% |
+| reset, 10.33 fF | 2333.24 | 2329.28 | -0.17% |
+| reset, 17.23 fF | 2501.85 | 2500.12 | -0.07% |
+| reset, 24.11 fF | 2655.95 | 2654.92 | -0.04% |
+| fall_transition, 2.58 fF | 446.93 | 446.49 | -0.10% |
+| fall_transition, 5.17 fF | 547.94 | 546.60 | -0.24% |
+| fall_transition, 10.33 fF | 734.14 | 731.93 | -0.30% |
+| fall_transition, 17.23 fF | 967.21 | 966.13 | -0.11% |
+| fall_transition, 24.11 fF | 1191.32 | 1190.58 | -0.06% |
+
+## Output load limits
+
+max_capacitance, the first load at which a dout transition at the largest table slew reaches the limit:
+
+| pin | limit (ps) | rise transition (ps) | fall transition (ps) | written (fF) | shipped (fF) |
+|---|---:|---|---|---:|---:|
+| dout0 | 500 | 1589, 1567, 1533, 1493, 1473, 1467 | 494, 568, 707, 961, 1200, 1432 | 0.00 | 27.56 |
+| dout1 | 500 | 1421, 1402, 1369, 1331, 1315, 1309 | 454, 528, 667, 918, 1152, 1377 | 0.00 | 27.56 |
+
+Loads of the transitions (fF): 1.7225, 3.445, 6.89, 13.78, 20.67, 27.56.
+
+## Setup and hold against the path deck
+
+No constraint record: `edgeaccess constraints` writes it, and the library has no setup and hold.
+
+## Clock checks
+
+No period record: `edgeaccess period` writes it.
+
+## Input capacitance
+
+No capacitance record: `edgeaccess capacitance` writes it.
+
