@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import pytest
 
-from edgeaccess import checkpoints, folders, records, runs
+from edgeaccess import checkpoints, folders, kit, records, runs
 from edgeaccess.header import Corner
 from edgeaccess.records import BenchError, RecordError
 
@@ -149,3 +149,13 @@ def test_the_kit_netlist_as_signoff_hands_it_to_a_bench(tmp_path):
     assert kit["inv"].header == ".SUBCKT inv A Y VDD GND"
     assert signed["buf"].instances == kit["buf"].instances
 
+
+
+def test_the_kept_header_names_the_kit_under_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    root = kit.pdk_root()
+    setup = FakeSetup(records=[made(job())], header=f".include {root}/sky130A/libs.tech/combined/corners/ss.spice\n")
+    path = checkpoints.write(setup, "readpath")
+    assert json.loads(path.read_text())["header"] == ".include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss.spice\n"
+    assert checkpoints.load(path, MACRO, SS, "readpath").header == setup.header
+    assert str(root) not in path.read_text()

@@ -7,7 +7,7 @@ import os
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import flow, folders, netlist, records
+from . import flow, folders, kit, netlist, records
 from .records import BenchError
 
 # Corners whose benches simulate in CI
@@ -48,8 +48,10 @@ def write(setup: flow.Setup, bench: str) -> Path:
     """The bench's runs at this corner, beside the build's model."""
     corner = setup.corner.name
     target = folders.out_folder(setup.macro, corner) / name(bench)
+    # the header names the kit's files under $PDK_ROOT, so that no machine's path is committed
+    header = setup.header.replace(str(kit.pdk_root()), "$PDK_ROOT")
     flow.write_json(target, {"macro": setup.macro, "corner": corner, "bench": bench,
-                             "made_by": made_by(corner, bench), "header": setup.header, "runs": setup.records})
+                             "made_by": made_by(corner, bench), "header": header, "runs": setup.records})
     return target
 
 
@@ -82,7 +84,7 @@ def load(path: Path, macro: str, corner: str, bench: str) -> CheckPoints:
             run_name = run.get("run", "unnamed") if isinstance(run, dict) else "unnamed"
             raise BenchError(f"{path}: run '{run_name}' lacks {', '.join(missing)}")
     header = records.check_type(content.get("header"), "string", f"{path}: header", BenchError)
-    return CheckPoints(runs, header)
+    return CheckPoints(runs, header.replace("$PDK_ROOT", str(kit.pdk_root())))
 
 
 def replay(setup: flow.Setup, bench: str) -> records.Replay:
