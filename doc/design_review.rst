@@ -628,7 +628,7 @@ rows.
        that ngspice still reads what the file holds.
    * - C7
      - medium
-     - Check points are recorded by hand and ``sample`` does not check them.
+     - Check points are recorded by a separate command and ``sample`` does not check them.
      - ``sample`` refuses a file that does not load.
      - ``sample`` loads every check-point file with its own loader before it copies anything; keys are compared
        by the benches under signoff (``tests/test_checkpoints.py``).
@@ -643,8 +643,8 @@ rows.
      - At ss one fresh path read alone comes close to 200 CPU s at the fast kind's prices.
      - Price every item of each corner.
      - ``doc/budget.md`` prices the keys, refit and fresh sample of each committed corner, and the budget step
-       holds each against the CPU seconds measured in CI. The case holds: ss costs about 255 CPU s at the fast
-       kind's prices and ff about 170, and ss stands on ``plan:corner:ss_025C_1v80`` with that figure.
+       holds each against the CPU seconds measured in CI. In the CI of d57f2fe the fresh samples of ss and ff
+       took about 179 and 116 CPU s at the fast kind's prices, within the 200 that each may add.
    * - C10
      - medium
      - The earlier layout's grid might reach outside our tables, and the source of the header is not said.

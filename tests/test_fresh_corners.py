@@ -83,3 +83,10 @@ def test_the_fresh_check_point_is_the_benches_as_they_convert_it():
     slew, load = benches.TABLE_CHECKS[1]
     assert build.FRESH_CHECK_POINT == (slew * 1e-9, load * 1e-12)
     assert slew == max(check[0] for check in benches.TABLE_CHECKS)
+
+
+def test_a_tt_fresh_sample_that_chooses_nothing_fails(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(build, "in_fresh_sample", lambda label: False)
+    with pytest.raises(records.RecordError, match="tt_025C_1v80: the fresh sample holds no run"):
+        build.fresh_jobs(MACRO, "tt_025C_1v80")

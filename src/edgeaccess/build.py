@@ -218,6 +218,8 @@ def fresh_jobs(macro: str, corner_name: str, cores: int | None = None) -> list[t
     if corner_name in checkpoints.SIMULATED_CORNERS:
         setup = replayed(macro, corner_name, strict=True, cores=cores, fresh=in_fresh_sample)
         characterise(setup)
+        if not setup.replay.chosen:
+            raise records.RecordError(f"{corner_name}: the fresh sample holds no run")
         return [(setup, setup.replay.chosen)]
 
     # the check point, built with the header that signoff gave the bench when it was recorded
@@ -226,14 +228,14 @@ def fresh_jobs(macro: str, corner_name: str, cores: int | None = None) -> list[t
     committed = checkpoints.load(source, macro, corner_name, "readpath")
     slew, cload = FRESH_CHECK_POINT
     label = f"path slew {slew * 1e12:g}ps load {cload * 1e15:g}fF after opposite"
-    replay = records.Replay(committed.runs, str(source), strict=True, fresh=lambda name: name == label)
+    replay = records.Replay(committed.runs, str(source), strict=True, fresh=lambda job_label: job_label == label)
     signed_off = checkpoints.as_signed_off(netlist.read(kit.views(macro).spice))
     check_setup = flow.Setup(macro, corner, cores=cores, header=committed.header, replay=replay, netlist=signed_off)
     read_path.path_points(check_setup, [FRESH_CHECK_POINT])
     if not replay.chosen:
         raise records.RecordError(f"{source}: the check point '{label}' is not among the bench's runs")
 
-    setup = replayed(macro, corner_name, strict=True, cores=cores, fresh=lambda label: label == FRESH_SENSE_JOB)
+    setup = replayed(macro, corner_name, strict=True, cores=cores, fresh=lambda job_label: job_label == FRESH_SENSE_JOB)
     characterise(setup)
     sense = [replace(item, job=replace(item.job, points=item.job.points[:FRESH_SENSE_POINTS]),
                      committed=item.committed[:FRESH_SENSE_POINTS]) for item in setup.replay.chosen]

@@ -77,12 +77,7 @@ def load(path: Path, macro: str, corner: str, bench: str) -> CheckPoints:
         raise BenchError(f"{path}: the check points are of bench {found[2]} on {found[0]} at {found[1]}, "
                          f"not {bench} on {macro} at {corner}")
     runs = records.check_type(content.get("runs"), "list", f"{path}: runs", BenchError)
-    for run in runs:
-        missing = [key for key in ("run", "type", "key", "reads", *records.KEY_PARTS)
-                   if not isinstance(run, dict) or key not in run]
-        if missing:
-            run_name = run.get("run", "unnamed") if isinstance(run, dict) else "unnamed"
-            raise BenchError(f"{path}: run '{run_name}' lacks {', '.join(missing)}")
+    records.check_run_fields(runs, str(path), BenchError)
     header = records.check_type(content.get("header"), "string", f"{path}: header", BenchError)
     return CheckPoints(runs, header.replace("$PDK_ROOT", str(kit.pdk_root())))
 

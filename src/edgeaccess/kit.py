@@ -106,10 +106,8 @@ OWN_PVT = "TT_1p8V_25C"
 
 def pvt_name(corner: Corner) -> str:
     """A corner as the kit's macro Liberty files name it, such as SS_1p8V_25C."""
-    hundredths = round(corner.vdd * 100)
-    volts = f"{hundredths // 100}p{hundredths % 100:02d}".rstrip("0").removesuffix("p")
-    if "p" not in volts:
-        volts += "p0"
+    whole, _, fraction = f"{corner.vdd:.2f}".partition(".")
+    volts = f"{whole}p{fraction.rstrip('0') or '0'}"
     return f"{corner.process.upper()}_{volts}V_{corner.temp:g}C"
 
 

@@ -307,13 +307,18 @@ def check_result(result, macro: str, corner: str, source: str) -> dict:
                 raise ResultError(f"{source}: port {port} has no {key}")
     if not isinstance(result["runs"], list) or not result["runs"]:
         raise ResultError(f"{source}: the model holds no runs")
-    for run in result["runs"]:
+    check_run_fields(result["runs"], source, ResultError)
+    return result
+
+
+def check_run_fields(runs: list, source: str, error: type[Exception]) -> None:
+    """Every committed run must carry its name, type, key, reads and the parts of its key."""
+    for run in runs:
         missing = [key for key in ("run", "type", "key", "reads", *KEY_PARTS)
                    if not isinstance(run, dict) or key not in run]
         if missing:
             name = run.get("run", "unnamed") if isinstance(run, dict) else "unnamed"
-            raise ResultError(f"{source}: run '{name}' lacks {', '.join(missing)}")
-    return result
+            raise error(f"{source}: run '{name}' lacks {', '.join(missing)}")
 
 
 def load_result(path: Path, macro: str, corner: str) -> dict:

@@ -41,9 +41,9 @@ CPU s, the plan's bound for the whole CI with all seven corners, of which tt may
 Every committed corner other than tt adds its keys and refit and its own fresh sample, one path read and two sense
 points. At ff, `edgeaccess fresh` took 275 CPU s on 2026-12-21 under `taskset -c 6,7` beside a build on other
 cores, 216 of them for the path read and 53 for the sense points, and 319 CPU s in the CI of 4cfe63c at a speed
-of 2.355. At ss it took 478 CPU s under `taskset -c 2,3` beside the tests on two other cores, 354 for the path read,
-whose deck runs 9-ns cycles, and 116 for the sense points. So ss costs about 255 CPU s at the fast kind's prices
-with its keys and refit, over the 200 that the plan leaves each further corner, and ff about 170.
+of 2.355. In the CI of d57f2fe, at a speed of 2.403, ff took 278 CPU s and ss 430, whose path deck runs 9-ns
+cycles, and keys and refit of all three corners 94. That is about 116 and 179 CPU s at the fast kind's prices,
+and with keys and refit each further corner stays within the 200 that the plan leaves it.
 
 Speed yardstick: 105 CPU s, the fresh sample's first path read.
 
