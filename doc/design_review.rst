@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of edgeaccess has been through the seven reviews below. The first review, the round after the
+The design of edgeaccess has been through the eight reviews below. The first review, the round after the
 first landing and the round at the second review of the plan are recorded in *edgeaccess: design review of the
 plan*, and every one of their findings changed the architecture. The second review read the plan and the specification, and the third the changes that added
 the whole-macro reads and the setup and hold searches. Each row gives the case in short,
@@ -689,3 +689,75 @@ rows.
      - Replay the benches' check points at the other corners, and hold CI to 4,000 CPU s at the fast kind's
        prices.
      - The check points (``checkpoints.py``) and the speed-scaled budget on two cores.
+
+
+Review of the latch law's floor
+-------------------------------
+
+This review read the requirements, the plan and a description of one change with its measurements: b of the
+sense law is no longer held at or above the largest failing dV, which bounds the law's range instead. The
+reviewer saw no code and ran no simulation. It found the change sound as a fit but asked for F1, F3, F5 and F6 to
+be closed first. F3's run then showed that the latch does slow steeply toward the floor, so the description's
+claim that it fails at a moderate delay was withdrawn. b stays free, because the law is refused below its range
+and with b at the floor it misses inside the range at ss ("The latch law" in the read-path notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 32 26 27
+
+   * - id
+     - severity
+     - failing case, in short
+     - fix
+     - test or run that covers it
+   * - F1
+     - high
+     - With b below the floor, the range check is all that keeps the law from timing a read that fails.
+     - The law itself refuses any dV outside its fitted range; each caller still checks first and says why.
+     - ``tests/test_sense.py``: the committed ss law refuses the floor, the gap, a point just below its range and
+       1.01 times its top, and gives the smallest fitted point within 5%. The planted evaluator that always
+       raises was not written.
+   * - F2
+     - medium
+     - The floor might come from one history only.
+     - A point fails when either history fails, at the larger failing dV (``sense_stage.worse``).
+     - ``tests/test_latch.py``, ``test_a_failure_after_either_history_fails_the_point``, in both orders.
+   * - F3
+     - high
+     - That the latch fails at a moderate delay was read off the free law, not measured.
+     - Measure between the floor and the smallest fitted point.
+     - ``tests/cases/make_latch_gap.py`` (ss, both ports, both histories, 2026-12-21): port 0 resolves at 0.1000 V
+       in 235.5 ps against 197.8 ps at 0.1089 V and fails at 0.0955 V, and port 1 likewise. The claim is
+       withdrawn. The free law gives 205 ps and the law with b at the floor 279 ps at 0.1000 V, so neither follows
+       the gap, which lies outside the range. The read-path notes say that the smallest fitted dV is no margin.
+   * - F4
+     - medium
+     - b is weakly determined, may rest on its arbitrary lower bound, and may not refit alike on another machine.
+     - A fit whose b rests on either bound is refused.
+     - ``tests/test_sense.py``, a straight line is refused. ff port 0, whose b was already free (-0.320 V),
+       refit to the committed figures in the CI of c4190f6 on the record machine. The standard error of b is not
+       recorded.
+   * - F5
+     - medium
+     - A free b lets the law turn flat or rise with dV.
+     - Sweeps whose delay does not fall, and fits with a at zero or b on a bound, are refused.
+     - ``tests/test_sense.py``: rising, flat and straight sweeps refused; every committed law has a > 0, falls
+       over its range and lies above its floor.
+   * - F6
+     - high
+     - ff port 1 misses by 5.9% with or without the floor.
+     - A denser ff sweep where the delay falls steeply (one fitted point lies below 0.21 V).
+     - Not fixed. It stands on ``plan:corner:ff_025C_1v80``.
+   * - F7
+     - low
+     - Which end is held out depends on the count, and the low end is not proved at an unseen point.
+     - Both ends are always fitted.
+     - ``tests/test_latch.py``, ``test_both_ends_of_the_sweep_are_fitted`` with 7 and 8 points. The build checks
+       every held-out point and the ``laws`` bench the two at the ends afresh. No fresh point between the
+       smallest fitted and the first held-out one is run.
+   * - F8
+     - low
+     - With no failing point (ff port 0) the range just ends where the sweep stopped.
+     - The floor is then empty and the fit is accepted.
+     - ``tests/test_latch.py``, ``test_a_sweep_with_no_failure_has_no_floor``. Extending the ff sweep to shorter
+       delays is open with F6.

@@ -237,6 +237,8 @@ def test_sample_keeps_the_whole_macro_record_unless_the_build_made_one(workspace
     record = json.loads((SAMPLE / full_read.RECORD).read_text())
     record["generator"] += " again"
     (workspace.source / full_read.RECORD).write_text(json.dumps(record))
+    # model.json keeps the record's digest, so the build folder is refit after a new record, as `sample` asks
+    build.refit(MACRO, CORNER, workspace.source, workspace.source / "model.json")
     build.sample(MACRO, CORNER)
     assert json.loads((workspace.target / full_read.RECORD).read_text())["generator"].endswith(" again")
 

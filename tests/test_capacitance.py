@@ -127,6 +127,20 @@ def test_slow_ramp_gets_longer_slots(setup):
     assert moves[1].away - moves[0].away == pytest.approx(capacitance.SLOTS_PER_RAMP * capacitance.SLOW_RAMP)
 
 
+def test_ss_moves_get_longer_slots_and_say_so_in_the_method():
+    ss = flow.Setup(MACRO, Corner.parse("ss_025C_1v80"))
+    moves = capacitance.port_moves(ss, 1)
+    assert moves[1].away - moves[0].away == pytest.approx(0.6e-9)
+    assert capacitance.method("ss")["slot"] == 0.6e-9
+    assert capacitance.method("tt")["slot"] == capacitance.method("ff")["slot"] == 0.3e-9
+
+
+def test_a_record_made_with_tts_slot_is_refused_at_ss(tmp_path):
+    path = write_record(tmp_path, INPUTS, method=capacitance.method("tt"), corner="ss_025C_1v80")
+    with pytest.raises(capacitance.CapacitanceError, match="another slot"):
+        capacitance.check_record(path, MACRO, "ss_025C_1v80", INPUTS)
+
+
 # Liberty figures and the record
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -141,7 +155,7 @@ def test_bus_takes_the_largest_bit_of_each_edge(order):
 
 
 def write_record(tmp_path, inputs, **changes):
-    found = {"macro": MACRO, "corner": CORNER, "method": capacitance.method(),
+    found = {"macro": MACRO, "corner": CORNER, "method": capacitance.method("tt"),
              "pins": {pin: {"rise": 4.6 * FF, "fall": 4.5 * FF} for pin in inputs},
              "slow_ramp_check": {"port": 1, "pins": [{"pin": "csb1", "rise_pct": 3.87, "fall_pct": 2.74}]},
              "runs": [["pin capacitance port 0 ramp 50ps #0", "0" * 64]]}
@@ -169,7 +183,7 @@ def test_record_missing_or_garbled_fails(tmp_path):
 
 
 def test_record_of_another_method_fails(tmp_path):
-    path = write_record(tmp_path, INPUTS, method={**capacitance.method(), "ramp": 5e-12})
+    path = write_record(tmp_path, INPUTS, method={**capacitance.method("tt"), "ramp": 5e-12})
     with pytest.raises(CapacitanceError, match="another ramp"):
         capacitance.check_record(path, MACRO, CORNER, INPUTS)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import flow, full_read, kit, model, read_path, records, slicer
+from edgeaccess import flow, full_read, kit, model, read_path, records, report, slicer
 from edgeaccess.header import Corner
 from edgeaccess.read_path import PathRead
 
@@ -55,6 +55,21 @@ def test_calculator_against_the_whole_macro_by_hand():
     assert rows[(0, "access", GRID[0])]["calculator_pct"] == pytest.approx(10.0)
     assert rows[(0, "reset", GRID[0])]["calculator_pct"] == pytest.approx(-5.0)
     assert figures["fullread_points"] == 8
+
+
+def test_whole_macro_rows_reach_the_histograms_by_hand():
+    # the calculator's 2.2 ns against the whole macro's 2.0 ns is +10.0%, the path deck's 2.1 ns +5.0%, and a
+    # transition, which the gate does not compare, has a path-deck row only
+    reads = found({GRID: {0: (2.0e-9, 2.0e-9)}, OFF: {0: (2.0e-9, 2.0e-9)}},
+                  {GRID: {0: (2.1e-9, 2.0e-9)}, OFF: {0: (2.0e-9, 2.0e-9)}})
+    rows = full_read.compare(reads, {0: Calculator({"access": 2.2e-9, "reset": 2.0e-9})})["rows"]
+    errors = {(row["figure"], row["point"]): row["error"]
+              for row in report.unseen_errors({"ports": {}, "fullread": {"rows": rows}})}
+    assert errors[("calculator against the whole macro, access", "5 ps, 6.89 fF")] == pytest.approx(10.0)
+    assert errors[("path deck against the whole macro, access", "5 ps, 6.89 fF")] == pytest.approx(5.0)
+    assert errors[("path deck against the whole macro, access", "20 ps, 18 fF")] == pytest.approx(0.0)
+    assert ("calculator against the whole macro, rise_transition", "5 ps, 6.89 fF") not in errors
+    assert len(errors) == 2 * (2 + 4)
 
 
 @pytest.mark.parametrize("worse_first", [True, False])

@@ -25,7 +25,7 @@ def test_each_bar_holds_the_count_of_its_csv_rows():
     rows = report.read_histograms(SAMPLE / report.HISTOGRAM_CSV)
     figure = report.histogram_figure(rows, "test")
     groups = report.histogram_groups(rows)
-    assert len(figure.axes) == len(groups) == 5
+    assert len(figure.axes) == len(groups) == 7
     for axes, (name, values) in zip(figure.axes, groups.items()):
         heights = [patch.get_height() for patch in axes.patches]
         assert heights == list(np.histogram(values, bins=report.BINS)[0]), name

@@ -151,3 +151,29 @@ def test_regenerated_latch_ignores_the_bitlines(setup, tmp_path):
 
     # forced while the latch is still open: the same drive reaches dout, so the check above can fail
     assert np.interp(release, before["time"], before["v(dout)"]) < 0.1 * VDD
+
+
+# the law's range: both ends fitted whatever the count, and a failure only below it
+
+def law_sweep(count, failed_dv=None):
+    reads = [sense_stage.SenseRead(4e-10 + index * 1e-11, 6.89e-15, True, 4.3e-9, dv, False, False,
+                                   20e-12 / np.sqrt(dv - 0.05) + 50e-12, 1e-9, 1e-10, 9e-10, 3e-10, "opposite")
+             for index, dv in enumerate(np.linspace(0.1, 0.5, count))]
+    if failed_dv is not None:
+        reads.insert(0, sense_stage.SenseRead(3e-10, 6.89e-15, False, 4.2e-9, failed_dv, history="opposite"))
+    return reads
+
+
+@pytest.mark.parametrize("count", [7, 8])
+def test_both_ends_of_the_sweep_are_fitted(count):
+    law, fitted, held, floor = sense_stage.fit_sense(law_sweep(count, failed_dv=0.09))
+    assert (law.dv_min, law.dv_max) == (0.1, 0.5)
+    assert {fitted[0].dv, fitted[-1].dv} == {0.1, 0.5} and all(0.1 < read.dv < 0.5 for read in held)
+    assert floor == 0.09 and law.b < floor
+
+
+def test_a_sweep_with_no_failure_has_no_floor():
+    law, _, _, floor = sense_stage.fit_sense(law_sweep(8))
+    assert floor is None and law.dv_min == 0.1
+    with pytest.raises(sense_stage.sense.FitError, match="outside the law's range"):
+        law.delay(0.099)

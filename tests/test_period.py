@@ -71,6 +71,13 @@ def test_search_that_never_passes_is_named():
 def test_phases_of_each_kind():
     assert period.phases_of("high", 912) == Phases(912e-12, period.RELAXED_LOW)
     assert period.phases_of("low", 2804) == Phases(period.RELAXED_HIGH, 2804e-12)
+
+
+def test_ss_holds_the_other_phase_past_its_access():
+    # ss access is 3.3 to 3.5 ns, past tt's relaxed low phase of 3 ns
+    assert period.phases_of("high", 1259, process="ss") == Phases(1259 * 1e-12, 5e-9)
+    assert period.phases_of("low", 3400, process="ss") == Phases(4e-9, 3400 * 1e-12)
+    assert period.method("ss")["relaxed_low"] == 5e-9 and period.method("ff") == period.method("tt")
     # 3731 ps at a quarter high: 933 ps high, 2798 ps low
     found = period.phases_of("period", 3731, 0.25)
     assert found.high == pytest.approx(933e-12) and found.low == pytest.approx(2798e-12)
@@ -211,7 +218,7 @@ def test_judge_fails_on_a_missing_vector():
 
 def record(tmp_path, **changes):
     refs = {0: (2.07e-9, 1.98e-9), 1: (2.34e-9, 1.96e-9)}
-    found = {"macro": MACRO, "corner": CORNER, "method": period.method(), "share": 0.25,
+    found = {"macro": MACRO, "corner": CORNER, "method": period.method("tt"), "share": 0.25,
              "references": {str(port): {"access": access, "reset": reset} for port, (access, reset) in refs.items()},
              "searches": [{"port": port, "kind": kind, "passing_ps": 1000 + 100 * port + 10 * index,
                            "failing_ps": 999 + 100 * port + 10 * index}
@@ -248,7 +255,7 @@ def test_record_garbled_fails(tmp_path):
 
 
 def test_record_of_another_method_fails(tmp_path):
-    path, refs = record(tmp_path, method={**period.method(), "stop_ps": 2})
+    path, refs = record(tmp_path, method={**period.method("tt"), "stop_ps": 2})
     with pytest.raises(RecordError, match="another stop_ps"):
         period.check_record(path, MACRO, CORNER, refs)
 

@@ -10,7 +10,7 @@ from edgeaccess import benches, cli, records, registry
 ROOT = Path(__file__).resolve().parents[1]
 
 SHAPE = {"run_record": ["setup"], "load_record": ["path", "setup", "result"], "record_jobs": ["setup", "record"],
-         "liberty_part": ["record", "setup"], "report_section": ["result"], "bench": ["setup"]}
+         "liberty_part": ["record", "setup", "result"], "report_section": ["result"], "bench": ["setup"]}
 
 
 @pytest.mark.parametrize("arc", registry.RECORD_ARCS, ids=lambda arc: arc.NAME)

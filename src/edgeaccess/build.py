@@ -95,9 +95,7 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     attributes = model.dout_limits(structure, header, model.port_models(result), result)
     constraints, checks, input_limits = [], [], []
     for arc, _, record in registry.found(setup, result):
-        part = arc.liberty_part(record, setup)
-        if part is None:
-            continue
+        part = arc.liberty_part(record, setup, result)
         result[arc.NAME] = part.summary
         constraints += part.constraints
         checks += part.clock_checks

@@ -30,6 +30,9 @@ INIT_RISE = 0.2e-9
 INIT_HIGH = 1.0e-9
 FIRST_MOVE = 3.0e-9
 SLOT = 0.3e-9
+# At ss a pin's charge takes longer to settle: with tt's slot csb1's rise moved 5.2% with the slow ramp, with
+# 0.6 ns 0.9% (port 1, 2026-12-21)
+SLOTS = {"ss": 0.6e-9}
 SLOTS_PER_RAMP = 6
 CLOCK_SLOT = 2.0e-9
 
@@ -86,11 +89,15 @@ def port_inputs(setup: Setup, port: int) -> list[str]:
     return names + [f"clk{port}"]
 
 
+def move_slot(process: str) -> float:
+    return SLOTS.get(process, SLOT)
+
+
 def port_moves(setup: Setup, port: int, ramp: float = RAMP) -> list[Move]:
     moves, moment = [], FIRST_MOVE
     for pin in port_inputs(setup, port):
         rest = 1 if pin.startswith("csb") else 0
-        slot = CLOCK_SLOT if pin.startswith("clk") else max(SLOT, SLOTS_PER_RAMP * ramp)
+        slot = CLOCK_SLOT if pin.startswith("clk") else max(move_slot(setup.corner.process), SLOTS_PER_RAMP * ramp)
         moves.append(Move(pin, rest, moment, moment + slot / 2, ramp))
         moment += slot
     return moves
@@ -177,8 +184,8 @@ def read_capacitance(wave: dict, deck: CapacitanceDeck, vdd: float) -> list[PinC
 
 # Record
 
-def method() -> dict:
-    return {"ramp": RAMP, "slow_ramp": SLOW_RAMP, "slot": SLOT, "slots_per_ramp": SLOTS_PER_RAMP,
+def method(process: str) -> dict:
+    return {"ramp": RAMP, "slow_ramp": SLOW_RAMP, "slot": move_slot(process), "slots_per_ramp": SLOTS_PER_RAMP,
             "clock_slot": CLOCK_SLOT, "first_move": FIRST_MOVE, "lead": LEAD, "init": [INIT_RISE, INIT_HIGH]}
 
 
@@ -208,7 +215,7 @@ def run_record(setup: Setup) -> Path:
     check = [{"pin": pin.pin, "rise_pct": relative(pin.rise, pins[pin.pin]["rise"]),
               "fall_pct": relative(pin.fall, pins[pin.pin]["fall"])} for pin in slow]
     record = {"generator": f"edgeaccess capacitance --macro {macro} --corner {corner}",
-              "macro": macro, "corner": corner, "method": method(), "pins": pins,
+              "macro": macro, "corner": corner, "method": method(setup.corner.process), "pins": pins,
               "slow_ramp_check": {"port": CHECK_PORT, "pins": check}}
     return flow.write_record(setup, folders.out_folder(macro, corner) / RECORD, record)
 
@@ -226,7 +233,7 @@ def check_record(path: Path, macro: str, corner: str, inputs: list[str]) -> dict
     positive capacitance."""
     record = records.read_record(path, macro, corner, {"method": "object", "pins": "object",
                                                        "slow_ramp_check": "object"}, NAME, CapacitanceError)
-    changed = records.method_changes(method(), record["method"])
+    changed = records.method_changes(method(Corner.parse(corner).process), record["method"])
     if changed:
         raise CapacitanceError(f"{path} was measured with another {', '.join(changed)}; "
                                "run edgeaccess capacitance again")
@@ -278,7 +285,7 @@ def liberty_attributes(pins: dict[str, dict[str, float]]) -> dict[str, dict[str,
     return {bus: {"capacitance": max(values.values()), **values} for bus, values in sorted(buses.items())}
 
 
-def liberty_part(record: dict, setup: Setup) -> records.LibertyPart:
+def liberty_part(record: dict, setup: Setup, result: dict) -> records.LibertyPart:
     summary = {"record": records.digest(record), "pins": record["pins"], "slow_ramp_check": record["slow_ramp_check"]}
     return records.LibertyPart(summary, pin_attributes=liberty_attributes(record["pins"]))
 

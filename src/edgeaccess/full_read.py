@@ -126,10 +126,11 @@ def check_record(path: Path, macro: str, corner: str) -> dict:
     return record
 
 
-def replayed_reads(macro: str, corner: str, record: dict, source: str) -> dict:
-    """The recorded reads, each run's key regenerated from the current code and kit; a stale run fails."""
+def replayed_reads(macro: str, corner: str, record: dict, source: str, strict: bool = True) -> dict:
+    """The recorded reads, each run's key regenerated from the current code and kit; a stale run fails. Not
+    strict, a stale run's recorded reads stand in, found by its name, and the refit's key check names it."""
     setup = flow.Setup(macro, folders.check_inputs(macro, corner),
-                       replay=records.Replay(record["runs"], source, strict=True))
+                       replay=records.Replay(record["runs"], source, strict=strict))
     found = reads(setup)
     unused = setup.replay.unused()
     if unused:
@@ -141,14 +142,33 @@ def record_jobs(setup: flow.Setup, record: dict) -> list:
     return [job for _, (job, _) in jobs(setup)]
 
 
-def liberty_part(record: dict, setup: flow.Setup) -> None:
-    """The whole-macro reads judge the path deck and the calculator and add nothing to the library."""
-    return None
+def liberty_part(record: dict, setup: flow.Setup, result: dict) -> records.LibertyPart:
+    """The whole-macro reads judge the path deck and the calculator and add nothing to the library. model.json
+    keeps the comparison, row by row, for the error report and the histograms; the fullread bench makes it again
+    from the committed record with every key checked."""
+    found = replayed_reads(setup.macro, setup.corner.name, record, RECORD, strict=False)
+    compared = compare(found, {port_model.port: port_model for port_model in model.port_models(result)})
+    return records.LibertyPart({"record": records.digest(record), "addresses": record["addresses"],
+                                "bit": record["bit"], "rows": compared["rows"]})
 
 
 def report_section(result: dict) -> list[str]:
-    """The whole-macro comparison is the fullread bench's and is reported in doc/readpath.md."""
-    return []
+    """The calculator and the path deck against the whole macro at each reference point."""
+    if not result.get(NAME):
+        return ["## Whole-macro reads", "", "No whole-macro record: `edgeaccess fullread` writes it.", ""]
+    summary = result[NAME]
+    lines = ["## Whole-macro reads", "",
+             f"The kit macro uncut against the calculator (bound {GATE_PCT:g}%) and against the path deck (bound "
+             f"{CUT_BOUND_PCT:g}%), both ports reading bit {summary['bit']} of words "
+             f"{' and '.join(map(str, summary['addresses']))}, from the committed record:", "",
+             "| port | slew (ps) | load (fF) | figure | whole macro (ps) | path deck (ps) | path deck | calculator (ps) "
+             "| calculator |", "|---|---:|---:|---|---:|---:|---:|---:|---:|"]
+    for row in summary["rows"]:
+        calculator = (f"{row['calculator'] * 1e12:.1f} | {row['calculator_pct']:+.1f}%" if "calculator" in row
+                      else "not gated | ")
+        lines.append(f"| {row['port']} | {row['slew'] * 1e12:g} | {row['load'] * 1e15:g} | {row['figure']} | "
+                     f"{row['full'] * 1e12:.1f} | {row['path'] * 1e12:.1f} | {row['path_pct']:+.1f}% | {calculator} |")
+    return lines + [""]
 
 
 # Comparison

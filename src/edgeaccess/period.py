@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import flow, folders, liberty, measure, read_path, records, runs
 from .flow import C_REF, Setup
+from .header import Corner
 from .liberty import ClockCheck
 from .model import port_models
 from .read_path import Clocking, PathStimulus, path_reads
@@ -66,6 +67,15 @@ class Phases:
 
     def label(self) -> str:
         return f"high {self.high * 1e12:.0f}ps low {self.low * 1e12:.0f}ps"
+
+
+# The relaxed phases by process. At ss access (3.3 to 3.5 ns) outlasts tt's 3-ns low phase, so no high pulse
+# passes; ss takes the high phase of its path deck and a low phase 1.5 ns past its access.
+RELAXED = {"ss": Phases(4e-9, 5e-9)}
+
+
+def relaxed(process: str) -> Phases:
+    return RELAXED.get(process, Phases(RELAXED_HIGH, RELAXED_LOW))
 
 
 def stored_words(setup: Setup) -> dict[str, list[int]]:
@@ -299,13 +309,13 @@ class Search:
         return sorted(value for value in points if lower <= value <= upper and value not in self.results)
 
 
-def phases_of(kind: str, value: int, share: float | None = None) -> Phases:
+def phases_of(kind: str, value: int, share: float | None = None, process: str = "tt") -> Phases:
     """The clock of one probe (`value` in ps): one phase moves with the other relaxed, or for the period both
     move, the high phase taking `share` of it."""
     if kind == "high":
-        return Phases(value * 1e-12, RELAXED_LOW)
+        return Phases(value * 1e-12, relaxed(process).low)
     if kind == "low":
-        return Phases(RELAXED_HIGH, value * 1e-12)
+        return Phases(relaxed(process).high, value * 1e-12)
     if kind == "period":
         if share is None or not 0 < share < 1:
             raise SearchError(f"the period search needs the high phase's share of the period, not {share}")
@@ -324,7 +334,7 @@ def run_searches(setup: Setup, searches: list[Search], refs: dict[int, tuple[flo
         wanted = {}
         for search in searches:
             for value in search.probes():
-                wanted[(search.kind, value)] = phases_of(search.kind, value, share)
+                wanted[(search.kind, value)] = phases_of(search.kind, value, share, setup.corner.process)
         if not wanted:
             return probes
         plan = sorted(wanted.items())
@@ -350,8 +360,8 @@ def run_searches(setup: Setup, searches: list[Search], refs: dict[int, tuple[flo
     return probes
 
 
-def method() -> dict:
-    return {"relaxed_high": RELAXED_HIGH, "relaxed_low": RELAXED_LOW, "slew": SLEW, "load": LOAD,
+def method(process: str) -> dict:
+    return {"relaxed_high": relaxed(process).high, "relaxed_low": relaxed(process).low, "slew": SLEW, "load": LOAD,
             "stop_ps": STOP_PS, "seed_window_ps": SEED_WINDOW_PS, "widen": WIDEN, "probes": PROBES,
             "floor_ps": FLOOR_PS, "value_band": [VALUE_LOW, VALUE_HIGH],
             "cycles": {str(port): [list(cycle) for cycle in cycles] for port, cycles in CYCLES.items()}}
@@ -373,7 +383,7 @@ def run_record(setup: Setup) -> Path:
     probes += run_searches(setup, periods, refs, share)
 
     record = {"generator": f"edgeaccess period --macro {macro} --corner {corner}",
-              "macro": macro, "corner": corner, "method": method(), "seeds_ps": first, "share": share,
+              "macro": macro, "corner": corner, "method": method(setup.corner.process), "seeds_ps": first, "share": share,
               "references": {str(port): {"access": access, "reset": reset} for port, (access, reset) in refs.items()},
               "searches": [{"port": search.port, "kind": search.kind, "passing_ps": search.passing(),
                             "failing_ps": search.failing()} for search in widths + periods],
@@ -399,7 +409,7 @@ def check_record(path: Path, macro: str, corner: str, refs: dict[int, tuple[floa
     for name in ("searches", "probes"):
         for index, entry in enumerate(record[name]):
             records.check_type(entry, "object", f"{path}: {name}[{index}]", RecordError)
-    changed = records.method_changes(method(), record["method"])
+    changed = records.method_changes(method(Corner.parse(corner).process), record["method"])
     if changed:
         raise RecordError(f"{path} was searched with another {', '.join(changed)}; run edgeaccess period again")
     for port, (access, reset) in refs.items():
@@ -454,13 +464,13 @@ def record_jobs(setup: Setup, record: dict) -> list[runs.Job]:
     for index, probe in enumerate(record["probes"]):
         value = records.check_type(probe.get("value_ps"), "whole number", f"{RECORD}: probes[{index}].value_ps",
                                    RecordError)
-        jobs.append(probe_job(setup, phases_of(probe.get("kind"), value, record["share"]))[0])
+        jobs.append(probe_job(setup, phases_of(probe.get("kind"), value, record["share"], setup.corner.process))[0])
     if not jobs:
         raise RecordError(f"{RECORD} holds no probe")
     return jobs
 
 
-def liberty_part(record: dict, setup: Setup) -> records.LibertyPart:
+def liberty_part(record: dict, setup: Setup, result: dict) -> records.LibertyPart:
     return records.LibertyPart({"record": records.digest(record), "searches": record["searches"]},
                                clock_checks=clock_checks(record))
 
@@ -499,7 +509,7 @@ def bench(setup: Setup) -> dict:
     records.require_fresh_keys(kit_setup, record_jobs(kit_setup, record), record, str(source), EVERY_RUN, NAME)
     search = next(entry for entry in record["searches"] if (entry["port"], entry["kind"]) == (0, "period"))
     values = [search["passing_ps"], search["failing_ps"]]
-    built = [probe_job(setup, phases_of("period", value, record["share"])) for value in values]
+    built = [probe_job(setup, phases_of("period", value, record["share"], setup.corner.process)) for value in values]
     vdd = setup.corner.vdd
 
     def read(index, _, wave):

@@ -185,6 +185,11 @@ def unseen_errors(result: dict) -> list[dict]:
     for row in result.get("constraints", {}).get("centre", []):
         add("setup and hold, flop slice against the path deck", row["port"],
             f"{row['bus']} {row['kind']} {row['edge']}", (row["slice"] - row["path"]) * 1e12, "ps")
+    for row in result.get("fullread", {}).get("rows", []):
+        point = f"{row['slew'] * 1e12:g} ps, {row['load'] * 1e15:g} fF"
+        if "calculator" in row:
+            add(f"calculator against the whole macro, {row['figure']}", row["port"], point, row["calculator_pct"], "%")
+        add(f"path deck against the whole macro, {row['figure']}", row["port"], point, row["path_pct"], "%")
     check = result.get("capacitance", {}).get("slow_ramp_check")
     for row in check["pins"] if check else []:
         for edge in ("rise", "fall"):

@@ -23,9 +23,12 @@ class SenseLaw:
     worst_pct: float
 
     def delay(self, dv):
+        # the law is stated on its fitted range only: below it the latch was seen to fail, or was not measured
         dv = np.asarray(dv, dtype=float)
-        if np.any(dv <= self.b):
-            raise FitError(f"dV at or below b = {self.b:.4g} does not resolve under this law")
+        outside = dv[(dv < self.dv_min) | (dv > self.dv_max) | ~np.isfinite(dv)]
+        if outside.size:
+            raise FitError(f"dV {outside.flat[0]:.4g} V is outside the law's range, {self.dv_min:.4g} to "
+                           f"{self.dv_max:.4g} V")
         return self.a / np.sqrt(dv - self.b) + self.c
 
     def as_dict(self) -> dict:
@@ -34,10 +37,12 @@ class SenseLaw:
 
 
 def fit(dv, delay, floor: float | None = None) -> SenseLaw:
-    """Least-squares fit of a/sqrt(dV-b)+c, relative error weighted.
+    """Least-squares fit of a/sqrt(dV-b)+c, relative error weighted, over the law's domain: the fitted points.
 
-    `floor` is the largest differential that did not resolve: b may not lie below it, because the latch is
-    known to fail there.
+    `floor` is the largest differential that did not resolve, and it must lie below every fitted point. It bounds
+    the domain, not b. A sense-stage read fails by latching the wrong value before the precharge, at a finite
+    differential, so b, where the law's delay grows without bound, is a fitted shape parameter that may lie below
+    it. Held at the floor, b bent the law away from the points next to it (design review, "The latch law's floor").
     """
     dv = np.asarray(dv, dtype=float)
     delay = np.asarray(delay, dtype=float)
@@ -52,13 +57,14 @@ def fit(dv, delay, floor: float | None = None) -> SenseLaw:
     order = np.argsort(dv)
     dv, delay = dv[order], delay[order]
 
+    if delay[0] <= delay[-1]:
+        raise FitError("the sense delays do not fall as dV grows, so the latch law does not describe them")
+
     upper = dv[0] * (1 - 1e-6)
-    lower = -np.inf if floor is None else floor
-    if lower >= upper:
+    if floor is not None and floor >= dv[0]:
         raise FitError(f"the floor {floor:.4g} V is not below the smallest fitted dV {dv[0]:.4g} V")
     scale = delay.max()
-    b0 = max(lower, 0.0) if lower > -np.inf else 0.0
-    b0 = min(b0, dv[0] * 0.5) if b0 < upper else (lower + upper) / 2
+    b0 = min(0.0, dv[0] * 0.5)
     start = np.array([(delay[0] - delay[-1]) / scale * np.sqrt(max(dv[0] - b0, 1e-9)) + 1e-3, b0, delay[-1] / scale * 0.5])
 
     def residual(params):
@@ -66,12 +72,19 @@ def fit(dv, delay, floor: float | None = None) -> SenseLaw:
         model = a / np.sqrt(np.maximum(dv - b, 1e-12)) + c
         return (model * scale - delay) / delay
 
-    bounds = ([0.0, lower if lower > -np.inf else -10.0 * dv[-1], -np.inf], [np.inf, upper, np.inf])
+    bounds = ([0.0, -10.0 * dv[-1], -np.inf], [np.inf, upper, np.inf])
+    start[0] = max(start[0], 1e-3)
     start[1] = np.clip(start[1], bounds[0][1] + 1e-12, bounds[1][1] - 1e-12)
     result = least_squares(residual, start, bounds=bounds, xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=20000)
     if not result.success:
         raise FitError(f"the sense fit did not converge: {result.message}")
     a, b, c = result.x
+    # a fit that rests on a bound of b is not determined by the points: a line, or a wall at the first point
+    for bound in (bounds[0][1], upper):
+        if abs(b - bound) <= 1e-9 * abs(bound):
+            raise FitError(f"b rests on its bound {bound:.4g} V, so the points do not determine the law")
+    if a <= 0:
+        raise FitError("the fitted law does not fall as dV grows")
     law = SenseLaw(a * scale, b, c * scale, float(dv[0]), float(dv[-1]), 0.0)
     worst = float(np.max(np.abs(law.delay(dv) - delay) / delay) * 100)
     return SenseLaw(law.a, law.b, law.c, law.dv_min, law.dv_max, worst)

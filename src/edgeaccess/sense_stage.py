@@ -319,8 +319,8 @@ def fine_delays(reads: list[SenseRead]) -> list[float]:
 def fit_sense(reads: list[SenseRead]) -> tuple[sense.SenseLaw, list[SenseRead], list[SenseRead], float | None]:
     """Fit on every other usable point of the sweep; the rest are held out.
 
-    The largest differential that failed to resolve is the floor of b. Points past the last failure only are
-    used, so a failure never sits inside the fitted range.
+    The largest differential that failed to resolve is the floor of the law's domain. Points past the last
+    failure only are used, so a failure never sits inside the fitted range.
     """
     unresolved = [read for read in reads if not read.resolved]
     floor = None

@@ -642,7 +642,7 @@ def record_jobs(setup: Setup, record: dict) -> list[runs.Job]:
     return jobs
 
 
-def liberty_part(record: dict, setup: Setup) -> records.LibertyPart:
+def liberty_part(record: dict, setup: Setup, result: dict) -> records.LibertyPart:
     """The setup and hold tables, and a max_transition on every input at the slowest slew that they measured, so
     that a slower edge is flagged instead of extrapolated."""
     constraints = liberty_constraints(record)

@@ -10,12 +10,15 @@ check points, and on `signoff/pending`.
 
 ## Deck timing by process
 
-The decks of tt serve ff. At ss two of them stop before the read is over, so their timing is chosen by process.
+The decks of tt serve ff. At ss two of them stop before the read is over, and the period probes and the
+capacitance runs need longer phases and slots, so their timing is chosen by process.
 
 | deck | tt and ff | ss | why ss differs |
 |---|---|---|---|
 | path deck clock (`read_path.PATH_CLOCKS`) | 5-ns period, 2-ns high phase, 5-ns measured low phase, 2.5 ns after the last edge | 9-ns period, 4-ns high phase, 8-ns measured low phase, 5 ns after the last edge | dout's reset took 3.1 to 3.2 ns after the rising edge |
 | sense stage (`sense_stage.STAGE_TIMINGS`) | history read ends at 2.6 ns, measured wordline at 5.1 ns, precharge at 7.4 ns, stop at 9.8 ns | history read as at tt, measured wordline at 7.1 ns, precharge at 11.6 ns, stop at 16.7 ns | dout takes more than 2.5 ns to return to 0 after the history read, the load-law points enable the latch 2.1 ns after the wordline, and dout falls for about 2.5 ns after the precharge |
+| period probes' relaxed phases (`period.RELAXED`) | 2-ns high phase while the low pulse moves, 3-ns low phase while the high pulse moves | 4 ns and 5 ns | access (3.3 to 3.5 ns) outlasts a 3-ns low phase, so no high pulse passed (up to 2,059 ps in the period search of 2026-12-21, 17:07) |
+| pin capacitance slot (`capacitance.SLOTS`) | 300 ps a move | 600 ps a move | with 300 ps csb1's rise moved +5.2% against the slow ramp, past the record's 5% |
 
 At ss the gap between the two reads of the sense stage and the measured read's precharge scale with the path
 deck's clock (9 ns against 5 ns). With tt's gap, dout had not fallen below 10% after a history read of the same

@@ -38,7 +38,7 @@ A port passes a probe only when every one of these holds:
 The write in cycle 3 and its read-back cover second-review case 2, where a write at a short clock must still land.
 
 Three searches run per clock. The high pulse moves with the low phase held at 3 ns, and the low pulse moves with
-the high phase held at 2 ns. The minimum period then moves both phases together, the high phase taking the share
+the high phase held at 2 ns (5 ns and 4 ns at ss, whose access of 3.3 to 3.5 ns outlasts a 3-ns low phase). The minimum period then moves both phases together, the high phase taking the share
 that the two pulse widths give it (the larger of the two ports for each), so that a clock at the written period
 has both phases near their own minimum. The pulse-width searches seed their first bracket (200 ps each side)
 from the path read at 5 ps and 6.89 fF, the bitline's return to half supply after the rising edge for the high
@@ -60,7 +60,9 @@ The Liberty takes the largest bit of each bus. `rise_capacitance` and `fall_capa
 `capacitance` is the larger of them.
 
 Port 1 is measured again with 200-ps ramps and longer slots. A pin whose figure moves by more than 5% there has a
-charge that does not settle in its window, and the record is refused.
+charge that does not settle in its window, and the record is refused. At ss that happened with 300-ps slots
+(csb1's rise moved +5.2%), so ss gives each move 600 ps, and a run of port 1 with 600-ps slots moved csb1 to 0.9%
+of its slow-ramp figure (`capacitance.SLOTS`, 2026-12-21).
 
 The same charge-over-swing method is proved on a three-state pin with its driver off, `Z` of
 `sky130_fd_sc_hd__ebufn_1` with `TE_B` high, because the macros have none. `tests/test_three_state.py` compares it

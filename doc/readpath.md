@@ -67,6 +67,35 @@ deck's closely enough to carry the load axis: at 6.89 fF its 10-90% rise was 999
 1209 ps in a one-port build of the same day. The latch law and the stage's load laws are fitted and checked
 at points they never saw (`errors.md`, bench `laws`), but no table at tt rests on them.
 
+## The latch law
+
+The sense law t = a/sqrt(dV - b) + c is fitted to the sense-stage sweep by least squares on the relative error,
+using every other point that resolves after both histories, and the rest are held out. A read fails when `dout`
+holds the wrong value just before the precharge. Early in the sweep the latch still holds the last read: at ss
+port 0, 0.40 ns after the wordline, dV at EN is -0.042 V, and at 0.45 ns it is +0.091 V and the latch still
+decides the wrong way. The largest failing dV is the floor of the law's range, which runs from the smallest to
+the largest fitted point. The law refuses any dV outside that range, and every check compares it only inside.
+
+The plan held b at the floor. A single law of this shape cannot follow both the steep end near the floor and
+the slow fall at large dV, and with b held there it bent away from the points inside its range. In refits of the
+committed runs (2026-12-21) the worst fit errors were 5.1% and 4.0% at tt and 10.9% and 12.1% at ss, where the
+held-out points at the largest dV missed by 5.5% and 5.8%. b is therefore fitted freely below the range, and the
+worst fit errors fall to 1.8% and 2.6% at tt and 2.7% and 3.0% at ss. A sweep whose delays do not fall with dV,
+or whose fit puts b on a bound (a straight line, or a wall at the first point), is refused.
+
+The price is paid below the range, where the law is not used. Between the floor and the smallest fitted point
+the latch slows steeply, as the runs of `tests/cases/latch_gap.csv` show (ss, after the opposite data):
+
+| port | dV (V) | EN to dout (ps) | free law (ps) | law with b at the floor (ps) |
+|---|---:|---:|---:|---:|
+| 0 | 0.0955 | fails | | |
+| 0 | 0.1000 | 235.5 | 205.3 | 278.8 |
+| 0 | 0.1045 | 210.8 | 198.8 | 241.5 |
+| 0 | 0.1089 (smallest fitted) | 197.8 | 193.2 | 219.4 |
+
+So the smallest fitted dV is no margin: a read 9 mV below it is 19% slower than the read at its end, and
+13 mV below it fails. Port 1 behaves the same way (258 ps at 0.0989 V against 204 ps at 0.1074 V).
+
 ## Access against the shipped Liberty
 
 The kit's shipped Liberty states 0.339 to 0.484 ns for access and 2 to 16 ps for its transitions. Over its grid

@@ -22,7 +22,7 @@ dout crosses 50% before or after s_en by load on the path deck.
 
 | law | parameters | fitted range | worst fit error | held-out misses |
 |---|---|---|---|---|
-| sense | a 16.67 ps·V^0.5, b 0.0973 V, c 56.96 ps | 0.132 to 0.568 V | 5.12% | 0 |
+| sense | a 32.73 ps·V^0.5, b 0.0334 V, c 33.88 ps | 0.132 to 0.568 V | 1.75% | 0 |
 | load, access | per interval (ps): 278.6h-276.9, 267.8h-271.5, 268.3h-271.9, 282.6h-282.6, 294.1h-294.1, 258.9h-250.1, 224.1h-197.9, 193.7h-137.2, 175.2h-81.6 | 1.72 to 27.56 fF | one line: 4.06% held out | 0 |
 | load, rise_transition | per interval (ps): -84.0h+298.7, -3003.4h+1758.4, 311.5h-313.4, 319.1h-319.1, 857.6h-857.6, 1.8h+212.1, 1.9h+212.0, 100.0h+15.8, 20.3h+254.9 | 1.72 to 27.56 fF | one line: 29.83% held out | 2 |
 | load, reset | per interval (ps): 167.8h-153.9, 150.0h-145.0, 142.2h-140.1, 133.7h-133.7, 125.6h-125.6, 119.8h-118.3, 113.6h-109.1, 105.8h-93.5, 99.4h-74.4 | 1.72 to 27.56 fF | one line: 1.35% held out | 0 |
@@ -48,15 +48,15 @@ Read failures of the sweep, which give no fit point:
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|
-| sense, dV 0.164 V | 122.23 | 121.64 | -0.48% |
-| sense, dV 0.219 V | 108.45 | 104.69 | -3.47% |
-| sense, dV 0.269 V | 101.13 | 97.21 | -3.88% |
-| sense, dV 0.315 V | 96.06 | 92.68 | -3.52% |
-| sense, dV 0.359 V | 92.07 | 89.52 | -2.76% |
-| sense, dV 0.403 V | 88.70 | 87.13 | -1.77% |
-| sense, dV 0.445 V | 85.68 | 85.23 | -0.53% |
-| sense, dV 0.487 V | 82.88 | 83.67 | +0.95% |
-| sense, dV 0.528 V | 80.20 | 82.36 | +2.70% |
+| sense, dV 0.164 V | 122.23 | 124.53 | +1.88% |
+| sense, dV 0.219 V | 108.45 | 109.78 | +1.22% |
+| sense, dV 0.269 V | 101.13 | 101.32 | +0.19% |
+| sense, dV 0.315 V | 96.06 | 95.54 | -0.54% |
+| sense, dV 0.359 V | 92.07 | 91.19 | -0.95% |
+| sense, dV 0.403 V | 88.70 | 87.73 | -1.09% |
+| sense, dV 0.445 V | 85.68 | 84.88 | -0.94% |
+| sense, dV 0.487 V | 82.88 | 82.48 | -0.49% |
+| sense, dV 0.528 V | 80.20 | 80.41 | +0.27% |
 | access, 2.58 fF | 713.93 | 713.26 | -0.09% |
 | access, 3.88 fF | 764.87 | 764.82 | -0.01% |
 | access, 4.74 fF | 798.26 | 798.32 | +0.01% |
@@ -100,7 +100,7 @@ dout crosses 50% before or after s_en by load on the path deck.
 
 | law | parameters | fitted range | worst fit error | held-out misses |
 |---|---|---|---|---|
-| sense | a 20.11 ps·V^0.5, b 0.0851 V, c 52.02 ps | 0.119 to 0.592 V | 4.02% | 0 |
+| sense | a 26.57 ps·V^0.5, b 0.0636 V, c 42.32 ps | 0.119 to 0.592 V | 2.55% | 0 |
 | load, access | per interval (ps): 308.0h-315.7, 323.3h-323.3, 234.3h-234.3, 188.8h-143.3, 95.2h+137.6 | 1.72 to 27.56 fF | one line: 3.86% held out | 0 |
 | load, rise_transition | per interval (ps): -86.3h+78.1, -69.8h+69.8, -11.2h+11.2, 5.6h-22.3, 15.0h-50.7 | 1.72 to 27.56 fF | one line: 2.31% held out | 0 |
 | load, reset | per interval (ps): 169.0h-154.9, 140.8h-140.8, 118.7h-118.7, 106.1h-93.4, 99.1h-72.4 | 1.72 to 27.56 fF | one line: 1.15% held out | 0 |
@@ -133,18 +133,18 @@ Read failures of the sweep, which give no fit point:
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|
-| sense, dV 0.149 V | 128.56 | 131.33 | +2.15% |
-| sense, dV 0.203 V | 111.87 | 110.69 | -1.05% |
-| sense, dV 0.249 V | 103.99 | 101.76 | -2.14% |
-| sense, dV 0.290 V | 98.83 | 96.43 | -2.43% |
-| sense, dV 0.329 V | 94.94 | 92.73 | -2.33% |
-| sense, dV 0.367 V | 91.77 | 89.93 | -2.00% |
-| sense, dV 0.403 V | 89.04 | 87.69 | -1.51% |
-| sense, dV 0.439 V | 86.59 | 85.85 | -0.86% |
-| sense, dV 0.474 V | 84.36 | 84.28 | -0.09% |
-| sense, dV 0.508 V | 82.23 | 82.94 | +0.85% |
-| sense, dV 0.542 V | 80.19 | 81.77 | +1.96% |
-| sense, dV 0.576 V | 78.18 | 80.74 | +3.28% |
+| sense, dV 0.149 V | 128.56 | 133.03 | +3.48% |
+| sense, dV 0.203 V | 111.87 | 113.59 | +1.53% |
+| sense, dV 0.249 V | 103.99 | 104.09 | +0.10% |
+| sense, dV 0.290 V | 98.83 | 98.13 | -0.71% |
+| sense, dV 0.329 V | 94.94 | 93.87 | -1.12% |
+| sense, dV 0.367 V | 91.77 | 90.59 | -1.29% |
+| sense, dV 0.403 V | 89.04 | 87.93 | -1.25% |
+| sense, dV 0.439 V | 86.59 | 85.70 | -1.03% |
+| sense, dV 0.474 V | 84.36 | 83.80 | -0.66% |
+| sense, dV 0.508 V | 82.23 | 82.16 | -0.09% |
+| sense, dV 0.542 V | 80.19 | 80.72 | +0.66% |
+| sense, dV 0.576 V | 78.18 | 79.45 | +1.63% |
 | access, 2.58 fF | 1197.10 | 1196.95 | -0.01% |
 | access, 5.17 fF | 1315.20 | 1316.27 | +0.08% |
 | access, 10.33 fF | 1524.93 | 1514.25 | -0.70% |
@@ -275,4 +275,27 @@ Charge over swing on the path deck with 50-ps ramps, the largest bit of each bus
 | wmask0 | 4 | 4.679 | 4.590 | 4.679 | 6.890 |
 
 Port 1 again with 200-ps ramps: the worst pin is csb1, +3.87% on its rise and +2.74% on its fall.
+
+## Whole-macro reads
+
+The kit macro uncut against the calculator (bound 10%) and against the path deck (bound 5%), both ports reading bit 21 of words 121 and 201, from the committed record:
+
+| port | slew (ps) | load (fF) | figure | whole macro (ps) | path deck (ps) | path deck | calculator (ps) | calculator |
+|---|---:|---:|---|---:|---:|---:|---:|---:|
+| 0 | 5 | 6.89 | access | 2070.2 | 2073.3 | +0.1% | 2073.7 | +0.2% |
+| 0 | 5 | 6.89 | reset | 1936.1 | 1984.3 | +2.5% | 1984.8 | +2.5% |
+| 0 | 5 | 6.89 | rise_transition | 1312.5 | 1283.9 | -2.2% | not gated |  |
+| 0 | 5 | 6.89 | fall_transition | 365.1 | 349.9 | -4.2% | not gated |  |
+| 1 | 5 | 6.89 | access | 2353.0 | 2343.1 | -0.4% | 2343.5 | -0.4% |
+| 1 | 5 | 6.89 | reset | 1821.8 | 1960.7 | +7.6% | 1961.2 | +7.7% |
+| 1 | 5 | 6.89 | rise_transition | 1200.0 | 1185.4 | -1.2% | not gated |  |
+| 1 | 5 | 6.89 | fall_transition | 362.0 | 358.7 | -0.9% | not gated |  |
+| 0 | 20 | 18 | access | 2457.3 | 2462.7 | +0.2% | 2475.6 | +0.7% |
+| 0 | 20 | 18 | reset | 2115.8 | 2153.6 | +1.8% | 2154.0 | +1.8% |
+| 0 | 20 | 18 | rise_transition | 1314.2 | 1286.8 | -2.1% | not gated |  |
+| 0 | 20 | 18 | fall_transition | 621.8 | 612.2 | -1.5% | not gated |  |
+| 1 | 20 | 18 | access | 2861.0 | 2845.9 | -0.5% | 2760.0 | -3.5% |
+| 1 | 20 | 18 | reset | 2003.4 | 2135.5 | +6.6% | 2135.7 | +6.6% |
+| 1 | 20 | 18 | rise_transition | 1196.5 | 1182.9 | -1.1% | not gated |  |
+| 1 | 20 | 18 | fall_transition | 620.5 | 607.4 | -2.1% | not gated |  |
 
