@@ -46,7 +46,7 @@ ngspice decks built from the kit's subcircuits, at tt and 1.8 V unless a row nam
        committed whole-macro reads of both ports (spec row ``fullread_worst_pct``, 7.7% at tt against 10%), and
        ``doc/readpath.md`` ("Against the whole macro") sets the path deck beside them at the same address.
        Access and both transitions agree within 4.2%. The reset misses by up to 7.6% because the cut drops the
-       other bits' selected columns (pending row ``plan:fullread:cut-reset``).
+       other bits' selected columns (pending row ``plan:fullread:tt_025C_1v80/cut``).
    * - O3
      - high
      - With the stages split at ``dint_bar`` 50%, the laws depend on each other. ``dint_bar`` to ``dout`` is
@@ -412,7 +412,7 @@ one small deck of its own (the kit's ``openram_dff`` alone at tt, output unloade
        whole-path gate sees it (7.7%).
      - Take the reset tables from a deck that keeps the cells of all selected columns (about 700 CPU s a point).
      - Not fixed. The ``fullread`` bench holds the reset within 10% (``fullread_worst_pct``), and pending row
-       ``plan:fullread:cut-reset`` states the error and its direction.
+       ``plan:fullread:tt_025C_1v80/cut`` states the error and its direction.
    * - R3-O2
      - high
      - The flop slice leaves the flop outputs unloaded, and the bound of ``constraint_worst_ps`` (4.25 ps) is the

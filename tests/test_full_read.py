@@ -230,18 +230,19 @@ def test_a_missing_or_unreadable_record_fails(tmp_path):
         full_read.check_record(tmp_path / "fullread.json", MACRO, CORNER)
 
 
-def test_a_cut_miss_stands_on_the_pending_list_with_its_figure():
-    record = full_read.check_record(RECORD, MACRO, CORNER)
-    found_reads = full_read.replayed_reads(MACRO, CORNER, record, str(RECORD))
-    result = records.load_result(ROOT / "results" / MACRO / CORNER / "model.json", MACRO, CORNER)
-    figures = full_read.compare(found_reads, {model.port: model for model in model.port_models(result)})
+@pytest.mark.parametrize("source", sorted((ROOT / "results" / MACRO).glob("*/fullread.json")),
+                         ids=lambda path: path.parent.name)
+def test_a_cut_miss_stands_on_the_pending_list_with_its_figure(source):
+    corner = source.parent.name
+    rows = records.load_result(source.with_name("model.json"), MACRO, corner)["fullread"]["rows"]
+    misses = [row for row in rows if row["cut_miss"]]
     pending = (ROOT / "signoff" / "pending").read_text().splitlines()
-    listed = [line for line in pending if line.startswith("plan:fullread")]
-    if figures["fullread_path_misses"]:
+    listed = [line for line in pending if line.startswith(f"plan:fullread:{corner}/cut ")]
+    if misses:
         [row] = listed
-        assert row.startswith("plan:fullread:cut-reset ")
-        assert f"+{figures['fullread_path_worst_pct']:.1f}%" in row
-        assert {item["figure"] for item in figures["rows"] if item["cut_miss"]} == {"reset"}
+        worst = max(misses, key=lambda miss: abs(miss["path_pct"]))
+        assert f"{worst['path_pct']:+.1f}%" in row
+        assert all(miss["figure"] in row for miss in misses)
     else:
         assert not listed, "the pending list holds a cut miss that no longer misses"
 

@@ -97,6 +97,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__ff_025C_1v80) {
         bus (din0) {
             bus_type : data;
             direction : input;
+            capacitance : 0.00482439;
+            rise_capacitance : 0.00482439;
+            fall_capacitance : 0.00476514;
             memory_write () {
                 address : addr0;
                 clocked_on : clk0;
@@ -132,20 +135,55 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__ff_025C_1v80) {
         bus (addr0) {
             bus_type : addr;
             direction : input;
+            capacitance : 0.00482532;
+            rise_capacitance : 0.00482532;
+            fall_capacitance : 0.00476517;
         }
         bus (wmask0) {
             bus_type : wmask;
             direction : input;
+            capacitance : 0.00482591;
+            rise_capacitance : 0.00482591;
+            fall_capacitance : 0.00476518;
         }
         pin (csb0) {
             direction : input;
+            capacitance : 0.00480972;
+            rise_capacitance : 0.00472528;
+            fall_capacitance : 0.00480972;
         }
         pin (web0) {
             direction : input;
+            capacitance : 0.00482557;
+            rise_capacitance : 0.00482557;
+            fall_capacitance : 0.00476517;
         }
         pin (clk0) {
             direction : input;
             clock : true;
+            capacitance : 0.00192089;
+            rise_capacitance : 0.00190264;
+            fall_capacitance : 0.00192089;
+            timing () {
+                related_pin : "clk0";
+                timing_type : min_pulse_width;
+                rise_constraint (scalar) {
+                    values ("0.781");
+                }
+                fall_constraint (scalar) {
+                    values ("2.389");
+                }
+            }
+            timing () {
+                related_pin : "clk0";
+                timing_type : minimum_period;
+                rise_constraint (scalar) {
+                    values ("3.286");
+                }
+                fall_constraint (scalar) {
+                    values ("3.286");
+                }
+            }
         }
         bus (dout1) {
             bus_type : data;
@@ -177,13 +215,42 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__ff_025C_1v80) {
         bus (addr1) {
             bus_type : addr;
             direction : input;
+            capacitance : 0.00481937;
+            rise_capacitance : 0.00481937;
+            fall_capacitance : 0.00476498;
         }
         pin (csb1) {
             direction : input;
+            capacitance : 0.00480359;
+            rise_capacitance : 0.00472553;
+            fall_capacitance : 0.00480359;
         }
         pin (clk1) {
             direction : input;
             clock : true;
+            capacitance : 0.00192088;
+            rise_capacitance : 0.00190264;
+            fall_capacitance : 0.00192088;
+            timing () {
+                related_pin : "clk1";
+                timing_type : min_pulse_width;
+                rise_constraint (scalar) {
+                    values ("0.781");
+                }
+                fall_constraint (scalar) {
+                    values ("2.511");
+                }
+            }
+            timing () {
+                related_pin : "clk1";
+                timing_type : minimum_period;
+                rise_constraint (scalar) {
+                    values ("3.286");
+                }
+                fall_constraint (scalar) {
+                    values ("3.286");
+                }
+            }
         }
     }
 }

@@ -97,6 +97,9 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__ss_025C_1v80) {
         bus (din0) {
             bus_type : data;
             direction : input;
+            capacitance : 0.00456969;
+            rise_capacitance : 0.00456221;
+            fall_capacitance : 0.00456969;
             memory_write () {
                 address : addr0;
                 clocked_on : clk0;
@@ -132,20 +135,35 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__ss_025C_1v80) {
         bus (addr0) {
             bus_type : addr;
             direction : input;
+            capacitance : 0.00456969;
+            rise_capacitance : 0.00456304;
+            fall_capacitance : 0.00456969;
         }
         bus (wmask0) {
             bus_type : wmask;
             direction : input;
+            capacitance : 0.00456969;
+            rise_capacitance : 0.00456356;
+            fall_capacitance : 0.00456969;
         }
         pin (csb0) {
             direction : input;
+            capacitance : 0.00460149;
+            rise_capacitance : 0.00453953;
+            fall_capacitance : 0.00460149;
         }
         pin (web0) {
             direction : input;
+            capacitance : 0.00456969;
+            rise_capacitance : 0.0045632;
+            fall_capacitance : 0.00456969;
         }
         pin (clk0) {
             direction : input;
             clock : true;
+            capacitance : 0.00175707;
+            rise_capacitance : 0.00174947;
+            fall_capacitance : 0.00175707;
         }
         bus (dout1) {
             bus_type : data;
@@ -177,13 +195,22 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__ss_025C_1v80) {
         bus (addr1) {
             bus_type : addr;
             direction : input;
+            capacitance : 0.00456969;
+            rise_capacitance : 0.00456312;
+            fall_capacitance : 0.00456969;
         }
         pin (csb1) {
             direction : input;
+            capacitance : 0.00459351;
+            rise_capacitance : 0.00453942;
+            fall_capacitance : 0.00459351;
         }
         pin (clk1) {
             direction : input;
             clock : true;
+            capacitance : 0.00175707;
+            rise_capacitance : 0.00174947;
+            fall_capacitance : 0.00175707;
         }
     }
 }

@@ -137,6 +137,10 @@ point, and draw them by kind into `histograms.png`. tt's, from the refit of its 
 
 ![Errors at unseen points at tt](results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/histograms.png)
 
+The sense law is fitted on its own range of dV, from the smallest to the largest fitted point, and refuses any dV
+outside it. The largest dV that failed only bounds that range, because just above it the latch slows more steeply
+than one law can follow over the whole sweep ("The latch law" in the read-path notes).
+
 At tt `dout` passes 50% before `s_en` fires, so the latch law sets no table there. The stage's rise does not
 follow the path deck's closely enough to carry it over load, which is why the tables take the load axis from
 the path deck itself.

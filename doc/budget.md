@@ -45,14 +45,19 @@ of 2.355. In the CI of d57f2fe, at a speed of 2.403, ff took 278 CPU s and ss 43
 cycles, and keys and refit of all three corners 94. That is about 116 and 179 CPU s at the fast kind's prices,
 and with keys and refit each further corner stays within the 200 that the plan leaves it.
 
+A corner's records add to its keys and refit, because the key check builds every record's decks again and the
+refit replays the whole-macro reads for the report. On this machine on 2026-12-21, beside builds on the other
+cores, `keys` and `refit` took 16 and 25 CPU s at tt with every record and 12 and 17 at ff with its clock checks
+and capacitances, about 17 and 12 at the fast kind's prices, so each corner is priced at 30.
+
 Speed yardstick: 105 CPU s, the fresh sample's first path read.
 
 | item | measured as | runs | CPU s each | CPU s |
 |---|---|---:|---:|---:|
 | set-up and tests | `step tests` |  |  | 450 |
 | keys and refit of tt | `step keys and refit` |  |  | 30 |
-| keys and refit of ff | `step keys and refit` |  |  | 15 |
-| keys and refit of ss | `step keys and refit` |  |  | 15 |
+| keys and refit of ff | `step keys and refit` |  |  | 30 |
+| keys and refit of ss | `step keys and refit` |  |  | 30 |
 | fresh sample at tt, path reads | `step fresh tt_025C_1v80` | 3 | 110 | 330 |
 | fresh sample at tt, sense points | `step fresh tt_025C_1v80` | 6 | 16 | 96 |
 | fresh sample at tt, netlist and decks | `step fresh tt_025C_1v80` |  |  | 15 |
@@ -87,7 +92,7 @@ Speed yardstick: 105 CPU s, the fresh sample's first path read.
 | fault 2, `readpath` bench, its runs from the cache | `fault bench readpath tt_025C_1v80` |  |  | 15 |
 | fault 3, `capacitance` bench, its run from the cache | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
 | fault 4, `sense` bench, its runs from the cache | `fault bench sense tt_025C_1v80` |  |  | 15 |
-| total | | | | 3,500 |
+| total | | | | 3,530 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,

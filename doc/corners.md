@@ -75,21 +75,33 @@ and rising edge.
 | | 1 | 3505 | 1368 | 3104 | 667 | +519.1% | |
 
 At every built corner the access arcs are left out of the written Liberty, because their tables miss the kit's by far
-more than 25%, and the reset arcs have no kit reference. The records made apart from the build (setup and hold,
-clock checks, pin capacitances, whole-macro reads) are made at tt only.
+more than 25%, and the reset arcs have no kit reference.
 
-The check points recorded on 2026-12-21 show misses at both corners, so neither joins signoff's corners yet:
+The records made apart from the build, at each corner where they are made:
+
+| corner | min_period clk0 / clk1 (ps) | high / low pulse (ps) | largest input capacitance (fF) | whole macro, calculator's worst | made by |
+|---|---:|---:|---:|---:|---|
+| tt_025C_1v80 | 3813 / 3874 | 944 / 2746 and 2875 | 4.68 (`wmask0`) | +7.7% (port 1 reset) | the committed tt sample |
+| ff_025C_1v80 | 3286 / 3286 | 781 / 2389 and 2511 | 4.83 (`web0`, `wmask0`) | +5.7% (port 1 reset) | `edgeaccess period`, `capacitance` and `fullread` at ff, 2026-12-21 |
+| ss_025C_1v80 | not made | not made | 4.60 (`csb0`) | not made | `edgeaccess capacitance` at ss, 2026-12-21, with 600-ps slots |
+
+The setup and hold searches are made at tt only so far. At ss the period search with ss's relaxed phases found no
+passing high pulse up to 1,459 ps in its first round and was stopped to free the cores, and the whole-macro reads
+take about an hour of CPU each there, so neither record is committed yet.
+
+The check points recorded on 2026-12-21 (readpath, laws, sense and stage, and at both corners capacitance, and at ff
+period) hold at ss and show two misses at ff, so neither corner joins signoff's corners yet: ff for these misses,
+ss for its missing records.
 
 | corner | bench | point | ngspice | calculator | error |
 |---|---|---|---:|---:|---:|
 | ff_025C_1v80 | `readpath` | port 0 rise transition at 25 ps, 20 fF | 977 ps | 1033 ps | +5.7% |
 | ff_025C_1v80 | `laws` | port 1 sense law at dV 0.170 V | 102.4 ps | 108.4 ps | +5.9% |
-| ss_025C_1v80 | `laws` | port 0 sense law at dV 0.562 V | 94.2 ps | 99.4 ps | +5.5% |
-| ss_025C_1v80 | `laws` | port 1 sense law at dV 0.612 V | 92.0 ps | 97.4 ps | +5.8% |
 
-At ss the sense law a/sqrt(dV - b) + c does not follow the latch over the whole fitted range. Its held-out errors
-run from +3.0% at 0.125 V through -4.9% at 0.230 V to +5.5% at 0.562 V on port 0, so the law's shape, not its
-fit, misses there. The readpath, sense and stage benches hold at ss.
+With b held at the floor the ss sense law missed its held-out points at the largest dV by +5.5% and +5.8%. Fitted
+freely below its range ("The latch law" in the read-path notes) it is within 2.2% at the four ss check points. At ff
+port 1 the sweep has one fitted point below 0.21 V, where the delay falls from 151 to 93 ps, and port 0's sweep
+starts at dV 0.279 V with no failing point, so the ff sweep needs earlier and finer enables.
 
 Port 0's rise transition at ff is not monotonic in load. After the opposite data it is 981 ps at 1.72 fF, 623 ps
 at 6.89 fF and 979 ps at 20.67 fF, because dout first rises slowly before the sense enable and the latch then

@@ -178,6 +178,6 @@ So the reset depends on the cells on the other bits' bitlines that the column mu
 amplifiers during the read, and the shift scales with the number of cells kept there. The columns that the mux
 leaves unselected do not matter. Keeping those cells would make every path read about 3.2 times as expensive,
 which the two-core CI budget cannot take, so the path deck is unchanged. The miss stands on
-`signoff/pending` (`plan:fullread:cut-reset`). The written reset tables are therefore pessimistic by up to
+`signoff/pending` (`plan:fullread:tt_025C_1v80/cut`). The written reset tables are therefore pessimistic by up to
 7.7% on port 1. The `fullread` bench prints the calculator's worst difference against the whole macro
 (`fullread_worst_pct`, 7.7% here, bound 10%).

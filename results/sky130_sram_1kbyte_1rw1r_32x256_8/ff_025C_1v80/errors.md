@@ -163,9 +163,55 @@ No constraint record: `edgeaccess constraints` writes it, and the library has no
 
 ## Clock checks
 
-No period record: `edgeaccess period` writes it.
+Each a pass with the run 1 ps shorter failing, against the shipped Liberty (reported, not gated):
+
+| clock | check | passes (ps) | fails (ps) | shipped (ps) |
+|---|---|---:|---:|---:|
+| clk0 | high pulse | 781 | 780 | 53.5 |
+| clk1 | high pulse | 781 | 780 | 53.5 |
+| clk0 | low pulse | 2389 | 2388 | 53.5 |
+| clk1 | low pulse | 2511 | 2510 | 53.5 |
+| clk0 | period | 3286 | 3285 | 107.0 |
+| clk1 | period | 3286 | 3285 | 107.0 |
 
 ## Input capacitance
 
-No capacitance record: `edgeaccess capacitance` writes it.
+Charge over swing on the path deck with 50-ps ramps, the largest bit of each bus, against the shipped Liberty (reported, not gated):
+
+| pin | bits | rise (fF) | fall (fF) | written capacitance (fF) | shipped (fF) |
+|---|---:|---:|---:|---:|---:|
+| addr0 | 8 | 4.825 | 4.765 | 4.825 | 6.890 |
+| addr1 | 8 | 4.819 | 4.765 | 4.819 | 6.890 |
+| clk0 | 1 | 1.903 | 1.921 | 1.921 | 6.890 |
+| clk1 | 1 | 1.903 | 1.921 | 1.921 | 6.890 |
+| csb0 | 1 | 4.725 | 4.810 | 4.810 | 6.890 |
+| csb1 | 1 | 4.726 | 4.804 | 4.804 | 6.890 |
+| din0 | 32 | 4.824 | 4.765 | 4.824 | 6.890 |
+| web0 | 1 | 4.826 | 4.765 | 4.826 | 6.890 |
+| wmask0 | 4 | 4.826 | 4.765 | 4.826 | 6.890 |
+
+Port 1 again with 200-ps ramps: the worst pin is csb1, +3.06% on its rise and +1.87% on its fall.
+
+## Whole-macro reads
+
+The kit macro uncut against the calculator (bound 10%) and against the path deck (bound 5%), both ports reading bit 21 of words 121 and 201, from the committed record:
+
+| port | slew (ps) | load (fF) | figure | whole macro (ps) | path deck (ps) | path deck | calculator (ps) | calculator |
+|---|---:|---:|---|---:|---:|---:|---:|---:|
+| 0 | 5 | 6.89 | access | 1593.9 | 1604.0 | +0.6% | 1604.2 | +0.6% |
+| 0 | 5 | 6.89 | reset | 1455.8 | 1484.9 | +2.0% | 1485.3 | +2.0% |
+| 0 | 5 | 6.89 | rise_transition | 622.6 | 623.0 | +0.1% | not gated |  |
+| 0 | 5 | 6.89 | fall_transition | 239.2 | 240.0 | +0.3% | not gated |  |
+| 1 | 5 | 6.89 | access | 1833.4 | 1828.3 | -0.3% | 1828.7 | -0.3% |
+| 1 | 5 | 6.89 | reset | 1383.2 | 1461.2 | +5.6% | 1461.5 | +5.7% |
+| 1 | 5 | 6.89 | rise_transition | 893.1 | 895.4 | +0.3% | not gated |  |
+| 1 | 5 | 6.89 | fall_transition | 231.3 | 242.1 | +4.7% | not gated |  |
+| 0 | 20 | 18 | access | 1819.5 | 1828.7 | +0.5% | 1827.1 | +0.4% |
+| 0 | 20 | 18 | reset | 1573.3 | 1602.3 | +1.8% | 1601.9 | +1.8% |
+| 0 | 20 | 18 | rise_transition | 986.4 | 970.0 | -1.7% | not gated |  |
+| 0 | 20 | 18 | fall_transition | 415.3 | 408.1 | -1.7% | not gated |  |
+| 1 | 20 | 18 | access | 2052.6 | 2045.9 | -0.3% | 2046.7 | -0.3% |
+| 1 | 20 | 18 | reset | 1499.2 | 1579.2 | +5.3% | 1578.0 | +5.3% |
+| 1 | 20 | 18 | rise_transition | 1005.2 | 992.4 | -1.3% | not gated |  |
+| 1 | 20 | 18 | fall_transition | 408.2 | 416.6 | +2.1% | not gated |  |
 

@@ -22,7 +22,7 @@ dout crosses 50% before or after s_en by load on the path deck.
 
 | law | parameters | fitted range | worst fit error | held-out misses |
 |---|---|---|---|---|
-| sense | a 20.14 ps·V^0.5, b 0.0907 V, c 70.04 ps | 0.109 to 0.583 V | 10.93% | 1 |
+| sense | a 37.01 ps·V^0.5, b 0.0473 V, c 44.11 ps | 0.109 to 0.583 V | 2.67% | 0 |
 | load, access | per interval (ps): 619.8h-680.0, 740.3h-740.3, 337.0h-337.0, 28.0h+281.1, 28.3h+280.2 | 1.72 to 27.56 fF | one line: 13.06% held out | 0 |
 | load, rise_transition | per interval (ps): -111.7h+92.5, -73.3h+73.3, -38.6h+38.6, -16.4h-5.8, -4.2h-42.2 | 1.72 to 27.56 fF | one line: 1.59% held out | 0 |
 | load, reset | per interval (ps): 267.8h-243.7, 219.5h-219.5, 181.4h-181.4, 160.1h-138.8, 149.4h-106.6 | 1.72 to 27.56 fF | one line: 1.17% held out | 0 |
@@ -48,26 +48,26 @@ Read failures of the sweep, which give no fit point:
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|
-| sense, dV 0.125 V | 172.99 | 178.12 | +2.96% |
-| sense, dV 0.155 V | 153.03 | 149.45 | -2.34% |
-| sense, dV 0.182 V | 142.63 | 136.83 | -4.07% |
-| sense, dV 0.206 V | 135.65 | 129.26 | -4.71% |
-| sense, dV 0.230 V | 130.37 | 124.02 | -4.87% |
-| sense, dV 0.253 V | 126.08 | 120.07 | -4.77% |
-| sense, dV 0.275 V | 122.44 | 116.92 | -4.51% |
-| sense, dV 0.298 V | 119.26 | 114.33 | -4.13% |
-| sense, dV 0.320 V | 116.40 | 112.14 | -3.66% |
-| sense, dV 0.342 V | 113.81 | 110.25 | -3.13% |
-| sense, dV 0.364 V | 111.41 | 108.58 | -2.53% |
-| sense, dV 0.386 V | 109.17 | 107.11 | -1.88% |
-| sense, dV 0.408 V | 107.05 | 105.79 | -1.17% |
-| sense, dV 0.430 V | 105.04 | 104.60 | -0.41% |
-| sense, dV 0.453 V | 103.11 | 103.53 | +0.40% |
-| sense, dV 0.475 V | 101.25 | 102.55 | +1.28% |
-| sense, dV 0.497 V | 99.45 | 101.65 | +2.21% |
-| sense, dV 0.519 V | 97.68 | 100.83 | +3.22% |
-| sense, dV 0.541 V | 95.94 | 100.08 | +4.31% |
-| sense, dV 0.562 V | 94.23 | 99.38 | +5.47% |
+| sense, dV 0.125 V | 172.99 | 176.50 | +2.03% |
+| sense, dV 0.155 V | 153.03 | 156.85 | +2.50% |
+| sense, dV 0.182 V | 142.63 | 145.07 | +1.71% |
+| sense, dV 0.206 V | 135.65 | 136.89 | +0.92% |
+| sense, dV 0.230 V | 130.37 | 130.70 | +0.25% |
+| sense, dV 0.253 V | 126.08 | 125.74 | -0.27% |
+| sense, dV 0.275 V | 122.44 | 121.61 | -0.67% |
+| sense, dV 0.298 V | 119.26 | 118.09 | -0.98% |
+| sense, dV 0.320 V | 116.40 | 115.03 | -1.18% |
+| sense, dV 0.342 V | 113.81 | 112.31 | -1.31% |
+| sense, dV 0.364 V | 111.41 | 109.89 | -1.36% |
+| sense, dV 0.386 V | 109.17 | 107.70 | -1.34% |
+| sense, dV 0.408 V | 107.05 | 105.72 | -1.24% |
+| sense, dV 0.430 V | 105.04 | 103.90 | -1.08% |
+| sense, dV 0.453 V | 103.11 | 102.24 | -0.84% |
+| sense, dV 0.475 V | 101.25 | 100.72 | -0.53% |
+| sense, dV 0.497 V | 99.45 | 99.31 | -0.14% |
+| sense, dV 0.519 V | 97.68 | 98.01 | +0.34% |
+| sense, dV 0.541 V | 95.94 | 96.81 | +0.90% |
+| sense, dV 0.562 V | 94.23 | 95.69 | +1.55% |
 | access, 2.58 fF | 1365.22 | 1366.91 | +0.12% |
 | access, 5.17 fF | 1642.56 | 1629.44 | -0.80% |
 | access, 10.33 fF | 2044.36 | 1983.01 | -3.00% |
@@ -95,7 +95,7 @@ dout crosses 50% before or after s_en by load on the path deck.
 
 | law | parameters | fitted range | worst fit error | held-out misses |
 |---|---|---|---|---|
-| sense | a 21.21 ps·V^0.5, b 0.0899 V, c 68.02 ps | 0.107 to 0.630 V | 12.09% | 1 |
+| sense | a 36.41 ps·V^0.5, b 0.0501 V, c 45.30 ps | 0.107 to 0.630 V | 3.05% | 0 |
 | load, access | per interval (ps): 750.6h-584.1, 417.5h-417.5, 26.5h-26.5, 28.3h-30.1, 29.6h-33.9 | 1.72 to 27.56 fF | one line: 7.49% held out | 0 |
 | load, rise_transition | per interval (ps): -100.9h+85.4, -69.9h+69.9, -38.5h+38.5, -17.2h-4.1, -5.5h-39.1 | 1.72 to 27.56 fF | one line: 1.84% held out | 0 |
 | load, reset | per interval (ps): 267.9h-243.8, 219.6h-219.6, 181.5h-181.5, 160.2h-138.8, 149.4h-106.6 | 1.72 to 27.56 fF | one line: 1.07% held out | 0 |
@@ -132,32 +132,32 @@ Read failures of the sweep, which give no fit point:
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|
-| sense, dV 0.123 V | 176.00 | 184.09 | +4.60% |
-| sense, dV 0.151 V | 155.27 | 153.67 | -1.03% |
-| sense, dV 0.176 V | 144.91 | 140.43 | -3.10% |
-| sense, dV 0.198 V | 138.06 | 132.53 | -4.01% |
-| sense, dV 0.219 V | 132.97 | 127.08 | -4.43% |
-| sense, dV 0.239 V | 128.89 | 122.99 | -4.58% |
-| sense, dV 0.258 V | 125.47 | 119.75 | -4.56% |
-| sense, dV 0.277 V | 122.49 | 117.07 | -4.43% |
-| sense, dV 0.295 V | 119.85 | 114.79 | -4.22% |
-| sense, dV 0.314 V | 117.46 | 112.82 | -3.95% |
-| sense, dV 0.332 V | 115.27 | 111.08 | -3.63% |
-| sense, dV 0.351 V | 113.23 | 109.52 | -3.27% |
-| sense, dV 0.369 V | 111.31 | 108.12 | -2.87% |
-| sense, dV 0.388 V | 109.51 | 106.85 | -2.43% |
-| sense, dV 0.407 V | 107.79 | 105.69 | -1.95% |
-| sense, dV 0.426 V | 106.15 | 104.62 | -1.44% |
-| sense, dV 0.444 V | 104.58 | 103.63 | -0.90% |
-| sense, dV 0.463 V | 103.06 | 102.72 | -0.33% |
-| sense, dV 0.482 V | 101.58 | 101.88 | +0.29% |
-| sense, dV 0.501 V | 100.15 | 101.09 | +0.94% |
-| sense, dV 0.520 V | 98.75 | 100.36 | +1.63% |
-| sense, dV 0.539 V | 97.38 | 99.68 | +2.36% |
-| sense, dV 0.557 V | 96.02 | 99.04 | +3.14% |
-| sense, dV 0.576 V | 94.69 | 98.44 | +3.97% |
-| sense, dV 0.594 V | 93.36 | 97.89 | +4.85% |
-| sense, dV 0.612 V | 92.04 | 97.36 | +5.79% |
+| sense, dV 0.123 V | 176.00 | 179.95 | +2.24% |
+| sense, dV 0.151 V | 155.27 | 159.85 | +2.95% |
+| sense, dV 0.176 V | 144.91 | 148.07 | +2.18% |
+| sense, dV 0.198 V | 138.06 | 140.01 | +1.41% |
+| sense, dV 0.219 V | 132.97 | 133.96 | +0.74% |
+| sense, dV 0.239 V | 128.89 | 129.15 | +0.20% |
+| sense, dV 0.258 V | 125.47 | 125.17 | -0.24% |
+| sense, dV 0.277 V | 122.49 | 121.77 | -0.59% |
+| sense, dV 0.295 V | 119.85 | 118.81 | -0.87% |
+| sense, dV 0.314 V | 117.46 | 116.18 | -1.09% |
+| sense, dV 0.332 V | 115.27 | 113.83 | -1.25% |
+| sense, dV 0.351 V | 113.23 | 111.69 | -1.36% |
+| sense, dV 0.369 V | 111.31 | 109.73 | -1.42% |
+| sense, dV 0.388 V | 109.51 | 107.93 | -1.45% |
+| sense, dV 0.407 V | 107.79 | 106.27 | -1.42% |
+| sense, dV 0.426 V | 106.15 | 104.72 | -1.35% |
+| sense, dV 0.444 V | 104.58 | 103.28 | -1.24% |
+| sense, dV 0.463 V | 103.06 | 101.94 | -1.08% |
+| sense, dV 0.482 V | 101.58 | 100.69 | -0.88% |
+| sense, dV 0.501 V | 100.15 | 99.52 | -0.63% |
+| sense, dV 0.520 V | 98.75 | 98.42 | -0.34% |
+| sense, dV 0.539 V | 97.38 | 97.39 | +0.02% |
+| sense, dV 0.557 V | 96.02 | 96.43 | +0.42% |
+| sense, dV 0.576 V | 94.69 | 95.52 | +0.88% |
+| sense, dV 0.594 V | 93.36 | 94.67 | +1.40% |
+| sense, dV 0.612 V | 92.04 | 93.87 | +1.99% |
 | access, 2.58 fF | 2028.51 | 2037.23 | +0.43% |
 | access, 5.17 fF | 2334.07 | 2235.45 | -4.23% |
 | access, 10.33 fF | 2352.74 | 2353.07 | +0.01% |
@@ -200,5 +200,23 @@ No period record: `edgeaccess period` writes it.
 
 ## Input capacitance
 
-No capacitance record: `edgeaccess capacitance` writes it.
+Charge over swing on the path deck with 50-ps ramps, the largest bit of each bus, against the shipped Liberty (reported, not gated):
+
+| pin | bits | rise (fF) | fall (fF) | written capacitance (fF) | shipped (fF) |
+|---|---:|---:|---:|---:|---:|
+| addr0 | 8 | 4.563 | 4.570 | 4.570 | 6.890 |
+| addr1 | 8 | 4.563 | 4.570 | 4.570 | 6.890 |
+| clk0 | 1 | 1.749 | 1.757 | 1.757 | 6.890 |
+| clk1 | 1 | 1.749 | 1.757 | 1.757 | 6.890 |
+| csb0 | 1 | 4.540 | 4.601 | 4.601 | 6.890 |
+| csb1 | 1 | 4.539 | 4.594 | 4.594 | 6.890 |
+| din0 | 32 | 4.562 | 4.570 | 4.570 | 6.890 |
+| web0 | 1 | 4.563 | 4.570 | 4.570 | 6.890 |
+| wmask0 | 4 | 4.564 | 4.570 | 4.570 | 6.890 |
+
+Port 1 again with 200-ps ramps: the worst pin is csb1, +0.93% on its rise and +0.37% on its fall.
+
+## Whole-macro reads
+
+No whole-macro record: `edgeaccess fullread` writes it.
 
