@@ -40,9 +40,9 @@ def fit(dv, delay, floor: float | None = None) -> SenseLaw:
     """Least-squares fit of a/sqrt(dV-b)+c, relative error weighted, over the law's domain: the fitted points.
 
     `floor` is the largest differential that did not resolve, and it must lie below every fitted point. It bounds
-    the domain, not b. A sense-stage read fails by latching the wrong value before the precharge, at a finite
-    differential, so b, where the law's delay grows without bound, is a fitted shape parameter that may lie below
-    it. Held at the floor, b bent the law away from the points next to it (design review, "The latch law's floor").
+    the domain, not b: one law of this shape cannot follow both the steep rise just above the floor and the slow
+    fall at large dV, and with b held at the floor it bent away from the points inside its range (design review,
+    "The latch law's floor").
     """
     dv = np.asarray(dv, dtype=float)
     delay = np.asarray(delay, dtype=float)

@@ -83,11 +83,12 @@ The records made apart from the build, at each corner where they are made:
 |---|---:|---:|---:|---:|---|
 | tt_025C_1v80 | 3813 / 3874 | 944 / 2746 and 2875 | 4.68 (`wmask0`) | +7.7% (port 1 reset) | the committed tt sample |
 | ff_025C_1v80 | 3286 / 3286 | 781 / 2389 and 2511 | 4.83 (`web0`, `wmask0`) | +5.7% (port 1 reset) | `edgeaccess period`, `capacitance` and `fullread` at ff, 2026-12-21 |
-| ss_025C_1v80 | not made | not made | 4.60 (`csb0`) | not made | `edgeaccess capacitance` at ss, 2026-12-21, with 600-ps slots |
+| ss_025C_1v80 | not made | not made | 4.60 (`csb0`) | +5.6% (port 1 reset) | `edgeaccess capacitance` at ss with 600-ps slots and `fullread` at ss, 2026-12-21 |
 
 The setup and hold searches are made at tt only so far. At ss the period search with ss's relaxed phases found no
-passing high pulse up to 1,459 ps in its first round and was stopped to free the cores, and the whole-macro reads
-take about an hour of CPU each there, so neither record is committed yet.
+passing high pulse up to 1,459 ps in its first round and was stopped to free the cores, so no period record is
+committed there. At ss a whole-macro read took about 2,850 CPU s and a path-deck read about 400, and the path deck's
+fall transition there is 6.5% to 10.6% later than the whole macro's (`plan:fullread:ss_025C_1v80/cut`).
 
 The check points recorded on 2026-12-21 (readpath, laws, sense and stage, and at both corners capacitance, and at ff
 period) hold at ss and show two misses at ff, so neither corner joins signoff's corners yet: ff for these misses,

@@ -81,7 +81,8 @@ the slow fall at large dV, and with b held there it bent away from the points in
 committed runs (2026-12-21) the worst fit errors were 5.1% and 4.0% at tt and 10.9% and 12.1% at ss, where the
 held-out points at the largest dV missed by 5.5% and 5.8%. b is therefore fitted freely below the range, and the
 worst fit errors fall to 1.8% and 2.6% at tt and 2.7% and 3.0% at ss. A sweep whose delays do not fall with dV,
-or whose fit puts b on a bound (a straight line, or a wall at the first point), is refused.
+or whose fit puts b on a bound (a straight line, or a wall at the first point), is refused. The change was made after the ss misses
+had been seen, so at ss the held-out points test the fit but no longer the choice to free b.
 
 The price is paid below the range, where the law is not used. Between the floor and the smallest fitted point
 the latch slows steeply, as the runs of `tests/cases/latch_gap.csv` show (ss, after the opposite data):

@@ -218,5 +218,24 @@ Port 1 again with 200-ps ramps: the worst pin is csb1, +0.93% on its rise and +0
 
 ## Whole-macro reads
 
-No whole-macro record: `edgeaccess fullread` writes it.
+The kit macro uncut against the calculator (bound 10%) and against the path deck (bound 5%), both ports reading bit 21 of words 121 and 201, from the committed record:
+
+| port | slew (ps) | load (fF) | figure | whole macro (ps) | path deck (ps) | path deck | calculator (ps) | calculator |
+|---|---:|---:|---|---:|---:|---:|---:|---:|
+| 0 | 5 | 6.89 | access | 3354.4 | 3336.7 | -0.5% | 3337.1 | -0.5% |
+| 0 | 5 | 6.89 | reset | 3096.3 | 3170.2 | +2.4% | 3171.1 | +2.4% |
+| 0 | 5 | 6.89 | rise_transition | 1564.5 | 1534.5 | -1.9% | not gated |  |
+| 0 | 5 | 6.89 | fall_transition | 639.2 | 707.0 | +10.6% | not gated |  |
+| 1 | 5 | 6.89 | access | 3522.3 | 3504.9 | -0.5% | 3505.2 | -0.5% |
+| 1 | 5 | 6.89 | reset | 2941.6 | 3102.8 | +5.5% | 3103.5 | +5.5% |
+| 1 | 5 | 6.89 | rise_transition | 1381.4 | 1369.0 | -0.9% | not gated |  |
+| 1 | 5 | 6.89 | fall_transition | 605.5 | 666.5 | +10.1% | not gated |  |
+| 0 | 20 | 18 | access | 3401.4 | 3384.2 | -0.5% | 3386.5 | -0.4% |
+| 0 | 20 | 18 | reset | 3392.7 | 3482.5 | +2.6% | 3481.8 | +2.6% |
+| 0 | 20 | 18 | rise_transition | 1506.3 | 1480.4 | -1.7% | not gated |  |
+| 0 | 20 | 18 | fall_transition | 1040.4 | 1108.4 | +6.5% | not gated |  |
+| 1 | 20 | 18 | access | 3572.7 | 3555.2 | -0.5% | 3556.0 | -0.5% |
+| 1 | 20 | 18 | reset | 3226.6 | 3407.2 | +5.6% | 3407.1 | +5.6% |
+| 1 | 20 | 18 | rise_transition | 1327.4 | 1319.3 | -0.6% | not gated |  |
+| 1 | 20 | 18 | fall_transition | 990.5 | 1062.3 | +7.3% | not gated |  |
 
