@@ -1,3 +1,6 @@
+import json
+from pathlib import Path
+
 import pytest
 
 from edgeaccess import benches, read_path, sense_stage, sequential
@@ -269,6 +272,87 @@ def test_constraint_with_rise_and_fall_swapped_is_far_off():
                                                             "fall_constraint": constraint_table(-0.2208)})]
     rows = [centre_row("addr0", 0, "setup", "rise", -223.34e-12), centre_row("addr0", 0, "setup", "fall", -186.93e-12)]
     assert sequential.compare_constraints(written, rows)["constraint_worst_ps"] > 30
+
+
+@pytest.mark.parametrize("difference, kept", [(4.25e-12, True), (-4.25e-12, True), (4.26e-12, False),
+                                               (-4.26e-12, False)])
+def test_a_constraint_just_past_the_bound_is_left_out(difference, kept):
+    row = dict(centre_row("addr0", 0, "setup", "rise", -223.34e-12), slice=-223.34e-12 + difference)
+    assert sequential.misses(row) is not kept
+
+
+def constraint_record(rise_slice, fall_slice):
+    """A one-bus record over the whole grid whose centre rows give the slice these figures against -220 ps."""
+    cases = []
+    for edge, centre in (("rise", rise_slice), ("fall", fall_slice)):
+        for clock in sequential.SLEWS:
+            for data in sequential.SLEWS:
+                entry = {"port": 0, "kind": "setup", "edge": edge, "clock_slew": clock, "data_slew": data,
+                         "buses": {"addr0": {"worst": centre if (clock, data) == sequential.CENTRE else -0.2e-9}}}
+                if (clock, data) == sequential.CENTRE:
+                    entry["path"] = {"addr0[0]": -220e-12, "addr0[1]": -220e-12}
+                cases.append(entry)
+    return {"cases": cases}
+
+
+@pytest.mark.parametrize("rise_first", [True, False])
+def test_the_table_past_the_bound_is_left_out_and_the_other_kept(rise_first):
+    # rise 5.00 ps from the path deck, fall 1.00 ps, in either order of the record's cases
+    record = constraint_record(-215e-12, -221e-12)
+    if not rise_first:
+        record["cases"].reverse()
+    written = sequential.liberty_constraints(record)
+    assert [(item.key, sorted(item.tables)) for item in written] == [
+        (("addr0", "clk0", "setup_rising"), ["fall_constraint"])]
+    figures = sequential.compare_constraints(written, sequential.centre_figures(record))
+    assert figures["constraint_left_out"] == 1 and figures["constraint_points"] == 1
+    assert figures["constraint_worst_ps"] == pytest.approx(1.0)
+    assert [row.split()[0] for row in sequential.pending_rows("tt_025C_1v80", {"centre": sequential.centre_figures(
+        record)})] == ["plan:setup-hold:tt_025C_1v80/addr0/clk0/setup_rising/rise_constraint"]
+    notes = " ".join(sequential.library_notes(sequential.left_out(record)))
+    assert "rise_constraint of setup_rising on addr0 from clk0 (+5.00 ps)" in notes
+
+
+@pytest.mark.parametrize("kind, difference, expected", [("setup", 5e-12, "pessimistic"), ("setup", -5e-12, "optimistic"),
+                                                     ("hold", 5e-12, "optimistic"), ("hold", -5e-12, "pessimistic")])
+def test_the_side_of_a_slice_figure(kind, difference, expected):
+    # a setup of -201 ps on the slice against -206 ps on the path deck asks for the data 5 ps sooner
+    row = dict(centre_row("addr0", 0, kind, "rise", -206e-12), slice=-206e-12 + difference)
+    assert sequential.side(row) == expected
+
+
+def test_a_bus_with_both_tables_past_the_bound_has_no_group():
+    assert sequential.liberty_constraints(constraint_record(-215e-12, -226e-12)) == []
+
+
+def test_a_written_table_past_the_bound_still_fails_the_bench():
+    # the library holds the rise table that the record's centre leaves out: it is compared, not skipped
+    record = constraint_record(-215e-12, -221e-12)
+    written = sequential.liberty_constraints(constraint_record(-221e-12, -221e-12))
+    written[0].tables["rise_constraint"] = constraint_table(-0.215)
+    assert sequential.compare_constraints(written, sequential.centre_figures(record))["constraint_worst_ps"] == \
+        pytest.approx(5.0)
+
+
+def test_the_bound_is_the_locked_limit_of_the_spec_row():
+    import tomllib
+    root = Path(__file__).resolve().parents[1]
+    limits = tomllib.loads((root / "signoff" / "edgeaccess.limits.toml").read_text())
+    row = next(spec for spec in limits["spec"] if spec["name"] == "constraint_worst_ps")
+    assert row["max"] == sequential.BOUND_PS
+
+
+COMMITTED_CONSTRAINTS = sorted((Path(__file__).resolve().parents[1] / "results").glob("*/*/model.json"))
+
+
+@pytest.mark.parametrize("source", COMMITTED_CONSTRAINTS, ids=lambda path: path.parent.name)
+def test_left_out_constraints_stand_on_the_pending_list(source):
+    root = Path(__file__).resolve().parents[1]
+    model = json.loads(source.read_text())
+    expected = sequential.pending_rows(model["corner"], model[sequential.NAME]) if model.get(sequential.NAME) else []
+    listed = [line for line in (root / "signoff" / "pending").read_text().splitlines()
+              if line.startswith(f"plan:setup-hold:{model['corner']}/")]
+    assert sorted(listed) == sorted(expected)
 
 
 def test_constraint_missing_from_the_library_fails():

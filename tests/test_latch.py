@@ -43,7 +43,7 @@ def test_a_failure_after_either_history_fails_the_point(order):
                               sense_read("same", 0, resolved=False, dv=0.06)])
     assert both.history == "opposite and same" and both.dv == 0.06
     name = sense_stage.failure_name(CORNER, 1, both)
-    assert name == ("read failure at tt_025C_1v80, port 1, after opposite and same data, wordline to EN 0.40 ns: "
+    assert name == ("read failure at tt_025C_1v80, port 1, after opposite and same data, wordline to EN 0.400 ns: "
                     "dV 0.060 V at EN")
 
 
@@ -113,7 +113,7 @@ def test_first_review_deck_is_a_named_read_failure(name, data, tmp_path):
     assert not read.resolved
     worse = sense_stage.worse([read, sense_read("same", 500e-12)])
     assert sense_stage.failure_name(CORNER, 0, worse).startswith(
-        "read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.30 ns")
+        "read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.300 ns")
 
 
 def forced(deck_text: str, moment: float) -> str:

@@ -67,10 +67,13 @@ def test_width_high_and_low_and_period(header):
     assert "(PERIOD (posedge clk0) (3.813:3.813:3.813))" in text
 
 
-def test_setup_without_its_hold_fails(header):
+def test_setup_or_hold_without_the_other_is_written_alone(header):
     setup = Constraint("addr0", "clk0", "setup_rising", {"rise_constraint": SETUP})
-    with pytest.raises(SdfError, match=r"addr0\[0\] posedge: no hold beside the other"):
-        sdf.write("macro", "sram", "top", header, [], [(setup, "addr0[0]", 5e-12, 5e-12)])
+    hold = Constraint("addr0", "clk0", "hold_rising", {"fall_constraint": HOLD})
+    text = sdf.write("macro", "sram", "top", header, [], [(item, "addr0[0]", 5e-12, 40e-12) for item in (setup, hold)])
+    assert "(SETUP (posedge addr0[0]) (posedge clk0) (-0.19:-0.19:-0.19))" in text
+    assert "(HOLD (negedge addr0[0]) (posedge clk0) (0.22:0.22:0.22))" in text
+    assert "SETUPHOLD" not in text
 
 
 @pytest.mark.parametrize("loads, slews, message", [

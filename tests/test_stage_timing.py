@@ -38,5 +38,38 @@ def test_a_sense_point_that_cannot_be_read_is_named(monkeypatch):
     monkeypatch.setattr(sense_stage, "sense_stage", lambda *args: deck)
     setup = SimpleNamespace(corner=Corner.parse(SS), measure=lambda jobs, kind, cls, read: [[read(0, 0, wave)]])
     with pytest.raises(measure.MeasureError, match="ss_025C_1v80, sense stage port 1 after opposite data, wordline "
-                                                   "to EN 0.40 ns, 6.89 fF: no rise"):
+                                                   "to EN 0.400 ns, 6.89 fF: no rise"):
         sense_stage.sense_batches(setup, {1: [(0.4e-9, 6.89e-15)]}, "coarse")
+
+
+# sense sweep by process
+
+def sweep_read(tdelay, resolved=True, moved=False):
+    return sense_stage.SenseRead(tdelay, 6.89e-15, resolved, moved=moved)
+
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+def test_tt_and_ss_keep_the_sweep_of_their_builds(process):
+    assert sense_stage.sense_delays(process) == sense_stage.SENSE_DELAYS
+    assert sense_stage.sense_delays(process)[0] == pytest.approx(0.30e-9)
+    assert sense_stage.fine_step(process) == sense_stage.FINE_STEP == pytest.approx(0.01e-9)
+
+
+def test_ff_starts_earlier_and_steps_finer():
+    delays = sense_stage.sense_delays("ff")
+    assert delays[:5] == pytest.approx((0.10e-9, 0.15e-9, 0.20e-9, 0.25e-9, 0.30e-9))
+    assert list(delays) == sorted(delays) and len(set(delays)) == len(delays)
+    assert sense_stage.fine_step("ff") == pytest.approx(0.005e-9)
+
+
+FINE_10 = [0.26, 0.27, 0.28, 0.29, 0.31, 0.32, 0.33, 0.34]
+FINE_5 = [0.255, 0.26, 0.265, 0.27, 0.275, 0.28, 0.285, 0.29, 0.295, 0.305, 0.31, 0.315, 0.32, 0.325, 0.33, 0.335,
+          0.34, 0.345]
+
+
+@pytest.mark.parametrize("step, expected", [(0.01e-9, FINE_10), (0.005e-9, FINE_5)])
+def test_fine_points_lie_between_the_last_failure_and_the_first_moved_point(step, expected):
+    # from 0.25 ns, the last failure, to 0.35 ns, the first point where dout moved; 0.30 ns is a coarse point
+    reads = [sweep_read(0.20e-9, resolved=False), sweep_read(0.25e-9, resolved=False), sweep_read(0.30e-9),
+             sweep_read(0.35e-9, moved=True)]
+    assert sense_stage.fine_delays(reads, step) == pytest.approx([delay * 1e-9 for delay in expected])

@@ -26,9 +26,11 @@ def characterise(setup: flow.Setup) -> dict:
                  for port in records.PORTS}
 
     # coarse sense sweep, then the fine sweep
-    coarse_pairs = [(delay, flow.C_REF) for delay in sense_stage.SENSE_DELAYS]
+    process = setup.corner.process
+    coarse_pairs = [(delay, flow.C_REF) for delay in sense_stage.sense_delays(process)]
     coarse = sense_stage.sense_batches(setup, {port: coarse_pairs for port in records.PORTS}, "coarse")
-    fine_pairs = {port: [(delay, flow.C_REF) for delay in sense_stage.fine_delays(coarse[port])]
+    fine_pairs = {port: [(delay, flow.C_REF)
+                         for delay in sense_stage.fine_delays(coarse[port], sense_stage.fine_step(process))]
                   for port in records.PORTS}
     fine = sense_stage.sense_batches(setup, fine_pairs, "fine")
     stage_laws = sense_stage.stage_load_laws(setup, intervals)
@@ -93,13 +95,14 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
 
     # dout limits, then what each record adds
     attributes = model.dout_limits(structure, header, model.port_models(result), result)
-    constraints, checks, input_limits = [], [], []
+    constraints, checks, input_limits, notes = [], [], [], []
     for arc, _, record in registry.found(setup, result):
         part = arc.liberty_part(record, setup, result)
         result[arc.NAME] = part.summary
         constraints += part.constraints
         checks += part.clock_checks
         records.merge_pin_attributes(attributes, part.pin_attributes, arc.NAME)
+        notes += part.notes
         if part.input_max_transition is not None:
             input_limits.append(part.input_max_transition)
 
@@ -112,7 +115,7 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     liberty.write_library(path, setup.macro, header, setup.corner, area, structure, written,
                           constraints=constraints, clock_checks=checks, pin_attributes=attributes,
                           notes=report.library_notes(setup.corner.name, written, dropped, result["max_capacitance"],
-                                                     reference.says),
+                                                     reference.says, notes),
                           input_max_transition=min(input_limits, default=None), shipped=reference.path)
     flow.write_json(out / "model.json", result)
     (out / "errors.md").write_text(report.errors_report(result))

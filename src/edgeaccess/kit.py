@@ -53,7 +53,9 @@ MACROS = {
     # wordline, and after the same data dout has already moved, so only the read after the opposite data is a
     # latch point. At ff and ss the enables are the path deck's wordline after the clock fall plus the stage deck's
     # wordline-to-EN interval at the middle of the fitted dV range, moved by what that sum missed at tt (+113 ps on
-    # port 0, +3 ps on port 1).
+    # port 0, +3 ps on port 1). ff's were taken from its first sweep, whose range on port 0 began at 0.279 V. The
+    # finer ff sweep moved that middle from 0.43 to 0.36 V, and they were kept because the stage check recorded
+    # with them still has a latch point on both ports (2026-12-22).
     "sky130_sram_1kbyte_1rw1r_32x256_8": Macro(
         256, 32, 2, port_cells={0: ("precharge_0", "column_mux"), 1: ("precharge_1", "column_mux_0")},
         reference_words=(121, 201), reference_bit=21,

@@ -129,6 +129,7 @@ class LibertyPart:
     clock_checks: list = field(default_factory=list)
     pin_attributes: dict = field(default_factory=dict)
     input_max_transition: float | None = None
+    notes: list[str] = field(default_factory=list)
 
 
 def merge_pin_attributes(attributes: dict, added: dict, source: str) -> None:

@@ -36,8 +36,10 @@ def left_out_laws(result: dict) -> list[str]:
     return rows
 
 
-def library_notes(corner: str, written: list[liberty.Arc], dropped: dict, limits: dict, reference: str) -> list[str]:
-    """What the written library times and what it does not, for the comment at its top."""
+def library_notes(corner: str, written: list[liberty.Arc], dropped: dict, limits: dict, reference: str,
+                  parts: list[str] = ()) -> list[str]:
+    """What the written library times and what it does not, for the comment at its top, with the paragraphs that
+    the records' parts add."""
     paragraphs = [f"Written by edgeaccess from its own ngspice runs of the kit netlist at {corner}. model.json and "
                   "errors.md beside the sample give every figure with its run."]
     if dropped:
@@ -58,6 +60,7 @@ def library_notes(corner: str, written: list[liberty.Arc], dropped: dict, limits
         paragraphs.append(f"max_capacitance is 0 on {' and '.join(over)}: at the largest table slew the measured "
                           "transition is over the limit at every load, so every such net is reported as a "
                           "violation.")
+    paragraphs += parts
     notes = []
     for paragraph in paragraphs:
         notes += ([""] if notes else []) + textwrap.wrap(paragraph, 100)

@@ -63,7 +63,7 @@ def _value(seconds: float | None, unit: float) -> str:
 def write(cell: str, instance: str, design: str, header: Header, delays: list[Delay],
           constraints: list[tuple[Constraint, str, float, float]] = (), checks: list[ClockCheck] = ()) -> str:
     """The SDF text. `constraints` holds (constraint, data bit, clock slew, data slew) with slews in s; setup and
-    hold of one bit and edge go into one SETUPHOLD. Times are written in the header's time unit."""
+    hold of one bit and edge go into one SETUPHOLD, or a SETUP or HOLD where the library has only one. Times are written in the header's time unit."""
     unit = header.time_unit.si
     lines = ["(DELAYFILE", '  (SDFVERSION "3.0")', f'  (DESIGN "{design}")', '  (VENDOR "edgeaccess")',
              '  (PROGRAM "edgeaccess sdf")', "  (DIVIDER /)", f"  (TIMESCALE {header.time_unit.text})",
@@ -87,11 +87,13 @@ def write(cell: str, instance: str, design: str, header: Header, delays: list[De
         lines.append("    (TIMINGCHECK")
         for (data_edge, pin, clock_edge, clock), values in sorted(pairs.items(), key=lambda item: (
                 item[0][3], item[0][1].split("[")[0], _bit(item[0][1]), item[0][0])):
-            missing = {"setup", "hold"} - set(values)
-            if missing:
-                raise SdfError(f"{pin} {data_edge}: no {' or '.join(sorted(missing))} beside the other")
-            lines.append(f"      (SETUPHOLD ({data_edge} {pin}) ({clock_edge} {clock}) "
-                         f"{_value(values['setup'], unit)} {_value(values['hold'], unit)})")
+            ports = f"({data_edge} {pin}) ({clock_edge} {clock})"
+            if set(values) == {"setup", "hold"}:
+                lines.append(f"      (SETUPHOLD {ports} {_value(values['setup'], unit)} {_value(values['hold'], unit)})")
+            else:
+                # a library that leaves one of the pair out gets the other alone
+                (kind, value), = values.items()
+                lines.append(f"      ({kind.upper()} {ports} {_value(value, unit)})")
         for check in checks:
             if check.timing_type == "min_pulse_width":
                 lines.append(f"      (WIDTH (posedge {check.pin}) {_value(check.rise * 1e-9, unit)})")

@@ -53,6 +53,19 @@ def stage_timing(setup: Setup) -> StageTiming:
 SENSE_DELAYS = tuple(round(0.30e-9 + 0.05e-9 * step, 12) for step in range(24))
 FINE_STEP = 0.01e-9
 
+# At ff the bitlines split about 1.6 times as fast as at tt: the coarse pass starts earlier, so that it reaches
+# a read that fails, and the fine step is halved, which keeps about tt's spacing in dV (0.02 V)
+EARLY_SENSE_DELAYS = {"ff": (0.10e-9, 0.15e-9, 0.20e-9, 0.25e-9)}
+FINE_STEPS = {"ff": 0.005e-9}
+
+
+def sense_delays(process: str) -> tuple[float, ...]:
+    return EARLY_SENSE_DELAYS.get(process, ()) + SENSE_DELAYS
+
+
+def fine_step(process: str) -> float:
+    return FINE_STEPS.get(process, FINE_STEP)
+
 # Wordline and sense-enable ramps (0-100%) of the stage decks, from the path deck's 10-90% times (doc/readpath.md)
 WL_RAMP = 60e-12
 EN_RAMP = 60e-12
@@ -234,7 +247,7 @@ def worse(reads: list[SenseRead]) -> SenseRead:
 
 def failure_name(corner: str, port: int, read: SenseRead) -> str:
     return (f"read failure at {corner}, port {port}, after {read.history} data, wordline to EN "
-            f"{read.tdelay * 1e9:.2f} ns: dV {read.dv:.3f} V at EN")
+            f"{read.tdelay * 1e9:.3f} ns: dV {read.dv:.3f} V at EN")
 
 
 def worst_at_smallest(reads: list[SenseRead]) -> str | None:
@@ -292,7 +305,7 @@ def sense_batches(setup: Setup, requests: dict[int, list[tuple[float, float]]], 
             return [read_sense(wave, decks[port, history].windows, setup.corner.vdd, tdelay, cload, history)]
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{setup.corner.name}, sense stage port {port} after {history} data, "
-                                       f"wordline to EN {tdelay * 1e9:.2f} ns, {cload * 1e15:g} fF: {error}") from None
+                                       f"wordline to EN {tdelay * 1e9:.3f} ns, {cload * 1e15:g} fF: {error}") from None
 
     found = setup.measure(jobs, "sense", SenseRead, read)
     by_history = {(port, history): [] for port in requests for history in HISTORIES}
@@ -303,8 +316,8 @@ def sense_batches(setup: Setup, requests: dict[int, list[tuple[float, float]]], 
             for port, pairs in requests.items()}
 
 
-def fine_delays(reads: list[SenseRead]) -> list[float]:
-    """Intervals at FINE_STEP from the last failing to the first moved coarse point, the coarse ones left out."""
+def fine_delays(reads: list[SenseRead], step_size: float = FINE_STEP) -> list[float]:
+    """Intervals a step apart from the last failing to the first moved coarse point, the coarse ones left out."""
     failed = [read.tdelay for read in reads if not read.resolved]
     moved = [read.tdelay for read in reads if read.resolved and read.moved and read.tdelay > max(failed, default=0)]
     if not moved:
@@ -312,8 +325,8 @@ def fine_delays(reads: list[SenseRead]) -> list[float]:
     start = max(failed, default=min(read.tdelay for read in reads))
     stop = min(moved)
     coarse = {round(read.tdelay, 12) for read in reads}
-    steps = int(round((stop - start) / FINE_STEP))
-    return [delay for delay in (round(start + FINE_STEP * step, 12) for step in range(1, steps)) if delay not in coarse]
+    steps = int(round((stop - start) / step_size))
+    return [delay for delay in (round(start + step_size * step, 12) for step in range(1, steps)) if delay not in coarse]
 
 
 def fit_sense(reads: list[SenseRead]) -> tuple[sense.SenseLaw, list[SenseRead], list[SenseRead], float | None]:

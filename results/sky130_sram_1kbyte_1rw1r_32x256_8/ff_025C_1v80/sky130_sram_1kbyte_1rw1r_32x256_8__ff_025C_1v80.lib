@@ -13,6 +13,12 @@
  *
  * max_capacitance is 0 on dout0 and dout1: at the largest table slew the measured transition is over
  * the limit at every load, so every such net is reported as a violation.
+ *
+ * Left out, because the flop slice misses the path deck at the grid's centre by more than 4.25 ps, so
+ * no setup or hold check is made for them: rise_constraint of setup_rising on addr0 from clk0 (+5.00
+ * ps); rise_constraint of setup_rising on din0 from clk0 (+5.00 ps); rise_constraint of setup_rising
+ * on wmask0 from clk0 (+5.00 ps); rise_constraint of setup_rising on addr1 from clk1 (+6.25 ps);
+ * rise_constraint of setup_rising on csb1 from clk1 (+5.00 ps).
  */
 library (sky130_sram_1kbyte_1rw1r_32x256_8__ff_025C_1v80) {
     delay_model : table_lookup;
@@ -51,6 +57,12 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__ff_025C_1v80) {
         variable_2 : total_output_net_capacitance;
         index_1 ("0.00125, 0.005, 0.04, 0.16");
         index_2 ("0.0017225, 0.003445, 0.00689, 0.01378, 0.02067, 0.02756");
+    }
+    lu_table_template (constraint_template_4x4) {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("0.00125, 0.005, 0.04, 0.16");
+        index_2 ("0.00125, 0.005, 0.04, 0.16");
     }
 
     type (data) {
@@ -97,12 +109,41 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__ff_025C_1v80) {
         bus (din0) {
             bus_type : data;
             direction : input;
+            max_transition : 0.16;
             capacitance : 0.00482439;
             rise_capacitance : 0.00482439;
             fall_capacitance : 0.00476514;
             memory_write () {
                 address : addr0;
                 clocked_on : clk0;
+            }
+            pin (din0[31:0]) {
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : hold_rising;
+                    rise_constraint (constraint_template_4x4) {
+                        values ("0.224225, 0.223725, 0.2156, 0.191975", \
+                                "0.224475, 0.223975, 0.215975, 0.192475", \
+                                "0.230725, 0.230225, 0.222225, 0.198475", \
+                                "0.241725, 0.241225, 0.233225, 0.209725");
+                    }
+                    fall_constraint (constraint_template_4x4) {
+                        values ("0.172174, 0.171424, 0.162924, 0.140424", \
+                                "0.172674, 0.171924, 0.163174, 0.140674", \
+                                "0.178674, 0.177924, 0.169424, 0.146924", \
+                                "0.189924, 0.189174, 0.180424, 0.157924");
+                    }
+                }
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : setup_rising;
+                    fall_constraint (constraint_template_4x4) {
+                        values ("-0.166815, -0.166065, -0.157315, -0.133565", \
+                                "-0.167065, -0.166565, -0.157565, -0.134065", \
+                                "-0.173315, -0.172565, -0.163815, -0.140315", \
+                                "-0.184565, -0.183815, -0.175065, -0.151565");
+                    }
+                }
             }
         }
         bus (dout0) {
@@ -135,32 +176,157 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__ff_025C_1v80) {
         bus (addr0) {
             bus_type : addr;
             direction : input;
+            max_transition : 0.16;
             capacitance : 0.00482532;
             rise_capacitance : 0.00482532;
             fall_capacitance : 0.00476517;
+            pin (addr0[7:0]) {
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : hold_rising;
+                    rise_constraint (constraint_template_4x4) {
+                        values ("0.224225, 0.223725, 0.2156, 0.191975", \
+                                "0.224475, 0.223975, 0.215975, 0.192475", \
+                                "0.230725, 0.230225, 0.222225, 0.198475", \
+                                "0.241725, 0.241225, 0.233225, 0.209725");
+                    }
+                    fall_constraint (constraint_template_4x4) {
+                        values ("0.172174, 0.171424, 0.162924, 0.140424", \
+                                "0.172674, 0.171924, 0.163174, 0.140674", \
+                                "0.178674, 0.177924, 0.169424, 0.146924", \
+                                "0.189924, 0.189174, 0.180424, 0.157924");
+                    }
+                }
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : setup_rising;
+                    fall_constraint (constraint_template_4x4) {
+                        values ("-0.166815, -0.166065, -0.157315, -0.133565", \
+                                "-0.167065, -0.166565, -0.157565, -0.134065", \
+                                "-0.173315, -0.172565, -0.163815, -0.140315", \
+                                "-0.184565, -0.183815, -0.175065, -0.151565");
+                    }
+                }
+            }
         }
         bus (wmask0) {
             bus_type : wmask;
             direction : input;
+            max_transition : 0.16;
             capacitance : 0.00482591;
             rise_capacitance : 0.00482591;
             fall_capacitance : 0.00476518;
+            pin (wmask0[3:0]) {
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : hold_rising;
+                    rise_constraint (constraint_template_4x4) {
+                        values ("0.224225, 0.223725, 0.2156, 0.191975", \
+                                "0.224475, 0.223975, 0.215975, 0.192475", \
+                                "0.230725, 0.230225, 0.222225, 0.198475", \
+                                "0.241725, 0.241225, 0.233225, 0.209725");
+                    }
+                    fall_constraint (constraint_template_4x4) {
+                        values ("0.172174, 0.171424, 0.162924, 0.140424", \
+                                "0.172674, 0.171924, 0.163174, 0.140674", \
+                                "0.178674, 0.177924, 0.169424, 0.146924", \
+                                "0.189924, 0.189174, 0.180424, 0.157924");
+                    }
+                }
+                timing () {
+                    related_pin : "clk0";
+                    timing_type : setup_rising;
+                    fall_constraint (constraint_template_4x4) {
+                        values ("-0.166815, -0.166065, -0.157315, -0.133565", \
+                                "-0.167065, -0.166565, -0.157565, -0.134065", \
+                                "-0.173315, -0.172565, -0.163815, -0.140315", \
+                                "-0.184565, -0.183815, -0.175065, -0.151565");
+                    }
+                }
+            }
         }
         pin (csb0) {
             direction : input;
+            max_transition : 0.16;
             capacitance : 0.00480972;
             rise_capacitance : 0.00472528;
             fall_capacitance : 0.00480972;
+            timing () {
+                related_pin : "clk0";
+                timing_type : hold_rising;
+                rise_constraint (constraint_template_4x4) {
+                    values ("0.223657, 0.223407, 0.215407, 0.191657", \
+                            "0.224157, 0.223657, 0.215657, 0.191907", \
+                            "0.230157, 0.229907, 0.221907, 0.198157", \
+                            "0.241282, 0.240907, 0.232907, 0.209157");
+                }
+                fall_constraint (constraint_template_4x4) {
+                    values ("0.171948, 0.171448, 0.162448, 0.139948", \
+                            "0.172198, 0.171448, 0.162948, 0.140448", \
+                            "0.178448, 0.177948, 0.168948, 0.146448", \
+                            "0.189698, 0.188948, 0.180198, 0.157698");
+                }
+            }
+            timing () {
+                related_pin : "clk0";
+                timing_type : setup_rising;
+                rise_constraint (constraint_template_4x4) {
+                    values ("-0.208936, -0.208436, -0.201311, -0.176436", \
+                            "-0.209436, -0.208936, -0.201686, -0.176936", \
+                            "-0.216186, -0.215686, -0.208436, -0.183686", \
+                            "-0.228561, -0.227936, -0.220686, -0.195936");
+                }
+                fall_constraint (constraint_template_4x4) {
+                    values ("-0.166815, -0.166315, -0.157315, -0.133815", \
+                            "-0.167315, -0.166565, -0.157815, -0.134065", \
+                            "-0.173565, -0.172815, -0.164065, -0.140315", \
+                            "-0.184565, -0.184065, -0.175065, -0.151565");
+                }
+            }
         }
         pin (web0) {
             direction : input;
+            max_transition : 0.16;
             capacitance : 0.00482557;
             rise_capacitance : 0.00482557;
             fall_capacitance : 0.00476517;
+            timing () {
+                related_pin : "clk0";
+                timing_type : hold_rising;
+                rise_constraint (constraint_template_4x4) {
+                    values ("0.223657, 0.223407, 0.215407, 0.191657", \
+                            "0.224157, 0.223657, 0.215657, 0.191907", \
+                            "0.230157, 0.229907, 0.221907, 0.198157", \
+                            "0.241407, 0.240907, 0.232907, 0.209407");
+                }
+                fall_constraint (constraint_template_4x4) {
+                    values ("0.171948, 0.171448, 0.162448, 0.139948", \
+                            "0.172198, 0.171448, 0.162948, 0.140448", \
+                            "0.178448, 0.177948, 0.168948, 0.146448", \
+                            "0.189698, 0.188948, 0.180198, 0.157698");
+                }
+            }
+            timing () {
+                related_pin : "clk0";
+                timing_type : setup_rising;
+                rise_constraint (constraint_template_4x4) {
+                    values ("-0.208936, -0.208436, -0.201311, -0.176686", \
+                            "-0.209436, -0.208936, -0.201686, -0.176936", \
+                            "-0.216186, -0.215686, -0.208436, -0.183686", \
+                            "-0.228561, -0.227936, -0.220686, -0.195936");
+                }
+                fall_constraint (constraint_template_4x4) {
+                    values ("-0.166815, -0.166315, -0.157315, -0.133815", \
+                            "-0.167315, -0.166565, -0.157815, -0.134065", \
+                            "-0.173565, -0.172815, -0.164065, -0.140315", \
+                            "-0.184565, -0.184065, -0.175065, -0.151565");
+                }
+            }
         }
         pin (clk0) {
             direction : input;
             clock : true;
+            max_transition : 0.16;
             capacitance : 0.00192089;
             rise_capacitance : 0.00190264;
             fall_capacitance : 0.00192089;
@@ -215,19 +381,76 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__ff_025C_1v80) {
         bus (addr1) {
             bus_type : addr;
             direction : input;
+            max_transition : 0.16;
             capacitance : 0.00481937;
             rise_capacitance : 0.00481937;
             fall_capacitance : 0.00476498;
+            pin (addr1[7:0]) {
+                timing () {
+                    related_pin : "clk1";
+                    timing_type : hold_rising;
+                    rise_constraint (constraint_template_4x4) {
+                        values ("0.183508, 0.183258, 0.176258, 0.151008", \
+                                "0.183758, 0.183508, 0.176508, 0.151508", \
+                                "0.190008, 0.189508, 0.182758, 0.157508", \
+                                "0.201008, 0.200758, 0.193758, 0.168758");
+                    }
+                    fall_constraint (constraint_template_4x4) {
+                        values ("0.154174, 0.153424, 0.144424, 0.119674", \
+                                "0.154424, 0.153674, 0.144674, 0.120174", \
+                                "0.160424, 0.159924, 0.150674, 0.126424", \
+                                "0.171674, 0.170924, 0.161924, 0.137424");
+                    }
+                }
+                timing () {
+                    related_pin : "clk1";
+                    timing_type : setup_rising;
+                    fall_constraint (constraint_template_4x4) {
+                        values ("-0.148498, -0.147748, -0.138748, -0.113998", \
+                                "-0.148748, -0.147998, -0.138998, -0.114248", \
+                                "-0.154998, -0.154248, -0.145248, -0.120498", \
+                                "-0.166248, -0.165748, -0.156498, -0.131748");
+                    }
+                }
+            }
         }
         pin (csb1) {
             direction : input;
+            max_transition : 0.16;
             capacitance : 0.00480359;
             rise_capacitance : 0.00472553;
             fall_capacitance : 0.00480359;
+            timing () {
+                related_pin : "clk1";
+                timing_type : hold_rising;
+                rise_constraint (constraint_template_4x4) {
+                    values ("0.182874, 0.182624, 0.175624, 0.150624", \
+                            "0.183374, 0.182874, 0.176124, 0.150874", \
+                            "0.189374, 0.189124, 0.182124, 0.157124", \
+                            "0.200624, 0.200374, 0.193374, 0.168124");
+                }
+                fall_constraint (constraint_template_4x4) {
+                    values ("0.15354, 0.15279, 0.14379, 0.11904", \
+                            "0.15379, 0.15304, 0.14404, 0.11954", \
+                            "0.16004, 0.15929, 0.15029, 0.12579", \
+                            "0.17104, 0.17029, 0.16129, 0.13679");
+                }
+            }
+            timing () {
+                related_pin : "clk1";
+                timing_type : setup_rising;
+                fall_constraint (constraint_template_4x4) {
+                    values ("-0.148883, -0.148133, -0.139133, -0.114383", \
+                            "-0.149133, -0.148633, -0.139383, -0.114633", \
+                            "-0.155383, -0.154633, -0.145633, -0.120883", \
+                            "-0.166633, -0.165883, -0.157008, -0.132133");
+                }
+            }
         }
         pin (clk1) {
             direction : input;
             clock : true;
+            max_transition : 0.16;
             capacitance : 0.00192088;
             rise_capacitance : 0.00190264;
             fall_capacitance : 0.00192088;

@@ -190,9 +190,11 @@ on the path deck. It writes `constraints.json` into the build folder with every 
 it. A record of the same method on a smaller grid is kept and only the new points are searched, each seeded from
 the nearest kept one. At tt setup is -262.7 to -124.6 ps and hold 131.3 to 277.3 ps, and the path deck differs from
 the slice by at most 4.25 ps (`doc/constraints.md`). Every input carries `max_transition` 0.16 ns, the largest slew
-that its tables measured, so that a slower input is flagged instead of extrapolated. The build writes `setup_rising` and `hold_rising` of every input from the record, and the
-`constraints` bench holds the written tables against the path deck (spec row `constraint_worst_ps`, at most
-4.25 ps).
+that its tables measured, so that a slower input is flagged instead of extrapolated. The build writes
+`setup_rising` and `hold_rising` of every input from the record, and the `constraints` bench holds the written
+tables against the path deck (spec row `constraint_worst_ps`, at most 4.25 ps). A table whose slice misses the path
+deck by more than that is left out, and the Liberty's header comment and `signoff/pending` name it. At ff five setup
+rise tables are left out this way, so a rising input on those buses gets no setup check there.
 
 ## Clock checks and pin figures
 
@@ -253,7 +255,7 @@ An arc whose figures come from a record made apart from the build lives in one m
 | `run_record(setup)` | runs the searches or measurements and writes the record into the build folder |
 | `load_record(path, setup, result)` | reads a record and checks it against the current method and model |
 | `record_jobs(setup, record)` | the jobs whose keys `keys`, `refit` and the bench compare with the record's |
-| `liberty_part(record, setup)` | what the record adds to the written library (`records.LibertyPart`), or None |
+| `liberty_part(record, setup, result)` | what the record adds to the written library and its header comment (`records.LibertyPart`) |
 | `report_section(result)` | its section of `errors.md` |
 | `bench(setup)` | the sign-off bench, the written library against the record and a few fresh runs |
 

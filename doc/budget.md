@@ -232,6 +232,17 @@ whole-macro reads, and CI checks their keys and simulates only a sample of them.
 | `edgeaccess capacitance`, tt | 3 | 368 | 2026-12-20, two workers: port 0 199 s, port 1 70 s, port 1 with slow ramps 100 s |
 | `edgeaccess constraints`, tt | 366 new, 857 in all | 4,885 | 2026-12-20 14:32 to 14:53 on 6 cores, the rest from the cache of a first attempt |
 | `edgeaccess fullread`, tt | 8 | about 5,600 | 2026-12-20 13:05 to 13:17, 8 workers, whole-macro reads 680 to 718 s each |
+| `edgeaccess build`, ff | 218 | 10,531 | 2026-12-21 07:19 to 07:53, 18 path reads 235 to 260 s each, 200 sense-stage jobs in 6,036 |
+| `edgeaccess build --reuse`, ff | 238 new | 8,658 | 2026-12-21 23:27 to 2026-12-22 00:32 on two cores, the earlier and finer sense sweep, about 115 s a job of three points |
+| `edgeaccess period`, ff | 6 new, 44 in all | 2,001 | 2026-12-21, the other 38 from the cache of a stopped first attempt |
+| `edgeaccess capacitance`, ff | 3 | 848 | 2026-12-21, finished at 14:33 |
+| `edgeaccess fullread`, ff | 8 | 8,686 | 2026-12-21, finished at 19:09 |
+| `edgeaccess constraints`, ff | 1,474 new, 1,495 in all | 42,708 | 2026-12-21 17:19 to 21:06, two commands sharing one cache on six cores; slice runs 10.9 to 39.0 s, path runs 94 to 135 s |
+| `edgeaccess build`, ss | 308 new, 326 in all | 17,055 | 2026-12-21 12:55 to 13:47 on six cores |
+| `edgeaccess capacitance`, ss | 1 new, 3 in all | 592 | 2026-12-21, 600-ps slots; the other two from a trial run with the same slots |
+| `edgeaccess fullread`, ss | 8 | 13,043 | 2026-12-21, finished at 19:59; whole-macro reads about 2,850 s, path reads about 400 s |
+
+All ff and ss rows ran on the slower kind of machine, beside other work on the remaining cores.
 
 The period searches took six rounds for the pulse widths (33 runs, both ports and both widths sharing each
 round) and six for the periods (21 runs).

@@ -1,4 +1,4 @@
-# Setup and hold at tt
+# Setup and hold
 
 Every input of the macro is captured by a flop on its port's buffered clock (`clk_buf0` or `clk_buf1`). The
 address, data and write-mask bits go through `sky130_fd_bd_sram__openram_dff`, and the chip select and write
@@ -93,6 +93,11 @@ other 491 came from the cache of a first attempt, whose CPU time was not kept be
 with every deck that a worker loaded (`doc/budget.md`). From those prices, a search from an empty cache costs
 about 12,000 CPU s, about 25 minutes on 8 cores.
 
+At ff the search from tt's figures ran 1,474 runs (1,394 on the slices in 33,478 CPU s, 10.9 to 39.0 s each, and 80
+on the path deck in 9,229 CPU s, 94 to 135 s each), two `edgeaccess constraints` commands sharing one cache on six
+cores of the slower kind between 17:19 and 21:06 on 2026-12-21. The other 21 runs of its record came from the cache
+of a stopped first attempt.
+
 The 160-ps points of 2026-12-21 added 639 slice runs (663 jobs, 24 of them found in the cache) in 12,940 CPU s,
 9.7 to 34.3 s each, on six cores of an 8-core machine that ran a two-core CI beside them (the slower kind, about 2.1
 times the CPU time of the 2026-12-20 machine). The record now holds 1,520 runs.
@@ -118,3 +123,12 @@ is shared by setup and hold. The `constraints` bench builds the relaxed run of e
 worst difference between each written table at the centre and the path deck's figure for that bus, kind and
 edge (4.2497 ps at tt, because the tables carry six significant digits). A writer that swapped rise and fall, or
 setup and hold, would be off by more than 30 ps.
+
+A table whose flop slice is more than 4.25 ps from the path deck at the centre is left out of the library, and the
+Liberty's header comment, `errors.md` and a `plan:setup-hold:<corner>/...` row on the pending list name it with
+its difference. The SDF then carries the remaining check of that bit and edge alone, as SETUP or HOLD in place
+of SETUPHOLD. At ff five setup rise tables are left out this way. Their slices ask for the data 5.00 ps
+(`addr0`, `din0`, `wmask0`, `csb1`) and 6.25 ps (`addr1`) sooner than the path deck, so the tables would have been
+pessimistic, but no setup check of a rising input is made on those buses until the slice is loaded as the macro
+loads it (`plan:setup-hold:slice-load`). At the centre ff's port 0 has a setup rise of -201.0 ps on the slice
+(-206.0 ps on the path deck) and a hold rise of 224.0 ps (226.7 ps).

@@ -11,7 +11,8 @@ check points, and on `signoff/pending`.
 ## Deck timing by process
 
 The decks of tt serve ff. At ss two of them stop before the read is over, and the period probes and the
-capacitance runs need longer phases and slots, so their timing is chosen by process.
+capacitance runs need longer phases and slots, so their timing is chosen by process. The sense sweep is chosen by
+process too, because at ff the bitlines split faster.
 
 | deck | tt and ff | ss | why ss differs |
 |---|---|---|---|
@@ -19,6 +20,10 @@ capacitance runs need longer phases and slots, so their timing is chosen by proc
 | sense stage (`sense_stage.STAGE_TIMINGS`) | history read ends at 2.6 ns, measured wordline at 5.1 ns, precharge at 7.4 ns, stop at 9.8 ns | history read as at tt, measured wordline at 7.1 ns, precharge at 11.6 ns, stop at 16.7 ns | dout takes more than 2.5 ns to return to 0 after the history read, the load-law points enable the latch 2.1 ns after the wordline, and dout falls for about 2.5 ns after the precharge |
 | period probes' relaxed phases (`period.RELAXED`) | 2-ns high phase while the low pulse moves, 3-ns low phase while the high pulse moves | 4 ns and 5 ns | access (3.3 to 3.5 ns) outlasts a 3-ns low phase, so no high pulse passed (up to 2,059 ps in the period search of 2026-12-21, 17:07) |
 | pin capacitance slot (`capacitance.SLOTS`) | 300 ps a move | 600 ps a move | with 300 ps csb1's rise moved +5.2% against the slow ramp, past the record's 5% |
+
+| sweep | tt and ss | ff | why ff differs |
+|---|---|---|---|
+| sense sweep (`sense_stage.EARLY_SENSE_DELAYS`, `FINE_STEPS`) | coarse wordline to EN from 0.30 ns in 50-ps steps, fine steps of 10 ps | coarse from 0.10 ns, fine steps of 5 ps | with tt's sweep port 0's first point already resolved at dV 0.279 V, so its law had no floor (b -0.32 V), and 10 ps moved dV by 0.034 to 0.037 V against 0.023 V at tt |
 
 At ss the gap between the two reads of the sense stage and the measured read's precharge scale with the path
 deck's clock (9 ns against 5 ns). With tt's gap, dout had not fallen below 10% after a history read of the same
@@ -69,7 +74,7 @@ and rising edge.
 |---|---|---:|---:|---:|---:|---:|---|
 | tt_025C_1v80 | 0 | 2074 | 1282 | 1985 | 350 | +463.5% | the committed tt sample |
 | | 1 | 2344 | 1184 | 1961 | 359 | +524.4% | |
-| ff_025C_1v80 | 0 | 1604 | 623 | 1485 | 240 | +269.9% | `edgeaccess build` of 2026-12-21, 07:19 to 07:53, 218 runs |
+| ff_025C_1v80 | 0 | 1604 | 623 | 1485 | 240 | +269.9% | `edgeaccess build` of 2026-12-21, 07:19 to 07:53, 218 runs, its sense sweep again on 2026-12-22 |
 | | 1 | 1829 | 895 | 1462 | 242 | +318.3% | |
 | ss_025C_1v80 | 0 | 3337 | 1533 | 3171 | 707 | +453.3% | `edgeaccess build` of 2026-12-21, 12:55 to 13:47, 308 runs and 18 from the cache |
 | | 1 | 3505 | 1368 | 3104 | 667 | +519.1% | |
@@ -79,30 +84,40 @@ more than 25%, and the reset arcs have no kit reference.
 
 The records made apart from the build, at each corner where they are made:
 
-| corner | min_period clk0 / clk1 (ps) | high / low pulse (ps) | largest input capacitance (fF) | whole macro, calculator's worst | made by |
-|---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 3813 / 3874 | 944 / 2746 and 2875 | 4.68 (`wmask0`) | +7.7% (port 1 reset) | the committed tt sample |
-| ff_025C_1v80 | 3286 / 3286 | 781 / 2389 and 2511 | 4.83 (`web0`, `wmask0`) | +5.7% (port 1 reset) | `edgeaccess period`, `capacitance` and `fullread` at ff, 2026-12-21 |
-| ss_025C_1v80 | not made | not made | 4.60 (`csb0`) | +5.6% (port 1 reset) | `edgeaccess capacitance` at ss with 600-ps slots and `fullread` at ss, 2026-12-21 |
+| corner | `addr0` setup / hold rise at the centre (ps) | min_period clk0 / clk1 (ps) | high / low pulse (ps) | largest input capacitance (fF) | whole macro, calculator's worst | made by |
+|---|---:|---:|---:|---:|---:|---|
+| tt_025C_1v80 | -220.8 / 247.1 | 3813 / 3874 | 944 / 2746 and 2875 | 4.68 (`wmask0`) | +7.7% (port 1 reset) | the committed tt sample |
+| ff_025C_1v80 | -201.0 (left out) / 224.0 | 3286 / 3286 | 781 / 2389 and 2511 | 4.83 (`web0`, `wmask0`) | +5.7% (port 1 reset) | `edgeaccess period`, `capacitance`, `fullread` and `constraints` at ff, 2026-12-21 |
+| ss_025C_1v80 | not made | not made | not made | 4.60 (`csb0`) | +5.6% (port 1 reset) | `edgeaccess capacitance` at ss with 600-ps slots and `fullread` at ss, 2026-12-21 |
 
-The setup and hold searches are made at tt only so far. At ss the period search with ss's relaxed phases found no
+At ff five setup rise tables are left out, because their flop slice is 5.00 to 6.25 ps from the path deck against
+the 4.25-ps bound (Setup and hold, "In the Liberty and the gate"). The ss setup and hold search was started again
+on 2026-12-21 at 23:05 and had not finished when this was written. At ss the period search with ss's relaxed phases found no
 passing high pulse up to 1,459 ps in its first round and was stopped to free the cores, so no period record is
 committed there. At ss a whole-macro read took about 2,850 CPU s and a path-deck read about 400, and the path deck's
 fall transition there is 6.5% to 10.6% later than the whole macro's (`plan:fullread:ss_025C_1v80/cut`).
 
 The check points recorded on 2026-12-21 (readpath, laws, sense and stage, and at both corners capacitance, and at ff
 period) hold at ss and show two misses at ff, so neither corner joins signoff's corners yet: ff for these misses,
-ss for its missing records.
+ss for its missing records. At ff the readpath, laws, sense and stage check points were recorded again on
+2026-12-22 after the finer sweep, and the laws point below is the new one.
 
 | corner | bench | point | ngspice | calculator | error |
 |---|---|---|---:|---:|---:|
 | ff_025C_1v80 | `readpath` | port 0 rise transition at 25 ps, 20 fF | 977 ps | 1033 ps | +5.7% |
-| ff_025C_1v80 | `laws` | port 1 sense law at dV 0.170 V | 102.4 ps | 108.4 ps | +5.9% |
+| ff_025C_1v80 | `laws` | port 1 sense law at dV 0.147 V | 112.3 ps | 119.8 ps | +6.7% |
 
 With b held at the floor the ss sense law missed its held-out points at the largest dV by +5.5% and +5.8%. Fitted
-freely below its range ("The latch law" in the read-path notes) it is within 2.2% at the four ss check points. At ff
-port 1 the sweep has one fitted point below 0.21 V, where the delay falls from 151 to 93 ps, and port 0's sweep
-starts at dV 0.279 V with no failing point, so the ff sweep needs earlier and finer enables.
+freely below its range ("The latch law" in the read-path notes) it is within 2.2% at the four ss check points.
+
+At ff the first sweep (tt's) had one fitted point of port 1 below 0.21 V, where the delay falls from 151 to 93 ps,
+and the laws check point at 0.170 V missed by +5.9%. Port 0's sweep started at dV 0.279 V with no failing point, so
+its law had no floor and b came out at -0.32 V. The ff sweep now starts earlier and steps finer (the table above,
+`edgeaccess build --reuse` of 2026-12-22, 238 new sense-stage runs in 8,658 CPU s). Port 0 then fails up to
+0.108 V and its law (b 0.068 V) holds its eleven held-out points within 2.9%, from 0.134 V up. Port 1's law still
+misses near its floor: 119.8 ps against 112.3 at 0.147 V, between fitted points at 0.124 V (150.6 ps) and 0.170
+V, because the delay there rises faster than a/sqrt(dV - b) can follow. This was seen after the sweep was
+changed, and the miss stays listed.
 
 Port 0's rise transition at ff is not monotonic in load. After the opposite data it is 981 ps at 1.72 fF, 623 ps
 at 6.89 fF and 979 ps at 20.67 fF, because dout first rises slowly before the sense enable and the latch then

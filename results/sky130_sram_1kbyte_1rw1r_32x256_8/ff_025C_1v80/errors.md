@@ -22,7 +22,7 @@ dout crosses 50% before s_en on the path deck.
 
 | law | parameters | fitted range | worst fit error | held-out misses |
 |---|---|---|---|---|
-| sense | a 75.41 ps·V^0.5, b -0.3204 V, c -12.97 ps | 0.279 to 0.575 V | 0.27% | 0 |
+| sense | a 21.70 ps·V^0.5, b 0.0682 V, c 37.06 ps | 0.134 to 0.591 V | 2.53% | 0 |
 | load, access | per interval (ps): 162.1h-159.1, 156.2h-156.2, 137.2h-137.2, 113.5h-89.8, 106.2h-68.0, 103.2h-57.3 | 1.72 to 27.56 fF | one line: 3.00% held out | 0 |
 | load, rise_transition | per interval (ps): 153.7h-170.1, 186.5h-186.5, 191.1h-191.1, 186.1h-181.1, 257.2h-394.4, 43.5h+353.6 | 1.72 to 27.56 fF | one line: 5.16% held out | 0 |
 | load, reset | per interval (ps): 107.3h-98.7, 90.1h-90.1, 76.8h-76.8, 69.3h-61.7, 66.1h-52.3, 64.6h-47.1 | 1.72 to 27.56 fF | one line: 1.46% held out | 0 |
@@ -41,14 +41,27 @@ EN to dout over the sweep is greatest at the smallest resolving dV.
 
 Read failures of the sweep, which give no fit point:
 
-- none
+- read failure at ff_025C_1v80, port 0, after opposite data, wordline to EN 0.100 ns: dV -0.557 V at EN
+- read failure at ff_025C_1v80, port 0, after opposite data, wordline to EN 0.150 ns: dV -0.515 V at EN
+- read failure at ff_025C_1v80, port 0, after opposite data, wordline to EN 0.200 ns: dV -0.262 V at EN
+- read failure at ff_025C_1v80, port 0, after opposite data, wordline to EN 0.250 ns: dV 0.024 V at EN
+- read failure at ff_025C_1v80, port 0, after opposite data, wordline to EN 0.255 ns: dV 0.053 V at EN
+- read failure at ff_025C_1v80, port 0, after opposite data, wordline to EN 0.260 ns: dV 0.080 V at EN
+- read failure at ff_025C_1v80, port 0, after opposite data, wordline to EN 0.265 ns: dV 0.108 V at EN
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|
-| sense, dV 0.322 V | 80.91 | 81.14 | +0.28% |
-| sense, dV 0.401 V | 75.74 | 75.83 | +0.11% |
-| sense, dV 0.474 V | 71.80 | 71.64 | -0.22% |
-| sense, dV 0.543 V | 68.32 | 68.21 | -0.16% |
+| sense, dV 0.160 V | 105.43 | 108.48 | +2.89% |
+| sense, dV 0.210 V | 93.04 | 94.64 | +1.72% |
+| sense, dV 0.257 V | 86.77 | 87.02 | +0.29% |
+| sense, dV 0.301 V | 82.59 | 82.07 | -0.63% |
+| sense, dV 0.342 V | 79.43 | 78.52 | -1.15% |
+| sense, dV 0.382 V | 76.87 | 75.82 | -1.37% |
+| sense, dV 0.420 V | 74.68 | 73.67 | -1.36% |
+| sense, dV 0.456 V | 72.72 | 71.90 | -1.12% |
+| sense, dV 0.492 V | 70.91 | 70.41 | -0.69% |
+| sense, dV 0.526 V | 69.18 | 69.14 | -0.05% |
+| sense, dV 0.559 V | 67.46 | 68.04 | +0.86% |
 | access, 2.58 fF | 482.93 | 482.49 | -0.09% |
 | access, 5.17 fF | 541.38 | 541.79 | +0.07% |
 | access, 10.33 fF | 654.65 | 649.44 | -0.80% |
@@ -80,7 +93,7 @@ dout crosses 50% before s_en on the path deck.
 
 | law | parameters | fitted range | worst fit error | held-out misses |
 |---|---|---|---|---|
-| sense | a 17.82 ps·V^0.5, b 0.0967 V, c 42.37 ps | 0.124 to 0.603 V | 2.33% | 1 |
+| sense | a 16.22 ps·V^0.5, b 0.0998 V, c 45.09 ps | 0.124 to 0.603 V | 4.00% | 1 |
 | load, access | per interval (ps): 194.0h-194.3, 192.9h-194.0, 192.9h-194.0, 195.1h-195.1, 142.7h-142.7, 117.5h-92.3, 107.8h-63.1 | 1.72 to 27.56 fF | one line: 2.69% held out | 0 |
 | load, rise_transition | per interval (ps): -86.5h+297.2, -5967.0h+2134.9, 145.6h-157.3, 169.1h-169.1, 222.6h-222.6, 87.2h+48.1, 27.0h+228.8 | 1.72 to 27.56 fF | one line: 29.65% held out | 1 |
 | load, reset | per interval (ps): 117.9h-103.4, 112.3h-101.7, 105.7h-99.2, 92.6h-92.6, 78.6h-78.6, 70.6h-62.6, 66.5h-50.1 | 1.72 to 27.56 fF | one line: 1.19% held out | 0 |
@@ -99,24 +112,38 @@ EN to dout over the sweep is greatest at the smallest resolving dV.
 
 Read failures of the sweep, which give no fit point:
 
-- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.30 ns: dV -0.558 V at EN
-- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.35 ns: dV -0.556 V at EN
-- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.40 ns: dV -0.534 V at EN
-- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.45 ns: dV -0.436 V at EN
-- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.50 ns: dV -0.247 V at EN
-- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.55 ns: dV -0.017 V at EN
-- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.56 ns: dV 0.030 V at EN
-- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.57 ns: dV 0.077 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.100 ns: dV -0.560 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.150 ns: dV -0.559 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.200 ns: dV -0.558 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.250 ns: dV -0.557 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.300 ns: dV -0.558 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.350 ns: dV -0.556 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.400 ns: dV -0.534 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.450 ns: dV -0.436 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.500 ns: dV -0.247 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.550 ns: dV -0.017 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.555 ns: dV 0.007 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.560 ns: dV 0.030 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.565 ns: dV 0.054 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.570 ns: dV 0.077 V at EN
+- read failure at ff_025C_1v80, port 1, after opposite data, wordline to EN 0.575 ns: dV 0.101 V at EN
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|
-| sense, dV 0.170 V | 102.42 | 108.42 | +5.86% |
-| sense, dV 0.254 V | 87.20 | 87.30 | +0.12% |
-| sense, dV 0.329 V | 80.51 | 79.33 | -1.46% |
-| sense, dV 0.397 V | 76.15 | 74.87 | -1.68% |
-| sense, dV 0.461 V | 72.78 | 71.91 | -1.20% |
-| sense, dV 0.520 V | 69.90 | 69.75 | -0.21% |
-| sense, dV 0.576 V | 67.21 | 68.11 | +1.34% |
+| sense, dV 0.147 V | 112.25 | 119.75 | +6.68% |
+| sense, dV 0.192 V | 96.70 | 98.64 | +2.00% |
+| sense, dV 0.234 V | 89.66 | 89.40 | -0.29% |
+| sense, dV 0.274 V | 85.16 | 84.00 | -1.37% |
+| sense, dV 0.311 V | 81.87 | 80.37 | -1.83% |
+| sense, dV 0.347 V | 79.28 | 77.73 | -1.95% |
+| sense, dV 0.381 V | 77.11 | 75.69 | -1.85% |
+| sense, dV 0.414 V | 75.25 | 74.05 | -1.59% |
+| sense, dV 0.445 V | 73.57 | 72.69 | -1.20% |
+| sense, dV 0.476 V | 72.03 | 71.54 | -0.68% |
+| sense, dV 0.506 V | 70.60 | 70.55 | -0.06% |
+| sense, dV 0.535 V | 69.22 | 69.69 | +0.68% |
+| sense, dV 0.563 V | 67.87 | 68.94 | +1.57% |
+| sense, dV 0.590 V | 66.55 | 68.27 | +2.59% |
 | access, 1.94 fF | 852.64 | 852.64 | -0.00% |
 | access, 2.37 fF | 864.74 | 864.73 | -0.00% |
 | access, 3.01 fF | 882.78 | 882.81 | +0.00% |
@@ -159,7 +186,66 @@ Loads of the transitions (fF): 1.7225, 3.445, 6.89, 13.78, 20.67, 27.56.
 
 ## Setup and hold against the path deck
 
-No constraint record: `edgeaccess constraints` writes it, and the library has no setup and hold.
+Each bus's worst bit at the grid's centre (5 ps clock, 5 ps data), from the committed constraint record. A table whose flop slice is more than 4.25 ps from the path deck is left out of the library:
+
+| port | input | constraint | flop slice (ps) | path deck (ps) | difference (ps) | spread on the path deck (ps) | library |
+|---:|---|---|---:|---:|---:|---:|---|
+| 0 | addr0 | setup rise | -201.00 | -206.00 | +5.00 | 1.00 | left out |
+| 0 | csb0 | setup rise | -208.94 | -212.69 | +3.75 | 0.00 | written |
+| 0 | din0 | setup rise | -201.00 | -206.00 | +5.00 | 0.00 | left out |
+| 0 | web0 | setup rise | -208.94 | -211.69 | +2.75 | 0.00 | written |
+| 0 | wmask0 | setup rise | -201.00 | -206.00 | +5.00 | 0.00 | left out |
+| 0 | addr0 | setup fall | -166.56 | -169.06 | +2.50 | 0.00 | written |
+| 0 | csb0 | setup fall | -166.56 | -169.06 | +2.50 | 0.00 | written |
+| 0 | din0 | setup fall | -166.56 | -169.06 | +2.50 | 0.00 | written |
+| 0 | web0 | setup fall | -166.56 | -169.06 | +2.50 | 0.00 | written |
+| 0 | wmask0 | setup fall | -166.56 | -169.06 | +2.50 | 0.00 | written |
+| 0 | addr0 | hold rise | 223.97 | 226.72 | -2.75 | 0.00 | written |
+| 0 | csb0 | hold rise | 223.66 | 226.66 | -3.00 | 0.00 | written |
+| 0 | din0 | hold rise | 223.97 | 226.72 | -2.75 | 0.00 | written |
+| 0 | web0 | hold rise | 223.66 | 226.66 | -3.00 | 0.00 | written |
+| 0 | wmask0 | hold rise | 223.97 | 226.72 | -2.75 | 0.00 | written |
+| 0 | addr0 | hold fall | 171.92 | 173.92 | -2.00 | 0.00 | written |
+| 0 | csb0 | hold fall | 171.45 | 173.95 | -2.50 | 0.00 | written |
+| 0 | din0 | hold fall | 171.92 | 173.92 | -2.00 | 0.00 | written |
+| 0 | web0 | hold fall | 171.45 | 173.95 | -2.50 | 0.00 | written |
+| 0 | wmask0 | hold fall | 171.92 | 173.92 | -2.00 | 0.00 | written |
+| 1 | addr1 | setup rise | -152.92 | -159.17 | +6.25 | 1.00 | left out |
+| 1 | csb1 | setup rise | -159.11 | -164.11 | +5.00 | 0.00 | left out |
+| 1 | addr1 | setup fall | -148.00 | -148.75 | +0.75 | 0.00 | written |
+| 1 | csb1 | setup fall | -148.63 | -148.88 | +0.25 | 0.00 | written |
+| 1 | addr1 | hold rise | 183.51 | 182.01 | +1.50 | 0.00 | written |
+| 1 | csb1 | hold rise | 182.87 | 181.87 | +1.00 | 0.00 | written |
+| 1 | addr1 | hold fall | 153.67 | 154.92 | -1.25 | 0.00 | written |
+| 1 | csb1 | hold fall | 153.04 | 154.79 | -1.75 | 0.00 | written |
+
+Against the shipped Liberty, over its grid (reported, not gated; no constraint is left out):
+
+| input | constraint | median difference (ps) | median error |
+|---|---|---:|---:|
+| addr0 from clk0 | hold_rising fall_constraint | +223.9 | no relative error: a shipped value is not positive |
+| addr0 from clk0 | hold_rising rise_constraint | +276.0 | no relative error: a shipped value is not positive |
+| addr0 from clk0 | setup_rising fall_constraint | -331.6 | 200.9% |
+| addr1 from clk1 | hold_rising fall_constraint | +205.7 | no relative error: a shipped value is not positive |
+| addr1 from clk1 | hold_rising rise_constraint | +235.5 | no relative error: a shipped value is not positive |
+| addr1 from clk1 | setup_rising fall_constraint | -313.0 | 189.7% |
+| csb0 from clk0 | hold_rising fall_constraint | +223.4 | no relative error: a shipped value is not positive |
+| csb0 from clk0 | hold_rising rise_constraint | +275.7 | no relative error: a shipped value is not positive |
+| csb0 from clk0 | setup_rising fall_constraint | -331.6 | 200.9% |
+| csb0 from clk0 | setup_rising rise_constraint | -373.9 | 226.6% |
+| csb1 from clk1 | hold_rising fall_constraint | +205.0 | no relative error: a shipped value is not positive |
+| csb1 from clk1 | hold_rising rise_constraint | +234.9 | no relative error: a shipped value is not positive |
+| csb1 from clk1 | setup_rising fall_constraint | -313.6 | 190.1% |
+| din0 from clk0 | hold_rising fall_constraint | +223.9 | no relative error: a shipped value is not positive |
+| din0 from clk0 | hold_rising rise_constraint | +276.0 | no relative error: a shipped value is not positive |
+| din0 from clk0 | setup_rising fall_constraint | -331.6 | 200.9% |
+| web0 from clk0 | hold_rising fall_constraint | +223.4 | no relative error: a shipped value is not positive |
+| web0 from clk0 | hold_rising rise_constraint | +275.7 | no relative error: a shipped value is not positive |
+| web0 from clk0 | setup_rising fall_constraint | -331.6 | 200.9% |
+| web0 from clk0 | setup_rising rise_constraint | -373.9 | 226.6% |
+| wmask0 from clk0 | hold_rising fall_constraint | +223.9 | no relative error: a shipped value is not positive |
+| wmask0 from clk0 | hold_rising rise_constraint | +276.0 | no relative error: a shipped value is not positive |
+| wmask0 from clk0 | setup_rising fall_constraint | -331.6 | 200.9% |
 
 ## Clock checks
 

@@ -41,10 +41,10 @@ EN to dout over the sweep is greatest at the smallest resolving dV.
 
 Read failures of the sweep, which give no fit point:
 
-- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.30 ns: dV -0.414 V at EN
-- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.35 ns: dV -0.228 V at EN
-- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.40 ns: dV -0.042 V at EN
-- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.45 ns: dV 0.091 V at EN
+- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.300 ns: dV -0.414 V at EN
+- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.350 ns: dV -0.228 V at EN
+- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.400 ns: dV -0.042 V at EN
+- read failure at ss_025C_1v80, port 0, after opposite data, wordline to EN 0.450 ns: dV 0.091 V at EN
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|
@@ -114,21 +114,21 @@ EN to dout over the sweep is greatest at the smallest resolving dV.
 
 Read failures of the sweep, which give no fit point:
 
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.30 ns: dV -0.672 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.35 ns: dV -0.671 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.40 ns: dV -0.671 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.45 ns: dV -0.671 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.50 ns: dV -0.671 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.55 ns: dV -0.666 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.60 ns: dV -0.639 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.65 ns: dV -0.569 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.70 ns: dV -0.452 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.75 ns: dV -0.301 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.80 ns: dV -0.133 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.85 ns: dV 0.023 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.86 ns: dV 0.048 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.87 ns: dV 0.070 V at EN
-- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.88 ns: dV 0.090 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.300 ns: dV -0.672 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.350 ns: dV -0.671 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.400 ns: dV -0.671 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.450 ns: dV -0.671 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.500 ns: dV -0.671 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.550 ns: dV -0.666 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.600 ns: dV -0.639 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.650 ns: dV -0.569 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.700 ns: dV -0.452 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.750 ns: dV -0.301 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.800 ns: dV -0.133 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.850 ns: dV 0.023 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.860 ns: dV 0.048 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.870 ns: dV 0.070 V at EN
+- read failure at ss_025C_1v80, port 1, after opposite data, wordline to EN 0.880 ns: dV 0.090 V at EN
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|

@@ -41,10 +41,10 @@ EN to dout over the sweep is greatest at the smallest resolving dV.
 
 Read failures of the sweep, which give no fit point:
 
-- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.30 ns: dV -0.032 V at EN
-- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.31 ns: dV 0.014 V at EN
-- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.32 ns: dV 0.058 V at EN
-- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.33 ns: dV 0.097 V at EN
+- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.300 ns: dV -0.032 V at EN
+- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.310 ns: dV 0.014 V at EN
+- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.320 ns: dV 0.058 V at EN
+- read failure at tt_025C_1v80, port 0, after opposite data, wordline to EN 0.330 ns: dV 0.097 V at EN
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|
@@ -119,17 +119,17 @@ EN to dout over the sweep is greatest at the smallest resolving dV.
 
 Read failures of the sweep, which give no fit point:
 
-- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.30 ns: dV -0.632 V at EN
-- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.35 ns: dV -0.631 V at EN
-- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.40 ns: dV -0.631 V at EN
-- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.45 ns: dV -0.619 V at EN
-- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.50 ns: dV -0.564 V at EN
-- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.55 ns: dV -0.432 V at EN
-- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.60 ns: dV -0.244 V at EN
-- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.65 ns: dV -0.033 V at EN
-- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.66 ns: dV 0.009 V at EN
-- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.67 ns: dV 0.048 V at EN
-- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.68 ns: dV 0.085 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.300 ns: dV -0.632 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.350 ns: dV -0.631 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.400 ns: dV -0.631 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.450 ns: dV -0.619 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.500 ns: dV -0.564 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.550 ns: dV -0.432 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.600 ns: dV -0.244 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.650 ns: dV -0.033 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.660 ns: dV 0.009 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.670 ns: dV 0.048 V at EN
+- read failure at tt_025C_1v80, port 1, after opposite data, wordline to EN 0.680 ns: dV 0.085 V at EN
 
 | held-out point | ngspice (ps) | law (ps) | error |
 |---|---:|---:|---:|
@@ -179,38 +179,38 @@ Loads of the transitions (fF): 1.7225, 3.445, 6.89, 13.78, 20.67, 27.56.
 
 ## Setup and hold against the path deck
 
-Each bus's worst bit at the grid's centre (5 ps clock, 5 ps data), from the committed constraint record:
+Each bus's worst bit at the grid's centre (5 ps clock, 5 ps data), from the committed constraint record. A table whose flop slice is more than 4.25 ps from the path deck is left out of the library:
 
-| port | input | constraint | flop slice (ps) | path deck (ps) | difference (ps) | spread on the path deck (ps) |
-|---:|---|---|---:|---:|---:|---:|
-| 0 | addr0 | setup rise | -220.84 | -223.34 | +2.50 | 2.25 |
-| 0 | csb0 | setup rise | -229.72 | -228.72 | -1.00 | 0.00 |
-| 0 | din0 | setup rise | -220.84 | -223.34 | +2.50 | 0.00 |
-| 0 | web0 | setup rise | -229.72 | -232.72 | +3.00 | 0.00 |
-| 0 | wmask0 | setup rise | -220.84 | -223.34 | +2.50 | 0.00 |
-| 0 | addr0 | setup fall | -184.18 | -186.93 | +2.75 | 0.00 |
-| 0 | csb0 | setup fall | -184.34 | -187.09 | +2.75 | 0.00 |
-| 0 | din0 | setup fall | -184.18 | -186.93 | +2.75 | 0.00 |
-| 0 | web0 | setup fall | -184.34 | -187.09 | +2.75 | 0.00 |
-| 0 | wmask0 | setup fall | -184.18 | -186.93 | +2.75 | 0.00 |
-| 0 | addr0 | hold rise | 247.14 | 248.64 | -1.50 | 0.00 |
-| 0 | csb0 | hold rise | 246.83 | 248.20 | -1.38 | 0.00 |
-| 0 | din0 | hold rise | 247.14 | 248.64 | -1.50 | 0.00 |
-| 0 | web0 | hold rise | 246.83 | 248.20 | -1.38 | 0.00 |
-| 0 | wmask0 | hold rise | 247.14 | 248.64 | -1.50 | 0.00 |
-| 0 | addr0 | hold fall | 190.33 | 192.58 | -2.25 | 0.00 |
-| 0 | csb0 | hold fall | 189.86 | 192.36 | -2.50 | 0.00 |
-| 0 | din0 | hold fall | 190.33 | 192.58 | -2.25 | 0.00 |
-| 0 | web0 | hold fall | 189.86 | 192.11 | -2.25 | 0.00 |
-| 0 | wmask0 | hold fall | 190.33 | 192.58 | -2.25 | 0.00 |
-| 1 | addr1 | setup rise | -167.36 | -171.36 | +4.00 | 2.00 |
-| 1 | csb1 | setup rise | -174.66 | -176.66 | +2.00 | 0.00 |
-| 1 | addr1 | setup fall | -165.14 | -169.39 | +4.25 | 0.00 |
-| 1 | csb1 | setup fall | -165.61 | -169.61 | +4.00 | 0.00 |
-| 1 | addr1 | hold rise | 202.87 | 205.37 | -2.50 | 0.00 |
-| 1 | csb1 | hold rise | 202.39 | 204.64 | -2.25 | 0.00 |
-| 1 | addr1 | hold fall | 171.92 | 171.92 | +0.00 | 0.25 |
-| 1 | csb1 | hold fall | 171.29 | 171.29 | +0.00 | 0.00 |
+| port | input | constraint | flop slice (ps) | path deck (ps) | difference (ps) | spread on the path deck (ps) | library |
+|---:|---|---|---:|---:|---:|---:|---|
+| 0 | addr0 | setup rise | -220.84 | -223.34 | +2.50 | 2.25 | written |
+| 0 | csb0 | setup rise | -229.72 | -228.72 | -1.00 | 0.00 | written |
+| 0 | din0 | setup rise | -220.84 | -223.34 | +2.50 | 0.00 | written |
+| 0 | web0 | setup rise | -229.72 | -232.72 | +3.00 | 0.00 | written |
+| 0 | wmask0 | setup rise | -220.84 | -223.34 | +2.50 | 0.00 | written |
+| 0 | addr0 | setup fall | -184.18 | -186.93 | +2.75 | 0.00 | written |
+| 0 | csb0 | setup fall | -184.34 | -187.09 | +2.75 | 0.00 | written |
+| 0 | din0 | setup fall | -184.18 | -186.93 | +2.75 | 0.00 | written |
+| 0 | web0 | setup fall | -184.34 | -187.09 | +2.75 | 0.00 | written |
+| 0 | wmask0 | setup fall | -184.18 | -186.93 | +2.75 | 0.00 | written |
+| 0 | addr0 | hold rise | 247.14 | 248.64 | -1.50 | 0.00 | written |
+| 0 | csb0 | hold rise | 246.83 | 248.20 | -1.38 | 0.00 | written |
+| 0 | din0 | hold rise | 247.14 | 248.64 | -1.50 | 0.00 | written |
+| 0 | web0 | hold rise | 246.83 | 248.20 | -1.38 | 0.00 | written |
+| 0 | wmask0 | hold rise | 247.14 | 248.64 | -1.50 | 0.00 | written |
+| 0 | addr0 | hold fall | 190.33 | 192.58 | -2.25 | 0.00 | written |
+| 0 | csb0 | hold fall | 189.86 | 192.36 | -2.50 | 0.00 | written |
+| 0 | din0 | hold fall | 190.33 | 192.58 | -2.25 | 0.00 | written |
+| 0 | web0 | hold fall | 189.86 | 192.11 | -2.25 | 0.00 | written |
+| 0 | wmask0 | hold fall | 190.33 | 192.58 | -2.25 | 0.00 | written |
+| 1 | addr1 | setup rise | -167.36 | -171.36 | +4.00 | 2.00 | written |
+| 1 | csb1 | setup rise | -174.66 | -176.66 | +2.00 | 0.00 | written |
+| 1 | addr1 | setup fall | -165.14 | -169.39 | +4.25 | 0.00 | written |
+| 1 | csb1 | setup fall | -165.61 | -169.61 | +4.00 | 0.00 | written |
+| 1 | addr1 | hold rise | 202.87 | 205.37 | -2.50 | 0.00 | written |
+| 1 | csb1 | hold rise | 202.39 | 204.64 | -2.25 | 0.00 | written |
+| 1 | addr1 | hold fall | 171.92 | 171.92 | +0.00 | 0.25 | written |
+| 1 | csb1 | hold fall | 171.29 | 171.29 | +0.00 | 0.00 | written |
 
 Against the shipped Liberty, over its grid (reported, not gated; no constraint is left out):
 
