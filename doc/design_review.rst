@@ -328,6 +328,17 @@ reviewer who had no part in the change worked these cases by reading and arithme
        (``tests/test_runs.py``); ``edgeaccess budget`` with ``tests/test_budget.py``
        (``test_item_just_past_its_scaled_price_fails``, ``test_unequal_speeds_in_both_orders``,
        ``test_missing_measurement_fails``); the CI run measured in ``doc/budget.md``.
+   * - D3a
+     - high
+     - SIGNOFF PASS, then the budget failed on the test step alone (1,000 CPU s against 450 scaled by one path
+       read's speed of 2.156 to 970), while the same code's own CI had read 2.617: what ran on the other cores
+       decided a landing.
+     - Each row is scaled by a yardstick of its own kind measured in the same run: ngspice rows by the fresh
+       sample's three path reads, every other row by a fixed Python workload run before the set-up and after the
+       tests. The CPU logs of CIs on this machine are kept as cases. No price was raised.
+     - ``edgeaccess.yardstick``; ``tests/test_budget.py`` (``test_each_kind_is_scaled_by_its_own_speed``,
+       ``test_an_item_of_both_kinds_is_priced_by_each_part``, ``test_missing_yardstick_measurement_fails``,
+       ``test_kept_ci_logs_pass_and_fail_when_grown``) with the logs in ``tests/cases/ci_logs/``.
 
 Second review
 -------------

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from edgeaccess import benches, budget, build, capacitance, cli, kit, read_path
+from edgeaccess import benches, budget, build, capacitance, cli, kit, read_path, yardstick
 
 ROOT = budget.Path(__file__).resolve().parents[1]
 
@@ -13,23 +13,27 @@ TABLE = """# Run budget
 
 ## CI budget
 
-Speed yardstick: 100 CPU s, the fresh sample's first path read.
+Yardstick ngspice: 100 CPU s, measured as `speed`, the fresh sample's path read.
+Yardstick python: 20 CPU s, measured as `speed python`, the fixed Python workload.
 
-| item | measured as | runs | CPU s each | CPU s |
-|---|---|---:|---:|---:|
-| set-up and tests | `step tests` | | | 150 |
-| fresh sample, path reads | `step fresh` | 3 | 100 | 300 |
-| fresh sample, overhead | `step fresh` | | | 50 |
-| `readpath` bench | `bench readpath tt_025C_1v80` | 2 | 100 | 200 |
-| signoff's own checks | `signoff's own checks` | | | 40 |
-| total | | | | 740 |
+| item | kind | measured as | runs | CPU s each | CPU s |
+|---|---|---|---:|---:|---:|
+| Python yardstick | python | `step tests` | | | 20 |
+| set-up and tests | python | `step tests` | | | 130 |
+| fresh sample, path reads | ngspice | `step fresh` | 3 | 100 | 300 |
+| fresh sample, overhead | python | `step fresh` | | | 50 |
+| `readpath` bench | ngspice | `bench readpath tt_025C_1v80` | 2 | 100 | 200 |
+| signoff's own checks | python | `signoff's own checks` | | | 40 |
+| total | | | | | 740 |
 
 ## Decks
 """
 
-# At speed 1: tests 150, fresh 350, readpath 200, signoff's own 40 (its step 240 less the bench's 200)
-LOG = {"step tests": 150.0, "step fresh": 350.0, "speed": 100.0, "bench readpath tt_025C_1v80": 200.0,
-       "step signoff": 240.0}
+# At both speeds 1: tests 150 with the yardstick's 20, fresh 350, readpath 200, signoff's own 40 (its step 240 less
+# the bench's 200)
+LOG = {"speed python": 20.0, "step tests": 150.0, "step fresh": 350.0, "speed": 100.0,
+       "bench readpath tt_025C_1v80": 200.0, "step signoff": 240.0}
+PYTHON_ITEMS = ("speed python", "step tests")
 
 
 def document(tmp_path, text=TABLE):
@@ -38,8 +42,13 @@ def document(tmp_path, text=TABLE):
     return path
 
 
-def scaled(factor, **changes):
-    measured = {name: value * factor for name, value in LOG.items()}
+def scaled(factor, python=None, **changes):
+    """The log at one speed for every kind, or at another for the Python items and the Python yardstick."""
+    measured = {name: value * (python if python is not None and name in PYTHON_ITEMS else factor)
+                for name, value in LOG.items()}
+    if python is not None:
+        measured["step fresh"] = 300 * factor + 50 * python
+        measured["step signoff"] = 200 * factor + 40 * python
     measured["cores"] = 2.0
     measured.update(changes)
     return measured
@@ -48,7 +57,7 @@ def scaled(factor, **changes):
 @pytest.mark.parametrize("speed", [0.9, 1.0, 2.9])
 def test_budget_holds_at_any_speed(tmp_path, speed):
     problems, found = budget.check(document(tmp_path), scaled(speed))
-    assert problems == [] and found == pytest.approx(speed)
+    assert problems == [] and found == pytest.approx({"ngspice": speed, "python": speed})
 
 
 @pytest.mark.parametrize("speed", [1.0, 2.9])
@@ -57,17 +66,42 @@ def test_item_just_past_its_scaled_price_fails(tmp_path, speed):
     assert budget.check(document(tmp_path), inside)[0] == []
     outside = scaled(speed, **{"step fresh": 350 * speed * 1.002})
     [problem] = budget.check(document(tmp_path), outside)[0]
-    assert problem.startswith("'step fresh' used") and f"scaled by the speed {speed:.3f}" in problem
+    assert problem.startswith("'step fresh' used") and f"scaled by the speeds of its kinds to {350 * speed:.0f}" in problem
 
 
 @pytest.mark.parametrize("speeds", [(1.0, 2.5), (2.5, 1.0)])
 def test_unequal_speeds_in_both_orders(tmp_path, speeds):
-    # The items were measured at the first speed; the yardstick says the second.
+    # The items were measured at the first speed; both yardsticks say the second.
     measured, yardstick = speeds
-    log = scaled(measured, speed=100 * yardstick)
+    log = scaled(measured, **{"speed": 100 * yardstick, "speed python": 20 * yardstick})
     problems, found = budget.check(document(tmp_path), log)
-    assert found == pytest.approx(yardstick)
+    assert found == pytest.approx({"ngspice": yardstick, "python": yardstick})
     assert bool(problems) == (measured > yardstick)
+
+
+@pytest.mark.parametrize("ngspice, python", [(1.0, 2.5), (2.5, 1.0)])
+def test_each_kind_is_scaled_by_its_own_speed(tmp_path, ngspice, python):
+    log = scaled(ngspice, python=python)
+    problems, found = budget.check(document(tmp_path), log)
+    assert problems == [] and found == pytest.approx({"ngspice": ngspice, "python": python})
+
+    # the tests grown by half fail at either pair of speeds, and so does the readpath bench
+    grown = dict(log, **{"step tests": log["step tests"] * 1.5})
+    [problem] = budget.check(document(tmp_path), grown)[0]
+    assert problem.startswith("'step tests' used") and f"to {150 * python:.0f}" in problem
+    grown = dict(log, **{"bench readpath tt_025C_1v80": 200 * ngspice * 1.5,
+                         "step signoff": log["step signoff"] + 100 * ngspice})
+    [problem] = budget.check(document(tmp_path), grown)[0]
+    assert problem.startswith("'bench readpath tt_025C_1v80' used") and f"to {200 * ngspice:.0f}" in problem
+
+
+def test_an_item_of_both_kinds_is_priced_by_each_part(tmp_path):
+    # fresh: 300 of ngspice at 2.5 and 50 of python at 1.0 give 800, not 875 or 350
+    log = scaled(2.5, python=1.0)
+    assert log["step fresh"] == pytest.approx(800)
+    assert budget.check(document(tmp_path), dict(log, **{"step fresh": 799.9}))[0] == []
+    [problem] = budget.check(document(tmp_path), dict(log, **{"step fresh": 800.2}))[0]
+    assert problem == "'step fresh' used 800 CPU s, over its price of 350 scaled by the speeds of its kinds to 800"
 
 
 def test_signoffs_own_checks_are_its_step_less_the_benches(tmp_path):
@@ -86,10 +120,12 @@ def test_missing_measurement_fails(tmp_path, missing):
     assert any("no measurement" in problem for problem in problems)
 
 
-def test_missing_speed_fails(tmp_path):
+@pytest.mark.parametrize("item, kind", [("speed", "ngspice"), ("speed python", "python")])
+def test_missing_yardstick_measurement_fails(tmp_path, item, kind):
     log = scaled(1.0)
-    del log["speed"]
-    assert "no speed measurement" in budget.check(document(tmp_path), log)[0][0]
+    del log[item]
+    problems, speeds = budget.check(document(tmp_path), log)
+    assert problems == [f"the log holds no measurement of the {kind} yardstick ('{item}')"] and speeds is None
 
 
 @pytest.mark.parametrize("cores", [1.0, 3.0])
@@ -111,10 +147,10 @@ def test_unpriced_item_fails(tmp_path):
 
 
 SHARED = TABLE.replace(
-    "| `readpath` bench | `bench readpath tt_025C_1v80` | 2 | 100 | 200 |",
-    "| `readpath` bench | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` | 2 | 100 | 200 |\n"
-    "| `sense` bench | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` | | | 10 |").replace(
-    "| total | | | | 740 |", "| total | | | | 750 |")
+    "| `readpath` bench | ngspice | `bench readpath tt_025C_1v80` | 2 | 100 | 200 |",
+    "| `readpath` bench | ngspice | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` | 2 | 100 | 200 |\n"
+    "| `sense` bench | python | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` | | | 10 |").replace(
+    "| total | | | | | 740 |", "| total | | | | | 750 |")
 
 
 @pytest.mark.parametrize("readpath, sense", [(200.0, 10.0), (10.0, 200.0)])
@@ -135,8 +171,8 @@ def test_a_shared_row_with_a_member_unmeasured_fails(tmp_path):
 
 
 def test_a_log_item_in_two_sums_fails(tmp_path):
-    text = SHARED.replace("| `sense` bench | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` |",
-                          "| `sense` bench | `bench sense tt_025C_1v80` |")
+    text = SHARED.replace("| `sense` bench | python | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` |",
+                          "| `sense` bench | python | `bench sense tt_025C_1v80` |")
     log = scaled(1.0, **{"bench readpath tt_025C_1v80": 190.0, "bench sense tt_025C_1v80": 5.0, "step signoff": 235.0})
     [problem] = budget.check(document(tmp_path, text), log)[0]
     assert problem == ("'bench sense tt_025C_1v80' is measured in both "
@@ -144,7 +180,7 @@ def test_a_log_item_in_two_sums_fails(tmp_path):
 
 
 def test_total_must_be_the_sum(tmp_path):
-    path = document(tmp_path, TABLE.replace("| total | | | | 740 |", "| total | | | | 1,000 |"))
+    path = document(tmp_path, TABLE.replace("| total | | | | | 740 |", "| total | | | | | 1,000 |"))
     assert "add up to 740 CPU s, the total says 1000" in budget.check(path, scaled(1.0))[0][0]
 
 
@@ -156,23 +192,31 @@ def test_row_must_be_runs_times_each(tmp_path):
 
 def test_total_just_past_the_limit_fails(tmp_path):
     limit = budget.LIMIT_CPU_SECONDS
-    text = TABLE.replace("| 150 |", f"| {limit - 590} |").replace("| total | | | | 740 |", f"| total | | | | {limit} |")
+    text = TABLE.replace("| 130 |", f"| {limit - 610} |").replace("| total | | | | | 740 |",
+                                                                 f"| total | | | | | {limit} |")
     assert budget.check(document(tmp_path, text), scaled(1.0, **{"step tests": 1.0}))[0] == []
-    text = TABLE.replace("| 150 |", f"| {limit - 589} |").replace("| total | | | | 740 |",
-                                                                 f"| total | | | | {limit + 1} |")
+    text = TABLE.replace("| 130 |", f"| {limit - 609} |").replace("| total | | | | | 740 |",
+                                                                 f"| total | | | | | {limit + 1} |")
     [problem] = budget.check(document(tmp_path, text), scaled(1.0, **{"step tests": 1.0}))[0]
     assert f"is over the {limit} CPU s" in problem
 
 
 @pytest.mark.parametrize("edit, message", [
     (("## CI budget", "## Budget"), "no '## CI budget' section"),
-    (("| total | | | | 740 |\n", ""), "no total row"),
+    (("| total | | | | | 740 |\n", ""), "no total row"),
     (("| 3 | 100 |", "| 3 | |"), "not both"),
-    (("| 150 |", "| lots |"), "'lots' is not a number"),
-    (("| item | measured as |", "| what | measured as |"), "must have the columns"),
+    (("| 130 |", "| lots |"), "'lots' is not a number"),
+    (("| item | kind |", "| what | kind |"), "must have the columns"),
+    (("| item | kind | measured as |", "| item | measured as |"), "must have the columns"),
     (("| `step tests` |", "| |"), "does not say what it is measured as"),
-    (("Speed yardstick: 100 CPU s", "Speed: 100 CPU s"), "one line 'Speed yardstick"),
-    (("Speed yardstick: 100 CPU s", "Speed yardstick: 0 CPU s"), "must be positive"),
+    (("Yardstick ngspice: 100 CPU s", "Yardstick ngspice 100 CPU s"), "is not 'Yardstick KIND"),
+    (("Yardstick ngspice: 100 CPU s", "Yardstick ngspice: 0 CPU s"), "the ngspice yardstick must be positive"),
+    (("Yardstick ngspice: 100 CPU s, measured as `speed`", "Yardstick ngspice: 100 CPU s, measured as speed"),
+     "is not 'Yardstick KIND"),
+    (("Yardstick python: 20 CPU s", "Yardstick ngspice: 20 CPU s"), "the ngspice yardstick is given twice"),
+    (("| set-up and tests | python |", "| set-up and tests | tcl |"), "of the kind 'tcl', which has no yardstick"),
+    (("| set-up and tests | python |", "| set-up and tests | |"), "of the kind '', which has no yardstick"),
+    (("| python |", "| ngspice |"), "the python yardstick prices no row"),
     (("| `step tests` |", "| `step tests` + |"), "names an empty or repeated item"),
     (("| `step tests` |", "| `step tests` + `step tests` |"), "names an empty or repeated item"),
 ])
@@ -215,7 +259,7 @@ def test_command_fails_on_a_grown_item(tmp_path, capsys):
     log = tmp_path / "cpu.tsv"
     log.write_text("".join(f"{name}\t{value}\n" for name, value in scaled(2.0).items()))
     assert cli.main(["budget", str(document(tmp_path)), "--log", str(log)]) == 0
-    assert "speed of 2.000; 0 problems" in capsys.readouterr().out
+    assert "ngspice speed 2.000, python speed 2.000; 0 problems" in capsys.readouterr().out
     log.write_text(log.read_text() + "step tests\t1\n")
     assert cli.main(["budget", str(document(tmp_path)), "--log", str(log)]) == 1
 
@@ -241,8 +285,12 @@ def test_a_child_process_counts_in_the_logged_cpu():
 
 
 def test_committed_budget_reads_and_fits_the_limit():
-    rows, total, yardstick = budget.read(ROOT / "doc" / "budget.md")
-    assert rows and total <= budget.LIMIT_CPU_SECONDS and yardstick == 105
+    rows, total, yardsticks = budget.read(ROOT / "doc" / "budget.md")
+    assert rows and total <= budget.LIMIT_CPU_SECONDS
+    # three path reads at 105 s each, and the workload at 7.27 s for 160 rounds
+    assert yardsticks["ngspice"].cpu == 315 and yardsticks["ngspice"].item == budget.SPEED
+    assert yardsticks["python"].cpu == pytest.approx(7.27 * yardstick.SAMPLES * yardstick.ROUNDS / 160, abs=0.05)
+    assert yardsticks["python"].item == budget.PYTHON_SPEED
     assert abs(sum(row.cpu for row in rows) - total) <= 0.5
 
 
@@ -255,6 +303,7 @@ def test_committed_budget_counts_the_runs_the_code_makes():
     laws = sum(len(benches.law_checks(entry)[0]) + len(benches.law_checks(entry)[1])
                for entry in model["ports"].values())
     assert rows["fresh sample at tt, path reads"].runs == fresh.count("path")
+    assert budget.read(ROOT / "doc" / "budget.md")[2]["ngspice"].cpu == 105 * fresh.count("path")
     assert rows["fresh sample at tt, sense points"].runs == fresh.count("sense")
     assert rows["`readpath` bench, path reads at three points"].runs == len(benches.TABLE_CHECKS) * histories
     assert rows["`laws` bench, two sense points and two loads a port"].runs == laws * histories
@@ -290,3 +339,50 @@ def test_bench_minutes_leave_room_at_the_slow_kinds_prices():
             price += rows_by_item["`readpath` bench, path reads at three points"].each * len(read_path.HISTORIES)
         # on two cores the runs take price * SLOW_KIND / 2 seconds, which must be under half of the minutes
         assert price * SLOW_KIND / 2 < bench["minutes"] * 60 / 2, bench["name"]
+
+
+# the Python yardstick
+
+def test_python_workload_is_the_one_that_was_priced():
+    # The price in the budget document holds for this count and this work only; a change to either needs a new price.
+    assert (yardstick.SAMPLES, yardstick.ROUNDS) == (12, 15)
+    assert yardstick.workload(2) == "f53ab830f21feb655471638bdd7e8f547351c2afa9778d3285daf36b7c897c9a"
+
+
+class Clock:
+    def __init__(self):
+        self.now = 0.0
+
+    def __call__(self):
+        return self.now
+
+
+def test_samples_are_spaced_and_limited_by_count(tmp_path, monkeypatch):
+    monkeypatch.setattr(yardstick, "ROUNDS", 1)
+    log, clock = tmp_path / "cpu.tsv", Clock()
+    sampler = yardstick.Sampler(log, clock)
+    sampler.sample()
+    clock.now = yardstick.SPACING_SECONDS * 0.999
+    sampler.between_tests()
+    assert sampler.taken == 1
+    for _ in range(3 * yardstick.SAMPLES):
+        clock.now += yardstick.SPACING_SECONDS
+        sampler.between_tests()
+    assert sampler.taken == yardstick.SAMPLES
+    assert budget.read_log(log)[budget.PYTHON_SPEED] > 0
+    assert len(log.read_text().splitlines()) == yardstick.SAMPLES
+
+
+def test_a_short_test_run_still_takes_every_sample(tmp_path, monkeypatch):
+    monkeypatch.setattr(yardstick, "ROUNDS", 1)
+    sampler = yardstick.Sampler(tmp_path / "cpu.tsv", Clock())
+    sampler.sample()
+    sampler.finish()
+    assert sampler.taken == yardstick.SAMPLES
+
+
+def test_ci_gives_the_tests_the_cpu_log_for_the_samples():
+    lines = [line.strip() for line in (ROOT / ".ci" / "run").read_text().splitlines()]
+    [test] = [line for line in lines if line.endswith("make test")]
+    assert test == 'EDGEACCESS_YARDSTICK_LOG="$cpu_log" make test'
+    assert lines.index("step tests") == lines.index(test) + 1

@@ -1,5 +1,5 @@
-"""CI's CPU budget: prices read from the budget document, held item by item against what a CI run used, scaled by
-the speed of the machine measured in the same run."""
+"""CI's CPU budget: prices read from the budget document, held item by item against what a CI run used, each row
+scaled by the speed of its own kind of work measured in the same run."""
 
 from __future__ import annotations
 
@@ -10,15 +10,18 @@ from dataclasses import dataclass
 from pathlib import Path
 
 HEADING = "## CI budget"
-COLUMNS = ["item", "measured as", "runs", "CPU s each", "CPU s"]
+COLUMNS = ["item", "kind", "measured as", "runs", "CPU s each", "CPU s"]
 
 # The whole CI with every corner at the fast kind's prices. The slow kind takes up to 2.9 times as long, so this
 # keeps it within CI's 120 minutes on two cores.
 LIMIT_CPU_SECONDS = 4000
 
-# The speed of the machine: the fresh sample's first path read against the price that the document gives it
-YARDSTICK = re.compile(r"^Speed yardstick: ([\d,.]+) CPU s\b")
+# The speed of each kind of work: a measurement of this run against the price that the document gives it.
+# ngspice runs are priced by the fresh sample's path reads and everything else by a fixed Python workload,
+# because a path read's CPU time grows with the load on the other cores far more than the tests' does.
+YARDSTICK = re.compile(r"^Yardstick (\w+): ([\d,.]+) CPU s, measured as `([^`]+)`")
 SPEED = "speed"
+PYTHON_SPEED = "speed python"
 
 # The cores that the CI run had, which the prices assume to be two
 CORES = "cores"
@@ -43,8 +46,16 @@ JOIN = " + "
 
 
 @dataclass(frozen=True)
+class Yardstick:
+    kind: str
+    cpu: float
+    item: str
+
+
+@dataclass(frozen=True)
 class Row:
     item: str
+    kind: str
     measured: str
     runs: int | None
     each: float | None
@@ -63,8 +74,8 @@ def number(text: str, what: str) -> float:
         raise BudgetError(f"{what}: '{text}' is not a number") from None
 
 
-def read(path: str | Path) -> tuple[list[Row], float, float]:
-    """The rows, the total and the speed yardstick of the CI budget section."""
+def read(path: str | Path) -> tuple[list[Row], float, dict[str, Yardstick]]:
+    """The rows, the total and the yardstick of each kind of the CI budget section."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -84,28 +95,40 @@ def read(path: str | Path) -> tuple[list[Row], float, float]:
             break
     if len(table) < 3 or [cell.strip() for cell in table[0].strip("|").split("|")] != COLUMNS:
         raise BudgetError(f"{path}: the CI budget table must have the columns {', '.join(COLUMNS)}")
-    yardsticks = [match[1] for match in map(YARDSTICK.match, section) if match]
-    if len(yardsticks) != 1:
-        raise BudgetError(f"{path}: the CI budget section must give one line 'Speed yardstick: N CPU s'")
-    yardstick = number(yardsticks[0], f"{path}: speed yardstick")
-    if not yardstick > 0:
-        raise BudgetError(f"{path}: the speed yardstick must be positive")
+
+    yardsticks: dict[str, Yardstick] = {}
+    for line in section:
+        if line.startswith("Yardstick") and not YARDSTICK.match(line):
+            raise BudgetError(f"{path}: '{line}' is not 'Yardstick KIND: N CPU s, measured as `ITEM`'")
+        match = YARDSTICK.match(line)
+        if not match:
+            continue
+        kind, cpu, item = match[1], number(match[2], f"{path}: {match[1]} yardstick"), match[3]
+        if kind in yardsticks:
+            raise BudgetError(f"{path}: the {kind} yardstick is given twice")
+        if not cpu > 0:
+            raise BudgetError(f"{path}: the {kind} yardstick must be positive")
+        yardsticks[kind] = Yardstick(kind, cpu, item)
+    if not yardsticks:
+        raise BudgetError(f"{path}: the CI budget section gives no line 'Yardstick KIND: N CPU s, measured as `ITEM`'")
 
     rows, total = [], None
     for line in table[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != len(COLUMNS):
             raise BudgetError(f"{path}: budget row '{line}' does not have {len(COLUMNS)} cells")
-        item, measured, runs, each, cpu = cells
+        item, kind, measured, runs, each, cpu = cells
         if item == "total":
             total = number(cpu, f"{path}: total")
             continue
+        if kind not in yardsticks:
+            raise BudgetError(f"{path}: '{item}' is of the kind '{kind}', which has no yardstick")
         if not measured:
             raise BudgetError(f"{path}: '{item}' does not say what it is measured as")
         members = [part.strip().strip("`") for part in measured.split(JOIN.strip())]
         if not all(members) or len(set(members)) != len(members):
             raise BudgetError(f"{path}: '{item}' is measured as '{measured}', which names an empty or repeated item")
-        row = Row(item, JOIN.join(members), int(number(runs, item)) if runs else None,
+        row = Row(item, kind, JOIN.join(members), int(number(runs, item)) if runs else None,
                   number(each, item) if each else None, number(cpu, item))
         if (row.runs is None) != (row.each is None):
             raise BudgetError(f"{path}: '{item}' gives runs or CPU s each, but not both")
@@ -117,7 +140,10 @@ def read(path: str | Path) -> tuple[list[Row], float, float]:
         raise BudgetError(f"{path}: the CI budget table has no total row")
     if not rows:
         raise BudgetError(f"{path}: the CI budget table has no item")
-    return rows, total, yardstick
+    unused = sorted(set(yardsticks) - {row.kind for row in rows})
+    if unused:
+        raise BudgetError(f"{path}: the {unused[0]} yardstick prices no row")
+    return rows, total, yardsticks
 
 
 def read_log(path: str | Path) -> dict[str, float]:
@@ -142,16 +168,18 @@ def read_log(path: str | Path) -> dict[str, float]:
 
 def attributed(measured: dict[str, float]) -> dict[str, float]:
     """The log's items with signoff's step split into the commands it ran and its own checks."""
-    items = {name: value for name, value in measured.items() if name not in (SPEED, CORES, SIGNOFF_STEP)}
+    items = {name: value for name, value in measured.items()
+             if name not in (SPEED, PYTHON_SPEED, CORES, SIGNOFF_STEP)}
     if SIGNOFF_STEP in measured:
         ran = sum(value for name, value in items.items() if name.startswith(("bench ", "fault ")))
         items[SIGNOFF_OWN] = measured[SIGNOFF_STEP] - ran
     return items
 
 
-def check(path: str | Path, measured: dict[str, float]) -> tuple[list[str], float | None]:
-    """Problems with the budget and the measured CPU seconds, and the speed factor; no problems when all hold."""
-    rows, total, yardstick = read(path)
+def check(path: str | Path, measured: dict[str, float]) -> tuple[list[str], dict[str, float] | None]:
+    """Problems with the budget and the measured CPU seconds, and the speed of each kind; no problems when all
+    hold."""
+    rows, total, yardsticks = read(path)
     problems = []
     summed = sum(row.cpu for row in rows)
     if abs(summed - total) > 0.5:
@@ -163,13 +191,20 @@ def check(path: str | Path, measured: dict[str, float]) -> tuple[list[str], floa
         problems.append(f"the log does not say how many cores the run had; the prices are for {PRICED_CORES}")
     elif measured[CORES] != PRICED_CORES:
         problems.append(f"the run had {measured[CORES]:g} cores; the prices are for {PRICED_CORES}")
-    if not measured.get(SPEED, 0) > 0:
-        problems.append("the log holds no speed measurement (the fresh sample's first path read)")
+    speeds = {}
+    for kind, yardstick in sorted(yardsticks.items()):
+        if not measured.get(yardstick.item, 0) > 0:
+            problems.append(f"the log holds no measurement of the {kind} yardstick ('{yardstick.item}')")
+        else:
+            speeds[kind] = measured[yardstick.item] / yardstick.cpu
+    if len(speeds) != len(yardsticks):
         return problems, None
-    speed = measured[SPEED] / yardstick
+
     prices: dict[str, float] = {}
+    scaled: dict[str, float] = {}
     for row in rows:
         prices[row.measured] = prices.get(row.measured, 0.0) + row.cpu
+        scaled[row.measured] = scaled.get(row.measured, 0.0) + row.cpu * speeds[row.kind]
     # Benches that share runs through the cache are measured together: whichever starts first runs them
     owner: dict[str, str] = {}
     for name in prices:
@@ -177,7 +212,8 @@ def check(path: str | Path, measured: dict[str, float]) -> tuple[list[str], floa
             if member in owner:
                 problems.append(f"'{member}' is measured in both '{owner[member]}' and '{name}'")
             owner.setdefault(member, name)
-    items = attributed(measured)
+    own = {yardstick.item for yardstick in yardsticks.values()}
+    items = {name: value for name, value in attributed(measured).items() if name not in own}
     for name, price in prices.items():
         missing = [member for member in name.split(JOIN) if member not in items]
         if missing:
@@ -185,12 +221,18 @@ def check(path: str | Path, measured: dict[str, float]) -> tuple[list[str], floa
                             f"{', '.join(repr(member) for member in missing)}")
             continue
         used = sum(items[member] for member in name.split(JOIN))
-        if used > price * speed:
-            problems.append(f"'{name}' used {used:.0f} CPU s, over its price of {price:g} scaled by the "
-                            f"speed {speed:.3f} to {price * speed:.0f}")
+        if used > scaled[name]:
+            problems.append(f"'{name}' used {used:.0f} CPU s, over its price of {price:g} scaled by the speeds of "
+                            f"its kinds to {scaled[name]:.0f}")
     for name in sorted(set(items) - set(owner)):
         problems.append(f"'{name}' used {items[name]:.0f} CPU s and has no price")
-    return problems, speed
+    return problems, speeds
+
+
+def speeds_text(speeds: dict[str, float] | None) -> str:
+    if speeds is None:
+        return "unknown speeds"
+    return ", ".join(f"{kind} speed {speed:.3f}" for kind, speed in sorted(speeds.items()))
 
 
 def used_cpu() -> float:

@@ -251,9 +251,10 @@ def fresh(macro: str, corner_name: str, cores: int | None = None) -> int:
     for setup, chosen in fresh_jobs(macro, corner_name, cores):
         with tempfile.TemporaryDirectory(prefix="edgeaccess-fresh-") as cache:
             waves = setup.run([item.job for item in chosen], cache_dir=cache)
-        first_path = next((entry for label, entry in setup.ledger.entries.items() if label.startswith("path ")), None)
-        if first_path is not None and corner_name in checkpoints.SIMULATED_CORNERS:
-            budget.log(budget.SPEED, first_path.cpu_seconds)
+        if corner_name in checkpoints.SIMULATED_CORNERS:
+            for label, entry in setup.ledger.entries.items():
+                if label.startswith("path "):
+                    budget.log(budget.SPEED, entry.cpu_seconds)
         for item, job_waves in zip(chosen, waves):
             for point, (committed, wave) in enumerate(zip(item.committed, job_waves)):
                 runs_compared += 1

@@ -91,14 +91,13 @@ def dispatch(arguments) -> int:
         return 1 if problems else 0
     elif arguments.command == "budget":
         measured = budget.read_log(arguments.log)
-        problems, speed = budget.check(arguments.document, measured)
+        problems, speeds = budget.check(arguments.document, measured)
         for name, seconds in sorted(budget.attributed(measured).items()):
             print(f"budget: {name}: {seconds:.0f} CPU s")
         for problem in problems:
             print(f"budget: {problem}")
         total = sum(budget.attributed(measured).values())
-        print(f"budget: this run used {total:.0f} CPU s at a speed of "
-              f"{'unknown' if speed is None else f'{speed:.3f}'}; {len(problems)} problems")
+        print(f"budget: this run used {total:.0f} CPU s at {budget.speeds_text(speeds)}; {len(problems)} problems")
         return 1 if problems else 0
     else:
         return benches.run(arguments.name, arguments.macro, arguments.cores)

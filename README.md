@@ -65,8 +65,8 @@ points. The comparison
 relative, because least-squares fits on another machine's BLAS kernels differ in the last digits. From the refit
 on, every command of the run shares one run cache that starts empty, so a run that one bench made serves the
 later ones and the planted faults whose patch leaves the decks alone. CI ends by holding the CPU seconds of each
-step and bench against its price in `doc/budget.md`, scaled by the speed of the machine measured in the same
-run. After a change to a deck, the kit or ngspice, `make build` and `make sample` bring the committed corner up
+step and bench against its price in `doc/budget.md`, with ngspice runs scaled by the fresh sample's path reads and
+everything else by a fixed Python workload, both measured in the same run. After a change to a deck, the kit or ngspice, `make build` and `make sample` bring the committed corner up
 to date.
 
 ### Corners past tt

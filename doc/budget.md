@@ -18,25 +18,38 @@ and CI failed. The three are therefore held against their prices together, as th
 
 ## CI budget
 
-The prices are CPU seconds at the fast kind's costs under `taskset -c 0,1`. The yardstick is 105 s, a path run
-on the fast kind on 2026-12-20. In the rows a path run costs 110 s, because three path runs of one step spread by
-8% (218 to 235 CPU s in the fresh sample of the CI of 98334d3). A sense point costs 16 s, a run of the sense
-amplifier pair 5 s, a period probe (five cycles of about 3.7 ns) 160 s and port 1's capacitance run 90 s, each
-from that CI's CPU log divided by its speed. The set-up and tests are priced at 450 s. The step took 316 to 392 s at
-the fast kind's prices in the three CIs of 2026-12-21 (634 CPU s at a speed of 2.008 in the CI of 930b170, 835 at
-2.487 in that of 3794450, 806 at 2.056 in that of 0cf51c4), because its CPU time follows the machine's load less
-closely than a path read does, so the price leaves 15% over the largest. Every path-deck and sense-stage point
-runs after either history, so a point is two runs; the fresh sample repeats only the runs after the opposite data.
+The prices are CPU seconds at the fast kind's costs under `taskset -c 0,1`. Each row is of one of two kinds, and
+each kind has a yardstick measured in the same CI run. An ngspice row is scaled by the fresh sample's three path
+reads at tt against 315 s, three times the 105 s of a path run on the fast kind on 2026-12-20. Every other row
+(Python, OpenSTA, Yosys, signoff's own work and the tests' small decks) is scaled by a fixed Python workload
+(`edgeaccess.yardstick`), which the tests run in twelve samples of 15 rounds, one at the first test boundary a
+minute after the last, so that it sees the load that the tests see. Two yardsticks are needed because a path read's CPU time grows
+with the load on the other cores far more than the tests' does. In the CI of b10d46e, with other work on four
+other cores, one path read gave a speed of 2.156 and the test step's 1,000 CPU s failed a price of 450 scaled to
+970, while the same code's own CI had read 2.617.
+
+In the rows a path run costs 110 s, because three path runs of one step spread by 8% (218 to 235 CPU s in the
+fresh sample of the CI of 98334d3). A sense point costs 16 s, a run of the sense amplifier pair 5 s, a period probe
+(five cycles of about 3.7 ns) 160 s and port 1's capacitance run 90 s, each from that CI's CPU log divided by its
+speed. The set-up and tests are priced at 450 s. Every path-deck and sense-stage point runs after either history,
+so a point is two runs; the fresh sample repeats only the runs after the opposite data.
+
+The Python yardstick's price is the workload's CPU time beside three path reads, divided by their speed, because no
+machine of the fast kind was at hand to run it. On 2026-12-22 (05:47 to 05:56, this machine, with other work on
+four other cores), six runs of 160 rounds on core 2 took 12.5 to 19.0 CPU s (15.3 on average) while `edgeaccess
+fresh` at tt on cores 0 and 1 made its three path reads in 203.1, 205.6 and 254.6 CPU s, a speed of 2.106. So 160
+rounds cost 7.27 s and the 180 rounds of the twelve samples 8.2 s at the fast kind's prices. The price assumes that
+the two kinds of machine differ alike in both kinds of work, which was not measured.
 
 CI runs on two cores: on a machine with more, `.ci/run` pins itself to the first two that it may use. `.ci/run`
 writes the number of its cores and the CPU seconds of each of its steps into a CPU log, and every bench, and every
 command that a planted fault runs in its copy of the project, adds its own line there (`measured as`; a row
 measured as several lines joined by `+` is held against their sum, and a line may stand in one such sum only).
-signoff's own checks are its step less those lines. `edgeaccess budget` then holds each item against its price
-scaled by this machine's speed, which is the CPU time of the fresh sample's first path read against the yardstick
-below, so that a slow machine passes and an item that grew fails. It also fails when an item has no measurement or
-a measurement has no price, when the log does not say that the run had two cores, and when the total is over 4,000
-CPU s, the plan's bound for the whole CI with all seven corners, of which tt may take about 2,800.
+signoff's own checks are its step less those lines. `edgeaccess budget` then holds each item against the sum of its
+rows, each scaled by the speed of its kind, so that a slow or busy machine passes and an item that grew fails. It
+also fails when an item has no measurement or a measurement has no price, when a yardstick was not measured, when
+the log does not say that the run had two cores, and when the total is over 4,000 CPU s, the plan's bound for the
+whole CI with all seven corners, of which tt may take about 2,800.
 
 Every committed corner other than tt adds its keys and refit and its own fresh sample, one path read and two sense
 points. At ff, `edgeaccess fresh` took 275 CPU s on 2026-12-21 under `taskset -c 6,7` beside a build on other
@@ -50,49 +63,51 @@ refit replays the whole-macro reads for the report. On this machine on 2026-12-2
 cores, `keys` and `refit` took 16 and 25 CPU s at tt with every record and 12 and 17 at ff with its clock checks
 and capacitances, about 17 and 12 at the fast kind's prices, so each corner is priced at 30.
 
-Speed yardstick: 105 CPU s, the fresh sample's first path read.
+Yardstick ngspice: 315 CPU s, measured as `speed`, the fresh sample's three path reads at tt.
+Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the fixed Python workload.
 
-| item | measured as | runs | CPU s each | CPU s |
-|---|---|---:|---:|---:|
-| set-up and tests | `step tests` |  |  | 450 |
-| keys and refit of tt | `step keys and refit` |  |  | 30 |
-| keys and refit of ff | `step keys and refit` |  |  | 30 |
-| keys and refit of ss | `step keys and refit` |  |  | 30 |
-| fresh sample at tt, path reads | `step fresh tt_025C_1v80` | 3 | 110 | 330 |
-| fresh sample at tt, sense points | `step fresh tt_025C_1v80` | 6 | 16 | 96 |
-| fresh sample at tt, netlist and decks | `step fresh tt_025C_1v80` |  |  | 15 |
-| fresh sample at ff, the readpath check point | `step fresh ff_025C_1v80` | 1 | 110 | 110 |
-| fresh sample at ff, sense points | `step fresh ff_025C_1v80` | 2 | 16 | 32 |
-| fresh sample at ff, netlist and decks | `step fresh ff_025C_1v80` |  |  | 15 |
-| fresh sample at ss, the readpath check point | `step fresh ss_025C_1v80` | 1 | 170 | 170 |
-| fresh sample at ss, sense points | `step fresh ss_025C_1v80` | 2 | 28 | 56 |
-| fresh sample at ss, netlist and decks | `step fresh ss_025C_1v80` |  |  | 15 |
-| `readpath` bench, path reads at three points | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 6 | 110 | 660 |
-| `readpath` bench, netlist and decks | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 20 |
-| `laws` bench, two sense points and two loads a port | `bench laws tt_025C_1v80` | 16 | 16 | 256 |
-| `laws` bench, netlist and decks | `bench laws tt_025C_1v80` |  |  | 20 |
-| `stage` bench, early-enable path reads | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 2 | 110 | 220 |
-| `stage` bench, path reads at 24 fF | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 2 | 110 | 220 |
-| `stage` bench, netlist and decks | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 20 |
-| `kitsense` bench, sense amplifier pairs | `bench kitsense tt_025C_1v80` | 2 | 5 | 10 |
-| `kitsense` bench, netlist and decks | `bench kitsense tt_025C_1v80` |  |  | 10 |
-| `sense` bench, netlist and decks (its point is the `readpath` bench's) | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 10 |
-| `shipped` bench | `bench shipped tt_025C_1v80` |  |  | 10 |
-| `fullread` bench, its eight decks built again for their keys | `bench fullread tt_025C_1v80` |  |  | 15 |
-| `constraints` bench, 80 decks built again for their keys | `bench constraints tt_025C_1v80` |  |  | 15 |
-| `capacitance` bench, port 1's run | `bench capacitance tt_025C_1v80` | 1 | 90 | 90 |
-| `capacitance` bench, netlist and decks | `bench capacitance tt_025C_1v80` |  |  | 10 |
-| `period` bench, probe runs | `bench period tt_025C_1v80` | 2 | 160 | 320 |
-| `period` bench, netlist and decks | `bench period tt_025C_1v80` |  |  | 20 |
-| `wrapper` bench, Yosys and two OpenSTA runs | `bench wrapper tt_025C_1v80` |  |  | 10 |
-| signoff's own checks and the faults' copies | `signoff's own checks` |  |  | 60 |
-| fault 1, `kitsense` bench, sense amplifier pairs | `fault bench kitsense tt_025C_1v80` | 2 | 5 | 10 |
-| fault 1, `kitsense` bench, netlist and decks | `fault bench kitsense tt_025C_1v80` |  |  | 10 |
-| faults 2, 3 and 4, refit | `fault refit` |  |  | 90 |
-| fault 2, `readpath` bench, its runs from the cache | `fault bench readpath tt_025C_1v80` |  |  | 15 |
-| fault 3, `capacitance` bench, its run from the cache | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
-| fault 4, `sense` bench, its runs from the cache | `fault bench sense tt_025C_1v80` |  |  | 15 |
-| total | | | | 3,530 |
+| item | kind | measured as | runs | CPU s each | CPU s |
+|---|---|---|---:|---:|---:|
+| Python yardstick, twelve samples between the tests | python | `step tests` | 12 | 0.68 | 8.2 |
+| set-up and tests | python | `step tests` |  |  | 450 |
+| keys and refit of tt | python | `step keys and refit` |  |  | 30 |
+| keys and refit of ff | python | `step keys and refit` |  |  | 30 |
+| keys and refit of ss | python | `step keys and refit` |  |  | 30 |
+| fresh sample at tt, path reads | ngspice | `step fresh tt_025C_1v80` | 3 | 110 | 330 |
+| fresh sample at tt, sense points | ngspice | `step fresh tt_025C_1v80` | 6 | 16 | 96 |
+| fresh sample at tt, netlist and decks | python | `step fresh tt_025C_1v80` |  |  | 15 |
+| fresh sample at ff, the readpath check point | ngspice | `step fresh ff_025C_1v80` | 1 | 110 | 110 |
+| fresh sample at ff, sense points | ngspice | `step fresh ff_025C_1v80` | 2 | 16 | 32 |
+| fresh sample at ff, netlist and decks | python | `step fresh ff_025C_1v80` |  |  | 15 |
+| fresh sample at ss, the readpath check point | ngspice | `step fresh ss_025C_1v80` | 1 | 170 | 170 |
+| fresh sample at ss, sense points | ngspice | `step fresh ss_025C_1v80` | 2 | 28 | 56 |
+| fresh sample at ss, netlist and decks | python | `step fresh ss_025C_1v80` |  |  | 15 |
+| `readpath` bench, path reads at three points | ngspice | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 6 | 110 | 660 |
+| `readpath` bench, netlist and decks | python | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 20 |
+| `laws` bench, two sense points and two loads a port | ngspice | `bench laws tt_025C_1v80` | 16 | 16 | 256 |
+| `laws` bench, netlist and decks | python | `bench laws tt_025C_1v80` |  |  | 20 |
+| `stage` bench, early-enable path reads | ngspice | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 2 | 110 | 220 |
+| `stage` bench, path reads at 24 fF | ngspice | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 2 | 110 | 220 |
+| `stage` bench, netlist and decks | python | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 20 |
+| `kitsense` bench, sense amplifier pairs | ngspice | `bench kitsense tt_025C_1v80` | 2 | 5 | 10 |
+| `kitsense` bench, netlist and decks | python | `bench kitsense tt_025C_1v80` |  |  | 10 |
+| `sense` bench, netlist and decks (its point is the `readpath` bench's) | python | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 10 |
+| `shipped` bench | python | `bench shipped tt_025C_1v80` |  |  | 10 |
+| `fullread` bench, its eight decks built again for their keys | python | `bench fullread tt_025C_1v80` |  |  | 15 |
+| `constraints` bench, 80 decks built again for their keys | python | `bench constraints tt_025C_1v80` |  |  | 15 |
+| `capacitance` bench, port 1's run | ngspice | `bench capacitance tt_025C_1v80` | 1 | 90 | 90 |
+| `capacitance` bench, netlist and decks | python | `bench capacitance tt_025C_1v80` |  |  | 10 |
+| `period` bench, probe runs | ngspice | `bench period tt_025C_1v80` | 2 | 160 | 320 |
+| `period` bench, netlist and decks | python | `bench period tt_025C_1v80` |  |  | 20 |
+| `wrapper` bench, Yosys and two OpenSTA runs | python | `bench wrapper tt_025C_1v80` |  |  | 10 |
+| signoff's own checks and the faults' copies | python | `signoff's own checks` |  |  | 60 |
+| fault 1, `kitsense` bench, sense amplifier pairs | ngspice | `fault bench kitsense tt_025C_1v80` | 2 | 5 | 10 |
+| fault 1, `kitsense` bench, netlist and decks | python | `fault bench kitsense tt_025C_1v80` |  |  | 10 |
+| faults 2, 3 and 4, refit | python | `fault refit` |  |  | 90 |
+| fault 2, `readpath` bench, its runs from the cache | python | `fault bench readpath tt_025C_1v80` |  |  | 15 |
+| fault 3, `capacitance` bench, its run from the cache | python | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
+| fault 4, `sense` bench, its runs from the cache | python | `fault bench sense tt_025C_1v80` |  |  | 15 |
+| total | | | | | 3,538.2 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,
