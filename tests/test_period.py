@@ -1,5 +1,6 @@
 import json
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -7,6 +8,7 @@ import pytest
 
 from edgeaccess import flow, measure, model, period
 from edgeaccess.header import Corner
+from edgeaccess.liberty import ClockCheck
 from edgeaccess.period import Phases, ProbeDeck, RecordError, Search, SearchError, judge
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
@@ -376,7 +378,57 @@ def test_committed_high_pulse_holds_the_bitline_return(port):
     assert back <= committed_widths()[(port, "high")] <= 1.1 * back
 
 
-@pytest.mark.parametrize("port", [0, 1])
-def test_committed_period_is_at_least_both_pulses(port):
-    widths = committed_widths()
-    assert widths[(port, "period")] >= widths[(port, "high")] + widths[(port, "low")] - 1
+# the period against both pulses
+
+def checks_of(period_ns, high_ns, low_ns, pin="clk1"):
+    return [ClockCheck(pin, "min_pulse_width", high_ns, low_ns),
+            ClockCheck(pin, "minimum_period", period_ns, period_ns)]
+
+
+@pytest.mark.parametrize("period_ns, short", [(3.292, False), (3.291, True), (3.293, False)])
+def test_period_just_below_both_pulses_is_named(period_ns, short):
+    found = period.periods_below_pulses(checks_of(period_ns, 0.781, 2.511))
+    assert found == ([("clk1", period_ns, 0.781, 2.511)] if short else [])
+
+
+def test_periods_below_pulses_takes_each_clock_alone():
+    checks = checks_of(3.286, 0.781, 2.389, "clk0") + checks_of(3.286, 0.781, 2.511, "clk1")
+    assert period.periods_below_pulses(checks) == [("clk1", 3.286, 0.781, 2.511)]
+    checks = checks_of(3.286, 0.781, 2.511, "clk0") + checks_of(3.286, 0.781, 2.389, "clk1")
+    assert period.periods_below_pulses(checks) == [("clk0", 3.286, 0.781, 2.511)]
+
+
+@pytest.mark.parametrize("kept, message", [("minimum_period", "clk1 has no min_pulse_width"),
+                                           ("min_pulse_width", "clk1 has no minimum_period")])
+def test_periods_below_pulses_needs_both_checks(kept, message):
+    checks = [check for check in checks_of(3.292, 0.781, 2.511) if check.timing_type == kept]
+    with pytest.raises(RecordError, match=message):
+        period.periods_below_pulses(checks)
+
+
+PENDING = Path(__file__).parent.parent / "signoff" / "pending"
+PERIOD_RECORDS = sorted(Path("results").glob(f"{MACRO}/*/period.json"))
+
+
+@pytest.mark.parametrize("source, port", [(source, port) for source in PERIOD_RECORDS for port in (0, 1)],
+                         ids=lambda value: value.parent.name if isinstance(value, Path) else f"clk{value}")
+def test_committed_period_is_at_least_both_pulses(source, port):
+    """A clock whose minimum_period is shorter than its two pulses added must stand on the pending list by name
+    with its figures, and one that holds must not."""
+    corner = source.parent.name
+    refs = period.references(json.loads(source.with_name("model.json").read_text()))
+    checks = period.clock_checks(period.check_record(source, MACRO, corner, refs))
+    short = {pin: figures for pin, *figures in period.periods_below_pulses(checks)}
+    listed = [line for line in PENDING.read_text().splitlines()
+              if line.startswith(f"plan:min-period:{corner}/clk{port} ")]
+    if f"clk{port}" in short:
+        minimum, high, low = short[f"clk{port}"]
+        assert len(listed) == 1, f"clk{port} at {corner} is short of its pulses and not listed"
+        for figure in (minimum, high, low, high + low):
+            assert f"{figure:.3f} ns" in listed[0], figure
+    else:
+        assert not listed, f"the pending list holds clk{port} at {corner}, whose period holds both pulses"
+
+
+def test_every_committed_period_record_is_judged():
+    assert {source.parent.name for source in PERIOD_RECORDS} >= {"tt_025C_1v80", "ff_025C_1v80"}

@@ -458,6 +458,21 @@ def clock_checks(record: dict) -> list:
     return checks
 
 
+def periods_below_pulses(checks: list) -> list[tuple[str, float, float, float]]:
+    """(clock, minimum_period, high pulse, low pulse) in ns of each clock whose period is shorter than its two
+    min_pulse_width values added."""
+    found = {(check.pin, check.timing_type): check for check in checks}
+    short = []
+    for pin in sorted({check.pin for check in checks}):
+        missing = [kind for kind in ("minimum_period", "min_pulse_width") if (pin, kind) not in found]
+        if missing:
+            raise RecordError(f"{pin} has no {' and no '.join(missing)}")
+        minimum, width = found[(pin, "minimum_period")].rise, found[(pin, "min_pulse_width")]
+        if minimum < width.rise + width.fall - 1e-6:
+            short.append((pin, minimum, width.rise, width.fall))
+    return short
+
+
 def record_jobs(setup: Setup, record: dict) -> list[runs.Job]:
     """Every probe of the record, built again from its kind and length."""
     jobs = []

@@ -91,7 +91,9 @@ The records made apart from the build, at each corner where they are made:
 | ss_025C_1v80 | not made | not made | not made | 4.60 (`csb0`) | +5.6% (port 1 reset) | `edgeaccess capacitance` at ss with 600-ps slots and `fullread` at ss, 2026-12-21 |
 
 At ff five setup rise tables are left out, because their flop slice is 5.00 to 6.25 ps from the path deck against
-the 4.25-ps bound (Setup and hold, "In the Liberty and the gate"). The ss setup and hold search was started again
+the 4.25-ps bound (Setup and hold, "In the Liberty and the gate").
+`clk1`'s period at ff is 6 ps shorter than its two pulses added and is listed (Clock checks and pin figures,
+"Period and pulses at ff"). The ss setup and hold search was started again
 on 2026-12-21 at 23:05 and had not finished when this was written. At ss the period search with ss's relaxed phases found no
 passing high pulse up to 1,459 ps in its first round and was stopped to free the cores, so no period record is
 committed there. At ss a whole-macro read took about 2,850 CPU s and a path-deck read about 400, and the path deck's

@@ -110,3 +110,31 @@ load of the grid, against the header's 500 ps, so `max_capacitance` is 0 on both
 The tables above come from `period.json` (`edgeaccess period`, 2026-12-20 18:11 to 18:56 on six cores, 54 runs,
 10,164 CPU s, 124 to 260 s a run), `capacitance.json` (`edgeaccess capacitance`, the same day, three runs, 368
 CPU s) and `errors.md` of the committed tt sample. The ebufn figures come from `tests/test_three_state.py`.
+
+## Period and pulses at ff
+
+At ff the period search of 2026-12-21 ends at 3286 ps for both clocks, and `clk1`'s pulses are 781 and 2511 ps,
+so its `minimum_period` is 6 ps shorter than the two added. At the share of 0.2372 the passing period runs a
+780-ps high phase and a 2506-ps low phase, and each width search failed its own phase there. Four probes at ff
+show why:
+
+| high / low (ps) | as in | port 0 | port 1 |
+|---|---|---|---|
+| 780 / 3000 | high pulse search | read-back of the write wrong | read-back of the write wrong |
+| 2000 / 2506 | low pulse search | passes, reset -3.10% | reset 1387.2 ps, -5.09% |
+| 780 / 2506 | period 3286 ps | passes, reset -2.93% | passes, reset 1395.7 ps, -4.51% |
+| 781 / 2511 | both `clk1` pulses | passes, reset -2.88% | passes, reset -4.42% |
+
+The resets are against the calculator's 1485.3 ps (port 0) and 1461.5 ps (port 1). After a 780-ps high phase the
+write of cycle 3 leaves bit 0's cell part-flipped. With a 3-ns low phase it falls back to 0.01 V before the next
+edge, but with 2506 ps the edge comes while it is at 0.72 V and the cell ends at 1. The short high phase also
+fires port 1's `s_en` 33 ps earlier, so `dout` has risen further when the next edge comes and its reset is 8 ps
+longer, back inside the 5% bound. Each margin moves with the other phase, so the period search passes phases that
+the width searches fail. The clock at both of `clk1`'s pulses passes, so a period search that also judged its own
+phases as widths would land near 3292 ps. That rule changes tt as well, because `clk0`'s 3813 ps there splits
+into a 943-ps high phase that failed as a width. It is not built, and the miss stands on `signoff/pending` as
+`plan:min-period:ff_025C_1v80/clk1`.
+
+The four probes were built with `period.probe_job` at ff and run two at a time on two cores on 2026-12-22 (05:49
+to 06:02, 323 to 400 CPU s a run). They saved a few internal nodes beyond the record's vectors. The two phase
+pairs that the record also holds gave its access and reset to 0.1 ps.
