@@ -66,7 +66,7 @@ shipped = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_sram_macros/li
     "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib")
 figures = json.loads(sys.argv[2])
 path = liberty.write_library(sys.argv[1], "sky130_sram_1kbyte_1rw1r_32x256_8", read_header(shipped),
-                             Corner.parse("tt_025C_1v80"), 10.0, liberty.read_structure(shipped), [],
+                             Corner.parse("tt_025C_1v80"), 10.0, liberty.read_structure(shipped), [], shipped,
                              pin_attributes=figures)
 written = liberty.read_library(path).pin_attributes
 committed = {"csb1": {"rise": 4.55e-15, "fall": 4.62e-15}}

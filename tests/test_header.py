@@ -6,7 +6,7 @@ import pytest
 
 from edgeaccess.header import (
     THRESHOLDS, ConditionsError, Corner, HeaderError, LibertyError, Unit, operating_conditions,
-    parse_liberty, read_header,
+    parse_liberty, read_header, shipped_conditions,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -261,18 +261,39 @@ def test_corner_fields_must_match_name():
 
 # operating conditions
 
-def test_conditions_follow_corner():
-    conditions = operating_conditions(Corner.parse("ss_n40C_1v60"))
-    assert conditions.name == "ss_n40C_1v60"
-    assert (conditions.process, conditions.voltage, conditions.temperature) == (1.0, 1.6, -40)
-    assert conditions.voltage_map == (("VCCD1", 1.6), ("VSSD1", 0.0))
+def edits(tmp_path, changes, source=SHIPPED):
+    """Copy of a library with several regex edits, each of which must match exactly once."""
+    text = source.read_text()
+    for pattern, replacement in changes:
+        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        assert count == 1, f"{pattern} matched {count} times"
+    path = tmp_path / "edited.lib"
+    path.write_text(text)
+    return path
+
+
+def test_conditions_come_from_the_kit_library():
+    conditions = operating_conditions(Corner.parse("ss_025C_1v80"), LEGACY["SS_1p8V_25C"])
+    assert conditions.name == "ss_025C_1v80"
+    assert (conditions.process, conditions.voltage, conditions.temperature) == (1.0, 1.8, 25.0)
+    assert conditions.voltage_map == (("VCCD1", 1.8), ("VSSD1", 0.0))
+    assert conditions.tree_type is None
+
+
+def test_conditions_need_a_kit_library():
+    with pytest.raises(TypeError):
+        operating_conditions(Corner.parse("tt_025C_1v80"))
 
 
 @pytest.mark.parametrize("corner, pvt", [("tt_025C_1v80", "TT_1p8V_25C"), ("tt_025C_1v70", "TT_1p7V_25C"),
                                          ("tt_025C_1v90", "TT_1p9V_25C"), ("tt_000C_1v80", "TT_1p8V_0C"),
                                          ("tt_100C_1v80", "TT_1p8V_100C")])
 def test_conditions_agree_with_shipped(corner, pvt):
-    assert operating_conditions(Corner.parse(corner), LEGACY[pvt]).name == corner
+    conditions = operating_conditions(Corner.parse(corner), LEGACY[pvt])
+    found = shipped_conditions(LEGACY[pvt])
+    assert conditions.name == corner
+    assert (conditions.process, conditions.voltage, conditions.temperature, conditions.tree_type) == \
+        (found.process, found.voltage, found.temperature, found.tree_type)
 
 
 @pytest.mark.parametrize("corner, pvt, shown", [
@@ -296,7 +317,7 @@ def test_conditions_tolerance(tmp_path, voltage, good):
     path = edited(tmp_path, r"voltage : 1.8 ;", f"voltage : {voltage} ;")
     corner = Corner.parse("tt_025C_1v80")
     if good:
-        operating_conditions(corner, path)
+        assert operating_conditions(corner, path).voltage == float(voltage)
     else:
         with pytest.raises(ConditionsError, match="voltage"):
             operating_conditions(corner, path)
@@ -311,3 +332,50 @@ def test_shipped_with_garbled_voltage_raises(tmp_path):
     path = edited(tmp_path, r"voltage : 1.8 ;", "voltage : high ;")
     with pytest.raises(ConditionsError, match="voltage"):
         operating_conditions(Corner.parse("tt_025C_1v80"), path)
+
+
+# nom_process and the other header values of the kit library
+
+@pytest.mark.parametrize("process", ["1.1", "0.9"])
+def test_another_process_is_carried_through(tmp_path, process):
+    path = edits(tmp_path, [(r"nom_process : 1.0;", f"nom_process : {process};"),
+                            (r"process : 1.0 ;", f"process : {process} ;")])
+    assert operating_conditions(Corner.parse("tt_025C_1v80"), path).process == float(process)
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"^\s*nom_process : 1.0;\n", "", "the library header states no nom_process"),
+    (r"nom_process : 1.0;", "nom_process : typical;", "nom_process in the library header is 'typical', not a number"),
+    (r"nom_process : 1.0;", "nom_process : nan;", "nom_process in the library header is 'nan', not a number"),
+    (r"nom_process : 1.0;", "nom_process : 1.1;", "nom_process 1.1 differs from operating_conditions (OC) process 1"),
+    (r"^\s*process : 1.0 ;\n", "", "operating_conditions (OC) states no process"),
+    (r"^\s*temperature : 25;\n", "", "operating_conditions (OC) states no temperature"),
+    (r'^\s*delay_model : "table_lookup";\n', "", "the library header states no delay_model"),
+    (r'delay_model : "table_lookup";', "delay_model : generic_cmos;", "delay_model is 'generic_cmos'"),
+    (r"process : 1.0 ;", "process : 1.0 ;\n    tree_type : nokit_tree ;", "tree_type is 'nokit_tree'"),
+    (r"default_operating_conditions : OC;", "default_operating_conditions : nokit;", "'nokit' is defined 0 times"),
+])
+def test_a_garbled_or_missing_header_value_fails_naming_file_and_attribute(tmp_path, pattern, replacement, message):
+    path = edited(tmp_path, pattern, replacement)
+    with pytest.raises(ConditionsError) as caught:
+        operating_conditions(Corner.parse("tt_025C_1v80"), path)
+    text = str(caught.value)
+    assert text.startswith(f"{path}: ") and message in text and len(text.splitlines()) == 1, text
+
+
+@pytest.mark.parametrize("corner, pvt", [("tt_025C_1v70", "TT_1p7V_25C"), ("tt_025C_1v90", "TT_1p9V_25C"),
+                                         ("tt_000C_1v80", "TT_1p8V_0C"), ("tt_100C_1v80", "TT_1p8V_100C")])
+def test_nominal_supply_and_temperature_follow_the_operating_conditions(corner, pvt):
+    """These kit libraries keep nom_voltage 1.8, nom_temperature 25 and VDD at 1.8 V whatever their PVT."""
+    text = LEGACY[pvt].read_text()
+    assert "nom_voltage : 1.8;" in text and "nom_temperature : 25;" in text and "voltage_map ( VDD, 1.8 );" in text
+    parsed = Corner.parse(corner)
+    conditions = operating_conditions(parsed, LEGACY[pvt])
+    assert (conditions.voltage, conditions.temperature) == (parsed.vdd, parsed.temp)
+    assert conditions.voltage_map == (("VCCD1", parsed.vdd), ("VSSD1", 0.0))
+
+
+@pytest.mark.parametrize("tree", ["best_case_tree", "balanced_tree", "worst_case_tree"])
+def test_a_stated_tree_type_is_carried_through(tmp_path, tree):
+    path = edited(tmp_path, r"process : 1.0 ;", f"process : 1.0 ;\n    tree_type : {tree} ;")
+    assert operating_conditions(Corner.parse("tt_025C_1v80"), path).tree_type == tree

@@ -7,7 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess.header import ConditionsError, Corner, HeaderError, LibertyError, Unit, read_header
+from edgeaccess.header import (
+    ConditionsError, Corner, HeaderError, LibertyError, Unit, parse_liberty, read_header, shipped_conditions,
+)
+from edgeaccess.kit import reference
 from edgeaccess.liberty import (
     Arc, Constraint, ToolError, check_opensta, check_yosys, lef_area, read_library, read_structure, shipped_constraints,
     shipped_pins, shipped_tables, write_library,
@@ -159,7 +162,7 @@ def test_round_trip(written, structure, header, area):
 def test_values_keep_six_significant_digits(tmp_path, structure, header, area):
     table = Table([0.0123456789, 0.2], [0.00123456789, 0.05], [[0.123456789, 1.23456789], [12.3456789, 0.5]])
     arc = Arc("dout0", "clk0", "falling_edge", "negative_unate", {"cell_rise": table, "rise_transition": table})
-    path = write_library(tmp_path, CELL, header, TT, area, structure, [arc])
+    path = write_library(tmp_path, CELL, header, TT, area, structure, [arc], shipped=SHIPPED)
     read = read_library(path).tables[("dout0", "clk0", "falling_edge", "cell_rise")]
     assert read.index_1[0] == 0.0123457
     assert read.index_2[0] == 0.00123457
@@ -209,7 +212,7 @@ def test_same_shape_other_indices_get_a_suffix_in_order_of_use(tmp_path, structu
     order = [first, "wide" if first == "narrow" else "narrow"]
     arcs = [Arc(f"dout{port}", f"clk{port}", "rising_edge", "negative_unate",
                 {"cell_fall": tables[name], "fall_transition": tables[name]}) for port, name in enumerate(order)]
-    path = write_library(tmp_path, CELL, header, TT, area, structure, arcs)
+    path = write_library(tmp_path, CELL, header, TT, area, structure, arcs, shipped=SHIPPED)
     text = path.read_text()
 
     axes = template_axes(text)
@@ -226,7 +229,7 @@ def test_constraint_templates_of_one_shape_get_a_suffix_in_order_of_use(tmp_path
     order = [first, "wide" if first == "kit" else "kit"]
     found = [Constraint(bus, "clk0", "setup_rising", {"rise_constraint": tables[name]})
              for bus, name in zip(("addr0", "csb0"), order)]
-    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, constraints=found)
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, constraints=found, shipped=SHIPPED)
     text = path.read_text()
 
     axes = template_axes(text)
@@ -240,7 +243,7 @@ def test_constraint_templates_of_one_shape_get_a_suffix_in_order_of_use(tmp_path
 
 
 def test_bus_without_arcs_has_no_timing(tmp_path, structure, header, area):
-    path = write_library(tmp_path, CELL, header, TT, area, structure, read_arcs("0"))
+    path = write_library(tmp_path, CELL, header, TT, area, structure, read_arcs("0"), shipped=SHIPPED)
     text = path.read_text()
     dout1 = text[text.index("bus (dout1)"):text.index("bus (addr1)")]
     assert "timing" not in dout1 and "pin (dout1" not in dout1
@@ -249,19 +252,20 @@ def test_bus_without_arcs_has_no_timing(tmp_path, structure, header, area):
 
 
 def test_no_arcs_at_all(tmp_path, structure, header, area):
-    path = write_library(tmp_path, CELL, header, TT, area, structure, [])
+    path = write_library(tmp_path, CELL, header, TT, area, structure, [], shipped=SHIPPED)
     assert "timing ()" not in path.read_text()
     assert read_library(path).arcs == ()
 
 
 def test_notes_are_a_comment_that_the_tools_read_past(tmp_path, structure, header, area):
-    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, notes=["first line", "", "second"])
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, notes=["first line", "", "second"],
+                         shipped=SHIPPED)
     assert path.read_text().startswith("/*\n * first line\n *\n * second\n */\nlibrary (")
     assert read_library(path).cell == CELL
     assert check_opensta(path) == [CELL]
     check_yosys(path)
     with pytest.raises(ValueError, match="may not close the comment"):
-        write_library(tmp_path, CELL, header, TT, area, structure, ARCS, notes=["a */ b"])
+        write_library(tmp_path, CELL, header, TT, area, structure, ARCS, notes=["a */ b"], shipped=SHIPPED)
 
 
 def test_notes_say_what_the_library_times():
@@ -283,7 +287,7 @@ def test_notes_say_what_the_library_times():
 
 
 def test_input_max_transition_on_every_input_only(tmp_path, structure, header, area):
-    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, input_max_transition=0.16)
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, input_max_transition=0.16, shipped=SHIPPED)
     text = path.read_text()
     inputs = [port.name for port in structure.ports if port.direction == "input"]
     assert text.count("max_transition : 0.16;") == len(inputs) > 0
@@ -293,26 +297,26 @@ def test_input_max_transition_on_every_input_only(tmp_path, structure, header, a
     assert check_opensta(path) == [CELL]
     for bad in (0.0, -1.0, math.inf):
         with pytest.raises(ValueError, match="input max_transition"):
-            write_library(tmp_path, CELL, header, TT, area, structure, ARCS, input_max_transition=bad)
+            write_library(tmp_path, CELL, header, TT, area, structure, ARCS, input_max_transition=bad, shipped=SHIPPED)
 
 
 def test_input_max_transition_in_picoseconds(tmp_path, structure, header, area):
     path = write_library(tmp_path, CELL, with_units(header, (1.0, "ps"), (1.0, "ff")), TT, area, structure, ARCS,
-                         input_max_transition=0.16)
+                         input_max_transition=0.16, shipped=SHIPPED)
     assert "max_transition : 160;" in path.read_text()
 
 
 def test_slew_derate_written_when_present(tmp_path, structure, header, area):
     derated = dataclasses.replace(header, slew_derate_from_library=0.6)
-    path = write_library(tmp_path, CELL, derated, TT, area, structure, ARCS)
+    path = write_library(tmp_path, CELL, derated, TT, area, structure, ARCS, shipped=SHIPPED)
     assert "slew_derate_from_library : 0.6;" in path.read_text()
     assert read_library(path).header.slew_derate_from_library == 0.6
 
 
 def test_wrong_file_name_raises(tmp_path, structure, header, area):
     with pytest.raises(ValueError, match=LIBRARY_FILE):
-        write_library(tmp_path / "sram.lib", CELL, header, TT, area, structure, ARCS)
-    path = write_library(tmp_path / LIBRARY_FILE, CELL, header, TT, area, structure, ARCS)
+        write_library(tmp_path / "sram.lib", CELL, header, TT, area, structure, ARCS, shipped=SHIPPED)
+    path = write_library(tmp_path / LIBRARY_FILE, CELL, header, TT, area, structure, ARCS, shipped=SHIPPED)
     assert path == tmp_path / LIBRARY_FILE
 
 
@@ -331,7 +335,7 @@ def test_ns_and_pf_read_back_as_seconds_and_farads(written):
 
 def test_ps_and_ff_units_scale_the_numbers(tmp_path, structure, header, area):
     picoseconds = with_units(header, (1, "ps"), (1, "ff"))
-    path = write_library(tmp_path, CELL, picoseconds, TT, area, structure, ARCS)
+    path = write_library(tmp_path, CELL, picoseconds, TT, area, structure, ARCS, shipped=SHIPPED)
     text = path.read_text()
     assert 'time_unit : "1ps";' in text and "capacitive_load_unit (1, ff);" in text
     assert '"1.7225, 50"' in text
@@ -353,7 +357,8 @@ def test_yosys_reads_without_warning(written):
 
 
 def test_tools_read_ps_ff_library(tmp_path, structure, header, area):
-    path = write_library(tmp_path, CELL, with_units(header, (1, "ps"), (1, "ff")), TT, area, structure, ARCS)
+    path = write_library(tmp_path, CELL, with_units(header, (1, "ps"), (1, "ff")), TT, area, structure, ARCS,
+                         shipped=SHIPPED)
     assert check_opensta(path) == [CELL]
     assert check_yosys(path) == 1
 
@@ -428,7 +433,7 @@ def opensta_arcs(tmp_path, liberty, slew, load):
 @pytest.mark.parametrize("slew, load", [(0.1, 0.03), (0.9, 0.12), (0.005, 0.0005), (0.3, 0.001)])
 def test_opensta_lookup_matches_table(tmp_path, structure, header, area, units, slew, load):
     written_header = with_units(header, *units)
-    path = write_library(tmp_path, CELL, written_header, TT, area, structure, ARCS)
+    path = write_library(tmp_path, CELL, written_header, TT, area, structure, ARCS, shipped=SHIPPED)
     found = opensta_arcs(tmp_path, path, slew, load)
 
     # OpenSTA prints library units and keeps single-precision floats
@@ -455,7 +460,78 @@ def test_conditions_disagreeing_with_shipped_raise(tmp_path, structure, header, 
 def test_legacy_supplies_do_not_match_voltage_map(tmp_path, header, area):
     legacy = read_structure(LEGACY_TT)
     with pytest.raises(ValueError, match="VDD"):
-        write_library(tmp_path, legacy.cell, header, TT, area, legacy, [])
+        write_library(tmp_path, legacy.cell, header, TT, area, legacy, [], shipped=SHIPPED)
+
+
+def kit_copy(tmp_path, changes):
+    text = SHIPPED.read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "kit" / SHIPPED.name
+    path.parent.mkdir()
+    path.write_text(text)
+    return path
+
+
+def test_another_nom_process_is_written(tmp_path, structure, header, area):
+    shipped = kit_copy(tmp_path, [("nom_process : 1.0;", "nom_process : 1.1;"), ("process : 1.0 ;", "process : 1.1 ;")])
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, shipped=shipped)
+    assert read_library(path).conditions.process == 1.1
+    assert "    nom_process : 1.1;" in path.read_text() and "        process : 1.1;" in path.read_text()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([("nom_process : 1.0;", "")], "the library header states no nom_process"),
+    ([("nom_process : 1.0;", "nom_process : one;")], "nom_process in the library header is 'one', not a number"),
+    ([("nom_process : 1.0;", "nom_process : 1.1;")],
+     "nom_process 1.1 differs from operating_conditions (OC) process 1"),
+])
+def test_a_missing_or_garbled_nom_process_writes_nothing(tmp_path, structure, header, area, changes, message):
+    shipped = kit_copy(tmp_path, changes)
+    (tmp_path / "out").mkdir()
+    with pytest.raises(ConditionsError) as caught:
+        write_library(tmp_path / "out", CELL, header, TT, area, structure, ARCS, shipped=shipped)
+    assert str(caught.value) == f"{shipped}: {message}"
+    assert not list((tmp_path / "out").iterdir())
+
+
+def test_a_stated_tree_type_is_written(tmp_path, structure, header, area):
+    shipped = kit_copy(tmp_path, [("process : 1.0 ;", "process : 1.0 ;\n    tree_type : balanced_tree ;")])
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, shipped=shipped)
+    assert read_library(path).conditions.tree_type == "balanced_tree"
+    assert "        tree_type : balanced_tree;" in path.read_text()
+    check_opensta(path)
+
+
+COMMITTED = sorted(Path(__file__).parent.parent.glob("results/*/*/*__*.lib"))
+
+
+def test_every_committed_corner_is_held_to_its_kit_library():
+    assert {path.parent.name for path in COMMITTED} >= {"tt_025C_1v80", "ss_025C_1v80", "ff_025C_1v80"}
+
+
+@pytest.mark.parametrize("written", COMMITTED, ids=[path.parent.name for path in COMMITTED])
+def test_written_header_values_equal_the_kit_library_of_the_corner(written):
+    macro, corner = written.parent.parent.name, Corner.parse(written.parent.name)
+    kit_path = reference(macro, corner).path
+    kit_values = shipped_conditions(kit_path)
+    kit_group = parse_liberty(kit_path.read_text(), stop_at_cell=True)
+    library = read_library(written)
+    group = parse_liberty(written.read_text(), stop_at_cell=True)
+
+    # units, thresholds and limits
+    assert library.header == read_header(kit_path)
+    assert group.attribute("delay_model") == kit_group.attribute("delay_model") == "table_lookup"
+
+    # conditions, nominal values and supplies
+    conditions = library.conditions
+    assert (conditions.process, conditions.voltage, conditions.temperature, conditions.tree_type) == \
+        (kit_values.process, kit_values.voltage, kit_values.temperature, kit_values.tree_type)
+    assert float(group.attribute("nom_process")) == float(kit_group.attribute("nom_process"))
+    assert float(group.attribute("nom_voltage")) == kit_values.voltage
+    assert float(group.attribute("nom_temperature")) == kit_values.temperature
+    assert conditions.voltage_map == (("VCCD1", kit_values.voltage), ("VSSD1", 0.0))
 
 
 # bad input
@@ -500,7 +576,7 @@ def test_garbled_file_raises(written, pattern, replacement, count, message):
 def test_every_reader_names_the_file_of_a_garbled_or_missing_library(tmp_path, structure, header, area, reader,
                                                                       pattern, replacement, message):
     path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, constraints=constraints(),
-                         pin_attributes={"din0": {"capacitance": 0.0047}})
+                         pin_attributes={"din0": {"capacitance": 0.0047}}, shipped=SHIPPED)
     if pattern is None:
         path.unlink()
     else:
@@ -529,12 +605,12 @@ def test_garbled_header_names_attribute(written):
 ])
 def test_arcs_outside_the_structure_raise(tmp_path, structure, header, area, arc, message):
     with pytest.raises(ValueError, match=message):
-        write_library(tmp_path, CELL, header, TT, area, structure, [arc])
+        write_library(tmp_path, CELL, header, TT, area, structure, [arc], shipped=SHIPPED)
 
 
 def test_duplicate_arcs_raise(tmp_path, structure, header, area):
     with pytest.raises(ValueError, match="two arcs"):
-        write_library(tmp_path, CELL, header, TT, area, structure, ARCS + read_arcs("1")[:1])
+        write_library(tmp_path, CELL, header, TT, area, structure, ARCS + read_arcs("1")[:1], shipped=SHIPPED)
 
 
 @pytest.mark.parametrize("timing_type, timing_sense, tables, message", [
@@ -556,24 +632,25 @@ def test_index_points_must_stay_apart_when_written(tmp_path, structure, header, 
     table = Table([0.1, second], RESET_LOADS, [[0.2, 0.3], [0.2, 0.3]])
     arcs = [Arc("dout0", "clk0", "falling_edge", "negative_unate", {"cell_rise": table, "rise_transition": table})]
     if good:
-        write_library(tmp_path, CELL, header, TT, area, structure, arcs)
+        write_library(tmp_path, CELL, header, TT, area, structure, arcs, shipped=SHIPPED)
     else:
         with pytest.raises(ValueError, match="6 significant digits"):
-            write_library(tmp_path, CELL, header, TT, area, structure, arcs)
+            write_library(tmp_path, CELL, header, TT, area, structure, arcs, shipped=SHIPPED)
 
 
 @pytest.mark.parametrize("value, good", [(1e-6, True), (0.0, False), (-1.0, False), (math.nan, False)])
 def test_area_must_be_positive(tmp_path, structure, header, value, good):
     if good:
-        assert read_library(write_library(tmp_path, CELL, header, TT, value, structure, ARCS)).area == value
+        path = write_library(tmp_path, CELL, header, TT, value, structure, ARCS, shipped=SHIPPED)
+        assert read_library(path).area == value
     else:
         with pytest.raises(ValueError, match="area"):
-            write_library(tmp_path, CELL, header, TT, value, structure, ARCS)
+            write_library(tmp_path, CELL, header, TT, value, structure, ARCS, shipped=SHIPPED)
 
 
 def test_cell_must_match_structure(tmp_path, structure, header, area):
     with pytest.raises(ValueError, match="nokit_macro"):
-        write_library(tmp_path, "nokit_macro", header, TT, area, structure, ARCS)
+        write_library(tmp_path, "nokit_macro", header, TT, area, structure, ARCS, shipped=SHIPPED)
 
 
 # setup and hold
@@ -594,14 +671,14 @@ def constraints():
 
 
 def test_constraints_round_trip_and_tools_read_them(tmp_path, structure, header, area):
-    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, constraints=constraints())
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS, constraints=constraints(), shipped=SHIPPED)
     text = path.read_text()
     assert "variable_1 : related_pin_transition;" in text and "variable_2 : constrained_pin_transition;" in text
     assert "pin (addr0[7:0]) {" in text
     library = read_library(path)
     (tmp_path / "arcs").mkdir()
     assert library.arcs == read_library(write_library(tmp_path / "arcs", CELL, header, TT, area, structure,
-                                                      ARCS)).arcs
+                                                      ARCS, shipped=SHIPPED)).arcs
     read = {constraint.key: constraint for constraint in library.constraints}
     assert len(read) == 4
     assert read[("addr0", "clk0", "setup_rising")].tables["rise_constraint"].values[2][0] == pytest.approx(-0.021)
@@ -612,10 +689,10 @@ def test_constraints_round_trip_and_tools_read_them(tmp_path, structure, header,
 
 def test_constraint_on_an_output_or_a_data_pin_is_refused(tmp_path, structure, header, area):
     with pytest.raises(ValueError, match="not an input"):
-        write_library(tmp_path, CELL, header, TT, area, structure, ARCS,
+        write_library(tmp_path, CELL, header, TT, area, structure, ARCS, shipped=SHIPPED,
                       constraints=[Constraint("dout0", "clk0", "setup_rising", {"rise_constraint": SETUP})])
     with pytest.raises(ValueError, match="not a clock"):
-        write_library(tmp_path, CELL, header, TT, area, structure, ARCS,
+        write_library(tmp_path, CELL, header, TT, area, structure, ARCS, shipped=SHIPPED,
                       constraints=[Constraint("addr0", "csb0", "setup_rising", {"rise_constraint": SETUP})])
     with pytest.raises(ValueError, match="not a constraint"):
         Constraint("addr0", "clk0", "rising_edge", {"rise_constraint": SETUP})

@@ -74,8 +74,9 @@ def arc_tables(written: list[liberty.Arc]) -> dict[tuple, Table]:
 
 
 def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
-    views = setup.views
-    header = read_header(views.liberty)
+    views, reference = setup.views, setup.reference
+    # header values from the kit's library at this PVT, the cell's pins from the macro's own
+    header = read_header(reference.path)
     structure = liberty.read_structure(views.liberty)
     area = liberty.lef_area(views.lef, setup.macro)
     out.mkdir(parents=True, exist_ok=True)
@@ -83,7 +84,6 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
 
     # dout arcs, less those that miss the shipped library
     every = arcs(model.port_models(result))
-    reference = setup.reference
     found = shipped.medians(arc_tables(every), liberty.shipped_tables(reference.path))
     result["reference"] = reference.says
     dropped = shipped.left_out(found)

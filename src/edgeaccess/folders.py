@@ -6,8 +6,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import kit, liberty
-from .header import Corner, read_header
-from .ngspice import DEFAULT_LIBRARY, read_spinit
+from .header import Corner, operating_conditions, read_header
+from .ngspice import DEFAULT_LIBRARY, library_path, read_spinit, version
 from .records import BenchError, ResultError
 
 
@@ -54,11 +54,15 @@ def check_inputs(macro: str, corner_name: str) -> Corner:
     corner = Corner.parse(corner_name)
     kit.check_corner(corner, kit.shipped_corners())
     kit.model_header(corner)
-    read_header(kit.reference(macro, corner).path)
+    reference = kit.reference(macro, corner).path
+    read_header(reference)
+    operating_conditions(corner, reference)
     read_header(views.liberty)
     liberty.read_structure(views.liberty)
     liberty.lef_area(views.lef, macro)
     read_spinit()
-    if not Path(DEFAULT_LIBRARY).is_file():
+    library = library_path()
+    if library == DEFAULT_LIBRARY and not Path(library).is_file():
         raise kit.KitError(f"{DEFAULT_LIBRARY} is missing; ngspice must be built with --with-ngshared")
+    version(library)
     return corner

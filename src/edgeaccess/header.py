@@ -493,7 +493,10 @@ class Corner:
 
 # operating conditions
 
-KIT_PROCESS = 1.0
+# Tree types that Liberty allows in operating_conditions
+TREE_TYPES = ("best_case_tree", "balanced_tree", "worst_case_tree")
+# The supply and ground names of the macro's own pg_pins
+SUPPLY, GROUND = "VCCD1", "VSSD1"
 
 
 @dataclass(frozen=True)
@@ -503,47 +506,100 @@ class OperatingConditions:
     voltage: float
     temperature: float
     voltage_map: tuple[tuple[str, float], ...]
+    tree_type: str | None = None
 
 
-def shipped_conditions(path: str | Path) -> tuple[float, float]:
-    """Voltage and temperature of the default operating conditions of a shipped library."""
+@dataclass(frozen=True)
+class ShippedConditions:
+    """What a kit library states of its PVT: its default operating conditions, whose process its nom_process
+    must equal."""
+    process: float
+    voltage: float
+    temperature: float
+    tree_type: str | None
+
+
+def _optional(path, group: Group, name: str) -> str | None:
+    try:
+        return group.attribute(name)
+    except LibertyError as error:
+        raise ConditionsError(f"{path}: {error}") from None
+
+
+def _stated(path, group: Group, name: str, where: str) -> str:
+    text = _optional(path, group, name)
+    if text is None:
+        raise ConditionsError(f"{path}: {where} states no {name}")
+    return text
+
+
+def _stated_number(path, group: Group, name: str, where: str) -> float:
+    text = _stated(path, group, name, where)
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise ConditionsError(f"{path}: {name} in {where} is '{text}', not a number")
+    return value
+
+
+def shipped_conditions(path: str | Path) -> ShippedConditions:
+    """The header values of a kit library that a written library carries: each must be stated, none is
+    defaulted."""
     try:
         library = parse_liberty(read_text(path, "library"), stop_at_cell=True)
     except LibertyError as error:
         raise ConditionsError(str(error)) from None
+
+    # the table model
+    model = _stated(path, library, "delay_model", "the library header")
+    if model != "table_lookup":
+        raise ConditionsError(f"{path}: delay_model is '{model}', and only table_lookup is written")
+
+    # default operating conditions
     groups = library.groups("operating_conditions")
     if not groups:
         raise ConditionsError(f"{path}: no operating_conditions in the library header")
-    chosen = library.attribute("default_operating_conditions")
+    chosen = _optional(path, library, "default_operating_conditions")
     if chosen is not None:
         groups = [group for group in groups if group.name == chosen]
-        if not groups:
-            raise ConditionsError(f"{path}: default_operating_conditions '{chosen}' is not defined")
+        if len(groups) != 1:
+            raise ConditionsError(f"{path}: default_operating_conditions '{chosen}' is defined {len(groups)} times")
     elif len(groups) > 1:
-        raise ConditionsError(f"{path}: several operating_conditions and no default")
-    found = []
-    for name in ("voltage", "temperature"):
-        text = groups[0].attribute(name)
-        try:
-            found.append(float(text))
-        except (TypeError, ValueError):
-            raise ConditionsError(f"{path}: operating_conditions {name} is '{text}'") from None
-    return found[0], found[1]
+        raise ConditionsError(f"{path}: several operating_conditions and no default_operating_conditions")
+    group = groups[0]
+    where = f"operating_conditions ({group.name})"
+    values = {name: _stated_number(path, group, name, where) for name in ("process", "voltage", "temperature")}
+    tree_type = _optional(path, group, "tree_type")
+    if tree_type is not None and tree_type not in TREE_TYPES:
+        raise ConditionsError(f"{path}: {where} tree_type is '{tree_type}', not one of {', '.join(TREE_TYPES)}")
+
+    # nominal process
+    # Only the process is taken from nom_*. The kit's libraries at 1.7 V, 1.9 V, 0 C and 100 C keep nom_voltage 1.8,
+    # nom_temperature 25 and a 1.8-V voltage_map beside their own operating conditions, so we write the nominal
+    # voltage and temperature and the voltage map from the operating conditions, where our tables are measured.
+    nominal = _stated_number(path, library, "nom_process", "the library header")
+    if nominal != values["process"]:
+        raise ConditionsError(f"{path}: nom_process {nominal:g} differs from {where} process {values['process']:g}")
+    return ShippedConditions(values["process"], values["voltage"], values["temperature"], tree_type)
 
 
-def operating_conditions(corner: Corner, shipped: str | Path | None = None) -> OperatingConditions:
-    if shipped is not None:
-        voltage, temperature = shipped_conditions(shipped)
-        if not math.isclose(voltage, corner.vdd, rel_tol=0, abs_tol=1e-9):
-            raise ConditionsError(f"{shipped}: voltage {voltage:g} V differs from corner "
-                                  f"{corner.name} at {corner.vdd:g} V")
-        if not math.isclose(temperature, corner.temp, rel_tol=0, abs_tol=1e-9):
-            raise ConditionsError(f"{shipped}: temperature {temperature:g} C differs from corner "
-                                  f"{corner.name} at {corner.temp:g} C")
+def operating_conditions(corner: Corner, shipped: str | Path) -> OperatingConditions:
+    """The written conditions: the kit library's at the corner's PVT, whose supply and temperature must be the
+    corner's."""
+    found = shipped_conditions(shipped)
+    if not math.isclose(found.voltage, corner.vdd, rel_tol=0, abs_tol=1e-9):
+        raise ConditionsError(f"{shipped}: voltage {found.voltage:g} V differs from corner "
+                              f"{corner.name} at {corner.vdd:g} V")
+    if not math.isclose(found.temperature, corner.temp, rel_tol=0, abs_tol=1e-9):
+        raise ConditionsError(f"{shipped}: temperature {found.temperature:g} C differs from corner "
+                              f"{corner.name} at {corner.temp:g} C")
     return OperatingConditions(
         name=corner.name,
-        process=KIT_PROCESS,
-        voltage=corner.vdd,
-        temperature=corner.temp,
-        voltage_map=(("VCCD1", corner.vdd), ("VSSD1", 0.0)),
+        process=found.process,
+        voltage=found.voltage,
+        temperature=found.temperature,
+        voltage_map=((SUPPLY, found.voltage), (GROUND, 0.0)),
+        tree_type=found.tree_type,
     )

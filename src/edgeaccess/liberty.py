@@ -444,6 +444,7 @@ def _header_lines(header: Header, conditions: OperatingConditions) -> list[str]:
         f"        process : {_exact(conditions.process)};",
         f"        voltage : {_exact(conditions.voltage)};",
         f"        temperature : {_exact(conditions.temperature)};",
+        *([f"        tree_type : {conditions.tree_type};"] if conditions.tree_type is not None else []),
         "    }",
         f"    default_operating_conditions : {conditions.name};",
     ]
@@ -476,13 +477,14 @@ def _timing_lines(timing: Arc | Constraint, extra: list[str], axes, templates: M
 
 
 def write_library(path: str | Path, cell: str, header: Header, corner: Corner, area: float,
-                  structure: Structure, arcs: Iterable[Arc], shipped: str | Path | None = None,
+                  structure: Structure, arcs: Iterable[Arc], shipped: str | Path,
                   constraints: Iterable[Constraint] = (), clock_checks: Iterable[ClockCheck] = (),
                   pin_attributes: Mapping[str, Mapping[str, float]] | None = None,
                   notes: Iterable[str] = (), input_max_transition: float | None = None) -> Path:
     """Write the library <cell>__<corner> with one cell; path is a directory or that file name. Pin attributes
     are capacitances in pF by pin or bus name. `notes` go into a comment at the top of the file, and
-    `input_max_transition` (ns) onto every input."""
+    `input_max_transition` (ns) onto every input. The operating conditions are those of `shipped`, the kit's
+    library at the corner's PVT."""
     arcs = list(arcs)
     constraints = list(constraints)
     clock_checks = list(clock_checks)
@@ -761,6 +763,7 @@ def _conditions(library: Group) -> OperatingConditions:
         voltage=_float(group.attribute("voltage"), "voltage"),
         temperature=_float(group.attribute("temperature"), "temperature"),
         voltage_map=tuple(_supply(item) for item in library.complexes("voltage_map")),
+        tree_type=group.attribute("tree_type"),
     )
     for name in ("process", "voltage", "temperature"):
         nominal = _float(library.attribute(f"nom_{name}"), f"nom_{name}")

@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 
 DEFAULT_LIBRARY = "/usr/local/lib/libngspice.so"
+# Names another libngspice to load in place of the installed one
+LIBRARY_VARIABLE = "EDGEACCESS_LIBNGSPICE"
 
 # Output that means a load, command or analysis went wrong. ngspice returns 0
 # from ngSpice_Command even when the command failed, so the printed lines are
@@ -135,11 +137,32 @@ ControlledExit = ctypes.CFUNCTYPE(
 BGThreadRunning = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 
+def library_path(environ=os.environ) -> str:
+    """The libngspice that every run loads: the file that the variable names, or else the installed one."""
+    if LIBRARY_VARIABLE not in environ:
+        return DEFAULT_LIBRARY
+    path = environ[LIBRARY_VARIABLE]
+    if not path.strip():
+        raise NgspiceError(f"${LIBRARY_VARIABLE} is set but empty; unset it to load {DEFAULT_LIBRARY}")
+    return path
+
+
+def named(path: str) -> str:
+    """A libngspice as an error names it, with the variable that chose it."""
+    if os.environ.get(LIBRARY_VARIABLE) == path:
+        return f"{path} (${LIBRARY_VARIABLE})"
+    return path
+
+
 def open_library(path: str) -> ctypes.CDLL:
     try:
         library = ctypes.CDLL(path)
     except OSError as error:
-        raise NgspiceError(f"cannot load {path}: {error}") from None
+        raise NgspiceError(f"cannot load libngspice {named(path)}: {error}") from None
+    try:
+        library.ngSpice_Init
+    except AttributeError:
+        raise NgspiceError(f"{named(path)} is not a libngspice: it has no ngSpice_Init") from None
     library.ngSpice_Init.argtypes = [
         SendChar, SendStat, ControlledExit, ctypes.c_void_p, ctypes.c_void_p,
         BGThreadRunning, ctypes.c_void_p,
@@ -178,8 +201,9 @@ class Session:
     can hold exactly one Session. Every call runs in the calling thread.
     """
 
-    def __init__(self, library: str = DEFAULT_LIBRARY, spinit: str | os.PathLike | None = None):
+    def __init__(self, library: str | None = None, spinit: str | os.PathLike | None = None):
         global _current
+        library = library if library is not None else library_path()
         self.spinit = Path(spinit) if spinit is not None else default_spinit()
         self.spinit_lines = read_spinit(self.spinit)
         self.library_path = library
@@ -213,7 +237,7 @@ class Session:
 
         send_char, send_stat, controlled_exit, background = self._callbacks
         if self._lib.ngSpice_Init(send_char, send_stat, controlled_exit, None, None, background, None) != 0:
-            raise NgspiceError(f"ngSpice_Init failed for {library}")
+            raise NgspiceError(f"ngSpice_Init failed for {named(library)}")
         banner = self._take()
         self.version = parse_version(banner, library)
 
@@ -401,23 +425,27 @@ def _version_of(library: str, mtime_ns: int, size: int) -> str:
     # separate process.
     result = subprocess.run(
         [sys.executable, "-c",
-         "import sys\nfrom edgeaccess.ngspice import probe_version\nprint(probe_version(sys.argv[1]))",
+         "import sys\nfrom edgeaccess.ngspice import NgspiceError, probe_version\n"
+         "try:\n    print(probe_version(sys.argv[1]))\nexcept NgspiceError as error:\n    sys.exit(str(error))",
          library],
         capture_output=True, text=True,
     )
     if result.returncode != 0:
-        # the probe's traceback ends with the one line that says why, such as "cannot load ...: invalid ELF header"
+        # the probe ends with the one line that says why, such as "cannot load ...: invalid ELF header"
         lines = result.stderr.strip().splitlines() or ["it printed nothing"]
-        raise NgspiceError(f"version probe of {library} failed: {lines[-1]}")
+        raise NgspiceError(lines[-1])
     return result.stdout.strip().splitlines()[-1]
 
 
-def version(library: str = DEFAULT_LIBRARY) -> str:
-    """The ngspice version string of `library`, such as 'ngspice-45'."""
+def version(library: str | None = None) -> str:
+    """The ngspice version string of `library`, by default the one that runs load, such as 'ngspice-45'."""
+    library = library if library is not None else library_path()
     if _current is not None and os.path.realpath(_current.library_path) == os.path.realpath(library):
         return _current.version
     try:
         stat = os.stat(library)
     except OSError as error:
-        raise NgspiceError(f"cannot read {library}: {error.strerror}") from None
-    return _version_of(os.path.realpath(library), stat.st_mtime_ns, stat.st_size)
+        raise NgspiceError(f"cannot read libngspice {named(library)}: {error.strerror}") from None
+    if not os.path.isfile(library):
+        raise NgspiceError(f"cannot load libngspice {named(library)}: it is not a file")
+    return _version_of(library, stat.st_mtime_ns, stat.st_size)

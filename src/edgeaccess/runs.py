@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import DEFAULT_LIBRARY, NgspiceError, Session, default_spinit, read_spinit, version
+from .ngspice import NgspiceError, Session, default_spinit, library_path, named, read_spinit, version
 
 # bump when the stored layout or the key recipe changes
 CACHE_FORMAT = 1
@@ -401,7 +401,7 @@ def die_with_parent(parent: int) -> None:
         os._exit(1)
 
 
-def worker_main(index: int, folder: str, library: str, spinit: str, inbox, outbox, parent: int) -> None:
+def worker_main(index: int, folder: str, library: str, keyed: str, spinit: str, inbox, outbox, parent: int) -> None:
     # SIGINT reaches the whole process group; the parent ends its workers itself
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     try:
@@ -409,6 +409,10 @@ def worker_main(index: int, folder: str, library: str, spinit: str, inbox, outbo
         Path(folder).mkdir(parents=True, exist_ok=True)
         os.chdir(folder)
         session = Session(library, spinit)
+        # the cache keys carry the version probed before the batch, which must be the loaded library's own
+        if session.version != keyed:
+            raise NgspiceError(f"libngspice {named(library)} loaded as {session.version}, but the runs are keyed "
+                               f"by {keyed}")
     except Exception as error:
         outbox.put(("fatal", index, None, None, f"{type(error).__name__}: {error}"))
         return
@@ -455,13 +459,13 @@ class Batch:
 WORKER_LOG = "worker.log"
 
 
-def start_worker(context, index: int, folder: Path, library: str, spinit: Path, outbox) -> Worker:
+def start_worker(context, index: int, folder: Path, library: str, keyed: str, spinit: Path, outbox) -> Worker:
     """A worker whose stderr goes to `worker.log` in its run folder, so that a death before it could report
     anything (an import error, a script without a main guard) can still be told with its cause."""
     folder.mkdir(parents=True, exist_ok=True)
     inbox = context.Queue()
-    process = context.Process(target=worker_main, args=(index, str(folder), library, str(spinit), inbox, outbox,
-                                                        os.getpid()), daemon=True)
+    process = context.Process(target=worker_main, args=(index, str(folder), library, keyed, str(spinit), inbox,
+                                                        outbox, os.getpid()), daemon=True)
     saved = os.dup(2)
     try:
         with open(folder / WORKER_LOG, "wb") as log:
@@ -497,7 +501,7 @@ def failure(job: Job, point_index: int | None, reason: str) -> RunError:
 
 
 def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, cores: int,
-                path_limit: int, runs_folder: Path, library: str, spinit: Path) -> None:
+                path_limit: int, runs_folder: Path, library: str, keyed: str, spinit: Path) -> None:
     context = multiprocessing.get_context("spawn")
     outbox = context.Queue()
     workers: list[Worker | None] = [None] * min(cores, len(pending))
@@ -531,8 +535,8 @@ def run_pending(batch: Batch, pending: list[int], cache: Cache, ledger: Ledger, 
                 if choice is None:
                     break
                 if worker is None:
-                    worker = workers[slot] = start_worker(context, slot, runs_folder / str(slot), library, spinit,
-                                                          outbox)
+                    worker = workers[slot] = start_worker(context, slot, runs_folder / str(slot), library, keyed,
+                                                          spinit, outbox)
                 waiting.remove(choice)
                 job = batch.jobs[choice]
                 running_paths += job.kind == "path"
@@ -596,7 +600,7 @@ def default_cores() -> int:
 
 def run_jobs(jobs: list[Job], cores: int | None = None, *, root: str | os.PathLike | None = None,
              cache_dir: str | os.PathLike | None = None, ledger: Ledger | None = None,
-             library: str = DEFAULT_LIBRARY, spinit: str | os.PathLike | None = None,
+             library: str | None = None, spinit: str | os.PathLike | None = None,
              pdk_root: str | os.PathLike | None = None,
              meminfo: str | os.PathLike = "/proc/meminfo") -> list[list[dict[str, np.ndarray]]]:
     """Run every point of every job and return the results in job order.
@@ -621,6 +625,7 @@ def run_jobs(jobs: list[Job], cores: int | None = None, *, root: str | os.PathLi
     ledger = ledger if ledger is not None else Ledger()
     spinit = Path(spinit if spinit is not None else default_spinit()).resolve()
     spinit_lines = read_spinit(spinit)
+    library = library if library is not None else library_path()
     ngspice_version = version(library)
 
     batch = Batch(jobs=jobs, decks=[], keys=[], results=[None] * len(jobs))
@@ -640,6 +645,7 @@ def run_jobs(jobs: list[Job], cores: int | None = None, *, root: str | os.PathLi
     if pending:
         path_sizes = [jobs[job_index].rss_gb for job_index in pending if jobs[job_index].kind == "path"]
         path_limit = path_slots(path_sizes, available_memory_gb(meminfo), cores) if path_sizes else 0
-        run_pending(batch, pending, cache, ledger, cores, path_limit, root / "build" / "runs", library, spinit)
+        run_pending(batch, pending, cache, ledger, cores, path_limit, root / "build" / "runs", library,
+                    ngspice_version, spinit)
 
     return batch.results

@@ -85,9 +85,12 @@ that names the cause, the file or the variable, and the exit code is 1 (130 afte
 
 | command | checked first |
 |---|---|
-| `edgeaccess build` | the macro is known (the line lists the known ones), `PDK_ROOT` holds sky130A, the corner is named the kit way and its supply and temperature lie inside the kit's own corners, the shipped Liberty header, the macro structure and the LEF read, and the model library, spinit and libngspice are present |
+| `edgeaccess build` | the macro is known (the line lists the known ones), `PDK_ROOT` holds sky130A, the corner is named the kit way and its supply and temperature lie inside the kit's own corners, the shipped Liberty header, the macro structure and the LEF read, the kit's Liberty at the corner's PVT states the process, supply and temperature that the written header takes (and its `nom_process` equals its process), and the model library, spinit and the libngspice that the runs load are present |
 | `edgeaccess sample` | the built Liberty reads back, `model.json` holds both ports with their path reads, sense points and load checks, and `errors.md` is there; only then is `results/<macro>/<corner>/` replaced, as a whole |
 | `edgeaccess bench` | every `SIGNOFF_*` variable is set and points at something readable; a bench that compared no point fails |
+
+When `EDGEACCESS_LIBNGSPICE` is set, an empty value, a missing file or a file that does not load as libngspice
+stops any command that simulates or checks run keys, with one line that names the variable and the file.
 
 The corner range comes from the names of the kit's `sky130_fd_sc_hd` Liberty files, which today give 1.28 to
 1.95 V and -40 to 100 C. Header units must be ones that Liberty lists (`time_unit` "1ps", "10ps", "100ps" or
@@ -99,7 +102,7 @@ and a worker also ends when its parent dies. A script that calls `runs.run_jobs`
 
 | tool | used for |
 |---|---|
-| ngspice 45 with libngspice (`/usr/local/lib/libngspice.so`) | every simulation, through a small ctypes binding |
+| ngspice 45 with libngspice (`/usr/local/lib/libngspice.so`) | every simulation, through a small ctypes binding. Setting `EDGEACCESS_LIBNGSPICE` to another libngspice makes every run load that file instead, and the version in each run's cache key is then read from it |
 | OpenSTA (`sta`) | reads every Liberty written, and times the wrapper with it and with its SDF, with no warning allowed |
 | Yosys | reads every Liberty written and maps the wrapper with it |
 | `signoff` | the project's sign-off (`signoff run signoff/edgeaccess.toml`) |

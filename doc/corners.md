@@ -38,9 +38,14 @@ The kit ships the macro's own Liberty only at TT, 1.8 V, 25 C. At the other PVTs
 earlier layout of the same organisation, `sram_1rw1r_32_256_8_sky130`, whose pins are the same apart from
 `wmask1` and the supply names. The kit-median comparison at a corner other than tt uses that library, and the
 report, the Liberty's header comment and the pending rows name it. Both libraries state the same grid (1.25 to
-40 ps, 1.72 to 27.56 fF), which lies inside ours. The written library's operating conditions are the corner's own
-and are checked against the reference's voltage and temperature. Units, thresholds and `default_max_transition`
-come from the macro's own TT library.
+40 ps, 1.72 to 27.56 fF), which lies inside ours. Every header value of the written library comes from the
+kit's library at the corner's PVT. The units, thresholds and `default_max_transition` are the same in all seven
+of the kit's libraries. The operating conditions (process, voltage and temperature) and `nom_process` are read
+from it, its voltage and temperature must be the corner's, and its `nom_process` must equal its process. A value
+that the kit library does not state stops the build with a line that names the file and the attribute. The kit's
+libraries at 1.7 V, 1.9 V, 0 C and 100 C keep `nom_voltage` 1.8, `nom_temperature` 25 and VDD at 1.8 V in their
+voltage map whatever their own conditions, so the written `nom_voltage`, `nom_temperature` and voltage map follow
+the operating conditions, which is where our tables are measured.
 
 ## Check points and the fresh sample
 
