@@ -22,7 +22,7 @@ test: $(BIN)/edgeaccess
 	$(BIN)/python -m pytest -q
 
 sample: $(BIN)/edgeaccess
-	$(BIN)/python -m edgeaccess sample --macro $(MACRO) --corner $(CORNER)
+	$(BIN)/python -m edgeaccess sample --macro $(MACRO) --corner $(CORNER) $(foreach name,$(DROP),--drop $(name))
 
 refit: $(BIN)/edgeaccess
 	$(BIN)/python -m edgeaccess refit --macro $(MACRO) --corner $(CORNER)

@@ -277,7 +277,7 @@ def test_sample_of_a_garbled_model_leaves_the_sample(workspace, capsys):
     built_copy(workspace)
     edit_json(workspace.source / "model.json", garble_model)
     (workspace.source / "errors.md").write_text("lorem ipsum\n")
-    refuses(capsys, "sample", cause="nothing was sampled")
+    refuses(capsys, "sample", cause="model.json: port 0 path[0] is \"garbage\", not an object")
     assert snapshot(workspace.target) == workspace.before
 
 

@@ -290,6 +290,7 @@ def test_input_max_transition_on_every_input_only(tmp_path, structure, header, a
     assert "max_transition" not in text[text.index("bus (dout0)"):text.index("bus (dout0)") + 200]
     assert {port.name: port.max_transition for port in read_structure(path).ports if port.direction == "input"} \
         == dict.fromkeys(inputs, 0.16)
+    assert read_library(path).max_transitions == dict.fromkeys(inputs, 0.16)
     assert check_opensta(path) == [CELL]
     for bad in (0.0, -1.0, math.inf):
         with pytest.raises(ValueError, match="input max_transition"):
@@ -300,6 +301,24 @@ def test_input_max_transition_in_picoseconds(tmp_path, structure, header, area):
     path = write_library(tmp_path, CELL, with_units(header, (1.0, "ps"), (1.0, "ff")), TT, area, structure, ARCS,
                          input_max_transition=0.16)
     assert "max_transition : 160;" in path.read_text()
+    assert set(read_library(path).max_transitions.values()) == {0.16}
+
+
+def test_groups_name_every_table_check_and_pin_attribute(tmp_path, structure, header, area):
+    from edgeaccess.liberty import ClockCheck
+
+    checks = [ClockCheck("clk0", "minimum_period", 3.5, 3.5), ClockCheck("clk0", "min_pulse_width", 0.8, 2.5)]
+    path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS[:2], clock_checks=checks,
+                         pin_attributes={"din0": {"capacitance": 0.004}, "dout0": {"max_capacitance": 0.0}},
+                         input_max_transition=0.16)
+    groups = read_library(path).groups()
+    assert {name: kind for name, kind in groups.items() if not name.endswith("/max_transition")} == {
+        "dout0/clk0/falling_edge/cell_rise": "falling_edge", "dout0/clk0/falling_edge/rise_transition": "falling_edge",
+        "dout0/clk0/rising_edge/cell_fall": "rising_edge", "dout0/clk0/rising_edge/fall_transition": "rising_edge",
+        "clk0/minimum_period": "minimum_period", "clk0/min_pulse_width": "min_pulse_width",
+        "din0/capacitance": "capacitance", "dout0/max_capacitance": "max_capacitance"}
+    assert groups["addr0/max_transition"] == "max_transition"
+    assert "dout0/max_transition" not in groups
 
 
 def test_slew_derate_written_when_present(tmp_path, structure, header, area):

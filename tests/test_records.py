@@ -197,11 +197,60 @@ def test_check_type_names_the_field(value, kind, fits):
 
 @pytest.mark.parametrize("runs_value, message", [
     ([], "runs is empty"), ([["a #0"]], r"runs\[0\] is .* not a \[name, key\] pair"),
-    ([["a #0", 5]], "not a \\[name, key\\] pair"), ([{"run": "a #0"}], r"runs\[0\].key is null, not a string"),
+    ([["a #0", 5]], "not a \\[name, key\\] pair"), ([{"run": "a #0"}], "run 'a #0' lacks type, key, reads, deck"),
 ])
 def test_garbled_runs_fail(runs_value, message):
     with pytest.raises(records.RecordError, match=message):
         records.check_runs({"runs": runs_value}, Path("f.json"), records.RecordError)
+
+
+@pytest.mark.parametrize("value, hint, problem", [
+    (1.5, float, None), (2, float, None), ("1.5", float, "x is \"1.5\", not a number"),
+    (True, float, "x is true, not a number"), (None, float, "x is null, not a number"), (None, float | None, None),
+    ("a", float | None, "x is \"a\", not a number"), (3, int, None), (3.0, int, "x is 3.0, not a whole number"),
+    (False, bool, None), (0, bool, "x is 0, not a boolean"), ({"a": 1.0}, dict[str, float], None),
+    ({"a": "1"}, dict[str, float], "x.a is \"1\", not a number"), ([["rise", "fall"]], tuple[tuple[str, str], ...], None),
+    ([["rise"]], tuple[tuple[str, str], ...], "x\\[0\\] holds 1 items, not 2"),
+    ([1.0, None], tuple[float | None, ...], None), ([1.0, "n"], tuple[float | None, ...], "x\\[1\\] is \"n\""),
+    ("tran", list[str], "x is \"tran\", not a list"), ([["a"], "b"], list[list[str]], "x\\[1\\] is \"b\", not a list"),
+])
+def test_a_field_is_checked_against_its_hint(value, hint, problem):
+    if problem is None:
+        records.check_value(value, hint, "x", records.RecordError)
+    else:
+        with pytest.raises(records.RecordError, match=f"^{problem}"):
+            records.check_value(value, hint, "x", records.RecordError)
+
+
+def whole_run(**changes):
+    run = committed_run(small_job(), 0, [SENSE_READ], "sense")
+    run.update(changes)
+    return run
+
+
+@pytest.mark.parametrize("run, problem", [
+    (whole_run(), None), (whole_run(cpu_seconds=700.5), None),
+    (whole_run(cpu_seconds="700"), "run 'rc #0' cpu_seconds is \"700\", not a number"),
+    (whole_run(format="1"), "run 'rc #0' format is \"1\", not a whole number"),
+    (whole_run(cached=True), "run 'rc #0' has cached, which no reader takes"),
+    (whole_run(type="nokit"), "run 'rc #0' is of type 'nokit', which no reader takes"),
+    (whole_run(reads=[dict(SENSE_READ, dv="0.1")]), "run 'rc #0' reads\\[0\\].dv is \"0.1\", not a number"),
+    (whole_run(reads=[{"tdelay": 3.5e-10, "cload": 6.89e-15}]), "run 'rc #0' reads\\[0\\] lacks resolved"),
+    (whole_run(reads=[{"tdelay": 3.5e-10, "cload": 6.89e-15, "resolved": False, "sense": None}]), None),
+    (whole_run(run=5), "run '5' run is 5, not a string"),
+])
+def test_every_field_of_a_run_is_typed(run, problem):
+    if problem is None:
+        records.check_run_fields([run], "f.json", records.RecordError)
+    else:
+        with pytest.raises(records.RecordError, match=f"^f.json: {problem}"):
+            records.check_run_fields([run], "f.json", records.RecordError)
+
+
+@pytest.mark.parametrize("kind", sorted(records.READ_CLASSES))
+def test_every_run_type_has_its_read_class(kind):
+    found = records.read_class(kind, "f.json", records.RecordError)
+    assert found.__name__ == records.READ_CLASSES[kind][1] and hasattr(found, "__dataclass_fields__")
 
 
 # the committed sample

@@ -6,8 +6,8 @@ import os
 import re
 from pathlib import Path
 
-from . import (build, checkpoints, flow, folders, liberty, model, netlist, read_path, records, registry, sense_stage,
-               shipped, sta)
+from . import (build, capacitance, checkpoints, flow, folders, liberty, model, netlist, period, read_path, records,
+               registry, sense_stage, shipped, sta)
 from .header import Corner, LibertyError, read_text
 from .kit import MACROS
 from .load import PiecewiseLoad
@@ -85,9 +85,11 @@ def readpath(setup: flow.Setup) -> dict:
     library = liberty.read_library(path)
     result = records.load_result(path.with_name("model.json"), setup.macro, corner)
     models = {port_model.port: port_model for port_model in model.port_models(result)}
-    points = [(slew * 1e-9, load * 1e-12) for slew, load in TABLE_CHECKS]
-    reads = read_path.path_points(setup, points)
-    return compare_tables(library.tables, reads, models, str(path))
+    return compare_tables(library.tables, table_reads(setup), models, str(path))
+
+
+def table_reads(setup: flow.Setup) -> list:
+    return read_path.path_points(setup, [(slew * 1e-9, load * 1e-12) for slew, load in TABLE_CHECKS])
 
 
 def compare_tables(tables: dict, reads: list, models: dict, source: str = "the library") -> dict:
@@ -135,14 +137,22 @@ def laws(setup: flow.Setup) -> dict:
     source = folders.out_folder(setup.macro, corner) / "model.json"
     result = records.load_result(source, setup.macro, corner)
     rows = []
-    for port, entry in sorted(result["ports"].items()):
-        held, loads = law_checks(entry)
-        reads = sense_stage.sense_points(setup, int(port), held + loads, "bench")
-        rows += law_rows(port, entry, reads[:len(held)], reads[len(held)], reads[len(held) + 1:])
+    for (port, entry), reads in zip(sorted(result["ports"].items()), law_reads(setup, result["ports"])):
+        held = len(law_checks(entry)[0])
+        rows += law_rows(port, entry, reads[:held], reads[held], reads[held + 1:])
     check_counts(rows, result["ports"])
     counted = [row for row in rows if not row["left_out"]]
     return {"law_misses": sum(row["miss"] for row in counted), "law_points": len(counted),
             "law_left_out_points": len(rows) - len(counted), "rows": rows}
+
+
+def law_reads(setup: flow.Setup, ports: dict) -> list[list]:
+    """Each port's sense-stage reads at its law check points, in port order."""
+    found = []
+    for port, entry in sorted(ports.items()):
+        held, loads = law_checks(entry)
+        found.append(sense_stage.sense_points(setup, int(port), held + loads, "bench"))
+    return found
 
 
 def law_checks(entry: dict) -> tuple[list[tuple[float, float]], list[tuple[float, float]]]:
@@ -197,11 +207,16 @@ def stage(setup: flow.Setup) -> dict:
     """The stage laws against the path deck: the sense law with s_en driven early, and the kept load laws."""
     source = folders.out_folder(setup.macro, setup.corner.name) / "model.json"
     ports = records.load_result(source, setup.macro, setup.corner.name)["ports"]
+    early, loaded = stage_reads(setup, ports)
+    return stage_figures(latch_rows(early, ports) + load_rows(loaded, ports), ports)
+
+
+def stage_reads(setup: flow.Setup, ports: dict) -> tuple[list, list]:
+    """The early-enable path reads, and the path reads at the reference load and at STAGE_LOAD."""
     load_slew = ports["0"]["load_slew"]
     offsets = MACROS[setup.macro].measured("early_offsets", setup.corner.process)
-    rows = latch_rows(read_path.early_points(setup, list(offsets)), ports)
-    rows += load_rows(read_path.path_points(setup, [(load_slew, flow.C_REF), (load_slew, STAGE_LOAD)]), ports)
-    return stage_figures(rows, ports)
+    return (read_path.early_points(setup, list(offsets)),
+            read_path.path_points(setup, [(load_slew, flow.C_REF), (load_slew, STAGE_LOAD)]))
 
 
 def kit_sense(setup: flow.Setup, kit_netlist) -> dict:
@@ -296,7 +311,11 @@ def sense(setup: flow.Setup) -> dict:
     """Each written dout arc's timing type and sense against the edges that the path deck shows."""
     path = folders.built_library(setup.macro, setup.corner.name)
     arcs = [arc for arc in liberty.read_library(path).arcs if arc.bus.startswith("dout")]
-    return compare_senses(arcs, read_path.edge_points(setup, *SENSE_POINT))
+    return compare_senses(arcs, sense_edges(setup))
+
+
+def sense_edges(setup: flow.Setup) -> list:
+    return read_path.edge_points(setup, *SENSE_POINT)
 
 
 def expected_sense(clock: str, outputs: set[str]) -> str | None:
@@ -395,6 +414,18 @@ def compare_wrapper(alone: list, with_sdf: list) -> dict:
     return {"wrapper_worst_ps": max(worst.values()), "wrapper_liberty_worst_ps": worst["liberty"],
             "wrapper_sdf_worst_ps": worst["sdf"], "wrapper_misses": sum(row["miss"] for row in rows),
             "wrapper_paths": len(rows), "rows": rows}
+
+
+def check_point_runs(result: dict, found: dict) -> dict:
+    """The runs of each bench that records check points, as a function of the set-up, given the model as model.json
+    holds it and the corner's records by arc name, so that `keys` and `refit` can build the bench's decks again."""
+    ports = result["ports"]
+    made = {"readpath": table_reads, "laws": lambda setup: law_reads(setup, ports),
+            "stage": lambda setup: stage_reads(setup, ports), "sense": sense_edges,
+            "capacitance": capacitance.fresh_port}
+    if period.NAME in found:
+        made[period.NAME] = lambda setup: period.fresh_probes(setup, found[period.NAME], period.references(result))
+    return made
 
 
 BENCHES = {"readpath": readpath, "laws": laws, "stage": stage, "sense": sense, "shipped": shipped_figures,

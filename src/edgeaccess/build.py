@@ -6,6 +6,7 @@ import shutil
 import tempfile
 from dataclasses import asdict, replace
 from pathlib import Path
+from typing import Iterable
 
 from . import (budget, checkpoints, figures, flow, folders, kit, liberty, model, netlist, read_path, records, registry,
                report, sense_stage, shipped, sta)
@@ -95,8 +96,9 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
 
     # dout limits, then what each record adds
     attributes = model.dout_limits(structure, header, model.port_models(result), result)
-    constraints, checks, input_limits, notes = [], [], [], []
+    constraints, checks, input_limits, notes, lacking = [], [], [], [], list(registry.RECORD_ARCS)
     for arc, _, record in registry.found(setup, result):
+        lacking.remove(arc)
         part = arc.liberty_part(record, setup, result)
         result[arc.NAME] = part.summary
         constraints += part.constraints
@@ -115,7 +117,7 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     liberty.write_library(path, setup.macro, header, setup.corner, area, structure, written,
                           constraints=constraints, clock_checks=checks, pin_attributes=attributes,
                           notes=report.library_notes(setup.corner.name, written, dropped, result["max_capacitance"],
-                                                     reference.says, notes),
+                                                     reference.says, notes, lacking),
                           input_max_transition=min(input_limits, default=None), shipped=reference.path)
     flow.write_json(out / "model.json", result)
     (out / "errors.md").write_text(report.errors_report(result))
@@ -185,6 +187,16 @@ def stale_records(setup: flow.Setup, result: dict) -> list[str]:
     return lines
 
 
+def stale_check_points(setup: flow.Setup, result: dict) -> tuple[int, list[str]]:
+    """Every bench's committed check points at the corner, each run's key against the one that the bench's decks
+    give now; the number of runs built again and a line for each that is stale or missing."""
+    # benches imports this module, so it is imported here
+    from . import benches
+
+    found = {arc.NAME: record for arc, _, record in registry.found(setup, result)}
+    return checkpoints.stale(setup.macro, setup.corner, benches.check_point_runs(flow.to_json(result), found))
+
+
 def refit(macro: str, corner_name: str, out: Path | None = None, source: Path | None = None) -> Path:
     """The corner's Liberty, model and error report from its committed runs alone, or from the runs of another
     model.json, with no simulation."""
@@ -196,6 +208,9 @@ def refit(macro: str, corner_name: str, out: Path | None = None, source: Path | 
     stale = stale_records(setup, result)
     if stale:
         raise records.RecordError(f"{stale[0]} ({len(stale)} in all); run the command that made the record again")
+    _, stale = stale_check_points(setup, result)
+    if stale:
+        raise records.RecordError(f"{stale[0]} ({len(stale)} in all); record the bench's check points again")
     path = write_outputs(setup, result, out or folders.out_folder(macro, corner_name))
     check_tools(path, result)
     print(f"refit {len(setup.records)} committed runs; wrote {path}")
@@ -206,11 +221,23 @@ def keys(macro: str, corner_name: str) -> int:
     """Every committed run's key against the one the current code and kit give; 1 when any differs."""
     setup = replayed(macro, corner_name, strict=False)
     result = characterise(setup)
-    stale = setup.replay.stale + setup.replay.unused() + stale_records(setup, result)
+    checked, stale_points = stale_check_points(setup, result)
+    stale = (setup.replay.stale + setup.replay.unused() + missing_records(setup, result) + stale_records(setup, result)
+             + stale_points)
     for line in stale:
         print(line)
-    print(f"keys: {len(setup.replay.used)} runs regenerated, {len(stale)} stale")
+    print(f"keys: {len(setup.replay.used)} runs and {checked} check-point runs regenerated, {len(stale)} stale")
     return 1 if stale else 0
+
+
+def missing_records(setup: flow.Setup, result: dict) -> list[str]:
+    """A line for each record whose figures the committed model holds while the record itself is gone."""
+    source = folders.committed_folder(setup.macro, setup.corner.name) / "model.json"
+    committed = records.load_result(source, setup.macro, setup.corner.name)
+    found = {arc.NAME for arc, _, _ in registry.found(setup, result)}
+    return [f"{source} holds the figures of {arc.RECORD}, which is missing; make it again with `edgeaccess "
+            f"{arc.NAME}`, or refit and sample with `--drop {arc.RECORD}` to leave it out"
+            for arc in registry.RECORD_ARCS if arc.NAME in committed and arc.NAME not in found]
 
 
 def fresh_jobs(macro: str, corner_name: str, cores: int | None = None) -> list[tuple[flow.Setup, list]]:
@@ -273,11 +300,13 @@ def fresh(macro: str, corner_name: str, cores: int | None = None) -> int:
     return 1 if differences else 0
 
 
-def sample(macro: str, corner: str) -> Path:
-    """Replace the committed sample of one corner, as a whole, once every file of the build reads back and a
-    refit from the build folder writes the same figures."""
+def sample(macro: str, corner: str, drop: Iterable[str] = ()) -> Path:
+    """Replace the committed sample of one corner, as a whole, once every file of the build reads back, a refit
+    from the build folder writes the same figures, and everything of the committed corner that the new one lacks is
+    named in `drop`."""
     kit.views(macro)
     Corner.parse(corner)
+    target = folders.committed_folder(macro, corner)
     source = folders.out_folder(macro, corner)
     library = source / folders.library_name(macro, corner)
     read = liberty.read_library(library)
@@ -303,12 +332,12 @@ def sample(macro: str, corner: str) -> Path:
             if problems:
                 raise records.ResultError(f"{source / name} is not what a refit from the build folder's runs writes "
                                   f"({problems[0]}, {len(problems)} in all), so nothing was sampled")
+    for name in check_kept(macro, corner, read, set(drop)):
+        print(f"sample: {name} is left out, as --drop asks")
 
-    target = folders.committed_folder(macro, corner)
-    staged = target.with_name(f".{corner}.new")
-    retired = target.with_name(f".{corner}.old")
-    for folder in (staged, retired):
-        shutil.rmtree(folder, ignore_errors=True)
+    # Nothing below may look up the committed folder again, because that puts right a staged or retired folder,
+    # which here is this sample's own.
+    staged, retired = folders.staging(target)
     staged.mkdir(parents=True)
     for name in (library.name, errors.name, "model.json", report.HISTOGRAM_CSV, report.HISTOGRAM_PNG):
         shutil.copyfile(source / name, staged / name)
@@ -323,8 +352,46 @@ def sample(macro: str, corner: str) -> Path:
         for path in sorted((folder / checkpoints.FOLDER).glob("*.json")):
             (staged / checkpoints.FOLDER).mkdir(exist_ok=True)
             shutil.copyfile(path, staged / checkpoints.FOLDER / path.name)
+    # A stop between the two renames leaves the committed corner in `retired`, which the next command puts back
     if target.exists():
         target.rename(retired)
     staged.rename(target)
     shutil.rmtree(retired, ignore_errors=True)
     return target
+
+
+def check_kept(macro: str, corner: str, built: liberty.Library, drop: set[str]) -> list[str]:
+    """What the committed corner holds and the new sample would lose, each one of which `drop` must name: a record
+    whose figures the committed model holds while neither folder has its file, and every timing table, clock check,
+    pin attribute and max_transition of the committed Liberty. A dropped record excuses the Liberty groups of its
+    kinds. A name in `drop` that loses nothing, or a record that is still there to be sampled, fails as well. The
+    names dropped, in order."""
+    source, target = folders.out_folder(macro, corner), folders.committed_folder(macro, corner)
+    committed = records.load_result(target / "model.json", macro, corner) if target.exists() else {}
+    lost = {}
+    for arc in registry.RECORD_ARCS:
+        there = [folder / arc.RECORD for folder in (source, target) if (folder / arc.RECORD).is_file()]
+        if arc.RECORD in drop and there:
+            raise records.ResultError(f"--drop {arc.RECORD}, but {there[0]} is there; remove it and refit the build "
+                                      "folder to leave the record out")
+        if arc.NAME in committed and not there:
+            lost[arc.RECORD] = arc
+    for name, arc in lost.items():
+        if name not in drop:
+            raise records.ResultError(f"{target / 'model.json'} holds the figures of {name}, which neither {source} "
+                                      f"nor {target} has; make it again with `edgeaccess {arc.NAME}`, or leave it out "
+                                      f"with `edgeaccess sample --drop {name}`")
+    excused = {kind for name, arc in lost.items() for kind in arc.GROUPS}
+    committed_library = target / folders.library_name(macro, corner)
+    held = liberty.read_library(committed_library).groups() if committed_library.is_file() else {}
+    kept = built.groups()
+    gone = [name for name, kind in held.items() if name not in kept and kind not in excused]
+    missing = [name for name in gone if name not in drop]
+    if missing:
+        raise records.ResultError(f"{committed_library} holds {missing[0]}, which the built Liberty lacks "
+                                  f"({len(missing)} in all); leave it out with `edgeaccess sample --drop {missing[0]}`")
+    unused = sorted(drop - set(lost) - set(gone))
+    if unused:
+        raise records.ResultError(f"--drop {unused[0]} names no record or Liberty group of the committed {corner} "
+                                  "that this sample would lose")
+    return sorted(drop)

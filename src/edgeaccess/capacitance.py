@@ -22,6 +22,9 @@ from .read_path import Clocking, PathStimulus, net, path_reads
 NAME = "capacitance"
 RECORD = "capacitance.json"
 HELP = "measure every input's capacitance and record it"
+# The library's groups that the record gives, and what a corner without it leaves unchecked
+GROUPS = ("capacitance", "rise_capacitance", "fall_capacitance")
+UNCHECKED = "the library states no input capacitance, and a timing tool takes every input as no load on its net"
 EVERY_RUN = True
 
 RAMP = 50e-12
@@ -329,7 +332,7 @@ def bench(setup: Setup) -> dict:
     source = folders.committed_folder(macro, corner) / RECORD
     record = check_record(source, macro, corner, input_pins(kit_setup))
     records.require_fresh_keys(kit_setup, record_jobs(kit_setup, record), record, str(source), EVERY_RUN, NAME)
-    [fresh] = measure_ports(setup, [(FRESH_PORT, RAMP)])
+    fresh = fresh_port(setup)
     measured = dict(record["pins"])
     measured.update({pin.pin: {"rise": pin.rise, "fall": pin.fall} for pin in fresh})
     result = records.load_result(path.with_name("model.json"), macro, corner)
@@ -338,6 +341,11 @@ def bench(setup: Setup) -> dict:
     expected.update(model.dout_limits(structure, library.header, model.port_models(result), {}))
     return compare_capacitances(library.pin_attributes or {}, expected,
                                 {pin.pin: record["pins"][pin.pin] for pin in fresh}, measured)
+
+
+def fresh_port(setup: Setup) -> list[PinCapacitance]:
+    [found] = measure_ports(setup, [(FRESH_PORT, RAMP)])
+    return found
 
 
 def compare_capacitances(written: dict, expected: dict, committed: dict, measured: dict) -> dict:

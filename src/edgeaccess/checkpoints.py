@@ -8,6 +8,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import flow, folders, kit, netlist, records
+from .header import Corner
 from .records import BenchError
 
 # Corners whose benches simulate in CI
@@ -90,6 +91,42 @@ def replay(setup: flow.Setup, bench: str) -> records.Replay:
         missing = folders.committed_folder(setup.macro, corner) / name(bench)
         return records.Replay([], f"{missing} (missing; make it with `{made_by(corner, bench)}`)", strict=True)
     return records.Replay(load(path, setup.macro, corner, bench).runs, str(path), strict=True)
+
+
+def paths(macro: str, corner: str) -> list[Path]:
+    """Every bench's check-point file at the corner, the build folder's or else the committed one."""
+    names = sorted({path.name for folder in (folders.out_folder(macro, corner), folders.committed_folder(macro, corner))
+                    for path in (folder / FOLDER).glob("*.json")})
+    return [folders.separate_record(macro, corner, f"{FOLDER}/{name}") for name in names]
+
+
+def stale(macro: str, corner: Corner, made: dict) -> tuple[int, list[str]]:
+    """Every committed check-point run's key against the one that its bench's decks give now, each bench's decks
+    built by `made[bench](setup)` from the header the file keeps; the number of runs built again, and a line for
+    each run that is stale, that no committed run answers or that is no longer asked for."""
+    count, lines, signed_off, setups = 0, [], None, {}
+    for path in paths(macro, corner.name):
+        bench = path.stem
+        committed = load(path, macro, corner.name, bench)
+        if bench not in made:
+            lines.append(f"{path}: the {bench} bench cannot build its runs here (its record is missing, or it keeps no "
+                         "check points), so no key of them can be checked")
+            continue
+        if signed_off is None:
+            signed_off = as_signed_off(netlist.read(kit.views(macro).spice))
+        # one set-up a header, because its device compiler is the costly part
+        setup = setups.get(committed.header)
+        if setup is None:
+            setup = setups[committed.header] = flow.Setup(macro, corner, header=committed.header, netlist=signed_off)
+        replay = setup.replay = records.Replay(committed.runs, str(path), strict=False)
+        try:
+            made[bench](setup)
+        except records.RecordError as error:
+            lines.append(str(error))
+            continue
+        count += len(replay.used)
+        lines += replay.stale + replay.unused()
+    return count, lines
 
 
 def as_signed_off(kit: netlist.Netlist) -> netlist.Netlist:

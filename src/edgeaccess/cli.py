@@ -41,6 +41,9 @@ def command_parser() -> argparse.ArgumentParser:
         command.add_argument("--corner", default="tt_025C_1v80")
     for command in (fresh, *recorded):
         command.add_argument("--cores", type=int, default=None)
+    sample.add_argument("--drop", action="append", default=[], metavar="NAME",
+                        help="leave out a record (period.json) or Liberty group (clk0/minimum_period) that the "
+                             "committed corner holds; may be given again")
     refit.add_argument("--out", type=Path, default=None)
     refit.add_argument("--model", type=Path, default=None,
                        help="replay the runs of this model.json instead of the committed sample's")
@@ -70,7 +73,7 @@ def dispatch(arguments) -> int:
     if arguments.command == "build":
         build.build(arguments.macro, arguments.corner, arguments.out, arguments.cores, arguments.reuse)
     elif arguments.command == "sample":
-        build.sample(arguments.macro, arguments.corner)
+        build.sample(arguments.macro, arguments.corner, arguments.drop)
     elif arguments.command == "refit":
         build.refit(arguments.macro, arguments.corner, arguments.out, arguments.model)
     elif arguments.command == "keys":

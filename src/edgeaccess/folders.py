@@ -3,6 +3,7 @@ a build reads from the kit, checked before its first run."""
 
 from __future__ import annotations
 
+import shutil
 from pathlib import Path
 
 from . import kit, liberty
@@ -16,7 +17,30 @@ def out_folder(macro: str, corner: str) -> Path:
 
 
 def committed_folder(macro: str, corner: str) -> Path:
-    return Path("results") / macro / corner
+    folder = Path("results") / macro / corner
+    settle(folder)
+    return folder
+
+
+def staging(folder: Path) -> tuple[Path, Path]:
+    """The folders beside a committed one in which `sample` stages the new corner and retires the old one."""
+    return folder.with_name(f".{folder.name}.new"), folder.with_name(f".{folder.name}.old")
+
+
+def settle(folder: Path) -> None:
+    """Put right what a stopped `sample` left beside a committed folder, so that every command reads a whole corner.
+
+    A sample that was stopped between its two renames leaves the committed corner in the retired folder and none in
+    its place, so the retired one goes back. A retired folder beside a committed one, or a staged one, is what a
+    sample left unfinished before or after its renames, and goes."""
+    staged, retired = staging(folder)
+    if retired.is_dir() and not folder.exists():
+        retired.rename(folder)
+        print(f"restored {folder} from {retired}, where a stopped sample had left it")
+    for leftover in (retired, staged):
+        if leftover.exists():
+            shutil.rmtree(leftover)
+            print(f"removed {leftover}, which a stopped sample left beside {folder}")
 
 
 def library_name(macro: str, corner: str) -> str:

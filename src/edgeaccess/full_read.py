@@ -27,6 +27,9 @@ CUT_BOUND_PCT = 5.0
 NAME = "fullread"
 RECORD = "fullread.json"
 HELP = "read the whole macro at the reference points and record it"
+# The library's groups that the record gives, and what a corner without it leaves unchecked
+GROUPS = ()
+UNCHECKED = "the calculator behind the library is not held to reads of the whole macro"
 EVERY_RUN = True
 
 

@@ -621,11 +621,26 @@ class Library:
     constraints: tuple[Constraint, ...] = ()
     clock_checks: tuple[ClockCheck, ...] = ()
     pin_attributes: Mapping[str, Mapping[str, float]] | None = None
+    max_transitions: Mapping[str, float] | None = None
 
     @property
     def tables(self) -> dict[tuple[str, str, str, str], Table]:
         return {(arc.bus, arc.related_pin, arc.timing_type, name): table
                 for arc in self.arcs for name, table in arc.tables.items()}
+
+    def groups(self) -> dict[str, str]:
+        """Each timing table, clock check, pin attribute and max_transition by a name that `sample --drop` takes,
+        with its kind: pin/related_pin/timing_type/table, pin/timing_type for a clock check, and pin/attribute."""
+        found = {}
+        for timing in (*self.arcs, *self.constraints):
+            for name in timing.tables:
+                found[f"{timing.bus}/{timing.related_pin}/{timing.timing_type}/{name}"] = timing.timing_type
+        for check in self.clock_checks:
+            found[f"{check.pin}/{check.timing_type}"] = check.timing_type
+        for pin, attributes in (self.pin_attributes or {}).items():
+            found.update({f"{pin}/{name}": name for name in attributes})
+        found.update({f"{pin}/max_transition": "max_transition" for pin in self.max_transitions or {}})
+        return found
 
 
 def _float(text: str | None, what: str) -> float:
@@ -784,6 +799,7 @@ class _PinContents:
     kind: str  # bus or pin
     direction: str | None
     attributes: dict[str, float]
+    max_transition: float | None
     # from the pin itself and, on a bus, from its bit pins
     timings: tuple[Group, ...]
 
@@ -821,6 +837,8 @@ def _walk(path: str | Path) -> _LibraryContents:
                 kind=port.kind,
                 direction=port.attribute("direction"),
                 attributes=_pin_attributes(port, scale),
+                max_transition=(None if port.attribute("max_transition") is None else scale.from_file(
+                    _float(port.attribute("max_transition"), f"{port.name} max_transition"), scale.time)),
                 timings=tuple(timing for holder in holders for timing in holder.groups("timing")),
             ))
         return _LibraryContents(library, cell, header, scale, delay_templates, constraint_templates, tuple(pins))
@@ -854,6 +872,7 @@ def read_library(path: str | Path) -> Library:
             constraints=tuple(constraints),
             clock_checks=tuple(checks),
             pin_attributes={pin.name: pin.attributes for pin in contents.pins if pin.attributes},
+            max_transitions={pin.name: pin.max_transition for pin in contents.pins if pin.max_transition is not None},
         )
 
 

@@ -17,6 +17,10 @@ from .slicer import column_of, row_of
 NAME = "period"
 RECORD = "period.json"
 HELP = "search the clocks' minimum period and pulse widths and record them"
+# The library's groups that the record gives, and what a corner without it leaves unchecked
+GROUPS = ("minimum_period", "min_pulse_width")
+UNCHECKED = ("the library states no minimum_period or min_pulse_width, and a timing tool checks neither the clock "
+             "period nor the pulse widths")
 EVERY_RUN = True
 
 # Probe runs: the relaxed phases, the clock slew and the dout load of every port (s, F)
@@ -507,6 +511,13 @@ def bench(setup: Setup) -> dict:
     record = check_record(source, macro, corner, refs)
     kit_setup = Setup(macro, folders.check_inputs(macro, corner))
     records.require_fresh_keys(kit_setup, record_jobs(kit_setup, record), record, str(source), EVERY_RUN, NAME)
+    committed = {(probe["kind"], probe["value_ps"]): probe for probe in record["probes"]}
+    fresh = fresh_probes(setup, record, refs)
+    return compare_periods(liberty.read_library(path).clock_checks, clock_checks(record), fresh, committed)
+
+
+def fresh_probes(setup: Setup, record: dict, refs: dict[int, tuple[float, float]]) -> list:
+    """clk0's passing and failing period probes of the record, run again: (value in ps, each port's verdict)."""
     search = next(entry for entry in record["searches"] if (entry["port"], entry["kind"]) == (0, "period"))
     values = [search["passing_ps"], search["failing_ps"]]
     built = [probe_job(setup, phases_of("period", value, record["share"], setup.corner.process)) for value in values]
@@ -516,9 +527,7 @@ def bench(setup: Setup) -> dict:
         return [judge(wave, built[index][1], port, vdd, *refs[port]) for port in (0, 1)]
 
     found = setup.measure([job for job, _ in built], "period", Verdict, read)
-    committed = {(probe["kind"], probe["value_ps"]): probe for probe in record["probes"]}
-    fresh = [(value, job_reads[0]) for value, job_reads in zip(values, found)]
-    return compare_periods(liberty.read_library(path).clock_checks, clock_checks(record), fresh, committed)
+    return [(value, job_reads[0]) for value, job_reads in zip(values, found)]
 
 
 def compare_periods(written, recorded, fresh: list, committed: dict) -> dict:

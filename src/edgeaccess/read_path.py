@@ -283,7 +283,7 @@ class PathRead:
     rise_transition: float
     reset: float
     fall_transition: float
-    timeline: dict
+    timeline: dict[str, float]
     before_en: bool
     dv: float
     history: str | None = None

@@ -2,8 +2,13 @@
 
 from __future__ import annotations
 
+import dataclasses
+import functools
 import hashlib
+import importlib
 import json
+import types
+import typing
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -12,6 +17,22 @@ from . import runs
 
 # Parts of a key that a stale run is told apart by
 KEY_PARTS = ("deck", "commands", "vectors", "spinit", "version", "models", "format")
+
+# Fields of a committed run, by type; cpu_seconds only where a record keeps its costs
+RUN_FIELDS = {"run": str, "type": str, "key": str, "reads": list, "deck": str, "commands": list[list[str]],
+              "vectors": list[str], "spinit": list[str], "version": str, "models": str, "format": int}
+OPTIONAL_RUN_FIELDS = {"cpu_seconds": float}
+
+# The class of a run's reads, by run type. Their modules import this one, so each is imported when first asked for.
+READ_CLASSES = {"path": ("read_path", "PathRead"), "early": ("read_path", "EarlyRead"),
+                "edges": ("read_path", "DeckEdges"), "sense": ("sense_stage", "SenseRead"),
+                "pair": ("sense_stage", "PairRead"), "capacitance": ("capacitance", "PinCapacitance"),
+                "period": ("period", "Verdict"), "constraint slice": ("sequential", "SliceRead"),
+                "constraint path": ("sequential", "SliceRead")}
+
+# A port's lists in model.json, with the run type of the reads each holds
+PORT_READS = {"path": "path", "sense_fitted": "sense", "sense_held": "sense"}
+LOAD_CHECK = {"figure": str, "delay": float, "cload": float, "ngspice": float, "law": float, "miss": bool}
 
 # Fresh reads must equal the committed ones within this (s)
 FRESH_TOLERANCE = 0.5e-12
@@ -230,7 +251,11 @@ def reads_of(run: dict, kind: str, read_class: type) -> list:
 
 
 # JSON types by the words an error uses for them
-KINDS = {"object": dict, "list": list, "string": str, "number": (int, float), "whole number": int}
+KINDS = {"object": dict, "list": list, "string": str, "number": (int, float), "whole number": int,
+         "boolean": bool}
+# The same by Python type, for the fields of a read class
+HINT_KINDS = {float: "number", int: "whole number", str: "string", bool: "boolean", dict: "object", list: "list",
+              tuple: "list"}
 
 
 def check_type(value, kind: str, where: str, error: type[Exception]):
@@ -240,18 +265,71 @@ def check_type(value, kind: str, where: str, error: type[Exception]):
     return value
 
 
+def check_value(value, hint, where: str, error: type[Exception]) -> None:
+    """`value` against a field's type hint: float is any number, int a whole one, `X | None` also null, and the
+    items of a list, tuple or dict each against their own hint."""
+    origin, arguments = typing.get_origin(hint), typing.get_args(hint)
+    if origin in (typing.Union, types.UnionType):
+        if value is None and type(None) in arguments:
+            return
+        [hint] = [argument for argument in arguments if argument is not type(None)]
+        origin, arguments = typing.get_origin(hint), typing.get_args(hint)
+    check_type(value, HINT_KINDS[origin or hint], where, error)
+    if origin is dict:
+        for name, item in value.items():
+            check_value(item, arguments[1], f"{where}.{name}", error)
+    elif origin in (list, tuple) and arguments:
+        if origin is tuple and arguments[-1] is not Ellipsis and len(value) != len(arguments):
+            raise error(f"{where} holds {len(value)} items, not {len(arguments)}")
+        for index, item in enumerate(value):
+            item_hint = arguments[0] if origin is list or arguments[-1] is Ellipsis else arguments[index]
+            check_value(item, item_hint, f"{where}[{index}]", error)
+
+
+def check_fields(value, hints: dict, required, where: str, error: type[Exception], joiner: str = ".") -> None:
+    """An object whose every field is one of `hints` and of its type, and which has every `required` one."""
+    check_type(value, "object", where, error)
+    unknown = sorted(set(value) - set(hints))
+    if unknown:
+        raise error(f"{where} has {', '.join(unknown)}, which no reader takes")
+    missing = [name for name in required if name not in value]
+    if missing:
+        raise error(f"{where} lacks {', '.join(missing)}")
+    for name, hint in hints.items():
+        if name in value:
+            check_value(value[name], hint, f"{where}{joiner}{name}", error)
+
+
+def read_class(kind: str, where: str, error: type[Exception]) -> type:
+    if kind not in READ_CLASSES:
+        raise error(f"{where} is of type {kind!r}, which no reader takes")
+    module, name = READ_CLASSES[kind]
+    return getattr(importlib.import_module(f"{__package__}.{module}"), name)
+
+
+@functools.cache
+def read_fields(found: type) -> tuple[dict, list[str]]:
+    """A read class's fields with their type hints, and those that have no default."""
+    required = [item.name for item in dataclasses.fields(found)
+                if item.default is dataclasses.MISSING and item.default_factory is dataclasses.MISSING]
+    return typing.get_type_hints(found), required
+
+
+def check_read(read, kind: str, where: str, error: type[Exception]) -> None:
+    """A read as its run type's class takes it: every field without a default present, each of its type."""
+    check_fields(read, *read_fields(read_class(kind, where, error)), where, error)
+
+
 def check_runs(record: dict, path: Path, error: type[Exception]) -> list:
     """A record's runs: a list that is not empty, of [name, key] pairs or of whole run records."""
     found = check_type(record["runs"], "list", f"{path}: runs", error)
     if not found:
         raise error(f"{path}: runs is empty, so no run of the record can be checked")
     for index, run in enumerate(found):
-        where = f"{path}: runs[{index}]"
         if isinstance(run, dict):
-            for key in ("run", "key"):
-                check_type(run.get(key), "string", f"{where}.{key}", error)
+            check_run_fields([run], str(path), error)
         elif not (isinstance(run, list) and len(run) == 2 and all(isinstance(part, str) for part in run)):
-            raise error(f"{where} is {json.dumps(run)[:40]}, not a [name, key] pair")
+            raise error(f"{path}: runs[{index}] is {json.dumps(run)[:40]}, not a [name, key] pair")
     return found
 
 
@@ -304,8 +382,14 @@ def check_result(result, macro: str, corner: str, source: str) -> dict:
         if missing:
             raise ResultError(f"{source}: port {port} lacks {', '.join(missing)}")
         for key in ("path", "sense_fitted", "sense_held", "load_checks"):
+            check_type(entry[key], "list", f"{source}: port {port} {key}", ResultError)
             if not entry[key]:
                 raise ResultError(f"{source}: port {port} has no {key}")
+        for key, kind in PORT_READS.items():
+            for index, read in enumerate(entry[key]):
+                check_read(read, kind, f"{source}: port {port} {key}[{index}]", ResultError)
+        for index, check in enumerate(entry["load_checks"]):
+            check_fields(check, LOAD_CHECK, LOAD_CHECK, f"{source}: port {port} load_checks[{index}]", ResultError)
     if not isinstance(result["runs"], list) or not result["runs"]:
         raise ResultError(f"{source}: the model holds no runs")
     check_run_fields(result["runs"], source, ResultError)
@@ -313,13 +397,19 @@ def check_result(result, macro: str, corner: str, source: str) -> dict:
 
 
 def check_run_fields(runs: list, source: str, error: type[Exception]) -> None:
-    """Every committed run must carry its name, type, key, reads and the parts of its key."""
+    """Every committed run must carry its name, type, key, reads and the parts of its key, each of its type, and
+    every read the fields of its type's class."""
     for run in runs:
-        missing = [key for key in ("run", "type", "key", "reads", *KEY_PARTS)
-                   if not isinstance(run, dict) or key not in run]
+        missing = [key for key in RUN_FIELDS if not isinstance(run, dict) or key not in run]
         if missing:
             name = run.get("run", "unnamed") if isinstance(run, dict) else "unnamed"
             raise error(f"{source}: run '{name}' lacks {', '.join(missing)}")
+        name = run["run"] if isinstance(run["run"], str) else json.dumps(run["run"])[:40]
+        where = f"{source}: run '{name}'"
+        check_fields(run, RUN_FIELDS | OPTIONAL_RUN_FIELDS, RUN_FIELDS, where, error, joiner=" ")
+        read_class(run["type"], where, error)
+        for index, read in enumerate(run["reads"]):
+            check_read(read, run["type"], f"{where} reads[{index}]", error)
 
 
 def load_result(path: Path, macro: str, corner: str) -> dict:

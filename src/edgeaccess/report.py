@@ -37,9 +37,9 @@ def left_out_laws(result: dict) -> list[str]:
 
 
 def library_notes(corner: str, written: list[liberty.Arc], dropped: dict, limits: dict, reference: str,
-                  parts: list[str] = ()) -> list[str]:
+                  parts: list[str] = (), lacking: list = ()) -> list[str]:
     """What the written library times and what it does not, for the comment at its top, with the paragraphs that
-    the records' parts add."""
+    the records' parts add and one for each record arc in `lacking`, whose record the corner does not have."""
     paragraphs = [f"Written by edgeaccess from its own ngspice runs of the kit netlist at {corner}. model.json and "
                   "errors.md beside the sample give every figure with its run."]
     if dropped:
@@ -61,6 +61,7 @@ def library_notes(corner: str, written: list[liberty.Arc], dropped: dict, limits
                           "transition is over the limit at every load, so every such net is reported as a "
                           "violation.")
     paragraphs += parts
+    paragraphs += [f"{corner} has no {arc.RECORD}, so {arc.UNCHECKED}." for arc in lacking]
     notes = []
     for paragraph in paragraphs:
         notes += ([""] if notes else []) + textwrap.wrap(paragraph, 100)

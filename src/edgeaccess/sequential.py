@@ -57,6 +57,9 @@ EDGES = ("rise", "fall")
 NAME = "constraints"
 RECORD = "constraints.json"
 HELP = "search setup and hold of every input and record them"
+# The library's groups that the record gives, and what a corner without it leaves unchecked
+GROUPS = ("setup_rising", "hold_rising", "max_transition")
+UNCHECKED = "the library states no setup or hold and no max_transition on the inputs, and a timing tool checks none"
 # Only the relaxed runs can be built again: the bisection's runs follow the offsets that the search chose, which
 # the record does not keep.
 EVERY_RUN = False
@@ -255,7 +258,7 @@ class SliceRead:
     """Clock to flop output of every input bit in one run (s, in `port_pins` order, to 1 fs); None where nothing
     was captured. The search judges these rounded values, so a refit from the record decides as the build did."""
     case: str
-    delays: tuple
+    delays: tuple[float | None, ...]
 
     def by_pin(self, pins: list[Pin]) -> dict[str, float | None]:
         if len(self.delays) != len(pins):

@@ -13,6 +13,12 @@
  *
  * max_capacitance is 0 on dout0 and dout1: at the largest table slew the measured transition is over
  * the limit at every load, so every such net is reported as a violation.
+ *
+ * ss_025C_1v80 has no constraints.json, so the library states no setup or hold and no max_transition
+ * on the inputs, and a timing tool checks none.
+ *
+ * ss_025C_1v80 has no period.json, so the library states no minimum_period or min_pulse_width, and a
+ * timing tool checks neither the clock period nor the pulse widths.
  */
 library (sky130_sram_1kbyte_1rw1r_32x256_8__ss_025C_1v80) {
     delay_model : table_lookup;

@@ -23,7 +23,9 @@ written, take read timing from the calculator (`model.json`, `errors.md`).
 tt sample) is over the header's `default_max_transition` of 0.5 ns at every load, so OpenSTA and OpenROAD list every
 `dout` bit as a violation (64 on the wrapper, in the same test). A limit of 0 is written because leaving the
 attribute out would let any load pass. The same three points stand in a comment at the top of every written
-Liberty.
+Liberty. The comment also names each record that the corner lacks and what the library therefore does not check.
+At ss, which has no `constraints.json` or `period.json` yet, it states no setup or hold, no `max_transition` on the
+inputs and no clock checks.
 
 ## Set-up and use
 
@@ -42,6 +44,16 @@ Liberty as figures. `MACRO=` and `CORNER=` select another macro or corner. `make
 times that on the slower kind, close to an hour on 8 cores; the records made apart from the build take about
 21,000 CPU s more (`doc/budget.md`, "The tt build").
 
+`sample` also refuses to lose anything that the committed corner holds: a record whose figures the committed model
+carries, and every timing table, clock check, pin capacitance and `max_transition` of the committed Liberty, each
+named by a line such as `clk0/minimum_period` or `din0/clk0/setup_rising/rise_constraint`. To leave one out on
+purpose, name it (`make sample DROP=period.json`, or `edgeaccess sample --drop NAME` once for each). A dropped
+record must first be removed from `results/` and the build folder refit, and it takes its own Liberty groups with
+it. The commit of the resulting folder is then the only record of the choice. The new folder is staged beside the
+committed one and swapped in by two renames. If `sample` is stopped between them, the next command that reads the
+corner moves the committed folder back from `.CORNER.old`, and a staged or retired folder left at any other point
+is removed. Either way a line says so.
+
 ### Committed runs and CI
 
 `model.json` holds every ngspice run of the build, each with its measured figures beside its cache key
@@ -51,8 +63,8 @@ waveform is kept. Three commands work from these committed runs:
 
 | command | what it does |
 |---|---|
-| `make keys` | builds every committed run's deck again from the current code and kit and names each run whose key differs |
-| `make refit` | writes the Liberty, `model.json` and `errors.md` from the committed runs alone, the same figures that `make build` writes from the same runs; a stale key stops it |
+| `make keys` | builds every committed run's deck again from the current code and kit, those of the records and of the benches' check points too, and names each run whose key differs and each record whose figures the committed model holds while the record is gone |
+| `make refit` | writes the Liberty, `model.json` and `errors.md` from the committed runs alone, the same figures that `make build` writes from the same runs; a stale key, of a record or a check point too, stops it |
 | `edgeaccess build --reuse` | builds again, taking every run whose key the committed sample holds from there, so that a point added to a grid costs only its own runs |
 | `edgeaccess refit --model PATH` | refits from the runs of another `model.json`, such as the build folder's after a record made apart from the build changed |
 | `make fresh` | simulates the fixed fresh sample again with no cache (at tt the three path reads at the reference load and the first three fine-sweep points of each port, at another corner the readpath bench's check point at 100 ps and 24 fF and the first two fine-sweep points of port 0) and fails when any figure moves by more than 0.5 ps |
@@ -86,8 +98,14 @@ that names the cause, the file or the variable, and the exit code is 1 (130 afte
 | command | checked first |
 |---|---|
 | `edgeaccess build` | the macro is known (the line lists the known ones), `PDK_ROOT` holds sky130A, the corner is named the kit way and its supply and temperature lie inside the kit's own corners, the shipped Liberty header, the macro structure and the LEF read, and the model library, spinit and libngspice are present |
-| `edgeaccess sample` | the built Liberty reads back, `model.json` holds both ports with their path reads, sense points and load checks, and `errors.md` is there; only then is `results/<macro>/<corner>/` replaced, as a whole |
+| `edgeaccess sample` | the built Liberty reads back, `model.json` holds both ports with their path reads, sense points and load checks, `errors.md` is there, and nothing of the committed corner is lost that `--drop` does not name; only then is `results/<macro>/<corner>/` replaced, as a whole |
 | `edgeaccess bench` | every `SIGNOFF_*` variable is set and points at something readable; a bench that compared no point fails |
+
+Every field of a committed run and of each read in it, and of the path reads, sense points and load checks of each
+port in `model.json`, is checked for its type when the file is loaded: a number, `null` only where the reader
+allows one, true or false, a list where a list is due, and no field that no reader takes. A field of the wrong type
+stops the command with one line naming the file, the run and the field, for example `model.json: run 'sense p0
+coarse points 3-5 after opposite #1' reads[0].sense is "1.2.3e-10", not a number`.
 
 The corner range comes from the names of the kit's `sky130_fd_sc_hd` Liberty files, which today give 1.28 to
 1.95 V and -40 to 100 C. Header units must be ones that Liberty lists (`time_unit` "1ps", "10ps", "100ps" or
@@ -256,6 +274,8 @@ An arc whose figures come from a record made apart from the build lives in one m
 | `load_record(path, setup, result)` | reads a record and checks it against the current method and model |
 | `record_jobs(setup, record)` | the jobs whose keys `keys`, `refit` and the bench compare with the record's |
 | `liberty_part(record, setup, result)` | what the record adds to the written library and its header comment (`records.LibertyPart`) |
+| `GROUPS` | the kinds of Liberty group that the record gives (`minimum_period`, `setup_rising`, `capacitance`), which `sample --drop` of the record excuses |
+| `UNCHECKED` | what a library lacks without the record, which the header comment of a corner without it states |
 | `report_section(result)` | its section of `errors.md` |
 | `bench(setup)` | the sign-off bench, the written library against the record and a few fresh runs |
 

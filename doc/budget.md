@@ -48,7 +48,12 @@ and with keys and refit each further corner stays within the 200 that the plan l
 A corner's records add to its keys and refit, because the key check builds every record's decks again and the
 refit replays the whole-macro reads for the report. On this machine on 2026-12-21, beside builds on the other
 cores, `keys` and `refit` took 16 and 25 CPU s at tt with every record and 12 and 17 at ff with its clock checks
-and capacitances, about 17 and 12 at the fast kind's prices, so each corner is priced at 30.
+and capacitances, about 17 and 12 at the fast kind's prices, so each corner is priced at 30. Since `keys` and
+`refit` build the decks of the benches' check points again as well, they took 17.7 and 26.1 CPU s at ff where they
+took 13.5 and 21.1 before, and 12.6 and 19.5 at ss against 10.5 and 17.8, under `taskset -c 4` beside other work on
+2026-12-22, while tt, which has no check points, took 17.3 and 22.0. The three corners together grew from 102 to
+115 CPU s, by 13%. The same growth on the 94 CPU s of the CI of d57f2fe, at its speed of 2.403, gives about 44 at
+the fast kind's prices, so the 90 priced still hold.
 
 Speed yardstick: 105 CPU s, the fresh sample's first path read.
 

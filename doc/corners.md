@@ -58,6 +58,8 @@ builds every deck again from signoff's header and takes each run from that file 
 not there stops the bench and names the run and the part of its key that changed, and a committed run that is no
 longer asked for stops it too. `kitsense` simulates afresh at every corner. Check points are made with signoff's
 header, which differs in text from the one the build uses, so they never share a key with the build's runs.
+`make keys` and `make refit`, which CI runs at every committed corner before signoff, build the same decks from the
+header kept in each file and name every stale, missing or unused run, so a stale check point is caught there too.
 
 Replayed check points catch a changed deck, not a changed reading of the waveform. The fresh sample covers that
 at each corner: the readpath check point off the grid in the last interval (100 ps, 24 fF) after the opposite
