@@ -338,7 +338,8 @@ reviewer who had no part in the change worked these cases by reading and arithme
        tests. The CPU logs of CIs on this machine are kept as cases. No price was raised.
      - ``edgeaccess.yardstick``; ``tests/test_budget.py`` (``test_each_kind_is_scaled_by_its_own_speed``,
        ``test_an_item_of_both_kinds_is_priced_by_each_part``, ``test_missing_yardstick_measurement_fails``,
-       ``test_kept_ci_logs_pass_and_fail_when_grown``) with the logs in ``tests/cases/ci_logs/``.
+       ``test_kept_ci_log_passes``, ``test_kept_ci_log_fails_with_the_tests_or_a_large_item_grown_by_half``) with
+       the logs in ``tests/cases/ci_logs/``.
 
 Second review
 -------------

@@ -386,3 +386,57 @@ def test_ci_gives_the_tests_the_cpu_log_for_the_samples():
     [test] = [line for line in lines if line.endswith("make test")]
     assert test == 'EDGEACCESS_YARDSTICK_LOG="$cpu_log" make test'
     assert lines.index("step tests") == lines.index(test) + 1
+
+
+# the CPU logs of CIs on record
+
+CI_LOGS = sorted((ROOT / "tests" / "cases" / "ci_logs").glob("*.tsv"))
+BUDGET = ROOT / "doc" / "budget.md"
+# An item this large must fail when it grows by half
+LARGE_CPU_SECONDS = 100
+
+
+def test_ci_logs_are_kept():
+    assert len(CI_LOGS) >= 2
+
+
+def grown(measured: dict[str, float], item: str, factor: float = 1.5) -> dict[str, float]:
+    """The log with one priced item grown; a bench grows signoff's step with it, so signoff's own checks stay."""
+    log = dict(measured)
+    for member in item.split(budget.JOIN):
+        if member == budget.SIGNOFF_OWN:
+            log[budget.SIGNOFF_STEP] += budget.attributed(measured)[member] * (factor - 1)
+            continue
+        log[member] = measured[member] * factor
+        if member.startswith(("bench ", "fault ")):
+            log[budget.SIGNOFF_STEP] += measured[member] * (factor - 1)
+    return log
+
+
+def test_growing_a_bench_keeps_signoffs_own_checks():
+    log = scaled(1.0)
+    bigger = grown(log, "bench readpath tt_025C_1v80")
+    assert bigger["bench readpath tt_025C_1v80"] == 300
+    assert budget.attributed(bigger)[budget.SIGNOFF_OWN] == budget.attributed(log)[budget.SIGNOFF_OWN]
+
+
+@pytest.mark.parametrize("path", CI_LOGS, ids=lambda path: path.stem)
+def test_kept_ci_log_passes(path):
+    problems, speeds = budget.check(BUDGET, budget.read_log(path))
+    assert problems == [] and speeds
+
+
+@pytest.mark.parametrize("path", CI_LOGS, ids=lambda path: path.stem)
+def test_kept_ci_log_fails_with_the_tests_or_a_large_item_grown_by_half(path):
+    measured = budget.read_log(path)
+    items = budget.attributed(measured)
+    priced = sorted({row.measured for row in budget.read(BUDGET)[0]})
+    checked = []
+    for item in priced:
+        used = sum(items[member] for member in item.split(budget.JOIN))
+        if item != "step tests" and used <= LARGE_CPU_SECONDS:
+            continue
+        problems = budget.check(BUDGET, grown(measured, item))[0]
+        assert [problem.split(" used")[0] for problem in problems] == [f"'{item}'"], item
+        checked.append(item)
+    assert "step tests" in checked and len(checked) > 5

@@ -314,7 +314,7 @@ def test_groups_name_every_table_check_and_pin_attribute(tmp_path, structure, he
     checks = [ClockCheck("clk0", "minimum_period", 3.5, 3.5), ClockCheck("clk0", "min_pulse_width", 0.8, 2.5)]
     path = write_library(tmp_path, CELL, header, TT, area, structure, ARCS[:2], clock_checks=checks,
                          pin_attributes={"din0": {"capacitance": 0.004}, "dout0": {"max_capacitance": 0.0}},
-                         input_max_transition=0.16)
+                         input_max_transition=0.16, shipped=SHIPPED)
     groups = read_library(path).groups()
     assert {name: kind for name, kind in groups.items() if not name.endswith("/max_transition")} == {
         "dout0/clk0/falling_edge/cell_rise": "falling_edge", "dout0/clk0/falling_edge/rise_transition": "falling_edge",

@@ -5,7 +5,7 @@ import pytest
 
 from edgeaccess.header import LibertyError
 from edgeaccess.liberty import ClockCheck, check_opensta, check_yosys, read_library, write_library
-from test_liberty import ARCS, CELL, TT, area, constraints, edited, header, structure, with_units  # noqa: F401
+from test_liberty import ARCS, CELL, SHIPPED, TT, area, constraints, edited, header, structure, with_units  # noqa: F401
 
 # Made-up figures, high and low pulse unequal and the two clocks apart
 CHECKS = [ClockCheck("clk0", "min_pulse_width", 0.912, 2.804), ClockCheck("clk0", "minimum_period", 3.731, 3.731),
@@ -18,7 +18,7 @@ ATTRIBUTES = {"din0": {"capacitance": 0.004677, "rise_capacitance": 0.004677, "f
 @pytest.fixture
 def pins(tmp_path, structure, header, area):
     return write_library(tmp_path, CELL, header, TT, area, structure, ARCS, constraints=constraints(),
-                         clock_checks=CHECKS, pin_attributes=ATTRIBUTES)
+                         clock_checks=CHECKS, pin_attributes=ATTRIBUTES, shipped=SHIPPED)
 
 
 def test_round_trip(pins):
@@ -38,7 +38,7 @@ def test_written_text(pins):
 def test_ps_and_ff_scale_both(tmp_path, structure, header, area):
     picoseconds = with_units(header, (1, "ps"), (1, "ff"))
     path = write_library(tmp_path, CELL, picoseconds, TT, area, structure, ARCS, clock_checks=CHECKS,
-                         pin_attributes=ATTRIBUTES)
+                         pin_attributes=ATTRIBUTES, shipped=SHIPPED)
     text = path.read_text()
     assert 'values ("912");' in text and "capacitance : 4.677;" in text and "max_capacitance : 18.3;" in text
     library = read_library(path)
@@ -117,7 +117,7 @@ def test_tools_read_without_warning(pins):
 def test_writer_refuses(tmp_path, structure, header, area, checks, attributes, message):
     with pytest.raises(ValueError, match=message):
         write_library(tmp_path, CELL, header, TT, area, structure, ARCS, clock_checks=checks,
-                      pin_attributes=attributes)
+                      pin_attributes=attributes, shipped=SHIPPED)
 
 
 @pytest.mark.parametrize("timing_type, rise, fall, message", [

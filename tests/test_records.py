@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import build, figures, flow, folders, read_path, records, report, runs, sense, sense_stage
+from edgeaccess import build, figures, flow, folders, model, read_path, records, report, runs, sense, sense_stage
 from edgeaccess.header import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -279,13 +279,13 @@ def test_fit_change_leaves_keys_alone_and_refit_differs(tmp_path, monkeypatch, c
 
 def test_writer_change_is_caught_by_the_refit_comparison(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    original = build.arcs
+    original = model.arcs
 
     def swapped(models):
         return [arc.__class__(arc.bus, arc.related_pin, arc.timing_type, "positive_unate", arc.tables)
                 for arc in original(models)]
 
-    monkeypatch.setattr(build, "arcs", swapped)
+    monkeypatch.setattr(model, "arcs", swapped)
     assert build.keys(MACRO, CORNER) == 0
     build.refit(MACRO, CORNER, tmp_path)
     assert figures.compare(SAMPLE / LIBRARY, tmp_path / LIBRARY)

@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from . import (build, capacitance, checkpoints, flow, folders, liberty, model, netlist, period, read_path, records,
+from . import (capacitance, checkpoints, flow, folders, liberty, model, netlist, period, read_path, records,
                registry, sense_stage, shipped, sta)
 from .header import Corner, LibertyError, read_text
 from .kit import MACROS
@@ -359,9 +359,9 @@ def shipped_figures(setup: flow.Setup) -> dict:
     """Written arcs whose tables miss the kit's shipped Liberty, and each compared table's median."""
     corner = setup.corner.name
     path = folders.out_folder(setup.macro, corner) / folders.library_name(setup.macro, corner)
-    written = build.arc_tables(liberty.read_library(path).arcs)
+    written = model.arc_tables(liberty.read_library(path).arcs)
     result = records.load_result(path.with_name("model.json"), setup.macro, corner)
-    every = build.arc_tables(build.arcs(model.port_models(result)))
+    every = model.arc_tables(model.arcs(model.port_models(result)))
     kit = liberty.shipped_tables(setup.reference.path)
     return compare_shipped(written, every, kit)
 

@@ -59,21 +59,6 @@ def characterise(setup: flow.Setup) -> dict:
     return result
 
 
-def arcs(models: list[model.PortModel]) -> list[liberty.Arc]:
-    written = []
-    for port_model in models:
-        port = port_model.port
-        access = {model.TABLES[name]: port_model.table(name) for name in ("access", "rise_transition")}
-        reset = {model.TABLES[name]: port_model.table(name) for name in ("reset", "fall_transition")}
-        written.append(liberty.Arc(f"dout{port}", f"clk{port}", "falling_edge", "negative_unate", access))
-        written.append(liberty.Arc(f"dout{port}", f"clk{port}", "rising_edge", "negative_unate", reset))
-    return written
-
-
-def arc_tables(written: list[liberty.Arc]) -> dict[tuple, Table]:
-    return {arc.key + (name,): table for arc in written for name, table in arc.tables.items()}
-
-
 def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     views, reference = setup.views, setup.reference
     # header values from the kit's library at this PVT, the cell's pins from the macro's own
@@ -84,8 +69,8 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     path = out / folders.library_name(setup.macro, setup.corner.name)
 
     # dout arcs, less those that miss the shipped library
-    every = arcs(model.port_models(result))
-    found = shipped.medians(arc_tables(every), liberty.shipped_tables(reference.path))
+    every = model.arcs(model.port_models(result))
+    found = shipped.medians(model.arc_tables(every), liberty.shipped_tables(reference.path))
     result["reference"] = reference.says
     dropped = shipped.left_out(found)
     result["shipped_medians"] = found

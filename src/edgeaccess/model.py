@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import liberty
 from .load import PiecewiseLoad
 from .read_path import PathRead
 from .table import Table
@@ -134,3 +135,18 @@ def dout_limits(structure, header, models: list[PortModel], result: dict) -> dic
                       "max_capacitance": value}
     result["max_capacitance"] = found
     return limits
+
+
+def arcs(models: list[PortModel]) -> list[liberty.Arc]:
+    written = []
+    for port_model in models:
+        port = port_model.port
+        access = {TABLES[name]: port_model.table(name) for name in ("access", "rise_transition")}
+        reset = {TABLES[name]: port_model.table(name) for name in ("reset", "fall_transition")}
+        written.append(liberty.Arc(f"dout{port}", f"clk{port}", "falling_edge", "negative_unate", access))
+        written.append(liberty.Arc(f"dout{port}", f"clk{port}", "rising_edge", "negative_unate", reset))
+    return written
+
+
+def arc_tables(written: list[liberty.Arc]) -> dict[tuple, Table]:
+    return {arc.key + (name,): table for arc in written for name, table in arc.tables.items()}

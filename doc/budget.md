@@ -30,7 +30,7 @@ other cores, one path read gave a speed of 2.156 and the test step's 1,000 CPU s
 
 In the rows a path run costs 110 s, because three path runs of one step spread by 8% (218 to 235 CPU s in the
 fresh sample of the CI of 98334d3). A sense point costs 16 s, a run of the sense amplifier pair 5 s, a period probe
-(five cycles of about 3.7 ns) 160 s and port 1's capacitance run 90 s, each from that CI's CPU log divided by its
+(five cycles of about 3.7 ns) 160 s and port 1's capacitance run 60 s, each from a CI's CPU log divided by its
 speed. The set-up and tests are priced at 450 s. Every path-deck and sense-stage point runs after either history,
 so a point is two runs; the fresh sample repeats only the runs after the opposite data.
 
@@ -61,12 +61,18 @@ and with keys and refit each further corner stays within the 200 that the plan l
 A corner's records add to its keys and refit, because the key check builds every record's decks again and the
 refit replays the whole-macro reads for the report. On this machine on 2026-12-21, beside builds on the other
 cores, `keys` and `refit` took 16 and 25 CPU s at tt with every record and 12 and 17 at ff with its clock checks
-and capacitances, about 17 and 12 at the fast kind's prices, so each corner is priced at 30. Since `keys` and
-`refit` build the decks of the benches' check points again as well, they took 17.7 and 26.1 CPU s at ff where they
-took 13.5 and 21.1 before, and 12.6 and 19.5 at ss against 10.5 and 17.8, under `taskset -c 4` beside other work on
-2026-12-22, while tt, which has no check points, took 17.3 and 22.0. The three corners together grew from 102 to
-115 CPU s, by 13%. The same growth on the 94 CPU s of the CI of d57f2fe, at its speed of 2.403, gives about 44 at
-the fast kind's prices, so the 90 priced still hold.
+and capacitances. Since `keys` and `refit` build the decks of the benches' check points again as well, they took
+17.7 and 26.1 CPU s at ff where they took 13.5 and 21.1 before, and 12.6 and 19.5 at ss against 10.5 and 17.8,
+under `taskset -c 4` beside other work on 2026-12-22, while tt, which has no check points, took 17.3 and 22.0. The
+three corners together grew from 102 to 115 CPU s, by 13%.
+
+A price must hold every kept CI log (below) and fail the same log with the item grown by half, so the price of
+every item of more than 100 CPU s lies between its largest use in those logs and 1.5 times its smallest, each at
+its kind's speed. Two prices were lowered for that, and none was raised. The keys and refit of the three corners
+took 116.4 and 113.6 CPU s in the two CIs of 6ce7902 at Python speeds of 2.297 and 2.315, 49 to 51 s at the fast
+kind's prices, against 90 priced. With the check points' 13% that is about 57, so each corner is priced at 22 (66
+in all, under 1.5 times 49). The `capacitance` bench took 146.6 and 144.1 CPU s, of which port 1's run was 48 to 49
+s at the fast kind's prices once the Python rows are taken off, against 90 priced, so the run is priced at 60.
 
 Yardstick ngspice: 315 CPU s, measured as `speed`, the fresh sample's three path reads at tt.
 Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the fixed Python workload.
@@ -75,9 +81,9 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 |---|---|---|---:|---:|---:|
 | Python yardstick, twelve samples between the tests | python | `step tests` | 12 | 0.68 | 8.2 |
 | set-up and tests | python | `step tests` |  |  | 450 |
-| keys and refit of tt | python | `step keys and refit` |  |  | 30 |
-| keys and refit of ff | python | `step keys and refit` |  |  | 30 |
-| keys and refit of ss | python | `step keys and refit` |  |  | 30 |
+| keys and refit of tt | python | `step keys and refit` |  |  | 22 |
+| keys and refit of ff | python | `step keys and refit` |  |  | 22 |
+| keys and refit of ss | python | `step keys and refit` |  |  | 22 |
 | fresh sample at tt, path reads | ngspice | `step fresh tt_025C_1v80` | 3 | 110 | 330 |
 | fresh sample at tt, sense points | ngspice | `step fresh tt_025C_1v80` | 6 | 16 | 96 |
 | fresh sample at tt, netlist and decks | python | `step fresh tt_025C_1v80` |  |  | 15 |
@@ -100,7 +106,7 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 | `shipped` bench | python | `bench shipped tt_025C_1v80` |  |  | 10 |
 | `fullread` bench, its eight decks built again for their keys | python | `bench fullread tt_025C_1v80` |  |  | 15 |
 | `constraints` bench, 80 decks built again for their keys | python | `bench constraints tt_025C_1v80` |  |  | 15 |
-| `capacitance` bench, port 1's run | ngspice | `bench capacitance tt_025C_1v80` | 1 | 90 | 90 |
+| `capacitance` bench, port 1's run | ngspice | `bench capacitance tt_025C_1v80` | 1 | 60 | 60 |
 | `capacitance` bench, netlist and decks | python | `bench capacitance tt_025C_1v80` |  |  | 10 |
 | `period` bench, probe runs | ngspice | `bench period tt_025C_1v80` | 2 | 160 | 320 |
 | `period` bench, netlist and decks | python | `bench period tt_025C_1v80` |  |  | 20 |
@@ -112,7 +118,7 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 | fault 2, `readpath` bench, its runs from the cache | python | `fault bench readpath tt_025C_1v80` |  |  | 15 |
 | fault 3, `capacitance` bench, its run from the cache | python | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
 | fault 4, `sense` bench, its runs from the cache | python | `fault bench sense tt_025C_1v80` |  |  | 15 |
-| total | | | | | 3,538.2 |
+| total | | | | | 3,484.2 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,
@@ -121,6 +127,19 @@ refit`, which writes the Liberty again from the committed runs without a simulat
 runs in the cache.
 
 ## Measured
+
+The CPU logs of the CIs below are kept in `tests/cases/ci_logs/`, as `.ci/run` printed them, and
+`tests/test_budget.py` holds the budget against each. Every kept log must pass, and must fail when the test step or
+any item of more than 100 CPU s is grown by half.
+
+| log | commit | cores | beside it | wall | CPU s | ngspice speed | Python speed | result |
+|---|---|---|---|---:|---:|---:|---:|---|
+| `6ce7902-cores-0-1-beside-another-ci.tsv` | 6ce7902 | 0, 1 | the CI of the next row on cores 2 and 3, and helpers' tests and probes on cores 4 to 7 | 4,318 s | 6,769 | 2.519 | 2.297 | SIGNOFF PASS, budget 0 problems |
+| `6ce7902-cores-2-3-beside-another-ci.tsv` | 6ce7902 | 2, 3 | the CI of the row above on cores 0 and 1, and the same helpers | 4,292 s | 6,759 | 2.533 | 2.315 | SIGNOFF PASS, budget 0 problems |
+
+Both ran from clean clones, `CI=true taskset -c 0,1 bash .ci/run` (and `2,3`), on 2026-12-22 from 06:00. Under
+the single yardstick that they replace, the first would have been judged at the speed of its first path read,
+272.8 CPU s or 2.598.
 
 The CI of commit 98334d3, from a clean clone under `taskset -c 0,1` (`CI=true taskset -c 0,1 bash .ci/run`,
 2026-12-21 01:41 to 02:35, on an 8-core machine with a search running on its other six cores), ended with SIGNOFF
