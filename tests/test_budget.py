@@ -390,14 +390,26 @@ def test_ci_gives_the_tests_the_cpu_log_for_the_samples():
 
 # the CPU logs of CIs on record
 
-CI_LOGS = sorted((ROOT / "tests" / "cases" / "ci_logs").glob("*.tsv"))
+ALL_CI_LOGS = sorted((ROOT / "tests" / "cases" / "ci_logs").glob("*.tsv"))
+# Logs that the budget fails today, each with the one item that it fails on. be4d07a ran with the other cores idle:
+# its fresh path reads gave an ngspice speed of 2.075, and the three benches' path reads, run later beside each
+# other, cost more than that speed allows.
+MISSES = {"be4d07a-cores-0-1-alone": "bench readpath tt_025C_1v80 + bench sense tt_025C_1v80 + bench stage tt_025C_1v80"}
+CI_LOGS = [path for path in ALL_CI_LOGS if path.stem not in MISSES]
 BUDGET = ROOT / "doc" / "budget.md"
 # An item this large must fail when it grows by half
 LARGE_CPU_SECONDS = 100
 
 
 def test_ci_logs_are_kept():
-    assert len(CI_LOGS) >= 2
+    assert len(ALL_CI_LOGS) >= 3 and set(MISSES) <= {path.stem for path in ALL_CI_LOGS}
+
+
+@pytest.mark.parametrize("stem", sorted(MISSES))
+def test_a_kept_log_that_the_budget_fails_is_a_listed_miss(stem):
+    # A listed miss: the log fails on exactly its named item, so a change to that shows here.
+    problems = budget.check(BUDGET, budget.read_log(ROOT / "tests" / "cases" / "ci_logs" / f"{stem}.tsv"))[0]
+    assert [problem.split(" used")[0] for problem in problems] == [f"'{MISSES[stem]}'"]
 
 
 def grown(measured: dict[str, float], item: str, factor: float = 1.5) -> dict[str, float]:

@@ -39,7 +39,7 @@ def compared() -> list[dict]:
 
 
 def pending_name(port: int, figure: str) -> str:
-    return f"plan:readpath:{CORNER}/dout{port}/{figure}/between-loads"
+    return f"plan:read-arcs:{CORNER}/dout{port}/{figure}/between-loads"
 
 
 def test_reads_are_whole():

@@ -137,7 +137,15 @@ any item of more than 100 CPU s is grown by half.
 | `6ce7902-cores-0-1-beside-another-ci.tsv` | 6ce7902 | 0, 1 | the CI of the next row on cores 2 and 3, and helpers' tests and probes on cores 4 to 7 | 4,318 s | 6,769 | 2.519 | 2.297 | SIGNOFF PASS, budget 0 problems |
 | `6ce7902-cores-2-3-beside-another-ci.tsv` | 6ce7902 | 2, 3 | the CI of the row above on cores 0 and 1, and the same helpers | 4,292 s | 6,759 | 2.533 | 2.315 | SIGNOFF PASS, budget 0 problems |
 
-Both ran from clean clones, `CI=true taskset -c 0,1 bash .ci/run` (and `2,3`), on 2026-12-22 from 06:00. Under
+| `be4d07a-cores-0-1-alone.tsv` | be4d07a | 0, 1 | nothing of ours on the other cores | 4,293 s | 6,692 | 2.075 | 2.997 | SIGNOFF FAIL on `lock` alone (a pending row under an unlocked key, since renamed), budget 1 problem |
+
+The first two ran from clean clones, `CI=true taskset -c 0,1 bash .ci/run` (and `2,3`), on 2026-12-22 from 06:00,
+the third from 07:29. The third fails the budget on one item, and the tests keep it as a listed miss: the three
+benches that share the grid point used 2,485 CPU s against their price of 1,150 scaled to 2,433. Its fresh path
+reads took 221.6, 227.1 and 205.0 CPU s, faster against the benches' path reads than in the other two logs, so the
+ngspice yardstick does not yet follow the benches closely enough on a quiet machine. On that log two prices are
+also too loose to fail when grown by half (the `laws` bench and the keys and refit). Neither was changed after the
+miss was seen. Under
 the single yardstick that they replace, the first would have been judged at the speed of its first path read,
 272.8 CPU s or 2.598.
 
