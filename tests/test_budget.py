@@ -412,6 +412,18 @@ def test_a_kept_log_that_the_budget_fails_is_a_listed_miss(stem):
     assert [problem.split(" used")[0] for problem in problems] == [f"'{MISSES[stem]}'"]
 
 
+# On the same log, items whose price is too loose to fail when they grow by half; listed, not repriced after the miss
+LOOSE = {"be4d07a-cores-0-1-alone": ("bench laws tt_025C_1v80", "step keys and refit")}
+
+
+@pytest.mark.parametrize("stem", sorted(LOOSE))
+def test_a_kept_log_whose_grown_items_still_pass_is_a_listed_miss(stem):
+    measured = budget.read_log(ROOT / "tests" / "cases" / "ci_logs" / f"{stem}.tsv")
+    for item in LOOSE[stem]:
+        problems = budget.check(BUDGET, grown(measured, item))[0]
+        assert not any(problem.startswith(f"'{item}' used") for problem in problems), item
+
+
 def grown(measured: dict[str, float], item: str, factor: float = 1.5) -> dict[str, float]:
     """The log with one priced item grown; a bench grows signoff's step with it, so signoff's own checks stay."""
     log = dict(measured)

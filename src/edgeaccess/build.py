@@ -11,7 +11,6 @@ from typing import Iterable
 from . import (budget, checkpoints, figures, flow, folders, kit, liberty, model, netlist, read_path, records, registry,
                report, sense_stage, shipped, sta)
 from .header import Corner, LibertyError, read_header, read_text
-from .table import Table
 
 
 def characterise(setup: flow.Setup) -> dict:
