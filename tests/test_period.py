@@ -9,7 +9,7 @@ import pytest
 from edgeaccess import flow, measure, model, period
 from edgeaccess.header import Corner
 from edgeaccess.liberty import ClockCheck
-from edgeaccess.period import Phases, ProbeDeck, RecordError, Search, SearchError, judge
+from edgeaccess.period import Phases, ProbeDeck, RecordError, Search, SearchError, Verdict, judge
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 CORNER = "tt_025C_1v80"
@@ -218,13 +218,16 @@ def test_judge_fails_on_a_missing_vector():
 
 # record
 
+PASSING = {"high": 1000, "low": 1010, "period": 3000}
+
+
 def record(tmp_path, **changes):
     refs = {0: (2.07e-9, 1.98e-9), 1: (2.34e-9, 1.96e-9)}
     found = {"macro": MACRO, "corner": CORNER, "method": period.method("tt"), "share": 0.25,
              "references": {str(port): {"access": access, "reset": reset} for port, (access, reset) in refs.items()},
-             "searches": [{"port": port, "kind": kind, "passing_ps": 1000 + 100 * port + 10 * index,
-                           "failing_ps": 999 + 100 * port + 10 * index}
-                          for port in (0, 1) for index, kind in enumerate(period.KINDS)],
+             "searches": [{"port": port, "kind": kind, "passing_ps": PASSING[kind] + 100 * port,
+                           "failing_ps": PASSING[kind] + 100 * port - 1}
+                          for port in (0, 1) for kind in period.KINDS],
              "runs": [["clock high 944ps low 3000ps #0", "0" * 64]]}
     found["probes"] = [{"kind": search["kind"], "value_ps": search[end], "verdicts": [
         {"port": search["port"], "misses": [] if end == "passing_ps" else ["cycle 1: access late"]}]}
@@ -241,7 +244,7 @@ def test_record_reads_and_gives_the_clock_checks(tmp_path):
     found = {(check.pin, check.timing_type): (check.rise, check.fall) for check in checks}
     assert found[("clk0", "min_pulse_width")] == pytest.approx((1.000, 1.010))
     assert found[("clk1", "min_pulse_width")] == pytest.approx((1.100, 1.110))
-    assert found[("clk1", "minimum_period")] == pytest.approx((1.120, 1.120))
+    assert found[("clk1", "minimum_period")] == pytest.approx((3.100, 3.100))
 
 
 def test_record_missing_fails(tmp_path):
@@ -308,6 +311,96 @@ def test_record_without_a_search_fails(tmp_path):
     path.write_text(json.dumps(found))
     with pytest.raises(RecordError, match="has no period search of port 0"):
         period.check_record(path, MACRO, CORNER, refs)
+
+
+def short_record(tmp_path, widths_misses=None, high_ps=None):
+    """A record whose clk1 period, 2100 ps, is shorter than its widths added (1100 + 1110 ps), with a widths probe
+    unless `widths_misses` is None."""
+    path, refs = record(tmp_path)
+    found = json.loads(path.read_text())
+    found["searches"][5].update(passing_ps=2100, failing_ps=2099)
+    for probe in found["probes"]:
+        if probe["kind"] == "period" and probe["verdicts"][0]["port"] == 1:
+            probe["value_ps"] -= 1000
+    if widths_misses is not None:
+        found["probes"].append({"kind": period.WIDTHS, "value_ps": 2210, "high_ps": high_ps or 1100, "verdicts": [
+            {"port": 0, "misses": []}, {"port": 1, "misses": widths_misses}]})
+    path.write_text(json.dumps(found))
+    return path, refs
+
+
+def test_short_period_is_written_as_both_widths_that_a_probe_passed(tmp_path):
+    path, refs = short_record(tmp_path, widths_misses=[])
+    found = {(check.pin, check.timing_type): check.rise
+             for check in period.clock_checks(period.check_record(path, MACRO, CORNER, refs))}
+    assert found[("clk1", "minimum_period")] == pytest.approx(2.210)
+    assert found[("clk0", "minimum_period")] == pytest.approx(3.000)
+
+
+@pytest.mark.parametrize("widths_misses, high_ps", [(None, None), (["cycle 1: access late"], None), ([], 1101)])
+def test_short_period_without_a_passing_widths_probe_fails(tmp_path, widths_misses, high_ps):
+    path, refs = short_record(tmp_path, widths_misses, high_ps)
+    with pytest.raises(RecordError, match=r"clk1's period passes at 2100 ps, shorter than its widths added "
+                                          r"\(1100 \+ 1110 ps\), and no probe of the record passed"):
+        period.check_record(path, MACRO, CORNER, refs)
+
+
+@pytest.mark.parametrize("minimum, written", [(2209, 2210), (2211, 2211)])
+def test_clock_checks_write_the_greater_of_the_period_and_both_widths(minimum, written):
+    searches = [{"port": port, "kind": kind, "passing_ps": value}
+                for port in (0, 1) for kind, value in (("high", 1100), ("low", 1110), ("period", minimum))]
+    found = {(check.pin, check.timing_type): check.rise for check in period.clock_checks({"searches": searches})}
+    assert found[("clk0", "minimum_period")] == found[("clk1", "minimum_period")] == pytest.approx(written * 1e-3)
+
+
+def test_phases_of_a_widths_probe():
+    assert period.phases_of(period.WIDTHS, 3292, high_ps=781) == Phases(781e-12, 2511e-12)
+    for high in (None, 0, 3292):
+        with pytest.raises(SearchError, match="needs its high phase"):
+            period.phases_of(period.WIDTHS, 3292, high_ps=high)
+
+
+def test_short_clocks_take_each_port_alone():
+    def searches(periods):
+        return [Search(port, kind, 0, 1) for port in (0, 1) for kind in period.KINDS], periods
+
+    for periods, short in (((3290, 3292), {0: (781, 2511)}), ((3292, 3290), {1: (781, 2511)})):
+        found, values = searches(periods)
+        for search in found:
+            passing = {"high": 781, "low": 2511, "period": values[search.port]}[search.kind]
+            search.results = {passing - 1: False, passing: True}
+        assert period.short_clocks(found) == short
+
+
+class CountingSetup:
+    """Stands in for flow.Setup in Probes.run: builds decks with the real one and counts what it simulates."""
+
+    def __init__(self, real, misses):
+        self.real, self.misses, self.simulated = real, misses, []
+        self.corner, self.spinit, self.version = real.corner, real.spinit, real.version
+
+    def __getattr__(self, name):
+        return getattr(self.real, name)
+
+    def measure(self, jobs, kind, read_class, read):
+        self.simulated += [job.label for job in jobs]
+        return [[[Verdict(port, 0.0, 0.0, None, None, tuple(self.misses)) for port in (0, 1)]] for _ in jobs]
+
+
+def test_probes_take_an_earlier_run_whose_key_matches_and_run_the_rest(setup):
+    phases = [Phases(781e-12, 2511e-12), Phases(800e-12, 2511e-12)]
+    jobs = [period.probe_job(setup, each)[0] for each in phases]
+    keys = [period.runs.point_records(job, setup.spinit, setup.version)[0]["key"] for job in jobs]
+    names = [period.records.run_name(job, 0) for job in jobs]
+    taken = {"verdicts": [{"port": 0, "misses": ["earlier"]}, {"port": 1, "misses": []}]}
+    counting = CountingSetup(setup, misses=[])
+    probes = period.Probes(counting, {}, {names[0]: (keys[0], taken), names[1]: ("0" * 64, taken)})
+    entries = probes.run([("high", 781, phases[0]), ("high", 800, phases[1]), (period.WIDTHS, 3292, phases[0])])
+    assert counting.simulated == [jobs[1].label]
+    assert probes.kept == [[names[0], keys[0]]]
+    assert entries[0]["verdicts"] == taken["verdicts"] and entries[2]["verdicts"] == taken["verdicts"]
+    assert entries[2]["high_ps"] == 781 and entries[2]["run"] == names[0]
+    assert entries[1]["verdicts"][0]["misses"] == []
 
 
 # seeds and references from the committed model

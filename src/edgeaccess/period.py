@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -45,6 +46,8 @@ VALUE_LOW, VALUE_HIGH = 0.4, 0.6
 # Searches, in whole picoseconds: the stop, the first bracket about the seed, how often a bracket that does not
 # hold a pass and a fail is widened, probes a port gets in each round, and the least width tried
 KINDS = ("high", "low", "period")
+# a probe at one clock's two pulse widths, which a minimum_period shorter than the widths added must pass
+WIDTHS = "widths"
 STOP_PS = 1
 SEED_WINDOW_PS = 200
 WIDEN = 3
@@ -313,9 +316,14 @@ class Search:
         return sorted(value for value in points if lower <= value <= upper and value not in self.results)
 
 
-def phases_of(kind: str, value: int, share: float | None = None, process: str = "tt") -> Phases:
+def phases_of(kind: str, value: int, share: float | None = None, process: str = "tt",
+              high_ps: int | None = None) -> Phases:
     """The clock of one probe (`value` in ps): one phase moves with the other relaxed, or for the period both
-    move, the high phase taking `share` of it."""
+    move, the high phase taking `share` of it; a widths probe is `value` long with `high_ps` high."""
+    if kind == WIDTHS:
+        if not isinstance(high_ps, int) or not 0 < high_ps < value:
+            raise SearchError(f"a widths probe of {value} ps needs its high phase, not {high_ps}")
+        return Phases(high_ps * 1e-12, (value - high_ps) * 1e-12)
     if kind == "high":
         return Phases(value * 1e-12, relaxed(process).low)
     if kind == "low":
@@ -328,40 +336,123 @@ def phases_of(kind: str, value: int, share: float | None = None, process: str = 
     raise SearchError(f"no search of kind {kind!r}")
 
 
-def run_searches(setup: Setup, searches: list[Search], refs: dict[int, tuple[float, float]],
-                 share: float | None = None, max_rounds: int = 12) -> list[dict]:
+@dataclass
+class Probes:
+    """Every probe run of one record. A run that this record has made already, or that an earlier record holds
+    under the same key, is taken and not simulated; `kept` holds the earlier record's runs by name and key."""
+    setup: Setup
+    refs: dict[int, tuple[float, float]]
+    earlier: dict[str, tuple[str, dict]] = field(default_factory=dict)
+    kept: list[list[str]] = field(default_factory=list)
+    made: dict[str, dict] = field(default_factory=dict)
+
+    def run(self, wanted: list[tuple[str, int, Phases]]) -> list[dict]:
+        """Each (kind, value, phases) probed, in order: the record's entry with both ports' verdicts."""
+        vdd = self.setup.corner.vdd
+        built = [probe_job(self.setup, phases) for _, _, phases in wanted]
+        fresh = []
+        for index, (job, _) in enumerate(built):
+            name = records.run_name(job, 0)
+            key = runs.point_records(job, self.setup.spinit, self.setup.version)[0]["key"]
+            taken = self.earlier.get(name)
+            if name in self.made:
+                continue
+            if taken is not None and taken[0] == key:
+                self.kept.append([name, key])
+                self.made[name] = taken[1]
+            elif not any(records.run_name(built[other][0], 0) == name for other in fresh):
+                fresh.append(index)
+
+        def read(index, _, wave):
+            deck = built[fresh[index]][1]
+            return [judge(wave, deck, port, vdd, *self.refs[port]) for port in (0, 1)]
+
+        found = self.setup.measure([built[index][0] for index in fresh], "period", Verdict, read)
+        for index, job_reads in zip(fresh, found):
+            self.made[records.run_name(built[index][0], 0)] = {
+                "verdicts": [flow.to_json(verdict) for verdict in job_reads[0]]}
+        entries = []
+        for (kind, value, phases), (job, _) in zip(wanted, built):
+            name = records.run_name(job, 0)
+            entry = {"kind": kind, "value_ps": value, "run": name, "verdicts": self.made[name]["verdicts"]}
+            if kind == WIDTHS:
+                entry["high_ps"] = round(phases.high * 1e12)
+            entries.append(entry)
+        return entries
+
+
+def earlier_probes(path: Path | None, process: str, refs: dict[int, tuple[float, float]]) -> dict:
+    """The probes of an earlier period record by run name, with their keys, where it was searched with the same
+    method against the same calculator figures; an empty dict otherwise."""
+    if path is None:
+        return {}
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SearchError(f"{path} cannot be read again: {error}") from None
+    judged = {str(port): {"access": access, "reset": reset} for port, (access, reset) in refs.items()}
+    if records.method_changes(method(process), record.get("method", {})) or record.get("references") != judged:
+        print(f"period: {path} was searched with another method or model, so every probe is run again")
+        return {}
+    keys = {name: key for name, key in record.get("runs", [])}
+    taken = {probe["run"]: (keys[probe["run"]], probe) for probe in record.get("probes", [])
+             if probe.get("run") in keys}
+    print(f"period: {len(taken)} probes of {path} may be taken where their keys still match")
+    return taken
+
+
+def passes(entry: dict, port: int) -> bool:
+    verdict = next(verdict for verdict in entry["verdicts"] if verdict["port"] == port)
+    return not verdict["misses"]
+
+
+def run_searches(probes: Probes, searches: list[Search], share: float | None = None,
+                 max_rounds: int = 12) -> list[dict]:
     """Rounds of probes until every search has a pass and a fail 1 ps apart; each probe run judges both ports.
-    Returns every probe's verdicts."""
-    vdd = setup.corner.vdd
-    probes = []
+    Returns every probe's entry."""
+    process = probes.setup.corner.process
+    entries = []
     for round_index in range(max_rounds):
         wanted = {}
         for search in searches:
             for value in search.probes():
-                wanted[(search.kind, value)] = phases_of(search.kind, value, share, setup.corner.process)
+                wanted[(search.kind, value)] = phases_of(search.kind, value, share, process)
         if not wanted:
-            return probes
+            return entries
         plan = sorted(wanted.items())
-        built = [probe_job(setup, phases) for _, phases in plan]
-
-        def read(index, _, wave):
-            deck = built[index][1]
-            return [judge(wave, deck, port, vdd, *refs[port]) for port in (0, 1)]
-
-        found = setup.measure([job for job, _ in built], "period", Verdict, read)
-        for ((kind, value), phases), (job, _), job_reads in zip(plan, built, found):
-            verdicts = job_reads[0]
-            probes.append({"kind": kind, "value_ps": value, "run": f"{job.label} #0",
-                           "verdicts": [flow.to_json(verdict) for verdict in verdicts]})
+        found = probes.run([(kind, value, phases) for (kind, value), phases in plan])
+        entries += found
+        for entry in found:
             for search in searches:
-                if search.kind == kind:
-                    search.results[value] = verdicts[search.port].passes
+                if search.kind == entry["kind"]:
+                    search.results[entry["value_ps"]] = passes(entry, search.port)
         print(f"round {round_index + 1}: " + "; ".join(
             f"p{search.port} {search.kind} {search.failing()}..{search.passing()}" for search in searches))
     open_searches = [f"port {search.port} {search.kind}" for search in searches if not search.done()]
     if open_searches:
         raise SearchError(f"{', '.join(open_searches)} still open after {max_rounds} rounds")
-    return probes
+    return entries
+
+
+def short_clocks(searches: list[Search]) -> dict[int, tuple[int, int]]:
+    """The (high, low) widths in ps of each port whose passing period is shorter than its widths added."""
+    passing = {(search.port, search.kind): search.passing() for search in searches}
+    return {port: (passing[(port, "high")], passing[(port, "low")]) for port in (0, 1)
+            if passing[(port, "period")] < passing[(port, "high")] + passing[(port, "low")]}
+
+
+def confirm_widths(probes: Probes, short: dict[int, tuple[int, int]]) -> list[dict]:
+    """One probe at each short clock's two widths, which its port must pass."""
+    wanted = sorted({(WIDTHS, high + low, Phases(high * 1e-12, low * 1e-12)) for high, low in short.values()},
+                    key=lambda item: (item[1], item[2].high))
+    entries = probes.run(wanted)
+    for port, (high, low) in short.items():
+        entry = next(entry for entry in entries if entry["value_ps"] == high + low and entry["high_ps"] == high)
+        if not passes(entry, port):
+            misses = next(verdict["misses"] for verdict in entry["verdicts"] if verdict["port"] == port)
+            raise SearchError(f"clk{port} at its two widths, high {high} ps and low {low} ps, fails "
+                              f"({misses[0]}), so no minimum_period holds both widths")
+    return entries
 
 
 def method(process: str) -> dict:
@@ -376,23 +467,26 @@ def run_record(setup: Setup) -> Path:
     result = records.load_result(folders.model_source(macro, corner), macro, corner)
     refs = references(result)
     first = seeds(result)
+    probes = Probes(setup, refs, earlier_probes(folders.separate_record(macro, corner, RECORD),
+                                                setup.corner.process, refs))
     widths = [Search(port, kind, first[kind] - SEED_WINDOW_PS, first[kind] + SEED_WINDOW_PS)
               for kind in ("high", "low") for port in (0, 1)]
-    probes = run_searches(setup, widths, refs)
+    entries = run_searches(probes, widths)
     high = max(search.passing() for search in widths if search.kind == "high")
     low = max(search.passing() for search in widths if search.kind == "low")
     share = high / (high + low)
     window = SEED_WINDOW_PS // 4
     periods = [Search(port, "period", high + low - window, high + low + window) for port in (0, 1)]
-    probes += run_searches(setup, periods, refs, share)
+    entries += run_searches(probes, periods, share)
+    entries += confirm_widths(probes, short_clocks(widths + periods))
 
     record = {"generator": f"edgeaccess period --macro {macro} --corner {corner}",
               "macro": macro, "corner": corner, "method": method(setup.corner.process), "seeds_ps": first, "share": share,
               "references": {str(port): {"access": access, "reset": reset} for port, (access, reset) in refs.items()},
               "searches": [{"port": search.port, "kind": search.kind, "passing_ps": search.passing(),
                             "failing_ps": search.failing()} for search in widths + periods],
-              "probes": probes}
-    return flow.write_record(setup, folders.out_folder(macro, corner) / RECORD, record)
+              "probes": entries}
+    return flow.write_record(setup, folders.out_folder(macro, corner) / RECORD, record, probes.kept)
 
 
 # Record and Liberty
@@ -437,13 +531,18 @@ def check_record(path: Path, macro: str, corner: str, refs: dict[int, tuple[floa
                 if probe_passes(record["probes"], kind, value, port) is not passes:
                     raise RecordError(f"{path}: port {port} {kind} {'passes' if passes else 'fails'} at {value} ps, "
                                       f"but no probe of the record {'passed' if passes else 'failed'} there")
+        high, low, minimum = (found[(port, kind)]["passing_ps"] for kind in KINDS)
+        if minimum < high + low and probe_passes(record["probes"], WIDTHS, high + low, port, high) is not True:
+            raise RecordError(f"{path}: clk{port}'s period passes at {minimum} ps, shorter than its widths added "
+                              f"({high} + {low} ps), and no probe of the record passed at those widths")
     return record
 
 
-def probe_passes(probes: list, kind: str, value: int, port: int) -> bool | None:
-    """The verdict of one port in the record's probe of `kind` at `value` ps, or None where there is no such probe."""
+def probe_passes(probes: list, kind: str, value: int, port: int, high_ps: int | None = None) -> bool | None:
+    """The verdict of one port in the record's probe of `kind` at `value` ps (a widths probe also by its high
+    phase), or None where there is no such probe."""
     for probe in probes:
-        if probe.get("kind") == kind and probe.get("value_ps") == value:
+        if probe.get("kind") == kind and probe.get("value_ps") == value and probe.get("high_ps") == high_ps:
             verdicts = probe.get("verdicts")
             for verdict in verdicts if isinstance(verdicts, list) else []:
                 if isinstance(verdict, dict) and verdict.get("port") == port:
@@ -452,13 +551,15 @@ def probe_passes(probes: list, kind: str, value: int, port: int) -> bool | None:
 
 
 def clock_checks(record: dict) -> list:
-    """minimum_period and min_pulse_width of each clock (ns) from the passing ends of the record's searches."""
-    passing = {(entry["port"], entry["kind"]): entry["passing_ps"] * 1e-3 for entry in record["searches"]}
+    """minimum_period and min_pulse_width of each clock (ns) from the passing ends of the record's searches. A
+    period shorter than the two widths added is raised to them, which the record's widths probe passed."""
+    passing = {(entry["port"], entry["kind"]): entry["passing_ps"] for entry in record["searches"]}
     checks = []
     for port in (0, 1):
-        checks.append(ClockCheck(f"clk{port}", "min_pulse_width", passing[(port, "high")], passing[(port, "low")]))
-        checks.append(ClockCheck(f"clk{port}", "minimum_period", passing[(port, "period")],
-                                 passing[(port, "period")]))
+        high, low = passing[(port, "high")], passing[(port, "low")]
+        minimum = max(passing[(port, "period")], high + low)
+        checks.append(ClockCheck(f"clk{port}", "min_pulse_width", high * 1e-3, low * 1e-3))
+        checks.append(ClockCheck(f"clk{port}", "minimum_period", minimum * 1e-3, minimum * 1e-3))
     return checks
 
 
@@ -479,11 +580,16 @@ def periods_below_pulses(checks: list) -> list[tuple[str, float, float, float]]:
 
 def record_jobs(setup: Setup, record: dict) -> list[runs.Job]:
     """Every probe of the record, built again from its kind and length."""
-    jobs = []
+    jobs, names = [], set()
     for index, probe in enumerate(record["probes"]):
         value = records.check_type(probe.get("value_ps"), "whole number", f"{RECORD}: probes[{index}].value_ps",
                                    RecordError)
-        jobs.append(probe_job(setup, phases_of(probe.get("kind"), value, record["share"], setup.corner.process))[0])
+        job = probe_job(setup, phases_of(probe.get("kind"), value, record["share"], setup.corner.process,
+                                         probe.get("high_ps")))[0]
+        # a widths probe may be a run that a search made already
+        if records.run_name(job, 0) not in names:
+            names.add(records.run_name(job, 0))
+            jobs.append(job)
     if not jobs:
         raise RecordError(f"{RECORD} holds no probe")
     return jobs
@@ -509,6 +615,12 @@ def report_section(result: dict) -> list[str]:
         lines.append(f"| clk{search['port']} | {name} | {search['passing_ps']} | {search['failing_ps']} | "
                      f"{'none' if kit_check is None else f'{kit_check[edge] * 1e3:.1f}'} |")
     lines.append("")
+    passing = {(search["port"], search["kind"]): search["passing_ps"] for search in result[NAME]["searches"]}
+    for port in (0, 1):
+        high, low, minimum = (passing[(port, kind)] for kind in KINDS)
+        if minimum < high + low:
+            lines += [f"clk{port}'s period passes at {minimum} ps, shorter than its pulses added, so its "
+                      f"minimum_period is written as {high + low} ps, where a probe at both widths passed.", ""]
     return lines
 
 

@@ -468,10 +468,10 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8__ff_025C_1v80) {
                 related_pin : "clk1";
                 timing_type : minimum_period;
                 rise_constraint (scalar) {
-                    values ("3.286");
+                    values ("3.292");
                 }
                 fall_constraint (scalar) {
-                    values ("3.286");
+                    values ("3.292");
                 }
             }
         }

@@ -48,6 +48,14 @@ between them for each port, and a search stops at a pass and a fail 1 ps apart. 
 pass or no fail at most three times, and then fails with its name. Each probe run judges both ports, so the two
 clocks' searches share their runs.
 
+A clock whose passing period is shorter than its two pulse widths added gets one more probe, at exactly those
+widths, which its port must pass. Its `minimum_period` is then written as the two widths added, because no clock
+shorter than that meets both `min_pulse_width` values. Where that probe fails, the record cannot be made.
+
+`edgeaccess period` takes every probe of an earlier record (the build folder's, or else the committed one) whose
+run it builds again under the same key, searched with the same method against the same calculator figures, and
+simulates only the rest. The record lists the runs it took by name and key, as it lists its own.
+
 ## Input capacitance
 
 Every input of one port moves in turn on the path deck, from its rest level and back, with a 50-ps ramp (40 ps
@@ -114,7 +122,7 @@ CPU s) and `errors.md` of the committed tt sample. The ebufn figures come from `
 ## Period and pulses at ff
 
 At ff the period search of 2026-12-21 ends at 3286 ps for both clocks, and `clk1`'s pulses are 781 and 2511 ps,
-so its `minimum_period` is 6 ps shorter than the two added. At the share of 0.2372 the passing period runs a
+so the period search ends 6 ps short of the two added. At the share of 0.2372 the passing period runs a
 780-ps high phase and a 2506-ps low phase, and each width search failed its own phase there. Four probes at ff
 show why:
 
@@ -130,10 +138,11 @@ write of cycle 3 leaves bit 0's cell part-flipped. With a 3-ns low phase it fall
 edge, but with 2506 ps the edge comes while it is at 0.72 V and the cell ends at 1. The short high phase also
 fires port 1's `s_en` 33 ps earlier, so `dout` has risen further when the next edge comes and its reset is 8 ps
 longer, back inside the 5% bound. Each margin moves with the other phase, so the period search passes phases that
-the width searches fail. The clock at both of `clk1`'s pulses passes, so a period search that also judged its own
-phases as widths would land near 3292 ps. That rule changes tt as well, because `clk0`'s 3813 ps there splits
-into a 943-ps high phase that failed as a width. It is not built, and the miss stands on `signoff/pending` as
-`plan:min-period:ff_025C_1v80/clk1`.
+the width searches fail. The clock at both of `clk1`'s pulses passes, so `clk1`'s `minimum_period` is written as
+3292 ps. The record was made again on 2026-12-22 with `edgeaccess period` at ff, which took the 44 probes of the
+earlier record under their keys and simulated the probe at 781 and 2511 ps (142.6 CPU s). Port 0 passes it with
+a reset of 1442.6 ps and port 1 with 1396.9 ps (-4.42%). tt needs no such probe, because both of its periods hold
+their widths (3813 against 944 + 2746 ps, 3874 against 944 + 2875 ps).
 
 The four probes were built with `period.probe_job` at ff and run two at a time on two cores on 2026-12-22 (05:49
 to 06:02, 323 to 400 CPU s a run). They saved a few internal nodes beyond the record's vectors. The two phase

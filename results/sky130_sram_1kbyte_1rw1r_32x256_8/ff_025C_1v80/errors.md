@@ -260,6 +260,8 @@ Each a pass with the run 1 ps shorter failing, against the shipped Liberty (repo
 | clk0 | period | 3286 | 3285 | 107.0 |
 | clk1 | period | 3286 | 3285 | 107.0 |
 
+clk1's period passes at 3286 ps, shorter than its pulses added, so its minimum_period is written as 3292 ps, where a probe at both widths passed.
+
 ## Input capacitance
 
 Charge over swing on the path deck with 50-ps ramps, the largest bit of each bus, against the shipped Liberty (reported, not gated):
