@@ -75,6 +75,15 @@ def test_keys_and_refit_check_the_check_point_keys(tmp_path, monkeypatch, capsys
     refuses(capsys, "refit", "--corner", FF, cause=f"checkpoints/readpath.json: run '{edited['run']}' is stale")
 
 
+def test_refit_without_the_readpath_check_points_writes_nothing(tmp_path, monkeypatch, capsys):
+    target = corner_copy(tmp_path, monkeypatch)
+    (target / "checkpoints" / "readpath.json").unlink()
+    refuses(capsys, "refit", "--corner", FF,
+            cause=f"checkpoints/readpath.json is missing; make it with `make checkpoints CORNER={FF} "
+                  "CHECKPOINT_BENCHES=readpath`")
+    assert not folders.out_folder(MACRO, FF).exists()
+
+
 # sample keeps what the committed corner holds
 
 def test_a_dropped_record_is_refused_unless_named_and_the_header_says_so(tmp_path, monkeypatch, capsys):

@@ -92,6 +92,38 @@ def table_reads(setup: flow.Setup) -> list:
     return read_path.path_points(setup, [(slew * 1e-9, load * 1e-12) for slew, load in TABLE_CHECKS])
 
 
+def committed_table_reads(macro: str, corner: str) -> list[read_path.PathRead]:
+    """The reads that the readpath bench compares, taken from the corner's check points: one a port at each of
+    TABLE_CHECKS, its two histories joined as the bench joins them. A corner whose bench simulates in CI has none,
+    and so has a corner that is not committed yet, because its check points are recorded after its build."""
+    name = checkpoints.name("readpath")
+    path = folders.separate_record(macro, corner, name)
+    if path is None:
+        committed = folders.committed_folder(macro, corner)
+        if corner in checkpoints.SIMULATED_CORNERS or not (committed / "model.json").is_file():
+            return []
+        path = committed / name
+
+    # every check point after each history, and nothing else
+    found = {}
+    for run in checkpoints.load(path, macro, corner, "readpath").runs:
+        for read in records.reads_of(run, "path", read_path.PathRead):
+            found.setdefault((read.slew, read.cload, read.port), []).append(read)
+    points = [(slew * 1e-9, load * 1e-12, port) for slew, load in TABLE_CHECKS for port in records.PORTS]
+    for slew, load, port in points:
+        histories = sorted(str(read.history) for read in found.get((slew, load, port), []))
+        if histories != sorted(read_path.HISTORIES):
+            raise BenchError(f"{path}: port {port} at {slew * 1e12:g} ps, {load * 1e15:g} fF has reads after "
+                             f"{', '.join(histories) or 'no history'}, not one after each of "
+                             f"{', '.join(read_path.HISTORIES)}")
+    extra = sorted(set(found) - set(points))
+    if extra:
+        slew, load, port = extra[0]
+        raise BenchError(f"{path}: port {port} at {slew * 1e12:g} ps, {load * 1e15:g} fF is no check point of the "
+                         "readpath bench")
+    return [read_path.worse(found[point]) for point in points]
+
+
 def compare_tables(tables: dict, reads: list, models: dict, source: str = "the library") -> dict:
     """Every written dout table against the path read's figure for the edge that its timing type and name state.
     A table whose edge the path deck does not show is a miss at every point. A figure that no written table

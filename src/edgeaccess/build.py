@@ -8,8 +8,8 @@ from dataclasses import asdict, replace
 from pathlib import Path
 from typing import Iterable
 
-from . import (budget, checkpoints, figures, flow, folders, kit, liberty, model, netlist, read_path, records, registry,
-               report, sense_stage, shipped, sta)
+from . import (benches, budget, checkpoints, figures, flow, folders, kit, liberty, model, netlist, read_path, records,
+               registry, report, sense_stage, shipped, sta)
 from .header import Corner, LibertyError, read_header, read_text
 
 
@@ -64,6 +64,7 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
     header = read_header(reference.path)
     structure = liberty.read_structure(views.liberty)
     area = liberty.lef_area(views.lef, setup.macro)
+    table_reads = benches.committed_table_reads(setup.macro, setup.corner.name)
     out.mkdir(parents=True, exist_ok=True)
     path = out / folders.library_name(setup.macro, setup.corner.name)
 
@@ -105,7 +106,7 @@ def write_outputs(setup: flow.Setup, result: dict, out: Path) -> Path:
                           input_max_transition=min(input_limits, default=None), shipped=reference.path)
     flow.write_json(out / "model.json", result)
     (out / "errors.md").write_text(report.errors_report(result))
-    report.write_histograms(result, out)
+    report.write_histograms(result, out, table_reads)
     return path
 
 
@@ -174,9 +175,6 @@ def stale_records(setup: flow.Setup, result: dict) -> list[str]:
 def stale_check_points(setup: flow.Setup, result: dict) -> tuple[int, list[str]]:
     """Every bench's committed check points at the corner, each run's key against the one that the bench's decks
     give now; the number of runs built again and a line for each that is stale or missing."""
-    # benches imports this module, so it is imported here
-    from . import benches
-
     found = {arc.NAME: record for arc, _, record in registry.found(setup, result)}
     return checkpoints.stale(setup.macro, setup.corner, benches.check_point_runs(flow.to_json(result), found))
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import load, registry, shipped
+from . import load, model, registry, shipped
 from .sense import SenseLaw
 
 # Error histograms
@@ -162,8 +162,9 @@ def max_capacitance_section(result: dict) -> list[str]:
 
 # Error histograms
 
-def unseen_errors(result: dict) -> list[dict]:
-    """Every error that the result holds at a point that no fit saw, as rows of CSV_COLUMNS."""
+def unseen_errors(result: dict, table_reads=()) -> list[dict]:
+    """Every error that the result holds at a point that no fit saw, as rows of CSV_COLUMNS, and the calculator's
+    against each of `table_reads`, the readpath bench's reads, that is not one of the build's own path reads."""
     rows = []
 
     def add(figure, port, point, error, unit):
@@ -199,6 +200,19 @@ def unseen_errors(result: dict) -> list[dict]:
         for edge in ("rise", "fall"):
             add("input capacitance, slow ramp against the table's", check["port"], f"{row['pin']} {edge}",
                 row[f"{edge}_pct"], "%")
+
+    # table check points
+    models = {port_model.port: port_model for port_model in model.port_models(result)} if table_reads else {}
+    for read in table_reads:
+        # The grid point is read by the build too, so the calculator holds that very read there.
+        if any(abs(field(built, "slew") - read.slew) < 1e-18 and abs(field(built, "cload") - read.cload) < 1e-20
+               for built in result["ports"][str(read.port)]["path"]):
+            continue
+        for figure in model.FIGURES:
+            measured = getattr(read, figure)
+            add(f"calculator against path reads off the grid, {figure}", read.port,
+                f"{read.slew * 1e12:g} ps, {read.cload * 1e15:g} fF",
+                (models[read.port].value(figure, read.slew, read.cload) - measured) / measured * 100, "%")
     return rows
 
 
@@ -229,8 +243,8 @@ def histogram_figure(rows: list[dict], title: str):
     return figure
 
 
-def write_histograms(result: dict, out: Path) -> tuple[Path, Path]:
-    rows = unseen_errors(result)
+def write_histograms(result: dict, out: Path, table_reads=()) -> tuple[Path, Path]:
+    rows = unseen_errors(result, table_reads)
     if not rows:
         raise ValueError(f"{result['corner']}: the result holds no error at an unseen point")
     table = out / HISTOGRAM_CSV
