@@ -154,7 +154,9 @@ from the kit netlist.
   (100 ps, 24 fF), and where port 1's access changes mechanism (25 ps, 20 fF).
 
 The build and the refit write each error at an unseen point into `histograms.csv` beside the model, one row a
-point, and draw them by kind into `histograms.png`. tt's, from the refit of its committed runs:
+point, and draw them by kind into `histograms.png`. At a corner whose `readpath` check points are committed (ff
+and ss) the rows include the calculator against those path reads off the grid. At tt the bench simulates them in
+each CI and keeps none, so tt's histograms lack them. tt's, from the refit of its committed runs:
 
 ![Errors at unseen points at tt](results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/histograms.png)
 

@@ -54,8 +54,12 @@ At tt every bench simulates its check points in each CI. At another corner that 
 
 ```
 make checkpoints CORNER=ff_025C_1v80    # readpath laws sense stage capacitance period
+make refit CORNER=ff_025C_1v80
 make sample CORNER=ff_025C_1v80
 ```
+
+The refit comes before the sample because the histograms hold the `readpath` check points, and the sample refits
+the corner again and refuses a build folder that differs from its own refit.
 
 A recording bench simulates as at tt, under signoff's own model header and netlist, and writes every run with its
 key and reads, and the header itself, to `checkpoints/BENCH.json` beside the model. Under `signoff run` the bench
