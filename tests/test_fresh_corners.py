@@ -7,12 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from edgeaccess import build, records, runs
+from edgeaccess import build, records, runs, sequential
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 COMMITTED = sorted(path.name for path in (ROOT / "results" / MACRO).iterdir() if (path / "model.json").is_file())
 OTHER = [corner for corner in COMMITTED if corner != "tt_025C_1v80"]
+RECORDED = [corner for corner in COMMITTED if (ROOT / "results" / MACRO / corner / sequential.RECORD).is_file()]
 
 
 @dataclass
@@ -46,6 +47,7 @@ def test_a_planted_value_in_a_sampled_run_fails_the_fresh_step(monkeypatch, corn
     planted = copy.deepcopy(chosen)
     planted[0].committed[0]["reads"][0]["access"] += moved
     monkeypatch.setattr(build, "fresh_jobs", lambda *args, **kwargs: [(FakeSetup(), planted)])
+    monkeypatch.setattr(build, "fresh_slice", lambda *args, **kwargs: [])
     assert build.fresh(MACRO, corner) == (1 if fails else 0)
 
 
@@ -90,3 +92,38 @@ def test_a_tt_fresh_sample_that_chooses_nothing_fails(monkeypatch):
     monkeypatch.setattr(build, "in_fresh_sample", lambda label: False)
     with pytest.raises(records.RecordError, match="tt_025C_1v80: the fresh sample holds no run"):
         build.fresh_jobs(MACRO, "tt_025C_1v80")
+
+
+# the flop slice's centre case
+
+def test_a_differing_flop_slice_verdict_fails_the_fresh_step(monkeypatch, capsys):
+    line = ("flop slice port 0 setup rise clock 5ps data 5ps passing: csb0 fails at -229.72 ps "
+            "(captured nothing, limit 1.1)")
+    monkeypatch.setattr(build, "fresh_jobs", lambda *args, **kwargs: [])
+    monkeypatch.setattr(build, "fresh_slice", lambda *args, **kwargs: [line])
+    assert build.fresh(MACRO, "tt_025C_1v80") == 1
+    assert line in capsys.readouterr().out
+
+
+def test_a_corner_without_a_constraint_record_says_so_and_passes(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(build, "fresh_jobs", lambda *args, **kwargs: [])
+    assert build.fresh(MACRO, "ss_025C_1v80") == 0
+    assert "fresh: ss_025C_1v80 has no constraints.json, so no flop-slice run is sampled" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("corner", RECORDED)
+def test_a_garbled_constraint_record_fails_the_fresh_step(tmp_path, monkeypatch, corner):
+    record = json.loads((ROOT / "results" / MACRO / corner / sequential.RECORD).read_text())
+    record["cases"] = [entry for entry in record["cases"] if not (
+        entry["port"] == 0 and entry["kind"] == "setup" and entry["edge"] == "rise"
+        and (entry["clock_slew"], entry["data_slew"]) == sequential.CENTRE)]
+    folder = tmp_path / "results" / MACRO / corner
+    folder.mkdir(parents=True)
+    (folder / sequential.RECORD).write_text(json.dumps(record))
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(sequential.RecordError, match=r"the first missing case is \(0, 'setup', 'rise', 5e-12, 5e-12\)"):
+        build.fresh_slice(MACRO, corner)
+    (folder / sequential.RECORD).write_text("{")
+    with pytest.raises(sequential.RecordError, match="is not JSON"):
+        build.fresh_slice(MACRO, corner)

@@ -437,3 +437,56 @@ def test_a_garbled_earlier_record_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(sequential.RecordError, match="is not JSON"):
         sequential.earlier_record(MACRO, CORNER)
+
+
+# fresh runs of the centre case at the committed offsets
+
+def test_a_bit_whose_verdict_differs_is_named_with_its_pushout():
+    passing = {"addr0[0]": -220.5e-12, "csb0": -229.75e-12, "web0": -229.75e-12}
+    plan = {"relaxed": dict.fromkeys(passing, sequential.RELAXED), "passing": passing,
+            "failing": {pin: offset - sequential.STOP_WIDTH for pin, offset in passing.items()}}
+    reads = {"relaxed": dict.fromkeys(passing, 300e-12),
+             "passing": {"addr0[0]": 310e-12, "csb0": 340e-12, "web0": 330e-12},
+             "failing": {"addr0[0]": 325e-12, "csb0": None, "web0": 331e-12}}
+    assert sequential.confirm_differences(plan, reads) == [
+        "flop slice port 0 setup rise clock 5ps data 5ps passing: csb0 fails at -229.75 ps (clock to output "
+        "340.00 ps, 1.133 of the relaxed 300.00 ps, limit 1.1)",
+        "flop slice port 0 setup rise clock 5ps data 5ps failing: addr0[0] passes at -220.75 ps (clock to output "
+        "325.00 ps, 1.083 of the relaxed 300.00 ps, limit 1.1)"]
+
+
+def test_a_record_without_the_centre_case_fails():
+    record = json.loads(RECORD.read_text())
+    record["cases"] = [entry for entry in record["cases"] if not (
+        entry["port"] == 0 and entry["kind"] == "setup" and entry["edge"] == "rise"
+        and (entry["clock_slew"], entry["data_slew"]) == sequential.CENTRE)]
+    with pytest.raises(sequential.RecordError, match="has no case port 0 setup rise clock 5ps data 5ps"):
+        sequential.confirm_plan(record)
+
+
+def test_the_fresh_decks_put_each_bit_at_its_passing_offset_and_one_stop_earlier(setup, monkeypatch, tmp_path):
+    plan = sequential.confirm_plan(sequential.check_record(RECORD, MACRO, CORNER))
+    passing = plan["passing"]
+    assert passing["csb0"] != passing["addr0[0]"]
+    given = []
+    deck = sequential.slice_deck
+    monkeypatch.setattr(sequential, "slice_deck",
+                        lambda setup, stimulus: given.append(stimulus) or deck(setup, stimulus))
+
+    def run(jobs, cache_dir=None):
+        assert cache_dir == tmp_path
+        found = []
+        for job in jobs:
+            time, clock, output = waves(None if job.label.endswith(" failing") else 300e-12)
+            found.append([{"time": time, **{name: clock if name.startswith("v(clk") else output
+                                           for name in job.points[0].vectors}}])
+        return found
+
+    monkeypatch.setattr(setup, "run", run)
+    assert sequential.fresh_confirm(setup, plan, tmp_path) == []
+    relaxed, at, early = given
+    assert {relaxed.case, at.case, early.case} == {sequential.CONFIRM}
+    assert set(relaxed.offsets.values()) == {sequential.RELAXED}
+    for pin in ("csb0", "addr0[0]"):
+        assert at.offsets[pin] == passing[pin]
+        assert early.offsets[pin] == passing[pin] - sequential.STOP_WIDTH

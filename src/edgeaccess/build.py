@@ -9,7 +9,7 @@ from pathlib import Path
 from typing import Iterable
 
 from . import (benches, budget, checkpoints, figures, flow, folders, kit, liberty, model, netlist, read_path, records,
-               registry, report, sense_stage, shipped, sta)
+               registry, report, sense_stage, sequential, shipped, sta)
 from .header import Corner, LibertyError, read_header, read_text
 
 
@@ -255,7 +255,8 @@ def fresh_jobs(macro: str, corner_name: str, cores: int | None = None) -> list[t
 
 
 def fresh(macro: str, corner_name: str, cores: int | None = None) -> int:
-    """The fixed fresh sample simulated again with no cache; 1 when a figure moved past 0.5 ps."""
+    """The fixed fresh sample simulated again with no cache; 1 when a figure moved past 0.5 ps or a flop-slice
+    verdict differs."""
     differences, compared, runs_compared = [], 0, 0
     for setup, chosen in fresh_jobs(macro, corner_name, cores):
         with tempfile.TemporaryDirectory(prefix="edgeaccess-fresh-") as cache:
@@ -277,10 +278,28 @@ def fresh(macro: str, corner_name: str, cores: int | None = None) -> int:
                     differences += [f"run '{committed['run']}': {text}"
                                     for text in records.compare_read(item.kind, old, new)]
         print(setup.ledger.table())
+    differences += fresh_slice(macro, corner_name, cores)
     for line in differences:
         print(line)
     print(f"fresh: {compared} reads of {runs_compared} runs compared, {len(differences)} differences")
     return 1 if differences else 0
+
+
+def fresh_slice(macro: str, corner_name: str, cores: int | None = None) -> list[str]:
+    """The constraint record's centre case run afresh with every bit at its passing offset and a stop earlier; a
+    line for each bit whose verdict differs. A corner without the record is named and passes."""
+    source = folders.committed_folder(macro, corner_name) / sequential.RECORD
+    if not source.is_file():
+        print(f"fresh: {corner_name} has no {sequential.RECORD}, so no flop-slice run is sampled")
+        return []
+    plan = sequential.confirm_plan(sequential.check_record(source, macro, corner_name))
+    setup = flow.Setup(macro, folders.check_inputs(macro, corner_name), cores=cores)
+    with tempfile.TemporaryDirectory(prefix="edgeaccess-fresh-") as cache:
+        differences = sequential.fresh_confirm(setup, plan, cache)
+    print(setup.ledger.table())
+    print(f"fresh: flop slice {sequential.CONFIRM.label()}, {len(plan['passing'])} bits at their passing "
+          f"offsets and {sequential.STOP_WIDTH * 1e12:g} ps earlier, {len(differences)} verdicts differ")
+    return differences
 
 
 def sample(macro: str, corner: str, drop: Iterable[str] = ()) -> Path:

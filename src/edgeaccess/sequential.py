@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import math
 import re
-from dataclasses import dataclass, field, replace
+from dataclasses import astuple, dataclass, field, replace
 from pathlib import Path
 from string import Template
 
@@ -730,6 +730,47 @@ def report_section(result: dict) -> list[str]:
                      f"{row['median_difference_ps']:+.1f} | {error} |")
     lines.append("")
     return lines
+
+
+# Fresh runs at the grid's centre
+
+# A bit's failing end lies within STOP_WIDTH below its recorded passing offset, so STOP_WIDTH below it must fail
+CONFIRM = Case(0, "setup", "rise", *CENTRE)
+
+
+def confirm_plan(record: dict) -> dict[str, dict[str, float]]:
+    """The offsets of every bit of CONFIRM in its relaxed, passing and failing runs."""
+    found = [entry["slice"] for entry in record["cases"]
+             if (entry["port"], entry["kind"], entry["edge"], entry["clock_slew"], entry["data_slew"]) == astuple(CONFIRM)]
+    if not found:
+        raise RecordError(f"the constraint record has no case {CONFIRM.label()}")
+    passing = dict(found[0])
+    return {"relaxed": dict.fromkeys(passing, RELAXED), "passing": passing,
+            "failing": {pin: offset - STOP_WIDTH for pin, offset in passing.items()}}
+
+
+def confirm_differences(plan: dict[str, dict[str, float]], reads: dict[str, dict[str, float | None]]) -> list[str]:
+    """A line for each bit that fails in the passing run or passes in the failing one, with its pushout."""
+    lines = []
+    for name, wanted in (("passing", True), ("failing", False)):
+        for pin, delay in reads[name].items():
+            relaxed = reads["relaxed"][pin]
+            if passes(delay, relaxed) == wanted:
+                continue
+            found = "captured nothing" if delay is None else \
+                f"clock to output {delay * 1e12:.2f} ps, {delay / relaxed:.3f} of the relaxed {relaxed * 1e12:.2f} ps"
+            lines.append(f"flop slice {CONFIRM.label()} {name}: {pin} {'fails' if wanted else 'passes'} at "
+                         f"{plan[name][pin] * 1e12:.2f} ps ({found}, limit {PUSHOUT:g})")
+    return lines
+
+
+def fresh_confirm(setup: Setup, plan: dict[str, dict[str, float]], cache_dir) -> list[str]:
+    """CONFIRM's three runs simulated in `cache_dir`, and each bit's verdict against the one its offset asks for."""
+    built = {name: slice_job(setup, CONFIRM, offsets, name) for name, offsets in plan.items()}
+    waves = setup.run([job for job, _ in built.values()], cache_dir=cache_dir)
+    reads = {name: read_slice(job_waves[0], deck, CONFIRM, setup.corner.vdd).by_pin(deck.pins)
+             for (name, (_, deck)), job_waves in zip(built.items(), waves)}
+    return confirm_differences(plan, reads)
 
 
 # Bench

@@ -74,7 +74,18 @@ Replayed check points catch a changed deck, not a changed reading of the wavefor
 at each corner: the readpath check point off the grid in the last interval (100 ps, 24 fF) after the opposite
 data, rebuilt from the header kept in its file and simulated with no cache, and the first two points of port 0's
 first fine-sweep job, which lie next to the largest differential that failed. Both must equal the committed reads
-within 0.5 ps. The constraint record keeps no reads, so no flop-slice run is sampled yet (`plan:setup-hold:refit`).
+within 0.5 ps.
+
+The constraint record keeps no reads, so its fresh runs are judged by their verdicts instead. At every corner
+with a `constraints.json` the fresh step runs one case on the flop slice, port 0 setup rise at the grid's centre
+(5-ps clock and data slews), three times with no cache: the relaxed run that the pushout criterion needs, every
+bit at its committed passing offset, and every bit 0.25 ps earlier. The search stops at 0.25 ps, so each bit's
+failing end lies at or above that last offset. Every bit must pass in the second run and fail in the third, and a
+bit that does not is printed with its offset and its clock-to-output delay against the relaxed one, which fails
+the step. This is the only check in which all bits sit at their final offsets together. A corner without the
+record (ss until its search is done) is named in the output and passes, but a record that does not load fails.
+On 2026-12-22 all 46 bits held at tt and at ff. The record's other cases are not run afresh
+(`plan:setup-hold:refit` and `plan:setup-hold:confirm`).
 
 ## Built corners
 
