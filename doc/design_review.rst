@@ -441,7 +441,10 @@ one small deck of its own (the kit's ``openram_dff`` alone at tt, output unloade
      - Confirming runs of all bits at their final offsets, and a window check.
      - The record is refused when any bit's window at any grid point has no width
        (``sequential.check_windows``, ``tests/test_sequential.py::test_a_window_of_no_width_fails``). At tt the
-       windows are 5.4 to 35.8 ps. The confirming runs are not built (pending row ``plan:setup-hold:confirm``).
+       windows are 5.4 to 35.8 ps. ``edgeaccess fresh`` runs port 0's centre setup rise case with every bit at
+       its passing offset and again 0.25 ps earlier (``sequential.fresh_confirm``,
+       ``tests/test_sequential.py``); at tt and ff all 46 bits pass and then fail. The other cases are not
+       confirmed (pending row ``plan:setup-hold:confirm``).
    * - R3-O4
      - medium
      - On the path deck every input moves the same way, so the captured address is word 0 or 255, both cut rows,
@@ -520,7 +523,9 @@ arithmetic, with no simulation.
        planted value at a non-centre constraint point, or in port 0's capacitances, passes keys, refit and the
        benches.
      - A fresh sample of every record.
-     - Not fixed. The constraint part stands on ``plan:setup-hold:refit``. Port 0's capacitance run is not
+     - Partly fixed. ``edgeaccess fresh`` simulates one flop-slice case of the constraint record at every corner
+       that has one, with every bit at its passing offset and 0.25 ps earlier; the other cases stand on
+       ``plan:setup-hold:refit``. Port 0's capacitance run is not
        repeated because it costs 199 CPU s at the fast kind's prices (``doc/budget.md``).
    * - R4-O2
      - medium

@@ -401,14 +401,52 @@ BUDGET = ROOT / "doc" / "budget.md"
 LARGE_CPU_SECONDS = 100
 
 
+def benched_corners(measured: dict[str, float]) -> set[str]:
+    return {name.split()[-1] for name in measured if name.startswith(("bench ", "fault bench "))}
+
+
+def budget_for(measured: dict[str, float], folder) -> budget.Path:
+    """The budget document cut to what the log's CI ran. A row measured only by benches or faults at corners where
+    the log ran none is left out, and the total with it, because its corner joined signoff after the log was kept."""
+    corners = benched_corners(measured)
+    kept, dropped = [], 0.0
+    for line in BUDGET.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")] if line.startswith("|") else []
+        if len(cells) == len(budget.COLUMNS) and cells[0] not in ("item", "total") and not cells[0].startswith("-"):
+            members = [member.strip().strip("`") for member in cells[2].split(budget.JOIN)]
+            if all(member.startswith(("bench ", "fault bench ")) and member.split()[-1] not in corners
+                   for member in members):
+                dropped += float(cells[5].replace(",", ""))
+                continue
+        if cells and cells[0] == "total":
+            line = f"| total | | | | | {float(cells[5].replace(',', '')) - dropped:,.1f} |"
+        kept.append(line)
+    path = folder / "budget.md"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def test_budget_for_a_log_drops_only_the_rows_of_corners_it_never_benched(tmp_path):
+    rows, total, _ = budget.read(BUDGET)
+    later = [row for row in rows if all(member.startswith(("bench ", "fault bench ")) and member.split()[-1] != "tt_025C_1v80"
+                                        for member in row.measured.split(budget.JOIN))]
+    only_tt = {"bench readpath tt_025C_1v80": 1.0, "fault bench kitsense tt_025C_1v80": 1.0}
+    cut_rows, cut_total, _ = budget.read(budget_for(only_tt, tmp_path))
+    assert len(cut_rows) == len(rows) - len(later)
+    assert cut_total == pytest.approx(total - sum(row.cpu for row in later))
+    every = only_tt | {row.measured.split(budget.JOIN)[0]: 1.0 for row in later}
+    assert budget.read(budget_for(every, tmp_path))[0] == rows
+
+
 def test_ci_logs_are_kept():
     assert len(ALL_CI_LOGS) >= 3 and set(MISSES) <= {path.stem for path in ALL_CI_LOGS}
 
 
 @pytest.mark.parametrize("stem", sorted(MISSES))
-def test_a_kept_log_that_the_budget_fails_is_a_listed_miss(stem):
+def test_a_kept_log_that_the_budget_fails_is_a_listed_miss(stem, tmp_path):
     # A listed miss: the log fails on exactly its named item, so a change to that shows here.
-    problems = budget.check(BUDGET, budget.read_log(ROOT / "tests" / "cases" / "ci_logs" / f"{stem}.tsv"))[0]
+    measured = budget.read_log(ROOT / "tests" / "cases" / "ci_logs" / f"{stem}.tsv")
+    problems = budget.check(budget_for(measured, tmp_path), measured)[0]
     assert [problem.split(" used")[0] for problem in problems] == [f"'{MISSES[stem]}'"]
 
 
@@ -417,10 +455,11 @@ LOOSE = {"be4d07a-cores-0-1-alone": ("bench laws tt_025C_1v80", "step keys and r
 
 
 @pytest.mark.parametrize("stem", sorted(LOOSE))
-def test_a_kept_log_whose_grown_items_still_pass_is_a_listed_miss(stem):
+def test_a_kept_log_whose_grown_items_still_pass_is_a_listed_miss(stem, tmp_path):
     measured = budget.read_log(ROOT / "tests" / "cases" / "ci_logs" / f"{stem}.tsv")
+    document = budget_for(measured, tmp_path)
     for item in LOOSE[stem]:
-        problems = budget.check(BUDGET, grown(measured, item))[0]
+        problems = budget.check(document, grown(measured, item))[0]
         assert not any(problem.startswith(f"'{item}' used") for problem in problems), item
 
 
@@ -445,22 +484,24 @@ def test_growing_a_bench_keeps_signoffs_own_checks():
 
 
 @pytest.mark.parametrize("path", CI_LOGS, ids=lambda path: path.stem)
-def test_kept_ci_log_passes(path):
-    problems, speeds = budget.check(BUDGET, budget.read_log(path))
+def test_kept_ci_log_passes(path, tmp_path):
+    measured = budget.read_log(path)
+    problems, speeds = budget.check(budget_for(measured, tmp_path), measured)
     assert problems == [] and speeds
 
 
 @pytest.mark.parametrize("path", CI_LOGS, ids=lambda path: path.stem)
-def test_kept_ci_log_fails_with_the_tests_or_a_large_item_grown_by_half(path):
+def test_kept_ci_log_fails_with_the_tests_or_a_large_item_grown_by_half(path, tmp_path):
     measured = budget.read_log(path)
+    document = budget_for(measured, tmp_path)
     items = budget.attributed(measured)
-    priced = sorted({row.measured for row in budget.read(BUDGET)[0]})
+    priced = sorted({row.measured for row in budget.read(document)[0]})
     checked = []
     for item in priced:
         used = sum(items[member] for member in item.split(budget.JOIN))
         if item != "step tests" and used <= LARGE_CPU_SECONDS:
             continue
-        problems = budget.check(BUDGET, grown(measured, item))[0]
+        problems = budget.check(document, grown(measured, item))[0]
         assert [problem.split(" used")[0] for problem in problems] == [f"'{item}'"], item
         checked.append(item)
     assert "step tests" in checked and len(checked) > 5

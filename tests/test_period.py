@@ -403,6 +403,75 @@ def test_probes_take_an_earlier_run_whose_key_matches_and_run_the_rest(setup):
     assert entries[1]["verdicts"][0]["misses"] == []
 
 
+def lengthened_record(tmp_path, **search):
+    """short_record's clock failing at both widths, with a widths search that passes at 2250 ps."""
+    path, refs = short_record(tmp_path, widths_misses=["cycle 1: 1 bits wrong at the closing edge"])
+    found = json.loads(path.read_text())
+    entry = {"port": 1, "kind": period.WIDTHS, "high_ps": 1100, "passing_ps": 2250, "failing_ps": 2249} | search
+    found["searches"].append(entry)
+    for value, misses in ((2250, []), (2249, ["cycle 1: access late"])):
+        found["probes"].append({"kind": period.WIDTHS, "value_ps": value, "high_ps": 1100, "verdicts": [
+            {"port": 0, "misses": []}, {"port": 1, "misses": misses}]})
+    path.write_text(json.dumps(found))
+    return path, refs
+
+
+def test_clock_failing_at_both_widths_is_written_at_its_widths_search(tmp_path):
+    path, refs = lengthened_record(tmp_path)
+    found = {(check.pin, check.timing_type): (check.rise, check.fall)
+             for check in period.clock_checks(period.check_record(path, MACRO, CORNER, refs))}
+    assert found[("clk1", "minimum_period")] == pytest.approx((2.250, 2.250))
+    assert found[("clk1", "min_pulse_width")] == pytest.approx((1.100, 1.110))
+
+
+@pytest.mark.parametrize("search, message", [
+    ({"high_ps": 1099}, "must hold the high phase at 1100 ps"),
+    ({"passing_ps": 2209, "failing_ps": 2208}, "end at or above 2210 ps"),
+    ({"failing_ps": 2248}, "a pass and a fail 1 ps apart"),
+    ({"passing_ps": 2251, "failing_ps": 2250}, "passes at 2251 ps, but no probe of the record passed there"),
+])
+def test_widths_search_that_does_not_hold_fails(tmp_path, search, message):
+    path, refs = lengthened_record(tmp_path, **search)
+    with pytest.raises(RecordError, match=message):
+        period.check_record(path, MACRO, CORNER, refs)
+
+
+def test_widths_search_starts_above_its_failing_widths_without_widening():
+    search = Search(1, period.WIDTHS, 5110, 5310, high_ps=1759)
+    search.results[5110] = False
+    assert search.probes() == [5177, 5243, 5310] and search.widened == 0
+    search.results.update({5177: False, 5243: False, 5310: False})
+    assert search.probes() and search.widened == 1 and search.high_end == 5710
+
+
+class RuleSetup(CountingSetup):
+    """Passes a probe for both ports when its clock holds `low_ps` of low phase or more."""
+
+    def __init__(self, real, low_ps):
+        super().__init__(real, misses=[])
+        self.low_ps = low_ps
+
+    def measure(self, jobs, kind, read_class, read):
+        found = []
+        for job in jobs:
+            self.simulated.append(job.label)
+            high, low = (int(value) for value in re.findall(r"(\d+)ps", job.label))
+            misses = () if low >= self.low_ps else ("cycle 1: 1 bits wrong at the closing edge",)
+            found.append([[Verdict(port, high * 1e-12, low * 1e-12, None, None, misses) for port in (0, 1)]])
+        return found
+
+
+@pytest.mark.parametrize("low_ps, written", [(3351, None), (3400, 1759 + 3400)])
+def test_confirm_widths_lengthens_the_low_phase_only_where_both_widths_fail(setup, low_ps, written):
+    probes = period.Probes(RuleSetup(setup, low_ps), {})
+    entries, searches = period.confirm_widths(probes, {0: (1759, 3351)})
+    if written is None:
+        assert searches == [] and [entry["value_ps"] for entry in entries] == [5110]
+    else:
+        [search] = searches
+        assert (search.failing(), search.passing(), search.high_ps) == (written - 1, written, 1759)
+
+
 # seeds and references from the committed model
 
 COMMITTED = "results/sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/model.json"

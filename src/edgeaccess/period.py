@@ -277,6 +277,7 @@ class Search:
     high_end: int
     results: dict[int, bool] = field(default_factory=dict)
     widened: int = 0
+    high_ps: int | None = None      # a widths search's fixed high phase
 
     def failing(self) -> int | None:
         fails = [value for value, passes in self.results.items() if not passes]
@@ -296,7 +297,8 @@ class Search:
         if self.done():
             return []
         failing, passing = self.failing(), self.passing()
-        if self.results and (failing is None or passing is None):
+        ends_probed = {self.low_end, self.high_end} <= set(self.results)
+        if ends_probed and (failing is None or passing is None):
             if self.widened == WIDEN:
                 side = "fails" if passing is None else "passes"
                 raise SearchError(f"port {self.port} {self.kind}: the search never brackets, it {side} from "
@@ -416,15 +418,16 @@ def run_searches(probes: Probes, searches: list[Search], share: float | None = N
         wanted = {}
         for search in searches:
             for value in search.probes():
-                wanted[(search.kind, value)] = phases_of(search.kind, value, share, process)
+                wanted[(search.kind, value, search.high_ps)] = phases_of(search.kind, value, share, process,
+                                                                         search.high_ps)
         if not wanted:
             return entries
-        plan = sorted(wanted.items())
-        found = probes.run([(kind, value, phases) for (kind, value), phases in plan])
+        plan = sorted(wanted.items(), key=lambda item: (item[0][0], item[0][1], item[0][2] or 0))
+        found = probes.run([(kind, value, phases) for (kind, value, _), phases in plan])
         entries += found
         for entry in found:
             for search in searches:
-                if search.kind == entry["kind"]:
+                if search.kind == entry["kind"] and search.high_ps == entry.get("high_ps"):
                     search.results[entry["value_ps"]] = passes(entry, search.port)
         print(f"round {round_index + 1}: " + "; ".join(
             f"p{search.port} {search.kind} {search.failing()}..{search.passing()}" for search in searches))
@@ -441,18 +444,24 @@ def short_clocks(searches: list[Search]) -> dict[int, tuple[int, int]]:
             if passing[(port, "period")] < passing[(port, "high")] + passing[(port, "low")]}
 
 
-def confirm_widths(probes: Probes, short: dict[int, tuple[int, int]]) -> list[dict]:
-    """One probe at each short clock's two widths, which its port must pass."""
+def confirm_widths(probes: Probes, short: dict[int, tuple[int, int]]) -> tuple[list[dict], list[Search]]:
+    """One probe at each short clock's two widths. A port that fails it gets a widths search: the high phase held
+    at its width and the low phase lengthened from its width until the port passes."""
     wanted = sorted({(WIDTHS, high + low, Phases(high * 1e-12, low * 1e-12)) for high, low in short.values()},
                     key=lambda item: (item[1], item[2].high))
     entries = probes.run(wanted)
-    for port, (high, low) in short.items():
+    searches = []
+    for port, (high, low) in sorted(short.items()):
         entry = next(entry for entry in entries if entry["value_ps"] == high + low and entry["high_ps"] == high)
         if not passes(entry, port):
-            misses = next(verdict["misses"] for verdict in entry["verdicts"] if verdict["port"] == port)
-            raise SearchError(f"clk{port} at its two widths, high {high} ps and low {low} ps, fails "
-                              f"({misses[0]}), so no minimum_period holds both widths")
-    return entries
+            search = Search(port, WIDTHS, high + low, high + low + SEED_WINDOW_PS, high_ps=high)
+            search.results[high + low] = False
+            searches.append(search)
+            print(f"period: clk{port} fails at its two widths, high {high} ps and low {low} ps, so the low phase "
+                  "is lengthened with the high phase held")
+    if searches:
+        entries += run_searches(probes, searches)
+    return entries, searches
 
 
 def method(process: str) -> dict:
@@ -478,13 +487,16 @@ def run_record(setup: Setup) -> Path:
     window = SEED_WINDOW_PS // 4
     periods = [Search(port, "period", high + low - window, high + low + window) for port in (0, 1)]
     entries += run_searches(probes, periods, share)
-    entries += confirm_widths(probes, short_clocks(widths + periods))
+    confirmed, lengthened = confirm_widths(probes, short_clocks(widths + periods))
+    entries += confirmed
 
     record = {"generator": f"edgeaccess period --macro {macro} --corner {corner}",
               "macro": macro, "corner": corner, "method": method(setup.corner.process), "seeds_ps": first, "share": share,
               "references": {str(port): {"access": access, "reset": reset} for port, (access, reset) in refs.items()},
               "searches": [{"port": search.port, "kind": search.kind, "passing_ps": search.passing(),
-                            "failing_ps": search.failing()} for search in widths + periods],
+                            "failing_ps": search.failing()} for search in widths + periods]
+              + [{"port": search.port, "kind": WIDTHS, "high_ps": search.high_ps, "passing_ps": search.passing(),
+                  "failing_ps": search.failing()} for search in lengthened],
               "probes": entries}
     return flow.write_record(setup, folders.out_folder(macro, corner) / RECORD, record, probes.kept)
 
@@ -532,9 +544,23 @@ def check_record(path: Path, macro: str, corner: str, refs: dict[int, tuple[floa
                     raise RecordError(f"{path}: port {port} {kind} {'passes' if passes else 'fails'} at {value} ps, "
                                       f"but no probe of the record {'passed' if passes else 'failed'} there")
         high, low, minimum = (found[(port, kind)]["passing_ps"] for kind in KINDS)
-        if minimum < high + low and probe_passes(record["probes"], WIDTHS, high + low, port, high) is not True:
-            raise RecordError(f"{path}: clk{port}'s period passes at {minimum} ps, shorter than its widths added "
-                              f"({high} + {low} ps), and no probe of the record passed at those widths")
+        if minimum >= high + low:
+            continue
+        lengthened = found.get((port, WIDTHS))
+        if lengthened is None:
+            if probe_passes(record["probes"], WIDTHS, high + low, port, high) is not True:
+                raise RecordError(f"{path}: clk{port}'s period passes at {minimum} ps, shorter than its widths "
+                                  f"added ({high} + {low} ps), and no probe of the record passed at those widths")
+            continue
+        passing, failing = lengthened.get("passing_ps"), lengthened.get("failing_ps")
+        if not (lengthened.get("high_ps") == high and isinstance(passing, int) and isinstance(failing, int)
+                and passing - failing == STOP_PS and failing >= high + low):
+            raise RecordError(f"{path}: clk{port}'s widths search must hold the high phase at {high} ps and end "
+                              f"at or above {high + low} ps with a pass and a fail {STOP_PS} ps apart")
+        for value, verdict in ((passing, True), (failing, False)):
+            if probe_passes(record["probes"], WIDTHS, value, port, high) is not verdict:
+                raise RecordError(f"{path}: clk{port}'s widths search {'passes' if verdict else 'fails'} at "
+                                  f"{value} ps, but no probe of the record {'passed' if verdict else 'failed'} there")
     return record
 
 
@@ -557,7 +583,7 @@ def clock_checks(record: dict) -> list:
     checks = []
     for port in (0, 1):
         high, low = passing[(port, "high")], passing[(port, "low")]
-        minimum = max(passing[(port, "period")], high + low)
+        minimum = max(passing[(port, "period")], passing.get((port, WIDTHS), high + low))
         checks.append(ClockCheck(f"clk{port}", "min_pulse_width", high * 1e-3, low * 1e-3))
         checks.append(ClockCheck(f"clk{port}", "minimum_period", minimum * 1e-3, minimum * 1e-3))
     return checks
@@ -610,6 +636,8 @@ def report_section(result: dict) -> list[str]:
     names = {"high": ("min_pulse_width", "rise", "high pulse"), "low": ("min_pulse_width", "fall", "low pulse"),
              "period": ("minimum_period", "rise", "period")}
     for search in result[NAME]["searches"]:
+        if search["kind"] == WIDTHS:
+            continue
         timing_type, edge, name = names[search["kind"]]
         kit_check = shipped_checks.get((f"clk{search['port']}", timing_type))
         lines.append(f"| clk{search['port']} | {name} | {search['passing_ps']} | {search['failing_ps']} | "
@@ -618,7 +646,13 @@ def report_section(result: dict) -> list[str]:
     passing = {(search["port"], search["kind"]): search["passing_ps"] for search in result[NAME]["searches"]}
     for port in (0, 1):
         high, low, minimum = (passing[(port, kind)] for kind in KINDS)
-        if minimum < high + low:
+        if minimum >= high + low:
+            continue
+        if (port, WIDTHS) in passing:
+            lines += [f"clk{port}'s period passes at {minimum} ps, shorter than its pulses added, and the clock "
+                      f"at both widths fails, so its minimum_period is written as {passing[(port, WIDTHS)]} ps, "
+                      f"the shortest that passes with the high phase at {high} ps.", ""]
+        else:
             lines += [f"clk{port}'s period passes at {minimum} ps, shorter than its pulses added, so its "
                       f"minimum_period is written as {high + low} ps, where a probe at both widths passed.", ""]
     return lines

@@ -67,7 +67,7 @@ waveform is kept. Three commands work from these committed runs:
 | `make refit` | writes the Liberty, `model.json` and `errors.md` from the committed runs alone, the same figures that `make build` writes from the same runs; a stale key, of a record or a check point too, stops it |
 | `edgeaccess build --reuse` | builds again, taking every run whose key the committed sample holds from there, so that a point added to a grid costs only its own runs |
 | `edgeaccess refit --model PATH` | refits from the runs of another `model.json`, such as the build folder's after a record made apart from the build changed |
-| `make fresh` | simulates the fixed fresh sample again with no cache (at tt the three path reads at the reference load and the first three fine-sweep points of each port, at another corner the readpath bench's check point at 100 ps and 24 fF and the first two fine-sweep points of port 0) and fails when any figure moves by more than 0.5 ps |
+| `make fresh` | simulates the fixed fresh sample again with no cache (at tt the three path reads at the reference load and the first three fine-sweep points of each port, at another corner the readpath bench's check point at 100 ps and 24 fF and the first two fine-sweep points of port 0) and fails when any figure moves by more than 0.5 ps; where the corner has a constraint record it also runs port 0's centre setup rise case on the flop slice with every bit at its passing offset and 0.25 ps earlier, and fails when a bit does not pass and then fail |
 
 CI runs the tests, then `keys` and `refit` on every committed corner, compares the refit model and report
 with the committed ones as figures (signoff's `[[rebuilt]]` compares the Liberty), runs `fresh` at every

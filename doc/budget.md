@@ -66,6 +66,20 @@ and capacitances. Since `keys` and `refit` build the decks of the benches' check
 under `taskset -c 4` beside other work on 2026-12-22, while tt, which has no check points, took 17.3 and 22.0. The
 three corners together grew from 102 to 115 CPU s, by 13%.
 
+ss is among signoff's corners, so every bench and the faults' benches run there too. There they replay the
+committed check points, and only `kitsense` simulates (two sense amplifier pairs). In a signoff run of a clone with
+ss among the corners, beside the ss searches on all eight cores of this machine (2026-12-22, 15:46 to 16:05, cores
+0 and 1, an empty cache), each ss bench and each fault's ss bench took 1.0 to 3.1 CPU s. They are priced at 5 s each,
+and `kitsense` and fault 1 also at their two sense amplifier runs. No kept CI log has these items yet. The tests
+hold each kept log against the rows of the corners at which it ran benches, so a log kept before ss joined is not
+held to the ss rows.
+
+`edgeaccess fresh` also runs port 0's centre setup rise case on the flop slice three times at each corner with a
+constraint record (relaxed, every bit at its passing offset, and 0.25 ps earlier). Under `nice -n 5 taskset -c 6,7`
+beside the ss searches on 2026-12-22, they took 10.8, 12.5 and 10.5 CPU s at tt and 9.4, 9.9 and 8.6 at ff. The
+deck table below gives 7.8 to 19.9 s for a port 0 slice run on the slow kind, 3.4 to 8.7 s at the fast kind's
+prices, so a run is priced at 8 s.
+
 A price must hold every kept CI log (below) and fail the same log with the item grown by half, so the price of
 every item of more than 100 CPU s lies between its largest use in those logs and 1.5 times its smallest, each at
 its kind's speed. Two prices were lowered for that, and none was raised. The keys and refit of the three corners
@@ -87,9 +101,11 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 | fresh sample at tt, path reads | ngspice | `step fresh tt_025C_1v80` | 3 | 110 | 330 |
 | fresh sample at tt, sense points | ngspice | `step fresh tt_025C_1v80` | 6 | 16 | 96 |
 | fresh sample at tt, netlist and decks | python | `step fresh tt_025C_1v80` |  |  | 15 |
+| fresh sample at tt, flop-slice runs of the centre setup case | ngspice | `step fresh tt_025C_1v80` | 3 | 8 | 24 |
 | fresh sample at ff, the readpath check point | ngspice | `step fresh ff_025C_1v80` | 1 | 110 | 110 |
 | fresh sample at ff, sense points | ngspice | `step fresh ff_025C_1v80` | 2 | 16 | 32 |
 | fresh sample at ff, netlist and decks | python | `step fresh ff_025C_1v80` |  |  | 15 |
+| fresh sample at ff, flop-slice runs of the centre setup case | ngspice | `step fresh ff_025C_1v80` | 3 | 8 | 24 |
 | fresh sample at ss, the readpath check point | ngspice | `step fresh ss_025C_1v80` | 1 | 170 | 170 |
 | fresh sample at ss, sense points | ngspice | `step fresh ss_025C_1v80` | 2 | 28 | 56 |
 | fresh sample at ss, netlist and decks | python | `step fresh ss_025C_1v80` |  |  | 15 |
@@ -111,6 +127,23 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 | `period` bench, probe runs | ngspice | `bench period tt_025C_1v80` | 2 | 160 | 320 |
 | `period` bench, netlist and decks | python | `bench period tt_025C_1v80` |  |  | 20 |
 | `wrapper` bench, Yosys and two OpenSTA runs | python | `bench wrapper tt_025C_1v80` |  |  | 10 |
+| ss, `readpath` bench, check points replayed | python | `bench readpath ss_025C_1v80` |  |  | 5 |
+| ss, `laws` bench, check points replayed | python | `bench laws ss_025C_1v80` |  |  | 5 |
+| ss, `stage` bench, check points replayed | python | `bench stage ss_025C_1v80` |  |  | 5 |
+| ss, `sense` bench, check points replayed | python | `bench sense ss_025C_1v80` |  |  | 5 |
+| ss, `shipped` bench, medians against the kit | python | `bench shipped ss_025C_1v80` |  |  | 5 |
+| ss, `fullread` bench, whole-macro record replayed | python | `bench fullread ss_025C_1v80` |  |  | 5 |
+| ss, `constraints` bench, decks built again for their keys | python | `bench constraints ss_025C_1v80` |  |  | 5 |
+| ss, `capacitance` bench, check point replayed | python | `bench capacitance ss_025C_1v80` |  |  | 5 |
+| ss, `period` bench, check points replayed | python | `bench period ss_025C_1v80` |  |  | 5 |
+| ss, `wrapper` bench, Yosys and two OpenSTA runs | python | `bench wrapper ss_025C_1v80` |  |  | 5 |
+| ss, `kitsense` bench, sense amplifier pairs | ngspice | `bench kitsense ss_025C_1v80` | 2 | 5 | 10 |
+| ss, `kitsense` bench, netlist and decks | python | `bench kitsense ss_025C_1v80` |  |  | 5 |
+| ss, fault 1, `kitsense` bench, sense amplifier pairs | ngspice | `fault bench kitsense ss_025C_1v80` | 2 | 5 | 10 |
+| ss, fault 1, `kitsense` bench, netlist and decks | python | `fault bench kitsense ss_025C_1v80` |  |  | 5 |
+| ss, fault 2, `readpath` bench, its runs replayed | python | `fault bench readpath ss_025C_1v80` |  |  | 5 |
+| ss, fault 3, `capacitance` bench, its runs replayed | python | `fault bench capacitance ss_025C_1v80` |  |  | 5 |
+| ss, fault 4, `sense` bench, its runs replayed | python | `fault bench sense ss_025C_1v80` |  |  | 5 |
 | signoff's own checks and the faults' copies | python | `signoff's own checks` |  |  | 60 |
 | fault 1, `kitsense` bench, sense amplifier pairs | ngspice | `fault bench kitsense tt_025C_1v80` | 2 | 5 | 10 |
 | fault 1, `kitsense` bench, netlist and decks | python | `fault bench kitsense tt_025C_1v80` |  |  | 10 |
@@ -118,7 +151,7 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 | fault 2, `readpath` bench, its runs from the cache | python | `fault bench readpath tt_025C_1v80` |  |  | 15 |
 | fault 3, `capacitance` bench, its run from the cache | python | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
 | fault 4, `sense` bench, its runs from the cache | python | `fault bench sense tt_025C_1v80` |  |  | 15 |
-| total | | | | | 3,484.2 |
+| total | | | | | 3,627.2 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,

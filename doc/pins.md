@@ -49,8 +49,10 @@ pass or no fail at most three times, and then fails with its name. Each probe ru
 clocks' searches share their runs.
 
 A clock whose passing period is shorter than its two pulse widths added gets one more probe, at exactly those
-widths, which its port must pass. Its `minimum_period` is then written as the two widths added, because no clock
-shorter than that meets both `min_pulse_width` values. Where that probe fails, the record cannot be made.
+widths. Where the port passes it, its `minimum_period` is written as the two widths added, because no clock
+shorter than that meets both `min_pulse_width` values. Where the port fails it, each width held only with the
+other phase relaxed, so a fourth search holds the high phase at its width and lengthens the low phase from its
+width until the port passes, and the shortest passing clock is written as the `minimum_period`.
 
 `edgeaccess period` takes every probe of an earlier record (the build folder's, or else the committed one) whose
 run it builds again under the same key, searched with the same method against the same calculator figures, and
