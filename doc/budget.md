@@ -78,7 +78,7 @@ held to the ss rows.
 constraint record (relaxed, every bit at its passing offset, and 0.25 ps earlier). Under `nice -n 5 taskset -c 6,7`
 beside the ss searches on 2026-12-22, they took 10.8, 12.5 and 10.5 CPU s at tt and 9.4, 9.9 and 8.6 at ff. The
 deck table below gives 7.8 to 19.9 s for a port 0 slice run on the slow kind, 3.4 to 8.7 s at the fast kind's
-prices, so a run is priced at 8 s.
+prices, so a run is priced at 8 s, and at 12 s at ss, where the three took 9.9, 10.1 and 9.0 CPU s beside the tests on 2026-12-22.
 
 A price must hold every kept CI log (below) and fail the same log with the item grown by half, so the price of
 every item of more than 100 CPU s lies between its largest use in those logs and 1.5 times its smallest, each at
@@ -109,6 +109,7 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 | fresh sample at ss, the readpath check point | ngspice | `step fresh ss_025C_1v80` | 1 | 170 | 170 |
 | fresh sample at ss, sense points | ngspice | `step fresh ss_025C_1v80` | 2 | 28 | 56 |
 | fresh sample at ss, netlist and decks | python | `step fresh ss_025C_1v80` |  |  | 15 |
+| fresh sample at ss, flop-slice runs of the centre setup case | ngspice | `step fresh ss_025C_1v80` | 3 | 12 | 36 |
 | `readpath` bench, path reads at three points | ngspice | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 6 | 110 | 660 |
 | `readpath` bench, netlist and decks | python | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 20 |
 | `laws` bench, two sense points and two loads a port | ngspice | `bench laws tt_025C_1v80` | 16 | 16 | 256 |
@@ -151,7 +152,7 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 | fault 2, `readpath` bench, its runs from the cache | python | `fault bench readpath tt_025C_1v80` |  |  | 15 |
 | fault 3, `capacitance` bench, its run from the cache | python | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
 | fault 4, `sense` bench, its runs from the cache | python | `fault bench sense tt_025C_1v80` |  |  | 15 |
-| total | | | | | 3,627.2 |
+| total | | | | | 3,663.2 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,
@@ -321,8 +322,11 @@ whole-macro reads, and CI checks their keys and simulates only a sample of them.
 | `edgeaccess build`, ss | 308 new, 326 in all | 17,055 | 2026-12-21 12:55 to 13:47 on six cores |
 | `edgeaccess capacitance`, ss | 1 new, 3 in all | 592 | 2026-12-21, 600-ps slots; the other two from a trial run with the same slots |
 | `edgeaccess fullread`, ss | 8 | 13,043 | 2026-12-21, finished at 19:59; whole-macro reads about 2,850 s, path reads about 400 s |
+| `edgeaccess period`, ff, made again | 1 new, 45 in all | 143 | 2026-12-22, the other 44 taken from the committed record under their keys |
+| `edgeaccess period`, ss | 82 | not logged whole | 2026-12-22 14:56 to 16:36 on eight cores beside the ss constraint search, in three commands sharing one cache; the last ten probes took 2,108 CPU s |
+| `edgeaccess constraints`, ss | 1,521 new, 1,545 in all | 19,113 | 2026-12-22 15:06 to 16:45 on eight cores at `nice 19` beside the period search; path runs 56 to 71 s |
 
-All ff and ss rows ran on the slower kind of machine, beside other work on the remaining cores.
+The ff and ss rows of 2026-12-21 ran on the slower kind of machine, beside other work on the remaining cores, and those of 2026-12-22 on a machine where an ff period probe took 143 CPU s against 323 to 400 on the slower kind.
 
 The period searches took six rounds for the pulse widths (33 runs, both ports and both widths sharing each
 round) and six for the periods (21 runs).

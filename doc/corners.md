@@ -83,8 +83,8 @@ bit at its committed passing offset, and every bit 0.25 ps earlier. The search s
 failing end lies at or above that last offset. Every bit must pass in the second run and fail in the third, and a
 bit that does not is printed with its offset and its clock-to-output delay against the relaxed one, which fails
 the step. This is the only check in which all bits sit at their final offsets together. A corner without the
-record (ss until its search is done) is named in the output and passes, but a record that does not load fails.
-On 2026-12-22 all 46 bits held at tt and at ff. The record's other cases are not run afresh
+record is named in the output and passes, but a record that does not load fails.
+On 2026-12-22 all 46 bits held at tt, ff and ss. The record's other cases are not run afresh
 (`plan:setup-hold:refit` and `plan:setup-hold:confirm`).
 
 ## Built corners
@@ -109,21 +109,28 @@ The records made apart from the build, at each corner where they are made:
 | corner | `addr0` setup / hold rise at the centre (ps) | min_period clk0 / clk1 (ps) | high / low pulse (ps) | largest input capacitance (fF) | whole macro, calculator's worst | made by |
 |---|---:|---:|---:|---:|---:|---|
 | tt_025C_1v80 | -220.8 / 247.1 | 3813 / 3874 | 944 / 2746 and 2875 | 4.68 (`wmask0`) | +7.7% (port 1 reset) | the committed tt sample |
-| ff_025C_1v80 | -201.0 (left out) / 224.0 | 3286 / 3286 | 781 / 2389 and 2511 | 4.83 (`web0`, `wmask0`) | +5.7% (port 1 reset) | `edgeaccess period`, `capacitance`, `fullread` and `constraints` at ff, 2026-12-21 |
-| ss_025C_1v80 | not made | not made | not made | 4.60 (`csb0`) | +5.6% (port 1 reset) | `edgeaccess capacitance` at ss with 600-ps slots and `fullread` at ss, 2026-12-21 |
+| ff_025C_1v80 | -201.0 (left out) / 224.0 | 3286 / 3292 | 781 / 2389 and 2511 | 4.83 (`web0`, `wmask0`) | +5.7% (port 1 reset) | `edgeaccess period`, `capacitance`, `fullread` and `constraints` at ff, 2026-12-21 |
+| ss_025C_1v80 | -258.0 / 287.1 | 5111 / 5278 | 1759 and 1707 / 3351 and 3519 | 4.60 (`csb0`) | +5.6% (port 1 reset) | `edgeaccess capacitance` at ss with 600-ps slots and `fullread` at ss, 2026-12-21; `edgeaccess period` and `constraints` at ss, 2026-12-22 |
 
 At ff five setup rise tables are left out, because their flop slice is 5.00 to 6.25 ps from the path deck against
 the 4.25-ps bound (Setup and hold, "In the Liberty and the gate").
-`clk1`'s period at ff is 6 ps shorter than its two pulses added and is listed (Clock checks and pin figures,
-"Period and pulses at ff"). The ss setup and hold search was started again
-on 2026-12-21 at 23:05 and had not finished when this was written. At ss the period search with ss's relaxed phases found no
-passing high pulse up to 1,459 ps in its first round and was stopped to free the cores, so no period record is
-committed there. At ss a whole-macro read took about 2,850 CPU s and a path-deck read about 400, and the path deck's
+At ff `clk1`'s period search ends 6 ps short of its two pulses added, and the clock at both pulses passes, so
+its `minimum_period` is written as 3292 ps (Clock checks and pin figures, "Period and pulses at ff").
+
+At ss the records were made on 2026-12-22 on all eight cores of this machine. The period search (82 probe runs,
+about 200 CPU s each, 14:56 to 16:36) seeds the high pulse from the bitline's return, 1059 ps, which fails. It
+widened once and passed at 1759 ps (port 0) and 1707 ps (port 1). Port 0's period passes at 5027 ps, shorter than
+its pulses added (1759 + 3351 ps), and the clock at both pulses fails (`dout0[0]` undecided at the closing edge of
+the access cycle). With the high phase held at 1759 ps it passes from a 3352-ps low phase on, so `clk0`'s
+`minimum_period` is 5111 ps. The constraint search (1,521 runs, 24 from the cache, 19,113 CPU s, 15:06 to 16:45)
+writes every table, because every centre case is within 2.75 ps of the path deck. The `period` check points were
+recorded after the record (two probes).
+At ss a whole-macro read took about 2,850 CPU s and a path-deck read about 400, and the path deck's
 fall transition there is 6.5% to 10.6% later than the whole macro's (`plan:fullread:ss_025C_1v80/cut`).
 
 The check points recorded on 2026-12-21 (readpath, laws, sense and stage, and at both corners capacitance, and at ff
-period) hold at ss and show two misses at ff, so neither corner joins signoff's corners yet: ff for these misses,
-ss for its missing records. At ff the readpath, laws, sense and stage check points were recorded again on
+period) hold at ss and show two misses at ff. With its records and period check points made, ss joined signoff's
+corners on 2026-12-22, where every bench replays its check points. ff stays out for these misses. At ff the readpath, laws, sense and stage check points were recorded again on
 2026-12-22 after the finer sweep, and the laws point below is the new one.
 
 | corner | bench | point | ngspice | calculator | error |

@@ -192,11 +192,86 @@ Loads of the transitions (fF): 1.7225, 3.445, 6.89, 13.78, 20.67, 27.56.
 
 ## Setup and hold against the path deck
 
-No constraint record: `edgeaccess constraints` writes it, and the library has no setup and hold.
+Each bus's worst bit at the grid's centre (5 ps clock, 5 ps data), from the committed constraint record. A table whose flop slice is more than 4.25 ps from the path deck is left out of the library:
+
+| port | input | constraint | flop slice (ps) | path deck (ps) | difference (ps) | spread on the path deck (ps) | library |
+|---:|---|---|---:|---:|---:|---:|---|
+| 0 | addr0 | setup rise | -257.97 | -259.72 | +1.75 | 2.00 | written |
+| 0 | csb0 | setup rise | -267.81 | -269.81 | +2.00 | 0.00 | written |
+| 0 | din0 | setup rise | -257.97 | -259.72 | +1.75 | 0.00 | written |
+| 0 | web0 | setup rise | -267.81 | -267.81 | +0.00 | 0.00 | written |
+| 0 | wmask0 | setup rise | -257.97 | -259.72 | +1.75 | 0.00 | written |
+| 0 | addr0 | setup fall | -214.65 | -217.40 | +2.75 | 0.00 | written |
+| 0 | csb0 | setup fall | -214.81 | -217.56 | +2.75 | 0.00 | written |
+| 0 | din0 | setup fall | -214.65 | -217.40 | +2.75 | 0.00 | written |
+| 0 | web0 | setup fall | -214.81 | -217.56 | +2.75 | 0.00 | written |
+| 0 | wmask0 | setup fall | -214.65 | -217.40 | +2.75 | 0.00 | written |
+| 0 | addr0 | hold rise | 287.13 | 288.38 | -1.25 | 0.00 | written |
+| 0 | csb0 | hold rise | 286.66 | 287.91 | -1.25 | 0.00 | written |
+| 0 | din0 | hold rise | 287.13 | 288.38 | -1.25 | 0.00 | written |
+| 0 | web0 | hold rise | 286.82 | 288.07 | -1.25 | 0.00 | written |
+| 0 | wmask0 | hold rise | 287.13 | 288.38 | -1.25 | 0.00 | written |
+| 0 | addr0 | hold fall | 222.23 | 223.48 | -1.25 | 0.50 | written |
+| 0 | csb0 | hold fall | 221.75 | 223.00 | -1.25 | 0.00 | written |
+| 0 | din0 | hold fall | 222.23 | 223.48 | -1.25 | 0.00 | written |
+| 0 | web0 | hold fall | 221.75 | 223.00 | -1.25 | 0.00 | written |
+| 0 | wmask0 | hold fall | 222.23 | 223.48 | -1.25 | 0.00 | written |
+| 1 | addr1 | setup rise | -195.92 | -198.42 | +2.50 | 2.00 | written |
+| 1 | csb1 | setup rise | -204.33 | -205.58 | +1.25 | 0.00 | written |
+| 1 | addr1 | setup fall | -194.49 | -196.99 | +2.50 | 0.00 | written |
+| 1 | csb1 | setup fall | -195.13 | -197.13 | +2.00 | 0.00 | written |
+| 1 | addr1 | hold rise | 236.99 | 236.49 | +0.50 | 0.00 | written |
+| 1 | csb1 | hold rise | 236.19 | 235.69 | +0.50 | 0.00 | written |
+| 1 | addr1 | hold fall | 202.87 | 201.87 | +1.00 | 0.00 | written |
+| 1 | csb1 | hold fall | 202.08 | 201.58 | +0.50 | 0.00 | written |
+
+Against the shipped Liberty, over its grid (reported, not gated; no constraint is left out):
+
+| input | constraint | median difference (ps) | median error |
+|---|---|---:|---:|
+| addr0 from clk0 | hold_rising fall_constraint | +274.2 | no relative error: a shipped value is not positive |
+| addr0 from clk0 | hold_rising rise_constraint | +339.1 | no relative error: a shipped value is not positive |
+| addr0 from clk0 | setup_rising fall_constraint | -379.6 | 230.1% |
+| addr0 from clk0 | setup_rising rise_constraint | -423.0 | 256.3% |
+| addr1 from clk1 | hold_rising fall_constraint | +254.9 | no relative error: a shipped value is not positive |
+| addr1 from clk1 | hold_rising rise_constraint | +289.0 | no relative error: a shipped value is not positive |
+| addr1 from clk1 | setup_rising fall_constraint | -359.5 | 217.9% |
+| addr1 from clk1 | setup_rising rise_constraint | -360.9 | 218.7% |
+| csb0 from clk0 | hold_rising fall_constraint | +273.8 | no relative error: a shipped value is not positive |
+| csb0 from clk0 | hold_rising rise_constraint | +338.5 | no relative error: a shipped value is not positive |
+| csb0 from clk0 | setup_rising fall_constraint | -379.8 | 230.2% |
+| csb0 from clk0 | setup_rising rise_constraint | -432.8 | 262.3% |
+| csb1 from clk1 | hold_rising fall_constraint | +254.1 | no relative error: a shipped value is not positive |
+| csb1 from clk1 | hold_rising rise_constraint | +288.2 | no relative error: a shipped value is not positive |
+| csb1 from clk1 | setup_rising fall_constraint | -360.1 | 218.3% |
+| csb1 from clk1 | setup_rising rise_constraint | -369.3 | 223.8% |
+| din0 from clk0 | hold_rising fall_constraint | +274.2 | no relative error: a shipped value is not positive |
+| din0 from clk0 | hold_rising rise_constraint | +339.1 | no relative error: a shipped value is not positive |
+| din0 from clk0 | setup_rising fall_constraint | -379.6 | 230.1% |
+| din0 from clk0 | setup_rising rise_constraint | -423.0 | 256.3% |
+| web0 from clk0 | hold_rising fall_constraint | +273.8 | no relative error: a shipped value is not positive |
+| web0 from clk0 | hold_rising rise_constraint | +338.8 | no relative error: a shipped value is not positive |
+| web0 from clk0 | setup_rising fall_constraint | -379.8 | 230.2% |
+| web0 from clk0 | setup_rising rise_constraint | -432.8 | 262.3% |
+| wmask0 from clk0 | hold_rising fall_constraint | +274.2 | no relative error: a shipped value is not positive |
+| wmask0 from clk0 | hold_rising rise_constraint | +339.1 | no relative error: a shipped value is not positive |
+| wmask0 from clk0 | setup_rising fall_constraint | -379.6 | 230.1% |
+| wmask0 from clk0 | setup_rising rise_constraint | -423.0 | 256.3% |
 
 ## Clock checks
 
-No period record: `edgeaccess period` writes it.
+Each a pass with the run 1 ps shorter failing, against the shipped Liberty (reported, not gated):
+
+| clock | check | passes (ps) | fails (ps) | shipped (ps) |
+|---|---|---:|---:|---:|
+| clk0 | high pulse | 1759 | 1758 | 65.5 |
+| clk1 | high pulse | 1707 | 1706 | 65.5 |
+| clk0 | low pulse | 3351 | 3350 | 65.5 |
+| clk1 | low pulse | 3519 | 3518 | 65.5 |
+| clk0 | period | 5027 | 5026 | 131.0 |
+| clk1 | period | 5278 | 5277 | 131.0 |
+
+clk0's period passes at 5027 ps, shorter than its pulses added, and the clock at both widths fails, so its minimum_period is written as 5111 ps, the shortest that passes with the high phase at 1759 ps.
 
 ## Input capacitance
 
