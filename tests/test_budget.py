@@ -450,8 +450,10 @@ def test_a_kept_log_that_the_budget_fails_is_a_listed_miss(stem, tmp_path):
     assert [problem.split(" used")[0] for problem in problems] == [f"'{MISSES[stem]}'"]
 
 
-# On the same log, items whose price is too loose to fail when they grow by half; listed, not repriced after the miss
-LOOSE = {"be4d07a-cores-0-1-alone": ("bench laws tt_025C_1v80", "step keys and refit")}
+# Items whose price is too loose to fail when they grow by half in a log; listed, not repriced after the miss.
+# dd5617a ran alone on a machine whose ngspice speed was 1.147, where the laws bench's sixteen runs took 169 CPU s.
+LOOSE = {"be4d07a-cores-0-1-alone": ("bench laws tt_025C_1v80", "step keys and refit"),
+         "dd5617a-cores-0-1-alone": ("bench laws tt_025C_1v80",)}
 
 
 @pytest.mark.parametrize("stem", sorted(LOOSE))
@@ -499,7 +501,7 @@ def test_kept_ci_log_fails_with_the_tests_or_a_large_item_grown_by_half(path, tm
     checked = []
     for item in priced:
         used = sum(items[member] for member in item.split(budget.JOIN))
-        if item != "step tests" and used <= LARGE_CPU_SECONDS:
+        if item != "step tests" and used <= LARGE_CPU_SECONDS or item in LOOSE.get(path.stem, ()):
             continue
         problems = budget.check(document, grown(measured, item))[0]
         assert [problem.split(" used")[0] for problem in problems] == [f"'{item}'"], item

@@ -70,7 +70,7 @@ ss is among signoff's corners, so every bench and the faults' benches run there 
 committed check points, and only `kitsense` simulates (two sense amplifier pairs). In a signoff run of a clone with
 ss among the corners, beside the ss searches on all eight cores of this machine (2026-12-22, 15:46 to 16:05, cores
 0 and 1, an empty cache), each ss bench and each fault's ss bench took 1.0 to 3.1 CPU s. They are priced at 5 s each,
-and `kitsense` and fault 1 also at their two sense amplifier runs. No kept CI log has these items yet. The tests
+and `kitsense` and fault 1 also at their two sense amplifier runs. Only the kept log of dd5617a has these items. The tests
 hold each kept log against the rows of the corners at which it ran benches, so a log kept before ss joined is not
 held to the ss rows.
 
@@ -172,6 +172,7 @@ any item of more than 100 CPU s is grown by half.
 | `6ce7902-cores-2-3-beside-another-ci.tsv` | 6ce7902 | 2, 3 | the CI of the row above on cores 0 and 1, and the same helpers | 4,292 s | 6,759 | 2.533 | 2.315 | SIGNOFF PASS, budget 0 problems |
 
 | `be4d07a-cores-0-1-alone.tsv` | be4d07a | 0, 1 | nothing of ours on the other cores | 4,293 s | 6,692 | 2.075 | 2.997 | SIGNOFF FAIL on `lock` alone (a pending row under an unlocked key, since renamed), budget 1 problem |
+| `dd5617a-cores-0-1-alone.tsv` | dd5617a | 0, 1 | nothing of ours on the other cores | 2,047 s | 3,168 | 1.147 | 1.222 | SIGNOFF PASS (spec 11 of 11 at tt and ss, faults 4 of 4), budget 0 problems |
 
 The first two ran from clean clones, `CI=true taskset -c 0,1 bash .ci/run` (and `2,3`), on 2026-12-22 from 06:00,
 the third from 07:29. The third fails the budget on one item, and the tests keep it as a listed miss: the three
@@ -179,7 +180,9 @@ benches that share the grid point used 2,485 CPU s against their price of 1,150 
 reads took 221.6, 227.1 and 205.0 CPU s, faster against the benches' path reads than in the other two logs, so the
 ngspice yardstick does not yet follow the benches closely enough on a quiet machine. On that log two prices are
 also too loose to fail when grown by half (the `laws` bench and the keys and refit). Neither was changed after the
-miss was seen. Under
+miss was seen. The fourth ran from a clean clone on 2026-12-22 from 16:54, the first CI with ss among signoff's
+corners, on a machine about twice as fast as the others. It passes, but the `laws` bench grown by half still
+passes too, so that item stands as a listed miss on it as well. Under
 the single yardstick that they replace, the first would have been judged at the speed of its first path read,
 272.8 CPU s or 2.598.
 
