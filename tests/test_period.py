@@ -436,6 +436,25 @@ def test_widths_search_that_does_not_hold_fails(tmp_path, search, message):
         period.check_record(path, MACRO, CORNER, refs)
 
 
+def test_widths_search_on_a_clock_whose_period_holds_its_widths_fails(tmp_path):
+    path, refs = record(tmp_path)
+    found = json.loads(path.read_text())
+    found["searches"].append({"port": 0, "kind": period.WIDTHS, "high_ps": 1000, "passing_ps": 9999,
+                              "failing_ps": 9998})
+    path.write_text(json.dumps(found))
+    with pytest.raises(RecordError, match="clk0's period holds its widths, so it has no widths search"):
+        period.check_record(path, MACRO, CORNER, refs)
+
+
+def test_two_searches_of_one_kind_for_one_port_fail(tmp_path):
+    path, refs = lengthened_record(tmp_path)
+    found = json.loads(path.read_text())
+    found["searches"].append(dict(found["searches"][-1], passing_ps=2300, failing_ps=2299))
+    path.write_text(json.dumps(found))
+    with pytest.raises(RecordError, match="two searches of one kind for one port"):
+        period.check_record(path, MACRO, CORNER, refs)
+
+
 def test_widths_search_starts_above_its_failing_widths_without_widening():
     search = Search(1, period.WIDTHS, 5110, 5310, high_ps=1759)
     search.results[5110] = False

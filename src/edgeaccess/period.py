@@ -355,14 +355,14 @@ class Probes:
         fresh = []
         for index, (job, _) in enumerate(built):
             name = records.run_name(job, 0)
+            if name in self.made or any(records.run_name(built[other][0], 0) == name for other in fresh):
+                continue
             key = runs.point_records(job, self.setup.spinit, self.setup.version)[0]["key"]
             taken = self.earlier.get(name)
-            if name in self.made:
-                continue
             if taken is not None and taken[0] == key:
                 self.kept.append([name, key])
                 self.made[name] = taken[1]
-            elif not any(records.run_name(built[other][0], 0) == name for other in fresh):
+            else:
                 fresh.append(index)
 
         def read(index, _, wave):
@@ -530,6 +530,8 @@ def check_record(path: Path, macro: str, corner: str, refs: dict[int, tuple[floa
                               f"{judged.get('reset')} s, and the model now gives {access} s and {reset} s; "
                               "run edgeaccess period again")
     found = {(entry["port"], entry["kind"]): entry for entry in record["searches"]}
+    if len(found) != len(record["searches"]):
+        raise RecordError(f"{path} holds two searches of one kind for one port")
     for port in (0, 1):
         for kind in KINDS:
             entry = found.get((port, kind))
@@ -544,9 +546,11 @@ def check_record(path: Path, macro: str, corner: str, refs: dict[int, tuple[floa
                     raise RecordError(f"{path}: port {port} {kind} {'passes' if passes else 'fails'} at {value} ps, "
                                       f"but no probe of the record {'passed' if passes else 'failed'} there")
         high, low, minimum = (found[(port, kind)]["passing_ps"] for kind in KINDS)
-        if minimum >= high + low:
-            continue
         lengthened = found.get((port, WIDTHS))
+        if minimum >= high + low:
+            if lengthened is not None:
+                raise RecordError(f"{path}: clk{port}'s period holds its widths, so it has no widths search")
+            continue
         if lengthened is None:
             if probe_passes(record["probes"], WIDTHS, high + low, port, high) is not True:
                 raise RecordError(f"{path}: clk{port}'s period passes at {minimum} ps, shorter than its widths "
@@ -578,7 +582,8 @@ def probe_passes(probes: list, kind: str, value: int, port: int, high_ps: int | 
 
 def clock_checks(record: dict) -> list:
     """minimum_period and min_pulse_width of each clock (ns) from the passing ends of the record's searches. A
-    period shorter than the two widths added is raised to them, which the record's widths probe passed."""
+    period shorter than the two widths added is raised to them where a probe at both widths passed, or else to the
+    passing end of the clock's widths search."""
     passing = {(entry["port"], entry["kind"]): entry["passing_ps"] for entry in record["searches"]}
     checks = []
     for port in (0, 1):

@@ -734,7 +734,6 @@ def report_section(result: dict) -> list[str]:
 
 # Fresh runs at the grid's centre
 
-# A bit's failing end lies within STOP_WIDTH below its recorded passing offset, so STOP_WIDTH below it must fail
 CONFIRM = Case(0, "setup", "rise", *CENTRE)
 
 
@@ -745,6 +744,7 @@ def confirm_plan(record: dict) -> dict[str, dict[str, float]]:
     if not found:
         raise RecordError(f"the constraint record has no case {CONFIRM.label()}")
     passing = dict(found[0])
+    # a bit's failing end lies within STOP_WIDTH below its passing offset, so STOP_WIDTH below it must fail
     return {"relaxed": dict.fromkeys(passing, RELAXED), "passing": passing,
             "failing": {pin: offset - STOP_WIDTH for pin, offset in passing.items()}}
 
