@@ -405,17 +405,24 @@ def benched_corners(measured: dict[str, float]) -> set[str]:
     return {name.split()[-1] for name in measured if name.startswith(("bench ", "fault bench "))}
 
 
-def budget_for(measured: dict[str, float], folder) -> budget.Path:
+# Logs kept before the fresh sample ran its flop-slice case (ac63366), whose fresh steps hold no slice run
+BEFORE_SLICE_RUNS = {"6ce7902-cores-0-1-beside-another-ci", "6ce7902-cores-2-3-beside-another-ci",
+                     "be4d07a-cores-0-1-alone"}
+SLICE_ROW = "flop-slice runs"
+
+
+def budget_for(measured: dict[str, float], folder, slice_runs: bool = True) -> budget.Path:
     """The budget document cut to what the log's CI ran. A row measured only by benches or faults at corners where
-    the log ran none is left out, and the total with it, because its corner joined signoff after the log was kept."""
+    the log ran none is left out, and the total with it, because its corner joined signoff after the log was kept;
+    so are the fresh sample's flop-slice rows for a log whose CI ran none."""
     corners = benched_corners(measured)
     kept, dropped = [], 0.0
     for line in BUDGET.read_text().splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")] if line.startswith("|") else []
         if len(cells) == len(budget.COLUMNS) and cells[0] not in ("item", "total") and not cells[0].startswith("-"):
             members = [member.strip().strip("`") for member in cells[2].split(budget.JOIN)]
-            if all(member.startswith(("bench ", "fault bench ")) and member.split()[-1] not in corners
-                   for member in members):
+            if (all(member.startswith(("bench ", "fault bench ")) and member.split()[-1] not in corners
+                    for member in members) or (not slice_runs and SLICE_ROW in cells[0])):
                 dropped += float(cells[5].replace(",", ""))
                 continue
         if cells and cells[0] == "total":
@@ -439,27 +446,40 @@ def test_budget_for_a_log_drops_only_the_rows_of_corners_it_never_benched(tmp_pa
 
 
 def test_ci_logs_are_kept():
-    assert len(ALL_CI_LOGS) >= 3 and set(MISSES) <= {path.stem for path in ALL_CI_LOGS}
+    stems = {path.stem for path in ALL_CI_LOGS}
+    assert len(ALL_CI_LOGS) >= 3 and set(MISSES) | set(LOOSE) | BEFORE_SLICE_RUNS <= stems
+
+
+def test_budget_for_a_log_before_the_slice_runs_drops_only_their_rows(tmp_path):
+    rows, total, _ = budget.read(BUDGET)
+    slice_rows = [row for row in rows if SLICE_ROW in row.item]
+    assert len(slice_rows) == 3
+    every = {row.measured.split(budget.JOIN)[0]: 1.0 for row in rows}
+    cut_rows, cut_total, _ = budget.read(budget_for(every, tmp_path, slice_runs=False))
+    assert cut_rows == [row for row in rows if row not in slice_rows]
+    assert cut_total == pytest.approx(total - sum(row.cpu for row in slice_rows))
 
 
 @pytest.mark.parametrize("stem", sorted(MISSES))
 def test_a_kept_log_that_the_budget_fails_is_a_listed_miss(stem, tmp_path):
     # A listed miss: the log fails on exactly its named item, so a change to that shows here.
     measured = budget.read_log(ROOT / "tests" / "cases" / "ci_logs" / f"{stem}.tsv")
-    problems = budget.check(budget_for(measured, tmp_path), measured)[0]
+    problems = budget.check(budget_for(measured, tmp_path, stem not in BEFORE_SLICE_RUNS), measured)[0]
     assert [problem.split(" used")[0] for problem in problems] == [f"'{MISSES[stem]}'"]
 
 
 # Items whose price is too loose to fail when they grow by half in a log; listed, not repriced after the miss.
-# dd5617a ran alone on a machine whose ngspice speed was 1.147, where the laws bench's sixteen runs took 169 CPU s.
+# dd5617a ran alone on a machine whose ngspice speed was 1.147, where the laws bench's sixteen runs took 169 CPU s,
+# and 2621308 on the same machine at 1.035, where they took 156.
 LOOSE = {"be4d07a-cores-0-1-alone": ("bench laws tt_025C_1v80", "step keys and refit"),
-         "dd5617a-cores-0-1-alone": ("bench laws tt_025C_1v80",)}
+         "dd5617a-cores-0-1-alone": ("bench laws tt_025C_1v80",),
+         "2621308-cores-0-1-alone": ("bench laws tt_025C_1v80",)}
 
 
 @pytest.mark.parametrize("stem", sorted(LOOSE))
 def test_a_kept_log_whose_grown_items_still_pass_is_a_listed_miss(stem, tmp_path):
     measured = budget.read_log(ROOT / "tests" / "cases" / "ci_logs" / f"{stem}.tsv")
-    document = budget_for(measured, tmp_path)
+    document = budget_for(measured, tmp_path, stem not in BEFORE_SLICE_RUNS)
     for item in LOOSE[stem]:
         problems = budget.check(document, grown(measured, item))[0]
         assert not any(problem.startswith(f"'{item}' used") for problem in problems), item
@@ -488,14 +508,14 @@ def test_growing_a_bench_keeps_signoffs_own_checks():
 @pytest.mark.parametrize("path", CI_LOGS, ids=lambda path: path.stem)
 def test_kept_ci_log_passes(path, tmp_path):
     measured = budget.read_log(path)
-    problems, speeds = budget.check(budget_for(measured, tmp_path), measured)
+    problems, speeds = budget.check(budget_for(measured, tmp_path, path.stem not in BEFORE_SLICE_RUNS), measured)
     assert problems == [] and speeds
 
 
 @pytest.mark.parametrize("path", CI_LOGS, ids=lambda path: path.stem)
 def test_kept_ci_log_fails_with_the_tests_or_a_large_item_grown_by_half(path, tmp_path):
     measured = budget.read_log(path)
-    document = budget_for(measured, tmp_path)
+    document = budget_for(measured, tmp_path, path.stem not in BEFORE_SLICE_RUNS)
     items = budget.attributed(measured)
     priced = sorted({row.measured for row in budget.read(document)[0]})
     checked = []

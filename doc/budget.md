@@ -78,11 +78,18 @@ held to the ss rows.
 constraint record (relaxed, every bit at its passing offset, and 0.25 ps earlier). Under `nice -n 5 taskset -c 6,7`
 beside the ss searches on 2026-12-22, they took 10.8, 12.5 and 10.5 CPU s at tt and 9.4, 9.9 and 8.6 at ff. The
 deck table below gives 7.8 to 19.9 s for a port 0 slice run on the slow kind, 3.4 to 8.7 s at the fast kind's
-prices, so a run is priced at 8 s, and at 12 s at ss, where the three took 9.9, 10.1 and 9.0 CPU s beside the tests on 2026-12-22.
+prices, so a run was first priced at 8 s, and at 12 s at ss, where the three took 9.9, 10.1 and 9.0 CPU s beside the
+tests on 2026-12-22. The CIs that followed ran them at higher cost: in the CI of dd5617a (ngspice speed 1.147) the
+three at ff took 13.4, 14.1 and 13.9 CPU s, 11.7 to 12.3 at the fast kind's prices, and at tt 9.4 to 9.9; in the CI
+of 2621308 (speed 1.035) they took 9.1 to 10.8 at tt and 8.6 to 10.5 at ff, and at ss 8.6 to 12.7 in the two. A slice
+run at tt and ff is therefore priced at 13 s, the largest of these at the fast kind's prices rounded up, and at ss
+it stays at 12 (11.1 at most). The last submission's CI, of 2621308 on another machine, failed after 2,161 s without
+its log saying on which check; whether this row was the cause is not known. The logs kept before the fresh sample
+ran the slice case are held without these rows.
 
 A price must hold every kept CI log (below) and fail the same log with the item grown by half, so the price of
 every item of more than 100 CPU s lies between its largest use in those logs and 1.5 times its smallest, each at
-its kind's speed. Two prices were lowered for that, and none was raised. The keys and refit of the three corners
+its kind's speed. When the rule came in, two prices were lowered for it and none was raised; the flop-slice rows were raised later from the CIs' own measurements (above). The keys and refit of the three corners
 took 116.4 and 113.6 CPU s in the two CIs of 6ce7902 at Python speeds of 2.297 and 2.315, 49 to 51 s at the fast
 kind's prices, against 90 priced. With the check points' 13% that is about 57, so each corner is priced at 22 (66
 in all, under 1.5 times 49). The `capacitance` bench took 146.6 and 144.1 CPU s, of which port 1's run was 48 to 49
@@ -101,11 +108,11 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 | fresh sample at tt, path reads | ngspice | `step fresh tt_025C_1v80` | 3 | 110 | 330 |
 | fresh sample at tt, sense points | ngspice | `step fresh tt_025C_1v80` | 6 | 16 | 96 |
 | fresh sample at tt, netlist and decks | python | `step fresh tt_025C_1v80` |  |  | 15 |
-| fresh sample at tt, flop-slice runs of the centre setup case | ngspice | `step fresh tt_025C_1v80` | 3 | 8 | 24 |
+| fresh sample at tt, flop-slice runs of the centre setup case | ngspice | `step fresh tt_025C_1v80` | 3 | 13 | 39 |
 | fresh sample at ff, the readpath check point | ngspice | `step fresh ff_025C_1v80` | 1 | 110 | 110 |
 | fresh sample at ff, sense points | ngspice | `step fresh ff_025C_1v80` | 2 | 16 | 32 |
 | fresh sample at ff, netlist and decks | python | `step fresh ff_025C_1v80` |  |  | 15 |
-| fresh sample at ff, flop-slice runs of the centre setup case | ngspice | `step fresh ff_025C_1v80` | 3 | 8 | 24 |
+| fresh sample at ff, flop-slice runs of the centre setup case | ngspice | `step fresh ff_025C_1v80` | 3 | 13 | 39 |
 | fresh sample at ss, the readpath check point | ngspice | `step fresh ss_025C_1v80` | 1 | 170 | 170 |
 | fresh sample at ss, sense points | ngspice | `step fresh ss_025C_1v80` | 2 | 28 | 56 |
 | fresh sample at ss, netlist and decks | python | `step fresh ss_025C_1v80` |  |  | 15 |
@@ -152,7 +159,7 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 | fault 2, `readpath` bench, its runs from the cache | python | `fault bench readpath tt_025C_1v80` |  |  | 15 |
 | fault 3, `capacitance` bench, its run from the cache | python | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
 | fault 4, `sense` bench, its runs from the cache | python | `fault bench sense tt_025C_1v80` |  |  | 15 |
-| total | | | | | 3,663.2 |
+| total | | | | | 3,693.2 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,
@@ -173,6 +180,7 @@ any item of more than 100 CPU s is grown by half.
 
 | `be4d07a-cores-0-1-alone.tsv` | be4d07a | 0, 1 | nothing of ours on the other cores | 4,293 s | 6,692 | 2.075 | 2.997 | SIGNOFF FAIL on `lock` alone (a pending row under an unlocked key, since renamed), budget 1 problem |
 | `dd5617a-cores-0-1-alone.tsv` | dd5617a | 0, 1 | nothing of ours on the other cores | 2,047 s | 3,168 | 1.147 | 1.222 | SIGNOFF PASS (spec 11 of 11 at tt and ss, faults 4 of 4), budget 0 problems |
+| `2621308-cores-0-1-alone.tsv` | 2621308 | 0, 1 | nothing of ours on the other cores | 1,836 s | 2,870 | 1.035 | 1.270 | SIGNOFF PASS (spec 11 of 11 at tt and ss, faults 4 of 4), budget 0 problems |
 
 The first two ran from clean clones, `CI=true taskset -c 0,1 bash .ci/run` (and `2,3`), on 2026-12-22 from 06:00,
 the third from 07:29. The third fails the budget on one item, and the tests keep it as a listed miss: the three
@@ -182,7 +190,8 @@ ngspice yardstick does not yet follow the benches closely enough on a quiet mach
 also too loose to fail when grown by half (the `laws` bench and the keys and refit). Neither was changed after the
 miss was seen. The fourth ran from a clean clone on 2026-12-22 from 16:54, the first CI with ss among signoff's
 corners, on a machine about twice as fast as the others. It passes, but the `laws` bench grown by half still
-passes too, so that item stands as a listed miss on it as well. Under
+passes too, so that item stands as a listed miss on it as well. The fifth ran from a clean clone on 2026-12-22 from 18:16 on the same machine, and the `laws` bench grown by half
+passes there as well, a listed miss. Its wall time is to the end of signoff. Under
 the single yardstick that they replace, the first would have been judged at the speed of its first path read,
 272.8 CPU s or 2.598.
 
