@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of edgeaccess has been through the eight reviews below. The first review, the round after the
+The design of edgeaccess has been through the nine reviews below. The first review, the round after the
 first landing and the round at the second review of the plan are recorded in *edgeaccess: design review of the
 plan*, and every one of their findings changed the architecture. The second review read the plan and the specification, and the third the changes that added
 the whole-macro reads and the setup and hold searches. Each row gives the case in short,
@@ -764,7 +764,9 @@ and with b at the floor it misses inside the range at ss ("The latch law" in the
      - high
      - ff port 1 misses by 5.9% with or without the floor.
      - A denser ff sweep where the delay falls steeply (one fitted point lies below 0.21 V).
-     - Not fixed. It stands on ``plan:corner:ff_025C_1v80``.
+     - Not fixed. After the denser sweep of 2026-12-22 the law misses its held-out point at 0.147 V by +6.7%,
+       and fitted to all 29 points of that sweep (a refit of the committed ff runs, 2026-12-22) the same law
+       still misses there by +5.4%. It stands on ``plan:corner:ff_025C_1v80``.
    * - F7
      - low
      - Which end is held out depends on the count, and the low end is not proved at an unseen point.
@@ -778,3 +780,81 @@ and with b at the floor it misses inside the range at ss ("The latch law" in the
      - The floor is then empty and the fit is accepted.
      - ``tests/test_latch.py``, ``test_a_sweep_with_no_failure_has_no_floor``. Extending the ff sweep to shorter
        delays is open with F6.
+
+Review of withdrawing what misses at ff
+---------------------------------------
+
+This review read the requirements, the plan, the earlier reviews and a description of a change that was built
+but not adopted. The change withdrew, on the build's own evidence, a dout figure whose path-deck sweep over the
+grid's loads dips or peaks by more than 5% and 2 ps at a grid load, and left out a sense law that misses one of
+its own held-out points. At tt, ss and ff it withdrew exactly ff port 0's rise transition (623 ps at 6.89 fF
+against 981 ps) and ff port 1's sense law, the two figures that keep ff off signoff, so ff's benches passed in a
+replay of its check points. The reviewer saw no code and ran nothing. After its findings the change was dropped
+whole, and ff stays on ``plan:corner:ff_025C_1v80``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 32 26 27
+
+   * - id
+     - severity
+     - failing case, in short
+     - fix
+     - test or run that covers it
+   * - W1
+     - high
+     - The laws bench runs the held-out points that the build already judged, so a law that would miss is left
+       out first and ``law_misses`` cannot fail.
+     - Not adopted. A law that misses is counted.
+     - The ``laws`` bench at ff, replayed with ``signoff sim`` on 2026-12-22, counts the +6.7% miss.
+   * - W2
+     - high
+     - A port whose only latch points belong to a left-out law passed the stage row's "every port has a latch
+       point" rule.
+     - Not adopted.
+     - ``tests/test_benches.py``, the existing latch-point tests.
+   * - W3
+     - high
+     - Both rules withdraw exactly the figures that missed, chosen after the misses were seen, and an accuracy gate
+       never stands on the pending list.
+     - Not adopted. ff stays off signoff with its misses on ``plan:corner:ff_025C_1v80``.
+     - ``signoff/pending``.
+   * - W4
+     - high
+     - The turn does not track the miss. The +5.7% at 25 ps and 20 fF lies away from the dip, and reads as the
+       slew axis being taken at 6.89 fF, inside the dip. A monotone kink or a turn at another slew passes.
+     - Open: take the slew axis at more than the reference load, or judge the model by the mechanism each grid
+       read shows.
+     - None yet. ``plan:corner:ff_025C_1v80`` gives the reading.
+   * - W5
+     - medium
+     - The plan refines the load grid where a midpoint check misses, and 5.17 fF is the midpoint of 3.45 and 6.89
+       fF, which missed by +37.9%.
+     - Open with W4.
+     - ``plan:read-arcs:ff_025C_1v80/dout0/rise_transition/between-loads``.
+   * - W6
+     - medium
+     - A measuring slip that made a dip, or moved one sweep point, would be withdrawn and not caught.
+     - Not adopted.
+     - The four planted faults, unchanged.
+   * - W7
+     - medium
+     - A withdrawn transition wrote ``max_capacitance`` 0 in place of the first crossing over every measured
+       edge.
+     - Not adopted.
+     - ``tests/test_max_capacitance.py``.
+   * - W8
+     - medium
+     - A turn in the fall would have withdrawn the reset arc, the only written arc of its bus.
+     - Not adopted.
+     - None needed.
+   * - W9
+     - medium
+     - model.json did not mark a left-out sense law, and the calculator did not refuse a withdrawn figure.
+     - Not adopted.
+     - None needed.
+   * - W10
+     - low
+     - Edges of the rules (plateaus, descending or missing loads, an empty held-out set) were not all tested.
+     - Not adopted.
+     - None needed.
