@@ -823,9 +823,10 @@ whole, and ff stays on ``plan:corner:ff_025C_1v80``.
      - high
      - The turn does not track the miss. The +5.7% at 25 ps and 20 fF lies away from the dip, and reads as the
        slew axis being taken at 6.89 fF, inside the dip. A monotone kink or a turn at another slew passes.
-     - Open: take the slew axis at more than the reference load, or judge the model by the mechanism each grid
-       read shows.
-     - None yet. ``plan:corner:ff_025C_1v80`` gives the reading.
+     - The reading was run and does not hold: at 25 and 40 ps port 0's rise lies within 1 ps of its reads at 5
+       ps at 6.89, 13.78 and 20.67 fF, so the miss comes from a turn inside the 13.78 to 20.67 fF interval. Open
+       with W5.
+     - ``tests/cases/make_ff_off_reference.py`` (2026-12-22, 10 path reads), ``tests/test_ff_off_reference.py``.
    * - W5
      - medium
      - The plan refines the load grid where a midpoint check misses, and 5.17 fF is the midpoint of 3.45 and 6.89

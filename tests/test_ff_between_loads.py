@@ -46,11 +46,11 @@ def test_reads_are_whole():
     found = rows()
     assert len(found) == 2 * 2 * 3
     assert {float(row["slew_s"]) for row in found} == {5e-12}
-    assert sorted({float(row["cload_f"]) for row in found}) == pytest.approx(LOADS)
+    assert sorted({float(row["cload_f"]) for row in found}) == pytest.approx(LOADS, rel=1e-6, abs=0)
     for port in (0, 1):
         for load in LOADS:
             mine = {row["history"]: row for row in found
-                    if int(row["port"]) == port and float(row["cload_f"]) == pytest.approx(load)}
+                    if int(row["port"]) == port and float(row["cload_f"]) == pytest.approx(load, rel=1e-6, abs=0)}
             assert set(mine) == {*HISTORIES, "worse"}
             # the worse read: the later access, each transition and the reset the larger of the two
             for figure in ("rise_transition", "reset", "fall_transition"):
