@@ -21,3 +21,12 @@ def test_ss_gets_room_for_its_three_nanosecond_reset():
     assert clock.high > 3.2e-9 and clock.reset_window > 3.2e-9
     assert clock.period - clock.high >= read_path.DEFAULT_CLOCK.period - read_path.DEFAULT_CLOCK.high
     assert clock.measured_low >= read_path.DEFAULT_CLOCK.measured_low
+
+
+def test_tt_at_1v70_gets_room_for_its_reset_by_name():
+    # the reset at 1.7 V (2.73 to 2.78 ns at the probe) is past tt's 2.5-ns window; the corner's name picks the
+    # clock, so tt at 1.8 V and 1.9 V keep theirs
+    clock = read_path.path_clock(at("tt_025C_1v70"))
+    assert clock.high > 2.78e-9 and clock.reset_window > 2.78e-9
+    assert clock == read_path.path_clock(at("ss_025C_1v80"))
+    assert read_path.path_clock(at("tt_025C_1v90")) == read_path.DEFAULT_CLOCK

@@ -1,4 +1,4 @@
-"""Deck timing by process, and a sense point that cannot be read named by corner, port, history and point."""
+"""Deck timing by process or by corner, and a sense point that cannot be read named by corner, port, history and point."""
 
 import numpy as np
 import pytest
@@ -10,7 +10,7 @@ from edgeaccess.header import Corner
 SS = "ss_025C_1v80"
 
 
-@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ff_025C_1v80", "tt_100C_1v80"])
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ff_025C_1v80", "tt_100C_1v80", "tt_025C_1v90"])
 def test_tt_timing_serves_every_process_but_ss(corner):
     setup = SimpleNamespace(corner=Corner.parse(corner))
     assert sense_stage.stage_timing(setup) == sense_stage.DEFAULT_TIMING
@@ -26,6 +26,13 @@ def test_ss_keeps_the_history_read_and_waits_longer_for_the_rest():
     assert timing.stop - timing.reset_start > tt.stop - tt.reset_start
     assert timing.tran == "tran 2.5p 16.7n 0 5p"
     assert read_path.path_clock(setup).period == 9e-9
+
+
+def test_tt_at_1v70_takes_the_timing_of_ss_by_name():
+    setup = SimpleNamespace(corner=Corner.parse("tt_025C_1v70"))
+    ss = SimpleNamespace(corner=Corner.parse(SS))
+    assert sense_stage.stage_timing(setup) == sense_stage.stage_timing(ss) != sense_stage.DEFAULT_TIMING
+    assert read_path.path_clock(setup) == read_path.path_clock(ss)
 
 
 def test_a_sense_point_that_cannot_be_read_is_named(monkeypatch):

@@ -51,8 +51,10 @@ class PathClock:
 
 
 # At ss dout's reset took 3.1 to 3.2 ns after the rising edge (a probe of both ports with this clock,
-# 2026-12-21), past the high phase and the window that serve tt and ff.
-PATH_CLOCKS = {"ss": PathClock(9e-9, 4e-9, 8e-9, 5e-9)}
+# 2026-12-21), past the high phase and the window that serve tt and ff. At tt and 1.7 V it took 2.78 ns on port 0
+# and 2.73 ns on port 1 (a probe at 1.25 ps and 6.89 fF, 2026-12-22), past tt's 2.5-ns window, so that corner
+# takes ss's clock.
+PATH_CLOCKS = {"ss": PathClock(9e-9, 4e-9, 8e-9, 5e-9), "tt_025C_1v70": PathClock(9e-9, 4e-9, 8e-9, 5e-9)}
 DEFAULT_CLOCK = PathClock(PERIOD, HIGH, MEASURED_LOW, RESET_WINDOW)
 
 
@@ -290,7 +292,8 @@ class PathRead:
 
 
 def path_clock(setup: Setup) -> PathClock:
-    return PATH_CLOCKS.get(setup.corner.process, DEFAULT_CLOCK)
+    corner = setup.corner
+    return PATH_CLOCKS.get(corner.name, PATH_CLOCKS.get(corner.process, DEFAULT_CLOCK))
 
 
 def path_rss_gb(setup: Setup) -> float:

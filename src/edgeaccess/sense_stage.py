@@ -40,13 +40,17 @@ class StageTiming:
 # At ss dout takes longer than tt's 2.5 ns to return to 0 after the history read, the load-law points enable the
 # latch 2.1 ns after the wordline, and dout falls for about 2.5 ns after the precharge (the ss builds of
 # 2026-12-21). So at ss the gap between the reads and the measured read's precharge scale with the path deck's
-# clock, 9 ns against 5 ns, and the run stops 5.1 ns after the precharge.
-STAGE_TIMINGS = {"ss": StageTiming(HISTORY_END, 7.1e-9, 11.6e-9, 16.7e-9)}
+# clock, 9 ns against 5 ns, and the run stops 5.1 ns after the precharge. tt at 1.7 V takes the path deck's ss
+# clock, and with tt's timing its load-law point at 1.86 ns and 20.67 fF had not fallen below 10% when the run
+# stopped (the build of 2026-12-22), so it takes ss's timing too.
+SS_TIMING = StageTiming(HISTORY_END, 7.1e-9, 11.6e-9, 16.7e-9)
+STAGE_TIMINGS = {"ss": SS_TIMING, "tt_025C_1v70": SS_TIMING}
 DEFAULT_TIMING = StageTiming(HISTORY_END, READ_START, RESET_START, STAGE_STOP)
 
 
 def stage_timing(setup: Setup) -> StageTiming:
-    return STAGE_TIMINGS.get(setup.corner.process, DEFAULT_TIMING)
+    corner = setup.corner
+    return STAGE_TIMINGS.get(corner.name, STAGE_TIMINGS.get(corner.process, DEFAULT_TIMING))
 
 # Sense sweep, wordline to sense-enable intervals (s)
 # A coarse pass, then a fine one over the window where the read resolves and dout has not moved at EN.

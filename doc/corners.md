@@ -21,6 +21,12 @@ process too, because at ff the bitlines split faster.
 | period probes' relaxed phases (`period.RELAXED`) | 2-ns high phase while the low pulse moves, 3-ns low phase while the high pulse moves | 4 ns and 5 ns | access (3.3 to 3.5 ns) outlasts a 3-ns low phase, so no high pulse passed (up to 2,059 ps in the period search of 2026-12-21, 17:07) |
 | pin capacitance slot (`capacitance.SLOTS`) | 300 ps a move | 600 ps a move | with 300 ps csb1's rise moved +5.2% against the slow ramp, past the record's 5% |
 
+tt at 1.7 V takes ss's path deck clock and sense stage timing, chosen by the corner's name. Its reset took 2.78 ns
+on port 0 and 2.73 ns on port 1 after the rising edge (a path-deck probe at 1.25 ps and 6.89 fF on 2026-12-22),
+past tt's 2.5-ns window, and with tt's stage timing its load-law point at 1.86 ns and 20.67 fF had not fallen
+below 10% when the run stopped (its first build, the same day). Its period probes and capacitance slot would
+still be chosen by process, but neither record has been made at 1.7 V.
+
 | sweep | tt and ss | ff | why ff differs |
 |---|---|---|---|
 | sense sweep (`sense_stage.EARLY_SENSE_DELAYS`, `FINE_STEPS`) | coarse wordline to EN from 0.30 ns in 50-ps steps, fine steps of 10 ps | coarse from 0.10 ns, fine steps of 5 ps | with tt's sweep port 0's first point already resolved at dV 0.279 V, so its law had no floor (b -0.32 V), and 10 ps moved dV by 0.034 to 0.037 V against 0.023 V at tt |
