@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import subprocess
 import sys
 
@@ -411,18 +412,30 @@ BEFORE_SLICE_RUNS = {"6ce7902-cores-0-1-beside-another-ci", "6ce7902-cores-2-3-b
 SLICE_ROW = "flop-slice runs"
 
 
+def sampled_corners(measured: dict[str, float]) -> set[str]:
+    return {name.split()[-1] for name in measured if name.startswith("step fresh ")}
+
+
+# A corner's full name, as the rows of a corner committed after the first kept logs give it
+CORNER_NAME = re.compile(r"\b[a-z]{2}_[n0-9]\d*C_\dv\d{2}\b")
+
+
 def budget_for(measured: dict[str, float], folder, slice_runs: bool = True) -> budget.Path:
     """The budget document cut to what the log's CI ran. A row measured only by benches or faults at corners where
     the log ran none is left out, and the total with it, because its corner joined signoff after the log was kept;
-    so are the fresh sample's flop-slice rows for a log whose CI ran none."""
-    corners = benched_corners(measured)
+    so is a row of a corner that the log's CI had not committed (no fresh step, keys and refit named by the full
+    corner name), and the fresh sample's flop-slice rows for a log whose CI ran none."""
+    corners, sampled = benched_corners(measured), sampled_corners(measured)
     kept, dropped = [], 0.0
     for line in BUDGET.read_text().splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")] if line.startswith("|") else []
         if len(cells) == len(budget.COLUMNS) and cells[0] not in ("item", "total") and not cells[0].startswith("-"):
             members = [member.strip().strip("`") for member in cells[2].split(budget.JOIN)]
+            named = set(CORNER_NAME.findall(cells[0])) | {member.split()[-1] for member in members
+                                                          if member.startswith("step fresh ")}
             if (all(member.startswith(("bench ", "fault bench ")) and member.split()[-1] not in corners
-                    for member in members) or (not slice_runs and SLICE_ROW in cells[0])):
+                    for member in members) or (not slice_runs and SLICE_ROW in cells[0])
+                    or (named and not named <= sampled)):
                 dropped += float(cells[5].replace(",", ""))
                 continue
         if cells and cells[0] == "total":
@@ -437,12 +450,29 @@ def test_budget_for_a_log_drops_only_the_rows_of_corners_it_never_benched(tmp_pa
     rows, total, _ = budget.read(BUDGET)
     later = [row for row in rows if all(member.startswith(("bench ", "fault bench ")) and member.split()[-1] != "tt_025C_1v80"
                                         for member in row.measured.split(budget.JOIN))]
-    only_tt = {"bench readpath tt_025C_1v80": 1.0, "fault bench kitsense tt_025C_1v80": 1.0}
+    fresh = {f"step fresh {corner}": 1.0 for corner in COMMITTED_CORNERS}
+    only_tt = {"bench readpath tt_025C_1v80": 1.0, "fault bench kitsense tt_025C_1v80": 1.0} | fresh
     cut_rows, cut_total, _ = budget.read(budget_for(only_tt, tmp_path))
     assert len(cut_rows) == len(rows) - len(later)
     assert cut_total == pytest.approx(total - sum(row.cpu for row in later))
     every = only_tt | {row.measured.split(budget.JOIN)[0]: 1.0 for row in later}
     assert budget.read(budget_for(every, tmp_path))[0] == rows
+
+
+COMMITTED_CORNERS = sorted(path.parent.name for path in (ROOT / "results").glob("*/*/model.json"))
+
+
+def test_budget_for_a_log_drops_the_rows_of_a_corner_committed_after_it(tmp_path):
+    rows, total, _ = budget.read(BUDGET)
+    later = [row for row in rows if "tt_025C_1v70" in row.item]
+    assert len(later) == 4
+    every = {row.measured.split(budget.JOIN)[0]: 1.0 for row in rows}
+    cut_rows, cut_total, _ = budget.read(budget_for(every, tmp_path))
+    assert cut_rows == rows and cut_total == pytest.approx(total)
+    del every["step fresh tt_025C_1v70"]
+    cut_rows, cut_total, _ = budget.read(budget_for(every, tmp_path))
+    assert cut_rows == [row for row in rows if row not in later]
+    assert cut_total == pytest.approx(total - sum(row.cpu for row in later))
 
 
 def test_ci_logs_are_kept():

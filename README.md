@@ -83,12 +83,12 @@ to date.
 
 ### Corners past tt
 
-ss_025C_1v80 and ff_025C_1v80 are built and committed beside tt, and CI checks their keys, refits them and
-simulates a fresh sample at each. They are not signed off yet: signoff judges tt alone, and each further corner
-stands on `signoff/pending` with what it misses. A corner's build, its records and its benches' check points are
-made apart from CI, and the benches replay those check points there by their keys. The deck timing chosen by
-process, the kit's reference library at each corner and the figures of each built corner are in "Corners past
-tt" in the documents.
+ss_025C_1v80, ff_025C_1v80 and tt_025C_1v70 are built and committed beside tt, and CI checks their keys, refits
+them and simulates a fresh sample at each. signoff judges tt and ss, replaying ss's check points by their keys.
+ff and tt_025C_1v70 are not signed off, and each stands on `signoff/pending` with what it misses. A corner's
+build, its records and its benches' check points are made apart from CI. The deck timing chosen by process or by
+corner, the kit's reference library at each corner and the figures of each built corner are in "Corners past tt"
+in the documents.
 
 ### Bad input
 

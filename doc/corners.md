@@ -106,6 +106,8 @@ and rising edge.
 | | 1 | 1829 | 895 | 1462 | 242 | +318.3% | |
 | ss_025C_1v80 | 0 | 3337 | 1533 | 3171 | 707 | +453.3% | `edgeaccess build` of 2026-12-21, 12:55 to 13:47, 308 runs and 18 from the cache |
 | | 1 | 3505 | 1368 | 3104 | 667 | +519.1% | |
+| tt_025C_1v70 | 0 | 2444 | 1442 | 2781 | 682 | +382.9% | `edgeaccess build` of 2026-12-22, 21:21 to 21:35, 252 runs and 18 from the cache |
+| | 1 | 2731 | 1319 | 2733 | 637 | +414.8% | |
 
 At every built corner the access arcs are left out of the written Liberty, because their tables miss the kit's by far
 more than 25%, and the reset arcs have no kit reference.
@@ -156,7 +158,15 @@ misses near its floor: 119.8 ps against 112.3 at 0.147 V, between fitted points 
 V, because the delay there rises faster than a/sqrt(dV - b) can follow. This was seen after the sweep was
 changed, and the miss stays listed.
 
+tt at 1.7 V has its build and the `readpath`, `laws` and `sense` check points (`make checkpoints` of 2026-12-22),
+which hold: no miss at the 24 readpath points (worst 0.09%) or the ten laws points. Its `stage` bench reads 0 on
+port 0 after the opposite data, because the early enables of `kit.MACROS` are chosen by process and come too
+early at 1.7 V, so no stage check point is recorded. Its records are not made. Against tt at 1.8 V, access is 18%
+and 17% later on ports 0 and 1, and the reset 40% and 39% later.
+
 Port 0's rise transition at ff is not monotonic in load. After the opposite data it is 981 ps at 1.72 fF, 623 ps
 at 6.89 fF and 979 ps at 20.67 fF, because dout first rises slowly before the sense enable and the latch then
 finishes the edge, so the 90% point falls before or after the enable depending on the load. Linear
-interpolation between 13.78 and 20.67 fF cannot follow that.
+interpolation between 13.78 and 20.67 fF cannot follow that. The slew axis, which the calculator takes at 6.89 fF,
+is not the cause: at 25 and 40 ps the rise lies within 1 ps of its reads at 5 ps at 6.89, 13.78 and 20.67 fF
+(`tests/cases/make_ff_off_reference.py` of 2026-12-22, 10 path reads).
