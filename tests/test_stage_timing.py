@@ -80,3 +80,18 @@ def test_fine_points_lie_between_the_last_failure_and_the_first_moved_point(step
     reads = [sweep_read(0.20e-9, resolved=False), sweep_read(0.25e-9, resolved=False), sweep_read(0.30e-9),
              sweep_read(0.35e-9, moved=True)]
     assert sense_stage.fine_delays(reads, step) == pytest.approx([delay * 1e-9 for delay in expected])
+
+
+def test_early_enables_by_corner_name_and_else_by_process():
+    from edgeaccess.kit import MACROS, KitError
+
+    facts = MACROS["sky130_sram_1kbyte_1rw1r_32x256_8"]
+    at_1v70 = facts.at_corner("early_offsets", Corner.parse("tt_025C_1v70"))
+    at_tt = facts.at_corner("early_offsets", Corner.parse("tt_025C_1v80"))
+    assert at_1v70 == facts.early_offsets["tt_025C_1v70"] != at_tt == facts.early_offsets["tt"]
+    # 1.9 V has no value of its own and takes tt's
+    assert facts.at_corner("early_offsets", Corner.parse("tt_025C_1v90")) == at_tt
+    with pytest.raises(KitError, match="not measured at process"):
+        facts.at_corner("early_offsets", Corner.parse("sf_025C_1v80"))
+    with pytest.raises(KitError, match="not measured on this macro"):
+        MACROS["sky130_sram_2kbyte_1rw1r_32x512_8"].at_corner("early_offsets", Corner.parse("tt_025C_1v80"))

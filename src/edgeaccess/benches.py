@@ -246,7 +246,7 @@ def stage(setup: flow.Setup) -> dict:
 def stage_reads(setup: flow.Setup, ports: dict) -> tuple[list, list]:
     """The early-enable path reads, and the path reads at the reference load and at STAGE_LOAD."""
     load_slew = ports["0"]["load_slew"]
-    offsets = MACROS[setup.macro].measured("early_offsets", setup.corner.process)
+    offsets = MACROS[setup.macro].at_corner("early_offsets", setup.corner)
     return (read_path.early_points(setup, list(offsets)),
             read_path.path_points(setup, [(load_slew, flow.C_REF), (load_slew, STAGE_LOAD)]))
 

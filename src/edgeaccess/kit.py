@@ -24,7 +24,8 @@ class Macro:
     # history and measured words of the whole-macro reads, and the bit read
     reference_words: tuple[int, int] | None = None
     reference_bit: int | None = None
-    # early sense enables of the stage check by process, from the measured clock fall (s), one set a port
+    # early sense enables of the stage check by corner name or else by process, from the measured clock fall (s),
+    # one set a port
     early_offsets: dict[str, tuple[dict[int, float], ...]] | None = None
     # peak RSS of one path-deck worker (GB), for its memory slot
     path_rss_gb: float | None = None
@@ -43,6 +44,13 @@ class Macro:
             value = value[process]
         return value
 
+    def at_corner(self, name: str, corner) -> object:
+        """A figure given by corner: the corner's own value where the macro gives one, or else its process's."""
+        value = getattr(self, name)
+        if value is not None and corner.name in value:
+            return value[corner.name]
+        return self.measured(name, corner.process)
+
 
 MACROS = {
     # Whole-macro reads take rows 60 and 100 of column select 1 and bit 21 (physical column 43), so that row,
@@ -55,12 +63,13 @@ MACROS = {
     # wordline-to-EN interval at the middle of the fitted dV range, moved by what that sum missed at tt (+113 ps on
     # port 0, +3 ps on port 1). ff's were taken from its first sweep, whose range on port 0 began at 0.279 V. The
     # finer ff sweep moved that middle from 0.43 to 0.36 V, and they were kept because the stage check recorded
-    # with them still has a latch point on both ports (2026-12-22).
+    # with them still has a latch point on both ports (2026-12-22). tt at 1.7 V has its own from the same sum (1.554
+    # and 1.951 ns in its build of 2026-12-22), because with tt's the stage bench read 0 on port 0 there.
     "sky130_sram_1kbyte_1rw1r_32x256_8": Macro(
         256, 32, 2, port_cells={0: ("precharge_0", "column_mux"), 1: ("precharge_1", "column_mux_0")},
         reference_words=(121, 201), reference_bit=21,
         early_offsets={"tt": ({0: 1.51e-9, 1: 1.74e-9},), "ff": ({0: 1.30e-9, 1: 1.47e-9},),
-                       "ss": ({0: 1.91e-9, 1: 2.25e-9},)},
+                       "ss": ({0: 1.91e-9, 1: 2.25e-9},), "tt_025C_1v70": ({0: 1.67e-9, 1: 1.95e-9},)},
         path_rss_gb=0.15, earlier_layout="sram_1rw1r_32_256_8_sky130"),
     "sky130_sram_2kbyte_1rw1r_32x512_8": Macro(512, 32, 4),
 }

@@ -158,10 +158,10 @@ misses near its floor: 119.8 ps against 112.3 at 0.147 V, between fitted points 
 V, because the delay there rises faster than a/sqrt(dV - b) can follow. This was seen after the sweep was
 changed, and the miss stays listed.
 
-tt at 1.7 V has its build and the `readpath`, `laws` and `sense` check points (`make checkpoints` of 2026-12-22),
-which hold: no miss at the 24 readpath points (worst 0.09%) or the ten laws points. Its `stage` bench reads 0 on
-port 0 after the opposite data, because the early enables of `kit.MACROS` are chosen by process and come too
-early at 1.7 V, so no stage check point is recorded. Its records are not made. Against tt at 1.8 V, access is 18%
+tt at 1.7 V has its build and the `readpath`, `laws`, `sense` and `stage` check points (`make checkpoints` of
+2026-12-22), which hold: no miss at the 24 readpath points (worst 0.09%), the ten laws points or the eight stage
+points (worst 2.8%). With tt's early enables its `stage` bench read 0 on port 0 after the opposite data, so it takes
+its own, found as at ff and ss (`kit.MACROS`). Its records are not made. Against tt at 1.8 V, access is 18%
 and 17% later on ports 0 and 1, and the reset 40% and 39% later.
 
 Port 0's rise transition at ff is not monotonic in load. After the opposite data it is 981 ps at 1.72 fF, 623 ps
