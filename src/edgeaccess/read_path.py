@@ -54,7 +54,8 @@ class PathClock:
 # 2026-12-21), past the high phase and the window that serve tt and ff. At tt and 1.7 V it took 2.78 ns on port 0
 # and 2.73 ns on port 1 (a probe at 1.25 ps and 6.89 fF, 2026-12-22), past tt's 2.5-ns window, so that corner
 # takes ss's clock.
-PATH_CLOCKS = {"ss": PathClock(9e-9, 4e-9, 8e-9, 5e-9), "tt_025C_1v70": PathClock(9e-9, 4e-9, 8e-9, 5e-9)}
+SS_CLOCK = PathClock(9e-9, 4e-9, 8e-9, 5e-9)
+PATH_CLOCKS = {"ss": SS_CLOCK, "tt_025C_1v70": SS_CLOCK}
 DEFAULT_CLOCK = PathClock(PERIOD, HIGH, MEASURED_LOW, RESET_WINDOW)
 
 
