@@ -94,7 +94,7 @@ idle, its keys and refit took 8.8 CPU s and its fresh sample 199, of which the p
 path read is about 157 s at the fast kind's prices. Its path deck runs ss's 9-ns clock, so the read is priced as
 ss's at 170, and its sense points, which run ss's longer stage timing, at 20 each. The corner adds 247 to the
 budget, past the 200 that the plan leaves a further corner, and with it the total is 3,940.2, so the three
-corners still to come do not fit at these prices (`plan:budget:seven-corners`). The tests hold a kept log only to
+corners still to come do not fit at these prices (their `plan:corner` rows on `signoff/pending`). The tests hold a kept log only to
 the rows of the corners whose fresh step it ran.
 
 A price must hold every kept CI log (below) and fail the same log with the item grown by half, so the price of
