@@ -311,9 +311,10 @@ def test_committed_budget_counts_the_runs_the_code_makes():
     assert rows["`stage` bench, early-enable path reads"].runs == len(kit.MACROS["sky130_sram_1kbyte_1rw1r_32x256_8"].early_offsets["tt"]) * histories
     # the stage bench's reference read and the sense bench's point are the readpath bench's grid point
     reference = (model["ports"]["0"]["load_slew"], benches.flow.C_REF)
-    assert any(slew * 1e-9 == pytest.approx(reference[0]) and load * 1e-12 == pytest.approx(reference[1])
+    assert any(slew * 1e-9 == pytest.approx(reference[0], rel=1e-6, abs=0)
+               and load * 1e-12 == pytest.approx(reference[1], rel=1e-6, abs=0)
                for slew, load in benches.TABLE_CHECKS)
-    assert benches.SENSE_POINT == pytest.approx(reference)
+    assert benches.SENSE_POINT == pytest.approx(reference, rel=1e-6, abs=0)
     assert rows["`stage` bench, path reads at 24 fF"].runs == histories
     assert rows["`kitsense` bench, sense amplifier pairs"].runs == len(model["ports"])
     assert rows["fault 1, `kitsense` bench, sense amplifier pairs"].runs == len(model["ports"])

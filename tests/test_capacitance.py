@@ -37,7 +37,7 @@ def test_hand_calculation_of_a_rise_and_a_fall():
 def test_window_interpolates_inside_a_step():
     time = np.array([0.0, 1e-12, 2e-12])
     current = np.array([-1e-3, -1e-3, -1e-3])
-    assert charge_capacitance(time, current, 0.25e-12, 1.75e-12, 1.0) == pytest.approx(1.5e-15)
+    assert charge_capacitance(time, current, 0.25e-12, 1.75e-12, 1.0) == pytest.approx(1.5e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("time, current, start, stop, swing, message", [

@@ -43,12 +43,12 @@ def test_garbled_points_raise(loads, delay, reference):
 
 def test_piecewise_law_interpolates_in_each_interval():
     law = load.PiecewiseLoad((1e-15, 2e-15, 4e-15), (-10e-12, 0.0, 30e-12), 2e-15)
-    assert float(law.at_load(1.5e-15)) == pytest.approx(-5e-12)
+    assert float(law.at_load(1.5e-15)) == pytest.approx(-5e-12, rel=1e-6, abs=0)
     # last interval: 3 fF is halfway between 2 and 4 fF
-    assert float(law.at_load(3e-15)) == pytest.approx(15e-12)
+    assert float(law.at_load(3e-15)) == pytest.approx(15e-12, rel=1e-6, abs=0)
     (g0, p0), (g1, p1) = law.segments()
-    assert g0 * (1.5 / 2) + p0 == pytest.approx(-5e-12)  # h = 1.5 fF / 2 fF
-    assert g1 == pytest.approx(30e-12)                      # 30 ps over h from 1 to 2
+    assert g0 * (1.5 / 2) + p0 == pytest.approx(-5e-12, rel=1e-6, abs=0)  # h = 1.5 fF / 2 fF
+    assert g1 == pytest.approx(30e-12, rel=1e-6, abs=0)                      # 30 ps over h from 1 to 2
 
 
 @pytest.mark.parametrize("capacitance", [0.99e-15, 4.01e-15])

@@ -57,14 +57,14 @@ def test_first_crossing_not_the_largest_passing_load():
     # the rise dips under the limit again after crossing it
     transitions = {"rise": [900 * PS, 1010 * PS, 980 * PS, 990 * PS]}
     loads = [1e-15, 2e-15, 3e-15, 4e-15]
-    assert max_capacitance(loads, transitions, 1000 * PS) == pytest.approx(1e-15 + 100 / 110 * 1e-15)
+    assert max_capacitance(loads, transitions, 1000 * PS) == pytest.approx(1e-15 + 100 / 110 * 1e-15, rel=1e-6, abs=0)
 
 
 def test_crossing_in_the_last_interval_by_hand():
     transitions = {"rise": [100 * PS, 200 * PS, 300 * PS], "fall": [50 * PS, 60 * PS, 70 * PS]}
     loads = [1e-15, 5e-15, 13e-15]
     # 250 ps lies a half of the way from 200 to 300 ps, so 5 + 0.5 * 8 = 9 fF
-    assert max_capacitance(loads, transitions, 250 * PS) == pytest.approx(9e-15)
+    assert max_capacitance(loads, transitions, 250 * PS) == pytest.approx(9e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", ["rise first", "fall first"])
@@ -72,7 +72,7 @@ def test_earlier_of_two_crossings_in_one_interval(order):
     edges = [("rise", [100 * PS, 300 * PS]), ("fall", [100 * PS, 500 * PS])]
     transitions = dict(edges if order == "rise first" else reversed(edges))
     # rise reaches 200 ps halfway (1.5 fF), fall a quarter of the way (1.25 fF)
-    assert max_capacitance([1e-15, 2e-15], transitions, 200 * PS) == pytest.approx(1.25e-15)
+    assert max_capacitance([1e-15, 2e-15], transitions, 200 * PS) == pytest.approx(1.25e-15, rel=1e-6, abs=0)
 
 
 def test_limit_just_past_the_smallest_load_transition():
@@ -83,7 +83,7 @@ def test_limit_just_past_the_smallest_load_transition():
 
 def test_limit_exactly_at_a_grid_load():
     transitions = {"rise": [100 * PS, 200 * PS, 300 * PS]}
-    assert max_capacitance([1e-15, 2e-15, 3e-15], transitions, 200 * PS) == pytest.approx(2e-15)
+    assert max_capacitance([1e-15, 2e-15, 3e-15], transitions, 200 * PS) == pytest.approx(2e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("loads, transitions, limit, message", [

@@ -268,9 +268,9 @@ def test_version():
 def test_spice_numbers():
     assert spice_number("2n") == pytest.approx(2e-9)
     assert spice_number("1.5meg") == pytest.approx(1.5e6)
-    assert spice_number("10ps") == pytest.approx(10e-12)
+    assert spice_number("10ps") == pytest.approx(10e-12, rel=1e-6, abs=0)
     assert spice_number("3m") == pytest.approx(3e-3)
-    assert spice_number("1e-12") == pytest.approx(1e-12)
+    assert spice_number("1e-12") == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert spice_number(5e-9) == 5e-9
     for garbled in ("", "n2", "1..2n", "fast"):
         with pytest.raises(NgspiceError):

@@ -82,7 +82,8 @@ def test_ss_holds_the_other_phase_past_its_access():
     assert period.method("ss")["relaxed_low"] == 5e-9 and period.method("ff") == period.method("tt")
     # 3731 ps at a quarter high: 933 ps high, 2798 ps low
     found = period.phases_of("period", 3731, 0.25)
-    assert found.high == pytest.approx(933e-12) and found.low == pytest.approx(2798e-12)
+    assert found.high == pytest.approx(933e-12, rel=1e-6, abs=0)
+    assert found.low == pytest.approx(2798e-12, rel=1e-6, abs=0)
     with pytest.raises(SearchError, match="share"):
         period.phases_of("period", 3731, 1.0)
     with pytest.raises(SearchError, match="no search of kind"):

@@ -51,7 +51,7 @@ def test_path_deck_refuses_same_row(kit):
 
 def test_pwl_ramp_is_centred_and_ten_ninety():
     clocking = read_path.Clocking(5e-9, 2e-9, 8e-12)
-    assert clocking.ramp() == pytest.approx(10e-12)
+    assert clocking.ramp() == pytest.approx(10e-12, rel=1e-6, abs=0)
     text = read_path.pwl([(0.0, 0), (1e-9, 1)], clocking.ramp())
     assert text == "pwl(0 0 9.95e-10 0 1.005e-09 {supply})"
 

@@ -48,7 +48,8 @@ def test_sdf_iopath_by_hand(wrapper):
     40 ps and its columns at 3.445 and 6.89 fF."""
     folder, alone, _ = wrapper
     path = next(item for item in alone if item.output == "dout0[0]")
-    assert path.slew == pytest.approx(20e-12) and path.load == pytest.approx(5.681e-15)
+    assert path.slew == pytest.approx(20e-12, rel=1e-6, abs=0)
+    assert path.load == pytest.approx(5.681e-15, rel=1e-6, abs=0)
     slew_share = (0.02 - 0.005) / (0.04 - 0.005)
     load_share = (0.005681 - 0.003445) / (0.00689 - 0.003445)
     by_hand = 1.91652 + slew_share * (1.92242 - 1.91652) + load_share * (1.98484 - 1.91652)
@@ -105,8 +106,9 @@ def test_report_reader():
     timing = sta.parse_report((SLEWS + PATH).splitlines())
     [path] = timing.paths
     assert (path.clock, path.clock_edge, path.output, path.output_edge) == ("clk0", "rise", "dout0[0]", "fall")
-    assert path.delay == pytest.approx(1.96334e-9) and path.load == pytest.approx(5.681e-15)
-    assert timing.input_slews["addr0[0]"] == pytest.approx((77.906e-12, 46.926e-12))
+    assert path.delay == pytest.approx(1.96334e-9, rel=1e-6, abs=0)
+    assert path.load == pytest.approx(5.681e-15, rel=1e-6, abs=0)
+    assert timing.input_slews["addr0[0]"] == pytest.approx((77.906e-12, 46.926e-12), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [
