@@ -91,9 +91,10 @@ tt at 1.7 V was committed on 2026-12-22 with its build and the check points of t
 keys, refits it and runs its fresh sample. Under `taskset -c 0,1` on this machine that day, with its other cores
 idle, its keys and refit took 8.8 CPU s and its fresh sample 199, of which the path read at 100 ps and 24 fF took
 162.8 and the two sense points 33.2. The machine's ngspice speed was 1.035 and 1.044 in that day's two CIs, so the
-path read is about 157 s at the fast kind's prices. Its path deck runs ss's 9-ns clock, so the read is priced as
-ss's at 170, and its sense points, which run ss's longer stage timing, at 20 each. The corner adds 247 to the
-budget, past the 200 that the plan leaves a further corner, and with it the total is 3,940.2, so the three
+path read is about 157 s at the fast kind's prices. In the clean-clone CI of 6ac2ff9 (22:42 to 23:24, ngspice speed
+1.072) the read took 181.9 CPU s, 169.7 at the fast kind's prices, and the two sense points 40.4, so the read is
+priced at 190 and a sense point, which runs ss's longer stage timing, at 22. The corner adds 271 to the budget,
+past the 200 that the plan leaves a further corner, and with it the total is 3,964.2, so the three
 corners still to come do not fit at these prices (their `plan:corner` rows on `signoff/pending`). The tests hold a kept log only to
 the rows of the corners whose fresh step it ran.
 
@@ -128,8 +129,8 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 | fresh sample at ss, netlist and decks | python | `step fresh ss_025C_1v80` |  |  | 15 |
 | fresh sample at ss, flop-slice runs of the centre setup case | ngspice | `step fresh ss_025C_1v80` | 3 | 12 | 36 |
 | keys and refit of tt_025C_1v70 | python | `step keys and refit` |  |  | 22 |
-| fresh sample at tt_025C_1v70, the readpath check point | ngspice | `step fresh tt_025C_1v70` | 1 | 170 | 170 |
-| fresh sample at tt_025C_1v70, sense points | ngspice | `step fresh tt_025C_1v70` | 2 | 20 | 40 |
+| fresh sample at tt_025C_1v70, the readpath check point | ngspice | `step fresh tt_025C_1v70` | 1 | 190 | 190 |
+| fresh sample at tt_025C_1v70, sense points | ngspice | `step fresh tt_025C_1v70` | 2 | 22 | 44 |
 | fresh sample at tt_025C_1v70, netlist and decks | python | `step fresh tt_025C_1v70` |  |  | 15 |
 | `readpath` bench, path reads at three points | ngspice | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` | 6 | 110 | 660 |
 | `readpath` bench, netlist and decks | python | `bench readpath tt_025C_1v80` + `bench sense tt_025C_1v80` + `bench stage tt_025C_1v80` |  |  | 20 |
@@ -173,7 +174,7 @@ Yardstick python: 8.2 CPU s, measured as `speed python`, twelve samples of the f
 | fault 2, `readpath` bench, its runs from the cache | python | `fault bench readpath tt_025C_1v80` |  |  | 15 |
 | fault 3, `capacitance` bench, its run from the cache | python | `fault bench capacitance tt_025C_1v80` |  |  | 15 |
 | fault 4, `sense` bench, its runs from the cache | python | `fault bench sense tt_025C_1v80` |  |  | 15 |
-| total | | | | | 3,940.2 |
+| total | | | | | 3,964.2 |
 
 signoff runs a planted fault by copying the project and its build, applying the patch, running the fault's
 build command and then only the row the fault names. Fault 1 needs no build and costs one more `kitsense` bench,
