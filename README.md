@@ -10,6 +10,10 @@ The first macro is `sky130_sram_1kbyte_1rw1r_32x256_8` at `tt_025C_1v80`.
 
 ## What the written library times
 
+Every figure here, in the written Liberty and in `model.json`, is that of the kit's schematic netlist, which has no
+wiring and no diffusion areas, so it leaves out the load that the layout's wiring adds to every net of the placed
+macro.
+
 At tt the written Liberty times each `dout` bus by its reset alone, the arc from the clock's rise through which
 the precharge pulls `dout` down. The access arc from the clock's fall is left out, because its tables miss the
 kit's shipped ones by far more than the 25% bound (see "Against the kit's shipped Liberty" below). A timing tool

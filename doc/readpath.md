@@ -35,8 +35,10 @@ Times are 50% crossings in ps after the clock's falling edge (read) or rising ed
 
 The `dout` rise takes 1127 ps (port 0) and 1025 ps (port 1) from 10% to 90% after the opposite data, and its
 fall 350 ps and 359 ps. After the same data the access comes about 255 ps earlier (1819 and 2087 ps), but the
-rise is slower on port 1 at this point (1184 ps) and on both ports from 13.78 fF up (1179 to 1307 ps), so those
-runs set the rise figures of the tables. The cause of the slower rise has not been traced.
+rise is slower on both ports at every load (1282 ps on port 0 and 1184 ps on port 1 at this point), so those runs
+set the rise figures of the tables. The cause of the slower rise has not been traced. A rise is timed from 10% to
+where `dout` settles above 90%, not to its first 90% crossing, because `dout` can dip back below 90% when the latch
+fires.
 At `s_en` the latch's own differential `dint - dint_bar` is already 1.06 V on port 0 and 1.05 V on port 1.
 
 ## What puts dout through 50%
