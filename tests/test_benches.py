@@ -68,7 +68,7 @@ def test_missing_table_without_a_calculator_fails():
 
 
 def test_no_point_fails():
-    with pytest.raises(benches.BenchError):
+    with pytest.raises(benches.BenchError, match="no table point was compared"):
         benches.compare_tables(tables(), [], {})
 
 

@@ -112,6 +112,12 @@ def test_a_point_missing_a_port_fails(deck):
         full_read.compare(reads, models)
 
 
+def test_no_calculator_figure_compared_fails():
+    reads = found({GRID: {0: (2.0e-9, 2.0e-9)}, OFF: {0: (2.0e-9, 2.0e-9)}})
+    with pytest.raises(full_read.FullReadError, match="no calculator figure was compared"):
+        full_read.compare(reads, {})
+
+
 # the deck
 
 @pytest.fixture(scope="module")

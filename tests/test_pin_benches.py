@@ -88,3 +88,8 @@ def test_written_check_off_the_record_or_missing_is_a_mismatch():
 def test_fresh_probe_missing_from_the_record_fails():
     with pytest.raises(BenchError, match="no period probe at 3701 ps"):
         compare_periods(RECORDED, RECORDED, [(3701, [verdict(0)])], COMMITTED_PROBES)
+
+
+def test_no_clock_check_compared_fails():
+    with pytest.raises(BenchError, match="no clock check was compared"):
+        compare_periods([], [], [], COMMITTED_PROBES)
